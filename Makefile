@@ -1,0 +1,32 @@
+CELLS := bias refbuf pfd cp cpamp lpf calforce atten ring phasebuf prescaler swallow
+CORNERS := tt ss ff
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+export HOME ?= /tmp
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MODELS := $(CORNERS:%=build/models/%.spice)
+
+.PHONY: all netlist models clean
+all: netlist models
+
+netlist: $(NETLISTS)
+models: $(MODELS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem, and several at once need the undo buffer in memory
+build/netlist/%.spice: schematic/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
+	@test -s $@ && grep -q '^\.subckt $* ' $@
+
+# DEVELOPMENT MODEL HEADERS
+build/models/tt.spice: CORNER = tt 1.8 27
+build/models/ss.spice: CORNER = ss 1.71 125
+build/models/ff.spice: CORNER = ff 1.89 -40
+build/models/%.spice:
+	@mkdir -p build/models
+	@set -- $(CORNER); printf '.lib %s %s\n.temp %s\n.param vdd=%s\n.include %s\n' \
+	  $(KITLIB) $$1 $$3 $$2 $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,87 @@
+# ngspice runs for the Ankiro command benches, inside the folder and corner that signoff gives.
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+proc spice::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc spice::corner {} {
+    return [dict create \
+        name [environment SIGNOFF_CORNER] \
+        process [environment SIGNOFF_PROCESS] \
+        vdd [environment SIGNOFF_VDD] \
+        temp [environment SIGNOFF_TEMP] \
+        folder [environment SIGNOFF_DIR]]
+}
+
+# Cards that every deck starts with: the corner's models, the cells under test and the top level above them.
+proc spice::preamble {title} {
+    variable root
+    return [join [list \
+        "$title" \
+        ".include \"[environment SIGNOFF_HEADER]\"" \
+        ".include \"[environment SIGNOFF_NETLIST]\"" \
+        ".include \"[file join $root spice ankiro.spice]\"" \
+        ".option method=trap"] "\n"]
+}
+
+# Runs a deck in the corner's folder. Any error line, abort or missing end of run stops the bench.
+proc spice::run {name text} {
+    set folder [environment SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set stream [open $deck w]
+    puts $stream $text
+    puts $stream ".end"
+    close $stream
+
+    set clock [file join $folder $name.cpu]
+    set status [catch {exec bash -c "TIMEFORMAT='%3U %3S'; { time ngspice -b '$deck' > '$log' 2>&1 ; } 2> '$clock'"} message]
+    set stream [open $log r]
+    set output [read $stream]
+    close $stream
+    set stream [open $clock r]
+    set seconds [tcl::mathop::+ {*}[regexp -all -inline {[0-9.]+} [read $stream]]]
+    close $stream
+
+    set failures {}
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector|failed!|could not find} $line]} {
+            lappend failures [string trim $line]
+        }
+    }
+    if {$status && ![llength $failures]} {
+        lappend failures "ngspice exited with: $message"
+    }
+    if {[llength $failures]} {
+        error "ngspice run $name failed: [lindex $failures 0] (see $log)"
+    }
+    if {![regexp {ngspice_finished\s*=\s*1} $output]} {
+        error "ngspice run $name ended without finishing its control block (see $log)"
+    }
+    return [dict create log $output cpu_seconds $seconds path $log]
+}
+
+# Value printed by 'print' or 'meas' under a name, which must be there exactly once.
+proc spice::value {run name} {
+    set found [regexp -all -inline -line -nocase "^$name\\s*=\\s*(\\S+)" [dict get $run log]]
+    if {[llength $found] != 2} {
+        error "run [dict get $run path] printed $name [expr {[llength $found] / 2}] times"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value]} {
+        error "run [dict get $run path] printed $name = $value"
+    }
+    return $value
+}
+
+# Last line of every control block, so that a block cut short by an error is seen.
+proc spice::finish {} {
+    return "echo ngspice_finished = 1"
+}
