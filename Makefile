@@ -7,7 +7,7 @@ export HOME ?= /tmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MODELS := $(CORNERS:%=build/models/%.spice)
 
-.PHONY: all netlist models clean
+.PHONY: all setup netlist models test check loop tuning crossings sizing plots clean
 all: netlist models
 
 netlist: $(NETLISTS)
@@ -30,3 +30,25 @@ build/models/%.spice:
 
 clean:
 	rm -rf build
+
+# SET-UP ON A FRESH MACHINE
+setup:
+	@command -v tclsh >/dev/null || { apt-get update -q && apt-get install -y -q tcl; }
+	python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+
+# TESTS AND SIGN-OFF
+test: setup
+	tclsh tests/all.tcl
+	python3 -m pytest -q tests
+
+check: test netlist
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending
+
+# BENCHES AT TYPICAL WHILE DESIGNING
+loop: setup netlist
+	signoff sim signoff/ankiro.toml loop --corner tt
+
+tuning: setup netlist
+	signoff sim signoff/ankiro.toml tuning --corner tt

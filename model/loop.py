@@ -47,6 +47,8 @@ class Loop:
 
     def bandwidth(self):
         """-3 dB frequency of the closed loop, searched above its peak."""
+        if self.phase_margin() <= 0:
+            raise ValueError("the loop is unstable, so it has no bandwidth")
         grid = np.logspace(4, math.log10(0.45 * self.f_reference), 2000)
         magnitude = np.abs(self.closed_loop(grid))
         start = int(np.argmax(magnitude))
