@@ -1,10 +1,10 @@
 * Ankiro top level above the leaf cells
 
 * CLOCK LOAD OF THE PRESCALER INPUT
-* Phases 1 to 7 carry this copy of the gate load that the prescaler puts on phase 0, so every phase sees the same load.
+* Phases 1 to 7 carry a copy of the prescaler's clock input inverter, so every phase sees the same load.
 .subckt clock_load vdd vss clk
-XMn vss clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-XMp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+XMn copy clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1
+XMp copy clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0 mult=1
 .ends clock_load
 
 * OSCILLATOR

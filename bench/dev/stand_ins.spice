@@ -58,9 +58,9 @@ rbias i_cal vss 60k
 * Follower, divider and Cp2 pole as a linear map of vf, with the offset and gain of the plan.
 .subckt atten vdd vss vf vc ibias
 rbias ibias vss 60k
-esource source vss vol='v(vf)-0.55'
-voffset offset vss 0.45
-emap mapped vss vol='v(offset)+(v(source)-v(offset))/2'
+esource vs vss vol='v(vf)-0.55'
+voffset voff vss 0.45
+emap mapped vss vol='v(voff)+(v(vs)-v(voff))/2'
 rpole mapped vc 2.5k
 cpole vc vss 2.5p
 .ends atten

@@ -15,15 +15,21 @@ set name [expr {[llength $swapped] ? [join $swapped +] : "behavioural"}]
 set folder [file join $root build dev swap $corner $name]
 file mkdir $folder
 
+# Stand-ins of the swapped cells are cut out, and their transistor netlists take their place.
+set stream [open [file join $root bench dev stand_ins.spice] r]
+set stand_ins [read $stream]
+close $stream
+foreach cell $swapped {
+    regsub -lineanchor "^\\.subckt $cell .*?^\\.ends $cell\n" $stand_ins "" stand_ins
+}
 set netlist [file join $folder cells.spice]
 set stream [open $netlist w]
-puts $stream ".include [file join $root bench dev stand_ins.spice]"
+puts $stream $stand_ins
 foreach cell $swapped {
     puts $stream ".include [file join $root build netlist $cell.spice]"
 }
 close $stream
 
-# Stand-ins come first, and ngspice keeps the first definition of a subcircuit, so unswapped cells stay behavioural.
 array set env [list SIGNOFF_HEADER [file join $root build models $corner.spice] SIGNOFF_NETLIST $netlist \
     SIGNOFF_DIR $folder SIGNOFF_CORNER $corner SIGNOFF_PROCESS [lindex $conditions 0] \
     SIGNOFF_VDD [lindex $conditions 1] SIGNOFF_TEMP [lindex $conditions 2]]

@@ -39,13 +39,22 @@ proc oscillator::circuit {vdd} {
 # WINDOW
 
 # The floor is the control voltage at which the follower's source stands 50 mV above the offset diode,
-# the ceiling is vdd less the pump's 0.25 V of headroom.
+# the ceiling is vdd less the pump's 0.25 V of headroom. Bias and attenuator alone make the deck.
 proc oscillator::window {} {
     set vdd [dict get [spice::corner] vdd]
     set deck [spice::preamble "Ankiro filter window"]
-    append deck "\n[circuit $vdd]\n"
-    append deck ".dc vcontrol 0.6 $vdd 0.005\n.control\nrun\n"
-    append deck "meas dc floor find v(vf) when v(xoscillator.xatten.source)=v(xoscillator.xatten.offset)+0.05 rise=1\n"
+    append deck "\n" [join [list \
+        "vsupply vdd 0 {vdd}" \
+        "xbias vdd 0 vdd i_cp i_amp i_atten i_ring i_buf i_cal bias" \
+        "xsink_cp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        "xsink_amp i_amp i_amp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        "xsink_ring i_ring i_ring 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        "xsink_buf i_buf i_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        "xsink_cal i_cal i_cal 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        "vcontrol vf 0 dc 1.2" \
+        "xatten vdd 0 vf vc i_atten atten"] "\n"]
+    append deck "\n.dc vcontrol 0.6 $vdd 0.005\n.control\nrun\n"
+    append deck "meas dc floor find v(vf) when v(xatten.vs)=v(xatten.voff)+0.05 rise=1\n"
     append deck "[spice::finish]\n.endc"
     set run [spice::run window $deck]
     set floor [spice::value $run floor]

@@ -28,7 +28,7 @@ proc spice::preamble {title} {
         ".include \"[environment SIGNOFF_HEADER]\"" \
         ".include \"[environment SIGNOFF_NETLIST]\"" \
         ".include \"[file join $root spice ankiro.spice]\"" \
-        ".option method=trap"] "\n"]
+        ".option method=trap klu"] "\n"]
 }
 
 # Runs a deck in the corner's folder. Any error line, abort or missing end of run stops the bench.

@@ -1,0 +1,61 @@
+# Ankiro
+
+Ankiro is an integer-N charge-pump PLL on SKY130 that turns a 50 MHz reference into eight clock phases at 600 to
+800 MHz (N = 12 to 16) for the receive samplers of several serial lanes. It runs from 1.8 V (5 % either way) over
+-40 to 125 C. A four-stage differential ring gives the eight phases directly, and a 4-bit capacitor bank on every
+ring node sets the band. The loop filter is followed by the noise-attenuating network of Maxim, Poorfard and Kao
+("A Sub-1.5° rms Phase-Noise Ring-Oscillator-Based Frequency Synthesizer", ISSCC paper 33.7, section on the
+noise-attenuating loop filter): an nfet_01v8_lvt source follower in deep n-well, a res_high_po divider of ratio 2 and
+an lvt diode offset, so the filter capacitor can be about half of what the loop would otherwise need.
+
+```
+ref_in -> refbuf -> pfd -> cp (+cpamp) -> lpf -> atten -> ring (+bank) -> phasebuf x8 -> phase[7:0]
+             |        ^       ^ icp[5:0]     ^ calforce      ^ band[3:0]        |
+             |        +---- swallow <- prescaler <----------------------------- phase[0]
+             +--> ref_clk (control logic)     meas_clk (ring / 4), div_clk
+```
+
+Every leaf cell is an xschem schematic in `schematic/`, drawn on the kit's symbols with junction areas and
+estimated wire loads. The level above the leaves is hand-written SPICE (`spice/ankiro.spice`).
+
+## Results
+
+RESULTS_TABLE
+
+## Ports of the top level
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply and ground |
+| ref_in | in | 50 MHz reference, AC coupled inside |
+| bias_en | in | bias on |
+| ring_en | in | ring tails on (low in standby) |
+| pump_en | in | pump T-switches closed (low in standby) |
+| clr | in | holds the phase detector cleared |
+| div_rst | in | synchronous restart of the divider |
+| fix4 | in | prescaler held at divide by 4 for counting the ring |
+| sel0, sel1 | in | calibration forcing of vf (01 V_lo, 10 V_hi, 00 released) |
+| band0 to band3 | in | band code, 15 fastest |
+| icp0 to icp5 | in | pump current code, Icp = (8 + code) x 1 uA |
+| nsel0 to nsel2 | in | N - 12 |
+| phase0 to phase7 | out | eight phases, 45 degrees apart, CMOS |
+| ref_clk | out | squared reference for the control logic |
+| div_clk | out | divided clock |
+| meas_clk | out | prescaler output, the ring divided by 4 or 5 |
+
+## Set-up and use
+
+The project needs the SKY130 kit in `$PDK_ROOT`, ngspice, xschem and tclsh, and the sign-off command `signoff`
+(installed on the design machines, see `signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed
+off. On a fresh machine two commands do all the set-up:
+
+```
+make loop     # netlists every schematic and runs the whole transistor loop at tt
+make check    # runs the tests, netlists every schematic and runs signoff on every configuration in signoff/
+```
+
+`.ci/run` calls `make check`. Block development benches are plain ngspice decks in `bench/blocks/`, run from the
+project root after `make netlist models`. `bench/dev/` holds the behavioural development deck and the stand-ins
+used to close the loop while swapping cells in, and is never used by a sign-off bench.
+
+Open items, every row of the specification not yet met or built, stand in `signoff/pending`.
