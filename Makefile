@@ -20,13 +20,12 @@ build/netlist/%.spice: schematic/%.sch
 	@test -s $@ && grep -q '^\.subckt $* ' $@
 
 # DEVELOPMENT MODEL HEADERS
-build/models/tt.spice: CORNER = tt 1.8 27
-build/models/ss.spice: CORNER = ss 1.71 125
-build/models/ff.spice: CORNER = ff 1.89 -40
-build/models/%.spice:
+build/models/tt.spice: CORNER = tt 1.8 27 nom
+build/models/ss.spice: CORNER = ss 1.71 125 high
+build/models/ff.spice: CORNER = ff 1.89 -40 low
+build/models/%.spice: bench/lib/models.tcl
 	@mkdir -p build/models
-	@set -- $(CORNER); printf '.lib %s %s\n.temp %s\n.param vdd=%s\n.include %s\n' \
-	  $(KITLIB) $$1 $$3 $$2 $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
+	tclsh bench/lib/models.tcl $(CORNER) > $@
 
 clean:
 	rm -rf build
