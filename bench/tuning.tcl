@@ -7,7 +7,7 @@ set vdd [dict get $corner vdd]
 puts "tuning at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C, cells from $env(SIGNOFF_NETLIST)"
 
 set window [oscillator::window]
-set voltages [oscillator::points $window 5]
+set voltages [oscillator::points $window 3]
 set bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set result [oscillator::sweep tuning $bands $voltages]
 set curves [dict get $result curves]

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval oscillator {
-    variable settle 10e-9     ;# skipped before counting, s
-    variable span 30e-9       ;# counted, s
+    variable settle 5e-9      ;# skipped before counting, s
+    variable span 15e-9       ;# counted, s
     variable step 20e-12      ;# at most 1/50 of the fastest period
 }
 
