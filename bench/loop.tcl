@@ -5,7 +5,10 @@ source [file join [file dirname [info script]] lib loop.tcl]
 set corner [spice::corner]
 set vdd [dict get $corner vdd]
 set folder [dict get $corner folder]
-set n 16
+# A development run may set its own N before sourcing this file
+if {![info exists n]} {
+    set n 16
+}
 set target [expr {$n / $loop::period}]
 set run_length 3e-6
 set phase_error 1e-9

@@ -1,17 +1,22 @@
 # Development aid: the loop bench with behavioural stand-ins for every cell not named on the command line.
-# tclsh bench/dev/swap.tcl [CORNER] [CELL ...]
+# tclsh bench/dev/swap.tcl CORNER N CELL ...   (all for every cell)
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set cells {bias refbuf pfd cp cpamp lpf calforce atten ring phasebuf prescaler swallow}
 set corner [lindex $argv 0]
-set swapped [lrange $argv 1 end]
+set n [lindex $argv 1]
+set swapped [lrange $argv 2 end]
+if {$swapped eq "all"} {
+    set swapped $cells
+}
 foreach cell $swapped {
     if {$cell ni $cells} {
         error "no cell $cell"
     }
 }
 set conditions [dict get {tt {tt 1.8 27} ss {ss 1.71 125} ff {ff 1.89 -40}} $corner]
-set name [expr {[llength $swapped] ? [join $swapped +] : "behavioural"}]
+set name [expr {[llength $swapped] == 12 ? "transistors" : [llength $swapped] ? [join $swapped +] : "behavioural"}]
+append name .n$n
 set folder [file join $root build dev swap $corner $name]
 file mkdir $folder
 

@@ -1,0 +1,43 @@
+# Closing the loop
+
+## Method
+
+The loop was first closed with behavioural stand-ins of every cell (`bench/dev/stand_ins.spice`), each with the
+cell's own ports. The development driver `bench/dev/swap.tcl CORNER N CELL ...` runs the sign-off loop bench
+(`bench/loop.tcl`) with the named cells on transistors and the rest behavioural, so cells were swapped in a few at a
+time. The stand-ins are an ideal phase integrator for the ring, a linear map with the Cp2 pole for atten, XSPICE
+flip-flops for the phase detector and dividers, a behavioural pump current, and ideal bias sources. Only N = 16 is
+served by the stand-in divider.
+
+Each run presets the band and vf for N times 50 MHz, applies a 1 ns phase error by letting exactly one reference
+edge through the cleared phase detector 1 ns ahead of the second divider edge, and runs 3 us with trap and a 25 ps
+maximum step. Figures are over the last 10 reference cycles.
+
+## Swap sequence at tt
+
+| Cells on transistors | N | Lock wander (ps) | Frequency error (ppm) | Power (mW) | CPU of the 3 us run (s) |
+|---|---|---|---|---|---|
+| none (stand-ins) | 16 | 1.5 | 0.31 | 0.11 | 167 |
+| lpf, cpamp, calforce | 16 | 3.2 | 0.08 | 0.25 | 621 |
+| lpf, cpamp, calforce, phasebuf | 16 | 2.4 | 1.4 | 3.77 | 1709 |
+
+All rows come from `bench/dev/swap.tcl` on the schematics at tt. Power counts only what the transistor cells
+draw from vdd, since the stand-ins take their currents from ideal sources.
+
+## Failures met
+
+- **Stand-in ring did not start.** The phase integrator had no DC path, so the operating point was singular, and
+  with a large resistor across it the operating point put 10^20 cycles on it. The integrator current is now
+  switched on just after time zero and the resistor only gives the node a DC path.
+- **Initial condition on a source-driven node.** An `.ic` on a ring node that a behavioural source drove directly
+  stalled the first time step. The stand-in ring nodes now sit behind 1 kOhm and 20 fF, as the transistor ring's
+  do.
+- **Window run did not converge.** The filter window sweep first carried the whole oscillator path, and its DC
+  sweep did not converge with the phase buffers in it. The window deck now holds the bias and the attenuator
+  alone, which is all the floor depends on.
+- **Swapped cells not used.** The first swap runs included the stand-in of a cell ahead of its transistor netlist,
+  and ngspice keeps the first definition of a subcircuit, so the stand-in ran. The driver now cuts the stand-in of
+  every swapped cell out of the file.
+- **Ring too slow with its real loads.** The ring was first sized with 5 fF of phase buffer load a node. The real
+  buffer presents about 14 fF at the ring's low common mode, and with the buffers, the prescaler and the dummy
+  clock loads in the tuning bench band 15 reached only 770 MHz at tt. See `doc/notes/ring.md` for the rework.
