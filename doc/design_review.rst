@@ -146,3 +146,69 @@ Cases from the second reading
      - Add post-trim drift to the gain budget and compensate the unit current against the measured Kvco drift.
        Check bandwidth and phase margin with codes trimmed at the opposite temperature.
      - Not built yet (pending as case-trim-drift). The bias bench records the current against temperature.
+
+Review of the calforce buffer
+-----------------------------
+
+The calforce cell as built drives vf from the selected tap through a single-stage OTA of 80 uA tail (row C1). It was
+reviewed by hand against the window, the calibration slots and the trim budget of the plan at the corners and
+crossings. Settling away from tt is scaled from the 1.32 us figure at tt, which fits an OTA output resistance of about
+1.6 kOhm in series with R and C1 (time constant 0.69 us). The scaling takes R and C1 10 % high and lets the OTA
+transconductance follow 1/R through the constant-gm bias. Leakage when released (14.5 pA at worst, against the 9.9 nA
+that 30 mV in 100 us on 33 pF allows) and the charge left on C1 at release (under 3 mV) gave no finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - calforce forces only V_lo (sel = 01) and V_hi (sel = 10), and both 00 and 11 release, so nothing holds vf at
+       V_mid for the band search. From reset with vf at 0 V every band runs at its bottom. The search then keeps the
+       band whose bottom is nearest 8N, or ends at band 15 and sets no_band. After lost or a write to N the search
+       runs wherever vf stands, for example at V_hi after calibration.
+     - high
+     - Use sel = 11 to force a V_mid tap, held through the band search. Budget its settling from 0 V on the real
+       filter, about 1.55 us to 10 mV at tt and 1.86 us at ss, 125 C, 1.71 V.
+     - calforce block bench with sel = 11 from vf = 0 V on the real filter, and a logic bench case that starts the
+       search with vf at 0 V and at V_hi. Neither is built yet.
+   * - F2
+     - At ss, -40 C, 1.71 V the plan's window is 1.18 to 1.46 V and V_mid is 1.32 V. Taps placed as designed at
+       floor + 0.14 V and floor + 0.33 V give V_lo = 1.32 V and V_hi = 1.51 V, 0.05 V above the ceiling. With the
+       placement measured at tt (V_lo at floor + 0.20 V) they are 1.38 and 1.57 V, so the secant lies wholly above
+       V_mid and the OTA output is 0.14 V from VDD. Where the window is wider than 0.66 V, V_mid lies above V_hi
+       instead. The 7 % secant term assumed taps that bracket the lock point.
+     - high
+     - Centre the taps on V_mid, taken as the midpoint of the floor replica and a VDD - 0.25 V reference, two units
+       either side. At the tt unit this keeps both taps 0.045 V inside the 0.28 V window. Rescale the replica to the
+       drawn atten (W = 40 um, nf = 4 at about 50 uA), because it now runs at 0.4 of its intended current density.
+     - calforce block bench at ss -40 C 1.71 V, ff 125 C 1.71 V and ff -40 C 1.89 V, printing V_lo and V_hi against
+       the floor and ceiling that the tuning bench finds at the same corner. The crossing runs are
+       ``make crossings``. A project row on the tap placement is not built yet.
+   * - F3
+     - The count difference is Kvco x (V_hi - V_lo) x 2.56 us / 4. At 600 MHz (Kvco 150 MHz/V) with the ff step of
+       0.154 V it is 14.8 counts, so 2 counts is 13.5 % and the trim sum is 13.5 + 1.1 (DAC at code 39) + 7 + 1 =
+       22.6 %, over the 22 % allowed. At tt and 600 MHz it is 17.6 counts and 20.7 %. The plan's 24 counts hold only
+       at 800 MHz with the design step.
+     - high
+     - Count over 192 reference cycles at each tap (22.2 counts at worst, 9.0 %, sum 18.1 %). This adds 2.56 us to
+       calibration and fits the cold-lock time only with the fix of F4. Resolving the window ends with the eight ring
+       phases is the alternative.
+     - Model bench bandwidth rows at ff with N = 12, using the code that the logic computes, and a logic bench case
+       with a count difference of 15. Not built yet (model and logic benches pending).
+   * - F4
+     - The Kvco slot of 2.9 us leaves 0.34 us after 2.56 us of counting, while vf settles on the real filter in
+       1.32 us at tt and about 1.74 us at ss, 125 C, 1.71 V. Kept at 2.9 us, vf is still 8 mV short when the V_hi
+       count starts, and the mean errors of 2.2 mV and 1.1 mV on the two counts make the difference read 1.8 % low,
+       a term missing from the trim budget. Lengthened slots give cold lock at 17.0 us (tt) and 17.8 us (ss). With
+       the V_mid precharge of F1 and the count of F3 it reaches 21.1 us at tt and 22.2 us at ss.
+     - high
+     - Drive the node between R and C1 from the OTA through a second T-switch while forcing, with feedback still
+       taken from vf, so the filter settles as the lumped bench does (0.38 us at tt). lpf gains a port for that node,
+       and the new switch joins the standby leakage budget. With F1, F3 and this fix cold lock is about 18.3 us at tt.
+     - ``bench/blocks/calforce_lpf.sp`` at tt, ss 125 C 1.71 V and ff -40 C 1.89 V, feeding its settling time to the
+       cold_lock row of the model bench. The corner runs and the model bench are not built yet (pending).
