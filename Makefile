@@ -51,3 +51,17 @@ loop: setup netlist
 
 tuning: setup netlist
 	signoff sim signoff/ankiro.toml tuning --corner tt
+
+# RUNS OUTSIDE CI, RECORDED IN doc/notes
+# Tuning window at the narrowest crossing of the specification's ranges: ss, -40 C, 1.71 V
+crossings: setup netlist
+	signoff sim signoff/ankiro.toml tuning --corner ss --at temp=-40
+
+# Loop filter and nominal pump current from the Kvco that the tuning bench measures at tt
+sizing: tuning
+	python3 -m model.size_loop --kvco $$(sed -n 's/^kvco_800_mhz_per_v = //p' build/signoff/ankiro.sim.tuning/spec/tuning/tt/command.log)
+
+# Datasheet plots from the last tuning and loop runs at tt (generated files, committed with this rule)
+plots:
+	python3 doc/plots.py tuning build/signoff/ankiro.sim.tuning/spec/tuning/tt/tuning_curves.csv doc/tuning_tt.png "schematic, tt, tuning bench"
+	python3 doc/plots.py lock build/signoff/ankiro.sim.loop/spec/loop/tt/lock_transient.csv doc/lock_tt.png "schematic, tt, loop bench"

@@ -12,7 +12,8 @@ if {![info exists n]} {
 set target [expr {$n / $loop::period}]
 set run_length 3e-6
 set phase_error 1e-9
-set codes [dict create icp 30 nsel [expr {$n - 12}]]
+# icp 26 (34 uA) is the nominal code that model/size_loop.py gives for the 221 MHz/V the tuning bench measures at tt
+set codes [dict create icp 26 nsel [expr {$n - 12}]]
 puts "loop at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C, cells from $env(SIGNOFF_NETLIST)"
 
 # PRESET

@@ -45,13 +45,16 @@ proc loop::deck {title codes vf delay clear stop} {
         "rclear clear_source clr 50" \
         "vreset reset_source 0 pwl(0 {vdd} $release {vdd} [expr {$release + $edge}] 0)" \
         "rreset reset_source div_rst 50" \
-        "xpll vdd 0 ref_in vdd vdd vdd clr div_rst 0 0 0 [join $pins] " \
+        "* the ring starts from standby, where its own kick device holds p0 high" \
+        "vring_en enable_source 0 pwl(0 0 1n 0 [expr {1e-9 + $edge}] {vdd})" \
+        "rring_en enable_source ring_en 50" \
+        "xpll vdd 0 ref_in vdd ring_en vdd clr div_rst 0 0 0 [join $pins] " \
         "+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 ref_clk div_clk meas_clk ankiro" \
         "cload0 phase0 0 50f" "cload1 phase1 0 50f" "cload2 phase2 0 50f" "cload3 phase3 0 50f" \
         "cload4 phase4 0 50f" "cload5 phase5 0 50f" "cload6 phase6 0 50f" "cload7 phase7 0 50f" \
         "* clock pins of the control logic" \
         "cref_clk ref_clk 0 10f" "cdiv_clk div_clk 0 10f" "cmeas_clk meas_clk 0 10f" \
-        ".ic v(xpll.vf)=$vf v(xpll.xoscillator.p0)=0.5 v(xpll.xoscillator.n0)=0.1" \
+        ".ic v(xpll.vf)=$vf" \
         ".save [join $probes]" \
         ".control" \
         "set wr_singlescale" \

@@ -28,12 +28,14 @@ proc oscillator::circuit {vdd} {
         "xsink_cal i_cal i_cal 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
         "vcontrol vf 0 dc 1.2" \
         "vband0 band0 0 dc 0" "vband1 band1 0 dc 0" "vband2 band2 0 dc 0" "vband3 band3 0 dc 0" \
-        "xoscillator vdd 0 vf band0 band1 band2 band3 vdd i_atten i_ring i_buf 0 vdd" \
+        "* the ring starts from standby, where its own kick device holds p0 high, as it does on the chip" \
+        "vring_en enable_source 0 pwl(0 0 1n 0 1.1n {vdd})" \
+        "rring_en enable_source ring_en 50" \
+        "xoscillator vdd 0 vf band0 band1 band2 band3 ring_en i_atten i_ring i_buf 0 vdd" \
         "+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 meas_clk ankiro_oscillator" \
         "cload0 phase0 0 50f" "cload1 phase1 0 50f" "cload2 phase2 0 50f" "cload3 phase3 0 50f" \
         "cload4 phase4 0 50f" "cload5 phase5 0 50f" "cload6 phase6 0 50f" "cload7 phase7 0 50f" \
-        "cmeas meas_clk 0 10f" \
-        ".ic v(xoscillator.p0)=0.5 v(xoscillator.n0)=0.1"] "\n"]
+        "cmeas meas_clk 0 10f"] "\n"]
 }
 
 # WINDOW

@@ -28,7 +28,8 @@ proc spice::preamble {title} {
         ".include \"[environment SIGNOFF_HEADER]\"" \
         ".include \"[environment SIGNOFF_NETLIST]\"" \
         ".include \"[file join $root spice ankiro.spice]\"" \
-        ".option method=trap klu"] "\n"]
+        "* reltol 3e-3 in place of 1e-3 moved the 21st edge of a 40 ns oscillator run by 0.4 ps and saves about a third of the CPU time" \
+        ".option method=trap klu reltol=3e-3"] "\n"]
 }
 
 # Runs a deck in the corner's folder. Any error line, abort or missing end of run stops the bench.
