@@ -53,3 +53,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=Cp2 model=cap_mim_m3_1 W=31 
 T {1.9 pF, pole 37 MHz on Rd1 || Rd2} 230 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 220 0 0 {name=l23 lab=vc}
 C {lab_pin.sym} 200 280 0 0 {name=l24 lab=vss}
+C {capa.sym} -1400 -400 0 0 {name=Cw_vc m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -430 0 0 {name=lw_vc_a lab=vc}
+C {lab_pin.sym} -1400 -370 0 0 {name=lw_vc_b lab=vss}
+T {wire-load estimates} -1480 -480 0 0 0.3 0.3 {}

@@ -122,3 +122,22 @@ C {lab_pin.sym} 1320 270 0 0 {name=l66 lab=pb}
 C {lab_pin.sym} 1280 300 0 0 {name=l67 lab=st}
 C {lab_pin.sym} 1320 300 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} 1320 330 0 0 {name=l69 lab=vss}
+C {capa.sym} -1400 -400 0 0 {name=Cw_i_cp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -430 0 0 {name=lw_i_cp_a lab=i_cp}
+C {lab_pin.sym} -1400 -370 0 0 {name=lw_i_cp_b lab=vss}
+C {capa.sym} -1400 -280 0 0 {name=Cw_i_amp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -310 0 0 {name=lw_i_amp_a lab=i_amp}
+C {lab_pin.sym} -1400 -250 0 0 {name=lw_i_amp_b lab=vss}
+C {capa.sym} -1400 -160 0 0 {name=Cw_i_atten m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -190 0 0 {name=lw_i_atten_a lab=i_atten}
+C {lab_pin.sym} -1400 -130 0 0 {name=lw_i_atten_b lab=vss}
+C {capa.sym} -1400 -40 0 0 {name=Cw_i_ring m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -70 0 0 {name=lw_i_ring_a lab=i_ring}
+C {lab_pin.sym} -1400 -10 0 0 {name=lw_i_ring_b lab=vss}
+C {capa.sym} -1400 80 0 0 {name=Cw_i_buf m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 50 0 0 {name=lw_i_buf_a lab=i_buf}
+C {lab_pin.sym} -1400 110 0 0 {name=lw_i_buf_b lab=vss}
+C {capa.sym} -1400 200 0 0 {name=Cw_i_cal m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 170 0 0 {name=lw_i_cal_a lab=i_cal}
+C {lab_pin.sym} -1400 230 0 0 {name=lw_i_cal_b lab=vss}
+T {wire-load estimates} -1480 -480 0 0 0.3 0.3 {}

@@ -439,3 +439,7 @@ C {lab_pin.sym} 3120 270 0 1 {name=l90d lab=midd}
 C {lab_pin.sym} 3080 300 0 0 {name=l90g lab=enb}
 C {lab_pin.sym} 3120 330 0 1 {name=l90s lab=vdum}
 C {lab_pin.sym} 3120 300 0 1 {name=l90b lab=vss}
+C {capa.sym} -1400 -400 0 0 {name=Cw_vf m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -430 0 0 {name=lw_vf_a lab=vf}
+C {lab_pin.sym} -1400 -370 0 0 {name=lw_vf_b lab=vss}
+T {wire-load estimates} -1480 -480 0 0 0.3 0.3 {}

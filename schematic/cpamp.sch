@@ -74,3 +74,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CD model=cap_mim_m3_1 W=29.7 L
 C {lab_pin.sym} 900 -30 0 0 {name=p43 lab=vdum}
 C {lab_pin.sym} 900 30 0 0 {name=p44 lab=vss}
 T {5.4 pF, absorbs pump dumps} 930 -10 0 0 0.2 0.2 {}
+C {capa.sym} -1400 -400 0 0 {name=Cw_vdum m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -430 0 0 {name=lw_vdum_a lab=vdum}
+C {lab_pin.sym} -1400 -370 0 0 {name=lw_vdum_b lab=vss}
+T {wire-load estimates} -1480 -480 0 0 0.3 0.3 {}

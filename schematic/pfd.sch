@@ -99,3 +99,16 @@ C {lab_pin.sym} 890 440 0 1 {name=p61 lab=dnb}
 C {sky130_stdcells/inv_1.sym} 850 640 0 0 {name=xdnk2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 810 640 0 0 {name=p62 lab=dnb}
 C {lab_pin.sym} 890 640 0 1 {name=p63 lab=dn}
+C {capa.sym} -1400 -400 0 0 {name=Cw_up m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -430 0 0 {name=lw_up_a lab=up}
+C {lab_pin.sym} -1400 -370 0 0 {name=lw_up_b lab=vss}
+C {capa.sym} -1400 -280 0 0 {name=Cw_upb m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -310 0 0 {name=lw_upb_a lab=upb}
+C {lab_pin.sym} -1400 -250 0 0 {name=lw_upb_b lab=vss}
+C {capa.sym} -1400 -160 0 0 {name=Cw_dn m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -190 0 0 {name=lw_dn_a lab=dn}
+C {lab_pin.sym} -1400 -130 0 0 {name=lw_dn_b lab=vss}
+C {capa.sym} -1400 -40 0 0 {name=Cw_dnb m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -70 0 0 {name=lw_dnb_a lab=dnb}
+C {lab_pin.sym} -1400 -10 0 0 {name=lw_dnb_b lab=vss}
+T {wire-load estimates} -1480 -480 0 0 0.3 0.3 {}

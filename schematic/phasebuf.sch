@@ -98,3 +98,7 @@ C {lab_pin.sym} 1620 -130 0 0 {name=l52 lab=out}
 C {lab_pin.sym} 1580 -100 0 0 {name=l53 lab=n}
 C {lab_pin.sym} 1620 -70 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1620 -100 0 0 {name=l55 lab=vss}
+C {capa.sym} -1400 -400 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -430 0 0 {name=lw_out_a lab=out}
+C {lab_pin.sym} -1400 -370 0 0 {name=lw_out_b lab=vss}
+T {wire-load estimates} -1480 -480 0 0 0.3 0.3 {}

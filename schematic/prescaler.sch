@@ -275,3 +275,7 @@ C {lab_pin.sym} 920 1970 0 1 {name=l43d lab=out}
 C {lab_pin.sym} 880 2000 0 0 {name=l43g lab=q1b}
 C {lab_pin.sym} 920 2030 0 1 {name=l43s lab=vss}
 C {lab_pin.sym} 920 2000 0 1 {name=l43b lab=vss}
+C {capa.sym} -1400 -400 0 0 {name=Cw_out m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -430 0 0 {name=lw_out_a lab=out}
+C {lab_pin.sym} -1400 -370 0 0 {name=lw_out_b lab=vss}
+T {wire-load estimates} -1480 -480 0 0 0.3 0.3 {}

@@ -51,3 +51,7 @@ C {lab_pin.sym} 820 -130 0 0 {name=l22 lab=out}
 C {lab_pin.sym} 780 -100 0 0 {name=l23 lab=y2}
 C {lab_pin.sym} 820 -100 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 820 -70 0 0 {name=l25 lab=vss}
+C {capa.sym} -1400 -400 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -430 0 0 {name=lw_out_a lab=out}
+C {lab_pin.sym} -1400 -370 0 0 {name=lw_out_b lab=vss}
+T {wire-load estimates} -1480 -480 0 0 0.3 0.3 {}

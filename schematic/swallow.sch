@@ -84,3 +84,10 @@ C {sky130_stdcells/buf_2.sym} 1200 350 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VP
 T {isolates c1 from 10 fF load} 1160 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1160 350 0 0 {name=l13a lab=c1}
 C {lab_pin.sym} 1240 350 0 1 {name=l13x lab=out}
+C {capa.sym} -1400 -400 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -430 0 0 {name=lw_out_a lab=out}
+C {lab_pin.sym} -1400 -370 0 0 {name=lw_out_b lab=vss}
+C {capa.sym} -1400 -280 0 0 {name=Cw_mc m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -310 0 0 {name=lw_mc_a lab=mc}
+C {lab_pin.sym} -1400 -250 0 0 {name=lw_mc_b lab=vss}
+T {wire-load estimates} -1480 -480 0 0 0.3 0.3 {}

@@ -21,7 +21,7 @@ Xd_atten d_atten d_atten 0 0 sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1
 Vm_ring i_ring d_ring 0
 Xd_ring d_ring d_ring 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 Vm_buf i_buf d_buf 0
-Xd_buf d_buf d_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=8 m=8
+Xd_buf d_buf d_buf 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8
 Vm_cal i_cal d_cal 0
 Xd_cal d_cal d_cal 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 

@@ -11,7 +11,7 @@ Xd_cp cp cp 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1
 Xd_amp amp amp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 Xd_atten atten atten 0 0 sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1
 Xd_ring ring ring 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
-Xd_buf buf buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=8 m=8
+Xd_buf buf buf 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8
 Xd_cal cal cal 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 .ends
 
