@@ -61,7 +61,8 @@ crossings: setup netlist
 sizing: tuning
 	python3 -m model.size_loop --kvco $$(sed -n 's/^kvco_800_mhz_per_v = //p' build/signoff/ankiro.sim.tuning/spec/tuning/tt/command.log)
 
-# Datasheet plots from the last tuning and loop runs at tt (generated files, committed with this rule)
+# Datasheet plots from the tuning and loop runs at tt of the last make check (generated files, committed with this rule)
+RUNS ?= build/signoff/ankiro/spec
 plots:
-	python3 doc/plots.py tuning build/signoff/ankiro.sim.tuning/spec/tuning/tt/tuning_curves.csv doc/tuning_tt.png "schematic, tt, tuning bench"
-	python3 doc/plots.py lock build/signoff/ankiro.sim.loop/spec/loop/tt/lock_transient.csv doc/lock_tt.png "schematic, tt, loop bench"
+	python3 doc/plots.py tuning $(RUNS)/tuning/tt/tuning_curves.csv doc/tuning_tt.png "schematic, tt, tuning bench"
+	python3 doc/plots.py lock $(RUNS)/loop/tt/lock_transient.csv doc/lock_tt.png "schematic, tt, loop bench"

@@ -28,7 +28,7 @@ def tuning(source, target, label):
     figure, axes = pyplot.subplots(figsize=(6, 4.2), dpi=100)
     for band, points in sorted(bands.items()):
         volts, megahertz = zip(*sorted(points))
-        axes.plot(volts, megahertz, marker=".", linewidth=1, label=str(band))
+        axes.plot(volts, megahertz, marker=".", linewidth=1, label=str(band), color=pyplot.cm.viridis(band / 15))
     axes.axhspan(600, 800, color="0.92", zorder=0)
     axes.set_xlabel("vf (V), across the filter window")
     axes.set_ylabel("phase 0 frequency (MHz)")

@@ -16,7 +16,19 @@ ref_in -> refbuf -> pfd -> cp (+cpamp) -> lpf -> atten -> ring (+bank) -> phaseb
 ```
 
 Every leaf cell is an xschem schematic in `schematic/`, drawn on the kit's symbols with junction areas and
-estimated wire loads. The level above the leaves is hand-written SPICE (`spice/ankiro.spice`).
+estimated wire loads (ideal capacitors named Cw_NET, to be dropped once the cell is drawn). The level above the
+leaves is hand-written SPICE (`spice/ankiro.spice`), and so is the copy of the prescaler's clock input inverter that
+loads phases 1 to 7. Design notes for each cell, with the failures met and their fixes, are in `doc/notes/`.
+
+The loop was sized by `model/size_loop.py` from the oscillator gain that the tuning bench measures at tt
+(221 MHz/V at 800 MHz) and the Cp2 pole that the attenuator bench measures (26.7 MHz). With R = 20 kOhm,
+C1 = 32 pF and C2 = 0.9 pF the nominal pump code is 26 (34 uA), which gives a 2.42 MHz bandwidth and 62.8 degrees of
+phase margin at N = 16, and 1.80 to 3.21 MHz with at least 60.6 degrees over the 0.78 to 1.25 gain spread (model,
+`make sizing`).
+
+The control logic is not built yet. Its lock detector will Gray-code the div_clk window counter and capture it on
+the falling reference edge, half a period away from the edges that a locked loop aligns, because a binary count
+read while it changes can set lost on a healthy loop. The logic bench will sweep the div_clk delay with jitter.
 
 ## Results
 

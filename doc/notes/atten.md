@@ -79,3 +79,12 @@ and 51 uA in the divider.
   is 20 MHz, below 25 MHz, while the Rd1 parallel Rd2 value stays near 29 MHz. A smaller
   Cp2 would push the tt value on Rd1 parallel Rd2 above 40 MHz. The loop design should
   take the measured 20 to 36 MHz range.
+
+## Window at the narrowest crossing
+
+The sign-off tuning bench was run once outside CI at ss, -40 C, 1.71 V with resistors and capacitors high
+(`make crossings`, schematic, with the reworked ring and all its real loads). It found the window from 1.114 V to
+1.460 V, 0.346 V wide against the 0.28 V that the band plan needs. Over it the sixteen bands span 306 to 950 MHz
+with at least 35.8 % overlap between neighbours (bands 14 and 15 are the narrowest), and 800 MHz falls in band 14
+at vf = 1.301 V. The local Kvco there is 392 MHz/V, about 1.8 times that at tt, which the trim has to absorb. At tt
+the same bench gives a window of 0.977 V to 1.550 V (0.573 V).

@@ -21,8 +21,15 @@ maximum step. Figures are over the last 10 reference cycles.
 | lpf, cpamp, calforce | 16 | 3.2 | 0.08 | 0.25 | 621 |
 | lpf, cpamp, calforce, phasebuf | 16 | 2.4 | 1.4 | 3.77 | 1709 |
 
-All rows come from `bench/dev/swap.tcl` on the schematics at tt. Power counts only what the transistor cells
-draw from vdd, since the stand-ins take their currents from ideal sources.
+All rows come from `bench/dev/swap.tcl` on the schematics at tt with ngspice's default reltol of 1e-3. Power counts
+only what the transistor cells draw from vdd, since the stand-ins take their currents from ideal sources.
+
+The first run with every cell on transistors (N = 14, the ring before its rework, which could not reach 800 MHz)
+was stopped after more than 60 minutes of CPU without finishing its 3 us. The phase buffers alone had taken the run
+from 10 to 28 minutes, because sixteen sharp output edges a ring cycle keep the time step short. Two changes
+followed. The bench decks now use reltol 3e-3, which moved the 21st edge of a 40 ns oscillator run by 0.4 ps and
+took about a third off the CPU time, and KLU. The loop bench's own figures at tt, with its CPU time, are in the
+README.
 
 ## Failures met
 
@@ -38,6 +45,10 @@ draw from vdd, since the stand-ins take their currents from ideal sources.
 - **Swapped cells not used.** The first swap runs included the stand-in of a cell ahead of its transistor netlist,
   and ngspice keeps the first definition of a subcircuit, so the stand-in ran. The driver now cuts the stand-in of
   every swapped cell out of the file.
+- **Operating point at ff.** With an initial condition kicking the ring nodes, the tuning run at ff spent minutes
+  in the transient operating point. The benches now start the ring from standby, as the chip does: ring_en is low at
+  time zero, so the ring's own kick device holds p0 high and the operating point is well defined, and ring_en rises
+  at 1 ns.
 - **Ring too slow with its real loads.** The ring was first sized with 5 fF of phase buffer load a node. The real
   buffer presents about 14 fF at the ring's low common mode, and with the buffers, the prescaler and the dummy
   clock loads in the tuning bench band 15 reached only 770 MHz at tt. See `doc/notes/ring.md` for the rework.
