@@ -32,7 +32,40 @@ read while it changes can set lost on a healthy loop. The logic bench will sweep
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematics (no cell is drawn yet) and come from the sign-off benches as run by
+`make check` (`signoff run signoff/ankiro.toml`). Rows of the specification that are not built or not met yet stand
+in `signoff/pending` with their reasons.
+
+| Figure | Limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | Run |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 at the window floor | at most 600 MHz | 460 MHz | 353 MHz | not measured (1) | tuning bench |
+| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1208 MHz | 1025 MHz | not measured (1) | tuning bench |
+| Least overlap of adjacent bands | at least 20 % | 48.7 % | 35.2 % | not measured (1) | tuning bench |
+| Filter window (floor to ceiling) | | 0.977 to 1.550 V | 0.875 to 1.460 V | | tuning bench |
+| Kvco from vf at 800 MHz | | 221 MHz/V (band 10) | 193 MHz/V (band 13) | | tuning bench |
+| Lock wander, last 10 reference cycles, N = 16 | at most 20 ps | 272 ps (missed) | 18.3 ps | not run (2) | loop bench |
+| Output frequency error, last 10 reference cycles | at most 100 ppm | 384 ppm (missed) | 120 ppm (missed) | not run (2) | loop bench |
+| Supply power at 800 MHz in lock | at most 14 mW | 6.43 mW | 5.81 mW | | loop bench |
+| Static phase error (stretch) | at most 100 ps | 0.9 ps | 66 ps | | loop bench |
+| CPU time of the 3 us transistor run | | 3239 s | 3008 s | | loop bench |
+
+(1) At ff the ring's replica loop does not hold the load bias steady, so the tuning curves are erratic and the
+tuning run did not finish within its time limit. This is open in `signoff/pending`.
+
+(2) At ff the loop bench stops in its preset search, because the band's tuning curve does not rise steadily.
+
+The whole loop on transistors holds its mean phase at tt (static phase error 0.9 ps) but does not meet the lock
+rows. The ring's replica bias loop oscillates, so the ring period swings from 1.14 ns to 1.44 ns and back every
+8 ns or so, and the divided edges wander by 272 ps peak to peak. The tuning bench counts many cycles and does not
+see this. Stabilising that loop is the next step on the ring, and the lock rows stay open until then. The transistor
+run takes 54 minutes of CPU at tt, over the 20 minutes at which the two-run form of the loop bench is to be used.
+
+![Lock transient at tt](doc/lock_tt.png)
+
+At ss, -40 C, 1.71 V (outside CI, `make crossings`) the tuning bench finds a window of 0.346 V and 306 to 950 MHz
+with at least 35.8 % overlap.
+
+![Tuning curves at tt](doc/tuning_tt.png)
 
 ## Ports of the top level
 

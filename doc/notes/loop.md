@@ -28,8 +28,25 @@ The first run with every cell on transistors (N = 14, the ring before its rework
 was stopped after more than 60 minutes of CPU without finishing its 3 us. The phase buffers alone had taken the run
 from 10 to 28 minutes, because sixteen sharp output edges a ring cycle keep the time step short. Two changes
 followed. The bench decks now use reltol 3e-3, which moved the 21st edge of a 40 ns oscillator run by 0.4 ps and
-took about a third off the CPU time, and KLU. The loop bench's own figures at tt, with its CPU time, are in the
-README.
+took about a third off the CPU time, and KLU. ## Whole loop on transistors
+
+`make check` ran the loop bench with every cell on transistors at all three corners. The preset put band 10 at
+vf = 1.325 V for 800 MHz at tt. The loop pulled vf to 1.382 V within about 1 us and then held the mean phase (static
+phase error 0.9 ps), but the divided edges kept wandering by 272 ps peak to peak and the output frequency over the
+last 10 reference cycles was 384 ppm off. Over the last 400 ns the phase 0 period swings between 1.14 ns and 1.44 ns
+with a repeat of about 6.3 ring cycles, while vf moves by only a few millivolts. The ring's replica bias loop
+oscillates, which the tuning bench cannot see because it averages over many cycles. The 57 mV that vf had to move
+is the same effect, since the modulated ring runs slower on average than in the preset sweep.
+
+| Corner | Lock wander (ps) | Frequency error (ppm) | Power (mW) | CPU of the 3 us run (s) |
+|---|---|---|---|---|
+| tt | 272 | 384 | 6.43 | 3239 |
+| ss | 18.3 | 120 | 5.81 | 3008 |
+| ff | preset failed | | | |
+
+The reference frequency in the frequency error is taken from all reference buffer edges of the run. The first
+edges move while the AC-coupled buffer settles, which biases that figure by up to about 25 ppm; the next change to
+the bench takes it over the same window as the output.
 
 ## Failures met
 
