@@ -45,8 +45,9 @@ is the same effect, since the modulated ring runs slower on average than in the 
 | ff | preset failed | | | |
 
 The reference frequency in the frequency error is taken from all reference buffer edges of the run. The first
-edges move while the AC-coupled buffer settles, which biases that figure by up to about 25 ppm; the next change to
-the bench takes it over the same window as the output.
+edges move while the AC-coupled buffer settles, so the run reads 49.99935 MHz at tt and 49.99874 MHz at ss for an
+exact 50 MHz source, which biases the frequency error by up to 25 ppm. This stands in `signoff/pending` until the
+bench takes the reference over the same window as the output.
 
 ## Failures met
 
