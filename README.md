@@ -44,7 +44,7 @@ in `signoff/pending` with their reasons.
 | Filter window (floor to ceiling) | | 0.977 to 1.550 V | 0.875 to 1.460 V | | tuning bench |
 | Kvco from vf at 800 MHz | | 221 MHz/V (band 10) | 193 MHz/V (band 13) | | tuning bench |
 | Lock wander, last 10 reference cycles, N = 16 | at most 20 ps | 272 ps (missed) | 18.3 ps | not run (2) | loop bench |
-| Output frequency error, last 10 reference cycles | at most 100 ppm | 384 ppm (missed) | 120 ppm (missed) | not run (2) | loop bench |
+| Output frequency error, last 10 reference cycles | at most 100 ppm | 371 ppm (missed) | 95 ppm | not run (2) | loop bench (3) |
 | Supply power at 800 MHz in lock | at most 14 mW | 6.43 mW | 5.81 mW | | loop bench |
 | Static phase error (stretch) | at most 100 ps | 0.9 ps | 66 ps | | loop bench |
 | CPU time of the 3 us transistor run | | 3239 s | 3008 s | | loop bench |
@@ -53,6 +53,9 @@ in `signoff/pending` with their reasons.
 tuning run did not finish within its time limit. This is open in `signoff/pending`.
 
 (2) At ff the loop bench stops in its preset search, because the band's tuning curve does not rise steadily.
+
+(3) Recomputed from the same run's waveforms with the bench's present measurement, which takes the reference
+frequency over the same 10 cycles as the output (the run itself printed 384 and 120 ppm, see `doc/notes/loop.md`).
 
 The whole loop on transistors holds its mean phase at tt (static phase error 0.9 ps) but does not meet the lock
 rows. The ring's replica bias loop oscillates, so the ring period swings from 1.14 ns to 1.44 ns and back every

@@ -33,21 +33,24 @@ took about a third off the CPU time, and KLU. ## Whole loop on transistors
 `make check` ran the loop bench with every cell on transistors at all three corners. The preset put band 10 at
 vf = 1.325 V for 800 MHz at tt. The loop pulled vf to 1.382 V within about 1 us and then held the mean phase (static
 phase error 0.9 ps), but the divided edges kept wandering by 272 ps peak to peak and the output frequency over the
-last 10 reference cycles was 384 ppm off. Over the last 400 ns the phase 0 period swings between 1.14 ns and 1.44 ns
+last 10 reference cycles was 371 ppm off. Over the last 400 ns the phase 0 period swings between 1.14 ns and 1.44 ns
 with a repeat of about 6.3 ring cycles, while vf moves by only a few millivolts. The ring's replica bias loop
 oscillates, which the tuning bench cannot see because it averages over many cycles. The 57 mV that vf had to move
 is the same effect, since the modulated ring runs slower on average than in the preset sweep.
 
 | Corner | Lock wander (ps) | Frequency error (ppm) | Power (mW) | CPU of the 3 us run (s) |
 |---|---|---|---|---|
-| tt | 272 | 384 | 6.43 | 3239 |
-| ss | 18.3 | 120 | 5.81 | 3008 |
+| tt | 272 | 371 | 6.43 | 3239 |
+| ss | 18.3 | 95 | 5.81 | 3008 |
 | ff | preset failed | | | |
 
-The reference frequency in the frequency error is taken from all reference buffer edges of the run. The first
-edges move while the AC-coupled buffer settles, so the run reads 49.99935 MHz at tt and 49.99874 MHz at ss for an
-exact 50 MHz source, which biases the frequency error by up to 25 ppm. This stands in `signoff/pending` until the
-bench takes the reference over the same window as the output.
+## Reference over the wrong window
+
+The run above first took the reference frequency from every reference buffer edge of the 3 us. The first edges
+move while the AC-coupled buffer settles, so it read 49.99935 MHz at tt and 49.99874 MHz at ss for an exact 50 MHz
+source, and the frequency error came out at 384 and 120 ppm. The bench now counts the reference over the same 10
+cycles as the output. The frequency errors in the table were recomputed that way from the same run's waveforms
+(50.000000 MHz at tt, 49.999999 MHz at ss).
 
 ## Failures met
 
