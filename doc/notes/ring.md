@@ -294,3 +294,21 @@ schematic was drawn. The others come from the schematic benches named above.
 - Open point: if the narrowest span (band 0, 47 MHz at ss, -40 C) is compared with the
   largest step (79 MHz, band 14 to 15 at the same corner), the ratio is 0.6. Band by band
   the span is at least 1.25 times the step next to it at every corner run.
+
+## Period swing in the loop
+
+In the whole transistor loop at tt the phase 0 period swings from 1.14 ns to 1.44 ns with a repeat of about 6.3
+ring cycles (`doc/notes/loop.md`). The same swing shows in bench/blocks/ring_loaded.sp with an ideal source on vf
+(band 10, vf = 1.325 V, 80 ns, periods taken after 30 ns, schematic, tt): 1.16 ns to 1.47 ns, with vbn moving
+between 1.10 V and 1.29 V. Two development copies of the ring netlist were tried outside the schematic:
+
+| Change | Period range (ns) | vbn range (V) |
+|---|---|---|
+| none | 1.157 to 1.469 | 1.099 to 1.294 |
+| Miller capacitor Cc 7.5 times larger (22 um square) | 1.174 to 1.450 | 1.126 to 1.254 |
+| 2.9 pF from vbn to vss (38 um square) | 1.157 to 1.607 | 1.094 to 1.259 |
+
+Neither removes it, and vbn keeps moving by about 0.17 V with 2.9 pF on it, so the load bias is driven by a slow
+large-signal cycle rather than by coupling from the ring nodes. A second oscillation mode of the ring, beating with
+the wanted one, or a common-mode cycle through the tails are the next suspects. The tuning bench averages over many
+cycles and so does not show the swing. Until it is mended the lock rows stay open.
