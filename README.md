@@ -33,7 +33,7 @@ read while it changes can set lost on a healthy loop. The logic bench will sweep
 ## Results
 
 All figures are from the schematics (no cell is drawn yet) and come from the sign-off benches as run by
-`make check` (`signoff run signoff/ankiro.toml`). Rows of the specification that are not built or not met yet stand
+`make check` (`signoff run signoff/ankiro.toml`) on a clean clone of commit b322f13. Rows of the specification that are not built or not met yet stand
 in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | Run |
@@ -49,8 +49,8 @@ in `signoff/pending` with their reasons.
 | Static phase error (stretch) | at most 100 ps | 0.9 ps | 66 ps | | loop bench |
 | CPU time of the 3 us transistor run | | 3239 s | 3008 s | | loop bench |
 
-(1) At ff the ring's replica loop does not hold the load bias steady, so the tuning curves are erratic and the
-tuning run did not finish within its time limit. This is open in `signoff/pending`.
+(1) At ff the ring's load bias does not hold steady either, so the tuning curves are erratic and the tuning run
+did not finish within its time limit. This is open in `signoff/pending`.
 
 (2) At ff the loop bench stops in its preset search, because the band's tuning curve does not rise steadily.
 
@@ -58,9 +58,9 @@ tuning run did not finish within its time limit. This is open in `signoff/pendin
 frequency over the same 10 cycles as the output (the run itself printed 384 and 120 ppm, see `doc/notes/loop.md`).
 
 The whole loop on transistors holds its mean phase at tt (static phase error 0.9 ps) but does not meet the lock
-rows. The ring's replica bias loop oscillates, so the ring period swings from 1.14 ns to 1.44 ns and back every
-8 ns or so, and the divided edges wander by 272 ps peak to peak. The tuning bench counts many cycles and does not
-see this. Stabilising that loop is the next step on the ring, and the lock rows stay open until then. The transistor
+rows. The ring's load bias (vbn) moves by about 0.2 V in a slow cycle, so the ring period swings from 1.14 ns to
+1.44 ns and back every 8 ns or so, and the divided edges wander by 272 ps peak to peak. The tuning bench counts many cycles and does not
+see this. Finding and removing that cycle is the next step on the ring (`doc/notes/ring.md`), and the lock rows stay open until then. The transistor
 run takes 54 minutes of CPU at tt, over the 20 minutes at which the two-run form of the loop bench is to be used.
 
 ![Lock transient at tt](doc/lock_tt.png)
