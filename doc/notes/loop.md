@@ -34,9 +34,11 @@ took about a third off the CPU time, and KLU. ## Whole loop on transistors
 vf = 1.325 V for 800 MHz at tt. The loop pulled vf to 1.382 V within about 1 us and then held the mean phase (static
 phase error 0.9 ps), but the divided edges kept wandering by 272 ps peak to peak and the output frequency over the
 last 10 reference cycles was 371 ppm off. Over the last 400 ns the phase 0 period swings between 1.14 ns and 1.44 ns
-with a repeat of about 6.3 ring cycles, while vf moves by only a few millivolts. The ring's replica bias loop
-oscillates, which the tuning bench cannot see because it averages over many cycles. The 57 mV that vf had to move
-is the same effect, since the modulated ring runs slower on average than in the preset sweep.
+with a repeat of about 6.3 ring cycles, while vf moves by only a few millivolts. The same swing shows in the loaded
+ring bench with an ideal source on vf (`doc/notes/ring.md`), so it belongs to the ring and not to the loop. The
+tuning bench cannot see it because it averages over many cycles. vf also had to move 57 mV from its preset, so the
+ring runs slower on average in the loop than in the preset sweep. Whether the swing accounts for all of that was
+not checked.
 
 | Corner | Lock wander (ps) | Frequency error (ppm) | Power (mW) | CPU of the 3 us run (s) |
 |---|---|---|---|---|
