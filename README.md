@@ -58,8 +58,9 @@ did not finish within its time limit. This is open in `signoff/pending`.
 frequency over the same 10 cycles as the output (the run itself printed 384 and 120 ppm, see `doc/notes/loop.md`).
 
 The whole loop on transistors holds its mean phase at tt (static phase error 0.9 ps) but does not meet the lock
-rows. The ring's load bias (vbn) moves by about 0.2 V in a slow cycle, so the ring period swings from 1.14 ns to
-1.44 ns and back every 8 ns or so, and the divided edges wander by 272 ps peak to peak. The tuning bench counts many cycles and does not
+rows. The ring's replica bias loop does not hold the load bias (vbn) still: it moves by about 0.2 V in a slow
+cycle, so the ring period swings from 1.14 ns to 1.44 ns and back every 8 ns or so, and the divided edges wander by
+272 ps peak to peak. With vbn held by an ideal source the period is steady to 1 ps. The tuning bench counts many cycles and does not
 see this. Finding and removing that cycle is the next step on the ring (`doc/notes/ring.md`), and the lock rows stay open until then. The transistor
 run takes 54 minutes of CPU at tt, over the 20 minutes at which the two-run form of the loop bench is to be used.
 

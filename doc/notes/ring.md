@@ -307,8 +307,10 @@ between 1.10 V and 1.29 V. Two development copies of the ring netlist were tried
 | none | 1.157 to 1.469 | 1.099 to 1.294 |
 | Miller capacitor Cc 7.5 times larger (22 um square) | 1.174 to 1.450 | 1.126 to 1.254 |
 | 2.9 pF from vbn to vss (38 um square) | 1.157 to 1.607 | 1.094 to 1.259 |
+| vbn held at 1.2 V by an ideal source (diagnosis only) | 1.257 to 1.258 | 1.200 |
 
-Neither removes it, and vbn keeps moving by about 0.17 V with 2.9 pF on it, so the load bias is driven by a slow
-large-signal cycle rather than by coupling from the ring nodes. A second oscillation mode of the ring, beating with
-the wanted one, or a common-mode cycle through the tails are the next suspects. The tuning bench averages over many
-cycles and so does not show the swing. Until it is mended the lock rows stay open.
+The first two do not remove it, and vbn keeps moving by about 0.17 V with 2.9 pF on it. With vbn held still the
+period is steady to 1 ps, so the swing comes from the replica bias loop that drives vbn, not from the ring itself.
+That loop has to be made stable with the ring running (its compensation, or the way the tail bias it shares with
+the ring couples into it). The tuning bench averages over many cycles and so does not show the swing. Until it is
+mended the lock rows stay open.
