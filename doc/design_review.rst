@@ -94,8 +94,8 @@ Findings on the plan
        30-minute CI target.
      - medium
      - Record the loop bench CPU time at every corner and move to the two-run form where it passes 20 minutes.
-     - The loop bench prints ``loop_cpu_s`` and ``preset_cpu_s``. The whole transistor run took 3239 s at tt and
-       3008 s at ss (``doc/notes/loop.md`` and the README), so the two-run form is due (pending).
+     - The loop bench prints ``loop_cpu_s`` and ``preset_cpu_s``. The whole transistor run took 2330 to 3239 s at tt
+       and 2115 to 3008 s at ss (``doc/notes/loop.md`` and the README), so the two-run form is due (pending).
 
 Cases from the second reading
 -----------------------------

@@ -33,7 +33,8 @@ read while it changes can set lost on a healthy loop. The logic bench will sweep
 ## Results
 
 All figures are from the schematics (no cell is drawn yet) and come from the sign-off benches as run by
-`make check` (`signoff run signoff/ankiro.toml`) on a clean clone of commit b322f13. Rows of the specification that are not built or not met yet stand
+`make check` (`signoff run signoff/ankiro.toml`) on clean clones of commits b322f13 and 3e23a7c, which gave the
+same figures. The last of them ended SIGNOFF OPEN. Rows of the specification that are not built or not met yet stand
 in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | Run |
@@ -47,7 +48,7 @@ in `signoff/pending` with their reasons.
 | Output frequency error, last 10 reference cycles | at most 100 ppm | 371 ppm (missed) | 95 ppm | not run (2) | loop bench (3) |
 | Supply power at 800 MHz in lock | at most 14 mW | 6.43 mW | 5.81 mW | | loop bench |
 | Static phase error (stretch) | at most 100 ps | 0.9 ps | 66 ps | | loop bench |
-| CPU time of the 3 us transistor run | | 3239 s | 3008 s | | loop bench |
+| CPU time of the 3 us transistor run | | 2330 s | 2115 s | | loop bench (4) |
 
 (1) At ff the ring's load bias does not hold steady either, so the tuning curves are erratic and the tuning run
 did not finish within its time limit. This is open in `signoff/pending`.
@@ -55,14 +56,19 @@ did not finish within its time limit. This is open in `signoff/pending`.
 (2) At ff the loop bench stops in its preset search, because the band's tuning curve does not rise steadily.
 
 (3) Recomputed from the same run's waveforms with the bench's present measurement, which takes the reference
-frequency over the same 10 cycles as the output (the run itself printed 384 and 120 ppm, see `doc/notes/loop.md`).
+frequency over the same 10 cycles as the output (the b322f13 run printed 384 and 120 ppm, see `doc/notes/loop.md`);
+the 3e23a7c run printed these figures itself.
+
+(4) The 3e23a7c run on a lightly loaded machine. The b322f13 run, with other work on the machine, took 3239 s and
+3008 s.
 
 The whole loop on transistors holds its mean phase at tt (static phase error 0.9 ps) but does not meet the lock
 rows. The ring's replica bias loop does not hold the load bias (vbn) still: it moves by about 0.2 V in a slow
 cycle, so the ring period swings from 1.14 ns to 1.44 ns and back every 8 ns or so, and the divided edges wander by
 272 ps peak to peak. With vbn held by an ideal source the period is steady to 1 ps. The tuning bench counts many cycles and does not
 see this. Finding and removing that cycle is the next step on the ring (`doc/notes/ring.md`), and the lock rows stay open until then. The transistor
-run takes 54 minutes of CPU at tt, over the 20 minutes at which the two-run form of the loop bench is to be used.
+run takes 39 to 54 minutes of CPU at tt, over the 20 minutes at which the two-run form of the loop bench is to be
+used.
 
 ![Lock transient at tt](doc/lock_tt.png)
 

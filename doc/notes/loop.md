@@ -42,8 +42,8 @@ not checked.
 
 | Corner | Lock wander (ps) | Frequency error (ppm) | Power (mW) | CPU of the 3 us run (s) |
 |---|---|---|---|---|
-| tt | 272 | 371 | 6.43 | 3239 |
-| ss | 18.3 | 95 | 5.81 | 3008 |
+| tt | 272 | 371 | 6.43 | 3239 (2330 in the second run) |
+| ss | 18.3 | 95 | 5.81 | 3008 (2115 in the second run) |
 | ff | preset failed | | | |
 
 ## Reference over the wrong window
