@@ -18,14 +18,19 @@ proc oscillator::band_levels {band vdd} {
     return $levels
 }
 
+# The bias cell, with the named outputs, whose consumers are not in the deck, sunk into diodes like theirs.
+proc oscillator::bias {unused} {
+    set lines [list "xbias vdd 0 vdd i_cp i_amp i_atten i_ring i_buf i_cal bias"]
+    foreach output $unused {
+        lappend lines "xsink_$output i_$output i_$output 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1"
+    }
+    return [join $lines "\n"]
+}
+
 proc oscillator::circuit {vdd} {
     return [join [list \
         "vsupply vdd 0 {vdd}" \
-        "xbias vdd 0 vdd i_cp i_amp i_atten i_ring i_buf i_cal bias" \
-        "* unused bias outputs into their consumers' diodes" \
-        "xsink_cp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
-        "xsink_amp i_amp i_amp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
-        "xsink_cal i_cal i_cal 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        [bias {cp amp cal}] \
         "vcontrol vf 0 dc 1.2" \
         "vband0 band0 0 dc 0" "vband1 band1 0 dc 0" "vband2 band2 0 dc 0" "vband3 band3 0 dc 0" \
         "* the ring starts from standby, where its own kick device holds p0 high, as it does on the chip" \
@@ -47,12 +52,7 @@ proc oscillator::window {} {
     set deck [spice::preamble "Ankiro filter window"]
     append deck "\n" [join [list \
         "vsupply vdd 0 {vdd}" \
-        "xbias vdd 0 vdd i_cp i_amp i_atten i_ring i_buf i_cal bias" \
-        "xsink_cp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
-        "xsink_amp i_amp i_amp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
-        "xsink_ring i_ring i_ring 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
-        "xsink_buf i_buf i_buf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
-        "xsink_cal i_cal i_cal 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        [bias {cp amp ring buf cal}] \
         "vcontrol vf 0 dc 1.2" \
         "xatten vdd 0 vf vc i_atten atten"] "\n"]
     append deck "\n.dc vcontrol 0.6 $vdd 0.005\n.control\nrun\n"
