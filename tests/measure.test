@@ -57,6 +57,32 @@ test overlap-gap {a gap between bands is a negative overlap} -body {
     format %.2f [measure::band_overlap {600e6 700e6} {710e6 800e6}]
 } -result -10.00
 
+# Bode table of 1000 / ((1 + jf/10 kHz) (1 + jf/10 MHz)), 40 points a decade from 1 kHz to 1 GHz
+proc two_pole_loop {} {
+    set frequencies {}
+    set gains {}
+    set phases {}
+    for {set i 0} {$i <= 240} {incr i} {
+        set f [expr {10 ** (3 + $i / 40.0)}]
+        set x1 [expr {$f / 1e4}]
+        set x2 [expr {$f / 1e7}]
+        lappend frequencies $f
+        lappend gains [expr {60 - 10 * log10((1 + $x1 * $x1) * (1 + $x2 * $x2))}]
+        lappend phases [expr {-(atan($x1) + atan($x2)) * 180 / acos(-1)}]
+    }
+    return [list $frequencies $gains $phases]
+}
+
+test loop-margin-known {a two-pole loop crosses unity at 7.86 MHz with 51.9 degrees of margin} -body {
+    lassign [measure::loop_margin {*}[two_pole_loop]] crossing margin
+    list [format %.2f [expr {$crossing / 1e6}]] [format %.1f $margin]
+} -result {7.86 51.9}
+
+test loop-margin-first-fall {a loop gain that rises through unity again later is judged at its first fall} -body {
+    lassign [measure::loop_margin {1e6 1e7 1e8 1e9} {20 -20 3 -5} {-90 -120 -300 -360}] crossing margin
+    list [format %.3g $crossing] [format %.1f $margin]
+} -result {3.16e+06 75.0}
+
 # UNEQUAL VALUES IN BOTH ORDERS
 
 test worst-min-both-orders {the least value is picked whichever comes first} -body {
@@ -72,6 +98,22 @@ test phase-error-nearest {each divider edge pairs with its nearest reference edg
 } -match glob -result {5.0000000000000*e-10 5.0000000000000*e-10}
 
 # MISSING OR GARBLED INPUT
+
+test loop-margin-no-crossing {a loop gain that never falls through unity fails} -body {
+    measure::loop_margin {1e6 1e7 1e8} {40 20 1} {-90 -90 -95}
+} -returnCodes error -match glob -result {*does not fall through 0 dB*}
+
+test loop-margin-below-unity {a loop gain that starts below unity fails} -body {
+    measure::loop_margin {1e6 1e7 1e8} {-1 -20 -40} {-90 -90 -95}
+} -returnCodes error -match glob -result {*below unity}
+
+test loop-margin-garbled {a word in the Bode table fails} -body {
+    measure::loop_margin {1e6 1e7 1e8} {40 nan -1} {-90 -90 -95}
+} -returnCodes error -match glob -result {*not a number}
+
+test loop-margin-short {columns of unequal length fail} -body {
+    measure::loop_margin {1e6 1e7 1e8} {40 -1} {-90 -90 -95}
+} -returnCodes error -match glob -result {3 frequencies, 2 gains*}
 
 test table-missing {a missing table fails} -body {
     measure::read_table /nonexistent/wave.txt

@@ -183,4 +183,40 @@ proc measure::band_overlap {lower upper} {
     return [expr {100.0 * ($low_max - $high_min) / $span}]
 }
 
+# LOOP GAIN
+
+# Unity-gain frequency and phase margin of a loop gain given as a Bode table (frequency, gain in dB, continuous
+# phase in degrees, where 0 degrees is negative feedback). Takes the first fall through 0 dB, interpolated on log f.
+proc measure::loop_margin {frequencies gains phases} {
+    if {[llength $frequencies] != [llength $gains] || [llength $frequencies] != [llength $phases]} {
+        error "[llength $frequencies] frequencies, [llength $gains] gains and [llength $phases] phases"
+    }
+    if {[llength $frequencies] < 2} {
+        error "a loop margin needs at least two points"
+    }
+    foreach frequency $frequencies gain $gains phase $phases {
+        foreach value [list $frequency $gain $phase] {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "'$value' in the Bode table is not a number"
+            }
+        }
+        if {$frequency <= 0} {
+            error "frequency $frequency is not positive"
+        }
+    }
+    if {[lindex $gains 0] <= 0} {
+        error "the loop gain starts at [lindex $gains 0] dB, below unity"
+    }
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
+            g0 [lrange $gains 0 end-1] g1 [lrange $gains 1 end] \
+            p0 [lrange $phases 0 end-1] p1 [lrange $phases 1 end] {
+        if {$g0 > 0 && $g1 <= 0} {
+            set share [expr {double($g0) / ($g0 - $g1)}]
+            set crossing [expr {10 ** (log10($f0) + $share * (log10($f1) - log10($f0)))}]
+            return [list $crossing [expr {180.0 + $p0 + $share * ($p1 - $p0)}]]
+        }
+    }
+    error "the loop gain does not fall through 0 dB below [lindex $frequencies end] Hz"
+}
+
 package provide measure 1.0

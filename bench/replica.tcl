@@ -1,0 +1,102 @@
+# Loop gain of the ring's replica bias loop with the ring enabled, across the filter window.
+
+source [file join [file dirname [info script]] lib oscillator.tcl]
+
+set corner [spice::corner]
+set vdd [dict get $corner vdd]
+set folder [dict get $corner folder]
+puts "replica at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C, cells from $env(SIGNOFF_NETLIST)"
+
+# Copy of a subcircuit from a netlist text under a new name. Each change replaces the start of exactly one line.
+proc open_copy {text name copy changes} {
+    set start [string first "\n.subckt $name " "\n$text"]
+    set stop [string first "\n.ends" "\n$text" $start]
+    if {$start < 0 || $stop < 0} {
+        error "no subcircuit $name to copy"
+    }
+    set body [string range $text $start [expr {[string first "\n" "$text\n" $stop] - 1}]]
+    regsub "^\\.subckt $name " $body ".subckt $copy " body
+    foreach {old new} $changes {
+        set at [string first "\n$old" $body]
+        if {$at < 0 || [string first "\n$old" $body [expr {$at + 1}]] >= 0} {
+            error "'$old' does not start a line of subcircuit $name exactly once"
+        }
+        set body [string replace $body [expr {$at + 1}] [expr {$at + [string length $old]}] $new]
+    }
+    return $body
+}
+
+# OPEN LOOP
+# A 0 V source with the AC drive goes between the replica drain rx and the gate of the amplifier input Mo2.
+# The gate is a few fF, so below a few hundred MHz it loads rx far less than rx's own impedance.
+set stream [open $env(SIGNOFF_NETLIST) r]
+set cells [read $stream]
+close $stream
+set stream [open [file join $spice::root spice ankiro.spice] r]
+set top [read $stream]
+close $stream
+set ring [open_copy $cells ring ring_open {
+    {XMo2 o2 rx ot ot } {XMo2 o2 rx_amp ot ot }
+    {.ends} "vbreak rx_amp rx dc 0 ac 1\n.ends"}]
+set oscillator [open_copy $top ankiro_oscillator ankiro_oscillator_open {
+    {xring vdd vss vc band0 band1 band2 band3 ring_en i_ring p0 p1 p2 p3 n0 n1 n2 n3 ring}
+    {xring vdd vss vc band0 band1 band2 band3 ring_en i_ring p0 p1 p2 p3 n0 n1 n2 n3 ring_open}}]
+
+# DECK
+set window [oscillator::window]
+set voltages [oscillator::points $window 3]
+set deck [spice::preamble "Ankiro replica loop gain"]
+append deck "\n" $ring "\n" $oscillator "\n" [join [list \
+    "vsupply vdd 0 {vdd}" \
+    [oscillator::bias {cp amp cal}] \
+    "vcontrol vf 0 dc 1.2" \
+    "* band 10 is near 800 MHz at every corner; the bank loads only the ring nodes, not the replica" \
+    "vband0 band0 0 dc 0" "vband1 band1 0 dc {vdd}" "vband2 band2 0 dc 0" "vband3 band3 0 dc {vdd}" \
+    "vring_en ring_en 0 dc {vdd}" \
+    "xoscillator vdd 0 vf band0 band1 band2 band3 ring_en i_atten i_ring i_buf 0 vdd" \
+    "+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 meas_clk ankiro_oscillator_open" \
+    "cload0 phase0 0 50f" "cload1 phase1 0 50f" "cload2 phase2 0 50f" "cload3 phase3 0 50f" \
+    "cload4 phase4 0 50f" "cload5 phase5 0 50f" "cload6 phase6 0 50f" "cload7 phase7 0 50f" \
+    "cmeas meas_clk 0 10f" \
+    ".control" "set wr_singlescale" "set wr_vecnames"] "\n"] "\n"
+set files {}
+foreach volts $voltages {
+    set file [file join $folder [format "replica.%.4f.txt" $volts]]
+    append deck [join [list \
+        "alter vcontrol dc=$volts" \
+        "op" \
+        "print v(xoscillator.xring.vbn)" \
+        "ac dec 40 100k 10G" \
+        "let loop = -v(xoscillator.xring.rx)/v(xoscillator.xring.rx_amp)" \
+        "let loop_db = db(loop)" \
+        "let loop_deg = 180/pi*cph(loop)" \
+        "wrdata $file loop_db loop_deg" \
+        "destroy all"] "\n"] "\n"
+    lappend files $volts $file
+}
+append deck "[spice::finish]\n.endc"
+set run [spice::run replica $deck]
+
+# FIGURES
+set vbn [regexp -all -inline -line {^v\(xoscillator\.xring\.vbn\)\s*=\s*(\S+)} [dict get $run log]]
+if {[llength $vbn] != 2 * [llength $voltages]} {
+    error "the replica run printed [expr {[llength $vbn] / 2}] load gate voltages for [llength $voltages] points"
+}
+set margins {}
+set crossings {}
+foreach {volts file} $files {-> gate} $vbn {
+    set table [measure::read_table $file]
+    lassign [measure::loop_margin [measure::column $table frequency] [measure::column $table loop_db] \
+        [measure::column $table loop_deg]] crossing margin
+    set point [format "vf %.3f V" $volts]
+    lappend margins $point $margin
+    lappend crossings $point $crossing
+    puts [format "%s: vbn %.3f V, unity gain at %.2f MHz, phase margin %.1f degrees" $point $gate \
+        [expr {$crossing / 1e6}] $margin]
+}
+lassign [measure::pick_worst $margins min] worst margin_min
+lassign [measure::pick_worst $crossings min] slowest crossing_min
+puts "least margin at $worst, slowest loop at $slowest"
+puts [format "replica_pm_min_deg = %.2f" $margin_min]
+puts [format "replica_unity_min_mhz = %.3f" [expr {$crossing_min / 1e6}]]
+puts [format "replica_cpu_s = %.1f" [dict get $run cpu_seconds]]

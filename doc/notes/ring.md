@@ -36,11 +36,12 @@ holds the mirror gate when the tails switch and filters the mirror noise.
 
 The replica half-stage (Mrt, Mrw, Mri, Mrl) is half of one stage with its pair device
 fully on (gate at vss), so it carries half the tail current at full steering. A two-stage
-amplifier (PMOS pair Mo1/Mo2, NMOS mirror Mo3/Mo4, PMOS second stage Mo5 with a 2x ibias
+amplifier (PMOS pair Mo1/Mo2, NMOS mirror Mo3/Mo4, PMOS second stage Mo5 with an 8x ibias
 pull-down Ms2) drives vbn until the replica drop equals vref. vref is 0.28 vdd (0.5 V at
 tt) from a res_high_po divider. The second stage lets vbn reach about 1.65 V, which the
-loads need at ss, 125 C. Cc (0.14 pF) is the Miller capacitor. The amplifier tail is fed
-from vbp, so its speed follows the ring current.
+loads need at ss, 125 C. Cc (0.5 pF) with the nulling resistor Rz (res_high_po, L=3) in
+series is the compensation. The amplifier tail is fed from vbp, so its speed follows the
+ring current. See "Replica loop compensation" below for the sizing.
 
 The replica sets the level for complete steering. The ring itself does not settle within
 a half cycle, and its nodes swing from about 0.03 V to 0.30 V at tt (0.27 V peak to peak,
@@ -314,3 +315,63 @@ period is steady to 1 ps, so the swing comes from the replica bias loop that dri
 That loop has to be made stable with the ring running (its compensation, or the way the tail bias it shares with
 the ring couples into it). The tuning bench averages over many cycles and so does not show the swing. Until it is
 mended the lock rows stay open.
+
+## Replica loop compensation
+
+The loop gain of the replica bias loop was measured with the loop broken at the gate of Mo2: a 0 V source with
+the AC drive sits between rx and the gate, the ring is enabled and the operating point is the balanced one, so the
+common-mode loop through the loads is seen with every stage biased as it runs. The differential modes of the ring
+do not couple into this common-mode loop at the balanced point. The sign-off bench `replica` does this at the
+floor, middle and ceiling of the window and prints the least phase margin (`bench/replica.tcl`, schematic).
+
+The old amplifier (Cc = 0.14 pF straight from o2 to vbn, Ms2 at 20 uA) had no margin at all. The replica bench on
+its netlist at tt gave a unity-gain frequency of 342 to 528 MHz with -60 to -104 degrees of margin. The gain
+falls at only 20 dB a decade past 30 MHz because of the right-half-plane zero gm5/Cc. Its ratio to the first
+stage's unity-gain frequency is gm5 / (gm1 A), where A is the replica gain from vbn to rx (about 1.8 at tt and
+more at -40 C, where the loads run close to saturation). A larger Cc moves both together, which is why a 7.5 times
+larger Cc did not stop the swing.
+
+With a nulling resistor the gain above 1/(Rz Cc) flattens at gm1 A |Rz - 1/gm5|. A large Rz therefore brings the
+shelf back above unity: 15 kOhm, the value of the first diagnostic, left 37 degrees at tt and went negative at ff,
+-40 C. The sizing that holds at every corner is Rz near 2/gm5 with a stronger second stage, so gm5 is well above
+gm1 A (at tt gm5 is 0.60 mS and gm1 43 uS, and Rz is 3.9 kOhm, 2.4/gm5):
+
+| Device | Before | Now | Reason |
+|---|---|---|---|
+| Ms2 | W=4 (20 uA) | W=16 (80 uA) | gm5 above gm1 A at -40 C, moves the output pole up |
+| Mo5 | W=4 | W=16 | carries the larger current with vbn near the top at ss, 125 C |
+| Cc | 8 um square, 0.14 pF | 16 um square, 0.5 pF | unity gain under 250 MHz at ff, -40 C |
+| Rz | none | res_high_po_0p35 L=3, 3.9 kOhm at tt | zero in the left half-plane, shelf under unity |
+
+Candidates tried on development copies of the netlist (loop gain at band 10, vf 1.3 V, least margin at the first
+unity crossing):
+
+| Rz L (um) | Ms2 and Mo5 W | Cc side (um) | tt | ss, 125 C | ff, -40 C | ss, -40 C, 1.71 V |
+|---|---|---|---|---|---|---|
+| 0 | 4 | 8 | -85 deg at 447 MHz | | | |
+| 14 | 4 | 8 | 38 deg at 398 MHz | 93 deg at 38 MHz | -34 deg at 708 MHz | -8 deg at 473 MHz |
+| 14 | 12 | 8 | -49 deg at 841 MHz | 106 deg at 38 MHz | -105 deg at 1.26 GHz | |
+| 3 | 16 | 16 | 104 deg at 75 MHz | 92 deg at 9 MHz | 97 deg at 251 MHz | 113 deg at 133 MHz |
+
+The last row is the schematic now. Above about 1 GHz the broken-loop reading is no longer exact, because the gate of
+Mo2 is no longer a light load on rx there. The replica bench takes the first fall through unity.
+
+Replica bench on the schematic (`signoff sim signoff/ankiro.toml replica`, window floor to ceiling):
+
+| Corner | Least margin | Slowest unity-gain frequency |
+|---|---|---|
+| tt, 27 C, 1.80 V | 101.9 deg | 60.4 MHz |
+| ss, 125 C, 1.71 V | 91.2 deg | 6.5 MHz |
+| ff, -40 C, 1.89 V | 92.1 deg | 199.6 MHz |
+| ss, -40 C, 1.71 V | 112.2 deg | 112.6 MHz |
+| ff, -40 C, 1.71 V | 100.9 deg | 113.7 MHz |
+| ff, 125 C, 1.71 V | no margin: the loop gain is under unity at 100 kHz | |
+
+At ff, 125 C, 1.71 V vbn sits at 1.55 V, within 0.16 V of the supply, so Mo5 is in triode and the loop has no gain
+left. That is the fast-hot crossing at which the ring stops, and it is open with the crossing rows of the tuning
+bench. At ss, 125 C the loop is slowest, because the loads are deep in triode there and the replica gain is low.
+
+With the new compensation bench/blocks/ring_loaded.sp (band 10, vf 1.325 V, 80 ns, periods after 30 ns,
+development copy with identical devices) gives a period of 1302.1 to 1302.8 ps at tt with vbn still to 1 mV, where
+the old amplifier swung from 1156 to 1467 ps. At ff, -40 C the same deck now finds its operating point and gives
+997.0 ps steady to 0.2 ps, where the old netlist failed gmin and source stepping.
