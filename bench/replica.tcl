@@ -46,19 +46,12 @@ set oscillator [open_copy $top ankiro_oscillator ankiro_oscillator_open {
 set window [oscillator::window]
 set voltages [oscillator::points $window 3]
 set deck [spice::preamble "Ankiro replica loop gain"]
-append deck "\n" $ring "\n" $oscillator "\n" [join [list \
-    "vsupply vdd 0 {vdd}" \
-    [oscillator::bias {cp amp cal}] \
-    "vcontrol vf 0 dc 1.2" \
-    "* band 10 is near 800 MHz at every corner; the bank loads only the ring nodes, not the replica" \
-    "vband0 band0 0 dc 0" "vband1 band1 0 dc {vdd}" "vband2 band2 0 dc 0" "vband3 band3 0 dc {vdd}" \
-    "vring_en ring_en 0 dc {vdd}" \
-    "xoscillator vdd 0 vf band0 band1 band2 band3 ring_en i_atten i_ring i_buf 0 vdd" \
-    "+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 meas_clk ankiro_oscillator_open" \
-    "cload0 phase0 0 50f" "cload1 phase1 0 50f" "cload2 phase2 0 50f" "cload3 phase3 0 50f" \
-    "cload4 phase4 0 50f" "cload5 phase5 0 50f" "cload6 phase6 0 50f" "cload7 phase7 0 50f" \
-    "cmeas meas_clk 0 10f" \
-    ".control" "set wr_singlescale" "set wr_vecnames"] "\n"] "\n"
+append deck "\n" $ring "\n" $oscillator "\n" [oscillator::circuit $vdd ankiro_oscillator_open "dc {vdd}"] "\n"
+append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+# band 10 is near 800 MHz at every corner; the bank loads the ring nodes, not the replica
+foreach bit {0 1 2 3} level [oscillator::band_levels 10 $vdd] {
+    append deck "alter vband$bit dc=$level\n"
+}
 set files {}
 foreach volts $voltages {
     set file [file join $folder [format "replica.%.4f.txt" $volts]]

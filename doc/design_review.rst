@@ -212,3 +212,92 @@ that 30 mV in 100 us on 33 pF allows) and the charge left on C1 at release (unde
        and the new switch joins the standby leakage budget. With F1, F3 and this fix cold lock is about 18.3 us at tt.
      - ``bench/blocks/calforce_lpf.sp`` at tt, ss 125 C 1.71 V and ff -40 C 1.89 V, feeding its settling time to the
        cold_lock row of the model bench. The corner runs and the model bench are not built yet (pending).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first whole loop on transistors was read as at a design review, with diagnostic runs on copies of the benches
+where reading could not settle a case. The findings continue the numbering as L1 to L13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Band 10, vf 1.325 V, tt: the ring period swings from 1.16 to 1.47 ns while vbn moves from 1.10 to 1.29 V.
+       Cc runs straight from o2 to vbn, so the right-half-plane zero gm5/Cc sits near the amplifier's unity-gain
+       frequency, and the 20 uA pull-down leaves the second stage weak.
+     - high
+     - Nulling resistor Rz (res_high_po, 3.9 kOhm at tt) in series with a 0.5 pF Cc, second stage at 80 uA. The
+       replica bench gives 101.9 degrees at tt, 91.2 at ss and 92.1 at ff, where the old amplifier gave -60 to
+       -104 degrees at tt (``doc/notes/ring.md``).
+     - The ``replica`` bench (loop broken at the amplifier input, ring enabled, floor to ceiling of the window) with
+       the project row replica_margin, at least 60 degrees at tt, ss and ff. lock_typical in the loop bench.
+   * - L2
+     - The tuning and loop benches did not run at ff: the operating point failed gmin and source stepping.
+     - high
+     - With L1 mended the loaded ring deck and the tuning bench find their operating points at ff (tuning run
+       287 CPU seconds). The loop bench at ff is checked in CI.
+     - Tuning and loop benches at ff in CI.
+   * - L3
+     - calforce settles vf through R into C1 in 1.3 us a level, so calibration passes the cold-lock budget.
+     - medium
+     - Force the R-C1 node as well as vf, each through a T-switch (open, listed in ``signoff/pending``).
+     - cold_lock row of the model bench (pending).
+   * - L4
+     - 3 us of the whole loop takes 39 to 54 CPU minutes, and a 20 mV preset error leaves a slow tail of R x C1.
+     - medium
+     - Preset vf within a few mV, length from the model, two-run form where still over 30 minutes (open, listed).
+     - CPU time printed by the loop bench at every corner.
+   * - L5
+     - With ring_en high at power-up the ring does not start.
+     - medium
+     - The sequencer raises ring_en after the bias has settled; the loop benches start the ring from standby.
+     - Reset test of the logic (pending); the loop and tuning benches start from standby.
+   * - L6
+     - The phase buffer's delay mismatch gives about 23 ps sigma a spacing against 2.4 ps.
+     - high
+     - Gain stage ahead of the converter, fed by i_buf (open, listed).
+     - phases bench with 20 mismatch samples (pending).
+   * - L7
+     - No margin for the layout at the top of the range, and band 0 at the ff floor runs at 610.9 MHz.
+     - high
+     - More stage current with the bank ratio kept (open, listed).
+     - range_low and range_high on the schematic now, on the extraction later.
+   * - L8
+     - The Kvco trim reads a secant away from the lock point, so the loop gain can fall to 0.74 of nominal.
+     - high
+     - Taps centred on V_mid, half a band step either way; the model carries the secant error (open, listed).
+     - bandwidth_min and phase_margin from the model bench (pending).
+   * - L9
+     - The tuning window reaches where cpamp does not follow.
+     - medium
+     - The window is what atten, the pump and cpamp can all hold (open, listed).
+     - The tuning bench prints the window from all three (pending).
+   * - L10
+     - vref is a fraction of vdd, so the ring follows the supply (about -440 MHz/V).
+     - medium
+     - vref from a bias current through res_high_po (open, listed).
+     - Ring frequency at 1.71, 1.80 and 1.89 V in a block bench (pending).
+   * - L11
+     - Bench code that can report a wrong figure: frequency error over unaligned windows, unsigned static phase
+       error, the tuning count before the bias has settled, unchecked measures in block decks.
+     - medium
+     - Count over whole reference periods, keep the sign, count after settling, check every measure (open, listed).
+     - Measurement tests in ``tests/measure.test`` for each new measurement.
+   * - L12
+     - Relock after standby against the loop zero's slow tail.
+     - medium
+     - Restart with the first divided edge on the reference edge, droop within the budget of R8 (open, listed).
+     - relock row of the model bench and the standby bench (pending).
+   * - L13
+     - At ff, 125 C, 1.71 V the ring stops: vbn sits at 1.55 V, within 0.16 V of the supply, and the replica loop
+       has no gain left (replica bench: loop gain under unity at 100 kHz).
+     - high
+     - Enough stage gain and load range at every crossing (open, listed).
+     - The locked rows range_low_crossings, range_high_crossings and band_overlap_crossings of the tuning bench.

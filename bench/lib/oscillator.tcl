@@ -27,17 +27,18 @@ proc oscillator::bias {unused} {
     return [join $lines "\n"]
 }
 
-proc oscillator::circuit {vdd} {
+# The oscillator path with its loads. By default the ring starts from standby, where its own kick device holds p0
+# high, as it does on the chip; a deck that needs the ring enabled at its operating point passes "dc {vdd}".
+proc oscillator::circuit {vdd {top ankiro_oscillator} {enable "pwl(0 0 1n 0 1.1n {vdd})"}} {
     return [join [list \
         "vsupply vdd 0 {vdd}" \
         [bias {cp amp cal}] \
         "vcontrol vf 0 dc 1.2" \
         "vband0 band0 0 dc 0" "vband1 band1 0 dc 0" "vband2 band2 0 dc 0" "vband3 band3 0 dc 0" \
-        "* the ring starts from standby, where its own kick device holds p0 high, as it does on the chip" \
-        "vring_en enable_source 0 pwl(0 0 1n 0 1.1n {vdd})" \
+        "vring_en enable_source 0 $enable" \
         "rring_en enable_source ring_en 50" \
         "xoscillator vdd 0 vf band0 band1 band2 band3 ring_en i_atten i_ring i_buf 0 vdd" \
-        "+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 meas_clk ankiro_oscillator" \
+        "+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 meas_clk $top" \
         "cload0 phase0 0 50f" "cload1 phase1 0 50f" "cload2 phase2 0 50f" "cload3 phase3 0 50f" \
         "cload4 phase4 0 50f" "cload5 phase5 0 50f" "cload6 phase6 0 50f" "cload7 phase7 0 50f" \
         "cmeas meas_clk 0 10f"] "\n"]
