@@ -46,6 +46,27 @@ not checked.
 | ss | 18.3 | 95 | 5.81 | 3008 (2115 in the second run) |
 | ff | preset failed | | | |
 
+## Lock at tt with the replica loop compensated
+
+With the ring's replica loop compensated (`doc/notes/ring.md`, "Replica loop compensation") the loop bench at tt
+(`signoff sim signoff/ankiro.toml loop --corner tt`, schematic, every cell on transistors, N = 16) meets both lock
+rows:
+
+| Figure | Limit | tt |
+|---|---|---|
+| Lock wander, last 10 reference cycles | at most 20 ps | 4.14 ps |
+| Output frequency error, last 10 reference cycles | at most 100 ppm | 13.0 ppm (800.010 MHz) |
+| Supply power | at most 14 mW | 6.39 mW |
+| Static phase error (stretch) | at most 100 ps | 17.3 ps |
+| CPU of the 3 us run | | 1150 s, plus 123 s of preset |
+
+The run is about twice as fast as before, because the simulator no longer follows the replica loop's oscillation.
+The preset put band 11 at vf = 1.1939 V, and the loop ended at 1.2632 V, so the preset sweep still reads about 69 mV
+(about 1.5 %) fast against the locked loop, as before the repair. That start error is why the phase error first
+grows to 2.2 ns and then settles with the slow tail of the filter zero. Over the last 10 reference cycles it is still
+falling from 20 to 15 ps, so the wander and the static phase error above measure that tail, not a steady state. The
+preset and the run length are open as review findings L4 and L11.
+
 ## Reference over the wrong window
 
 The run above first took the reference frequency from every reference buffer edge of the 3 us. The first edges

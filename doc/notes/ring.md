@@ -312,9 +312,8 @@ between 1.10 V and 1.29 V. Two development copies of the ring netlist were tried
 
 The first two do not remove it, and vbn keeps moving by about 0.17 V with 2.9 pF on it. With vbn held still the
 period is steady to 1 ps, so the swing comes from the replica bias loop that drives vbn, not from the ring itself.
-That loop has to be made stable with the ring running (its compensation, or the way the tail bias it shares with
-the ring couples into it). The tuning bench averages over many cycles and so does not show the swing. Until it is
-mended the lock rows stay open.
+That loop had no phase margin with the ring enabled, as the next section shows. The tuning bench averages over many
+cycles and so did not show the swing.
 
 ## Replica loop compensation
 
