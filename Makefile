@@ -7,7 +7,7 @@ export HOME ?= /tmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MODELS := $(CORNERS:%=build/models/%.spice)
 
-.PHONY: all setup netlist models test check loop tuning crossings sizing plots clean
+.PHONY: all setup netlist models test check loop tuning crossings sizing plots clean plant logic
 all: netlist models
 
 netlist: $(NETLISTS)
@@ -33,7 +33,7 @@ clean:
 # SET-UP ON A FRESH MACHINE
 setup:
 	@command -v tclsh >/dev/null || { apt-get update -q && apt-get install -y -q tcl; }
-	python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest 'cocotb>=2.1,<3'
 
 # TESTS AND SIGN-OFF
 test: setup
@@ -51,6 +51,14 @@ loop: setup netlist
 
 tuning: setup netlist
 	signoff sim signoff/ankiro.toml tuning --corner tt
+
+# CONTROL LOGIC
+# Plant parameters for the logic bench from the tuning sweep at tt (generated file, committed with this rule)
+plant:
+	python3 -m model.fit_plant tests/cases/tuning_tt.csv tests/cases/plant_tt.json
+
+logic: setup
+	tclsh bench/logic.tcl
 
 # RUNS OUTSIDE CI, RECORDED IN doc/notes
 # Tuning window at the narrowest crossing of the specification's ranges: ss, -40 C, 1.71 V

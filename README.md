@@ -98,6 +98,28 @@ with at least 35.8 % overlap.
 | div_clk | out | divided clock |
 | meas_clk | out | prescaler output, the ring divided by 4 or 5 |
 
+## Register map
+
+`ankiro_ctrl` (`rtl/ankiro_ctrl.sv`) has an 8-bit register port synchronous to ref_clk: a write strobe `reg_write`,
+`reg_address[3:0]`, `reg_write_data[7:0]` and `reg_read_data[7:0]`, which follows the address without a clock.
+Writing 1 to start runs the whole sequence from the bias. Lost and every accepted write of N restart the band search.
+A standby request made during calibration is taken when calibration ends, and a part in standby keeps its codes
+until it wakes.
+
+| Address | Register | Access | Contents |
+|---|---|---|---|
+| 0x0 | control | read, write | bit 0 start (reads 0), bit 1 standby, bit 2 band override on, bit 3 icp override on |
+| 0x1 | n | read, write | N, 12 to 16, 16 after reset. Any other value is refused and sets bad_n |
+| 0x2 | band_override | read, write | band[3:0] used in place of the band search while the band override is on |
+| 0x3 | icp_override | read, write | icp[5:0] driven in place of the trimmed code while the icp override is on |
+| 0x4 | status | read, write 1 to clear | bit 0 lock, bit 1 lost (cleared by writing 1), bit 2 no_band, bit 3 cal_fail, bit 4 bad_n (cleared by writing 1), bit 5 calibrating, bit 6 in standby |
+| 0x5 | band | read | band[3:0] on the pins |
+| 0x6 | icp | read | icp[5:0] on the pins |
+| 0x7 | band_count | read | meas_clk count of the kept band over 32 reference cycles, held at 255 |
+| 0x8, 0x9 | low_count | read | meas_clk count at V_lo over 192 reference cycles, bits 7:0 and 11:8 |
+| 0xA, 0xB | high_count | read | meas_clk count at V_hi over 192 reference cycles, bits 7:0 and 11:8 |
+| 0xC | state | read | sequencer state (0 idle, 10 loop closed, 11 standby, 13 no band) |
+
 ## Set-up and use
 
 The project needs the SKY130 kit in `$PDK_ROOT`, ngspice, xschem and tclsh, and the sign-off command `signoff`
