@@ -159,4 +159,342 @@ test worst-garbled {a value that is not a number fails the worst pick} -body {
     measure::pick_worst {a 1.0 b none} min
 } -returnCodes error -match glob -result {b has no value*}
 
+# PHASE SPACING
+
+# Rising edges of eight phases at 800 MHz over the given cycles, each phase shifted by its own offset in seconds.
+proc eight_phases {cycles offsets} {
+    set period [expr {1.0 / 800e6}]
+    set edges {}
+    foreach offset $offsets phase {0 1 2 3 4 5 6 7} {
+        set times {}
+        for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+            lappend times [expr {1e-9 + $cycle * $period + $phase * $period / 8 + $offset}]
+        }
+        lappend edges $times
+    }
+    return $edges
+}
+
+proc picoseconds {values} {
+    set rounded {}
+    foreach value $values {
+        lappend rounded [format %.2f [expr {$value * 1e12}]]
+    }
+    return $rounded
+}
+
+test spacing-known {phase 3 late by 10 ps lengthens spacing 2 and shortens spacing 3 by exactly that} -body {
+    picoseconds [measure::phase_spacings [eight_phases 22 {0 0 0 10e-12 0 0 0 0}] 0 30e-9]
+} -result {156.25 156.25 166.25 146.25 156.25 156.25 156.25 156.25}
+
+test spacing-wrap {phase 0 late by 4 ps shortens the spacing from phase 7 into the next cycle} -body {
+    set edges [eight_phases 22 {4e-12 0 0 0 0 0 0 0}]
+    picoseconds [measure::phase_spacings $edges 0 30e-9]
+} -result {152.25 156.25 156.25 156.25 156.25 156.25 156.25 160.25}
+
+test spacing-from-waveforms {eight square waves 156.25 ps apart, their edges found by crossings} -body {
+    set edges {}
+    for {set phase 0} {$phase < 8} {incr phase} {
+        lassign [square 800e6 0.5 30 [expr {$phase * 156.25e-12}]] times values
+        lappend edges [measure::crossings $times $values 0.5 rise]
+    }
+    picoseconds [measure::phase_spacings $edges 2e-9 30e-9]
+} -result {156.25 156.25 156.25 156.25 156.25 156.25 156.25 156.25}
+
+test spacing-averaged {a spacing that alternates between 150 and 170 ps over the cycles averages to 160 ps} -body {
+    set edges [eight_phases 21 {0 0 0 0 0 0 0 0}]
+    set shifted {}
+    set index 0
+    foreach edge [lindex $edges 1] {
+        lappend shifted [expr {$edge + ($index % 2 ? 13.75e-12 : -6.25e-12)}]
+        incr index
+    }
+    lset edges 1 $shifted
+    lindex [picoseconds [measure::phase_spacings $edges 0.9e-9 [expr {1e-9 + 20 / 800e6}]]] 0
+} -result 160.00
+
+test spacing-error-late {a long spacing gives a positive deviation, picked over a smaller short one} -body {
+    lassign [measure::spacing_error {156.25e-12 166.25e-12 149.25e-12 156.25e-12} 156.25e-12] index deviation
+    list $index [format %.2f [expr {$deviation * 1e12}]]
+} -result {1 10.00}
+
+test spacing-error-both-orders {the larger deviation is picked whichever comes first, with its sign} -body {
+    set nominal 156.25e-12
+    lassign [measure::spacing_error {166.25e-12 153.25e-12 149.25e-12} $nominal] first_index first
+    lassign [measure::spacing_error {149.25e-12 153.25e-12 166.25e-12} $nominal] second_index second
+    list $first_index [format %.2f [expr {$first * 1e12}]] $second_index [format %.2f [expr {$second * 1e12}]]
+} -result {0 10.00 2 10.00}
+
+test spacing-error-short-first {a short spacing larger in size than a long one is the worst, signed negative} -body {
+    lassign [measure::spacing_error {146.25e-12 163.25e-12} 156.25e-12] index deviation
+    list $index [format %.2f [expr {$deviation * 1e12}]]
+} -result {0 -10.00}
+
+test spacing-missing-edge {a phase that misses a rising edge fails} -body {
+    set edges [eight_phases 22 {0 0 0 0 0 0 0 0}]
+    lset edges 5 [lreplace [lindex $edges 5] 10 10]
+    measure::phase_spacings $edges 0 30e-9
+} -returnCodes error -match glob -result {phase 5 rises 0 times*}
+
+test spacing-extra-edge {a glitch that gives a phase two rising edges in one cycle fails} -body {
+    set edges [eight_phases 22 {0 0 0 0 0 0 0 0}]
+    lset edges 2 [lsort -real [concat [lindex $edges 2] 5.01e-9]]
+    measure::phase_spacings $edges 0 30e-9
+} -returnCodes error -match glob -result {phase 2 rises 2 times*}
+
+test spacing-swapped {phases wired in the wrong order fail rather than give a figure} -body {
+    set edges [eight_phases 22 {0 0 0 0 0 0 0 0}]
+    set third [lindex $edges 3]
+    lset edges 3 [lindex $edges 4]
+    lset edges 4 $third
+    measure::phase_spacings $edges 0 30e-9
+} -returnCodes error -match glob -result {phase 4 rises before phase 3*}
+
+test spacing-no-cycle {a phase 0 with one edge in the window gives no cycle} -body {
+    measure::phase_spacings [eight_phases 1 {0 0 0 0 0 0 0 0}] 0 30e-9
+} -returnCodes error -match glob -result {phase 0 rises 1 times*}
+
+test spacing-garbled {a word among the edge times fails} -body {
+    set edges [eight_phases 22 {0 0 0 0 0 0 0 0}]
+    lset edges 6 3 nan
+    measure::phase_spacings $edges 0 30e-9
+} -returnCodes error -match glob -result {*not a number}
+
+test spacing-error-garbled {a spacing that is not a number fails} -body {
+    measure::spacing_error {156.25e-12 none} 156.25e-12
+} -returnCodes error -match glob -result {spacing 1 is 'none'*}
+
+# START DELAY
+
+# Rising edges of an oscillator enabled at 1 ns that gives its first edge after the delay, then runs at the period.
+proc started {delay period count} {
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend edges [expr {1e-9 + $delay + $k * $period}]
+    }
+    return $edges
+}
+
+test start-delay-known {an oscillator whose first edge comes 1.7 ns after its enable gives 1.7 ns} -body {
+    format %.3f [expr {[measure::start_delay 1e-9 [started 1.7e-9 1.25e-9 20]] * 1e9}]
+} -result 1.700
+
+test start-delay-edges-before-enable {edges before the enable edge are not the start} -body {
+    format %.3f [expr {[measure::start_delay 1e-9 [concat {0.2e-9 0.6e-9} [started 0.9e-9 1.25e-9 20]]] * 1e9}]
+} -result 0.900
+
+test start-delay-not-period {the delay is not taken as a period: a first edge 0.4 ns in at a 1.6 ns period} -body {
+    format %.3f [expr {[measure::start_delay 1e-9 [started 0.4e-9 1.6e-9 12]] * 1e9}]
+} -result 0.400
+
+test start-delay-unsettled-late {periods that still grow at the end fail} -body {
+    set edges {}
+    set time 2e-9
+    foreach period {1.2 1.2 1.2 1.2 1.2 1.2 1.25 1.3 1.35} {
+        set time [expr {$time + $period * 1e-9}]
+        lappend edges $time
+    }
+    measure::start_delay 1e-9 $edges
+} -returnCodes error -match glob -result {*not settled}
+
+test start-delay-unsettled-both-orders {a short period before or after a long one at the end both fail} -body {
+    set results {}
+    foreach tail {{1.25 1.25 1.15 1.25} {1.25 1.15 1.25 1.25}} {
+        set time 2e-9
+        set edges {}
+        foreach period [concat {1.25 1.25 1.25} $tail] {
+            set time [expr {$time + $period * 1e-9}]
+            lappend edges $time
+        }
+        lappend results [catch {measure::start_delay 1e-9 $edges}]
+    }
+    set results
+} -result {1 1}
+
+test start-delay-too-few {an oscillator that gives three edges after its enable fails} -body {
+    measure::start_delay 1e-9 [started 1e-9 1.25e-9 3]
+} -returnCodes error -match glob -result {3 edges after the enable edge*}
+
+test start-delay-none {an oscillator that never starts fails} -body {
+    measure::start_delay 1e-9 {0.2e-9 0.5e-9}
+} -returnCodes error -match glob -result {0 edges after the enable edge*}
+
+test start-delay-garbled {a word among the edge times fails} -body {
+    measure::start_delay 1e-9 [lreplace [started 1e-9 1.25e-9 20] 4 4 nan]
+} -returnCodes error -match glob -result {*not a number}
+
+# CLEAN COUNTS
+
+# Rising edges at a fixed period from a first edge.
+proc edges_at {first period count} {
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend edges [expr {$first + $k * $period}]
+    }
+    return $edges
+}
+
+test steady-known {an 800 MHz square wave counts as 800 MHz, not twice or half} -body {
+    lassign [square 800e6 0.5 40] times values
+    set edges [measure::crossings $times $values 0.5 rise]
+    format %.6f [expr {[measure::steady_frequency $edges 5e-9 45e-9 0.01] / 1e6}]
+} -result 800.000000
+
+test steady-dropped-edge {a dropped edge in the middle fails rather than reading low} -body {
+    set edges [lreplace [edges_at 1e-9 1.25e-9 40] 20 20]
+    measure::steady_frequency $edges 0 50e-9 0.01
+} -returnCodes error -match glob -result {periods from * a spread over 0.01 *}
+
+test steady-spread-bound {periods alternating 1.25 and 1.27 ns fail a 1 % bound and pass a 2 % one at their mean} -body {
+    set edges {}
+    set time 1e-9
+    for {set k 0} {$k < 30} {incr k} {
+        lappend edges $time
+        set time [expr {$time + ($k % 2 ? 1.27e-9 : 1.25e-9)}]
+    }
+    list [catch {measure::steady_frequency $edges 0 37e-9 0.01}] \
+        [format %.3f [expr {[measure::steady_frequency $edges 0 37e-9 0.02] / 1e6}]]
+} -result {1 793.651}
+
+test steady-missing-tail {edges that stop well before the end of the window fail} -body {
+    measure::steady_frequency [edges_at 1e-9 1.25e-9 20] 0 40e-9 0.01
+} -returnCodes error -match glob -result {no edge for over 1.5 periods*}
+
+test steady-too-few {four edges are too few for a clean count} -body {
+    measure::steady_frequency [edges_at 1e-9 1.25e-9 4] 0 5e-9 0.01
+} -returnCodes error -match glob -result {4 rising edges*}
+
+test steady-garbled {a word among the edge times fails} -body {
+    measure::steady_frequency [lreplace [edges_at 1e-9 1.25e-9 20] 3 3 nan] 0 25e-9 0.01
+} -returnCodes error -match glob -result {*not a number}
+
+test steady-unsorted {edge times out of order fail} -body {
+    measure::steady_frequency [lreverse [edges_at 1e-9 1.25e-9 20]] 0 25e-9 0.01
+} -returnCodes error -match glob -result {*not in rising order}
+
+# LOCAL GAIN OF A TUNING CURVE
+
+# f = 800 MHz + 200 MHz/V (v - 1.2) + 300 MHz/V2 (v - 1.2)^2 at the given control voltages: 830 MHz lies at
+# 1.32613 V, where the slope is 275.68 MHz/V, while the chord from 1.0 to 1.4 V is 200 MHz/V.
+proc bent_curve {voltages} {
+    set curve {}
+    foreach volts $voltages {
+        set x [expr {$volts - 1.2}]
+        lappend curve $volts [expr {800e6 + 200e6 * $x + 300e6 * $x * $x}]
+    }
+    return $curve
+}
+
+proc volts_and_gain {point} {
+    lassign $point volts gain
+    list [format %.5f $volts] [format %.2f [expr {$gain / 1e6}]]
+}
+
+test curve-local-gain {the gain at 830 MHz is the local slope, not the chord across the curve} -body {
+    volts_and_gain [measure::curve_point [bent_curve {1.0 1.1 1.2 1.3 1.4}] 830e6]
+} -result {1.32613 275.68}
+
+test curve-both-orders {points given high to low give the same point as low to high} -body {
+    set curve [bent_curve {1.0 1.1 1.2 1.3 1.4}]
+    set reversed {}
+    foreach {volts hertz} $curve {
+        set reversed [linsert $reversed 0 $volts $hertz]
+    }
+    list [volts_and_gain [measure::curve_point $curve 783e6]] [volts_and_gain [measure::curve_point $reversed 783e6]]
+} -result {{1.10000 140.00} {1.10000 140.00}}
+
+test curve-outside {a target beyond the swept points fails instead of extrapolating} -body {
+    measure::curve_point [bent_curve {1.0 1.1 1.2 1.3 1.4}] 900e6
+} -returnCodes error -match glob -result {900.000 MHz is outside*}
+
+test curve-falling {a curve that falls between two points fails} -body {
+    measure::curve_point {1.0 700e6 1.1 760e6 1.2 750e6 1.3 820e6 1.4 880e6} 800e6
+} -returnCodes error -match glob -result {*does not rise*}
+
+test curve-rough {a point 2 % off an otherwise smooth curve fails} -body {
+    set curve [bent_curve {1.0 1.1 1.2 1.3 1.4 1.5}]
+    lset curve 5 [expr {[lindex $curve 5] * 1.02}]
+    measure::curve_point $curve 830e6
+} -returnCodes error -match glob -result {the point at 1.2000 V lies *off the fitted curve}
+
+test curve-too-few {three points cannot fit and check a quadratic} -body {
+    measure::curve_point [bent_curve {1.1 1.2 1.3}] 800e6
+} -returnCodes error -match glob -result {3 points are too few*}
+
+test curve-garbled {a word in the curve fails} -body {
+    measure::curve_point {1.0 700e6 1.1 none 1.2 800e6 1.3 850e6} 800e6
+} -returnCodes error -match glob -result {*'none' is not a number}
+
+# FREQUENCY ERROR AND PHASE ERROR IN LOCK
+
+test frequency-error-fast {divider periods 100 ppm short of the reference read +100 ppm} -body {
+    set reference [edges_at 0 20e-9 30]
+    set divider [edges_at 101e-9 [expr {20e-9 * (1 - 100e-6)}] 11]
+    format %.3f [expr {1e6 * [measure::frequency_error $reference $divider]}]
+} -result 100.010
+
+test frequency-error-slow {divider periods 50 ppm long read -50 ppm, whichever order the reference comes in} -body {
+    set reference [edges_at 0 20e-9 30]
+    set divider [edges_at 99e-9 [expr {20e-9 * (1 + 50e-6)}] 11]
+    list [format %.2f [expr {1e6 * [measure::frequency_error $reference $divider]}]] \
+        [format %.2f [expr {1e6 * [measure::frequency_error [lreverse $reference] $divider]}]]
+} -result {-50.00 -50.00}
+
+test frequency-error-phase-offset {a steady 3 ns lag is no frequency error} -body {
+    format %.3f [expr {1e6 * [measure::frequency_error [edges_at 0 20e-9 30] [edges_at 103e-9 20e-9 11]]}]
+} -result 0.000
+
+test frequency-error-slip {a divider that slips a reference period fails} -body {
+    set divider [concat [edges_at 100e-9 20e-9 5] [edges_at 220e-9 20e-9 5]]
+    measure::frequency_error [edges_at 0 20e-9 30] $divider
+} -returnCodes error -match glob -result {*pairs with reference edge 11 after edge 9}
+
+test frequency-error-one-edge {a single divider edge gives no frequency} -body {
+    measure::frequency_error [edges_at 0 20e-9 30] {100e-9}
+} -returnCodes error -match glob -result {*at least two reference and two divider edges}
+
+test frequency-error-garbled {a word among the divider edges fails} -body {
+    measure::frequency_error [edges_at 0 20e-9 30] {100e-9 garbage 140e-9}
+} -returnCodes error -match glob -result {*'garbage' is not a number}
+
+test phase-statistics-sign {a lagging divider gives a positive mean, a leading one a negative mean} -body {
+    lassign [measure::phase_statistics {10e-12 12e-12 14e-12 16e-12}] lag_wander lag_mean
+    lassign [measure::phase_statistics {-16e-12 -10e-12 -12e-12 -14e-12}] lead_wander lead_mean
+    list [format %.2f [expr {$lag_wander * 1e12}]] [format %.2f [expr {$lag_mean * 1e12}]] \
+        [format %.2f [expr {$lead_wander * 1e12}]] [format %.2f [expr {$lead_mean * 1e12}]]
+} -result {6.00 13.00 6.00 -13.00}
+
+test phase-statistics-empty {no phase errors fail} -body {
+    measure::phase_statistics {}
+} -returnCodes error -result {no phase errors}
+
+test phase-statistics-garbled {a word among the phase errors fails} -body {
+    measure::phase_statistics {1e-12 nan}
+} -returnCodes error -match glob -result {*not a number}
+
+# MODEL AGAINST TRANSISTORS
+
+test trajectory-known {the largest difference is found, signed measured less model} -body {
+    set model {0 1000e-12 20e-9 500e-12 40e-9 250e-12}
+    set measured {0.01e-9 1000e-12 20.02e-9 540e-12 40.01e-9 250e-12}
+    lassign [measure::trajectory_difference $model $measured 20e-9] time difference
+    list [format %.2f [expr {$time * 1e9}]] [format %.1f [expr {$difference * 1e12}]]
+} -result {20.02 40.0}
+
+test trajectory-both-orders {a larger difference is picked whether it comes first or last} -body {
+    set model {0 1000e-12 20e-9 500e-12 40e-9 250e-12}
+    set early [lindex [measure::trajectory_difference $model {0 940e-12 20e-9 520e-12 40e-9 250e-12} 20e-9] 1]
+    set late [lindex [measure::trajectory_difference $model {0 980e-12 20e-9 500e-12 40e-9 190e-12} 20e-9] 1]
+    list [format %.1f [expr {$early * 1e12}]] [format %.1f [expr {$late * 1e12}]]
+} -result {-60.0 -60.0}
+
+test trajectory-misaligned {a measured edge with no model edge within half a period fails} -body {
+    measure::trajectory_difference {0 1e-9 20e-9 0.5e-9} {0 1e-9 31e-9 0.5e-9} 20e-9
+} -returnCodes error -match glob -result {no model edge within half a period*}
+
+test trajectory-garbled {a trajectory with an odd count or a word fails} -body {
+    list [catch {measure::trajectory_difference {0 1e-9 20e-9} {0 1e-9} 20e-9}] \
+        [catch {measure::trajectory_difference {0 1e-9} {0 bad} 20e-9}]
+} -result {1 1}
+
 cleanupTests

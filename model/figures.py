@@ -1,0 +1,150 @@
+import argparse
+import sys
+
+from model.fits import DIVIDE_RATIOS, FitError, load
+from model.transient import relock_time
+from model.trim import TRIM_GAIN, trims
+
+STANDBY = 100e-6                 # s
+RELOCK_THRESHOLD = 50e-12        # s
+
+
+def worst(cases, key, sense):
+    """The case with the least (min) or greatest (max) key; the first such case where several tie."""
+    if sense not in ("min", "max"):
+        raise ValueError(f"sense is min or max, not {sense}")
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no cases to pick the worst from")
+    pick = min if sense == "min" else max
+    return pick(cases, key=key)
+
+
+def droop(fits):
+    """Fall of vf over the standby time, C1 and C2 sharing the leakage."""
+    return fits.leakage * STANDBY / (fits.c1 + fits.c2)
+
+
+def relock_cases(fits, trimmed):
+    """Relock of every trimmed loop after standby: the ring's start delay as the phase error, and the droop, taken
+    either way, times the local Kvco as the frequency error."""
+    cases = []
+    for trim in trimmed:
+        up = fits.pump.up(trim.code)
+        down = fits.pump.down(trim.code)
+        for sign in (1, -1):
+            error = -sign * abs(droop(fits)) * trim.kvco / (trim.n * fits.f_reference)
+            time = relock_time(trim.loop, trim.start, error, RELOCK_THRESHOLD, up, down, fits.reset_pulse)
+            cases.append((time, trim, error))
+    return cases
+
+
+class Unlocked(FitError):
+    """Some N cannot lock at this corner; notes holds what the others gave."""
+
+    def __init__(self, message, notes):
+        super().__init__(message)
+        self.notes = notes
+
+
+def summary(cases):
+    """One line for each N: where it locks and what the trim gives, over the three count readings."""
+    lines = []
+    for n in DIVIDE_RATIOS:
+        at_n = [case for case in cases if case.n == n]
+        if not at_n:
+            continue
+        nominal = next(case for case in at_n if case.reading == "nominal")
+        bandwidths = [case.loop.bandwidth() / 1e6 for case in at_n]
+        lines.append(f"N {n} in band {nominal.band} at {nominal.v_lock:.4f} V, Kvco {nominal.kvco / 1e6:.1f} MHz/V "
+                     f"(secant {nominal.kvco_secant / 1e6:.1f}), codes {sorted({case.code for case in at_n})}, "
+                     f"bandwidth {min(bandwidths):.3f} to {max(bandwidths):.3f} MHz, margin at least "
+                     f"{min(case.loop.phase_margin() for case in at_n):.1f} deg")
+    return lines
+
+
+def evaluate(fits, gain=TRIM_GAIN):
+    """Figures of the model at one corner, in the order the bench prints them."""
+    trimmed = []
+    failures = []
+    for n in DIVIDE_RATIOS:
+        try:
+            trimmed += trims(fits, n, gain)
+        except FitError as error:
+            failures.append(str(error))
+    if failures:
+        raise Unlocked("; ".join(failures), summary(trimmed))
+    rows = [(case, case.loop.bandwidth(), case.loop.phase_margin()) for case in trimmed]
+    narrowest = worst(rows, lambda row: row[1], "min")
+    widest = worst(rows, lambda row: row[1], "max")
+    least_margin = worst(rows, lambda row: row[2], "min")
+    slowest = worst(relock_cases(fits, trimmed), lambda row: row[0], "max")
+
+    nominal = {case.n: case for case in trimmed if case.reading == "nominal"}
+    figures = {
+        "bw_min_mhz": narrowest[1] / 1e6,
+        "bw_max_mhz": widest[1] / 1e6,
+        "pm_min_deg": least_margin[2],
+        "relock_us": slowest[0] * 1e6,
+        "kvco_800_mhz_per_v": nominal[16].kvco / 1e6,
+        "kvco_secant_800_mhz_per_v": nominal[16].kvco_secant / 1e6,
+        "vf_800_v": nominal[16].v_lock,
+        "icp_unit_ua": fits.pump.unit * 1e6,
+        "icp_fixed_ua": (fits.pump.fixed_up + fits.pump.fixed_down) / 2 * 1e6,
+        "r_kohm": fits.r / 1e3,
+        "c1_pf": fits.c1 * 1e12,
+        "c2_pf": fits.c2 * 1e12,
+        "atten_gain": fits.atten_gain,
+        "pole_mhz": fits.pole / 1e6,
+        "reset_pulse_ps": fits.reset_pulse * 1e12,
+        "leakage_na": fits.leakage * 1e9,
+        "droop_mv": droop(fits) * 1e3,
+        "ring_start_ps": nominal[16].start * 1e12,
+        "v_mid_v": fits.v_mid,
+        "tap_step_v": fits.v_hi - fits.v_lo,
+        "trim_gain": gain,
+        "cal_fail_cases": sum(case.cal_fail for case in trimmed),
+    }
+    if fits.leakage_hot is not None:
+        figures["leakage_hot_na"] = fits.leakage_hot * 1e9
+        figures["droop_hot_mv"] = fits.leakage_hot * STANDBY / (fits.c1 + fits.c2) * 1e3
+    for n in DIVIDE_RATIOS:
+        figures[f"band_n{n}"] = nominal[n].band
+        figures[f"icp_code_n{n}"] = nominal[n].code
+        figures[f"count_difference_n{n}"] = nominal[n].difference
+    notes = summary(trimmed) + [
+        f"narrowest loop at N {narrowest[0].n} with the {narrowest[0].reading} count difference, "
+        f"code {narrowest[0].code}",
+        f"widest loop at N {widest[0].n} with the {widest[0].reading} count difference, code {widest[0].code}",
+        f"least margin at N {least_margin[0].n} with the {least_margin[0].reading} count difference",
+        f"slowest relock at N {slowest[1].n} with the {slowest[1].reading} count difference, "
+        f"frequency error {slowest[2] * 1e6:+.0f} ppm, phase error {slowest[1].start * 1e12:.0f} ps",
+    ]
+    notes += [f"cal_fail at N {case.n} with the {case.reading} count difference of {case.difference}, code saturated "
+              f"to {case.code}" for case in trimmed if case.cal_fail]
+    return figures, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop figures of the phase-domain model from one corner's fits")
+    parser.add_argument("fits", help="fits JSON written by the model bench")
+    args = parser.parse_args(argv)
+    try:
+        figures, notes = evaluate(load(args.fits))
+    except Unlocked as error:
+        for note in error.notes:
+            print(f"model: {note}")
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    except (FitError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"model: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

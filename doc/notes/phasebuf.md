@@ -2,21 +2,35 @@
 
 ## Design
 
-The buffer turns one differential ring pair (each node 0.05 to 0.55 V) into a rail-to-rail clock. We use a
-pseudo-differential PMOS input with the sources on vdd. With the ring common mode at 0.3 V the input devices see
-about 1.5 V of source-gate voltage, so they stay in saturation at every corner even though pfet_01v8 has a
-threshold near 1.0 V at these lengths. A tail source was tried first and had no headroom left at 1.71 V.
+The buffer turns one differential ring pair into a rail-to-rail clock. A resistively loaded gain stage is followed by
+an AC coupled, self-biased inverter, a second inverter, a predriver and the output driver.
 
-M1 (gate inp) feeds the diode Mn1, and Mn2 mirrors that current onto node a, where M2 (gate inn) sources its own
-current. The net current into a is zero at the input crossing whatever the common mode. Node a is the input of a
-transimpedance stage (Mk1, Mk2 and R1 of about 61 kOhm), which holds a near its trip point and turns the current into a
-swing on k. A restoring inverter (Mm1, Mm2) and a two-stage driver (Mn3/Mp3, Mo1/Mo2) follow. The transimpedance
-stage and the restoring inverter use lvt devices because at ss and -40 C the regular devices reach the trip point
-with almost no overdrive and the stage loses its gain. The Mm2/Mm1 ratio sets the duty cycle and was trimmed to
-centre it over the five corners.
+The ring node swings only 0.055 to 0.235 V at 800 MHz at tt, so the differential input crosses zero at about
+0.91 mV/ps (phases bench with the previous buffer, schematic, tt). Any DC offset at the decision point becomes time
+error at that slope, 1.1 ps for each millivolt. The buffer therefore does not decide at the zero crossing of its
+input. It decides at the crossing of the signal's mean, which no DC offset moves.
 
-The cell needs no bias current. Mb0 is kept as the diode on ibias so that the shared 10 uA line still splits into
-1.25 uA per buffer as the bias cell expects.
+- Gain stage. M1 and M2 (pfet_01v8, W = 8, L = 0.25, nf = 2) are a tail-fed pair with 19 kOhm res_high_po_0p69
+  loads to vss. The tail Mt carries 56 uA, mirrored from i_buf through Mb0, Mr1 and Mr2. The differential gain is
+  3.9 at low frequency and 2.3 at 800 MHz, and the pair stays close to linear over the ring's swing.
+- Coupling. The output xp drives a 72 fF cap_mim_m3_1 (Cp) into the gate g of the lvt inverter Mi1, Mi2. A
+  220 kOhm res_xhigh_po (Rf) from the inverter output a to g holds g at the inverter's own trip point. The coupling
+  removes the pair's offset, the load mismatch and the ring's own DC offset between its two nodes. Cb (15 fF) loads
+  xn about as Cp and the inverter load xp.
+- Mj1, Mj2 are a scaled copy of Mi1, Mi2, so their trip point follows that of the self-biased inverter over the
+  corners and the duty cycle stays near 50 %. Mk1, Mk2 and Mo1, Mo2 drive the 50 fF load.
+
+A self-biased inverter puts its gate at the mean of its own output. Where the output is close to a square wave, a
+trip-point error δ against mid-supply moves its edges by about δ·T/(2·vdd), 0.35 ps/mV at 800 MHz, whatever the
+swing. That is the residual error of the converter and the reason Mi1, Mi2, Mj1 and Mj2 are 0.5 um2 or more.
+
+The input pair uses the regular pfet_01v8 because the kit's mismatch coefficient for pfet_01v8_lvt (10.9 mV um) is
+almost twice that of pfet_01v8 (5.9 mV um). The regular device gives half the offset for the same input capacitance,
+which still matters through the stage's residual nonlinearity. Its common source sits at 1.33 V at ss, -40 C, 1.71 V
+(1.18 V at tt), which leaves the tail 0.38 V against an overdrive of about 0.27 V. The inverters are lvt devices
+because a regular inverter has its trip point in weak inversion at 1.8 V (about 3 uA) and is too slow.
+
+Mb0 is unchanged, so the shared 10 uA line still splits into 1.25 uA per buffer as the bias cell expects.
 
 ## Ports
 
@@ -26,77 +40,176 @@ The cell needs no bias current. Mb0 is kept as the diode on ibias so that the sh
 | vss | supply | ground |
 | inp | input | ring node, in phase with out |
 | inn | input | complementary ring node |
-| ibias | input | diode to vss, takes 1.25 uA of the shared line |
+| ibias | input | diode to vss, takes 1.25 uA of the shared i_buf line |
 | out | output | CMOS clock, high while inp is above inn |
 
 ## Key sizes
 
 | Device | Type | W/L (um) | Role |
 |--------|------|----------|------|
-| M1, M2 | pfet_01v8 | 2/1.2 | input pair, 2.4 um2 each |
-| Mn1, Mn2 | nfet_01v8 | 0.6/1 | current mirror |
-| Mk1 / Mk2 | nfet_01v8_lvt / pfet_01v8_lvt | 0.42/0.15 / 0.84/0.35 | transimpedance inverter |
-| R1 | res_high_po_0p35 | L = 60 | feedback, about 61 kOhm |
-| Mm1 / Mm2 | nfet_01v8_lvt / pfet_01v8_lvt | 1.4/0.15 / 1.75/0.35 | restoring inverter, duty trim |
-| Mn3 / Mp3 | nfet_01v8 / pfet_01v8 | 3/0.15 / 7/0.15 | predriver |
-| Mo1 / Mo2 | nfet_01v8 / pfet_01v8 | 6/0.15 / 22/0.15 | output driver |
+| Mb0 | nfet_01v8 | 1/2 | diode on the shared line, 1.25 uA |
+| Mr1, Mr2 | nfet_01v8, pfet_01v8 | 8/2, 4/1 | 10 uA into the tail mirror |
+| Mt | pfet_01v8 | 20/1, nf = 2 | tail, 56 uA |
+| M1, M2 | pfet_01v8 | 8/0.25, nf = 2 | input pair, 2 um2 each |
+| R1, R2 | res_high_po_0p69 | L = 40 | loads, 19 kOhm |
+| Cp | cap_mim_m3_1 | 6 x 6 | coupling, 72 fF |
+| Cb | cap_mim_m3_1 | 2.75 x 2.75 | balance on xn, 15 fF |
+| Rf | res_xhigh_po_0p35 | L = 30 | gate bias, 220 kOhm |
+| Mi1 / Mi2 | nfet_01v8_lvt / pfet_01v8_lvt | 1.6/0.4 / 3.2/0.4 | self-biased inverter, 66 uA at its trip point |
+| Mj1 / Mj2 | nfet_01v8_lvt / pfet_01v8_lvt | 1.25/0.4 / 2.5/0.4 | second inverter |
+| Mk1 / Mk2 | nfet_01v8 / pfet_01v8 | 1.2/0.15 / 2.4/0.15 | predriver |
+| Mo1 / Mo2 | nfet_01v8 / pfet_01v8 | 4/0.15 / 9/0.15 | output driver |
+
+Wire-load estimates are 5 fF on out and 2 fF on each stage output (xp, xn).
 
 ## Results
 
-All figures are from the schematic. The transient figures come from `bench/blocks/phasebuf.sp` (two antiphase sine
-waves, 0.3 V offset, 0.25 V amplitude, through 1 kOhm each, 50 fF load, cycle 10 measured) with the corner header
-swapped. Delay runs from the crossing of inp and inn at the buffer pins to the 0.9 V crossing of out. Edges are 10 to
-90 % of the supply.
+All figures come from the schematic. No layout exists.
 
-| Corner | Delay rise (ps) | Delay fall (ps) | Duty (%) | Rise (ps) | Fall (ps) | Power (mW) |
-|--------|-----------------|-----------------|----------|-----------|-----------|------------|
-| tt, 1.8 V, 27 C | 504 | 512 | 50.7 | 60 | 58 | 0.454 |
-| ss, 1.71 V, 125 C | 647 | 626 | 48.3 | 68 | 75 | 0.405 |
-| ff, 1.89 V, -40 C | 406 | 424 | 51.5 | 51 | 48 | 0.511 |
-| ss, 1.71 V, -40 C | 585 | 602 | 51.4 | 65 | 61 | 0.362 |
-| ff, 1.71 V, 125 C | 526 | 521 | 49.6 | 64 | 64 | 0.454 |
+### Block bench
 
-The same bench at 500 MHz and 1.1 GHz keeps the duty cycle between 47.3 % (ss, 1.1 GHz) and 51.7 % (ff, 1.1 GHz)
-at all five corners. The slowest edge is 82 ps (rise, ss, 500 MHz). The edges slow down at the lower frequency because
-the restoring inverter still sees the slope of the input. With 60 fF (phase 0 with the prescaler clock input) at ss
-the fall time is 80.5 ps and the duty cycle 48.4 %.
+`bench/blocks/phasebuf.sp` drives the buffer with two antiphase sine waves of 0.09 V amplitude on 0.145 V (the ring's
+swing at 800 MHz at tt) through 1 kOhm each, with a 50 fF load, and measures cycle 20. Delay runs from the crossing
+of inp and inn at the buffer pins to the 0.9 V crossing of out. Edges are 10 to 90 % of the supply. The power is the
+buffer's own supply, since the shared bias line has its own source. The deck then adds 5 mV of DC offset between the
+ring nodes and prints how far the output's rising edge moved (edge shift). A decision at the zero crossing would move
+it by 5.5 ps. The crossings of the specification's ranges use the ss and ff development headers with .temp and vdd
+changed.
 
-The input capacitance is 14.0 fF on inp and 14.2 fF on inn at tt (`bench/blocks/phasebuf_cin.sp`, small signal at
-the 0.3 V crossing, 800 MHz), and 13.9 to 14.4 fF at ss and ff. This is above the 10 fF aim. With 1 kOhm of ring
-output resistance it adds about 14 ps to the delay.
+| Corner | Delay rise (ps) | Delay fall (ps) | Duty (%) | Rise (ps) | Fall (ps) | Power (mW) | Edge shift (ps) |
+|--------|-----------------|-----------------|----------|-----------|-----------|------------|-----------------|
+| tt, 1.8 V, 27 C | 521 | 541 | 51.6 | 95 | 74 | 0.476 | -0.82 |
+| ss, 1.71 V, 125 C | 652 | 662 | 50.8 | 114 | 97 | 0.423 | -0.25 |
+| ff, 1.89 V, -40 C | 417 | 440 | 51.9 | 80 | 58 | 0.553 | -1.05 |
+| ss, 1.71 V, -40 C | 565 | 595 | 52.4 | 117 | 79 | 0.398 | -0.48 |
+| ff, 1.71 V, 125 C | 541 | 546 | 50.4 | 97 | 83 | 0.467 | -0.95 |
 
-## Failures and fixes
+The budget of 0.5 mW at tt is met.
 
-- The first version had a tail-fed PMOS pair with NMOS diode loads, folded back through PMOS mirrors. The PMOS diode
-  node (about 35 fF at 16 uA) had a 275 ps time constant and the output came out a half period late. We removed the
-  PMOS mirrors from the signal path.
-- With a tail source the pair's common source sat at 1.46 to 1.57 V at tt, leaving the tail 0.2 to 0.35 V, and the
-  tail current fell 30 % below its mirror ratio. NMOS sinks sized from the same reference then outweighed the pair
-  and the output stopped toggling. The pseudo-differential input with sources on vdd removed the tail.
-- A high-impedance comparator node (the pair current against its mirror) integrated a current that grows from zero
-  at the crossing, which took about 170 ps to move the node to the next trip point. The feedback resistor R1 holds
-  node a near its trip point instead.
-- At ss and -40 C the regular-threshold transimpedance inverter had a threshold sum of about 1.63 V against 1.71 V of
-  supply. Its gain collapsed and the duty cycle fell to 43 % (the run with regular devices). Moving Mk1, Mk2, Mm1 and
-  Mm2 to lvt devices brought ss at -40 C to 51.4 %.
-- Two symmetric chains (one per input phase) joined by a cross-coupled latch held the duty cycle well, but drew
-  0.53 mW at tt with junction areas included. We kept a single chain and centred the duty cycle with the Mm2/Mm1 ratio.
+### Input capacitance
 
-## Open issue: delay spread with mismatch
+`bench/blocks/phasebuf_cin.sp`, small signal at the 0.145 V crossing, 800 MHz:
 
-The cell does not yet meet the matching target. `bench/blocks/phasebuf_mismatch.sp` (kit tt_mm section, seeds 1 to
-20, schematic) gives a rise delay of 504.7 ps with 8.8 ps standard deviation, so an adjacent phase spacing would
-spread by about 12.4 ps against the 2.4 ps allowed. The duty cycle stays within 48.7 to 52.2 % over the same
-samples.
+| Corner | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
+|--------|----|----|----|-------------------|-------------------|
+| inp (fF) | 12.4 | 11.6 | 13.2 | 12.7 | 11.9 |
+| inn (fF) | 13.3 | 12.7 | 13.7 | 14.1 | 12.3 |
 
-Offsets were stepped one device at a time, each by its own one-sigma threshold shift. The largest contributors to
-the rise delay are Mk1 (4.6 ps, 0.063 um2 lvt device), the mirror Mn1/Mn2 (2.0 and 2.3 ps) and the input pair M1/M2
-(1.2 and 2.1 ps). The input devices run at about 0.5 V overdrive, so their low gm/I lets the mirror offset count
-several times over when referred to the input. The transimpedance output k moves only a few mV/ps, so the trip
-offset between Mk1/Mk2 and Mm1/Mm2 turns directly into delay. Enlarging the lvt devices fourfold added about 100 ps
-of delay and moved the duty cycle by 4 to 5 %, so it was not kept.
+The two inputs differ by about 1 fF because only xp drives the converter. Each ring node drives one inp and one inn,
+so every node carries the same 25.7 fF at tt, against 28 fF with the previous buffer.
 
-A fix needs gain in front of the conversion. We expect a tail-fed PMOS pair at low overdrive with res_high_po loads
-(whose mismatch is small) ahead of this converter to cut the input-referred offset, provided the tail headroom at
-1.71 V is solved. The input pair area then has to grow to about 4 um2 per device, which raises the input capacitance
-towards 25 fF.
+### Mismatch, block bench
+
+`bench/blocks/phasebuf_mismatch.sp` (kit tt_mm section, seeds 1 to 20, the drive of the block bench) gives a rise
+delay of 520.5 ps with 2.85 ps standard deviation and a fall delay of 541.5 ps with 3.55 ps. The duty cycle stays
+within 51.3 to 52.3 %. With a sine drive the zero crossing and the mean crossing coincide, so this spread is the
+buffer's own.
+
+A development copy of the deck that also wrote the inner nodes draws other values for the same seeds, because its
+instances come in another order. It gave 3.8 ps for the rise delay, so twenty samples fix the spread only to about
+25 %. On the inner nodes it gave 9.5 ps of spread at the zero crossing of xp and xn, 1.1 ps at the crossing of g with
+its mean, and 3.8 ps at the output. The coupling removes the gain stage's offset, and most of what is left comes from
+the trip-point error of the self-biased inverter and the stages after it.
+
+### Phases bench
+
+The phases bench (`bench/phases.tcl`, schematic of bias, atten, ring, eight phasebufs with 50 fF each, prescaler and
+seven dummy clock loads) sets the band and vf for 800 MHz, refines vf until the frequency is within 0.1 %, and then
+counts 23 cycles with trap at 6.25 ps after 25 ns of settling. It prints the mean of each of the eight spacings and the
+largest deviation from 156.25 ps (spacing_error_ps). It also prints the same figures for the ring itself, taken at the
+zero crossings of its differential node pairs (ring_spacing_error_ps).
+
+At tt without mismatch (`signoff sim signoff/ankiro.toml phases --corner tt --samples 0`) the ring runs at
+799.96 MHz in band 10 at vf 1.3119 V. The largest deviation, which is the systematic part, is 0.87 ps (spacing 7,
+phase 7 to 0, against the 3 ps budgeted). Phase 0 rises about 0.8 ps late, which points at the prescaler's load on
+phase 0 being heavier than the dummy clock loads on the other phases. The ring's own figure is 0.42 ps.
+
+The twenty mismatch samples (`signoff sim signoff/ankiro.toml phases --samples 20 -j 2`, kit tt_mm, seeds 1 to 20,
+schematic) give:
+
+| Sample | spacing_error_ps | Ring at its zero crossings (ps) | Band | Frequency (MHz) |
+|--------|------------------|--------------------------------|------|-----------------|
+| 1 | 7.36 | 14.38 | 10 | 799.962 |
+| 2 | 8.38 | 10.48 | 10 | 799.969 |
+| 3 | 5.04 | 5.10 | 9 | 800.014 |
+| 4 | 9.76 | 8.03 | 9 | 800.239 |
+| 5 | 7.88 | 9.75 | 10 | 799.962 |
+| 6 | 8.84 | 4.64 | 10 | 800.212 |
+| 7 | 8.51 | 6.43 | 10 | 800.208 |
+| 8 | 8.98 | 11.52 | 10 | 800.527 |
+| 9 | 6.33 | 20.08 | 10 | 799.894 |
+| 10 | 10.13 | 12.14 | 10 | 799.968 |
+| 11 | 8.19 | 6.21 | 10 | 799.806 |
+| 12 | 5.75 | 7.83 | 9 | 800.579 |
+| 13 | 8.44 | 7.86 | 10 | 800.127 |
+| 14 | 14.58 | 10.71 | 10 | 799.909 |
+| 15 | 9.01 | 6.79 | 10 | 800.397 |
+| 16 | 4.67 | 13.07 | 11 | 800.045 |
+| 17 | 10.84 | 11.04 | 10 | 799.970 |
+| 18 | 8.61 | 13.76 | 9 | 800.298 |
+| 19 | 5.28 | 16.27 | 9 | 799.956 |
+| 20 | 6.81 | 10.11 | 8 | 799.488 |
+
+The row misses the specification's 12 ps in sample 14 (14.58 ps). The other nineteen samples lie between 4.67 and
+10.84 ps. The random part, the root mean square of the 160 spacings' deviations from their values at tt, is 4.79 ps a
+spacing, twice the 2.4 ps budgeted. The buffer's own spread in the block bench (2.9 to 3.8 ps a buffer, so 4.0 to
+5.4 ps a spacing) is most of it.
+
+The ring's own figure, taken at the zero crossings of its node pairs, ranges from 4.6 to 20.1 ps (6.4 ps a spacing).
+Those crossings carry the ring's DC offsets, which the buffer does not see. In the one sample that was also measured
+at the mean crossings (previous buffer, see the failures below) the ring's spacings stayed within 1.9 ps.
+
+Each sample takes 129 to 241 CPU seconds. These runs used the ring schematic as last committed before them,
+and a change of the ring needs them run again. The bench finds the band with its own short runs from standby, because
+oscillator::sweep, which steps one run through all sixteen bands, stopped one mismatch sample on its clean-count check
+when the ring came back from band 15 to band 0.
+
+## Failures met
+
+- The plan's converter decides at the zero crossing of the gain stage's output. At the ring's slope of 0.91 mV/ps, an
+  lvt pair needs about 100 um2 a device, and a regular pair about 30 um2, to stay within the random budget of 2.4 ps
+  a spacing (kit mismatch coefficients), which puts hundreds of fF on each ring node. A 4 um2 regular pair (25 fF)
+  still leaves about 4.5 ps a buffer. We moved the decision to the mean crossing with AC coupling.
+- The ring alone misses the row at its zero crossings. With the previous buffer, two mismatch samples of the phases
+  bench gave 12.5 and 10.0 ps for the ring's own worst spacing. In the first of them the mean difference of the four
+  node pairs was -4.2, -0.5, -5.0 and +4.9 mV, and the same spacings taken at the mean crossings were all within
+  1.9 ps. The AC coupling removes this part along with the buffer's own offset.
+- A converter with an NMOS pair at a level-shifted common mode had no headroom. nfet_01v8 needs 0.75 to 0.85 V of
+  gate-source voltage, which puts its input above the drain voltage that the PMOS pair can take at 1.71 V.
+- A five-transistor converter at the gain stage's 0.2 V common mode swung its output node from rail to rail on 40 uA
+  and took about 300 ps.
+- Regular devices in the self-biased inverter sat in weak inversion at the trip point (about 3 uA) and were slow. They
+  are lvt devices now.
+- The first AC coupled version had two paths, one on each stage output, with a weak latch between them to hold the
+  duty cycle. Block mismatch runs (20 seeds) gave 5.3 ps of rise-delay spread at 0.50 mW, and four phases bench
+  samples of a later two-path variant gave 5.7, 9.8, 6.0 and 12.3 ps. Without the latch the spread fell to 2.9 ps,
+  because the latch fought every edge, and the second path then did nothing useful. One path with a stronger driver
+  gave 2.8 ps at 0.47 mW.
+- With one path the second inverter set the duty cycle against the self-biased trip point, and the duty cycle ran from
+  45.9 % (ff, 125 C, 1.71 V) to 51.6 % (ss, -40 C, 1.71 V). Making Mj1, Mj2 a scaled copy of Mi1, Mi2 brought the five
+  corners within 50.4 to 52.4 %.
+- A 31 kOhm load in place of 23 kOhm raised the spread from 2.8 to 4.6 ps (block mismatch runs), because the stage's
+  pole moved down towards 800 MHz.
+- The block bench first counted the 10 uA of the shared bias line in the buffer's power (18 uW). The line has its own
+  source now.
+
+## Previous buffer
+
+The previous cell was a pseudo-differential pfet_01v8 input (W = 2, L = 1.2) into an NMOS mirror and a transimpedance
+inverter with a 61 kOhm feedback resistor, followed by a restoring inverter and a two-stage driver. It needed no bias.
+Its key figures (schematic):
+
+- Delay 504 ps rise and 512 ps fall at tt, 0.454 mW with the bias line, 14 fF input, duty 48.3 to 51.5 % over the five
+  corners (block bench with 0.25 V amplitude on 0.3 V).
+- Mismatch: 8.8 ps standard deviation of the rise delay with that larger drive. The largest terms were Mk1
+  (0.063 um2 lvt), the mirror Mn1/Mn2 and the input pair.
+- Phases bench at tt: systematic part 0.72 ps. Two mismatch samples gave 37.7 and 40.8 ps.
+
+## Open points
+
+- The phase_spacing row is missed, at 14.58 ps in one sample of twenty. Most of the random part now comes from the
+  self-biased inverter's trip-point error and the stages after it. Larger devices there need more current than the
+  0.5 mW budget leaves, and a converter that averages against a differential reference has not been tried.
+- Phase 0 carries about 0.8 ps of systematic delay, which suggests the dummy clock loads are lighter than the
+  prescaler's input.
+- The phases bench has run on the schematic only. No layout of the ring exists yet.
