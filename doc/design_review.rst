@@ -26,14 +26,15 @@ Findings on the plan
      - Crossover 1.47 MHz with C1 = 32 pF, C2 = 0.9 pF and about 38 uA. Gain spread held to 0.78 to 1.25.
        Bandwidth taken from the same closed-loop model as phase margin.
      - ``model/size_loop.py`` sizes the loop from the Kvco that the tuning bench measures, and
-       ``tests/test_loop.py`` reproduces both cases. The model rows bandwidth_min, bandwidth_max and phase_margin
-       come with the model bench (pending).
+       ``tests/test_loop.py`` reproduces both cases. The model bench (``bench/model.tcl``) judges bandwidth_min,
+       bandwidth_max and phase_margin at every corner over N = 12 to 16 after the trim.
    * - R2
      - Two bands count 135 and 127 against 128 at V_mid. A plain binary search keeps the farther one, which needs
        -5.2 % with only 5 % of span.
      - high
      - One more count of the neighbouring band, keeping the nearer.
-     - Logic bench case with the target just past a band edge, and the cold_lock row. Not built yet (pending).
+     - Logic bench case with the target just past a band edge (``tests/logic/cases.py``), the fault
+       ``tests/faults/band_search_farther.patch`` against logic_bench, and the cold_lock row.
    * - R3
      - Range, overlap and phase spacing judged on the schematic ring, so a layout fault moves no figure.
      - high
@@ -43,7 +44,7 @@ Findings on the plan
      - Mapping code k to band 15 - k leaves the set of bands unchanged, so such a fault moves no row.
      - medium
      - The planted fault inverts bit 0 alone, so codes 1 and 2 select bands 0 and 3 and the overlap turns negative.
-     - Fault entry against band_overlap, to be added once that row is met at every corner (pending).
+     - The fault ``tests/faults/ring_band_bit.patch`` against band_overlap (at tt it gave -34 % overlap).
    * - R5
      - With body effect the follower needs 0.63 V and the window at ss, -40 C, 1.71 V shrinks to 0.23 V, under one
        band step.
@@ -58,8 +59,8 @@ Findings on the plan
      - high
      - Taps on a replica of the window floor, stepped by the unit current through res_high_po, so the trim holds
        Kvco x Icp x R / N.
-     - ``calforce`` is built that way (``bench/blocks/calforce.sp``). The model rows at every corner and the
-       cal_fail case of the logic bench come later (pending).
+     - ``calforce`` is built that way (``bench/blocks/calforce.sp``). The model bench's bandwidth and margin rows
+       at every corner, and the cal_fail case of the logic bench.
    * - R7
      - The reference runs through standby while the divider is gated, so UP is set and stays set, and the first
        comparison on exit reports a 19 ns lag.
@@ -83,12 +84,13 @@ Findings on the plan
      - medium
      - Window differences accumulate while locked and lost is set at two counts. Lost and a write to N restart the
        band search.
-     - Logic bench case with a railed loop after a change of N. Not built yet (pending).
+     - Logic bench case with a railed loop after a change of N (``tests/logic/cases.py``).
    * - R10
      - With 2.67 ps random sigma a spacing and 3 ps systematic, a fixed seed misses 12 ps in about 11 % of draws.
      - medium
      - Random sigma at most 2.4 ps a spacing.
-     - The phase_spacing row with its 20 samples. Not built yet (pending).
+     - The phase_spacing row with its 20 samples (``bench/phases.tcl``, on the schematic until the ring is
+       drawn). It is missed today: 14.58 ps worst, 4.79 ps random sigma a spacing (``doc/notes/phasebuf.md``).
    * - R11
      - 3 us at 50 steps a cycle is 120,000 time points with about 600 devices, so the loop bench alone can pass the
        30-minute CI target.
@@ -137,8 +139,8 @@ Cases from the second reading
      - high
      - Gray-code the div_clk counter and capture it on the falling reference edge. Sweep the div_clk delay with
        jitter in the logic bench.
-     - Not built yet (pending as case-lock-detector-sampling). The rule is in the control logic description of
-       the README.
+     - The lock detector captures a Gray-coded div_clk count on the falling reference edge, and the logic bench
+       sweeps the div_clk delay with jitter (``tests/logic/cases.py``).
    * - C5
      - Trimmed at -40 C and warmed to 125 C, the constant-gm pump current rises about 1.7 times while Kvco does not
        fall with it, so the bandwidth passes 3.3 MHz.
@@ -174,8 +176,9 @@ that 30 mV in 100 us on 33 pF allows) and the charge left on C1 at release (unde
      - high
      - Use sel = 11 to force a V_mid tap, held through the band search. Budget its settling from 0 V on the real
        filter, about 1.55 us to 10 mV at tt and 1.86 us at ss, 125 C, 1.71 V.
-     - calforce block bench with sel = 11 from vf = 0 V on the real filter, and a logic bench case that starts the
-       search with vf at 0 V and at V_hi. Neither is built yet.
+     - ``bench/blocks/calforce_lpf.sp`` forces V_mid (sel = 11) from vf = 0 V on the real filter: 1.68 us to 10 mV
+       at tt, 2.20 us at ss, 125 C and 2.32 us at ss, -40 C, longer than the logic's 0.5 us wait (listed). A logic
+       bench case that starts the search with vf at 0 V and at V_hi is not built.
    * - F2
      - At ss, -40 C, 1.71 V the plan's window is 1.18 to 1.46 V and V_mid is 1.32 V. Taps placed as designed at
        floor + 0.14 V and floor + 0.33 V give V_lo = 1.32 V and V_hi = 1.51 V, 0.05 V above the ceiling. With the
@@ -198,8 +201,8 @@ that 30 mV in 100 us on 33 pF allows) and the charge left on C1 at release (unde
      - Count over 192 reference cycles at each tap (22.2 counts at worst, 9.0 %, sum 18.1 %). This adds 2.56 us to
        calibration and fits the cold-lock time only with the fix of F4. Resolving the window ends with the eight ring
        phases is the alternative.
-     - Model bench bandwidth rows at ff with N = 12, using the code that the logic computes, and a logic bench case
-       with a count difference of 15. Not built yet (model and logic benches pending).
+     - The control logic counts 192 reference cycles a tap, and the model bench emulates that trim in its bandwidth
+       rows at every corner and N. A logic bench case with a count difference of 15 is not built.
    * - F4
      - The Kvco slot of 2.9 us leaves 0.34 us after 2.56 us of counting, while vf settles on the real filter in
        1.32 us at tt and about 1.74 us at ss, 125 C, 1.71 V. Kept at 2.9 us, vf is still 8 mV short when the V_hi
@@ -258,16 +261,21 @@ where reading could not settle a case. The findings continue the numbering as L1
      - With ring_en high at power-up the ring does not start.
      - medium
      - The sequencer raises ring_en after the bias has settled; the loop benches start the ring from standby.
-     - Reset test of the logic (pending); the loop and tuning benches start from standby.
+     - The sequencer raises ring_en after its bias wait, which the logic bench's cold-lock cases check; the loop
+       and tuning benches start the ring from standby.
    * - L6
      - The phase buffer's delay mismatch gives about 23 ps sigma a spacing against 2.4 ps.
      - high
-     - Gain stage ahead of the converter, fed by i_buf (open, listed).
-     - phases bench with 20 mismatch samples (pending).
+     - A tail-fed pfet_01v8 pair with res_high_po loads, fed by i_buf, then an AC-coupled self-biased converter
+       that decides at the mean crossing, so the pair's and the ring's DC offsets drop out. The buffer's rise-delay
+       sigma is 2.85 ps at tt, but 4.79 ps a spacing remains against 2.4 ps (open, listed).
+     - phases bench with 20 mismatch samples: 14.58 ps worst against 12 ps (``doc/notes/phasebuf.md``).
    * - L7
      - No margin for the layout at the top of the range, and band 0 at the ff floor runs at 610.9 MHz.
      - high
-     - More stage current with the bank ratio kept (open, listed).
+     - More stage current stopped the ring at ff at the top of the window. A 2.2 um bank unit with Rs about
+       11 kOhm and the swing reference of L10 give 571 MHz at the ff floor and 977 MHz at the ss top, with at least
+       29 % overlap (eight attempts in ``doc/notes/ring.md``). The 1.15 GHz layout margin is not reached (listed).
      - range_low and range_high on the schematic now, on the extraction later.
    * - L8
      - The Kvco trim reads a secant away from the lock point, so the loop gain can fall to 0.74 of nominal.
@@ -282,8 +290,9 @@ where reading could not settle a case. The findings continue the numbering as L1
    * - L10
      - vref is a fraction of vdd, so the ring follows the supply (about -440 MHz/V).
      - medium
-     - vref from a bias current through res_high_po (open, listed).
-     - Ring frequency at 1.71, 1.80 and 1.89 V in a block bench (pending).
+     - vref is a copy of ibias through res_high_po. The ring still moves +136 MHz/V with the supply at tt (it was
+       +102 MHz/V with vref from the supply), so a term of the other sign remains (listed).
+     - ``bench/blocks/ring_supply.sp`` at 1.71, 1.80 and 1.89 V, recorded in ``doc/notes/ring.md``.
    * - L11
      - Bench code that can report a wrong figure: frequency error over unaligned windows, unsigned static phase
        error, the tuning count before the bias has settled, unchecked measures in block decks.
@@ -299,5 +308,7 @@ where reading could not settle a case. The findings continue the numbering as L1
      - At ff, 125 C, 1.71 V the ring stops: vbn sits at 1.55 V, within 0.16 V of the supply, and the replica loop
        has no gain left (replica bench: loop gain under unity at 100 kHz).
      - high
-     - Enough stage gain and load range at every crossing (open, listed).
+     - The stage gain at balance was 1.19 there. The swing reference of L10 rises at hot and at ff, which raises
+       the gain and brings vbn down to 1.45 V at most; the ring then runs at every crossing (513 to 1298 MHz at
+       ff, 125 C, 1.71 V, 43.9 % overlap).
      - The locked rows range_low_crossings, range_high_crossings and band_overlap_crossings of the tuning bench.

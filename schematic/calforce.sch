@@ -11,7 +11,7 @@ C {iopin.sym} -600 -740 0 0 {name=p4 lab=vdum}
 C {ipin.sym} -600 -720 0 0 {name=p5 lab=sel0}
 C {ipin.sym} -600 -700 0 0 {name=p6 lab=sel1}
 C {ipin.sym} -600 -680 0 0 {name=p7 lab=i_cal}
-T {select decode, 11 treated as 00} -400 -840 0 0 0.25 0.25 {}
+T {select decode, 01 V_lo, 11 V_mid, 10 V_hi} -400 -840 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} -400 -780 0 0 {name=XI0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -440 -780 0 0 {name=p8 lab=sel0}
 C {lab_pin.sym} -360 -780 0 0 {name=p9 lab=sel0_b}
@@ -27,8 +27,8 @@ C {lab_pin.sym} -260 -700 0 0 {name=p15 lab=sel1_b}
 C {lab_pin.sym} -260 -660 0 0 {name=p16 lab=sel0}
 C {lab_pin.sym} -140 -680 0 0 {name=p17 lab=s_hi}
 C {sky130_stdcells/nor2_1.sym} 0 -780 0 0 {name=XN2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -60 -800 0 0 {name=p18 lab=s_lo}
-C {lab_pin.sym} -60 -760 0 0 {name=p19 lab=s_hi}
+C {lab_pin.sym} -60 -800 0 0 {name=p18 lab=sel0}
+C {lab_pin.sym} -60 -760 0 0 {name=p19 lab=sel1}
 C {lab_pin.sym} 60 -780 0 0 {name=p20 lab=en_b}
 C {sky130_stdcells/inv_1.sym} 200 -780 0 0 {name=XI2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 -780 0 0 {name=p21 lab=en_b}
@@ -39,6 +39,13 @@ C {lab_pin.sym} 40 -680 0 0 {name=p24 lab=s_lo_b}
 C {sky130_stdcells/inv_1.sym} 200 -680 0 0 {name=XI4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 -680 0 0 {name=p25 lab=s_hi}
 C {lab_pin.sym} 240 -680 0 0 {name=p26 lab=s_hi_b}
+C {sky130_stdcells/nor2_1.sym} -200 -580 0 0 {name=XN3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -260 -600 0 0 {name=p147 lab=sel0_b}
+C {lab_pin.sym} -260 -560 0 0 {name=p148 lab=sel1_b}
+C {lab_pin.sym} -140 -580 0 0 {name=p149 lab=s_mid}
+C {sky130_stdcells/inv_1.sym} 0 -580 0 0 {name=XI5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 -580 0 0 {name=p150 lab=s_mid}
+C {lab_pin.sym} 40 -580 0 0 {name=p151 lab=s_mid_b}
 T {unit current} -400 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=MB L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -330 0 0 {name=p27 lab=i_cal}
@@ -64,7 +71,7 @@ C {lab_pin.sym} -20 -480 0 0 {name=p40 lab=pref}
 C {lab_pin.sym} 20 -450 0 0 {name=p41 lab=vhi}
 C {lab_pin.sym} 20 -480 0 0 {name=p42 lab=vdd}
 T {5 uA into the tap string} 40 -470 0 0 0.2 0.2 {}
-T {tap string, 9.5 kOhm units} 200 -560 0 0 0.25 0.25 {}
+T {tap string, 9.5 kOhm units, V_mid two units above V_lo} 200 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 -480 0 0 {name=R7 L=40 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -510 0 0 {name=p43 lab=vhi}
 C {lab_pin.sym} 200 -450 0 0 {name=p44 lab=r6}
@@ -72,11 +79,11 @@ C {lab_pin.sym} 180 -480 0 0 {name=p45 lab=vss}
 T {step unit} 230 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 -400 0 0 {name=R6 L=40 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -430 0 0 {name=p46 lab=r6}
-C {lab_pin.sym} 200 -370 0 0 {name=p47 lab=r5}
+C {lab_pin.sym} 200 -370 0 0 {name=p47 lab=vmid}
 C {lab_pin.sym} 180 -400 0 0 {name=p48 lab=vss}
 T {step unit} 230 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 -320 0 0 {name=R5 L=40 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 -350 0 0 {name=p49 lab=r5}
+C {lab_pin.sym} 200 -350 0 0 {name=p49 lab=vmid}
 C {lab_pin.sym} 200 -290 0 0 {name=p50 lab=r4}
 C {lab_pin.sym} 180 -320 0 0 {name=p51 lab=vss}
 T {step unit} 230 -330 0 0 0.2 0.2 {}
@@ -85,11 +92,11 @@ C {lab_pin.sym} 200 -270 0 0 {name=p52 lab=r4}
 C {lab_pin.sym} 200 -210 0 0 {name=p53 lab=vlo}
 C {lab_pin.sym} 180 -240 0 0 {name=p54 lab=vss}
 T {step unit} 230 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 -160 0 0 {name=R3 L=40 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 -160 0 0 {name=R3 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -190 0 0 {name=p55 lab=vlo}
 C {lab_pin.sym} 200 -130 0 0 {name=p56 lab=r2}
 C {lab_pin.sym} 180 -160 0 0 {name=p57 lab=vss}
-T {offset unit} 230 -170 0 0 0.2 0.2 {}
+T {0.45 unit, V_mid midway between the cold and hot extremes} 230 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 -80 0 0 {name=R2 L=40 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -110 0 0 {name=p58 lab=r2}
 C {lab_pin.sym} 200 -50 0 0 {name=p59 lab=r1}
@@ -138,7 +145,19 @@ C {lab_pin.sym} 580 -360 0 0 {name=p85 lab=s_hi_b}
 C {lab_pin.sym} 620 -330 0 0 {name=p86 lab=inp}
 C {lab_pin.sym} 620 -360 0 0 {name=p87 lab=vdd}
 T {2x nmos} 640 -350 0 0 0.2 0.2 {}
-T {forcing buffer, on only for sel 01 and 10} 800 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=SMN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -270 0 0 {name=p152 lab=vmid}
+C {lab_pin.sym} 380 -240 0 0 {name=p153 lab=s_mid}
+C {lab_pin.sym} 420 -210 0 0 {name=p154 lab=inp}
+C {lab_pin.sym} 420 -240 0 0 {name=p155 lab=vss}
+T {same as SLN} 440 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 0 {name=SMP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -270 0 0 {name=p156 lab=vmid}
+C {lab_pin.sym} 580 -240 0 0 {name=p157 lab=s_mid_b}
+C {lab_pin.sym} 620 -210 0 0 {name=p158 lab=inp}
+C {lab_pin.sym} 620 -240 0 0 {name=p159 lab=vdd}
+T {same as SLP} 640 -230 0 0 0.2 0.2 {}
+T {forcing buffer, off for sel 00} 800 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -480 0 0 {name=M3 L=2 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -510 0 0 {name=p88 lab=vdd}
 C {lab_pin.sym} 780 -480 0 0 {name=p89 lab=d1}
@@ -229,3 +248,13 @@ C {lab_pin.sym} 1580 -240 0 0 {name=p144 lab=en}
 C {lab_pin.sym} 1620 -210 0 0 {name=p145 lab=vdum}
 C {lab_pin.sym} 1620 -240 0 0 {name=p146 lab=vdd}
 T {2x nmos} 1640 -230 0 0 0.2 0.2 {}
+C {capa.sym} -1400 -400 0 0 {name=Cw_vf m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -430 0 0 {name=lw_vf_a lab=vf}
+C {lab_pin.sym} -1400 -370 0 0 {name=lw_vf_b lab=vss}
+C {capa.sym} -1300 -400 0 0 {name=Cw_inp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1300 -430 0 0 {name=lw_inp_a lab=inp}
+C {lab_pin.sym} -1300 -370 0 0 {name=lw_inp_b lab=vss}
+C {capa.sym} -1200 -400 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1200 -430 0 0 {name=lw_out_a lab=out}
+C {lab_pin.sym} -1200 -370 0 0 {name=lw_out_b lab=vss}
+T {wire-load estimates: vf to the filter, tap bus across the string, buffer to the T-switch} -1480 -480 0 0 0.2 0.2 {}
