@@ -7,7 +7,7 @@ export HOME ?= /tmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MODELS := $(CORNERS:%=build/models/%.spice)
 
-.PHONY: all setup netlist models test check loop tuning crossings sizing plots clean plant logic
+.PHONY: all setup netlist models test check loop loop-long tuning crossings sizing plots clean plant logic
 all: netlist models
 
 netlist: $(NETLISTS)
@@ -53,9 +53,10 @@ tuning: setup netlist
 	signoff sim signoff/ankiro.toml tuning --corner tt
 
 # CONTROL LOGIC
-# Plant parameters for the logic bench from the tuning sweep at tt (generated file, committed with this rule)
+# Plant parameters for the logic bench from the tuning sweep at tt, with the calforce taps and the trim gain G of
+# the model bench's tt fits (generated file, committed with this rule)
 plant:
-	python3 -m model.fit_plant tests/cases/tuning_tt.csv tests/cases/plant_tt.json
+	python3 -m model.fit_plant --curves tests/cases/tuning_tt.csv --fits tests/cases/model_fits_tt.json tests/cases/plant_tt.json
 
 logic: setup
 	tclsh bench/logic.tcl
@@ -64,6 +65,12 @@ logic: setup
 # Tuning window at the narrowest crossing of the specification's ranges: ss, -40 C, 1.71 V
 crossings: setup netlist
 	signoff sim signoff/ankiro.toml tuning --corner ss --at temp=-40
+
+# Whole loop on transistors for 3 us at every corner, one after the other, a failed corner not stopping the rest
+loop-long: setup netlist
+	@status=0; for corner in $(CORNERS); do \
+	  LOOP_RUN_NS=3000 signoff sim signoff/ankiro.toml loop --corner $$corner --out build/loop-long/$$corner || status=1; \
+	done; exit $$status
 
 # Loop filter and nominal pump current from the Kvco that the tuning bench measures at tt
 sizing: tuning

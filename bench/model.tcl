@@ -1,5 +1,6 @@
 # Phase-domain model of the loop, fitted to block runs at the corner: Kvco, pump, filter, attenuator, detector,
-# standby leakage and ring start, then loop bandwidth, phase margin and relock from model/figures.py.
+# standby leakage and ring start, then loop bandwidth, phase margin and relock from model/figures.py, and cold lock
+# from the RTL in Icarus around a plant made from the same fits.
 
 source [file join [file dirname [info script]] lib model.tcl]
 
@@ -154,9 +155,102 @@ foreach run [list $search $sweep $extension $pump $filter $atten $pfd $leakage $
     set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
 }
 cd $spice::root
+set failures {}
 if {[catch {exec python3 -m model.figures $path 2>@1} output]} {
-    puts $output
-    error "the model failed on $path"
+    lappend failures "the model failed on $path"
 }
 puts $output
+
+# COLD LOCK
+# The logic bench's cold-lock cases, with the RTL in Icarus around a plant made from this corner's fits
+
+# Lock times at N = 12 and 16 in us, or an empty list after saying why there are none.
+proc cold_lock {plant folder log} {
+    set cases {cold_lock_n12 cold_lock_n16}
+    set command [list python3 tests/logic/run.py --out $folder --plant $plant]
+    foreach name $cases {
+        lappend command --case $name
+    }
+    if {[catch {exec {*}$command >& $log} message]} {
+        puts "cold lock: the cocotb run failed: $message"
+        return {}
+    }
+
+    # Both cases must have run and passed, and a skipped case counts as failed
+    set path [file join $folder results.xml]
+    if {![file isfile $path]} {
+        puts "cold lock: no $path"
+        return {}
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set names {}
+    foreach {tag name} [regexp -all -inline -- {<testcase [^>]*\sname="([^"]+)"} $text] {
+        lappend names $name
+    }
+    if {[lsort $names] ne $cases} {
+        puts "cold lock: $path holds the cases {$names}, not {$cases}"
+        return {}
+    }
+    if {[regexp {<(failure|error|skipped)} $text]} {
+        puts "cold lock: a case failed, see $log"
+        return {}
+    }
+
+    set path [file join $folder figures.txt]
+    if {![file isfile $path]} {
+        puts "cold lock: no $path"
+        return {}
+    }
+    set stream [open $path]
+    set figures [dict create]
+    foreach line [split [read $stream] \n] {
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^([a-z0-9_]+) = (-?[0-9]+(\.[0-9]+)?)$} $line -> name value]} {
+            close $stream
+            puts "cold lock: unparsed line in $path: $line"
+            return {}
+        }
+        dict set figures $name $value
+    }
+    close $stream
+    set times {}
+    foreach n {12 16} {
+        if {![dict exists $figures lock_time_n${n}_us]} {
+            puts "cold lock: $path gives no lock time at N = $n"
+            return {}
+        }
+        lappend times [dict get $figures lock_time_n${n}_us]
+    }
+    return $times
+}
+
+set plant [file join $folder plant.json]
+set lock_folder [file join $folder cold_lock]
+set lock_log [file join $folder cold_lock.log]
+set lock_times {}
+if {[catch {exec python3 -m model.fit_plant --fits $path $plant 2>@1} output]} {
+    puts $output
+    lappend failures "no plant from $path"
+} else {
+    puts "cold lock: rtl/ankiro_ctrl.sv in [lindex [split [exec iverilog -V 2>@1] \n] 0] around $plant (model)"
+    set lock_times [cold_lock $plant $lock_folder $lock_log]
+    if {![llength $lock_times]} {
+        lappend failures "cold lock failed, see $lock_log"
+    }
+}
+if {[llength $lock_times]} {
+    set slowest 0.0
+    foreach n {12 16} time $lock_times {
+        puts [format "cold_lock_n%d_us = %.2f" $n $time]
+        set slowest [expr {max($slowest, $time)}]
+    }
+    puts [format "cold_lock_us = %.2f" $slowest]
+}
 puts [format "model_block_cpu_s = %.1f" $cpu]
+if {[llength $failures]} {
+    error [join $failures "; "]
+}

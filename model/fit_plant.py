@@ -6,10 +6,12 @@ import pathlib
 
 import numpy as np
 
+from model.fits import BANDS, DIVIDE_RATIOS, FitError, load
+from model.trim import TRIM_GAIN, derive_trim_gain
+
 F_REFERENCE = 50e6
 PRESCALER = 4                    # meas_clk is the ring over 4 while fix4 is high
 KVCO_WINDOW = 192                # reference cycles counted at each calforce tap
-NOMINAL_CODE = 26                # pump code of the sized loop at N = 16
 NOMINAL_N = 16
 
 # FILTER AND ATTENUATOR
@@ -99,16 +101,22 @@ def kvco_count_difference(curve, v_lo, v_hi):
     return (np.polyval(fit, v_hi) - np.polyval(fit, v_lo)) / PRESCALER * window
 
 
-def fit(curves):
-    v_mid = (WINDOW_FLOOR_V + WINDOW_CEILING_V) / 2
-    step = band_step_v(curves, v_mid)
-    v_lo = v_mid - step / 2
-    v_hi = v_mid + step / 2
+def trim_gain(fits):
+    """G from the model bench's fits at tt, rounded because the logic multiplies N by an integer."""
+    return round(derive_trim_gain(fits))
 
-    # The trim sets (8 + code) * delta = G * N, so G follows from the nominal code at N = 16
+
+def fit(curves, fits):
+    """Plant of the logic bench: the tuning sweep's curves, with the taps and G of the model bench's fits.
+
+    The taps are the step that calforce makes, centred on V_mid, exactly as the model takes them.
+    """
+    v_mid = (WINDOW_FLOOR_V + WINDOW_CEILING_V) / 2
+    tap_step = fits.v_hi - fits.v_lo
+    v_lo = v_mid - tap_step / 2
+    v_hi = v_mid + tap_step / 2
     band = nearest_band(curves, v_mid, NOMINAL_N * F_REFERENCE)
     delta = kvco_count_difference(curves[band], v_lo, v_hi)
-    gain = round((8 + NOMINAL_CODE) * delta / NOMINAL_N)
 
     return {
         "f_reference_hz": F_REFERENCE,
@@ -118,7 +126,7 @@ def fit(curves):
         "v_mid_v": round(v_mid, 4),
         "v_lo_v": round(v_lo, 4),
         "v_hi_v": round(v_hi, 4),
-        "band_step_v": round(step, 4),
+        "band_step_v": round(band_step_v(curves, v_mid), 4),
         "r_ohm": R_OHM,
         "c1_f": C1_F,
         "c2_f": C2_F,
@@ -131,7 +139,7 @@ def fit(curves):
         "ring_start_s": RING_START_S,
         "divider_release_s": DIVIDER_RELEASE_S,
         "kvco_window_cycles": KVCO_WINDOW,
-        "trim_gain": gain,
+        "trim_gain": trim_gain(fits),
         "trim_band_n16": band,
         "trim_count_difference_n16": round(float(delta), 2),
         "curves": {str(b): {"vf_v": [round(float(v), 4) for v in curves[b][0]],
@@ -139,26 +147,96 @@ def fit(curves):
     }
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Plant parameters for the logic bench from a tuning sweep")
-    parser.add_argument("curves", type=pathlib.Path, help="tuning_curves.csv of the tuning bench")
-    parser.add_argument("output", type=pathlib.Path, help="plant JSON to write")
-    args = parser.parse_args()
+# PLANT OF ONE CORNER FROM THE MODEL BENCH'S FITS
 
-    plant = fit(read_curves(args.curves))
-    header = {
-        "generated": f"by model/fit_plant.py from {args.curves.as_posix()} (make plant); do not edit",
-        "source": "tuning bench at tt on the schematic, filter and attenuator values of the sized loop",
+def corner_curves(fits):
+    """Curves of all 16 bands. A band that the bench swept keeps its points. Any other band was only counted at
+    V_mid, so it takes the shape of the nearest swept band scaled to its own frequency there, because Kvco scales
+    with frequency across the bands."""
+    swept = sorted(fits.curves)
+    curves = {}
+    for band in BANDS:
+        if band in fits.curves:
+            curve = fits.curves[band]
+            curves[band] = (np.array(curve.vf), np.array(curve.hertz))
+            continue
+        nearest = min(swept, key=lambda other: (abs(other - band), other))
+        vf = np.array(fits.curves[nearest].vf)
+        hertz = np.array(fits.curves[nearest].hertz)
+        scale = fits.search[band] / np.polyval(np.polyfit(vf, hertz, 2), fits.v_mid)
+        curves[band] = (vf, scale * hertz)
+    return curves
+
+
+def corner_plant(fits):
+    """Plant parameters in the logic bench's format from one corner's fits, with the trim gain of the RTL."""
+    curves = corner_curves(fits)
+    fixed = (fits.pump.fixed_up + fits.pump.fixed_down) / 2
+    return {
+        "f_reference_hz": fits.f_reference,
+        "prescaler": fits.prescaler,
+        "window_floor_v": fits.window_floor,
+        "window_ceiling_v": fits.window_ceiling,
+        "v_mid_v": fits.v_mid,
+        "v_lo_v": fits.v_lo,
+        "v_hi_v": fits.v_hi,
+        "band_step_v": band_step_v(curves, fits.v_mid),
+        "r_ohm": fits.r,
+        "c1_f": fits.c1,
+        "c2_f": fits.c2,
+        "attenuation": 1 / fits.atten_gain,
+        "pole_hz": fits.pole,
+        "calforce_tau_s": CALFORCE_TAU_S,
+        "leakage_a": fits.leakage,
+        "icp_unit_a": fits.pump.unit,
+        "icp_fixed_units": fixed / fits.pump.unit,
+        "ring_start_s": max(fits.ring_start[n] for n in DIVIDE_RATIOS),
+        "divider_release_s": DIVIDER_RELEASE_S,
+        "kvco_window_cycles": fits.count_cycles,
+        "trim_gain": TRIM_GAIN,
+        "curves": {str(band): {"vf_v": [float(v) for v in vf], "frequency_hz": [float(f) for f in hertz]}
+                   for band, (vf, hertz) in curves.items()},
     }
+
+
+def write_plant(path, header, plant):
+    plant = dict(plant)
     curves = plant.pop("curves")
     lines = [f' "{key}": {json.dumps(value)},' for key, value in {**header, **plant}.items()]
     lines.append(' "curves": {')
     lines += [f'  "{band}": {json.dumps(curve)},' for band, curve in curves.items()]
     lines[-1] = lines[-1].rstrip(",")
-    args.output.write_text("{\n" + "\n".join(lines) + "\n }\n}\n")
-    json.loads(args.output.read_text())
-    print(f"{args.output}: band step {plant['band_step_v']} V, V_lo {plant['v_lo_v']} V, V_hi {plant['v_hi_v']} V, "
-          f"G = {plant['trim_gain']} (band {plant['trim_band_n16']}, {plant['trim_count_difference_n16']} counts)")
+    path.write_text("{\n" + "\n".join(lines) + "\n }\n}\n")
+    json.loads(path.read_text())
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plant parameters for the cocotb bench around ankiro_ctrl")
+    parser.add_argument("--fits", type=pathlib.Path, required=True, help="model_fits.json of the model bench")
+    parser.add_argument("--curves", type=pathlib.Path,
+                        help="tuning_curves.csv of the tuning bench; without it every part of the plant is the fits'")
+    parser.add_argument("output", type=pathlib.Path, help="plant JSON to write")
+    args = parser.parse_args()
+
+    try:
+        fits = load(args.fits)
+        if args.curves is None:
+            plant = corner_plant(fits)
+            header = {"generated": f"by model/fit_plant.py from {args.fits.as_posix()}",
+                      "source": f"model bench fits at {fits.corner}"}
+        else:
+            plant = fit(read_curves(args.curves), fits)
+            header = {
+                "generated": f"by model/fit_plant.py from {args.curves.as_posix()} and {args.fits.as_posix()} "
+                             "(make plant); do not edit",
+                "source": "tuning bench at tt on the schematic for the curves, the model bench's tt fits for the "
+                          "calforce taps and G, filter and attenuator values of the sized loop",
+            }
+    except (FitError, ValueError) as error:
+        raise SystemExit(f"fit_plant: {error}")
+    write_plant(args.output, header, plant)
+    print(f"{args.output}: band step {plant['band_step_v']:.4f} V, V_lo {plant['v_lo_v']:.4f} V, "
+          f"V_hi {plant['v_hi_v']:.4f} V, G = {plant['trim_gain']}")
 
 
 if __name__ == "__main__":

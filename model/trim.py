@@ -13,7 +13,8 @@ LARGEST_CODE = 63
 # N = 16 in band 10, locked at 1.3231 V with a local Kvco of 252.8 MHz/V, and the taps at V_mid -+ 0.0907 V count
 # 733.29 and 775.59, so delta = 42.30. The loop reaches 2.437 MHz, the geometric centre of 1.8 to 3.3 MHz, at
 # 29.96 uA, which is 8 + 21.96 units of the measured DAC, so G = 29.96 x 42.30 / 16 = 79.2. It is rounded because
-# the logic multiplies N by an integer.
+# the logic multiplies N by an integer. The RTL's TRIM_GAIN default and the logic bench's plant (make plant) carry
+# the same value, and both plants take the taps as here: calforce's own step, centred on V_mid.
 TRIM_GAIN = 79
 
 

@@ -11,9 +11,13 @@ from cocotb_tools.runner import get_runner  # noqa: E402
 def main():
     parser = argparse.ArgumentParser(description="Build ankiro_ctrl in Icarus and run the cocotb cases around the plant")
     parser.add_argument("--out", type=pathlib.Path, required=True, help="folder for the build, results and figures")
-    parser.add_argument("--case", help="run this case alone")
+    parser.add_argument("--case", action="append", help="run this case, and no others unless named again")
+    parser.add_argument("--plant", type=pathlib.Path, default=ROOT / "tests" / "cases" / "plant_tt.json",
+                        help="plant JSON that the cases close the loops around")
     args = parser.parse_args()
 
+    if not args.plant.is_file():
+        sys.exit(f"no plant file {args.plant}")
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     results = out / "results.xml"
@@ -39,7 +43,7 @@ def main():
         results_xml=str(results),
         extra_env={
             "LOGIC_FIGURES": str(figures),
-            "LOGIC_PLANT": str(ROOT / "tests" / "cases" / "plant_tt.json"),
+            "LOGIC_PLANT": str(args.plant.resolve()),
             "OMP_NUM_THREADS": "1",
             "OPENBLAS_NUM_THREADS": "1",
         },

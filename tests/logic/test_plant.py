@@ -4,10 +4,12 @@ import pathlib
 import pytest
 
 from model import fit_plant
+from model.fits import load
 from model.plant import Plant
 
 CASES = pathlib.Path(__file__).resolve().parents[1] / "cases"
 CURVES = CASES / "tuning_tt.csv"
+FITS = CASES / "model_fits_tt.json"
 
 
 @pytest.fixture(scope="module")
@@ -16,7 +18,7 @@ def params():
 
 
 def test_committed_plant_is_what_the_generator_gives(params):
-    fitted = fit_plant.fit(fit_plant.read_curves(CURVES))
+    fitted = fit_plant.fit(fit_plant.read_curves(CURVES), load(FITS))
     for key, value in fitted.items():
         assert params[key] == pytest.approx(value) if not isinstance(value, dict) else params[key] == value, key
 

@@ -20,60 +20,58 @@ estimated wire loads (ideal capacitors named Cw_NET, to be dropped once the cell
 leaves is hand-written SPICE (`spice/ankiro.spice`), and so is the copy of the prescaler's clock input inverter that
 loads phases 1 to 7. Design notes for each cell, with the failures met and their fixes, are in `doc/notes/`.
 
-The loop was sized by `model/size_loop.py` from the oscillator gain that the tuning bench measures at tt
-(221 MHz/V at 800 MHz) and the Cp2 pole that the attenuator bench measures (26.7 MHz). With R = 20 kOhm,
-C1 = 32 pF and C2 = 0.9 pF the nominal pump code is 26 (34 uA), which gives a 2.42 MHz bandwidth and 62.8 degrees of
-phase margin at N = 16, and 1.80 to 3.21 MHz with at least 60.6 degrees over the 0.78 to 1.25 gain spread (model,
-`make sizing`).
+The loop was first sized by `model/size_loop.py` for 221 MHz/V, R = 20 kOhm, C1 = 32 pF and C2 = 0.9 pF. The
+control logic trims the pump current at start-up so that Kvco x Icp x R / N stays put, and the phase-domain model in
+`model/` emulates that trim from block simulations at each corner (`doc/notes/model.md`).
 
-The control logic is not built yet. Its lock detector will Gray-code the div_clk window counter and capture it on
-the falling reference edge, half a period away from the edges that a locked loop aligns, because a binary count
-read while it changes can set lost on a healthy loop. The logic bench will sweep the div_clk delay with jitter.
+The control logic (`rtl/ankiro_ctrl.sv`, clocked by the squared reference) brings the PLL up from reset: bias,
+ring on, a binary band search at V_mid with one more count of the neighbouring band, the Kvco measurement at V_lo
+and V_hi over 192 reference cycles each, the pump trim, and loop closure with the phase detector's clear and the
+divider reset released on one reference edge. Its lock detector captures a Gray-coded div_clk count on the falling
+reference edge, and loss of lock is the sum of the window differences. See `doc/notes/logic.md`.
 
 ## Results
 
-All figures are from the schematics (no cell is drawn yet) and come from the sign-off benches as run by
-`make check` (`signoff run signoff/ankiro.toml`) on clean clones of commits b322f13 and 3e23a7c, which gave the
-same figures. The last of them ended SIGNOFF OPEN. Rows of the specification that are not built or not met yet stand
-in `signoff/pending` with their reasons.
+Every figure below is from the schematics (no cell is drawn yet) or from the model fitted to them, as the Source
+column says. They come from the sign-off benches run one corner at a time with `signoff sim signoff/ankiro.toml
+BENCH --corner C` on the working tree of the commit that added them, except the mismatch samples of the phases
+bench, which ran with `--samples 20`. The design notes name the runs. Rows of the specification that are not met or
+not built stand in `signoff/pending` with their reasons and best figures.
 
-| Figure | Limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | Run |
+| Figure | Limit | tt | ss (125 C, 1.71 V) | ff (-40 C, 1.89 V) | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window floor | at most 600 MHz | 460 MHz | 353 MHz | not measured (1) | tuning bench |
-| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1208 MHz | 1025 MHz | not measured (1) | tuning bench |
-| Least overlap of adjacent bands | at least 20 % | 48.7 % | 35.2 % | not measured (1) | tuning bench |
-| Filter window (floor to ceiling) | | 0.977 to 1.550 V | 0.875 to 1.460 V | | tuning bench |
-| Kvco from vf at 800 MHz | | 221 MHz/V (band 10) | 193 MHz/V (band 13) | | tuning bench |
-| Lock wander, last 10 reference cycles, N = 16 | at most 20 ps | 272 ps (missed) | 18.3 ps | not run (2) | loop bench |
-| Output frequency error, last 10 reference cycles | at most 100 ppm | 371 ppm (missed) | 95 ppm | not run (2) | loop bench (3) |
-| Supply power at 800 MHz in lock | at most 14 mW | 6.43 mW | 5.81 mW | | loop bench |
-| Static phase error (stretch) | at most 100 ps | 0.9 ps | 66 ps | | loop bench |
-| CPU time of the 3 us transistor run | | 2330 s | 2115 s | | loop bench (4) |
+| Lowest frequency, band 0 at the window floor | at most 600 MHz | 398.6 MHz | 288.9 MHz | 571.5 MHz | tuning bench, schematic |
+| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1231.9 MHz | 976.9 MHz | 1618.4 MHz | tuning bench, schematic |
+| Least overlap of adjacent bands | at least 20 % | 50.5 % | 31.6 % | 67.9 % | tuning bench, schematic |
+| Kvco from vf at 800 MHz | | 298 MHz/V | 201 MHz/V | 336 MHz/V | tuning bench, schematic |
+| Replica loop phase margin (project row) | at least 60 deg | 99.4 deg | 93.1 deg | 100.1 deg | replica bench, schematic |
+| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.14 MHz | 1.87 MHz | 1.29 MHz (missed) | model bench, model |
+| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.69 MHz | 2.82 MHz | 2.37 MHz | model bench, model |
+| Least phase margin over N = 12 to 16 | at least 55 deg | 62.1 deg | 59.9 deg | 60.3 deg | model bench, model |
+| Relock after 100 us of standby | at most 2 us | 1.98 us | 2.56 us (missed) | 1.60 us | model bench, model |
+| Lock wander, last 10 reference cycles, N = 16 | at most 20 ps | 4.14 ps | 12.7 ps | 2.70 ps | loop bench, schematic (1) |
+| Output frequency error, last 10 reference cycles | at most 100 ppm | 13.0 ppm | 66.1 ppm | 13.6 ppm | loop bench, schematic (1) |
+| Supply power at 800 MHz in lock | at most 14 mW | 6.39 mW | 5.93 mW | 7.58 mW | loop bench, schematic (1) |
+| Static phase error (stretch) | at most 100 ps | 17.3 ps | 26.8 ps | 3.3 ps | loop bench, schematic (1) |
+| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 14.58 ps (missed) | | | phases bench, schematic (2) |
+| Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus |
 
-(1) At ff the ring's load bias does not hold steady either, so the tuning curves are erratic and the tuning run
-did not finish within its time limit. This is open in `signoff/pending`.
+(1) The whole 3 us transistor loop with the first loop's ring range and the compensated replica loop, before the
+ring's swing reference, bank and V-to-I were reworked. CPU time of the 3 us run: 1150 s at tt, 1247 s at ss and
+3929 s at ff. The reworked loop bench and its figures on the present ring are in `doc/notes/loop.md`.
 
-(2) At ff the loop bench stops in its preset search, because the band's tuning curve does not rise steadily.
+(2) Mismatch samples at tt on the ring before its rework. The systematic part, with no mismatch, is 0.87 ps; the
+random part is 4.79 ps a spacing against the 2.4 ps that the budget allows (`doc/notes/phasebuf.md`).
 
-(3) Recomputed from the same run's waveforms with the bench's present measurement, which takes the reference
-frequency over the same 10 cycles as the output (the b322f13 run printed 384 and 120 ppm, see `doc/notes/loop.md`);
-the 3e23a7c run printed these figures itself.
-
-(4) The 3e23a7c run on a lightly loaded machine. The b322f13 run, with other work on the machine, took 3239 s and
-3008 s.
-
-The whole loop on transistors holds its mean phase at tt (static phase error 0.9 ps) but does not meet the lock
-rows. The ring's replica bias loop does not hold the load bias (vbn) still: it moves by about 0.2 V in a slow
-cycle, so the ring period swings from 1.14 ns to 1.44 ns and back every 8 ns or so, and the divided edges wander by
-272 ps peak to peak. With vbn held by an ideal source the period is steady to 1 ps. The tuning bench counts many cycles and does not
-see this. Finding and removing that cycle is the next step on the ring (`doc/notes/ring.md`), and the lock rows stay open until then. The transistor
-run takes 39 to 54 minutes of CPU at tt, over the 20 minutes at which the two-run form of the loop bench is to be
-used.
+The first transistor loop did not hold lock at tt because the ring's replica bias amplifier oscillated: its Miller
+capacitor ran straight to vbn, so its right-half-plane zero sat near its unity-gain frequency, and the ring period
+swung from 1.16 to 1.47 ns. A nulling resistor and a stronger second stage give it more than 87 degrees of margin at
+every corner and crossing run (`doc/notes/ring.md`, "Replica loop compensation"). The ring's swing reference now
+comes from the bias current rather than the supply, which also keeps the ring running at ff, 125 C, 1.71 V, where it
+used to stop.
 
 ![Lock transient at tt](doc/lock_tt.png)
-
-At ss, -40 C, 1.71 V (outside CI, `make crossings`) the tuning bench finds a window of 0.346 V and 306 to 950 MHz
-with at least 35.8 % overlap.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 

@@ -51,10 +51,13 @@ division in 13 cycles,
     8 + code = floor((G N + floor(delta / 2)) / delta),   delta = count(V_hi) - count(V_lo)
 
 A quotient under 8 gives code 0 and one over 71 gives code 63, both with cal_fail. A delta of zero or less gives 63
-and cal_fail. G is the parameter TRIM_GAIN, 95 by default. On the tt plant band 11 at N = 16 has delta = 44.6 counts
-between V_lo = 1.1653 V and V_hi = 1.3617 V (half the mean band step of 0.1965 V either side of V_mid = 1.2635 V),
-and G = 95 gives code 26 there. The logic measured 44 counts and set code 27, one DAC step from the plant's exact
-figure.
+and cal_fail. G is the parameter TRIM_GAIN, 79 by default. It is the one value that the phase-domain model uses, and
+it is derived there from the model bench's fits at tt (see the note on the phase-domain model, section "Trim and
+G"). The taps are the ones calforce makes: V_hi less V_lo as the model bench measures it (0.1814 V at tt), centred on
+V_mid. The plant was first built with taps half a mean band step (0.1965 V) either side of V_mid, which gives 8 %
+more counts, and took G = 95 from an assumed code of 26 at N = 16 instead of from the loop's bandwidth. On the tt
+plant band 11 at N = 16 now has delta = 41.1 counts between V_lo = 1.1728 V and V_hi = 1.3542 V, and G = 79 gives
+code 23 there, which the logic also set.
 
 ## Lock detector
 
@@ -94,36 +97,45 @@ and the ring sees vf through the attenuator's gain of 2 and its 26.7 MHz pole, s
 The filter and the pole are solved exactly between edges, and the pump holds vf inside the window (0.977 to
 1.550 V). A constant leakage of 0.1 nA drains the filter when nothing drives it. The divider gives div_clk edges
 every N ring cycles from its release, and meas_clk is the ring over 4 while fix4 is high. `make plant` writes
-`tests/cases/plant_tt.json` from `tests/cases/tuning_tt.csv`, the tt sweep of the tuning bench on the schematic.
-Cases that need another process scale the curves about V_mid, in frequency or in gain.
+`tests/cases/plant_tt.json` from `tests/cases/tuning_tt.csv`, the tt sweep of the tuning bench on the schematic,
+and takes the calforce taps and G from `tests/cases/model_fits_tt.json`, the model bench's tt fits. Cases that need
+another process scale the curves about V_mid, in frequency or in gain.
+
+The model bench builds a plant of the same format from its own fits at each corner (`python3 -m model.fit_plant
+--fits`) and runs the two cold-lock cases against it. There the curves, taps, window, pump, filter, attenuator,
+leakage and ring start are the corner's. A band that the bench did not sweep takes the shape of the nearest swept
+band, scaled to its own frequency at V_mid. The pump is taken as its mean unit and fixed leg, with up and down equal.
+The calforce time constant stays at 80 ns because no fit measures it.
 
 ## Results
 
-Run: `signoff sim signoff/ankiro.toml logic --corner tt --out build/dev/logic` on the working tree based on commit
-1b6a836. Every figure is from the RTL in Icarus 13 around the plant, a model fitted to the schematic's tuning sweep
-at tt. No corner, netlist or layout is involved.
+Run: `signoff sim signoff/ankiro.toml logic --corner tt --out build/dev/coldlock_logic` on the working tree based on
+commit 6b39706, with G = 79. Every figure is from the RTL in Icarus 13 around the plant, a model fitted to the
+schematic's tuning sweep at tt. No corner, netlist or layout is involved.
 
 | Case | What it checks | Result |
 |---|---|---|
-| cold_lock_n12 | lock, band within two counts of the best at V_mid, code within two of the plant's, 600 MHz within 100 ppm, vf within half a band step of V_mid, ring_en 1 us after bias_en, closure on one edge | pass, 17.4 us, band 5, code 27 (plant 27) |
-| cold_lock_n16 | the same at N = 16 | pass, 17.4 us, band 11, code 27 (plant 26) |
+| cold_lock_n12 | lock, band within two counts of the best at V_mid, code within two of the plant's, 600 MHz within 100 ppm, vf within half a band step of V_mid, ring_en 1 us after bias_en, closure on one edge | pass, 17.4 us, band 5, code 23 (plant 24) |
+| cold_lock_n16 | the same at N = 16 | pass, 17.4 us, band 11, code 23 (plant 23) |
 | nearer_neighbour | curves scaled so band 11 counts 8N + 1 at V_mid and the binary search ends on band 10 | pass, band 11 kept, vf 27 mV from V_mid |
 | no_band | curves at 0.6, band 15 at V_mid 18 % short of 800 MHz | pass, no_band, band 15, loop open |
-| calibration_fails | gain at 0.15 (delta 7 counts) and at 6 (delta 267 counts) | pass, cal_fail with code 63 and with code 0 |
-| lost_after_n_write | band 9 held by the override, topping out at 797 MHz; N from 15 to 16 | pass, lock shown 13.3 us and lost 20.9 us after the write, search rerun from vf at the ceiling, relock in band 10 |
-| standby_and_relock | 20 us of standby with 8 nA of leakage | pass, 4.85 mV droop, release 100 ns after ring_en, first comparison on the next edge with 26 ps error, lock flag again 2.74 us after exit |
+| calibration_fails | gain at 0.15 (delta 6 counts) and at 6 (delta 246 counts) | pass, cal_fail with code 63 and with code 0 |
+| lost_after_n_write | band 9 held by the override, topping out at 797 MHz; N from 15 to 16 | pass, lock shown 13.3 us and lost 20.9 us after the write, search rerun from vf at the ceiling, relock in band 11 |
+| standby_and_relock | 20 us of standby with 8 nA of leakage | pass, 4.85 mV droop, release 100 ns after ring_en, first comparison on the next edge with 27 ps error, lock flag again 2.74 us after exit |
 | reset_during_search | reset while the search counts, then a new cold lock at N = 14 | pass, reset pins at once, N back to 16, lock in band 8 |
 | n_out_of_range | N = 17, 11, 0, 31 and 255 on a locked loop, then 15 | pass, all refused with bad_n and no pin moved, 15 accepted and searched |
 | div_delay_sweep | div_clk from 3 ns before to 3 ns after the rising reference edge and onto the falling edge, 30 ps rms jitter, six windows each | pass, lock held and lost clear at all 14 points |
 | reset test (`tests/logic/reset_tb.sv`) | every output bit at every reference edge after a reset from unknown contents, through a whole sequence, a reset in the search and standby | 17 of 29 bits unknown before reset, none after, ring_en never early |
 
 The bench printed `failures = 0` and `unknown_outputs = 0`. With the planted farther-neighbour search
-(`tests/faults/band_search_farther.patch`, applied to a scratch copy of the same tree) it printed `failures = 7`:
-both N = 16 cases, nearer_neighbour, no_band (band 14 kept), standby_and_relock, reset_during_search and the sweep
-failed on the band or on vf away from V_mid.
+(`tests/faults/band_search_farther.patch`, applied to a scratch copy of the same tree and run there with `tclsh
+bench/logic.tcl`) it printed `failures = 7`: both N = 16 cases, nearer_neighbour, no_band, standby_and_relock,
+reset_during_search and the sweep failed. The same seven cases failed in the first fault run, on the tree based on
+1b6a836 with G = 95, on the band or on vf away from V_mid (no_band with band 14 kept).
 
-Not covered here: metastability (Icarus resolves a capture to the old or the new value), corners other than tt, a
-loop that never locks (it stays closed with lock low and nothing restarts it), and the OpenROAD flow.
+Not covered here: metastability (Icarus resolves a capture to the old or the new value), corners other than tt (only
+the model bench runs the two cold-lock cases at each corner), a loop that never locks (it stays closed with lock low
+and nothing restarts it), and the OpenROAD flow.
 
 ## Failures met
 

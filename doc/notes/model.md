@@ -3,8 +3,9 @@
 The model bench (`bench/model.tcl`, run by signoff as bench `model`) fits the loop's parameters to short block runs at
 the corner it is given, writes them to `model_fits.json` in the run's folder, and hands that file to the model
 (`python3 -m model.figures`). The model computes bandwidth, phase margin and relock for every N from 12 to 16, with
-the pump code that the control logic's trim would choose. Every block run is on the schematics listed in the bench's
-`cell` key, so every figure below is a model figure fitted to schematic runs.
+the pump code that the control logic's trim would choose. For cold lock the bench then runs the RTL in Icarus against
+a plant built from the same fits. Every block run is on the schematics listed in the bench's `cell` key, so every
+figure below is a model figure fitted to schematic runs.
 
 ## Loop equations
 
@@ -70,6 +71,11 @@ G = 79, derived in `model/trim.py` from the tt fits of the run below (`tests/cas
 in band 10 at 1.3231 V with 252.8 MHz/V, the taps count 733.29 and 775.59, and the loop sits at 2.437 MHz (the
 geometric centre of 1.8 to 3.3 MHz) with 29.96 DAC units, so G = 29.96 x 42.30 / 16 = 79.2.
 
+The rule is applied once, to the committed tt fits, and the rounded value is used everywhere. It is the RTL's
+TRIM_GAIN default, the model's `TRIM_GAIN` and the `trim_gain` of the logic bench's plant, which `make plant`
+regenerates with the same taps as the model. A test fails when the three differ or when the rule no longer gives
+them from the committed fits. G stays fixed at every corner, as it is on the chip.
+
 ## Relock
 
 After 100 us of standby vf has moved by leakage x 100 us / (C1 + C2), and C1 and C2 hold the same voltage. The ring
@@ -82,6 +88,46 @@ stays under 50 ps. The figure is the worst over N, readings and droop sign.
 The start delay is taken uncompensated. The control logic holds the divider for five reference cycles after ring_en
 rises, so on the chip the restart error is instead set by where the ring stands when the divider is released, plus
 the prescaler's state, which has no reset (case-prescaler-reset). Neither is in the model.
+
+## Cold lock
+
+Cold lock is taken from the control logic itself, not from the loop equations. After the fits the bench converts
+`model_fits.json` into the logic bench's plant format (`python3 -m model.fit_plant --fits`, written to `plant.json`
+in the run's folder). The plant takes the corner's curves, window, taps, pump, filter, attenuator, leakage and ring
+start. The bench then runs the logic bench's cases cold_lock_n12 and cold_lock_n16 against it (`tests/logic/run.py
+--plant`), so `ankiro_ctrl` goes through reset, start, band search, Kvco trim, loop closure and lock. The case's own
+checks apply (band, code within two of the plant's, frequency within 100 ppm, vf within half a band step of V_mid).
+The time runs from the write of start to the first status read that shows lock, and status is read every 0.1 us.
+The bench prints `cold_lock_n12_us`, `cold_lock_n16_us` and `cold_lock_us`, the larger of the two. A failed case, a
+crashed run or a missing lock time makes the bench fail with no cold-lock figure. The two cases take about 4 s.
+
+Runs: `signoff sim signoff/ankiro.toml model --corner C --out build/dev/coldlock_tt` at tt, `--out build/dev/coldlock`
+at ss and `--out build/dev/coldlock_ff` at ff, on the working tree based on commit 6b39706 with G = 79. The calforce
+schematic and the oscillator benches were being changed in the same tree, so these runs used them as they stood then.
+An earlier tt run of the same bench gave the same times, with code 16 at N = 16. Every figure is from the model, with
+the RTL in Icarus 13.
+
+| Corner | N = 12 | N = 16 | cold_lock_us | Limit |
+|---|---|---|---|---|
+| tt | 17.40 us, band 7, code 15 | 17.40 us, band 11, code 15 | 17.40 | at most 20 |
+| ss | 17.40 us, band 11, code 16 | lock flag at 17.40 us, case failed (1) | not given | at most 20 |
+| ff | not run (2) | not run (2) | not given | at most 20 |
+
+(1) At ss the search for N = 16 kept band 14 (836.9 MHz at V_mid) and the loop locked at vf = 0.978 V, 189 mV below
+V_mid against the 151 mV that the case allows. The model puts the same lock point at 0.976 V, because adjacent
+bands are 10 to 12 % apart at ss. The bench failed, as it must.
+
+(2) At ff the bench stopped before the cold-lock step, in the whole-window sweep of band 0, where two counts in a row
+differed by 0.027 %.
+
+At tt the search for N = 12 kept band 7, where the model's nearest band is 6. At V_mid band 6 counts 93.5 and band 7
+counts 99.0 against 8N = 96, so they are half a count apart in distance and the logic's whole counts put band 7
+nearer. Band 7 was not swept, so its plant curve is band 6's scaled to band 7's frequency at V_mid, and its code comes
+from that curve. Both lock times equal the logic bench's on its own plant, so the sequence sets the time and not the
+band.
+
+The tt run also gave 2.137 to 2.690 MHz, at least 62.1 degrees and a relock of 1.98 us, with codes 15 to 18.
+The table below still holds the figures of the earlier runs.
 
 ## Figures
 
