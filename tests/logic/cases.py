@@ -195,7 +195,12 @@ async def check_lock(bench, n, started, label):
     expected_code = bench.expected_code(band, n)
     frequency = bench.output_frequency()
     vf = bench.plant.vf
-    half_step = PARAMS["band_step_v"] / 2
+    # A binary bank makes the upper steps larger than the mean, so the bound is half the kept band's own step to a
+    # neighbour at V_mid, in volts through the band's local gain
+    v_mid = PARAMS["v_mid_v"]
+    steps = [abs(bench.plant.frequency(other, v_mid) - bench.plant.frequency(band, v_mid))
+             for other in (band - 1, band + 1) if 0 <= other <= 15]
+    half_step = max(steps) / bench.plant.kvco(band, v_mid) / 2
     cocotb.log.info("%s: lock after %.2f us in band %d (expected %s), icp %d (expected %d), %.3f MHz, vf %.4f V",
                     label, lock_us, band, sorted(expected_bands), icp, expected_code, frequency / 1e6, vf)
     assert band in expected_bands, f"{label}: band {band}, the nearest count at V_mid is in {sorted(expected_bands)}"

@@ -147,3 +147,7 @@ and nothing restarts it), and the OpenROAD flow.
   whole reference period plus the offset, so no edge crosses a capture instant.
 - Icarus 13 rejects `inside` and an enum assigned from a conditional expression, so the RTL uses plain comparisons
   and if statements.
+- The lock check of the cold-lock cases first bounded vf to half the plant's mean band step from V_mid. With a
+  binary bank the upper steps are larger than the mean, so at ss, 125 C the check failed on a correct lock at N = 16
+  (vf 189 mV from V_mid against 151 mV). The bound is now half the kept band's own step to its neighbour at V_mid,
+  through that band's local gain.
