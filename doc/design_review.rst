@@ -274,8 +274,9 @@ where reading could not settle a case. The findings continue the numbering as L1
      - No margin for the layout at the top of the range, and band 0 at the ff floor runs at 610.9 MHz.
      - high
      - More stage current stopped the ring at ff at the top of the window. A 2.2 um bank unit with Rs about
-       11 kOhm and the swing reference of L10 give 571 MHz at the ff floor and 977 MHz at the ss top, with at least
-       29 % overlap (eight attempts in ``doc/notes/ring.md``). The 1.15 GHz layout margin is not reached (listed).
+       11 kOhm and the swing reference of L10 give 594 MHz at the ff floor and 1059 MHz at the ss top with the
+       reworked phase buffer, with at least 25.5 % overlap (eight attempts in ``doc/notes/ring.md``). The 1.15 GHz
+       layout margin is not reached, and band 0 at the ff floor is only 6 MHz under the limit (listed).
      - range_low and range_high on the schematic now, on the extraction later.
    * - L8
      - The Kvco trim reads a secant away from the lock point, so the loop gain can fall to 0.74 of nominal.

@@ -33,27 +33,28 @@ reference edge, and loss of lock is the sum of the window differences. See `doc/
 ## Results
 
 Every figure below is from the schematics (no cell is drawn yet) or from the model fitted to them, as the Source
-column says. They come from the sign-off benches run one corner at a time with `signoff sim signoff/ankiro.toml
-BENCH --corner C` on the working tree of the commit that added them, except the mismatch samples of the phases
-bench, which ran with `--samples 20`. The design notes name the runs. Rows of the specification that are not met or
-not built stand in `signoff/pending` with their reasons and best figures.
+column says. Unless a note says otherwise, they come from `make check` on a clean clone of commit 1a6f039
+(`signoff run signoff/ankiro.toml`, CI=true, empty HOME). That run's transistor loop bench was still running when
+these notes were written, so the loop rows come from earlier single-bench runs, as note (1) says. Rows of the
+specification that are not met or not built stand in `signoff/pending` with their reasons and best figures.
 
 | Figure | Limit | tt | ss (125 C, 1.71 V) | ff (-40 C, 1.89 V) | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window floor | at most 600 MHz | 398.6 MHz | 288.9 MHz | 571.5 MHz | tuning bench, schematic |
-| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1231.9 MHz | 976.9 MHz | 1618.4 MHz | tuning bench, schematic |
-| Least overlap of adjacent bands | at least 20 % | 50.5 % | 31.6 % | 67.9 % | tuning bench, schematic |
-| Kvco from vf at 800 MHz | | 298 MHz/V | 201 MHz/V | 336 MHz/V | tuning bench, schematic |
+| Lowest frequency, band 0 at the window floor | at most 600 MHz | 425.2 MHz | 300.0 MHz | 594.0 MHz | tuning bench, schematic |
+| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1322.0 MHz | 1059.4 MHz | 1708.1 MHz | tuning bench, schematic |
+| Least overlap of adjacent bands | at least 20 % | 47.2 % | 28.1 % | 63.0 % | tuning bench, schematic |
+| Kvco from vf at 800 MHz | | 303 MHz/V | 242 MHz/V | 344 MHz/V | tuning bench, schematic |
 | Replica loop phase margin (project row) | at least 60 deg | 99.4 deg | 93.1 deg | 100.1 deg | replica bench, schematic |
-| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.14 MHz | 1.87 MHz | 1.29 MHz (missed) | model bench, model |
-| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.69 MHz | 2.82 MHz | 2.37 MHz | model bench, model |
-| Least phase margin over N = 12 to 16 | at least 55 deg | 62.1 deg | 59.9 deg | 60.3 deg | model bench, model |
-| Relock after 100 us of standby | at most 2 us | 1.98 us | 2.56 us (missed) | 1.60 us | model bench, model |
+| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.14 MHz (3) | 1.87 MHz | 1.29 MHz (missed) (4) | model bench, model |
+| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.69 MHz (3) | 2.82 MHz | 2.37 MHz (4) | model bench, model |
+| Least phase margin over N = 12 to 16 | at least 55 deg | 62.1 deg (3) | 59.9 deg | 60.3 deg (4) | model bench, model |
+| Cold lock from reset, band search and trim | at most 20 us | 17.4 us (3) | 17.4 us | no lock at N = 12 (4) | model bench, RTL in Icarus against the model |
+| Relock after 100 us of standby | at most 2 us | 1.98 us (3) | 2.56 us (missed) | 1.60 us (4) | model bench, model |
 | Lock wander, last 10 reference cycles, N = 16 | at most 20 ps | 4.14 ps | 12.7 ps | 2.70 ps | loop bench, schematic (1) |
 | Output frequency error, last 10 reference cycles | at most 100 ppm | 13.0 ppm | 66.1 ppm | 13.6 ppm | loop bench, schematic (1) |
 | Supply power at 800 MHz in lock | at most 14 mW | 6.39 mW | 5.93 mW | 7.58 mW | loop bench, schematic (1) |
 | Static phase error (stretch) | at most 100 ps | 17.3 ps | 26.8 ps | 3.3 ps | loop bench, schematic (1) |
-| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 14.58 ps (missed) | | | phases bench, schematic (2) |
+| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 13.37 ps (missed) | | | phases bench, schematic (2) |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus |
 
@@ -61,8 +62,16 @@ not built stand in `signoff/pending` with their reasons and best figures.
 ring's swing reference, bank and V-to-I were reworked. CPU time of the 3 us run: 1150 s at tt, 1247 s at ss and
 3929 s at ff. The reworked loop bench and its figures on the present ring are in `doc/notes/loop.md`.
 
-(2) Mismatch samples at tt on the ring before its rework. The systematic part, with no mismatch, is 0.87 ps; the
-random part is 4.79 ps a spacing against the 2.4 ps that the budget allows (`doc/notes/phasebuf.md`).
+(2) One sample of 20 is outside 12 ps. The systematic part, with no mismatch, is 0.87 ps and the random part 4.79 ps
+a spacing against the 2.4 ps that the budget allows, both measured on the ring before its rework
+(`doc/notes/phasebuf.md`).
+
+(3) From `signoff sim signoff/ankiro.toml model --corner tt` on the tree of commit 1dc99a6. In the clean-clone run the
+model bench stopped at tt, because the tuning sweep, which counts before the ring's bias has settled, made band 6
+fall with vf and the fit refused it. That count is open as review finding L11.
+
+(4) The model bench at ff exits after its figures, because the cold-lock case at N = 12 does not lock within 40 us,
+so the clean-clone run records no model figure at ff.
 
 The first transistor loop did not hold lock at tt because the ring's replica bias amplifier oscillated: its Miller
 capacitor ran straight to vbn, so its right-half-plane zero sat near its unity-gain frequency, and the ring period

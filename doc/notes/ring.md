@@ -424,9 +424,15 @@ development folder):
 | tt, -40 C, 1.71 V | 0.384 | 404.0 | 1209.5 | 46.4 % | 361 | 11 |
 | tt, 125 C, 1.71 V | 0.619 | 374.0 | 1107.1 | 39.0 % | 219 | 12 |
 
+These runs had the first phase buffer on the ring nodes. The reworked buffer loads each node with 25.7 fF in place
+of 28 fF, and on a clean clone of commit 1a6f039 (`make check`) the same bench gave 425.2 to 1322.0 MHz with 47.2 %
+at tt, 300.0 to 1059.4 MHz with 28.1 % at ss, 594.0 to 1708.1 MHz with 63.0 % at ff, and at 1.71 V 327.9 to
+1122.0 MHz with 25.5 % at ss, -40 C, 558.5 to 1535.8 MHz with 50.8 % at ff, -40 C and 534.0 to 1380.1 MHz with
+39.2 % at ff, 125 C. Band 0 at the ff floor is then only 6 MHz under 600 MHz.
+
 Every range and overlap row holds on the schematic at every corner and crossing run. The plan's margin for the
-layout (1.15 GHz at the ss window top) is not reached: the top at ss is 977 MHz, so the extracted ring must keep
-0.82 of the schematic's speed. Kvco at 800 MHz now spans 175 to 437 MHz/V, against about 200 MHz/V in the plan,
+layout (1.15 GHz at the ss window top) is not reached: the top at ss is 1059 MHz with the reworked buffer, so the
+extracted ring must keep 0.76 of the schematic's speed. Kvco at 800 MHz now spans 175 to 437 MHz/V, against about 200 MHz/V in the plan,
 and the pump trim has to cover it.
 
 The replica bench on attempt 8 (`signoff sim signoff/ankiro.toml replica`, schematic) gives a least margin of
