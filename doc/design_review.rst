@@ -313,3 +313,72 @@ where reading could not settle a case. The findings continue the numbering as L1
        the gain and brings vbn down to 1.45 V at most; the ring then runs at every crossing (513 to 1298 MHz at
        ff, 125 C, 1.71 V, 43.9 % overlap).
      - The locked rows range_low_crossings, range_high_crossings and band_overlap_crossings of the tuning bench.
+
+Review of the changed phase buffer, swing reference and V_mid forcing
+---------------------------------------------------------------------
+
+The plan's later changes to the phase buffer, the ring's swing reference and the calforce V_mid forcing were reviewed
+against the specification alone and gave four findings (P1 to P4). P1 and P2 rest on small scratch decks at schematic
+level with the SKY130 corner models (one pfet_01v8 device with an ideal 56 uA source at DC, and the buffer front end
+with 19 kOhm loads, 72 fF, the lvt inverter with 220 kOhm feedback and one inverter of twice its width as load, at tt
+without wire loads). These decks are not project benches and are not kept. P3 and P4 use the plan's settling figures
+from ``bench/blocks/calforce_lpf.sp`` on the schematic (row F1) and the cold-lock estimates of row F4. No project
+bench was run for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Fully steered, the pfet_01v8 pair puts 56 uA into 19 kOhm, so xp reaches 1.064 V at tt while the source node
+       sits at 1.29 V (scratch DC run), only 0.23 V across the conducting device. The load drop follows the
+       constant-gm I x R, which vref shows rising 1.5 times at ff, 125 C, 1.71 V (0.72 V against 0.48 V). There xp
+       would reach 1.60 V, and the same DC run puts the source at 1.63 V, leaving 77 mV for the tail mirror and
+       37 mV across the pair device. At ss, 125 C, 1.71 V (1.23 times) the pair device has 0.09 V. The tail and the
+       pair leave saturation at the top of every cycle, so xp clips and its mean, which the converter decides on,
+       moves with the clipping.
+     - high
+     - Size the load drop for the ff, hot, low-supply crossing, for example 10 to 11 kOhm at 56 uA so that xp stays
+       under about 0.9 V there, or keep the lvt pair with about 3.4 times the gate area for the same matching.
+       Recheck phase spacing and delay afterwards.
+     - A phasebuf block bench at ff 125 C 1.71 V, ss 125 C 1.71 V and ss -40 C 1.71 V that prints the tail and pair
+       source-drain voltages at full steering. Not built yet.
+   * - P2
+     - In standby the ring stops with both nodes of a pair equal, so xp carries no signal and the feedback resistor
+       holds the converter's gate and output at its trip point (0.90 V in the scratch run). The scaled inverter,
+       ratioed alike, then sits within its offset of its own trip point. The scratch front end draws 268 uA in
+       standby against 164 uA running at 800 MHz, and the predriver and driver are not in that figure. Every phase
+       output is undefined for the whole standby, and phase 0 clocks the synchroniser proposed in C3 with that
+       level.
+     - medium
+     - Pull the converter's gate to a rail through a small switch while standby is asserted and release it with
+       ring_en. The coupling node re-centres through 220 kOhm in about 20 ns, which must then fit the relock budget.
+     - A standby bench case that checks the eight phase levels and the buffer supply current during standby and the
+       first phase 0 edges after exit. Not built yet. The relock row of the model bench is pending.
+   * - P3
+     - The control logic counts the first band 0.5 us after forcing V_mid, but vf settles within 10 mV only after
+       1.7 to 2.3 us. Fitted as one time constant (0.35 to 0.47 us from 1.32 V), vf is still 0.32 V (tt) to 0.46 V
+       (ss) short of V_mid when the count starts, more than the 0.14 V half window at ss, -40 C, 1.71 V. The first
+       band is counted near its floor, about half a band span (5 %) low, and that count sets the first step of the
+       binary search.
+     - high
+     - Start the first band count only after the V_mid settling at the worst crossing (2.32 us at ss, -40 C) with
+       margin, and carry that wait in the cold-lock budget.
+     - A logic bench case that starts the search with vf at 0 V and with vf at V_hi, closed around the model's
+       filter settling. Not built yet (also listed in F1).
+   * - P4
+     - After reset the sequence waits for a write of start, while the specification's cold-lock row runs from reset.
+       Row F4 gives about 18.3 us at tt with its fixes. Adding the ss excess of F4 (1.1 us) and the V_mid settling
+       measured at ss, -40 C above the 1.86 us that F1 budgeted (0.46 us) gives about 19.9 us, so any start write
+       later than about 0.1 us (five reference cycles) after reset misses 20 us. Timed from the write instead, the
+       figure no longer measures the row.
+     - high
+     - Let the sequence run from reset by default (start reset to 1, or a strap), keep the write for a restart, and
+       measure cold lock from the release of reset with the longer wait of P3 included.
+     - cold_lock row of the model bench, timed from reset with the logic's own start behaviour. Not built yet
+       (pending).
