@@ -61,8 +61,10 @@ specification that are not met or not built stand in `signoff/pending` with thei
 (1) The whole 3 us transistor loop with the first loop's ring range and the compensated replica loop, before the
 ring's swing reference, bank and V-to-I were reworked. CPU time of the 3 us run: 1150 s at tt, 1247 s at ss and
 3929 s at ff. On the present ring the same bench at tt (`signoff sim signoff/ankiro.toml loop --corner tt` on a
-clean clone of 1a6f039) gave 4.06 ps, 32.5 ppm, 6.53 mW and 4.2 ps of static phase error in 1845 CPU s; ss and ff
-were not rerun on it outside the clean-clone run, which had not finished when these notes were written.
+clean clone of 1a6f039) gave 4.06 ps, 32.5 ppm, 6.53 mW and 4.2 ps of static phase error in 1845 CPU s. The
+clean-clone run itself gave 4.06 ps and 32.5 ppm at tt and 17.2 ps and 102.3 ppm at ss, which misses the frequency
+row because the preset's start error still leaves the filter zero's slow tail in the last 10 cycles. Its ff run had
+not finished when these notes were written.
 
 (2) One sample of 20 is outside 12 ps. The systematic part, with no mismatch, is 0.87 ps and the random part 4.79 ps
 a spacing against the 2.4 ps that the budget allows, both measured on the ring before its rework
