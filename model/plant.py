@@ -36,18 +36,21 @@ class Plant:
             self.curves.append((frequency_scale * a, frequency_scale * b, frequency_scale * c))
 
         # FILTER, ATTENUATOR AND CALFORCE AS LINEAR SYSTEMS
-        # state x = (v1, vf, vc): v1 on C1 behind R, vf on C2, vc on Cp2 after the attenuator
+        # state x = (v1, vf, vc): v1 on C1 behind R, vf on C2, vc on Cp2 after the attenuator. calforce drives vf
+        # alone, from its tap through its output resistance, so C1 follows through R.
         r, c1, c2 = params["r_ohm"], params["c1_f"], params["c2_f"]
         pole = 2 * math.pi * params["pole_hz"]
-        tau = params["calforce_tau_s"]
+        self.r = r
+        self.calforce_ohm = params["calforce_output_ohm"]
+        self.calforce_limit = params["calforce_current_a"]
+        self.calforce_start = params["calforce_start_s"]
         free = np.array([[-1 / (r * c1), 1 / (r * c1), 0],
                          [1 / (r * c2), -1 / (r * c2), 0],
                          [0, pole / self.attenuation, -pole]])
-        forced = np.array([[-1 / tau, 0, 0],
-                           [0, -1 / tau, 0],
-                           [0, pole / self.attenuation, -pole]])
+        forced = free.copy()
+        forced[1, 1] -= 1 / (self.calforce_ohm * c2)
         self.systems = {"free": (free, np.array([0, 1 / c2, 0])),
-                        "forced": (forced, np.array([1 / tau, 1 / tau, 0]))}
+                        "forced": (forced, np.array([0, 1 / (self.calforce_ohm * c2), 0]))}
         self.propagators = {}
 
         self.reset()
@@ -72,6 +75,7 @@ class Plant:
         self.up = self.dn = False
         self.up_since = self.dn_since = None
         self.pins = None
+        self.bias_from = None       # time at which bias_en rose
         self.comparisons = []       # (reference edge, divided edge) of every phase comparison
         self.releases = []          # reference edges on which the divider and detector were released
 
@@ -80,6 +84,10 @@ class Plant:
     @property
     def vf(self):
         return float(self.x[1])
+
+    @property
+    def v1(self):
+        return float(self.x[0])
 
     def control(self):
         """vf as the ring sees it, back through the attenuator, inside the window the pump can hold."""
@@ -120,12 +128,26 @@ class Plant:
             return icp if self.up else -icp
         return 0.0
 
+    def forcing(self):
+        """The tap that calforce drives, or None. It drives only once the bias has been on for its start time."""
+        pins = self.pins
+        tap = TAPS.get(pins["sel"])
+        if tap is None or self.bias_from is None or self.time < self.bias_from + self.calforce_start - 1e-15:
+            return None
+        return self.params[tap]
+
     def advance_filter(self, h):
         pins = self.pins
-        tap = TAPS.get(pins["sel"]) if pins["bias_en"] else None
+        tap = self.forcing()
         if tap is not None:
-            transition, drive = self.propagator("forced", h)
-            self.x = transition @ self.x + drive * self.params[tap]
+            # The buffer settles vf within a few ns, so whether its tail current limits it is decided from C1
+            settled = (tap - self.x[0]) / (self.r + self.calforce_ohm)
+            if abs(settled) <= self.calforce_limit:
+                transition, drive = self.propagator("forced", h)
+                self.x = transition @ self.x + drive * tap
+                return
+            transition, drive = self.propagator("free", h)
+            self.x = transition @ self.x + drive * math.copysign(self.calforce_limit, settled)
             return
         transition, drive = self.propagator("free", h)
         self.x = transition @ self.x + drive * (self.pump_current() - self.leakage)
@@ -155,7 +177,12 @@ class Plant:
     def apply(self, t0, pins):
         before = self.pins or {key: 0 for key in pins}
         self.pins = pins
+        self.time = t0
         events = []
+        if not pins["bias_en"]:
+            self.bias_from = None
+        elif self.bias_from is None:
+            self.bias_from = t0
         running = pins["bias_en"] and pins["ring_en"]
         if running and self.ring_from is None:
             self.ring_from = t0 + self.params["ring_start_s"]

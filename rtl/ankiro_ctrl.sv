@@ -3,7 +3,10 @@
 
 module ankiro_ctrl #(
     parameter int BIAS_CYCLES = 50,         // 1 us
-    parameter int SETTLE_CYCLES = 25,       // calforce settling, 0.5 us
+    parameter int SEARCH_SETTLE_CYCLES = 60,
+    parameter int TAP_SETTLE_CYCLES = 25,
+    parameter int OVERDRIVE_CYCLES = 28,
+    parameter int RETURN_CYCLES = 35,
     parameter int RING_START_CYCLES = 5,
     parameter int SEARCH_WINDOW = 32,
     parameter int KVCO_WINDOW = 192,
@@ -67,10 +70,25 @@ module ankiro_ctrl #(
         CLOSED,
         STANDBY,
         WAKE,
-        NO_BAND
+        NO_BAND,
+        OVERDRIVE
     } state_t;
 
     state_t state, state_next;
+
+    // The sequence starts by itself, two edges after reset is released, so a release close to a clock edge cannot
+    // split the state register.
+    logic [1:0] release_sync;
+    logic       released;
+
+    assign released = release_sync[1];
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
 
     // REGISTERS
     logic       standby_request;
@@ -376,6 +394,8 @@ module ankiro_ctrl #(
     logic [11:0] low_count, high_count;
     logic [5:0]  icp_trim;
     logic        restart_pending;
+    logic        descending;            // V_hi counted first, because the loop will lock below V_mid
+    logic [1:0]  release_tap;
     trim_phase_t trim_phase;
 
     logic [7:0]  target;
@@ -394,6 +414,23 @@ module ankiro_ctrl #(
     assign no_band_found = neighbour_nearer ? (band_code == 4'd0 || band_code == 4'd15) && count_error > tolerance
                                             : (first_band == 4'd0 || first_band == 4'd15) && first_error > tolerance;
     assign delta = {1'b0, high_count} - {1'b0, low_count};
+
+    // RELEASE TAP
+    // The Kvco counts end at the tap on the side of V_mid where the kept band meets 8N. The loop is released from
+    // that tap when the lock point lies nearer to it than to V_mid, and otherwise from V_mid, so C1 starts near the
+    // lock point. Over a Kvco window the lock point counts N * KVCO_WINDOW / 4, and the point halfway between V_mid
+    // and the end tap (first + 3 * second) / 4.
+    logic        kept_too_fast, second_count, near_end;
+    logic [13:0] lock_point_4, halfway_4;
+    logic [1:0]  end_tap, release_select;
+
+    assign kept_too_fast = neighbour_nearer ? too_fast : first_count > 12'(target);
+    assign second_count = descending ? state == LOW_COUNT : state == HIGH_COUNT;
+    assign lock_point_4 = 14'(n_value) * 14'(KVCO_WINDOW);
+    assign halfway_4 = 14'(descending ? high_count : low_count) + 14'(count_value) * 14'd3;
+    assign near_end = descending ? lock_point_4 <= halfway_4 : lock_point_4 >= halfway_4;
+    assign end_tap = descending ? SEL_LOW : SEL_HIGH;
+    assign release_select = second_count ? (near_end ? end_tap : SEL_MID) : release_tap;
     assign divisor = delta[11:0];
     assign dividend = 13'(TRIM_GAIN * n_value) + {2'b00, delta[11:1]};
 
@@ -407,7 +444,9 @@ module ankiro_ctrl #(
             state_next = BIAS;
         end else begin
             case (state)
-                IDLE: ;
+                IDLE:
+                    if (released)
+                        state_next = BIAS;
                 BIAS:
                     if (timer == 8'd0)
                         state_next = SEARCH_SETTLE;
@@ -425,6 +464,8 @@ module ankiro_ctrl #(
                     if (count_ready) begin
                         if (no_band_found)
                             state_next = NO_BAND;
+                        else if (kept_too_fast)
+                            state_next = HIGH_SETTLE;
                         else
                             state_next = LOW_SETTLE;
                     end
@@ -432,13 +473,28 @@ module ankiro_ctrl #(
                     if (timer == 8'd0)
                         state_next = LOW_COUNT;
                 LOW_COUNT:
-                    if (count_ready)
-                        state_next = HIGH_SETTLE;
+                    if (count_ready) begin
+                        if (!descending)
+                            state_next = HIGH_SETTLE;
+                        else if (near_end)
+                            state_next = TRIM;
+                        else
+                            state_next = OVERDRIVE;
+                    end
                 HIGH_SETTLE:
                     if (timer == 8'd0)
                         state_next = HIGH_COUNT;
                 HIGH_COUNT:
-                    if (count_ready)
+                    if (count_ready) begin
+                        if (descending)
+                            state_next = LOW_SETTLE;
+                        else if (near_end)
+                            state_next = TRIM;
+                        else
+                            state_next = OVERDRIVE;
+                    end
+                OVERDRIVE:
+                    if (timer == 8'd0)
                         state_next = TRIM;
                 TRIM:
                     if (timer == 8'd0 && trim_phase == TRIM_DONE) begin
@@ -489,6 +545,8 @@ module ankiro_ctrl #(
             no_band <= 1'b0;
             cal_fail <= 1'b0;
             restart_pending <= 1'b0;
+            descending <= 1'b0;
+            release_tap <= SEL_MID;
             trim_phase <= TRIM_START;
             count_request <= 1'b0;
             count_window <= 8'd0;
@@ -511,6 +569,7 @@ module ankiro_ctrl #(
                         count_request <= 1'b1;
                     end else if (state_next == LOW_SETTLE) begin
                         band_code <= band_override;
+                        descending <= 1'b0;
                     end
 
                 // Binary search: a trial bit stays set while the band counts no more than 8N
@@ -538,6 +597,7 @@ module ankiro_ctrl #(
 
                 NEIGHBOUR_COUNT:
                     if (count_ready) begin
+                        descending <= kept_too_fast;
                         if (neighbour_nearer) begin
                             band_count <= count_value;
                         end else begin
@@ -555,8 +615,10 @@ module ankiro_ctrl #(
                     end
 
                 LOW_COUNT:
-                    if (count_ready)
+                    if (count_ready) begin
                         low_count <= count_value;
+                        release_tap <= release_select;
+                    end
 
                 HIGH_SETTLE:
                     if (state_next == HIGH_COUNT) begin
@@ -565,8 +627,10 @@ module ankiro_ctrl #(
                     end
 
                 HIGH_COUNT:
-                    if (count_ready)
+                    if (count_ready) begin
                         high_count <= count_value;
+                        release_tap <= release_select;
+                    end
 
                 // The quotient is 8 + code; a code outside 0 to 63 is saturated and flagged
                 TRIM:
@@ -609,15 +673,18 @@ module ankiro_ctrl #(
                         restart_pending <= 1'b0;
                     end
                     SEARCH_SETTLE: begin
-                        timer <= 8'(SETTLE_CYCLES - 1);
+                        timer <= 8'(SEARCH_SETTLE_CYCLES - 1);
                         no_band <= 1'b0;
                         cal_fail <= 1'b0;
                         restart_pending <= 1'b0;
                     end
                     LOW_SETTLE, HIGH_SETTLE:
-                        timer <= 8'(SETTLE_CYCLES - 1);
+                        timer <= 8'(TAP_SETTLE_CYCLES - 1);
+                    OVERDRIVE:
+                        timer <= 8'(OVERDRIVE_CYCLES - 1);
+                    // From the end tap C1 has settled already, so the trim waits only for the division
                     TRIM: begin
-                        timer <= 8'(SETTLE_CYCLES - 1);
+                        timer <= state == OVERDRIVE ? 8'(RETURN_CYCLES - 1) : 8'd0;
                         trim_phase <= TRIM_START;
                     end
                     WAKE:
@@ -649,11 +716,15 @@ module ankiro_ctrl #(
             pump_en <= state_next == CLOSED;
             clr <= state_next != CLOSED;
             div_rst <= state_next != CLOSED;
+            // calforce holds V_mid from the first bias edge, so vf and C1 charge from 0 V while the bias settles.
+            // On the way back to V_mid the far tap pulls C1 past most of the half step first.
             case (state_next)
+                BIAS: {fix4, sel} <= {1'b0, SEL_MID};
                 SEARCH_SETTLE, SEARCH_COUNT, NEIGHBOUR_COUNT: {fix4, sel} <= {1'b1, SEL_MID};
                 LOW_SETTLE, LOW_COUNT: {fix4, sel} <= {1'b1, SEL_LOW};
                 HIGH_SETTLE, HIGH_COUNT: {fix4, sel} <= {1'b1, SEL_HIGH};
-                TRIM: {fix4, sel} <= {1'b0, SEL_MID};
+                OVERDRIVE: {fix4, sel} <= {1'b0, descending ? SEL_HIGH : SEL_LOW};
+                TRIM: {fix4, sel} <= {1'b0, release_select};
                 default: {fix4, sel} <= {1'b0, SEL_RELEASED};
             endcase
             band <= band_code;

@@ -28,6 +28,9 @@ STATE_SEARCH_COUNT, STATE_CLOSED, STATE_NO_BAND = 3, 10, 13
 
 PARAMS = json.loads(PLANT.read_text())
 SEARCH_CYCLES = 32
+BIAS_CYCLES = 50
+SEARCH_SETTLE_CYCLES = 60
+RELEASE_OFFSET_V = 0.010        # C1 against vf when the loop closes (review row L3)
 
 
 def record(name, value):
@@ -53,8 +56,10 @@ class Bench:
         self.jitter_ns = 0.0
         self.random = random.Random(1)
         self.changes = []
+        self.filter = []            # (ns, vf, v1) at every rising reference edge
         self.pins = None
         self.tasks = []
+        self.released = None
 
     async def begin(self):
         dut = self.dut
@@ -71,6 +76,7 @@ class Bench:
         self.tasks.append(cocotb.start_soon(self.run_plant()))
         await FallingEdge(dut.ref_clk)
         dut.reset_n.value = 1
+        self.released = now_ns()
 
     async def end(self):
         for task in self.tasks:
@@ -93,6 +99,7 @@ class Bench:
                     if pins[name] != self.pins[name]:
                         self.changes.append((start * 1e-6, name, self.pins[name], pins[name]))
             self.pins = pins
+            self.filter.append((start * 1e-6, self.plant.vf, self.plant.v1))
             events = self.plant.step(start * 1e-15, pins)
             present = start
             for time, name, level in events:
@@ -149,9 +156,11 @@ class Bench:
         return await self.read(low) + 256 * await self.read(high)
 
     async def cold_start(self, n):
-        await self.write(N_REGISTER, n)
-        await self.write(CONTROL, START)
-        return now_ns()
+        """The sequence runs from reset by itself. N is written in the bias wait, where it does not restart it.
+        Returns the time at which reset was released."""
+        if n != 16:
+            await self.write(N_REGISTER, n)
+        return self.released
 
     # PLANT VIEW
 
@@ -182,6 +191,26 @@ class Bench:
             if pin == name and time >= after_ns and new < old:
                 return time
         return None
+
+    def filter_at(self, time_ns):
+        """vf and v1 on the reference edge at time_ns, as the pins set on that edge found them."""
+        for time, vf, v1 in self.filter:
+            if abs(time - time_ns) < 1e-3:
+                return vf, v1
+        raise AssertionError(f"no reference edge at {time_ns} ns")
+
+    def search_tolerance_v(self):
+        """Half a count of the first search trial (band 8 over 32 cycles), in volts of vf at V_mid."""
+        window = SEARCH_CYCLES * PERIOD_NS * 1e-9
+        return 0.5 / (self.plant.kvco(8, PARAMS["v_mid_v"]) / PARAMS["prescaler"] * window)
+
+    def search_start(self, after_ns=0.0):
+        """vf less V_mid on the edge that sets the first search trial, band 8."""
+        for time, pin, old, new in self.changes:
+            if pin == "band" and time >= after_ns and new == 8:
+                vf, _ = self.filter_at(time)
+                return time, vf - PARAMS["v_mid_v"]
+        return None, None
 
 
 async def check_lock(bench, n, started, label):
@@ -214,22 +243,44 @@ async def check_lock(bench, n, started, label):
 # CASES
 
 async def cold_lock(dut, n):
+    """From the release of reset with no start write; at N = 12 the write of N falls in the bias wait."""
     bench = Bench(dut)
     await bench.begin()
     started = await bench.cold_start(n)
     lock_us = await check_lock(bench, n, started, f"N = {n}")
 
-    # L5: the ring is enabled only after the bias has been on for 1 us
+    # The sequence starts on its own, with calforce forcing V_mid from the first bias edge, and runs once
     bias_on = bench.first_rise("bias_en")
+    assert bias_on is not None and bias_on - started < 3 * PERIOD_NS, "the sequence did not start after reset"
+    assert bench.first_rise("sel") == bias_on, "V_mid not forced from the first bias edge"
+    assert bench.first_fall("bias_en", after_ns=bias_on) is None and bench.first_fall("ring_en") is None, \
+        "the sequence restarted"
+
+    # L5: the ring is enabled only after the bias has been on for 1 us
     ring_on = bench.first_rise("ring_en")
-    assert bias_on is not None and ring_on is not None
+    assert ring_on is not None
     assert ring_on - bias_on >= 1000 - 1e-3, f"ring_en {ring_on - bias_on:.0f} ns after bias_en"
 
-    # Loop closure: clr and div_rst released and pump_en raised on one edge, calforce released
+    # The first search count starts only once vf has settled at V_mid from 0 V
+    searched, error = bench.search_start()
+    assert searched is not None, "no search trial of band 8"
+    assert searched - bias_on >= (BIAS_CYCLES + SEARCH_SETTLE_CYCLES) * PERIOD_NS, \
+        f"first trial {searched - bias_on:.0f} ns after bias_en"
+    tolerance = bench.search_tolerance_v()
+    cocotb.log.info("N = %d: vf %.2f mV from V_mid at the first trial (half a count is %.2f mV)", n, error * 1e3,
+                    tolerance * 1e3)
+    assert abs(error) <= tolerance, f"vf {error * 1e3:.2f} mV from V_mid at the first search trial"
+
+    # Loop closure: clr and div_rst released and pump_en raised on one edge, calforce released, C1 settled (L3)
     release = bench.first_fall("clr")
     assert release == bench.first_fall("div_rst") == bench.first_rise("pump_en"), "loop closed over several edges"
     assert bench.pins["sel"] == 0 and bench.pins["fix4"] == 0
+    vf, v1 = bench.filter_at(release)
+    cocotb.log.info("N = %d: C1 %.2f mV from vf at loop closure", n, (v1 - vf) * 1e3)
+    assert abs(v1 - vf) <= RELEASE_OFFSET_V, f"C1 {(v1 - vf) * 1e3:.2f} mV from vf at loop closure"
     record(f"lock_time_n{n}_us", lock_us)
+    record(f"search_start_error_n{n}_mv", error * 1e3)
+    record(f"closure_c1_offset_n{n}_mv", (v1 - vf) * 1e3)
 
 
 @cocotb.test()
@@ -389,7 +440,6 @@ async def reset_during_search(dut):
     bench = Bench(dut)
     await bench.begin()
     await bench.write(N_REGISTER, 14)
-    await bench.write(CONTROL, START)
     assert await bench.wait_state(STATE_SEARCH_COUNT, timeout_us=5) is not None
     await ClockCycles(dut.ref_clk, 40)
 
@@ -399,15 +449,102 @@ async def reset_during_search(dut):
     pins = bench.read_pins()
     assert pins == RESET_PINS, f"pins during reset: {pins}"
     await ClockCycles(dut.ref_clk, 3)
+    assert bench.read_pins() == RESET_PINS
+
+    # The release goes through two flops, then the sequence starts again by itself with N back at 16
     await FallingEdge(dut.ref_clk)
     dut.reset_n.value = 1
-    await ClockCycles(dut.ref_clk, 2)
-    assert bench.read_pins() == RESET_PINS
+    released = now_ns()
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    assert bench.read_pins() == RESET_PINS, "pins moved on the first edge after the release"
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    assert bench.read_pins() == RESET_PINS, "pins moved on the second edge after the release"
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    pins = bench.read_pins()
+    assert pins == {**RESET_PINS, "bias_en": 1, "sel": 3}, f"sequence not started on the third edge: {pins}"
     assert await bench.read(N_REGISTER) == 16
-    assert await bench.read(STATUS) == 0
+    assert await bench.read(STATUS) == BUSY
 
-    started = await bench.cold_start(14)
-    await check_lock(bench, 14, started, "after reset")
+    await bench.write(N_REGISTER, 14)
+    await check_lock(bench, 14, released, "after reset")
+
+
+@cocotb.test()
+async def start_write_restarts(dut):
+    """A write of start on a locked loop reruns the sequence from the bias wait, with the bias left on."""
+    bench = Bench(dut)
+    await bench.begin()
+    started = await bench.cold_start(16)
+    await check_lock(bench, 16, started, "before the start write")
+    await bench.write(CONTROL, START)
+    written = now_ns()
+    await ClockCycles(dut.ref_clk, 2)
+    pins = bench.pins
+    assert pins["bias_en"] == 1 and pins["ring_en"] == 0 and pins["pump_en"] == 0 and pins["sel"] == 3, pins
+    locked = await bench.wait_status(LOCK, timeout_us=30)
+    assert locked is not None, "no lock after the start write"
+    ring_on = bench.first_rise("ring_en", after_ns=written)
+    assert ring_on is not None and ring_on - written >= BIAS_CYCLES * PERIOD_NS - PERIOD_NS, \
+        f"ring_en {ring_on - written:.0f} ns after the start write"
+    assert bench.first_fall("bias_en", after_ns=written) is None, "bias dropped on the start write"
+
+
+@cocotb.test()
+async def search_after_restart(dut):
+    """A write of N on a loop railed at the window top: the search waits until vf has come down to V_mid."""
+    bench = Bench(dut)
+    await bench.begin()
+    started = await bench.cold_start(16)
+    await check_lock(bench, 16, started, "before the restart")
+
+    assert bench.pins["band"] != 8, "band 8 kept, so the first trial cannot be told by its band"
+    ceiling = PARAMS["window_ceiling_v"]
+    await FallingEdge(dut.ref_clk)
+    bench.plant.x[:] = [ceiling, ceiling, ceiling / PARAMS["attenuation"]]
+    await bench.write(N_REGISTER, 15)
+    written = now_ns()
+    searched, error = bench.search_start(after_ns=written)
+    while searched is None and now_ns() - written < 5e3:
+        await ClockCycles(dut.ref_clk, 10)
+        searched, error = bench.search_start(after_ns=written)
+    assert searched is not None, "no search trial after the write of N"
+    tolerance = bench.search_tolerance_v()
+    cocotb.log.info("restart from %.3f V: first trial %.0f ns after the write, vf %.2f mV from V_mid (half a count "
+                    "is %.2f mV)", ceiling, searched - written, error * 1e3, tolerance * 1e3)
+    assert searched - written >= SEARCH_SETTLE_CYCLES * PERIOD_NS, "the search did not wait for vf"
+    assert abs(error) <= tolerance, f"vf {error * 1e3:.2f} mV from V_mid at the first search trial"
+    await check_lock(bench, 15, written, "after the restart")
+    record("restart_search_error_mv", error * 1e3)
+
+
+@cocotb.test()
+async def release_from_nearest_tap(dut):
+    """Curves scaled so that band 11 locks at N = 16 at 0.8 and 0.3 of a tap step above and below V_mid. The counts
+    run towards the lock point's side and the loop is released from the nearer of the end tap and V_mid."""
+    probe = Plant(PARAMS)
+    v_mid = PARAMS["v_mid_v"]
+    step = (PARAMS["v_hi_v"] - PARAMS["v_lo_v"]) / 2
+    # sel values after the search: the two counts, then the overdrive tap and V_mid where the loop returns there
+    expected = {0.8: [1, 2, 0], 0.3: [1, 2, 1, 3, 0], -0.3: [2, 1, 2, 3, 0], -0.8: [2, 1, 0]}
+    for offset, taps in expected.items():
+        scale = 16 * PARAMS["f_reference_hz"] / probe.frequency(11, v_mid + offset * step)
+        bench = Bench(dut, frequency_scale=scale)
+        assert bench.nearest_bands(16) == {11}
+        await bench.begin()
+        started = await bench.cold_start(16)
+        lock_us = await check_lock(bench, 16, started, f"lock point {offset:+.1f} step")
+        searched, _ = bench.search_start()
+        release = bench.first_fall("clr")
+        sequence = [new for time, pin, old, new in bench.changes if pin == "sel" and searched < time <= release]
+        vf, v1 = bench.filter_at(release)
+        cocotb.log.info("lock point %+.1f step: sel %s after the search, C1 %.2f mV from vf at closure, lock %.2f us",
+                        offset, sequence, (v1 - vf) * 1e3, lock_us)
+        assert sequence == taps, f"lock point {offset:+.1f} step: sel {sequence}, expected {taps}"
+        assert abs(v1 - vf) <= RELEASE_OFFSET_V, f"C1 {(v1 - vf) * 1e3:.2f} mV from vf at closure"
+        await bench.end()
 
 
 @cocotb.test()

@@ -90,15 +90,13 @@ module reset_bench;
         @(negedge ref_clk);
         reset_n = 1'b1;
 
-        // a whole sequence, then a reset in the middle of the band search and a second sequence
+        // the sequence starts by itself; a reset in the middle of the band search, then a whole sequence
         write_register(4'h1, 8'd14);
-        write_register(4'h0, 8'h01);
         repeat (200) @(posedge ref_clk);
         @(negedge ref_clk);
         reset_n = 1'b0;
         #5 reset_n = 1'b1;
         write_register(4'h1, 8'd14);
-        write_register(4'h0, 8'h01);
         repeat (1500) @(posedge ref_clk);
         write_register(4'h0, 8'h02);
         repeat (50) @(posedge ref_clk);

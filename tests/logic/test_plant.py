@@ -1,6 +1,8 @@
 import json
+import math
 import pathlib
 
+import numpy as np
 import pytest
 
 from model import fit_plant
@@ -67,6 +69,7 @@ def test_one_comparison_moves_vf_by_its_charge(params, first, sign):
 
 def test_loop_locks_from_v_mid(params):
     plant = Plant(params)
+    plant.x[:] = [params["v_mid_v"], params["v_mid_v"], params["v_mid_v"] / params["attenuation"]]
     pins = {"bias_en": 1, "ring_en": 1, "pump_en": 0, "clr": 1, "div_rst": 1, "fix4": 0, "sel": 3,
             "band": 11, "icp": 26, "nsel": 4}
     for cycle in range(40):
@@ -77,6 +80,130 @@ def test_loop_locks_from_v_mid(params):
     reference, divided = plant.comparisons[-1]
     assert plant.frequency(11) == pytest.approx(800e6, rel=20e-6)
     assert abs(divided - reference) < 2e-12
+
+
+# CALFORCE
+
+FORCING = {"bias_en": 1, "ring_en": 0, "pump_en": 0, "clr": 1, "div_rst": 1, "fix4": 0, "sel": 3, "band": 11,
+           "icp": 23, "nsel": 4}
+
+
+def calforce_plant(params, **changes):
+    """The committed plant with round filter and calforce values, so the answers can be worked by hand."""
+    values = {**params, "r_ohm": 20e3, "c1_f": 32e-12, "c2_f": 0.9e-12, "calforce_output_ohm": 2e3,
+              "calforce_current_a": 80e-6, "calforce_start_s": 100e-9, "leakage_a": 0.0, **changes}
+    return Plant(values)
+
+
+def force(plant, sel, cycles, start=0):
+    for cycle in range(start, start + cycles):
+        plant.step(cycle * plant.period, {**FORCING, "sel": sel})
+    return start + cycles
+
+
+def test_forcing_waits_for_the_bias_start(params):
+    plant = calforce_plant(params)
+    plant.step(0.0, FORCING)
+    # 100 ns of start, so the first five periods leave the filter at 0 V and the sixth drives it
+    force(plant, 3, 4, start=1)
+    assert plant.vf == 0.0 and plant.v1 == 0.0
+    force(plant, 3, 2, start=5)
+    assert plant.vf > 0.5
+
+
+def test_c1_follows_through_r_from_0_v(params):
+    # vf settles within ns, then C1 charges with tau = C1 (R + R_out) = 0.704 us and vf keeps R_out / (R + R_out)
+    # of C1's remaining error: at 2 us after the start C1 is 1.2635 V x exp(-1.9 / 0.704) = 85.0 mV short, vf 7.7 mV
+    plant = calforce_plant(params)
+    force(plant, 3, 100)
+    v_mid = params["v_mid_v"]
+    short = v_mid * math.exp(-1.9e-6 / 0.704e-6)
+    assert v_mid - plant.v1 == pytest.approx(short, rel=0.02)
+    assert v_mid - plant.vf == pytest.approx(short * 2 / 22, rel=0.02)
+
+
+def test_current_limit_slews_c1(params):
+    # 10 uA into 32.9 pF is 0.304 V/us, and the 32/32.9 of it that reaches C1 holds vf 194.5 mV above it
+    plant = calforce_plant(params, calforce_current_a=10e-6, calforce_start_s=0.0)
+    force(plant, 3, 50)
+    assert plant.v1 == pytest.approx(10e-6 / 32.9e-12 * 1e-6, rel=0.02)
+    assert plant.vf - plant.v1 == pytest.approx(10e-6 * 20e3 * 32 / 32.9, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (2, 1)])
+def test_tap_step_moves_vf_and_leaves_c1(params, first, second):
+    plant = calforce_plant(params)
+    taps = {1: params["v_lo_v"], 2: params["v_hi_v"]}
+    plant.x[:] = [taps[first], taps[first], taps[first] / params["attenuation"]]
+    plant.bias_from = -1.0
+    plant.pins = {**FORCING, "sel": second}
+    step = taps[second] - taps[first]
+    # 40 ns: C1 has moved by 1 - exp(-40 / 704) of the step, vf sits R_out / (R + R_out) of the rest away
+    plant.advance_filter(40e-9)
+    moved = 1 - math.exp(-40e-9 / 0.704e-6)
+    assert (plant.v1 - taps[first]) / step == pytest.approx(moved, rel=0.05)
+    assert (taps[second] - plant.vf) / step == pytest.approx((1 - moved) * 2 / 22, rel=0.05)
+
+
+def test_plant_against_the_deck_at_ss(params):
+    # bench/blocks/calforce_start.sp at ss, 125 C, 1.71 V, with R, C1 and C2 read from its waveform. V_mid from 0 V,
+    # with the bias enabled on the same edge, came within 10 mV at 2.19 us and left C1 18.5 mV short at 4 us. The
+    # plant may be slower, because its output resistance is the one between taps, but by no more than a quarter.
+    plant = Plant({**params, "r_ohm": 23861.0, "c1_f": 36.05e-12, "c2_f": 1.041e-12, "v_mid_v": 1.2332})
+    errors = []
+    for cycle in range(200):
+        plant.step(cycle * plant.period, FORCING)
+        errors.append((plant.v_mid - plant.vf, plant.v_mid - plant.v1))
+    outside = [cycle for cycle, (vf, _) in enumerate(errors) if abs(vf) > 0.01]
+    settled_us = (outside[-1] + 1) * 0.02
+    assert 2.19 <= settled_us <= 2.19 * 1.25
+    assert 18.5e-3 <= errors[-1][1] <= 18.5e-3 * 1.25
+
+
+def synthetic_deck(output_ohm, current_limit, delay):
+    """Both runs of the calforce deck written by the plant's own network on a 5 ns grid."""
+    r, c1, c2 = 20e3, 32e-12, 0.9e-12
+    levels = (1.25, 1.16, 1.34, 1.25)
+    times = np.arange(0, fit_plant.DECK_START_S + 4 * fit_plant.DECK_SLOT_S, 5e-9)
+    vf = np.zeros_like(times)
+    v1 = np.zeros_like(times)
+    state = (0.0, 0.0)
+    for k, level in enumerate(levels):
+        begin = fit_plant.DECK_START_S + k * fit_plant.DECK_SLOT_S
+        span = (times < begin + fit_plant.DECK_SLOT_S) & ((times >= begin) if k else True)
+        start = begin + delay if k == 0 else 0.0
+        vf[span], v1[span] = fit_plant.forced_trace(times[span], level, start, r, c1, c2, output_ohm, current_limit,
+                                                    state)
+        state = (v1[span][-1], vf[span][-1])
+    current = c2 * np.gradient(vf, times) + (vf - v1) / r
+    cold = {"time": times, "vf": vf, "v1": v1, "current": current}
+    top_times = np.arange(0, 2e-6, 5e-9)
+    top_vf = np.where(top_times < fit_plant.DECK_TOP_START_S, 1.55, 1.25)
+    top_current = np.where(np.abs(top_times - fit_plant.DECK_TOP_START_S - 2e-9) < 3e-9, -current_limit, 0.0)
+    top = {"time": top_times, "vf": top_vf, "v1": top_vf, "current": top_current}
+    return cold, top
+
+
+def test_calforce_fit_known_answer():
+    cold, top = synthetic_deck(2500.0, 70e-6, 120e-9)
+    drive = fit_plant.fit_calforce(cold, top)
+    assert drive["r_ohm"] == pytest.approx(20e3, rel=0.01)
+    assert drive["c1_f"] == pytest.approx(32e-12, rel=0.02)
+    assert drive["output_ohm"] == pytest.approx(2500.0, rel=0.05)
+    assert drive["current_a"] == pytest.approx(70e-6)
+    assert drive["start_s"] == pytest.approx(120e-9, abs=10e-9)
+
+
+@pytest.mark.parametrize("text, complaint", [
+    ("time vf v1 ifilter\n0 0 0 0\n", "expected the columns"),
+    (" ".join(fit_plant.DECK_COLUMNS) + "\n" + "0 0 0 0 0 0 0\n" * 5, "not a whole run"),
+    (" ".join(fit_plant.DECK_COLUMNS) + "\n" + "".join(f"{k}e-9 0 0 x 0 0 0\n" for k in range(200)), "unreadable"),
+])
+def test_garbled_deck_waveform_fails(tmp_path, text, complaint):
+    path = tmp_path / "calforce_start_cold.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=complaint):
+        fit_plant.read_waveform(path)
 
 
 @pytest.mark.parametrize("text, complaint", [

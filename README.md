@@ -113,7 +113,9 @@ used to stop.
 
 `ankiro_ctrl` (`rtl/ankiro_ctrl.sv`) has an 8-bit register port synchronous to ref_clk: a write strobe `reg_write`,
 `reg_address[3:0]`, `reg_write_data[7:0]` and `reg_read_data[7:0]`, which follows the address without a clock.
-Writing 1 to start runs the whole sequence from the bias. Lost and every accepted write of N restart the band search.
+The whole sequence starts by itself three reference edges after reset is released, with N = 16. A write of N in the
+first 1 us (the bias wait) is taken without a restart, so a part that needs another N writes it then. Writing 1 to
+start reruns the whole sequence from the bias wait. Lost and every later accepted write of N restart the band search.
 A standby request made during calibration is taken when calibration ends, and a part in standby keeps its codes
 until it wakes.
 
@@ -129,7 +131,7 @@ until it wakes.
 | 0x7 | band_count | read | meas_clk count of the kept band over 32 reference cycles, held at 255 |
 | 0x8, 0x9 | low_count | read | meas_clk count at V_lo over 192 reference cycles, bits 7:0 and 11:8 |
 | 0xA, 0xB | high_count | read | meas_clk count at V_hi over 192 reference cycles, bits 7:0 and 11:8 |
-| 0xC | state | read | sequencer state (0 idle, 10 loop closed, 11 standby, 13 no band) |
+| 0xC | state | read | sequencer state (0 idle, 1 bias wait, 10 loop closed, 11 standby, 13 no band, 14 overdrive) |
 
 ## Set-up and use
 

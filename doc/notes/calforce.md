@@ -120,6 +120,34 @@ The control logic's search settle is 25 reference cycles (0.5 us), so from reset
 the first search count starts. Forcing the node between R and C1 as well (design review, Review of the first
 transistor loop, L3) is not built yet.
 
+## Settling from power-up
+
+Deck `bench/blocks/calforce_start.sp` enables the bias cell and sets sel = 11 on the same edge, as the control logic
+does after reset, with vf and C1 at 0 V and the lpf cell as load (schematic, cpamp ideal). It then steps to V_lo,
+V_hi and V_mid again, 4 us each, and in a second run forces V_mid from the window top with the bias already running.
+C1 is read at the cell's node behind R. Run from the project root, the deck writes both waveforms to
+`build/calforce_start_cold.txt` and `build/calforce_start_top.txt`, and `python3 -m model.fit_plant --calforce` fits
+the plant's calforce to them: R, C1 and C2 from the waveform itself, the output resistance from the three tap steps,
+the current limit as the largest current sunk from the window top, and the start delay on C1. The runs used the
+development headers for tt, ss and ff and the crossing headers made as above, swapped in for the deck's include line,
+on the working tree based on commit 1486fa2.
+
+| Condition | Output resistance | Current limit | Start delay | vf within 10 mV of V_mid | within 2 mV | C1 short of V_mid after 4 us |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 27 C, 1.80 V | 2.23 kOhm | 78.5 uA | 65 ns | 1.65 us | 2.71 us | 4.0 mV |
+| ss, 125 C, 1.71 V | 2.62 kOhm | 63.6 uA | 140 ns | 2.19 us | 3.28 us | 18.5 mV |
+| ff, -40 C, 1.89 V | 1.89 kOhm | 78.3 uA | 15 ns | 1.14 us | 2.03 us | 0.5 mV |
+| ss, -40 C, 1.71 V | 2.49 kOhm | 49.3 uA | 75 ns | 2.09 us | 3.17 us | 12.8 mV |
+| ff, 125 C, 1.71 V | 2.08 kOhm | 136 uA | 125 ns | 1.38 us | 2.29 us | 1.1 mV |
+
+Settling times run from the bias enable. ss, 125 C, 1.71 V is the slowest, so the plant of the logic bench and of
+the model bench's cold-lock step takes its values at every corner. The fitted plant settles vf 13 to 19 % later than
+the deck from 0 V, so it errs on the slow side.
+
+The buffer drives as soon as the bias cell starts. The taps overshoot while the bias settles (V_mid peaks at 1.36 to
+1.60 V, 110 to 210 ns after the enable) and vf follows to at most 1.52 V at ff, which is harmless because the ring
+and the pump are off then.
+
 ## Failures met
 
 - With the replica at the suggested density (W = 1 and W = 0.5 at 5 uA), the draft gave V_lo = 1.48 V and

@@ -8,32 +8,64 @@ the README. The meas_clk counter and the div_clk counter are clock domains of th
 from the next state, so pins that move together (clr, div_rst and pump_en at loop closure) change on one reference
 edge and no pin glitches.
 
+The sequence runs from reset by itself, with the reset value N = 16. The release of reset passes through two flops
+before the sequencer leaves idle, so a release close to a clock edge cannot split the state register. The
+specification's cold lock is timed from that release.
+
 ## Sequencer
 
 | State | Pins that differ from reset | Length |
 |---|---|---|
-| idle | none (bias_en, ring_en, pump_en, fix4 low, clr and div_rst high, sel 00) | until start |
-| bias | bias_en | 50 cycles (1 us) |
-| search settle | bias_en, ring_en, fix4, sel 11 (V_mid) | 25 cycles (0.5 us) |
-| search count | as above, band trial | four counts of 32 cycles, about 38 cycles each with the hand-over |
+| idle | none (bias_en, ring_en, pump_en, fix4 low, clr and div_rst high, sel 00) | two edges after the release of reset |
+| bias | bias_en, sel 11 (V_mid) | 50 cycles (1 us) |
+| search settle | bias_en, ring_en, fix4, sel 11 | 60 cycles (1.2 us) |
+| search count | as above, band trial | four counts of 32 cycles, 38 cycles each with the hand-over |
 | neighbour count | as above | one count |
 | low settle, low count | sel 01 (V_lo) | 25 cycles, then 192 |
 | high settle, high count | sel 10 (V_hi) | 25 cycles, then 192 |
-| trim | fix4 low, sel 11 (vf parked at V_mid while the division runs) | 25 cycles |
+| overdrive | fix4 low, sel at the tap counted first | 28 cycles, only on a release from V_mid |
+| trim | fix4 low, sel at the release tap while the division runs | 35 cycles after the overdrive, else the division's 17 |
 | closed | pump_en, clr and div_rst low, sel 00 | until lost, a new N or standby |
 | standby | ring_en, pump_en low, clr and div_rst high | until standby is cleared |
 | wake | ring_en | 5 cycles |
 | no band | ring_en, loop open | until start or a new N |
 
-ring_en rises only after bias_en has been high for 1 us, because the ring does not start when it is enabled as the
-supply comes up (review row L5). Start always runs the whole sequence from the bias. Lost and an accepted write of N
-go back to the search settle state, which opens the loop and forces V_mid again, so the search never runs from
-wherever vf was left (row F1). A standby request made during calibration is taken at the end of the trim.
+calforce forces V_mid from the first bias edge, so vf and C1 charge from 0 V while the bias settles. The calforce
+block deck shows that the buffer drives as soon as the bias cell has started, with the taps overshooting to at most
+1.60 V for about 0.1 us at ff (note on calforce, section "Settling from power-up"). ring_en rises only after bias_en
+has been high for 1 us, because the ring does not start when it is enabled as the supply comes up (review row L5).
 
-Cold lock on the plant takes 17.4 us at N = 12 and at N = 16 (status polled every 0.1 us): 1 us of bias, 0.5 us to
-force V_mid, 3.8 us of band search, 8.9 us of Kvco counts, 0.5 us of trim and 2.6 us for the lock detector's
-baseline and four windows. The loop acquires within the first window in every case, so the lock time is set by the
-sequence.
+A write of N during the bias wait is taken without a restart, so N can be set before the search begins. Start reruns
+the whole sequence from the bias wait with the bias left on. Lost and an accepted write of N go back to the search
+settle state, which opens the loop and forces V_mid again, so the search never runs from wherever vf was left (row
+F1). A standby request made during calibration is taken at the end of the trim.
+
+## Cold-lock budget
+
+The budget runs from the release of reset to the lock flag. Cycles are of the 50 MHz reference, and the hand-over
+of each count is the two flops each way of the count's clock-domain crossing. The settling criteria are checked
+against the plant with calforce as measured at ss, 125 C, 1.71 V, its slowest corner.
+
+| Step | Cycles | Reason |
+|---|---|---|
+| release of reset | 2.5 | two flops, then the first bias edge |
+| bias wait, V_mid forced | 50 | the bias settles before ring_en (L5) |
+| search settle | 60 | from 0 V, vf within half a count of the first trial (band 8 over 32 cycles) when it starts; the ss plant leaves 13.2 mV against 21.7 mV |
+| band search, four trials and the neighbour | 190 | 32-cycle windows (R2) and 6 cycles of hand-over each |
+| first tap, settle and count | 223 | 25 cycles for vf to follow the tap step, 192 counted (F3), 6 of hand-over |
+| second tap, settle and count | 223 | as the first |
+| release from the end tap | 17 | the trim division |
+| or overdrive and return to V_mid | 63 | C1 within 10 mV of vf at closure at every corner (L3), 5.2 mV at worst on the ff plant |
+| lock detector | 130 | two baseline edges and four windows of 32 cycles |
+| total, release from the end tap | 896 (17.92 us) | |
+| total, release from V_mid | 942 (18.84 us) | against the specification's 20 us |
+
+The cases read status every 0.1 us, so they report 17.94 to 18.00 us and 18.90 us. The loop acquires within the
+first window in every cold-lock case run, so the lock time is set by the sequence.
+
+calforce has no drive of its own for C1 yet (review row L3), so the filter settles through R, and the search settle,
+the tap settle and the return above are the logic's side of that finding. With C1 forced as well, the search settle
+and the return could shrink towards the lumped figures of the calforce note.
 
 ## Band search
 
@@ -42,6 +74,11 @@ more than 8N over 32 reference cycles. After four trials the bands B and B + 1 b
 one of them. The other is counted next and the band whose count is nearer 8N is kept (review row R2), the last trial
 on a tie. When the kept band is 0 or 15 and its count is more than 8N/16 from 8N, no_band is set and the loop stays
 open. Each count starts a reference cycle after the band pin moves.
+
+The first trial decides the top band bit, so it must not count while vf is still rising from 0 V at power-up, or
+falling from the window top after a restart of a railed loop (review rows P3 and F1). The search settle is sized so
+that vf is within half a count of band 8's count at V_mid when that trial starts, both from 0 V after the bias wait
+and from the ceiling after a restart.
 
 ## Kvco trim
 
@@ -58,6 +95,35 @@ V_mid. The plant was first built with taps half a mean band step (0.1965 V) eith
 more counts, and took G = 95 from an assumed code of 26 at N = 16 instead of from the loop's bandwidth. On the tt
 plant band 11 at N = 16 now has delta = 41.1 counts between V_lo = 1.1728 V and V_hi = 1.3542 V, and G = 79 gives
 code 23 there, which the logic also set.
+
+The two taps are counted in either order. When the kept band counts more than 8N at V_mid the loop will lock below
+V_mid, so V_hi is counted first and V_lo last, otherwise V_lo first. The delta is the same either way.
+
+calforce moves vf to a new tap within tens of ns, but C1 follows through R, and while it does the buffer's output
+resistance leaves vf short of the tap by about a tenth of C1's remaining error. Both counts therefore read towards
+where vf came from, and delta reads low. In a scratch run of the plant alone with the logic's tap timing (band 11,
+not kept as a test) the mean error over a count was 1.0 and 2.0 mV at tt and 1.6 and 3.2 mV at ss, so delta read
+1.6 % low at tt, 2.1 % at ss and 1.2 % at ff, and the trim sets Icp that much high. This term is not in the trim
+budget of the architecture yet. The plant overstates vf's error against the calforce deck, by 18 % at ss and by 37 to
+62 % at tt and ff, where it keeps the output resistance of ss (note on calforce, section "Settling from power-up").
+
+## Release tap
+
+The loop is released from the tap nearest its lock point, so C1 starts close to where the loop will settle. After the
+second count the lock point's count over 192 cycles (48N) is compared with the point halfway between V_mid and the
+tap just counted, taken as (first + 3 second) / 4 from the two counts:
+
+- lock point beyond the halfway point: the loop is released at once from the tap just counted, where C1 has had
+  the whole count to settle, and the trim state only waits for the division;
+- otherwise: the tap counted first is forced for 28 cycles, which pulls C1 past most of the half step, then V_mid for
+  35 cycles while the division runs, and the loop is released from V_mid.
+
+The overdrive and return were sized on the plant's forced time constant C1 (R + R_out), 0.55 us at ff to 0.96 us at
+ss, so the overshoot at ff and the shortfall at ss are alike (5.2 and 5.0 mV). The release tap matters at ss, where
+adjacent bands are 10 to 12 % apart and the lock point can sit 190 mV from V_mid. With every release from V_mid,
+cold_lock_n16 on the ss plant kept band 13, whose lock point is 175 mV above V_mid, and the loop was still 127 ppm off
+800 MHz when the lock flag rose 2.6 us after closure. In a scratch run of the plant alone (band 13, code 18, not kept
+as a test) the same loop came within 100 ppm 0.72 us after closure from V_hi and 2.92 us after closure from V_mid.
 
 ## Lock detector
 
@@ -85,57 +151,85 @@ restarted divider. A new N written in standby is kept, and the band search runs 
   held until the next gate, so no multi-bit value crosses unsynchronised. If no toggle arrives within 16 cycles (no
   ring) the count reads 0.
 - The div_clk count crosses in Gray code as above.
-- Reset is asserted asynchronously in every domain. Its release needs no synchroniser in the meas_clk and div_clk
-  domains because reset holds ring_en low and div_rst high, so neither clock runs as it ends.
+- Reset is asserted asynchronously in every domain. In the ref_clk domain its release reaches the sequencer through
+  two flops, and every other flop holds its reset value until the sequencer leaves idle. Its release needs no
+  synchroniser in the meas_clk and div_clk domains because reset holds ring_en low and div_rst high, so neither clock
+  runs as it ends.
 
 ## Plant
 
 `model/plant.py` closes the loops in discrete time, one reference period a call with 16 sub-steps. Each band's curve
-is the parabola through the three points of the tuning sweep. sel forces vf and the R-C1 node to V_lo, V_mid or V_hi
-with an 80 ns time constant. With the pump on, the tri-state detector's pulses drive (8 + code) uA into R, C1 and C2,
-and the ring sees vf through the attenuator's gain of 2 and its 26.7 MHz pole, so Kvco is the curve's local slope.
-The filter and the pole are solved exactly between edges, and the pump holds vf inside the window (0.977 to
-1.550 V). A constant leakage of 0.1 nA drains the filter when nothing drives it. The divider gives div_clk edges
-every N ring cycles from its release, and meas_clk is the ring over 4 while fix4 is high. `make plant` writes
-`tests/cases/plant_tt.json` from `tests/cases/tuning_tt.csv`, the tt sweep of the tuning bench on the schematic,
-and takes the calforce taps and G from `tests/cases/model_fits_tt.json`, the model bench's tt fits. Cases that need
-another process scale the curves about V_mid, in frequency or in gain.
+is the parabola through the three points of the tuning sweep. With sel at 01, 11 or 10, calforce drives vf alone from
+V_lo, V_mid or V_hi through an output resistance of 2.62 kOhm, with its current held to 63.6 uA either way, and C1
+follows through R. It drives only 140 ns after bias_en rises, the bias cell's start. The three values were fitted to
+the calforce block deck at ss, 125 C, 1.71 V, the corner at which vf and C1 settle slowest, and every plant takes
+them (note on calforce, section "Settling from power-up"). With the pump on, the tri-state detector's pulses drive
+(8 + code) uA into R, C1 and C2, and the ring sees vf through the attenuator's gain of 2 and its 26.7 MHz pole, so
+Kvco is the curve's local slope. The filter and the pole are solved exactly between edges, and the pump holds vf
+inside the window (0.977 to 1.550 V). A constant leakage of 0.1 nA drains the filter when nothing drives it. The
+divider gives div_clk edges every N ring cycles from its release, and meas_clk is the ring over 4 while fix4 is high.
+`make plant` writes `tests/cases/plant_tt.json` from `tests/cases/tuning_tt.csv`, the tt sweep of the tuning bench on
+the schematic, and takes the calforce taps and G from `tests/cases/model_fits_tt.json`, the model bench's tt fits.
+Cases that need another process scale the curves about V_mid, in frequency or in gain.
 
 The model bench builds a plant of the same format from its own fits at each corner (`python3 -m model.fit_plant
 --fits`) and runs the two cold-lock cases against it. There the curves, taps, window, pump, filter, attenuator,
 leakage and ring start are the corner's. A band that the bench did not sweep takes the shape of the nearest swept
 band, scaled to its own frequency at V_mid. The pump is taken as its mean unit and fixed leg, with up and down equal.
-The calforce time constant stays at 80 ns because no fit measures it.
+The calforce drive keeps its ss values at every corner, because no fit of the model bench measures it. The bench
+would need the calforce deck's output resistance, current limit and start delay at its own corner.
 
 ## Results
 
-Run: `signoff sim signoff/ankiro.toml logic --corner tt --out build/dev/coldlock_logic` on the working tree based on
-commit 6b39706, with G = 79. Every figure is from the RTL in Icarus 13 around the plant, a model fitted to the
-schematic's tuning sweep at tt. No corner, netlist or layout is involved.
+Run: `signoff sim signoff/ankiro.toml logic --out build/dev/logic` on the working tree based on commit 1486fa2, with
+G = 79. Every figure is from the RTL in Icarus 13 around the plant of `tests/cases/plant_tt.json`, a model with the
+schematic's tuning sweep at tt and the calforce drive fitted at ss. No netlist or layout is involved. Cold-lock times
+run from the release of reset.
 
 | Case | What it checks | Result |
 |---|---|---|
-| cold_lock_n12 | lock, band within two counts of the best at V_mid, code within two of the plant's, 600 MHz within 100 ppm, vf within half a band step of V_mid, ring_en 1 us after bias_en, closure on one edge | pass, 17.4 us, band 5, code 23 (plant 24) |
-| cold_lock_n16 | the same at N = 16 | pass, 17.4 us, band 11, code 23 (plant 23) |
-| nearer_neighbour | curves scaled so band 11 counts 8N + 1 at V_mid and the binary search ends on band 10 | pass, band 11 kept, vf 27 mV from V_mid |
+| cold_lock_n12 | lock with no start write and N written in the bias wait, band within two counts of the best at V_mid, code within two of the plant's, 600 MHz within 100 ppm, vf within half a band step of V_mid, V_mid forced from the first bias edge, ring_en 1 us after bias_en, vf within half a count at the first trial, C1 within 10 mV of vf at closure, closure on one edge | pass, 17.94 us, band 5, code 24 (plant 24), vf 8.3 mV short at the first trial (half a count 15.7 mV), C1 0.2 mV from vf |
+| cold_lock_n16 | the same at N = 16 with no register write | pass, 18.00 us, band 11, code 23 (plant 23), C1 0.2 mV from vf |
+| nearer_neighbour | curves scaled so band 11 counts 8N + 1 at V_mid and the binary search ends on band 10 | pass, band 11 kept, vf 27 mV from V_mid, 18.90 us |
 | no_band | curves at 0.6, band 15 at V_mid 18 % short of 800 MHz | pass, no_band, band 15, loop open |
-| calibration_fails | gain at 0.15 (delta 6 counts) and at 6 (delta 246 counts) | pass, cal_fail with code 63 and with code 0 |
-| lost_after_n_write | band 9 held by the override, topping out at 797 MHz; N from 15 to 16 | pass, lock shown 13.3 us and lost 20.9 us after the write, search rerun from vf at the ceiling, relock in band 11 |
-| standby_and_relock | 20 us of standby with 8 nA of leakage | pass, 4.85 mV droop, release 100 ns after ring_en, first comparison on the next edge with 27 ps error, lock flag again 2.74 us after exit |
-| reset_during_search | reset while the search counts, then a new cold lock at N = 14 | pass, reset pins at once, N back to 16, lock in band 8 |
+| calibration_fails | gain at 0.15 (delta 6 counts) and at 6 (delta 244 counts) | pass, cal_fail with code 63 and with code 0 |
+| lost_after_n_write | band 9 held by the override, topping out at 797 MHz; N from 15 to 16 | pass, lock shown 13.8 us and lost 22.1 us after the write, search rerun from vf at the ceiling, relock in band 10 |
+| standby_and_relock | 20 us of standby with 8 nA of leakage | pass, 4.87 mV droop, first comparison on the edge after the release with 29 ps error, lock flag again 2.74 us after exit |
+| reset_during_search | reset while the search counts: reset pins at once and for two edges after the release, then the sequence again by itself | pass, N back to 16, lock at N = 14 in band 8 |
+| start_write_restarts | a start write on a locked loop | pass, bias kept on, ring_en off for the bias wait, lock again |
+| search_after_restart | vf and C1 set to the ceiling on a locked loop, then N = 15 written | pass, first trial 1.21 us after the write with vf 6.2 mV from V_mid (half a count 15.7 mV), lock in band 10 |
+| release_from_nearest_tap | lock point of band 11 at +0.8, +0.3, -0.3 and -0.8 of a tap step from V_mid | pass, sel after the search 01 10 00, 01 10 01 11 00, 10 01 10 11 00 and 10 01 00, C1 within 2.4 mV of vf at closure, 18.00 and 18.90 us |
 | n_out_of_range | N = 17, 11, 0, 31 and 255 on a locked loop, then 15 | pass, all refused with bad_n and no pin moved, 15 accepted and searched |
 | div_delay_sweep | div_clk from 3 ns before to 3 ns after the rising reference edge and onto the falling edge, 30 ps rms jitter, six windows each | pass, lock held and lost clear at all 14 points |
-| reset test (`tests/logic/reset_tb.sv`) | every output bit at every reference edge after a reset from unknown contents, through a whole sequence, a reset in the search and standby | 17 of 29 bits unknown before reset, none after, ring_en never early |
+| reset test (`tests/logic/reset_tb.sv`) | every output bit at every reference edge after a reset from unknown contents, through a sequence started by the reset alone, a reset in the search and standby | 15 of 29 bits unknown before reset, none after, ring_en never early |
 
 The bench printed `failures = 0` and `unknown_outputs = 0`. With the planted farther-neighbour search
 (`tests/faults/band_search_farther.patch`, applied to a scratch copy of the same tree and run there with `tclsh
-bench/logic.tcl`) it printed `failures = 7`: both N = 16 cases, nearer_neighbour, no_band, standby_and_relock,
-reset_during_search and the sweep failed. The same seven cases failed in the first fault run, on the tree based on
-1b6a836 with G = 95, on the band or on vf away from V_mid (no_band with band 14 kept).
+bench/logic.tcl`) it printed `failures = 9`: cold_lock_n16, nearer_neighbour, no_band, standby_and_relock,
+start_write_restarts, search_after_restart, release_from_nearest_tap, n_out_of_range and the sweep failed.
 
-Not covered here: metastability (Icarus resolves a capture to the old or the new value), corners other than tt (only
-the model bench runs the two cold-lock cases at each corner), a loop that never locks (it stays closed with lock low
-and nothing restarts it), and the OpenROAD flow.
+The cold-lock cases were also run against plants of other corners, written by `python3 -m model.fit_plant --fits`
+from the model bench's fit files of earlier runs (`python3 tests/logic/run.py --plant`, folders
+`build/dev/logic_full/corner_C`). The tt and ss fits come from the runs listed in the note on the phase-domain model
+(section "Cold lock"). The ff fits come from a run before the ring was reworked, in which band 0 runs at 617 MHz at the
+window floor. Figures are from the model.
+
+| Corner of the fits | N = 12 | N = 16 |
+|---|---|---|
+| tt | 17.94 us, band 7, released from V_lo | 18.90 us, band 11, released from V_mid, C1 2.4 mV from vf |
+| ss | 17.94 us, band 11, released from V_lo | 18.00 us, band 14, released from V_lo, 24 ppm at the lock flag |
+| ff | no lock (1) | 18.90 us, band 4, released from V_mid, C1 5.2 mV from vf |
+
+(1) Band 0 counts 108.9 against 8N = 96 at V_mid in those fits, more than 8N/16 away, so the search ends in no_band,
+as it did with the logic before these changes. The ff plant needs fits of the reworked ring from the model bench.
+
+release_from_nearest_tap on the ss and ff plants (`build/dev/logic_full/release_C`) left C1 5.0 and 5.2 mV from vf
+after a return to V_mid. On the ff plant its -0.8 step case stops at its own precondition, because the scaled curves
+put bands 10 and 11 within two counts of each other there. The logic bench runs it on the tt plant only.
+
+Not covered here: metastability (Icarus resolves a capture to the old or the new value), a loop that never locks (it
+stays closed with lock low and nothing restarts it), the crossings of the specification's ranges, and the OpenROAD
+flow.
 
 ## Failures met
 
