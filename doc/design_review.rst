@@ -177,8 +177,9 @@ that 30 mV in 100 us on 33 pF allows) and the charge left on C1 at release (unde
      - Use sel = 11 to force a V_mid tap, held through the band search. Budget its settling from 0 V on the real
        filter, about 1.55 us to 10 mV at tt and 1.86 us at ss, 125 C, 1.71 V.
      - ``bench/blocks/calforce_lpf.sp`` forces V_mid (sel = 11) from vf = 0 V on the real filter: 1.68 us to 10 mV
-       at tt, 2.20 us at ss, 125 C and 2.32 us at ss, -40 C, longer than the logic's 0.5 us wait (listed). A logic
-       bench case that starts the search with vf at 0 V and at V_hi is not built.
+       at tt, 2.20 us at ss, 125 C and 2.32 us at ss, -40 C. The logic now forces V_mid from the first bias edge and
+       counts 2.2 us after it, and logic bench cases start the search with vf at 0 V (cold_lock_n12, cold_lock_n16)
+       and at the window top (search_after_restart) around a plant fitted to ``bench/blocks/calforce_start.sp``.
    * - F2
      - At ss, -40 C, 1.71 V the plan's window is 1.18 to 1.46 V and V_mid is 1.32 V. Taps placed as designed at
        floor + 0.14 V and floor + 0.33 V give V_lo = 1.32 V and V_hi = 1.51 V, 0.05 V above the ceiling. With the
@@ -213,8 +214,10 @@ that 30 mV in 100 us on 33 pF allows) and the charge left on C1 at release (unde
      - Drive the node between R and C1 from the OTA through a second T-switch while forcing, with feedback still
        taken from vf, so the filter settles as the lumped bench does (0.38 us at tt). lpf gains a port for that node,
        and the new switch joins the standby leakage budget. With F1, F3 and this fix cold lock is about 18.3 us at tt.
-     - ``bench/blocks/calforce_lpf.sp`` at tt, ss 125 C 1.71 V and ff -40 C 1.89 V, feeding its settling time to the
-       cold_lock row of the model bench. The corner runs and the model bench are not built yet (pending).
+     - ``bench/blocks/calforce_start.sp`` at tt, ss and ff and both crossings gives the plant's calforce drive, which
+       the cold_lock row of the model bench uses. The second T-switch is not built, so the logic waits for C1 instead
+       and overdrives the far tap before release. With C1 lagging through R the count difference reads 1.2 to 2.1 %
+       low in a run of the plant alone, a term not yet in the trim budget (listed).
 
 Review of the first transistor loop
 -----------------------------------
@@ -369,8 +372,10 @@ bench was run for this review.
      - high
      - Start the first band count only after the V_mid settling at the worst crossing (2.32 us at ss, -40 C) with
        margin, and carry that wait in the cold-lock budget.
-     - A logic bench case that starts the search with vf at 0 V and with vf at V_hi, closed around the model's
-       filter settling. Not built yet (also listed in F1).
+     - Logic bench cases cold_lock_n12 and cold_lock_n16 (vf and C1 from 0 V at reset) and search_after_restart
+       (a write of N with vf at the window top), closed around a plant whose calforce drive is fitted to
+       ``bench/blocks/calforce_start.sp`` at ss, 125 C, 1.71 V. The logic now forces V_mid from the first bias edge
+       and counts after 60 more cycles.
    * - P4
      - After reset the sequence waits for a write of start, while the specification's cold-lock row runs from reset.
        Row F4 gives about 18.3 us at tt with its fixes. Adding the ss excess of F4 (1.1 us) and the V_mid settling
@@ -380,5 +385,6 @@ bench was run for this review.
      - high
      - Let the sequence run from reset by default (start reset to 1, or a strap), keep the write for a restart, and
        measure cold lock from the release of reset with the longer wait of P3 included.
-     - cold_lock row of the model bench, timed from reset with the logic's own start behaviour. Not built yet
-       (pending).
+     - cold_lock row of the model bench, timed from the release of reset. The logic now starts by itself three
+       reference edges after reset with N = 16, and a start write reruns the sequence (logic case
+       start_write_restarts).
