@@ -7,7 +7,7 @@ export HOME ?= /tmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MODELS := $(CORNERS:%=build/models/%.spice)
 
-.PHONY: all setup netlist models test check loop loop-long tuning crossings sizing plots clean plant logic
+.PHONY: all setup netlist models test check loop loop-long tuning crossings sizing plots clean plant logic cases
 all: netlist models
 
 netlist: $(NETLISTS)
@@ -52,9 +52,23 @@ loop: setup netlist
 tuning: setup netlist
 	signoff sim signoff/ankiro.toml tuning --corner tt
 
+# MODEL CASES
+# Fits of the model bench at tt, ss and ff and the tuning curves at tt, for G (model/trim.py centre_trim_gain) and the
+# logic bench's plant (generated files, committed with this rule); G is printed for model/trim.py and the RTL
+cases: setup netlist
+	@for corner in tt ss ff; do \
+	  signoff sim signoff/ankiro.toml model --corner $$corner --out build/cases/model_$$corner || exit 1; \
+	  cp build/cases/model_$$corner/spec/model/$$corner/model_fits.json tests/cases/model_fits_$$corner.json; \
+	done
+	signoff sim signoff/ankiro.toml tuning --corner tt --out build/cases/tuning
+	cp build/cases/tuning/spec/tuning/tt/tuning_curves.csv tests/cases/tuning_tt.csv
+	python3 -c "from model.fits import load; from model.trim import centre_trim_gain; \
+	  print('G =', centre_trim_gain([load(f'tests/cases/model_fits_{c}.json') for c in ('tt', 'ss', 'ff')]))"
+	$(MAKE) plant
+
 # CONTROL LOGIC
-# Plant parameters for the logic bench from the tuning sweep at tt, with the calforce taps and the trim gain G of
-# the model bench's tt fits (generated file, committed with this rule)
+# Plant parameters for the logic bench from the tuning sweep at tt, with the calforce taps of the model bench's tt
+# fits and the trim gain G (generated file, committed with this rule)
 plant:
 	python3 -m model.fit_plant --curves tests/cases/tuning_tt.csv --fits tests/cases/model_fits_tt.json tests/cases/plant_tt.json
 

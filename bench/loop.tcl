@@ -1,6 +1,7 @@
-# Whole loop on transistors at one corner: preset for 800 MHz, 1 ns phase error, lock figures.
+# Whole loop on transistors at one corner: preset for 800 MHz, 1 ns phase error, lock figures, model against transistors.
 
 source [file join [file dirname [info script]] lib loop.tcl]
+source [file join [file dirname [info script]] lib model.tcl]
 
 set corner [spice::corner]
 set vdd [dict get $corner vdd]
@@ -10,71 +11,148 @@ if {![info exists n]} {
     set n 16
 }
 set target [expr {$n / $loop::period}]
-set run_length 3e-6
 set phase_error 1e-9
-# icp 26 (34 uA) is the nominal code that model/size_loop.py gives for the 221 MHz/V the tuning bench measures at tt
+# icp 26 (34 uA) is the nominal code from model/size_loop.py, which sized the loop for 221 MHz/V at tt. The model
+# below takes the gain that this run's preset measures.
 set codes [dict create icp 26 nsel [expr {$n - 12}]]
 puts "loop at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C, cells from $env(SIGNOFF_NETLIST)"
 
 # PRESET
 set preset [loop::preset $target]
 dict set codes band [dict get $preset band]
-set vf [dict get $preset vf]
-puts [format "preset band %d, vf %.4f V, window %.4f to %.4f V" [dict get $codes band] $vf {*}[dict get $preset window]]
+set estimate [dict get $preset estimate]
+set gain [dict get $preset gain]
 
-# DIVIDER EDGES FROM RESET
-# The clear stays high, so the pump is idle and the divider's first edges are those of the main run.
-set first [spice::run start [loop::deck start $codes $vf 0 1 60e-9]]
+# DIVIDER EDGES FROM RESET AND THE CORRECTED PRESET
+# The clear stays high, so the pump is idle and the divider's edges are those of the main run. The step is made on
+# the first divider edge a reference period after the ring's bias has settled, so the loop does not see the bias
+# settle as well, and phase 0 can be counted in the main run before the step.
+set lead_in [expr {$oscillator::bias_settle + 3 * $loop::period}]
+set first [spice::run start [loop::deck start $codes $estimate 0 1 $lead_in]]
 set table [measure::read_table [file join $folder start.txt]]
+loop::check_start $table $estimate
+lassign [loop::corrected $preset $target $table $vdd] vf measured
+puts [format "preset band %d, window %.4f to %.4f V, cubic gives %.4f V (local gain %.1f MHz/V), where the loop's\
+    start run counts %.4f MHz, so vf %.4f V" [dict get $codes band] {*}[dict get $preset window] $estimate \
+    [expr {$gain / 1e6}] [expr {$measured / 1e6}] $vf]
 set divider [loop::edges $table v(div_clk) $vdd]
 set reference [loop::edges $table v(ref_clk) $vdd]
-if {[llength $divider] < 2 || [llength $reference] < 2} {
-    error "the start run gave [llength $divider] divider and [llength $reference] reference edges in 60 ns"
+set later [measure::window $divider [expr {$oscillator::bias_settle + $loop::period}] $lead_in]
+if {![llength $later] || [llength $reference] < 2} {
+    error "the start run gave [llength $reference] reference edges and no divider edge a period after the bias settled"
 }
 set buffer_delay [expr {fmod([lindex $reference 1], $loop::period)}]
-set compared [lindex $divider 1]
+set compared [lindex $later 0]
+
+# MODEL FITS AND RUN LENGTH
+# The run lasts as long as the model needs to bring the same start within 5 ps of its static error, plus the 10
+# cycles of the figures
+set fits [loop::model_fits $codes $vf $gain $n]
+lassign [loop::model_trajectory $fits $phase_error 0.0 6e-6 [file join $folder model_plan.csv]] - - settling model_static
+if {$settling eq ""} {
+    error "the model does not settle within 6 us"
+}
+puts [format "model: Kvco %.1f MHz/V, up %.2f uA, down %.2f uA, R %.2f kOhm, C1 %.2f pF, C2 %.3f pF on vf (%.3f pF\
+    in the filter cell), pole %.1f MHz, reset pulse %.0f ps, ring lag %.2f ns (gain from vc %.1f MHz/V), divider delay\
+    %.2f ns; a 1 ns step comes within 5 ps of its static error (%.2f ps) in %.0f ns" \
+    [expr {[dict get $fits kvco] / 1e6}] [expr {[dict get $fits up] * 1e6}] [expr {[dict get $fits down] * 1e6}] \
+    [expr {[dict get $fits r] / 1e3}] [expr {[dict get $fits c1] * 1e12}] [expr {[dict get $fits c2] * 1e12}] \
+    [expr {[dict get $fits c2_cell] * 1e12}] [expr {[dict get $fits pole] / 1e6}] [expr {[dict get $fits reset] * 1e12}] \
+    [expr {[dict get $fits lag] * 1e9}] [expr {[dict get $fits ring_gain] / 1e6}] [expr {[dict get $fits delay] * 1e9}] \
+    [expr {$model_static * 1e12}] [expr {$settling * 1e9}]]
 
 # MAIN RUN
-# The reference edge that the clear lets through comes phase_error before the second divider edge.
-set source_edge [expr {$compared - $phase_error - $buffer_delay}]
+# The reference edge that the clear lets through comes phase_error before the compared divider edge.
+set opened [expr {$compared - $phase_error}]
+set source_edge [expr {$opened - $buffer_delay}]
 set delay [expr {fmod($source_edge + 10 * $loop::period, $loop::period)}]
-set clear [expr {$compared - $phase_error - 5e-9}]
-puts [format "reference buffer delay %.1f ps, compared divider edge %.3f ns, clear falls %.3f ns" \
-    [expr {$buffer_delay * 1e12}] [expr {$compared * 1e9}] [expr {$clear * 1e9}]]
+set clear [expr {$opened - 5e-9}]
+set stop [expr {ceil(($opened + $settling + 10 * $loop::period) * 1e9) * 1e-9}]
+# make loop-long sets a whole length of its own in place of the model's
+if {[info exists env(LOOP_RUN_NS)]} {
+    set stop [expr {$env(LOOP_RUN_NS) * 1e-9 - $loop::period / 2}]
+    if {$stop < $opened + 10 * $loop::period} {
+        error "a run of $env(LOOP_RUN_NS) ns ends before the step and its 10 cycles"
+    }
+}
+set run_length [expr {$stop + $loop::period / 2}]
+puts [format "reference buffer delay %.1f ps, compared divider edge %.3f ns, clear falls %.3f ns, run %.0f ns" \
+    [expr {$buffer_delay * 1e12}] [expr {$compared * 1e9}] [expr {$clear * 1e9}] [expr {$run_length * 1e9}]]
 set main [spice::run loop [loop::deck loop $codes $vf $delay $clear $run_length]]
 set table [measure::read_table [file join $folder loop.txt]]
+loop::check_start $table $vf
 set time [measure::column $table time]
+set reference [loop::edges $table v(ref_clk) $vdd]
+set divider [loop::edges $table v(div_clk) $vdd]
 
 # LOCK FIGURES OVER THE LAST 10 REFERENCE CYCLES
-set stop [expr {$run_length - $loop::period / 2}]
 set start [expr {$stop - 10 * $loop::period}]
-set reference [loop::edges $table v(ref_clk) $vdd]
-set divider [measure::window [loop::edges $table v(div_clk) $vdd] $start $stop]
-if {[llength $divider] != 10} {
-    error "[llength $divider] divider edges in the last 10 reference cycles"
+set last [measure::window $divider $start $stop]
+if {[llength $last] != 10} {
+    error "[llength $last] divider edges in the last 10 reference cycles"
 }
-set errors [measure::phase_errors $reference $divider]
-set wander [expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}]
-set static [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
-set output [measure::frequency $time [measure::column $table v(phase0)] [expr {$vdd / 2}] $start $stop]
-set input [measure::frequency $time [measure::column $table v(ref_clk)] [expr {$vdd / 2}] $start $stop]
-set f_error [expr {1e6 * abs($output / ($n * $input) - 1)}]
+lassign [measure::phase_statistics [measure::phase_errors $reference $last]] wander static
+# ten whole reference periods end on the last divider edge
+set periods [lrange [measure::window $divider [expr {$start - $loop::period}] $stop] end-10 end]
+if {[llength $periods] != 11} {
+    error "[llength $periods] divider edges for the ten reference periods that end the run"
+}
+set f_error [measure::frequency_error $reference $periods]
+set paired [measure::window $reference [expr {[lindex $periods 0] - $loop::period / 2}] \
+    [expr {[lindex $periods end] + $loop::period / 2}]]
+set input [expr {([llength $paired] - 1) / ([lindex $paired end] - [lindex $paired 0])}]
 set current [measure::average $time [measure::column $table i(vsupply)] $start $stop]
 set power [expr {-$current * $vdd}]
+set vf_lock [measure::average $time [measure::column $table v(xpll.vf)] $start $stop]
+
+# MODEL AGAINST TRANSISTORS
+# The model starts from the transistors' own first phase error and from the frequency that phase 0 has in the main
+# run between the bias settling and the clear. The preset's vf against the locked vf is no measure of that, because
+# the ring keeps drifting slowly for microseconds and the loop follows it with vf. Time zero of the model is the
+# reference edge that the clear let through.
+set every [measure::window $divider [expr {$compared - $loop::period / 2}] $run_length]
+set measured_errors [measure::phase_errors $reference $every]
+set step [lindex $measured_errors 0]
+set before_step [measure::steady_frequency [loop::edges $table v(phase0) $vdd] $oscillator::bias_settle $clear \
+    $oscillator::spread]
+set start_error [expr {$before_step / $target - 1}]
+lassign [loop::model_trajectory $fits $step $start_error [expr {$run_length - $opened}] \
+    [file join $folder model_transient.csv]] model_times model_errors
+set model {}
+foreach time $model_times error $model_errors {
+    lappend model $time $error
+}
+set measured {}
+foreach edge $every error $measured_errors {
+    lappend measured [expr {$edge - $opened}] $error
+}
+lassign [measure::trajectory_difference $model $measured $loop::period] worst_time worst
 
 # PHASE ERROR OF EVERY CYCLE FOR THE LOCK PLOT
 set stream [open [file join $folder lock_transient.csv] w]
 puts $stream "time_ns,phase_error_ps"
-set every [measure::window [loop::edges $table v(div_clk) $vdd] [expr {$compared - 1e-9}] $run_length]
-foreach edge $every error [measure::phase_errors $reference $every] {
+foreach edge $every error $measured_errors {
     puts $stream [format "%.3f,%.2f" [expr {$edge * 1e9}] [expr {$error * 1e12}]]
 }
 close $stream
 
-puts [format "output %.6f MHz, reference %.6f MHz" [expr {$output / 1e6}] [expr {$input / 1e6}]]
+puts "lock figures from the transistor run 'loop' (every cell on transistors, cells as above), model from model/transient.py"
+puts [format "output %.6f MHz, reference %.6f MHz, vf in lock %.4f V" [expr {$n * $input * (1 + $f_error) / 1e6}] \
+    [expr {$input / 1e6}] $vf_lock]
+puts [format "model from %.1f ps and %+.1f ppm (phase 0 at %.4f MHz before the step); largest difference %+.2f ps at\
+    %.0f ns after the step" [expr {$step * 1e12}] [expr {$start_error * 1e6}] [expr {$before_step / 1e6}] \
+    [expr {$worst * 1e12}] [expr {$worst_time * 1e9}]]
 puts [format "lock_wander_ps = %.3f" [expr {$wander * 1e12}]]
-puts [format "f_error_ppm = %.3f" $f_error]
+puts [format "f_error_ppm = %.3f" [expr {abs($f_error) * 1e6}]]
+puts [format "f_error_signed_ppm = %.3f" [expr {$f_error * 1e6}]]
 puts [format "power_mw = %.4f" [expr {$power * 1e3}]]
 puts [format "static_phase_error_ps = %.3f" [expr {abs($static) * 1e12}]]
+puts [format "static_phase_error_signed_ps = %.3f" [expr {$static * 1e12}]]
+puts [format "step_error_pct = %.2f" [expr {100 * abs($worst / $step)}]]
+puts [format "preset_offset_mv = %.2f" [expr {($vf - $vf_lock) * 1e3}]]
+puts [format "kvco_lock_mhz_per_v = %.2f" [expr {$gain / 1e6}]]
+puts [format "model_settling_ns = %.1f" [expr {$settling * 1e9}]]
+puts [format "run_ns = %.1f" [expr {$run_length * 1e9}]]
 puts [format "loop_cpu_s = %.1f" [dict get $main cpu_seconds]]
 puts [format "preset_cpu_s = %.1f" [expr {[dict get $preset cpu_seconds] + [dict get $first cpu_seconds]}]]
+puts [format "model_cpu_s = %.1f" [dict get $fits cpu_seconds]]

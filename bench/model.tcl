@@ -1,6 +1,6 @@
 # Phase-domain model of the loop, fitted to block runs at the corner: Kvco, pump, filter, attenuator, detector,
-# standby leakage and ring start, then loop bandwidth, phase margin and relock from model/figures.py, and cold lock
-# from the RTL in Icarus around a plant made from the same fits.
+# standby leakage, ring start and divider restart, then loop bandwidth, phase margin and relock from model/figures.py,
+# and cold lock from the RTL in Icarus around a plant made from the same fits.
 
 source [file join [file dirname [info script]] lib model.tcl]
 
@@ -12,6 +12,17 @@ set ratios {12 13 14 15 16}
 set cpu 0.0
 puts "model at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C,\
     cells from $env(SIGNOFF_NETLIST)"
+
+# WAKE FROM STANDBY
+# ring_en rises on entry to WAKE, clr and div_rst fall RING_START_CYCLES reference cycles later, and the detector
+# misses that edge because its clear is still high, so it first compares on the edge after
+set stream [open [file join $spice::root rtl ankiro_ctrl.sv]]
+set logic [read $stream]
+close $stream
+if {![regexp {parameter\s+int\s+RING_START_CYCLES\s*=\s*(\d+)} $logic -> ring_start_cycles]} {
+    error "rtl/ankiro_ctrl.sv has no RING_START_CYCLES parameter"
+}
+set wake [expr {($ring_start_cycles + 1) / $reference}]
 
 # WINDOW AND CALFORCE TAPS
 # The taps are centred on V_mid, the middle of the window, with the step that calforce makes from its bias
@@ -80,17 +91,24 @@ set atten [model::attenuator $v_mid]
 set pfd [model::reset_pulse $v_mid]
 set leakage [model::leakage $v_mid]
 
-# RING START AT EACH LOCK POINT
-# The control for N x 50 MHz comes from the curve by interpolation, or its nearer end where the curve misses it
+# RING START AND DIVIDER RESTART AT EACH LOCK POINT
+# The control for N x 50 MHz comes from the curve by interpolation, or its nearer end where the curve misses it, and
+# then the ring runs at that end's frequency. The releases start 40 ns after ring_en, by which the ring's period is
+# within 0.1 % of its final value, to keep the five runs short.
 set points {}
 foreach n $ratios {
     set curve [dict get $curves [dict get $chosen $n]]
-    if {[catch {oscillator::control_for $curve [expr {$n * $reference}]} volts]} {
-        set volts [expr {[lindex $curve 1] > $n * $reference ? [lindex $curve 0] : [lindex $curve end-1]}]
+    set hertz [expr {$n * $reference}]
+    if {[catch {oscillator::control_for $curve $hertz} volts]} {
+        if {[lindex $curve 1] > $hertz} {
+            lassign [lrange $curve 0 1] volts hertz
+        } else {
+            lassign [lrange $curve end-1 end] volts hertz
+        }
     }
-    lappend points [list [dict get $chosen $n] $volts]
+    lappend points [list $n [dict get $chosen $n] $volts $hertz]
 }
-set start [model::ring_start start $points]
+set restart [model::restart $points 40e-9]
 
 # FIT FILE
 set pump_up {}
@@ -110,8 +128,10 @@ dict for {band curve} $curves {
         frequency_hz [model::json_numbers [dict values $curve]]] 3]
 }
 set start_pairs {}
-foreach n $ratios delay [dict get $start delays] {
+set restart_pairs {}
+foreach n $ratios delay [dict get $restart delays] errors [dict get $restart errors] {
     lappend start_pairs $n [model::json_number $delay]
+    lappend restart_pairs $n [model::json_numbers $errors]
 }
 set record [list \
     generated "\"by bench/model.tcl at the corner below from its own block runs\"" \
@@ -141,7 +161,9 @@ set record [list \
     pole_hz [model::json_number [dict get $atten pole_hz]] \
     reset_pulse_s [model::json_number [expr {([dict get $pfd up_width] + [dict get $pfd dn_width]) / 2}]] \
     leakage_a [model::json_number [dict get $leakage leakage_a]] \
-    ring_start_s [model::json_object $start_pairs 2]]
+    ring_start_s [model::json_object $start_pairs 2] \
+    restart_error_s [model::json_object $restart_pairs 2] \
+    wake_s [model::json_number $wake]]
 if {[dict exists $leakage leakage_hot_a]} {
     lappend record leakage_hot_a [model::json_number [dict get $leakage leakage_hot_a]]
 }
@@ -151,7 +173,7 @@ puts $stream [model::json_object $record]
 close $stream
 
 # MODEL
-foreach run [list $search $sweep $extension $pump $filter $atten $pfd $leakage $start $taps] {
+foreach run [list $search $sweep $extension $pump $filter $atten $pfd $leakage $restart $taps] {
     set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
 }
 cd $spice::root
@@ -164,7 +186,9 @@ puts $output
 # COLD LOCK
 # The logic bench's cold-lock cases, with the RTL in Icarus around a plant made from this corner's fits
 
-# Lock times at N = 12 and 16 in us, or an empty list after saying why there are none.
+# Outcome of the cases as a dict from N to {locked time_us} or {failed reason}. A case that fails one of its own
+# checks is a finding about the design. A run that crashes, a case that stops on anything but a failed check, and a
+# missing or garbled result are errors.
 proc cold_lock {plant folder log} {
     set cases {cold_lock_n12 cold_lock_n16}
     set command [list python3 tests/logic/run.py --out $folder --plant $plant]
@@ -172,83 +196,102 @@ proc cold_lock {plant folder log} {
         lappend command --case $name
     }
     if {[catch {exec {*}$command >& $log} message]} {
-        puts "cold lock: the cocotb run failed: $message"
-        return {}
+        error "the cocotb run failed ($message), see $log"
     }
 
-    # Both cases must have run and passed, and a skipped case counts as failed
     set path [file join $folder results.xml]
     if {![file isfile $path]} {
-        puts "cold lock: no $path"
-        return {}
+        error "no $path"
     }
     set stream [open $path]
     set text [read $stream]
     close $stream
-    set names {}
-    foreach {tag name} [regexp -all -inline -- {<testcase [^>]*\sname="([^"]+)"} $text] {
-        lappend names $name
+    if {[regexp {<(error|skipped)\y} $text]} {
+        error "a case in $path stopped with an error or was skipped, see $log"
     }
-    if {[lsort $names] ne $cases} {
-        puts "cold lock: $path holds the cases {$names}, not {$cases}"
-        return {}
+    set outcomes [dict create]
+    foreach chunk [lrange [split [string map {<testcase \x01} $text] \x01] 1 end] {
+        if {![regexp {^[^>]*\sname="([^"]+)"} $chunk -> name] || ![regexp {^cold_lock_n(\d+)$} $name -> n]} {
+            error "$path holds a case that is not a cold-lock case: [string range $chunk 0 80]"
+        }
+        set failure {}
+        if {[regexp {<failure\s[^>]*>} $chunk tag]} {
+            if {![regexp {\stype="AssertionError"} $tag] || ![regexp {\smessage="([^"]*)"} $tag -> failure]} {
+                error "case $name stopped on something other than a failed check, see $log"
+            }
+            set failure [lindex [split [string map {&#10; \n &lt; < &gt; > &quot; \" &amp; &} $failure] \n] 0]
+            if {$failure eq ""} {
+                set failure "a check failed with no message"
+            }
+        }
+        dict set outcomes $n $failure
     }
-    if {[regexp {<(failure|error|skipped)} $text]} {
-        puts "cold lock: a case failed, see $log"
-        return {}
+    if {[lsort [lmap name $cases {string range $name 11 end}]] ne [lsort -integer [dict keys $outcomes]]} {
+        error "$path holds the cases for N = [dict keys $outcomes], not $cases"
     }
 
-    set path [file join $folder figures.txt]
-    if {![file isfile $path]} {
-        puts "cold lock: no $path"
-        return {}
-    }
-    set stream [open $path]
-    set figures [dict create]
-    foreach line [split [read $stream] \n] {
-        if {$line eq ""} {
-            continue
+    # A passed case writes its lock time
+    set times [dict create]
+    if {[lsearch -exact [dict values $outcomes] {}] >= 0} {
+        set path [file join $folder figures.txt]
+        if {![file isfile $path]} {
+            error "no $path"
         }
-        if {![regexp {^([a-z0-9_]+) = (-?[0-9]+(\.[0-9]+)?)$} $line -> name value]} {
-            close $stream
-            puts "cold lock: unparsed line in $path: $line"
-            return {}
+        set stream [open $path]
+        set lines [split [read $stream] \n]
+        close $stream
+        foreach line $lines {
+            if {$line eq ""} {
+                continue
+            }
+            if {![regexp {^([a-z0-9_]+) = (-?[0-9]+(\.[0-9]+)?)$} $line -> name value]} {
+                error "unparsed line in $path: $line"
+            }
+            dict set times $name $value
         }
-        dict set figures $name $value
     }
-    close $stream
-    set times {}
-    foreach n {12 16} {
-        if {![dict exists $figures lock_time_n${n}_us]} {
-            puts "cold lock: $path gives no lock time at N = $n"
-            return {}
+    set result [dict create]
+    dict for {n failure} $outcomes {
+        if {$failure ne {}} {
+            dict set result $n [list failed $failure]
+        } elseif {![dict exists $times lock_time_n${n}_us]} {
+            error "$path gives no lock time at N = $n"
+        } else {
+            dict set result $n [list locked [dict get $times lock_time_n${n}_us]]
         }
-        lappend times [dict get $figures lock_time_n${n}_us]
     }
-    return $times
+    return $result
 }
 
 set plant [file join $folder plant.json]
 set lock_folder [file join $folder cold_lock]
 set lock_log [file join $folder cold_lock.log]
-set lock_times {}
 if {[catch {exec python3 -m model.fit_plant --fits $path $plant 2>@1} output]} {
     puts $output
     lappend failures "no plant from $path"
 } else {
     puts "cold lock: rtl/ankiro_ctrl.sv in [lindex [split [exec iverilog -V 2>@1] \n] 0] around $plant (model)"
-    set lock_times [cold_lock $plant $lock_folder $lock_log]
-    if {![llength $lock_times]} {
-        lappend failures "cold lock failed, see $lock_log"
+    if {[catch {cold_lock $plant $lock_folder $lock_log} outcomes]} {
+        lappend failures "cold lock: $outcomes"
+    } else {
+        set slowest 0.0
+        set missed {}
+        dict for {n outcome} $outcomes {
+            lassign $outcome status value
+            if {$status eq "locked"} {
+                puts [format "cold_lock_n%d_us = %.2f" $n $value]
+                set slowest [expr {max($slowest, $value)}]
+            } else {
+                puts "cold lock: N = $n failed its case: $value"
+                lappend missed $n
+            }
+        }
+        if {[llength $missed]} {
+            puts "cold lock: no cold_lock_us, since N = [join $missed { and }] did not lock as the case requires"
+        } else {
+            puts [format "cold_lock_us = %.2f" $slowest]
+        }
     }
-}
-if {[llength $lock_times]} {
-    set slowest 0.0
-    foreach n {12 16} time $lock_times {
-        puts [format "cold_lock_n%d_us = %.2f" $n $time]
-        set slowest [expr {max($slowest, $time)}]
-    }
-    puts [format "cold_lock_us = %.2f" $slowest]
 }
 puts [format "model_block_cpu_s = %.1f" $cpu]
 if {[llength $failures]} {

@@ -29,7 +29,8 @@ lassign [measure::pick_worst $lows min] slowest f_min
 lassign [measure::pick_worst $highs max] fastest f_max
 lassign [measure::pick_worst $overlaps min] narrowest overlap_min
 
-# Gain from vf at 800 MHz: the local slope in the band whose curve holds 800 MHz nearest its middle
+# Gain from vf at 800 MHz: the band whose curve holds 800 MHz nearest its middle is swept alone at five points,
+# starting in that band as the loop does, and the slope of a cubic through them is taken where it gives 800 MHz
 set best {}
 dict for {band curve} $curves {
     lassign [oscillator::band_range $curve] low high
@@ -43,11 +44,9 @@ dict for {band curve} $curves {
 if {$best eq {}} {
     error "no band reaches 800 MHz at this corner"
 }
-set curve [dict get $curves [lindex $best 0]]
-set volts [oscillator::control_for $curve 800e6]
-set above [oscillator::control_for $curve 810e6]
-set below [oscillator::control_for $curve 790e6]
-set kvco [expr {20e6 / ($above - $below)}]
+set band_800 [lindex $best 0]
+set local [oscillator::sweep local [list $band_800] [oscillator::points $window 5]]
+lassign [measure::curve_point [dict get [dict get $local curves] $band_800] 800e6 3] volts kvco
 
 # CURVES FOR THE DATASHEET
 set stream [open [file join [dict get $corner folder] tuning_curves.csv] w]
@@ -59,7 +58,7 @@ dict for {band curve} $curves {
 }
 close $stream
 
-puts "slowest at $slowest, fastest at $fastest, narrowest overlap between $narrowest, 800 MHz in band [lindex $best 0] at vf [format %.4f $volts] V"
+puts "slowest at $slowest, fastest at $fastest, narrowest overlap between $narrowest, 800 MHz in band $band_800 at vf [format %.4f $volts] V"
 puts [format "window_floor_v = %.4f" [lindex $window 0]]
 puts [format "window_ceiling_v = %.4f" [lindex $window 1]]
 puts [format "window_v = %.4f" [expr {[lindex $window 1] - [lindex $window 0]}]]
@@ -67,6 +66,6 @@ puts [format "f_min_mhz = %.3f" [expr {$f_min / 1e6}]]
 puts [format "f_max_mhz = %.3f" [expr {$f_max / 1e6}]]
 puts [format "overlap_min_pct = %.2f" $overlap_min]
 puts [format "kvco_800_mhz_per_v = %.2f" [expr {$kvco / 1e6}]]
-puts [format "band_800 = %d" [lindex $best 0]]
+puts [format "band_800 = %d" $band_800]
 puts [format "vf_800_v = %.4f" $volts]
-puts [format "tuning_cpu_s = %.1f" [dict get $result cpu_seconds]]
+puts [format "tuning_cpu_s = %.1f" [expr {[dict get $result cpu_seconds] + [dict get $local cpu_seconds]}]]

@@ -1,9 +1,10 @@
 import argparse
+import math
 import sys
 
 from model.fits import DIVIDE_RATIOS, FitError, load
 from model.transient import relock_time
-from model.trim import TRIM_GAIN, trims
+from model.trim import TRIM_GAIN, locked_point, search_band, trims
 
 STANDBY = 100e-6                 # s
 RELOCK_THRESHOLD = 50e-12        # s
@@ -26,25 +27,39 @@ def droop(fits):
 
 
 def relock_cases(fits, trimmed):
-    """Relock of every trimmed loop after standby: the ring's start delay as the phase error, and the droop, taken
-    either way, times the local Kvco as the frequency error."""
+    """Relock of every trimmed loop after standby, from the edge on which ring_en rises. The phase error at the first
+    comparison is the least and the greatest restart error measured over the release phase, and the frequency error
+    is the droop, taken either way, times the local Kvco. Returns (time, trim, frequency error, phase error) rows."""
+    if fits.restart_error is None or fits.wake is None:
+        raise FitError("the fit file gives no restart errors and wake time, so relock cannot be computed")
     cases = []
     for trim in trimmed:
         up = fits.pump.up(trim.code)
         down = fits.pump.down(trim.code)
-        for sign in (1, -1):
-            error = -sign * abs(droop(fits)) * trim.kvco / (trim.n * fits.f_reference)
-            time = relock_time(trim.loop, trim.start, error, RELOCK_THRESHOLD, up, down, fits.reset_pulse)
-            cases.append((time, trim, error))
+        errors = fits.restart_error[trim.n]
+        for phase_error in sorted({min(errors), max(errors)}):
+            for sign in (1, -1):
+                error = -sign * abs(droop(fits)) * trim.kvco / (trim.n * fits.f_reference)
+                # A loop that does not settle within the longest run is a finding, not a fault of the model
+                try:
+                    time = relock_time(trim.loop, phase_error, error, RELOCK_THRESHOLD, up, down, fits.reset_pulse)
+                except ValueError:
+                    time = math.inf
+                cases.append((fits.wake + time, trim, error, phase_error))
     return cases
 
 
-class Unlocked(FitError):
-    """Some N cannot lock at this corner; notes holds what the others gave."""
-
-    def __init__(self, message, notes):
-        super().__init__(message)
-        self.notes = notes
+def lock_failure(fits, n):
+    """Why the model finds no lock point for N, or None where it finds one. A chosen band with no tuning curve is a
+    fault of the fit file rather than of the circuit, so it is raised."""
+    band = search_band(fits.search, n * fits.f_reference)
+    if band not in fits.curves:
+        raise FitError(f"band {band}, which the search picks for N = {n}, has no tuning curve")
+    try:
+        locked_point(fits, n)
+    except FitError as error:
+        return str(error)
+    return None
 
 
 def summary(cases):
@@ -64,31 +79,49 @@ def summary(cases):
 
 
 def evaluate(fits, gain=TRIM_GAIN):
-    """Figures of the model at one corner, in the order the bench prints them."""
-    trimmed = []
-    failures = []
-    for n in DIVIDE_RATIOS:
-        try:
-            trimmed += trims(fits, n, gain)
-        except FitError as error:
-            failures.append(str(error))
-    if failures:
-        raise Unlocked("; ".join(failures), summary(trimmed))
-    rows = [(case, case.loop.bandwidth(), case.loop.phase_margin()) for case in trimmed]
-    narrowest = worst(rows, lambda row: row[1], "min")
-    widest = worst(rows, lambda row: row[1], "max")
-    least_margin = worst(rows, lambda row: row[2], "min")
-    slowest = worst(relock_cases(fits, trimmed), lambda row: row[0], "max")
-
+    """Figures of the model at one corner, in the order the bench prints them, and notes for the log. Where some N
+    has no lock point, the worst over every N is unknown, so bandwidth, margin and relock are left out."""
+    unlocked = {n: reason for n in DIVIDE_RATIOS if (reason := lock_failure(fits, n)) is not None}
+    trimmed = [case for n in DIVIDE_RATIOS if n not in unlocked for case in trims(fits, n, gain)]
     nominal = {case.n: case for case in trimmed if case.reading == "nominal"}
-    figures = {
-        "bw_min_mhz": narrowest[1] / 1e6,
-        "bw_max_mhz": widest[1] / 1e6,
-        "pm_min_deg": least_margin[2],
-        "relock_us": slowest[0] * 1e6,
-        "kvco_800_mhz_per_v": nominal[16].kvco / 1e6,
-        "kvco_secant_800_mhz_per_v": nominal[16].kvco_secant / 1e6,
-        "vf_800_v": nominal[16].v_lock,
+    notes = summary(trimmed)
+    figures = {}
+
+    if unlocked:
+        notes += [f"no lock point: {reason}" for reason in unlocked.values()]
+        notes.append(f"bandwidth, margin and relock over every N are not given, since N = "
+                     f"{', '.join(str(n) for n in unlocked)} cannot lock")
+    else:
+        rows = [(case, case.loop.bandwidth(), case.loop.phase_margin()) for case in trimmed]
+        narrowest = worst(rows, lambda row: row[1], "min")
+        widest = worst(rows, lambda row: row[1], "max")
+        least_margin = worst(rows, lambda row: row[2], "min")
+        slowest = worst(relock_cases(fits, trimmed), lambda row: row[0], "max")
+        figures.update({
+            "bw_min_mhz": narrowest[1] / 1e6,
+            "bw_max_mhz": widest[1] / 1e6,
+            "pm_min_deg": least_margin[2],
+        })
+        if math.isfinite(slowest[0]):
+            figures["relock_us"] = slowest[0] * 1e6
+        notes += [
+            f"narrowest loop at N {narrowest[0].n} with the {narrowest[0].reading} count difference, "
+            f"code {narrowest[0].code}",
+            f"widest loop at N {widest[0].n} with the {widest[0].reading} count difference, code {widest[0].code}",
+            f"least margin at N {least_margin[0].n} with the {least_margin[0].reading} count difference",
+            f"slowest relock at N {slowest[1].n} with the {slowest[1].reading} count difference, frequency error "
+            f"{slowest[2] * 1e6:+.0f} ppm, restart error {slowest[3] * 1e12:+.0f} ps, "
+            f"{(slowest[0] - fits.wake) * 1e6:.3f} us after the first comparison" if math.isfinite(slowest[0])
+            else "not settled within the longest run",
+        ]
+
+    if 16 in nominal:
+        figures.update({
+            "kvco_800_mhz_per_v": nominal[16].kvco / 1e6,
+            "kvco_secant_800_mhz_per_v": nominal[16].kvco_secant / 1e6,
+            "vf_800_v": nominal[16].v_lock,
+        })
+    figures.update({
         "icp_unit_ua": fits.pump.unit * 1e6,
         "icp_fixed_ua": (fits.pump.fixed_up + fits.pump.fixed_down) / 2 * 1e6,
         "r_kohm": fits.r / 1e3,
@@ -99,27 +132,27 @@ def evaluate(fits, gain=TRIM_GAIN):
         "reset_pulse_ps": fits.reset_pulse * 1e12,
         "leakage_na": fits.leakage * 1e9,
         "droop_mv": droop(fits) * 1e3,
-        "ring_start_ps": nominal[16].start * 1e12,
+    })
+    if 16 in nominal:
+        figures["ring_start_ps"] = nominal[16].start * 1e12
+    if fits.restart_error is not None:
+        errors = [error for n in DIVIDE_RATIOS for error in fits.restart_error[n]]
+        figures["restart_error_min_ps"] = min(errors) * 1e12
+        figures["restart_error_max_ps"] = max(errors) * 1e12
+    figures.update({
         "v_mid_v": fits.v_mid,
         "tap_step_v": fits.v_hi - fits.v_lo,
         "trim_gain": gain,
         "cal_fail_cases": sum(case.cal_fail for case in trimmed),
-    }
+    })
     if fits.leakage_hot is not None:
         figures["leakage_hot_na"] = fits.leakage_hot * 1e9
         figures["droop_hot_mv"] = fits.leakage_hot * STANDBY / (fits.c1 + fits.c2) * 1e3
     for n in DIVIDE_RATIOS:
-        figures[f"band_n{n}"] = nominal[n].band
-        figures[f"icp_code_n{n}"] = nominal[n].code
-        figures[f"count_difference_n{n}"] = nominal[n].difference
-    notes = summary(trimmed) + [
-        f"narrowest loop at N {narrowest[0].n} with the {narrowest[0].reading} count difference, "
-        f"code {narrowest[0].code}",
-        f"widest loop at N {widest[0].n} with the {widest[0].reading} count difference, code {widest[0].code}",
-        f"least margin at N {least_margin[0].n} with the {least_margin[0].reading} count difference",
-        f"slowest relock at N {slowest[1].n} with the {slowest[1].reading} count difference, "
-        f"frequency error {slowest[2] * 1e6:+.0f} ppm, phase error {slowest[1].start * 1e12:.0f} ps",
-    ]
+        if n in nominal:
+            figures[f"band_n{n}"] = nominal[n].band
+            figures[f"icp_code_n{n}"] = nominal[n].code
+            figures[f"count_difference_n{n}"] = nominal[n].difference
     notes += [f"cal_fail at N {case.n} with the {case.reading} count difference of {case.difference}, code saturated "
               f"to {case.code}" for case in trimmed if case.cal_fail]
     return figures, notes
@@ -131,11 +164,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures, notes = evaluate(load(args.fits))
-    except Unlocked as error:
-        for note in error.notes:
-            print(f"model: {note}")
-        print(f"model: {error}", file=sys.stderr)
-        return 1
     except (FitError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ from scipy.linalg import expm
 from scipy.optimize import minimize_scalar
 
 from model.fits import BANDS, DIVIDE_RATIOS, FitError, load
-from model.trim import TRIM_GAIN, derive_trim_gain
+from model.trim import TRIM_GAIN
 
 F_REFERENCE = 50e6
 PRESCALER = 4                    # meas_clk is the ring over 4 while fix4 is high
@@ -115,11 +115,6 @@ def kvco_count_difference(curve, v_lo, v_hi):
     return (np.polyval(fit, v_hi) - np.polyval(fit, v_lo)) / PRESCALER * window
 
 
-def trim_gain(fits):
-    """G from the model bench's fits at tt, rounded because the logic multiplies N by an integer."""
-    return round(derive_trim_gain(fits))
-
-
 def fit(curves, fits):
     """Plant of the logic bench: the tuning sweep's curves, with the taps and G of the model bench's fits.
 
@@ -155,7 +150,7 @@ def fit(curves, fits):
         "ring_start_s": RING_START_S,
         "divider_release_s": DIVIDER_RELEASE_S,
         "kvco_window_cycles": KVCO_WINDOW,
-        "trim_gain": trim_gain(fits),
+        "trim_gain": TRIM_GAIN,
         "trim_band_n16": band,
         "trim_count_difference_n16": round(float(delta), 2),
         "curves": {str(b): {"vf_v": [round(float(v), 4) for v in curves[b][0]],

@@ -40,7 +40,7 @@ def numbers(record, key, where, length=None):
 
 @dataclasses.dataclass(frozen=True)
 class Curve:
-    """Tuning curve of one band: frequency against vf, as least-squares parabolas through the four points nearest
+    """Tuning curve of one band: frequency against vf, as least-squares parabolas through four points in a row around
     each voltage, so a sweep across the taps and one across the whole window are read alike."""
     vf: np.ndarray
     hertz: np.ndarray
@@ -59,8 +59,12 @@ class Curve:
                                f"so the curve is not smooth")
 
     def local(self, vf):
-        nearest = np.sort(np.argsort(np.abs(self.vf - vf), kind="stable")[:LOCAL_POINTS])
-        return _parabola(tuple(self.vf[nearest]), tuple(self.hertz[nearest]))
+        # Points in a row with vf in their middle interval where the curve allows. The nearest points alone can all
+        # lie on one side where the sweeps are unevenly spaced, and the parabola's slope outside them is unreliable.
+        first = int(np.searchsorted(self.vf, vf)) - LOCAL_POINTS // 2
+        first = min(max(first, 0), len(self.vf) - LOCAL_POINTS)
+        chosen = slice(first, first + LOCAL_POINTS)
+        return _parabola(tuple(self.vf[chosen]), tuple(self.hertz[chosen]))
 
     def frequency(self, vf):
         return float(np.polyval(self.local(vf), vf))
@@ -137,6 +141,11 @@ class Fits:
     leakage: float              # A out of vf in standby, positive where vf falls
     ring_start: dict            # N -> s from ring_en to the first phase 0 edge, at the locked vf
     leakage_hot: float = None   # at 125 C and 1.71 V, where the bench ran it
+    restart_error: dict = None  # N -> s of phase error at the first divided edge, one for each release phase
+    wake: float = None          # s from ring_en to the first reference edge that the detector sees after standby
+    vf_capacitance: float = None    # F on vf at 100 MHz, filter and every other cell on vf together
+    ring_lag: float = None          # s, first-order lag from vc to the frequency of phase 0
+    divider_delay: float = None     # s from a phase 0 edge to the divided edge that it makes
 
 
 def pump_from(record):
@@ -194,7 +203,24 @@ def from_record(record):
     if not isinstance(pump_record, dict):
         raise FitError(f"{where}: no pump")
 
+    restart_error = None
+    restart_record = record.get("restart_error_s")
+    if restart_record is not None:
+        if not isinstance(restart_record, dict) or sorted(restart_record) != sorted(str(n) for n in DIVIDE_RATIOS):
+            raise FitError(f"{where}: the restart errors must be given for N = 12 to 16")
+        restart_error = {n: tuple(numbers(restart_record, str(n), f"{where} restart error")) for n in DIVIDE_RATIOS}
+        if any(not errors for errors in restart_error.values()):
+            raise FitError(f"{where}: a restart error list is empty")
+
     hot = record.get("leakage_hot_a")
+    wake = record.get("wake_s")
+    dynamics = {}
+    for field, key in (("vf_capacitance", "c_vf_f"), ("ring_lag", "ring_lag_s"), ("divider_delay", "divider_delay_s")):
+        if record.get(key) is not None:
+            dynamics[field] = number(record, key, where, positive=field == "vf_capacitance")
+    for field in ("ring_lag", "divider_delay"):
+        if dynamics.get(field, 0.0) < 0:
+            raise FitError(f"{where}: the {field.replace('_', ' ')} is {dynamics[field]} s, not zero or more")
     fits = Fits(
         corner=corner["name"],
         f_reference=number(record, "f_reference_hz", where, positive=True),
@@ -217,6 +243,9 @@ def from_record(record):
         leakage=number(record, "leakage_a", where),
         ring_start=ring_start,
         leakage_hot=None if hot is None else number(record, "leakage_hot_a", where),
+        restart_error=restart_error,
+        wake=None if wake is None else number(record, "wake_s", where, positive=True),
+        **dynamics,
     )
     if not fits.window_floor < fits.v_lo < fits.v_mid < fits.v_hi < fits.window_ceiling:
         raise FitError(f"{where}: the taps {fits.v_lo:.4f} and {fits.v_hi:.4f} V do not bracket V_mid "

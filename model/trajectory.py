@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import sys
 
 from model.fits import FitError, load
@@ -10,14 +11,20 @@ def fitted_trajectory(fits, n, phase_error, frequency_error, duration, reading="
     """Phase-error trajectory of the loop fitted at one corner, trimmed for N as the logic trims it, started with
     the divider phase_error (s) late and the output frequency_error (a fraction, positive fast) off.
 
-    The pump's up and down currents at the trimmed code and the detector's reset pulse are the measured ones.
+    The pump's up and down currents at the trimmed code and the detector's reset pulse are the measured ones. Where
+    the fits hold them, the capacitance on vf with every cell attached takes the place of the filter cell's C2, and
+    the ring's lag and the divider's delay act as well.
     Returns divided-edge times and phase errors in seconds, as phase_error_trajectory()."""
     cases = {case.reading: case for case in trims(fits, n, gain)}
     if reading not in cases:
         raise ValueError(f"reading is one of {sorted(cases)}, not {reading}")
     case = cases[reading]
-    return phase_error_trajectory(case.loop, phase_error, frequency_error, duration,
-                                  fits.pump.up(case.code), fits.pump.down(case.code), fits.reset_pulse)
+    loop = case.loop
+    if fits.vf_capacitance is not None:
+        loop = dataclasses.replace(loop, c2=fits.vf_capacitance)
+    return phase_error_trajectory(loop, phase_error, frequency_error, duration,
+                                  fits.pump.up(case.code), fits.pump.down(case.code), fits.reset_pulse,
+                                  lag=fits.ring_lag or 0.0, delay=fits.divider_delay or 0.0)
 
 
 def main(argv=None):

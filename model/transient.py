@@ -8,19 +8,30 @@ class Filter:
     """Filter, Cp2 pole and divided phase, solved exactly between detector events in the filter's modes.
 
     The states are v1 on C1 behind R, vf on C2 and vp after the Cp2 pole, as offsets from the locked point, and the
-    divided phase in cycles against the reference, which moves at Kvco x vp / N."""
+    divided phase in cycles against the reference, which moves at Kvco x vp / N. With a lag (s), a fourth state
+    follows vp through that first-order lag, as the ring's frequency follows vc, and moves the phase in its place."""
 
-    def __init__(self, loop):
+    def __init__(self, loop, lag=0.0):
+        if lag < 0:
+            raise ValueError(f"the ring's lag is {lag} s, not zero or more")
         rc1 = loop.r * loop.c1
         rc2 = loop.r * loop.c2
         pole = 2 * math.pi * loop.f_pole2
-        matrix = np.array([[-1 / rc1, 1 / rc1, 0],
-                           [1 / rc2, -1 / rc2, 0],
-                           [0, pole, -pole]])
+        rows = [[-1 / rc1, 1 / rc1, 0],
+                [1 / rc2, -1 / rc2, 0],
+                [0, pole, -pole]]
+        if lag > 0:
+            # A lag equal to the Cp2 pole's time constant makes a repeated mode, which the modal solution cannot
+            # hold, so it is moved by a part in 10^4
+            if abs(lag * pole - 1) < 1e-6:
+                lag *= 1 + 1e-4
+            rows = [row + [0] for row in rows] + [[0, 0, 1 / lag, -1 / lag]]
+        matrix = np.array(rows)
+        self.size = len(rows)
         self.rates, self.shapes = np.linalg.eig(matrix)
         self.inverse = np.linalg.inv(self.shapes)
-        self.drive = self.inverse @ np.array([0, 1 / loop.c2, 0])
-        self.phase_gain = loop.kvco / loop.n * self.shapes[2]
+        self.drive = self.inverse @ np.eye(self.size)[1] / loop.c2
+        self.phase_gain = loop.kvco / loop.n * self.shapes[-1]
 
     def modes(self, voltages):
         return self.inverse @ np.asarray(voltages, dtype=complex)
@@ -63,41 +74,50 @@ class Detector:
         self.clear_at = math.inf
 
 
-def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None, down=None, reset_pulse=0.0):
+def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None, down=None, reset_pulse=0.0,
+                           lag=0.0, delay=0.0):
     """Phase error of the fitted loop after a start with the divider phase_error (s) late and the output
     frequency_error (a fraction, positive fast) off, the filter's capacitors all holding the voltage of that error.
 
-    The reference edge at t = 0 is the first one that the cleared detector sees. Returns the times of the divided
-    edges and, for each, its time less that of the nearest reference edge (positive where the divider lags), as the
-    loop bench measures the transistor loop."""
+    lag (s) is the ring's first-order lag from vc to its frequency and delay (s) the time from the ring's edge to the
+    divided edge that it makes. The reference edge at t = 0 is the first one that the cleared detector sees. Returns the times of the divided edges and, for each, its time less that of the
+    nearest reference edge (positive where the divider lags), as the loop bench measures the transistor loop."""
+    if delay < 0:
+        raise ValueError(f"the divider's delay is {delay} s, not zero or more")
     period = 1 / loop.f_reference
-    network = Filter(loop)
-    offset = frequency_error * loop.n * loop.f_reference / loop.kvco
-    drift = loop.kvco * offset / loop.n
-    time = min(0.0, phase_error) - period / 4
-    modes = network.modes([offset, offset, offset])
-    phase = -phase_error / period + drift * time
+    network = Filter(loop, lag)
+    start = frequency_error * loop.n * loop.f_reference / loop.kvco
+    drift = loop.kvco * start / loop.n
+    # the ring's edge that makes the first divided edge comes the divider's delay ahead of it
+    crossing = phase_error - delay
+    time = min(0.0, crossing) - period / 4
+    modes = network.modes([start] * network.size)
+    phase = -crossing / period + drift * time
     detector = Detector(loop.icp if up is None else up, loop.icp if down is None else down, reset_pulse)
 
     reference = 0
-    divided = 0
+    crossed = 0
+    pending = []
     times, errors = [], []
     while time < duration:
         current = detector.current()
-        horizon = min(reference * period, detector.clear_at, duration)
+        horizon = min(reference * period, detector.clear_at, pending[0] if pending else math.inf, duration)
         ahead, ahead_phase = network.advance(modes, phase, current, horizon - time)
-        if horizon / period + ahead_phase >= divided:
+        if horizon / period + ahead_phase >= crossed:
             def short(step):
-                return (time + step) / period + network.advance(modes, phase, current, step)[1] - divided
+                return (time + step) / period + network.advance(modes, phase, current, step)[1] - crossed
             step = optimize.brentq(short, 0.0, horizon - time, xtol=1e-16, rtol=4 * np.finfo(float).eps)
             modes, phase = network.advance(modes, phase, current, step)
             time += step
-            times.append(time)
-            errors.append(time - round(time / period) * period)
-            detector.edge("down", time)
-            divided += 1
+            pending.append(time + delay)
+            crossed += 1
             continue
         modes, phase, time = ahead, ahead_phase, horizon
+        if pending and time >= pending[0]:
+            edge = pending.pop(0)
+            times.append(edge)
+            errors.append(edge - round(edge / period) * period)
+            detector.edge("down", edge)
         if time >= detector.clear_at:
             detector.clear()
         if time >= reference * period:

@@ -3,19 +3,19 @@ import math
 
 from model.fits import FitError
 from model.loop import Loop, pump_current_for
-from model.size_loop import FIXED_UNITS, centre_bandwidth
+from model.size_loop import BANDWIDTH_LIMITS, FIXED_UNITS, centre_bandwidth
 
 NOMINAL_N = 16
 LARGEST_CODE = 63
 
 # The control logic sets (8 + code) x delta = G x N, where delta is the meas_clk count at V_hi less that at V_lo.
-# G comes from derive_trim_gain() on the model bench's fits at tt (tests/cases/model_fits_tt.json): the search puts
-# N = 16 in band 10, locked at 1.3231 V with a local Kvco of 252.8 MHz/V, and the taps at V_mid -+ 0.0907 V count
-# 733.29 and 775.59, so delta = 42.30. The loop reaches 2.437 MHz, the geometric centre of 1.8 to 3.3 MHz, at
-# 29.96 uA, which is 8 + 21.96 units of the measured DAC, so G = 29.96 x 42.30 / 16 = 79.2. It is rounded because
-# the logic multiplies N by an integer. The RTL's TRIM_GAIN default and the logic bench's plant (make plant) carry
-# the same value, and both plants take the taps as here: calforce's own step, centred on V_mid.
-TRIM_GAIN = 79
+# G comes from centre_trim_gain() on the model bench's fits at tt, ss and ff (tests/cases/model_fits_*.json, made by
+# make cases): the whole G that leaves the most margin to both bandwidth limits over the three corners, every N and
+# the count readings either way. With those fits G = 86 gives 1.96 to 3.09 MHz, the least at ss N = 14 (locked 167 mV
+# under V_mid, where the local Kvco is 0.76 of the secant) and the greatest at ss N = 15. The RTL's TRIM_GAIN default
+# and the logic bench's plant (make plant) carry the same value, and both plants take the taps as calforce's own
+# step, centred on V_mid.
+TRIM_GAIN = 86
 
 
 def search_band(search, target):
@@ -104,3 +104,28 @@ def derive_trim_gain(fits):
     units = FIXED_UNITS + (icp - fixed) / fits.pump.unit
     low, high = tap_counts(fits, curve)
     return units * (high - low) / NOMINAL_N
+
+
+def bandwidth_extremes(corner_fits, gain):
+    """Least and greatest bandwidth of the trimmed loops over the corners, every N and the three count readings."""
+    bandwidths = [case.loop.bandwidth() for fits in corner_fits for n in range(12, NOMINAL_N + 1)
+                  for case in trims(fits, n, gain)]
+    return min(bandwidths), max(bandwidths)
+
+
+def centre_trim_gain(corner_fits, start=TRIM_GAIN, rounds=4, reach=4):
+    """Whole G that leaves the most margin to both bandwidth limits over the corners, every N and count reading.
+    The bandwidth scales almost with G, so G is first rescaled until the geometric middle of the least and greatest
+    bandwidth sits on the centre of the range, and then the whole values either side are tried."""
+    if not corner_fits:
+        raise FitError("no corner fits to derive G from")
+    gain = float(start)
+    for _ in range(rounds):
+        least, greatest = bandwidth_extremes(corner_fits, round(gain))
+        gain *= centre_bandwidth() / math.sqrt(least * greatest)
+
+    def margin(whole):
+        least, greatest = bandwidth_extremes(corner_fits, whole)
+        return min(least / BANDWIDTH_LIMITS[0], BANDWIDTH_LIMITS[1] / greatest)
+
+    return max(range(round(gain) - reach, round(gain) + reach + 1), key=lambda whole: (margin(whole), -whole))

@@ -390,6 +390,19 @@ proc volts_and_gain {point} {
     list [format %.5f $volts] [format %.2f [expr {$gain / 1e6}]]
 }
 
+test polynomial-known {a cubic through exact points gives back its value and slope, whichever order the points come in} -body {
+    set points {}
+    foreach x {0.5 1.5 1.0 2.0 0.0} {
+        lappend points $x [expr {2.0 - 3.0 * $x + 0.5 * $x ** 3}]
+    }
+    lassign [measure::polynomial_at [measure::polynomial_fit $points 3] 1.25] value slope
+    list [format %.5f $value] [format %.5f $slope]
+} -result {-0.77344 -0.65625}
+
+test polynomial-one-x {points that share one x determine no polynomial} -body {
+    measure::polynomial_fit {1.0 2.0 1.0 3.0 1.0 4.0} 1
+} -returnCodes error -match glob -result {*share one x*}
+
 test curve-local-gain {the gain at 830 MHz is the local slope, not the chord across the curve} -body {
     volts_and_gain [measure::curve_point [bent_curve {1.0 1.1 1.2 1.3 1.4}] 830e6]
 } -result {1.32613 275.68}
@@ -496,5 +509,204 @@ test trajectory-garbled {a trajectory with an odd count or a word fails} -body {
     list [catch {measure::trajectory_difference {0 1e-9 20e-9} {0 1e-9} 20e-9}] \
         [catch {measure::trajectory_difference {0 1e-9} {0 bad} 20e-9}]
 } -result {1 1}
+
+# LOOP DYNAMICS
+
+# An oscillator at f0 whose control steps by `size` at `start` through a pole of time constant `pole`, and whose
+# frequency follows the control through a first-order lag: f0 + gain y, y the lagged control. Returns
+# {edges times values}: rising edges up to `stop`, found on the exact phase, and the control sampled every 20 ps.
+proc lagged_oscillator {f0 gain size pole lag start stop} {
+    set phase_at {{time} {
+        upvar f0 f0 gain gain size size pole pole lag lag start start
+        set t [expr {$time - $start}]
+        if {$t <= 0} {
+            return [expr {$f0 * $time}]
+        }
+        set moved [expr {$t - ($pole ** 2 * (1 - exp(-$t / $pole)) - $lag ** 2 * (1 - exp(-$t / $lag))) / ($pole - $lag)}]
+        return [expr {$f0 * $time + $gain * $size * $moved}]
+    }}
+    set edges {}
+    set cycle 1
+    set time [expr {1.0 / $f0}]
+    while {$time < $stop} {
+        for {set i 0} {$i < 30} {incr i} {
+            set t [expr {$time - $start}]
+            set y [expr {$t <= 0 ? 0.0 : $size * (1 - ($pole * exp(-$t / $pole) - $lag * exp(-$t / $lag)) / ($pole - $lag))}]
+            set time [expr {$time - ([apply $phase_at $time] - $cycle) / ($f0 + $gain * $y)}]
+        }
+        lappend edges $time
+        incr cycle
+        set time [expr {$time + 1.0 / $f0}]
+    }
+    set times {}
+    set values {}
+    for {set i 0} {$i * 20e-12 <= $stop} {incr i} {
+        set time [expr {$i * 20e-12}]
+        lappend times $time
+        lappend values [expr {$time <= $start ? 0.5 : 0.5 + $size * (1 - exp(-($time - $start) / $pole))}]
+    }
+    return [list [lrange $edges 0 end-1] $times $values]
+}
+
+test lag-known {a 6 ns lag and 300 MHz/V behind a 10 ns pole are found, not twice or half} -body {
+    lassign [lagged_oscillator 800e6 300e6 0.011 10e-9 6e-9 130e-9 230e-9] edges times values
+    lassign [measure::lag_fit $edges $times $values 130e-9 30e-9] lag gain rms
+    list [format %.2f [expr {$lag * 1e9}]] [format %.1f [expr {$gain / 1e6}]] [expr {$rms < 0.01e-12}]
+} -result {6.00 300.0 1}
+
+test lag-step-down {a step down gives the same lag and a positive gain} -body {
+    lassign [lagged_oscillator 800e6 300e6 -0.011 10e-9 6e-9 130e-9 230e-9] edges times values
+    lassign [measure::lag_fit $edges $times $values 130e-9 30e-9] lag gain
+    list [format %.2f [expr {$lag * 1e9}]] [format %.1f [expr {$gain / 1e6}]]
+} -result {6.00 300.0}
+
+test lag-none {an oscillator that follows its control at once has no lag} -body {
+    lassign [lagged_oscillator 800e6 300e6 0.011 10e-9 1e-15 130e-9 230e-9] edges times values
+    format %.2f [expr {[lindex [measure::lag_fit $edges $times $values 130e-9 30e-9] 0] * 1e9}]
+} -result 0.00
+
+test lag-no-step {edges that do not move after the step fail} -body {
+    lassign [lagged_oscillator 800e6 0.0 0.011 10e-9 6e-9 130e-9 230e-9] edges times values
+    measure::lag_fit $edges $times $values 130e-9 30e-9
+} -returnCodes error -match glob -result {*so the step is lost}
+
+test lag-missing-edge {a dropped edge after the step fails} -body {
+    lassign [lagged_oscillator 800e6 300e6 0.011 10e-9 6e-9 130e-9 230e-9] edges times values
+    measure::lag_fit [lreplace $edges 150 150] $times $values 130e-9 30e-9
+} -returnCodes error -match glob -result {*against a resting period*}
+
+test lag-not-first-order {a frequency that jumps back half-way through is no first-order lag} -body {
+    lassign [lagged_oscillator 800e6 300e6 0.011 10e-9 6e-9 130e-9 230e-9] edges times values
+    set bent {}
+    set cycle 1
+    foreach edge $edges {
+        if {$edge < 180e-9} {
+            set held [expr {$edge - $cycle / 800e6}]
+        }
+        lappend bent [expr {$cycle / 800e6 + $held}]
+        incr cycle
+    }
+    measure::lag_fit $bent $times $values 130e-9 30e-9
+} -returnCodes error -match glob -result {a first-order lag leaves*}
+
+test lag-garbled {a word among the edges or a short control waveform fails} -body {
+    lassign [lagged_oscillator 800e6 300e6 0.011 10e-9 6e-9 130e-9 230e-9] edges times values
+    list [catch {measure::lag_fit [lreplace $edges 3 3 edge] $times $values 130e-9 30e-9}] \
+        [catch {measure::lag_fit $edges [lrange $times 0 9000] [lrange $values 0 9000] 130e-9 30e-9} message] $message
+} -result {1 1 {the control waveform ends before the last edge}}
+
+test clocked-delay-known {a stage that answers 400 ps after every fourth clock edge reads 400 ps, not a period more} -body {
+    set clock [edges_at 0 1.25e-9 40]
+    set outputs {}
+    foreach edge [lrange $clock 3 end] {
+        if {[llength $outputs] < 9 && [lsearch $clock $edge] % 4 == 3} {
+            lappend outputs [expr {$edge + 400e-12}]
+        }
+    }
+    format %.1f [expr {[measure::clocked_delay $clock $outputs] * 1e12}]
+} -result 400.0
+
+test clocked-delay-spread {delays that move by more than the spread fail, whichever comes first} -body {
+    set clock [edges_at 0 1.25e-9 40]
+    list [catch {measure::clocked_delay $clock {5.4e-9 10.41e-9 15.4e-9}}] \
+        [catch {measure::clocked_delay $clock {5.41e-9 10.4e-9 15.4e-9}}]
+} -result {1 1}
+
+test clocked-delay-garbled {an output edge ahead of every clock edge, or a word, fails} -body {
+    list [catch {measure::clocked_delay {1e-9 2e-9} {0.5e-9 1.5e-9} } message] $message \
+        [catch {measure::clocked_delay {1e-9 2e-9} {1.5e-9 bad}}]
+} -result {1 {no clock edge before the output edge at 5e-10 s} 1}
+
+# DIVIDER RESTART
+
+# Rising edges of a ring with a 1.25 ns period from 0 to 200 ns.
+proc ring_edges {} {
+    set edges {}
+    for {set i 0} {$i <= 160} {incr i} {
+        lappend edges [expr {$i * 1.25e-9}]
+    }
+    return $edges
+}
+
+test restart-known {a divided edge 6.27 ns after the release at N = 16 leads by 13.73 ns} -body {
+    set errors [measure::restart_errors {100e-9 130e-9} {106.27e-9 141.5e-9} [ring_edges] 16]
+    lmap error $errors {format %.3f [expr {$error * 1e9}]}
+} -result {-13.730 -8.500}
+
+test restart-lagging {a divided edge later than N ring periods after the release lags} -body {
+    format %.3f [expr {[lindex [measure::restart_errors {100e-9} {120.4e-9} [ring_edges] 16] 0] * 1e9}]
+} -result 0.400
+
+test restart-ratio {the same edges read at N = 12 give an error 5 ns less negative} -body {
+    format %.3f [expr {[lindex [measure::restart_errors {100e-9} {106.27e-9} [ring_edges] 12] 0] * 1e9}]
+} -result -8.730
+
+test restart-no-edge {a release with no divided edge before the next fails} -body {
+    measure::restart_errors {100e-9 130e-9} {141.5e-9} [ring_edges] 16
+} -returnCodes error -match glob -result {0 divider edges follow the release at 1e-07 s*}
+
+test restart-two-edges {a release followed by two divided edges fails} -body {
+    measure::restart_errors {100e-9} {106.27e-9 126.27e-9} [ring_edges] 16
+} -returnCodes error -match glob -result {2 divider edges follow*}
+
+test restart-garbled {a word among the edges, a fractional ratio or unsorted releases fail} -body {
+    list [catch {measure::restart_errors {100e-9} {106e-9 x} [ring_edges] 16}] \
+        [catch {measure::restart_errors {100e-9} {106e-9} [ring_edges] 15.5}] \
+        [catch {measure::restart_errors {130e-9 100e-9} {106e-9 141e-9} [ring_edges] 16}] \
+        [catch {measure::restart_errors {} {106e-9} [ring_edges] 16}]
+} -result {1 1 1 1}
+
+test restart-ring-unsettled {a ring whose periods spread by over 1 % fails} -body {
+    set edges {}
+    set time 100e-9
+    for {set i 0} {$i < 12} {incr i} {
+        lappend edges $time
+        set time [expr {$time + 1.25e-9 * (1 + 0.002 * $i)}]
+    }
+    measure::restart_errors {100e-9} {110e-9} $edges 16
+} -returnCodes error -match glob -result {*spread over*}
+
+test release-phases-known {releases 2.5 and 1 ns into 5 and 4 ns cycles sit at 0.5 and 0.25} -body {
+    lmap pair [measure::release_phases {12.5e-9 21e-9} {0 5e-9 10e-9 15e-9 20e-9 24e-9}] {
+        format "%.3f %.1f" [lindex $pair 0] [expr {[lindex $pair 1] * 1e9}]
+    }
+} -result {{0.500 5.0} {0.250 4.0}}
+
+test release-phases-outside {a release after the last clock edge fails} -body {
+    measure::release_phases {26e-9} {0 5e-9 10e-9 15e-9 20e-9 25e-9}
+} -returnCodes error -match glob -result {*does not lie between two clock edges}
+
+test phase-gap-known {the largest gap is found in either order, across the wrap too} -body {
+    list [format %.2f [measure::phase_gap {0.1 0.3 0.9}]] [format %.2f [measure::phase_gap {0.9 0.3 0.1}]] \
+        [format %.2f [measure::phase_gap {0.05 0.95 0.5}]]
+} -result {0.60 0.60 0.45}
+
+test phase-gap-garbled {no phases, a word or a phase outside 0 to 1 fail} -body {
+    list [catch {measure::phase_gap {}}] [catch {measure::phase_gap {0.1 half}}] [catch {measure::phase_gap {0.1 1.2}}]
+} -result {1 1 1}
+
+test restart-extremes-known {the least lies up to the next release's phase below the least measured, the greatest
+        up to the previous release's phase above the greatest} -body {
+    set errors {-6.5e-9 -7.8e-9 -9.2e-9 -10.5e-9 -11.8e-9 -5.4e-9}
+    set phases {{0.10 8e-9} {0.27 8e-9} {0.44 8e-9} {0.62 8e-9} {0.79 8e-9} {0.96 8e-9}}
+    lmap value [measure::restart_extremes $errors $phases] {format %.3f [expr {$value * 1e9}]}
+} -result {-13.160 -4.040}
+
+test restart-extremes-either-order {the same releases in another order give the same extremes} -body {
+    set errors {-5.4e-9 -11.8e-9 -10.5e-9 -9.2e-9 -7.8e-9 -6.5e-9}
+    set phases {{0.96 8e-9} {0.79 8e-9} {0.62 8e-9} {0.44 8e-9} {0.27 8e-9} {0.10 8e-9}}
+    lmap value [measure::restart_extremes $errors $phases] {format %.3f [expr {$value * 1e9}]}
+} -result {-13.160 -4.040}
+
+test restart-extremes-one-release {a single release leaves a whole cycle either way} -body {
+    lmap value [measure::restart_extremes {-9e-9} {{0.5 5e-9}}] {format %.3f [expr {$value * 1e9}]}
+} -result {-14.000 -4.000}
+
+test restart-extremes-garbled {unequal lists, a word or a phase outside 0 to 1 fail} -body {
+    list [catch {measure::restart_extremes {-9e-9 -8e-9} {{0.5 5e-9}}}] \
+        [catch {measure::restart_extremes {-9e-9} {{half 5e-9}}}] \
+        [catch {measure::restart_extremes {-9e-9} {{1.5 5e-9}}}] \
+        [catch {measure::restart_extremes {} {}}]
+} -result {1 1 1 1}
 
 cleanupTests

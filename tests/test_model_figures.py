@@ -2,11 +2,23 @@ import math
 
 import pytest
 
-from model.figures import droop, evaluate, main, worst
+from model import figures as figures_module
+from model.figures import droop, evaluate, main, relock_cases, worst
 from model.fits import from_record
+from model.transient import relock_time
 from model.trim import trims
 from model.loop import Loop
 from synthetic_fits import changed, record, write
+
+WAKE = 120e-9
+
+
+def restarted(errors=(-1.5e-9,), wake=WAKE, base=None):
+    """The synthetic record with the same restart errors at every N and a wake time."""
+    fits_record = record() if base is None else base
+    fits_record["restart_error_s"] = {str(n): list(errors) for n in range(12, 17)}
+    fits_record["wake_s"] = wake
+    return fits_record
 
 
 def second_order_closed_form(zeta, wn):
@@ -48,7 +60,7 @@ def test_droop_known_answer():
 
 
 def test_synthetic_corner_figures():
-    figures, _ = evaluate(from_record(record()), gain=90)
+    figures, _ = evaluate(from_record(restarted()), gain=90)
     assert figures["icp_code_n16"] == 23
     assert figures["band_n12"] == 5
     assert figures["band_n14"] == 8
@@ -60,14 +72,14 @@ def test_synthetic_corner_figures():
 
 
 def test_droop_taken_either_way():
-    up, _ = evaluate(from_record(record()), gain=90)
-    down, _ = evaluate(from_record(changed(record(), lambda r: r.update(leakage_a=-2e-9))), gain=90)
+    up, _ = evaluate(from_record(restarted()), gain=90)
+    down, _ = evaluate(from_record(changed(restarted(), lambda r: r.update(leakage_a=-2e-9))), gain=90)
     assert up["relock_us"] == pytest.approx(down["relock_us"])
 
 
 def test_more_droop_relocks_later():
-    small, _ = evaluate(from_record(record()), gain=90)
-    large, _ = evaluate(from_record(changed(record(), lambda r: r.update(leakage_a=20e-9))), gain=90)
+    small, _ = evaluate(from_record(restarted()), gain=90)
+    large, _ = evaluate(from_record(changed(restarted(), lambda r: r.update(leakage_a=20e-9))), gain=90)
     assert large["relock_us"] > small["relock_us"] + 0.1
 
 
@@ -78,13 +90,13 @@ def test_swapped_dac_weights_widen_the_loop():
             currents = fits_record["pump"][key]
             currents[5], currents[6] = currents[6], currents[5]
 
-    clean, _ = evaluate(from_record(record()), gain=90)
-    swapped, _ = evaluate(from_record(changed(record(), swap)), gain=90)
+    clean, _ = evaluate(from_record(restarted()), gain=90)
+    swapped, _ = evaluate(from_record(changed(restarted(), swap)), gain=90)
     assert clean["bw_max_mhz"] < 3.3 < swapped["bw_max_mhz"]
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    assert main([str(write(tmp_path / "model_fits.json", record()))]) == 0
+    assert main([str(write(tmp_path / "model_fits.json", restarted()))]) == 0
     lines = capsys.readouterr().out.splitlines()
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert {"bw_min_mhz", "bw_max_mhz", "pm_min_deg", "relock_us"} <= set(figures)
@@ -104,17 +116,76 @@ def test_main_fails_on_garbled_file(tmp_path, capsys):
     assert "not JSON" in capsys.readouterr().err
 
 
-def test_main_fails_on_a_curve_that_cannot_lock(tmp_path, capsys):
-    def slow(fits_record):
-        fits_record["curves"]["10"]["frequency_hz"] = [0.9 * hertz for hertz in
-                                                      fits_record["curves"]["10"]["frequency_hz"]]
+def slow_band_10(fits_record):
+    fits_record["curves"]["10"]["frequency_hz"] = [0.9 * hertz for hertz in fits_record["curves"]["10"]["frequency_hz"]]
 
-    assert main([str(write(tmp_path / "model_fits.json", changed(record(), slow)))]) == 1
-    assert "cannot lock in band 10" in capsys.readouterr().err
+
+def test_a_curve_that_cannot_lock_leaves_out_the_worst(tmp_path, capsys):
+    # N = 16 has no lock point, so no worst over every N is given, while the other N and the fits still are
+    assert main([str(write(tmp_path / "model_fits.json", changed(restarted(), slow_band_10)))]) == 0
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    assert not {"bw_min_mhz", "bw_max_mhz", "pm_min_deg", "relock_us", "kvco_800_mhz_per_v", "band_n16"} \
+        & set(figures)
+    assert {"band_n12", "band_n15", "r_kohm", "droop_mv", "restart_error_min_ps"} <= set(figures)
+    assert "N = 16 cannot lock in band 10" in captured.out
+    assert "not given, since N = 16 cannot lock" in captured.out
+
+
+def test_a_chosen_band_without_a_curve_fails(tmp_path, capsys):
+    assert main([str(write(tmp_path / "model_fits.json", changed(restarted(), lambda r: r["curves"].pop("10"))))]) \
+        == 1
+    assert "band 10, which the search picks for N = 16, has no tuning curve" in capsys.readouterr().err
+
+
+def test_missing_restart_errors_fail(tmp_path, capsys):
+    assert main([str(write(tmp_path / "model_fits.json", record()))]) == 1
+    captured = capsys.readouterr()
+    assert "no restart errors" in captured.err
+    assert " = " not in captured.out
+
+
+def test_relock_rows_take_the_least_and_greatest_restart_error():
+    fits = from_record(restarted(errors=(-7e-9, -13e-9, -10e-9)))
+    trimmed = trims(fits, 16, gain=90)
+    rows = relock_cases(fits, trimmed)
+    assert {row[3] for row in rows} == {-13e-9, -7e-9}
+    assert len(rows) == len(trimmed) * 2 * 2
+    for time, trim, frequency_error, phase_error in rows:
+        alone = relock_time(trim.loop, phase_error, frequency_error, 50e-12, fits.pump.up(trim.code),
+                            fits.pump.down(trim.code), fits.reset_pulse)
+        assert time == pytest.approx(WAKE + alone, abs=1e-12)
+
+
+def test_relock_takes_the_worse_restart_error_in_either_order():
+    late, _ = evaluate(from_record(restarted(errors=(-13e-9, -7e-9))), gain=90)
+    early, _ = evaluate(from_record(restarted(errors=(-7e-9, -13e-9))), gain=90)
+    small, _ = evaluate(from_record(restarted(errors=(-7e-9,))), gain=90)
+    assert late["relock_us"] == early["relock_us"]
+    assert late["relock_us"] > small["relock_us"] + 0.1
+    assert late["restart_error_min_ps"] == pytest.approx(-13000)
+    assert late["restart_error_max_ps"] == pytest.approx(-7000)
+
+
+def test_wake_added_once():
+    long_wake, _ = evaluate(from_record(restarted(wake=220e-9)), gain=90)
+    short_wake, _ = evaluate(from_record(restarted(wake=20e-9)), gain=90)
+    assert long_wake["relock_us"] - short_wake["relock_us"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_unsettled_relock_is_left_out(monkeypatch):
+    def never(*args, **kwargs):
+        raise ValueError("the phase error does not stay under 50 ps within 32 us")
+
+    monkeypatch.setattr(figures_module, "relock_time", never)
+    figures, notes = evaluate(from_record(restarted()), gain=90)
+    assert "relock_us" not in figures
+    assert figures["bw_min_mhz"] > 1.8
+    assert any("not settled" in note for note in notes)
 
 
 def test_extremes_over_every_n_and_reading():
-    fits = from_record(record())
+    fits = from_record(restarted())
     figures, _ = evaluate(fits, gain=90)
     cases = [case for n in range(12, 17) for case in trims(fits, n, gain=90)]
     bandwidths = [case.loop.bandwidth() / 1e6 for case in cases]

@@ -22,6 +22,16 @@ def test_curve_gain_is_the_local_slope_not_the_chord():
     assert curve.control_for(800e6) == pytest.approx(1.25, abs=1e-9)
 
 
+def test_curve_gain_below_a_close_pair_is_read_between_its_neighbours():
+    # band 11 at ss (model bench, schematic): two sweeps put a pair of points 15 mV apart just above the lock point
+    # at 1.0398 V, and a parabola through the four nearest points, all above it, gave 28.8 MHz/V
+    volts = np.array([0.8747273, 1.055099729, 1.0698182, 1.16736365, 1.204784957, 1.2649091, 1.279627571, 1.46])
+    hertz = np.array([575193823.7, 600773523.4, 603296832.2, 617532378.4, 628287227, 640271974.8, 643258496.8,
+                      681203530.9])
+    gain = Curve(volts, hertz).gain(1.0398)
+    assert 120e6 < gain < 190e6
+
+
 def test_curve_outside_span_fails():
     vf = np.linspace(1.1, 1.4, 5)
     curve = Curve(vf, 800e6 + 250e6 * (vf - 1.25))
@@ -125,3 +135,22 @@ def test_garbled_record_fails(change, message):
 def test_not_an_object_fails(tmp_path):
     with pytest.raises(FitError, match="does not hold an object"):
         load(write(tmp_path / "list.json", "[1, 2]"))
+
+
+def test_dynamics_fields_read_when_given():
+    fits = from_record({**record(), "c_vf_f": 1.3e-12, "ring_lag_s": 8e-9, "divider_delay_s": 1.5e-9})
+    assert (fits.vf_capacitance, fits.ring_lag, fits.divider_delay) == (1.3e-12, 8e-9, 1.5e-9)
+    plain = from_record(record())
+    assert (plain.vf_capacitance, plain.ring_lag, plain.divider_delay) == (None,) * 3
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("c_vf_f", 0.0, "not positive"),
+    ("ring_lag_s", "8 ns", "not a number"),
+    ("ring_lag_s", -1e-9, "ring lag .* not zero or more"),
+    ("divider_delay_s", -1e-9, "divider delay .* not zero or more"),
+    ("divider_delay_s", float("nan"), "not a number"),
+])
+def test_garbled_dynamics_field_fails(key, value, message):
+    with pytest.raises(FitError, match=message):
+        from_record({**record(), key: value})

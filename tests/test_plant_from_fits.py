@@ -9,7 +9,7 @@ import pytest
 from model import fit_plant
 from model.fits import FitError, from_record, load
 from model.plant import Plant
-from model.trim import TRIM_GAIN
+from model.trim import TRIM_GAIN, centre_trim_gain
 from synthetic_fits import V_MID, band_frequency, changed, record, write
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -98,7 +98,7 @@ def test_missing_or_garbled_fits_fail(tmp_path, content, complaint):
 
 
 def test_one_trim_gain_everywhere():
-    derived = fit_plant.trim_gain(load(CASES / "model_fits_tt.json"))
+    derived = centre_trim_gain([load(CASES / f"model_fits_{corner}.json") for corner in ("tt", "ss", "ff")])
     rtl = (ROOT / "rtl" / "ankiro_ctrl.sv").read_text()
     default = re.search(r"parameter int TRIM_GAIN = (\d+)", rtl)
     assert default is not None

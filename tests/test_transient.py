@@ -144,3 +144,69 @@ def test_fitted_trajectory_of_a_missing_file_fails(tmp_path, capsys):
     assert trajectory_main([str(tmp_path / "none.json"), str(tmp_path / "out.csv")]) == 1
     assert "cannot read" in capsys.readouterr().err
     assert not (tmp_path / "out.csv").exists()
+
+
+# RING LAG AND DIVIDER DELAY
+
+def sized_loop():
+    return Loop(kvco=221e6, icp=34e-6, n=16, f_pole2=26.7e6)
+
+
+def test_ring_lag_slows_the_first_corrections():
+    _, prompt = phase_error_trajectory(sized_loop(), 1e-9, 0.0, 0.2e-6)
+    _, lagged = phase_error_trajectory(sized_loop(), 1e-9, 0.0, 0.2e-6, lag=10e-9)
+    # the first correction of a 10 ns lag behind the 6 ns Cp2 pole is about half the prompt one
+    first_prompt = prompt[0] - prompt[1]
+    first_lagged = lagged[0] - lagged[1]
+    assert 0.3 * first_prompt < first_lagged < 0.7 * first_prompt
+    assert lagged[4] > prompt[4] + 20e-12
+
+
+def test_tiny_lag_is_no_lag():
+    times, prompt = phase_error_trajectory(sized_loop(), 1e-9, 0.0, 1e-6)
+    lagged_times, lagged = phase_error_trajectory(sized_loop(), 1e-9, 0.0, 1e-6, lag=1e-15)
+    assert np.max(np.abs(lagged - prompt)) < 0.01e-12
+    assert np.max(np.abs(lagged_times - times)) < 0.01e-12
+
+
+def test_lag_equal_to_the_pole_still_solves():
+    loop = sized_loop()
+    _, errors = phase_error_trajectory(loop, 1e-9, 0.0, 1e-6, lag=1 / (2 * math.pi * loop.f_pole2))
+    _, near = phase_error_trajectory(loop, 1e-9, 0.0, 1e-6, lag=1.001 / (2 * math.pi * loop.f_pole2))
+    assert np.all(np.isfinite(errors))
+    assert np.max(np.abs(errors - near)) < 0.5e-12
+
+
+def test_delay_acts_inside_the_loop_like_a_lag():
+    loop = second_order()
+    _, plain = phase_error_trajectory(loop, 1e-9, 0.0, 10e-6)
+    delayed_times, delayed = phase_error_trajectory(loop, 1e-9, 0.0, 10e-6, delay=100e-9)
+    _, lagged = phase_error_trajectory(loop, 1e-9, 0.0, 10e-6, lag=100e-9)
+    # the first five divided edges come from ring edges ahead of the first pump pulse
+    assert delayed_times[0] == pytest.approx(1e-9, rel=1e-6)
+    assert np.all(np.abs(delayed[:5] - 1e-9) < 1e-15)
+    assert delayed[5] < 1e-9 - 1e-12
+    # far inside the loop's bandwidth a delay acts as a lag of the same length, and not as a shift of the output
+    assert np.max(np.abs(delayed[10:] - lagged[10:])) < 0.2 * np.max(np.abs(delayed[10:] - plain[10:]))
+    assert np.max(np.abs(delayed - plain)) > 20e-12
+
+
+def test_negative_lag_or_delay_fails():
+    with pytest.raises(ValueError, match="lag"):
+        phase_error_trajectory(sized_loop(), 1e-9, 0.0, 1e-6, lag=-1e-9)
+    with pytest.raises(ValueError, match="delay"):
+        phase_error_trajectory(sized_loop(), 1e-9, 0.0, 1e-6, delay=-1e-9)
+
+
+def test_fitted_trajectory_takes_the_dynamics_fields():
+    dynamics = {"c_vf_f": 1.3e-12, "ring_lag_s": 8e-9, "divider_delay_s": 1.5e-9}
+    fits = from_record({**record(), **dynamics})
+    times, errors = fitted_trajectory(fits, 16, 1e-9, 0.0, 2e-6, gain=90)
+    loop = Loop(kvco=250e6, icp=31e-6, n=16, c2=1.3e-12, f_pole2=26.7e6)
+    expected_times, expected = phase_error_trajectory(loop, 1e-9, 0.0, 2e-6, reset_pulse=400e-12, lag=8e-9,
+                                                      delay=1.5e-9)
+    assert np.allclose(times, expected_times, rtol=0, atol=1e-13)
+    assert np.allclose(errors, expected, rtol=0, atol=1e-13)
+    _, plain = fitted_trajectory(from_record(record()), 16, 1e-9, 0.0, 2e-6, gain=90)
+    count = min(len(errors), len(plain))
+    assert np.max(np.abs(errors[:count] - plain[:count])) > 20e-12

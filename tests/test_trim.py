@@ -1,14 +1,17 @@
+import math
 import pathlib
 
 import pytest
 
 from model.fits import FitError, from_record, load
 from model.size_loop import centre_bandwidth
-from model.trim import (TRIM_GAIN, count_differences, derive_trim_gain, locked_point, pump_code, search_band,
-                        tap_counts, trims)
+from model.size_loop import BANDWIDTH_LIMITS
+from model.trim import (TRIM_GAIN, bandwidth_extremes, centre_trim_gain, count_differences, derive_trim_gain,
+                        locked_point, pump_code, search_band, tap_counts, trims)
 from synthetic_fits import changed, record
 
-TT_CASE = pathlib.Path(__file__).parent / "cases" / "model_fits_tt.json"
+CASES = pathlib.Path(__file__).parent / "cases"
+CORNER_CASES = [load(CASES / f"model_fits_{corner}.json") for corner in ("tt", "ss", "ff")]
 
 
 def test_search_picks_nearest_in_either_order():
@@ -98,11 +101,32 @@ def test_derived_gain_centres_the_synthetic_loop():
     assert case.loop.bandwidth() == pytest.approx(centre_bandwidth(), rel=0.04)
 
 
-def test_trim_gain_is_derived_from_the_tt_fits():
-    assert derive_trim_gain(load(TT_CASE)) == pytest.approx(TRIM_GAIN, abs=0.5)
+def test_trim_gain_is_centred_over_the_corner_fits():
+    assert centre_trim_gain(CORNER_CASES) == TRIM_GAIN
 
 
-def test_tt_loop_at_n16_sits_at_the_centre():
-    # Only the count and DAC rounding move it: a count in 42 and half a code in 30 units
-    case = {case.reading: case for case in trims(load(TT_CASE), 16)}["nominal"]
-    assert case.loop.bandwidth() == pytest.approx(centre_bandwidth(), rel=0.05)
+def test_trim_gain_keeps_every_corner_inside_the_limits():
+    least, greatest = bandwidth_extremes(CORNER_CASES, TRIM_GAIN)
+    assert BANDWIDTH_LIMITS[0] < least and greatest < BANDWIDTH_LIMITS[1]
+
+
+def test_centred_gain_leaves_more_margin_than_its_neighbours():
+    def margin(gain):
+        least, greatest = bandwidth_extremes(CORNER_CASES, gain)
+        return min(least / BANDWIDTH_LIMITS[0], BANDWIDTH_LIMITS[1] / greatest)
+
+    assert margin(TRIM_GAIN) >= margin(TRIM_GAIN - 1)
+    assert margin(TRIM_GAIN) >= margin(TRIM_GAIN + 1)
+    assert margin(TRIM_GAIN) > margin(TRIM_GAIN // 2)
+
+
+def test_centred_gain_of_one_synthetic_corner_centres_its_loops():
+    fits = from_record(record())
+    gain = centre_trim_gain([fits])
+    least, greatest = bandwidth_extremes([fits], gain)
+    assert math.sqrt(least * greatest) == pytest.approx(centre_bandwidth(), rel=0.06)
+
+
+def test_centred_gain_needs_fits():
+    with pytest.raises(FitError, match="no corner fits"):
+        centre_trim_gain([])

@@ -573,4 +573,356 @@ proc measure::trajectory_difference {model measured period} {
     return $worst
 }
 
+# DIVIDER RESTART
+
+# Phase error at the first divided edge after each release of the divider's reset: the time from the release to that
+# edge, less n periods of the ring, so negative where the divider leads. The ring's period is its mean over its edges
+# in between, at least four periods spread by at most `spread` of their mean. Exactly one divider edge must follow
+# each release before the next one, or before the end for the last.
+proc measure::restart_errors {releases dividers ring n {spread 0.01}} {
+    require_numbers [concat $releases $dividers $ring [list $n $spread]] "edge time, ratio or spread"
+    if {![llength $releases]} {
+        error "no release edges"
+    }
+    if {$n < 1 || $n != int($n)} {
+        error "the divide ratio $n is not a whole number"
+    }
+    foreach name {releases dividers ring} {
+        set edges [set $name]
+        if {$edges ne [lsort -real $edges]} {
+            error "the $name edge times are not in rising order"
+        }
+    }
+    set errors {}
+    foreach release $releases next [concat [lrange $releases 1 end] [list {}]] {
+        set found {}
+        foreach edge $dividers {
+            if {$edge > $release && ($next eq {} || $edge < $next)} {
+                lappend found $edge
+            }
+        }
+        if {[llength $found] != 1} {
+            error [format "%d divider edges follow the release at %.5g s, not one" [llength $found] $release]
+        }
+        set divider [lindex $found 0]
+        set inside [window $ring $release $divider]
+        if {[llength $inside] < 5} {
+            error [format "%d ring edges between the release at %.5g s and the divider edge, too few for a period" \
+                [llength $inside] $release]
+        }
+        set periods {}
+        foreach earlier [lrange $inside 0 end-1] later [lrange $inside 1 end] {
+            lappend periods [expr {$later - $earlier}]
+        }
+        set mean [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
+        if {[tcl::mathfunc::max {*}$periods] - [tcl::mathfunc::min {*}$periods] > $spread * $mean} {
+            error [format "the ring's periods after the release at %.5g s spread over %.3g of their mean" \
+                $release $spread]
+        }
+        lappend errors [expr {$divider - $release - $n * $mean}]
+    }
+    return $errors
+}
+
+# Where each release falls in the cycle of a clock: for each release, the fraction of the cycle since the clock's last
+# rising edge, and the length of that cycle.
+proc measure::release_phases {releases clock} {
+    require_numbers [concat $releases $clock] "edge time"
+    if {$clock ne [lsort -real $clock]} {
+        error "the clock edge times are not in rising order"
+    }
+    set phases {}
+    foreach release $releases {
+        set before {}
+        set after {}
+        foreach edge $clock {
+            if {$edge <= $release} {
+                set before $edge
+            } elseif {$after eq {}} {
+                set after $edge
+            }
+        }
+        if {$before eq {} || $after eq {}} {
+            error [format "the release at %.5g s does not lie between two clock edges" $release]
+        }
+        lappend phases [list [expr {($release - $before) / ($after - $before)}] [expr {$after - $before}]]
+    }
+    return $phases
+}
+
+# Least and greatest restart error over the whole cycle, from errors at releases with their {phase cycle} pairs. The
+# error falls one for one with the release's delay until the release comes too late for the edge that would take it,
+# so the least lies no further below the least measured than the phase up to the next release, and the greatest no
+# further above the greatest measured than the phase back to the release before.
+proc measure::restart_extremes {errors phases} {
+    require_numbers [concat $errors {*}$phases] "error or phase"
+    if {![llength $errors] || [llength $errors] != [llength $phases]} {
+        error "[llength $errors] errors for [llength $phases] release phases"
+    }
+    foreach pair $phases {
+        if {[llength $pair] != 2 || [lindex $pair 0] < 0 || [lindex $pair 0] >= 1 || [lindex $pair 1] <= 0} {
+            error "'$pair' is not a phase from 0 up to 1 and a positive cycle"
+        }
+    }
+    set least [lindex [lsort -real -indices $errors] 0]
+    set greatest [lindex [lsort -real -indices $errors] end]
+    lassign [lindex $phases $least] phase cycle
+    set ahead 1.0
+    foreach pair $phases {
+        set distance [expr {fmod([lindex $pair 0] - $phase + 1.0, 1.0)}]
+        if {$distance > 0 && $distance < $ahead} {
+            set ahead $distance
+        }
+    }
+    set low [expr {[lindex $errors $least] - $ahead * $cycle}]
+    lassign [lindex $phases $greatest] phase cycle
+    set behind 1.0
+    foreach pair $phases {
+        set distance [expr {fmod($phase - [lindex $pair 0] + 1.0, 1.0)}]
+        if {$distance > 0 && $distance < $behind} {
+            set behind $distance
+        }
+    }
+    return [list $low [expr {[lindex $errors $greatest] + $behind * $cycle}]]
+}
+
+# Largest gap between phases around a cycle, each phase a fraction from 0 up to 1.
+proc measure::phase_gap {phases} {
+    require_numbers $phases "phase"
+    if {![llength $phases]} {
+        error "no phases"
+    }
+    set sorted [lsort -real $phases]
+    if {[lindex $sorted 0] < 0 || [lindex $sorted end] >= 1} {
+        error "a phase lies outside 0 to 1: $phases"
+    }
+    set gap [expr {1 + [lindex $sorted 0] - [lindex $sorted end]}]
+    foreach earlier [lrange $sorted 0 end-1] later [lrange $sorted 1 end] {
+        set gap [expr {max($gap, $later - $earlier)}]
+    }
+    return $gap
+}
+
+# LOOP DYNAMICS
+
+# First-order lag from a control waveform to the frequency of an oscillator, from its edge times around a step of the
+# control at `start`. The edges in the `before` ahead of the step give the resting period and phase, and the
+# control's mean there its resting value. Every later edge departs from the resting edges by -K Y / f0, where Y is
+# the integral since the step of the control's change passed through a lag tau. Returns {tau K rms}: tau in s up to
+# `longest`, K in Hz per unit of control, rms the residual of the fit in s. The residual must stay under 2 % of the
+# largest departure, so a response that is not a first-order lag fails.
+proc measure::lag_fit {edges times values start before {longest 100e-9}} {
+    require_numbers [concat $edges $times $values [list $start $before $longest]] "edge, sample, window or lag"
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "[llength $times] sample times for [llength $values] values"
+    }
+    foreach name {edges times} {
+        if {[set $name] ne [lsort -real [set $name]]} {
+            error "the $name are not in rising order"
+        }
+    }
+    if {$before <= 0 || $longest <= 0} {
+        error "the window before the step and the longest lag must be positive"
+    }
+
+    # RESTING EDGES
+    set early [window $edges [expr {$start - $before}] $start]
+    set count [llength $early]
+    if {$count < 5} {
+        error "$count edges in the window before the step, too few for a resting period"
+    }
+    set mean_index [expr {($count - 1) / 2.0}]
+    set mean_time [expr {[tcl::mathop::+ {*}$early] / $count}]
+    set numerator 0.0
+    set denominator 0.0
+    set index 0
+    foreach edge $early {
+        set numerator [expr {$numerator + ($index - $mean_index) * ($edge - $mean_time)}]
+        set denominator [expr {$denominator + ($index - $mean_index) ** 2}]
+        incr index
+    }
+    set period [expr {$numerator / $denominator}]
+    set origin [expr {$mean_time - $mean_index * $period}]
+    set rest [average $times $values [expr {$start - $before}] $start]
+
+    # DEPARTURES AFTER THE STEP
+    set late {}
+    foreach edge $edges {
+        if {$edge > [lindex $early end]} {
+            lappend late $edge
+        }
+    }
+    if {[llength $late] < 10} {
+        error "[llength $late] edges after the step, too few for a lag"
+    }
+    set previous [lindex $early end]
+    set departures {}
+    set index $count
+    foreach edge $late {
+        if {$edge - $previous < 0.5 * $period || $edge - $previous > 1.5 * $period} {
+            error [format "the edge at %.5g s comes %.3g s after the one before, against a resting period of %.3g s" \
+                $edge [expr {$edge - $previous}] $period]
+        }
+        lappend departures [expr {$edge - $origin - $index * $period}]
+        set previous $edge
+        incr index
+    }
+    set largest [tcl::mathfunc::max {*}[lmap departure $departures {expr {abs($departure)}}]]
+    if {$largest < 1e-3 * $period} {
+        error "the edges after the step depart from the resting ones by under 0.1 % of a period, so the step is lost"
+    }
+
+    # CONTROL SINCE THE STEP
+    set samples {}
+    set inputs {}
+    foreach time $times value $values {
+        if {$time >= $start} {
+            if {![llength $samples] && $time > $start} {
+                lappend samples $start
+                lappend inputs [expr {[interpolate $times $values $start] - $rest}]
+            }
+            lappend samples $time
+            lappend inputs [expr {$value - $rest}]
+        }
+    }
+    if {[lindex $samples end] < [lindex $late end]} {
+        error "the control waveform ends before the last edge"
+    }
+
+    # SEARCH OVER THE LAG
+    set candidates [list 0.0]
+    for {set lag [expr {$longest / 1024.0}]} {$lag <= $longest * 1.001} {set lag [expr {$lag * 2}]} {
+        lappend candidates $lag
+    }
+    set best {}
+    foreach lag $candidates {
+        set fit [lag_residual $samples $inputs $late $departures $lag]
+        if {$best eq {} || [lindex $fit 1] < [lindex $best 2]} {
+            set best [list $lag {*}$fit]
+        }
+    }
+    set position [lsearch -real $candidates [lindex $best 0]]
+    if {$position == [llength $candidates] - 1} {
+        error "the best lag is the longest one tried, [format %.3g $longest] s"
+    }
+    set low [lindex $candidates [expr {max($position - 1, 0)}]]
+    set high [lindex $candidates [expr {$position + 1}]]
+    set golden [expr {(sqrt(5) - 1) / 2}]
+    for {set i 0} {$i < 40} {incr i} {
+        set left [expr {$high - $golden * ($high - $low)}]
+        set right [expr {$low + $golden * ($high - $low)}]
+        if {[lindex [lag_residual $samples $inputs $late $departures $left] 1] <
+                [lindex [lag_residual $samples $inputs $late $departures $right] 1]} {
+            set high $right
+        } else {
+            set low $left
+        }
+    }
+    set lag [expr {($low + $high) / 2}]
+    lassign [lag_residual $samples $inputs $late $departures $lag] slope sum
+    if {$sum > [lindex $best 2]} {
+        lassign [lrange $best 0 2] lag slope sum
+    }
+    set rms [expr {sqrt($sum / [llength $departures])}]
+    if {$rms > 0.02 * $largest} {
+        error [format "a first-order lag leaves %.3g s rms against departures up to %.3g s" $rms $largest]
+    }
+    return [list $lag [expr {-$slope / $period}] $rms]
+}
+
+# Value of a sampled waveform at a time inside it, by linear interpolation.
+proc measure::interpolate {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "$time lies outside the samples"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ([lindex $values $high] - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Least-squares slope c of departures = c Y at the edges, Y the integral of the inputs through a first-order lag
+# (exact for inputs linear between samples), and the sum of squared residuals. Returns {c sum}.
+proc measure::lag_residual {samples inputs edges departures lag} {
+    set output [lindex $inputs 0]
+    set integral 0.0
+    set integrals [list 0.0]
+    foreach t0 [lrange $samples 0 end-1] t1 [lrange $samples 1 end] \
+            u0 [lrange $inputs 0 end-1] u1 [lrange $inputs 1 end] {
+        set span [expr {$t1 - $t0}]
+        set before $output
+        if {$lag == 0 || $span <= 0} {
+            set output $u1
+        } else {
+            set slope [expr {($u1 - $u0) / $span}]
+            set output [expr {$u1 - $slope * $lag + ($before - $u0 + $slope * $lag) * exp(-$span / $lag)}]
+        }
+        set integral [expr {$integral + 0.5 * ($before + $output) * $span}]
+        lappend integrals $integral
+    }
+    set products 0.0
+    set squares 0.0
+    set sampled {}
+    foreach edge $edges departure $departures {
+        set value [interpolate $samples $integrals $edge]
+        lappend sampled $value
+        set products [expr {$products + $value * $departure}]
+        set squares [expr {$squares + $value * $value}]
+    }
+    if {$squares <= 0} {
+        error "the control does not move after the step"
+    }
+    set slope [expr {$products / $squares}]
+    set sum 0.0
+    foreach value $sampled departure $departures {
+        set sum [expr {$sum + ($departure - $slope * $value) ** 2}]
+    }
+    return [list $slope $sum]
+}
+
+# Mean delay from each output edge back to the latest clock edge at or before it, for a counter stage whose output
+# follows its clocking edge within one clock period. The delays must agree within `spread`.
+proc measure::clocked_delay {clock outputs {spread 5e-12}} {
+    require_numbers [concat $clock $outputs [list $spread]] "edge time or spread"
+    if {[llength $outputs] < 2} {
+        error "[llength $outputs] output edges, too few for a delay"
+    }
+    if {$clock ne [lsort -real $clock]} {
+        error "the clock edges are not in rising order"
+    }
+    set delays {}
+    foreach output $outputs {
+        set latest {}
+        foreach edge $clock {
+            if {$edge > $output} {
+                break
+            }
+            set latest $edge
+        }
+        if {$latest eq {}} {
+            error [format "no clock edge before the output edge at %.5g s" $output]
+        }
+        lappend delays [expr {$output - $latest}]
+    }
+    set low [tcl::mathfunc::min {*}$delays]
+    set high [tcl::mathfunc::max {*}$delays]
+    if {$high - $low > $spread} {
+        error [format "the delays run from %.4g to %.4g s, more than %.3g s apart" $low $high $spread]
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+}
+
 package provide measure 1.0

@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] oscillator.tcl]
 namespace eval model {
     variable bits 6
     variable pump_codes {0 1 2 4 8 16 32 63}
-    variable start_span 24e-9      ;# ring start run, s
+    variable restart_trials 5      ;# releases at each N
+    variable restart_hold 16e-9    ;# from a release to the next reset, s
 }
 
 # A deck whose control block prints each named value once; returns a dict of them.
@@ -217,44 +218,126 @@ proc model::leakage {volts} {
     return [values leakage $deck $names]
 }
 
-# RING START
+# RING START AND DIVIDER RESTART
 
-# Delay from ring_en to the first phase 0 edge, the ring starting from standby in a band at a control voltage, for
-# each of a list of {band volts} pairs. The oscillator path is the tuning bench's, with all its loads.
-proc model::ring_start {name points} {
-    variable start_span
+# The divider's restart after standby, at each of a list of {n band volts hertz}, hertz being the ring's frequency
+# there. The ring starts from standby at the lock point of N, with the prescaler and swallow counters as on the chip,
+# and a kit flip-flop on the edges of a release clock releases the swallow's reset and sets it again. The first release
+# comes `first` after ring_en, and later ones step through the prescaler's cycle. Returns the start delays from ring_en
+# to the first phase 0 edge, the least and greatest restart error over the cycle for each N, and the CPU time.
+proc model::restart {points first} {
+    variable restart_trials
+    variable restart_hold
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
     set folder [dict get $corner folder]
-    set deck [spice::preamble "Ankiro ring start from standby"]
-    append deck "\n[oscillator::circuit $vdd]\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    set files {}
-    foreach point $points {
-        lassign $point band volts
-        foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
-            append deck "alter vband$bit dc=$level\n"
-        }
-        set file [file join $folder "$name.b$band.[format %.4f $volts].txt"]
-        append deck "alter vcontrol dc=$volts\n"
-        append deck "tran $oscillator::step $start_span 0 $oscillator::step\n"
-        append deck "wrdata $file v(phase0) v(ring_en)\ndestroy all\n"
-        lappend files $file
-    }
-    append deck "[spice::finish]\n.endc"
-    set run [spice::run $name $deck]
-
     set delays {}
-    foreach file $files {
+    set errors {}
+    set cpu 0.0
+    foreach point $points {
+        lassign $point n band volts hertz
+        set period [expr {1.0 / $hertz}]
+
+        # RELEASE TIMES
+        # While the swallow is held at zero the prescaler divides by 5 for N = 13 to 15 and by 4 otherwise. Each
+        # release and its divided cycle move the prescaler's cycle on by N ring periods, so releases N plus that many
+        # periods apart, and a step more, move through its cycle by the step alone.
+        set modulus [expr {$n % 4 ? 5 : 4}]
+        set spacing [expr {($n + $modulus + double($modulus) / $restart_trials) * $period}]
+        set enabled 1e-9
+        set releases {}
+        for {set trial 0} {$trial < $restart_trials} {incr trial} {
+            lappend releases [expr {$enabled + $first + $trial * $spacing}]
+        }
+        set stop [expr {[lindex $releases end] + $restart_hold}]
+
+        # The first edge sets the flip-flop before the ring starts, and D changes 3 ns ahead of each clock edge
+        set clock "0 0"
+        foreach edge [concat 2e-9 {*}[lmap release $releases {list $release [expr {$release + $restart_hold}]}]] {
+            append clock [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" [expr {$edge - 50e-12}] \
+                [expr {$edge + 50e-12}] [expr {$edge + 2e-9}] [expr {$edge + 2.1e-9}]]
+        }
+        set hold "0 {vdd}"
+        foreach release $releases {
+            set fall [expr {$release - 3e-9}]
+            set rise [expr {$release + $restart_hold - 3e-9}]
+            append hold [format " %.6e {vdd} %.6e 0 %.6e 0 %.6e {vdd}" $fall [expr {$fall + 100e-12}] $rise \
+                [expr {$rise + 100e-12}]]
+        }
+
+        # DECK
+        set circuit [oscillator::circuit $vdd]
+        set replaced [string map [list "ring_en i_atten i_ring i_buf 0 vdd\n" "ring_en i_atten i_ring i_buf mc 0\n"] \
+            $circuit]
+        if {$replaced eq $circuit} {
+            error "the oscillator circuit no longer ties the prescaler's mc and fix4 where the restart deck expects"
+        }
+        set lines [list $oscillator::shunt $replaced]
+        foreach bit {0 1 2} {
+            lappend lines "vnsel$bit nsel$bit 0 dc [expr {(($n - 12) >> $bit) & 1 ? $vdd : 0}]"
+        }
+        lappend lines \
+            "xswallow vdd 0 meas_clk nsel0 nsel1 nsel2 div_rst mc div_clk swallow" \
+            "vrelease release_source 0 pwl($clock)" \
+            "rrelease release_source ref_clk 50" \
+            "vhold hold_source 0 pwl($hold)" \
+            "rhold hold_source hold 50" \
+            "* clr and div_rst come from one flip-flop, as synthesis merges the two equal registers" \
+            "xrelease ref_clk hold 0 0 vdd vdd div_rst sky130_fd_sc_hd__dfxtp_1" \
+            "* the detector's own cells on its div and clr inputs stand for it, since the whole detector adds a\
+                quarter to the run time and drives none of the edges measured" \
+            "xdetector_div div_clk vdd vdd 0 0 vdd vdd detector_q sky130_fd_sc_hd__dfrtp_1" \
+            "xdetector_clear 0 div_rst 0 0 vdd vdd detector_reset sky130_fd_sc_hd__nor2_1" \
+            "cref_clk ref_clk 0 10f" "cdiv_clk div_clk 0 10f" \
+            ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+        foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
+            lappend lines "alter vband$bit dc=$level"
+        }
+        set name restart.n$n
+        set file [file join $folder $name.txt]
+        lappend lines "alter vcontrol dc=$volts" \
+            "tran $oscillator::step $stop 0 $oscillator::step" \
+            "wrdata $file v(phase0) v(ring_en) v(ref_clk) v(meas_clk) v(div_clk)" \
+            [spice::finish] ".endc"
+        set run [spice::run $name "[spice::preamble "Ankiro divider restart at N = $n"]\n[join $lines \n]"]
+        set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
+
+        # EDGES
         set table [measure::read_table $file]
         set time [measure::column $table time]
-        set enable [measure::crossings $time [measure::column $table v(ring_en)] [expr {$vdd / 2}] rise]
-        if {[llength $enable] != 1} {
-            error "ring_en rises [llength $enable] times in $file"
+        set half [expr {$vdd / 2}]
+        foreach column {phase0 ring_en ref_clk meas_clk div_clk} {
+            set $column [measure::crossings $time [measure::column $table v($column)] $half rise]
         }
-        set edges [measure::crossings $time [measure::column $table v(phase0)] [expr {$vdd / 2}] rise]
-        lappend delays [measure::start_delay [lindex $enable 0] $edges]
+        if {[llength $ring_en] != 1} {
+            error "ring_en rises [llength $ring_en] times in $file"
+        }
+        lappend delays [measure::start_delay [lindex $ring_en 0] $phase0]
+        set measured {}
+        foreach release $releases {
+            set nearest [lindex [measure::window $ref_clk [expr {$release - 0.5e-9}] [expr {$release + 0.5e-9}]] 0]
+            if {$nearest eq {}} {
+                error [format "no release clock edge near %.4g s in %s" $release $file]
+            }
+            lappend measured $nearest
+        }
+        set trials [measure::restart_errors $measured $div_clk $phase0 $n]
+
+        # The releases must have stepped evenly through the prescaler's cycle
+        set phases [measure::release_phases $measured $meas_clk]
+        set gap [measure::phase_gap [lmap pair $phases {lindex $pair 0}]]
+        if {$gap > 2.0 / $restart_trials} {
+            error [format "at N = %d the releases leave %.0f %% of the prescaler's cycle unvisited in one gap" \
+                $n [expr {100 * $gap}]]
+        }
+        set extremes [measure::restart_extremes $trials $phases]
+        puts [format "restart at N = %d: band %d at %.4f V, errors %s ns at release phases %s, so %.3f to %.3f ns\
+            over the cycle" $n $band $volts [join [lmap value $trials {format %.3f [expr {$value * 1e9}]}]] \
+            [join [lmap pair $phases {format %.2f [lindex $pair 0]}]] \
+            {*}[lmap value $extremes {expr {$value * 1e9}}]]
+        lappend errors $extremes
     }
-    return [dict create delays $delays cpu_seconds [dict get $run cpu_seconds]]
+    return [dict create delays $delays errors $errors cpu_seconds $cpu]
 }
 
 # Points of a second sweep added to a band's curve {volts hertz ...}, in order of volts. A point within 5 mV of one
@@ -304,4 +387,131 @@ proc model::json_object {pairs {indent 1}} {
         lappend items "$pad\"$key\": $value"
     }
     return "\{\n[join $items ",\n"]\n[string repeat { } [expr {$indent - 1}]]\}"
+}
+
+# LOOP DYNAMICS
+
+namespace eval model {
+    variable lag_step 20e-3        ;# step of vf in the ring lag run, V
+    variable lag_before 30e-9      ;# counted before the step, s
+    variable lag_after 100e-9      ;# counted after the step, s
+}
+
+# Levels of the pump's current bits at a code, bit 0 first.
+proc model::pump_pins {code vdd} {
+    variable bits
+    set levels {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend levels [expr {($code >> $bit) & 1 ? $vdd : 0}]
+    }
+    return $levels
+}
+
+# Capacitance on vf at 100 MHz with every cell that the loop puts on it: the filter, the idle pump at its code,
+# cpamp, calforce released and the attenuator with the ring in standby on vc. The filter cell's own C2 leaves out the
+# others. vf is held at a voltage through 1 kOhm, which moves only the real part of the admittance.
+proc model::vf_load {volts code} {
+    set vdd [dict get [spice::corner] vdd]
+    set lines [list \
+        "vsupply vdd 0 {vdd}" \
+        [oscillator::bias {buf}] \
+        "vhold hold 0 dc $volts" \
+        "rhold hold vf 1k" \
+        "iprobe 0 vf dc 0 ac 1"]
+    foreach bit {0 1 2 3 4 5} level [pump_pins $code $vdd] {
+        lappend lines "vicp$bit icp$bit 0 dc $level"
+    }
+    lappend lines \
+        "xcp vdd 0 0 vdd 0 vdd icp0 icp1 icp2 icp3 icp4 icp5 vdd vf vdum i_cp cp" \
+        "xcpamp vdd 0 vf vdum i_amp cpamp" \
+        "xcalforce vdd 0 vf vdum 0 0 i_cal calforce" \
+        "xatten vdd 0 vf vc i_atten atten" \
+        "xring vdd 0 vc 0 0 0 0 0 i_ring p0 p1 p2 p3 n0 n1 n2 n3 ring" \
+        "xlpf vf 0 lpf" \
+        ".control" \
+        "op" \
+        "let vf_dc = v(vf)" \
+        "print vf_dc" \
+        "ac lin 1 100meg 100meg" \
+        "let c_vf_f = imag(1/v(vf))/(2*pi*1e8)" \
+        "print c_vf_f" \
+        "ac lin 1 20meg 20meg" \
+        "let c_vf_20_f = imag(1/v(vf))/(2*pi*2e7)" \
+        "print c_vf_20_f" \
+        [spice::finish] \
+        ".endc"
+    set deck "[spice::preamble {Ankiro capacitance on vf}]\n[join $lines \n]"
+    set values [values vf_load $deck {vf_dc c_vf_f c_vf_20_f}]
+    dict with values {
+        if {abs($vf_dc - $volts) > 1e-3} {
+            error [format "vf sits at %.4f V, not at the %.4f V it is held at" $vf_dc $volts]
+        }
+        # a node that is not a plain capacitance reads differently at the two frequencies
+        if {abs($c_vf_20_f - $c_vf_f) > 0.05 * $c_vf_f} {
+            error [format "vf reads %.3f pF at 20 MHz and %.3f pF at 100 MHz, so it is not a plain capacitance" \
+                [expr {$c_vf_20_f * 1e12}] [expr {$c_vf_f * 1e12}]]
+        }
+    }
+    return $values
+}
+
+# The ring's response to a step of vf, in a band at a control voltage, with the prescaler and the swallow counter at
+# N as in the loop. vf steps up by lag_step once the bias has settled and phase 0 has run lag_before. Returns the lag
+# from vc to the frequency of phase 0 (first order, through the V-to-I, the replica loop and the phase buffer), the
+# ring's gain from vc there, and the delays from phase 0 to the prescaler's output and on to the divided clock.
+proc model::ring_lag {band volts n} {
+    variable lag_step
+    variable lag_before
+    variable lag_after
+    set corner [spice::corner]
+    set vdd [dict get $corner vdd]
+    set folder [dict get $corner folder]
+    set step_time [expr {$oscillator::bias_settle + $lag_before}]
+    set stop [expr {$step_time + $lag_after}]
+
+    # DECK
+    # The oscillator circuit with the band, a stepped control and the prescaler's mc from the swallow counter
+    set changes [list \
+        "ring_en i_atten i_ring i_buf 0 vdd\n" "ring_en i_atten i_ring i_buf mc 0\n" \
+        "vcontrol vf 0 dc 1.2" "vcontrol vf 0 pwl(0 $volts $step_time $volts [expr {$step_time + 100e-12}]\
+            [expr {$volts + $lag_step}])"]
+    foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
+        lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
+    }
+    set circuit [oscillator::circuit $vdd]
+    set replaced [string map $changes $circuit]
+    foreach {from to} $changes {
+        if {[string first $to $replaced] < 0} {
+            error "the oscillator circuit no longer holds '[string trim $from]', which the lag deck changes"
+        }
+    }
+    set lines [list $oscillator::shunt $replaced]
+    foreach bit {0 1 2} {
+        lappend lines "vnsel$bit nsel$bit 0 dc [expr {(($n - 12) >> $bit) & 1 ? $vdd : 0}]"
+    }
+    set file [file join $folder ring_lag.txt]
+    lappend lines \
+        "vreset reset_source 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)" \
+        "rreset reset_source div_rst 50" \
+        "xswallow vdd 0 meas_clk nsel0 nsel1 nsel2 div_rst mc div_clk swallow" \
+        "cdiv_clk div_clk 0 10f" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran $oscillator::step $stop 0 $oscillator::step" \
+        "wrdata $file v(phase0) v(xoscillator.vc) v(meas_clk) v(div_clk)" \
+        [spice::finish] ".endc"
+    set run [spice::run ring_lag "[spice::preamble {Ankiro ring lag from vc}]\n[join $lines \n]"]
+
+    # LAG AND DIVIDER DELAYS
+    set table [measure::read_table $file]
+    set time [measure::column $table time]
+    set half [expr {$vdd / 2}]
+    foreach column {phase0 meas_clk div_clk} {
+        set $column [measure::crossings $time [measure::column $table v($column)] $half rise]
+    }
+    lassign [measure::lag_fit $phase0 $time [measure::column $table v(xoscillator.vc)] $step_time $lag_before] \
+        lag gain residual
+    set prescaler [measure::clocked_delay $phase0 [measure::window $meas_clk $oscillator::bias_settle $stop]]
+    set swallow [measure::clocked_delay $meas_clk [measure::window $div_clk $oscillator::bias_settle $stop]]
+    return [dict create lag_s $lag gain_hz_per_v $gain residual_s $residual prescaler_delay_s $prescaler \
+        swallow_delay_s $swallow cpu_seconds [dict get $run cpu_seconds]]
 }

@@ -4,9 +4,23 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval oscillator {
-    variable settle 5e-9      ;# skipped before counting, s
-    variable span 15e-9       ;# counted, s
-    variable step 20e-12      ;# at most 1/50 of the fastest period
+    variable bias_settle 100e-9   ;# from ring_en to the first count, s
+    # Band 0 at the slow corner's window floor runs at 286 MHz, so a count holds at least five edges only from about
+    # 18 ns. When all four bank bits change (band 7 to 8), the period at -40 C and 1.71 V still moves by 1 % at the
+    # slow and typical corners 4 ns after the change and settles within 0.05 % in 10 ns.
+    variable count 24e-9          ;# counted in each band, s
+    variable guard 10e-9          ;# after each band change, s
+    variable step 20e-12          ;# at most 1/50 of the fastest period
+    variable spread 0.01          ;# largest spread of the periods in a count, of their mean
+    # A count taken while the ring's bias still moves reads 1.5 to 2 % fast. With the bias settled, at the fast
+    # corner's window floor in band 0 the ring's swing still sinks for microseconds, because its stage gain there is
+    # at the ring's threshold of oscillation, and its frequency rises by about 0.03 % from one count to the next
+    # (0.16 % from 100 ns to 1 us, under 1 MHz). A 0.1 % bound tells the two apart.
+    variable drift 1e-3           ;# largest change between the first band's two counts
+    # While the ring is in standby, phase 0 is high and the prescaler's dynamic nodes have no DC path. At ff, -40 C
+    # their leakage is too small for the operating point to converge, and ngspice falls back on a transient operating
+    # point that takes tens of seconds and drops every .ic. 1 TOhm from each node gives them a path and draws under 2 pA.
+    variable shunt ".option rshunt=1e12"
 }
 
 # Codes of a band as rail voltages, bit 0 first.
@@ -71,37 +85,86 @@ proc oscillator::window {} {
 # TUNING
 
 # Frequency of phase 0 for each band and control voltage, from one ngspice session. Returns a dict band -> {volts hertz ...}.
+# After ring_en rises the replica loop needs up to about 80 ns (ss, 125 C) to bring the period within 0.03 % of its
+# final value, and an earlier count reads up to 2 % fast. So each control voltage gets one run, in which the ring
+# starts once, settles, is counted twice in its first band (the two counts must agree within the drift bound) and
+# then steps through the other bands.
+# A band entered during a run reads up to 0.1 % apart from the same band set at time zero, because the floating node
+# of each bank switch that opens keeps the charge of the moment it opened. A sweep that must match the loop, whose
+# band is set at time zero, therefore has one band.
 proc oscillator::sweep {name bands voltages} {
-    variable settle
-    variable span
+    variable bias_settle
+    variable count
+    variable guard
     variable step
+    variable spread
+    variable drift
+    variable shunt
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
     set folder [dict get $corner folder]
+    if {![llength $bands] || ![llength $voltages]} {
+        error "a sweep needs bands and control voltages"
+    }
+
+    # BAND SOURCES STEPPED THROUGH THE SLOTS
+    set slots [concat [lindex $bands 0] $bands]
+    set slot [expr {$guard + $count}]
+    set stop [expr {$bias_settle + [llength $slots] * $slot}]
+    set replaced {}
+    foreach bit {0 1 2 3} {
+        set level [lindex [band_levels [lindex $slots 0] $vdd] $bit]
+        set points "0 $level"
+        for {set index 1} {$index < [llength $slots]} {incr index} {
+            set change [expr {$bias_settle + $index * $slot - $guard}]
+            set next [lindex [band_levels [lindex $slots $index] $vdd] $bit]
+            append points " $change $level [expr {$change + 100e-12}] $next"
+            set level $next
+        }
+        lappend replaced "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 pwl($points)"
+    }
+    set text [string map $replaced [circuit $vdd]]
+    if {[regexp {vband\d band\d 0 dc 0} $text]} {
+        error "the oscillator circuit no longer has the band sources that the sweep steps"
+    }
+
     set deck [spice::preamble "Ankiro tuning"]
-    append deck "\n[circuit $vdd]\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "\n$shunt\n$text\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     set files {}
-    foreach band $bands {
-        foreach bit {0 1 2 3} level [band_levels $band $vdd] {
-            append deck "alter vband$bit dc=$level\n"
-        }
-        foreach volts $voltages {
-            set file [file join $folder "$name.b$band.[format %.4f $volts].txt"]
-            append deck "alter vcontrol dc=$volts\n"
-            append deck "tran $step [expr {$settle + $span}] 0 $step\n"
-            append deck "wrdata $file v(phase0)\ndestroy all\n"
-            lappend files $band $volts $file
-        }
+    foreach volts $voltages {
+        set file [file join $folder "$name.[format %.4f $volts].txt"]
+        append deck "alter vcontrol dc=$volts\n"
+        append deck "tran $step $stop 0 $step\n"
+        append deck "wrdata $file v(phase0)\ndestroy all\n"
+        lappend files $volts $file
     }
     append deck "[spice::finish]\n.endc"
     set run [spice::run $name $deck]
 
+    # CLEAN COUNTS
     set curves [dict create]
-    foreach {band volts file} $files {
+    foreach {volts file} $files {
         set table [measure::read_table $file]
-        set hertz [measure::frequency [measure::column $table time] [measure::column $table v(phase0)] \
-            [expr {$vdd / 2}] $settle [expr {$settle + $span}]]
-        dict lappend curves $band $volts $hertz
+        set edges [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] \
+            [expr {$vdd / 2}] rise]
+        set counts {}
+        set index 0
+        foreach band $slots {
+            set start [expr {$bias_settle + $index * $slot}]
+            if {[catch {measure::steady_frequency $edges $start [expr {$start + $count}] $spread} hertz]} {
+                error "band $band at [format %.4f $volts] V: $hertz"
+            }
+            lappend counts $hertz
+            incr index
+        }
+        set change [expr {[lindex $counts 1] / [lindex $counts 0] - 1}]
+        if {abs($change) > $drift} {
+            error [format "band %d at %.4f V reads %.4f %% apart in two counts in a row, so the ring's bias had\
+                not settled" [lindex $bands 0] $volts [expr {100 * $change}]]
+        }
+        foreach band $bands hertz [lrange $counts 1 end] {
+            dict lappend curves $band $volts $hertz
+        }
     }
     return [dict create curves $curves cpu_seconds [dict get $run cpu_seconds]]
 }

@@ -27,11 +27,11 @@ def test_committed_plant_is_what_the_generator_gives(params):
 
 def test_curves_pass_through_the_table(params):
     plant = Plant(params)
-    assert plant.frequency(11, 1.2634) == pytest.approx(815.396e6, abs=1e3)
-    assert plant.frequency(0, 0.9768) == pytest.approx(440.147e6, abs=1e3)
-    assert plant.frequency(15, 1.55) == pytest.approx(1190.969e6, abs=1e3)
+    assert plant.frequency(11, 1.2634) == pytest.approx(825.959e6, abs=1e3)
+    assert plant.frequency(0, 0.9768) == pytest.approx(384.325e6, abs=1e3)
+    assert plant.frequency(15, 1.55) == pytest.approx(1332.248e6, abs=1e3)
     # a 32-cycle window at 50 MHz holds 0.64 us of the ring over 4
-    assert plant.count(11, 1.2634, 32) == pytest.approx(815.396e6 / 4 * 0.64e-6, rel=1e-6)
+    assert plant.count(11, 1.2634, 32) == pytest.approx(825.959e6 / 4 * 0.64e-6, rel=1e-6)
 
 
 def test_scaling_about_v_mid(params):

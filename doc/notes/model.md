@@ -7,6 +7,12 @@ the pump code that the control logic's trim would choose. For cold lock the benc
 a plant built from the same fits. Every block run is on the schematics listed in the bench's `cell` key, so every
 figure below is a model figure fitted to schematic runs.
 
+The bench exits non-zero when a simulation, a fit, the model or the cocotb run fails, or a file it reads is missing or
+garbled. Where the circuit rather than the bench falls short, it prints every figure it can give soundly, says in its
+log what it left out and why, and exits 0, so signoff fails only the rows concerned. An N for which the model finds no
+lock point leaves out bandwidth, margin and relock, since their worst over every N is then unknown, and a cold-lock
+case that fails one of its own checks leaves out `cold_lock_us`.
+
 ## Loop equations
 
 The loop gain from reference phase around to itself is the one the loop was sized with (`model/loop.py`):
@@ -45,7 +51,7 @@ bench's sign (positive where the divider lags). `python3 -m model.trajectory FIT
 | Attenuator gain and Cp2 pole | `atten` | AC from vf at V_mid to vc, the ring in standby as load |
 | Reset pulse | `pfd` | coincident 50 MHz edges through 50 Ohm, pfd driving the pump's steering gates |
 | Standby leakage out of vf | `leakage` | pump and calforce released, cpamp on, atten, lpf, vf held at V_mid |
-| Ring start delay | `start` | from ring_en to the first phase 0 edge, ring from standby at each N's lock point |
+| Ring start delay, divider restart error | `restart.nN` | ring from standby at N's lock point with the phase buffers, prescaler and swallow, reset released by a kit flip-flop (below) |
 
 The local Kvco is the slope of a least-squares parabola through the four curve points nearest the voltage, never a
 chord. A point more than 0.5 % off its parabola fails the fit, as does a curve that does not rise. The pump's bit
@@ -67,27 +73,85 @@ least, the nominal and the greatest count difference. For each N the band is the
 nearest N x 50 MHz, the loop locks where that band's curve reaches N x 50 MHz, and the loop gain uses the local Kvco
 there while the trim saw the secant between the taps. The figures are the worst over N and the three readings.
 
-G = 79, derived in `model/trim.py` from the tt fits of the run below (`tests/cases/model_fits_tt.json`): N = 16 locks
-in band 10 at 1.3231 V with 252.8 MHz/V, the taps count 733.29 and 775.59, and the loop sits at 2.437 MHz (the
-geometric centre of 1.8 to 3.3 MHz) with 29.96 DAC units, so G = 29.96 x 42.30 / 16 = 79.2.
+G = 86, from `centre_trim_gain` in `model/trim.py` on the fits of the model bench at tt, ss and ff
+(`tests/cases/model_fits_*.json`, made by `make cases`). G is first scaled until the geometric middle of the least and
+greatest trimmed bandwidth over the three corners, every N and the three count readings sits at 2.437 MHz (the
+geometric centre of 1.8 to 3.3 MHz), and then the whole value that leaves the most margin to both limits is kept.
+With those fits (schematic block runs of the ring as it now stands) G = 86 gives 1.96 to 3.09 MHz: the least at ss,
+N = 14, which locks 167 mV under V_mid where the local Kvco is 0.76 of the secant, and the greatest at ss, N = 15.
+The earlier G = 79 centred the tt loop at N = 16 alone and left ss N = 14 at 1.77 MHz.
 
-The rule is applied once, to the committed tt fits, and the rounded value is used everywhere. It is the RTL's
-TRIM_GAIN default, the model's `TRIM_GAIN` and the `trim_gain` of the logic bench's plant, which `make plant`
-regenerates with the same taps as the model. A test fails when the three differ or when the rule no longer gives
-them from the committed fits. G stays fixed at every corner, as it is on the chip.
+The rule is applied once, to the committed fits, and the value is used everywhere. It is the RTL's TRIM_GAIN
+default, the model's `TRIM_GAIN` and the `trim_gain` of the logic bench's plant, which `make plant` regenerates with
+the same taps as the model. A test fails when the three differ or when the rule no longer gives them from the
+committed fits. G stays fixed at every corner, as it is on the chip.
+
+## Divider restart
+
+On leaving standby the logic raises ring_en on entry to WAKE, holds clr and div_rst for RING_START_CYCLES (5)
+reference cycles while the ring starts, and releases both on one reference edge. The detector's clear is still high
+on that edge, so it first compares on the next one, 20 ns later. In lock the first divided edge would come N ring
+periods after the released edge, so the restart error is the time from the released edge to the first divided edge,
+less N ring periods. It is negative where the divider leads.
+
+The swallow counter's reset is synchronous and holds c at 0, and the prescaler has no reset. While the swallow is
+held, the prescaler keeps dividing by the modulus of state 0 (P0, 5 for N = 13 to 15 and 4 otherwise) from wherever it
+stood, so meas_clk has no set phase against the reference. The first meas_clk edge that sees div_rst low takes c to 1
+and the next one to 2, where the output rises. The first divided edge therefore comes after two prescaler cycles, not
+after a whole division:
+
+    e = u + P1 T + L - N T
+
+where u is the time from the release to the meas_clk edge that takes it (within one cycle of P0 T), P1 the modulus of
+state 1, L the delay from that edge to div_clk and T the ring period. The divider leads by 4 to 15 ns at every
+corner, where the model took the ring's start delay (6.0 to 6.9 ns, lagging) before.
+
+The bench measures e at every N in deck `restart.nN` (`model::restart`). The tuning bench's oscillator path (bias,
+atten, ring, eight phase buffers, prescaler, the prescaler's input copies on phases 1 to 7) runs in the band and at the
+vf where the model locks N, with mc from the swallow counter, fix4 low and nsel for N. A kit flip-flop
+(sky130_fd_sc_hd__dfxtp_1), clocked by a release clock of 100 ps edges through 50 Ohm, drives div_rst. div_clk and
+div_rst carry the detector's input cells and the logic's 10 fF pin. The ring starts from standby at 1 ns. From 40 ns,
+when its period is within about 0.1 % of its final value, the reset is released five times and set again 16 ns after
+each release. The releases are N + P0 + P0 / 5 ring periods apart, which moves each one a fifth of the prescaler's
+cycle on from the last. Each release gives one error (`measure::restart_errors`), with T the ring's mean period up to
+its divided edge. The bench fails if the releases leave over 40 % of the prescaler's cycle unvisited
+(`measure::release_phases`, `measure::phase_gap`).
+
+The error falls one for one with the release's delay, up to the point where the release comes too late for the edge
+that would take it, and then jumps up by P0 T. The least error over the whole cycle therefore lies no more than the
+phase to the next release below the least measured, and the greatest no more than the phase back to the release
+before above the greatest measured (`measure::restart_extremes`). The fit file holds those two bounds for each N
+(`restart_error_s`), with the wake time (`wake_s`, RING_START_CYCLES + 1 reference periods, read from the RTL). The
+same runs give the start delay from ring_en to the first phase 0 edge (`ring_start_s`), which the logic bench's plant
+takes.
+
+| Corner (run) | N = 12 | N = 13 | N = 14 | N = 15 | N = 16 |
+|---|---|---|---|---|---|
+| tt (`model_restart3_tt`) | -13.28 to -5.28 | -13.48 to -4.22 | -12.68 to -4.07 | -13.10 to -5.05 | -14.52 to -8.82 |
+| ss (`model_restart3_ss`) | -13.30 to -5.31 | -13.09 to -3.87 | -12.37 to -3.76 | -13.14 to -4.99 | -14.15 to -8.30 |
+| ff (`model_restart3_ff`) | -13.63 to -5.71 | -14.70 to -5.46 | -13.46 to -4.92 | -13.96 to -5.99 | -14.84 to -8.86 |
+
+The table gives the restart error in ns over the release phase, from the schematic restart decks. The five runs take
+300 to 400 CPU seconds at each corner.
+
+Most of the error is fixed by design and could be removed there (the schematic and the logic are unchanged here):
+
+- The swallow's reset could hold c at 2, with the output high, in place of 0. The first edge that sees the release
+  then starts a whole division, and the output rises N - P2 ring periods later, so e = u - P2 T + L with u within one
+  cycle of P2 T. The fixed (P0 + P2) T of lead goes, and e lies between about -7 and +1 ns.
+- A reset on the prescaler, released with the swallow, would fix the prescaler's state at the release. u would then
+  vary by one ring period only, and the fixed part could be centred with the counter's reset state, leaving about
+  half a ring period (0.6 to 0.8 ns) either way.
 
 ## Relock
 
 After 100 us of standby vf has moved by leakage x 100 us / (C1 + C2), and C1 and C2 hold the same voltage. The ring
-restarts that far from its lock point, which gives a frequency error of that voltage times the local Kvco. The
-restart phase error is the ring's measured start delay, from ring_en to the first phase 0 edge at the lock point, as
-a divider that lags. The detector starts cleared, as it leaves standby. The model runs the trimmed loop from that
-state, the droop taken either way, and relock is the time of the first divided edge after which every phase error
-stays under 50 ps. The figure is the worst over N, readings and droop sign.
-
-The start delay is taken uncompensated. The control logic holds the divider for five reference cycles after ring_en
-rises, so on the chip the restart error is instead set by where the ring stands when the divider is released, plus
-the prescaler's state, which has no reset (case-prescaler-reset). Neither is in the model.
+restarts that far from its lock point, which gives a frequency error of that voltage times the local Kvco. The phase
+error at the first comparison is the restart error, taken at its least and at its greatest for that N. The detector
+starts cleared, as it leaves standby. The model runs the trimmed loop from that state, and the loop relocks at the
+first divided edge after which every phase error stays under 50 ps. The relock figure is the wake time (0.12 us, from
+ring_en to the first comparison) plus that time, and is the worst over N, count readings, droop sign and the two
+restart errors.
 
 ## Cold lock
 
@@ -97,80 +161,78 @@ in the run's folder). The plant takes the corner's curves, window, taps, pump, f
 start. The bench then runs the logic bench's cases cold_lock_n12 and cold_lock_n16 against it (`tests/logic/run.py
 --plant`), so `ankiro_ctrl` goes through reset, start, band search, Kvco trim, loop closure and lock. The case's own
 checks apply (band, code within two of the plant's, frequency within 100 ppm, vf within half a band step of V_mid).
-The time runs from the write of start to the first status read that shows lock, and status is read every 0.1 us.
-The bench prints `cold_lock_n12_us`, `cold_lock_n16_us` and `cold_lock_us`, the larger of the two. A failed case, a
-crashed run or a missing lock time makes the bench fail with no cold-lock figure. The two cases take about 4 s.
-
-Runs: `signoff sim signoff/ankiro.toml model --corner C --out build/dev/coldlock_tt` at tt, `--out build/dev/coldlock`
-at ss and `--out build/dev/coldlock_ff` at ff, on the working tree based on commit 6b39706 with G = 79. The calforce
-schematic and the oscillator benches were being changed in the same tree, so these runs used them as they stood then.
-An earlier tt run of the same bench gave the same times, with code 16 at N = 16. Every figure is from the model, with
-the RTL in Icarus 13.
-
-| Corner | N = 12 | N = 16 | cold_lock_us | Limit |
-|---|---|---|---|---|
-| tt | 17.40 us, band 7, code 15 | 17.40 us, band 11, code 15 | 17.40 | at most 20 |
-| ss | 17.40 us, band 11, code 16 | lock flag at 17.40 us, case failed (1) | not given | at most 20 |
-| ff | not run (2) | not run (2) | not given | at most 20 |
-
-(1) At ss the search for N = 16 kept band 14 (836.9 MHz at V_mid) and the loop locked at vf = 0.978 V, 189 mV below
-V_mid against the 151 mV that the case allows. The model puts the same lock point at 0.976 V, because adjacent
-bands are 10 to 12 % apart at ss. The bench failed, as it must.
-
-(2) At ff the bench stopped before the cold-lock step, in the whole-window sweep of band 0, where two counts in a row
-differed by 0.027 %.
-
-At tt the search for N = 12 kept band 7, where the model's nearest band is 6. At V_mid band 6 counts 93.5 and band 7
-counts 99.0 against 8N = 96, so they are half a count apart in distance and the logic's whole counts put band 7
-nearer. Band 7 was not swept, so its plant curve is band 6's scaled to band 7's frequency at V_mid, and its code comes
-from that curve. Both lock times equal the logic bench's on its own plant, so the sequence sets the time and not the
-band.
-
-The tt run also gave 2.137 to 2.690 MHz, at least 62.1 degrees and a relock of 1.98 us, with codes 15 to 18.
-The table below still holds the figures of the earlier runs.
+The time runs from the release of reset to the first status read that shows lock, and status is read every 0.1 us.
+The bench prints `cold_lock_n12_us` and `cold_lock_n16_us` for the cases that pass, and `cold_lock_us`, the larger of
+the two, only where both pass. A case that fails one of its own checks (an AssertionError in `results.xml`) is
+reported with its message and leaves `cold_lock_us` out. A crashed run, a case stopped by any other error, a skipped
+case and a missing or garbled result or lock time make the bench fail. The two cases take about 4 s.
 
 ## Figures
 
-All figures are from the model, fitted to schematic block runs. The runs are `signoff sim signoff/ankiro.toml model
---corner C` on the working tree of this note, with the phase buffer and the tuning sweep as they stood then. They
-were not made by `make check` on a clean clone.
+The runs are `signoff sim signoff/ankiro.toml model --corner C --out build/dev/model_restart3_C`, one for each
+corner, on the working tree of this note. The tuning sweep of `bench/lib/oscillator.tcl`, the calforce schematic and
+the control logic were being changed in the same tree, so the runs took them as they stood then. Every figure is from
+the model, fitted to schematic block runs, with the RTL in Icarus 13 for cold lock.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least bandwidth over N = 12 to 16 (MHz) | at least 1.8 | 2.212 | not run (1) | not given (2) |
-| Greatest bandwidth (MHz) | at most 3.3 | 2.561 | not run (1) | not given (2) |
-| Least phase margin (deg) | at least 55 | 62.5 | not run (1) | not given (2) |
-| Relock after 100 us of standby (us) | at most 2 | 1.98 | not run (1) | not given (2) |
-| Kvco at 800 MHz, local / secant (MHz/V) | | 252.8 / 242.9 | | 279.4 / 276.3 |
-| vf locked at 800 MHz (V) | | 1.3231 | | 1.3714 |
-| Pump unit, fixed leg (uA) | | 0.999, 8.03 | | 1.001, 8.04 |
-| R, C1, C2 | | 19.97 kOhm, 32.08 pF, 0.905 pF | | 16.70 kOhm, 28.34 pF, 0.798 pF |
-| Attenuator gain, Cp2 pole | | 0.511, 26.8 MHz | | 0.506, 37.7 MHz |
-| Reset pulse (ps) | | 414 | | 311 |
-| Standby leakage out of vf (nA), droop in 100 us (mV) | | 0.0015, 0.004 | | 0.0016, 0.005 |
-| Same at 125 C and 1.71 V (nA, mV) | | | | -0.091, -0.31 |
-| Ring start delay at 800 MHz (ns) | | 6.52 | | 5.27 |
-| Tap step (V) | | 0.181 | | 0.153 |
-| Bands for N = 12 to 16 | | 5 7 8 9 10 | | 0 0 1 3 4 |
-| Pump codes for N = 12 to 16, nominal count | | 22 21 21 22 21 | | N = 12 unlocked |
-| CPU of the block runs (s) | | 343 | | 474 |
+| Least bandwidth over N = 12 to 16 (MHz) | at least 1.8 | 2.137 | 0.391 (1) | 1.830 |
+| Greatest bandwidth (MHz) | at most 3.3 | 2.690 | 2.812 | 2.338 |
+| Least phase margin (deg) | at least 55 | 62.1 | 50.9 (1) | 62.6 |
+| Relock after 100 us of standby (us) | at most 2 | 2.50 | 8.52 (1) | 1.90 |
+| Cold lock (us) | at most 20 | 18.90 | 18.00 | not given (2) |
+| Slowest relock | | N = 16, from -14.5 ns | N = 12 (1) | N = 16, from -14.8 ns |
+| Bands for N = 12 to 16 | | 6 8 9 10 11 | 11 12 12 13 14 | 0 0 2 3 5 |
+| Locked vf for N = 12 to 16 (V) | | 1.330 1.226 1.253 1.252 1.230 | 1.040 0.986 1.241 1.164 0.976 | 1.134 1.328 1.315 1.381 1.324 |
+| Local Kvco for N = 12 to 16 (MHz/V) | | 236.2 243.0 261.8 280.0 295.3 | 28.8 (1) 158.8 220.2 228.3 191.1 | 231.9 277.8 298.1 318.3 339.1 |
+| Pump codes | | 15 to 18 | 15 to 18 | 15 to 18 |
+| R, C1, C2 | | 19.97 kOhm, 32.08 pF, 0.905 pF | 23.87 kOhm, 36.04 pF, 1.018 pF | 16.70 kOhm, 28.34 pF, 0.798 pF |
+| Droop in 100 us (mV) | | 0.004 | -0.25 | 0.005 |
+| Ring start delay at N = 16 (ns) | | 6.57 | 6.72 | 6.61 |
+| Block CPU (s) | | 709 | 838 | 786 |
 
-(1) At ss the bench stops in its band search: the tuning sweep of `bench/lib/oscillator.tcl` finds the periods of
-band 4 at V_mid spreading by more than 1 % over its 16 ns count (2.227 to 2.249 ns), and fails the run. The same
-bench in a scratch copy with the sweep of the previous commit, which counts from 5 ns and so reads up to about 2 %
-fast, gave 2.012 to 2.906 MHz, at least 59.5 degrees and a relock of 2.64 us, which misses the 2 us of the
-specification. Those ss figures are indicative only.
+(1) At ss N = 12 locks in band 11 at 1.040 V, below the four points of the curve that the local fit takes there
+(1.055, 1.070, 1.167 and 1.205 V). The window floor at 0.875 V is 0.1 mV farther away than 1.205 V, so it is left out.
+The parabola's slope outside those points is 28.8 MHz/V, where the chords on either side give about 150 MHz/V. The
+loop at N = 12 is therefore not the chip's, and its 0.39 MHz, 50.9 degrees and 8.5 us come from the fit, which is left
+as it is here. Without N = 12 the ss run gives 1.72 to 2.81 MHz, at least 59.9 degrees and a relock of 3.22 us
+(N = 16). N = 16 and N = 13 lock near the window floor (0.976 and 0.986 V), where the local Kvco is 191 and
+159 MHz/V against a secant of 245 and 204 MHz/V, so they fall under the 1.8 MHz of the specification as well.
 
-(2) At ff N = 12 cannot lock: band 0 runs at 617 MHz at the window floor, so the search would end at band 0 outside
-tolerance and set no_band. The bench fails, as it must, and prints what the other N give: N = 13 to 16 from 2.081 to
-2.353 MHz with at least 62.8 degrees. The fitted values in this column come from that run's fit file.
+(2) At ff the case for N = 12 finds no lock within 40 us. Band 0 runs at 653 MHz at V_mid, 8.9 % above 600 MHz and
+beyond the logic's end-band tolerance of 8N / 16 counts, so the search sets no_band and leaves the loop open. The
+model's lock point for N = 12 is inside the window, in band 0 at 1.134 V. The bench gives every other figure and exits
+0, so only cold_lock fails at ff, as it must. The case for N = 16 locks in 18.90 us.
 
-The relock figure at tt is almost all restart phase error: 6.0 to 6.9 ns of ring start delay against a droop of a
-few microvolts. The slowest case is N = 15 with the most count difference.
+At tt the run fitted every band it swept. The search gives 436 to 1161 MHz at V_mid over bands 0 to 15, and the
+curves of bands 6, 8, 9, 10 and 11 rise smoothly across the taps (565.7 to 605.7, 637.4 to 682.8, 679.5 to 727.4,
+728.7 to 780.0 and 783.6 to 838.6 MHz from 1.1725 to 1.3542 V).
 
-With the planted fault of `tests/faults/cp_dac_weight.patch` (bits 4 and 5 of the pump DAC swapped) the tt run of a
-patched scratch copy, netlisted with `make netlist`, gave 3.827 to 4.290 MHz and 56.9 degrees. The codes the
-trim sets (21 to 23) all use bit 4, so every loop gets 16 units more than its code asks for, and bandwidth_max fails.
+## Relock tail
+
+The relock misses the specification's 2 us at tt and ss with the restart error measured. Its slow part is the filter
+zero (L12 of the review). After the loop's first fast swing the phase error decays with a time constant near
+0.8 R C1 (0.53 us at tt and 0.66 us at ss, where R C1 is 0.64 and 0.86 us), so each doubling of the restart error
+costs about 0.35 us at tt and 0.45 us at ss. The droop adds under 15 ppm and changes little.
+
+Each attempt below is the fit file of the run named above with one change, through `model.figures.evaluate`. They are
+model estimates of designs that were not built.
+
+| Change | tt relock (us) | ss relock, N = 13 to 16 (us) | ff relock (us) | Least margin tt / ss / ff (deg) |
+|---|---|---|---|---|
+| none | 2.50 | 2.92 to 3.22 | 1.90 | 62.1 / 59.9 / 62.6 |
+| swallow reset into state 2 | 2.08 | 2.28 to 2.56 | 1.70 | unchanged |
+| and a prescaler reset, e within half a ring period | 1.04 | 0.94 to 1.30 | 1.12 | unchanged |
+| no restart error at all | 0.12 | 0.12 | 0.12 | unchanged |
+| C1 x 0.7, zero from 0.25 to 0.36 MHz at tt | 1.78 | 2.22 to 2.34 | 1.66 | 58.5 / 43.1 (1) / 56.7 |
+| C1 x 0.5 | 1.24 | 1.60 to 1.66 | 1.56 | 53.8 / 36.1 (1), 53.7 without N = 12 / 49.8 |
+
+(1) At N = 12, with the faulty local Kvco of the ss run.
+
+Only the divider's restart removes enough. The swallow's reset state alone leaves tt and ss over 2 us, while with a
+prescaler reset as well every corner relocks in 1.3 us or less. Moving the zero up by C1 alone does not do: at 0.7 of
+C1 the margin holds but ss stays over 2 us, and at half of C1 ss relocks in time but the margin falls under 55
+degrees at every corner.
 
 ## Failures met
 
@@ -183,6 +245,11 @@ trim sets (21 to 23) all use bit 4, so every loop gets 16 units more than its co
   each pump pulse and moves that cycle's divided edge. The linearity test allows for it.
 - At ff the band chosen for N = 12 misses 600 MHz between the taps. The bench sweeps such a band over the whole
   window before it gives up, so a lock point far from V_mid is still found where one exists.
-- The ring start delay at tt grew from about 1.7 ns to 6.5 ns when the phase buffer gained its AC-coupled input
-  stage, and relock went from 1.30 us (an earlier run, with G = 89) to 1.98 us. The restart error the model takes is
-  uncompensated, so relock now sits at the limit at tt and misses it at ss.
+- Relock was first taken from the ring's start delay as a lagging phase error (1.98 us at tt). The divider's own
+  restart leads by about twice as much and sets the error, so the restart deck replaced it.
+- The first restart decks stepped at a fiftieth of the ring period. At N = 14 (28.6 ps) ngspice stopped with
+  "timestep too small" at a corner of the hold source near 149 ns, also with that corner moved by 0.37 or 1.36 ps.
+  With corner-free sources it stopped at the end of the run instead. At 20 ps, the step of every other oscillator
+  deck, every run passed.
+- The whole detector as the load on div_clk and div_rst took a quarter of the restart runs' CPU time, so its two
+  input cells stand in for it. Six releases from 50 ns took 480 CPU seconds at ff, and five from 40 ns take 390 s.
