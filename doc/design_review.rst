@@ -278,14 +278,20 @@ where reading could not settle a case. The findings continue the numbering as L1
      - high
      - More stage current stopped the ring at ff at the top of the window. A 2.2 um bank unit with Rs about
        11 kOhm and the swing reference of L10 give 594 MHz at the ff floor and 1059 MHz at the ss top with the
-       reworked phase buffer, with at least 25.5 % overlap (eight attempts in ``doc/notes/ring.md``). The 1.15 GHz
-       layout margin is not reached, and band 0 at the ff floor is only 6 MHz under the limit (listed).
+       reworked phase buffer, with at least 25.5 % overlap (eight attempts in ``doc/notes/ring.md``). Counted after
+       the bias settles, that ring still put band 0 at 653 MHz at the ff window middle and stopped in band 0 at ff,
+       -40 C, 1.71 V (stage gain 1.29 to 1.30). Attempt 9 lengthens the pair to L = 0.18 um (less output
+       conductance), narrows the bank switches and scales the tails by 1.05: band 0 at V_mid is 597 MHz at ff,
+       the ff floor 529 MHz, the ss top 1083 MHz. The 1.15 GHz layout margin is still not reached (listed).
      - range_low and range_high on the schematic now, on the extraction later.
    * - L8
      - The Kvco trim reads a secant away from the lock point, so the loop gain can fall to 0.74 of nominal.
      - high
-     - Taps centred on V_mid, half a band step either way; the model carries the secant error (open, listed).
-     - bandwidth_min and phase_margin from the model bench (pending).
+     - Taps centred on V_mid, half a band step either way; the model carries the secant error, the count
+       quantisation and the DAC step. G is chosen over the fits of tt, ss and ff (``model/trim.py``), and band 0
+       at ff now reaches 600 MHz near V_mid (L7).
+     - bandwidth_min, bandwidth_max and phase_margin from the model bench at tt, ss and ff; the least trimmed
+       loop is ss, N = 14, locked 167 mV under V_mid at 0.76 of the secant (development run, 1.96 MHz).
    * - L9
      - The tuning window reaches where cpamp does not follow.
      - medium
@@ -306,8 +312,11 @@ where reading could not settle a case. The findings continue the numbering as L1
    * - L12
      - Relock after standby against the loop zero's slow tail.
      - medium
-     - Restart with the first divided edge on the reference edge, droop within the budget of R8 (open, listed).
-     - relock row of the model bench and the standby bench (pending).
+     - Restart with the first divided edge on the reference edge, droop within the budget of R8. The divider's
+       own restart error, 4 to 15 ns early because the swallow counter resets into count 0 and the prescaler has
+       no reset, now sets the relock (open, listed with a reset design not yet in the schematics).
+     - relock row of the model bench, which measures the divider restart error at each corner (``model::restart``),
+       and the standby bench (pending).
    * - L13
      - At ff, 125 C, 1.71 V the ring stops: vbn sits at 1.55 V, within 0.16 V of the supply, and the replica loop
        has no gain left (replica bench: loop gain under unity at 100 kHz).
