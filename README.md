@@ -33,49 +33,53 @@ reference edge, and loss of lock is the sum of the window differences. See `doc/
 ## Results
 
 Every figure below is from the schematics (no cell is drawn yet) or from the model fitted to them, as the Source
-column says. Unless a note says otherwise, they come from `make check` on a clean clone of commit 1a6f039
-(`signoff run signoff/ankiro.toml`, CI=true, empty HOME). That run's transistor loop bench was still running when
-these notes were written, so the loop rows come from earlier single-bench runs, as note (1) says. Rows of the
-specification that are not met or not built stand in `signoff/pending` with their reasons and best figures.
+column says, and each names its run in the notes under the table. Rows of the specification that are not met or not
+built stand in `signoff/pending` with their reasons and best figures.
 
 | Figure | Limit | tt | ss (125 C, 1.71 V) | ff (-40 C, 1.89 V) | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window floor | at most 600 MHz | 425.2 MHz | 300.0 MHz | 594.0 MHz | tuning bench, schematic |
-| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1322.0 MHz | 1059.4 MHz | 1708.1 MHz | tuning bench, schematic |
-| Least overlap of adjacent bands | at least 20 % | 47.2 % | 28.1 % | 63.0 % | tuning bench, schematic |
-| Kvco from vf at 800 MHz | | 303 MHz/V | 242 MHz/V | 344 MHz/V | tuning bench, schematic |
-| Replica loop phase margin (project row) | at least 60 deg | 99.4 deg | 93.1 deg | 100.1 deg | replica bench, schematic |
-| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.14 MHz (3) | 1.87 MHz | 1.29 MHz (missed) (4) | model bench, model |
-| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.69 MHz (3) | 2.82 MHz | 2.37 MHz (4) | model bench, model |
-| Least phase margin over N = 12 to 16 | at least 55 deg | 62.1 deg (3) | 59.9 deg | 60.3 deg (4) | model bench, model |
-| Cold lock from reset, band search and trim | at most 20 us | 17.4 us (3) | 17.4 us | no lock at N = 12 (4) | model bench, RTL in Icarus against the model |
-| Relock after 100 us of standby | at most 2 us | 1.98 us (3) | 2.56 us (missed) | 1.60 us (4) | model bench, model |
-| Lock wander, last 10 reference cycles, N = 16 | at most 20 ps | 4.14 ps | 12.7 ps | 2.70 ps | loop bench, schematic (1) |
-| Output frequency error, last 10 reference cycles | at most 100 ppm | 13.0 ppm | 66.1 ppm | 13.6 ppm | loop bench, schematic (1) |
-| Supply power at 800 MHz in lock | at most 14 mW | 6.39 mW | 5.93 mW | 7.58 mW | loop bench, schematic (1) |
-| Static phase error (stretch) | at most 100 ps | 17.3 ps | 26.8 ps | 3.3 ps | loop bench, schematic (1) |
-| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 13.37 ps (missed) | | | phases bench, schematic (2) |
-| Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus |
-| Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus |
+| Lowest frequency, band 0 at the window floor | at most 600 MHz | 384.3 MHz | 287.7 MHz | 528.6 MHz | tuning bench, schematic (1) |
+| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1332.2 MHz | 1083.0 MHz | 1675.1 MHz | tuning bench, schematic (1) |
+| Least overlap of adjacent bands | at least 20 % | 46.6 % | 28.3 % | 60.4 % | tuning bench, schematic (1) |
+| Kvco from vf at 800 MHz | | 304 MHz/V | 235 MHz/V | 347 MHz/V | tuning bench, schematic (1) |
+| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.28 MHz | 1.96 MHz | 2.36 MHz | model bench, model (2) |
+| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.61 MHz | 3.09 MHz | 2.59 MHz | model bench, model (2) |
+| Least phase margin over N = 12 to 16 | at least 55 deg | 62.4 deg | 58.7 deg | 62.5 deg | model bench, model (2) |
+| Cold lock from reset, band search and trim | at most 20 us | 18.0 us | 18.9 us | 18.9 us | model bench, RTL in Icarus against the model (2) |
+| Relock after 100 us of standby | at most 2 us | 2.48 us (missed) | 3.04 us (missed) | 1.90 us | model bench, model (2) |
+| Lock wander, last 10 reference cycles, N = 16 | at most 20 ps | 1.63 ps | 1.44 ps | 2.96 ps | loop bench, schematic (3) |
+| Output frequency error, last 10 reference cycles | at most 100 ppm | 9.1 ppm | 8.0 ppm | 16.6 ppm | loop bench, schematic (3) |
+| Supply power at 800 MHz in lock | at most 14 mW | 6.32 mW | 5.73 mW | 7.55 mW | loop bench, schematic (3) |
+| Model against transistors on a 1 ns phase step | at most 20 % | 7.5 % | 9.0 % | 6.4 % | loop bench, schematic and model (3) |
+| Static phase error (stretch) | at most 100 ps | +6.2 ps | +16.1 ps | -6.2 ps | loop bench, schematic (3) |
+| Worst adjacent phase spacing error, 20 samples | at most 12 ps | over 12 ps (missed) | | | phases bench, schematic (4) |
+| Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus (5) |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus (5) |
 
-(1) The whole 3 us transistor loop with the first loop's ring range and the compensated replica loop, before the
-ring's swing reference, bank and V-to-I were reworked. CPU time of the 3 us run: 1150 s at tt, 1247 s at ss and
-3929 s at ff. On the present ring the same bench at tt (`signoff sim signoff/ankiro.toml loop --corner tt` on a
-clean clone of 1a6f039) gave 4.06 ps, 32.5 ppm, 6.53 mW and 4.2 ps of static phase error in 1845 CPU s. The
-clean-clone run itself gave 4.06 ps and 32.5 ppm at tt and 17.2 ps and 102.3 ppm at ss, which misses the frequency
-row because the preset's start error still leaves the filter zero's slow tail in the last 10 cycles. Its ff run had
-not finished when these notes were written.
+The crossings (1.71 V) of the tuning bench in the same run as (1) give 306.7 to 1135.0 MHz with 28.1 % at ss, -40 C
+and, on the tree of commit 18d37f4 with `signoff sim signoff/ankiro.toml tuning --corner ff`, 507.6 to 1505.7 MHz
+with 46.3 % at ff, -40 C and 480.3 to 1399.7 MHz with 41.6 % at ff, 125 C.
 
-(2) One sample of 20 is outside 12 ps. The systematic part, with no mismatch, is 0.87 ps and the random part 4.79 ps
-a spacing against the 2.4 ps that the budget allows, both measured on the ring before its rework
-(`doc/notes/phasebuf.md`).
+(1) tt and ss: `make check` on a clean clone of commit 18d37f4 (CI=true, empty HOME). Its ff run ran past the
+bench's time-out of the time (30 minutes) while the whole sign-off and other runs shared the machine, so the ff
+column comes from `signoff sim signoff/ankiro.toml tuning --corner ff` on the same tree. The time-outs have since
+been raised.
 
-(3) From `signoff sim signoff/ankiro.toml model --corner tt` on the tree of commit 1dc99a6. In the clean-clone run the
-model bench stopped at tt, because the tuning sweep, which counts before the ring's bias has settled, made band 6
-fall with vf and the fit refused it. That count is open as review finding L11.
+(2) The model bench (`signoff sim signoff/ankiro.toml model --corner C`) on the tree of commit 18d37f4 with the trim
+constant G = 79 of the time, which gave 1.77 MHz at ss. G = 86 is the value that `model/trim.py` derives from those
+three runs' fits (`tests/cases/model_fits_*.json`), and the bandwidth, margin and relock figures above are those
+fits evaluated with G = 86 (`model.figures.evaluate`). The cold-lock times are those of the runs with G = 79. Relock
+is set by the divider's restart error after standby (`doc/notes/model.md`, "Divider restart").
 
-(4) The model bench at ff exits after its figures, because the cold-lock case at N = 12 does not lock within 40 us,
-so the clean-clone run records no model figure at ff.
+(3) Development runs of the loop bench (`signoff sim signoff/ankiro.toml loop --corner C`) on the ring before its
+fast-corner band plan (attempt 8 in `doc/notes/ring.md`), with the model-set run length (2346, 2966 and 1949 ns) and
+the model fitted at the same corner (`doc/notes/loop.md`). CPU time of the main run 1543, 1715 and 1651 s.
+
+(4) The clean-clone run of (1) was still running the phases bench when these notes were written: at least one of its
+samples gave 12.79 ps. The systematic part, with no mismatch, was 0.87 ps and the random part 4.79 ps a spacing
+against the 2.4 ps that the budget allows, measured on the ring before its rework (`doc/notes/phasebuf.md`).
+
+(5) `signoff sim signoff/ankiro.toml logic` on the working tree of commit 18d37f4 with G = 86.
 
 The first transistor loop did not hold lock at tt because the ring's replica bias amplifier oscillated: its Miller
 capacitor ran straight to vbn, so its right-half-plane zero sat near its unity-gain frequency, and the ring period
