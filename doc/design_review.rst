@@ -97,7 +97,8 @@ Findings on the plan
      - medium
      - Record the loop bench CPU time at every corner and move to the two-run form where it passes 20 minutes.
      - The loop bench prints ``loop_cpu_s`` and ``preset_cpu_s``. The whole transistor run took 2330 to 3239 s at tt
-       and 2115 to 3008 s at ss (``doc/notes/loop.md`` and the README), so the two-run form is due (pending).
+       and 2115 to 3008 s at ss. With the preset and run length of L4 the main run takes 1543 to 1715 CPU s at
+       every corner (``doc/notes/loop.md``), so the bench keeps one form.
 
 Cases from the second reading
 -----------------------------
@@ -258,8 +259,11 @@ where reading could not settle a case. The findings continue the numbering as L1
    * - L4
      - 3 us of the whole loop takes 39 to 54 CPU minutes, and a 20 mV preset error leaves a slow tail of R x C1.
      - medium
-     - Preset vf within a few mV, length from the model, two-run form where still over 30 minutes (open, listed).
-     - CPU time printed by the loop bench at every corner.
+     - Preset vf within a few mV (a start run counts the ring in the loop's own deck and corrects the cubic's
+       estimate: 0.05 to 1.5 mV from the locked vf in development runs), and the run lasts as long as the model
+       fitted at that corner needs to settle the same start within 5 ps, plus the 10 cycles. The main run then took
+       1543, 1715 and 1651 CPU s at tt, ss and ff (``doc/notes/loop.md``), under 30 minutes, so one form serves.
+     - CPU time printed by the loop bench at every corner (loop_cpu_s, preset_cpu_s, model_cpu_s).
    * - L5
      - With ring_en high at power-up the ring does not start.
      - medium
@@ -307,8 +311,10 @@ where reading could not settle a case. The findings continue the numbering as L1
      - Bench code that can report a wrong figure: frequency error over unaligned windows, unsigned static phase
        error, the tuning count before the bias has settled, unchecked measures in block decks.
      - medium
-     - Count over whole reference periods, keep the sign, count after settling, check every measure (open, listed).
-     - Measurement tests in ``tests/measure.test`` for each new measurement.
+     - Frequency error over whole reference periods between divided edges, the static phase error with its sign,
+       tuning counts from 100 ns after ring_en with two counts of the first band that must agree, an edge-count and
+       period-spread check on every count, and the local Kvco from a cubic through five points.
+     - Measurement tests in ``tests/measure.test`` for each new measurement (99 cases).
    * - L12
      - Relock after standby against the loop zero's slow tail.
      - medium
