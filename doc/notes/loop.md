@@ -111,6 +111,7 @@ phase buffer were being reworked between these runs, so the band and the gain di
 | loop (2) | tt | 11, 1.2221 V | 296.8 | 2346 | 1.63 | -9.1 | +6.2 | 6.32 | 7.5 | 0.05 |
 | loop (2) | ss | 14, 0.9709 V | 194.5 | 2966 | 1.44 | -8.0 | +16.1 | 5.73 | 9.0 | 1.54 |
 | loop (2) | ff | 5, 1.3275 V | 342.8 | 1949 | 2.96 | -16.6 | -6.2 | 7.55 | 6.4 | 0.03 |
+| loop (3) | ss | 13, 1.1277 V | 234.8 | 2826 | 1.30 | -7.4 | +2.8 | 5.89 | 8.0 | 0.39 |
 
 Limits (the specification's): wander at most 20 ps, frequency error at most 100 ppm, power at most 14 mW (tt),
 step error at most 20 %, static phase error at most 100 ps (stretch). The frequency error and the static phase error
@@ -124,6 +125,10 @@ which moved the band for 800 MHz.
 had the filter cell's C2, no ring lag and no divider delay, started from the preset's vf against the locked vf,
 and whose tuning counts were 16 ns long after a 4 ns guard. loop-long has no figures at ff: that run ended before
 its main run finished and was not repeated.
+
+(3) The bench as described above, on the ring after its band plan for the fast corner (ring notes, "Band plan at
+the fast corner"). Its model had 1.450 pF on vf, a ring lag of 13.54 ns and a divider delay of 0.89 ns. Every other
+loop run here used the ring before that change.
 
 CPU seconds of each run, with the CPU time of the main run for each simulated ns. Other jobs shared the machine's
 eight cores with every run, which moves these figures by up to about a third.
@@ -140,11 +145,12 @@ eight cores with every run, which moves these figures by up to about a third.
 | loop (2) | tt | 1543 | 442 | 85 | 2070 | 0.66 |
 | loop (2) | ss | 1715 | 342 | 74 | 2130 | 0.58 |
 | loop (2) | ff | 1651 | 570 | 123 | 2344 | 0.85 |
+| loop (3) | ss | 2085 | 525 | 94 | 2705 | 0.74 |
 
 Every main run is under the 30 CPU minutes a corner beyond which the specification asks for the two-run form, so
 the bench has one form at every corner. The whole bench is not: the tuning and start runs add five to ten minutes
-and the model's block runs one to two, which leaves the longest whole bench, 2344 s at ff, at about half the 75
-minutes of its entry in `signoff/ankiro.toml`. The first whole-loop runs of 3 us with a 25 ps step took 1150 s at tt and 1247 s at ss, and more than 3240 s at ff
+and the model's block runs one to two, which leaves the longest whole bench, 2705 s at ss (loop (3)), at 60 % of
+the 75 minutes of its entry in `signoff/ankiro.toml`. The first whole-loop runs of 3 us with a 25 ps step took 1150 s at tt and 1247 s at ss, and more than 3240 s at ff
 without finishing (below).
 
 The tuning bench, `signoff sim signoff/ankiro.toml tuning --corner C`, runs the corner and its two crossings at
@@ -191,8 +197,9 @@ three causes.
 - vc followed vf through the attenuator's pole as the model has it, but phase 0 lagged vc by some 10 ns more. 8 ns
   after the pulse vc had moved by 5.4 mV and phase 0 by 0.4 MHz, a fifth of what the ring's gain from vc gives.
 - The model was started 375 ppm fast, from the preset's vf against the locked vf, while phase 0 ran within 1 ppm of
-  800 MHz before the step. At ss the loop settles 1.54 mV below the preset because the ring keeps drifting for
-  microseconds (see "Clean counts in the tuning runs") and the loop follows it with vf.
+  800 MHz before the step. At ss the loop settles 1.54 mV below the preset because the ring's frequency at a given
+  vf still drifts over the microseconds of the run, as the tail in "Clean counts in the tuning runs" does at ff,
+  and the loop follows it with vf.
 
 Block runs at the corner now measure what the model lacked, and the loop bench gives it to the model with the
 frequency of phase 0 counted before the step as the start. The runs are in `bench/lib/model.tcl`.
@@ -203,18 +210,18 @@ frequency of phase 0 counted before the step as the start. The runs are in `benc
 | Lag from vc to the frequency of phase 0 (`model::ring_lag`, `measure::lag_fit`) | the oscillator path in the loop's band at the loop's vf, vf stepped up 20 mV at 130 ns, every edge of phase 0 in the next 100 ns fitted by vc through a first-order lag | 8.83 ns, 587 MHz/V from vc | 13.12 ns, 364 MHz/V from vc | 5.89 ns, 676 MHz/V from vc |
 | Delay from phase 0 to the divided clock (`measure::clocked_delay`) | the same run, through the prescaler and the swallow counter at N = 16 | 0.66 ns | 0.89 ns | 0.52 ns |
 
-Figures from the loop bench runs loop (2) below (schematic). The lag is set by the V-to-I, the mirror and its 1.9 pF
-on vbp, the replica loop and the phase buffer together, and the fit leaves 1.0 ps rms at ss against a departure
-of several hundred ps. `model/transient.py` carries the lag as a fourth state after the Cp2 pole and the divider's
+Figures from the loop bench runs loop (2) above (schematic). The lag is set by the V-to-I, the mirror and its 1.9 pF
+on vbp, the replica loop and the phase buffer together, and the fit left 1.0 ps rms against a departure of about
+500 ps in a development block run at ss. `model/transient.py` carries the lag as a fourth state after the Cp2 pole and the divider's
 delay as a delay of each divided edge. The model bench's fit file can hold the three as `c_vf_f`, `ring_lag_s` and
 `divider_delay_s` (`model/fits.py`), and `model/trajectory.py` uses them where they are given. The model bench does
 not write them, so its figures are unchanged.
 
 The model alone, run with these values on the transistors' phase errors of the ss run marked loop (development
 reading, no fit to that run), gave 20.5 % with the start counted before the step, 14.8 % with the capacitance on vf,
-9.1 % with the lag as well and 9.0 % with the divider's delay, and on the tt run 7.6 % with all of them against
-18.9 %. The loop bench with them gives 7.5 % at tt, 9.0 % at ss and 6.4 % at ff (loop (2), schematic), the largest
-difference now 80 to 160 ns after the step.
+9.1 % with the lag as well and 9.0 % with the divider's delay, and on the tt run marked loop 7.6 % with all of them
+against 18.9 %. The loop bench with them gives 7.5 % at tt, 9.0 % at ss and 6.4 % at ff (loop (2), schematic), and 8.0 % at ss
+on the later ring (loop (3), schematic), the largest difference now 80 to 160 ns after the step.
 
 One more block run was tried and left out. It measured the charge that the detector and pump put into vf, held by a
 source, in cycles with the reference and divider edges together and 1 ns apart (development run at ss). With the
