@@ -61,10 +61,30 @@ puts "phases at [dict get $corner name]: [dict get $corner process], $vdd V, [di
 # BAND AND CONTROL FOR 800 MHZ
 set window [oscillator::window]
 lassign $window floor ceiling
-set search [count_bands search {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} [list [expr {($floor + $ceiling) / 2}]]]
-set distances {}
-dict for {band curve} [dict get $search curves] {
-    lappend distances $band [expr {abs([lindex $curve 1] - $target)}]
+# Binary over the four bits at the window middle, then the band above, keeping the nearer, as the control logic
+# does. The frequency rises with the band code.
+set middle [expr {($floor + $ceiling) / 2}]
+set counted [dict create]
+set cpu 0.0
+proc count_band {band} {
+    global counted middle cpu
+    if {![dict exists $counted $band]} {
+        set search [count_bands search$band [list $band] [list $middle]]
+        dict set counted $band [lindex [dict get [dict get $search curves] $band] 1]
+        set cpu [expr {$cpu + [dict get $search cpu_seconds]}]
+    }
+    return [dict get $counted $band]
+}
+set band 0
+foreach bit {3 2 1 0} {
+    set trial [expr {$band | (1 << $bit)}]
+    if {[count_band $trial] <= $target} {
+        set band $trial
+    }
+}
+set distances [list $band [expr {abs([count_band $band] - $target)}]]
+if {$band < 15} {
+    lappend distances [expr {$band + 1}] [expr {abs([count_band [expr {$band + 1}]] - $target)}]
 }
 set band [lindex [measure::pick_worst $distances min] 0]
 set fine [count_bands fine [list $band] [oscillator::points $window 5]]
@@ -75,7 +95,8 @@ foreach {volts0 hertz0} [lrange $curve 0 end-2] {volts1 hertz1} [lrange $curve 2
         set slope [expr {($volts1 - $volts0) / ($hertz1 - $hertz0)}]
     }
 }
-set cpu [expr {[dict get $search cpu_seconds] + [dict get $fine cpu_seconds]}]
+set cpu [expr {$cpu + [dict get $fine cpu_seconds]}]
+puts [format "bands counted at %.4f V: %s" $middle [lsort -integer [dict keys $counted]]]
 puts [format "band %d, window %.4f to %.4f V, vf %.4f V from the band search" $band $floor $ceiling $vf]
 
 # MAIN RUN
