@@ -162,7 +162,9 @@ at the mean crossings (previous buffer, see the failures below) the ring's spaci
 Each sample takes 129 to 241 CPU seconds. These runs used the ring schematic as last committed before them,
 and a change of the ring needs them run again. The bench finds the band with its own short runs from standby, because
 oscillator::sweep, which steps one run through all sixteen bands, stopped one mismatch sample on its clean-count check
-when the ring came back from band 15 to band 0.
+when the ring came back from band 15 to band 0. The search is binary over the four bits at the window middle, then
+the band above, keeping the nearer, as the control logic does. It counts four to six bands where it counted sixteen,
+and a sample at tt with no mismatch took 125 CPU seconds in all (signoff sim, phases at tt, --samples 0, schematic).
 
 ## Failures met
 
