@@ -1,6 +1,6 @@
 # Phase-domain model of the loop, fitted to block runs at the corner: Kvco, pump, filter, attenuator, detector,
-# standby leakage, ring start and divider restart, then loop bandwidth, phase margin and relock from model/figures.py,
-# and cold lock from the RTL in Icarus around a plant made from the same fits.
+# standby leakage, ring start, divider restart, load on vf, ring lag and divider delay, then loop bandwidth, phase
+# margin and relock from model/figures.py, and cold lock from the RTL in Icarus around a plant made from the same fits.
 
 source [file join [file dirname [info script]] lib model.tcl]
 
@@ -110,6 +110,19 @@ foreach n $ratios {
 }
 set restart [model::restart $points 40e-9]
 
+# LOOP DYNAMICS AT THE LOCK POINT OF N = 16
+# The capacitance on vf with every cell attached, the ring's lag from vc and the divider's delay, as the loop bench
+# fits them. One point serves every N: at the other lock points the lag is at most 5 % longer, which costs under
+# 0.5 degrees of margin, and the load on vf and the divider's delay move by under 1 %. Code 16 lies among the codes
+# that the trim picks, and the load does not see the code.
+lassign [lsearch -index 0 -inline $points 16] - lag_band lag_volts
+set load [model::vf_load $lag_volts 16]
+set ring [model::ring_lag $lag_band $lag_volts 16]
+set divider_delay [expr {[dict get $ring prescaler_delay_s] + [dict get $ring swallow_delay_s]}]
+puts [format "loop dynamics at N = 16, band %d, vf %.4f V: %.3f pF on vf, ring lag %.2f ns (gain from vc %.1f MHz/V),\
+    divider delay %.3f ns" $lag_band $lag_volts [expr {[dict get $load c_vf_f] * 1e12}] \
+    [expr {[dict get $ring lag_s] * 1e9}] [expr {[dict get $ring gain_hz_per_v] / 1e6}] [expr {$divider_delay * 1e9}]]
+
 # FIT FILE
 set pump_up {}
 set pump_down {}
@@ -157,6 +170,9 @@ set record [list \
     r_ohm [model::json_number [dict get $filter r_ohm]] \
     c1_f [model::json_number [dict get $filter c1_f]] \
     c2_f [model::json_number [dict get $filter c2_f]] \
+    c_vf_f [model::json_number [dict get $load c_vf_f]] \
+    ring_lag_s [model::json_number [dict get $ring lag_s]] \
+    divider_delay_s [model::json_number $divider_delay] \
     atten_gain [model::json_number [dict get $atten atten_gain]] \
     pole_hz [model::json_number [dict get $atten pole_hz]] \
     reset_pulse_s [model::json_number [expr {([dict get $pfd up_width] + [dict get $pfd dn_width]) / 2}]] \
@@ -173,7 +189,7 @@ puts $stream [model::json_object $record]
 close $stream
 
 # MODEL
-foreach run [list $search $sweep $extension $pump $filter $atten $pfd $leakage $restart $taps] {
+foreach run [list $search $sweep $extension $pump $filter $atten $pfd $leakage $restart $taps $load $ring] {
     set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
 }
 cd $spice::root

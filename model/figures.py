@@ -22,8 +22,8 @@ def worst(cases, key, sense):
 
 
 def droop(fits):
-    """Fall of vf over the standby time, C1 and C2 sharing the leakage."""
-    return fits.leakage * STANDBY / (fits.c1 + fits.c2)
+    """Fall of vf over the standby time, C1 and the rest of the vf node sharing the leakage."""
+    return fits.leakage * STANDBY / (fits.c1 + fits.loop_c2)
 
 
 def relock_cases(fits, trimmed):
@@ -81,6 +81,10 @@ def summary(cases):
 def evaluate(fits, gain=TRIM_GAIN):
     """Figures of the model at one corner, in the order the bench prints them, and notes for the log. Where some N
     has no lock point, the worst over every N is unknown, so bandwidth, margin and relock are left out."""
+    missing = [name for name, value in (("capacitance on vf", fits.vf_capacitance), ("ring lag", fits.ring_lag),
+                                        ("divider delay", fits.divider_delay)) if value is None]
+    if missing:
+        raise FitError(f"the fit file gives no {', '.join(missing)}, so the loop would not be the circuit's")
     unlocked = {n: reason for n in DIVIDE_RATIOS if (reason := lock_failure(fits, n)) is not None}
     trimmed = [case for n in DIVIDE_RATIOS if n not in unlocked for case in trims(fits, n, gain)]
     nominal = {case.n: case for case in trimmed if case.reading == "nominal"}
@@ -127,6 +131,9 @@ def evaluate(fits, gain=TRIM_GAIN):
         "r_kohm": fits.r / 1e3,
         "c1_pf": fits.c1 * 1e12,
         "c2_pf": fits.c2 * 1e12,
+        "c_vf_pf": fits.vf_capacitance * 1e12,
+        "ring_lag_ns": fits.ring_lag * 1e9,
+        "divider_delay_ns": fits.divider_delay * 1e9,
         "atten_gain": fits.atten_gain,
         "pole_mhz": fits.pole / 1e6,
         "reset_pulse_ps": fits.reset_pulse * 1e12,
@@ -147,7 +154,7 @@ def evaluate(fits, gain=TRIM_GAIN):
     })
     if fits.leakage_hot is not None:
         figures["leakage_hot_na"] = fits.leakage_hot * 1e9
-        figures["droop_hot_mv"] = fits.leakage_hot * STANDBY / (fits.c1 + fits.c2) * 1e3
+        figures["droop_hot_mv"] = fits.leakage_hot * STANDBY / (fits.c1 + fits.loop_c2) * 1e3
     for n in DIVIDE_RATIOS:
         if n in nominal:
             figures[f"band_n{n}"] = nominal[n].band

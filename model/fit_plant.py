@@ -309,7 +309,7 @@ def corner_plant(fits):
         "band_step_v": band_step_v(curves, fits.v_mid),
         "r_ohm": fits.r,
         "c1_f": fits.c1,
-        "c2_f": fits.c2,
+        "c2_f": fits.loop_c2,
         "attenuation": 1 / fits.atten_gain,
         "pole_hz": fits.pole,
         "calforce_output_ohm": CALFORCE_OUTPUT_OHM,

@@ -147,6 +147,11 @@ class Fits:
     ring_lag: float = None          # s, first-order lag from vc to the frequency of phase 0
     divider_delay: float = None     # s from a phase 0 edge to the divided edge that it makes
 
+    @property
+    def loop_c2(self):
+        """Capacitance on vf beside C1's branch: the whole node where it was measured, else the filter cell's C2."""
+        return self.c2 if self.vf_capacitance is None else self.vf_capacitance
+
 
 def pump_from(record):
     where = "pump"

@@ -19,6 +19,12 @@ class Loop:
     c2: float = 0.9e-12    # F
     f_pole2: float = 25e6  # Hz, Cp2 with the divider resistance at vc
     f_reference: float = F_REFERENCE
+    lag: float = 0.0       # s, first-order lag from vc to the ring's frequency
+    delay: float = 0.0     # s, from a ring edge to the divided edge that it makes
+
+    def __post_init__(self):
+        if self.lag < 0 or self.delay < 0:
+            raise ValueError(f"the ring's lag {self.lag} s and the divider's delay {self.delay} s must not be negative")
 
     def filter_impedance(self, s):
         c_total = self.c1 + self.c2
@@ -26,13 +32,15 @@ class Loop:
         return (1 + s * self.r * self.c1) / (s * c_total * (1 + s * series))
 
     def open_loop(self, f):
-        """Loop gain from reference phase around to itself, with the half-period sampling delay."""
+        """Loop gain from reference phase around to itself, with the half-period sampling delay, the ring's lag and
+        the divider's delay."""
         s = 2j * np.pi * np.asarray(f, dtype=float)
         pump = self.icp / (2 * np.pi)
-        oscillator = 2 * np.pi * self.kvco / s
+        oscillator = 2 * np.pi * self.kvco / (s * (1 + s * self.lag))
         pole2 = 1 / (1 + s / (2 * np.pi * self.f_pole2))
         sampling = np.exp(-s / (2 * self.f_reference))
-        return pump * self.filter_impedance(s) * pole2 * oscillator * sampling / self.n
+        divider = np.exp(-s * self.delay)
+        return pump * self.filter_impedance(s) * pole2 * oscillator * sampling * divider / self.n
 
     def closed_loop(self, f):
         """Output phase over N against reference phase."""

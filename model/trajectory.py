@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 import sys
 
 from model.fits import FitError, load
@@ -19,12 +18,8 @@ def fitted_trajectory(fits, n, phase_error, frequency_error, duration, reading="
     if reading not in cases:
         raise ValueError(f"reading is one of {sorted(cases)}, not {reading}")
     case = cases[reading]
-    loop = case.loop
-    if fits.vf_capacitance is not None:
-        loop = dataclasses.replace(loop, c2=fits.vf_capacitance)
-    return phase_error_trajectory(loop, phase_error, frequency_error, duration,
-                                  fits.pump.up(case.code), fits.pump.down(case.code), fits.reset_pulse,
-                                  lag=fits.ring_lag or 0.0, delay=fits.divider_delay or 0.0)
+    return phase_error_trajectory(case.loop, phase_error, frequency_error, duration,
+                                  fits.pump.up(case.code), fits.pump.down(case.code), fits.reset_pulse)
 
 
 def main(argv=None):

@@ -11,7 +11,9 @@ class Filter:
     divided phase in cycles against the reference, which moves at Kvco x vp / N. With a lag (s), a fourth state
     follows vp through that first-order lag, as the ring's frequency follows vc, and moves the phase in its place."""
 
-    def __init__(self, loop, lag=0.0):
+    def __init__(self, loop, lag=None):
+        if lag is None:
+            lag = loop.lag
         if lag < 0:
             raise ValueError(f"the ring's lag is {lag} s, not zero or more")
         rc1 = loop.r * loop.c1
@@ -75,13 +77,16 @@ class Detector:
 
 
 def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None, down=None, reset_pulse=0.0,
-                           lag=0.0, delay=0.0):
+                           lag=None, delay=None):
     """Phase error of the fitted loop after a start with the divider phase_error (s) late and the output
     frequency_error (a fraction, positive fast) off, the filter's capacitors all holding the voltage of that error.
 
     lag (s) is the ring's first-order lag from vc to its frequency and delay (s) the time from the ring's edge to the
-    divided edge that it makes. The reference edge at t = 0 is the first one that the cleared detector sees. Returns the times of the divided edges and, for each, its time less that of the
+    divided edge that it makes, the loop's own where not given. The reference edge at t = 0 is the first one that
+    the cleared detector sees. Returns the times of the divided edges and, for each, its time less that of the
     nearest reference edge (positive where the divider lags), as the loop bench measures the transistor loop."""
+    if delay is None:
+        delay = loop.delay
     if delay < 0:
         raise ValueError(f"the divider's delay is {delay} s, not zero or more")
     period = 1 / loop.f_reference

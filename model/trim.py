@@ -11,11 +11,11 @@ LARGEST_CODE = 63
 # The control logic sets (8 + code) x delta = G x N, where delta is the meas_clk count at V_hi less that at V_lo.
 # G comes from centre_trim_gain() on the model bench's fits at tt, ss and ff (tests/cases/model_fits_*.json, made by
 # make cases): the whole G that leaves the most margin to both bandwidth limits over the three corners, every N and
-# the count readings either way. With those fits G = 86 gives 1.96 to 3.09 MHz, the least at ss N = 14 (locked 167 mV
-# under V_mid, where the local Kvco is 0.76 of the secant) and the greatest at ss N = 15. The RTL's TRIM_GAIN default
-# and the logic bench's plant (make plant) carry the same value, and both plants take the taps as calforce's own
-# step, centred on V_mid.
-TRIM_GAIN = 86
+# the count readings either way. The loops hold the whole vf node's capacitance, the ring's lag and the divider's
+# delay. With those fits G = 79 gives 2.02 to 2.97 MHz, the least at ss N = 14 (locked 167 mV under V_mid, where the
+# local Kvco is 0.76 of the secant) and the greatest at ss N = 15. The RTL's TRIM_GAIN default and the logic bench's
+# plant (make plant) carry the same value, and both plants take the taps as calforce's own step, centred on V_mid.
+TRIM_GAIN = 79
 
 
 def search_band(search, target):
@@ -78,8 +78,10 @@ def locked_point(fits, n):
 
 
 def loop_at(fits, n, kvco, icp):
-    return Loop(kvco=kvco, icp=icp, n=n, r=fits.r, c1=fits.c1, c2=fits.c2, f_pole2=fits.pole,
-                f_reference=fits.f_reference)
+    """The loop at N with the fitted filter, Cp2 pole and pump. Where the fits hold them, the capacitance on vf with
+    every cell attached takes the place of the filter cell's C2, and the ring's lag and the divider's delay act."""
+    return Loop(kvco=kvco, icp=icp, n=n, r=fits.r, c1=fits.c1, c2=fits.loop_c2, f_pole2=fits.pole,
+                f_reference=fits.f_reference, lag=fits.ring_lag or 0.0, delay=fits.divider_delay or 0.0)
 
 
 def trims(fits, n, gain=TRIM_GAIN):

@@ -1,4 +1,6 @@
+import cmath
 import dataclasses
+import math
 
 import pytest
 
@@ -57,3 +59,31 @@ def test_gain_out_of_dac_range_fails():
 def test_unstable_loop_has_no_bandwidth():
     with pytest.raises(ValueError):
         Loop(kvco=200e6, icp=2e-3, n=16).bandwidth()
+
+
+def test_lag_and_delay_enter_the_loop_gain_as_their_equations():
+    plain = plan_loop()
+    slowed = dataclasses.replace(plain, lag=10e-9, delay=2e-9)
+    f = 1.5e6
+    ratio = slowed.open_loop(f) / plain.open_loop(f)
+    w = 2 * math.pi * f
+    assert abs(ratio) == pytest.approx(1 / math.hypot(1, w * 10e-9), rel=1e-9)
+    assert math.degrees(cmath.phase(ratio)) == pytest.approx(
+        -math.degrees(math.atan(w * 10e-9)) - 360 * f * 2e-9, abs=1e-6)
+
+
+def test_lag_costs_margin_as_its_phase_at_crossover():
+    plain = plan_loop()
+    lagged = dataclasses.replace(plain, lag=8.8e-9)
+    # 8.8 ns at about 1.47 MHz is 4.6 degrees; the crossover moves a little as well
+    assert plain.phase_margin() - lagged.phase_margin() == pytest.approx(4.6, abs=0.5)
+    assert lagged.bandwidth() > plain.bandwidth()
+    delayed = dataclasses.replace(plain, delay=1e-9)
+    assert plain.phase_margin() - delayed.phase_margin() == pytest.approx(0.53, abs=0.05)
+
+
+def test_negative_lag_or_delay_is_refused():
+    with pytest.raises(ValueError, match="lag"):
+        Loop(kvco=200e6, icp=38e-6, n=16, lag=-1e-9)
+    with pytest.raises(ValueError, match="delay"):
+        Loop(kvco=200e6, icp=38e-6, n=16, delay=-1e-9)

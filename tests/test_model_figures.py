@@ -11,13 +11,15 @@ from model.loop import Loop
 from synthetic_fits import changed, record, write
 
 WAKE = 120e-9
+DYNAMICS = {"c_vf_f": 1.3e-12, "ring_lag_s": 8e-9, "divider_delay_s": 0.7e-9}
 
 
 def restarted(errors=(-1.5e-9,), wake=WAKE, base=None):
-    """The synthetic record with the same restart errors at every N and a wake time."""
+    """The synthetic record with the same restart errors at every N, a wake time and the loop's dynamics."""
     fits_record = record() if base is None else base
     fits_record["restart_error_s"] = {str(n): list(errors) for n in range(12, 17)}
     fits_record["wake_s"] = wake
+    fits_record.update(DYNAMICS)
     return fits_record
 
 
@@ -66,7 +68,8 @@ def test_synthetic_corner_figures():
     assert figures["band_n14"] == 8
     assert figures["kvco_800_mhz_per_v"] == pytest.approx(250, rel=1e-6)
     assert 1.8 < figures["bw_min_mhz"] < figures["bw_max_mhz"] < 3.3
-    assert figures["pm_min_deg"] > 55
+    # the 8 ns ring lag and 1.3 pF on vf take the synthetic loop under 55 degrees at this G
+    assert figures["pm_min_deg"] == pytest.approx(53.5, abs=0.3)
     assert 0.5 < figures["relock_us"] < 2
     assert figures["cal_fail_cases"] == 0
 
@@ -139,7 +142,7 @@ def test_a_chosen_band_without_a_curve_fails(tmp_path, capsys):
 
 
 def test_missing_restart_errors_fail(tmp_path, capsys):
-    assert main([str(write(tmp_path / "model_fits.json", record()))]) == 1
+    assert main([str(write(tmp_path / "model_fits.json", {**record(), **DYNAMICS}))]) == 1
     captured = capsys.readouterr()
     assert "no restart errors" in captured.err
     assert " = " not in captured.out
@@ -195,3 +198,47 @@ def test_extremes_over_every_n_and_reading():
     # the count readings spread the loop: the least difference gives the highest code and the widest loop
     assert {case.reading for case in cases if case.loop.bandwidth() / 1e6 == pytest.approx(max(bandwidths))} \
         == {"least"}
+
+
+@pytest.mark.parametrize("key, name", [
+    ("c_vf_f", "capacitance on vf"), ("ring_lag_s", "ring lag"), ("divider_delay_s", "divider delay")])
+def test_missing_dynamics_fail(tmp_path, capsys, key, name):
+    assert main([str(write(tmp_path / "model_fits.json", changed(restarted(), lambda r: r.pop(key))))]) == 1
+    captured = capsys.readouterr()
+    assert f"no {name}" in captured.err
+    assert " = " not in captured.out
+
+
+def test_figures_take_the_loop_with_its_dynamics():
+    fits = from_record(restarted())
+    figures, _ = evaluate(fits, gain=90)
+    assert (figures["c_vf_pf"], figures["ring_lag_ns"], figures["divider_delay_ns"]) == pytest.approx((1.3, 8, 0.7))
+    for case in trims(fits, 16, gain=90):
+        assert (case.loop.c2, case.loop.lag, case.loop.delay) == (1.3e-12, 8e-9, 0.7e-9)
+
+    # each of the three alone lowers the least margin of the synthetic corner
+    def margin(**dynamics):
+        return evaluate(from_record({**restarted(), **DYNAMICS, **dynamics}), gain=90)[0]["pm_min_deg"]
+
+    plain = margin(c_vf_f=0.9e-12, ring_lag_s=0.0, divider_delay_s=0.0)
+    assert margin(ring_lag_s=0.0, divider_delay_s=0.0) < plain - 2
+    assert margin(c_vf_f=0.9e-12, divider_delay_s=0.0) < plain - 3
+    assert margin(c_vf_f=0.9e-12, ring_lag_s=0.0) < plain - 0.2
+    assert figures["pm_min_deg"] < plain - 6
+
+
+def test_droop_shared_with_the_whole_vf_node():
+    # 2 nA for 100 us on 32 pF and 1.3 pF
+    assert droop(from_record(restarted())) == pytest.approx(6.006e-3, rel=1e-3)
+
+
+def test_relock_runs_the_lagged_loop():
+    fits = from_record(restarted(errors=(-10e-9,)))
+    case = next(case for case in trims(fits, 16, gain=90) if case.reading == "nominal")
+    up, down = fits.pump.up(case.code), fits.pump.down(case.code)
+    rows = [row for row in relock_cases(fits, [case]) if row[2] > 0]
+    expected = relock_time(case.loop, -10e-9, rows[0][2], 50e-12, up, down, fits.reset_pulse)
+    assert rows[0][0] == pytest.approx(WAKE + expected, abs=1e-12)
+    prompt = Loop(**{**case.loop.__dict__, "lag": 0.0, "delay": 0.0})
+    assert expected != pytest.approx(relock_time(prompt, -10e-9, rows[0][2], 50e-12, up, down, fits.reset_pulse),
+                                     abs=5e-9)

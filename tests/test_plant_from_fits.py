@@ -111,3 +111,8 @@ def test_logic_plant_takes_the_calforce_step():
     plant = json.loads((CASES / "plant_tt.json").read_text())
     assert plant["v_hi_v"] - plant["v_lo_v"] == pytest.approx(fits.v_hi - fits.v_lo, abs=2e-4)
     assert (plant["v_hi_v"] + plant["v_lo_v"]) / 2 == pytest.approx(plant["v_mid_v"], abs=1e-4)
+
+
+def test_plant_takes_the_whole_vf_node():
+    assert fit_plant.corner_plant(from_record(record()))["c2_f"] == pytest.approx(0.9e-12)
+    assert fit_plant.corner_plant(from_record({**record(), "c_vf_f": 1.3e-12}))["c2_f"] == pytest.approx(1.3e-12)

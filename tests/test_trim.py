@@ -130,3 +130,11 @@ def test_centred_gain_of_one_synthetic_corner_centres_its_loops():
 def test_centred_gain_needs_fits():
     with pytest.raises(FitError, match="no corner fits"):
         centre_trim_gain([])
+
+
+def test_trimmed_loop_takes_the_vf_node_and_the_ring_dynamics():
+    dynamics = {"c_vf_f": 1.3e-12, "ring_lag_s": 8e-9, "divider_delay_s": 0.7e-9}
+    for case in trims(from_record({**record(), **dynamics}), 16, gain=90):
+        assert (case.loop.c2, case.loop.lag, case.loop.delay) == (1.3e-12, 8e-9, 0.7e-9)
+    for case in trims(from_record(record()), 16, gain=90):
+        assert (case.loop.c2, case.loop.lag, case.loop.delay) == (0.9e-12, 0.0, 0.0)

@@ -214,8 +214,9 @@ Figures from the loop bench runs loop (2) above (schematic). The lag is set by t
 on vbp, the replica loop and the phase buffer together, and the fit left 1.0 ps rms against a departure of about
 500 ps in a development block run at ss. `model/transient.py` carries the lag as a fourth state after the Cp2 pole and the divider's
 delay as a delay of each divided edge. The model bench's fit file can hold the three as `c_vf_f`, `ring_lag_s` and
-`divider_delay_s` (`model/fits.py`), and `model/trajectory.py` uses them where they are given. The model bench does
-not write them, so its figures are unchanged.
+`divider_delay_s` (`model/fits.py`), and `model/trajectory.py` uses them where they are given. The model bench now
+measures the three at the corner and carries them into its bandwidth, margin and relock (model notes, "Loop
+dynamics").
 
 The model alone, run with these values on the transistors' phase errors of the ss run marked loop (development
 reading, no fit to that run), gave 20.5 % with the start counted before the step, 14.8 % with the capacitance on vf,

@@ -17,16 +17,20 @@ case that fails one of its own checks leaves out `cold_lock_us`.
 
 The loop gain from reference phase around to itself is the one the loop was sized with (`model/loop.py`):
 
-    G(s) = Icp / (2 pi) * Z(s) * 1 / (1 + s / wp) * 2 pi Kvco / s * exp(-s / (2 f_ref)) / N
+    G(s) = Icp / (2 pi) * Z(s) * 1 / (1 + s / wp) * 2 pi Kvco / (s (1 + s tau)) * exp(-s / (2 f_ref)) * exp(-s T) / N
     Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
 
 Kvco is the local slope seen from vf at the locked vf, so it holds the attenuator's DC gain, and wp is the Cp2 pole
-normalised to unity gain. The exponential is the half-period sampling delay. Bandwidth is the -3 dB frequency of
-G / (1 + G) and phase margin is taken where |G| = 1.
+normalised to unity gain. C2 is the capacitance of the whole vf node with every cell attached, not the filter cell's
+own C2. tau is the ring's first-order lag from vc to its frequency and T the delay from a phase 0 edge to the divided
+edge that it makes. The first exponential is the half-period sampling delay. Bandwidth is the -3 dB frequency of
+G / (1 + G) and phase margin is taken where |G| = 1. These are the loop bench's fits (`loop::model_fits`), so the
+model bench and the loop bench now judge the same loop.
 
 Relock and the trajectory for comparison with the transistor loop come from a time-domain model
-(`model/transient.py`). Its states are the voltages on C1 and C2, the Cp2 pole's output and the divided phase, which
-moves at Kvco x vp / N against the reference. Between detector events the pump current is constant, so the filter is
+(`model/transient.py`). Its states are the voltages on C1 and C2, the Cp2 pole's output, the ring's lagged control
+and the divided phase, which moves at Kvco x vr / N against the reference. Each divided edge comes T after the
+ring's edge that makes it. Between detector events the pump current is constant, so the filter is
 solved exactly in its modes and each divided edge is found by a root search on the phase. The detector is a tri-state
 pair with memory: an edge sets its flip-flop unless it is set already, and once both are set they clear a reset pulse
 later with both pump currents flowing, so up and down mismatch gives its static phase error. The filter zero's slow
@@ -52,6 +56,8 @@ bench's sign (positive where the divider lags). `python3 -m model.trajectory FIT
 | Reset pulse | `pfd` | coincident 50 MHz edges through 50 Ohm, pfd driving the pump's steering gates |
 | Standby leakage out of vf | `leakage` | pump and calforce released, cpamp on, atten, lpf, vf held at V_mid |
 | Ring start delay, divider restart error | `restart.nN` | ring from standby at N's lock point with the phase buffers, prescaler and swallow, reset released by a kit flip-flop (below) |
+| Capacitance on vf (`c_vf_f`) | `vf_load` (`model::vf_load`) | AC at 100 MHz, checked against 20 MHz, on vf held at N = 16's lock point through 1 kOhm, with lpf, the idle pump at code 16, cpamp, calforce released and atten with the ring in standby |
+| Ring lag and divider delay (`ring_lag_s`, `divider_delay_s`) | `ring_lag` (`model::ring_lag`) | the oscillator path with prescaler and swallow at N = 16, in N = 16's band at its lock point, vf stepped up 20 mV, the edges of phase 0 fitted by vc through a first-order lag |
 
 The local Kvco is the slope of a least-squares parabola through the four curve points nearest the voltage, never a
 chord. A point more than 0.5 % off its parabola fails the fit, as does a curve that does not rise. The pump's bit
@@ -59,6 +65,39 @@ weights are the currents at each bit alone less the current at code 0, so any co
 deck fails where C1 + C2 from 250 kHz differs from the 100 Hz capacitance by over 1 %, and the attenuator deck where
 the phase at the -3 dB point is more than 10 degrees from a single pole's. At the fast corner the leakage deck also
 runs at 125 C and 1.71 V (`leakage_hot_na`, `droop_hot_mv`).
+
+## Loop dynamics
+
+The loop bench found that the filter cell alone is not the loop (loop notes, "Model against transistors"). The other
+cells on vf add about 0.4 pF to the filter cell's C2, the ring's frequency follows vc through a lag of 6 to 14 ns,
+and each divided edge comes 0.5 to 0.9 ns after the phase 0 edge that makes it. The model bench now measures the
+three at the corner with the loop bench's own procedures and carries them into the loop gain and the relock run:
+
+- `model::vf_load` gives the capacitance on vf at 100 MHz, which takes the place of the filter cell's C2 in Z(s), in
+  the time-domain model and in the standby droop, where C1 and the whole node share the leakage.
+- `model::ring_lag` gives the lag tau, fitted to every phase 0 edge in the 100 ns after a 20 mV step of vf, and the
+  divider delay T, from phase 0 through the prescaler and the swallow counter.
+
+The cold-lock plant takes the capacitance on vf as its C2 as well. It has no state for the lag or the delay, which
+act over a few reference cycles, while the search and the Kvco counts that set the cold lock last 32 and 192 cycles.
+
+Both run once, at the lock point of N = 16 (its band and vf, pump code 16, divider at N = 16). That one point holds
+for every N and every band that the trim uses. The lag comes from the V-to-I, its mirror and the replica loop, not
+from the bank. Development runs of the same two procedures at other lock points (a scratch script outside the
+project, on the development model headers of `make models` and the schematics of this tree) put it at most 5 % above
+N = 16's:
+
+| Corner | N = 16 point (bench) | Other lock points (development runs) |
+|---|---|---|
+| tt | band 11, 1.1752 V: 1.319 pF, 8.76 ns, 0.663 ns | N = 12, band 7, 1.1921 V: 1.319 pF, 9.17 ns, 0.665 ns |
+| ss | band 13, 1.1437 V: 1.450 pF, 13.59 ns, 0.890 ns | N = 13, band 11, 1.1443 V: 14.19 ns; N = 14, band 12, 1.0002 V: 13.67 ns; N = 15, band 12, 1.2363 V: 14.21 ns; 1.4485 to 1.4500 pF and 0.892 to 0.893 ns at all three |
+| ff | band 6, 1.3658 V: 1.192 pF, 6.51 ns, 0.521 ns | N = 12, band 0, 1.3527 V: 1.192 pF, 6.68 ns, 0.526 ns; N = 14, band 4, 1.2933 V: 1.196 pF, 6.57 ns, 0.526 ns |
+
+The table gives the capacitance on vf, the ring lag and the divider delay. At ss the capacitance moved by under
+0.01 % between pump codes 0, 16 and 63. A lag 5 % longer at every N lowers the least margin by 0.22, 0.34 and 0.17
+degrees at tt, ss and ff and moves the bandwidth by under 0.01 MHz (`model.figures.evaluate` at G = 79 on the fits
+of the `model_dyn_C` runs below), so more points would cost CPU time without moving a figure. The two decks add about
+70 to 85 CPU seconds a corner, nearly all of it the lag's transient run.
 
 ## Trim and G
 
@@ -73,13 +112,14 @@ least, the nominal and the greatest count difference. For each N the band is the
 nearest N x 50 MHz, the loop locks where that band's curve reaches N x 50 MHz, and the loop gain uses the local Kvco
 there while the trim saw the secant between the taps. The figures are the worst over N and the three readings.
 
-G = 86, from `centre_trim_gain` in `model/trim.py` on the fits of the model bench at tt, ss and ff
+G = 79, from `centre_trim_gain` in `model/trim.py` on the fits of the model bench at tt, ss and ff
 (`tests/cases/model_fits_*.json`, made by `make cases`). G is first scaled until the geometric middle of the least and
 greatest trimmed bandwidth over the three corners, every N and the three count readings sits at 2.437 MHz (the
 geometric centre of 1.8 to 3.3 MHz), and then the whole value that leaves the most margin to both limits is kept.
-With those fits (schematic block runs of the ring as it now stands) G = 86 gives 1.96 to 3.09 MHz: the least at ss,
-N = 14, which locks 167 mV under V_mid where the local Kvco is 0.76 of the secant, and the greatest at ss, N = 15.
-The earlier G = 79 centred the tt loop at N = 16 alone and left ss N = 14 at 1.77 MHz.
+With those fits, whose loops hold the whole vf node, the ring's lag and the divider's delay, G = 79 gives 2.02 to
+2.97 MHz: the least at ss, N = 14, which locks 167 mV under V_mid where the local Kvco is 0.76 of the secant, and the
+greatest at ss, N = 15. The lag and the larger C2 raise the closed loop's peaking, so the same trim reads a wider
+bandwidth than before, and G = 86, centred on the filter cell's C2 alone, would give 2.22 to 3.17 MHz.
 
 The rule is applied once, to the committed fits, and the value is used everywhere. It is the RTL's TRIM_GAIN
 default, the model's `TRIM_GAIN` and the `trim_gain` of the logic bench's plant, which `make plant` regenerates with
@@ -169,44 +209,59 @@ case and a missing or garbled result or lock time make the bench fail. The two c
 
 ## Figures
 
-The runs are `signoff sim signoff/ankiro.toml model --corner C --out build/dev/model_restart3_C`, one for each
-corner, on the working tree of this note. The tuning sweep of `bench/lib/oscillator.tcl`, the calforce schematic and
-the control logic were being changed in the same tree, so the runs took them as they stood then. Every figure is from
-the model, fitted to schematic block runs, with the RTL in Icarus 13 for cold lock.
+Every figure here is from the model fitted to schematic block runs, with the RTL in Icarus 13 for cold lock. The runs
+are `signoff sim signoff/ankiro.toml model --corner C --out build/X`, one for each corner, on the tree of this note:
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Least bandwidth over N = 12 to 16 (MHz) | at least 1.8 | 2.137 | 0.391 (1) | 1.830 |
-| Greatest bandwidth (MHz) | at most 3.3 | 2.690 | 2.812 | 2.338 |
-| Least phase margin (deg) | at least 55 | 62.1 | 50.9 (1) | 62.6 |
-| Relock after 100 us of standby (us) | at most 2 | 2.50 | 8.52 (1) | 1.90 |
-| Cold lock (us) | at most 20 | 18.90 | 18.00 | not given (2) |
-| Slowest relock | | N = 16, from -14.5 ns | N = 12 (1) | N = 16, from -14.8 ns |
-| Bands for N = 12 to 16 | | 6 8 9 10 11 | 11 12 12 13 14 | 0 0 2 3 5 |
-| Locked vf for N = 12 to 16 (V) | | 1.330 1.226 1.253 1.252 1.230 | 1.040 0.986 1.241 1.164 0.976 | 1.134 1.328 1.315 1.381 1.324 |
-| Local Kvco for N = 12 to 16 (MHz/V) | | 236.2 243.0 261.8 280.0 295.3 | 28.8 (1) 158.8 220.2 228.3 191.1 | 231.9 277.8 298.1 318.3 339.1 |
-| Pump codes | | 15 to 18 | 15 to 18 | 15 to 18 |
-| R, C1, C2 | | 19.97 kOhm, 32.08 pF, 0.905 pF | 23.87 kOhm, 36.04 pF, 1.018 pF | 16.70 kOhm, 28.34 pF, 0.798 pF |
-| Droop in 100 us (mV) | | 0.004 | -0.25 | 0.005 |
-| Ring start delay at N = 16 (ns) | | 6.57 | 6.72 | 6.61 |
-| Block CPU (s) | | 709 | 838 | 786 |
+- `dev/model_dyn_C`: the loop dynamics in, G = 86;
+- `cases/model_tt`, `dev/model_g79_ss` and `dev/model_g79_ff`: the same with G = 79. Their fit files are the ones
+  in `tests/cases`, and they differ from those of `dev/model_dyn_C` only in the netlist path.
 
-(1) At ss N = 12 locks in band 11 at 1.040 V, below the four points of the curve that the local fit takes there
-(1.055, 1.070, 1.167 and 1.205 V). The window floor at 0.875 V is 0.1 mV farther away than 1.205 V, so it is left out.
-The parabola's slope outside those points is 28.8 MHz/V, where the chords on either side give about 150 MHz/V. The
-loop at N = 12 is therefore not the chip's, and its 0.39 MHz, 50.9 degrees and 8.5 us come from the fit, which is left
-as it is here. Without N = 12 the ss run gives 1.72 to 2.81 MHz, at least 59.9 degrees and a relock of 3.22 us
-(N = 16). N = 16 and N = 13 lock near the window floor (0.976 and 0.986 V), where the local Kvco is 191 and
-159 MHz/V against a secant of 245 and 204 MHz/V, so they fall under the 1.8 MHz of the specification as well.
+`make cases` ran its tt corner (`cases/model_tt`) and then stopped, because `signoff sim` exits non-zero when a row
+is missed, and relock and phase margin miss at tt. The ss and ff fit files were therefore copied from the
+`dev/model_g79_C` runs, which are the same bench on the same tree. The rest of the rule was run by hand: the tuning
+bench at tt (`--out build/cases/tuning`), whose curves equal `tests/cases/tuning_tt.csv` byte for byte, the line that
+prints G (79), and `make plant`. Apart from the three new values and the netlist path, the new fit files equal the
+ones they replace.
 
-(2) At ff the case for N = 12 finds no lock within 40 us. Band 0 runs at 653 MHz at V_mid, 8.9 % above 600 MHz and
-beyond the logic's end-band tolerance of 8N / 16 counts, so the search sets no_band and leaves the loop open. The
-model's lock point for N = 12 is inside the window, in band 0 at 1.134 V. The bench gives every other figure and exits
-0, so only cold_lock fails at ff, as it must. The case for N = 16 locks in 18.90 us.
+The column "before" is the clean-clone run of commit 18d37f4 that the README names, with the filter cell's C2 alone,
+no lag, no divider delay and G = 86.
 
-At tt the run fitted every band it swept. The search gives 436 to 1161 MHz at V_mid over bands 0 to 15, and the
-curves of bands 6, 8, 9, 10 and 11 rise smoothly across the taps (565.7 to 605.7, 637.4 to 682.8, 679.5 to 727.4,
-728.7 to 780.0 and 783.6 to 838.6 MHz from 1.1725 to 1.3542 V).
+| Figure | Limit | tt before | tt, G = 86 | tt, G = 79 | ss before | ss, G = 86 | ss, G = 79 | ff before | ff, G = 86 | ff, G = 79 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Least bandwidth (MHz) | at least 1.8 | 2.28 | 2.563 | 2.324 | 1.96 | 2.220 | 2.022 | 2.36 | 2.640 | 2.398 |
+| Greatest bandwidth (MHz) | at most 3.3 | 2.61 | 2.909 | 2.665 | 3.09 | 3.171 | 2.967 | 2.59 | 2.903 | 2.654 |
+| Least phase margin (deg) | at least 55 | 62.4 | 53.5 | 54.7 | 58.7 | 46.0 | 47.9 | 62.5 | 55.3 | 56.0 |
+| Cold lock (us) | at most 20 | 18.0 | 18.00 | 18.00 | 18.9 | 18.90 | 18.90 | 18.9 | 18.90 | 18.90 |
+| Relock after 100 us of standby (us) | at most 2 | 2.48 | 2.46 | 2.48 | 3.04 | 3.02 | 3.08 | 1.90 | 1.88 | 1.88 |
+
+| Fit or detail, G = 79 runs | tt | ss | ff |
+|---|---|---|---|
+| Capacitance on vf, filter cell's C2 (pF) | 1.319, 0.905 | 1.450, 1.018 | 1.192, 0.798 |
+| Ring lag, gain from vc (ns, MHz/V) | 8.76, 563 | 13.59, 472 | 6.51, 689 |
+| Divider delay (ns) | 0.663 | 0.890 | 0.521 |
+| Bands for N = 12 to 16 | 7 8 9 10 11 | 10 11 12 12 13 | 0 2 4 5 6 |
+| Pump codes (nominal, N = 12 to 16) | 16 16 16 16 15 | 16 16 15 17 16 | 17 17 16 17 17 |
+| Narrowest and widest loop | N = 12 and N = 14 | N = 14 and N = 15 | N = 15 and N = 12 |
+| Least margin | N = 14 | N = 15 | N = 12 |
+| Slowest relock | N = 16, from -14.6 ns | N = 14, from -12.0 ns | N = 16, from -14.8 ns |
+| Block CPU (s) | 838 | 985 | 1034 |
+
+The phase margin now misses the specification's 55 degrees at tt and ss. Against the filter cell alone, on the same
+fits at G = 79 (`model.figures.evaluate` with the three values removed one at a time), the margin at ss falls from 59.9
+degrees by 7.4 for the lag, 4.4 for the capacitance on vf and 0.5 for the divider delay. The lag adds about
+atan(2 pi f_c tau) at the crossover f_c, and the larger C2 moves the filter's upper pole (C1 + C2) / (R C1 C2) from
+6.7 to 4.8 MHz at ss. Both raise the closed loop's peaking, so the bandwidth reads 3 to 13 % wider at the same G,
+which is why G falls from 86 to 79. G cannot restore the margin at ss. At G = 72, the least that keeps every corner
+over 1.8 MHz (1.82 MHz), ss still has 49.8 degrees while tt reaches 56.2. That needs the filter or the ring's V-to-I
+resized, and the row stands in the open items.
+
+Cold lock does not move, because the search and the Kvco counts set it and they do not see the loop's dynamics.
+Relock moves by at most 0.04 us, because its slow part is the filter zero's tail (below), not the fast part of the
+loop that the lag and C2 change.
+
+The block CPU time includes 70 to 85 s a corner for the two new decks (1.5 to 1.8 s for `vf_load`, 67 to 82 s for
+`ring_lag`). The totals above are from runs that shared the machine with other jobs, so they read higher than the
+bench's usual 12 minutes a corner.
 
 ## Relock tail
 
@@ -215,8 +270,9 @@ zero (L12 of the review). After the loop's first fast swing the phase error deca
 0.8 R C1 (0.53 us at tt and 0.66 us at ss, where R C1 is 0.64 and 0.86 us), so each doubling of the restart error
 costs about 0.35 us at tt and 0.45 us at ss. The droop adds under 15 ppm and changes little.
 
-Each attempt below is the fit file of the run named above with one change, through `model.figures.evaluate`. They are
-model estimates of designs that were not built.
+Each attempt below is the fit file of an earlier run, `model_restart3_C` (filter cell's C2, no ring lag, no divider
+delay, G = 86), with one change, through `model.figures.evaluate`. They are model estimates of designs that were not
+built.
 
 | Change | tt relock (us) | ss relock, N = 13 to 16 (us) | ff relock (us) | Least margin tt / ss / ff (deg) |
 |---|---|---|---|---|
