@@ -10,9 +10,11 @@ C {ipin.sym} -700 -840 0 0 {name=p3 lab=clk}
 C {ipin.sym} -700 -810 0 0 {name=p4 lab=mc}
 C {ipin.sym} -700 -780 0 0 {name=p5 lab=fix4}
 C {opin.sym} -700 -750 0 0 {name=p6 lab=out}
+C {ipin.sym} -700 -720 0 0 {name=p7 lab=rst}
+C {opin.sym} -700 -690 0 0 {name=p8 lab=rstn}
 T {CLOCK BUFFER} -20 -740 0 0 0.3 0.3 {}
 T {FF1 (q1b), first stage nand(q2b, q3b)} -20 -140 0 0 0.3 0.3 {}
-T {FF2 (q2), first stage inverter of q1b} -20 460 0 0 0.3 0.3 {}
+T {FF2 (q2), first stage q1 or (not rstn and not fix4)} -20 460 0 0 0.3 0.3 {}
 T {FF3 (q3b), first stage nand(q2, mc, fix4b)} -20 1060 0 0 0.3 0.3 {}
 T {STATIC INVERTERS AND OUTPUT} -20 1660 0 0 0.3 0.3 {}
 T {The flip-flops sample on the rising edge of clk. mc only counts at the third clk edge after the one
@@ -135,7 +137,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M18 L=0.15 W=0.42 nf=1 ad="'int((
 T {minimum, half a cycle} 80 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 770 0 1 {name=l18d lab=x2}
 C {lab_pin.sym} -20 800 0 0 {name=l18g lab=q1b}
-C {lab_pin.sym} 20 830 0 1 {name=l18s lab=vss}
+C {lab_pin.sym} 20 830 0 1 {name=l18s lab=s2}
 C {lab_pin.sym} 20 800 0 1 {name=l18b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 450 800 0 0 {name=M20 L=0.15 W=1.68 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {fast evaluate limits output dip} 530 790 0 0 0.2 0.2 {}
@@ -275,7 +277,79 @@ C {lab_pin.sym} 920 1970 0 1 {name=l43d lab=out}
 C {lab_pin.sym} 880 2000 0 0 {name=l43g lab=q1b}
 C {lab_pin.sym} 920 2030 0 1 {name=l43s lab=vss}
 C {lab_pin.sym} 920 2000 0 1 {name=l43b lab=vss}
+T {RESET HOLD IN FF2 (held state q1 q2 q3 = 0 1 mc)} 2250 460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 600 0 0 {name=M44 L=0.15 W=0.84 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {holds x high in reset, off in lock} 2330 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2270 570 0 1 {name=lm44s lab=r2}
+C {lab_pin.sym} 2230 600 0 0 {name=lm44g lab=rstn}
+C {lab_pin.sym} 2270 630 0 1 {name=lm44d lab=x2}
+C {lab_pin.sym} 2270 600 0 1 {name=lm44b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 600 0 0 {name=M45 L=0.15 W=0.84 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fix4 keeps the prescaler free in counts} 2780 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 570 0 1 {name=lm45s lab=vdd}
+C {lab_pin.sym} 2680 600 0 0 {name=lm45g lab=fix4}
+C {lab_pin.sym} 2720 630 0 1 {name=lm45d lab=r2}
+C {lab_pin.sym} 2720 600 0 1 {name=lm45b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 800 0 0 {name=M46 L=0.15 W=0.84 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {in series with M18, keeps its pull-down} 2330 790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2270 770 0 1 {name=lm46d lab=s2}
+C {lab_pin.sym} 2230 800 0 0 {name=lm46g lab=rstn}
+C {lab_pin.sym} 2270 830 0 1 {name=lm46s lab=vss}
+C {lab_pin.sym} 2270 800 0 1 {name=lm46b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 800 0 0 {name=M47 L=0.15 W=0.84 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {in series with M18 during counts} 2780 790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 770 0 1 {name=lm47d lab=s2}
+C {lab_pin.sym} 2680 800 0 0 {name=lm47g lab=fix4}
+C {lab_pin.sym} 2720 830 0 1 {name=lm47s lab=vss}
+C {lab_pin.sym} 2720 800 0 1 {name=lm47b lab=vss}
+T {SYNCHRONIZER CLOCK} -20 2060 0 0 0.3 0.3 {}
+T {The synchronizer takes its own buffer from clk so that its flop clocks add no load to ck and no delay to out.
+Phases 1 to 7 carry a copy of M48 and M49 beside the copy of M1 and M2.} -20 2100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M48 L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum, adds little clk load} 80 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2230 0 1 {name=lm48d lab=sckb}
+C {lab_pin.sym} -20 2200 0 0 {name=lm48g lab=clk}
+C {lab_pin.sym} 20 2170 0 1 {name=lm48s lab=vdd}
+C {lab_pin.sym} 20 2200 0 1 {name=lm48b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2380 0 0 {name=M49 L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum, adds little clk load} 80 2370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2350 0 1 {name=lm49d lab=sckb}
+C {lab_pin.sym} -20 2380 0 0 {name=lm49g lab=clk}
+C {lab_pin.sym} 20 2410 0 1 {name=lm49s lab=vss}
+C {lab_pin.sym} 20 2380 0 1 {name=lm49b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 450 2200 0 0 {name=M50 L=0.15 W=0.84 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives two flop clocks} 530 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 470 2230 0 1 {name=lm50d lab=sck}
+C {lab_pin.sym} 430 2200 0 0 {name=lm50g lab=sckb}
+C {lab_pin.sym} 470 2170 0 1 {name=lm50s lab=vdd}
+C {lab_pin.sym} 470 2200 0 1 {name=lm50b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 450 2380 0 0 {name=M51 L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives two flop clocks} 530 2370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 470 2350 0 1 {name=lm51d lab=sck}
+C {lab_pin.sym} 430 2380 0 0 {name=lm51g lab=sckb}
+C {lab_pin.sym} 470 2410 0 1 {name=lm51s lab=vss}
+C {lab_pin.sym} 470 2380 0 1 {name=lm51b lab=vss}
+T {RESET SYNCHRONIZER (ring domain)} -20 2260 0 0 0.3 0.3 {}
+T {rst comes from the reference domain. Two flops on sck bring its release into the ring's domain, so the
+prescaler and the swallow leave reset on one ring edge, and a late first flop only moves that edge by a ring period.} -20 2300 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 0 2500 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {static input, unit size} -40 2540 0 0 0.2 0.2 {}
+C {lab_pin.sym} -40 2500 0 0 {name=lx1a lab=rst}
+C {lab_pin.sym} 40 2500 0 1 {name=lx1y lab=rstb}
+C {sky130_stdcells/dfxtp_1.sym} 400 2500 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {unit flop, may go metastable} 340 2560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 310 2490 0 0 {name=lx2c lab=sck}
+C {lab_pin.sym} 310 2510 0 0 {name=lx2d lab=rstb}
+C {lab_pin.sym} 490 2490 0 1 {name=lx2q lab=sync1}
+C {sky130_stdcells/dfxtp_1.sym} 900 2500 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {unit flop, a ring period to resolve} 840 2560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 810 2490 0 0 {name=lx3c lab=sck}
+C {lab_pin.sym} 810 2510 0 0 {name=lx3d lab=sync1}
+C {lab_pin.sym} 990 2490 0 1 {name=lx3q lab=rstn}
 C {capa.sym} -1400 -400 0 0 {name=Cw_out m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -1400 -430 0 0 {name=lw_out_a lab=out}
 C {lab_pin.sym} -1400 -370 0 0 {name=lw_out_b lab=vss}
+C {capa.sym} -1400 -280 0 0 {name=Cw_rstn m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -1400 -310 0 0 {name=lw_rstn_a lab=rstn}
+C {lab_pin.sym} -1400 -250 0 0 {name=lw_rstn_b lab=vss}
 T {wire-load estimates} -1480 -480 0 0 0.3 0.3 {}

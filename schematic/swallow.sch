@@ -10,24 +10,24 @@ C {ipin.sym} -700 -440 0 0 {name=p3 lab=clk}
 C {ipin.sym} -700 -410 0 0 {name=p4 lab=nsel0}
 C {ipin.sym} -700 -380 0 0 {name=p5 lab=nsel1}
 C {ipin.sym} -700 -350 0 0 {name=p6 lab=nsel2}
-C {ipin.sym} -700 -320 0 0 {name=p7 lab=rst}
+C {ipin.sym} -700 -320 0 0 {name=p7 lab=rstn}
 C {opin.sym} -700 -290 0 0 {name=p8 lab=mc}
 C {opin.sym} -700 -260 0 0 {name=p9 lab=out}
 T {M COUNTER (c1 c0 counts 0 to M-1, M = 3, or 4 when nsel2 = 1)} -100 -560 0 0 0.3 0.3 {}
 T {SWALLOW DECODE (mc = 1 while c < S, S = nsel1 nsel0, S = 0 when nsel2 = 1)} -100 240 0 0 0.3 0.3 {}
 T {OUTPUT} 1100 240 0 0 0.3 0.3 {}
-T {rst is synchronous and forces c = 0. out = c1 rises on entering c = 2,
-so the first rising edge comes two clk edges after rst is sampled low.} -100 -660 0 0 0.25 0.25 {}
+T {rstn is asynchronous and holds c = 2 with out high, the state just after a divided edge.
+It comes from the prescaler's ring-domain synchronizer. c1 is stored inverted so that a clearing flop and one
+inverter drive out, no slower than a plain flop and buffer.} -100 -660 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 0 -400 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 T {static select, unit size} -40 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -40 -400 0 0 {name=l3a lab=nsel2}
 C {lab_pin.sym} 40 -400 0 1 {name=l3y lab=nsel2b}
-C {sky130_stdcells/a211oi_1.sym} 0 -200 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {c0 next with reset} -60 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} -80 -260 0 0 {name=l4a1 lab=c1}
-C {lab_pin.sym} -80 -220 0 0 {name=l4a2 lab=nsel2b}
-C {lab_pin.sym} -80 -180 0 0 {name=l4b1 lab=c0}
-C {lab_pin.sym} -80 -140 0 0 {name=l4c1 lab=rst}
+C {sky130_stdcells/a21oi_1.sym} 0 -200 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {c0 next, unit size} -60 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 -240 0 0 {name=l4a1 lab=c1}
+C {lab_pin.sym} -80 -200 0 0 {name=l4a2 lab=nsel2b}
+C {lab_pin.sym} -80 -160 0 0 {name=l4b1 lab=c0}
 C {lab_pin.sym} 80 -200 0 1 {name=l4y lab=d0}
 C {sky130_stdcells/and2_1.sym} 0 50 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 T {wrap term for M = 4} -40 100 0 0 0.2 0.2 {}
@@ -35,29 +35,26 @@ C {lab_pin.sym} -60 30 0 0 {name=l5a lab=c1}
 C {lab_pin.sym} -60 70 0 0 {name=l5b lab=nsel2}
 C {lab_pin.sym} 60 50 0 1 {name=l5x lab=carry}
 C {sky130_stdcells/xnor2_1.sym} 400 50 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {c1 toggle, unit size} 360 100 0 0 0.2 0.2 {}
+T {c1 next inverted, unit size} 360 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 30 0 0 {name=l6a lab=c0}
 C {lab_pin.sym} 340 70 0 0 {name=l6b lab=carry}
 C {lab_pin.sym} 460 50 0 1 {name=l6y lab=d1b}
-C {sky130_stdcells/nor2_1.sym} 800 50 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {c1 next with reset} 760 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 740 30 0 0 {name=l7a lab=d1b}
-C {lab_pin.sym} 740 70 0 0 {name=l7b lab=rst}
-C {lab_pin.sym} 860 50 0 1 {name=l7y lab=d1}
-C {sky130_stdcells/dfxtp_1.sym} 500 -300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {unit flop, 275 MHz at most} 440 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 410 -310 0 0 {name=l1c lab=clk}
-C {lab_pin.sym} 410 -290 0 0 {name=l1d lab=d0}
-C {lab_pin.sym} 590 -310 0 1 {name=l1q lab=c0}
-C {sky130_stdcells/dfxtp_1.sym} 1000 -300 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {unit flop, 275 MHz at most} 940 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 910 -310 0 0 {name=l2c lab=clk}
-C {lab_pin.sym} 910 -290 0 0 {name=l2d lab=d1}
-C {lab_pin.sym} 1090 -310 0 1 {name=l2q lab=c1}
+C {sky130_stdcells/dfrtp_1.sym} 500 -300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {unit flop, clears c0 in reset} 440 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 410 -320 0 0 {name=l1c lab=clk}
+C {lab_pin.sym} 410 -300 0 0 {name=l1d lab=d0}
+C {lab_pin.sym} 410 -280 0 0 {name=l1r lab=rstn}
+C {lab_pin.sym} 590 -320 0 1 {name=l1q lab=c0}
+C {sky130_stdcells/dfrtp_1.sym} 1000 -300 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {unit flop, holds c1b low in reset} 940 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 910 -320 0 0 {name=l2c lab=clk}
+C {lab_pin.sym} 910 -300 0 0 {name=l2d lab=d1b}
+C {lab_pin.sym} 910 -280 0 0 {name=l2r lab=rstn}
+C {lab_pin.sym} 1090 -320 0 1 {name=l2q lab=c1b}
 C {sky130_stdcells/inv_1.sym} 0 350 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {unit size, off timing path} -40 390 0 0 0.2 0.2 {}
-C {lab_pin.sym} -40 350 0 0 {name=l8a lab=c1}
-C {lab_pin.sym} 40 350 0 1 {name=l8y lab=c1b}
+T {c1 for the counter and decode, off the out path} -40 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} -40 350 0 0 {name=l8a lab=c1b}
+C {lab_pin.sym} 40 350 0 1 {name=l8y lab=c1}
 C {sky130_stdcells/o21a_1.sym} 0 550 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 T {S >= 2 term, unit size} -60 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 510 0 0 {name=l9a1 lab=nsel0}
@@ -80,9 +77,9 @@ T {no swallow for M = 4} 760 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 630 0 0 {name=l12a lab=nsel2}
 C {lab_pin.sym} 740 670 0 0 {name=l12b lab=mcb}
 C {lab_pin.sym} 860 650 0 1 {name=l12y lab=mc}
-C {sky130_stdcells/buf_2.sym} 1200 350 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {isolates c1 from 10 fF load} 1160 390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1160 350 0 0 {name=l13a lab=c1}
+C {sky130_stdcells/inv_2.sym} 1200 350 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {isolates c1b from the 10 fF load} 1160 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 350 0 0 {name=l13a lab=c1b}
 C {lab_pin.sym} 1240 350 0 1 {name=l13x lab=out}
 C {capa.sym} -1400 -400 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -1400 -430 0 0 {name=lw_out_a lab=out}

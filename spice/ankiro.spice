@@ -1,15 +1,18 @@
 * Ankiro top level above the leaf cells
 
 * CLOCK LOAD OF THE PRESCALER INPUT
-* Phases 1 to 7 carry a copy of the prescaler's clock input inverter, so every phase sees the same load.
+* Phases 1 to 7 carry copies of the prescaler's two clock input inverters (M1 and M2, M48 and M49), so every phase
+* sees the same load.
 .subckt clock_load vdd vss clk
 XMn copy clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1
 XMp copy clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0 mult=1
+XMn_sync sync_copy clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1
+XMp_sync sync_copy clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1
 .ends clock_load
 
 * OSCILLATOR
 * Attenuator, ring with its bank, eight phase buffers and the prescaler, from vf to the phases and meas_clk.
-.subckt ankiro_oscillator vdd vss vf band0 band1 band2 band3 ring_en i_atten i_ring i_buf mc fix4
+.subckt ankiro_oscillator vdd vss vf band0 band1 band2 band3 ring_en i_atten i_ring i_buf mc fix4 div_rst div_rstn
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 meas_clk
 xatten vdd vss vf vc i_atten atten
 xring vdd vss vc band0 band1 band2 band3 ring_en i_ring p0 p1 p2 p3 n0 n1 n2 n3 ring
@@ -23,7 +26,7 @@ xbuffer5 vdd vss n1 p1 i_buf phase5 phasebuf
 xbuffer6 vdd vss n2 p2 i_buf phase6 phasebuf
 xbuffer7 vdd vss n3 p3 i_buf phase7 phasebuf
 
-xprescaler vdd vss phase0 mc fix4 meas_clk prescaler
+xprescaler vdd vss phase0 mc fix4 meas_clk div_rst div_rstn prescaler
 xload1 vdd vss phase1 clock_load
 xload2 vdd vss phase2 clock_load
 xload3 vdd vss phase3 clock_load
@@ -46,7 +49,7 @@ xcpamp vdd vss vf vdum i_amp cpamp
 xlpf vf vss lpf
 xcalforce vdd vss vf vdum sel0 sel1 i_cal calforce
 
-xoscillator vdd vss vf band0 band1 band2 band3 ring_en i_atten i_ring i_buf mc fix4
+xoscillator vdd vss vf band0 band1 band2 band3 ring_en i_atten i_ring i_buf mc fix4 div_rst div_rstn
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 meas_clk ankiro_oscillator
-xswallow vdd vss meas_clk nsel0 nsel1 nsel2 div_rst mc div_clk swallow
+xswallow vdd vss meas_clk nsel0 nsel1 nsel2 div_rstn mc div_clk swallow
 .ends ankiro

@@ -44,7 +44,7 @@ Xbuffer4 vdd 0 n0 p0 i_buf phase4 phasebuf
 Xbuffer5 vdd 0 n1 p1 i_buf phase5 phasebuf
 Xbuffer6 vdd 0 n2 p2 i_buf phase6 phasebuf
 Xbuffer7 vdd 0 n3 p3 i_buf phase7 phasebuf
-Xprescaler vdd 0 phase0 0 vdd meas_clk prescaler
+Xprescaler vdd 0 phase0 0 vdd meas_clk 0 meas_rstn prescaler
 Xload1 vdd 0 phase1 clock_load
 Xload2 vdd 0 phase2 clock_load
 Xload3 vdd 0 phase3 clock_load

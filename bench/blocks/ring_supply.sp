@@ -27,7 +27,7 @@ Rb2 0 band2 50
 Rb3 vdd band3 50
 
 * OSCILLATOR PATH
-Xoscillator vdd 0 vf band0 band1 band2 band3 en i_atten i_ring i_buf 0 vdd
+Xoscillator vdd 0 vf band0 band1 band2 band3 en i_atten i_ring i_buf 0 vdd 0 meas_rstn
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 meas_clk ankiro_oscillator
 Cload0 phase0 0 50f
 Cload1 phase1 0 50f

@@ -107,14 +107,15 @@ cout out vss 5f
 .ends phasebuf
 
 * The stand-in prescaler always divides by 4 and the swallow stand-in by 4, so the pair serves N = 16 alone.
-.subckt prescaler vdd vss clk mc fix4 out
+.subckt prescaler vdd vss clk mc fix4 out rst rstn
+rrstn rstn vdd 1k
 aclock [clk] [clock_digital] to_digital
 adivide clock_digital divided quarter
 aout [divided] [out] to_analog
 .model quarter d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=20e-12 fall_delay=20e-12)
 .ends prescaler
 
-.subckt swallow vdd vss clk nsel0 nsel1 nsel2 rst mc out
+.subckt swallow vdd vss clk nsel0 nsel1 nsel2 rstn mc out
 aclock [clk] [clock_digital] to_digital
 adivide clock_digital divided quarter
 aout [divided] [out] to_analog

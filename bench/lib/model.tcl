@@ -6,7 +6,6 @@ namespace eval model {
     variable bits 6
     variable pump_codes {0 1 2 4 8 16 32 63}
     variable restart_trials 5      ;# releases at each N
-    variable restart_hold 16e-9    ;# from a release to the next reset, s
 }
 
 # A deck whose control block prints each named value once; returns a dict of them.
@@ -222,12 +221,11 @@ proc model::leakage {volts} {
 
 # The divider's restart after standby, at each of a list of {n band volts hertz}, hertz being the ring's frequency
 # there. The ring starts from standby at the lock point of N, with the prescaler and swallow counters as on the chip,
-# and a kit flip-flop on the edges of a release clock releases the swallow's reset and sets it again. The first release
-# comes `first` after ring_en, and later ones step through the prescaler's cycle. Returns the start delays from ring_en
+# and a kit flip-flop on the edges of a release clock releases the divider's reset and sets it again. The first release
+# comes `first` after ring_en, and later ones step through the ring's cycle. Returns the start delays from ring_en
 # to the first phase 0 edge, the least and greatest restart error over the cycle for each N, and the CPU time.
 proc model::restart {points first} {
     variable restart_trials
-    variable restart_hold
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
     set folder [dict get $corner folder]
@@ -239,35 +237,34 @@ proc model::restart {points first} {
         set period [expr {1.0 / $hertz}]
 
         # RELEASE TIMES
-        # While the swallow is held at zero the prescaler divides by 5 for N = 13 to 15 and by 4 otherwise. Each
-        # release and its divided cycle move the prescaler's cycle on by N ring periods, so releases N plus that many
-        # periods apart, and a step more, move through its cycle by the step alone.
-        set modulus [expr {$n % 4 ? 5 : 4}]
-        set spacing [expr {($n + $modulus + double($modulus) / $restart_trials) * $period}]
+        # The divider holds a fixed state in reset and leaves it on the second ring edge after the release, so the
+        # error depends only on where the release falls in the ring's cycle. A release flip-flop toggles on each
+        # rising edge of the release clock, so the reset is held for half the spacing and released for the other half,
+        # which covers N ring periods and the divider's latency, and the ten or more periods that the synchronizer and
+        # the hold state need.
+        set spacing [expr {(2 * $n + 10 + 1.0 / $restart_trials) * $period}]
+        set held [expr {$spacing / 2}]
         set enabled 1e-9
         set releases {}
         for {set trial 0} {$trial < $restart_trials} {incr trial} {
             lappend releases [expr {$enabled + $first + $trial * $spacing}]
         }
-        set stop [expr {[lindex $releases end] + $restart_hold}]
+        set stop [expr {[lindex $releases end] + $held}]
 
-        # The first edge sets the flip-flop before the ring starts, and D changes 3 ns ahead of each clock edge
-        set clock "0 0"
-        foreach edge [concat 2e-9 {*}[lmap release $releases {list $release [expr {$release + $restart_hold}]}]] {
-            append clock [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" [expr {$edge - 50e-12}] \
-                [expr {$edge + 50e-12}] [expr {$edge + 2e-9}] [expr {$edge + 2.1e-9}]]
+        # The release clock is a sine squared by two kit inverters, so its edges add no breakpoints. Waveforms with
+        # corners stopped the N = 16 deck on a time step: at 800 MHz every corner lay on the 10 ps grid of the 20 ps
+        # step, a time point landed within rounding short of a corner, and ngspice cut its step to that distance.
+        # The sine's first rising crossing sets the reset, and the phase puts it one hold ahead of the first release.
+        set setting [expr {[lindex $releases 0] - $held}]
+        if {$setting <= 2e-9 || $setting >= $held} {
+            error [format "at N = %d the release clock cannot set the reset once before the first release" $n]
         }
-        set hold "0 {vdd}"
-        foreach release $releases {
-            set fall [expr {$release - 3e-9}]
-            set rise [expr {$release + $restart_hold - 3e-9}]
-            append hold [format " %.6e {vdd} %.6e 0 %.6e 0 %.6e {vdd}" $fall [expr {$fall + 100e-12}] $rise \
-                [expr {$rise + 100e-12}]]
-        }
+        set phase [expr {360.0 * (1.0 - $setting / $held)}]
+        set sine [format "sin({vdd/2} {vdd/2} %.9e 0 0 %.6f)" [expr {1.0 / $held}] $phase]
 
         # DECK
         set circuit [oscillator::circuit $vdd]
-        set replaced [string map [list "ring_en i_atten i_ring i_buf 0 vdd\n" "ring_en i_atten i_ring i_buf mc 0\n"] \
+        set replaced [string map [list "ring_en i_atten i_ring i_buf 0 vdd 0 div_rstn\n" "ring_en i_atten i_ring i_buf mc 0 div_rst div_rstn\n"] \
             $circuit]
         if {$replaced eq $circuit} {
             error "the oscillator circuit no longer ties the prescaler's mc and fix4 where the restart deck expects"
@@ -277,13 +274,16 @@ proc model::restart {points first} {
             lappend lines "vnsel$bit nsel$bit 0 dc [expr {(($n - 12) >> $bit) & 1 ? $vdd : 0}]"
         }
         lappend lines \
-            "xswallow vdd 0 meas_clk nsel0 nsel1 nsel2 div_rst mc div_clk swallow" \
-            "vrelease release_source 0 pwl($clock)" \
-            "rrelease release_source ref_clk 50" \
-            "vhold hold_source 0 pwl($hold)" \
-            "rhold hold_source hold 50" \
+            "xswallow vdd 0 meas_clk nsel0 nsel1 nsel2 div_rstn mc div_clk swallow" \
+            "vrelease release_source 0 $sine" \
+            "rrelease release_source release_sine 50" \
+            "xsquare release_sine 0 0 vdd vdd release_bar sky130_fd_sc_hd__inv_1" \
+            "xsquare_out release_bar 0 0 vdd vdd ref_clk sky130_fd_sc_hd__inv_1" \
+            "vclear clear_source 0 pwl(0 0 1.5n 0 1.6n {vdd})" \
+            "rclear clear_source clear 50" \
             "* clr and div_rst come from one flip-flop, as synthesis merges the two equal registers" \
-            "xrelease ref_clk hold 0 0 vdd vdd div_rst sky130_fd_sc_hd__dfxtp_1" \
+            "xrelease ref_clk toggle clear 0 0 vdd vdd div_rst sky130_fd_sc_hd__dfrtp_1" \
+            "xtoggle div_rst 0 0 vdd vdd toggle sky130_fd_sc_hd__inv_1" \
             "* the detector's own cells on its div and clr inputs stand for it, since the whole detector adds a\
                 quarter to the run time and drives none of the edges measured" \
             "xdetector_div div_clk vdd vdd 0 0 vdd vdd detector_q sky130_fd_sc_hd__dfrtp_1" \
@@ -315,19 +315,24 @@ proc model::restart {points first} {
         lappend delays [measure::start_delay [lindex $ring_en 0] $phase0]
         set measured {}
         foreach release $releases {
-            set nearest [lindex [measure::window $ref_clk [expr {$release - 0.5e-9}] [expr {$release + 0.5e-9}]] 0]
+            set nearest [lindex [measure::window $ref_clk [expr {$release - 1e-9}] [expr {$release + 1e-9}]] 0]
             if {$nearest eq {}} {
                 error [format "no release clock edge near %.4g s in %s" $release $file]
             }
             lappend measured $nearest
         }
-        set trials [measure::restart_errors $measured $div_clk $phase0 $n]
+        # The swallow's output rises again when the reset is set, so only edges before that count
+        set divided {}
+        foreach release $measured {
+            lappend divided {*}[measure::window $div_clk $release [expr {$release + $held}]]
+        }
+        set trials [measure::restart_errors $measured $divided $phase0 $n]
 
-        # The releases must have stepped evenly through the prescaler's cycle
-        set phases [measure::release_phases $measured $meas_clk]
+        # The releases must have stepped evenly through the ring's cycle
+        set phases [measure::release_phases $measured $phase0]
         set gap [measure::phase_gap [lmap pair $phases {lindex $pair 0}]]
         if {$gap > 2.0 / $restart_trials} {
-            error [format "at N = %d the releases leave %.0f %% of the prescaler's cycle unvisited in one gap" \
+            error [format "at N = %d the releases leave %.0f %% of the ring's cycle unvisited in one gap" \
                 $n [expr {100 * $gap}]]
         }
         set extremes [measure::restart_extremes $trials $phases]
@@ -472,7 +477,7 @@ proc model::ring_lag {band volts n} {
     # DECK
     # The oscillator circuit with the band, a stepped control and the prescaler's mc from the swallow counter
     set changes [list \
-        "ring_en i_atten i_ring i_buf 0 vdd\n" "ring_en i_atten i_ring i_buf mc 0\n" \
+        "ring_en i_atten i_ring i_buf 0 vdd 0 div_rstn\n" "ring_en i_atten i_ring i_buf mc 0 div_rst div_rstn\n" \
         "vcontrol vf 0 dc 1.2" "vcontrol vf 0 pwl(0 $volts $step_time $volts [expr {$step_time + 100e-12}]\
             [expr {$volts + $lag_step}])"]
     foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
@@ -493,7 +498,7 @@ proc model::ring_lag {band volts n} {
     lappend lines \
         "vreset reset_source 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)" \
         "rreset reset_source div_rst 50" \
-        "xswallow vdd 0 meas_clk nsel0 nsel1 nsel2 div_rst mc div_clk swallow" \
+        "xswallow vdd 0 meas_clk nsel0 nsel1 nsel2 div_rstn mc div_clk swallow" \
         "cdiv_clk div_clk 0 10f" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran $oscillator::step $stop 0 $oscillator::step" \

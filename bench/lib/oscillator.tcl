@@ -51,7 +51,7 @@ proc oscillator::circuit {vdd {top ankiro_oscillator} {enable "pwl(0 0 1n 0 1.1n
         "vband0 band0 0 dc 0" "vband1 band1 0 dc 0" "vband2 band2 0 dc 0" "vband3 band3 0 dc 0" \
         "vring_en enable_source 0 $enable" \
         "rring_en enable_source ring_en 50" \
-        "xoscillator vdd 0 vf band0 band1 band2 band3 ring_en i_atten i_ring i_buf 0 vdd" \
+        "xoscillator vdd 0 vf band0 band1 band2 band3 ring_en i_atten i_ring i_buf 0 vdd 0 div_rstn" \
         "+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 meas_clk $top" \
         "cload0 phase0 0 50f" "cload1 phase1 0 50f" "cload2 phase2 0 50f" "cload3 phase3 0 50f" \
         "cload4 phase4 0 50f" "cload5 phase5 0 50f" "cload6 phase6 0 50f" "cload7 phase7 0 50f" \

@@ -47,7 +47,7 @@ built stand in `signoff/pending` with their reasons and best figures.
 | Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.61 MHz | 3.09 MHz | 2.59 MHz | model bench, model (2) |
 | Least phase margin over N = 12 to 16 | at least 55 deg | 62.4 deg | 58.7 deg | 62.5 deg | model bench, model (2) |
 | Cold lock from reset, band search and trim | at most 20 us | 18.0 us | 18.9 us | 18.9 us | model bench, RTL in Icarus against the model (2) |
-| Relock after 100 us of standby | at most 2 us | 2.48 us (missed) | 3.04 us (missed) | 1.90 us | model bench, model (2) |
+| Relock after 100 us of standby | at most 2 us | 1.18 us | 1.66 us | 1.04 us | model bench, model (6) |
 | Lock wander, last 10 reference cycles, N = 16 | at most 20 ps | 1.63 ps | 1.44 ps | 2.96 ps | loop bench, schematic (3) |
 | Output frequency error, last 10 reference cycles | at most 100 ppm | 9.1 ppm | 8.0 ppm | 16.6 ppm | loop bench, schematic (3) |
 | Supply power at 800 MHz in lock | at most 14 mW | 6.32 mW | 5.73 mW | 7.55 mW | loop bench, schematic (3) |
@@ -81,6 +81,11 @@ against the 2.4 ps that the budget allows, measured on the ring before its rewor
 
 (5) The clean-clone run of (1).
 
+(6) `signoff sim signoff/ankiro.toml model --corner C --out build/dev/div_model_C` on the tree with the divider's
+reset (prescaler hold and synchronizer, swallow counter held at c = 2), not a clean-clone run. Their bandwidth,
+margin and cold lock figures equal those of (2) to the digits shown. The clean-clone run of (1) gave 2.48, 3.04 and
+1.90 us with the earlier reset.
+
 The first transistor loop did not hold lock at tt because the ring's replica bias amplifier oscillated: its Miller
 capacitor ran straight to vbn, so its right-half-plane zero sat near its unity-gain frequency, and the ring period
 swung from 1.16 to 1.47 ns. A nulling resistor and a stronger second stage give it more than 87 degrees of margin at
@@ -102,7 +107,7 @@ used to stop.
 | ring_en | in | ring tails on (low in standby) |
 | pump_en | in | pump T-switches closed (low in standby) |
 | clr | in | holds the phase detector cleared |
-| div_rst | in | synchronous restart of the divider |
+| div_rst | in | divider reset, held with div_clk high and released on a ring edge by the prescaler's synchronizer |
 | fix4 | in | prescaler held at divide by 4 for counting the ring |
 | sel0, sel1 | in | calibration forcing of vf (01 V_lo, 10 V_hi, 00 released) |
 | band0 to band3 | in | band code, 15 fastest |

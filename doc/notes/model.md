@@ -94,31 +94,38 @@ on that edge, so it first compares on the next one, 20 ns later. In lock the fir
 periods after the released edge, so the restart error is the time from the released edge to the first divided edge,
 less N ring periods. It is negative where the divider leads.
 
-The swallow counter's reset is synchronous and holds c at 0, and the prescaler has no reset. While the swallow is
-held, the prescaler keeps dividing by the modulus of state 0 (P0, 5 for N = 13 to 15 and 4 otherwise) from wherever it
-stood, so meas_clk has no set phase against the reference. The first meas_clk edge that sees div_rst low takes c to 1
-and the next one to 2, where the output rises. The first divided edge therefore comes after two prescaler cycles, not
-after a whole division:
+While div_rst is high the prescaler holds the state two clk edges into the swallow counter's cycle c = 2, and the
+swallow counter holds c = 2 with div_clk high (see the prescaler and swallow notes). Two flip-flops in the prescaler
+take the release into the ring's domain, and their two edges make up for the two held states, so the divider restarts
+as if it had never stopped. The first divided edge comes N ring periods after the last ring edge before the release
+is sampled, plus the divider's delay in lock:
 
-    e = u + P1 T + L - N T
+    e = L - u,  or  e = L - u + T  where the release comes within d of the next ring edge
 
-where u is the time from the release to the meas_clk edge that takes it (within one cycle of P0 T), P1 the modulus of
-state 1, L the delay from that edge to div_clk and T the ring period. The divider leads by 4 to 15 ns at every
-corner, where the model took the ring's start delay (6.0 to 6.9 ns, lagging) before.
+where u is the time from the last ring edge to the release, L the delay from a ring edge to div_clk in lock, T the
+ring period and d the release flip-flop's clock-to-output delay with the synchronizer's setup time. The error spans
+one ring period, from L + d - T to L + d, at every N. The design before this reset (swallow held at c = 0, prescaler
+free) led by 4 to 15 ns (runs `model_restart3_tt`, `_ss` and `_ff`).
 
 The bench measures e at every N in deck `restart.nN` (`model::restart`). The tuning bench's oscillator path (bias,
 atten, ring, eight phase buffers, prescaler, the prescaler's input copies on phases 1 to 7) runs in the band and at the
 vf where the model locks N, with mc from the swallow counter, fix4 low and nsel for N. A kit flip-flop
-(sky130_fd_sc_hd__dfxtp_1), clocked by a release clock of 100 ps edges through 50 Ohm, drives div_rst. div_clk and
-div_rst carry the detector's input cells and the logic's 10 fF pin. The ring starts from standby at 1 ns. From 40 ns,
-when its period is within about 0.1 % of its final value, the reset is released five times and set again 16 ns after
-each release. The releases are N + P0 + P0 / 5 ring periods apart, which moves each one a fifth of the prescaler's
-cycle on from the last. Each release gives one error (`measure::restart_errors`), with T the ring's mean period up to
-its divided edge. The bench fails if the releases leave over 40 % of the prescaler's cycle unvisited
-(`measure::release_phases`, `measure::phase_gap`).
+(sky130_fd_sc_hd__dfrtp_1) with its inverted output on D drives div_rst and toggles on each rising edge of a release
+clock, a sine squared by two kit inverters. div_clk and div_rst carry the detector's input cells and the logic's 10 fF
+pin. The ring starts from standby at 1 ns. The first release comes at 41 ns, when the ring's period is within about
+0.1 % of its final value, and four more follow. The releases are 2N + 10 + 1/5 ring periods apart, and the reset is
+set again halfway between them, so the divider runs for N + 5 ring periods after each release, which covers the first
+divided edge, and is held as long before the next. Each release falls a fifth of the ring's cycle on from the last. Each release gives one error
+(`measure::restart_errors`), with T the ring's mean period up to its divided edge. The bench fails if the releases
+leave over 40 % of the ring's cycle unvisited (`measure::release_phases`, `measure::phase_gap`).
+
+The release clock has no corners because a first deck with piecewise-linear release and hold waveforms stopped at
+N = 16 on "timestep too small". At 800 MHz every corner of those waveforms lay on the 10 ps grid of the 20 ps time
+step, a time point landed within rounding short of a corner (90.75 ns at tt, and 143.5 ns with that corner moved by
+50 ps), and ngspice then cut its step to that distance (2.5e-23 s).
 
 The error falls one for one with the release's delay, up to the point where the release comes too late for the edge
-that would take it, and then jumps up by P0 T. The least error over the whole cycle therefore lies no more than the
+that would take it, and then jumps up by T. The least error over the whole cycle therefore lies no more than the
 phase to the next release below the least measured, and the greatest no more than the phase back to the release
 before above the greatest measured (`measure::restart_extremes`). The fit file holds those two bounds for each N
 (`restart_error_s`), with the wake time (`wake_s`, RING_START_CYCLES + 1 reference periods, read from the RTL). The
@@ -127,21 +134,19 @@ takes.
 
 | Corner (run) | N = 12 | N = 13 | N = 14 | N = 15 | N = 16 |
 |---|---|---|---|---|---|
-| tt (`model_restart3_tt`) | -13.28 to -5.28 | -13.48 to -4.22 | -12.68 to -4.07 | -13.10 to -5.05 | -14.52 to -8.82 |
-| ss (`model_restart3_ss`) | -13.30 to -5.31 | -13.09 to -3.87 | -12.37 to -3.76 | -13.14 to -4.99 | -14.15 to -8.30 |
-| ff (`model_restart3_ff`) | -13.63 to -5.71 | -14.70 to -5.46 | -13.46 to -4.92 | -13.96 to -5.99 | -14.84 to -8.86 |
+| tt (`div_model_tt`) | -1.01 to 0.99 | -0.75 to 1.14 | -0.71 to 1.07 | -0.66 to 1.02 | -0.64 to 0.95 |
+| ss (`div_model_ss`) | -0.86 to 1.33 | -0.68 to 1.33 | -0.24 to 1.43 | -0.15 to 1.48 | -0.14 to 1.36 |
+| ff (`div_model_ff`) | -1.03 to 0.97 | -0.93 to 0.93 | -0.80 to 0.92 | -0.79 to 0.84 | -0.73 to 0.80 |
 
 The table gives the restart error in ns over the release phase, from the schematic restart decks. The five runs take
-300 to 400 CPU seconds at each corner.
+a larger share of the bench than before, because the releases are twice as far apart.
 
-Most of the error is fixed by design and could be removed there (the schematic and the logic are unchanged here):
-
-- The swallow's reset could hold c at 2, with the output high, in place of 0. The first edge that sees the release
-  then starts a whole division, and the output rises N - P2 ring periods later, so e = u - P2 T + L with u within one
-  cycle of P2 T. The fixed (P0 + P2) T of lead goes, and e lies between about -7 and +1 ns.
-- A reset on the prescaler, released with the swallow, would fix the prescaler's state at the release. u would then
-  vary by one ring period only, and the fixed part could be centred with the counter's reset state, leaving about
-  half a ring period (0.6 to 0.8 ns) either way.
+With these errors the relock after 100 us of standby takes 1.18 us at tt (N = 13, from +1.14 ns), 1.66 us at ss
+(N = 14, from +1.43 ns) and 1.04 us at ff (N = 12, from -1.03 ns), against the specification's 2 us. The runs are
+`signoff sim signoff/ankiro.toml model --corner C --out build/dev/div_model_C` on the working tree of this note, and
+each figure is from the model fitted to schematic block runs. Bandwidth, margin and cold lock in the same runs are
+2.28 to 2.61 MHz, 62.4 degrees and 18.0 us at tt, 1.96 to 3.09 MHz, 58.7 degrees and 18.9 us at ss, and 2.36 to
+2.59 MHz, 62.5 degrees and 18.9 us at ff. The block decks took 1242, 1417 and 1564 CPU seconds on a shared machine.
 
 ## Relock
 
@@ -210,7 +215,8 @@ curves of bands 6, 8, 9, 10 and 11 rise smoothly across the taps (565.7 to 605.7
 
 ## Relock tail
 
-The relock misses the specification's 2 us at tt and ss with the restart error measured. Its slow part is the filter
+With the divider's first reset (swallow at c = 0, prescaler free) the relock missed the specification's 2 us at tt
+and ss in the runs named under Figures. Its slow part is the filter
 zero (L12 of the review). After the loop's first fast swing the phase error decays with a time constant near
 0.8 R C1 (0.53 us at tt and 0.66 us at ss, where R C1 is 0.64 and 0.86 us), so each doubling of the restart error
 costs about 0.35 us at tt and 0.45 us at ss. The droop adds under 15 ppm and changes little.
@@ -233,6 +239,9 @@ Only the divider's restart removes enough. The swallow's reset state alone leave
 prescaler reset as well every corner relocks in 1.3 us or less. Moving the zero up by C1 alone does not do: at 0.7 of
 C1 the margin holds but ss stays over 2 us, and at half of C1 ss relocks in time but the margin falls under 55
 degrees at every corner.
+
+The reset of both dividers is now in the schematic, and its measured restart errors give a relock of 1.18, 1.66 and
+1.04 us at tt, ss and ff (runs `div_model_C`, see Divider restart), close to the estimate in the table.
 
 ## Failures met
 

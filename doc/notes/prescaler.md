@@ -9,7 +9,7 @@ inputs, registered at the rising edge.
 | Flip-flop | First stage | Output |
 |-----------|-------------|--------|
 | FF1 | nand(q2b, q3b) | q1b |
-| FF2 | inverter of q1b | q2 (a copy of q1 one cycle later) |
+| FF2 | inverter of q1b, forced high in reset | q2 (a copy of q1 one cycle later) |
 | FF3 | nand(q2, mc, fix4b) | q3b |
 
 A static inverter makes q2b from q2, and another makes fix4b from `fix4`. With mc low, q3 stays low and the state
@@ -27,6 +27,33 @@ for two input cycles out of four or five.
 | mc | input | 1 divides by 5, 0 divides by 4 |
 | fix4 | input | 1 forces divide by 4 whatever mc |
 | out | output | CMOS, rises once per 4 or 5 clk cycles |
+| rst | input | div_rst from the control logic, reference domain, active high |
+| rstn | output | rst taken into the ring's domain, active low, to the swallow counter |
+
+## Reset
+
+rst comes from a flip-flop on the reference clock, so its release falls anywhere in the ring's cycle. Two
+sky130_fd_sc_hd dfxtp_1 flip-flops take its inverse to rstn on the rising edges of `sck`, so the prescaler and the
+swallow counter leave reset on one ring edge. The first flip-flop may go metastable, and the second gives it a ring
+period less its clock-to-output delay to resolve. A late resolution only moves the release by one ring period.
+
+`sck` has its own two inverters from `clk` (M48 to M51). The flip-flop clock pins would otherwise load `ck`, and in a
+first version that did they added 9 ps to the clock-to-out delay (tt, 1.1 GHz, `bench/blocks/prescaler.sp`). The
+copy of M48 and M49 beside the copy of M1 and M2 on phases 1 to 7 keeps every phase loaded alike.
+
+While rstn and fix4 are low, M44 and M45 hold FF2's first-stage output x2 high and M46 and M47 cut its pull-down, so
+q2 is forced high. Within three clk edges the state settles to 0 1 mc and stays there, with out low. That is the
+state two clk edges after out rises at the start of the swallow counter's cycle c = 2, and the swallow counter is
+held at c = 2 by the same rstn (see the swallow notes). The two synchronizer edges make up for those two states.
+The first divided edge therefore comes N clk edges after the last ring edge before the synchronizer's first flip-flop
+samples the release, plus the divider's delay in lock, as if the divider had never stopped.
+
+The hold pulls x2 up directly, so x2 is static while held. An earlier version pulled up the node between M17 and the
+clock pfet instead, which left x2 floating and sharing its charge with the cut-off source node of M18 while `ck` was
+high (1.18 V at tt, in a copy of the model bench's restart deck at N = 16).
+
+fix4 keeps the prescaler free while rst is high in the calibration counts, which need meas_clk. In lock rstn is high,
+M44 is off and M46 is on, and the added devices sit only in FF2, whose output does not reach out within the cycle.
 
 ## Modulus control timing
 
@@ -44,21 +71,24 @@ leaves 1.79 ns before the sampling edge.
 
 The flip-flops are clocked through two inverters (M1 to M4). Phase 0 sees a single fixed inverter gate rather
 than the TSPC clock gates, whose charge changes with the divider state, so phases 1 to 7 can carry a matching dummy.
-We suggest a copy of the M1/M2 inverter (nfet 0.84 um, pfet 1.26 um, both L = 0.15 um) as that dummy, which matches
-the Miller charge as well as the gate area. The buffer delay is part of the clock-to-out figure below and is only a
+That dummy (clock_load in the top level) is a copy of the M1/M2 inverter (nfet 0.84 um, pfet 1.26 um, both
+L = 0.15 um) and of the synchronizer's input inverter M48/M49, which matches the Miller charge as well as the gate
+area. The buffer delay is part of the clock-to-out figure below and is only a
 fixed delay in the feedback path.
 
 | Corner | Clock input load | Clock to out | Prescaler power at 1.1 GHz |
 |--------|------------------|--------------|----------------------------|
-| tt, 1.8 V, 27 C | 3.4 fF | 211 ps | 137 uW |
-| ss, 1.71 V, 125 C | 3.1 fF | 283 ps | 129 uW |
-| ff, 1.89 V, -40 C | 3.2 fF | 165 ps | 146 uW |
-| ss, 1.71 V, -40 C | 2.9 fF | 283 ps | 119 uW |
-| ff, 1.71 V, 125 C | 3.2 fF | 196 ps | 131 uW |
+| tt, 1.8 V, 27 C | 4.6 fF | 225 ps | 199 uW |
+| ss, 1.71 V, 125 C | 4.2 fF | 302 ps | 185 uW |
+| ff, 1.89 V, -40 C | 4.8 fF | 178 ps | 216 uW |
 
-All figures are from the schematic in `bench/blocks/prescaler.sp` (the non-tt rows with the corner header swapped
-in a run folder copy). The load is the charge drawn from phase 0 on ten rising edges divided by vdd. Power is with
-mc low, driving two sky130_fd_sc_hd dfxtp_1 clock pins.
+All figures are from the schematic with its reset, in `bench/blocks/prescaler.sp` (the ss and ff rows with the corner
+header swapped in copies in `build/dev/div_blocks`). The load is the charge drawn from phase 0 on ten rising edges
+divided by vdd. Power is with mc low and rst low, driving two sky130_fd_sc_hd dfxtp_1 clock pins, and includes the
+synchronizer. The same deck on a copy of the schematic before the reset gives 3.4 fF, 222 ps and 139 uW at tt, so the
+synchronizer's clock inverters add 1.1 fF to phase 0, and through the bench's weak drive (a kit inv_1 through 50 Ohm)
+they delay out by 3.7 ps. On the chip phase 0 also carries 50 fF, and every phase carries the same added load. The
+crossings (ss at -40 C and ff at 125 C, both 1.71 V) were not run again with the reset.
 
 ## Sizes
 
@@ -73,19 +103,30 @@ mc low, driving two sky130_fd_sc_hd dfxtp_1 clock pins.
 | third-stage nfets | 0.42 | weak, small output dip |
 | third-stage pfets | 0.84 | drive the next first stage |
 | out inverter | n 0.84, p 1.68 | drives the swallow clock pins |
+| M44, M45 hold pull-up on x2 (rstn, fix4) | 0.84 | act only in reset, speed does not matter |
+| M46, M47 pull-down cut under M18 (rstn, fix4) | 0.84 | twice M18, so its pull-down keeps its speed |
+| M48, M49 synchronizer clock input | 0.42 | smallest load added to clk |
+| M50, M51 synchronizer clock driver | p 0.84, n 0.42 | drives two flip-flop clock pins |
+| synchronizer flip-flops, rst inverter | dfxtp_1, inv_1 | unit kit cells |
 
 All lengths are 0.15 um.
 
 ## Checks
 
-The modulus checks in `bench/blocks/prescaler.sp` (schematic, 1.1 GHz) give periods of exactly 4 clk cycles with mc
-low, 5 with mc high, and 4 with fix4 high whether mc is high or low, at tt, ss, ff and both crossings. The divider
+`bench/blocks/prescaler.sp` (schematic, 1.1 GHz, rst tied low) checks periods of exactly 4 clk cycles with mc low, 5
+with mc high, and 4 with fix4 high whether mc is high or low, that rstn stays high, and that every measure ran, and
+it ends with PASS or with FAIL and a non-zero exit. The load, delay and power are held only to loose sanity bounds
+there, since the table above records them. The reset itself is checked with the swallow counter in the divider
+benches (see the swallow notes). The divider
 figures (every N at each corner, highest clock, power) are in the swallow notes, since they come from the two
 cells together.
 
 The flip-flops are dynamic, so there is a lowest clock as well. Copies of `bench/blocks/prescaler.sp` at 100 MHz
 (schematic, tt and ff, 1.71 V, 125 C) and at 300 MHz (ff, 1.71 V, 125 C) give the same 4, 5, 4, 4 pattern, so ring
-counting during calibration is safe down to 100 MHz.
+counting during calibration is safe down to 100 MHz. M44 adds a second off pfet on x2, so the copy at 100 MHz, ff, 1.71 V, 125 C
+was run again with the reset and gives 4, 5, 4, 4. Its load figure is taken over a window meant for 1.1 GHz and
+falls outside the deck's sanity bound there, so that copy ends in FAIL on the load alone. The other slow-clock copies
+were not run again.
 
 ## Problems met
 
