@@ -196,18 +196,19 @@ class Plant:
             self.up = self.dn = False
 
         n = 12 + pins["nsel"]
+        # The swallow counter is held at count 2 with its output high, and falls half a division before its first rise
         if pins["div_rst"] or not running:
             self.divider_held = True
             self.next_rise = self.next_fall = math.inf
-            if self.div_level:
-                events.append((t0 + 0.1e-9, "div_clk", 0))
-                self.div_level = 0
+            if not self.div_level:
+                events.append((t0 + 0.1e-9, "div_clk", 1))
+                self.div_level = 1
         elif self.divider_held:
             self.divider_held = False
             self.releases.append(t0)
             anchor = self.phase + self.params["divider_release_s"] * self.frequency(pins["band"])
             self.next_rise = anchor + n
-            self.next_fall = math.inf
+            self.next_fall = anchor + n / 2
 
         if pins["fix4"] and running:
             if not self.meas_on:
