@@ -1,4 +1,5 @@
-# Whole loop on transistors at one corner: preset for 800 MHz, 1 ns phase error, lock figures, model against transistors.
+# Ankiro loop at one corner: preset for 800 MHz, a settling run with a behavioural ring and dividers from a 1 ns phase
+# error, ten reference cycles on transistors in lock, model against the settling run.
 
 source [file join [file dirname [info script]] lib loop.tcl]
 source [file join [file dirname [info script]] lib model.tcl]
@@ -41,8 +42,15 @@ set later [measure::window $divider [expr {$oscillator::bias_settle + $loop::per
 if {![llength $later] || [llength $reference] < 2} {
     error "the start run gave [llength $reference] reference edges and no divider edge a period after the bias settled"
 }
-set buffer_delay [expr {fmod([lindex $reference 1], $loop::period)}]
 set compared [lindex $later 0]
+# The reference buffer's delay still moves by about 1.2 ps a cycle there while its AC coupling settles, so it is
+# taken at the reference edge nearest the compared divider edge
+set nearest [lindex [measure::window $reference [expr {$compared - $loop::period / 2}] \
+    [expr {$compared + $loop::period / 2}]] 0]
+if {$nearest eq ""} {
+    error "the start run has no reference edge within half a period of the compared divider edge"
+}
+set buffer_delay [expr {fmod($nearest, $loop::period)}]
 
 # MODEL FITS AND RUN LENGTH
 # The run lasts as long as the model needs to bring the same start within 5 ps of its static error, plus the 10
@@ -61,74 +69,73 @@ puts [format "model: Kvco %.1f MHz/V, up %.2f uA, down %.2f uA, R %.2f kOhm, C1 
     [expr {[dict get $fits lag] * 1e9}] [expr {[dict get $fits ring_gain] / 1e6}] [expr {[dict get $fits delay] * 1e9}] \
     [expr {$model_static * 1e12}] [expr {$settling * 1e9}]]
 
-# MAIN RUN
-# The reference edge that the clear lets through comes phase_error before the compared divider edge.
+# ONE-RUN FORM
+# make loop-long runs the whole loop on transistors in one run, for LOOP_RUN_NS
+if {[info exists env(LOOP_RUN_NS)]} {
+    source [file join [file dirname [info script]] loop_whole.tcl]
+    exit 0
+}
+
+# BEHAVIOURAL RING AND DIVIDERS
+# Frequency against vc from the start run's count and vc, with the preset's local gain through the attenuator
+set counted [measure::window [loop::edges $table v(phase0) $vdd] $oscillator::bias_settle $lead_in]
+set vc_start [measure::average [measure::column $table time] [measure::column $table v(xpll.xoscillator.vc)] \
+    [lindex $counted 0] [lindex $counted end]]
+set vc_gain [expr {$gain / [dict get $fits atten_gain]}]
+set vc_load [loop::vc_load [dict get $codes band] $vc_start]
+# The divided clock's edge moves the detector's balance point, by about 7 ps at tt between 110 and 141 ps edges, so the
+# behavioural edge takes the 10 to 90 % time of the start run's divided clock. A tanh passes those levels 2.197 apart.
+set divider_rise [measure::rise_time [measure::column $table time] [measure::column $table v(div_clk)] \
+    [expr {0.1 * $vdd}] [expr {0.9 * $vdd}]]
+set steep [expr {2.197 * $n / (2 * acos(-1) * $target * $divider_rise)}]
+set oscillator [dict create vdd $vdd n $n f_lock $measured vc_lock $vc_start gain $vc_gain lag [dict get $fits lag] \
+    delay [dict get $fits delay] load [dict get $vc_load c_vc_f] steep $steep]
+puts [format "behavioural ring: %.4f MHz at vc %.4f V, %.1f MHz/V from vc (ring lag run %.1f MHz/V), lag %.2f ns,\
+    divider delay %.3f ns, %.1f fF on vc, divided edge %.1f ps from 10 to 90 %%" [expr {$measured / 1e6}] $vc_start \
+    [expr {$vc_gain / 1e6}] [expr {[dict get $fits ring_gain] / 1e6}] [expr {[dict get $fits lag] * 1e9}] \
+    [expr {[dict get $fits delay] * 1e9}] [expr {[dict get $vc_load c_vc_f] * 1e15}] [expr {$divider_rise * 1e12}]]
+
+# SETTLING RUN
+# The compared divided edge falls where the start run's did, 1 ns after the reference edge that the clear lets through.
+# The corrected vf gives N times the reference, so the divided phase starts at that rate.
 set opened [expr {$compared - $phase_error}]
 set source_edge [expr {$opened - $buffer_delay}]
 set delay [expr {fmod($source_edge + 10 * $loop::period, $loop::period)}]
 set clear [expr {$opened - 5e-9}]
 set stop [expr {ceil(($opened + $settling + 10 * $loop::period) * 1e9) * 1e-9}]
-# make loop-long sets a whole length of its own in place of the model's
-if {[info exists env(LOOP_RUN_NS)]} {
-    set stop [expr {$env(LOOP_RUN_NS) * 1e-9 - $loop::period / 2}]
-    if {$stop < $opened + 10 * $loop::period} {
-        error "a run of $env(LOOP_RUN_NS) ns ends before the step and its 10 cycles"
-    }
-}
-set run_length [expr {$stop + $loop::period / 2}]
-puts [format "reference buffer delay %.1f ps, compared divider edge %.3f ns, clear falls %.3f ns, run %.0f ns" \
-    [expr {$buffer_delay * 1e12}] [expr {$compared * 1e9}] [expr {$clear * 1e9}] [expr {$run_length * 1e9}]]
-set main [spice::run loop [loop::deck loop $codes $vf $delay $clear $run_length]]
-set table [measure::read_table [file join $folder loop.txt]]
+set settling_length [expr {$stop + $loop::period / 2}]
+set divided_rate [expr {$target / $n}]
+set crossing [expr {$divided_rate * ($compared - [dict get $fits delay])}]
+set start_phase [expr {ceil($crossing) - $crossing}]
+puts [format "settling run: compared divided edge %.3f ns, clear falls %.3f ns, run %.0f ns" [expr {$compared * 1e9}] \
+    [expr {$clear * 1e9}] [expr {$settling_length * 1e9}]]
+set settling_run [spice::run settling \
+    [loop::settling_deck $codes $vf $oscillator $start_phase $delay $clear $settling_length]]
+set table [measure::read_table [file join $folder settling.txt]]
 loop::check_start $table $vf
-set time [measure::column $table time]
 set reference [loop::edges $table v(ref_clk) $vdd]
 set divider [loop::edges $table v(div_clk) $vdd]
+lassign [loop::lock_figures $reference $divider $stop $loop::period] settle_wander settle_static settle_f_error
 
-# LOCK FIGURES OVER THE LAST 10 REFERENCE CYCLES
-set start [expr {$stop - 10 * $loop::period}]
-set last [measure::window $divider $start $stop]
-if {[llength $last] != 10} {
-    error "[llength $last] divider edges in the last 10 reference cycles"
-}
-lassign [measure::phase_statistics [measure::phase_errors $reference $last]] wander static
-# ten whole reference periods end on the last divider edge
-set periods [lrange [measure::window $divider [expr {$start - $loop::period}] $stop] end-10 end]
-if {[llength $periods] != 11} {
-    error "[llength $periods] divider edges for the ten reference periods that end the run"
-}
-set f_error [measure::frequency_error $reference $periods]
-set paired [measure::window $reference [expr {[lindex $periods 0] - $loop::period / 2}] \
-    [expr {[lindex $periods end] + $loop::period / 2}]]
-set input [expr {([llength $paired] - 1) / ([lindex $paired end] - [lindex $paired 0])}]
-set current [measure::average $time [measure::column $table i(vsupply)] $start $stop]
-set power [expr {-$current * $vdd}]
-set vf_lock [measure::average $time [measure::column $table v(xpll.vf)] $start $stop]
-
-# MODEL AGAINST TRANSISTORS
-# The model starts from the transistors' own first phase error and from the frequency that phase 0 has in the main
-# run between the bias settling and the clear. The preset's vf against the locked vf is no measure of that, because
-# the ring keeps drifting slowly for microseconds and the loop follows it with vf. Time zero of the model is the
-# reference edge that the clear let through.
-set every [measure::window $divider [expr {$compared - $loop::period / 2}] $run_length]
+# MODEL AGAINST THE SETTLING RUN
+# The model starts from the run's own first phase error and from the divided clock's rate before the clear
+set every [measure::window $divider [expr {$compared - $loop::period / 2}] $settling_length]
 set measured_errors [measure::phase_errors $reference $every]
 set step [lindex $measured_errors 0]
-set before_step [measure::steady_frequency [loop::edges $table v(phase0) $vdd] $oscillator::bias_settle $clear \
-    $oscillator::spread]
-set start_error [expr {$before_step / $target - 1}]
-lassign [loop::model_trajectory $fits $step $start_error [expr {$run_length - $opened}] \
+set before_step [measure::steady_frequency [measure::window $divider 5e-9 $clear] 5e-9 $clear $oscillator::spread]
+set start_error [expr {$before_step * $n / $target - 1}]
+lassign [loop::model_trajectory $fits $step $start_error [expr {$settling_length - $opened}] \
     [file join $folder model_transient.csv]] model_times model_errors
 set model {}
 foreach time $model_times error $model_errors {
     lappend model $time $error
 }
-set measured {}
+set measured_trajectory {}
 foreach edge $every error $measured_errors {
-    lappend measured [expr {$edge - $opened}] $error
+    lappend measured_trajectory [expr {$edge - $opened}] $error
 }
-lassign [measure::trajectory_difference $model $measured $loop::period] worst_time worst
+lassign [measure::trajectory_difference $model $measured_trajectory $loop::period] worst_time worst
 
-# PHASE ERROR OF EVERY CYCLE FOR THE LOCK PLOT
 set stream [open [file join $folder lock_transient.csv] w]
 puts $stream "time_ns,phase_error_ps"
 foreach edge $every error $measured_errors {
@@ -136,23 +143,120 @@ foreach edge $every error $measured_errors {
 }
 close $stream
 
-puts "lock figures from the transistor run 'loop' (every cell on transistors, cells as above), model from model/transient.py"
-puts [format "output %.6f MHz, reference %.6f MHz, vf in lock %.4f V" [expr {$n * $input * (1 + $f_error) / 1e6}] \
-    [expr {$input / 1e6}] $vf_lock]
-puts [format "model from %.1f ps and %+.1f ppm (phase 0 at %.4f MHz before the step); largest difference %+.2f ps at\
-    %.0f ns after the step" [expr {$step * 1e12}] [expr {$start_error * 1e6}] [expr {$before_step / 1e6}] \
-    [expr {$worst * 1e12}] [expr {$worst_time * 1e9}]]
+# LOCK RUN
+# Every cell on transistors, started in lock from the corrected vf. The divided edges from reset come at the start
+# run's times scaled by the count there against the target, and the reference edge that the clear lets through is
+# placed so the first compared divided edge lags by the settling run's static error and the offset. The model's
+# static error comes from the pump's steady currents alone and missed the transistors' by about 20 ps at tt, more
+# than the offset.
+set lock_compared [expr {1e-9 + ($compared - 1e-9) * $measured / $target}]
+set planned [expr {$settle_static + $loop::offset}]
+set lock_cpu 0.0
+foreach attempt {1 2} {
+    set lock_opened [expr {$lock_compared - $planned}]
+    set lock_delay [expr {fmod($lock_opened - $buffer_delay + 10 * $loop::period, $loop::period)}]
+    set lock_clear [expr {$lock_opened - 5e-9}]
+    set lock_length [expr {$lock_opened + 10.5 * $loop::period}]
+    puts [format "lock run %d: compared divided edge %.3f ns expected, %.1f ps behind the reference, clear falls %.3f\
+        ns, run %.0f ns" $attempt [expr {$lock_compared * 1e9}] [expr {$planned * 1e12}] [expr {$lock_clear * 1e9}] \
+        [expr {$lock_length * 1e9}]]
+    set lock_run [spice::run lock [loop::deck lock $codes $vf $lock_delay $lock_clear $lock_length]]
+    set lock_cpu [expr {$lock_cpu + [dict get $lock_run cpu_seconds]}]
+    set table [measure::read_table [file join $folder lock.txt]]
+    loop::check_start $table $vf
+    set time [measure::column $table time]
+    set reference [loop::edges $table v(ref_clk) $vdd]
+    set divider [loop::edges $table v(div_clk) $vdd]
+    set arrived [lindex [measure::window $divider [expr {$lock_compared - $loop::period / 2}] $lock_length] 0]
+    if {$arrived ne "" && abs($arrived - $lock_compared) < 100e-12} {
+        break
+    }
+    # The prescaler has no reset, and its state at the operating point can differ between decks whose vf differs
+    # by a fraction of a mV, so its divided edges from reset can move by whole ring periods (4.9 ns at ff). The
+    # run is made again from this run's own divided edges before the clear fell, which the same deck repeats.
+    set free [measure::window $divider $oscillator::bias_settle [expr {$lock_clear - 1e-9}]]
+    if {$attempt == 2 || ![llength $free]} {
+        error [format "the lock run's divided edges from reset are not where the %s run put them" \
+            [expr {$attempt == 2 ? "first lock" : "start"}]]
+    }
+    set lock_compared [lindex $free end]
+    while {$lock_compared < $oscillator::bias_settle + $loop::period} {
+        set lock_compared [expr {$lock_compared + $loop::period}]
+    }
+}
+set ring [loop::edges $table v(phase0) $vdd]
+
+# the first compared edge and the ten after it, one in each reference period, and the edge before the clear fell
+set lock_edges [measure::window $divider [expr {$lock_opened - $loop::period / 2}] $lock_length]
+if {[llength $lock_edges] != 11} {
+    error "[llength $lock_edges] divided edges in the lock run's first compared period and the ten after it"
+}
+set lock_errors [measure::phase_errors $reference $lock_edges]
+set idle [measure::window $divider [expr {$lock_opened - 1.5 * $loop::period}] [expr {$lock_opened - $loop::period / 2}]]
+if {[llength $idle] != 1} {
+    error "[llength $idle] divided edges in the lock run's last reference period before the clear fell"
+}
+set idle_error [measure::phase_errors $reference $idle]
+lassign [measure::phase_statistics [lrange $lock_errors 1 end]] lock_wander lock_static
+set lock_f_error [measure::frequency_error $reference $lock_edges]
+
+# COUNT AND CORRECTION
+set counts [measure::cycle_counts $ring $lock_edges [dict get $fits delay]]
+foreach count $counts {
+    if {$count != $n} {
+        error "the lock run counts [join $counts {, }] ring periods in its ten divided periods, not $n in each"
+    }
+}
+set vf_wave [measure::column $table v(xpll.vf)]
+set vf_before [measure::interpolate $time $vf_wave [expr {$lock_opened - 1e-9}]]
+set vf_after [measure::interpolate $time $vf_wave [expr {$lock_opened + $loop::period - 1e-9}]]
+lassign [measure::correction $idle_error [lindex $lock_errors 0] [lindex $lock_errors 1] $settle_static $vf_before \
+    $vf_after] vf_change phase_change
+set lock_power [expr {-$vdd * [measure::average $time [measure::column $table i(vsupply)] [lindex $lock_edges 0] \
+    [lindex $lock_edges end]]}]
+
+# FIGURES
+set settling_cpu [dict get $settling_run cpu_seconds]
+lassign [measure::pick_worst [list settling $settle_wander lock $lock_wander] max] wander_run wander
+lassign [measure::pick_worst [list settling [expr {abs($settle_f_error)}] lock [expr {abs($lock_f_error)}]] max] \
+    frequency_run frequency_error
+puts "settling run 'settling': ring and dividers behavioural (spice/oscillator_model.spice), every other cell on\
+    transistors; lock run 'lock': every cell on transistors; model from model/transient.py"
+puts [format "settling run: model from %.1f ps and %+.1f ppm, largest difference %+.2f ps at %.0f ns after the step;\
+    last 10 cycles %.2f ps wander, %+.2f ps static, %+.2f ppm" [expr {$step * 1e12}] [expr {$start_error * 1e6}] \
+    [expr {$worst * 1e12}] [expr {$worst_time * 1e9}] [expr {$settle_wander * 1e12}] [expr {$settle_static * 1e12}] \
+    [expr {$settle_f_error * 1e6}]]
+puts [format "lock run: phase errors %s ps (%+.2f ps before the clear fell); counts %s; first correction %+.4f mV on\
+    vf and %+.2f ps on the phase error's change, from %+.2f ps against the settling run's static %+.2f ps" \
+    [join [lmap error $lock_errors {format %+.2f [expr {$error * 1e12}]}] " "] [expr {$idle_error * 1e12}] \
+    [join $counts " "] \
+    [expr {$vf_change * 1e3}] [expr {$phase_change * 1e12}] [expr {[lindex $lock_errors 0] * 1e12}] \
+    [expr {$settle_static * 1e12}]]
+puts "lock_wander_ps and f_error_ppm are the worse of the two runs: wander from the $wander_run run, frequency error\
+    from the $frequency_run run"
 puts [format "lock_wander_ps = %.3f" [expr {$wander * 1e12}]]
-puts [format "f_error_ppm = %.3f" [expr {abs($f_error) * 1e6}]]
-puts [format "f_error_signed_ppm = %.3f" [expr {$f_error * 1e6}]]
-puts [format "power_mw = %.4f" [expr {$power * 1e3}]]
-puts [format "static_phase_error_ps = %.3f" [expr {abs($static) * 1e12}]]
-puts [format "static_phase_error_signed_ps = %.3f" [expr {$static * 1e12}]]
+puts [format "f_error_ppm = %.3f" [expr {$frequency_error * 1e6}]]
+puts [format "settle_wander_ps = %.3f" [expr {$settle_wander * 1e12}]]
+puts [format "settle_f_error_ppm = %.3f" [expr {abs($settle_f_error) * 1e6}]]
+puts [format "settle_f_error_signed_ppm = %.3f" [expr {$settle_f_error * 1e6}]]
+puts [format "settle_static_phase_error_signed_ps = %.3f" [expr {$settle_static * 1e12}]]
+puts [format "lock_run_wander_ps = %.3f" [expr {$lock_wander * 1e12}]]
+puts [format "lock_run_f_error_ppm = %.3f" [expr {abs($lock_f_error) * 1e6}]]
+puts [format "f_error_signed_ppm = %.3f" [expr {$lock_f_error * 1e6}]]
+puts [format "power_mw = %.4f" [expr {$lock_power * 1e3}]]
+puts [format "static_phase_error_ps = %.3f" [expr {abs($lock_static) * 1e12}]]
+puts [format "static_phase_error_signed_ps = %.3f" [expr {$lock_static * 1e12}]]
+puts [format "model_static_phase_error_ps = %.3f" [expr {$model_static * 1e12}]]
+puts [format "first_vf_change_mv = %.5f" [expr {$vf_change * 1e3}]]
+puts [format "first_phase_change_ps = %.3f" [expr {$phase_change * 1e12}]]
 puts [format "step_error_pct = %.2f" [expr {100 * abs($worst / $step)}]]
-puts [format "preset_offset_mv = %.2f" [expr {($vf - $vf_lock) * 1e3}]]
 puts [format "kvco_lock_mhz_per_v = %.2f" [expr {$gain / 1e6}]]
 puts [format "model_settling_ns = %.1f" [expr {$settling * 1e9}]]
-puts [format "run_ns = %.1f" [expr {$run_length * 1e9}]]
-puts [format "loop_cpu_s = %.1f" [dict get $main cpu_seconds]]
+puts [format "settling_run_ns = %.1f" [expr {$settling_length * 1e9}]]
+puts [format "lock_run_ns = %.1f" [expr {$lock_length * 1e9}]]
+puts [format "settling_cpu_s = %.1f" $settling_cpu]
+puts [format "lock_cpu_s = %.1f" $lock_cpu]
+puts [format "loop_cpu_s = %.1f" [expr {$settling_cpu + $lock_cpu}]]
+puts [format "search_cpu_s = %.1f" [dict get $preset search_cpu_seconds]]
 puts [format "preset_cpu_s = %.1f" [expr {[dict get $preset cpu_seconds] + [dict get $first cpu_seconds]}]]
-puts [format "model_cpu_s = %.1f" [dict get $fits cpu_seconds]]
+puts [format "model_cpu_s = %.1f" [expr {[dict get $fits cpu_seconds] + [dict get $vc_load cpu_seconds]}]]

@@ -11,6 +11,13 @@ namespace eval loop {
     variable edge 100e-12          ;# control edges, s
     variable settled 5e-12         ;# distance from its static error at which the step has settled, s
     variable probes {v(ref_clk) v(div_clk) v(phase0) i(vsupply) v(xpll.vf) v(xpll.xoscillator.vc)}
+    # The lock run starts this far behind the model's static error, so its first correction has a known sign
+    variable offset 10e-12
+    # The settling run has no ring, so its step is set by the edges of the reference buffer, the detector and the
+    # divided clock. Near lock at ss, with trtol 1, 50 ps stayed within 1 ps of a 20 ps step at under half its CPU
+    # time, where 100 ps wandered by 10 ps.
+    variable settling_step 50e-12
+    variable settling_probes {v(ref_clk) v(div_clk) v(xpll.vf) v(xpll.vc) v(xpll.xoscillator.lagged)}
 }
 
 proc loop::bits {value count vdd} {
@@ -43,10 +50,7 @@ proc loop::deck {title codes vf delay clear stop} {
     append deck "\n" [join [list \
         $oscillator::shunt \
         "vsupply vdd 0 {vdd}" \
-        [reference $delay $vdd] \
-        "rreference ref_source ref_in 50" \
-        "vclear clear_source 0 pwl(0 {vdd} $clear {vdd} [expr {$clear + $edge}] 0)" \
-        "rclear clear_source clr 50" \
+        [sources $delay $clear $vdd] \
         "vreset reset_source 0 pwl(0 {vdd} $release {vdd} [expr {$release + $edge}] 0)" \
         "rreset reset_source div_rst 50" \
         "* the ring starts from standby, where its own kick device holds p0 high" \
@@ -71,6 +75,113 @@ proc loop::deck {title codes vf delay clear stop} {
     return $deck
 }
 
+# Reference and clear through 50 Ohm
+proc loop::sources {delay clear vdd} {
+    variable edge
+    return [join [list \
+        [reference $delay $vdd] \
+        "rreference ref_source ref_in 50" \
+        "vclear clear_source 0 pwl(0 {vdd} $clear {vdd} [expr {$clear + $edge}] 0)" \
+        "rclear clear_source clr 50"] "\n"]
+}
+
+# SETTLING RUN
+
+# Deck of the loop with the behavioural ring and dividers of spice/oscillator_model.spice on the attenuator's vc, every
+# other cell on transistors, as the whole loop joins them. oscillator: dict of the model's parameters; start: the
+# divided phase at time zero, in cycles.
+proc loop::settling_deck {codes vf oscillator start delay clear stop} {
+    variable settling_step
+    variable settling_probes
+    set corner [spice::corner]
+    set vdd [dict get $corner vdd]
+    set parameters {}
+    dict for {name value} $oscillator {
+        lappend parameters "$name=[format %.9g $value]"
+    }
+    set deck [spice::preamble "Ankiro loop, behavioural ring and dividers"]
+    append deck "\n" [join [list \
+        ".include \"[file join $spice::root spice oscillator_model.spice]\"" \
+        ".option trtol=1" \
+        ".subckt ankiro_settling vdd vss ref_in clr icp0 icp1 icp2 icp3 icp4 icp5 ref_clk div_clk" \
+        "xbias vdd vss vdd i_cp i_amp i_atten i_ring i_buf i_cal bias" \
+        "* the ring's and phase buffers' bias inputs, diodes like theirs" \
+        "xsink_ring i_ring i_ring vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        "xsink_buf i_buf i_buf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        "xrefbuf vdd vss ref_in ref_clk refbuf" \
+        "xpfd vdd vss ref_clk div_clk clr up upb dn dnb pfd" \
+        "xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vdd vf vdum i_cp cp" \
+        "xcpamp vdd vss vf vdum i_amp cpamp" \
+        "xlpf vf vss lpf" \
+        "xcalforce vdd vss vf vdum vss vss i_cal calforce" \
+        "xatten vdd vss vf vc i_atten atten" \
+        "xoscillator vss vc div_clk oscillator_model [join $parameters]" \
+        ".ends ankiro_settling" \
+        "vsupply vdd 0 {vdd}" \
+        [sources $delay $clear $vdd] \
+        "xpll vdd 0 ref_in clr [join [bits [dict get $codes icp] 6 $vdd]] ref_clk div_clk ankiro_settling" \
+        "cref_clk ref_clk 0 10f" "cdiv_clk div_clk 0 10f" \
+        ".ic v(xpll.vf)=$vf v(xpll.xoscillator.phase)=[format %.9g $start]" \
+        ".save [join $settling_probes]" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran $settling_step $stop 0 $settling_step" \
+        "wrdata [file join [dict get $corner folder] settling.txt] [join $settling_probes]" \
+        [spice::finish] \
+        ".endc"] "\n"]
+    return $deck
+}
+
+# Capacitance that the ring's input puts on vc, held at a voltage, in a band: AC of vc at 20 and 100 MHz with the
+# ring in standby, where its V-to-I runs as in the loop, since standby stops only its stages.
+proc loop::vc_load {band volts} {
+    set vdd [dict get [spice::corner] vdd]
+    set lines [list \
+        "vsupply vdd 0 {vdd}" \
+        [oscillator::bias {cp amp atten buf cal}] \
+        "vhold vc 0 dc $volts ac 1"]
+    foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
+        lappend lines "vband$bit band$bit 0 dc $level"
+    }
+    lappend lines \
+        "xring vdd 0 vc band0 band1 band2 band3 0 i_ring p0 p1 p2 p3 n0 n1 n2 n3 ring" \
+        ".control" \
+        "ac lin 1 100meg 100meg" \
+        "let c_vc_f = -imag(i(vhold))/(2*pi*1e8)" \
+        "print c_vc_f" \
+        "ac lin 1 20meg 20meg" \
+        "let c_vc_20_f = -imag(i(vhold))/(2*pi*2e7)" \
+        "print c_vc_20_f" \
+        [spice::finish] \
+        ".endc"
+    set run [spice::run vc_load "[spice::preamble {Ankiro ring input on vc}]\n[join $lines \n]"]
+    set load [spice::value $run c_vc_f]
+    set check [spice::value $run c_vc_20_f]
+    if {$load <= 0 || abs($check - $load) > 0.05 * $load} {
+        error [format "vc reads %.2f fF at 20 MHz and %.2f fF at 100 MHz, so it is not a plain capacitance" \
+            [expr {$check * 1e15}] [expr {$load * 1e15}]]
+    }
+    return [dict create c_vc_f $load cpu_seconds [dict get $run cpu_seconds]]
+}
+
+# Figures of the 10 reference cycles that end a run at stop: {wander static f_error}, from the last 10 divided edges
+# and the ten whole reference periods that end on the last of them.
+proc loop::lock_figures {reference divider stop period} {
+    set start [expr {$stop - 10 * $period}]
+    set last [measure::window $divider $start $stop]
+    if {[llength $last] != 10} {
+        error "[llength $last] divider edges in the last 10 reference cycles"
+    }
+    lassign [measure::phase_statistics [measure::phase_errors $reference $last]] wander static
+    set periods [lrange [measure::window $divider [expr {$start - $period}] $stop] end-10 end]
+    if {[llength $periods] != 11} {
+        error "[llength $periods] divider edges for the ten reference periods that end the run"
+    }
+    return [list $wander $static [measure::frequency_error $reference $periods]]
+}
+
 proc loop::edges {table name vdd} {
     return [measure::crossings [measure::column $table time] [measure::column $table $name] [expr {$vdd / 2}] rise]
 }
@@ -86,25 +197,124 @@ proc loop::check_start {table vf} {
 
 # PRESET
 
-# Band nearest the target in the middle of the window, then a cubic through five settled points across the window
+# Band nearest the target at a control voltage, by a binary search on the band bits and a count of the band it ends
+# on, in one run in which the ring starts once. ngspice stops at the end of each count, and its control block takes
+# each bit's decision from four periods of phase 0 and sets the next band before it resumes. The clean counts of the
+# run must give the same decisions, and of the band found and the one above it (counted as the rejected try of a bit)
+# the nearer to the target is kept. Returns {band counts cpu_seconds}, counts a dict band -> hertz.
+proc loop::band_search {target volts} {
+    set corner [spice::corner]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2}]
+    set slot [expr {$oscillator::guard + $oscillator::count}]
+    set slots 5
+    set stop [expr {$oscillator::bias_settle + $slots * $slot - $oscillator::guard}]
+    set file [file join [dict get $corner folder] search.txt]
+
+    set changes [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc $volts"]
+    foreach bit {0 1 2 3} level [oscillator::band_levels 8 $vdd] {
+        lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
+    }
+    set circuit [oscillator::circuit $vdd]
+    set text [string map $changes $circuit]
+    foreach {from to} $changes {
+        if {[string first $to $text] < 0} {
+            error "the oscillator circuit no longer holds '$from', which the band search changes"
+        }
+    }
+    set lines [list $oscillator::shunt $text ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "let kept = 0" "let try = 8"]
+    for {set index 0} {$index < $slots - 1} {incr index} {
+        lappend lines "stop when time=[expr {$oscillator::bias_settle + $index * $slot + $oscillator::count}]"
+    }
+    lappend lines "tran $oscillator::step $stop 0 $oscillator::step"
+    for {set index 0} {$index < $slots} {incr index} {
+        set start [expr {$oscillator::bias_settle + $index * $slot}]
+        lappend lines \
+            "meas tran first_$index when v(phase0)=$half rise=1 td=$start" \
+            "meas tran fifth_$index when v(phase0)=$half rise=5 td=$start" \
+            "let hertz_$index = 4/(fifth_$index - first_$index)" \
+            "echo \"search_band_$index = \$&try\""
+        if {$index < 4} {
+            # keep the bit where the band tried is at or below the target, then try the next bit
+            set bit [expr {8 >> $index}]
+            lappend lines \
+                "if hertz_$index <= $target" "let kept = try" "end" \
+                "let try = kept + [expr {$bit / 2}]"
+            if {$index == 3} {
+                lappend lines "let try = kept"
+            }
+            foreach bit {0 1 2 3} {
+                set weight [expr {1 << $bit}]
+                lappend lines "let level = $vdd*(floor(try/$weight) - 2*floor(try/[expr {2 * $weight}]))" \
+                    "alter vband$bit dc=\$&level"
+            }
+            lappend lines "resume"
+        }
+    }
+    lappend lines "wrdata $file v(phase0)" [spice::finish] ".endc"
+    set run [spice::run search "[spice::preamble {Ankiro band search}]\n[join $lines \n]"]
+
+    # CLEAN COUNTS
+    set table [measure::read_table $file]
+    set edges [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] $half rise]
+    set tried {}
+    for {set index 0} {$index < $slots} {incr index} {
+        set band [spice::value $run search_band_$index]
+        set start [expr {$oscillator::bias_settle + $index * $slot}]
+        if {[catch {measure::steady_frequency $edges $start [expr {$start + $oscillator::count}] \
+                $oscillator::spread} hertz]} {
+            error "band search, band $band: $hertz"
+        }
+        lappend tried $band $hertz
+    }
+    return [dict create band [search_choice $tried $target] counts $tried cpu_seconds [dict get $run cpu_seconds]]
+}
+
+# Band kept by a binary search from its tries {band hertz ...}: four tries of bits 8, 4, 2 and 1, each bit kept where
+# its band is at or below the target, then a count of the band found. Each try must follow from the counts before it.
+# Of the band found and the one above it, whose count is the rejected try of a bit, the nearer to the target is kept.
+proc loop::search_choice {tried target} {
+    if {[llength $tried] != 10} {
+        error "a band search needs five tries of band and frequency, not '$tried'"
+    }
+    measure::require_numbers [concat $tried [list $target]] "band search value"
+    set kept 0
+    set counts [dict create]
+    set index 0
+    foreach {band hertz} $tried {
+        set expected [expr {$index < 4 ? $kept + (8 >> $index) : $kept}]
+        if {$band != $expected} {
+            error "the band search tried band $band in its count $index, where its counts lead to $expected"
+        }
+        dict set counts $band $hertz
+        if {$index < 4 && $hertz <= $target} {
+            set kept $band
+        }
+        incr index
+    }
+    set choices [list $kept [expr {abs([dict get $counts $kept] - $target)}]]
+    if {$kept < 15} {
+        lappend choices [expr {$kept + 1}] [expr {abs([dict get $counts [expr {$kept + 1}]] - $target)}]
+    }
+    return [lindex [measure::pick_worst $choices min] 0]
+}
+
+# Band nearest the target in the middle of the window by a binary search, then a cubic through five settled points across the window
 # in that band, which gives the control voltage for the target and the local gain there. Every run starts in the
 # band it counts, as the loop does, so the bank's switch nodes hold their operating-point charge.
 proc loop::preset {target} {
     set window [oscillator::window]
     lassign $window floor ceiling
     set middle [expr {($floor + $ceiling) / 2}]
-    set bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-    set search [oscillator::sweep search $bands [list $middle]]
-    set distances {}
-    dict for {band curve} [dict get $search curves] {
-        lappend distances $band [expr {abs([lindex $curve 1] - $target)}]
-    }
-    set band [lindex [measure::pick_worst $distances min] 0]
+    set search [band_search $target $middle]
+    set band [dict get $search band]
 
     set fine [oscillator::sweep preset [list $band] [oscillator::points $window 5]]
     set curve [dict get [dict get $fine curves] $band]
     lassign [measure::curve_point $curve $target 3] estimate gain
     return [dict create window $window band $band estimate $estimate gain $gain curve $curve \
+        search_cpu_seconds [dict get $search cpu_seconds] \
         cpu_seconds [expr {[dict get $search cpu_seconds] + [dict get $fine cpu_seconds]}]]
 }
 
@@ -155,7 +365,7 @@ proc loop::model_fits {codes vf gain n} {
         c2 [dict get $load c_vf_f] c2_cell [dict get $filter c2_f] pole [dict get $atten pole_hz] \
         reset [expr {([dict get $pfd up_width] + [dict get $pfd dn_width]) / 2}] lag [dict get $ring lag_s] \
         delay [expr {[dict get $ring prescaler_delay_s] + [dict get $ring swallow_delay_s]}] \
-        ring_gain [dict get $ring gain_hz_per_v] cpu_seconds $cpu]
+        ring_gain [dict get $ring gain_hz_per_v] atten_gain [dict get $atten atten_gain] cpu_seconds $cpu]
 }
 
 # Phase-error trajectory of the fitted loop (model/transient.py) after a start with the divider phase_error late and

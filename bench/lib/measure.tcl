@@ -926,3 +926,92 @@ proc measure::clocked_delay {clock outputs {spread 5e-12}} {
 }
 
 package provide measure 1.0
+
+# LOCK RUN CHECKS
+
+# Mean time of the rising edges of a waveform from the low level to the high one. Each rising crossing of the high
+# level pairs with the latest rising crossing of the low level before it, and the first crossing of the high level
+# counts only with a low crossing ahead of it.
+proc measure::rise_time {times values low high} {
+    require_numbers [list $low $high] "level"
+    if {$high <= $low} {
+        error "a rise time needs a high level above the low one, not $low and $high"
+    }
+    set lows [crossings $times $values $low rise]
+    set highs [crossings $times $values $high rise]
+    set rises {}
+    foreach top $highs {
+        set start {}
+        foreach bottom $lows {
+            if {$bottom <= $top} {
+                set start $bottom
+            }
+        }
+        if {$start ne {}} {
+            lappend rises [expr {$top - $start}]
+        }
+    }
+    if {![llength $rises]} {
+        error "no rising edge passes from $low to $high"
+    }
+    return [expr {[tcl::mathop::+ {*}$rises] / double([llength $rises])}]
+}
+
+# Ring periods in each period of the divided clock. Each divided edge comes `delay` after the ring edge that makes
+# it, so the counts are taken between points half a ring period ahead of those ring edges, away from any edge. The
+# ring must run over the whole span. Returns one count for each pair of divided edges.
+proc measure::cycle_counts {ring divider delay} {
+    require_numbers [concat $ring $divider [list $delay]] "edge time or delay"
+    if {[llength $divider] < 2 || [llength $ring] < 2} {
+        error "a count needs at least two divided and two ring edges"
+    }
+    if {$ring ne [lsort -real $ring] || $divider ne [lsort -real $divider]} {
+        error "edge times are not in rising order"
+    }
+    set first [expr {[lindex $divider 0] - $delay}]
+    set last [expr {[lindex $divider end] - $delay}]
+    set inside [window $ring $first $last]
+    if {[llength $inside] < 2} {
+        error "the ring has fewer than two edges between the first and the last divided edge"
+    }
+    set half [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1) / 2}]
+    if {$delay < 0 || $delay >= 2 * $half} {
+        error "a divider delay of $delay s is not within one ring period of [expr {2 * $half}] s"
+    }
+    if {[lindex $ring 0] > $first - $half || [lindex $ring end] < $last - $half} {
+        error "the ring's edges do not cover the divided edges"
+    }
+    set counts {}
+    foreach earlier [lrange $divider 0 end-1] later [lrange $divider 1 end] {
+        set from [expr {$earlier - $delay - $half}]
+        set to [expr {$later - $delay - $half}]
+        lappend counts [llength [window $ring [expr {$from + 1e-18}] $to]]
+    }
+    return $counts
+}
+
+# Direction of a loop's first correction from a phase error `first` (positive where the divider lags) against the
+# static error it settles to. `previous` is the phase error a period earlier, with the pump idle, and `next` the one a
+# period later, so the correction shows as the change of the phase error's step from one period to the next, which
+# leaves out a drift that the pump does not make. vf must move up for a lagging divider and the step must fall, and
+# the other way round for a leading one. Fails otherwise. Returns {vf_change phase_change}.
+proc measure::correction {previous first next static vf_before vf_after} {
+    require_numbers [list $previous $first $next $static $vf_before $vf_after] "phase error or vf"
+    set offset [expr {$first - $static}]
+    if {$offset == 0} {
+        error "the first phase error equals the static error, so no correction is due"
+    }
+    set sign [expr {$offset > 0 ? 1 : -1}]
+    set vf_change [expr {$vf_after - $vf_before}]
+    set phase_change [expr {($next - $first) - ($first - $previous)}]
+    if {$sign * $vf_change <= 0} {
+        error [format "the first correction from %+.2f ps against a static error of %+.2f ps moves vf by %+.4f mV,\
+            the wrong way" [expr {$first * 1e12}] [expr {$static * 1e12}] [expr {$vf_change * 1e3}]]
+    }
+    if {$sign * $phase_change >= 0} {
+        error [format "the first correction from %+.2f ps against a static error of %+.2f ps changes the phase\
+            error's step by %+.2f ps, the wrong way" [expr {$first * 1e12}] [expr {$static * 1e12}] \
+            [expr {$phase_change * 1e12}]]
+    }
+    return [list $vf_change $phase_change]
+}

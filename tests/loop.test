@@ -1,0 +1,196 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. bench lib loop.tcl]
+
+# EDGES WITH KNOWN ANSWERS
+
+# Rising edges of a ring of the given period from `first`, and the divided edges that every nth of them makes a delay
+# later, from the nth on.
+proc ring_edges {period count {first 0.3e-9}} {
+    set edges {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend edges [expr {$first + $i * $period}]
+    }
+    return $edges
+}
+
+proc divided_edges {ring n delay} {
+    set edges {}
+    for {set i $n} {$i < [llength $ring]} {incr i $n} {
+        lappend edges [expr {[lindex $ring $i] + $delay}]
+    }
+    return $edges
+}
+
+# CYCLE COUNTS
+
+test cycle-counts-known {16 ring periods of 1.25 ns in each 20 ns divided period, not 8 or 32} -body {
+    set ring [ring_edges 1.25e-9 180]
+    measure::cycle_counts $ring [divided_edges $ring 16 0.66e-9] 0.66e-9
+} -result {16 16 16 16 16 16 16 16 16 16}
+
+test cycle-counts-short-delay {a delay near zero or near a ring period still counts whole periods} -body {
+    set ring [ring_edges 1.25e-9 100]
+    list [measure::cycle_counts $ring [divided_edges $ring 16 0.05e-9] 0.05e-9] \
+        [measure::cycle_counts $ring [divided_edges $ring 16 1.2e-9] 1.2e-9]
+} -result {{16 16 16 16 16} {16 16 16 16 16}}
+
+test cycle-counts-unequal {a divided edge one ring period late shows 17 then 15, and one early 15 then 17} -body {
+    set ring [ring_edges 1.25e-9 100]
+    set late [divided_edges $ring 16 0.66e-9]
+    lset late 2 [expr {[lindex $late 2] + 1.25e-9}]
+    set early [divided_edges $ring 16 0.66e-9]
+    lset early 2 [expr {[lindex $early 2] - 1.25e-9}]
+    list [measure::cycle_counts $ring $late 0.66e-9] [measure::cycle_counts $ring $early 0.66e-9]
+} -result {{16 17 15 16 16} {16 15 17 16 16}}
+
+test cycle-counts-missing-ring-edge {a ring edge lost in the second period reads 15 there} -body {
+    set ring [ring_edges 1.25e-9 100]
+    set divider [divided_edges $ring 16 0.66e-9]
+    measure::cycle_counts [lreplace $ring 36 36] $divider 0.66e-9
+} -result {16 15 16 16 16}
+
+test cycle-counts-garbled {a word, edges out of order, a delay of a ring period or more, or a ring that stops early
+        fail} -body {
+    set ring [ring_edges 1.25e-9 100]
+    set divider [divided_edges $ring 16 0.66e-9]
+    list [catch {measure::cycle_counts $ring [lreplace $divider 1 1 late] 0.66e-9}] \
+        [catch {measure::cycle_counts $ring [lreverse $divider] 0.66e-9}] \
+        [catch {measure::cycle_counts $ring $divider 1.3e-9}] \
+        [catch {measure::cycle_counts [lrange $ring 0 60] $divider 0.66e-9}] \
+        [catch {measure::cycle_counts $ring [lrange $divider 0 0] 0.66e-9}]
+} -result {1 1 1 1 1}
+
+# FIRST CORRECTION
+
+test correction-known {a divider 10 ps behind the static error pushes vf up and shortens the next step} -body {
+    lmap value [measure::correction 11e-12 12e-12 11.5e-12 2e-12 1.2000 1.20013] {format %.3g $value}
+} -result {0.00013 -1.5e-12}
+
+test correction-leading {a divider ahead of the static error pulls vf down and lengthens the next step} -body {
+    lmap value [measure::correction -9e-12 -8e-12 -5.5e-12 2e-12 1.2000 1.19987] {format %.3g $value}
+} -result {-0.00013 1.5e-12}
+
+test correction-drift {a steady drift of the phase error is left out, whichever way it goes} -body {
+    list [lmap value [measure::correction 10.8e-12 12e-12 12.7e-12 2e-12 1.2000 1.20013] {format %.3g $value}] \
+        [lmap value [measure::correction -6.8e-12 -8e-12 -8.7e-12 2e-12 1.2000 1.19987] {format %.3g $value}]
+} -result {{0.00013 -5e-13} {-0.00013 5e-13}}
+
+test correction-wrong-vf {vf moving the wrong way fails, for either sign of the error} -body {
+    list [catch {measure::correction 11e-12 12e-12 11.5e-12 2e-12 1.2000 1.19987}] \
+        [catch {measure::correction -9e-12 -8e-12 -5.5e-12 2e-12 1.2000 1.20013}]
+} -result {1 1}
+
+test correction-wrong-phase {a step that grows away from the static error fails, for either sign} -body {
+    list [catch {measure::correction 11e-12 12e-12 14e-12 2e-12 1.2000 1.20013}] \
+        [catch {measure::correction -9e-12 -8e-12 -9e-12 2e-12 1.2000 1.19987}]
+} -result {1 1}
+
+test correction-garbled {a word, or a start exactly at the static error, fails} -body {
+    list [catch {measure::correction 11e-12 12e-12 nine 2e-12 1.2000 1.20013}] \
+        [catch {measure::correction 1e-12 2e-12 1e-12 2e-12 1.2000 1.20013}]
+} -result {1 1}
+
+# LOCK FIGURES OF A RUN'S LAST 10 CYCLES
+
+# Reference edges every 20 ns and divided edges behind them by the given errors, one a period from 20 ns.
+proc locked {errors} {
+    set reference {}
+    set divider {}
+    for {set i 0} {$i < 14} {incr i} {
+        lappend reference [expr {$i * 20e-9}]
+    }
+    set i 1
+    foreach error $errors {
+        lappend divider [expr {$i * 20e-9 + $error}]
+        incr i
+    }
+    return [list $reference $divider]
+}
+
+test lock-figures-known {errors rising 1 ps a period give 9 ps wander, a mean of 5.5 ps and 50 ppm slow} -body {
+    lassign [locked {0 0 1e-12 2e-12 3e-12 4e-12 5e-12 6e-12 7e-12 8e-12 9e-12 10e-12}] reference divider
+    lmap value [loop::lock_figures $reference $divider 250e-9 20e-9] {format %.4g $value}
+} -result {9e-12 5.5e-12 -5e-05}
+
+test lock-figures-falling {the same errors falling read fast, with the mean of the last ten} -body {
+    lassign [locked {10e-12 9e-12 8e-12 7e-12 6e-12 5e-12 4e-12 3e-12 2e-12 1e-12 0 -1e-12}] reference divider
+    lmap value [loop::lock_figures $reference $divider 250e-9 20e-9] {format %.4g $value}
+} -result {9e-12 3.5e-12 5e-05}
+
+test lock-figures-missing-edge {a divided edge missing from the last ten cycles fails} -body {
+    lassign [locked {0 0 0 0 0 0 0 0 0 0 0 0}] reference divider
+    catch {loop::lock_figures $reference [lreplace $divider 6 6] 250e-9 20e-9}
+} -result 1
+
+# WORSE OF THE TWO RUNS
+
+test worse-run-either-order {the larger wander is kept with its run, whichever run is listed first} -body {
+    list [measure::pick_worst {settling 1.6e-12 lock 8.2e-12} max] [measure::pick_worst {lock 8.2e-12 settling 1.6e-12} max] \
+        [measure::pick_worst {settling 9.1e-12 lock 8.2e-12} max] [measure::pick_worst {lock 8.2e-12 settling 9.1e-12} max]
+} -result {{lock 8.2e-12} {lock 8.2e-12} {settling 9.1e-12} {settling 9.1e-12}}
+
+# BAND SEARCH
+
+test search-choice-known {the tries of the tt search keep band 10, and 11 is nearer 800 MHz} -body {
+    loop::search_choice {8 661.1e6 12 905.8e6 10 764.4e6 11 826.3e6 10 764.4e6} 800e6
+} -result 11
+
+test search-choice-nearer-below {the band found is kept where it is nearer than the one above} -body {
+    loop::search_choice {8 661.1e6 12 905.8e6 10 764.4e6 11 826.3e6 10 790.0e6} 800e6
+} -result 10
+
+test search-choice-ends {no band at or below the target ends on band 0, every band below it on band 15} -body {
+    list [loop::search_choice {8 900e6 4 860e6 2 840e6 1 820e6 0 810e6} 800e6] \
+        [loop::search_choice {8 500e6 12 600e6 14 700e6 15 750e6 15 750e6} 800e6]
+} -result {0 15}
+
+test search-choice-garbled {a try that does not follow from the counts, a word or a missing try fails} -body {
+    list [catch {loop::search_choice {8 661.1e6 4 905.8e6 6 764.4e6 7 826.3e6 6 764.4e6} 800e6}] \
+        [catch {loop::search_choice {8 661.1e6 12 fast 10 764.4e6 11 826.3e6 10 764.4e6} 800e6}] \
+        [catch {loop::search_choice {8 661.1e6 12 905.8e6 10 764.4e6 11 826.3e6} 800e6}]
+} -result {1 1 1}
+
+# RISE TIME
+
+# Trapezoid clock from 0 to 1 with linear edges of the given rise and fall times, 20 ns a period, sampled every 1 ps.
+proc trapezoid {rise fall periods} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 20000 * $periods} {incr i} {
+        set time [expr {$i * 1e-12}]
+        set phase [expr {fmod($time, 20e-9)}]
+        if {$phase < 5e-9} {
+            set value 0.0
+        } elseif {$phase < 5e-9 + $rise} {
+            set value [expr {($phase - 5e-9) / $rise}]
+        } elseif {$phase < 15e-9} {
+            set value 1.0
+        } elseif {$phase < 15e-9 + $fall} {
+            set value [expr {1.0 - ($phase - 15e-9) / $fall}]
+        } else {
+            set value 0.0
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test rise-time-known {a 150 ps linear edge reads 120 ps from 10 to 90 %, whatever its fall} -body {
+    lassign [trapezoid 150e-12 600e-12 3] times values
+    format %.1f [expr {[measure::rise_time $times $values 0.1 0.9] * 1e12}]
+} -result 120.0
+
+test rise-time-doubled {an edge twice as slow reads twice as long, and a fast fall is not taken for it} -body {
+    lassign [trapezoid 300e-12 50e-12 3] times values
+    format %.1f [expr {[measure::rise_time $times $values 0.1 0.9] * 1e12}]
+} -result 240.0
+
+test rise-time-garbled {levels in the wrong order, a word or a waveform that never rises fail} -body {
+    lassign [trapezoid 150e-12 150e-12 1] times values
+    list [catch {measure::rise_time $times $values 0.9 0.1}] [catch {measure::rise_time $times $values low 0.9}] \
+        [catch {measure::rise_time $times [lmap value $values {expr {0.0}}] 0.1 0.9}]
+} -result {1 1 1}
+
+cleanupTests

@@ -48,11 +48,11 @@ built stand in `signoff/pending` with their reasons and best figures.
 | Least phase margin over N = 12 to 16 | at least 55 deg | 62.4 deg | 58.7 deg | 62.5 deg | model bench, model (2) |
 | Cold lock from reset, band search and trim | at most 20 us | 18.0 us | 18.9 us | 18.9 us | model bench, RTL in Icarus against the model (2) |
 | Relock after 100 us of standby | at most 2 us | 2.48 us (missed) | 3.04 us (missed) | 1.90 us | model bench, model (2) |
-| Lock wander, last 10 reference cycles, N = 16 | at most 20 ps | 1.63 ps | 1.44 ps | 2.96 ps | loop bench, schematic (3) |
-| Output frequency error, last 10 reference cycles | at most 100 ppm | 9.1 ppm | 8.0 ppm | 16.6 ppm | loop bench, schematic (3) |
-| Supply power at 800 MHz in lock | at most 14 mW | 6.32 mW | 5.73 mW | 7.55 mW | loop bench, schematic (3) |
-| Model against transistors on a 1 ns phase step | at most 20 % | 7.5 % | 9.0 % | 6.4 % | loop bench, schematic and model (3) |
-| Static phase error (stretch) | at most 100 ps | +6.2 ps | +16.1 ps | -6.2 ps | loop bench, schematic (3) |
+| Lock wander, 10 reference cycles, N = 16, worse of the two runs | at most 20 ps | 11.79 ps | 10.97 ps | 8.06 ps (a) | loop bench, lock run, schematic (3) |
+| Output frequency error, 10 reference cycles, worse of the two runs | at most 100 ppm | 54.9 ppm | 52.7 ppm | 35.5 ppm (a) | loop bench, lock run, schematic (3) |
+| Supply power at 800 MHz in lock | at most 14 mW | 6.29 mW | 5.89 mW | 7.32 mW (a) | loop bench, lock run, schematic (3) |
+| Model against transistors on a 1 ns phase step | at most 20 % | 9.2 % | 10.8 % | 6.0 % (a) | loop bench, settling run (behavioural ring and dividers, other cells schematic) and model (3) |
+| Static phase error (stretch) | at most 100 ps | +24.0 ps | +13.6 ps | -6.2 ps (a) | loop bench, lock run, schematic (3) |
 | Worst adjacent phase spacing error, 20 samples | at most 12 ps | over 12 ps (missed) | | | phases bench, schematic (4) |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus (5) |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus (5) |
@@ -71,9 +71,15 @@ at tt, ss and ff on the same tree (`tests/cases/model_fits_*.json`, `make cases`
 restart error after standby (`doc/notes/model.md`, "Divider restart"). The model bench does not yet take the vf
 node's whole capacitance that the loop bench measures (listed).
 
-(3) Development runs of the loop bench (`signoff sim signoff/ankiro.toml loop --corner C`) on the ring before its
-fast-corner band plan (attempt 8 in `doc/notes/ring.md`), with the model-set run length (2346, 2966 and 1949 ns) and
-the model fitted at the same corner (`doc/notes/loop.md`). CPU time of the main run 1543, 1715 and 1651 s.
+(3) Development runs of the loop bench in its two-run form (`signoff sim signoff/ankiro.toml loop --corner C`), on
+the ring after its fast-corner band plan, with the model fitted at the same corner (loop notes, "Two-run
+form"). The settling run has a behavioural ring and dividers fitted at the corner and every other cell on
+transistors. The lock run has every cell on transistors for ten reference cycles, started about 10 ps behind the
+settling run's static error, so its figures include that pull-in. The settling run's own wander and frequency error
+were 1.35 ps and 4.3 ppm at tt and 0.87 ps and 4.7 ppm at ss and 0.92 ps and 1.8 ppm at ff. CPU time of the whole bench 1039 s at tt,
+1165 s at ss and about 1470 s at ff, on a loaded machine. (a) At ff the bench stopped on its check of the lock run's
+first correction and printed no figure, and these values were taken from that run's waveforms afterwards (loop notes,
+"Two-run form").
 
 (4) The clean-clone run of (1) was still running the phases bench when these notes were written: at least one of its
 samples gave 12.79 ps. The systematic part, with no mismatch, was 0.87 ps and the random part 4.79 ps a spacing
@@ -144,7 +150,7 @@ The project needs the SKY130 kit in `$PDK_ROOT`, ngspice, xschem and tclsh, and 
 off. On a fresh machine two commands do all the set-up:
 
 ```
-make loop     # netlists every schematic and runs the whole transistor loop at tt
+make loop     # netlists every schematic and runs the loop bench (settling and lock runs) at tt
 make check    # runs the tests, netlists every schematic and runs signoff on every configuration in signoff/
 ```
 

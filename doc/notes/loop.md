@@ -2,50 +2,122 @@
 
 ## Loop bench
 
-The `loop` bench (`bench/loop.tcl`) runs the whole PLL on transistors at N = 16, every cell from its schematic,
-from a preset close to lock with a 1 ns phase error, and compares the response with the phase-domain model fitted at
-the same corner. Each run does the following.
+The `loop` bench (`bench/loop.tcl`) closes the PLL at N = 16 from a preset close to lock and compares the response
+to a 1 ns phase step with the phase-domain model fitted at the same corner. The whole loop on transistors from the
+step until it has settled took 33 to 39 CPU minutes a corner with its pre-runs, over the 30 minutes beyond which the
+specification asks for two runs in its place. The bench therefore makes two runs at every corner.
 
-1. **Band.** The filter window comes from the attenuator (`oscillator::window`). One tuning run at the middle of
-   the window counts every band, and the band nearest 800 MHz is kept.
+- **Settling run.** The ring, phase buffers, prescaler and swallow counter are replaced by a behavioural ring and
+  divider (`spice/oscillator_model.spice`) fitted at the corner. Every other cell (bias, refbuf, pfd, cp, cpamp,
+  lpf, calforce, atten) is on transistors. The run starts from the preset band, the corrected vf and a 1 ns phase
+  error, and lasts as long as the model says that start needs to settle within 5 ps of its static error, plus 10
+  reference cycles. The model is compared with this run.
+- **Lock run.** Every cell on transistors for ten reference cycles, started in lock from the same band and vf, with
+  the first compared divided edge about 10 ps behind the settling run's static error. The bench fails unless this
+  run counts exactly N ring periods in each of ten divided periods and its first correction moves vf and the phase
+  error toward the static error.
+
+The whole loop on transistors in one run stays as `make loop-long` (3 us at every corner, `LOOP_RUN_NS`), which runs
+the same pre-runs and then `bench/loop_whole.tcl` in place of the two runs.
+
+### Pre-runs
+
+1. **Band.** The filter window comes from the attenuator (`oscillator::window`). A binary search on the band bits
+   at the middle of the window (`loop::band_search`) runs in one ngspice session: the ring starts once, ngspice stops
+   at the end of each 24 ns count, and its control block decides the bit from four periods of phase 0 and sets the
+   next band. The band found is counted once more. The bench takes the clean count of every try from the waveform,
+   checks that each try follows from them (`loop::search_choice`) and keeps the nearer of the band found and the one
+   above it. Since the frequency rises with the band, that is the band nearest 800 MHz, as the 16-band sweep gave.
 2. **Control voltage.** That band alone is counted at five points across the window, and a cubic through them gives
    the vf for 800 MHz and the local gain there (`measure::curve_point`).
 3. **Start run.** The whole loop runs for 160 ns from that vf with the phase detector's clear held, so the pump is
    idle. Phase 0 is counted over its last 60 ns, and vf is corrected by the local gain. The same run gives the
-   divider edges from reset and the reference buffer's delay.
+   divider edges from reset, the reference buffer's delay, vc at the count and the divided clock's edge.
 4. **Model.** The pump, filter, attenuator and phase detector are fitted by the model bench's own block runs
    (`bench/lib/model.tcl`) at the corrected vf, with the code of the run (icp 26) and the local gain above. Three
-   further block runs give what the loop adds to those cells (see "Model against transistors"): the capacitance on
-   vf with every cell attached, which replaces the filter cell's C2, the ring's lag from vc to the frequency of
-   phase 0, and the divider's delay from phase 0 to the divided clock. The fitted loop of `model/transient.py` gives
-   the time that a 1 ns step needs to come within 5 ps of its static error, which the pump's up and down mismatch
-   sets.
-5. **Main run.** The clear falls just before the first divider edge after 120 ns and lets one reference edge through
-   1 ns ahead of it. The run lasts the model's settling time plus the 10 reference cycles of the figures.
-6. **Figures.** Over the last 10 reference cycles: the peak-to-peak phase error, the frequency error over ten whole
-   reference periods between divider edges, the mean phase error with its sign, the supply power and the mean vf.
-7. **Model against transistors.** The model is started from the transistors' first phase error and from the
-   frequency of phase 0, counted in the main run from 100 ns to the clear, and every divider edge of the run is
-   compared with it. step_error_pct is the largest difference as a percentage of the step.
+   further block runs give the capacitance on vf with every cell attached, the ring's lag from vc to the frequency of
+   phase 0, and the divider's delay (see "Model against transistors"). `model/transient.py` gives the time that a
+   1 ns step needs to come within 5 ps of its static error.
 
-`make loop-long` runs the same bench for a whole 3 us at every corner, outside CI.
+### Behavioural ring and divider
 
-All decks use trap, reltol 3e-3, a 20 ps maximum step and `.option rshunt=1e12` (see "Fast corner" below). The bench
-stops with an error, rather than print a figure, when a count is not clean, vf does not start at its initial
-condition, a window holds the wrong number of edges, an edge slips a reference period, the ring's step response is
-no first-order lag (a residual over 2 % of its departure), vf reads as more than a plain capacitance, or the model
-cannot settle.
+`oscillator_model` integrates the divided phase in cycles on a 1 F node. Its rate is the start run's count at the
+start run's vc plus the gain from vc times the departure of vc, taken through a first-order lag. Its divided clock
+is a tanh of the sine of that phase, so its rising edges fall at whole cycles, shifted by the divider's delay at the
+present rate, and it drives div_clk through 500 Ohm. Every parameter comes from a run that the bench makes at the
+corner.
 
-| Figure | Meaning |
+| Parameter | Source |
 |---|---|
-| lock_wander_ps | peak-to-peak phase error of the last 10 divider edges |
-| f_error_ppm, f_error_signed_ppm | output against 16 times the reference over ten whole reference periods, positive fast |
-| static_phase_error_ps, static_phase_error_signed_ps | mean phase error of the last 10 divider edges, positive where the divider lags |
-| power_mw | supply power over the last 10 reference cycles |
-| step_error_pct | largest difference between the model's and the transistors' phase errors, in percent of the step |
-| preset_offset_mv | preset vf less the mean vf in lock |
-| kvco_lock_mhz_per_v, model_settling_ns, run_ns | local gain, the model's settling time and the length of the main run |
-| loop_cpu_s, preset_cpu_s, model_cpu_s | CPU of the main run, of the tuning and start runs, and of the model's block runs |
+| f_lock, vc_lock | the start run's count of phase 0 and the mean of vc over the same count |
+| gain | the preset's local gain from vf over the attenuator's small-signal gain (`model::attenuator`) |
+| lag, delay | the ring lag run (`model::ring_lag`): lag from vc to the frequency of phase 0, and phase 0 to div_clk |
+| load | the ring's input capacitance on vc, AC at 20 and 100 MHz with the ring in standby in the loop's band (`loop::vc_load`) |
+| steep | set so the edge takes as long from 10 to 90 % as the start run's div_clk (`measure::rise_time`) |
+
+The settling run uses trap with a 50 ps maximum step and `trtol=1`. The ring is gone, so the step is set by the
+edges of the reference buffer, the detector and the divided clock. Development runs of the settling deck started
+near lock at ss (800 ns) settled at +17.3 ps with a 20 ps step and within 1 ps of that with 50 ps, while 100 ps
+wandered between +21 and +31 ps. The divided clock's edge moves the detector's balance point: in a 600 ns development
+run at tt, 20 ps step, started near lock, a 110 ps edge settled at +32 ps and a 141 ps edge (the transistor
+divider's) at +25 ps. The V-to-I input is not switched by the ring's enable, so the standby ring gives the load on vc
+that the running ring puts there.
+
+### Lock run
+
+The lock run is the deck of the whole loop (`loop::deck`), 10.5 reference periods past the reference edge that the
+clear lets through. The divided edges from reset come at the start run's times scaled by that run's count against
+the target, since vf has moved to give the target. The reference edge is placed so the first compared divided edge
+lags by the settling run's static error plus 10 ps. The reference buffer's delay is taken at the start run's
+reference edge nearest the compared divided edge, because the buffer's AC coupling still moves its edges by about
+1.2 ps a cycle there. The model's static error is not used, because it comes from the pump's steady currents alone
+(see "Two-run form" below). The prescaler has no reset, and its state at the operating point can differ between the
+start run and the lock run, whose vf differ by a fraction of a mV, so the divided edges from reset can move by whole
+ring periods. Where the first compared divided edge comes more than 100 ps from its place, the lock run is made
+again with the reference placed from its own divided edges before the clear, which the same deck repeats, and its
+CPU time counts both.
+
+The bench fails with a message unless the lock run shows the following.
+
+- Eleven divided edges, one in each reference period from the first compared one, so ten in ten reference periods.
+- N rising edges of phase 0 in each of the ten divided periods (`measure::cycle_counts`). The counts are taken
+  between points half a ring period ahead of the ring edge that makes each divided edge, so no edge lies on a bound.
+- A first correction of the right sign (`measure::correction`). Where the first compared divided edge lags the
+  settling run's static error, vf sampled 1 ns before the second compared reference edge must lie above its value
+  1 ns before the first, and the phase error's step from the first edge to the second must be smaller than its step
+  from the edge before the clear fell to the first. Where the edge leads, both go the other way. The step before the
+  clear carries the reference buffer's drift alone, so the difference of the two steps is the pump's correction.
+
+### Figures
+
+Each figure line names its run in the bench's log, and the log prints the model's, the behavioural ring's and both
+runs' set-up first. All figures are from the schematic.
+
+| Figure | Run | Meaning |
+|---|---|---|
+| lock_wander_ps | the worse of the two | peak-to-peak phase error of the last 10 divided edges; the log names the run |
+| f_error_ppm | the worse of the two | output against 16 times the reference over ten whole reference periods |
+| settle_wander_ps, settle_f_error_ppm (and signed) | settling | the same over the settling run's last 10 cycles |
+| settle_static_phase_error_signed_ps | settling | mean phase error of its last 10 divided edges, positive where the divider lags |
+| lock_run_wander_ps, lock_run_f_error_ppm, f_error_signed_ppm | lock | the same over the lock run's 10 divided edges after the first |
+| static_phase_error_ps (and signed) | lock | mean phase error of those 10 edges |
+| power_mw | lock | supply power from the first compared divided edge to the last |
+| first_vf_change_mv, first_phase_change_ps | lock | the first correction, as checked above |
+| step_error_pct | settling and model | largest difference between the model's and the settling run's phase errors, in percent of the step |
+| model_static_phase_error_ps | model | the model's static error for the start of the settling run |
+| kvco_lock_mhz_per_v, model_settling_ns | pre-runs, model | local gain and the model's settling time |
+| settling_run_ns, lock_run_ns | | length of each run |
+| settling_cpu_s, lock_cpu_s, loop_cpu_s | | CPU of each run and of both |
+| search_cpu_s, preset_cpu_s, model_cpu_s | | CPU of the band search, of the search, the five-point sweep and the start run, and of the block runs |
+
+The lock run starts behind its static error and pulls in over its ten cycles, so its wander, frequency error and mean
+phase error include that pull-in. They are upper bounds on what the loop does in lock.
+
+All decks use trap and reltol 3e-3, the transistor decks a 20 ps maximum step and `.option rshunt=1e12` (see "Fast
+corner" below). The bench stops with an error, rather than print a figure, when a count is not clean, a search try
+does not follow from the counts, vf does not start at its initial condition, a window holds the wrong number of
+edges, an edge slips a reference period, the ring's step response is no first-order lag, vf or vc reads as more than
+a plain capacitance, the model cannot settle, or either check of the lock run fails.
 
 ## Clean counts in the tuning runs
 
@@ -96,8 +168,71 @@ kvco_800_mhz_per_v the same way, from a cubic through five points in the band, a
 
 ## Results
 
-Schematic, every cell on transistors, N = 16, `signoff sim signoff/ankiro.toml loop --corner C`. The ring and the
-phase buffer were being reworked between these runs, so the band and the gain differ from run to run.
+### Two-run form
+
+Schematic, N = 16, `signoff sim signoff/ankiro.toml loop --corner C --out build/dev/loop_C`, the bench as described
+above, on the ring after its band plan for the fast corner. The settling run has the ring and dividers behavioural
+and every other cell on transistors, the lock run every cell on transistors. Other jobs kept the machine's eight
+cores loaded (load average 7 to 9) during every run.
+
+| Corner | Band, vf | Step error (%) | Settling wander (ps) | Settling frequency error (ppm) | Settling static error (ps) | Model static error (ps) | Lock run phase errors (ps) | Lock wander (ps) | Lock frequency error (ppm) | Lock static error (ps) | Power (mW) | First correction |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11, 1.1700 V | 9.21 | 1.35 | +4.3 | +21.4 | -0.1 | +29.0 to +18.0 | 11.79 | +54.9 | +24.0 | 6.29 | vf +0.090 mV, step -0.65 ps |
+| ss | 13, 1.1277 V | 10.84 | 0.87 | -4.7 | +8.9 | -3.2 | +18.1 to +7.6 | 10.97 | +52.7 | +13.6 | 5.89 | vf +0.103 mV, step -0.67 ps |
+| ff (a) | 6, 1.3644 V | 5.96 | 0.92 | -1.8 | -9.1 | not printed (a) | -1.2 to -8.3 | 8.06 | +35.5 | -6.2 | 7.32 | vf +0.07 mV, step +1.30 ps (wrong way, bench stops) |
+
+(a) At ff the bench stopped with an error and printed no figure. The lock run was made twice (see below) and its
+second run started at -1.2 ps against the settling run's -9.1 ps. vf rose by 0.07 mV in the first cycle, as it
+must, but the phase error's step from the first compared edge to the second was 1.30 ps later than the step before
+the clear, so the check of the first correction failed, although the run then pulled in from -1.2 to -8.3 ps. The
+figures in this row were taken afterwards from that run's waveforms with the bench's own procedures
+(`loop::lock_figures`, `measure::trajectory_difference`, `measure::cycle_counts`), and the first lock run's CPU
+time was not kept, so the whole bench is an estimate. This is a listed miss of the bench at ff.
+
+The printed lock_wander_ps and f_error_ppm are the worse of the two runs, which was the lock run at tt and ss.
+Every lock run counted 16 ring periods in each of its ten divided periods. Limits (the specification's):
+wander at most 20 ps, frequency error at most 100 ppm, power at most 14 mW (tt), step error at most 20 %, static
+phase error at most 100 ps (stretch).
+
+CPU seconds of each run.
+
+| Corner | Band search | Five-point sweep | Start run | Model block runs (ring lag) | Settling run (ns) | Lock run (ns) | Whole bench |
+|---|---|---|---|---|---|---|---|
+| tt | 80 | 231 | 139 | 125 (102) | 170 (2366) | 293 (347) | 1039 |
+| ss | 72 | 240 | 148 | 136 (113) | 215 (2826) | 353 (347) | 1165 |
+| ff | 85 | 286 | 209 | 134 (115) | 199 (1926) | 277 for the second of two (341) | about 1470 (a) |
+
+The 16-band sweep that the binary search replaced took 160 s at tt in the clean-clone run, and the whole one-run
+bench 33 to 39 minutes a corner there (below). The two-run bench stays over the 15 minutes a corner that CI aims at
+for it: the five-point sweep, the start run and the lock run each hold the whole oscillator path or the whole loop
+from the ring's start, so each pays the 100 ns of the ring's bias settling.
+
+The lock run starts from its settling run's static error plus 10 ps, and the transistors' own static error decides
+how far it pulls in. At tt the lock run's errors fell from +29.0 to +18.0 ps over its ten cycles and at ss from +18.1
+to +7.6 ps, so the transistors settle a few ps below the settling run's static error at both corners, and the
+pull-in sets most of the lock run's wander and frequency error. The model's static error is not used as the start,
+because at tt it lay about 20 ps below the transistors', twice the offset (first item below). The tt and ss runs
+were made before the bench learnt to repeat a lock run, which neither needed.
+
+Development runs of the two-run bench before it took its present form showed the following.
+
+- With the model's static error as the start (first tt run, 100 ps step in the settling run), the lock run started
+  at +15.9 ps against the model's -0.1 ps and moved up to +21.8 ps, toward the transistors' own static error. vf
+  fell by 0.069 mV in the first cycle, so the bench stopped on the sign of the correction. The model's static error
+  comes from the pump's steady currents alone, and the transistors' lay about 20 ps above it.
+- With a 100 ps step the settling run at ss wandered by 9.4 ps over its last 10 cycles and its static error read
+  +19.1 ps. The lock run started from it at +36.2 ps and pulled in to +4.0 ps, which gave 32.1 ps of wander and
+  161 ppm. The 50 ps step removed the wander of the settling run (see "Behavioural ring and divider").
+- At ff the lock run's divided edges from reset came 4.9 ns (four ring periods) earlier than the start run's,
+  because the prescaler has no reset and its state at the operating point differed between the two decks, whose vf
+  differ by 0.6 mV. The bench now makes the lock run again from that run's own divided edges before the clear when
+  the first compared edge is more than 100 ps from where it was placed.
+
+### One-run form
+
+Schematic, every cell on transistors, N = 16, `signoff sim signoff/ankiro.toml loop --corner C` with the bench in its
+one-run form, which is now `bench/loop_whole.tcl` under `make loop-long`. The ring and the phase buffer were being
+reworked between these runs, so the band and the gain differ from run to run.
 
 | Run | Corner | Band, vf | Kvco (MHz/V) | Length (ns) | Wander (ps) | Frequency error (ppm) | Static phase error (ps) | Power (mW) | Step error (%) | Preset offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -121,12 +256,14 @@ carry their sign here, and the bench prints their size for the rows.
 at the estimate and judged settling against zero. Between these runs and the later ones the ring netlist changed,
 which moved the band for 800 MHz.
 
-(2) The bench as described above. The rows marked loop and loop-long come from the version before it, whose model
+(2) The one-run form with the pre-runs and model as described above, but with a sweep of all 16 bands for the band
+and the reference buffer's delay taken at the start run's second reference edge. The rows marked loop and loop-long
+come from the version before it, whose model
 had the filter cell's C2, no ring lag and no divider delay, started from the preset's vf against the locked vf,
 and whose tuning counts were 16 ns long after a 4 ns guard. loop-long has no figures at ff: that run ended before
 its main run finished and was not repeated.
 
-(3) The bench as described above, on the ring after its band plan for the fast corner (ring notes, "Band plan at
+(3) The same as (2), on the ring after its band plan for the fast corner (ring notes, "Band plan at
 the fast corner"). Its model had 1.450 pF on vf, a ring lag of 13.54 ns and a divider delay of 0.89 ns. Every other
 loop run here used the ring before that change.
 
@@ -147,11 +284,12 @@ eight cores with every run, which moves these figures by up to about a third.
 | loop (2) | ff | 1651 | 570 | 123 | 2344 | 0.85 |
 | loop (3) | ss | 2085 | 525 | 94 | 2705 | 0.74 |
 
-Every main run is under the 30 CPU minutes a corner beyond which the specification asks for the two-run form, so
-the bench has one form at every corner. The whole bench is not: the tuning and start runs add five to ten minutes
-and the model's block runs one to two, which leaves the longest whole bench, 2705 s at ss (loop (3)), at 60 % of
-the 75 minutes of its entry in `signoff/ankiro.toml`. The first whole-loop runs of 3 us with a 25 ps step took 1150 s at tt and 1247 s at ss, and more than 3240 s at ff
-without finishing (below).
+Every main run alone is under 30 CPU minutes, but with its tuning, start and block runs the one-run bench took 33 to
+39 CPU minutes a corner in the clean-clone run of the sign-off (band sweep 160 s, five-point sweep 190 s, start run
+90 s, ring lag 70 s, main run 1490 s at tt, 1844 s at ss and 1488 s at ff), and it was the longest chain of that
+run. That is why the bench now has the two-run form. The first whole-loop runs of 3 us with a 25 ps step took 1150 s
+at tt and 1247 s at ss, and more than 3240 s at ff without finishing (below). `make loop-long` was not run on the
+present bench.
 
 The tuning bench, `signoff sim signoff/ankiro.toml tuning --corner C`, runs the corner and its two crossings at
 1.71 V (-40 and 125 C), one after the other here. Schematic, the bench as described under "Clean counts in the tuning
@@ -230,6 +368,10 @@ which would set a static phase error of +41 ps, where the transistor loop settle
 down gave 34.3 and 32.8 uA against 35.98 and 35.72 uA held steady. The held node and the ideal edges of that run do
 not reproduce the loop's static error, so the model keeps the pump's steady currents. The model's static error
 (-4.3 ps at ss) and the transistors' (+16 ps) therefore still differ by about 20 ps, 2 % of the step, over the tail.
+
+In the two-run form the model is compared with the settling run, which keeps every cell that sets the pump's
+charge on transistors and has the ring's gain, lag, divider delay and load on vc as the block runs above measure
+them. At tt its largest difference was 9.2 % of the step, 120 ns after it (table above).
 
 ## Fast corner
 
