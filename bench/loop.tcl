@@ -210,8 +210,9 @@ foreach count $counts {
 set vf_wave [measure::column $table v(xpll.vf)]
 set vf_before [measure::interpolate $time $vf_wave [expr {$lock_opened - 1e-9}]]
 set vf_after [measure::interpolate $time $vf_wave [expr {$lock_opened + $loop::period - 1e-9}]]
-lassign [measure::correction $idle_error [lindex $lock_errors 0] [lindex $lock_errors 1] $settle_static $vf_before \
-    $vf_after] vf_change phase_change
+set step_change [expr {([lindex $lock_errors 1] - [lindex $lock_errors 0]) - ([lindex $lock_errors 0] - $idle_error)}]
+set lock_end [expr {([lindex $lock_errors end] + [lindex $lock_errors end-1] + [lindex $lock_errors end-2]) / 3}]
+lassign [measure::correction [lindex $lock_errors 0] $lock_end $settle_static $vf_before $vf_after] vf_change pull
 set lock_power [expr {-$vdd * [measure::average $time [measure::column $table i(vsupply)] [lindex $lock_edges 0] \
     [lindex $lock_edges end]]}]
 
@@ -227,11 +228,12 @@ puts [format "settling run: model from %.1f ps and %+.1f ppm, largest difference
     [expr {$worst * 1e12}] [expr {$worst_time * 1e9}] [expr {$settle_wander * 1e12}] [expr {$settle_static * 1e12}] \
     [expr {$settle_f_error * 1e6}]]
 puts [format "lock run: phase errors %s ps (%+.2f ps before the clear fell); counts %s; first correction %+.4f mV on\
-    vf and %+.2f ps on the phase error's change, from %+.2f ps against the settling run's static %+.2f ps" \
+    vf and %+.2f ps on the phase error's step, from %+.2f ps against the settling run's static %+.2f ps, %+.2f ps nearer\
+    it over the run" \
     [join [lmap error $lock_errors {format %+.2f [expr {$error * 1e12}]}] " "] [expr {$idle_error * 1e12}] \
     [join $counts " "] \
-    [expr {$vf_change * 1e3}] [expr {$phase_change * 1e12}] [expr {[lindex $lock_errors 0] * 1e12}] \
-    [expr {$settle_static * 1e12}]]
+    [expr {$vf_change * 1e3}] [expr {$step_change * 1e12}] [expr {[lindex $lock_errors 0] * 1e12}] \
+    [expr {$settle_static * 1e12}] [expr {-$pull * 1e12}]]
 puts "lock_wander_ps and f_error_ppm are the worse of the two runs: wander from the $wander_run run, frequency error\
     from the $frequency_run run"
 puts [format "lock_wander_ps = %.3f" [expr {$wander * 1e12}]]
@@ -248,7 +250,8 @@ puts [format "static_phase_error_ps = %.3f" [expr {abs($lock_static) * 1e12}]]
 puts [format "static_phase_error_signed_ps = %.3f" [expr {$lock_static * 1e12}]]
 puts [format "model_static_phase_error_ps = %.3f" [expr {$model_static * 1e12}]]
 puts [format "first_vf_change_mv = %.5f" [expr {$vf_change * 1e3}]]
-puts [format "first_phase_change_ps = %.3f" [expr {$phase_change * 1e12}]]
+puts [format "first_step_change_ps = %.3f" [expr {$step_change * 1e12}]]
+puts [format "lock_pull_ps = %.3f" [expr {-$pull * 1e12}]]
 puts [format "step_error_pct = %.2f" [expr {100 * abs($worst / $step)}]]
 puts [format "kvco_lock_mhz_per_v = %.2f" [expr {$gain / 1e6}]]
 puts [format "model_settling_ns = %.1f" [expr {$settling * 1e9}]]

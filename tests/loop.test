@@ -63,32 +63,31 @@ test cycle-counts-garbled {a word, edges out of order, a delay of a ring period 
 
 # FIRST CORRECTION
 
-test correction-known {a divider 10 ps behind the static error pushes vf up and shortens the next step} -body {
-    lmap value [measure::correction 11e-12 12e-12 11.5e-12 2e-12 1.2000 1.20013] {format %.3g $value}
-} -result {0.00013 -1.5e-12}
+test correction-known {a divider 10 ps behind the static error pushes vf up and ends nearer it} -body {
+    lmap value [measure::correction 12e-12 4e-12 2e-12 1.2000 1.20013] {format %.3g $value}
+} -result {0.00013 -8e-12}
 
-test correction-leading {a divider ahead of the static error pulls vf down and lengthens the next step} -body {
-    lmap value [measure::correction -9e-12 -8e-12 -5.5e-12 2e-12 1.2000 1.19987] {format %.3g $value}
-} -result {-0.00013 1.5e-12}
+test correction-leading {a divider ahead of the static error pulls vf down and ends nearer it} -body {
+    lmap value [measure::correction -8e-12 -1e-12 2e-12 1.2000 1.19987] {format %.3g $value}
+} -result {-0.00013 -7e-12}
 
-test correction-drift {a steady drift of the phase error is left out, whichever way it goes} -body {
-    list [lmap value [measure::correction 10.8e-12 12e-12 12.7e-12 2e-12 1.2000 1.20013] {format %.3g $value}] \
-        [lmap value [measure::correction -6.8e-12 -8e-12 -8.7e-12 2e-12 1.2000 1.19987] {format %.3g $value}]
-} -result {{0.00013 -5e-13} {-0.00013 5e-13}}
+test correction-overshoot {an end past the static error but nearer it than the start holds} -body {
+    lmap value [measure::correction 12e-12 -3e-12 2e-12 1.2000 1.20013] {format %.3g $value}
+} -result {0.00013 -5e-12}
 
 test correction-wrong-vf {vf moving the wrong way fails, for either sign of the error} -body {
-    list [catch {measure::correction 11e-12 12e-12 11.5e-12 2e-12 1.2000 1.19987}] \
-        [catch {measure::correction -9e-12 -8e-12 -5.5e-12 2e-12 1.2000 1.20013}]
+    list [catch {measure::correction 12e-12 4e-12 2e-12 1.2000 1.19987}] \
+        [catch {measure::correction -8e-12 -1e-12 2e-12 1.2000 1.20013}]
 } -result {1 1}
 
-test correction-wrong-phase {a step that grows away from the static error fails, for either sign} -body {
-    list [catch {measure::correction 11e-12 12e-12 14e-12 2e-12 1.2000 1.20013}] \
-        [catch {measure::correction -9e-12 -8e-12 -9e-12 2e-12 1.2000 1.19987}]
+test correction-wrong-phase {an end no nearer the static error fails, for either sign} -body {
+    list [catch {measure::correction 12e-12 14e-12 2e-12 1.2000 1.20013}] \
+        [catch {measure::correction -8e-12 12e-12 2e-12 1.2000 1.19987}]
 } -result {1 1}
 
 test correction-garbled {a word, or a start exactly at the static error, fails} -body {
-    list [catch {measure::correction 11e-12 12e-12 nine 2e-12 1.2000 1.20013}] \
-        [catch {measure::correction 1e-12 2e-12 1e-12 2e-12 1.2000 1.20013}]
+    list [catch {measure::correction 12e-12 nine 2e-12 1.2000 1.20013}] \
+        [catch {measure::correction 2e-12 1e-12 2e-12 1.2000 1.20013}]
 } -result {1 1}
 
 # LOCK FIGURES OF A RUN'S LAST 10 CYCLES

@@ -990,28 +990,28 @@ proc measure::cycle_counts {ring divider delay} {
     return $counts
 }
 
-# Direction of a loop's first correction from a phase error `first` (positive where the divider lags) against the
-# static error it settles to. `previous` is the phase error a period earlier, with the pump idle, and `next` the one a
-# period later, so the correction shows as the change of the phase error's step from one period to the next, which
-# leaves out a drift that the pump does not make. vf must move up for a lagging divider and the step must fall, and
-# the other way round for a leading one. Fails otherwise. Returns {vf_change phase_change}.
-proc measure::correction {previous first next static vf_before vf_after} {
-    require_numbers [list $previous $first $next $static $vf_before $vf_after] "phase error or vf"
+# Direction of a loop's correction from a phase error `first` (positive where the divider lags) against the static
+# error it settles to. vf must move up over the first comparison for a lagging divider and down for a leading one,
+# and the phase error at the end of the run (`last`) must lie nearer the static error than `first`. The change of the
+# phase error's step over the first comparison is about 0.6 ps for a 10 ps offset, under the reference buffer's and
+# the ring's own drift of up to 1.3 ps a period, so it is not judged one period at a time. Fails otherwise. Returns
+# {vf_change pull}, pull being the distance from the static error at the end less that at the start.
+proc measure::correction {first last static vf_before vf_after} {
+    require_numbers [list $first $last $static $vf_before $vf_after] "phase error or vf"
     set offset [expr {$first - $static}]
     if {$offset == 0} {
         error "the first phase error equals the static error, so no correction is due"
     }
     set sign [expr {$offset > 0 ? 1 : -1}]
     set vf_change [expr {$vf_after - $vf_before}]
-    set phase_change [expr {($next - $first) - ($first - $previous)}]
     if {$sign * $vf_change <= 0} {
         error [format "the first correction from %+.2f ps against a static error of %+.2f ps moves vf by %+.4f mV,\
             the wrong way" [expr {$first * 1e12}] [expr {$static * 1e12}] [expr {$vf_change * 1e3}]]
     }
-    if {$sign * $phase_change >= 0} {
-        error [format "the first correction from %+.2f ps against a static error of %+.2f ps changes the phase\
-            error's step by %+.2f ps, the wrong way" [expr {$first * 1e12}] [expr {$static * 1e12}] \
-            [expr {$phase_change * 1e12}]]
+    set pull [expr {abs($last - $static) - abs($offset)}]
+    if {$pull >= 0} {
+        error [format "the phase error goes from %+.2f to %+.2f ps, no nearer the static error of %+.2f ps" \
+            [expr {$first * 1e12}] [expr {$last * 1e12}] [expr {$static * 1e12}]]
     }
-    return [list $vf_change $phase_change]
+    return [list $vf_change $pull]
 }
