@@ -96,9 +96,11 @@ Findings on the plan
        30-minute CI target.
      - medium
      - Record the loop bench CPU time at every corner and move to the two-run form where it passes 20 minutes.
-     - The loop bench prints ``loop_cpu_s`` and ``preset_cpu_s``. The whole transistor run took 2330 to 3239 s at tt
-       and 2115 to 3008 s at ss. With the preset and run length of L4 the main run takes 1543 to 1715 CPU s at
-       every corner (``doc/notes/loop.md``), so the bench keeps one form.
+     - The loop bench prints the CPU time of each of its runs. The whole transistor run took 2330 to 3239 s at tt
+       and 2115 to 3008 s at ss. With the preset and run length of L4 the main run took 1543 to 1715 CPU s, but the
+       bench with its pre-runs took 33 to 39 CPU minutes a corner in a clean-clone run, so it now has the two-run
+       form: a settling run with the ring and dividers behavioural and ten reference cycles on transistors started
+       in lock (loop notes, "Two-run form"). The one-run form stays as ``make loop-long``.
 
 Cases from the second reading
 -----------------------------
@@ -133,7 +135,10 @@ Cases from the second reading
      - high
      - Reset the prescaler too, release it and swallow together through a synchroniser clocked by phase 0, and take
        relock as the worst over restart phases.
-     - Still open (pending as case-prescaler-reset). The prescaler has no reset input yet.
+     - The swallow counter resets into count 2 with its output high, the prescaler holds the matching state, and
+       the release reaches both through two flip-flops clocked by phase 0. ``bench/blocks/divider_restart.tcl``
+       steps the release through the ring's cycle at every N, and the model bench's restart decks
+       (``model::restart``) feed the relock row: -1.0 to +1.5 ns at tt, ss and ff in development runs.
    * - C4
      - The lock detector samples the div_clk count on the reference edges that a locked loop aligns div_clk to, so
        windows read 31, 32 and 33, and a binary count caught in transition can set lost on a healthy loop.
@@ -262,7 +267,8 @@ where reading could not settle a case. The findings continue the numbering as L1
      - Preset vf within a few mV (a start run counts the ring in the loop's own deck and corrects the cubic's
        estimate: 0.05 to 1.5 mV from the locked vf in development runs), and the run lasts as long as the model
        fitted at that corner needs to settle the same start within 5 ps, plus the 10 cycles. The main run then took
-       1543, 1715 and 1651 CPU s at tt, ss and ff (``doc/notes/loop.md``), under 30 minutes, so one form serves.
+       1543, 1715 and 1651 CPU s at tt, ss and ff, but with the pre-runs the bench passed 30 minutes a corner, so
+       the two-run form of R11 is used, and the settling run starts from this preset.
      - CPU time printed by the loop bench at every corner (loop_cpu_s, preset_cpu_s, model_cpu_s).
    * - L5
      - With ring_en high at power-up the ring does not start.
@@ -319,8 +325,9 @@ where reading could not settle a case. The findings continue the numbering as L1
      - Relock after standby against the loop zero's slow tail.
      - medium
      - Restart with the first divided edge on the reference edge, droop within the budget of R8. The divider's
-       own restart error, 4 to 15 ns early because the swallow counter resets into count 0 and the prescaler has
-       no reset, now sets the relock (open, listed with a reset design not yet in the schematics).
+       own restart error was 4 to 15 ns early because the swallow counter reset into count 0 and the prescaler had
+       no reset. Both now reset into the state after a divided edge (C3), which leaves about a ring period of
+       error.
      - relock row of the model bench, which measures the divider restart error at each corner (``model::restart``),
        and the standby bench (pending).
    * - L13
