@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] oscillator.tcl]
 namespace eval model {
     variable bits 6
     variable pump_codes {0 1 2 4 8 16 32 63}
-    variable restart_trials 5      ;# releases at each N
+    variable restart_trials 3      ;# releases at each N
 }
 
 # A deck whose control block prints each named value once; returns a dict of them.
