@@ -88,7 +88,8 @@ loop-long: setup netlist
 
 # Loop filter and nominal pump current from the Kvco that the tuning bench measures at tt
 sizing: tuning
-	python3 -m model.size_loop --kvco $$(sed -n 's/^kvco_800_mhz_per_v = //p' build/signoff/ankiro.sim.tuning/spec/tuning/tt/command.log)
+	python3 -m model.size_loop --kvco $$(sed -n 's/^kvco_800_mhz_per_v = //p' build/signoff/ankiro.sim.tuning/spec/tuning/tt/command.log) \
+	  --fits tests/cases/model_fits_tt.json tests/cases/model_fits_ss.json tests/cases/model_fits_ff.json
 
 # Datasheet plots from the tuning and loop runs at tt of the last make check (generated files, committed with this rule)
 RUNS ?= build/signoff/ankiro/spec

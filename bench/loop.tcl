@@ -12,9 +12,9 @@ if {![info exists n]} {
 }
 set target [expr {$n / $loop::period}]
 set phase_error 1e-9
-# icp 26 (34 uA) is the nominal code from model/size_loop.py, which sized the loop for 221 MHz/V at tt. The model
-# below takes the gain that this run's preset measures.
-set codes [dict create icp 26 nsel [expr {$n - 12}]]
+# icp 17 (25 uA) is the code that the trim sets at tt for N = 16 with G = 83 on the 19 kOhm, 32 pF, 0.1 pF filter.
+# The model below takes the gain that this run's preset measures.
+set codes [dict create icp 17 nsel [expr {$n - 12}]]
 puts "loop at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C, cells from $env(SIGNOFF_NETLIST)"
 
 # PRESET

@@ -12,10 +12,11 @@ LARGEST_CODE = 63
 # G comes from centre_trim_gain() on the model bench's fits at tt, ss and ff (tests/cases/model_fits_*.json, made by
 # make cases): the whole G that leaves the most margin to both bandwidth limits over the three corners, every N and
 # the count readings either way. The loops hold the whole vf node's capacitance, the ring's lag and the divider's
-# delay. With those fits G = 79 gives 2.02 to 2.97 MHz, the least at ss N = 14 (locked 167 mV under V_mid, where the
-# local Kvco is 0.76 of the secant) and the greatest at ss N = 15. The RTL's TRIM_GAIN default and the logic bench's
-# plant (make plant) carry the same value, and both plants take the taps as calforce's own step, centred on V_mid.
-TRIM_GAIN = 79
+# delay. With those fits and the 19 kOhm, 32 pF, 0.1 pF filter, G = 83 gives 1.89 to 3.09 MHz, the least at ss N = 14
+# (locked 167 mV under V_mid, where the local Kvco is 0.76 of the secant) and the greatest at ss N = 15. The RTL's
+# TRIM_GAIN default and the logic bench's plant (make plant) carry the same value, and both plants take the taps as
+# calforce's own step, centred on V_mid.
+TRIM_GAIN = 83
 
 
 def search_band(search, target):

@@ -11,7 +11,7 @@ module ankiro_ctrl #(
     parameter int SEARCH_WINDOW = 32,
     parameter int KVCO_WINDOW = 192,
     parameter int LOCK_WINDOW = 32,
-    parameter int TRIM_GAIN = 79,           // (8 + code) * delta = TRIM_GAIN * N, G of model/trim.py
+    parameter int TRIM_GAIN = 83,           // (8 + code) * delta = TRIM_GAIN * N, G of model/trim.py
     parameter int TOLERANCE_SHIFT = 4,      // an end band is kept within 8N / 16 counts
     parameter int DONE_TIMEOUT = 16
 ) (

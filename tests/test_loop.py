@@ -48,7 +48,7 @@ def test_nominal_code_for_lower_gain_is_higher():
     high, code_high = nominal(250e6)
     low, code_low = nominal(150e6)
     assert code_low > code_high
-    assert low.icp > high.icp
+    assert low > high
 
 
 def test_gain_out_of_dac_range_fails():

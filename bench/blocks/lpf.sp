@@ -8,12 +8,13 @@ x1 vf 0 lpf
 
 * IDEAL REFERENCE
 iref 0 vref dc 0 ac 1
-rref vref mref 20k
+rref vref mref 19k
 c1ref mref 0 32p
-c2ref vref 0 0.9p
+c2ref vref 0 0.1p
 
 .option method=trap
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 50 100 1g

@@ -20,7 +20,9 @@ estimated wire loads (ideal capacitors named Cw_NET, to be dropped once the cell
 leaves is hand-written SPICE (`spice/ankiro.spice`), and so is the copy of the prescaler's clock input inverter that
 loads phases 1 to 7. Design notes for each cell, with the failures met and their fixes, are in `doc/notes/`.
 
-The loop was first sized by `model/size_loop.py` for 221 MHz/V, R = 20 kOhm, C1 = 32 pF and C2 = 0.9 pF. The
+The loop was first sized by `model/size_loop.py` for 221 MHz/V, R = 20 kOhm, C1 = 32 pF and C2 = 0.9 pF, and is
+now sized on the loop that the model bench measures (the rest of the vf node, the ring's lag and the dividers'
+delay) with R = 19 kOhm, C1 = 32 pF and C2 = 0.1 pF (lpf note, "Sizing"). The
 control logic trims the pump current at start-up so that Kvco x Icp x R / N stays put, and the phase-domain model in
 `model/` emulates that trim from block simulations at each corner (`doc/notes/model.md`).
 
@@ -43,11 +45,11 @@ built stand in `signoff/pending` with their reasons and best figures.
 | Least overlap of adjacent bands | at least 20 % | 46.6 % | 28.3 % | 60.4 % | tuning bench, schematic (1) |
 | Kvco from vf at 800 MHz | | 304 MHz/V | 235 MHz/V | 347 MHz/V | tuning bench, schematic (1) |
 | Replica loop phase margin (project row) | at least 60 deg | 99.8 deg | 93.8 deg | 100.6 deg | replica bench, schematic (1) |
-| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.32 MHz | 2.02 MHz | 2.40 MHz | model bench, model (2) |
-| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.66 MHz | 2.97 MHz | 2.65 MHz | model bench, model (2) |
-| Least phase margin over N = 12 to 16 | at least 55 deg | 54.7 deg (missed) | 47.9 deg (missed) | 56.0 deg | model bench, model (2) |
+| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.16 MHz | 1.89 MHz | 2.24 MHz | model bench, model (2) |
+| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.50 MHz | 3.09 MHz | 2.47 MHz | model bench, model (2) |
+| Least phase margin over N = 12 to 16 | at least 55 deg | 61.5 deg | 57.4 deg | 61.2 deg | model bench, model (2) |
 | Cold lock from reset, band search and trim | at most 20 us | 18.0 us | 18.9 us | 18.9 us | model bench, RTL in Icarus against the model (2) |
-| Relock after 100 us of standby | at most 2 us | 2.48 us (missed) | 3.08 us (missed) | 1.88 us | model bench, model (2) |
+| Relock after 100 us of standby | at most 2 us | 2.38 us (missed) | 2.98 us (missed) | 1.80 us | model bench, model (2) |
 | Lock wander, last 10 reference cycles, N = 16 | at most 20 ps | 1.63 ps | 1.44 ps | 2.96 ps | loop bench, schematic (3) |
 | Output frequency error, last 10 reference cycles | at most 100 ppm | 9.1 ppm | 8.0 ppm | 16.6 ppm | loop bench, schematic (3) |
 | Supply power at 800 MHz in lock | at most 14 mW | 6.32 mW | 5.73 mW | 7.55 mW | loop bench, schematic (3) |
@@ -66,13 +68,14 @@ bench's time-out of the time (30 minutes) while the whole sign-off and other run
 column comes from `signoff sim signoff/ankiro.toml tuning --corner ff` on the same tree. The time-outs have since
 been raised.
 
-(2) Development runs of the model bench after commit e0728de (`signoff sim signoff/ankiro.toml model --corner C`,
-runs `cases/model_tt`, `dev/model_g79_ss` and `dev/model_g79_ff`). Its loop now holds the capacitance of the whole vf
-node, the ring's lag from vc and the divider's delay, measured at the corner as the loop bench measures them, and
-G = 79 is the value that `model/trim.py` derives from these runs' fits (`tests/cases/model_fits_*.json`). The lag and
-the node's capacitance take the margin under 55 degrees at tt and ss (listed). The clean-clone run of (1), with the
-filter cell's C2 alone and G = 86, gave 2.28 to 2.61, 1.96 to 3.09 and 2.36 to 2.59 MHz, 62.4, 58.7 and 62.5 degrees
-and a relock of 2.48, 3.04 and 1.90 us. Relock is set by the divider's restart error after standby
+(2) Development runs of the model bench after commit e34afc2 with the resized filter (`signoff sim
+signoff/ankiro.toml model --corner C --out build/dev/lpf_model_C`). Its loop holds the capacitance of the whole vf
+node, the ring's lag from vc and the divider's delay, measured at the corner as the loop bench measures them, and G =
+83 is the value that `model/trim.py` derives from these runs' fits (`tests/cases/model_fits_*.json`). With the first
+filter (20 kOhm, 32 pF, 0.9 pF) and G = 79 the runs `cases/model_tt`, `dev/model_g79_ss` and `dev/model_g79_ff` gave
+54.7, 47.9 and 56.0 degrees, 2.02 to 2.97 MHz at ss and a relock of 2.48, 3.08 and 1.88 us. The clean-clone run of
+(1), with the filter cell's C2 alone and G = 86, gave 2.28 to 2.61, 1.96 to 3.09 and 2.36 to 2.59 MHz, 62.4, 58.7 and
+62.5 degrees and a relock of 2.48, 3.04 and 1.90 us. Relock is set by the divider's restart error after standby
 (`doc/notes/model.md`, "Divider restart"), and both versions are compared in its "Figures".
 
 (3) Development runs of the loop bench (`signoff sim signoff/ankiro.toml loop --corner C`) on the ring before its
@@ -83,8 +86,8 @@ the model fitted at the same corner (`doc/notes/loop.md`). CPU time of the main 
 samples gave 12.79 ps. The systematic part, with no mismatch, was 0.87 ps and the random part 4.79 ps a spacing
 against the 2.4 ps that the budget allows, measured on the ring before its rework (`doc/notes/phasebuf.md`).
 
-(5) The clean-clone run of (1), with G = 86. A development run with G = 79 (`signoff sim signoff/ankiro.toml logic`,
-run `dev/logic`) gave the same.
+(5) The clean-clone run of (1), with G = 86. Development runs with G = 79 (`signoff sim signoff/ankiro.toml logic`,
+run `dev/logic`) and with G = 83 (run `dev/lpf_logic`) gave the same.
 
 The first transistor loop did not hold lock at tt because the ring's replica bias amplifier oscillated: its Miller
 capacitor ran straight to vbn, so its right-half-plane zero sat near its unity-gain frequency, and the ring period

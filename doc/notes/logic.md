@@ -93,8 +93,8 @@ it is derived there from the model bench's fits at tt (see the note on the phase
 G"). The taps are the ones calforce makes: V_hi less V_lo as the model bench measures it (0.1814 V at tt), centred on
 V_mid. The plant was first built with taps half a mean band step (0.1965 V) either side of V_mid, which gives 8 %
 more counts, and took G = 95 from an assumed code of 26 at N = 16 instead of from the loop's bandwidth. On the tt
-plant band 11 at N = 16 now has delta = 41.1 counts between V_lo = 1.1728 V and V_hi = 1.3542 V, and G = 79 gives
-code 23 there, which the logic also set.
+plant band 11 at N = 16 now has delta = 50.9 counts between V_lo = 1.1726 V and V_hi = 1.3544 V over the 192-cycle
+window, and G = 83 gives code 18 there, where the logic sets 19 from its whole counts (run `dev/lpf_logic`).
 
 The two taps are counted in either order. When the kept band counts more than 8N at V_mid the loop will lock below
 V_mid, so V_hi is counted first and V_lo last, otherwise V_lo first. The delta is the same either way.
@@ -203,7 +203,9 @@ run from the release of reset.
 | div_delay_sweep | div_clk from 3 ns before to 3 ns after the rising reference edge and onto the falling edge, 30 ps rms jitter, six windows each | pass, lock held and lost clear at all 14 points |
 | reset test (`tests/logic/reset_tb.sv`) | every output bit at every reference edge after a reset from unknown contents, through a sequence started by the reset alone, a reset in the search and standby | 15 of 29 bits unknown before reset, none after, ring_en never early |
 
-The bench printed `failures = 0` and `unknown_outputs = 0`. With the planted farther-neighbour search
+The bench printed `failures = 0` and `unknown_outputs = 0`. With G = 83 and the plant of the resized filter's fits
+(run `dev/lpf_logic`) it printed the same, and all 13 cases passed: cold_lock_n12 locked after 18.04 us in band 7 and
+cold_lock_n16 after 18.00 us in band 11, each with code 19 against the plant's 18. With the planted farther-neighbour search
 (`tests/faults/band_search_farther.patch`, applied to a scratch copy of the same tree and run there with `tclsh
 bench/logic.tcl`) it printed `failures = 9`: cold_lock_n16, nearer_neighbour, no_band, standby_and_relock,
 start_write_restarts, search_after_restart, release_from_nearest_tap, n_out_of_range and the sweep failed.

@@ -14,7 +14,8 @@ the same corner. Each run does the following.
    idle. Phase 0 is counted over its last 60 ns, and vf is corrected by the local gain. The same run gives the
    divider edges from reset and the reference buffer's delay.
 4. **Model.** The pump, filter, attenuator and phase detector are fitted by the model bench's own block runs
-   (`bench/lib/model.tcl`) at the corrected vf, with the code of the run (icp 26) and the local gain above. Three
+   (`bench/lib/model.tcl`) at the corrected vf, with the code of the run (icp 17, the trim's code at tt for N = 16
+   since the filter was resized, icp 26 before) and the local gain above. Three
    further block runs give what the loop adds to those cells (see "Model against transistors"): the capacitance on
    vf with every cell attached, which replaces the filter cell's C2, the ring's lag from vc to the frequency of
    phase 0, and the divider's delay from phase 0 to the divided clock. The fitted loop of `model/transient.py` gives
@@ -97,7 +98,8 @@ kvco_800_mhz_per_v the same way, from a cubic through five points in the band, a
 ## Results
 
 Schematic, every cell on transistors, N = 16, `signoff sim signoff/ankiro.toml loop --corner C`. The ring and the
-phase buffer were being reworked between these runs, so the band and the gain differ from run to run.
+phase buffer were being reworked between these runs, so the band and the gain differ from run to run. Every run below used
+the first filter (20 kOhm, 32 pF, 0.9 pF) at icp 26. The bench has not been run on the resized filter at icp 17.
 
 | Run | Corner | Band, vf | Kvco (MHz/V) | Length (ns) | Wander (ps) | Frequency error (ppm) | Static phase error (ps) | Power (mW) | Step error (%) | Preset offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -34,7 +34,7 @@ ring's edge that makes it. Between detector events the pump current is constant,
 solved exactly in its modes and each divided edge is found by a root search on the phase. The detector is a tri-state
 pair with memory: an edge sets its flip-flop unless it is set already, and once both are set they clear a reset pulse
 later with both pump currents flowing, so up and down mismatch gives its static phase error. The filter zero's slow
-tail (R x C1 = 0.64 us at tt) is part of the state, not an approximation.
+tail (R x C1 = 0.61 us at tt) is part of the state, not an approximation.
 
 `model.trajectory.fitted_trajectory(fits, n, phase_error, frequency_error, duration)` gives the divided-edge times and
 phase errors of the trimmed loop at one corner after a start with a given phase and frequency error, in the loop
@@ -93,7 +93,9 @@ N = 16's:
 | ss | band 13, 1.1437 V: 1.450 pF, 13.59 ns, 0.890 ns | N = 13, band 11, 1.1443 V: 14.19 ns; N = 14, band 12, 1.0002 V: 13.67 ns; N = 15, band 12, 1.2363 V: 14.21 ns; 1.4485 to 1.4500 pF and 0.892 to 0.893 ns at all three |
 | ff | band 6, 1.3658 V: 1.192 pF, 6.51 ns, 0.521 ns | N = 12, band 0, 1.3527 V: 1.192 pF, 6.68 ns, 0.526 ns; N = 14, band 4, 1.2933 V: 1.196 pF, 6.57 ns, 0.526 ns |
 
-The table gives the capacitance on vf, the ring lag and the divider delay. At ss the capacitance moved by under
+The table gives the capacitance on vf, the ring lag and the divider delay, with the first filter cell (C2 of
+0.9 pF). With the drawn cell (C2 of 0.107 pF) the bench reads 0.521, 0.555 and 0.486 pF on vf at tt, ss and ff, and
+the same lag and delay (runs `dev/lpf_model_C` below). At ss the capacitance moved by under
 0.01 % between pump codes 0, 16 and 63. A lag 5 % longer at every N lowers the least margin by 0.22, 0.34 and 0.17
 degrees at tt, ss and ff and moves the bandwidth by under 0.01 MHz (`model.figures.evaluate` at G = 79 on the fits
 of the `model_dyn_C` runs below), so more points would cost CPU time without moving a figure. The two decks add about
@@ -112,14 +114,15 @@ least, the nominal and the greatest count difference. For each N the band is the
 nearest N x 50 MHz, the loop locks where that band's curve reaches N x 50 MHz, and the loop gain uses the local Kvco
 there while the trim saw the secant between the taps. The figures are the worst over N and the three readings.
 
-G = 79, from `centre_trim_gain` in `model/trim.py` on the fits of the model bench at tt, ss and ff
+G = 83, from `centre_trim_gain` in `model/trim.py` on the fits of the model bench at tt, ss and ff
 (`tests/cases/model_fits_*.json`, made by `make cases`). G is first scaled until the geometric middle of the least and
 greatest trimmed bandwidth over the three corners, every N and the three count readings sits at 2.437 MHz (the
 geometric centre of 1.8 to 3.3 MHz), and then the whole value that leaves the most margin to both limits is kept.
-With those fits, whose loops hold the whole vf node, the ring's lag and the divider's delay, G = 79 gives 2.02 to
-2.97 MHz: the least at ss, N = 14, which locks 167 mV under V_mid where the local Kvco is 0.76 of the secant, and the
-greatest at ss, N = 15. The lag and the larger C2 raise the closed loop's peaking, so the same trim reads a wider
-bandwidth than before, and G = 86, centred on the filter cell's C2 alone, would give 2.22 to 3.17 MHz.
+With those fits, whose loops hold the whole vf node, the ring's lag and the divider's delay, and the filter of
+19 kOhm, 32 pF and 0.1 pF, G = 83 gives 1.89 to 3.09 MHz: the least at ss, N = 14, which locks 167 mV under V_mid
+where the local Kvco is 0.76 of the secant, and the greatest at ss, N = 15. With the first filter (20 kOhm, 32 pF,
+0.9 pF) the rule gave G = 79, and G = 86 on the filter cell's C2 alone. G moves with 1 / R, because the taps measure
+Kvco through calforce's own resistor and not the filter's.
 
 The rule is applied once, to the committed fits, and the value is used everywhere. It is the RTL's TRIM_GAIN
 default, the model's `TRIM_GAIN` and the `trim_gain` of the logic bench's plant, which `make plant` regenerates with
@@ -246,14 +249,14 @@ no lag, no divider delay and G = 86.
 | Slowest relock | N = 16, from -14.6 ns | N = 14, from -12.0 ns | N = 16, from -14.8 ns |
 | Block CPU (s) | 838 | 985 | 1034 |
 
-The phase margin now misses the specification's 55 degrees at tt and ss. Against the filter cell alone, on the same
-fits at G = 79 (`model.figures.evaluate` with the three values removed one at a time), the margin at ss falls from 59.9
-degrees by 7.4 for the lag, 4.4 for the capacitance on vf and 0.5 for the divider delay. The lag adds about
-atan(2 pi f_c tau) at the crossover f_c, and the larger C2 moves the filter's upper pole (C1 + C2) / (R C1 C2) from
-6.7 to 4.8 MHz at ss. Both raise the closed loop's peaking, so the bandwidth reads 3 to 13 % wider at the same G,
-which is why G falls from 86 to 79. G cannot restore the margin at ss. At G = 72, the least that keeps every corner
-over 1.8 MHz (1.82 MHz), ss still has 49.8 degrees while tt reaches 56.2. That needs the filter or the ring's V-to-I
-resized, and the row stands in the open items.
+With the first filter the phase margin missed the specification's 55 degrees at tt and ss. Against the filter cell
+alone, on the same fits at G = 79 (`model.figures.evaluate` with the three values removed one at a time), the margin
+at ss falls from 59.9 degrees by 7.4 for the lag, 4.4 for the capacitance on vf and 0.5 for the divider delay. The
+lag adds about atan(2 pi f_c tau) at the crossover f_c, and the larger C2 moves the filter's upper pole (C1 + C2) /
+(R C1 C2) from 6.7 to 4.8 MHz at ss. Both raise the closed loop's peaking, so the bandwidth reads 3 to 13 % wider at
+the same G, which is why G falls from 86 to 79. G cannot restore the margin at ss. At G = 72, the least that keeps
+every corner over 1.8 MHz (1.82 MHz), ss still has 49.8 degrees while tt reaches 56.2. The filter was resized for it
+(below).
 
 Cold lock does not move, because the search and the Kvco counts set it and they do not see the loop's dynamics.
 Relock moves by at most 0.04 us, because its slow part is the filter zero's tail (below), not the fast part of the
@@ -262,6 +265,38 @@ loop that the lag and C2 change.
 The block CPU time includes 70 to 85 s a corner for the two new decks (1.5 to 1.8 s for `vf_load`, 67 to 82 s for
 `ring_lag`). The totals above are from runs that shared the machine with other jobs, so they read higher than the
 bench's usual 12 minutes a corner.
+
+### Resized filter
+
+The filter is now 19 kOhm, 32 pF and 0.1 pF, sized by `model/size_loop.py` on the loop as the bench measures it
+(lpf notes, "Sizing"). The node's capacitance falls to about 0.5 pF, so the filter's upper pole moves from 4.8 to
+about 13 MHz at ss, and R at 19 kOhm places the lead on the crossover. The runs are `dev/lpf_model_C` (model on
+schematic fits, G = 83), and their fit files are now the ones in `tests/cases`. `make cases` was done by hand as
+before: the fit files copied from these runs, the line that prints G (83) and `make plant`. The tuning bench was not
+rerun, since no cell that it simulates changed, and `tests/cases/tuning_tt.csv` stays.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Least bandwidth (MHz) | at least 1.8 | 2.159 | 1.892 | 2.240 |
+| Greatest bandwidth (MHz) | at most 3.3 | 2.497 | 3.089 | 2.468 |
+| Least phase margin (deg) | at least 55 | 61.52 | 57.37 | 61.20 |
+| Cold lock (us) | at most 20 | 18.00 | 18.90 | 18.90 |
+| Relock after 100 us of standby (us) | at most 2 | 2.38 | 2.98 | 1.80 |
+
+| Fit or detail | tt | ss | ff |
+|---|---|---|---|
+| R, C1, filter cell's C2 (kOhm, pF, pF) | 19.00, 32.08, 0.107 | 22.71, 36.04, 0.122 | 15.90, 28.34, 0.092 |
+| Capacitance on vf (pF) | 0.521 | 0.555 | 0.486 |
+| Pump codes over N and count readings | 16 to 18 | 16 to 18 | 17 to 19 |
+| Narrowest and widest loop | N = 12 and N = 14 | N = 14 and N = 15 | N = 15 and N = 12 |
+| Least margin | N = 14 | N = 15 | N = 12 |
+| Block CPU (s) | 955 | 1055 | 1117 |
+
+The margin now meets the specification's 55 degrees at every corner, and the sizing aim of 57 degrees, with the
+least at ss, N = 15. The relock tail is faster because R C1 fell from 0.64 to 0.61 us at tt, and relock at tt and ss
+still misses for the divider's restart error (below). A first set of the same runs with C1 at 36 pF gave 62.65,
+58.13 and 62.64 degrees and a relock of 2.64, 3.26 and 2.02 us, so the ff relock missed, and C1 was kept at 32 pF.
+Those run folders were reused for the runs above.
 
 ## Relock tail
 
