@@ -34,7 +34,7 @@ the same pre-runs and then `bench/loop_whole.tcl` in place of the two runs.
    idle. Phase 0 is counted over its last 60 ns, and vf is corrected by the local gain. The same run gives the
    divider edges from reset, the reference buffer's delay, vc at the count and the divided clock's edge.
 4. **Model.** The pump, filter, attenuator and phase detector are fitted by the model bench's own block runs
-   (`bench/lib/model.tcl`) at the corrected vf, with the code of the run (icp 26) and the local gain above. Three
+   (`bench/lib/model.tcl`) at the corrected vf, with the code of the run (icp 17, the trim's code at tt for N = 16) and the local gain above. Three
    further block runs give the capacitance on vf with every cell attached, the ring's lag from vc to the frequency of
    phase 0, and the divider's delay (see "Model against transistors"). `model/transient.py` gives the time that a
    1 ns step needs to come within 5 ps of its static error.
