@@ -91,8 +91,11 @@ sizing: tuning
 	python3 -m model.size_loop --kvco $$(sed -n 's/^kvco_800_mhz_per_v = //p' build/signoff/ankiro.sim.tuning/spec/tuning/tt/command.log) \
 	  --fits tests/cases/model_fits_tt.json tests/cases/model_fits_ss.json tests/cases/model_fits_ff.json
 
-# Datasheet plots from the tuning and loop runs at tt of the last make check (generated files, committed with this rule)
+# Datasheet plots from the tuning run at tt and the loop runs at every corner of the last make check (generated files, committed with this rule)
 RUNS ?= build/signoff/ankiro/spec
 plots:
 	python3 doc/plots.py tuning $(RUNS)/tuning/tt/tuning_curves.csv doc/tuning_tt.png "schematic, tt, tuning bench"
-	python3 doc/plots.py lock $(RUNS)/loop/tt/lock_transient.csv doc/lock_tt.png "schematic, tt, loop bench"
+	python3 doc/plots.py lock doc/lock.png "settling run of the loop bench" \
+	  $(foreach corner,$(CORNERS),$(corner)=$(RUNS)/loop/$(corner)/lock_transient.csv)
+	python3 doc/plots.py step doc/step.png "settling run of the loop bench" \
+	  $(foreach corner,$(CORNERS),$(corner)=$(RUNS)/loop/$(corner))

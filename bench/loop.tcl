@@ -146,11 +146,11 @@ close $stream
 # LOCK RUN
 # Every cell on transistors, started in lock from the corrected vf. The divided edges from reset come at the start
 # run's times scaled by the count there against the target, and the reference edge that the clear lets through is
-# placed so the first compared divided edge lags by the settling run's static error and the offset. The model's
-# static error comes from the pump's steady currents alone and missed the transistors' by about 20 ps at tt, more
-# than the offset.
+# placed so the first compared divided edge lags by the settling run's static error. The model's static error comes
+# from the pump's steady currents alone and missed the transistors' by about 20 ps at tt, and the settling run's by
+# 3 to 9 ps, so the correction is shown by a run of its own from the lock run's static error.
 set lock_compared [expr {1e-9 + ($compared - 1e-9) * $measured / $target}]
-set planned [expr {$settle_static + $loop::offset}]
+set planned $settle_static
 set lock_cpu 0.0
 foreach attempt {1 2} {
     set lock_opened [expr {$lock_compared - $planned}]
@@ -207,14 +207,34 @@ foreach count $counts {
         error "the lock run counts [join $counts {, }] ring periods in its ten divided periods, not $n in each"
     }
 }
-set vf_wave [measure::column $table v(xpll.vf)]
-set vf_before [measure::interpolate $time $vf_wave [expr {$lock_opened - 1e-9}]]
-set vf_after [measure::interpolate $time $vf_wave [expr {$lock_opened + $loop::period - 1e-9}]]
-set step_change [expr {([lindex $lock_errors 1] - [lindex $lock_errors 0]) - ([lindex $lock_errors 0] - $idle_error)}]
-set lock_end [expr {([lindex $lock_errors end] + [lindex $lock_errors end-1] + [lindex $lock_errors end-2]) / 3}]
-lassign [measure::correction [lindex $lock_errors 0] $lock_end $settle_static $vf_before $vf_after] vf_change pull
 set lock_power [expr {-$vdd * [measure::average $time [measure::column $table i(vsupply)] [lindex $lock_edges 0] \
     [lindex $lock_edges end]]}]
+
+# CORRECTION RUN
+# The lock run again, with the first compared edge placed the offset behind the lock run's own static error, for
+# three comparisons. The pump's net charge of the first comparison is read on vf 2 ns after that edge, before R moves
+# it into C1, and the phase error must be pulled toward the static error by the third.
+set correction_opened [expr {$lock_compared - $lock_static - $loop::offset}]
+set correction_delay [expr {fmod($correction_opened - $buffer_delay + 10 * $loop::period, $loop::period)}]
+set correction_clear [expr {$correction_opened - 5e-9}]
+set correction_length [expr {$correction_opened + 2.5 * $loop::period}]
+set correction_run [spice::run correction [loop::deck correction $codes $vf $correction_delay $correction_clear \
+    $correction_length]]
+set table [measure::read_table [file join $folder correction.txt]]
+loop::check_start $table $vf
+set time [measure::column $table time]
+set reference [loop::edges $table v(ref_clk) $vdd]
+set divider [loop::edges $table v(div_clk) $vdd]
+set correction_edges [measure::window $divider [expr {$correction_opened - $loop::period / 2}] $correction_length]
+if {[llength $correction_edges] != 3 || abs([lindex $correction_edges 0] - $lock_compared) > 100e-12} {
+    error "the correction run's divided edges ([llength $correction_edges] compared) are not where the lock run put them"
+}
+set correction_errors [measure::phase_errors $reference $correction_edges]
+set vf_wave [measure::column $table v(xpll.vf)]
+set vf_before [measure::interpolate $time $vf_wave [expr {$correction_opened - 1e-9}]]
+set vf_after [measure::interpolate $time $vf_wave [expr {[lindex $correction_edges 0] + 2e-9}]]
+lassign [measure::correction [lindex $correction_errors 0] [lindex $correction_errors end] $lock_static $vf_before \
+    $vf_after] vf_change pull
 
 # FIGURES
 set settling_cpu [dict get $settling_run cpu_seconds]
@@ -227,13 +247,13 @@ puts [format "settling run: model from %.1f ps and %+.1f ppm, largest difference
     last 10 cycles %.2f ps wander, %+.2f ps static, %+.2f ppm" [expr {$step * 1e12}] [expr {$start_error * 1e6}] \
     [expr {$worst * 1e12}] [expr {$worst_time * 1e9}] [expr {$settle_wander * 1e12}] [expr {$settle_static * 1e12}] \
     [expr {$settle_f_error * 1e6}]]
-puts [format "lock run: phase errors %s ps (%+.2f ps before the clear fell); counts %s; first correction %+.4f mV on\
-    vf and %+.2f ps on the phase error's step, from %+.2f ps against the settling run's static %+.2f ps, %+.2f ps nearer\
-    it over the run" \
+puts [format "lock run: phase errors %s ps (%+.2f ps before the clear fell); counts %s" \
     [join [lmap error $lock_errors {format %+.2f [expr {$error * 1e12}]}] " "] [expr {$idle_error * 1e12}] \
-    [join $counts " "] \
-    [expr {$vf_change * 1e3}] [expr {$step_change * 1e12}] [expr {[lindex $lock_errors 0] * 1e12}] \
-    [expr {$settle_static * 1e12}] [expr {-$pull * 1e12}]]
+    [join $counts " "]]
+puts [format "correction run: phase errors %s ps against the lock run's static %+.2f ps; vf %+.4f mV 2 ns after the\
+    first comparison, %+.2f ps nearer the static error by the third" \
+    [join [lmap error $correction_errors {format %+.2f [expr {$error * 1e12}]}] " "] [expr {$lock_static * 1e12}] \
+    [expr {$vf_change * 1e3}] [expr {-$pull * 1e12}]]
 puts "lock_wander_ps and f_error_ppm are the worse of the two runs: wander from the $wander_run run, frequency error\
     from the $frequency_run run"
 puts [format "lock_wander_ps = %.3f" [expr {$wander * 1e12}]]
@@ -250,7 +270,6 @@ puts [format "static_phase_error_ps = %.3f" [expr {abs($lock_static) * 1e12}]]
 puts [format "static_phase_error_signed_ps = %.3f" [expr {$lock_static * 1e12}]]
 puts [format "model_static_phase_error_ps = %.3f" [expr {$model_static * 1e12}]]
 puts [format "first_vf_change_mv = %.5f" [expr {$vf_change * 1e3}]]
-puts [format "first_step_change_ps = %.3f" [expr {$step_change * 1e12}]]
 puts [format "lock_pull_ps = %.3f" [expr {-$pull * 1e12}]]
 puts [format "step_error_pct = %.2f" [expr {100 * abs($worst / $step)}]]
 puts [format "kvco_lock_mhz_per_v = %.2f" [expr {$gain / 1e6}]]
@@ -259,7 +278,8 @@ puts [format "settling_run_ns = %.1f" [expr {$settling_length * 1e9}]]
 puts [format "lock_run_ns = %.1f" [expr {$lock_length * 1e9}]]
 puts [format "settling_cpu_s = %.1f" $settling_cpu]
 puts [format "lock_cpu_s = %.1f" $lock_cpu]
-puts [format "loop_cpu_s = %.1f" [expr {$settling_cpu + $lock_cpu}]]
+puts [format "correction_cpu_s = %.1f" [dict get $correction_run cpu_seconds]]
+puts [format "loop_cpu_s = %.1f" [expr {$settling_cpu + $lock_cpu + [dict get $correction_run cpu_seconds]}]]
 puts [format "search_cpu_s = %.1f" [dict get $preset search_cpu_seconds]]
 puts [format "preset_cpu_s = %.1f" [expr {[dict get $preset cpu_seconds] + [dict get $first cpu_seconds]}]]
 puts [format "model_cpu_s = %.1f" [expr {[dict get $fits cpu_seconds] + [dict get $vc_load cpu_seconds]}]]

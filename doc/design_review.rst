@@ -410,3 +410,38 @@ bench was run for this review.
      - cold_lock row of the model bench, timed from the release of reset. The logic now starts by itself three
        reference edges after reset with N = 16, and a start write reruns the sequence (logic case
        start_write_restarts).
+
+Model against the transistor loop
+---------------------------------
+
+The model bench and the two-run loop bench were read side by side once both ran at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The model bench judged bandwidth and margin on the filter cell's C2 alone, with no ring lag and no divider
+       delay, while the loop bench's fits, which the transistors follow within 10 %, measure 1.32 / 1.45 / 1.19 pF on
+       the vf node, a lag of 8.8 / 13.6 / 6.5 ns from vc and 0.66 / 0.89 / 0.52 ns of divider delay at tt / ss / ff.
+       With them the least margin was 54.7 deg at tt and 47.9 deg at ss.
+     - high
+     - The model's loop holds all three, measured at each corner in the model bench. The filter is resized for that
+       loop: C2 0.9 to 0.1 pF (the vf node then about 0.5 pF), R 20 to 19 kOhm, C1 32 pF kept, G = 83.
+     - bandwidth_min, bandwidth_max and phase_margin of the model bench at tt, ss and ff: 61.6 / 57.4 / 61.2 deg,
+       1.89 to 3.09 MHz over the corners (development runs, model on schematic fits, README (2)). The loop bench's
+       step_error_pct compares the same model with the settling run.
+   * - M2
+     - The lock run's first correction, judged 10 ps behind the settling run's static error, had no signal: the
+       transistors settle 3 to 9 ps later than the settling run, and vf a period after the comparison moved -5 uV
+       at tt.
+     - medium
+     - A correction run of three comparisons, 20 ps behind the lock run's own static error, with vf read 2 ns after
+       the first comparison, before R moves the charge into C1.
+     - The loop bench fails unless the correction run moves vf the right way and pulls the phase error toward the
+       static error (``measure::correction``, cases in ``tests/loop.test``).

@@ -11,8 +11,9 @@ namespace eval loop {
     variable edge 100e-12          ;# control edges, s
     variable settled 5e-12         ;# distance from its static error at which the step has settled, s
     variable probes {v(ref_clk) v(div_clk) v(phase0) i(vsupply) v(xpll.vf) v(xpll.xoscillator.vc)}
-    # The lock run starts this far behind the model's static error, so its first correction has a known sign
-    variable offset 10e-12
+    # The correction run starts this far behind the lock run's static error: 0.5 fC of net charge at 25 uA, about
+    # 1 mV on vf's 0.5 pF before R moves it into C1
+    variable offset 20e-12
     # The settling run has no ring, so its step is set by the edges of the reference buffer, the detector and the
     # divided clock. Near lock at ss, with trtol 1, 50 ps stayed within 1 ps of a 20 ps step at under half its CPU
     # time, where 100 ps wandered by 10 ps.

@@ -47,9 +47,9 @@ built stand in `signoff/pending` with their reasons and best figures.
 | Replica loop phase margin (project row) | at least 60 deg | 99.8 deg | 93.8 deg | 100.6 deg | replica bench, schematic (1) |
 | Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.16 MHz | 1.89 MHz | 2.24 MHz | model bench, model (2) |
 | Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.50 MHz | 3.09 MHz | 2.47 MHz | model bench, model (2) |
-| Least phase margin over N = 12 to 16 | at least 55 deg | 61.5 deg | 57.4 deg | 61.2 deg | model bench, model (2) |
+| Least phase margin over N = 12 to 16 | at least 55 deg | 61.6 deg | 57.4 deg | 61.2 deg | model bench, model (2) |
 | Cold lock from reset, band search and trim | at most 20 us | 18.0 us | 18.9 us | 18.9 us | model bench, RTL in Icarus against the model (2) |
-| Relock after 100 us of standby | at most 2 us | 1.18 us | 1.66 us | 1.04 us | model bench, model (6) |
+| Relock after 100 us of standby | at most 2 us | 1.32 us | 1.70 us | 1.12 us | model bench, model (2) |
 | Lock wander, 10 reference cycles, N = 16, worse of the two runs | at most 20 ps | 11.79 ps | 10.97 ps | 8.06 ps (a) | loop bench, lock run, schematic (3) |
 | Output frequency error, 10 reference cycles, worse of the two runs | at most 100 ppm | 54.9 ppm | 52.7 ppm | 35.5 ppm (a) | loop bench, lock run, schematic (3) |
 | Supply power at 800 MHz in lock | at most 14 mW | 6.29 mW | 5.89 mW | 7.32 mW (a) | loop bench, lock run, schematic (3) |
@@ -68,15 +68,16 @@ bench's time-out of the time (30 minutes) while the whole sign-off and other run
 column comes from `signoff sim signoff/ankiro.toml tuning --corner ff` on the same tree. The time-outs have since
 been raised.
 
-(2) Development runs of the model bench after commit e34afc2 with the resized filter (`signoff sim
-signoff/ankiro.toml model --corner C --out build/dev/lpf_model_C`). Its loop holds the capacitance of the whole vf
-node, the ring's lag from vc and the divider's delay, measured at the corner as the loop bench measures them, and G =
-83 is the value that `model/trim.py` derives from these runs' fits (`tests/cases/model_fits_*.json`). With the first
-filter (20 kOhm, 32 pF, 0.9 pF) and G = 79 the runs `cases/model_tt`, `dev/model_g79_ss` and `dev/model_g79_ff` gave
-54.7, 47.9 and 56.0 degrees, 2.02 to 2.97 MHz at ss and a relock of 2.48, 3.08 and 1.88 us. The clean-clone run of
-(1), with the filter cell's C2 alone and G = 86, gave 2.28 to 2.61, 1.96 to 3.09 and 2.36 to 2.59 MHz, 62.4, 58.7 and
-62.5 degrees and a relock of 2.48, 3.04 and 1.90 us. Relock is set by the divider's restart error after standby
-(`doc/notes/model.md`, "Divider restart"), and both versions are compared in its "Figures".
+(2) Development runs of the model bench on the tree with the resized filter and the divider's reset (`signoff sim
+signoff/ankiro.toml model --corner C --out build/dev/final_model_C`). Its loop holds the capacitance of the whole vf
+node, the ring's lag from vc and the divider's delay, measured at the corner as the loop bench measures them, and
+G = 83 is the value that `model/trim.py` derives from the fits of the same bench (`tests/cases/model_fits_*.json`).
+Relock is set by the divider's restart error after standby, taken over three releases through the ring's cycle at
+each N and widened to the whole cycle (`doc/notes/model.md`, "Divider restart"). With the first filter (20 kOhm,
+32 pF, 0.9 pF), G = 79 and the earlier divider reset, the runs `cases/model_tt`, `dev/model_g79_ss` and
+`dev/model_g79_ff` gave 54.7, 47.9 and 56.0 degrees and a relock of 2.48, 3.08 and 1.88 us. The clean-clone run of
+(1), with the filter cell's C2 alone in the model and G = 86, gave 62.4, 58.7 and 62.5 degrees and a relock of 2.48,
+3.04 and 1.90 us.
 
 (3) Development runs of the loop bench in its two-run form (`signoff sim signoff/ankiro.toml loop --corner C`), on
 the ring after its fast-corner band plan, with the model fitted at the same corner (loop notes, "Two-run
@@ -94,11 +95,6 @@ against the 2.4 ps that the budget allows, measured on the ring before its rewor
 
 (5) The clean-clone run of (1), with G = 86. Development runs with G = 79 (`signoff sim signoff/ankiro.toml logic`,
 run `dev/logic`) and with G = 83 (run `dev/lpf_logic`) gave the same.
-
-(6) `signoff sim signoff/ankiro.toml model --corner C --out build/dev/div_model_C` on the tree with the divider's
-reset (prescaler hold and synchronizer, swallow counter held at c = 2), not a clean-clone run. Their bandwidth,
-margin and cold lock figures equal those of (2) to the digits shown. The clean-clone run of (1) gave 2.48, 3.04 and
-1.90 us with the earlier reset.
 
 The first transistor loop did not hold lock at tt because the ring's replica bias amplifier oscillated: its Miller
 capacitor ran straight to vbn, so its right-half-plane zero sat near its unity-gain frequency, and the ring period

@@ -13,9 +13,11 @@ specification asks for two runs in its place. The bench therefore makes two runs
   error, and lasts as long as the model says that start needs to settle within 5 ps of its static error, plus 10
   reference cycles. The model is compared with this run.
 - **Lock run.** Every cell on transistors for ten reference cycles, started in lock from the same band and vf, with
-  the first compared divided edge about 10 ps behind the settling run's static error. The bench fails unless this
-  run counts exactly N ring periods in each of ten divided periods and its first correction moves vf and the phase
-  error toward the static error.
+  the first compared divided edge at the settling run's static error. The bench fails unless this run counts
+  exactly N ring periods in each of ten divided periods.
+- **Correction run.** The lock run again for three comparisons, with the first compared edge 20 ps behind the lock
+  run's own static error. The bench fails unless the first comparison moves vf the right way and the phase error is
+  nearer the static error by the third.
 
 The whole loop on transistors in one run stays as `make loop-long` (3 us at every corner, `LOOP_RUN_NS`), which runs
 the same pre-runs and then `bench/loop_whole.tcl` in place of the two runs.
@@ -68,7 +70,7 @@ that the running ring puts there.
 The lock run is the deck of the whole loop (`loop::deck`), 10.5 reference periods past the reference edge that the
 clear lets through. The divided edges from reset come at the start run's times scaled by that run's count against
 the target, since vf has moved to give the target. The reference edge is placed so the first compared divided edge
-lags by the settling run's static error plus 10 ps. The reference buffer's delay is taken at the start run's
+lags by the settling run's static error. The reference buffer's delay is taken at the start run's
 reference edge nearest the compared divided edge, because the buffer's AC coupling still moves its edges by about
 1.2 ps a cycle there. The model's static error is not used, because it comes from the pump's steady currents alone
 (see "Two-run form" below). The prescaler has no reset, and its state at the operating point can differ between the
@@ -82,11 +84,18 @@ The bench fails with a message unless the lock run shows the following.
 - Eleven divided edges, one in each reference period from the first compared one, so ten in ten reference periods.
 - N rising edges of phase 0 in each of the ten divided periods (`measure::cycle_counts`). The counts are taken
   between points half a ring period ahead of the ring edge that makes each divided edge, so no edge lies on a bound.
-- A first correction of the right sign (`measure::correction`). Where the first compared divided edge lags the
-  settling run's static error, vf sampled 1 ns before the second compared reference edge must lie above its value
-  1 ns before the first, and the phase error's step from the first edge to the second must be smaller than its step
-  from the edge before the clear fell to the first. Where the edge leads, both go the other way. The step before the
-  clear carries the reference buffer's drift alone, so the difference of the two steps is the pump's correction.
+
+The correction run is the same deck, three reference periods past the edge that the clear lets through, with the
+first compared divided edge 20 ps behind the lock run's mean phase error. It must show a correction of the right
+sign (`measure::correction`): vf 2 ns after the first compared edge must lie above its value 1 ns before the reference
+edge that the clear lets through, and the third phase error must lie nearer the static error than the first. For a leading edge vf goes the
+other way. 20 ps at 25 uA is 0.5 fC, about 1 mV on the vf node's 0.5 pF until R moves it into C1 (R x C2 about
+10 ns), where a period later it is under 10 uV.
+
+A first version of this check ran inside the lock run, 10 ps behind the settling run's static error, and read vf a
+period after the comparison. The transistors settle 3 to 9 ps later than the settling run (+36 against +27 ps at tt
+with the resized filter), so that start was within about 1 ps of the transistors' own lock point, and vf moved
+-5 uV, within its own noise (run `dev/final_loop_tt`, schematic).
 
 ### Figures
 
@@ -102,22 +111,23 @@ runs' set-up first. All figures are from the schematic.
 | lock_run_wander_ps, lock_run_f_error_ppm, f_error_signed_ppm | lock | the same over the lock run's 10 divided edges after the first |
 | static_phase_error_ps (and signed) | lock | mean phase error of those 10 edges |
 | power_mw | lock | supply power from the first compared divided edge to the last |
-| first_vf_change_mv, first_phase_change_ps | lock | the first correction, as checked above |
+| first_vf_change_mv, lock_pull_ps | correction | vf's change over the first comparison and how much nearer the static error the third phase error lies |
 | step_error_pct | settling and model | largest difference between the model's and the settling run's phase errors, in percent of the step |
 | model_static_phase_error_ps | model | the model's static error for the start of the settling run |
 | kvco_lock_mhz_per_v, model_settling_ns | pre-runs, model | local gain and the model's settling time |
 | settling_run_ns, lock_run_ns | | length of each run |
-| settling_cpu_s, lock_cpu_s, loop_cpu_s | | CPU of each run and of both |
+| settling_cpu_s, lock_cpu_s, correction_cpu_s, loop_cpu_s | | CPU of each run and of all three |
 | search_cpu_s, preset_cpu_s, model_cpu_s | | CPU of the band search, of the search, the five-point sweep and the start run, and of the block runs |
 
-The lock run starts behind its static error and pulls in over its ten cycles, so its wander, frequency error and mean
-phase error include that pull-in. They are upper bounds on what the loop does in lock.
+The lock run starts at the settling run's static error, a few ps from its own, and pulls in over its ten cycles, so
+its wander, frequency error and mean phase error include that pull-in. They are upper bounds on what the loop does
+in lock.
 
 All decks use trap and reltol 3e-3, the transistor decks a 20 ps maximum step and `.option rshunt=1e12` (see "Fast
 corner" below). The bench stops with an error, rather than print a figure, when a count is not clean, a search try
 does not follow from the counts, vf does not start at its initial condition, a window holds the wrong number of
 edges, an edge slips a reference period, the ring's step response is no first-order lag, vf or vc reads as more than
-a plain capacitance, the model cannot settle, or either check of the lock run fails.
+a plain capacitance, the model cannot settle, or a check of the lock or correction run fails.
 
 ## Clean counts in the tuning runs
 
