@@ -50,11 +50,11 @@ built stand in `signoff/pending` with their reasons and best figures.
 | Least phase margin over N = 12 to 16 | at least 55 deg | 61.6 deg | 57.4 deg | 61.2 deg | model bench, model (2) |
 | Cold lock from reset, band search and trim | at most 20 us | 18.0 us | 18.9 us | 18.9 us | model bench, RTL in Icarus against the model (2) |
 | Relock after 100 us of standby | at most 2 us | 1.32 us | 1.70 us | 1.12 us | model bench, model (2) |
-| Lock wander, 10 reference cycles, N = 16, worse of the two runs | at most 20 ps | 11.79 ps | 10.97 ps | 8.06 ps (a) | loop bench, lock run, schematic (3) |
-| Output frequency error, 10 reference cycles, worse of the two runs | at most 100 ppm | 54.9 ppm | 52.7 ppm | 35.5 ppm (a) | loop bench, lock run, schematic (3) |
-| Supply power at 800 MHz in lock | at most 14 mW | 6.29 mW | 5.89 mW | 7.32 mW (a) | loop bench, lock run, schematic (3) |
-| Model against transistors on a 1 ns phase step | at most 20 % | 9.2 % | 10.8 % | 6.0 % (a) | loop bench, settling run (behavioural ring and dividers, other cells schematic) and model (3) |
-| Static phase error (stretch) | at most 100 ps | +24.0 ps | +13.6 ps | -6.2 ps (a) | loop bench, lock run, schematic (3) |
+| Lock wander, 10 reference cycles, N = 16, worse of the two runs | at most 20 ps | 8.32 ps | 2.47 ps | 3.49 ps | loop bench, lock run, schematic (3) |
+| Output frequency error, 10 reference cycles, worse of the two runs | at most 100 ppm | 55.6 ppm | 13.7 ppm | 14.8 ppm | loop bench, lock run, schematic (3) |
+| Supply power at 800 MHz in lock | at most 14 mW | 6.35 mW | 5.94 mW | 7.39 mW | loop bench, lock run, schematic (3) |
+| Model against transistors on a 1 ns phase step | at most 20 % | 13.0 % | 14.1 % | 9.6 % | loop bench, settling run (behavioural ring and dividers, other cells schematic) and model (3) |
+| Static phase error (stretch) | at most 100 ps | +33.3 ps | +15.6 ps | -11.1 ps | loop bench, lock run, schematic (3) |
 | Worst adjacent phase spacing error, 20 samples | at most 12 ps | over 12 ps (missed) | | | phases bench, schematic (4) |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus (5) |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus (5) |
@@ -79,15 +79,15 @@ each N and widened to the whole cycle (`doc/notes/model.md`, "Divider restart").
 (1), with the filter cell's C2 alone in the model and G = 86, gave 62.4, 58.7 and 62.5 degrees and a relock of 2.48,
 3.04 and 1.90 us.
 
-(3) Development runs of the loop bench in its two-run form (`signoff sim signoff/ankiro.toml loop --corner C`), on
-the ring after its fast-corner band plan, with the model fitted at the same corner (loop notes, "Two-run
-form"). The settling run has a behavioural ring and dividers fitted at the corner and every other cell on
-transistors. The lock run has every cell on transistors for ten reference cycles, started about 10 ps behind the
-settling run's static error, so its figures include that pull-in. The settling run's own wander and frequency error
-were 1.35 ps and 4.3 ppm at tt and 0.87 ps and 4.7 ppm at ss and 0.92 ps and 1.8 ppm at ff. CPU time of the whole bench 1039 s at tt,
-1165 s at ss and about 1470 s at ff, on a loaded machine. (a) At ff the bench stopped on its check of the lock run's
-first correction and printed no figure, and these values were taken from that run's waveforms afterwards (loop notes,
-"Two-run form").
+(3) Development runs of the loop bench in its two-run form on the tree with the resized filter and the divider's
+reset (`signoff sim signoff/ankiro.toml loop --corner C --out build/dev/corr_loop_C`), with the model fitted at the
+same corner (loop notes, "Two-run form"). The settling run has a behavioural ring and dividers fitted at the corner
+and every other cell on transistors. The lock run has every cell on transistors for ten reference cycles, started at
+the settling run's static error, and its figures include the pull-in to its own (+24.7 to +35.8 ps at tt). A
+correction run from 20 ps behind the lock run's static error moved vf by +0.47, +0.55 and +0.90 mV in its first
+comparison. The settling run's own wander and frequency error were 0.62 ps and 2.6 ppm at tt, 0.93 ps and 5.0 ppm at
+ss and 2.41 ps and 14.5 ppm at ff. CPU time of the whole bench about 1280, 1280 and 1460 s with three corners and
+nothing else running.
 
 (4) The clean-clone run of (1) was still running the phases bench when these notes were written: at least one of its
 samples gave 12.79 ps. The systematic part, with no mismatch, was 0.87 ps and the random part 4.79 ps a spacing
@@ -103,7 +103,9 @@ every corner and crossing run (`doc/notes/ring.md`, "Replica loop compensation")
 comes from the bias current rather than the supply, which also keeps the ring running at ff, 125 C, 1.71 V, where it
 used to stop.
 
-![Lock transient at tt](doc/lock_tt.png)
+![Lock transient at every corner](doc/lock.png)
+
+![Model against the settling run](doc/step.png)
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
