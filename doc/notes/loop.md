@@ -180,49 +180,41 @@ kvco_800_mhz_per_v the same way, from a cubic through five points in the band, a
 
 ### Two-run form
 
-Schematic, N = 16, `signoff sim signoff/ankiro.toml loop --corner C --out build/dev/loop_C`, the bench as described
-above, on the ring after its band plan for the fast corner. The settling run has the ring and dividers behavioural
-and every other cell on transistors, the lock run every cell on transistors. Other jobs kept the machine's eight
-cores loaded (load average 7 to 9) during every run.
+Schematic, N = 16, `signoff sim signoff/ankiro.toml loop --corner C --out build/dev/corr_loop_C`, the bench as
+described above, with the resized filter (19 kOhm, 32 pF, 0.1 pF), icp 17 and the divider's reset. The settling run
+has the ring and dividers behavioural and every other cell on transistors, the lock and correction runs every cell on
+transistors. The three corners ran together with nothing else on the machine.
 
-| Corner | Band, vf | Step error (%) | Settling wander (ps) | Settling frequency error (ppm) | Settling static error (ps) | Model static error (ps) | Lock run phase errors (ps) | Lock wander (ps) | Lock frequency error (ppm) | Lock static error (ps) | Power (mW) | First correction |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11, 1.1700 V | 9.21 | 1.35 | +4.3 | +21.4 | -0.1 | +29.0 to +18.0 | 11.79 | +54.9 | +24.0 | 6.29 | vf +0.090 mV, step -0.65 ps |
-| ss | 13, 1.1277 V | 10.84 | 0.87 | -4.7 | +8.9 | -3.2 | +18.1 to +7.6 | 10.97 | +52.7 | +13.6 | 5.89 | vf +0.103 mV, step -0.67 ps |
-| ff (a) | 6, 1.3644 V | 5.96 | 0.92 | -1.8 | -9.1 | not printed (a) | -1.2 to -8.3 | 8.06 | +35.5 | -6.2 | 7.32 | vf +0.07 mV, step +1.30 ps (wrong way, bench stops) |
+| Corner | Band, vf | Step error (%) | Settling wander (ps) | Settling frequency error (ppm) | Settling static error (ps) | Lock run phase errors (ps) | Lock wander (ps) | Lock frequency error (ppm) | Lock static error (ps) | Power (mW) | Correction run |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11, 1.1700 V | 13.04 | 0.62 | -2.6 | +27.4 | +24.7 to +35.8 | 8.32 | -55.6 | +33.3 | 6.35 | +50.96, +51.35, +49.47 ps; vf +0.47 mV |
+| ss | 13, 1.1277 V | 14.13 | 0.93 | -5.0 | +14.8 | +13.1 to +16.3 | 2.47 | -13.7 | +15.6 | 5.94 | +34.55, +34.44, +32.93 ps; vf +0.55 mV |
+| ff | 6, 1.3644 V | 9.62 | 2.41 | -14.5 | -9.7 | -9.7 to -13.1 | 3.49 | +14.8 | -11.1 | 7.39 | +6.64, +5.41, +2.78 ps; vf +0.90 mV |
 
-(a) At ff the bench stopped with an error and printed no figure. The lock run was made twice (see below) and its
-second run started at -1.2 ps against the settling run's -9.1 ps. vf rose by 0.07 mV in the first cycle, as it
-must, but the phase error's step from the first compared edge to the second was 1.30 ps later than the step before
-the clear, so the check of the first correction failed, although the run then pulled in from -1.2 to -8.3 ps. The
-figures in this row were taken afterwards from that run's waveforms with the bench's own procedures
-(`loop::lock_figures`, `measure::trajectory_difference`, `measure::cycle_counts`), and the first lock run's CPU
-time was not kept, so the whole bench is an estimate. This is a listed miss of the bench at ff.
-
-The printed lock_wander_ps and f_error_ppm are the worse of the two runs, which was the lock run at tt and ss.
-Every lock run counted 16 ring periods in each of its ten divided periods. Limits (the specification's):
-wander at most 20 ps, frequency error at most 100 ppm, power at most 14 mW (tt), step error at most 20 %, static
-phase error at most 100 ps (stretch).
+The printed lock_wander_ps and f_error_ppm are the worse of the two runs, which was the lock run at every corner.
+Every lock run counted 16 ring periods in each of its ten divided periods, and none needed a second attempt.
+Limits (the specification's): wander at most 20 ps, frequency error at most 100 ppm, power at most 14 mW (tt), step
+error at most 20 %, static phase error at most 100 ps (stretch). At tt the transistors settle 8 ps later than the
+settling run, so the lock run pulls in by 11 ps over its ten cycles, and that pull-in is its frequency error.
 
 CPU seconds of each run.
 
-| Corner | Band search | Five-point sweep | Start run | Model block runs (ring lag) | Settling run (ns) | Lock run (ns) | Whole bench |
+| Corner | Band search | Five-point sweep and start run | Model block runs | Settling run (ns) | Lock run (ns) | Correction run | Whole bench |
 |---|---|---|---|---|---|---|---|
-| tt | 80 | 231 | 139 | 125 (102) | 170 (2366) | 293 (347) | 1039 |
-| ss | 72 | 240 | 148 | 136 (113) | 215 (2826) | 353 (347) | 1165 |
-| ff | 85 | 286 | 209 | 134 (115) | 199 (1926) | 277 for the second of two (341) | about 1470 (a) |
+| tt | 68 | 476 | 104 | 178 (2436) | 304 (336) | 150 | about 1280 |
+| ss | 63 | 457 | 101 | 218 (2976) | 297 (337) | 145 | about 1280 |
+| ff | 82 | 560 | 154 | 181 (1916) | 330 (336) | 149 | about 1460 |
 
 The 16-band sweep that the binary search replaced took 160 s at tt in the clean-clone run, and the whole one-run
-bench 33 to 39 minutes a corner there (below). The two-run bench stays over the 15 minutes a corner that CI aims at
-for it: the five-point sweep, the start run and the lock run each hold the whole oscillator path or the whole loop
-from the ring's start, so each pays the 100 ns of the ring's bias settling.
+bench 33 to 39 minutes a corner there (below). The two-run bench stays over the 15 minutes a corner that we aimed at:
+the five-point sweep, the start run and the lock runs each hold the whole oscillator path or the whole loop from the
+ring's start, so each pays the 100 ns of the ring's bias settling.
 
-The lock run starts from its settling run's static error plus 10 ps, and the transistors' own static error decides
-how far it pulls in. At tt the lock run's errors fell from +29.0 to +18.0 ps over its ten cycles and at ss from +18.1
-to +7.6 ps, so the transistors settle a few ps below the settling run's static error at both corners, and the
-pull-in sets most of the lock run's wander and frequency error. The model's static error is not used as the start,
-because at tt it lay about 20 ps below the transistors', twice the offset (first item below). The tt and ss runs
-were made before the bench learnt to repeat a lock run, which neither needed.
+Earlier runs of the same form (`build/dev/loop_C`, the first filter, icp 26, the lock run 10 ps behind the settling
+run's static error, the machine loaded) gave step errors of 9.21, 10.84 and 5.96 %, lock wander 11.79, 10.97 and
+8.06 ps and 54.9, 52.7 and 35.5 ppm at tt, ss and ff. At ff that bench stopped on its check of the first correction
+(the phase error's step one period after a 10 ps offset, below the drift of the reference buffer), which led to the
+correction run.
 
 Development runs of the two-run bench before it took its present form showed the following.
 
