@@ -156,11 +156,11 @@ vf where the model locks N, with mc from the swallow counter, fix4 low and nsel 
 (sky130_fd_sc_hd__dfrtp_1) with its inverted output on D drives div_rst and toggles on each rising edge of a release
 clock, a sine squared by two kit inverters. div_clk and div_rst carry the detector's input cells and the logic's 10 fF
 pin. The ring starts from standby at 1 ns. The first release comes at 41 ns, when the ring's period is within about
-0.1 % of its final value, and four more follow. The releases are 2N + 10 + 1/5 ring periods apart, and the reset is
+0.1 % of its final value, and two more follow. The releases are 2N + 10 + 1/3 ring periods apart, and the reset is
 set again halfway between them, so the divider runs for N + 5 ring periods after each release, which covers the first
-divided edge, and is held as long before the next. Each release falls a fifth of the ring's cycle on from the last. Each release gives one error
+divided edge, and is held as long before the next. Each release falls a third of the ring's cycle on from the last. Each release gives one error
 (`measure::restart_errors`), with T the ring's mean period up to its divided edge. The bench fails if the releases
-leave over 40 % of the ring's cycle unvisited (`measure::release_phases`, `measure::phase_gap`).
+leave over two thirds of the ring's cycle unvisited (`measure::release_phases`, `measure::phase_gap`).
 
 The release clock has no corners because a first deck with piecewise-linear release and hold waveforms stopped at
 N = 16 on "timestep too small". At 800 MHz every corner of those waveforms lay on the 10 ps grid of the 20 ps time
@@ -181,8 +181,11 @@ takes.
 | ss (`div_model_ss`) | -0.86 to 1.33 | -0.68 to 1.33 | -0.24 to 1.43 | -0.15 to 1.48 | -0.14 to 1.36 |
 | ff (`div_model_ff`) | -1.03 to 0.97 | -0.93 to 0.93 | -0.80 to 0.92 | -0.79 to 0.84 | -0.73 to 0.80 |
 
-The table gives the restart error in ns over the release phase, from the schematic restart decks. The five runs take
-a larger share of the bench than before, because the releases are twice as far apart.
+The table gives the restart error in ns over the release phase, from the schematic restart decks with five releases
+at each N. Five releases took about 190 CPU seconds a deck under load, 950 s a corner, so the model bench and its
+fault run would have set the length of CI. The bench now makes three releases at each N. The bounds then lie up to
+a third of a ring period outside the least and greatest measured, where five releases left a fifth, so the figures
+are wider and the relock slower (below).
 
 With these errors the relock after 100 us of standby takes 1.18 us at tt (N = 13, from +1.14 ns), 1.66 us at ss
 (N = 14, from +1.43 ns) and 1.04 us at ff (N = 12, from -1.03 ns), against the specification's 2 us. The runs are
@@ -299,7 +302,7 @@ rerun, since no cell that it simulates changed, and `tests/cases/tuning_tt.csv` 
 
 The margin now meets the specification's 55 degrees at every corner, and the sizing aim of 57 degrees, with the
 least at ss, N = 15. The relock tail is faster because R C1 fell from 0.64 to 0.61 us at tt, and relock at tt and ss
-still misses for the divider's restart error (below). A first set of the same runs with C1 at 36 pF gave 62.65,
+still missed for the divider's restart error, before its reset was in the design (below). A first set of the same runs with C1 at 36 pF gave 62.65,
 58.13 and 62.64 degrees and a relock of 2.64, 3.26 and 2.02 us, so the ff relock missed, and C1 was kept at 32 pF.
 Those run folders were reused for the runs above.
 
@@ -332,7 +335,11 @@ C1 the margin holds but ss stays over 2 us, and at half of C1 ss relocks in time
 degrees at every corner.
 
 The reset of both dividers is now in the schematic, and its measured restart errors give a relock of 1.18, 1.66 and
-1.04 us at tt, ss and ff (runs `div_model_C`, see Divider restart), close to the estimate in the table.
+1.04 us at tt, ss and ff with the first filter and five releases (runs `div_model_C`, see Divider restart), close to
+the estimate in the table. With the resized filter, G = 83 and three releases (runs `final_model_C`, model on
+schematic fits) the model bench gives at tt, ss and ff a relock of 1.32, 1.70 and 1.12 us, bandwidth 2.16 to 2.50,
+1.89 to 3.09 and 2.24 to 2.47 MHz, margin 61.6, 57.4 and 61.2 degrees and cold lock 18.0, 18.9 and 18.9 us. The restart
+error there spans -1.34 to +1.30 ns at tt (N = 12 and 13) and reaches +1.86 ns at ss (N = 12).
 
 ## Failures met
 
