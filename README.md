@@ -55,21 +55,19 @@ built stand in `signoff/pending` with their reasons and best figures.
 | Supply power at 800 MHz in lock | at most 14 mW | 6.35 mW | 5.94 mW | 7.39 mW | loop bench, lock run, schematic (3) |
 | Model against transistors on a 1 ns phase step | at most 20 % | 13.0 % | 14.1 % | 9.6 % | loop bench, settling run (behavioural ring and dividers, other cells schematic) and model (3) |
 | Static phase error (stretch) | at most 100 ps | +33.3 ps | +15.6 ps | -11.1 ps | loop bench, lock run, schematic (3) |
-| Worst adjacent phase spacing error, 20 samples | at most 12 ps | over 12 ps (missed) | | | phases bench, schematic (4) |
+| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 12.97 ps (missed) | | | phases bench, schematic (4) |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus (5) |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus (5) |
 
-The crossings (1.71 V) of the tuning bench in the same run as (1) give 306.7 to 1135.0 MHz with 28.1 % at ss, -40 C
-and, on the tree of commit 18d37f4 with `signoff sim signoff/ankiro.toml tuning --corner ff`, 507.6 to 1505.7 MHz
-with 46.3 % at ff, -40 C and 480.3 to 1399.7 MHz with 41.6 % at ff, 125 C.
+The crossings (1.71 V) of the tuning bench in the same run as (1) give 306.7 to 1135.0 MHz with 28.1 % at ss, -40 C,
+287.7 to 1083.0 MHz with 28.2 % at ss, 125 C, 507.6 to 1505.7 MHz with 46.3 % at ff, -40 C and 480.3 to 1399.7 MHz
+with 41.6 % at ff, 125 C.
 
-(1) tt and ss: `make check` on a clean clone of commit 18d37f4 (CI=true, empty HOME). Its ff run ran past the
-bench's time-out of the time (30 minutes) while the whole sign-off and other runs shared the machine, so the ff
-column comes from `signoff sim signoff/ankiro.toml tuning --corner ff` on the same tree. The time-outs have since
-been raised.
+(1) `make check` on a clean clone of commit 8afad07 (CI=true, empty HOME), with nothing else on the machine. Its spec
+stage took 2656 s.
 
-(2) Development runs of the model bench on the tree with the resized filter and the divider's reset (`signoff sim
-signoff/ankiro.toml model --corner C --out build/dev/final_model_C`). Its loop holds the capacitance of the whole vf
+(2) The clean-clone run of (1), on the tree with the resized filter and the divider's reset. Development runs of the
+same tree (`signoff sim signoff/ankiro.toml model --corner C --out build/dev/final_model_C`) gave the same figures. Its loop holds the capacitance of the whole vf
 node, the ring's lag from vc and the divider's delay, measured at the corner as the loop bench measures them, and
 G = 83 is the value that `model/trim.py` derives from the fits of the same bench (`tests/cases/model_fits_*.json`).
 Relock is set by the divider's restart error after standby, taken over three releases through the ring's cycle at
@@ -79,22 +77,22 @@ each N and widened to the whole cycle (`doc/notes/model.md`, "Divider restart").
 (1), with the filter cell's C2 alone in the model and G = 86, gave 62.4, 58.7 and 62.5 degrees and a relock of 2.48,
 3.04 and 1.90 us.
 
-(3) Development runs of the loop bench in its two-run form on the tree with the resized filter and the divider's
-reset (`signoff sim signoff/ankiro.toml loop --corner C --out build/dev/corr_loop_C`), with the model fitted at the
+(3) The clean-clone run of (1), the loop bench in its two-run form, which development runs of the same tree
+(`signoff sim signoff/ankiro.toml loop --corner C --out build/dev/corr_loop_C`) matched to the digits shown, with the model fitted at the
 same corner (loop notes, "Two-run form"). The settling run has a behavioural ring and dividers fitted at the corner
 and every other cell on transistors. The lock run has every cell on transistors for ten reference cycles, started at
 the settling run's static error, and its figures include the pull-in to its own (+24.7 to +35.8 ps at tt). A
 correction run from 20 ps behind the lock run's static error moved vf by +0.47, +0.55 and +0.90 mV in its first
 comparison. The settling run's own wander and frequency error were 0.62 ps and 2.6 ppm at tt, 0.93 ps and 5.0 ppm at
-ss and 2.41 ps and 14.5 ppm at ff. CPU time of the whole bench about 1280, 1280 and 1460 s with three corners and
-nothing else running.
+ss and 2.41 ps and 14.5 ppm at ff. CPU time of the whole bench, its block runs included, 2286, 2331 and 2663 s in the
+clean-clone run, with the model bench and other jobs on every core.
 
-(4) The clean-clone run of (1) was still running the phases bench when these notes were written: at least one of its
-samples gave 12.79 ps. The systematic part, with no mismatch, was 0.87 ps and the random part 4.79 ps a spacing
-against the 2.4 ps that the budget allows, measured on the ring before its rework (`doc/notes/phasebuf.md`).
+(4) The clean-clone run of (1): 20 mismatch samples from 4.52 to 12.97 ps, one of them (sample 10) over 12 ps. The
+systematic part, with no mismatch, was 0.89 ps (`signoff sim ... phases --corner tt --samples 0`, run
+`dev/phases_tt`), and the random part 4.79 ps a spacing against the 2.4 ps that the budget allows, measured on the
+ring before its rework (`doc/notes/phasebuf.md`).
 
-(5) The clean-clone run of (1), with G = 86. Development runs with G = 79 (`signoff sim signoff/ankiro.toml logic`,
-run `dev/logic`) and with G = 83 (run `dev/lpf_logic`) gave the same.
+(5) The clean-clone run of (1), with G = 83 and the plant's divided clock held high in reset.
 
 The first transistor loop did not hold lock at tt because the ring's replica bias amplifier oscillated: its Miller
 capacitor ran straight to vbn, so its right-half-plane zero sat near its unity-gain frequency, and the ring period
