@@ -63,8 +63,12 @@ The crossings (1.71 V) of the tuning bench in the same run as (1) give 306.7 to 
 287.7 to 1083.0 MHz with 28.2 % at ss, 125 C, 507.6 to 1505.7 MHz with 46.3 % at ff, -40 C and 480.3 to 1399.7 MHz
 with 41.6 % at ff, 125 C.
 
-(1) `make check` on a clean clone of commit 8afad07 (CI=true, empty HOME), with nothing else on the machine. Its spec
-stage took 2656 s.
+(1) `make check` on a clean clone of commit 8afad07 (CI=true, empty HOME), with nothing else on the machine. It ended
+SIGNOFF OPEN (every failing item listed in `signoff/pending`) with the three faults caught, in 87 minutes against
+the 60 that CI must stay under: 2656 s for the spec stage and 2458 s for the faults, which ran each fault's three
+corners two at a time, so the model bench's fault run (about 20 minutes a corner) took two rounds. The model bench
+(restart decks, band search and curves) and the tuning bench (its five-point Kvco sweep, which the loop bench's
+preset repeats) are the two to shorten.
 
 (2) The clean-clone run of (1), on the tree with the resized filter and the divider's reset. Development runs of the
 same tree (`signoff sim signoff/ankiro.toml model --corner C --out build/dev/final_model_C`) gave the same figures. Its loop holds the capacitance of the whole vf
