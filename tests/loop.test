@@ -192,4 +192,12 @@ test rise-time-garbled {levels in the wrong order, a word or a waveform that nev
         [catch {measure::rise_time $times [lmap value $values {expr {0.0}}] 0.1 0.9}]
 } -result {1 1 1}
 
+# OSCILLATOR CIRCUIT CHANGES
+
+test changed-circuit {each change is made, and one that finds nothing fails} -body {
+    set text [oscillator::changed_circuit 1.8 [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc 1.3"] "test deck"]
+    list [string match "*vcontrol vf 0 dc 1.3*" $text] [string match "*vcontrol vf 0 dc 1.2*" $text] \
+        [catch {oscillator::changed_circuit 1.8 [list "vnone x 0 dc 0" "vnone x 0 dc 1"] "test deck"} message] $message
+} -result {1 0 1 {the oscillator circuit no longer holds 'vnone x 0 dc 0', which the test deck changes}}
+
 cleanupTests

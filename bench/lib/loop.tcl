@@ -216,13 +216,7 @@ proc loop::band_search {target volts} {
     foreach bit {0 1 2 3} level [oscillator::band_levels 8 $vdd] {
         lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
     }
-    set circuit [oscillator::circuit $vdd]
-    set text [string map $changes $circuit]
-    foreach {from to} $changes {
-        if {[string first $to $text] < 0} {
-            error "the oscillator circuit no longer holds '$from', which the band search changes"
-        }
-    }
+    set text [oscillator::changed_circuit $vdd $changes "band search"]
     set lines [list $oscillator::shunt $text ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "let kept = 0" "let try = 8"]
     for {set index 0} {$index < $slots - 1} {incr index} {

@@ -483,13 +483,7 @@ proc model::ring_lag {band volts n} {
     foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
         lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
     }
-    set circuit [oscillator::circuit $vdd]
-    set replaced [string map $changes $circuit]
-    foreach {from to} $changes {
-        if {[string first $to $replaced] < 0} {
-            error "the oscillator circuit no longer holds '[string trim $from]', which the lag deck changes"
-        }
-    }
+    set replaced [oscillator::changed_circuit $vdd $changes "lag deck"]
     set lines [list $oscillator::shunt $replaced]
     foreach bit {0 1 2} {
         lappend lines "vnsel$bit nsel$bit 0 dc [expr {(($n - 12) >> $bit) & 1 ? $vdd : 0}]"

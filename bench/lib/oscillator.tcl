@@ -58,6 +58,18 @@ proc oscillator::circuit {vdd {top ankiro_oscillator} {enable "pwl(0 0 1n 0 1.1n
         "cmeas meas_clk 0 10f"] "\n"]
 }
 
+# The oscillator circuit with each {from to} pair of changes made, for a deck of the given use. Fails where a change
+# finds nothing to replace.
+proc oscillator::changed_circuit {vdd changes use} {
+    set text [string map $changes [circuit $vdd]]
+    foreach {from to} $changes {
+        if {[string first $to $text] < 0} {
+            error "the oscillator circuit no longer holds '[string trim $from]', which the $use changes"
+        }
+    }
+    return $text
+}
+
 # WINDOW
 
 # The floor is the control voltage at which the follower's source stands 50 mV above the offset diode,
