@@ -11,7 +11,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 -300 0 0 {name=R1 L=19.42 model=res_high
 C {lab_pin.sym} 0 -330 0 0 {name=p3 lab=vf}
 C {lab_pin.sym} 0 -270 0 0 {name=p4 lab=r1}
 C {lab_pin.sym} -20 -300 0 0 {name=p5 lab=vss}
-T {4.75 kOhm, W=1.41 for matching, 19 kOhm places the lead on the crossover} 30 -310 0 0 0.2 0.2 {}
+T {4.75 kOhm, W=1.41 for matching, 19 kOhm places the phase lead on the crossover} 30 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -200 0 0 {name=R2 L=19.42 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 0 {name=p6 lab=r1}
 C {lab_pin.sym} 0 -170 0 0 {name=p7 lab=r2}

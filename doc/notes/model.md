@@ -278,7 +278,7 @@ bench's usual 12 minutes a corner.
 
 The filter is now 19 kOhm, 32 pF and 0.1 pF, sized by `model/size_loop.py` on the loop as the bench measures it
 (lpf notes, "Sizing"). The node's capacitance falls to about 0.5 pF, so the filter's upper pole moves from 4.8 to
-about 13 MHz at ss, and R at 19 kOhm places the lead on the crossover. The runs are `dev/lpf_model_C` (model on
+about 13 MHz at ss, and R at 19 kOhm places the phase lead on the crossover. The runs are `dev/lpf_model_C` (model on
 schematic fits, G = 83), and their fit files are now the ones in `tests/cases`. `make cases` was done by hand as
 before: the fit files copied from these runs, the line that prints G (83) and `make plant`. The tuning bench was not
 rerun, since no cell that it simulates changed, and `tests/cases/tuning_tt.csv` stays.
