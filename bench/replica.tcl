@@ -59,7 +59,7 @@ foreach volts $voltages {
         "alter vcontrol dc=$volts" \
         "op" \
         "print v(xoscillator.xring.vbn)" \
-        "ac dec 40 100k 10G" \
+        "ac dec 40 10 10G" \
         "let loop = -v(xoscillator.xring.rx)/v(xoscillator.xring.rx_amp)" \
         "let loop_db = db(loop)" \
         "let loop_deg = 180/pi*cph(loop)" \

@@ -57,6 +57,18 @@ test overlap-gap {a gap between bands is a negative overlap} -body {
     format %.2f [measure::band_overlap {600e6 700e6} {710e6 800e6}]
 } -result -10.00
 
+test overlap-wrong-order {bands given upper first fail} -body {
+    measure::band_overlap {700e6 800e6} {600e6 710e6}
+} -returnCodes error -match glob -result {*does not lie above*}
+
+test overlap-one-end-below {an upper band whose top lies under the lower band's top fails} -body {
+    measure::band_overlap {600e6 800e6} {650e6 780e6}
+} -returnCodes error -match glob -result {*does not lie above*}
+
+test overlap-garbled {a word in place of a frequency fails} -body {
+    measure::band_overlap {600e6 700e6} {680e6 nan}
+} -returnCodes error -match glob -result {*not a frequency}
+
 # Bode table of 1000 / ((1 + jf/10 kHz) (1 + jf/10 MHz)), 40 points a decade from 1 kHz to 1 GHz
 proc two_pole_loop {} {
     set frequencies {}
@@ -79,7 +91,7 @@ test loop-margin-known {a two-pole loop crosses unity at 7.86 MHz with 51.9 degr
 } -result {7.86 51.9}
 
 test loop-margin-first-fall {a loop gain that rises through unity again later is judged at its first fall} -body {
-    lassign [measure::loop_margin {1e6 1e7 1e8 1e9} {20 -20 3 -5} {-90 -120 -300 -360}] crossing margin
+    lassign [measure::loop_margin {1e6 1e7 1e8 1e9} {20 -20 3 -5} {-30 -180 -300 -360}] crossing margin
     list [format %.3g $crossing] [format %.1f $margin]
 } -result {3.16e+06 75.0}
 
@@ -100,8 +112,17 @@ test phase-error-nearest {each divider edge pairs with its nearest reference edg
 # MISSING OR GARBLED INPUT
 
 test loop-margin-no-crossing {a loop gain that never falls through unity fails} -body {
-    measure::loop_margin {1e6 1e7 1e8} {40 20 1} {-90 -90 -95}
+    measure::loop_margin {1e6 1e7 1e8} {40 20 1} {-10 -90 -95}
 } -returnCodes error -match glob -result {*does not fall through 0 dB*}
+
+test loop-margin-inverted {a loop that starts at 180 degrees, a positive feedback loop, fails} -body {
+    set frequencies {}
+    set phases {}
+    foreach f [lindex [two_pole_loop] 0] phase [lindex [two_pole_loop] 2] {
+        lappend phases [expr {$phase + 180}]
+    }
+    measure::loop_margin [lindex [two_pole_loop] 0] [lindex [two_pole_loop] 1] $phases
+} -returnCodes error -match glob -result {*more than 45 from negative feedback}
 
 test loop-margin-below-unity {a loop gain that starts below unity fails} -body {
     measure::loop_margin {1e6 1e7 1e8} {-1 -20 -40} {-90 -90 -95}

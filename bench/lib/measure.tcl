@@ -176,8 +176,18 @@ proc measure::pick_worst {pairs sense} {
 proc measure::band_overlap {lower upper} {
     lassign $lower low_min low_max
     lassign $upper high_min high_max
+    foreach value [list $low_min $low_max $high_min $high_max] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "'$value' is not a frequency"
+        }
+    }
     if {$low_max <= $low_min || $high_max <= $high_min} {
         error "a band tunes the wrong way or not at all: $lower $upper"
+    }
+
+    # Bands in the wrong order would read as a wide overlap
+    if {$high_min <= $low_min || $high_max <= $low_max} {
+        error "the upper band $upper does not lie above the lower band $lower at both ends"
     }
     set span [expr {max($low_max - $low_min, $high_max - $high_min)}]
     return [expr {100.0 * ($low_max - $high_min) / $span}]
@@ -206,6 +216,11 @@ proc measure::loop_margin {frequencies gains phases} {
     }
     if {[lindex $gains 0] <= 0} {
         error "the loop gain starts at [lindex $gains 0] dB, below unity"
+    }
+
+    # An inverted loop starts near 180 degrees and would read as a wide margin
+    if {abs([lindex $phases 0]) > 45} {
+        error "the loop gain starts at [lindex $phases 0] degrees, more than 45 from negative feedback"
     }
     foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
             g0 [lrange $gains 0 end-1] g1 [lrange $gains 1 end] \
