@@ -60,48 +60,45 @@ C {lab_pin.sym} -480 150 0 1 {name=l6b lab=vss}
 T {2 DN units, sets the leg drains to Vgs} -440 140 0 0 0.2 0.2 {}
 
 T {CODE DECODE} -960 290 0 0 0.3 0.3 {}
+T {The code is not gated by en. Every selected leg keeps running in standby, so raising en moves no bias node.
+A code change still moves vbp and ibias while the legs' gates charge, so it is made well before the loop closes.} -960 310 0 0 0.2 0.2 {}
+T {inv_1, one kit input on each code pin} -760 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -800 350 0 0 {name=xenb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -840 350 0 0 {name=lx1 lab=en}
 C {lab_pin.sym} -760 350 0 1 {name=lx2 lab=enb}
-C {sky130_stdcells/nand2_1.sym} -800 450 0 0 {name=xnand0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -860 430 0 0 {name=lx3 lab=icp0}
-C {lab_pin.sym} -860 470 0 0 {name=lx4 lab=en}
-C {lab_pin.sym} -740 450 0 1 {name=lx5 lab=b0b}
+C {sky130_stdcells/inv_1.sym} -800 450 0 0 {name=xcode0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -840 450 0 0 {name=lx3 lab=icp0}
+C {lab_pin.sym} -760 450 0 1 {name=lx5 lab=b0b}
 C {sky130_stdcells/inv_1.sym} -600 450 0 0 {name=xinv0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -640 450 0 0 {name=lx6 lab=b0b}
 C {lab_pin.sym} -560 450 0 1 {name=lx7 lab=b0}
-C {sky130_stdcells/nand2_1.sym} -800 570 0 0 {name=xnand1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -860 550 0 0 {name=lx8 lab=icp1}
-C {lab_pin.sym} -860 590 0 0 {name=lx9 lab=en}
-C {lab_pin.sym} -740 570 0 1 {name=lx10 lab=b1b}
+C {sky130_stdcells/inv_1.sym} -800 570 0 0 {name=xcode1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -840 570 0 0 {name=lx8 lab=icp1}
+C {lab_pin.sym} -760 570 0 1 {name=lx10 lab=b1b}
 C {sky130_stdcells/inv_1.sym} -600 570 0 0 {name=xinv1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -640 570 0 0 {name=lx11 lab=b1b}
 C {lab_pin.sym} -560 570 0 1 {name=lx12 lab=b1}
-C {sky130_stdcells/nand2_1.sym} -800 690 0 0 {name=xnand2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -860 670 0 0 {name=lx13 lab=icp2}
-C {lab_pin.sym} -860 710 0 0 {name=lx14 lab=en}
-C {lab_pin.sym} -740 690 0 1 {name=lx15 lab=b2b}
+C {sky130_stdcells/inv_1.sym} -800 690 0 0 {name=xcode2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -840 690 0 0 {name=lx13 lab=icp2}
+C {lab_pin.sym} -760 690 0 1 {name=lx15 lab=b2b}
 C {sky130_stdcells/inv_1.sym} -600 690 0 0 {name=xinv2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -640 690 0 0 {name=lx16 lab=b2b}
 C {lab_pin.sym} -560 690 0 1 {name=lx17 lab=b2}
-C {sky130_stdcells/nand2_1.sym} -800 810 0 0 {name=xnand3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -860 790 0 0 {name=lx18 lab=icp3}
-C {lab_pin.sym} -860 830 0 0 {name=lx19 lab=en}
-C {lab_pin.sym} -740 810 0 1 {name=lx20 lab=b3b}
+C {sky130_stdcells/inv_1.sym} -800 810 0 0 {name=xcode3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -840 810 0 0 {name=lx18 lab=icp3}
+C {lab_pin.sym} -760 810 0 1 {name=lx20 lab=b3b}
 C {sky130_stdcells/inv_1.sym} -600 810 0 0 {name=xinv3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -640 810 0 0 {name=lx21 lab=b3b}
 C {lab_pin.sym} -560 810 0 1 {name=lx22 lab=b3}
-C {sky130_stdcells/nand2_1.sym} -800 930 0 0 {name=xnand4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -860 910 0 0 {name=lx23 lab=icp4}
-C {lab_pin.sym} -860 950 0 0 {name=lx24 lab=en}
-C {lab_pin.sym} -740 930 0 1 {name=lx25 lab=b4b}
+C {sky130_stdcells/inv_1.sym} -800 930 0 0 {name=xcode4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -840 930 0 0 {name=lx23 lab=icp4}
+C {lab_pin.sym} -760 930 0 1 {name=lx25 lab=b4b}
 C {sky130_stdcells/inv_1.sym} -600 930 0 0 {name=xinv4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -640 930 0 0 {name=lx26 lab=b4b}
 C {lab_pin.sym} -560 930 0 1 {name=lx27 lab=b4}
-C {sky130_stdcells/nand2_1.sym} -800 1050 0 0 {name=xnand5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -860 1030 0 0 {name=lx28 lab=icp5}
-C {lab_pin.sym} -860 1070 0 0 {name=lx29 lab=en}
-C {lab_pin.sym} -740 1050 0 1 {name=lx30 lab=b5b}
+C {sky130_stdcells/inv_1.sym} -800 1050 0 0 {name=xcode5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -840 1050 0 0 {name=lx28 lab=icp5}
+C {lab_pin.sym} -760 1050 0 1 {name=lx30 lab=b5b}
 C {sky130_stdcells/inv_1.sym} -600 1050 0 0 {name=xinv5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -640 1050 0 0 {name=lx31 lab=b5b}
 C {lab_pin.sym} -560 1050 0 1 {name=lx32 lab=b5}
@@ -109,22 +106,12 @@ C {lab_pin.sym} -560 1050 0 1 {name=lx32 lab=b5}
 T {UP LEGS} -60 -700 0 0 0.3 0.3 {}
 T {Each leg gate is switched between vbp and vdd, so a static code never disturbs sup.
 Pass and pull-up devices are minimum size as they carry no current.} -60 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -550 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -580 0 1 {name=l30s lab=vdd}
-C {lab_pin.sym} -20 -550 0 0 {name=l30g lab=en}
-C {lab_pin.sym} 20 -520 0 1 {name=l30d lab=gpf}
-C {lab_pin.sym} 20 -550 0 1 {name=l30b lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M10 L=4 W=8 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l10s lab=vdd}
-C {lab_pin.sym} -20 -400 0 0 {name=l10g lab=gpf}
+C {lab_pin.sym} -20 -400 0 0 {name=l10g lab=vbp}
 C {lab_pin.sym} 20 -370 0 1 {name=l10d lab=sup}
 C {lab_pin.sym} 20 -400 0 1 {name=l10b lab=vdd}
-T {fixed 8 uA, L=4 for low Vdsat} 40 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -280 0 1 {name=l20d lab=vbp}
-C {lab_pin.sym} -20 -250 0 0 {name=l20g lab=en}
-C {lab_pin.sym} 20 -220 0 1 {name=l20s lab=gpf}
-C {lab_pin.sym} 20 -250 0 1 {name=l20b lab=vss}
+T {fixed 8 uA, always on, L=4 for low Vdsat} 40 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -550 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -580 0 1 {name=l31s lab=vdd}
 C {lab_pin.sym} 280 -550 0 0 {name=l31g lab=b0}
@@ -224,22 +211,12 @@ C {lab_pin.sym} 1820 -250 0 1 {name=l26b lab=vss}
 
 T {DN LEGS} -60 170 0 0 0.3 0.3 {}
 T {Leg gates switch between ibias and vss. The shared cascode M74 holds all leg drains at sdn2.} -60 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M50 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l50d lab=ibias}
-C {lab_pin.sym} -20 250 0 0 {name=l50g lab=en}
-C {lab_pin.sym} 20 280 0 1 {name=l50s lab=gnf}
-C {lab_pin.sym} 20 250 0 1 {name=l50b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M40 L=2 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l40d lab=sdn2}
-C {lab_pin.sym} -20 400 0 0 {name=l40g lab=gnf}
+C {lab_pin.sym} -20 400 0 0 {name=l40g lab=ibias}
 C {lab_pin.sym} 20 430 0 1 {name=l40s lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l40b lab=vss}
-T {fixed 8 uA, unit of ibias diode} 40 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=M60 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 520 0 1 {name=l60d lab=gnf}
-C {lab_pin.sym} -20 550 0 0 {name=l60g lab=enb}
-C {lab_pin.sym} 20 580 0 1 {name=l60s lab=vss}
-C {lab_pin.sym} 20 550 0 1 {name=l60b lab=vss}
+T {fixed 8 uA, always on, unit of ibias diode} 40 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M51 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l51d lab=ibias}
 C {lab_pin.sym} 280 250 0 0 {name=l51g lab=b0}
@@ -338,7 +315,7 @@ C {lab_pin.sym} 1820 580 0 1 {name=l66s lab=vss}
 C {lab_pin.sym} 1820 550 0 1 {name=l66b lab=vss}
 
 T {STEERING} 2140 -360 0 0 0.3 0.3 {}
-T {Both sources run all the time. Idle current goes to pdum, which sits at vdum through a replica of the T-switch,
+T {Both sources run all the time, standby included. Idle current goes to pdum, which sits at vdum through a replica of the T-switch,
 so sup and sdn keep their voltage when the pulses switch over.} 2140 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -200 0 0 {name=M70 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -230 0 1 {name=l70s lab=sup}
@@ -372,18 +349,19 @@ C {lab_pin.sym} 2320 300 0 1 {name=l74b lab=vss}
 T {DN cascode, 2 uA/um at code 30} 2340 340 0 0 0.2 0.2 {}
 
 T {T-SWITCH} 2640 -420 0 0 0.3 0.3 {}
-T {With en low the middle node sits at vdum, so the outer gate sees no drain-source voltage and vf leaks only through its junctions.} 2640 -390 0 0 0.2 0.2 {}
+T {Only the outer half switches. With en low the middle node and pout sit at vdum, so the outer gate sees no drain-source voltage
+and vf leaks only through its junctions, and the idle currents stay in pdum because the pfd's clear holds up and dn low.} 2640 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -250 0 0 {name=M81 L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -280 0 1 {name=l81s lab=pout}
-C {lab_pin.sym} 2680 -250 0 0 {name=l81g lab=enb}
+C {lab_pin.sym} 2680 -250 0 0 {name=l81g lab=vss}
 C {lab_pin.sym} 2720 -220 0 1 {name=l81d lab=mid}
 C {lab_pin.sym} 2720 -250 0 1 {name=l81b lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -100 0 0 {name=M80 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -130 0 1 {name=l80d lab=pout}
-C {lab_pin.sym} 2680 -100 0 0 {name=l80g lab=en}
+C {lab_pin.sym} 2680 -100 0 0 {name=l80g lab=vdd}
 C {lab_pin.sym} 2720 -70 0 1 {name=l80s lab=mid}
 C {lab_pin.sym} 2720 -100 0 1 {name=l80b lab=vss}
-T {low R keeps sup still during pulses, lvt for vf near 1 V} 2600 -40 0 0 0.2 0.2 {}
+T {always on, low R keeps sup still during pulses, lvt for vf near 1 V} 2600 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -250 0 0 {name=M83 L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -280 0 1 {name=l83s lab=mid}
 C {lab_pin.sym} 2880 -250 0 0 {name=l83g lab=enb}
@@ -405,38 +383,38 @@ C {lab_pin.sym} 3120 -130 0 1 {name=l84d lab=mid}
 C {lab_pin.sym} 3080 -100 0 0 {name=l84g lab=enb}
 C {lab_pin.sym} 3120 -70 0 1 {name=l84s lab=vdum}
 C {lab_pin.sym} 3120 -100 0 1 {name=l84b lab=vss}
-T {holds mid only, no current} 3140 -60 0 0 0.2 0.2 {}
+T {holds mid and pout, no current} 3140 -60 0 0 0.2 0.2 {}
 
 T {T-SWITCH REPLICA} 2640 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 150 0 0 {name=M87 L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 120 0 1 {name=l87s lab=pdum}
-C {lab_pin.sym} 2680 150 0 0 {name=l87g lab=enb}
+C {lab_pin.sym} 2680 150 0 0 {name=l87g lab=vss}
 C {lab_pin.sym} 2720 180 0 1 {name=l87d lab=midd}
 C {lab_pin.sym} 2720 150 0 1 {name=l87b lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 300 0 0 {name=M86 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 270 0 1 {name=l86d lab=pdum}
-C {lab_pin.sym} 2680 300 0 0 {name=l86g lab=en}
+C {lab_pin.sym} 2680 300 0 0 {name=l86g lab=vdd}
 C {lab_pin.sym} 2720 330 0 1 {name=l86s lab=midd}
 C {lab_pin.sym} 2720 300 0 1 {name=l86b lab=vss}
-T {copies of M80 to M85} 2640 360 0 0 0.2 0.2 {}
+T {copies of M80 to M85, path always on, M90 and M91 off as load} 2640 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 150 0 0 {name=M89 L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 120 0 1 {name=l89s lab=midd}
-C {lab_pin.sym} 2880 150 0 0 {name=l89g lab=enb}
+C {lab_pin.sym} 2880 150 0 0 {name=l89g lab=vss}
 C {lab_pin.sym} 2920 180 0 1 {name=l89d lab=vdum}
 C {lab_pin.sym} 2920 150 0 1 {name=l89b lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 300 0 0 {name=M88 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2920 270 0 1 {name=l88d lab=midd}
-C {lab_pin.sym} 2880 300 0 0 {name=l88g lab=en}
+C {lab_pin.sym} 2880 300 0 0 {name=l88g lab=vdd}
 C {lab_pin.sym} 2920 330 0 1 {name=l88s lab=vdum}
 C {lab_pin.sym} 2920 300 0 1 {name=l88b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 150 0 0 {name=M91 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 120 0 1 {name=l91s lab=midd}
-C {lab_pin.sym} 3080 150 0 0 {name=l91g lab=en}
+C {lab_pin.sym} 3080 150 0 0 {name=l91g lab=vdd}
 C {lab_pin.sym} 3120 180 0 1 {name=l91d lab=vdum}
 C {lab_pin.sym} 3120 150 0 1 {name=l91b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 300 0 0 {name=M90 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 270 0 1 {name=l90d lab=midd}
-C {lab_pin.sym} 3080 300 0 0 {name=l90g lab=enb}
+C {lab_pin.sym} 3080 300 0 0 {name=l90g lab=vss}
 C {lab_pin.sym} 3120 330 0 1 {name=l90s lab=vdum}
 C {lab_pin.sym} 3120 300 0 1 {name=l90b lab=vss}
 C {capa.sym} -1400 -400 0 0 {name=Cw_vf m=1 value=10f footprint=1206 device="ceramic capacitor"}
