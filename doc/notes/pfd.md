@@ -38,6 +38,8 @@ All figures are from the schematic, bench `bench/blocks/pfd.sp`. The clocks come
 
 The width difference follows the phase offset down to 10 ps with a gain of about 1.08 at small offsets. The minimum pulse is the reset delay plus the RESET_B to Q time of the flip-flop, which is why it is longer than the 250 ps delay alone.
 
+The pump relies on the clear in standby. It keeps both of its currents running and steers them into vdum, which needs up and dn low and upb and dnb high while clr is high. The pump's enable bench (`bench/blocks/cp_enable.sp`, schematic, runs cp_enable_after_tt, _ss and _ff in the pump's note) holds clr high with both clocks running and reads up and dn below 10 uV and upb and dnb at 1.80, 1.71 and 1.89 V at tt, ss and ff.
+
 ## Issues met
 
 - With the first pump sizes the dn steering gates were half the width of the up gates. The unequal load made dn rise 30 ps before up and gave a 12 ps width difference at zero offset at tt (`pfd.sp`, schematic). We fixed it in the pump by giving the NMOS steering devices the same gate area as the PMOS ones, so all four outputs now see 14 to 17 fF.
