@@ -61,8 +61,8 @@ T {2 DN units, sets the leg drains to Vgs} -440 140 0 0 0.2 0.2 {}
 
 T {CODE DECODE} -960 290 0 0 0.3 0.3 {}
 T {The code is not gated by en. Every selected leg keeps running in standby, so raising en moves no bias node.
-A code change still moves vbp and ibias while the legs' gates charge, so it is made well before the loop closes.} -960 310 0 0 0.2 0.2 {}
-T {inv_1, one kit input on each code pin} -760 400 0 0 0.2 0.2 {}
+A code change still moves vbp and ibias while the legs' gates charge, so it is made well before the loop closes.} -960 1110 0 0 0.2 0.2 {}
+T {inv_1, one kit input on each code pin} -840 390 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -800 350 0 0 {name=xenb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -840 350 0 0 {name=lx1 lab=en}
 C {lab_pin.sym} -760 350 0 1 {name=lx2 lab=enb}

@@ -74,7 +74,7 @@ Charge per comparison comes from `bench/blocks/cp_charge.sp` (code 30, kit `inv_
 
 Standby leakage into vf with en = 0 and every code bit set comes from `bench/blocks/cp_leak.sp`. The worst value over the window is 0.0014 nA at ff 1.89 V -40 C, 0.083 nA at ss 1.71 V 125 C and 0.083 nA at ff 1.71 V 125 C. With a 5 mV offset between vdum and vf, the ff 125 C figure rises to 0.12 nA. All of these are far inside the 8 nA that the filter allows.
 
-After the legs were kept running in standby, the reruns give the same figures. `cp_leak.sp` reads 0.0013, 0.083, 0.0014 and 0.083 nA at tt, ss, ff and ff 125 C 1.71 V in the runs cp_leak_before_* and cp_leak_after_* (the ff 125 C header made with `tclsh bench/lib/models.tcl ff 1.71 125 low`), and 0.1206 nA against 0.1203 nA with the 5 mV offset at ff 125 C. At tt `cp.sp` (runs cp_before_tt, cp_after_tt) gives the currents, the mismatch and the 177 uW of the first table within 0.001 uA, and `cp_charge.sp` (runs cp_charge_before_tt, cp_charge_after_tt) gives +0.12, +0.71 and +0.79 fC net, -8.83 fC for DN alone and 8.51 fC for UP alone, against 8.53 fC before.
+After the legs were kept running in standby, the reruns give the same figures. `cp_leak.sp` reads 0.0013, 0.083, 0.0014 and 0.083 nA at tt, ss, ff and ff 125 C 1.71 V in the runs cp_leak_before_* and cp_leak_after_* (the ff 125 C header made with `tclsh bench/lib/models.tcl ff 1.71 125 low`), and 0.1206 nA against 0.1203 nA with the 5 mV offset at ff 125 C. With cpamp itself holding vdum at code 63 (a one-off deck, build/dev/cp_leak_cpamp, ff 125 C 1.71 V) the worst leakage stays at 0.083 nA before and after, and vdum - vf moves by at most 0.18 mV. At tt `cp.sp` (runs cp_before_tt, cp_after_tt) gives the currents, the mismatch and the 177 uW of the first table within 0.001 uA, and `cp_charge.sp` (runs cp_charge_before_tt, cp_charge_after_tt) gives +0.12, +0.71 and +0.79 fC net, -8.83 fC for DN alone and 8.51 fC for UP alone, against 8.53 fC before.
 
 ### Enable from standby
 
