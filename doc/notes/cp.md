@@ -120,7 +120,7 @@ With the pfd driving the pump (`bench/blocks/pfd_cp.sp`, code 30, vf = 1.3 V), t
 | 0 | -0.66 | -0.74 | -0.60 | 0 |
 | +1 ns | +36.77 | +36.96 | +36.83 | +38 |
 
-The gain is 3 % below ideal and symmetric. The zero-offset charge equals a static phase offset of about 17 ps.
+The gain is 3 % below ideal and symmetric. The zero-offset charge equals a static phase offset of about 17 ps. A rerun at tt on the present pfd gives -36.81, -0.53 and +36.89 fC with the pump before the standby change (run pfd_cp_before_tt) and -36.80, -0.54 and +36.90 fC after it (run pfd_cp_after_tt).
 
 ## Issues met
 
