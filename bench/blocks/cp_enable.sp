@@ -3,7 +3,7 @@ cp enable bench: UP and DN current after pump_en rises from standby
 .include build/netlist/cp.spice
 .include build/netlist/pfd.spice
 
-.param code=30 code_before=30 vf_level=1.3 static=0 steer=1
+.param code=30 code_before=30 vf_level=1.3 static=0 steer=1 entry=0
 .param t_edge=100n t_code=60n edge=60p
 .param bit0='floor(code/1)-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)-2*floor(code/16)'
@@ -25,8 +25,9 @@ Ibias_dn vdd_dn ibias_dn 10u
 * Before the edge every steering input has its standby level (up = dn = 0, as the pfd gives with clr high). On the
 * edge pump_en rises and each pump is steered to its own side at once, which is harder than the pfd's first
 * comparison one reference period later. static = 1 gives the settled state for an operating point, and steer = 0
-* leaves the steering at its standby levels, so vf takes only what the enable itself puts on it.
-Ven en 0 pwl(0 'vdd*static' 't_edge' 'vdd*static' 't_edge+edge' 'vdd')
+* leaves the steering at its standby levels, so vf takes only what the enable itself puts on it. entry = 1 lowers
+* en on the edge instead, for the charge of standby entry.
+Ven en 0 pwl(0 'vdd*max(static,entry)' 't_edge' 'vdd*max(static,entry)' 't_edge+edge' 'vdd*(1-entry)')
 Vup_on up_on 0 pwl(0 'vdd*static' 't_edge' 'vdd*static' 't_edge+edge' 'vdd*steer')
 Vup_off up_off 0 pwl(0 'vdd*(1-static)' 't_edge' 'vdd*(1-static)' 't_edge+edge' 'vdd*(1-steer)')
 Vlow low 0 0
@@ -183,6 +184,18 @@ if pfd_up_max = -1
   set failed = 1
 end
 echo "PFD clr high up_max $&pfd_up_max dn_max $&pfd_dn_max upb_min $&pfd_upb_min dnb_min $&pfd_dnb_min"
+
+* charge put on vf by standby entry, code 30
+alterparam entry=1
+reset
+tran 0.5n 200n
+let q_entry = -1
+meas tran q_entry integ i(Vmeter_up) from=100n to=120n
+if q_entry = -1
+  set failed = 1
+end
+let entry_fC = -q_entry*1e15
+echo "ENTRY charge into vf as en falls, steering at standby levels: 0 to 20 ns fC $&entry_fC"
 
 if $failed = 1
   echo "FAILED a measure did not run"

@@ -108,7 +108,7 @@ DN current at code 30 (uA):
 
 The before runs at ss match the case of the corners review (-0.5, 4.6, 28.9 and 37.6 uA from 0.1 us, DN 7.9 uA over the first 0.1 us). Over the first 0.1 us UP reads -3.7 uA there against -0.3 uA, because this bench steers on the edge and the older run held up high. At code 0 (settled 8.0 to 8.1 uA) the after runs give 6.3 to 7.1 uA UP and 8.0 to 8.7 uA DN over the first 20 ns, and both are within 0.01 % of settled from 20 ns at every corner. Before, UP was still negative over the first 0.1 us. After the change vbp moves by at most 0.2 mV after the edge, vcn by 0.4 mV and ibias by less than 0.01 mV, against +0.28 to +0.51 V, -0.74 to -0.89 V and -0.30 to -0.37 V before.
 
-The shortfall over the first 20 ns is the charge that the outer T-switch half injects as it closes. With the steering left at its standby levels the edge alone puts -14.6, -22.1 and -8.5 fC on vf at tt, ss and ff, against -48.9, -108 and -32.5 fC before. At code 30 that is 0.2 to 0.6 ns of pump current, once on exit.
+The shortfall over the first 20 ns is the charge that the outer T-switch half injects as it closes. With the steering left at its standby levels the edge alone puts -14.6, -22.1 and -8.5 fC on vf at tt, ss and ff, against -48.9, -108 and -32.5 fC before. At code 30 that is 0.2 to 0.6 ns of pump current, once on exit. Entry into standby (en falling, steering at its standby levels) puts +4.3, +11.6 and -1.5 fC on vf, against +4.5, +21.3 and -8.6 fC before, which is under 0.4 mV on the filter through the hold.
 
 A code written in standby still moves the bias nodes, as the enable did before. With code 30 written over code 0 40 ns before the edge, UP stays below 3 uA for 0.2 us and comes within 5 % of settled only over 0.4 to 0.6 us (ss 36.4 uA, -5.0 %), and DN takes 0.1 to 0.4 us. The code must therefore be written at least 0.8 us before the loop closes.
 
