@@ -425,7 +425,7 @@ The model bench and the two-run loop bench were read side by side once both ran 
      - Severity
      - Fix
      - Test or run
-   * - M1
+   * - T1
      - The model bench judged bandwidth and margin on the filter cell's C2 alone, with no ring lag and no divider
        delay, while the loop bench's fits, which the transistors follow within 10 %, measure 1.32 / 1.45 / 1.19 pF on
        the vf node, a lag of 8.8 / 13.6 / 6.5 ns from vc and 0.66 / 0.89 / 0.52 ns of divider delay at tt / ss / ff.
@@ -436,7 +436,7 @@ The model bench and the two-run loop bench were read side by side once both ran 
      - bandwidth_min, bandwidth_max and phase_margin of the model bench at tt, ss and ff: 61.6 / 57.4 / 61.2 deg,
        1.89 to 3.09 MHz over the corners (development runs, model on schematic fits, README (2)). The loop bench's
        step_error_pct compares the same model with the settling run.
-   * - M2
+   * - T2
      - The lock run's first correction, judged 10 ps behind the settling run's static error, had no signal: the
        transistors settle 3 to 9 ps later than the settling run, and vf a period after the comparison moved -5 uV
        at tt.
@@ -445,3 +445,126 @@ The model bench and the two-run loop bench were read side by side once both ran 
        the first comparison, before R moves the charge into C1.
      - The loop bench fails unless the correction run moves vf the right way and pulls the phase error toward the
        static error (``measure::correction``, cases in ``tests/loop.test``).
+
+Review of the corners
+---------------------
+
+The design with the loop on transistors at tt, ss and ff in its two-run form was read again by two reviewers who had
+no part in it, one on the leaf cells and one on the benches and the model, and the clean-clone CI run was repeated.
+M1 was rerun and holds, M2 to M5 were computed from the netlists and the measured figures, V1 to V7 were shown with
+probes of the measurement procedures, and V8 and V9 come from a clean-clone CI run and a loop run at the slow-cold
+crossing. M2 to M4 belong to the drawing of the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - With the legs' gates at the rails in standby, pump_en rising puts about 10 pF of leg gate on vbp and pulls
+       ibias and vcn down with it. At ss 125 C 1.71 V, code 30, the UP current is still 0 at 20 to 40 ns after the
+       edge and reaches 29.3 uA of 38.2 only at 0.4 to 0.6 us, so the first 15 comparisons are DN only.
+     - high
+     - The code bits are no longer gated by pump_en and the fixed legs run in standby, with the detector's clear
+       holding up and dn low so both currents flow into vdum. pump_en switches only the outer half of each
+       T-switch on vf. UP and DN are within 0.1 % of their settled current from 20 ns after the edge at tt, ss and
+       ff, and vbp, vcn and ibias move under 0.5 mV.
+     - ``bench/blocks/cp_enable.sp`` at tt, ss 125 C 1.71 V and ff, before and after (pump note, "Standby"). The
+       model bench's pump fit takes the current after the enable edge at the corner and relock uses it.
+   * - M2
+     - The ring's input pair is one 26 um finger. Its gate resistance, about 2.3 kOhm from one end, gives about
+       70 ps of RC against a stage delay of 156 ps, and neither the kit's model nor a capacitance extraction shows
+       it.
+     - medium
+     - Split the pair and Mri into fingers of a few microns in the schematic before the ring is drawn.
+     - The ring's tuning bench on the fingered schematic and LVS of the drawn ring. Open until the ring is drawn
+       (``signoff/pending``, review-ring-fingers).
+   * - M3
+     - One stage's nodes carrying more wire stretch that stage by about 0.9 ps a femtofarad. In a straight row the
+       crossed return from stage 3 to stage 0 adds about 12 fF and moves two spacings by about 11 ps.
+     - high
+     - A floorplan where every stage drives the next over one pitch, equal routes to the phase buffers, and the eight
+       node capacitances matched within about 1 fF.
+     - The phases bench on the extracted ring and the fault of a widened ring-node wire. Open until the ring is
+       drawn (review-ring-floorplan).
+   * - M4
+     - The tails and their reference are 0.3 um long, so the tails' Vds follows the supply and the ring moves
+       +136 MHz/V with it. A 16 mV reference-rate ripple alone then reaches -33 dBc.
+     - medium
+     - Tails and reference about 1 um long, or cascoded, with the tail headroom kept at ss -40 C 1.71 V.
+     - ``bench/blocks/ring_supply.sp`` recorded in the ring's note, and the jitter estimate's supply term. Open
+       until the ring is reworked for drawing (review-ring-supply).
+   * - M5
+     - With the ring stopped, each phase buffer's AC-coupled converter holds its stages at their trip points and
+       draws crowbar current, about 2 mA for eight, and the phases can chatter into the lanes.
+     - medium
+     - In standby the buffer's tail is off and the converter's input is parked at a rail.
+     - ``bench/blocks/phasebuf_standby.sp`` at tt and ss 125 C 1.71 V (phase buffer note); the model's restart decks
+       clock the divider through the buffer, so its recovery is in relock.
+   * - V1
+     - The correction check passed on any rise of vf and any pull toward the static error. With the pump's output on
+       a wrong net the correction could pass on drift (0.47 mV at tt against about 1 mV expected).
+     - high
+     - Two correction runs offset the same amount either side of the lock run's static error. The difference of
+       their vf changes must lie within 0.5 to 2 times the charge of the pump's measured current on the measured vf
+       capacitance, and their pulls must have opposite signs.
+     - ``measure::correction`` cases in ``tests/measure.test`` at half and double the expected charge and with the
+       signs swapped; the loop bench at every corner.
+   * - V2
+     - ``measure::loop_margin`` took 180 degrees plus the phase at the crossing and never looked at the phase at low
+       frequency, so an inverted loop read 315 degrees.
+     - medium
+     - Fail when the loop's phase at its lowest frequency is more than 45 degrees from zero. The replica bench now
+       sweeps from 10 Hz, since at 100 kHz its loop is already at -86 degrees.
+     - ``loop-margin-inverted`` in ``tests/measure.test``; the replica bench at every corner.
+   * - V3
+     - ``measure::band_overlap`` read bands {700, 800} and {600, 710} MHz as +181.8 %, so a bank with every bit
+       inverted passed range and overlap.
+     - medium
+     - Fail unless the upper band lies above the lower one at both ends.
+     - ``overlap-wrong-order`` and ``overlap-one-end-below`` in ``tests/measure.test``, with the known answers in
+       the right order.
+   * - V4
+     - The logic bench's plant was made with 20 kOhm and 0.9 pF typed into its generator, while the filter is 19 kOhm
+       and 0.1 pF with about 0.5 pF on vf.
+     - low
+     - The committed plant is built from the tt fits alone.
+     - ``tests/test_plant_from_fits.py`` compares the plant with the fits.
+   * - V5
+     - The cold-lock plant took calforce's drive from one ss run, no divider release error and a fixed 0.3 ns
+       divided-clock delay, and cold lock ended at the frequency lock flag with the phase never checked.
+     - medium
+     - calforce, the divider restart and the delay measured at the corner; cold lock ends where the lock flag is set
+       and the phase error has stayed under 50 ps.
+     - cold_lock row of the model bench at every corner.
+   * - V6
+     - CI took 87 minutes with no open item, the logic case of a count difference of 15 was neither built nor
+       listed, and the lock-transient plot of the settling run was captioned as the lock transient.
+     - low
+     - List them and caption each plot by its run.
+     - ``signoff/pending`` and the README, read at review.
+   * - V7
+     - The phases bench printed whether mismatch was on but passed a seeded sample without it, which gives the
+       systematic 0.89 ps in every sample.
+     - low
+     - A seeded sample whose mismatch switch is off fails.
+     - Tests of the phases bench's header check.
+   * - V8
+     - CI took 87 minutes on an idle machine, and on a shared one the tuning bench at ff and both circuit faults
+       passed their time-outs, while the drawn ring, the flow, standby, spur and jitter benches are still to come.
+     - high
+     - Each bench cut to what it needs with its counts' resolution checked, the bandwidth rows on a short bench of
+       their own that the pump-DAC fault reruns, and CI kept within 45 minutes before the extracted ring goes in.
+     - The CI run's time, recorded a bench at a time in the README.
+   * - V9
+     - At ss -40 C 1.71 V the lock run still drifts toward a balance near +120 ps, about 20 ps past the settling
+       run's, and the correction run placed 21 ps behind it lands on that balance and reads the wrong way.
+     - medium
+     - Correction offsets of tens of ps from the lock run's static error taken over its last cycles, the
+       behavioural divider's delay fitted to the transistor divider at the corner, and the static error's cause
+       mended.
+     - The loop bench at ss -40 C 1.71 V, run outside CI and recorded in the loop note.
