@@ -3,6 +3,7 @@
 # margin and relock from model/figures.py, and cold lock from the RTL in Icarus around a plant made from the same fits.
 
 source [file join [file dirname [info script]] lib model.tcl]
+source [file join [file dirname [info script]] lib calforce.tcl]
 
 set corner [spice::corner]
 set vdd [dict get $corner vdd]
@@ -90,6 +91,7 @@ set filter [model::filter]
 set atten [model::attenuator $v_mid]
 set pfd [model::reset_pulse $v_mid]
 set leakage [model::leakage $v_mid]
+set calforce [calforce::drive]
 
 # RING START AND DIVIDER RESTART AT EACH LOCK POINT
 # The control for N x 50 MHz comes from the curve by interpolation, or its nearer end where the curve misses it, and
@@ -179,7 +181,8 @@ set record [list \
     leakage_a [model::json_number [dict get $leakage leakage_a]] \
     ring_start_s [model::json_object $start_pairs 2] \
     restart_error_s [model::json_object $restart_pairs 2] \
-    wake_s [model::json_number $wake]]
+    wake_s [model::json_number $wake] \
+    {*}[dict get $calforce fields]]
 if {[dict exists $leakage leakage_hot_a]} {
     lappend record leakage_hot_a [model::json_number [dict get $leakage leakage_hot_a]]
 }
@@ -189,7 +192,7 @@ puts $stream [model::json_object $record]
 close $stream
 
 # MODEL
-foreach run [list $search $sweep $extension $pump $filter $atten $pfd $leakage $restart $taps $load $ring] {
+foreach run [list $search $sweep $extension $pump $filter $atten $pfd $leakage $restart $taps $load $ring $calforce] {
     set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
 }
 cd $spice::root

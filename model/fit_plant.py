@@ -3,6 +3,7 @@ import csv
 import json
 import math
 import pathlib
+import re
 
 import numpy as np
 from scipy.linalg import expm
@@ -11,43 +12,18 @@ from scipy.optimize import minimize_scalar
 from model.fits import BANDS, DIVIDE_RATIOS, FitError, load
 from model.trim import TRIM_GAIN
 
-F_REFERENCE = 50e6
-PRESCALER = 4                    # meas_clk is the ring over 4 while fix4 is high
-KVCO_WINDOW = 192                # reference cycles counted at each calforce tap
 NOMINAL_N = 16
+CALFORCE_FIELDS = ("calforce_output_ohm", "calforce_current_a", "calforce_start_s")
 
-# FILTER AND ATTENUATOR
-R_OHM = 20e3
-C1_F = 32e-12
-C2_F = 0.9e-12
-ATTENUATION = 2.0
-POLE_HZ = 26.7e6                 # Cp2 pole, attenuator bench at tt
-
-# FILTER WINDOW AND CALFORCE
-WINDOW_FLOOR_V = 0.977
-WINDOW_CEILING_V = 1.550
-LEAKAGE_A = 0.1e-9               # pump leakage onto vf in standby, rounded up from its block bench
-
-# calforce drives vf alone, so C1 follows through R. Fitted by fit_calforce() to bench/blocks/calforce_start.sp
-# on the schematic at ss, 125 C, 1.71 V, the corner at which vf and C1 settle slowest from 0 V. The model bench
-# does not measure these, so every corner's plant takes them.
-CALFORCE_OUTPUT_OHM = 2623.0     # buffer output resistance seen from vf
-CALFORCE_CURRENT_A = 63.6e-6     # buffer tail, the most it sinks or sources
-CALFORCE_START_S = 140e-9        # from bias_en to the first drive, the bias cell's start-up
-
-# Schedule of bench/blocks/calforce_start.sp: bias and V_mid from 0 V on one edge, then V_lo, V_hi and V_mid
+# Schedule of calforce's run from power-up (bench/lib/calforce.tcl, bench/blocks/calforce_start.sp): bias and V_mid
+# from 0 V on one edge, then V_lo, V_hi and V_mid
 DECK_START_S = 50e-9
 DECK_SLOT_S = 4e-6
-DECK_TOP_START_S = 1.05e-6       # the second run forces V_mid from the window top with the bias running
-DECK_COLUMNS = ["time", "vf", "v1", "ifilter", "v(x1.vmid)", "v(x1.vlo)", "v(x1.vhi)"]
-
-# RING AND DIVIDER
-RING_START_S = 20e-9
-DIVIDER_RELEASE_S = 0.0
+DECK_COLUMNS = ["time", "vf", "v1", "ifilter"]
 
 
-def read_curves(path):
-    """Band to (vf, frequency in Hz) arrays, checked for the shape that the tuning bench writes."""
+def read_curves(path, floor, ceiling):
+    """Band to (vf, frequency in Hz) arrays, checked for the shape that the tuning bench writes over the window."""
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
         if reader.fieldnames != ["band", "vf_v", "frequency_mhz"]:
@@ -83,9 +59,9 @@ def read_curves(path):
     for band in range(15):
         if np.any(curves[band + 1][1] <= curves[band][1]):
             raise ValueError(f"{path}: band {band + 1} is not faster than band {band} at every vf")
-    if abs(grid[0] - WINDOW_FLOOR_V) > 1e-3 or abs(grid[-1] - WINDOW_CEILING_V) > 1e-3:
-        raise ValueError(f"{path}: swept from {grid[0]} to {grid[-1]} V, not over the window "
-                         f"{WINDOW_FLOOR_V} to {WINDOW_CEILING_V} V")
+    if abs(grid[0] - floor) > 1e-3 or abs(grid[-1] - ceiling) > 1e-3:
+        raise ValueError(f"{path}: swept from {grid[0]} to {grid[-1]} V, not over the window {floor:.4f} to "
+                         f"{ceiling:.4f} V of the fits")
     return curves
 
 
@@ -109,68 +85,36 @@ def nearest_band(curves, v_mid, target):
     return min(range(16), key=lambda band: abs(np.polyval(parabola(curves[band]), v_mid) - target))
 
 
-def kvco_count_difference(curve, v_lo, v_hi):
+def kvco_count_difference(curve, fits):
     fit = parabola(curve)
-    window = KVCO_WINDOW / F_REFERENCE
-    return (np.polyval(fit, v_hi) - np.polyval(fit, v_lo)) / PRESCALER * window
+    window = fits.count_cycles / fits.f_reference
+    return (np.polyval(fit, fits.v_hi) - np.polyval(fit, fits.v_lo)) / fits.prescaler * window
 
 
-def fit(curves, fits):
-    """Plant of the logic bench: the tuning sweep's curves, with the taps and G of the model bench's fits.
-
-    The taps are the step that calforce makes, centred on V_mid, exactly as the model takes them.
-    """
-    v_mid = (WINDOW_FLOOR_V + WINDOW_CEILING_V) / 2
-    tap_step = fits.v_hi - fits.v_lo
-    v_lo = v_mid - tap_step / 2
-    v_hi = v_mid + tap_step / 2
-    band = nearest_band(curves, v_mid, NOMINAL_N * F_REFERENCE)
-    delta = kvco_count_difference(curves[band], v_lo, v_hi)
-
-    return {
-        "f_reference_hz": F_REFERENCE,
-        "prescaler": PRESCALER,
-        "window_floor_v": WINDOW_FLOOR_V,
-        "window_ceiling_v": WINDOW_CEILING_V,
-        "v_mid_v": round(v_mid, 4),
-        "v_lo_v": round(v_lo, 4),
-        "v_hi_v": round(v_hi, 4),
-        "band_step_v": round(band_step_v(curves, v_mid), 4),
-        "r_ohm": R_OHM,
-        "c1_f": C1_F,
-        "c2_f": C2_F,
-        "attenuation": ATTENUATION,
-        "pole_hz": POLE_HZ,
-        "calforce_output_ohm": CALFORCE_OUTPUT_OHM,
-        "calforce_current_a": CALFORCE_CURRENT_A,
-        "calforce_start_s": CALFORCE_START_S,
-        "leakage_a": LEAKAGE_A,
-        "icp_unit_a": 1e-6,
-        "icp_fixed_units": 8,
-        "ring_start_s": RING_START_S,
-        "divider_release_s": DIVIDER_RELEASE_S,
-        "kvco_window_cycles": KVCO_WINDOW,
-        "trim_gain": TRIM_GAIN,
-        "trim_band_n16": band,
-        "trim_count_difference_n16": round(float(delta), 2),
-        "curves": {str(b): {"vf_v": [round(float(v), 4) for v in curves[b][0]],
-                            "frequency_hz": [round(float(f), 1) for f in curves[b][1]]} for b in range(16)},
-    }
+def fit(curves, fits, drive):
+    """Plant of the logic bench: the tuning sweep's curves over the whole window, with every other part from the
+    model bench's fits at the same corner."""
+    plant = corner_plant(fits, drive, curves)
+    band = nearest_band(curves, fits.v_mid, NOMINAL_N * fits.f_reference)
+    plant["trim_band_n16"] = band
+    plant["trim_count_difference_n16"] = round(float(kvco_count_difference(curves[band], fits)), 2)
+    return plant
 
 
-# CALFORCE DRIVE FROM ITS BLOCK DECK
+# CALFORCE DRIVE FROM ITS BLOCK RUN
 
 def read_waveform(path):
-    """Columns of the deck's wrdata file on a uniform time grid."""
+    """Columns of the run's wrdata file on a uniform time grid."""
     with open(path) as stream:
         header = stream.readline().split()
-        if header != DECK_COLUMNS:
-            raise ValueError(f"{path}: expected the columns {DECK_COLUMNS}, got {header}")
+        taps = [re.fullmatch(rf"v\(\w+\.v{name}\)", column) for name, column in zip(("mid", "lo", "hi"), header[4:])]
+        if header[:4] != DECK_COLUMNS or len(header) != 7 or not all(taps):
+            raise ValueError(f"{path}: expected the columns {DECK_COLUMNS} and the taps mid, lo and hi, got {header}")
         try:
             data = np.loadtxt(stream, ndmin=2)
         except ValueError as error:
             raise ValueError(f"{path}: unreadable row") from error
-    if data.shape[0] < 100 or data.shape[1] != len(DECK_COLUMNS) or not np.all(np.isfinite(data)):
+    if data.shape[0] < 100 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: {data.shape[0]} rows, not a whole run")
     step = np.diff(data[:, 0])
     if np.any(step <= 0) or np.ptp(step) > 1e-3 * step[0]:
@@ -215,12 +159,15 @@ def settling_time(times, values, level, band, start):
     return float(times[outside[-1]] - start) if len(outside) else 0.0
 
 
-def fit_calforce(cold, top):
-    """Output resistance, current limit and start delay of calforce, fitted to the two runs of its deck.
+def fit_calforce(cold, current_limit, slot=DECK_SLOT_S):
+    """Output resistance and start delay of calforce, fitted to its run from power-up through the taps, with the
+    current limit that it sources or sinks with vf held away from the tap.
 
-    R, C1 and C2 come from the same waveform, so the fit carries no other bench's values. The current limit is the
-    largest current the buffer sinks as it pulls the filter from the window top, before C1 takes over.
+    R, C1 and C2 come from the same waveform, so the fit carries no other bench's values. With C2 at 0.1 pF the
+    filter never draws the buffer's limit in a step from the window top, so the limit is held, not read off a step.
     """
+    if not current_limit > 0:
+        raise ValueError(f"the current limit {current_limit} A is not positive")
     time, vf, v1, current = cold["time"], cold["vf"], cold["v1"], cold["current"]
     after = time > DECK_START_S + 0.25e-6
     slope = np.gradient(vf, time)
@@ -233,11 +180,12 @@ def fit_calforce(cold, top):
         raise ValueError(f"filter read from the waveform is implausible: R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
 
     # every slot ends at the level that the buffer holds, offset included
-    edges = [DECK_START_S + k * DECK_SLOT_S for k in range(5)]
+    edges = [DECK_START_S + k * slot for k in range(5)]
+    if time[-1] < edges[-1] - 2 * (time[1] - time[0]):
+        raise ValueError(f"the run ends at {time[-1]:.4g} s, before its fourth slot of {slot:.3g} s")
     levels = [vf[time < edges[k + 1]][-1] for k in range(4)]
-    slots = [time >= edges[k] for k in range(4)]
-    slots = [slot & (time < edges[k + 1]) for k, slot in enumerate(slots)]
-    limit = -float(np.min(top["current"][top["time"] >= DECK_TOP_START_S]))
+    slots = [(time >= edges[k]) & (time < edges[k + 1]) for k in range(4)]
+    limit = float(current_limit)
 
     def slot_error(output_ohm):
         errors = []
@@ -294,9 +242,31 @@ def corner_curves(fits):
     return curves
 
 
-def corner_plant(fits):
-    """Plant parameters in the logic bench's format from one corner's fits, with the trim gain of the RTL."""
-    curves = corner_curves(fits)
+def calforce_drive(record):
+    """calforce's output resistance, current limit and start delay from the fit file's own fields."""
+    where = f"fits at {record.get('corner', {}).get('name', '?')}"
+    drive = {}
+    for key in CALFORCE_FIELDS:
+        value = record.get(key)
+        if value is None:
+            raise FitError(f"{where}: no {key}, so the fits do not hold calforce's drive at their corner")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"{where}: {key} is {value!r}, not a number")
+        if value < 0 or (value == 0 and key != "calforce_start_s"):
+            raise FitError(f"{where}: {key} is {value}, out of range")
+        drive[key] = float(value)
+    return drive
+
+
+def corner_plant(fits, drive, curves=None):
+    """Plant parameters in the logic bench's format from one corner's fits and calforce drive, with the trim gain of
+    the RTL. Without curves the bands are the fits' own."""
+    for name, value in (("divider delay", fits.divider_delay), ("restart error", fits.restart_error),
+                        ("capacitance on vf", fits.vf_capacitance)):
+        if value is None:
+            raise FitError(f"fits at {fits.corner}: no {name}, which the plant takes")
+    if curves is None:
+        curves = corner_curves(fits)
     fixed = (fits.pump.fixed_up + fits.pump.fixed_down) / 2
     return {
         "f_reference_hz": fits.f_reference,
@@ -312,14 +282,13 @@ def corner_plant(fits):
         "c2_f": fits.loop_c2,
         "attenuation": 1 / fits.atten_gain,
         "pole_hz": fits.pole,
-        "calforce_output_ohm": CALFORCE_OUTPUT_OHM,
-        "calforce_current_a": CALFORCE_CURRENT_A,
-        "calforce_start_s": CALFORCE_START_S,
+        **drive,
         "leakage_a": fits.leakage,
         "icp_unit_a": fits.pump.unit,
         "icp_fixed_units": fixed / fits.pump.unit,
         "ring_start_s": max(fits.ring_start[n] for n in DIVIDE_RATIOS),
-        "divider_release_s": DIVIDER_RELEASE_S,
+        "divider_delay_s": fits.divider_delay,
+        "restart_error_s": {str(n): [min(fits.restart_error[n]), max(fits.restart_error[n])] for n in DIVIDE_RATIOS},
         "kvco_window_cycles": fits.count_cycles,
         "trim_gain": TRIM_GAIN,
         "curves": {str(band): {"vf_v": [float(v) for v in vf], "frequency_hz": [float(f) for f in hertz]}
@@ -342,16 +311,19 @@ def main():
     parser = argparse.ArgumentParser(description="Plant parameters for the cocotb bench around ankiro_ctrl")
     parser.add_argument("--fits", type=pathlib.Path, help="model_fits.json of the model bench")
     parser.add_argument("--curves", type=pathlib.Path,
-                        help="tuning_curves.csv of the tuning bench; without it every part of the plant is the fits'")
-    parser.add_argument("--calforce", type=pathlib.Path, nargs=2, metavar=("COLD", "TOP"),
-                        help="the two waveforms of bench/blocks/calforce_start.sp; prints the calforce drive and "
-                             "writes no plant")
+                        help="tuning_curves.csv of the tuning bench at the fits' corner, in place of the fits' bands")
+    parser.add_argument("--calforce", type=pathlib.Path, metavar="WAVEFORM",
+                        help="calforce's run from power-up through the taps; prints its drive and writes no plant")
+    parser.add_argument("--current-limit", type=float, help="A, with --calforce: the least it sources or sinks held")
+    parser.add_argument("--slot", type=float, default=DECK_SLOT_S, help="s, with --calforce: length of each tap")
     parser.add_argument("output", type=pathlib.Path, nargs="?", help="plant JSON to write")
     args = parser.parse_args()
 
     if args.calforce:
+        if args.current_limit is None:
+            parser.error("--calforce needs --current-limit")
         try:
-            drive = fit_calforce(*(read_waveform(path) for path in args.calforce))
+            drive = fit_calforce(read_waveform(args.calforce), args.current_limit, args.slot)
         except (OSError, ValueError) as error:
             raise SystemExit(f"fit_plant: {error}")
         print(f"R {drive['r_ohm']:.0f} ohm, C1 {drive['c1_f'] * 1e12:.2f} pF, C2 {drive['c2_f'] * 1e12:.3f} pF")
@@ -369,18 +341,18 @@ def main():
 
     try:
         fits = load(args.fits)
+        drive = calforce_drive(json.loads(args.fits.read_text()))
         if args.curves is None:
-            plant = corner_plant(fits)
-            header = {"generated": f"by model/fit_plant.py from {args.fits.as_posix()}",
-                      "source": f"model bench fits at {fits.corner}, calforce drive of its block deck at ss"}
+            plant = corner_plant(fits, drive)
+            header = {"generated": f"by model/fit_plant.py from {args.fits.as_posix()}; do not edit",
+                      "source": f"model bench fits at {fits.corner}"}
         else:
-            plant = fit(read_curves(args.curves), fits)
+            plant = fit(read_curves(args.curves, fits.window_floor, fits.window_ceiling), fits, drive)
             header = {
                 "generated": f"by model/fit_plant.py from {args.curves.as_posix()} and {args.fits.as_posix()} "
                              "(make plant); do not edit",
-                "source": "tuning bench at tt on the schematic for the curves, the model bench's tt fits for the "
-                          "calforce taps and G, filter and attenuator values of the sized loop, calforce drive of "
-                          "its block deck at ss",
+                "source": f"tuning bench at {fits.corner} for the curves, the model bench's fits at {fits.corner} for "
+                          "every other part",
             }
     except (FitError, ValueError) as error:
         raise SystemExit(f"fit_plant: {error}")
