@@ -67,8 +67,8 @@ cases: setup netlist
 	$(MAKE) plant
 
 # CONTROL LOGIC
-# Plant parameters for the logic bench from the tuning sweep at tt, with the calforce taps of the model bench's tt
-# fits and the trim gain G (generated file, committed with this rule)
+# Plant parameters for the logic bench: the tuning sweep's curves at tt, every other part from the model bench's tt
+# fits, and the trim gain G (generated file, committed with this rule)
 plant:
 	python3 -m model.fit_plant --curves tests/cases/tuning_tt.csv --fits tests/cases/model_fits_tt.json tests/cases/plant_tt.json
 

@@ -11,7 +11,7 @@ file mkdir $folder
 
 # Every case of tests/logic/cases.py, so a case that never ran is caught
 set cases {
-    cold_lock_n12 cold_lock_n16 nearer_neighbour no_band calibration_fails lost_after_n_write
+    cold_lock_n12 cold_lock_n16 nearer_neighbour no_band count_difference_15 calibration_fails lost_after_n_write
     standby_and_relock reset_during_search start_write_restarts search_after_restart release_from_nearest_tap
     n_out_of_range div_delay_sweep
 }

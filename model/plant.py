@@ -11,7 +11,8 @@ class Plant:
     """Ring, calforce, filter, attenuator, pump, phase detector and dividers around ankiro_ctrl.
 
     step() advances one reference period from a rising reference edge, with the control pins as the logic set them
-    on that edge, and returns the div_clk and meas_clk edges that fall inside the period.
+    on that edge, and returns the div_clk and meas_clk edges that the period makes. A div_clk fall may lie up to the
+    divider's delay past the period's end.
     """
 
     def __init__(self, params, frequency_scale=1.0, gain_scale=1.0, leakage_a=None, substeps=16):
@@ -24,6 +25,8 @@ class Plant:
         self.attenuation = params["attenuation"]
         self.leakage = params["leakage_a"] if leakage_a is None else leakage_a
         self.substep = self.period / substeps
+        self.divider_delay = params["divider_delay_s"]
+        self.restart_error = {int(n): tuple(errors) for n, errors in params["restart_error_s"].items()}
 
         # Per-band parabolas through the table, scaled about V_mid for the process and gain cases
         self.curves = []
@@ -67,7 +70,8 @@ class Plant:
         self.phase = 0.0            # ring cycles
         self.ring_from = None       # time from which the ring runs
         self.divider_held = True
-        self.next_rise = self.next_fall = math.inf
+        self.next_rise = self.next_fall = math.inf   # ring phases of the divider's next edges
+        self.pending = []           # times at which divided edges reach the detector
         self.div_level = 0
         self.meas_on = False
         self.next_meas = math.inf
@@ -200,15 +204,15 @@ class Plant:
         if pins["div_rst"] or not running:
             self.divider_held = True
             self.next_rise = self.next_fall = math.inf
+            self.pending.clear()
             if not self.div_level:
                 events.append((t0 + 0.1e-9, "div_clk", 1))
                 self.div_level = 1
         elif self.divider_held:
             self.divider_held = False
             self.releases.append(t0)
-            anchor = self.phase + self.params["divider_release_s"] * self.frequency(pins["band"])
-            self.next_rise = anchor + n
-            self.next_fall = anchor + n / 2
+            self.next_rise = self.phase + n + (self.release_error(n) - self.divider_delay) * self.frequency(pins["band"])
+            self.next_fall = self.next_rise - n / 2
 
         if pins["fix4"] and running:
             if not self.meas_on:
@@ -222,6 +226,12 @@ class Plant:
                 self.meas_level = 0
         return events, n
 
+    def release_error(self, n):
+        """Phase error at the first divided edge after a release. It falls across its measured span as the release
+        comes later in the ring's cycle, as in the restart decks."""
+        least, greatest = self.restart_error[n]
+        return greatest - (self.phase % 1.0) * (greatest - least)
+
     def step(self, t0, pins):
         """Advance from the reference edge at t0 to the next one; returns sorted (time, pin, level) events."""
         events, n = self.apply(t0, pins)
@@ -230,6 +240,8 @@ class Plant:
         t = t0
         while t < end - 1e-18:
             h = min(self.substep, end - t)
+            if self.pending and self.pending[0] < t + h:
+                h = max(self.pending[0] - t, 0.0)
             start_phase = self.phase
             f_start = self.frequency(band)
             saved = self.x.copy()
@@ -237,37 +249,40 @@ class Plant:
             f_end = self.frequency(band)
 
             # ring phase over the part of the substep in which the ring runs
-            if self.ring_from is None or self.ring_from >= t + h:
-                self.time = t = t + h
-                continue
-            run_from = max(t, self.ring_from)
-            rate = (f_start + f_end) / 2
-            end_phase = start_phase + rate * (t + h - run_from)
+            if self.ring_from is not None and self.ring_from < t + h:
+                run_from = max(t, self.ring_from)
+                rate = (f_start + f_end) / 2
+                end_phase = start_phase + rate * (t + h - run_from)
 
-            # a divided edge inside the substep changes the pump current, so integrate up to it and go on from there
-            if self.next_rise <= end_phase:
-                t_edge = run_from + (self.next_rise - start_phase) / rate
-                self.x = saved
-                self.advance_filter(t_edge - t)
-                self.collect(events, start_phase, self.next_rise, run_from, rate)
-                self.phase = self.next_rise
-                events.append((t_edge, "div_clk", 1))
-                self.div_level = 1
-                self.next_fall = self.next_rise + n / 2
-                self.next_rise += n
-                self.divided_edge(t_edge)
-                self.time = t = t_edge
-                continue
-            self.collect(events, start_phase, end_phase, run_from, rate)
-            self.phase = end_phase
+                # The divider's output reaches the detector its delay after the ring's edge, so the edge is queued
+                if self.next_rise <= end_phase:
+                    t_edge = run_from + (self.next_rise - start_phase) / rate
+                    self.x = saved
+                    self.advance_filter(t_edge - t)
+                    self.collect(events, start_phase, self.next_rise, run_from, rate)
+                    self.phase = self.next_rise
+                    self.pending.append(t_edge + self.divider_delay)
+                    self.next_fall = self.next_rise + n / 2
+                    self.next_rise += n
+                    self.time = t = t_edge
+                    continue
+                self.collect(events, start_phase, end_phase, run_from, rate)
+                self.phase = end_phase
             self.time = t = t + h
+
+            # a divided edge at the detector changes the pump current, so the substep ends on it
+            if self.pending and self.pending[0] <= t + 1e-18:
+                edge = self.pending.pop(0)
+                events.append((edge, "div_clk", 1))
+                self.div_level = 1
+                self.divided_edge(edge)
         events.sort()
         return events
 
     def collect(self, events, start_phase, end_phase, run_from, rate):
         """meas_clk toggles and div_clk falls between two ring phases."""
         while self.next_fall <= end_phase:
-            events.append((run_from + (self.next_fall - start_phase) / rate, "div_clk", 0))
+            events.append((run_from + (self.next_fall - start_phase) / rate + self.divider_delay, "div_clk", 0))
             self.div_level = 0
             self.next_fall = math.inf
         while self.next_meas <= end_phase:

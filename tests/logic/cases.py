@@ -31,6 +31,8 @@ SEARCH_CYCLES = 32
 BIAS_CYCLES = 50
 SEARCH_SETTLE_CYCLES = 60
 RELEASE_OFFSET_V = 0.010        # C1 against vf when the loop closes (review row L3)
+PHASE_LOCK_S = 50e-12           # phase error that counts as locked
+PHASE_WATCH_US = 2.0            # phase error watched after the lock flag
 
 
 def record(name, value):
@@ -49,7 +51,7 @@ class Bench:
     """ankiro_ctrl with the plant closing its loops: the plant reads the pins on every rising reference edge and
     drives meas_clk and div_clk until the next one."""
 
-    def __init__(self, dut, div_delay_ns=0.3, **plant_options):
+    def __init__(self, dut, div_delay_ns=0.0, **plant_options):
         self.dut = dut
         self.plant = Plant(PARAMS, **plant_options)
         self.div_delay_ns = div_delay_ns
@@ -204,6 +206,21 @@ class Bench:
         window = SEARCH_CYCLES * PERIOD_NS * 1e-9
         return 0.5 / (self.plant.kvco(8, PARAMS["v_mid_v"]) / PARAMS["prescaler"] * window)
 
+    def phase_lock(self, after_ns):
+        """Time in ns from which every phase comparison completed after after_ns stays under PHASE_LOCK_S, and the
+        largest error in ps over the last microsecond; the time is None where the last comparison misses."""
+        errors = [(max(reference, divided) * 1e9, divided - reference) for reference, divided in self.plant.comparisons
+                  if reference * 1e9 > after_ns]
+        assert len(errors) > 1, f"{len(errors)} phase comparisons after {after_ns:.0f} ns"
+        missed = [k for k, (_, error) in enumerate(errors) if abs(error) >= PHASE_LOCK_S]
+        end = errors[-1][0]
+        last = max(abs(error) for time, error in errors if time > end - 1e3) * 1e12
+        if not missed:
+            return errors[0][0], last
+        if missed[-1] == len(errors) - 1:
+            return None, last
+        return errors[missed[-1] + 1][0], last
+
     def search_start(self, after_ns=0.0):
         """vf less V_mid on the edge that sets the first search trial, band 8."""
         for time, pin, old, new in self.changes:
@@ -247,7 +264,16 @@ async def cold_lock(dut, n):
     bench = Bench(dut)
     await bench.begin()
     started = await bench.cold_start(n)
-    lock_us = await check_lock(bench, n, started, f"N = {n}")
+    flag_us = await check_lock(bench, n, started, f"N = {n}")
+
+    # Lock ends where the flag is set and the phase error has stayed under 50 ps from then on
+    await Timer(PHASE_WATCH_US, unit="us")
+    closure = bench.first_fall("clr")
+    phase_ns, last_ps = bench.phase_lock(closure)
+    assert phase_ns is not None, f"N = {n}: phase error still {last_ps:.1f} ps {PHASE_WATCH_US} us after the lock flag"
+    lock_us = max(flag_us, (phase_ns - started) / 1e3)
+    cocotb.log.info("N = %d: lock flag %.2f us, phase error under %.0f ps from %.2f us, %.1f ps at most over the last "
+                    "1 us", n, flag_us, PHASE_LOCK_S * 1e12, (phase_ns - started) / 1e3, last_ps)
 
     # The sequence starts on its own, with calforce forcing V_mid from the first bias edge, and runs once
     bias_on = bench.first_rise("bias_en")
@@ -279,6 +305,9 @@ async def cold_lock(dut, n):
     cocotb.log.info("N = %d: C1 %.2f mV from vf at loop closure", n, (v1 - vf) * 1e3)
     assert abs(v1 - vf) <= RELEASE_OFFSET_V, f"C1 {(v1 - vf) * 1e3:.2f} mV from vf at loop closure"
     record(f"lock_time_n{n}_us", lock_us)
+    record(f"lock_flag_n{n}_us", flag_us)
+    record(f"phase_lock_n{n}_us", (phase_ns - started) / 1e3)
+    record(f"phase_error_end_n{n}_ps", last_ps)
     record(f"search_start_error_n{n}_mv", error * 1e3)
     record(f"closure_c1_offset_n{n}_mv", (v1 - vf) * 1e3)
 
@@ -322,6 +351,36 @@ async def no_band(dut):
     assert pins["pump_en"] == 0 and pins["clr"] == 1 and pins["div_rst"] == 1 and pins["sel"] == 0, \
         f"loop not left open: {pins}"
     assert bench.first_rise("pump_en") is None
+
+
+@cocotb.test()
+async def count_difference_15(dut):
+    """At N = 12 the kept band runs at exactly 600 MHz at V_mid with its gain scaled to a count difference of 15, the
+    least the taps give at 600 MHz, so the trim sets a code at the top of the DAC's range."""
+    probe = Plant(PARAMS)
+    band = min(range(16), key=lambda other: abs(probe.frequency(other, PARAMS["v_mid_v"]) - 600e6))
+    scale = 600e6 / probe.frequency(band, PARAMS["v_mid_v"])
+    cycles = PARAMS["kvco_window_cycles"]
+    delta = probe.count(band, PARAMS["v_hi_v"], cycles) - probe.count(band, PARAMS["v_lo_v"], cycles)
+    bench = Bench(dut, frequency_scale=scale, gain_scale=15 / (delta * scale))
+    assert bench.nearest_bands(12) == {band}
+    await bench.begin()
+    started = await bench.cold_start(12)
+    locked = await bench.wait_status(LOCK, timeout_us=40)
+    assert locked is not None, "no lock within 40 us"
+    status = await bench.read(STATUS)
+    icp = await bench.read(ICP)
+    read = await bench.count(HIGH_COUNT, HIGH_COUNT_HIGH) - await bench.count(LOW_COUNT, LOW_COUNT_HIGH)
+    quotient = (PARAMS["trim_gain"] * 12 + read // 2) // read
+    frequency = bench.output_frequency()
+    cocotb.log.info("count difference %d read (15.0 in the plant), icp %d, status %#x, lock after %.2f us at %.3f MHz",
+                    read, icp, status, (locked - started) / 1e3, frequency / 1e6)
+    assert read in (14, 15, 16), f"count difference {read} read against 15.0 in the plant"
+    assert await bench.read(BAND) == band
+    assert icp == quotient - 8 and 54 <= icp <= 63, f"icp {icp} against {quotient - 8} from the counts"
+    assert not status & CAL_FAIL, f"cal_fail with the code inside its range: status {status:#x}"
+    assert abs(frequency / 600e6 - 1) < 100e-6, f"{frequency / 1e6:.3f} MHz"
+    record("count_difference_15_icp", icp)
 
 
 @cocotb.test()

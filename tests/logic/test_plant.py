@@ -20,7 +20,9 @@ def params():
 
 
 def test_committed_plant_is_what_the_generator_gives(params):
-    fitted = fit_plant.fit(fit_plant.read_curves(CURVES), load(FITS))
+    fits = load(FITS)
+    curves = fit_plant.read_curves(CURVES, fits.window_floor, fits.window_ceiling)
+    fitted = fit_plant.fit(curves, fits, fit_plant.calforce_drive(json.loads(FITS.read_text())))
     for key, value in fitted.items():
         assert params[key] == pytest.approx(value) if not isinstance(value, dict) else params[key] == value, key
 
@@ -42,7 +44,7 @@ def test_scaling_about_v_mid(params):
 
 
 def test_nearest_band_in_both_directions(params):
-    curves = fit_plant.read_curves(CURVES)
+    curves = fit_plant.read_curves(CURVES, params["window_floor_v"], params["window_ceiling_v"])
     v_mid = params["v_mid_v"]
     middle_10 = Plant(params).frequency(10, v_mid)
     middle_11 = Plant(params).frequency(11, v_mid)
@@ -80,6 +82,60 @@ def test_loop_locks_from_v_mid(params):
     reference, divided = plant.comparisons[-1]
     assert plant.frequency(11) == pytest.approx(800e6, rel=20e-6)
     assert abs(divided - reference) < 2e-12
+
+
+# DIVIDER
+
+def ring_at_800_mhz(params, **changes):
+    """Band 11 held at exactly 800 MHz with the pump off and no leakage, divider in reset."""
+    plant = Plant({**params, **changes}, leakage_a=0.0)
+    a, b, c = plant.curves[11]
+    volts = max(np.roots([a, b, c - 800e6]).real, key=lambda root: -abs(root - params["v_mid_v"]))
+    plant.x[:] = [volts, volts, volts / params["attenuation"]]
+    pins = {"bias_en": 1, "ring_en": 1, "pump_en": 0, "clr": 1, "div_rst": 1, "fix4": 0, "sel": 0, "band": 11,
+            "icp": 26, "nsel": 4}
+    return plant, pins
+
+
+def run(plant, pins, first, last, release=None):
+    events = []
+    for cycle in range(first, last):
+        if cycle == release:
+            pins.update(clr=0, div_rst=0)
+        events += plant.step(cycle * plant.period, dict(pins))
+    return events
+
+
+@pytest.mark.parametrize("fraction", [0.0, 0.3, 0.7])
+def test_first_comparison_takes_the_restart_error(params, fraction):
+    # the error falls from the greatest to the least as the release comes later in the ring's cycle
+    least, greatest = -0.8e-9, 1.1e-9
+    plant, pins = ring_at_800_mhz(params, restart_error_s={str(n): [least, greatest] for n in range(12, 17)})
+    run(plant, pins, 0, 9)
+    plant.phase = math.floor(plant.phase) + 0.999999 - 0.02 * 1.0e-9 * 800e6 + fraction
+    plant.phase -= 1.0 if plant.phase % 1.0 < fraction else 0.0
+    run(plant, pins, 9, 10)
+    expected = greatest - (plant.phase % 1.0) * (greatest - least)
+    run(plant, pins, 10, 14, release=10)
+    reference, divided = plant.comparisons[0]
+    assert reference == pytest.approx(11 * plant.period)
+    assert divided - reference == pytest.approx(expected, abs=2e-12)
+    assert least - 1e-12 <= divided - reference <= greatest + 1e-12
+    # later edges come every N ring periods
+    reference, divided = plant.comparisons[1]
+    assert divided - reference == pytest.approx(expected, abs=2e-12)
+
+
+def test_divided_edge_lags_the_ring_by_the_divider_delay(params):
+    plant, pins = ring_at_800_mhz(params, divider_delay_s=0.9e-9,
+                                  restart_error_s={str(n): [0.0, 0.0] for n in range(12, 17)})
+    events = run(plant, pins, 0, 14, release=10)
+    rises = [time for time, pin, level in events if pin == "div_clk" and level == 1 and time > 10 * plant.period]
+    assert rises[:3] == pytest.approx([220e-9, 240e-9, 260e-9], abs=1e-12)
+    assert [divided for _, divided in plant.comparisons] == pytest.approx(rises[:len(plant.comparisons)], abs=1e-15)
+    # the ring passed the divider's count at the edge's time less the delay
+    crossing = 14 * plant.period - (plant.phase - (plant.next_rise - 16)) / 800e6
+    assert min(abs(rise - crossing - 0.9e-9) for rise in rises) < 1e-13
 
 
 # CALFORCE
@@ -146,10 +202,12 @@ def test_tap_step_moves_vf_and_leaves_c1(params, first, second):
 
 
 def test_plant_against_the_deck_at_ss(params):
-    # bench/blocks/calforce_start.sp at ss, 125 C, 1.71 V, with R, C1 and C2 read from its waveform. V_mid from 0 V,
-    # with the bias enabled on the same edge, came within 10 mV at 2.19 us and left C1 18.5 mV short at 4 us. The
-    # plant may be slower, because its output resistance is the one between taps, but by no more than a quarter.
-    plant = Plant({**params, "r_ohm": 23861.0, "c1_f": 36.05e-12, "c2_f": 1.041e-12, "v_mid_v": 1.2332})
+    # bench/blocks/calforce_start.sp at ss, 125 C, 1.71 V on the 20 kOhm, 0.9 pF filter, with R, C1 and C2 read from
+    # its waveform and the drive fitted to it. V_mid from 0 V, with the bias enabled on the same edge, came within
+    # 10 mV at 2.19 us and left C1 18.5 mV short at 4 us. The plant may be slower, because its output resistance is
+    # the one between taps, but by no more than a quarter.
+    plant = Plant({**params, "r_ohm": 23861.0, "c1_f": 36.05e-12, "c2_f": 1.041e-12, "v_mid_v": 1.2332,
+                   "calforce_output_ohm": 2623.0, "calforce_current_a": 63.6e-6, "calforce_start_s": 140e-9})
     errors = []
     for cycle in range(200):
         plant.step(cycle * plant.period, FORCING)
@@ -161,7 +219,7 @@ def test_plant_against_the_deck_at_ss(params):
 
 
 def synthetic_deck(output_ohm, current_limit, delay):
-    """Both runs of the calforce deck written by the plant's own network on a 5 ns grid."""
+    """calforce's run from power-up through the taps, written by the plant's own network on a 5 ns grid."""
     r, c1, c2 = 20e3, 32e-12, 0.9e-12
     levels = (1.25, 1.16, 1.34, 1.25)
     times = np.arange(0, fit_plant.DECK_START_S + 4 * fit_plant.DECK_SLOT_S, 5e-9)
@@ -176,17 +234,11 @@ def synthetic_deck(output_ohm, current_limit, delay):
                                                     state)
         state = (v1[span][-1], vf[span][-1])
     current = c2 * np.gradient(vf, times) + (vf - v1) / r
-    cold = {"time": times, "vf": vf, "v1": v1, "current": current}
-    top_times = np.arange(0, 2e-6, 5e-9)
-    top_vf = np.where(top_times < fit_plant.DECK_TOP_START_S, 1.55, 1.25)
-    top_current = np.where(np.abs(top_times - fit_plant.DECK_TOP_START_S - 2e-9) < 3e-9, -current_limit, 0.0)
-    top = {"time": top_times, "vf": top_vf, "v1": top_vf, "current": top_current}
-    return cold, top
+    return {"time": times, "vf": vf, "v1": v1, "current": current}
 
 
 def test_calforce_fit_known_answer():
-    cold, top = synthetic_deck(2500.0, 70e-6, 120e-9)
-    drive = fit_plant.fit_calforce(cold, top)
+    drive = fit_plant.fit_calforce(synthetic_deck(2500.0, 70e-6, 120e-9), 70e-6)
     assert drive["r_ohm"] == pytest.approx(20e3, rel=0.01)
     assert drive["c1_f"] == pytest.approx(32e-12, rel=0.02)
     assert drive["output_ohm"] == pytest.approx(2500.0, rel=0.05)
@@ -194,10 +246,23 @@ def test_calforce_fit_known_answer():
     assert drive["start_s"] == pytest.approx(120e-9, abs=10e-9)
 
 
+WAVEFORM_HEADER = "time vf v1 ifilter v(xcalforce.vmid) v(xcalforce.vlo) v(xcalforce.vhi)\n"
+
+
+def test_calforce_fit_needs_the_whole_run():
+    cold = synthetic_deck(2500.0, 70e-6, 120e-9)
+    short = {name: values[: len(values) // 2] for name, values in cold.items()}
+    with pytest.raises(ValueError, match="before its fourth slot"):
+        fit_plant.fit_calforce(short, 70e-6)
+    with pytest.raises(ValueError, match="not positive"):
+        fit_plant.fit_calforce(cold, 0.0)
+
+
 @pytest.mark.parametrize("text, complaint", [
     ("time vf v1 ifilter\n0 0 0 0\n", "expected the columns"),
-    (" ".join(fit_plant.DECK_COLUMNS) + "\n" + "0 0 0 0 0 0 0\n" * 5, "not a whole run"),
-    (" ".join(fit_plant.DECK_COLUMNS) + "\n" + "".join(f"{k}e-9 0 0 x 0 0 0\n" for k in range(200)), "unreadable"),
+    ("time vf v1 ifilter v(x1.vlo) v(x1.vmid) v(x1.vhi)\n0 0 0 0 0 0 0\n", "expected the columns"),
+    (WAVEFORM_HEADER + "0 0 0 0 0 0 0\n" * 5, "not a whole run"),
+    (WAVEFORM_HEADER + "".join(f"{k}e-9 0 0 x 0 0 0\n" for k in range(200)), "unreadable"),
 ])
 def test_garbled_deck_waveform_fails(tmp_path, text, complaint):
     path = tmp_path / "calforce_start_cold.txt"
@@ -220,4 +285,4 @@ def test_garbled_sweep_fails(tmp_path, text, complaint):
     path = tmp_path / "curves.csv"
     path.write_text(text)
     with pytest.raises(ValueError, match=complaint):
-        fit_plant.read_curves(path)
+        fit_plant.read_curves(path, 0.9768, 1.55)

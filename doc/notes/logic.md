@@ -42,9 +42,11 @@ F1). A standby request made during calibration is taken at the end of the trim.
 
 ## Cold-lock budget
 
-The budget runs from the release of reset to the lock flag. Cycles are of the 50 MHz reference, and the hand-over
-of each count is the two flops each way of the count's clock-domain crossing. The settling criteria are checked
-against the plant with calforce as measured at ss, 125 C, 1.71 V, its slowest corner.
+Cold lock runs from the release of reset until the lock flag is set and the phase error at the detector has stayed
+under 50 ps from then on. The cold-lock cases watch the plant's phase error for 2 us after the flag. Cycles are of
+the 50 MHz reference, and the hand-over of each count is the two flops each way of the count's clock-domain crossing.
+The settling criteria were sized against the plant with calforce as measured at ss, 125 C, 1.71 V, its slowest
+corner, and are now checked against calforce as the model bench measures it at each corner.
 
 | Step | Cycles | Reason |
 |---|---|---|
@@ -158,26 +160,31 @@ restarted divider. A new N written in standby is kept, and the band search runs 
 
 ## Plant
 
-`model/plant.py` closes the loops in discrete time, one reference period a call with 16 sub-steps. Each band's curve
-is the parabola through the three points of the tuning sweep. With sel at 01, 11 or 10, calforce drives vf alone from
-V_lo, V_mid or V_hi through an output resistance of 2.62 kOhm, with its current held to 63.6 uA either way, and C1
-follows through R. It drives only 140 ns after bias_en rises, the bias cell's start. The three values were fitted to
-the calforce block deck at ss, 125 C, 1.71 V, the corner at which vf and C1 settle slowest, and every plant takes
-them (note on calforce, section "Settling from power-up"). With the pump on, the tri-state detector's pulses drive
-(8 + code) uA into R, C1 and C2, and the ring sees vf through the attenuator's gain of 2 and its 26.7 MHz pole, so
-Kvco is the curve's local slope. The filter and the pole are solved exactly between edges, and the pump holds vf
-inside the window (0.977 to 1.550 V). A constant leakage of 0.1 nA drains the filter when nothing drives it. The
-divider gives div_clk edges every N ring cycles from its release, and meas_clk is the ring over 4 while fix4 is high.
-`make plant` writes `tests/cases/plant_tt.json` from `tests/cases/tuning_tt.csv`, the tt sweep of the tuning bench on
-the schematic, and takes the calforce taps and G from `tests/cases/model_fits_tt.json`, the model bench's tt fits.
-Cases that need another process scale the curves about V_mid, in frequency or in gain.
+`model/plant.py` closes the loops in discrete time, one reference period a call with 16 sub-steps. Every value in it
+comes from a fit file of the model bench and, for the logic bench, from the tuning sweep, so no filter, pump or
+calforce value is typed into the generator (`model/fit_plant.py`).
 
-The model bench builds a plant of the same format from its own fits at each corner (`python3 -m model.fit_plant
---fits`) and runs the two cold-lock cases against it. There the curves, taps, window, pump, filter, attenuator,
-leakage and ring start are the corner's. A band that the bench did not sweep takes the shape of the nearest swept
-band, scaled to its own frequency at V_mid. The pump is taken as its mean unit and fixed leg, with up and down equal.
-The calforce drive keeps its ss values at every corner, because no fit of the model bench measures it. The bench
-would need the calforce deck's output resistance, current limit and start delay at its own corner.
+| Part | Plant | Source in the fits |
+|---|---|---|
+| ring | one parabola a band through its curve, frequency from vf through the attenuator's gain and pole | curves and search, `atten_gain`, `pole_hz` |
+| filter | R and C1 in series, with the whole vf node beside them | `r_ohm`, `c1_f`, `c_vf_f` |
+| pump | (fixed + code) units of the mean unit, up and down equal, held inside the window | `pump` |
+| calforce | drives vf alone from its tap through its output resistance, current held to its limit, from its start delay after bias_en | `calforce_output_ohm`, `calforce_current_a`, `calforce_start_s` |
+| standby | constant leakage out of the filter | `leakage_a` |
+| ring start | from ring_en to the first edge, the longest over N | `ring_start_s` |
+| divider restart | the first divided edge after a release comes N ring periods plus the restart error after it; the error falls from the greatest to the least measured as the release comes later in the ring's cycle | `restart_error_s` |
+| divided clock | every divided edge reaches the detector and the div_clk pin its delay after the ring's edge | `divider_delay_s` |
+
+The tri-state detector compares each reference edge with the divided edge as it reaches the detector, and the pump
+drives its pulses into the filter. The filter and the pole are solved exactly between edges. meas_clk is the ring over
+4 while fix4 is high. Every comparison is kept, so the cases can read the phase error at the detector.
+
+`make plant` writes `tests/cases/plant_tt.json` from `tests/cases/tuning_tt.csv`, the tt sweep of the tuning bench on
+the schematic over the whole window, and takes every other part from `tests/cases/model_fits_tt.json`, the model
+bench's fits at tt. The file names both sources in its first lines. Cases that need another process scale the curves
+about V_mid, in frequency or in gain. The model bench builds a plant of the same format from its own fits at each
+corner (`python3 -m model.fit_plant --fits`) and runs the two cold-lock cases against it. There a band that the
+bench did not sweep takes the shape of the nearest swept band, scaled to its own frequency at V_mid.
 
 ## Results
 
