@@ -176,6 +176,22 @@ class Plant:
             self.dn = True
             self.dn_since = t
 
+    def phase_lock(self, after, limit, recent=1e-6):
+        """Time from which the phase error of every comparison completed since `after` stays under `limit`, or None
+        where the last one misses, and the largest error over the last `recent` seconds. Times in s."""
+        errors = [(max(reference, divided), divided - reference) for reference, divided in self.comparisons
+                  if reference > after]
+        if len(errors) < 2:
+            raise ValueError(f"{len(errors)} phase comparisons after {after:.4g} s, too few to judge lock")
+        end = errors[-1][0]
+        largest = max(abs(error) for time, error in errors if time > end - recent)
+        missed = [k for k, (_, error) in enumerate(errors) if abs(error) >= limit]
+        if not missed:
+            return errors[0][0], largest
+        if missed[-1] == len(errors) - 1:
+            return None, largest
+        return errors[missed[-1] + 1][0], largest
+
     # ONE REFERENCE PERIOD
 
     def apply(self, t0, pins):

@@ -38,7 +38,7 @@ class Corner:
 # divider_delay_s, pole_hz) from the model bench's fits, the same with C2 at 0.9 and at 0.1 pF, and the R and C
 # factors of the lpf bench.
 CORNERS = {
-    "tt": Corner(1.0, 1.0, 0.415e-12, 8.76e-9, 0.663e-9, 26.8e6),
+    "tt": Corner(1.0, 1.0, 0.415e-12, 8.76e-9, 0.606e-9, 26.8e6),
     "ss": Corner(1.195, 1.124, 0.432e-12, 13.59e-9, 0.890e-9, 18.9e6),
     "ff": Corner(0.836, 0.884, 0.394e-12, 6.51e-9, 0.521e-9, 37.7e6),
 }

@@ -81,14 +81,20 @@ proc calforce::drive {} {
     if {[catch {exec env PYTHONPATH=$spice::root {*}$command 2>@1} output]} {
         error "the calforce fit failed: $output"
     }
-    puts $output
     set drive [dict create cpu_seconds $cpu fields {}]
-    foreach name {calforce_output_ohm calforce_current_a calforce_start_s} {
+    foreach name {calforce_output_ohm calforce_current_a calforce_start_s settle_vf_10mv_us settle_model_vf_10mv_us} {
         if {![regexp -line "^$name = (\\S+)$" $output -> value] || ![string is double -strict $value]} {
-            error "the calforce fit printed no $name"
+            error "the calforce fit printed no $name: $output"
         }
         dict set drive $name $value
-        dict lappend drive fields $name [model::json_number $value]
+    }
+    foreach name {calforce_output_ohm calforce_current_a calforce_start_s} {
+        dict lappend drive fields $name [model::json_number [dict get $drive $name]]
+    }
+    dict with drive {
+        puts [format "calforce: output resistance %.0f Ohm, current limit %.1f uA, start delay %.0f ns; V_mid from 0 V\
+            within 10 mV after %.2f us, %.2f us in the plant" $calforce_output_ohm [expr {$calforce_current_a * 1e6}] \
+            [expr {$calforce_start_s * 1e9}] $settle_vf_10mv_us $settle_model_vf_10mv_us]
     }
     return $drive
 }

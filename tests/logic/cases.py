@@ -206,21 +206,6 @@ class Bench:
         window = SEARCH_CYCLES * PERIOD_NS * 1e-9
         return 0.5 / (self.plant.kvco(8, PARAMS["v_mid_v"]) / PARAMS["prescaler"] * window)
 
-    def phase_lock(self, after_ns):
-        """Time in ns from which every phase comparison completed after after_ns stays under PHASE_LOCK_S, and the
-        largest error in ps over the last microsecond; the time is None where the last comparison misses."""
-        errors = [(max(reference, divided) * 1e9, divided - reference) for reference, divided in self.plant.comparisons
-                  if reference * 1e9 > after_ns]
-        assert len(errors) > 1, f"{len(errors)} phase comparisons after {after_ns:.0f} ns"
-        missed = [k for k, (_, error) in enumerate(errors) if abs(error) >= PHASE_LOCK_S]
-        end = errors[-1][0]
-        last = max(abs(error) for time, error in errors if time > end - 1e3) * 1e12
-        if not missed:
-            return errors[0][0], last
-        if missed[-1] == len(errors) - 1:
-            return None, last
-        return errors[missed[-1] + 1][0], last
-
     def search_start(self, after_ns=0.0):
         """vf less V_mid on the edge that sets the first search trial, band 8."""
         for time, pin, old, new in self.changes:
@@ -268,9 +253,10 @@ async def cold_lock(dut, n):
 
     # Lock ends where the flag is set and the phase error has stayed under 50 ps from then on
     await Timer(PHASE_WATCH_US, unit="us")
-    closure = bench.first_fall("clr")
-    phase_ns, last_ps = bench.phase_lock(closure)
-    assert phase_ns is not None, f"N = {n}: phase error still {last_ps:.1f} ps {PHASE_WATCH_US} us after the lock flag"
+    phase_s, last_s = bench.plant.phase_lock(bench.first_fall("clr") * 1e-9, PHASE_LOCK_S)
+    last_ps = last_s * 1e12
+    assert phase_s is not None, f"N = {n}: phase error still {last_ps:.1f} ps {PHASE_WATCH_US} us after the lock flag"
+    phase_ns = phase_s * 1e9
     lock_us = max(flag_us, (phase_ns - started) / 1e3)
     cocotb.log.info("N = %d: lock flag %.2f us, phase error under %.0f ps from %.2f us, %.1f ps at most over the last "
                     "1 us", n, flag_us, PHASE_LOCK_S * 1e12, (phase_ns - started) / 1e3, last_ps)
@@ -355,15 +341,23 @@ async def no_band(dut):
 
 @cocotb.test()
 async def count_difference_15(dut):
-    """At N = 12 the kept band runs at exactly 600 MHz at V_mid with its gain scaled to a count difference of 15, the
-    least the taps give at 600 MHz, so the trim sets a code at the top of the DAC's range."""
+    """At N = 12 the kept band's gain is scaled to a count difference of 15, the least the taps give at 600 MHz, so
+    the trim sets a code at the top of the DAC's range. Each count is set to a fraction of 0.95, but the logic may
+    still read 14 to 16, because vf is still short of each tap while it counts, so the code must follow the counts
+    read: 63 with a quotient of exactly 71 for 14, 58 for 15 and 54 for 16, cal_fail clear in each."""
     probe = Plant(PARAMS)
     band = min(range(16), key=lambda other: abs(probe.frequency(other, PARAMS["v_mid_v"]) - 600e6))
-    scale = 600e6 / probe.frequency(band, PARAMS["v_mid_v"])
     cycles = PARAMS["kvco_window_cycles"]
-    delta = probe.count(band, PARAMS["v_hi_v"], cycles) - probe.count(band, PARAMS["v_lo_v"], cycles)
-    bench = Bench(dut, frequency_scale=scale, gain_scale=15 / (delta * scale))
+    middle, low, high = (probe.count(band, PARAMS[tap], cycles) for tap in ("v_mid_v", "v_lo_v", "v_hi_v"))
+
+    # Scaled about V_mid, the low count is scale x middle less a fixed share of the 15 counts
+    below = 15 * (middle - low) / (high - low)
+    target = round(600e6 / probe.frequency(band, PARAMS["v_mid_v"]) * middle - below - 0.95) + 0.95
+    scale = (target + below) / middle
+    bench = Bench(dut, frequency_scale=scale, gain_scale=15 / ((high - low) * scale))
     assert bench.nearest_bands(12) == {band}
+    counts = [bench.plant.count(band, PARAMS[tap], cycles) for tap in ("v_lo_v", "v_hi_v")]
+    assert abs(counts[1] - counts[0] - 15) < 1e-6 and all(abs(count % 1 - 0.95) < 1e-6 for count in counts), counts
     await bench.begin()
     started = await bench.cold_start(12)
     locked = await bench.wait_status(LOCK, timeout_us=40)
@@ -371,15 +365,16 @@ async def count_difference_15(dut):
     status = await bench.read(STATUS)
     icp = await bench.read(ICP)
     read = await bench.count(HIGH_COUNT, HIGH_COUNT_HIGH) - await bench.count(LOW_COUNT, LOW_COUNT_HIGH)
-    quotient = (PARAMS["trim_gain"] * 12 + read // 2) // read
     frequency = bench.output_frequency()
-    cocotb.log.info("count difference %d read (15.0 in the plant), icp %d, status %#x, lock after %.2f us at %.3f MHz",
-                    read, icp, status, (locked - started) / 1e3, frequency / 1e6)
+    cocotb.log.info("count difference %d read (%.2f in the plant), icp %d, status %#x, lock after %.2f us at %.3f MHz",
+                    read, counts[1] - counts[0], icp, status, (locked - started) / 1e3, frequency / 1e6)
     assert read in (14, 15, 16), f"count difference {read} read against 15.0 in the plant"
     assert await bench.read(BAND) == band
-    assert icp == quotient - 8 and 54 <= icp <= 63, f"icp {icp} against {quotient - 8} from the counts"
+    quotient = (PARAMS["trim_gain"] * 12 + read // 2) // read
+    assert quotient <= 71 and icp == quotient - 8, f"icp {icp} from a quotient of {quotient}"
     assert not status & CAL_FAIL, f"cal_fail with the code inside its range: status {status:#x}"
     assert abs(frequency / 600e6 - 1) < 100e-6, f"{frequency / 1e6:.3f} MHz"
+    record("count_difference_15_read", read)
     record("count_difference_15_icp", icp)
 
 

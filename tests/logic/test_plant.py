@@ -138,6 +138,18 @@ def test_divided_edge_lags_the_ring_by_the_divider_delay(params):
     assert min(abs(rise - crossing - 0.9e-9) for rise in rises) < 1e-13
 
 
+def test_phase_lock_from_the_last_miss(params):
+    plant = Plant(params)
+    plant.comparisons = [(k * 20e-9, k * 20e-9 + error) for k, error in enumerate([1e-9, -200e-12, 60e-12, 49e-12,
+                                                                                    -10e-12, 2e-12, -1e-12])]
+    assert plant.phase_lock(0.0, 50e-12) == pytest.approx((60e-9 + 49e-12, 200e-12))
+    assert plant.phase_lock(0.0, 50e-12, recent=50e-9) == pytest.approx((60e-9 + 49e-12, 10e-12))
+    plant.comparisons.append((140e-9, 140e-9 - 51e-12))
+    assert plant.phase_lock(0.0, 50e-12, recent=10e-9)[0] is None
+    with pytest.raises(ValueError, match="too few"):
+        plant.phase_lock(130e-9, 50e-12)
+
+
 # CALFORCE
 
 FORCING = {"bias_en": 1, "ring_en": 0, "pump_en": 0, "clr": 1, "div_rst": 1, "fix4": 0, "sel": 3, "band": 11,
