@@ -341,10 +341,10 @@ async def no_band(dut):
 
 @cocotb.test()
 async def count_difference_15(dut):
-    """At N = 12 the kept band's gain is scaled to a count difference of 15, the least the taps give at 600 MHz, so
-    the trim sets a code at the top of the DAC's range. Each count is set to a fraction of 0.95, but the logic may
-    still read 14 to 16, because vf is still short of each tap while it counts, so the code must follow the counts
-    read: 63 with a quotient of exactly 71 for 14, 58 for 15 and 54 for 16, cal_fail clear in each."""
+    """At N = 12 the kept band's gain is scaled to a count difference of 15, so the trim sets a code at the top of
+    the DAC's range. Each count is set to a fraction of 0.95, but the logic may still read 14 to 16, because vf is
+    still short of each tap while it counts, so the code must follow the counts read: 63 with a quotient of exactly
+    71 for 14, 58 for 15 and 54 for 16, cal_fail clear in each."""
     probe = Plant(PARAMS)
     band = min(range(16), key=lambda other: abs(probe.frequency(other, PARAMS["v_mid_v"]) - 600e6))
     cycles = PARAMS["kvco_window_cycles"]

@@ -122,15 +122,36 @@ transistor loop, L3) is not built yet.
 
 ## Settling from power-up
 
-Deck `bench/blocks/calforce_start.sp` enables the bias cell and sets sel = 11 on the same edge, as the control logic
-does after reset, with vf and C1 at 0 V and the lpf cell as load (schematic, cpamp ideal). It then steps to V_lo,
-V_hi and V_mid again, 4 us each, and in a second run forces V_mid from the window top with the bias already running.
-C1 is read at the cell's node behind R. Run from the project root, the deck writes both waveforms to
-`build/calforce_start_cold.txt` and `build/calforce_start_top.txt`, and `python3 -m model.fit_plant --calforce` fits
-the plant's calforce to them: R, C1 and C2 from the waveform itself, the output resistance from the three tap steps,
-the current limit as the largest current sunk from the window top, and the start delay on C1. The runs used the
-development headers for tt, ss and ff and the crossing headers made as above, swapped in for the deck's include line,
-on the working tree based on commit 1486fa2.
+The model bench measures calforce's drive at its own corner (`calforce::drive` in `bench/lib/calforce.tcl`), and the
+plants of its cold-lock step and of the logic bench take it from the fit file (`calforce_output_ohm`,
+`calforce_current_a` and `calforce_start_s`). There are two runs on the schematic, with cpamp taken as ideal:
+
+- `calforce_cold` enables the bias cell and sets sel = 11 on one edge at 50 ns, as the control logic does after
+  reset, with vf and C1 at 0 V and the lpf cell as load. It then steps to V_lo, V_hi and V_mid again, 4 us each. C1
+  is read at the cell's node behind R.
+- `calforce_held` holds vf at 0 V and at the window top (vdd - 0.25 V) with sel = 11 and the bias running. The
+  lesser of the current sourced into 0 V and the current sunk from the top is the plant's current limit.
+
+`python3 -m model.fit_plant --calforce` fits the plant's calforce to the waveform: R, C1 and C2 from the waveform
+itself, the output resistance from the three tap steps and the start delay on C1. With C2 at 0.1 pF the filter never
+draws the buffer's limit in a step from the window top (the largest current in that step at tt is 22 uA, C2
+discharging), so the limit is now held rather than read off such a step. The two runs take 3 to 4 CPU s a corner.
+
+| Corner (run) | Output resistance | Current limit | Start delay | vf within 10 mV of V_mid, run | the same, plant | C1 short of V_mid after 4 us, run |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 27 C, 1.80 V (`model_tt`) | 2.03 kOhm | 79.0 uA | 70 ns | 1.60 us | 1.75 us | 3.1 mV |
+| ss, 125 C, 1.71 V (`model_ss`) | 2.40 kOhm | 73.0 uA | 145 ns | 2.15 us | 2.38 us | 15.1 mV |
+| ff, -40 C, 1.89 V (`model_ff`) | 1.67 kOhm | 80.1 uA | 20 ns | 1.08 us | 1.25 us | 0.3 mV |
+
+Settling times run from the bias enable. Every figure is from the schematic through the model bench, `signoff sim
+signoff/ankiro.toml model --corner C --out build/dev/model_C` on the working tree of this note. The fitted plant
+settles vf 9 to 16 % later than the run from 0 V, so it errs on the slow side. The crossings were not run.
+
+The first fits, on the 20 kOhm, 0.9 pF filter, came from deck `bench/blocks/calforce_start.sp` (the same schedule,
+and a second run forcing V_mid from the window top whose largest current was taken as the limit), on the working
+tree based on commit 1486fa2, with the development headers and the crossing headers swapped in for the deck's
+include line. ss, 125 C, 1.71 V was the slowest there, and every plant took its values until the model bench measured
+them at each corner.
 
 | Condition | Output resistance | Current limit | Start delay | vf within 10 mV of V_mid | within 2 mV | C1 short of V_mid after 4 us |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -139,10 +160,6 @@ on the working tree based on commit 1486fa2.
 | ff, -40 C, 1.89 V | 1.89 kOhm | 78.3 uA | 15 ns | 1.14 us | 2.03 us | 0.5 mV |
 | ss, -40 C, 1.71 V | 2.49 kOhm | 49.3 uA | 75 ns | 2.09 us | 3.17 us | 12.8 mV |
 | ff, 125 C, 1.71 V | 2.08 kOhm | 136 uA | 125 ns | 1.38 us | 2.29 us | 1.1 mV |
-
-Settling times run from the bias enable. ss, 125 C, 1.71 V is the slowest, so the plant of the logic bench and of
-the model bench's cold-lock step takes its values at every corner. The fitted plant settles vf 13 to 19 % later than
-the deck from 0 V, so it errs on the slow side.
 
 The buffer drives as soon as the bias cell starts. The taps overshoot while the bias settles (V_mid peaks at 1.36 to
 1.60 V, 110 to 210 ns after the enable) and vf follows to at most 1.52 V at ff, which is harmless because the ring
@@ -166,3 +183,8 @@ and the pump are off then.
 - A settling measure against the tap node cannot run where the buffer's static error exceeds its band (ss -40 C and
   ff 125 C at 2 mV). The lumped deck therefore measures settling against the level reached at the end of each slot
   and prints the static error on its own.
+- On the 0.1 pF filter the step from the window top gave a current limit of 32 uA at tt, because C2's discharge and
+  not the buffer set the largest current, and the fitted start delay fell to 0 to make up for it. The limit is now
+  the buffer's current with vf held away from the tap.
+- The first run of the corner's deck started with vf at 0.90 V, because the released node has no DC path and floats
+  at the operating point. vf is now held at 0 V for the first 40 ns, as in the block deck.

@@ -63,7 +63,8 @@ corner, and are now checked against calforce as the model bench measures it at e
 | total, release from V_mid | 942 (18.84 us) | against the specification's 20 us |
 
 The cases read status every 0.1 us, so they report 17.94 to 18.00 us and 18.90 us. The loop acquires within the
-first window in every cold-lock case run, so the lock time is set by the sequence.
+first window in every cold-lock case run, and its phase error is under 50 ps before the flag rises at every corner
+(section "Cold lock at the corners"), so the lock time is set by the sequence.
 
 calforce has no drive of its own for C1 yet (review row L3), so the filter settles through R, and the search settle,
 the tap settle and the return above are the logic's side of that finding. With C1 forced as well, the search settle
@@ -106,8 +107,9 @@ resistance leaves vf short of the tap by about a tenth of C1's remaining error. 
 where vf came from, and delta reads low. In a scratch run of the plant alone with the logic's tap timing (band 11,
 not kept as a test) the mean error over a count was 1.0 and 2.0 mV at tt and 1.6 and 3.2 mV at ss, so delta read
 1.6 % low at tt, 2.1 % at ss and 1.2 % at ff, and the trim sets Icp that much high. This term is not in the trim
-budget of the architecture yet. The plant overstates vf's error against the calforce deck, by 18 % at ss and by 37 to
-62 % at tt and ff, where it keeps the output resistance of ss (note on calforce, section "Settling from power-up").
+budget of the architecture yet. That run had the earlier plant, whose calforce drive was fitted at ss and used at
+every corner, on the 20 kOhm, 0.9 pF filter. The plant now takes the drive measured at its own corner, and settles
+vf from 0 V 9 to 16 % later than calforce's run (note on calforce, section "Settling from power-up").
 
 ## Release tap
 
@@ -188,53 +190,58 @@ bench did not sweep takes the shape of the nearest swept band, scaled to its own
 
 ## Results
 
-Run: `signoff sim signoff/ankiro.toml logic --out build/dev/logic` on the working tree based on commit 1486fa2, with
-G = 79. Every figure is from the RTL in Icarus 13 around the plant of `tests/cases/plant_tt.json`, a model with the
-schematic's tuning sweep at tt and the calforce drive fitted at ss. No netlist or layout is involved. Cold-lock times
-run from the release of reset.
+Run: `signoff sim signoff/ankiro.toml logic --out build/dev/logic` on the working tree of this note, with G = 83.
+Every figure is from the RTL in Icarus 13 around the plant of `tests/cases/plant_tt.json`, a model with the
+schematic's tuning sweep at tt and every other part from the model bench's tt fits (run `dev/model_tt` below). No
+netlist or layout is involved. Cold-lock times run from the release of reset. The bench took 12.7 CPU s.
 
 | Case | What it checks | Result |
 |---|---|---|
-| cold_lock_n12 | lock with no start write and N written in the bias wait, band within two counts of the best at V_mid, code within two of the plant's, 600 MHz within 100 ppm, vf within half a band step of V_mid, V_mid forced from the first bias edge, ring_en 1 us after bias_en, vf within half a count at the first trial, C1 within 10 mV of vf at closure, closure on one edge | pass, 17.94 us, band 5, code 24 (plant 24), vf 8.3 mV short at the first trial (half a count 15.7 mV), C1 0.2 mV from vf |
-| cold_lock_n16 | the same at N = 16 with no register write | pass, 18.00 us, band 11, code 23 (plant 23), C1 0.2 mV from vf |
-| nearer_neighbour | curves scaled so band 11 counts 8N + 1 at V_mid and the binary search ends on band 10 | pass, band 11 kept, vf 27 mV from V_mid, 18.90 us |
+| cold_lock_n12 | lock with no start write and N written in the bias wait, band within two counts of the best at V_mid, code within two of the plant's, 600 MHz within 100 ppm, vf within half a band step of V_mid, V_mid forced from the first bias edge, ring_en 1 us after bias_en, vf within half a count at the first trial, C1 within 10 mV of vf at closure, closure on one edge, phase error under 50 ps from the lock time on for 2 us after the flag | pass, 17.94 us (flag 17.94 us, phase error under 50 ps from 16.69 us, 0.3 ps at most in the last 1 us), band 7, code 18 (plant 18), vf 5.0 mV short at the first trial (half a count 13.2 mV), C1 0.1 mV from vf |
+| cold_lock_n16 | the same at N = 16 with no register write | pass, 18.00 us (flag 18.00 us, phase error under 50 ps from 15.57 us), band 11, code 18 (plant 18), C1 0.1 mV from vf |
+| nearer_neighbour | curves scaled so band 11 counts 8N + 1 at V_mid and the binary search ends on band 10 | pass, band 11 kept, 18.90 us |
 | no_band | curves at 0.6, band 15 at V_mid 18 % short of 800 MHz | pass, no_band, band 15, loop open |
-| calibration_fails | gain at 0.15 (delta 6 counts) and at 6 (delta 244 counts) | pass, cal_fail with code 63 and with code 0 |
-| lost_after_n_write | band 9 held by the override, topping out at 797 MHz; N from 15 to 16 | pass, lock shown 13.8 us and lost 22.1 us after the write, search rerun from vf at the ceiling, relock in band 10 |
-| standby_and_relock | 20 us of standby with 8 nA of leakage | pass, 4.87 mV droop, first comparison on the edge after the release with 29 ps error, lock flag again 2.74 us after exit |
-| reset_during_search | reset while the search counts: reset pins at once and for two edges after the release, then the sequence again by itself | pass, N back to 16, lock at N = 14 in band 8 |
+| count_difference_15 | N = 12, the kept band's gain scaled to a count difference of 15.0 with each count at a fraction of 0.95; the code must follow the counts read, with cal_fail clear and lock at 600 MHz | pass, 14 read (vf short of each tap while it counts), quotient 71 and code 63, the top of the range without cal_fail, lock flag 18.84 us |
+| calibration_fails | gain at 0.15 (delta 8 counts) and at 6 (delta 302 counts) | pass, cal_fail with code 63 and with code 0 |
+| lost_after_n_write | band 9 held by the override, topping out at 797 MHz; N from 15 to 16 | pass, lock shown 13.8 us and lost 21.4 us after the write, search rerun from vf at the ceiling, relock in band 10 |
+| standby_and_relock | 20 us of standby with 8 nA of leakage | pass, 4.91 mV droop, first comparison on the edge after the release with 0.78 ns error (the restart error), lock flag again 2.74 us after exit |
+| reset_during_search | reset while the search counts: reset pins at once and for two edges after the release, then the sequence again by itself | pass, N back to 16, lock at N = 14 in band 9 |
 | start_write_restarts | a start write on a locked loop | pass, bias kept on, ring_en off for the bias wait, lock again |
-| search_after_restart | vf and C1 set to the ceiling on a locked loop, then N = 15 written | pass, first trial 1.21 us after the write with vf 6.2 mV from V_mid (half a count 15.7 mV), lock in band 10 |
-| release_from_nearest_tap | lock point of band 11 at +0.8, +0.3, -0.3 and -0.8 of a tap step from V_mid | pass, sel after the search 01 10 00, 01 10 01 11 00, 10 01 10 11 00 and 10 01 00, C1 within 2.4 mV of vf at closure, 18.00 and 18.90 us |
+| search_after_restart | vf and C1 set to the ceiling on a locked loop, then N = 15 written | pass, first trial 1.21 us after the write with vf 4.5 mV from V_mid (half a count 13.2 mV), lock in band 10 |
+| release_from_nearest_tap | lock point of band 11 at +0.8, +0.3, -0.3 and -0.8 of a tap step from V_mid | pass, sel after the search 01 10 00, 01 10 01 11 00, 10 01 10 11 00 and 10 01 00, C1 within 3.8 mV of vf at closure, 18.00 and 18.90 us |
 | n_out_of_range | N = 17, 11, 0, 31 and 255 on a locked loop, then 15 | pass, all refused with bad_n and no pin moved, 15 accepted and searched |
 | div_delay_sweep | div_clk from 3 ns before to 3 ns after the rising reference edge and onto the falling edge, 30 ps rms jitter, six windows each | pass, lock held and lost clear at all 14 points |
 | reset test (`tests/logic/reset_tb.sv`) | every output bit at every reference edge after a reset from unknown contents, through a sequence started by the reset alone, a reset in the search and standby | 15 of 29 bits unknown before reset, none after, ring_en never early |
 
-The bench printed `failures = 0` and `unknown_outputs = 0`. With G = 83 and the plant of the resized filter's fits
-(run `dev/lpf_logic`) it printed the same, and all 13 cases passed: cold_lock_n12 locked after 18.04 us in band 7 and
-cold_lock_n16 after 18.00 us in band 11, each with code 19 against the plant's 18. With the planted farther-neighbour search
-(`tests/faults/band_search_farther.patch`, applied to a scratch copy of the same tree and run there with `tclsh
+The bench printed `failures = 0` and `unknown_outputs = 0`. With the plant of the earlier generator (20 kOhm,
+0.9 pF, calforce of ss, no restart error and 0.3 ns of divider delay) and G = 79 it had given 17.94 and 18.00 us for
+the two cold-lock cases on the working tree based on commit 1486fa2. With the planted farther-neighbour search
+(`tests/faults/band_search_farther.patch`, applied to a scratch copy of that tree and run there with `tclsh
 bench/logic.tcl`) it printed `failures = 9`: cold_lock_n16, nearer_neighbour, no_band, standby_and_relock,
-start_write_restarts, search_after_restart, release_from_nearest_tap, n_out_of_range and the sweep failed.
+start_write_restarts, search_after_restart, release_from_nearest_tap, n_out_of_range and the sweep failed. That fault
+was not rerun on this tree.
 
-The cold-lock cases were also run against plants of other corners, written by `python3 -m model.fit_plant --fits`
-from the model bench's fit files of earlier runs (`python3 tests/logic/run.py --plant`, folders
-`build/dev/logic_full/corner_C`). The tt and ss fits come from the runs listed in the note on the phase-domain model
-(section "Cold lock"). The ff fits come from a run before the ring was reworked, in which band 0 runs at 617 MHz at the
-window floor. Figures are from the model.
+## Cold lock at the corners
 
-| Corner of the fits | N = 12 | N = 16 |
-|---|---|---|
-| tt | 17.94 us, band 7, released from V_lo | 18.90 us, band 11, released from V_mid, C1 2.4 mV from vf |
-| ss | 17.94 us, band 11, released from V_lo | 18.00 us, band 14, released from V_lo, 24 ppm at the lock flag |
-| ff | no lock (1) | 18.90 us, band 4, released from V_mid, C1 5.2 mV from vf |
+The model bench makes a plant from its own fits at each corner, calforce's drive included, and runs cold_lock_n12
+and cold_lock_n16 against it (runs `signoff sim signoff/ankiro.toml model --corner C --out build/dev/model_C`, on the
+working tree of this note). Figures are from the RTL in Icarus 13 around the model fitted to schematic block runs.
 
-(1) Band 0 counts 108.9 against 8N = 96 at V_mid in those fits, more than 8N/16 away, so the search ends in no_band,
-as it did with the logic before these changes. The ff plant needs fits of the reworked ring from the model bench.
+| Corner | N | Cold lock | Lock flag | Phase error under 50 ps from | Phase error at the end | Band, code (plant) | C1 at closure |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | 17.94 us | 17.94 us | 16.83 us | 0.4 ps | 7, 18 (18) | 0.1 mV |
+| tt | 16 | 18.00 us | 18.00 us | 15.61 us | 0.0 ps | 11, 18 (18) | 0.1 mV |
+| ss | 12 | 18.84 us | 18.84 us | 17.79 us | 2.5 ps | 10, 17 (17) | 3.3 mV |
+| ss | 16 | 18.90 us | 18.90 us | 18.45 us | 5.6 ps | 13, 18 (17) | -3.3 mV |
+| ff | 12 | 18.84 us | 18.84 us | 17.53 us | 0.0 ps | 0, 19 (18) | -6.0 mV |
+| ff | 16 | 18.90 us | 18.90 us | 17.59 us | 0.0 ps | 6, 19 (19) | -6.0 mV |
 
-release_from_nearest_tap on the ss and ff plants (`build/dev/logic_full/release_C`) left C1 5.0 and 5.2 mV from vf
-after a return to V_mid. On the ff plant its -0.8 step case stops at its own precondition, because the scaled curves
-put bands 10 and 11 within two counts of each other there. The logic bench runs it on the tt plant only.
+At every corner the phase error settles before the lock flag, so cold lock is set by the sequence, 18.00 us at tt
+and 18.90 us at ss and ff against the specification's 20 us. The largest error over the last microsecond is the
+static error of the plant, set by the standby leakage that it also draws in lock. The ss and ff fits of
+`tests/cases` predate the divider's reset, with restart errors of -15 to -3.5 ns. With them and calforce's drive of
+this tree (scratch plants, `build/dev/logic_cold_C`), both cold-lock cases passed at ss and ff but the lock flag came
+one window later, at 19.54 and 19.50 us. Those fits put the first comparison after closure 3.5 to 15 ns from lock.
 
 Not covered here: metastability (Icarus resolves a capture to the old or the new value), a loop that never locks (it
 stays closed with lock low and nothing restarts it), the crossings of the specification's ranges, and the OpenROAD
