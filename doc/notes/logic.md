@@ -218,8 +218,11 @@ The bench printed `failures = 0` and `unknown_outputs = 0`. With the plant of th
 the two cold-lock cases on the working tree based on commit 1486fa2. With the planted farther-neighbour search
 (`tests/faults/band_search_farther.patch`, applied to a scratch copy of that tree and run there with `tclsh
 bench/logic.tcl`) it printed `failures = 9`: cold_lock_n16, nearer_neighbour, no_band, standby_and_relock,
-start_write_restarts, search_after_restart, release_from_nearest_tap, n_out_of_range and the sweep failed. That fault
-was not rerun on this tree.
+start_write_restarts, search_after_restart, release_from_nearest_tap, n_out_of_range and the sweep failed. On the tree
+of this note, applied the same way, it printed `failures = 6`: nearer_neighbour, no_band, count_difference_15,
+reset_during_search, search_after_restart and release_from_nearest_tap failed. The cold-lock cases pass with it,
+because the bands it keeps (7 at N = 12 and 10 at N = 16) lie within two counts of the best at V_mid, which those
+cases accept.
 
 ## Cold lock at the corners
 
