@@ -31,6 +31,8 @@ SEARCH_CYCLES = 32
 BIAS_CYCLES = 50
 SEARCH_SETTLE_CYCLES = 60
 RELEASE_OFFSET_V = 0.010        # C1 against vf when the loop closes (review row L3)
+PHASE_LOCK_S = 50e-12           # phase error that counts as locked
+PHASE_WATCH_US = 2.0            # phase error watched after the lock flag
 
 
 def record(name, value):
@@ -49,7 +51,7 @@ class Bench:
     """ankiro_ctrl with the plant closing its loops: the plant reads the pins on every rising reference edge and
     drives meas_clk and div_clk until the next one."""
 
-    def __init__(self, dut, div_delay_ns=0.3, **plant_options):
+    def __init__(self, dut, div_delay_ns=0.0, **plant_options):
         self.dut = dut
         self.plant = Plant(PARAMS, **plant_options)
         self.div_delay_ns = div_delay_ns
@@ -247,7 +249,17 @@ async def cold_lock(dut, n):
     bench = Bench(dut)
     await bench.begin()
     started = await bench.cold_start(n)
-    lock_us = await check_lock(bench, n, started, f"N = {n}")
+    flag_us = await check_lock(bench, n, started, f"N = {n}")
+
+    # Lock ends where the flag is set and the phase error has stayed under 50 ps from then on
+    await Timer(PHASE_WATCH_US, unit="us")
+    phase_s, last_s = bench.plant.phase_lock(bench.first_fall("clr") * 1e-9, PHASE_LOCK_S)
+    last_ps = last_s * 1e12
+    assert phase_s is not None, f"N = {n}: phase error still {last_ps:.1f} ps {PHASE_WATCH_US} us after the lock flag"
+    phase_ns = phase_s * 1e9
+    lock_us = max(flag_us, (phase_ns - started) / 1e3)
+    cocotb.log.info("N = %d: lock flag %.2f us, phase error under %.0f ps from %.2f us, %.1f ps at most over the last "
+                    "1 us", n, flag_us, PHASE_LOCK_S * 1e12, (phase_ns - started) / 1e3, last_ps)
 
     # The sequence starts on its own, with calforce forcing V_mid from the first bias edge, and runs once
     bias_on = bench.first_rise("bias_en")
@@ -279,6 +291,9 @@ async def cold_lock(dut, n):
     cocotb.log.info("N = %d: C1 %.2f mV from vf at loop closure", n, (v1 - vf) * 1e3)
     assert abs(v1 - vf) <= RELEASE_OFFSET_V, f"C1 {(v1 - vf) * 1e3:.2f} mV from vf at loop closure"
     record(f"lock_time_n{n}_us", lock_us)
+    record(f"lock_flag_n{n}_us", flag_us)
+    record(f"phase_lock_n{n}_us", (phase_ns - started) / 1e3)
+    record(f"phase_error_end_n{n}_ps", last_ps)
     record(f"search_start_error_n{n}_mv", error * 1e3)
     record(f"closure_c1_offset_n{n}_mv", (v1 - vf) * 1e3)
 
@@ -322,6 +337,45 @@ async def no_band(dut):
     assert pins["pump_en"] == 0 and pins["clr"] == 1 and pins["div_rst"] == 1 and pins["sel"] == 0, \
         f"loop not left open: {pins}"
     assert bench.first_rise("pump_en") is None
+
+
+@cocotb.test()
+async def count_difference_15(dut):
+    """At N = 12 the kept band's gain is scaled to a count difference of 15, so the trim sets a code at the top of
+    the DAC's range. Each count is set to a fraction of 0.95, but the logic may still read 14 to 16, because vf is
+    still short of each tap while it counts, so the code must follow the counts read: 63 with a quotient of exactly
+    71 for 14, 58 for 15 and 54 for 16, cal_fail clear in each."""
+    probe = Plant(PARAMS)
+    band = min(range(16), key=lambda other: abs(probe.frequency(other, PARAMS["v_mid_v"]) - 600e6))
+    cycles = PARAMS["kvco_window_cycles"]
+    middle, low, high = (probe.count(band, PARAMS[tap], cycles) for tap in ("v_mid_v", "v_lo_v", "v_hi_v"))
+
+    # Scaled about V_mid, the low count is scale x middle less a fixed share of the 15 counts
+    below = 15 * (middle - low) / (high - low)
+    target = round(600e6 / probe.frequency(band, PARAMS["v_mid_v"]) * middle - below - 0.95) + 0.95
+    scale = (target + below) / middle
+    bench = Bench(dut, frequency_scale=scale, gain_scale=15 / ((high - low) * scale))
+    assert bench.nearest_bands(12) == {band}
+    counts = [bench.plant.count(band, PARAMS[tap], cycles) for tap in ("v_lo_v", "v_hi_v")]
+    assert abs(counts[1] - counts[0] - 15) < 1e-6 and all(abs(count % 1 - 0.95) < 1e-6 for count in counts), counts
+    await bench.begin()
+    started = await bench.cold_start(12)
+    locked = await bench.wait_status(LOCK, timeout_us=40)
+    assert locked is not None, "no lock within 40 us"
+    status = await bench.read(STATUS)
+    icp = await bench.read(ICP)
+    read = await bench.count(HIGH_COUNT, HIGH_COUNT_HIGH) - await bench.count(LOW_COUNT, LOW_COUNT_HIGH)
+    frequency = bench.output_frequency()
+    cocotb.log.info("count difference %d read (%.2f in the plant), icp %d, status %#x, lock after %.2f us at %.3f MHz",
+                    read, counts[1] - counts[0], icp, status, (locked - started) / 1e3, frequency / 1e6)
+    assert read in (14, 15, 16), f"count difference {read} read against 15.0 in the plant"
+    assert await bench.read(BAND) == band
+    quotient = (PARAMS["trim_gain"] * 12 + read // 2) // read
+    assert quotient <= 71 and icp == quotient - 8, f"icp {icp} from a quotient of {quotient}"
+    assert not status & CAL_FAIL, f"cal_fail with the code inside its range: status {status:#x}"
+    assert abs(frequency / 600e6 - 1) < 100e-6, f"{frequency / 1e6:.3f} MHz"
+    record("count_difference_15_read", read)
+    record("count_difference_15_icp", icp)
 
 
 @cocotb.test()
