@@ -1,42 +1,36 @@
 # Adjacent phase spacing of the oscillator path at 800 MHz: ring with its bank, eight loaded buffers, prescaler.
 
 source [file join [file dirname [info script]] lib oscillator.tcl]
+source [file join [file dirname [info script]] lib phases.tcl]
 
-# Frequency of phase 0 for each band and control voltage, each from its own short run that starts the ring from
-# standby. The counts read a few percent fast because the ring's bias has not settled, which is enough for a start
-# point. oscillator::sweep is not used because its clean-count check stops the bench in some mismatch samples, where
-# the ring comes back from band 15 to band 0 at the end of its run.
-proc count_bands {name bands voltages} {
-    set settle 5e-9
-    set span 15e-9
-    set step 20e-12
+# Frequency of phase 0 in one band at each control voltage, each from its own run that starts the ring from standby
+# at 1 ns and counts from `from` to `to`. Returns {frequencies cpu_seconds}.
+proc count_band {name band voltages from to} {
+    global search_step
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
-    set deck [spice::preamble "Ankiro band search"]
+    set deck [spice::preamble "Ankiro frequency search"]
     append deck "\n[oscillator::circuit $vdd]\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
+        append deck "alter vband$bit dc=$level\n"
+    }
     set files {}
-    foreach band $bands {
-        foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
-            append deck "alter vband$bit dc=$level\n"
-        }
-        foreach volts $voltages {
-            set file [file join [dict get $corner folder] "$name.b$band.[format %.4f $volts].txt"]
-            append deck "alter vcontrol dc=$volts\ntran $step [expr {$settle + $span}] 0 $step\n"
-            append deck "wrdata $file v(phase0)\ndestroy all\n"
-            lappend files $band $volts $file
-        }
+    foreach volts $voltages {
+        set file [file join [dict get $corner folder] "$name.[format %.4f $volts].txt"]
+        append deck "alter vcontrol dc=$volts\ntran $search_step $to 0 $search_step\n"
+        append deck "wrdata $file v(phase0)\ndestroy all\n"
+        lappend files $file
     }
     append deck "[spice::finish]\n.endc"
     set run [spice::run $name $deck]
 
-    set curves [dict create]
-    foreach {band volts file} $files {
+    set frequencies {}
+    foreach file $files {
         set table [measure::read_table $file]
-        set hertz [measure::frequency [measure::column $table time] [measure::column $table v(phase0)] \
-            [expr {$vdd / 2}] $settle [expr {$settle + $span}]]
-        dict lappend curves $band $volts $hertz
+        lappend frequencies [measure::frequency [measure::column $table time] [measure::column $table v(phase0)] \
+            [expr {$vdd / 2}] $from $to]
     }
-    return [dict create curves $curves cpu_seconds [dict get $run cpu_seconds]]
+    return [list $frequencies [dict get $run cpu_seconds]]
 }
 
 set corner [spice::corner]
@@ -45,63 +39,112 @@ set folder [dict get $corner folder]
 set target 800e6
 set period [expr {1.0 / $target}]
 set step [expr {$period / 200}]
-set start 25e-9                 ;# the ring is enabled at 1 ns
-set cycles 24
-set stop [expr {$start + ($cycles + 0.5) * $period}]
-set attempts 4
+set search_step [expr {$period / 50}]
+# The ring's replica bias and the buffers settle with a time constant of about 6 ns after the ring starts at 1 ns.
+# From 45 ns the spacings of the worst sample seen moved by 0.07 ps over the count, where a count from 25 ns read up
+# to 1 ps low.
+set start 45e-9
+set cycles 8
+set stop [expr {$start + ($cycles + 1.5) * $period}]
+set drift_bound 0.1e-12         ;# spacing change from the first half of the count to the second, s
+set frequency_bound 1e-3        ;# miss of 800 MHz in the spacing run
+# The search runs count from 30 to 40 ns with a 25 ps step. Against the spacing run they read about 0.12 % slow for
+# the step and about 0.05 % fast because the ring's bias is still settling, so they aim 0.07 % under 800 MHz.
+set search_from 30e-9
+set search_to 40e-9
+set search_offset 7e-4
+set search_bound 3e-4
+set search_runs 4
+# The band counts start 5 ns after the ring starts and read about 5 % fast: a settled count was 0.942 to 0.953 of
+# them in the samples run. The chip counts a settled ring over 32 reference cycles, so the band search compares 0.95
+# of each count with 800 MHz. The frequency search starts from there with a gain of about 300 MHz/V near 800 MHz
+# (tt, no mismatch).
+set settled_ratio 0.95
+set gain_guess 300e6
 
 set stream [open $env(SIGNOFF_HEADER) r]
 set header [read $stream]
 close $stream
-set mismatch [regexp -line {^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} $header]
-set seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : "none"}]
+set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+set mismatch [phases::mismatch $header $seed]
 puts "phases at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C,\
-    mismatch [expr {$mismatch ? "on" : "off"}], seed $seed, cells from $env(SIGNOFF_NETLIST)"
+    mismatch [expr {$mismatch ? "on" : "off"}], seed [expr {$seed eq "" ? "none" : $seed}],\
+    cells from $env(SIGNOFF_NETLIST)"
 
-# BAND AND CONTROL FOR 800 MHZ
+# BAND AT THE WINDOW MIDDLE
+# Binary over the four bits, then the band above, keeping the nearer, as the control logic does. The frequency rises
+# with the band code.
 set window [oscillator::window]
 lassign $window floor ceiling
-# Binary over the four bits at the window middle, then the band above, keeping the nearer, as the control logic
-# does. The frequency rises with the band code.
 set middle [expr {($floor + $ceiling) / 2}]
 set counted [dict create]
 set cpu 0.0
-proc count_band {band} {
-    global counted middle cpu
+proc band_frequency {band} {
+    global counted middle cpu settled_ratio
     if {![dict exists $counted $band]} {
-        set search [count_bands search$band [list $band] [list $middle]]
-        dict set counted $band [lindex [dict get [dict get $search curves] $band] 1]
-        set cpu [expr {$cpu + [dict get $search cpu_seconds]}]
+        lassign [count_band band$band $band [list $middle] 5e-9 13e-9] frequencies seconds
+        dict set counted $band [expr {$settled_ratio * [lindex $frequencies 0]}]
+        set cpu [expr {$cpu + $seconds}]
     }
     return [dict get $counted $band]
 }
 set band 0
 foreach bit {3 2 1 0} {
     set trial [expr {$band | (1 << $bit)}]
-    if {[count_band $trial] <= $target} {
+    if {[band_frequency $trial] <= $target} {
         set band $trial
     }
 }
-set distances [list $band [expr {abs([count_band $band] - $target)}]]
+set distances [list $band [expr {abs([band_frequency $band] - $target)}]]
 if {$band < 15} {
-    lappend distances [expr {$band + 1}] [expr {abs([count_band [expr {$band + 1}]] - $target)}]
+    lappend distances [expr {$band + 1}] [expr {abs([band_frequency [expr {$band + 1}]] - $target)}]
 }
 set band [lindex [measure::pick_worst $distances min] 0]
-set fine [count_bands fine [list $band] [oscillator::points $window 5]]
-set curve [dict get [dict get $fine curves] $band]
-set vf [oscillator::control_for $curve $target]
-foreach {volts0 hertz0} [lrange $curve 0 end-2] {volts1 hertz1} [lrange $curve 2 end] {
-    if {$target >= $hertz0 && $target <= $hertz1} {
-        set slope [expr {($volts1 - $volts0) / ($hertz1 - $hertz0)}]
+set estimates {}
+foreach trial [lsort -integer [dict keys $counted]] {
+    lappend estimates [format "%d at %.1f MHz" $trial [expr {[dict get $counted $trial] / 1e6}]]
+}
+puts [format "bands at %.4f V, settled estimates: %s; band %d kept" $middle [join $estimates ", "] $band]
+
+# CONTROL VOLTAGE
+# Secant steps over settled counts with the coarse step. The slope of the last two runs also corrects the spacing run.
+proc search_slope {points} {
+    global gain_guess
+    if {[llength $points] < 4} {
+        return [expr {1.0 / $gain_guess}]
+    }
+    lassign [lrange $points end-3 end] vf0 f0 vf1 f1
+    if {$f1 == $f0} {
+        error "two search runs count the same frequency at [format %.5f $vf0] and [format %.5f $vf1] V"
+    }
+    return [expr {($vf1 - $vf0) / ($f1 - $f0)}]
+}
+set aim [expr {$target * (1 - $search_offset)}]
+set points {}
+set vf [expr {$middle + ($aim - [band_frequency $band]) / $gain_guess}]
+set vf [expr {min(max($vf, $floor), $ceiling)}]
+for {set attempt 1} {1} {incr attempt} {
+    lassign [count_band search$attempt $band [list $vf] $search_from $search_to] frequencies seconds
+    set cpu [expr {$cpu + $seconds}]
+    set hertz [lindex $frequencies 0]
+    lappend points $vf $hertz
+    puts [format "search %d: vf %.5f V, %.4f MHz" $attempt $vf [expr {$hertz / 1e6}]]
+    if {abs($hertz / $aim - 1) <= $search_bound} {
+        break
+    }
+    if {$attempt >= $search_runs} {
+        error "the search is not within [expr {100 * $search_bound}] % of its aim after $search_runs runs"
+    }
+    set vf [expr {$vf - [search_slope $points] * ($hertz - $aim)}]
+    if {$vf < $floor || $vf > $ceiling} {
+        error [format "vf for 800 MHz in band %d leaves the window (%.4f V)" $band $vf]
     }
 }
-set cpu [expr {$cpu + [dict get $fine cpu_seconds]}]
-puts [format "bands counted at %.4f V: %s" $middle [lsort -integer [dict keys $counted]]]
-puts [format "band %d, window %.4f to %.4f V, vf %.4f V from the band search" $band $floor $ceiling $vf]
+set slope [search_slope $points]
 
-# MAIN RUN
-# The band search counts the ring before its bias has settled, so its vf is only a start. Each run that misses 800 MHz
-# by more than 0.1 % moves vf by the secant of the last two runs (the band search's slope for the first).
+# SPACING RUN
+# The run counts its own frequency. A miss beyond the bound takes one corrected run along the search's last slope,
+# and that run must meet the bound.
 set probes {}
 for {set phase 0} {$phase < 8} {incr phase} {
     lappend probes v(phase$phase)
@@ -109,7 +152,6 @@ for {set phase 0} {$phase < 8} {incr phase} {
 foreach node {p0 p1 p2 p3 n0 n1 n2 n3} {
     lappend probes v(xoscillator.$node)
 }
-set history {}
 for {set attempt 1} {1} {incr attempt} {
     set name "phases$attempt"
     set file [file join $folder $name.txt]
@@ -127,35 +169,28 @@ for {set attempt 1} {1} {incr attempt} {
 
     set table [measure::read_table $file]
     set time [measure::column $table time]
-    set frequency [measure::frequency $time [measure::column $table v(phase0)] [expr {$vdd / 2}] $start $stop]
-    set miss [expr {$frequency / $target - 1}]
-    puts [format "run %d: vf %.5f V, %.4f MHz (%+.3f %%)" $attempt $vf [expr {$frequency / 1e6}] [expr {100 * $miss}]]
-    if {abs($miss) <= 1e-3} {
+    set outputs {}
+    for {set phase 0} {$phase < 8} {incr phase} {
+        lappend outputs [measure::crossings $time [measure::column $table v(phase$phase)] [expr {$vdd / 2}] rise]
+    }
+    set anchors [phases::count_edges $outputs $start $cycles]
+    set first [lindex $anchors 0]
+    set last [lindex $anchors end]
+    set frequency [expr {$cycles / ($last - $first)}]
+    set miss [phases::frequency_miss $frequency $target]
+    puts [format "spacing run %d: vf %.5f V, %.4f MHz (%+.3f %%)" $attempt $vf [expr {$frequency / 1e6}] \
+        [expr {100 * $miss}]]
+    if {abs($miss) <= $frequency_bound || $attempt >= 2} {
         break
     }
-    if {$attempt >= $attempts} {
-        error "no run within 0.1 % of 800 MHz after $attempts runs"
-    }
-    lappend history $vf $frequency
-    if {[llength $history] >= 4} {
-        lassign [lrange $history end-3 end] vf0 f0 vf1 f1
-        if {$f1 != $f0} {
-            set slope [expr {($vf1 - $vf0) / ($f1 - $f0)}]
-        }
-    }
     set vf [expr {$vf - $slope * ($frequency - $target)}]
-    if {$vf < $floor || $vf > $ceiling} {
-        error [format "vf for 800 MHz in band %d leaves the window (%.4f V)" $band $vf]
-    }
 }
+phases::require_frequency $frequency $target $frequency_bound
 
 # SPACING
 # Buffered phases are taken at half the supply. The ring's own phases are the crossings of its differential pairs,
 # rising for phases 0 to 3 and falling for phases 4 to 7.
-set outputs {}
-for {set phase 0} {$phase < 8} {incr phase} {
-    lappend outputs [measure::crossings $time [measure::column $table v(phase$phase)] [expr {$vdd / 2}] rise]
-}
+lassign [phases::settled_spacings $outputs $start $cycles $drift_bound] spacings drift
 set rising {}
 set falling {}
 foreach stage {0 1 2 3} {
@@ -166,18 +201,13 @@ foreach stage {0 1 2 3} {
     lappend rising [measure::crossings $time $difference 0 rise]
     lappend falling [measure::crossings $time $difference 0 fall]
 }
+set ring_spacings [measure::phase_spacings [concat $rising $falling] $first $last]
 set nominal [expr {$period / 8}]
-set spacings [measure::phase_spacings $outputs $start $stop]
-set ring_spacings [measure::phase_spacings [concat $rising $falling] $start $stop]
-set counted [llength [measure::window [lindex $outputs 0] $start $stop]]
-if {$counted - 1 < 20} {
-    error "only [expr {$counted - 1}] whole cycles counted"
-}
 lassign [measure::spacing_error $spacings $nominal] worst deviation
 set ring_deviation [lindex [measure::spacing_error $ring_spacings $nominal] 1]
 
-puts [format "%d cycles counted from %.1f ns, largest deviation at spacing %d (phase %d to %d)" [expr {$counted - 1}] \
-    [expr {$start * 1e9}] $worst $worst [expr {($worst + 1) % 8}]]
+puts [format "%d cycles counted from %.3f ns, spacings settled within %.3f ps, largest deviation at spacing %d\
+    (phase %d to %d)" $cycles [expr {$first * 1e9}] [expr {$drift * 1e12}] $worst $worst [expr {($worst + 1) % 8}]]
 set index 0
 foreach spacing $spacings ring_spacing $ring_spacings {
     puts [format "spacing%d_ps = %.3f" $index [expr {$spacing * 1e12}]]
@@ -185,8 +215,10 @@ foreach spacing $spacings ring_spacing $ring_spacings {
     incr index
 }
 puts [format "frequency_mhz = %.4f" [expr {$frequency / 1e6}]]
+puts [format "frequency_miss_pct = %.4f" [expr {100 * $miss}]]
 puts [format "band_800 = %d" $band]
 puts [format "vf_800_v = %.5f" $vf]
+puts [format "settle_drift_ps = %.3f" [expr {$drift * 1e12}]]
 puts [format "ring_spacing_error_ps = %.3f" [expr {abs($ring_deviation) * 1e12}]]
 puts [format "spacing_error_ps = %.3f" [expr {abs($deviation) * 1e12}]]
 puts [format "phases_cpu_s = %.1f" $cpu]
