@@ -3,9 +3,9 @@
 source [file join [file dirname [info script]] lib oscillator.tcl]
 source [file join [file dirname [info script]] lib phases.tcl]
 
-# Frequency of phase 0 in one band at each control voltage, each from its own run that starts the ring from standby
-# at 1 ns and counts from `from` to `to`. Returns {frequencies cpu_seconds}.
-proc count_band {name band voltages from to} {
+# Rising edges of phase 0 in one band at each control voltage, each from its own run that starts the ring from
+# standby at 1 ns and stops at `to`. Returns {edge_lists cpu_seconds}.
+proc count_band {name band voltages to} {
     global search_step
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
@@ -24,13 +24,13 @@ proc count_band {name band voltages from to} {
     append deck "[spice::finish]\n.endc"
     set run [spice::run $name $deck]
 
-    set frequencies {}
+    set edge_lists {}
     foreach file $files {
         set table [measure::read_table $file]
-        lappend frequencies [measure::frequency [measure::column $table time] [measure::column $table v(phase0)] \
-            [expr {$vdd / 2}] $from $to]
+        lappend edge_lists [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] \
+            [expr {$vdd / 2}] rise]
     }
-    return [list $frequencies [dict get $run cpu_seconds]]
+    return [list $edge_lists [dict get $run cpu_seconds]]
 }
 
 set corner [spice::corner]
@@ -48,17 +48,14 @@ set cycles 8
 set stop [expr {$start + ($cycles + 1.5) * $period}]
 set drift_bound 0.1e-12         ;# spacing change from the first half of the count to the second, s
 set frequency_bound 1e-3        ;# miss of 800 MHz in the spacing run
-# The search runs count from 30 to 40 ns with a 25 ps step. Against the spacing run they read about 0.12 % slow for
-# the step and about 0.05 % fast because the ring's bias is still settling, so they aim 0.07 % under 800 MHz.
-set search_from 30e-9
-set search_to 40e-9
-set search_offset 7e-4
-set search_bound 3e-4
+# The search runs count the same cycles as the spacing run with a 25 ps step, which reads 0.11 to 0.12 % slow
+# against 6.25 ps, so they aim 0.115 % under 800 MHz.
+set search_offset 1.15e-3
+set search_bound 5e-4
 set search_runs 4
-# The band counts start 5 ns after the ring starts and read about 5 % fast: a settled count was 0.942 to 0.953 of
-# them in the samples run. The chip counts a settled ring over 32 reference cycles, so the band search compares 0.95
-# of each count with 800 MHz. The frequency search starts from there with a gain of about 300 MHz/V near 800 MHz
-# (tt, no mismatch).
+# The band counts run from 5 to 13 ns and read about 5 % fast: a settled count was 0.942 to 0.953 of them in the
+# samples run. The chip counts a settled ring over 32 reference cycles, so the band search compares 0.95 of each count
+# with 800 MHz. The frequency search starts from there with a gain of about 300 MHz/V near 800 MHz (tt, no mismatch).
 set settled_ratio 0.95
 set gain_guess 300e6
 
@@ -82,8 +79,9 @@ set cpu 0.0
 proc band_frequency {band} {
     global counted middle cpu settled_ratio
     if {![dict exists $counted $band]} {
-        lassign [count_band band$band $band [list $middle] 5e-9 13e-9] frequencies seconds
-        dict set counted $band [expr {$settled_ratio * [lindex $frequencies 0]}]
+        lassign [count_band band$band $band [list $middle] 13e-9] edge_lists seconds
+        set hertz [phases::count_frequency [measure::window [lindex $edge_lists 0] 5e-9 13e-9]]
+        dict set counted $band [expr {$settled_ratio * $hertz}]
         set cpu [expr {$cpu + $seconds}]
     }
     return [dict get $counted $band]
@@ -124,9 +122,9 @@ set points {}
 set vf [expr {$middle + ($aim - [band_frequency $band]) / $gain_guess}]
 set vf [expr {min(max($vf, $floor), $ceiling)}]
 for {set attempt 1} {1} {incr attempt} {
-    lassign [count_band search$attempt $band [list $vf] $search_from $search_to] frequencies seconds
+    lassign [count_band search$attempt $band [list $vf] $stop] edge_lists seconds
     set cpu [expr {$cpu + $seconds}]
-    set hertz [lindex $frequencies 0]
+    set hertz [phases::count_frequency [phases::count_edges $edge_lists $start $cycles]]
     lappend points $vf $hertz
     puts [format "search %d: vf %.5f V, %.4f MHz" $attempt $vf [expr {$hertz / 1e6}]]
     if {abs($hertz / $aim - 1) <= $search_bound} {
@@ -176,7 +174,7 @@ for {set attempt 1} {1} {incr attempt} {
     set anchors [phases::count_edges $outputs $start $cycles]
     set first [lindex $anchors 0]
     set last [lindex $anchors end]
-    set frequency [expr {$cycles / ($last - $first)}]
+    set frequency [phases::count_frequency $anchors]
     set miss [phases::frequency_miss $frequency $target]
     puts [format "spacing run %d: vf %.5f V, %.4f MHz (%+.3f %%)" $attempt $vf [expr {$frequency / 1e6}] \
         [expr {100 * $miss}]]

@@ -118,6 +118,15 @@ test settled-short {a run that stops before the count ends, or a count odd or un
 
 # FREQUENCY
 
+test count-frequency-known {nine edges 1.25 ns apart count 800 MHz} -body {
+    format %.6f [expr {[phases::count_frequency [lindex [phase_edges 1.25e-9 9] 0]] / 1e6}]
+} -result 800.000000
+
+test count-frequency-garbled {two edges, edges out of order or a word fail} -body {
+    list [catch {phases::count_frequency {1e-9 2e-9}}] [catch {phases::count_frequency {3e-9 2e-9 1e-9}}] \
+        [catch {phases::count_frequency {1e-9 x 3e-9}}]
+} -result {1 1 1}
+
 test frequency-within {0.05 % fast holds a 0.1 % bound and reads +0.05 %} -body {
     format %.4f [expr {100 * [phases::require_frequency 800.4e6 800e6 1e-3]}]
 } -result 0.0500

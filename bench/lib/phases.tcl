@@ -53,6 +53,18 @@ proc phases::frequency_miss {frequency target} {
     return [expr {$frequency / $target - 1}]
 }
 
+# Mean frequency from the first to the last of a list of rising edges.
+proc phases::count_frequency {edges} {
+    measure::require_numbers $edges "edge time"
+    if {[llength $edges] < 3} {
+        error "[llength $edges] rising edges, too few for a frequency"
+    }
+    if {[lindex $edges end] <= [lindex $edges 0]} {
+        error "the edges do not rise in time"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
 # The same miss, which must lie within the bound.
 proc phases::require_frequency {frequency target bound} {
     set miss [frequency_miss $frequency $target]
