@@ -53,8 +53,8 @@ set frequency_bound 1e-3        ;# miss of 800 MHz in the spacing run
 set search_offset 1.15e-3
 set search_bound 5e-4
 set search_runs 4
-# The band counts run from 5 to 13 ns and read about 5 % fast: a settled count was 0.942 to 0.953 of them in the
-# samples run. The chip counts a settled ring over 32 reference cycles, so the band search compares 0.95 of each count
+# The band counts run from 5 to 13 ns and read about 5 % fast: a settled count was 0.935 to 0.957 of them in twenty
+# mismatch samples. The chip counts a settled ring over 32 reference cycles, so the band search compares 0.95 of each count
 # with 800 MHz. The frequency search starts from there with a gain of about 300 MHz/V near 800 MHz (tt, no mismatch).
 set settled_ratio 0.95
 set gain_guess 300e6

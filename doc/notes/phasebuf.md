@@ -113,58 +113,105 @@ the trip-point error of the self-biased inverter and the stages after it.
 
 ### Phases bench
 
-The phases bench (`bench/phases.tcl`, schematic of bias, atten, ring, eight phasebufs with 50 fF each, prescaler and
-seven dummy clock loads) sets the band and vf for 800 MHz, refines vf until the frequency is within 0.1 %, and then
-counts 23 cycles with trap at 6.25 ps after 25 ns of settling. It prints the mean of each of the eight spacings and the
-largest deviation from 156.25 ps (spacing_error_ps). It also prints the same figures for the ring itself, taken at the
-zero crossings of its differential node pairs (ring_spacing_error_ps).
+The phases bench (`bench/phases.tcl`) runs the schematic of bias, atten, ring, eight phasebufs with 50 fF each, the
+prescaler and seven dummy clock loads, untrimmed, at 800 MHz. The ring starts from standby at 1 ns, as on the chip,
+and the bench counts eight cycles of phase 0 from 45 ns with trap at 6.25 ps (200 steps a cycle). It prints the mean
+of each of the eight spacings and their largest deviation from 156.25 ps (spacing_error_ps), the same figures for the
+ring itself at the zero crossings of its differential node pairs (ring_spacing_error_ps), and the frequency of the
+counted cycles (frequency_mhz, frequency_miss_pct).
 
-At tt without mismatch (`signoff sim signoff/ankiro.toml phases --corner tt --samples 0`) the ring runs at
-799.96 MHz in band 10 at vf 1.3119 V. The largest deviation, which is the systematic part, is 0.87 ps (spacing 7,
-phase 7 to 0, against the 3 ps budgeted). Phase 0 rises about 0.8 ps late, which points at the prescaler's load on
-phase 0 being heavier than the dummy clock loads on the other phases. The ring's own figure is 0.42 ps.
+Band and vf are set by one search whose last run is the spacing run:
 
-The twenty mismatch samples (`signoff sim signoff/ankiro.toml phases --samples 20 -j 2`, kit tt_mm, seeds 1 to 20,
-schematic) give:
+- Band. The search is binary over the four bits at the window middle, then takes the band above and keeps the nearer,
+  as the control logic does. Each band is counted in a short run of its own (25 ps step, 5 to 13 ns). These counts
+  read about 5 % fast, since a settled count was 0.935 to 0.957 of them in the runs below, while the chip counts a
+  settled ring over 32 reference cycles. The bench therefore compares 0.95 of each count with 800 MHz. It counts
+  bands in runs of their own because oscillator::sweep, which steps one run through all sixteen bands, stopped one
+  mismatch sample on its clean-count check.
+- vf. Secant steps over runs with a 25 ps step that count the spacing run's own eight cycles. That step reads 0.108 to
+  0.119 % slow against 6.25 ps in the runs below, so the search stops within 0.05 % of an aim 0.115 % under 800 MHz.
+- Spacing run. It counts its own frequency. Within 0.1 % of 800 MHz it is the result. Otherwise one corrected run
+  follows along the search's slope, and the sample fails if that run also misses by more than 0.1 %.
 
-| Sample | spacing_error_ps | Ring at its zero crossings (ps) | Band | Frequency (MHz) |
-|--------|------------------|--------------------------------|------|-----------------|
-| 1 | 7.36 | 14.38 | 10 | 799.962 |
-| 2 | 8.38 | 10.48 | 10 | 799.969 |
-| 3 | 5.04 | 5.10 | 9 | 800.014 |
-| 4 | 9.76 | 8.03 | 9 | 800.239 |
-| 5 | 7.88 | 9.75 | 10 | 799.962 |
-| 6 | 8.84 | 4.64 | 10 | 800.212 |
-| 7 | 8.51 | 6.43 | 10 | 800.208 |
-| 8 | 8.98 | 11.52 | 10 | 800.527 |
-| 9 | 6.33 | 20.08 | 10 | 799.894 |
-| 10 | 10.13 | 12.14 | 10 | 799.968 |
-| 11 | 8.19 | 6.21 | 10 | 799.806 |
-| 12 | 5.75 | 7.83 | 9 | 800.579 |
-| 13 | 8.44 | 7.86 | 10 | 800.127 |
-| 14 | 14.58 | 10.71 | 10 | 799.909 |
-| 15 | 9.01 | 6.79 | 10 | 800.397 |
-| 16 | 4.67 | 13.07 | 11 | 800.045 |
-| 17 | 10.84 | 11.04 | 10 | 799.970 |
-| 18 | 8.61 | 13.76 | 9 | 800.298 |
-| 19 | 5.28 | 16.27 | 9 | 799.956 |
-| 20 | 6.81 | 10.11 | 8 | 799.488 |
+Two more checks make a sample fail, never pass:
 
-The row misses the specification's 12 ps in sample 14 (14.58 ps). The other nineteen samples lie between 4.67 and
-10.84 ps. The random part, the root mean square of the 160 spacings' deviations from their values at tt, is 4.79 ps a
-spacing, twice the 2.4 ps budgeted. The buffer's own spread in the block bench (2.9 to 3.8 ps a buffer, so 4.0 to
-5.4 ps a spacing) is most of it.
+- Settling. The mean spacings over the first four cycles and over the last four may differ by at most 0.1 ps
+  (settle_drift_ps).
+- Mismatch. A seeded sample fails unless its header sets MC_MM_SWITCH = 1, a mismatch_factor above zero and its own
+  seed. A run with mismatch on and no seed fails as well. `tests/phases.test` runs the bench on a seeded header with
+  the switch at 0 and requires it to stop before its first deck.
 
-The ring's own figure, taken at the zero crossings of its node pairs, ranges from 4.6 to 20.1 ps (6.4 ps a spacing).
+A miss δ of 800 MHz shortens every spacing by about δ × 156.25 ps and scales the deviations by about 1 − δ, since
+the ring's part of each deviation scales with the period. At the 0.1 % bound spacing_error_ps moves by at most
+0.16 ps, plus 0.1 % of itself (0.01 ps at 12 ps).
+
+The previous bench counted 23 cycles from 25 ns. The ring's replica bias and the buffers settle with a time constant
+of about 6 ns after the ring starts, so over that window the spacings were still moving, by up to 1 ps in the runs
+read again below. In its own nominal run (band 10, 799.958 MHz) spacing_error_ps read 0.883 ps over its window and
+0.383 ps over the seven cycles from 45 ns of the same waveforms. The 0.8 ps by which phase 0 seemed to rise late was
+part of that settling. In seed 2 the old window read 6.836 ps, and the same waveforms from 45 ns 7.793 ps, so the old
+window read high in some samples and low in others. The bench now counts from 45 ns and checks the settling.
+
+The previous bench and this one on the same samples (schematic, tt; the previous bench as committed before this
+change, `signoff sim signoff/ankiro.toml phases --corner tt --samples 0` and `--samples 2` in a copy of the tree,
+folders build/dev/phases_old_nom and build/dev/phases_old2 there; this bench in build/dev/phases_nom and
+build/dev/phases_s20):
+
+| Run | Previous bench: band, MHz, spacing_error_ps | Its waveforms from 45 ns (ps) | CPU s | This bench: band, MHz, spacing_error_ps | CPU s |
+|-----|---------------------------------------------|-------------------------------|-------|-----------------------------------------|-------|
+| no mismatch | 10, 799.958, 0.883 | 0.383 | 98 | 11, 799.730, 0.453 | 59 |
+| seed 1 | 10, 799.712, 6.638 | 6.599 | 156 | 10, 800.009, 6.471 | 64 |
+| seed 2 | 10, 800.460, 6.836 | 7.793 | 128 | 11, 799.836, 7.902 | 69 |
+
+Band 11 is kept now where the previous bench kept band 10 in the nominal run and in seed 2. In the nominal run the
+settled estimates were 763.0 and 831.9 MHz, 37 and 32 MHz from 800 MHz, which is close to a tie. Band 11 puts vf lower
+in the window (1.167 V against 1.377 V), and its systematic part is 0.45 ps against 0.38 ps in band 10. In both bands
+spacings 3 and 7 are about 0.5 ps longer than the other six, in the buffers and in the ring alike, which points at the
+ring's crossed return from stage 3 to stage 0.
+
+The twenty mismatch samples (`signoff sim signoff/ankiro.toml phases --corner tt --samples 20 -j 1 --out
+build/dev/phases_s20`, kit tt_mm, seeds 1 to 20, schematic) give:
+
+| Sample | spacing_error_ps | Ring at its zero crossings (ps) | Band | Frequency (MHz) | Settling (ps) | Runs, search + spacing | CPU s |
+|--------|------------------|--------------------------------|------|-----------------|---------------|-------------------------|-------|
+| 1 | 6.47 | 16.68 | 10 | 800.009 | 0.018 | 2+1 | 64 |
+| 2 | 7.90 | 8.90 | 11 | 799.836 | 0.083 | 2+1 | 69 |
+| 3 | 7.11 | 6.68 | 10 | 800.068 | 0.045 | 2+1 | 72 |
+| 4 | 4.86 | 5.99 | 9 | 799.837 | 0.048 | 2+1 | 62 |
+| 5 | 7.38 | 8.25 | 11 | 799.943 | 0.062 | 2+1 | 58 |
+| 6 | 6.69 | 10.24 | 11 | 800.324 | 0.035 | 2+1 | 64 |
+| 7 | 7.29 | 15.57 | 11 | 799.983 | 0.056 | 2+1 | 95 |
+| 8 | 11.80 | 6.33 | 11 | 800.049 | 0.045 | 2+1 | 74 |
+| 9 | 7.39 | 12.25 | 11 | 799.886 | 0.052 | 2+1 | 66 |
+| 10 | 12.85 | 13.58 | 11 | 799.692 | 0.054 | 1+1 | 47 |
+| 11 | 9.92 | 6.39 | 10 | 800.301 | 0.087 | 2+1 | 69 |
+| 12 | 11.69 | 8.92 | 11 | 799.852 | 0.054 | 2+1 | 66 |
+| 13 | 7.37 | 4.71 | 11 | 800.002 | 0.031 | 2+1 | 80 |
+| 14 | 5.94 | 7.15 | 11 | 799.882 | 0.052 | 1+1 | 50 |
+| 15 | 7.87 | 6.74 | 11 | 799.977 | 0.056 | 2+1 | 64 |
+| 16 | 7.99 | 11.60 | 11 | 799.899 | 0.055 | 2+1 | 68 |
+| 17 | 10.95 | 10.85 | 11 | 799.944 | 0.029 | 3+1 | 66 |
+| 18 | 5.21 | 11.77 | 10 | 800.000 | 0.038 | 3+1 | 94 |
+| 19 | 5.40 | 8.80 | 10 | 800.051 | 0.045 | 2+1 | 67 |
+| 20 | 4.18 | 5.13 | 10 | 800.043 | 0.050 | 3+1 | 88 |
+
+The row misses the specification's 12 ps in sample 10 (12.85 ps). Samples 8 and 12 come close (11.80 and 11.69 ps),
+and the other seventeen lie between 4.18 and 10.95 ps. The random part, the root mean square of the 160 spacings'
+deviations from the nominal run's, is 4.62 ps a spacing, almost twice the 2.4 ps budgeted. The buffer's own spread in
+the block bench (2.9 to 3.8 ps a buffer, so 4.0 to 5.4 ps a spacing) is most of it. Every spacing run was within
+0.041 % of 800 MHz, so the frequency moved spacing_error_ps by 0.06 ps at most, and every count had settled within
+0.087 ps. No sample needed a corrected spacing run.
+
+The ring's own figure, taken at the zero crossings of its node pairs, ranges from 4.7 to 16.7 ps (5.5 ps a spacing).
 Those crossings carry the ring's DC offsets, which the buffer does not see. In the one sample that was also measured
 at the mean crossings (previous buffer, see the failures below) the ring's spacings stayed within 1.9 ps.
 
-Each sample takes 129 to 241 CPU seconds. These runs used the ring schematic as last committed before them,
-and a change of the ring needs them run again. The bench finds the band with its own short runs from standby, because
-oscillator::sweep, which steps one run through all sixteen bands, stopped one mismatch sample on its clean-count check
-when the ring came back from band 15 to band 0. The search is binary over the four bits at the window middle, then
-the band above, keeping the nearer, as the control logic does. It counts four to six bands where it counted sixteen,
-and a sample at tt with no mismatch took 125 CPU seconds in all (signoff sim, phases at tt, --samples 0, schematic).
+A sample took 47 to 95 CPU seconds on this machine, 69 on average, while other runs shared it: 12 to 27 in the band
+counts, 10 to 42 in the vf search and 25 to 40 in the spacing run. On the same samples and machine the previous bench
+took 98 to 156, most of it in two or three full runs at 6.25 ps. The spacing run cannot be shorter, because its
+count needs the 45 ns before it at the fine step. A development copy of the nominal spacing run with a 25 ps step
+moved the spacings by up to 0.66 ps. These runs
+used the ring and buffer schematics as committed before them, and a change of either needs them run again.
 
 ## Failures met
 
@@ -209,9 +256,8 @@ Its key figures (schematic):
 
 ## Open points
 
-- The phase_spacing row is missed, at 14.58 ps in one sample of twenty. Most of the random part now comes from the
+- The phase_spacing row is missed, at 12.85 ps in one sample of twenty (phases bench, settled count). Most of the random part now comes from the
   self-biased inverter's trip-point error and the stages after it. Larger devices there need more current than the
   0.5 mW budget leaves, and a converter that averages against a differential reference has not been tried.
-- Phase 0 carries about 0.8 ps of systematic delay, which suggests the dummy clock loads are lighter than the
-  prescaler's input.
+- Spacings 3 and 7 are about 0.5 ps long at tt, in the ring as well as after the buffers.
 - The phases bench has run on the schematic only. No layout of the ring exists yet.
