@@ -33,7 +33,7 @@ set first [spice::run start [loop::deck start $codes $estimate 0 1 $lead_in]]
 set table [measure::read_table [file join $folder start.txt]]
 loop::check_start $table $estimate
 lassign [loop::corrected $preset $target $table $vdd] vf measured
-puts [format "preset band %d, window %.4f to %.4f V, cubic gives %.4f V (local gain %.1f MHz/V), where the loop's\
+puts [format "preset band %d, window %.4f to %.4f V, parabola gives %.4f V (local gain %.1f MHz/V), where the loop's\
     start run counts %.4f MHz, so vf %.4f V" [dict get $codes band] {*}[dict get $preset window] $estimate \
     [expr {$gain / 1e6}] [expr {$measured / 1e6}] $vf]
 set divider [loop::edges $table v(div_clk) $vdd]

@@ -6,10 +6,11 @@ set corner [spice::corner]
 set vdd [dict get $corner vdd]
 puts "tuning at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C, cells from $env(SIGNOFF_NETLIST)"
 
+# Each band is counted at the two ends of the window, where a curve that rises with the control has its range
 set window [oscillator::window]
-set voltages [oscillator::points $window 3]
+lassign $window floor ceiling
 set bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-set result [oscillator::sweep tuning $bands $voltages]
+set result [oscillator::sweep tuning $bands $window]
 set curves [dict get $result curves]
 
 # FIGURES
@@ -17,7 +18,11 @@ set lows {}
 set highs {}
 set overlaps {}
 dict for {band curve} $curves {
-    lassign [oscillator::band_range $curve] low high
+    lassign $curve - low - high
+    if {$high <= $low} {
+        error [format "band %d runs at %.2f MHz at the window floor and %.2f MHz at its ceiling, so it does not tune\
+            upward" $band [expr {$low / 1e6}] [expr {$high / 1e6}]]
+    }
     lappend lows band$band $low
     lappend highs band$band $high
     if {$band < 15} {
@@ -29,8 +34,9 @@ lassign [measure::pick_worst $lows min] slowest f_min
 lassign [measure::pick_worst $highs max] fastest f_max
 lassign [measure::pick_worst $overlaps min] narrowest overlap_min
 
-# Gain from vf at 800 MHz: the band whose curve holds 800 MHz nearest its middle is swept alone at five points,
-# starting in that band as the loop does, and the slope of a cubic through them is taken where it gives 800 MHz
+# Gain from vf at 800 MHz: the band whose range holds 800 MHz nearest its middle is counted alone, starting in that
+# band as the loop does, at three points an eighth of the window apart around the point that the line between its
+# ends gives, and the parabola through them gives the control voltage and its slope
 set best {}
 dict for {band curve} $curves {
     lassign [oscillator::band_range $curve] low high
@@ -45,8 +51,12 @@ if {$best eq {}} {
     error "no band reaches 800 MHz at this corner"
 }
 set band_800 [lindex $best 0]
-set local [oscillator::sweep local [list $band_800] [oscillator::points $window 5]]
-lassign [measure::curve_point [dict get [dict get $local curves] $band_800] 800e6 3] volts kvco
+set spacing [expr {($ceiling - $floor) / 8}]
+set lowest [oscillator::control_for [dict get $curves $band_800] 800e6]
+set lowest [expr {min(max($lowest - $spacing, $floor), $ceiling - 2 * $spacing)}]
+set local [oscillator::sweep local [list $band_800] \
+    [list $lowest [expr {$lowest + $spacing}] [expr {$lowest + 2 * $spacing}]]]
+lassign [oscillator::local_point [dict get [dict get $local curves] $band_800] 800e6] volts kvco
 
 # CURVES FOR THE DATASHEET
 set stream [open [file join [dict get $corner folder] tuning_curves.csv] w]

@@ -200,4 +200,50 @@ test changed-circuit {each change is made, and one that finds nothing fails} -bo
         [catch {oscillator::changed_circuit 1.8 [list "vnone x 0 dc 0" "vnone x 0 dc 1"] "test deck"} message] $message
 } -result {1 0 1 {the oscillator circuit no longer holds 'vnone x 0 dc 0', which the test deck changes}}
 
+# LOCAL POINT OF A BAND
+
+proc parabola {voltages} {
+    set curve {}
+    foreach volts $voltages {
+        set x [expr {$volts - 1.2}]
+        lappend curve $volts [expr {800e6 + 200e6 * $x + 300e6 * $x * $x}]
+    }
+    return $curve
+}
+
+proc volts_and_gain {point} {
+    lassign $point volts gain
+    list [format %.5f $volts] [format %.2f [expr {$gain / 1e6}]]
+}
+
+test local-point-known {810 MHz on the parabola lies at 1.24673 V, where its slope is 228 MHz/V, not the chord's 200} -body {
+    volts_and_gain [oscillator::local_point [parabola {1.1 1.2 1.3}] 810e6]
+} -result {1.24673 228.04}
+
+test local-point-orders {the points in any order give the same point, below and above the middle} -body {
+    list [volts_and_gain [oscillator::local_point [parabola {1.3 1.1 1.2}] 790e6]] \
+        [volts_and_gain [oscillator::local_point [parabola {1.2 1.3 1.1}] 810e6]]
+} -result {{1.14555 167.33} {1.24673 228.04}}
+
+test local-point-outside {a target beyond the points fails instead of extrapolating, on either side} -body {
+    list [catch {oscillator::local_point [parabola {1.1 1.2 1.3}] 830e6} message] $message \
+        [catch {oscillator::local_point [parabola {1.1 1.2 1.3}] 780e6}]
+} -result {1 {830.000 MHz is outside the points from 1.1000 to 1.3000 V} 1}
+
+test local-point-falling {a parabola that falls at an end of the points fails} -body {
+    oscillator::local_point {1.1 790e6 1.2 830e6 1.3 820e6} 800e6
+} -returnCodes error -match glob -result {the parabola through the points falls at 1.3000 V}
+
+test local-point-garbled {a word, or two points in place of three, fails} -body {
+    list [catch {oscillator::local_point {1.1 790e6 1.2 none 1.3 830e6} 800e6}] \
+        [catch {oscillator::local_point {1.1 790e6 1.3 830e6} 800e6}]
+} -result {1 1}
+
+# COUNT WINDOWS
+
+test count-windows {band 0 is counted for six periods of 280 MHz from 100 ns, twice in a row, then band 15 for
+        2.08 times fewer after a 10 ns guard} -body {
+    lmap time [oscillator::windows {0 0 15}] {format %.3f [expr {$time * 1e9}]}
+} -result {100.000 121.429 121.429 142.857 152.857 163.165}
+
 cleanupTests

@@ -207,9 +207,10 @@ proc loop::band_search {target volts} {
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2}]
-    set slot [expr {$oscillator::guard + $oscillator::count}]
+    # each try is counted for as long as the slowest band it can reach needs
+    set windows [oscillator::windows {8 4 2 1 0}]
     set slots 5
-    set stop [expr {$oscillator::bias_settle + $slots * $slot - $oscillator::guard}]
+    set stop [lindex $windows end]
     set file [file join [dict get $corner folder] search.txt]
 
     set changes [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc $volts"]
@@ -217,14 +218,14 @@ proc loop::band_search {target volts} {
         lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
     }
     set text [oscillator::changed_circuit $vdd $changes "band search"]
-    set lines [list $oscillator::shunt $text ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "let kept = 0" "let try = 8"]
+    set lines [list $oscillator::shunt $text ".save v(phase0)" ".control" "set num_threads=1" "set wr_singlescale" \
+        "set wr_vecnames" "let kept = 0" "let try = 8"]
     for {set index 0} {$index < $slots - 1} {incr index} {
-        lappend lines "stop when time=[expr {$oscillator::bias_settle + $index * $slot + $oscillator::count}]"
+        lappend lines "stop when time=[lindex $windows [expr {2 * $index + 1}]]"
     }
     lappend lines "tran $oscillator::step $stop 0 $oscillator::step"
     for {set index 0} {$index < $slots} {incr index} {
-        set start [expr {$oscillator::bias_settle + $index * $slot}]
+        set start [lindex $windows [expr {2 * $index}]]
         lappend lines \
             "meas tran first_$index when v(phase0)=$half rise=1 td=$start" \
             "meas tran fifth_$index when v(phase0)=$half rise=5 td=$start" \
@@ -256,9 +257,8 @@ proc loop::band_search {target volts} {
     set tried {}
     for {set index 0} {$index < $slots} {incr index} {
         set band [spice::value $run search_band_$index]
-        set start [expr {$oscillator::bias_settle + $index * $slot}]
-        if {[catch {measure::steady_frequency $edges $start [expr {$start + $oscillator::count}] \
-                $oscillator::spread} hertz]} {
+        lassign [lrange $windows [expr {2 * $index}] [expr {2 * $index + 1}]] start end
+        if {[catch {measure::steady_frequency $edges $start $end $oscillator::spread} hertz]} {
             error "band search, band $band: $hertz"
         }
         lappend tried $band $hertz
@@ -295,9 +295,11 @@ proc loop::search_choice {tried target} {
     return [lindex [measure::pick_worst $choices min] 0]
 }
 
-# Band nearest the target in the middle of the window by a binary search, then a cubic through five settled points across the window
-# in that band, which gives the control voltage for the target and the local gain there. Every run starts in the
-# band it counts, as the loop does, so the bank's switch nodes hold their operating-point charge.
+# Band nearest the target in the middle of the window by a binary search, then a parabola through three settled points
+# in that band, which gives the control voltage for the target and the local gain there. The band nearest the
+# target at the middle reaches it within half a band step, at most 0.35 of the window (ss, bands 13 and 14), so the
+# outer points lie 3/8 of the window either side of the middle. Every run starts in the band it counts, as the loop
+# does, so the bank's switch nodes hold their operating-point charge.
 proc loop::preset {target} {
     set window [oscillator::window]
     lassign $window floor ceiling
@@ -305,9 +307,10 @@ proc loop::preset {target} {
     set search [band_search $target $middle]
     set band [dict get $search band]
 
-    set fine [oscillator::sweep preset [list $band] [oscillator::points $window 5]]
+    set reach [expr {0.375 * ($ceiling - $floor)}]
+    set fine [oscillator::sweep preset [list $band] [list [expr {$middle - $reach}] $middle [expr {$middle + $reach}]]]
     set curve [dict get [dict get $fine curves] $band]
-    lassign [measure::curve_point $curve $target 3] estimate gain
+    lassign [oscillator::local_point $curve $target] estimate gain
     return [dict create window $window band $band estimate $estimate gain $gain curve $curve \
         search_cpu_seconds [dict get $search cpu_seconds] \
         cpu_seconds [expr {[dict get $search cpu_seconds] + [dict get $fine cpu_seconds]}]]

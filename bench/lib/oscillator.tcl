@@ -5,10 +5,15 @@ source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval oscillator {
     variable bias_settle 100e-9   ;# from ring_en to the first count, s
-    # Band 0 at the slow corner's window floor runs at 286 MHz, so a count holds at least five edges only from about
-    # 18 ns. When all four bank bits change (band 7 to 8), the period at -40 C and 1.71 V still moves by 1 % at the
-    # slow and typical corners 4 ns after the change and settles within 0.05 % in 10 ns.
-    variable count 24e-9          ;# counted in each band, s
+    # Each band is counted for six periods of the slowest frequency it can have: band 0 at the slow corner's window
+    # floor runs at 288 MHz, and each band runs at least 5 % faster than the one below (1.050 from band 0 to 1 there,
+    # more above). A count must hold five edges, so a band 20 % slower than this bound still gives one.
+    variable periods 6
+    variable slowest 280e6        ;# band 0, Hz
+    variable band_ratio 1.05      ;# least frequency ratio of adjacent bands
+    # A band change that closes bank switches (bands 4, 6, 8 and 12 when stepping up) makes the period short by up to
+    # 8 % (band 8 at ss, -40 C, 1.71 V, window floor), which decays with about 4 ns. After 8 ns the periods of a count
+    # there still spread by 1.3 %, after 10 ns by 0.7 %, and the count stands within 0.1 % of a 24 ns count.
     variable guard 10e-9          ;# after each band change, s
     variable step 20e-12          ;# at most 1/50 of the fastest period
     variable spread 0.01          ;# largest spread of the periods in a count, of their mean
@@ -96,6 +101,34 @@ proc oscillator::window {} {
 
 # TUNING
 
+# Length of a band's count, s.
+proc oscillator::count_length {band} {
+    variable periods
+    variable slowest
+    variable band_ratio
+    return [expr {$periods / ($slowest * $band_ratio ** $band)}]
+}
+
+# Count windows {start stop ...} of bands counted one after the other from the ring's start, each band change a guard
+# before its window.
+proc oscillator::windows {bands} {
+    variable bias_settle
+    variable guard
+    set windows {}
+    set start $bias_settle
+    set previous [lindex $bands 0]
+    foreach band $bands {
+        if {$band != $previous} {
+            set start [expr {$start + $guard}]
+        }
+        set stop [expr {$start + [count_length $band]}]
+        lappend windows $start $stop
+        set start $stop
+        set previous $band
+    }
+    return $windows
+}
+
 # Frequency of phase 0 for each band and control voltage, from one ngspice session. Returns a dict band -> {volts hertz ...}.
 # After ring_en rises the replica loop needs up to about 80 ns (ss, 125 C) to bring the period within 0.03 % of its
 # final value, and an earlier count reads up to 2 % fast. So each control voltage gets one run, in which the ring
@@ -105,8 +138,6 @@ proc oscillator::window {} {
 # of each bank switch that opens keeps the charge of the moment it opened. A sweep that must match the loop, whose
 # band is set at time zero, therefore has one band.
 proc oscillator::sweep {name bands voltages} {
-    variable bias_settle
-    variable count
     variable guard
     variable step
     variable spread
@@ -121,18 +152,22 @@ proc oscillator::sweep {name bands voltages} {
 
     # BAND SOURCES STEPPED THROUGH THE SLOTS
     set slots [concat [lindex $bands 0] $bands]
-    set slot [expr {$guard + $count}]
-    set stop [expr {$bias_settle + [llength $slots] * $slot}]
+    set windows [windows $slots]
+    set stop [lindex $windows end]
     set replaced {}
     foreach bit {0 1 2 3} {
         set level [lindex [band_levels [lindex $slots 0] $vdd] $bit]
         set points "0 $level"
         for {set index 1} {$index < [llength $slots]} {incr index} {
-            set change [expr {$bias_settle + $index * $slot - $guard}]
+            if {[lindex $slots $index] == [lindex $slots $index-1]} {
+                continue
+            }
+            set change [expr {[lindex $windows [expr {2 * $index}]] - $guard}]
             set next [lindex [band_levels [lindex $slots $index] $vdd] $bit]
             append points " $change $level [expr {$change + 100e-12}] $next"
             set level $next
         }
+        append points " $stop $level"
         lappend replaced "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 pwl($points)"
     }
     set text [string map $replaced [circuit $vdd]]
@@ -141,7 +176,7 @@ proc oscillator::sweep {name bands voltages} {
     }
 
     set deck [spice::preamble "Ankiro tuning"]
-    append deck "\n$shunt\n$text\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "\n$shunt\n$text\n.save v(phase0)\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     set files {}
     foreach volts $voltages {
         set file [file join $folder "$name.[format %.4f $volts].txt"]
@@ -160,14 +195,11 @@ proc oscillator::sweep {name bands voltages} {
         set edges [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] \
             [expr {$vdd / 2}] rise]
         set counts {}
-        set index 0
-        foreach band $slots {
-            set start [expr {$bias_settle + $index * $slot}]
-            if {[catch {measure::steady_frequency $edges $start [expr {$start + $count}] $spread} hertz]} {
+        foreach band $slots {start stop} $windows {
+            if {[catch {measure::steady_frequency $edges $start $stop $spread} hertz]} {
                 error "band $band at [format %.4f $volts] V: $hertz"
             }
             lappend counts $hertz
-            incr index
         }
         set change [expr {[lindex $counts 1] / [lindex $counts 0] - 1}]
         if {abs($change) > $drift} {
@@ -203,6 +235,41 @@ proc oscillator::control_for {curve target} {
         set previous [list $volts $hertz]
     }
     error "[format %.1f [expr {$target / 1e6}]] MHz is outside the curve"
+}
+
+# Control voltage that gives the target and the gain there (Hz/V), from the parabola through three points
+# {volts hertz ...} of one band. The parabola must rise over the points and reach the target between them, since it
+# is not extrapolated.
+proc oscillator::local_point {curve target} {
+    if {[llength $curve] != 6} {
+        error "a local point needs three points of volts and hertz, not '$curve'"
+    }
+    measure::require_numbers [concat $curve [list $target]] "curve point or target"
+    set pairs {}
+    foreach {volts hertz} $curve {
+        lappend pairs [list $volts $hertz]
+    }
+    set points [concat {*}[lsort -real -index 0 $pairs]]
+    lassign $points low - - - high
+    set fit [measure::polynomial_fit $points 2]
+    foreach volts [list $low $high] {
+        if {[lindex [measure::polynomial_at $fit $volts] 1] <= 0} {
+            error [format "the parabola through the points falls at %.4f V" $volts]
+        }
+    }
+    if {[lindex [measure::polynomial_at $fit $low] 0] > $target || [lindex [measure::polynomial_at $fit $high] 0] < $target} {
+        error [format "%.3f MHz is outside the points from %.4f to %.4f V" [expr {$target / 1e6}] $low $high]
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex [measure::polynomial_at $fit $middle] 0] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set volts [expr {($low + $high) / 2}]
+    return [list $volts [lindex [measure::polynomial_at $fit $volts] 1]]
 }
 
 # Evenly spaced control voltages across the window, ends included.

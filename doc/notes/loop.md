@@ -26,12 +26,18 @@ the same pre-runs and then `bench/loop_whole.tcl` in place of the two runs.
 
 1. **Band.** The filter window comes from the attenuator (`oscillator::window`). A binary search on the band bits
    at the middle of the window (`loop::band_search`) runs in one ngspice session: the ring starts once, ngspice stops
-   at the end of each 24 ns count, and its control block decides the bit from four periods of phase 0 and sets the
-   next band. The band found is counted once more. The bench takes the clean count of every try from the waveform,
+   at the end of each count, and its control block decides the bit from four periods of phase 0 and sets the
+   next band. Each try is counted as long as the slowest band that it can reach needs (bands 8, 4, 2, 1 and 0 in
+   turn, see "Clean counts in the tuning runs"). The band found is counted once more. The bench takes the clean count of every try from the waveform,
    checks that each try follows from them (`loop::search_choice`) and keeps the nearer of the band found and the one
    above it. Since the frequency rises with the band, that is the band nearest 800 MHz, as the 16-band sweep gave.
-2. **Control voltage.** That band alone is counted at five points across the window, and a cubic through them gives
-   the vf for 800 MHz and the local gain there (`measure::curve_point`).
+2. **Control voltage.** That band alone is counted at three points, the middle of the window and 3/8 of the window
+   either side of it, and the parabola through them gives the vf for 800 MHz and the local gain there
+   (`oscillator::local_point`). The band nearest the target at the middle reaches it within half a band step. The
+   widest step against the tuning of a band is at ss near 800 MHz, where bands 13 and 14 lie 12.4 % apart at the
+   window floor and band 13 tunes 17.9 % across the window (run `build/dev/sweep_ss_short`, schematic), so half a
+   step takes 0.35 of the window, inside the outer points. A target outside them stops the bench, since the
+   parabola is not extrapolated.
 3. **Start run.** The whole loop runs for 160 ns from that vf with the phase detector's clear held, so the pump is
    idle. Phase 0 is counted over its last 60 ns, and vf is corrected by the local gain. The same run gives the
    divider edges from reset, the reference buffer's delay, vc at the count and the divided clock's edge.
@@ -117,7 +123,7 @@ runs' set-up first. All figures are from the schematic.
 | kvco_lock_mhz_per_v, model_settling_ns | pre-runs, model | local gain and the model's settling time |
 | settling_run_ns, lock_run_ns | | length of each run |
 | settling_cpu_s, lock_cpu_s, correction_cpu_s, loop_cpu_s | | CPU of each run and of all three |
-| search_cpu_s, preset_cpu_s, model_cpu_s | | CPU of the band search, of the search, the five-point sweep and the start run, and of the block runs |
+| search_cpu_s, preset_cpu_s, model_cpu_s | | CPU of the band search, of the search, the three-point sweep and the start run, and of the block runs |
 
 The lock run starts at the settling run's static error, a few ps from its own, and pulls in over its ten cycles, so
 its wander, frequency error and mean phase error include that pull-in. They are upper bounds on what the loop does
@@ -137,13 +143,13 @@ ring_en at tt, 25 ns at ff and 80 ns at ss, and a count from 5 ns read 1.5 to 2 
 from 5 ns, which is why the preset was about 1.5 % fast and the loop first had to pull vf 60 to 70 mV.
 
 `oscillator::sweep` now starts the ring once for each control voltage, counts from 100 ns, counts the first band
-twice in a row (the two counts must agree within 0.1 %) and then steps through the other bands, 24 ns each after a
-10 ns guard. Each count must hold at least five edges, none missing at either end, with a period spread under 1 %, so
-a dropped edge or an unstable ring stops the run. The counts are 24 ns long because band 0 at the slow corner's
-window floor runs at 286 MHz, where a 16 ns count held four edges. The guard is 10 ns because the period takes that
-long to settle when all four bank bits change (band 7 to 8) at -40 C and 1.71 V. With a 4 ns guard the first count
-in band 8 spread by 1.3 % at tt (run tuning (a) below), and in a development run of the tuning bench at ss, -40 C,
-1.71 V the period was still 0.4 % short 8 ns after the change and within 0.05 % after 10 ns. A band entered during a run reads up to 0.1 % apart from the same
+twice in a row (the two counts must agree within 0.1 %) and then steps through the other bands, each after a 10 ns
+guard. Each count must hold at least five edges, none missing at either end, with a period spread under 1 %, so
+a dropped edge or an unstable ring stops the run. A band is counted for six periods of the slowest frequency it can
+have, 280 MHz times 1.05 to the power of the band (21.4 ns for band 0, 10.3 ns for band 15), because band 0 at the
+slow corner's window floor runs at 288 MHz and each band runs at least 5 % faster than the one below. The guard is
+10 ns because the period takes that long to settle when bank switches close (band 7 to 8 worst) at -40 C and 1.71 V
+(ring notes, "Tuning bench"). A band entered during a run reads up to 0.1 % apart from the same
 band set at time zero, because the floating node of each open bank switch keeps the charge of the moment it opened
 (0.08 % at tt in band 11). The loop's band is set at time zero, so every count that the preset uses comes from a run
 that starts in its band.
@@ -173,8 +179,8 @@ balance point is below one. Both runs used the ring before its band plan for the
 gain at ff and makes the ring run in every band at that crossing (ring notes, "Band plan at the fast corner").
 
 The preset now agrees with the locked loop within 0.11 mV at tt and ff and 1.5 mV at ss (table below), where the
-ring keeps drifting while the loop runs (see "Model against transistors"). The tuning bench takes its
-kvco_800_mhz_per_v the same way, from a cubic through five points in the band, at the point that gives 800 MHz.
+ring keeps drifting while the loop runs (see "Model against transistors"). Those figures come from the preset's
+earlier form, a cubic through five points across the window in the band (see "Preset runs" for the present one).
 
 ## Results
 

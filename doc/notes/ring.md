@@ -594,3 +594,50 @@ while the sweep counts from 4 ns after the change. Attempt 8 stops at the same p
 figures of those two corners in the tables above are counted from the sweep's own waveforms and windows, with the
 spread reported instead of enforced. At ss, 125 C attempt 8 also stops in band 0 at the window floor, where 286 MHz
 leaves only four rising edges in the 16 ns count.
+
+## Tuning bench
+
+The tuning bench (`bench/tuning.tcl`, `oscillator::sweep`) takes the filter window from the attenuator and counts
+phase 0 of every band at the two ends of the window, in one ngspice session with a run for each end. In each run the
+ring starts once from standby in band 0, its bias settles for 100 ns, band 0 is counted twice in a row (the two
+counts must agree within 0.1 %) and bands 1 to 15 follow in rising order, each after a 10 ns guard. range_low,
+range_high and band_overlap need only the ends of each band, since a band's curve rises with the control, and the
+bench stops where a band's count at the ceiling is not above its count at the floor. A curve that bent down inside
+the window would not be seen, which the earlier bench, with a third point in the middle of the window, would have
+shown in its middle point only.
+
+A band is counted for six periods of the slowest frequency it can have, 280 MHz times 1.05 to the power of the band
+(21.4 ns for band 0, 10.3 ns for band 15). Band 0 at the slow corner's window floor runs at 287.7 MHz, and each band
+runs at least 5 % faster than the one below (1.050 from band 0 to 1 there, more above), so a count holds at least
+five edges even for a band 20 % slower than that bound. Every count must hold five edges with no edge missing at an
+end and its periods within 1 % of each other, so a count too short for its band, or taken while the ring still
+settles, stops the bench.
+
+The gain at 800 MHz comes from the band whose range holds 800 MHz nearest its middle. That band alone is counted at
+three points an eighth of the window apart around the point where the line between its two ends gives 800 MHz,
+each in a run that starts in the band, and the parabola through them gives vf_800_v and kvco_800_mhz_per_v
+(`oscillator::local_point`).
+
+### Count resolution
+
+We took the count windows from development runs of the sweep at both ends of the window with 24 ns counts, the
+bench's counts before this form (development script around `oscillator::sweep`, schematic, runs
+`build/dev/sweep_ss_24ns` at ss, 125 C, 1.71 V and `build/dev/sweep_ss_m40_24ns` at ss, -40 C, 1.71 V). The shorter
+counts were taken from the same waveforms, from the same band changes.
+
+- After ring_en, a 24 ns count that ends at 70 ns reads 0.027 % (floor) and 0.075 % (ceiling) fast at ss, one that
+  ends at 80 ns 0.007 % and 0.023 %. The bias settling time stays 100 ns.
+- A band change that closes bank switches (bands 4, 6, 8 and 12 in rising order) makes the period short, by up to
+  8 % in band 8 at ss, -40 C at the window floor, decaying with about 4 ns. There, counts from 8 ns after the
+  change spread by 1.3 % and read up to 0.18 % fast against the 24 ns counts, and from 10 ns they spread by 0.7 % and
+  read within 0.10 %. At ss, 125 C a guard of 8 ns would do (0.013 %), but the guard stays 10 ns for -40 C.
+- With six-period counts after the 10 ns guard, every band at ss stands within 0.011 % of its 24 ns count, and at
+  ss, -40 C within 0.003 % at the ceiling and 0.10 % at the floor (band 8). f_min and f_max move by under 0.002 %
+  and the least overlap by 0.01 points (28.24 against 28.25 % at ss, 28.12 against 28.12 % at ss, -40 C). The
+  largest change of any overlap is 0.2 points, between bands 7 and 8 at ss, -40 C.
+- A 40 ps time step in place of 20 ps made the ff run slower, not faster: in the same CPU time it reached 131 ns
+  against 276 ns (`build/dev/sweep_ff_40ps`, stopped there, against `build/dev/sweep_ff_short`), as the loop deck
+  showed at ff before (loop notes, "Fast corner"). The step stays 20 ps.
+
+So we give the figures of the bench to 0.1 % in frequency, and the least overlap to 0.3 points where it lies between
+bands that a closing switch enters at -40 C, 0.05 points elsewhere.
