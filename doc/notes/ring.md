@@ -641,3 +641,32 @@ counts were taken from the same waveforms, from the same band changes.
 
 So we give the figures of the bench to 0.1 % in frequency, and the least overlap to 0.3 points where it lies between
 bands that a closing switch enters at -40 C, 0.05 points elsewhere.
+
+### Runs
+
+Schematic, `signoff sim signoff/ankiro.toml tuning --corner C --at vdd=V --at temp=T --out build/dev/tuning_C`,
+against the clean-clone run of the earlier bench (three points a band, 24 ns counts, a five-point local gain). CPU
+seconds are ngspice's user and system time with other jobs on the machine (load average 8 to 12 on its eight
+cores), the sweep of both ends and the three local runs.
+
+| Run | Corner | f_min (MHz) | f_max (MHz) | Least overlap (%) | Band, vf for 800 MHz | Kvco at 800 MHz (MHz/V) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tuning_tt | tt, 27 C, 1.80 V | 384.32 (384.3) | 1332.26 (1332.2) | 46.56 (46.6) | 10, 1.3800 V | 300.7 (303.8) | 172 + 68 = 240 |
+| tuning_ss | ss, 125 C, 1.71 V | 287.67 (287.7) | 1082.91 (1083.0) | 28.27 (28.3) | 13, 1.1278 V | 235.0 (235) | 155 + 59 = 215 |
+| tuning_ff | ff, -40 C, 1.89 V | 528.55 (528.6) | 1675.20 (1675.1) | 60.41 (60.4) | 6, 1.3645 V | 344.6 (347) | 212 + 91 = 303 |
+| tuning_ss_m40 | ss, -40 C, 1.71 V | 306.73 (306.7) | 1134.93 (1135.0) | 28.11 (28.1) | 13, 1.2213 V | 383.8 (382.1) | 165 + 62 = 227 |
+
+The earlier bench's figures are in brackets. Every range and overlap figure agrees with them within the resolution
+above (0.01 % in f_min and f_max, 0.04 points in the overlap). The local gain reads 0.7 to 1 % under the earlier
+cubic through five points across the window at tt and ff, and 0.4 % over it at ss, -40 C. The least overlap lies
+between bands 13 and 14 at ss and between bands 14 and 15 at the other three runs, none of them a band that a
+closing switch enters.
+
+The earlier bench took 2195 to 2463 CPU s a corner in the clean-clone run, with the machine full. On this machine
+now, a development run of the two ends with 24 ns counts (`build/dev/sweep_ss_24ns`) took 298 s at ss against 155 s
+for the same sweep with counts sized to each band. The fast corner is the slowest, at 303 s, of which the local
+gain takes 91 s.
+
+The band code's bit 0 fault (`tests/faults/ring_band_bit.patch` on a copy of the tree, `make netlist`, then the same
+command at tt into `build/dev/fault_tt` of the copy) reads a least overlap of -44.33 % and misses band_overlap,
+with f_min 384.33 MHz and f_max 1332.36 MHz as on the tree itself (253 CPU s).
