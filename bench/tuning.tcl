@@ -52,8 +52,8 @@ if {$best eq {}} {
 }
 set band_800 [lindex $best 0]
 set spacing [expr {($ceiling - $floor) / 8}]
-set lowest [oscillator::control_for [dict get $curves $band_800] 800e6]
-set lowest [expr {min(max($lowest - $spacing, $floor), $ceiling - 2 * $spacing)}]
+set estimate [oscillator::control_for [dict get $curves $band_800] 800e6]
+set lowest [expr {min(max($estimate - $spacing, $floor), $ceiling - 2 * $spacing)}]
 set local [oscillator::sweep local [list $band_800] \
     [list $lowest [expr {$lowest + $spacing}] [expr {$lowest + 2 * $spacing}]]]
 lassign [oscillator::local_point [dict get [dict get $local curves] $band_800] 800e6] volts kvco

@@ -216,7 +216,8 @@ proc volts_and_gain {point} {
     list [format %.5f $volts] [format %.2f [expr {$gain / 1e6}]]
 }
 
-test local-point-known {810 MHz on the parabola lies at 1.24673 V, where its slope is 228 MHz/V, not the chord's 200} -body {
+test local-point-known {810 MHz on the parabola lies at 1.24673 V, where its slope is 228 MHz/V, not the chord's
+        200} -body {
     volts_and_gain [oscillator::local_point [parabola {1.1 1.2 1.3}] 810e6]
 } -result {1.24673 228.04}
 

@@ -15,7 +15,7 @@ namespace eval oscillator {
     # 8 % (band 8 at ss, -40 C, 1.71 V, window floor), which decays with about 4 ns. After 8 ns the periods of a count
     # there still spread by 1.3 %, after 10 ns by 0.7 %, and the count stands within 0.1 % of a 24 ns count.
     variable guard 10e-9          ;# after each band change, s
-    variable step 20e-12          ;# at most 1/50 of the fastest period
+    variable step 20e-12          ;# 40 ps ran at half the pace at ff
     variable spread 0.01          ;# largest spread of the periods in a count, of their mean
     # A count taken while the ring's bias still moves reads 1.5 to 2 % fast. With the bias settled, at the fast
     # corner's window floor in band 0 the ring's swing still sinks for microseconds, because its stage gain there is
@@ -257,7 +257,9 @@ proc oscillator::local_point {curve target} {
             error [format "the parabola through the points falls at %.4f V" $volts]
         }
     }
-    if {[lindex [measure::polynomial_at $fit $low] 0] > $target || [lindex [measure::polynomial_at $fit $high] 0] < $target} {
+    set lowest [lindex [measure::polynomial_at $fit $low] 0]
+    set highest [lindex [measure::polynomial_at $fit $high] 0]
+    if {$lowest > $target || $highest < $target} {
         error [format "%.3f MHz is outside the points from %.4f to %.4f V" [expr {$target / 1e6}] $low $high]
     }
     for {set i 0} {$i < 60} {incr i} {
