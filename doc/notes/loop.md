@@ -236,6 +236,34 @@ Development runs of the two-run bench before it took its present form showed the
   differ by 0.6 mV. The bench now makes the lock run again from that run's own divided edges before the clear when
   the first compared edge is more than 100 ps from where it was placed.
 
+### Preset runs
+
+The preset's band search counts each try for as long as the slowest band it can reach needs, and the control
+voltage comes from three runs of the band found in place of five (see "Pre-runs"). Schematic, N = 16,
+`signoff sim signoff/ankiro.toml loop --corner tt --out build/dev/loop_tt`, the bench otherwise as in the two-run
+form above, with other jobs on the machine (load average 8 to 12 on its eight cores).
+
+| Figure | build/dev/loop_tt | Two-run form above (tt) |
+|---|---|---|
+| Band, corrected vf | 11, 1.1701 V | 11, 1.1700 V |
+| Preset estimate, local gain | 1.1677 V, 281.6 MHz/V | |
+| Start run's count at the estimate | 799.3255 MHz | |
+| lock_wander_ps | 7.45 | 8.32 |
+| f_error_ppm | 49.0 | 55.6 |
+| power_mw | 6.35 | 6.35 |
+| step_error_pct | 13.03 | 13.04 |
+| static_phase_error_ps | +32.04 | +33.3 |
+| Settling run: wander, static error | 0.65 ps, +27.25 ps | 0.62 ps, +27.4 ps |
+
+The parabola's estimate lies 2.4 mV under the corrected vf (0.08 % in frequency), where the cubic through five
+points came within 0.11 mV, so the start run's correction does more of the work. The corrected vf moved by 0.1 mV,
+about 28 kHz at this gain, and the lock run's pull-in over its ten cycles moved with it (49 against 56 ppm). Every
+figure meets its limit as before.
+
+CPU seconds of the run: window 0.4, band search 40.2, three-point sweep 71.6, start run 60.9 (preset_cpu_s 172.7),
+model block runs 70.5, settling run 147.3, lock run 125.0, correction run 75.4, 591 s for the whole bench. The
+preset took 544 s at tt in the two-run form's run above (68 s search, 476 s five-point sweep and start run).
+
 ### One-run form
 
 Schematic, every cell on transistors, N = 16, `signoff sim signoff/ankiro.toml loop --corner C` with the bench in its
