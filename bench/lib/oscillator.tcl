@@ -11,9 +11,9 @@ namespace eval oscillator {
     variable periods 6
     variable slowest 280e6        ;# band 0, Hz
     variable band_ratio 1.05      ;# least frequency ratio of adjacent bands
-    # A band change that closes bank switches (bands 4, 6, 8 and 12 when stepping up) makes the period short by up to
-    # 8 % (band 8 at ss, -40 C, 1.71 V, window floor), which decays with about 4 ns. After 8 ns the periods of a count
-    # there still spread by 1.3 %, after 10 ns by 0.7 %, and the count stands within 0.1 % of a 24 ns count.
+    # Stepping up to bands 4, 6, 8 and 12 closes bank switches and makes the period short by up to 8 % (band 8 at ss,
+    # -40 C, 1.71 V, window floor), which decays with about 4 ns. After 8 ns the periods of a count there still
+    # spread by 1.3 %, after 10 ns by 0.7 %, and the count stands within 0.1 % of a 24 ns count.
     variable guard 10e-9          ;# after each band change, s
     variable step 20e-12          ;# 40 ps ran at half the pace at ff
     variable spread 0.01          ;# largest spread of the periods in a count, of their mean

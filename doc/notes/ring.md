@@ -602,9 +602,9 @@ phase 0 of every band at the two ends of the window, in one ngspice session with
 ring starts once from standby in band 0, its bias settles for 100 ns, band 0 is counted twice in a row (the two
 counts must agree within 0.1 %) and bands 1 to 15 follow in rising order, each after a 10 ns guard. range_low,
 range_high and band_overlap need only the ends of each band, since a band's curve rises with the control, and the
-bench stops where a band's count at the ceiling is not above its count at the floor. A curve that bent down inside
-the window would not be seen, which the earlier bench, with a third point in the middle of the window, would have
-shown in its middle point only.
+bench stops where a band's count at the ceiling is not above its count at the floor. A curve that falls somewhere
+inside the window is not seen. The earlier bench, with a third point in the middle of the window, would have seen
+it only at that point.
 
 A band is counted for six periods of the slowest frequency it can have, 280 MHz times 1.05 to the power of the band
 (21.4 ns for band 0, 10.3 ns for band 15). Band 0 at the slow corner's window floor runs at 287.7 MHz, and each band
@@ -627,10 +627,11 @@ counts were taken from the same waveforms, from the same band changes.
 
 - After ring_en, a 24 ns count that ends at 70 ns reads 0.027 % (floor) and 0.075 % (ceiling) fast at ss, one that
   ends at 80 ns 0.007 % and 0.023 %. The bias settling time stays 100 ns.
-- A band change that closes bank switches (bands 4, 6, 8 and 12 in rising order) makes the period short, by up to
-  8 % in band 8 at ss, -40 C at the window floor, decaying with about 4 ns. There, counts from 8 ns after the
-  change spread by 1.3 % and read up to 0.18 % fast against the 24 ns counts, and from 10 ns they spread by 0.7 % and
-  read within 0.10 %. At ss, 125 C a guard of 8 ns would do (0.013 %), but the guard stays 10 ns for -40 C.
+- The changes to bands 4, 6, 8 and 12 in rising order, each of which closes a bank switch, make the period short,
+  by up to 8 % in band 8 at ss, -40 C at the window floor, decaying with about 4 ns. At that corner, counts from
+  8 ns after a change spread by 1.3 % and read up to 0.18 % fast against the 24 ns counts, and from 10 ns they
+  spread by 0.7 % and read within 0.10 %. The other changes settle within about 0.1 % in 6 ns. At ss, 125 C a guard
+  of 8 ns would do (0.013 %), but the guard stays 10 ns for -40 C.
 - With six-period counts after the 10 ns guard, every band at ss stands within 0.011 % of its 24 ns count, and at
   ss, -40 C within 0.003 % at the ceiling and 0.10 % at the floor (band 8). f_min and f_max move by under 0.002 %
   and the least overlap by 0.01 points (28.24 against 28.25 % at ss, 28.12 against 28.12 % at ss, -40 C). The
@@ -639,8 +640,8 @@ counts were taken from the same waveforms, from the same band changes.
   against 276 ns (`build/dev/sweep_ff_40ps`, stopped there, against `build/dev/sweep_ff_short`), as the loop deck
   showed at ff before (loop notes, "Fast corner"). The step stays 20 ps.
 
-So we give the figures of the bench to 0.1 % in frequency, and the least overlap to 0.3 points where it lies between
-bands that a closing switch enters at -40 C, 0.05 points elsewhere.
+So we give the figures of the bench to 0.1 % in frequency, and the least overlap to 0.3 points where it lies next
+to band 4, 6, 8 or 12 at -40 C, 0.05 points elsewhere.
 
 ### Runs
 
@@ -659,8 +660,8 @@ cores), the sweep of both ends and the three local runs.
 The earlier bench's figures are in brackets. Every range and overlap figure agrees with them within the resolution
 above (0.01 % in f_min and f_max, 0.04 points in the overlap). The local gain reads 0.7 to 1 % under the earlier
 cubic through five points across the window at tt and ff, and 0.4 % over it at ss, -40 C. The least overlap lies
-between bands 13 and 14 at ss and between bands 14 and 15 at the other three runs, none of them a band that a
-closing switch enters.
+between bands 13 and 14 at ss and between bands 14 and 15 at the other three runs, away from the bands that settle
+slowly.
 
 The earlier bench took 2195 to 2463 CPU s a corner in the clean-clone run, with the machine full. On this machine
 now, a development run of the two ends with 24 ns counts (`build/dev/sweep_ss_24ns`) took 298 s at ss against 155 s
