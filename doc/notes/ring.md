@@ -656,17 +656,19 @@ cores), the sweep of both ends and the three local runs.
 | tuning_ss | ss, 125 C, 1.71 V | 287.67 (287.7) | 1082.91 (1083.0) | 28.27 (28.3) | 13, 1.1278 V | 235.0 (235) | 155 + 59 = 215 |
 | tuning_ff | ff, -40 C, 1.89 V | 528.55 (528.6) | 1675.20 (1675.1) | 60.41 (60.4) | 6, 1.3645 V | 344.6 (347) | 212 + 91 = 303 |
 | tuning_ss_m40 | ss, -40 C, 1.71 V | 306.73 (306.7) | 1134.93 (1135.0) | 28.11 (28.1) | 13, 1.2213 V | 383.8 (382.1) | 165 + 62 = 227 |
+| tuning_ff_m40 | ff, -40 C, 1.71 V | 507.57 (507.6) | 1505.71 (1505.7) | 46.32 (46.3) | 7, 1.3276 V | 357.1 (360) | 189 + 83 = 273 |
+| tuning_ff_125 | ff, 125 C, 1.71 V | 480.30 (480.3) | 1399.4 (1399.7) | 41.65 (41.6) | 8, 1.2319 V | 202.2 (204) | 203 + 67 = 270 |
 
-The earlier bench's figures are in brackets. Every range and overlap figure agrees with them within the resolution
-above (0.01 % in f_min and f_max, 0.04 points in the overlap). The local gain reads 0.7 to 1 % under the earlier
-cubic through five points across the window at tt and ff, and 0.4 % over it at ss, -40 C. The least overlap lies
-between bands 13 and 14 at ss and between bands 14 and 15 at the other three runs, away from the bands that settle
-slowly.
+The earlier bench's figures are in brackets (the clean-clone run, and for the gain the runs of the ring's attempt 9
+and of the loop notes' tuning table). Every range and overlap figure agrees with them within the resolution above
+(0.02 % in f_min and f_max, 0.05 points in the overlap). The local gain reads 0.7 to 1 % under the earlier cubic
+through five points across the window at four runs and 0.4 % over it at ss, -40 C. The least overlap lies between
+bands 13 and 14 at ss and between bands 14 and 15 at the other five runs, away from the bands that settle slowly.
 
 The earlier bench took 2195 to 2463 CPU s a corner in the clean-clone run, with the machine full. On this machine
 now, a development run of the two ends with 24 ns counts (`build/dev/sweep_ss_24ns`) took 298 s at ss against 155 s
 for the same sweep with counts sized to each band. The fast corner is the slowest, at 303 s, of which the local
-gain takes 91 s.
+gain takes 91 s, and its crossings at 1.71 V take 270 and 273 s.
 
 The band code's bit 0 fault (`tests/faults/ring_band_bit.patch` on a copy of the tree, `make netlist`, then the same
 command at tt into `build/dev/fault_tt` of the copy) reads a least overlap of -44.33 % and misses band_overlap,
