@@ -662,7 +662,7 @@ cores), the sweep of both ends and the three local runs.
 The earlier bench's figures are in brackets (the clean-clone run, and for the gain the runs of the ring's attempt 9
 and of the loop notes' tuning table). Every range and overlap figure agrees with them within the resolution above
 (0.02 % in f_min and f_max, 0.05 points in the overlap). The local gain reads 0.7 to 1 % under the earlier cubic
-through five points across the window at four runs and 0.4 % over it at ss, -40 C. The least overlap lies between
+through five points across the window at tt and the three fast runs, the same at ss and 0.4 % over it at ss, -40 C. The least overlap lies between
 bands 13 and 14 at ss and between bands 14 and 15 at the other five runs, away from the bands that settle slowly.
 
 The earlier bench took 2195 to 2463 CPU s a corner in the clean-clone run, with the machine full. On this machine
