@@ -269,6 +269,85 @@ band 15, vf at the ceiling, en raised at 1 ns through 50 Ohm and a 20 ps step.
 - The ring with V-to-I and replica takes 1.87 mW at the ceiling. A development copy of the deck with en high gave
   1.46 mW at the floor of the window. Standby current is 0.36 mA.
 
+## Tuning bench
+
+The tuning bench (`bench/tuning.tcl`, `oscillator::sweep`) takes the filter window from the attenuator and counts
+phase 0 of every band at the two ends of the window, in one ngspice session with a run for each end. In each run the
+ring starts once from standby in band 0, its bias settles for 100 ns, band 0 is counted twice in a row (the two
+counts must agree within 0.1 %) and bands 1 to 15 follow in rising order, each after a 10 ns guard. range_low,
+range_high and band_overlap need only the ends of each band, since a band's curve rises with the control, and the
+bench stops where a band's count at the ceiling is not above its count at the floor. A curve that falls somewhere
+inside the window is not seen. The earlier bench, with a third point in the middle of the window, would have seen
+it only at that point.
+
+A band is counted for six periods of the slowest frequency it can have, 280 MHz times 1.05 to the power of the band
+(21.4 ns for band 0, 10.3 ns for band 15). Band 0 at the slow corner's window floor runs at 287.7 MHz, and each band
+runs at least 5 % faster than the one below (1.050 from band 0 to 1 there, more above), so a count holds at least
+five edges even for a band 20 % slower than that bound. Every count must hold five edges with no edge missing at an
+end and its periods within 1 % of each other, so a count too short for its band, or taken while the ring still
+settles, stops the bench.
+
+The gain at 800 MHz comes from the band whose range holds 800 MHz nearest its middle. That band alone is counted at
+three points an eighth of the window apart around the point where the line between its two ends gives 800 MHz,
+each in a run that starts in the band, and the parabola through them gives vf_800_v and kvco_800_mhz_per_v
+(`oscillator::local_point`).
+
+### Count resolution
+
+We took the count windows from development runs of the sweep at both ends of the window with 24 ns counts, the
+bench's counts before this form (development script around `oscillator::sweep`, schematic, runs
+`build/dev/sweep_ss_24ns` at ss, 125 C, 1.71 V and `build/dev/sweep_ss_m40_24ns` at ss, -40 C, 1.71 V). The shorter
+counts were taken from the same waveforms, from the same band changes.
+
+- After ring_en, a 24 ns count that ends at 70 ns reads 0.027 % (floor) and 0.075 % (ceiling) fast at ss, one that
+  ends at 80 ns 0.007 % and 0.023 %. The bias settling time stays 100 ns.
+- The changes to bands 4, 6, 8 and 12 in rising order, each of which closes a bank switch, make the period short,
+  by up to 8 % in band 8 at ss, -40 C at the window floor, decaying with about 4 ns. At that corner, counts from
+  8 ns after a change spread by 1.3 % and read up to 0.18 % fast against the 24 ns counts, and from 10 ns they
+  spread by 0.7 % and read within 0.10 %. The other changes settle within about 0.1 % in 6 ns. At ss, 125 C a guard
+  of 8 ns would do (0.013 %), but the guard stays 10 ns for -40 C.
+- With six-period counts after the 10 ns guard, every band at ss stands within 0.011 % of its 24 ns count, and at
+  ss, -40 C within 0.003 % at the ceiling and 0.10 % at the floor (band 8). f_min and f_max move by under 0.002 %
+  and the least overlap by 0.01 points (28.24 against 28.25 % at ss, 28.12 against 28.12 % at ss, -40 C). The
+  largest change of any overlap is 0.2 points, between bands 7 and 8 at ss, -40 C.
+- A 40 ps time step in place of 20 ps made the ff run slower, not faster: in the same CPU time it reached 131 ns
+  against 276 ns (`build/dev/sweep_ff_40ps`, stopped there, against `build/dev/sweep_ff_short`), as the loop deck
+  showed at ff before (loop notes, "Fast corner"). The step stays 20 ps.
+
+So we give the figures of the bench to 0.1 % in frequency, and the least overlap to 0.3 points where it lies next
+to band 4, 6, 8 or 12 at -40 C, 0.05 points elsewhere.
+
+### Runs
+
+Schematic, `signoff sim signoff/ankiro.toml tuning --corner C --at vdd=V --at temp=T --out build/dev/tuning_C`,
+against the clean-clone run of the earlier bench (three points a band, 24 ns counts, a five-point local gain). CPU
+seconds are ngspice's user and system time with other jobs on the machine (load average 8 to 12 on its eight
+cores), the sweep of both ends and the three local runs.
+
+| Run | Corner | f_min (MHz) | f_max (MHz) | Least overlap (%) | Band, vf for 800 MHz | Kvco at 800 MHz (MHz/V) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tuning_tt | tt, 27 C, 1.80 V | 384.32 (384.3) | 1332.26 (1332.2) | 46.56 (46.6) | 10, 1.3800 V | 300.7 (303.8) | 172 + 68 = 240 |
+| tuning_ss | ss, 125 C, 1.71 V | 287.67 (287.7) | 1082.91 (1083.0) | 28.27 (28.3) | 13, 1.1278 V | 235.0 (235) | 155 + 59 = 215 |
+| tuning_ff | ff, -40 C, 1.89 V | 528.55 (528.6) | 1675.20 (1675.1) | 60.41 (60.4) | 6, 1.3645 V | 344.6 (347) | 212 + 91 = 303 |
+| tuning_ss_m40 | ss, -40 C, 1.71 V | 306.73 (306.7) | 1134.93 (1135.0) | 28.11 (28.1) | 13, 1.2213 V | 383.8 (382.1) | 165 + 62 = 227 |
+| tuning_ff_m40 | ff, -40 C, 1.71 V | 507.57 (507.6) | 1505.71 (1505.7) | 46.32 (46.3) | 7, 1.3276 V | 357.1 (360) | 189 + 83 = 273 |
+| tuning_ff_125 | ff, 125 C, 1.71 V | 480.30 (480.3) | 1399.4 (1399.7) | 41.65 (41.6) | 8, 1.2319 V | 202.2 (204) | 203 + 67 = 270 |
+
+The earlier bench's figures are in brackets (the clean-clone run, and for the gain the runs of the ring's attempt 9
+and of the loop notes' tuning table). Every range and overlap figure agrees with them within the resolution above
+(0.02 % in f_min and f_max, 0.05 points in the overlap). The local gain reads 0.7 to 1 % under the earlier cubic
+through five points across the window at tt and the three fast runs, the same at ss and 0.4 % over it at ss, -40 C. The least overlap lies between
+bands 13 and 14 at ss and between bands 14 and 15 at the other five runs, away from the bands that settle slowly.
+
+The earlier bench took 2195 to 2463 CPU s a corner in the clean-clone run, with the machine full. On this machine
+now, a development run of the two ends with 24 ns counts (`build/dev/sweep_ss_24ns`) took 298 s at ss against 155 s
+for the same sweep with counts sized to each band. The fast corner is the slowest, at 303 s, of which the local
+gain takes 91 s, and its crossings at 1.71 V take 270 and 273 s.
+
+The band code's bit 0 fault (`tests/faults/ring_band_bit.patch` on a copy of the tree, `make netlist`, then the same
+command at tt into `build/dev/fault_tt` of the copy) reads a least overlap of -44.33 % and misses band_overlap,
+with f_min 384.33 MHz and f_max 1332.36 MHz as on the tree itself (253 CPU s).
+
 ## Open points
 
 - Power-up with en tied high does not start the ring (bench/blocks/ring_loaded_startup.sp, tt, 20 ns supply ramp,
