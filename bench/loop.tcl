@@ -88,12 +88,18 @@ set vc_load [loop::vc_load [dict get $codes band] $vc_start]
 set divider_rise [measure::rise_time [measure::column $table time] [measure::column $table v(div_clk)] \
     [expr {0.1 * $vdd}] [expr {0.9 * $vdd}]]
 set steep [expr {2.197 * $n / (2 * acos(-1) * $target * $divider_rise)}]
+# The divider's delay is that of the start run's transistor divider, whose div_clk carries the detector, to within a
+# ring period. The ring lag run's delay, with 10 fF alone on div_clk, picks the whole ring periods.
+set ring_period [expr {1.0 / $measured}]
+set divided_from [measure::clocked_delay $counted [measure::window $divider $oscillator::bias_settle $lead_in]]
+set divider_delay [expr {$divided_from + round(([dict get $fits delay] - $divided_from) / $ring_period) * $ring_period}]
 set oscillator [dict create vdd $vdd n $n f_lock $measured vc_lock $vc_start gain $vc_gain lag [dict get $fits lag] \
-    delay [dict get $fits delay] load [dict get $vc_load c_vc_f] steep $steep]
+    delay $divider_delay load [dict get $vc_load c_vc_f] steep $steep]
 puts [format "behavioural ring: %.4f MHz at vc %.4f V, %.1f MHz/V from vc (ring lag run %.1f MHz/V), lag %.2f ns,\
-    divider delay %.3f ns, %.1f fF on vc, divided edge %.1f ps from 10 to 90 %%" [expr {$measured / 1e6}] $vc_start \
-    [expr {$vc_gain / 1e6}] [expr {[dict get $fits ring_gain] / 1e6}] [expr {[dict get $fits lag] * 1e9}] \
-    [expr {[dict get $fits delay] * 1e9}] [expr {[dict get $vc_load c_vc_f] * 1e15}] [expr {$divider_rise * 1e12}]]
+    divider delay %.3f ns (ring lag run %.3f ns), %.1f fF on vc, divided edge %.1f ps from 10 to 90 %%" \
+    [expr {$measured / 1e6}] $vc_start [expr {$vc_gain / 1e6}] [expr {[dict get $fits ring_gain] / 1e6}] \
+    [expr {[dict get $fits lag] * 1e9}] [expr {$divider_delay * 1e9}] [expr {[dict get $fits delay] * 1e9}] \
+    [expr {[dict get $vc_load c_vc_f] * 1e15}] [expr {$divider_rise * 1e12}]]
 
 # SETTLING RUN
 # The compared divided edge falls where the start run's did, 1 ns after the reference edge that the clear lets through.
@@ -105,7 +111,7 @@ set clear [expr {$opened - 5e-9}]
 set stop [expr {ceil(($opened + $settling + 10 * $loop::period) * 1e9) * 1e-9}]
 set settling_length [expr {$stop + $loop::period / 2}]
 set divided_rate [expr {$target / $n}]
-set crossing [expr {$divided_rate * ($compared - [dict get $fits delay])}]
+set crossing [expr {$divided_rate * ($compared - $divider_delay)}]
 set start_phase [expr {ceil($crossing) - $crossing}]
 puts [format "settling run: compared divided edge %.3f ns, clear falls %.3f ns, run %.0f ns" [expr {$compared * 1e9}] \
     [expr {$clear * 1e9}] [expr {$settling_length * 1e9}]]
@@ -148,7 +154,7 @@ close $stream
 # run's times scaled by the count there against the target, and the reference edge that the clear lets through is
 # placed so the first compared divided edge lags by the settling run's static error. The model's static error comes
 # from the pump's steady currents alone and missed the transistors' by about 20 ps at tt, and the settling run's by
-# 3 to 9 ps, so the correction is shown by a run of its own from the lock run's static error.
+# 3 to 9 ps, so the correction is shown by runs of their own from the lock run's end.
 set lock_compared [expr {1e-9 + ($compared - 1e-9) * $measured / $target}]
 set planned $settle_static
 set lock_cpu 0.0
@@ -201,7 +207,7 @@ lassign [measure::phase_statistics [lrange $lock_errors 1 end]] lock_wander lock
 set lock_f_error [measure::frequency_error $reference $lock_edges]
 
 # COUNT AND CORRECTION
-set counts [measure::cycle_counts $ring $lock_edges [dict get $fits delay]]
+set counts [measure::cycle_counts $ring $lock_edges $divider_delay]
 foreach count $counts {
     if {$count != $n} {
         error "the lock run counts [join $counts {, }] ring periods in its ten divided periods, not $n in each"
@@ -210,31 +216,42 @@ foreach count $counts {
 set lock_power [expr {-$vdd * [measure::average $time [measure::column $table i(vsupply)] [lindex $lock_edges 0] \
     [lindex $lock_edges end]]}]
 
-# CORRECTION RUN
-# The lock run again, with the first compared edge placed the offset behind the lock run's own static error, for
-# three comparisons. The pump's net charge of the first comparison is read on vf 2 ns after that edge, before R moves
-# it into C1, and the phase error must be pulled toward the static error by the third.
-set correction_opened [expr {$lock_compared - $lock_static - $loop::offset}]
-set correction_delay [expr {fmod($correction_opened - $buffer_delay + 10 * $loop::period, $loop::period)}]
-set correction_clear [expr {$correction_opened - 5e-9}]
-set correction_length [expr {$correction_opened + 2.5 * $loop::period}]
-set correction_run [spice::run correction [loop::deck correction $codes $vf $correction_delay $correction_clear \
-    $correction_length]]
-set table [measure::read_table [file join $folder correction.txt]]
-loop::check_start $table $vf
-set time [measure::column $table time]
-set reference [loop::edges $table v(ref_clk) $vdd]
-set divider [loop::edges $table v(div_clk) $vdd]
-set correction_edges [measure::window $divider [expr {$correction_opened - $loop::period / 2}] $correction_length]
-if {[llength $correction_edges] != 3 || abs([lindex $correction_edges 0] - $lock_compared) > 100e-12} {
-    error "the correction run's divided edges ([llength $correction_edges] compared) are not where the lock run put them"
+# CORRECTION RUNS
+# The lock run again, with the first compared edge placed the offset behind and then ahead of the mean of the lock
+# run's last cycles, for three comparisons each. vf is read 1 ns before the reference edge that the clear lets
+# through and 2 ns after the later edge of the first comparison, before R moves the pump's charge into C1. The two
+# runs' difference is judged against the pump's current at the code and the capacitance on vf from the block runs.
+lassign [measure::phase_statistics [lrange $lock_errors end-[expr {$loop::tail - 1}] end]] - lock_end
+set correction_cpu 0.0
+set corrections {}
+foreach {side sign} {lagging 1 leading -1} {
+    set correction_opened [expr {$lock_compared - $lock_end - $sign * $loop::offset}]
+    set correction_delay [expr {fmod($correction_opened - $buffer_delay + 10 * $loop::period, $loop::period)}]
+    set correction_clear [expr {$correction_opened - 5e-9}]
+    set correction_length [expr {$correction_opened + 2.5 * $loop::period}]
+    set correction_run [spice::run $side [loop::deck $side $codes $vf $correction_delay $correction_clear \
+        $correction_length]]
+    set correction_cpu [expr {$correction_cpu + [dict get $correction_run cpu_seconds]}]
+    set table [measure::read_table [file join $folder $side.txt]]
+    loop::check_start $table $vf
+    set time [measure::column $table time]
+    set reference [loop::edges $table v(ref_clk) $vdd]
+    set divider [loop::edges $table v(div_clk) $vdd]
+    set edges [measure::window $divider [expr {$correction_opened - $loop::period / 2}] $correction_length]
+    if {[llength $edges] != 3 || abs([lindex $edges 0] - $lock_compared) > 100e-12} {
+        error "the $side correction run's divided edges ([llength $edges] compared) are not where the lock run put them"
+    }
+    set errors [measure::phase_errors $reference $edges]
+    set later [expr {[lindex $edges 0] - min(0.0, [lindex $errors 0])}]
+    set vf_wave [measure::column $table v(xpll.vf)]
+    dict set corrections $side errors $errors
+    dict set corrections $side run [list [lindex $errors 0] [lindex $errors end] \
+        [measure::interpolate $time $vf_wave [expr {$correction_opened - 1e-9}]] \
+        [measure::interpolate $time $vf_wave [expr {$later + 2e-9}]]]
 }
-set correction_errors [measure::phase_errors $reference $correction_edges]
-set vf_wave [measure::column $table v(xpll.vf)]
-set vf_before [measure::interpolate $time $vf_wave [expr {$correction_opened - 1e-9}]]
-set vf_after [measure::interpolate $time $vf_wave [expr {[lindex $correction_edges 0] + 2e-9}]]
-lassign [measure::correction [lindex $correction_errors 0] [lindex $correction_errors end] $lock_static $vf_before \
-    $vf_after] vf_change pull
+set pump_current [expr {([dict get $fits up] + [dict get $fits down]) / 2}]
+lassign [measure::correction_pair [dict get $corrections lagging run] [dict get $corrections leading run] $lock_end \
+    $pump_current [dict get $fits c2]] vf_difference vf_expected lagging_pull leading_pull
 
 # FIGURES
 set settling_cpu [dict get $settling_run cpu_seconds]
@@ -250,10 +267,16 @@ puts [format "settling run: model from %.1f ps and %+.1f ppm, largest difference
 puts [format "lock run: phase errors %s ps (%+.2f ps before the clear fell); counts %s" \
     [join [lmap error $lock_errors {format %+.2f [expr {$error * 1e12}]}] " "] [expr {$idle_error * 1e12}] \
     [join $counts " "]]
-puts [format "correction run: phase errors %s ps against the lock run's static %+.2f ps; vf %+.4f mV 2 ns after the\
-    first comparison, %+.2f ps nearer the static error by the third" \
-    [join [lmap error $correction_errors {format %+.2f [expr {$error * 1e12}]}] " "] [expr {$lock_static * 1e12}] \
-    [expr {$vf_change * 1e3}] [expr {-$pull * 1e12}]]
+foreach side {lagging leading} {
+    lassign [dict get $corrections $side run] - - before after
+    puts [format "%s correction run: phase errors %s ps against the lock run's end at %+.2f ps; vf %+.4f mV 2 ns\
+        after the first comparison" $side \
+        [join [lmap error [dict get $corrections $side errors] {format %+.2f [expr {$error * 1e12}]}] " "] \
+        [expr {$lock_end * 1e12}] [expr {($after - $before) * 1e3}]]
+}
+puts [format "correction runs: vf %.4f mV apart against %.4f mV from %.2f uA on %.3f pF over the first errors'\
+    difference" [expr {$vf_difference * 1e3}] [expr {$vf_expected * 1e3}] [expr {$pump_current * 1e6}] \
+    [expr {[dict get $fits c2] * 1e12}]]
 puts "lock_wander_ps and f_error_ppm are the worse of the two runs: wander from the $wander_run run, frequency error\
     from the $frequency_run run"
 puts [format "lock_wander_ps = %.3f" [expr {$wander * 1e12}]]
@@ -269,8 +292,11 @@ puts [format "power_mw = %.4f" [expr {$lock_power * 1e3}]]
 puts [format "static_phase_error_ps = %.3f" [expr {abs($lock_static) * 1e12}]]
 puts [format "static_phase_error_signed_ps = %.3f" [expr {$lock_static * 1e12}]]
 puts [format "model_static_phase_error_ps = %.3f" [expr {$model_static * 1e12}]]
-puts [format "first_vf_change_mv = %.5f" [expr {$vf_change * 1e3}]]
-puts [format "lock_pull_ps = %.3f" [expr {-$pull * 1e12}]]
+puts [format "lock_end_phase_error_signed_ps = %.3f" [expr {$lock_end * 1e12}]]
+puts [format "correction_vf_difference_mv = %.5f" [expr {$vf_difference * 1e3}]]
+puts [format "correction_vf_expected_mv = %.5f" [expr {$vf_expected * 1e3}]]
+puts [format "lagging_pull_ps = %.3f" [expr {$lagging_pull * 1e12}]]
+puts [format "leading_pull_ps = %.3f" [expr {$leading_pull * 1e12}]]
 puts [format "step_error_pct = %.2f" [expr {100 * abs($worst / $step)}]]
 puts [format "kvco_lock_mhz_per_v = %.2f" [expr {$gain / 1e6}]]
 puts [format "model_settling_ns = %.1f" [expr {$settling * 1e9}]]
@@ -278,8 +304,8 @@ puts [format "settling_run_ns = %.1f" [expr {$settling_length * 1e9}]]
 puts [format "lock_run_ns = %.1f" [expr {$lock_length * 1e9}]]
 puts [format "settling_cpu_s = %.1f" $settling_cpu]
 puts [format "lock_cpu_s = %.1f" $lock_cpu]
-puts [format "correction_cpu_s = %.1f" [dict get $correction_run cpu_seconds]]
-puts [format "loop_cpu_s = %.1f" [expr {$settling_cpu + $lock_cpu + [dict get $correction_run cpu_seconds]}]]
+puts [format "correction_cpu_s = %.1f" $correction_cpu]
+puts [format "loop_cpu_s = %.1f" [expr {$settling_cpu + $lock_cpu + $correction_cpu}]]
 puts [format "search_cpu_s = %.1f" [dict get $preset search_cpu_seconds]]
 puts [format "preset_cpu_s = %.1f" [expr {[dict get $preset cpu_seconds] + [dict get $first cpu_seconds]}]]
 puts [format "model_cpu_s = %.1f" [expr {[dict get $fits cpu_seconds] + [dict get $vc_load cpu_seconds]}]]

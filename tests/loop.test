@@ -61,35 +61,6 @@ test cycle-counts-garbled {a word, edges out of order, a delay of a ring period 
         [catch {measure::cycle_counts $ring [lrange $divider 0 0] 0.66e-9}]
 } -result {1 1 1 1 1}
 
-# FIRST CORRECTION
-
-test correction-known {a divider 10 ps behind the static error pushes vf up and ends nearer it} -body {
-    lmap value [measure::correction 12e-12 4e-12 2e-12 1.2000 1.20013] {format %.3g $value}
-} -result {0.00013 -8e-12}
-
-test correction-leading {a divider ahead of the static error pulls vf down and ends nearer it} -body {
-    lmap value [measure::correction -8e-12 -1e-12 2e-12 1.2000 1.19987] {format %.3g $value}
-} -result {-0.00013 -7e-12}
-
-test correction-overshoot {an end past the static error but nearer it than the start holds} -body {
-    lmap value [measure::correction 12e-12 -3e-12 2e-12 1.2000 1.20013] {format %.3g $value}
-} -result {0.00013 -5e-12}
-
-test correction-wrong-vf {vf moving the wrong way fails, for either sign of the error} -body {
-    list [catch {measure::correction 12e-12 4e-12 2e-12 1.2000 1.19987}] \
-        [catch {measure::correction -8e-12 -1e-12 2e-12 1.2000 1.20013}]
-} -result {1 1}
-
-test correction-wrong-phase {an end no nearer the static error fails, for either sign} -body {
-    list [catch {measure::correction 12e-12 14e-12 2e-12 1.2000 1.20013}] \
-        [catch {measure::correction -8e-12 12e-12 2e-12 1.2000 1.19987}]
-} -result {1 1}
-
-test correction-garbled {a word, or a start exactly at the static error, fails} -body {
-    list [catch {measure::correction 12e-12 nine 2e-12 1.2000 1.20013}] \
-        [catch {measure::correction 2e-12 1e-12 2e-12 1.2000 1.20013}]
-} -result {1 1}
-
 # LOCK FIGURES OF A RUN'S LAST 10 CYCLES
 
 # Reference edges every 20 ns and divided edges behind them by the given errors, one a period from 20 ns.

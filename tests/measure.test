@@ -709,4 +709,60 @@ test restart-extremes-garbled {unequal lists, a word or a phase outside 0 to 1 f
         [catch {measure::restart_extremes {} {}}]
 } -result {1 1 1 1}
 
+# CORRECTION FROM EITHER SIDE
+
+# Two correction runs 40 ps either side of a +12 ps static error, 25 uA on 1.25 pF, so the pump's charge over the
+# 80 ps between them gives 1.6 mV. The lagging run's vf rises by `scale` times its half of that plus a common drift
+# of -0.3 mV, the leading run's falls by its half plus the same drift.
+proc pair {scale {pulls {-6e-12 5e-12}}} {
+    set half [expr {$scale * 0.8e-3}]
+    lassign $pulls lag_pull lead_pull
+    set lagging [list 52e-12 [expr {52e-12 + $lag_pull}] 1.2000 [expr {1.2000 + $half - 0.3e-3}]]
+    set leading [list -28e-12 [expr {-28e-12 + $lead_pull}] 1.2000 [expr {1.2000 - $half - 0.3e-3}]]
+    return [list $lagging $leading]
+}
+
+test correction-pair-known {the expected charge passes and gives the difference, the expectation and both pulls} -body {
+    lassign [pair 1.0] lagging leading
+    lmap value [measure::correction_pair $lagging $leading 12e-12 25e-6 1.25e-12] {format %.4g $value}
+} -result {0.0016 0.0016 -6e-12 5e-12}
+
+test correction-pair-half {half the expected charge is the band's edge: just inside passes, just outside fails} -body {
+    lassign [pair 0.51] lagging leading
+    set inside [catch {measure::correction_pair $lagging $leading 12e-12 25e-6 1.25e-12}]
+    lassign [pair 0.49] lagging leading
+    list $inside [catch {measure::correction_pair $lagging $leading 12e-12 25e-6 1.25e-12}]
+} -result {0 1}
+
+test correction-pair-double {twice the expected charge is the band's other edge} -body {
+    lassign [pair 1.99] lagging leading
+    set inside [catch {measure::correction_pair $lagging $leading 12e-12 25e-6 1.25e-12}]
+    lassign [pair 2.01] lagging leading
+    list $inside [catch {measure::correction_pair $lagging $leading 12e-12 25e-6 1.25e-12}]
+} -result {0 1}
+
+test correction-pair-swapped {vf changes or pulls of the swapped signs fail} -body {
+    lassign [pair -1.0] lagging leading
+    set vf [catch {measure::correction_pair $lagging $leading 12e-12 25e-6 1.25e-12} message]
+    lassign [pair 1.0 {6e-12 -5e-12}] lagging leading
+    set both [catch {measure::correction_pair $lagging $leading 12e-12 25e-6 1.25e-12}]
+    lassign [pair 1.0 {-6e-12 -5e-12}] lagging leading
+    set same [catch {measure::correction_pair $lagging $leading 12e-12 25e-6 1.25e-12}]
+    list $vf [string match "*move vf*" $message] $both $same
+} -result {1 1 1 1}
+
+test correction-pair-drift {a drift alone, with no pump charge between the runs, fails} -body {
+    lassign [pair 0.0] lagging leading
+    catch {measure::correction_pair $lagging $leading 12e-12 25e-6 1.25e-12}
+} -result 1
+
+test correction-pair-garbled {a word, a short run, runs on one side or a zero current fails} -body {
+    lassign [pair 1.0] lagging leading
+    list [catch {measure::correction_pair [lreplace $lagging 1 1 nine] $leading 12e-12 25e-6 1.25e-12}] \
+        [catch {measure::correction_pair [lrange $lagging 0 2] $leading 12e-12 25e-6 1.25e-12}] \
+        [catch {measure::correction_pair $lagging $lagging 12e-12 25e-6 1.25e-12}] \
+        [catch {measure::correction_pair $lagging $leading 60e-12 25e-6 1.25e-12}] \
+        [catch {measure::correction_pair $lagging $leading 12e-12 0 1.25e-12}]
+} -result {1 1 1 1 1}
+
 cleanupTests

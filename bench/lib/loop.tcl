@@ -11,9 +11,11 @@ namespace eval loop {
     variable edge 100e-12          ;# control edges, s
     variable settled 5e-12         ;# distance from its static error at which the step has settled, s
     variable probes {v(ref_clk) v(div_clk) v(phase0) i(vsupply) v(xpll.vf) v(xpll.xoscillator.vc)}
-    # The correction run starts this far behind the lock run's static error: 0.5 fC of net charge at 25 uA, about
-    # 1 mV on vf's 0.5 pF before R moves it into C1
-    variable offset 20e-12
+    # The correction runs start this far either side of the lock run's end. At ss, -40 C, 1.71 V the lock run still
+    # drifted by about 1 ps a cycle toward a balance 20 ps past its mean, and a 20 ps offset landed on it. 40 ps
+    # either side at 25 uA is 2 fC between the runs, about 1.4 mV on the 1.45 pF on vf.
+    variable offset 40e-12
+    variable tail 3                ;# lock run cycles whose mean places the correction runs
     # The settling run has no ring, so its step is set by the edges of the reference buffer, the detector and the
     # divided clock. Near lock at ss, with trtol 1, 50 ps stayed within 1 ps of a 20 ps step at under half its CPU
     # time, where 100 ps wandered by 10 ps.

@@ -990,28 +990,43 @@ proc measure::cycle_counts {ring divider delay} {
     return $counts
 }
 
-# Direction of a loop's correction from a phase error `first` (positive where the divider lags) against the static
-# error it settles to. vf must move up over the first comparison for a lagging divider and down for a leading one,
-# and the phase error at the end of the run (`last`) must lie nearer the static error than `first`. The change of the
-# phase error's step over the first comparison is about 0.6 ps for a 10 ps offset, under the reference buffer's and
-# the ring's own drift of up to 1.3 ps a period, so it is not judged one period at a time. Fails otherwise. Returns
-# {vf_change pull}, pull being the distance from the static error at the end less that at the start.
-proc measure::correction {first last static vf_before vf_after} {
-    require_numbers [list $first $last $static $vf_before $vf_after] "phase error or vf"
-    set offset [expr {$first - $static}]
-    if {$offset == 0} {
-        error "the first phase error equals the static error, so no correction is due"
+# Correction of the loop from two starts either side of its static error. Each run is {first last vf_before
+# vf_after}: its first and last phase errors (positive where the divider lags) and vf before and after the first
+# comparison. The lagging run's vf change less the leading run's must lie within 0.5 to 2 times the charge that the
+# pump's current gives over the difference of the two first errors on the capacitance of vf, and each run's phase
+# error must move toward the other's, so the two pulls have opposite signs. A change common to both runs, such as
+# the pump's own net charge at balance or a drift of the loop, cancels in the difference. Returns {difference
+# expected lagging_pull leading_pull}, a pull being the last phase error less the first.
+proc measure::correction_pair {lagging leading static current capacitance} {
+    if {[llength $lagging] != 4 || [llength $leading] != 4} {
+        error "each correction run needs its first and last phase errors and vf before and after, not '$lagging' and\
+            '$leading'"
     }
-    set sign [expr {$offset > 0 ? 1 : -1}]
-    set vf_change [expr {$vf_after - $vf_before}]
-    if {$sign * $vf_change <= 0} {
-        error [format "the first correction from %+.2f ps against a static error of %+.2f ps moves vf by %+.4f mV,\
-            the wrong way" [expr {$first * 1e12}] [expr {$static * 1e12}] [expr {$vf_change * 1e3}]]
+    require_numbers [concat $lagging $leading [list $static $current $capacitance]] \
+        "phase error, vf, current or capacitance"
+    if {$current <= 0 || $capacitance <= 0} {
+        error "the pump's current and the capacitance on vf must be positive, not $current A and $capacitance F"
     }
-    set pull [expr {abs($last - $static) - abs($offset)}]
-    if {$pull >= 0} {
-        error [format "the phase error goes from %+.2f to %+.2f ps, no nearer the static error of %+.2f ps" \
-            [expr {$first * 1e12}] [expr {$last * 1e12}] [expr {$static * 1e12}]]
+    lassign $lagging lag_first lag_last lag_before lag_after
+    lassign $leading lead_first lead_last lead_before lead_after
+    if {$lag_first <= $static || $lead_first >= $static} {
+        error [format "the runs start at %+.2f and %+.2f ps, not either side of the static error of %+.2f ps" \
+            [expr {$lag_first * 1e12}] [expr {$lead_first * 1e12}] [expr {$static * 1e12}]]
     }
-    return [list $vf_change $pull]
+    set expected [expr {$current * ($lag_first - $lead_first) / $capacitance}]
+    set difference [expr {($lag_after - $lag_before) - ($lead_after - $lead_before)}]
+    set ratio [expr {$difference / $expected}]
+    if {$ratio < 0.5 || $ratio > 2} {
+        error [format "the first comparisons from %+.2f and %+.2f ps move vf %+.4f mV apart, %.2f times the %.4f mV\
+            that the pump's current gives on the capacitance of vf" [expr {$lag_first * 1e12}] \
+            [expr {$lead_first * 1e12}] [expr {$difference * 1e3}] $ratio [expr {$expected * 1e3}]]
+    }
+    set lagging_pull [expr {$lag_last - $lag_first}]
+    set leading_pull [expr {$lead_last - $lead_first}]
+    if {$lagging_pull >= 0 || $leading_pull <= 0} {
+        error [format "the phase errors go from %+.2f to %+.2f ps and from %+.2f to %+.2f ps, not toward each other" \
+            [expr {$lag_first * 1e12}] [expr {$lag_last * 1e12}] [expr {$lead_first * 1e12}] \
+            [expr {$lead_last * 1e12}]]
+    }
+    return [list $difference $expected $lagging_pull $leading_pull]
 }
