@@ -13,7 +13,7 @@ namespace eval loop {
     variable probes {v(ref_clk) v(div_clk) v(phase0) i(vsupply) v(xpll.vf) v(xpll.xoscillator.vc)}
     # The correction runs start this far either side of the lock run's end. At ss, -40 C, 1.71 V the lock run still
     # drifted by about 1 ps a cycle toward a balance 20 ps past its mean, and a 20 ps offset landed on it. 40 ps
-    # either side at 25 uA is 2 fC between the runs, about 1.4 mV on the 1.45 pF on vf.
+    # either side at 25 uA is 2 fC between the runs, about 3.8 mV on the 0.52 pF on vf.
     variable offset 40e-12
     variable tail 3                ;# lock run cycles whose mean places the correction runs
     # The settling run has no ring, so its step is set by the edges of the reference buffer, the detector and the

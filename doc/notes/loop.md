@@ -15,9 +15,10 @@ specification asks for two runs in its place. The bench therefore makes two runs
 - **Lock run.** Every cell on transistors for ten reference cycles, started in lock from the same band and vf, with
   the first compared divided edge at the settling run's static error. The bench fails unless this run counts
   exactly N ring periods in each of ten divided periods.
-- **Correction run.** The lock run again for three comparisons, with the first compared edge 20 ps behind the lock
-  run's own static error. The bench fails unless the first comparison moves vf the right way and the phase error is
-  nearer the static error by the third.
+- **Correction runs.** The lock run again twice for three comparisons, with the first compared edge 40 ps behind
+  and 40 ps ahead of the mean of the lock run's last three phase errors. The bench fails unless the two runs' vf
+  changes over the first comparison differ by 0.5 to 2 times what the pump's measured current gives on the measured
+  capacitance of vf, and each run's phase error moves toward the other's.
 
 The whole loop on transistors in one run stays as `make loop-long` (3 us at every corner, `LOOP_RUN_NS`), which runs
 the same pre-runs and then `bench/loop_whole.tcl` in place of the two runs.
@@ -53,7 +54,8 @@ corner.
 |---|---|
 | f_lock, vc_lock | the start run's count of phase 0 and the mean of vc over the same count |
 | gain | the preset's local gain from vf over the attenuator's small-signal gain (`model::attenuator`) |
-| lag, delay | the ring lag run (`model::ring_lag`): lag from vc to the frequency of phase 0, and phase 0 to div_clk |
+| lag | the ring lag run (`model::ring_lag`): lag from vc to the frequency of phase 0 |
+| delay | the start run: phase 0 to div_clk with the detector on div_clk (`measure::clocked_delay`), whole ring periods from the ring lag run's delay |
 | load | the ring's input capacitance on vc, AC at 20 and 100 MHz with the ring in standby in the loop's band (`loop::vc_load`) |
 | steep | set so the edge takes as long from 10 to 90 % as the start run's div_clk (`measure::rise_time`) |
 
@@ -85,17 +87,33 @@ The bench fails with a message unless the lock run shows the following.
 - N rising edges of phase 0 in each of the ten divided periods (`measure::cycle_counts`). The counts are taken
   between points half a ring period ahead of the ring edge that makes each divided edge, so no edge lies on a bound.
 
-The correction run is the same deck, three reference periods past the edge that the clear lets through, with the
-first compared divided edge 20 ps behind the lock run's mean phase error. It must show a correction of the right
-sign (`measure::correction`): vf 2 ns after the first compared edge must lie above its value 1 ns before the reference
-edge that the clear lets through, and the third phase error must lie nearer the static error than the first. For a leading edge vf goes the
-other way. 20 ps at 25 uA is 0.5 fC, about 1 mV on the vf node's 0.5 pF until R moves it into C1 (R x C2 about
-10 ns), where a period later it is under 10 uV.
+### Correction runs
+
+Each correction run is the same deck, three reference periods past the edge that the clear lets through. The
+lagging run places the first compared divided edge 40 ps behind the lock run's end (the mean of its last three
+phase errors), the leading run 40 ps ahead of it. vf is read 1 ns before the reference edge that the clear lets
+through and 2 ns after the later edge of the first comparison, before R moves most of the pump's charge from C2
+into C1 (R x C2 about 10 ns). `measure::correction_pair` then requires the following.
+
+- The lagging run's vf change less the leading run's lies within 0.5 to 2 times I x (e_lag - e_lead) / C, where
+  e_lag and e_lead are the two first phase errors, I is the mean of the pump's up and down currents at the code
+  (`model::pump`) and C the capacitance on vf (`model::vf_load`), both block runs of the bench at the corner.
+  40 ps either side at 25 uA on 0.52 pF gives about 3.8 mV.
+- The lagging run's phase error falls from its first comparison to its third, and the leading run's rises.
+
+Whatever both runs share, such as the pump's own net charge at balance, a drift of the loop or the ring's start,
+cancels in the difference, so a pump whose output misses vf, or a charge far from what the pump's current gives,
+fails. Each run costs about as much as the lock run's lead-in (the ring's start and its bias settling) plus three
+comparisons.
 
 A first version of this check ran inside the lock run, 10 ps behind the settling run's static error, and read vf a
 period after the comparison. The transistors settle 3 to 9 ps later than the settling run (+36 against +27 ps at tt
 with the resized filter), so that start was within about 1 ps of the transistors' own lock point, and vf moved
--5 uV, within its own noise (run `dev/final_loop_tt`, schematic).
+-5 uV, within its own noise (run `dev/final_loop_tt`, schematic). The second version was one correction run 20 ps
+behind the lock run's mean phase error, which had to move vf up and end nearer that error. It passed on any rise of
+vf and any pull, so drift alone could pass it (0.47 mV at tt against about 1 mV expected), and at ss, -40 C, 1.71 V
+the lock run still drifted toward a balance about 20 ps past its mean, so the run landed on that balance and moved
+vf by -0.013 mV (see "Slow-cold crossing").
 
 ### Figures
 
@@ -111,17 +129,21 @@ runs' set-up first. All figures are from the schematic.
 | lock_run_wander_ps, lock_run_f_error_ppm, f_error_signed_ppm | lock | the same over the lock run's 10 divided edges after the first |
 | static_phase_error_ps (and signed) | lock | mean phase error of those 10 edges |
 | power_mw | lock | supply power from the first compared divided edge to the last |
-| first_vf_change_mv, lock_pull_ps | correction | vf's change over the first comparison and how much nearer the static error the third phase error lies |
+| lock_end_phase_error_signed_ps | lock | mean phase error of its last three divided edges, where the correction runs are placed |
+| correction_vf_difference_mv, correction_vf_expected_mv | correction | the lagging run's vf change less the leading run's, and what the pump's current gives on the capacitance of vf |
+| lagging_pull_ps, leading_pull_ps | correction | each run's third phase error less its first |
 | step_error_pct | settling and model | largest difference between the model's and the settling run's phase errors, in percent of the step |
 | model_static_phase_error_ps | model | the model's static error for the start of the settling run |
 | kvco_lock_mhz_per_v, model_settling_ns | pre-runs, model | local gain and the model's settling time |
 | settling_run_ns, lock_run_ns | | length of each run |
-| settling_cpu_s, lock_cpu_s, correction_cpu_s, loop_cpu_s | | CPU of each run and of all three |
+| settling_cpu_s, lock_cpu_s, correction_cpu_s, loop_cpu_s | | CPU of the settling run, the lock run, both correction runs and all of them |
 | search_cpu_s, preset_cpu_s, model_cpu_s | | CPU of the band search, of the search, the five-point sweep and the start run, and of the block runs |
 
 The lock run starts at the settling run's static error, a few ps from its own, and pulls in over its ten cycles, so
-its wander, frequency error and mean phase error include that pull-in. They are upper bounds on what the loop does
-in lock.
+its wander, frequency error and mean phase error include that pull-in. The wander and frequency error are upper
+bounds on what the loop does in lock. The mean phase error lies between the run's start and the transistors' own
+balance, so the mean of its last three edges (lock_end_phase_error_signed_ps) is the nearer of the two to the
+static error.
 
 All decks use trap and reltol 3e-3, the transistor decks a 20 ps maximum step and `.option rshunt=1e12` (see "Fast
 corner" below). The bench stops with an error, rather than print a figure, when a count is not clean, a search try
@@ -181,7 +203,7 @@ kvco_800_mhz_per_v the same way, from a cubic through five points in the band, a
 ### Two-run form
 
 Schematic, N = 16, `signoff sim signoff/ankiro.toml loop --corner C --out build/dev/corr_loop_C`, the bench as
-described above, with the resized filter (19 kOhm, 32 pF, 0.1 pF), icp 17 and the divider's reset. The settling run
+described above but with one correction run 20 ps behind the lock run's mean phase error, with the resized filter (19 kOhm, 32 pF, 0.1 pF), icp 17 and the divider's reset. The settling run
 has the ring and dividers behavioural and every other cell on transistors, the lock and correction runs every cell on
 transistors. The three corners ran together with nothing else on the machine.
 
@@ -209,6 +231,92 @@ The 16-band sweep that the binary search replaced took 160 s at tt in the clean-
 bench 33 to 39 minutes a corner there (below). The two-run bench stays over the 15 minutes a corner that we aimed at:
 the five-point sweep, the start run and the lock runs each hold the whole oscillator path or the whole loop from the
 ring's start, so each pays the 100 ns of the ring's bias settling.
+
+### Two correction runs
+
+Schematic, N = 16, the bench as described above. The tt row is `signoff sim signoff/ankiro.toml loop --corner tt
+--out build/dev/loop_tt`, the other `signoff sim signoff/ankiro.toml loop --corner ss --at vdd=1.71 --at temp=-40
+--out build/dev/loop_ss_cold`, run outside CI at the legal operating point where the bench with one correction run
+had stopped. The two ran together, with other jobs on the machine.
+
+| Figure | tt | ss, -40 C, 1.71 V |
+|---|---|---|
+| Band, vf | 11, 1.1700 V | 13, 1.2212 V |
+| Pump up and down at icp 17, capacitance on vf (block runs) | 25.03 and 25.03 uA, 0.522 pF | 16.25 and 16.82 uA, 0.533 pF |
+| Divider delay, start run (ring lag run) | 0.613 ns (0.607 ns) | 0.853 ns (0.847 ns) |
+| Divided edge, 10 to 90 % | 142.4 ps | 198.6 ps |
+| Step error | 13.04 % | 18.26 % |
+| Settling run static error | +27.35 ps | +97.89 ps |
+| Lock run phase errors | +24.70 to +35.82 ps | +96.41 to +106.31 ps |
+| lock_wander_ps, f_error_ppm (lock run) | 8.322, 55.57 | 9.446, 49.49 |
+| static_phase_error_ps (mean of the lock run) | 33.32 | 102.64 (missed) |
+| Lock run's end (last three) | +35.73 ps | +105.90 ps |
+| Power | 6.351 mW | 4.532 mW |
+| Lagging run phase errors, vf change | +75.18, +72.63, +67.51 ps; +1.384 mV | +146.51, +146.23, +143.05 ps; +0.470 mV |
+| Leading run phase errors, vf change | -3.86, -1.85, +3.00 ps; -1.652 mV | +66.64, +68.20, +71.76 ps; -1.228 mV |
+| vf difference against the pump's charge | 3.036 against 3.794 mV (0.80) | 1.698 against 2.479 mV (0.69) |
+
+Limits (the specification's) as under "Two-run form". Both benches passed their checks. At the slow-cold crossing the
+static phase error misses the stretch row's 100 ps, and the lock run was still drifting up by 0.4 ps a cycle at its
+end, so its mean is no upper bound there. The held-node block runs below put the balance near +112 ps. At tt the vf
+difference is 0.80 of the pump's charge on the capacitance of vf, close to the 0.82 that stays there 2 ns after the
+pulse while R moves the rest into C1. At the crossing it is 0.69, since the marginal current of up is lower there
+than its steady current (below). The pull of the leading run at the crossing (+5.1 ps)
+exceeds that of the lagging run (-3.5 ps) by the lock run's own drift over two comparisons.
+
+CPU seconds of each run, read from the run folders (`*.cpu`).
+
+| Corner | Band search | Five-point sweep | Start run | Model block runs | Settling run (ns) | Lock run (ns) | Correction runs | Whole bench |
+|---|---|---|---|---|---|---|---|---|
+| tt | 69 | 163 | 56 | 71 | 110 (2436) | 133 (336) | 70 and 70 | 743 |
+| ss, -40 C, 1.71 V | 52 | 148 | 58 | 72 | 128 (2839) | 126 (339) | 70 and 66 | 721 |
+
+The settling, lock and correction runs take 383 s at tt and 389 s at the crossing, against 632 s (settling, lock and
+one correction run) at tt in the table above, where the machine was busier. The second correction run adds about
+70 s a corner.
+
+### Slow-cold crossing
+
+At ss, -40 C, 1.71 V the loop's static error is near +110 ps, against +33 ps at tt. The divided clock reaches the
+detector with a 199 ps edge there, against 142 ps at tt, and the divided edge of the settling run is fitted to it,
+yet the settling run still settles about 10 ps before the transistors. Block runs of the detector's inputs with the
+pump found the cause in the pump's output, not in the divided edge.
+
+`bench/blocks/pfd_balance.sp` drives the refbuf from the loop's reference source and the detector's div input from
+the swallow counter at N = 16, clocked at 200 MHz through a kit inv_1, with 10 fF on both clocks. The pfd, the pump
+at icp 17 with its bias from the bias cell, cpamp, calforce and the attenuator sit on vf, which a source holds at
+1.2 V. The reference is placed at five phase errors from 0 to 160 ps, and the charge into vf over one reference
+period gives the balance, where it is zero. Schematic, development copies of the deck with the corner's model header
+(`build/dev/balance`, `tclsh bench/lib/models.tcl ss 1.71 -40 high`).
+
+| Variant, ss, -40 C, 1.71 V | Divided edge | ref_clk to up, div_clk to dn | Charge into vf at 0 ps | Slope | Balance |
+|---|---|---|---|---|---|
+| As drawn | 198 ps | 570, 616 ps | -1.56 fC | 13.4 to 14.3 uA | +112 ps |
+| Swallow output inv_4 in place of inv_2 | 113 ps | 568, 592 ps | not run (80 to 160 ps only) | 14.0 to 14.1 uA | +135 ps |
+| Pump output tied to vf past the T-switch | 198 ps | 570, 616 ps | -0.49 fC | 20.7 uA | +21 ps |
+| T-switch PMOS 80 um in place of 40 um | 198 ps | 570, 616 ps | -1.17 fC | 15.4 to 17.1 uA | +69 ps |
+| As drawn, tt | 142 ps | 411, 425 ps | -0.22 fC | 24.0 uA | +7.5 ps |
+
+The slope is the change of that charge for each ps of phase error, and the balance is the phase error (divider
+behind the reference) at which the charge is zero. The following comes out of it.
+
+- The slow divided edge is not the cause. It delays the detector's dn by 46 ps against its up at the crossing (14 ps
+  at tt), which lowers the balance. A sharper edge (inv_4) moved the balance 23 ps up, and matching the two input
+  paths would move it by the whole 46 ps. Neither was made.
+- The pump's T-switch is. At vf 1.2 V and 1.71 V its NMOS has under 0.5 V of gate drive, so the PMOS carries the
+  pump's current nearly alone, and the pump's output node (pout) swings while the pump switches: 15 mV up while up
+  alone is on and 33 mV down when both switch off, after which 5.7 fC flows back out of vf over the next
+  nanosecond (about 170 fF on pout). A comparison
+  at zero phase error then leaves -1.56 fC on vf, and the marginal current of up is 14 uA against 16.3 uA steady.
+  With the T-switch bypassed the balance falls to +21 ps, and a PMOS of twice the width halves the shift.
+- The pump's current at icp 17 is 16.3 uA at the crossing, two thirds of tt's, because the bias cell gives about two
+  thirds of its current there (`bench/blocks/cp.sp` at icp 17 with an ideal 10 uA bias gives 24.2 uA up and
+  25.1 uA down at the crossing, development copy), so the same charge costs half again as much phase.
+
+The mend belongs in the pump's output switch (lower resistance at the slow-cold crossing) or the pump's bias, which
+are not part of this work. The settling run's 10 ps gap to the lock run remains after the divider's delay was fitted
+to the start run's edge (0.853 ns against 0.847 ns from the ring lag run), so it lies in the edge's shape at the
+detector, not in its time.
 
 Earlier runs of the same form (`build/dev/loop_C`, the first filter, icp 26, the lock run 10 ps behind the settling
 run's static error, the machine loaded) gave step errors of 9.21, 10.84 and 5.96 %, lock wander 11.79, 10.97 and
@@ -426,6 +534,10 @@ The ff bench's main run then took 0.58 to 0.75 CPU s a simulated ns, against 0.5
   bench at ff, where the ring's swing still sinks at the window floor. The bound is now 0.1 % (above).
 - **Short counts and guards.** With 16 ns counts after a 4 ns guard the sweep stopped at ss in band 0 at the window
   floor (four edges) and at -40 C, 1.71 V in band 8 (period spread). Counts are now 24 ns after a 10 ns guard.
+- **Correction run on the balance.** At ss, -40 C, 1.71 V the lock run drifted from +95 to +106 ps and the
+  transistors' balance lay near +120 ps, so the one correction run, 21 ps behind the lock run's mean, started at
+  that balance and moved vf by -0.013 mV, which its check read as the wrong way. Two runs 40 ps either side of the
+  lock run's last three phase errors replaced it (see "Correction runs").
 - **Model started fast.** The model took its start from the preset's vf against the locked vf, 375 ppm fast at ss,
   while phase 0 ran at 800 MHz within 1 ppm. It now starts from phase 0 counted before the step.
 
