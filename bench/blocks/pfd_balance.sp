@@ -1,4 +1,4 @@
-Ankiro detector balance: refbuf and the swallow counter's output stage into the pfd and pump, vf held
+Ankiro detector balance: refbuf and swallow counter into the pfd and pump, vf held
 .include build/models/tt.spice
 .include build/netlist/refbuf.spice
 .include build/netlist/swallow.spice
@@ -36,7 +36,7 @@ Xswallow vdd vss prescaled vss vss vdd rstn mc div_clk swallow
 Cdiv_clk div_clk vss 10f
 
 * DETECTOR, PUMP AT CODE 17 AND THE CELLS ON VF
-* vf is held, so the charge that every cell puts into it in a reference period is the current of its source
+* vf is held, so the charge that the cells put into it in a reference period is its source's current integrated
 Vclr clr 0 0
 Xpfd vdd vss ref_clk div_clk clr up upb dn dnb pfd
 Xcp vdd vss up upb dn dnb vdd vss vss vss vdd vss vdd vf vdum i_cp cp
@@ -94,7 +94,7 @@ foreach error 0 40e-12 80e-12 120e-12 160e-12
   let divrise = d1 - d0
   let uppath = ue0 - re0
   let dnpath = dne0 - de0
-  let charge = -q0
+  let charge = q0
   echo "BALANCE error $&measured charge_into_vf $&charge ref_rise $&refrise div_rise $&divrise ref_to_up $&uppath div_to_dn $&dnpath"
 end
 quit 0

@@ -113,3 +113,9 @@ rise is the synchronizer, whose two flip-flops and clock buffer run at the ring'
   held replaced it.
 - A first version of that reset set c1 with a dfstp_1 and kept the buf_2 on out. It made the lock latency 718 ps at
   tt and 800 MHz, 103 ps more than before, so c1 is now stored inverted in a dfrtp_1 and driven out through an inv_2.
+- At ss, -40 C, 1.71 V out reaches the phase detector with a 198 ps edge (10 to 90 %, 10 fF and the detector's clock
+  pin), against 142 ps at tt, and the detector's dn follows div_clk 46 ps later than its up follows ref_clk (14 ps at
+  tt). The loop's static error there is near +110 ps, but the slow edge lowers it: with an inv_4 on out the edge took
+  113 ps and the balance of the detector and pump rose from +112 to +135 ps (`bench/blocks/pfd_balance.sp`,
+  schematic, development copy at that corner). The inv_2 stays. The cause is in the pump's output switch (loop
+  notes, "Slow-cold crossing").
