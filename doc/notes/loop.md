@@ -111,9 +111,9 @@ period after the comparison. The transistors settle 3 to 9 ps later than the set
 with the resized filter), so that start was within about 1 ps of the transistors' own lock point, and vf moved
 -5 uV, within its own noise (run `dev/final_loop_tt`, schematic). The second version was one correction run 20 ps
 behind the lock run's mean phase error, which had to move vf up and end nearer that error. It passed on any rise of
-vf and any pull, so drift alone could pass it (0.47 mV at tt against about 1 mV expected), and at ss, -40 C, 1.71 V
-the lock run still drifted toward a balance about 20 ps past its mean, so the run landed on that balance and moved
-vf by -0.013 mV (see "Slow-cold crossing").
+vf and any pull, so drift alone could pass it (0.47 mV at tt against about 1 mV expected, run `corr_loop_tt` below),
+and in an earlier run at ss, -40 C, 1.71 V the lock run still drifted toward a balance about 20 ps past its mean,
+so the run landed on that balance and moved vf by -0.013 mV (see "Slow-cold crossing").
 
 ### Figures
 
@@ -203,7 +203,8 @@ kvco_800_mhz_per_v the same way, from a cubic through five points in the band, a
 ### Two-run form
 
 Schematic, N = 16, `signoff sim signoff/ankiro.toml loop --corner C --out build/dev/corr_loop_C`, the bench as
-described above but with one correction run 20 ps behind the lock run's mean phase error, with the resized filter (19 kOhm, 32 pF, 0.1 pF), icp 17 and the divider's reset. The settling run
+described above but with one correction run 20 ps behind the lock run's mean phase error, with the resized filter
+(19 kOhm, 32 pF, 0.1 pF), icp 17 and the divider's reset. The settling run
 has the ring and dividers behavioural and every other cell on transistors, the lock and correction runs every cell on
 transistors. The three corners ran together with nothing else on the machine.
 
@@ -234,46 +235,59 @@ ring's start, so each pays the 100 ns of the ring's bias settling.
 
 ### Two correction runs
 
-Schematic, N = 16, the bench as described above. The tt row is `signoff sim signoff/ankiro.toml loop --corner tt
---out build/dev/loop_tt`, the other `signoff sim signoff/ankiro.toml loop --corner ss --at vdd=1.71 --at temp=-40
---out build/dev/loop_ss_cold`, run outside CI at the legal operating point where the bench with one correction run
-had stopped. The two ran together, with other jobs on the machine.
+Schematic, N = 16, the bench as described above, `signoff sim signoff/ankiro.toml loop --corner C --out
+build/dev/loop_C` at tt, ss and ff, and `signoff sim signoff/ankiro.toml loop --corner ss --at vdd=1.71 --at
+temp=-40 --out build/dev/loop_ss_cold`, run outside CI at the legal operating point where the bench with one
+correction run had stopped. They ran two at a time, with other jobs on the machine.
 
-| Figure | tt | ss, -40 C, 1.71 V |
-|---|---|---|
-| Band, vf | 11, 1.1700 V | 13, 1.2212 V |
-| Pump up and down at icp 17, capacitance on vf (block runs) | 25.03 and 25.03 uA, 0.522 pF | 16.25 and 16.82 uA, 0.533 pF |
-| Divider delay, start run (ring lag run) | 0.613 ns (0.607 ns) | 0.853 ns (0.847 ns) |
-| Divided edge, 10 to 90 % | 142.4 ps | 198.6 ps |
-| Step error | 13.04 % | 18.26 % |
-| Settling run static error | +27.35 ps | +97.89 ps |
-| Lock run phase errors | +24.70 to +35.82 ps | +96.41 to +106.31 ps |
-| lock_wander_ps, f_error_ppm (lock run) | 8.322, 55.57 | 9.446, 49.49 |
-| static_phase_error_ps (mean of the lock run) | 33.32 | 102.64 (missed) |
-| Lock run's end (last three) | +35.73 ps | +105.90 ps |
-| Power | 6.351 mW | 4.532 mW |
-| Lagging run phase errors, vf change | +75.18, +72.63, +67.51 ps; +1.384 mV | +146.51, +146.23, +143.05 ps; +0.470 mV |
-| Leading run phase errors, vf change | -3.86, -1.85, +3.00 ps; -1.652 mV | +66.64, +68.20, +71.76 ps; -1.228 mV |
-| vf difference against the pump's charge | 3.036 against 3.794 mV (0.80) | 1.698 against 2.479 mV (0.69) |
+| Figure | tt | ss | ff | ss, -40 C, 1.71 V |
+|---|---|---|---|---|
+| Band, vf | 11, 1.1700 V | 13, 1.1277 V | 6, 1.3644 V | 13, 1.2212 V |
+| Pump up and down at icp 17 (block run) | 25.03, 25.03 uA | 26.41, 26.27 uA | 25.02, 25.11 uA | 16.25, 16.82 uA |
+| Capacitance on vf (block run) | 0.522 pF | 0.555 pF | 0.487 pF | 0.533 pF |
+| Divider delay, start run (ring lag run) | 0.613 (0.607) ns | 0.833 (0.827) ns | 0.475 (0.471) ns | 0.853 (0.847) ns |
+| Divided edge, 10 to 90 % | 142.4 ps | 172.3 ps | 129.9 ps | 198.6 ps |
+| step_error_pct | 13.04 | 14.13 | 9.62 | 18.26 |
+| Settling run static error | +27.35 ps | +14.79 ps | -9.95 ps | +97.89 ps |
+| Lock run phase errors | +24.70 to +35.82 ps | +13.14 to +16.27 ps | -9.79 to -13.11 ps | +96.41 to +106.31 ps |
+| lock_wander_ps, f_error_ppm | 8.322, 55.57 | 2.465, 13.66 | 3.311, 15.90 | 9.446, 49.49 |
+| static_phase_error_signed_ps | +33.32 | +15.60 | -11.14 | +102.64 (missed) |
+| lock_end_phase_error_signed_ps | +35.73 | +16.05 | -12.67 | +105.90 |
+| power_mw | 6.351 | 5.941 | 7.388 | 4.532 |
+| Lagging run phase errors (ps), vf change | +75.18, +72.63, +67.51; +1.384 mV | +55.36, +54.67, +51.36; +1.303 mV | +25.23, +20.69, +15.69; +1.771 mV | +146.51, +146.23, +143.05; +0.470 mV |
+| Leading run phase errors (ps), vf change | -3.86, -1.85, +3.00; -1.652 mV | -24.73, -22.89, -18.04; -1.627 mV | -54.21, -46.52, -40.84; -2.336 mV | +66.64, +68.20, +71.76; -1.228 mV |
+| vf difference against the pump's charge | 3.036 / 3.794 mV (0.80) | 2.930 / 3.803 mV (0.77) | 4.108 / 4.092 mV (1.00) | 1.698 / 2.479 mV (0.69) |
 
-Limits (the specification's) as under "Two-run form". Both benches passed their checks. At the slow-cold crossing the
-static phase error misses the stretch row's 100 ps, and the lock run was still drifting up by 0.4 ps a cycle at its
-end, so its mean is no upper bound there. The held-node block runs below put the balance near +112 ps. At tt the vf
-difference is 0.80 of the pump's charge on the capacitance of vf, close to the 0.82 that stays there 2 ns after the
-pulse while R moves the rest into C1. At the crossing it is 0.69, since the marginal current of up is lower there
-than its steady current (below). The pull of the leading run at the crossing (+5.1 ps)
-exceeds that of the lagging run (-3.5 ps) by the lock run's own drift over two comparisons.
+Limits (the specification's) as under "Two-run form". Every bench passed its checks, and every lock run counted 16
+ring periods in each divided period at its first attempt. At ff the frequency error comes from the settling run
+(15.90 ppm against 12.47 ppm in the lock run). At the slow-cold crossing the static phase error misses the stretch
+row's 100 ps, and the lock run was still drifting up by 0.4 ps a cycle at its end. The held-node block runs below
+put the balance there near +112 ps.
+
+At tt the vf difference is 0.80 of the pump's charge on the capacitance of vf, close to the 0.82 that stays there
+2 ns after the pulse while R (R x C2 about 10 ns) moves the rest into C1. At ss it is 0.77. At ff it is 1.00,
+above the 0.77 that R x C2 of 7.7 ns leaves there, which was not examined further. At the crossing it is 0.69,
+since the marginal current of up there is lower than its steady current (below). The pull of the leading run at the
+crossing (+5.1 ps) exceeds that of the lagging run (-3.5 ps) by the lock run's own drift over two comparisons.
+
+A copy of the design with the pump's output on vdum in place of vf (a deliberate test bug, not in the design) was
+run at tt (`signoff sim signoff/ankiro.toml loop --corner tt --out build/dev/loop_tt_planted` in that copy).
+The settling run and the lock run's counts passed as before, and the bench stopped on the correction runs: from
++67.04 and -11.66 ps their first comparisons moved vf 0.0008 mV apart, 0.00 times the 3.777 mV that the pump's
+current gives (765 CPU s in all).
 
 CPU seconds of each run, read from the run folders (`*.cpu`).
 
 | Corner | Band search | Five-point sweep | Start run | Model block runs | Settling run (ns) | Lock run (ns) | Correction runs | Whole bench |
 |---|---|---|---|---|---|---|---|---|
-| tt | 69 | 163 | 56 | 71 | 110 (2436) | 133 (336) | 70 and 70 | 743 |
+| tt | 69 | 163 | 56 | 70 | 110 (2436) | 133 (336) | 70 and 70 | 743 |
+| ss | 50 | 144 | 59 | 66 | 168 (2976) | 121 (337) | 77 and 77 | 762 |
+| ff | 64 | 187 | 85 | 104 | 102 (1916) | 168 (336) | 105 and 92 | 907 |
 | ss, -40 C, 1.71 V | 52 | 148 | 58 | 72 | 128 (2839) | 126 (339) | 70 and 66 | 721 |
 
-The settling, lock and correction runs take 383 s at tt and 389 s at the crossing, against 632 s (settling, lock and
-one correction run) at tt in the table above, where the machine was busier. The second correction run adds about
-70 s a corner.
+The settling, lock and correction runs take 383, 442, 467 and 389 s, against 632 to 660 s for the settling, lock
+and one correction run in the table above, where the machine was busier. The second correction run adds 70 to
+100 s a corner.
 
 ### Slow-cold crossing
 
@@ -298,7 +312,10 @@ period gives the balance, where it is zero. Schematic, development copies of the
 | As drawn, tt | 142 ps | 411, 425 ps | -0.22 fC | 24.0 uA | +7.5 ps |
 
 The slope is the change of that charge for each ps of phase error, and the balance is the phase error (divider
-behind the reference) at which the charge is zero. The following comes out of it.
+behind the reference) at which the charge is zero. At the crossing the deck's balance lies within a few ps of the
+loop's. At tt it gives +7.5 ps against the loop's +33 to +36 ps, so the held node leaves out about 25 ps there, as
+the held-node run under "Model against transistors" did at ss. The deck ranks the variants, and the loop bench gives
+the figure. The following comes out of it.
 
 - The slow divided edge is not the cause. It delays the detector's dn by 46 ps against its up at the crossing (14 ps
   at tt), which lowers the balance. A sharper edge (inv_4) moved the balance 23 ps up, and matching the two input
@@ -306,17 +323,17 @@ behind the reference) at which the charge is zero. The following comes out of it
 - The pump's T-switch is. At vf 1.2 V and 1.71 V its NMOS has under 0.5 V of gate drive, so the PMOS carries the
   pump's current nearly alone, and the pump's output node (pout) swings while the pump switches: 15 mV up while up
   alone is on and 33 mV down when both switch off, after which 5.7 fC flows back out of vf over the next
-  nanosecond (about 170 fF on pout). A comparison
-  at zero phase error then leaves -1.56 fC on vf, and the marginal current of up is 14 uA against 16.3 uA steady.
+  nanosecond (about 170 fF on pout). A comparison at zero phase error then leaves -1.56 fC on vf, and the marginal
+  current of up is 14 uA against 16.3 uA steady.
   With the T-switch bypassed the balance falls to +21 ps, and a PMOS of twice the width halves the shift.
 - The pump's current at icp 17 is 16.3 uA at the crossing, two thirds of tt's, because the bias cell gives about two
   thirds of its current there (`bench/blocks/cp.sp` at icp 17 with an ideal 10 uA bias gives 24.2 uA up and
   25.1 uA down at the crossing, development copy), so the same charge costs half again as much phase.
 
-The mend belongs in the pump's output switch (lower resistance at the slow-cold crossing) or the pump's bias, which
-are not part of this work. The settling run's 10 ps gap to the lock run remains after the divider's delay was fitted
-to the start run's edge (0.853 ns against 0.847 ns from the ring lag run), so it lies in the edge's shape at the
-detector, not in its time.
+The mend belongs in the pump's output switch (lower resistance at the slow-cold crossing) or in the pump's bias, and
+neither is changed here. The settling run's gap of about 10 ps to the lock run remains after the divider's delay was
+fitted to the start run's edge (0.853 ns against 0.847 ns from the ring lag run), so it does not come from that
+delay. Its cause was not found.
 
 Earlier runs of the same form (`build/dev/loop_C`, the first filter, icp 26, the lock run 10 ps behind the settling
 run's static error, the machine loaded) gave step errors of 9.21, 10.84 and 5.96 %, lock wander 11.79, 10.97 and
@@ -534,9 +551,10 @@ The ff bench's main run then took 0.58 to 0.75 CPU s a simulated ns, against 0.5
   bench at ff, where the ring's swing still sinks at the window floor. The bound is now 0.1 % (above).
 - **Short counts and guards.** With 16 ns counts after a 4 ns guard the sweep stopped at ss in band 0 at the window
   floor (four edges) and at -40 C, 1.71 V in band 8 (period spread). Counts are now 24 ns after a 10 ns guard.
-- **Correction run on the balance.** At ss, -40 C, 1.71 V the lock run drifted from +95 to +106 ps and the
-  transistors' balance lay near +120 ps, so the one correction run, 21 ps behind the lock run's mean, started at
-  that balance and moved vf by -0.013 mV, which its check read as the wrong way. Two runs 40 ps either side of the
+- **Correction run on the balance.** In an earlier run of the bench at ss, -40 C, 1.71 V (schematic, one correction
+  run) the lock run drifted from +95 to +106 ps and the transistors' balance lay near +120 ps, so the correction
+  run, 21 ps behind the lock run's mean, started at that balance and moved vf by -0.013 mV, which its check read as
+  the wrong way. Two runs 40 ps either side of the
   lock run's last three phase errors replaced it (see "Correction runs").
 - **Model started fast.** The model took its start from the preset's vf against the locked vf, 375 ppm fast at ss,
   while phase 0 ran at 800 MHz within 1 ppm. It now starts from phase 0 counted before the step.
