@@ -330,8 +330,13 @@ the figure. The following comes out of it.
   thirds of its current there (`bench/blocks/cp.sp` at icp 17 with an ideal 10 uA bias gives 24.2 uA up and
   25.1 uA down at the crossing, development copy), so the same charge costs half again as much phase.
 
-The mend belongs in the pump's output switch (lower resistance at the slow-cold crossing) or in the pump's bias, and
-neither is changed here. The settling run's gap of about 10 ps to the lock run remains after the divider's delay was
+The loop bench on a copy of the design with both T-switch PMOS pairs at 80 um (not in the design; `signoff sim
+signoff/ankiro.toml loop --corner ss --at vdd=1.71 --at temp=-40 --out build/dev/loop_ss_cold_wide` in that copy,
+schematic, 750 CPU s) confirms it. The settling run settled at +60.70 ps, the lock run went from +62.64 to +71.32 ps
+(static_phase_error_ps 68.16, within the stretch row's 100 ps, lock_wander_ps 8.055, f_error_ppm 43.38), the step
+error was 13.91 % and both correction runs passed (1.471 mV against 1.887 mV). The wider switch adds 0.17 pF on vf
+(0.707 pF against 0.533 pF), which the model follows. The mend belongs in the pump's output switch (lower
+resistance at the slow-cold crossing) or in the pump's bias, and neither is changed here. The settling run's gap of about 10 ps to the lock run remains after the divider's delay was
 fitted to the start run's edge (0.853 ns against 0.847 ns from the ring lag run), so it does not come from that
 delay. Its cause was not found.
 
