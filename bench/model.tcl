@@ -1,17 +1,16 @@
-# Phase-domain model of the loop, fitted to block runs at the corner: Kvco, pump, filter, attenuator, detector,
-# standby leakage, ring start, divider restart, load on vf, ring lag and divider delay, then loop bandwidth, phase
-# margin and relock from model/figures.py, and cold lock from the RTL in Icarus around a plant made from the same fits.
+# Lock times of the phase-domain model, fitted to block runs at the corner: Kvco, pump with its current after the
+# enable, filter, attenuator, detector, standby leakage, ring start, divider restart, load on vf, ring lag and divider
+# delay, then relock from model/figures.py, and cold lock from the RTL in Icarus around a plant made from the same fits.
 
 source [file join [file dirname [info script]] lib model.tcl]
 
 set corner [spice::corner]
-set vdd [dict get $corner vdd]
 set folder [dict get $corner folder]
 set reference 50e6
 set ratios {12 13 14 15 16}
 set cpu 0.0
-puts "model at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C,\
-    cells from $env(SIGNOFF_NETLIST)"
+puts "model at [dict get $corner name]: [dict get $corner process], [dict get $corner vdd] V,\
+    [dict get $corner temp] C, cells from $env(SIGNOFF_NETLIST)"
 
 # WAKE FROM STANDBY
 # ring_en rises on entry to WAKE, clr and div_rst fall RING_START_CYCLES reference cycles later, and the detector
@@ -25,64 +24,24 @@ if {![regexp {parameter\s+int\s+RING_START_CYCLES\s*=\s*(\d+)} $logic -> ring_st
 set wake [expr {($ring_start_cycles + 1) / $reference}]
 
 # WINDOW AND CALFORCE TAPS
-# The taps are centred on V_mid, the middle of the window, with the step that calforce makes from its bias
-set window [oscillator::window]
-lassign $window floor ceiling
-set v_mid [expr {($floor + $ceiling) / 2}]
-set taps [model::taps]
-set step [expr {[dict get $taps tap_high] - [dict get $taps tap_low]}]
-if {$step <= 0} {
-    error "calforce gives V_hi [dict get $taps tap_high] V under V_lo [dict get $taps tap_low] V"
-}
-set v_lo [expr {$v_mid - $step / 2}]
-set v_hi [expr {$v_mid + $step / 2}]
-puts [format "window %.4f to %.4f V, V_mid %.4f V, calforce step %.4f V, taps %.4f and %.4f V" \
-    $floor $ceiling $v_mid $step $v_lo $v_hi]
+set levels [model::taps_at_mid]
+dict with levels {}
 
 # BAND SEARCH AT V_MID
+# Every band is counted, since the cold-lock plant takes the frequency at V_mid of each band the logic may try
 set bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-set search [oscillator::sweep search $bands [list $v_mid]]
+set search [model::checked_sweep search $bands [list $v_mid]]
 set at_mid [dict create]
 dict for {band curve} [dict get $search curves] {
     dict set at_mid $band [lindex $curve 1]
 }
-set chosen [dict create]
-foreach n $ratios {
-    set distances {}
-    dict for {band hertz} $at_mid {
-        lappend distances $band [expr {abs($hertz - $n * $reference)}]
-    }
-    dict set chosen $n [lindex [measure::pick_worst $distances min] 0]
-}
-set swept [lsort -integer -unique [dict values $chosen]]
+set chosen [model::chosen_bands $at_mid $ratios $reference]
 puts "bands at V_mid for N = $ratios: [dict values $chosen]"
 
-# TUNING CURVES ACROSS THE TAPS
-# The taps and a point between V_mid and V_hi, with the search's own point at V_mid
-set voltages [list $v_lo [expr {$v_mid + $step / 6}] $v_hi]
-set sweep [oscillator::sweep curves $swept $voltages]
-set curves [dict create]
-dict for {band curve} [dict get $sweep curves] {
-    dict set curves $band [model::merge_curve $curve [list $v_mid [dict get $at_mid $band]]]
-}
-
-# A band that misses N x 50 MHz between the taps is swept over the whole window as well, to find where it locks
-set wide {}
-foreach n $ratios {
-    set band [dict get $chosen $n]
-    lassign [oscillator::band_range [dict get $curves $band]] low high
-    if {($n * $reference < $low || $n * $reference > $high) && $band ni $wide} {
-        lappend wide $band
-    }
-}
-set extension [dict create cpu_seconds 0.0]
-if {[llength $wide]} {
-    puts "bands $wide swept over the whole window"
-    set extension [oscillator::sweep window_curves $wide [oscillator::points $window 4]]
-    dict for {band curve} [dict get $extension curves] {
-        dict set curves $band [model::merge_curve [dict get $curves $band] $curve]
-    }
-}
+# TUNING CURVES AND LOCK POINTS
+set tuning [model::tuning_curves $chosen $at_mid $v_mid $v_lo $v_hi $window $reference]
+set curves [dict get $tuning curves]
+set points [model::lock_points $curves $chosen $reference]
 
 # PUMP, FILTER, ATTENUATOR, DETECTOR, LEAKAGE
 set pump [model::pump $v_mid]
@@ -91,110 +50,78 @@ set atten [model::attenuator $v_mid]
 set pfd [model::reset_pulse $v_mid]
 set leakage [model::leakage $v_mid]
 
-# RING START AND DIVIDER RESTART AT EACH LOCK POINT
-# The control for N x 50 MHz comes from the curve by interpolation, or its nearer end where the curve misses it, and
-# then the ring runs at that end's frequency. The releases start 40 ns after ring_en, by which the ring's period is
-# within 0.1 % of its final value, to keep the five runs short.
-set points {}
-foreach n $ratios {
-    set curve [dict get $curves [dict get $chosen $n]]
-    set hertz [expr {$n * $reference}]
-    if {[catch {oscillator::control_for $curve $hertz} volts]} {
-        if {[lindex $curve 1] > $hertz} {
-            lassign [lrange $curve 0 1] volts hertz
-        } else {
-            lassign [lrange $curve end-1 end] volts hertz
-        }
-    }
-    lappend points [list $n [dict get $chosen $n] $volts $hertz]
-}
-set restart [model::restart $points 40e-9]
-
 # LOOP DYNAMICS AT THE LOCK POINT OF N = 16
-# The capacitance on vf with every cell attached, the ring's lag from vc and the divider's delay, as the loop bench
-# fits them. One point serves every N: at the other lock points the lag is at most 5 % longer, which costs under
-# 0.5 degrees of margin, and the load on vf and the divider's delay move by under 1 %. Code 16 lies among the codes
-# that the trim picks, and the load does not see the code.
+# One point serves every N (model notes, "Loop dynamics")
 lassign [lsearch -index 0 -inline $points 16] - lag_band lag_volts
 set load [model::vf_load $lag_volts 16]
 set ring [model::ring_lag $lag_band $lag_volts 16]
-set divider_delay [expr {[dict get $ring prescaler_delay_s] + [dict get $ring swallow_delay_s]}]
-puts [format "loop dynamics at N = 16, band %d, vf %.4f V: %.3f pF on vf, ring lag %.2f ns (gain from vc %.1f MHz/V),\
-    divider delay %.3f ns" $lag_band $lag_volts [expr {[dict get $load c_vf_f] * 1e12}] \
-    [expr {[dict get $ring lag_s] * 1e9}] [expr {[dict get $ring gain_hz_per_v] / 1e6}] [expr {$divider_delay * 1e9}]]
 
-# FIT FILE
-set pump_up {}
-set pump_down {}
-foreach code $model::pump_codes {
-    lappend pump_up [dict get $pump up_$code]
-    lappend pump_down [dict get $pump dn_$code]
+# DIVIDER RESTART AT THE ENDS OF N, RING START AT EVERY LOCK POINT
+# The releases start 40 ns after ring_en, by which the ring's period is within 0.1 % of its final value. N = 12 and
+# 16 are run, the longest and the shortest ring period and the two ends of the swallow's count, and the N between
+# take their bounds (model notes, "Divider restart").
+set ends [list [lsearch -index 0 -inline $points 12] [lsearch -index 0 -inline $points 16]]
+set restart [model::restart $ends 40e-9]
+set bounds [model::restart_bounds $points $ends $restart]
+set others {}
+foreach point $points {
+    if {[lindex $point 0] ni {12 16}} {
+        lappend others $point
+    }
 }
-set search_pairs {}
-dict for {band hertz} $at_mid {
-    lappend search_pairs $band [model::json_number $hertz]
-}
-set curve_pairs {}
-dict for {band curve} $curves {
-    lappend curve_pairs $band [model::json_object [list \
-        vf_v [model::json_numbers [dict keys $curve]] \
-        frequency_hz [model::json_numbers [dict values $curve]]] 3]
+set start [model::ring_start $others]
+set starts [dict get $start delays]
+foreach point $ends delay [dict get $restart delays] {
+    dict set starts [lindex $point 0] $delay
 }
 set start_pairs {}
 set restart_pairs {}
-foreach n $ratios delay [dict get $restart delays] errors [dict get $restart errors] {
-    lappend start_pairs $n [model::json_number $delay]
-    lappend restart_pairs $n [model::json_numbers $errors]
+foreach n $ratios {
+    lappend start_pairs $n [model::json_number [dict get $starts $n]]
+    lappend restart_pairs $n [model::json_numbers [dict get $bounds $n]]
+    puts [format "restart error at N = %d: %.3f to %.3f ns%s" $n {*}[lmap value [dict get $bounds $n] \
+        {expr {$value * 1e9}}] [expr {$n in {12 16} ? "" : ", from the runs at N = 12 and 16"}]]
 }
-set record [list \
-    generated "\"by bench/model.tcl at the corner below from its own block runs\"" \
-    corner [model::json_object [list name "\"[dict get $corner name]\"" process "\"[dict get $corner process]\"" \
-        vdd [model::json_number $vdd] temp [model::json_number [dict get $corner temp]]] 2] \
-    netlist "\"[string map [list $spice::root/ {}] $env(SIGNOFF_NETLIST)]\"" \
-    f_reference_hz [model::json_number $reference] \
-    prescaler 4 \
-    kvco_window_cycles 192 \
-    window_floor_v [model::json_number $floor] \
-    window_ceiling_v [model::json_number $ceiling] \
-    v_mid_v [model::json_number $v_mid] \
-    v_lo_v [model::json_number $v_lo] \
-    v_hi_v [model::json_number $v_hi] \
-    calforce_low_v [model::json_number [dict get $taps tap_low]] \
-    calforce_high_v [model::json_number [dict get $taps tap_high]] \
-    search [model::json_object $search_pairs 2] \
-    curves [model::json_object $curve_pairs 2] \
-    pump [model::json_object [list \
-        codes "\[[join $model::pump_codes {, }]\]" \
-        up_a [model::json_numbers $pump_up] \
-        dn_a [model::json_numbers $pump_down]] 2] \
-    r_ohm [model::json_number [dict get $filter r_ohm]] \
-    c1_f [model::json_number [dict get $filter c1_f]] \
-    c2_f [model::json_number [dict get $filter c2_f]] \
-    c_vf_f [model::json_number [dict get $load c_vf_f]] \
-    ring_lag_s [model::json_number [dict get $ring lag_s]] \
-    divider_delay_s [model::json_number $divider_delay] \
-    atten_gain [model::json_number [dict get $atten atten_gain]] \
-    pole_hz [model::json_number [dict get $atten pole_hz]] \
-    reset_pulse_s [model::json_number [expr {([dict get $pfd up_width] + [dict get $pfd dn_width]) / 2}]] \
+
+# FIT FILE WITHOUT THE PUMP AFTER ITS ENABLE
+set record [model::loop_record bench/model.tcl $corner $reference $window $taps $v_mid $v_lo $v_hi $at_mid $curves \
+    $pump $filter $load $ring $atten $pfd]
+lappend record \
     leakage_a [model::json_number [dict get $leakage leakage_a]] \
     ring_start_s [model::json_object $start_pairs 2] \
     restart_error_s [model::json_object $restart_pairs 2] \
-    wake_s [model::json_number $wake]]
+    restart_runs_n "\[[join [lmap point $ends {lindex $point 0}] {, }]\]" \
+    wake_s [model::json_number $wake]
 if {[dict exists $leakage leakage_hot_a]} {
     lappend record leakage_hot_a [model::json_number [dict get $leakage leakage_hot_a]]
 }
-set path [file join $folder model_fits.json]
-set stream [open $path w]
-puts $stream [model::json_object $record]
-close $stream
+set path [model::write_record $record model_fits.json]
+cd $spice::root
+if {[catch {exec python3 -m model.figures --codes $path 2>@1} output] || ![regexp {trim_codes = ([0-9 ]+)} $output -> codes]} {
+    error "no trim codes from $path: $output"
+}
+
+# PUMP AFTER ITS ENABLE AT THE TRIMMED CODES
+# pump_en rises with the release of clr on one reference edge, and the detector first compares on the next one
+set settled [dict create]
+foreach code $codes {
+    dict set settled $code [model::pump_at $pump $code]
+}
+set enable [model::pump_enable $v_mid $codes $settled]
+lappend record pump_enable [model::json_object [list \
+    codes "\[[join $codes {, }]\]" \
+    time_s [model::json_numbers [dict get $enable times]] \
+    up_a "\[[join [lmap code $codes {model::json_numbers [dict get $enable up $code]}] {, }]\]" \
+    dn_a "\[[join [lmap code $codes {model::json_numbers [dict get $enable dn $code]}] {, }]\]" \
+    lead_s [model::json_number [expr {1 / $reference}]]] 2]
+set path [model::write_record $record model_fits.json]
 
 # MODEL
-foreach run [list $search $sweep $extension $pump $filter $atten $pfd $leakage $restart $taps $load $ring] {
+foreach run [list $levels $search $tuning $pump $filter $atten $pfd $leakage $load $ring $restart $start $enable] {
     set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
 }
-cd $spice::root
 set failures {}
-if {[catch {exec python3 -m model.figures $path 2>@1} output]} {
+if {[catch {exec python3 -m model.figures --part relock $path 2>@1} output]} {
     lappend failures "the model failed on $path"
 }
 puts $output

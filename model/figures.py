@@ -2,6 +2,8 @@ import argparse
 import math
 import sys
 
+import numpy as np
+
 from model.fits import DIVIDE_RATIOS, FitError, load
 from model.transient import relock_time
 from model.trim import TRIM_GAIN, locked_point, search_band, trims
@@ -21,9 +23,26 @@ def worst(cases, key, sense):
     return pick(cases, key=key)
 
 
+PARTS = ("loop", "relock")
+
+
 def droop(fits):
     """Fall of vf over the standby time, C1 and the rest of the vf node sharing the leakage."""
+    if fits.leakage is None:
+        raise FitError("the fit file gives no standby leakage, so the droop is unknown")
     return fits.leakage * STANDBY / (fits.c1 + fits.loop_c2)
+
+
+def pump_currents(fits, trim):
+    """Up and down current of a trimmed loop for a relock run: settled values, or where the fits hold the pump after
+    its enable, functions of the run's time, whose zero is the first comparison, a lead after the enable edge."""
+    up = fits.pump.up(trim.code)
+    down = fits.pump.down(trim.code)
+    enable = fits.pump_enable
+    if enable is None:
+        return up, down
+    return (lambda time: enable.up(trim.code, time + enable.lead, up),
+            lambda time: enable.down(trim.code, time + enable.lead, down))
 
 
 def relock_cases(fits, trimmed):
@@ -34,8 +53,7 @@ def relock_cases(fits, trimmed):
         raise FitError("the fit file gives no restart errors and wake time, so relock cannot be computed")
     cases = []
     for trim in trimmed:
-        up = fits.pump.up(trim.code)
-        down = fits.pump.down(trim.code)
+        up, down = pump_currents(fits, trim)
         errors = fits.restart_error[trim.n]
         for phase_error in sorted({min(errors), max(errors)}):
             for sign in (1, -1):
@@ -78,13 +96,19 @@ def summary(cases):
     return lines
 
 
-def evaluate(fits, gain=TRIM_GAIN):
-    """Figures of the model at one corner, in the order the bench prints them, and notes for the log. Where some N
-    has no lock point, the worst over every N is unknown, so bandwidth, margin and relock are left out."""
+def evaluate(fits, gain=TRIM_GAIN, parts=PARTS):
+    """Figures of the model at one corner, in the order the bench prints them, and notes for the log: the loop's
+    bandwidth and margin (part "loop") and the relock after standby (part "relock"). Where some N has no lock point,
+    the worst over every N is unknown, so bandwidth, margin and relock are left out."""
+    unknown = [part for part in parts if part not in PARTS]
+    if unknown or not parts:
+        raise ValueError(f"the parts of the figures are {', '.join(PARTS)}, not {', '.join(unknown) or 'none'}")
     missing = [name for name, value in (("capacitance on vf", fits.vf_capacitance), ("ring lag", fits.ring_lag),
                                         ("divider delay", fits.divider_delay)) if value is None]
     if missing:
         raise FitError(f"the fit file gives no {', '.join(missing)}, so the loop would not be the circuit's")
+    if "relock" in parts and (fits.restart_error is None or fits.wake is None):
+        raise FitError("the fit file gives no restart errors and wake time, so relock cannot be computed")
     unlocked = {n: reason for n in DIVIDE_RATIOS if (reason := lock_failure(fits, n)) is not None}
     trimmed = [case for n in DIVIDE_RATIOS if n not in unlocked for case in trims(fits, n, gain)]
     nominal = {case.n: case for case in trimmed if case.reading == "nominal"}
@@ -93,31 +117,36 @@ def evaluate(fits, gain=TRIM_GAIN):
 
     if unlocked:
         notes += [f"no lock point: {reason}" for reason in unlocked.values()]
-        notes.append(f"bandwidth, margin and relock over every N are not given, since N = "
-                     f"{', '.join(str(n) for n in unlocked)} cannot lock")
+        notes.append(f"the worst over every N is not given, since N = {', '.join(str(n) for n in unlocked)} "
+                     f"cannot lock")
     else:
-        rows = [(case, case.loop.bandwidth(), case.loop.phase_margin()) for case in trimmed]
-        narrowest = worst(rows, lambda row: row[1], "min")
-        widest = worst(rows, lambda row: row[1], "max")
-        least_margin = worst(rows, lambda row: row[2], "min")
-        slowest = worst(relock_cases(fits, trimmed), lambda row: row[0], "max")
-        figures.update({
-            "bw_min_mhz": narrowest[1] / 1e6,
-            "bw_max_mhz": widest[1] / 1e6,
-            "pm_min_deg": least_margin[2],
-        })
-        if math.isfinite(slowest[0]):
-            figures["relock_us"] = slowest[0] * 1e6
-        notes += [
-            f"narrowest loop at N {narrowest[0].n} with the {narrowest[0].reading} count difference, "
-            f"code {narrowest[0].code}",
-            f"widest loop at N {widest[0].n} with the {widest[0].reading} count difference, code {widest[0].code}",
-            f"least margin at N {least_margin[0].n} with the {least_margin[0].reading} count difference",
-            f"slowest relock at N {slowest[1].n} with the {slowest[1].reading} count difference, frequency error "
-            f"{slowest[2] * 1e6:+.0f} ppm, restart error {slowest[3] * 1e12:+.0f} ps, "
-            f"{(slowest[0] - fits.wake) * 1e6:.3f} us after the first comparison" if math.isfinite(slowest[0])
-            else "not settled within the longest run",
-        ]
+        if "loop" in parts:
+            rows = [(case, case.loop.bandwidth(), case.loop.phase_margin()) for case in trimmed]
+            narrowest = worst(rows, lambda row: row[1], "min")
+            widest = worst(rows, lambda row: row[1], "max")
+            least_margin = worst(rows, lambda row: row[2], "min")
+            figures.update({
+                "bw_min_mhz": narrowest[1] / 1e6,
+                "bw_max_mhz": widest[1] / 1e6,
+                "pm_min_deg": least_margin[2],
+            })
+            notes += [
+                f"narrowest loop at N {narrowest[0].n} with the {narrowest[0].reading} count difference, "
+                f"code {narrowest[0].code}",
+                f"widest loop at N {widest[0].n} with the {widest[0].reading} count difference, code {widest[0].code}",
+                f"least margin at N {least_margin[0].n} with the {least_margin[0].reading} count difference",
+            ]
+        if "relock" in parts:
+            slowest = worst(relock_cases(fits, trimmed), lambda row: row[0], "max")
+            if math.isfinite(slowest[0]):
+                figures["relock_us"] = slowest[0] * 1e6
+                notes.append(f"slowest relock at N {slowest[1].n} with the {slowest[1].reading} count difference, "
+                             f"frequency error {slowest[2] * 1e6:+.0f} ppm, restart error {slowest[3] * 1e12:+.0f} ps, "
+                             f"{(slowest[0] - fits.wake) * 1e6:.3f} us after the first comparison")
+            else:
+                notes.append(f"relock is not given: at N {slowest[1].n} with the {slowest[1].reading} count "
+                             f"difference and restart error {slowest[3] * 1e12:+.0f} ps the loop has not settled "
+                             f"within the longest run")
 
     if 16 in nominal:
         figures.update({
@@ -137,22 +166,23 @@ def evaluate(fits, gain=TRIM_GAIN):
         "atten_gain": fits.atten_gain,
         "pole_mhz": fits.pole / 1e6,
         "reset_pulse_ps": fits.reset_pulse * 1e12,
-        "leakage_na": fits.leakage * 1e9,
-        "droop_mv": droop(fits) * 1e3,
     })
-    if 16 in nominal:
-        figures["ring_start_ps"] = nominal[16].start * 1e12
-    if fits.restart_error is not None:
+    if "relock" in parts:
+        figures.update({"leakage_na": fits.leakage * 1e9, "droop_mv": droop(fits) * 1e3})
+        if 16 in nominal and nominal[16].start is not None:
+            figures["ring_start_ps"] = nominal[16].start * 1e12
         errors = [error for n in DIVIDE_RATIOS for error in fits.restart_error[n]]
         figures["restart_error_min_ps"] = min(errors) * 1e12
         figures["restart_error_max_ps"] = max(errors) * 1e12
+        if fits.pump_enable is not None:
+            figures.update(enable_figures(fits, trimmed))
     figures.update({
         "v_mid_v": fits.v_mid,
         "tap_step_v": fits.v_hi - fits.v_lo,
         "trim_gain": gain,
         "cal_fail_cases": sum(case.cal_fail for case in trimmed),
     })
-    if fits.leakage_hot is not None:
+    if "relock" in parts and fits.leakage_hot is not None:
         figures["leakage_hot_na"] = fits.leakage_hot * 1e9
         figures["droop_hot_mv"] = fits.leakage_hot * STANDBY / (fits.c1 + fits.loop_c2) * 1e3
     for n in DIVIDE_RATIOS:
@@ -165,12 +195,43 @@ def evaluate(fits, gain=TRIM_GAIN):
     return figures, notes
 
 
+def enable_figures(fits, trimmed):
+    """The pump after its enable at the lowest trimmed code: the time from the enable edge until up and down both
+    deliver half of their settled current, and the charge each has lost against a settled pump by the end of the
+    measured span, in us of settled current."""
+    enable = fits.pump_enable
+    code = min(case.code for case in trimmed)
+    figures = {}
+    for side, table, settled in (("up", enable.up_currents, fits.pump.up(code)),
+                                 ("dn", enable.down_currents, fits.pump.down(code))):
+        if code not in table:
+            raise FitError(f"the pump after its enable was not measured at code {code}")
+        currents = np.asarray(table[code])
+        reached = np.nonzero(currents >= settled / 2)[0]
+        figures[f"pump_{side}_half_ns"] = enable.times[reached[0]] * 1e9 if reached.size else math.inf
+        lost = np.trapz(settled - currents, enable.times)
+        figures[f"pump_{side}_lost_ns"] = lost / settled * 1e9
+    return {name: value for name, value in figures.items() if math.isfinite(value)}
+
+
+def codes(fits, gain=TRIM_GAIN):
+    """Every pump code that the trim picks at this corner, over N and the count readings."""
+    return sorted({case.code for n in DIVIDE_RATIOS if lock_failure(fits, n) is None for case in trims(fits, n, gain)})
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop figures of the phase-domain model from one corner's fits")
-    parser.add_argument("fits", help="fits JSON written by the model bench")
+    parser.add_argument("fits", help="fits JSON written by the bandwidth or the model bench")
+    parser.add_argument("--part", choices=PARTS, action="append",
+                        help="loop (bandwidth and margin) or relock; both where not given")
+    parser.add_argument("--codes", action="store_true", help="print only the pump codes that the trim picks")
     args = parser.parse_args(argv)
     try:
-        figures, notes = evaluate(load(args.fits))
+        fits = load(args.fits)
+        if args.codes:
+            print(f"trim_codes = {' '.join(str(code) for code in codes(fits))}")
+            return 0
+        figures, notes = evaluate(fits, parts=tuple(args.part or PARTS))
     except (FitError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,7 @@ CODE_BITS = 6
 CURVE_DEGREE = 2
 LOCAL_POINTS = 4
 CURVE_RESIDUAL_LIMIT = 0.005     # of the band's frequency, a point off its local parabola
+DAC_ADDITION_LIMIT = 0.02        # of the pump current at code 63, against the sum of its bits
 
 
 class FitError(ValueError):
@@ -119,6 +120,54 @@ class Pump:
 
 
 @dataclasses.dataclass(frozen=True)
+class PumpEnable:
+    """Pump currents after pump_en rises, up held from the edge in one pump and down in another, at the codes that
+    the trim picks. lead is the time from the enable edge to the first reference edge that the detector compares."""
+    codes: tuple
+    times: np.ndarray           # s since the enable edge
+    up_currents: dict           # code -> A at each time
+    down_currents: dict
+    lead: float
+
+    def _at(self, table, code, since, settled):
+        if code not in table:
+            raise FitError(f"the pump after its enable was not measured at code {code}")
+        if since < 0:
+            return 0.0
+        if since > self.times[-1]:
+            return settled
+        return float(np.interp(since, self.times, table[code]))
+
+    def up(self, code, since, settled):
+        """Up current at a time since the enable edge, the settled current after the measured span."""
+        return self._at(self.up_currents, code, since, settled)
+
+    def down(self, code, since, settled):
+        return self._at(self.down_currents, code, since, settled)
+
+
+def pump_enable_from(record, where):
+    where = f"{where} pump enable"
+    if not isinstance(record, dict):
+        raise FitError(f"{where}: not an object")
+    codes = record.get("codes")
+    if not isinstance(codes, list) or not codes \
+            or any(isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << CODE_BITS
+                   for code in codes):
+        raise FitError(f"{where}: codes is not a list of pump codes")
+    times = numbers(record, "time_s", where)
+    if len(times) < 2 or times[0] != 0 or np.any(np.diff(times) <= 0):
+        raise FitError(f"{where}: the times must rise from 0 at the enable edge")
+    tables = []
+    for key in ("up_a", "dn_a"):
+        rows = record.get(key)
+        if not isinstance(rows, list) or len(rows) != len(codes):
+            raise FitError(f"{where}: {key} needs one list of currents for each code")
+        tables.append({code: numbers({key: row}, key, where, len(times)) for code, row in zip(codes, rows)})
+    return PumpEnable(tuple(codes), times, tables[0], tables[1], number(record, "lead_s", where, positive=True))
+
+
+@dataclasses.dataclass(frozen=True)
 class Fits:
     corner: str
     f_reference: float
@@ -138,14 +187,15 @@ class Fits:
     atten_gain: float
     pole: float
     reset_pulse: float
-    leakage: float              # A out of vf in standby, positive where vf falls
-    ring_start: dict            # N -> s from ring_en to the first phase 0 edge, at the locked vf
+    leakage: float              # A out of vf in standby, positive where vf falls, where the bench ran it
+    ring_start: dict            # N -> s from ring_en to the first phase 0 edge, at the locked vf, where run
     leakage_hot: float = None   # at 125 C and 1.71 V, where the bench ran it
     restart_error: dict = None  # N -> s of phase error at the first divided edge, one for each release phase
     wake: float = None          # s from ring_en to the first reference edge that the detector sees after standby
     vf_capacitance: float = None    # F on vf at 100 MHz, filter and every other cell on vf together
     ring_lag: float = None          # s, first-order lag from vc to the frequency of phase 0
     divider_delay: float = None     # s from a phase 0 edge to the divided edge that it makes
+    pump_enable: PumpEnable = None  # pump currents after pump_en rises, where measured
 
     @property
     def loop_c2(self):
@@ -169,7 +219,15 @@ def pump_from(record):
     at = {code: index for index, code in enumerate(codes)}
     bits_up = tuple(float(up[at[1 << bit]] - up[at[0]]) for bit in range(CODE_BITS))
     bits_down = tuple(float(down[at[1 << bit]] - down[at[0]]) for bit in range(CODE_BITS))
-    return Pump(float(up[at[0]]), float(down[at[0]]), bits_up, bits_down)
+    pump = Pump(float(up[at[0]]), float(down[at[0]]), bits_up, bits_down)
+    # Every code is built from the bits alone, which holds only where the DAC adds its bits up
+    full = (1 << CODE_BITS) - 1
+    if full in at:
+        for side, measured, built in (("up", up[at[full]], pump.up(full)), ("down", down[at[full]], pump.down(full))):
+            if abs(built - measured) > DAC_ADDITION_LIMIT * measured:
+                raise FitError(f"{where}: the {side} current at code {full} is {measured * 1e6:.2f} uA, but its bits "
+                               f"add up to {built * 1e6:.2f} uA")
+    return pump
 
 
 def from_record(record):
@@ -180,10 +238,16 @@ def from_record(record):
         raise FitError("no corner name")
     where = f"fits at {corner['name']}"
 
+    # The model bench counts every band at V_mid and the bandwidth bench the bands of its walk
     search_record = record.get("search")
-    if not isinstance(search_record, dict) or sorted(search_record) != sorted(str(band) for band in BANDS):
-        raise FitError(f"{where}: the band search must hold bands 0 to 15 at V_mid")
-    search = {band: number(search_record, str(band), f"{where} search", positive=True) for band in BANDS}
+    if not isinstance(search_record, dict) or len(search_record) < 2 \
+            or any(not key.isdigit() or int(key) not in BANDS for key in search_record):
+        raise FitError(f"{where}: the band search must hold two or more of bands 0 to 15 at V_mid")
+    search = {int(key): number(search_record, key, f"{where} search", positive=True)
+              for key in sorted(search_record, key=int)}
+    counted = sorted(search)
+    if any(search[later] <= search[earlier] for earlier, later in zip(counted, counted[1:])):
+        raise FitError(f"{where}: the band search does not rise with the band")
 
     curves_record = record.get("curves")
     if not isinstance(curves_record, dict) or not curves_record:
@@ -199,10 +263,12 @@ def from_record(record):
         except FitError as error:
             raise FitError(f"{where} band {key}: {error}") from None
 
+    ring_start = None
     start_record = record.get("ring_start_s")
-    if not isinstance(start_record, dict) or sorted(start_record) != sorted(str(n) for n in DIVIDE_RATIOS):
-        raise FitError(f"{where}: the ring start delay must be given for N = 12 to 16")
-    ring_start = {n: number(start_record, str(n), f"{where} ring start", positive=True) for n in DIVIDE_RATIOS}
+    if start_record is not None:
+        if not isinstance(start_record, dict) or sorted(start_record) != sorted(str(n) for n in DIVIDE_RATIOS):
+            raise FitError(f"{where}: the ring start delay must be given for N = 12 to 16")
+        ring_start = {n: number(start_record, str(n), f"{where} ring start", positive=True) for n in DIVIDE_RATIOS}
 
     pump_record = record.get("pump")
     if not isinstance(pump_record, dict):
@@ -226,6 +292,7 @@ def from_record(record):
     for field in ("ring_lag", "divider_delay"):
         if dynamics.get(field, 0.0) < 0:
             raise FitError(f"{where}: the {field.replace('_', ' ')} is {dynamics[field]} s, not zero or more")
+    enable = record.get("pump_enable")
     fits = Fits(
         corner=corner["name"],
         f_reference=number(record, "f_reference_hz", where, positive=True),
@@ -245,11 +312,12 @@ def from_record(record):
         atten_gain=number(record, "atten_gain", where, positive=True),
         pole=number(record, "pole_hz", where, positive=True),
         reset_pulse=number(record, "reset_pulse_s", where, positive=True),
-        leakage=number(record, "leakage_a", where),
+        leakage=None if record.get("leakage_a") is None else number(record, "leakage_a", where),
         ring_start=ring_start,
         leakage_hot=None if hot is None else number(record, "leakage_hot_a", where),
         restart_error=restart_error,
         wake=None if wake is None else number(record, "wake_s", where, positive=True),
+        pump_enable=None if enable is None else pump_enable_from(enable, where),
         **dynamics,
     )
     if not fits.window_floor < fits.v_lo < fits.v_mid < fits.v_hi < fits.window_ceiling:

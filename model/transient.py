@@ -52,17 +52,20 @@ class Filter:
 
 class Detector:
     """Tri-state phase detector: an edge sets its flip-flop unless it is already set or being cleared, and once both
-    are set the pair is cleared a reset pulse later, with both pump currents on meanwhile."""
+    are set the pair is cleared a reset pulse later, with both pump currents on meanwhile. A pump current is a
+    number or a function of time, for a pump whose current grows after its enable."""
 
     def __init__(self, up, down, reset_pulse):
-        self.up_current = up
-        self.down_current = down
+        self.up_current = up if callable(up) else lambda time: up
+        self.down_current = down if callable(down) else lambda time: down
         self.reset_pulse = reset_pulse
         self.up = self.down = False
         self.clear_at = math.inf
 
-    def current(self):
-        return self.up_current * self.up - self.down_current * self.down
+    def current(self, time=0.0):
+        """Net current into vf from the time given on; a current that moves with time is held at its value there,
+        since it moves over tens of reference cycles and the detector's state changes every cycle."""
+        return (self.up_current(time) if self.up else 0.0) - (self.down_current(time) if self.down else 0.0)
 
     def edge(self, which, time):
         if self.clear_at < math.inf:
@@ -82,7 +85,8 @@ def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None
     frequency_error (a fraction, positive fast) off, the filter's capacitors all holding the voltage of that error.
 
     lag (s) is the ring's first-order lag from vc to its frequency and delay (s) the time from the ring's edge to the
-    divided edge that it makes, the loop's own where not given. The reference edge at t = 0 is the first one that
+    divided edge that it makes, the loop's own where not given. up and down are the pump's currents, the loop's Icp
+    where not given, each a number or a function of the time of this run. The reference edge at t = 0 is the first one that
     the cleared detector sees. Returns the times of the divided edges and, for each, its time less that of the
     nearest reference edge (positive where the divider lags), as the loop bench measures the transistor loop."""
     if delay is None:
@@ -105,7 +109,7 @@ def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None
     pending = []
     times, errors = [], []
     while time < duration:
-        current = detector.current()
+        current = detector.current(time)
         horizon = min(reference * period, detector.clear_at, pending[0] if pending else math.inf, duration)
         ahead, ahead_phase = network.advance(modes, phase, current, horizon - time)
         if horizon / period + ahead_phase >= crossed:

@@ -20,8 +20,15 @@ TRIM_GAIN = 83
 
 
 def search_band(search, target):
-    """Band whose frequency at V_mid is nearest the target; the search counts the neighbour and keeps the nearer."""
-    return min(search, key=lambda band: (abs(search[band] - target), band))
+    """Band whose frequency at V_mid is nearest the target; the search counts the neighbour and keeps the nearer.
+    Where only some bands were counted, the band kept must have its neighbour on the side of the target counted,
+    since the bands rise in frequency and every band beyond that neighbour is then farther."""
+    band = min(search, key=lambda band: (abs(search[band] - target), band))
+    neighbour = band + 1 if search[band] < target else band - 1
+    if 0 <= neighbour < 16 and neighbour not in search:
+        raise FitError(f"band {band} is the nearest counted to {target / 1e6:.1f} MHz, but band {neighbour} beside "
+                       f"it was not counted")
+    return band
 
 
 def tap_counts(fits, curve):
@@ -54,7 +61,7 @@ class Trim:
     v_lock: float
     kvco: float                 # local, at the locked vf
     kvco_secant: float          # between the taps, as the trim sees it
-    start: float                # ring start delay from standby
+    start: float                # ring start delay from standby, where measured
     reading: str
     difference: int
     code: int
@@ -94,7 +101,8 @@ def trims(fits, n, gain=TRIM_GAIN):
     cases = []
     for reading, difference in count_differences(low, high).items():
         code, cal_fail = pump_code(difference, n, gain)
-        cases.append(Trim(n, band, v_lock, kvco, secant, fits.ring_start[n], reading, difference, code,
+        start = None if fits.ring_start is None else fits.ring_start[n]
+        cases.append(Trim(n, band, v_lock, kvco, secant, start, reading, difference, code,
                           cal_fail, loop_at(fits, n, kvco, fits.pump.current(code))))
     return cases
 

@@ -334,6 +334,41 @@ proc edges_at {first period count} {
     return $edges
 }
 
+# A run of edges whose period changes from one value to another at its middle edge
+proc edges_turning {first early late count} {
+    set edges [list $first]
+    for {set k 1} {$k < $count} {incr k} {
+        lappend edges [expr {[lindex $edges end] + ($k <= ($count - 1) / 2 ? $early : $late)}]
+    }
+    return $edges
+}
+
+test resolution-steady {a steady count has no difference between its halves} -body {
+    format %.6f [measure::count_resolution [edges_at 1e-9 1.25e-9 12] 0 20e-9]
+} -result 0.000000
+
+test resolution-known {halves at 1.25 and 1.26 ns differ by 6.349 MHz, in either order and never negative} -body {
+    list [format %.3f [expr {[measure::count_resolution [edges_turning 1e-9 1.25e-9 1.26e-9 11] 0 20e-9] / 1e6}]] \
+        [format %.3f [expr {[measure::count_resolution [edges_turning 1e-9 1.26e-9 1.25e-9 11] 0 20e-9] / 1e6}]]
+} -result {6.349 6.349}
+
+test resolution-window {only the edges inside the window count} -body {
+    set edges [concat [edges_at 1e-9 1.25e-9 9] [edges_at 12e-9 1.5e-9 9]]
+    format %.6f [measure::count_resolution $edges 0 11e-9]
+} -result 0.000000
+
+test resolution-too-few {four edges are too few for two halves} -body {
+    measure::count_resolution [edges_at 1e-9 1.25e-9 4] 0 20e-9
+} -returnCodes error -match glob -result {4 rising edges*}
+
+test resolution-garbled {an edge that is not a number fails} -body {
+    measure::count_resolution {1e-9 2e-9 fast 4e-9 5e-9 6e-9} 0 20e-9
+} -returnCodes error -match glob -result {*'fast' is not a number}
+
+test resolution-unordered {edges out of order fail} -body {
+    measure::count_resolution {1e-9 3e-9 2e-9 4e-9 5e-9 6e-9} 0 20e-9
+} -returnCodes error -match glob -result {*not in rising order}
+
 test steady-known {an 800 MHz square wave counts as 800 MHz, not twice or half} -body {
     lassign [square 800e6 0.5 40] times values
     set edges [measure::crossings $times $values 0.5 rise]

@@ -21,6 +21,16 @@ def test_search_picks_nearest_in_either_order():
     assert search_band({4: 812e6, 3: 780e6}, 800e6) == 4
 
 
+def test_partial_search_needs_the_neighbour_toward_the_target():
+    # band 4 under the target needs band 5 counted, band 5 over it needs band 4
+    with pytest.raises(FitError, match="band 5 beside it was not counted"):
+        search_band({3: 760e6, 4: 795e6, 6: 850e6}, 800e6)
+    with pytest.raises(FitError, match="band 4 beside it was not counted"):
+        search_band({5: 805e6, 6: 850e6}, 800e6)
+    assert search_band({4: 795e6, 5: 830e6}, 800e6) == 4
+    assert search_band({0: 610e6, 1: 650e6}, 600e6) == 0
+
+
 def test_search_tie_keeps_lower_band():
     assert search_band({5: 810e6, 4: 790e6}, 800e6) == 4
 

@@ -370,6 +370,27 @@ proc measure::steady_frequency {edges start stop spread} {
     return [expr {1.0 / $mean}]
 }
 
+# Resolution of a count: the difference in Hz between the frequencies of the first and the second half of the rising
+# edges inside [start, stop], the middle edge shared. At least five edges are needed, two periods in each half.
+proc measure::count_resolution {edges start stop} {
+    require_numbers [concat $edges [list $start $stop]] "edge time or window"
+    if {$stop <= $start} {
+        error "empty window $start to $stop"
+    }
+    if {$edges ne [lsort -real $edges]} {
+        error "edge times are not in rising order"
+    }
+    set inside [window $edges $start $stop]
+    if {[llength $inside] < 5} {
+        error "[llength $inside] rising edges between $start and $stop, too few for two halves of a count"
+    }
+    set middle [expr {([llength $inside] - 1) / 2}]
+    set last [expr {[llength $inside] - 1}]
+    set first [expr {$middle / ([lindex $inside $middle] - [lindex $inside 0])}]
+    set second [expr {($last - $middle) / ([lindex $inside end] - [lindex $inside $middle])}]
+    return [expr {abs($second - $first)}]
+}
+
 # Least-squares polynomial of the given degree through points {x y ...}, in x scaled to [-1, 1] about the middle of
 # the points. Returns {middle half coefficients}, the coefficients lowest power first.
 proc measure::polynomial_fit {points degree} {

@@ -231,6 +231,7 @@ proc model::restart {points first} {
     set folder [dict get $corner folder]
     set delays {}
     set errors {}
+    set divider_delays {}
     set cpu 0.0
     foreach point $points {
         lassign $point n band volts hertz
@@ -327,6 +328,7 @@ proc model::restart {points first} {
             lappend divided {*}[measure::window $div_clk $release [expr {$release + $held}]]
         }
         set trials [measure::restart_errors $measured $divided $phase0 $n]
+        lappend divider_delays [measure::clocked_delay $phase0 $divided]
 
         # The releases must have stepped evenly through the ring's cycle
         set phases [measure::release_phases $measured $phase0]
@@ -342,7 +344,72 @@ proc model::restart {points first} {
             {*}[lmap value $extremes {expr {$value * 1e9}}]]
         lappend errors $extremes
     }
-    return [dict create delays $delays errors $errors cpu_seconds $cpu]
+    return [dict create delays $delays errors $errors divider_delays $divider_delays cpu_seconds $cpu]
+}
+
+# Restart error bounds {least greatest} at every N of a list of {n band volts hertz}, from the restart runs at two of
+# them (`measured`, the dict that model::restart returns for those two, in their order). The error spans one ring
+# period, from L + d - T to L + d (model notes, "Divider restart"), so each run bounds L + d from both sides, and an N
+# between them takes the wider of the two bounds moved to its own period T, widened by the difference between the
+# two runs' divider delays L. The two runs must agree on L + d within that difference, or the error depends on N in
+# a way the bounds do not hold, and every N must be run.
+proc model::restart_bounds {points runs measured} {
+    set ends {}
+    foreach point $runs extremes [dict get $measured errors] delay [dict get $measured divider_delays] {
+        lassign $point n - - hertz
+        lassign $extremes low high
+        lappend ends [list $n [expr {$low + 1.0 / $hertz}] $high $delay]
+    }
+    lassign $ends first second
+    set spread [expr {abs([lindex $first 3] - [lindex $second 3])}]
+    set floor [expr {min([lindex $first 1], [lindex $second 1])}]
+    set ceiling [expr {max([lindex $first 2], [lindex $second 2])}]
+    if {max([lindex $first 1], [lindex $second 1]) > min([lindex $first 2], [lindex $second 2]) + $spread} {
+        error [format "the restart runs at N = %d and %d bound L + d to %.3f to %.3f ns and %.3f to %.3f ns, which            do not meet within their divider delays' difference of %.1f ps" [lindex $first 0] [lindex $second 0]             [expr {[lindex $first 1] * 1e9}] [expr {[lindex $first 2] * 1e9}] [expr {[lindex $second 1] * 1e9}]             [expr {[lindex $second 2] * 1e9}] [expr {$spread * 1e12}]]
+    }
+    set bounds [dict create]
+    foreach point $points {
+        lassign $point n - - hertz
+        set index [lsearch -index 0 $runs $n]
+        if {$index >= 0} {
+            dict set bounds $n [lindex [dict get $measured errors] $index]
+        } else {
+            dict set bounds $n [list [expr {$floor - 1.0 / $hertz - $spread}] [expr {$ceiling + $spread}]]
+        }
+    }
+    return $bounds
+}
+
+# Start delay from ring_en to the first phase 0 edge at each of a list of {n band volts hertz}, the ring from standby
+# at the lock point. Returns {delays cpu_seconds}, delays a dict N -> s.
+proc model::ring_start {points} {
+    set corner [spice::corner]
+    set vdd [dict get $corner vdd]
+    set delays [dict create]
+    set cpu 0.0
+    foreach point $points {
+        lassign $point n band volts hertz
+        set changes [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc $volts"]
+        foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
+            lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
+        }
+        set file [file join [dict get $corner folder] start.n$n.txt]
+        set lines [list $oscillator::shunt [oscillator::changed_circuit $vdd $changes "start deck"]             ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"             "tran $oscillator::step [expr {1e-9 + 12.0 / $hertz}] 0 $oscillator::step"             "wrdata $file v(phase0) v(ring_en)" [spice::finish] ".endc"]
+        set run [spice::run start.n$n "[spice::preamble "Ankiro ring start at N = $n"]
+[join $lines 
+]"]
+        set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
+        set table [measure::read_table $file]
+        set time [measure::column $table time]
+        set half [expr {$vdd / 2}]
+        set enable [measure::crossings $time [measure::column $table v(ring_en)] $half rise]
+        if {[llength $enable] != 1} {
+            error "ring_en rises [llength $enable] times in $file"
+        }
+        dict set delays $n [measure::start_delay [lindex $enable 0] \
+            [measure::crossings $time [measure::column $table v(phase0)] $half rise]]
+    }
+    return [dict create delays $delays cpu_seconds $cpu]
 }
 
 # Points of a second sweep added to a band's curve {volts hertz ...}, in order of volts. A point within 5 mV of one
@@ -513,4 +580,446 @@ proc model::ring_lag {band volts n} {
     set swallow [measure::clocked_delay $meas_clk [measure::window $div_clk $oscillator::bias_settle $stop]]
     return [dict create lag_s $lag gain_hz_per_v $gain residual_s $residual prescaler_delay_s $prescaler \
         swallow_delay_s $swallow cpu_seconds [dict get $run cpu_seconds]]
+}
+
+# BAND WALK
+
+namespace eval model {
+    # A trim count is f_ref x prescaler / 192 cycles, 1.04 MHz at 50 MHz. The two halves of every count must agree
+    # within a tenth of that, so a short count cannot move the trim's reading by more than a tenth of a count.
+    variable resolution 0.104e6    ;# Hz
+    variable short_count 12e-9     ;# counted in each band by the bandwidth and model benches, s
+}
+
+# Bands near the targets at a control voltage, in one run in which the ring starts once in band 8. ngspice stops at
+# the end of each count and its control block sets the next band. A binary search on the band bits for the lowest
+# target, as the control logic makes it, finds the band at or under it, and the walk then counts each band above,
+# one a count, until a band counts over the highest target. Band 0 is counted as well where every bit was dropped.
+# Returns {counts cpu_seconds}, counts a dict band -> hertz of every band counted.
+proc model::band_walk {low high volts} {
+    variable short_count
+    variable resolution
+    set corner [spice::corner]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2}]
+    set slot [expr {$oscillator::guard + $short_count}]
+    set slots 19
+    set stop [expr {$oscillator::bias_settle + $slots * $slot - $oscillator::guard}]
+    set file [file join [dict get $corner folder] walk.txt]
+
+    set changes [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc $volts"]
+    foreach bit {0 1 2 3} level [oscillator::band_levels 8 $vdd] {
+        lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
+    }
+    set text [oscillator::changed_circuit $vdd $changes "band walk"]
+    set lines [list $oscillator::shunt $text ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "let kept = 0" "let try = 8" "let above = 0" "let accepted = 0" "let zero = 0" "let done = 0"]
+    for {set index 0} {$index < $slots - 1} {incr index} {
+        lappend lines "stop when time=[expr {$oscillator::bias_settle + $index * $slot + $short_count}]"
+    }
+    lappend lines "tran $oscillator::step $stop 0 $oscillator::step"
+    for {set index 0} {$index < $slots} {incr index} {
+        set start [expr {$oscillator::bias_settle + $index * $slot}]
+        lappend lines "if done = 0" \
+            "meas tran first_$index when v(phase0)=$half rise=1 td=$start" \
+            "meas tran fifth_$index when v(phase0)=$half rise=5 td=$start" \
+            "let hertz_$index = 4/(fifth_$index - first_$index)" \
+            "echo \"walk_band_$index = \$&try\""
+        if {$index < 4} {
+            # keep the bit where the band tried is at or under the lowest target, then try the next bit
+            lappend lines "if hertz_$index <= $low" "let kept = try" "let accepted = 1" "else" "let above = hertz_$index" "end"
+            if {$index < 3} {
+                lappend lines "let try = kept + [expr {4 >> $index}]"
+            } else {
+                lappend lines \
+                    "if accepted = 0" "let try = 0" "let zero = 1" "else" \
+                    "if above > $high" "let done = 1" "end" \
+                    "if kept >= 14" "let done = 1" "end" \
+                    "let try = kept + 2" "end"
+            }
+        } else {
+            # band 0 first where no bit was kept, then one band up a count until one counts over the highest target
+            lappend lines \
+                "if zero = 1" "let zero = 0" \
+                "if above > $high" "let done = 1" "end" \
+                "let try = 2" "else" \
+                "if hertz_$index > $high" "let done = 1" "end" \
+                "if try >= 15" "let done = 1" "end" \
+                "let try = try + 1" "end"
+        }
+        if {$index < $slots - 1} {
+            lappend lines "if done = 0"
+            foreach bit {0 1 2 3} {
+                set weight [expr {1 << $bit}]
+                lappend lines "let level = $vdd*(floor(try/$weight) - 2*floor(try/[expr {2 * $weight}]))" \
+                    "alter vband$bit dc=\$&level"
+            }
+            lappend lines "resume" "end"
+        }
+        lappend lines "end"
+    }
+    lappend lines "wrdata $file v(phase0)" [spice::finish] ".endc"
+    set run [spice::run walk "[spice::preamble {Ankiro band walk}]\n[join $lines \n]"]
+
+    # CLEAN COUNTS
+    set table [measure::read_table $file]
+    set edges [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] $half rise]
+    set tried {}
+    for {set index 0} {$index < $slots} {incr index} {
+        set found [regexp -all -inline -line "^walk_band_$index\\s*=\\s*(\\S+)" [dict get $run log]]
+        if {![llength $found]} {
+            break
+        }
+        set band [lindex $found 1]
+        set start [expr {$oscillator::bias_settle + $index * $slot}]
+        if {[catch {measure::steady_frequency $edges $start [expr {$start + $short_count}] \
+                $oscillator::spread} hertz]} {
+            error "band walk, band $band: $hertz"
+        }
+        set spread [measure::count_resolution $edges $start [expr {$start + $short_count}]]
+        if {$spread > $resolution} {
+            error [format "band walk, band %d: the halves of its count differ by %.3f MHz, over the %.3f MHz that\
+                the trim's count allows" $band [expr {$spread / 1e6}] [expr {$resolution / 1e6}]]
+        }
+        lappend tried $band $hertz
+    }
+    return [dict create counts [walk_counts $tried $low $high] cpu_seconds [dict get $run cpu_seconds]]
+}
+
+# The counts of a band walk {band hertz ...} as a dict band -> hertz, each try checked to follow from the counts before
+# it, the bands counted checked to rise in frequency with the band, and the walk checked to have reached a band over
+# the highest target or band 15.
+proc model::walk_counts {tried low high} {
+    measure::require_numbers [concat $tried [list $low $high]] "band walk value"
+    if {[llength $tried] < 8 || [llength $tried] % 2} {
+        error "a band walk needs four tries of band and frequency at least, not '$tried'"
+    }
+    set kept 0
+    set accepted 0
+    set above {}
+    set expected 8
+    set counts [dict create]
+    set index 0
+    set finished 0
+    foreach {band hertz} $tried {
+        if {$finished} {
+            error "the band walk counted band $band after it had reached its end"
+        }
+        if {$band != $expected} {
+            error "the band walk tried band $band in its count $index, where its counts lead to $expected"
+        }
+        dict set counts $band $hertz
+        if {$index < 4} {
+            if {$hertz <= $low} {
+                set kept $band
+                set accepted 1
+            } else {
+                set above $hertz
+            }
+            set expected [expr {$kept + (4 >> $index)}]
+            if {$index == 3} {
+                if {!$accepted} {
+                    set expected 0
+                } elseif {($above ne {} && $above > $high) || $kept >= 14} {
+                    set finished 1
+                } else {
+                    set expected [expr {$kept + 2}]
+                }
+            }
+        } elseif {$band == 0 && !$accepted} {
+            set accepted 1
+            if {$above > $high} {
+                set finished 1
+            }
+            set expected 2
+        } else {
+            if {$hertz > $high || $band >= 15} {
+                set finished 1
+            }
+            set expected [expr {$band + 1}]
+        }
+        incr index
+    }
+    if {!$finished} {
+        error "the band walk stopped before a band counted over [format %.1f [expr {$high / 1e6}]] MHz"
+    }
+    set previous {}
+    foreach band [lsort -integer [dict keys $counts]] {
+        if {$previous ne {} && [dict get $counts $band] <= [dict get $counts $previous]} {
+            error "band $band counts no faster than band $previous"
+        }
+        set previous $band
+    }
+    return $counts
+}
+
+# BANDS, CURVES AND LOCK POINTS
+
+# A sweep of oscillator::sweep with the short count, each count's halves checked against the resolution.
+proc model::checked_sweep {name bands voltages} {
+    variable short_count
+    variable resolution
+    set saved $oscillator::count
+    set oscillator::count $short_count
+    set status [catch {oscillator::sweep $name $bands $voltages} sweep options]
+    set oscillator::count $saved
+    if {$status} {
+        return -options $options $sweep
+    }
+    set corner [spice::corner]
+    set half [expr {[dict get $corner vdd] / 2}]
+    set slot [expr {$oscillator::guard + $short_count}]
+    foreach volts $voltages {
+        set file [file join [dict get $corner folder] "$name.[format %.4f $volts].txt"]
+        set table [measure::read_table $file]
+        set edges [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] $half rise]
+        set index 0
+        foreach band [concat [lindex $bands 0] $bands] {
+            set start [expr {$oscillator::bias_settle + $index * $slot}]
+            set spread [measure::count_resolution $edges $start [expr {$start + $short_count}]]
+            if {$spread > $resolution} {
+                error [format "band %d at %.4f V: the halves of its count differ by %.3f MHz, over the %.3f MHz that\
+                    the trim's count allows" $band $volts [expr {$spread / 1e6}] [expr {$resolution / 1e6}]]
+            }
+            incr index
+        }
+    }
+    return $sweep
+}
+
+# Band for each N, the one whose count at V_mid is nearest N x reference, with its neighbour on the side of the
+# target counted, so that the bands' rise in frequency makes it the nearest of all. Returns a dict N -> band.
+proc model::chosen_bands {counts ratios reference} {
+    set chosen [dict create]
+    foreach n $ratios {
+        set distances {}
+        dict for {band hertz} $counts {
+            lappend distances $band [expr {abs($hertz - $n * $reference)}]
+        }
+        set band [lindex [measure::pick_worst $distances min] 0]
+        set neighbour [expr {[dict get $counts $band] < $n * $reference ? $band + 1 : $band - 1}]
+        if {$neighbour >= 0 && $neighbour <= 15 && ![dict exists $counts $neighbour]} {
+            error "band $band is the nearest counted for N = $n, but band $neighbour beside it was not counted"
+        }
+        dict set chosen $n $band
+    }
+    return $chosen
+}
+
+# Tuning curves of the chosen bands: the taps and a point between V_mid and V_hi, with the count at V_mid, and the
+# whole window for a band that misses N x reference between the taps, so a lock point far from V_mid is still found.
+# Returns {curves cpu_seconds}.
+proc model::tuning_curves {chosen at_mid v_mid v_lo v_hi window reference} {
+    set swept [lsort -integer -unique [dict values $chosen]]
+    set step [expr {$v_hi - $v_lo}]
+    set sweep [checked_sweep curves $swept [list $v_lo [expr {$v_mid + $step / 6}] $v_hi]]
+    set cpu [dict get $sweep cpu_seconds]
+    set curves [dict create]
+    dict for {band curve} [dict get $sweep curves] {
+        dict set curves $band [merge_curve $curve [list $v_mid [dict get $at_mid $band]]]
+    }
+    set wide {}
+    dict for {n band} $chosen {
+        lassign [oscillator::band_range [dict get $curves $band]] low high
+        if {($n * $reference < $low || $n * $reference > $high) && $band ni $wide} {
+            lappend wide $band
+        }
+    }
+    if {[llength $wide]} {
+        puts "bands $wide swept over the whole window"
+        set extension [checked_sweep window_curves $wide [oscillator::points $window 4]]
+        set cpu [expr {$cpu + [dict get $extension cpu_seconds]}]
+        dict for {band curve} [dict get $extension curves] {
+            dict set curves $band [merge_curve [dict get $curves $band] $curve]
+        }
+    }
+    return [dict create curves $curves cpu_seconds $cpu]
+}
+
+# Lock point {n band volts hertz} of each N on its band's curve, by interpolation, or the curve's nearer end where it
+# misses N x reference, the ring then running at that end's frequency.
+proc model::lock_points {curves chosen reference} {
+    set points {}
+    dict for {n band} $chosen {
+        set curve [dict get $curves $band]
+        set hertz [expr {$n * $reference}]
+        if {[catch {oscillator::control_for $curve $hertz} volts]} {
+            if {[lindex $curve 1] > $hertz} {
+                lassign [lrange $curve 0 1] volts hertz
+            } else {
+                lassign [lrange $curve end-1 end] volts hertz
+            }
+        }
+        lappend points [list $n $band $volts $hertz]
+    }
+    return $points
+}
+
+# Fields of a fit file that the bandwidth and the model bench share, as key and JSON text pairs.
+proc model::loop_record {bench corner reference window taps v_mid v_lo v_hi search curves pump filter load ring atten\
+        pfd} {
+    lassign $window floor ceiling
+    set pump_up {}
+    set pump_down {}
+    foreach code $model::pump_codes {
+        lappend pump_up [dict get $pump up_$code]
+        lappend pump_down [dict get $pump dn_$code]
+    }
+    set search_pairs {}
+    dict for {band hertz} $search {
+        lappend search_pairs $band [json_number $hertz]
+    }
+    set curve_pairs {}
+    dict for {band curve} $curves {
+        lappend curve_pairs $band [json_object [list \
+            vf_v [json_numbers [dict keys $curve]] \
+            frequency_hz [json_numbers [dict values $curve]]] 3]
+    }
+    return [list \
+        generated "\"by $bench at the corner below from its own block runs\"" \
+        corner [json_object [list name "\"[dict get $corner name]\"" process "\"[dict get $corner process]\"" \
+            vdd [json_number [dict get $corner vdd]] temp [json_number [dict get $corner temp]]] 2] \
+        netlist "\"[string map [list $spice::root/ {}] $::env(SIGNOFF_NETLIST)]\"" \
+        f_reference_hz [json_number $reference] \
+        prescaler 4 \
+        kvco_window_cycles 192 \
+        window_floor_v [json_number $floor] \
+        window_ceiling_v [json_number $ceiling] \
+        v_mid_v [json_number $v_mid] \
+        v_lo_v [json_number $v_lo] \
+        v_hi_v [json_number $v_hi] \
+        calforce_low_v [json_number [dict get $taps tap_low]] \
+        calforce_high_v [json_number [dict get $taps tap_high]] \
+        search [json_object $search_pairs 2] \
+        curves [json_object $curve_pairs 2] \
+        pump [json_object [list \
+            codes "\[[join $model::pump_codes {, }]\]" \
+            up_a [json_numbers $pump_up] \
+            dn_a [json_numbers $pump_down]] 2] \
+        r_ohm [json_number [dict get $filter r_ohm]] \
+        c1_f [json_number [dict get $filter c1_f]] \
+        c2_f [json_number [dict get $filter c2_f]] \
+        c_vf_f [json_number [dict get $load c_vf_f]] \
+        ring_lag_s [json_number [dict get $ring lag_s]] \
+        divider_delay_s [json_number [expr {[dict get $ring prescaler_delay_s] + [dict get $ring swallow_delay_s]}]] \
+        atten_gain [json_number [dict get $atten atten_gain]] \
+        pole_hz [json_number [dict get $atten pole_hz]] \
+        reset_pulse_s [json_number [expr {([dict get $pfd up_width] + [dict get $pfd dn_width]) / 2}]]]
+}
+
+# The window, V_mid and the calforce taps centred on it with calforce's own step. Returns {window taps v_mid v_lo v_hi
+# cpu_seconds}.
+proc model::taps_at_mid {} {
+    set window [oscillator::window]
+    lassign $window floor ceiling
+    set v_mid [expr {($floor + $ceiling) / 2}]
+    set taps [taps]
+    set step [expr {[dict get $taps tap_high] - [dict get $taps tap_low]}]
+    if {$step <= 0} {
+        error "calforce gives V_hi [dict get $taps tap_high] V under V_lo [dict get $taps tap_low] V"
+    }
+    set v_lo [expr {$v_mid - $step / 2}]
+    set v_hi [expr {$v_mid + $step / 2}]
+    puts [format "window %.4f to %.4f V, V_mid %.4f V, calforce step %.4f V, taps %.4f and %.4f V" \
+        $floor $ceiling $v_mid $step $v_lo $v_hi]
+    return [dict create window $window taps $taps v_mid $v_mid v_lo $v_lo v_hi $v_hi \
+        cpu_seconds [dict get $taps cpu_seconds]]
+}
+
+# Writes a fit record and returns its path.
+proc model::write_record {record name} {
+    set path [file join [dict get [spice::corner] folder] $name]
+    set stream [open $path w]
+    puts $stream [json_object $record]
+    close $stream
+    return $path
+}
+
+# PUMP AFTER ITS ENABLE
+
+namespace eval model {
+    variable enable_span 3e-6      ;# measured after the enable edge, s
+    variable enable_grid 5e-9      ;# spacing of the currents written to the fit file, s
+    variable enable_settled 0.02   ;# largest difference from the settled current over the last 0.1 us
+}
+
+# Pump currents into vf held at a voltage after pump_en rises, at each code given: one pump with up raised on the
+# enable edge and one with dn, each with its own bias cell and cpamp, from the standby operating point with up and
+# dn low. settled is a dict code -> {up down} of the pump's settled currents, which the end of the run must meet.
+# Returns {times up down cpu_seconds}, times since the edge and up and down dicts code -> currents at those times.
+proc model::pump_enable {volts codes settled} {
+    variable enable_span
+    variable enable_grid
+    variable enable_settled
+    set corner [spice::corner]
+    set vdd [dict get $corner vdd]
+    set edge 10e-9
+    set lines [list \
+        "vsupply vdd 0 {vdd}" \
+        "venable enable 0 pwl(0 0 $edge 0 [expr {$edge + 100e-12}] {vdd})" \
+        "venable_bar enable_bar 0 pwl(0 {vdd} $edge {vdd} [expr {$edge + 100e-12}] 0)"]
+    set probes {}
+    foreach code $codes {
+        set pins [join [pump_pins $code $vdd]]
+        foreach side {up dn} steering [list "enable enable_bar 0 vdd" "0 vdd enable enable_bar"] {
+            set tag ${side}_$code
+            lappend lines \
+                "xbias_$tag vdd 0 vdd cp_$tag amp_$tag atten_$tag ring_$tag buf_$tag cal_$tag bias" \
+                "xsink_atten_$tag atten_$tag atten_$tag 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+                "xsink_ring_$tag ring_$tag ring_$tag 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+                "xsink_buf_$tag buf_$tag buf_$tag 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+                "xsink_cal_$tag cal_$tag cal_$tag 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+                "vhold_$tag hold_$tag 0 dc $volts" \
+                "vmeter_$tag hold_$tag vf_$tag 0" \
+                "xcpamp_$tag vdd 0 vf_$tag vdum_$tag amp_$tag cpamp" \
+                "xcp_$tag vdd 0 $steering $pins enable vf_$tag vdum_$tag cp_$tag cp"
+            lappend probes i(vmeter_$tag)
+        }
+    }
+    set file [file join [dict get $corner folder] pump_enable.txt]
+    set stop [expr {$edge + $enable_span}]
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran 1n $stop 0 2n" "wrdata $file [join $probes]" [spice::finish] ".endc"
+    set run [spice::run pump_enable "[spice::preamble {Ankiro pump after its enable}]\n[join $lines \n]"]
+
+    # CURRENTS SINCE THE EDGE
+    set table [measure::read_table $file]
+    set time [measure::column $table time]
+    set grid {}
+    for {set index 0} {$index * $enable_grid <= $enable_span + 1e-15} {incr index} {
+        lappend grid [expr {$index * $enable_grid}]
+    }
+    set currents [dict create up {} dn {}]
+    foreach code $codes {
+        foreach side {up dn} sign {-1 1} position {0 1} {
+            set values [lmap value [measure::column $table i(vmeter_${side}_$code)] {expr {$sign * $value}}]
+            dict set currents $side $code [lmap since $grid {
+                measure::interpolate $time $values [expr {$edge + $since}]
+            }]
+            set target [lindex [dict get $settled $code] $position]
+            set tail [measure::average $time $values [expr {$stop - 100e-9}] $stop]
+            if {abs($tail - $target) > $enable_settled * $target} {
+                error [format "the %s current at code %d reads %.2f uA over the last 0.1 us of its %.1f us after the\
+                    enable, not the %.2f uA it settles to" $side $code [expr {$tail * 1e6}] \
+                    [expr {$enable_span * 1e6}] [expr {$target * 1e6}]]
+            }
+        }
+    }
+    return [dict create times $grid up [dict get $currents up] dn [dict get $currents dn] \
+        cpu_seconds [dict get $run cpu_seconds]]
+}
+
+# Settled up and down currents at a code from the pump fit's code 0 and bit weights, as the model builds them.
+proc model::pump_at {pump code} {
+    variable bits
+    set up [dict get $pump up_0]
+    set down [dict get $pump dn_0]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set weight [expr {1 << $bit}]
+            set up [expr {$up + [dict get $pump up_$weight] - [dict get $pump up_0]}]
+            set down [expr {$down + [dict get $pump dn_$weight] - [dict get $pump dn_0]}]
+        }
+    }
+    return [list $up $down]
 }
