@@ -41,6 +41,8 @@ def pump_currents(fits, trim):
     enable = fits.pump_enable
     if enable is None:
         return up, down
+    if trim.code not in enable.codes:
+        raise FitError(f"the pump after its enable was not measured at code {trim.code}")
     return (lambda time: enable.up(trim.code, time + enable.lead, up),
             lambda time: enable.down(trim.code, time + enable.lead, down))
 
@@ -209,7 +211,7 @@ def enable_figures(fits, trimmed):
         currents = np.asarray(table[code])
         reached = np.nonzero(currents >= settled / 2)[0]
         figures[f"pump_{side}_half_ns"] = enable.times[reached[0]] * 1e9 if reached.size else math.inf
-        lost = np.trapz(settled - currents, enable.times)
+        lost = np.trapezoid(settled - currents, enable.times)
         figures[f"pump_{side}_lost_ns"] = lost / settled * 1e9
     return {name: value for name, value in figures.items() if math.isfinite(value)}
 

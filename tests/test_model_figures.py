@@ -242,3 +242,86 @@ def test_relock_runs_the_lagged_loop():
     prompt = Loop(**{**case.loop.__dict__, "lag": 0.0, "delay": 0.0})
     assert expected != pytest.approx(relock_time(prompt, -10e-9, rows[0][2], 50e-12, up, down, fits.reset_pulse),
                                      abs=5e-9)
+
+
+# PARTS OF THE FIGURES
+
+def test_loop_part_needs_no_standby_fits(tmp_path, capsys):
+    # the bandwidth bench's record: no leakage, ring start, restart errors or wake time
+    bare = {key: value for key, value in {**record(), **DYNAMICS}.items() if key not in ("leakage_a", "ring_start_s")}
+    assert main(["--part", "loop", str(write(tmp_path / "bandwidth_fits.json", bare))]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert {"bw_min_mhz", "bw_max_mhz", "pm_min_deg"} <= set(figures)
+    assert not {"relock_us", "droop_mv", "restart_error_min_ps"} & set(figures)
+
+
+def test_relock_part_leaves_out_the_loop_rows():
+    figures, _ = evaluate(from_record(restarted()), gain=90, parts=("relock",))
+    assert "relock_us" in figures
+    assert not {"bw_min_mhz", "bw_max_mhz", "pm_min_deg"} & set(figures)
+
+
+def test_parts_together_give_what_each_gives():
+    loop, _ = evaluate(from_record(restarted()), gain=90, parts=("loop",))
+    relock, _ = evaluate(from_record(restarted()), gain=90, parts=("relock",))
+    both, _ = evaluate(from_record(restarted()), gain=90)
+    assert both["bw_max_mhz"] == loop["bw_max_mhz"] and both["relock_us"] == relock["relock_us"]
+
+
+def test_unknown_part_fails():
+    with pytest.raises(ValueError, match="not noise"):
+        evaluate(from_record(restarted()), gain=90, parts=("noise",))
+
+
+def test_codes_cover_every_trim(capsys):
+    fits = from_record(restarted())
+    expected = sorted({case.code for n in range(12, 17) for case in trims(fits, n)})
+    assert figures_module.codes(fits) == expected
+
+
+# PUMP AFTER ITS ENABLE
+
+def enabled(dead, codes=None, span=2e-6):
+    """The restarted record with a pump that delivers nothing for `dead` after its enable edge and then its full
+    current, measured at every code the trim picks."""
+    fits_record = restarted()
+    fits = from_record(fits_record)
+    codes = codes if codes is not None else figures_module.codes(fits, gain=90)
+    times = [index * 5e-9 for index in range(int(span / 5e-9) + 1)]
+    fits_record["pump_enable"] = {
+        "codes": codes, "time_s": times, "lead_s": 20e-9,
+        "up_a": [[0.0 if time < dead else fits.pump.up(code) for time in times] for code in codes],
+        "dn_a": [[0.0 if time < dead else fits.pump.down(code) for time in times] for code in codes],
+    }
+    return fits_record
+
+
+def test_prompt_pump_relocks_as_without_the_enable_fit():
+    plain, _ = evaluate(from_record(restarted()), gain=90, parts=("relock",))
+    prompt, _ = evaluate(from_record(enabled(0.0)), gain=90, parts=("relock",))
+    assert prompt["relock_us"] == pytest.approx(plain["relock_us"], abs=0.02)
+
+
+def test_dead_pump_relocks_later():
+    prompt, _ = evaluate(from_record(enabled(0.0)), gain=90, parts=("relock",))
+    dead, _ = evaluate(from_record(enabled(0.5e-6)), gain=90, parts=("relock",))
+    assert dead["relock_us"] > prompt["relock_us"] + 0.2
+    assert dead["pump_up_half_ns"] == pytest.approx(500, abs=5)
+    assert dead["pump_up_lost_ns"] == pytest.approx(500, abs=5)
+
+
+def test_enable_not_measured_at_a_trimmed_code_fails():
+    fits = from_record(enabled(0.0, codes=[0]))
+    with pytest.raises(ValueError, match="not measured at code"):
+        evaluate(fits, gain=90, parts=("relock",))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r["pump_enable"].update(time_s=[1e-9, 2e-9]), "times must rise from 0"),
+    (lambda r: r["pump_enable"].update(codes=[64]), "not a list of pump codes"),
+    (lambda r: r["pump_enable"]["up_a"].pop(), "one list of currents for each code"),
+    (lambda r: r["pump_enable"].update(lead_s=0), "lead_s is 0, not positive"),
+])
+def test_garbled_enable_fails(change, message):
+    with pytest.raises(ValueError, match=message):
+        from_record(changed(enabled(0.0), change))

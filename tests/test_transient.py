@@ -210,3 +210,26 @@ def test_fitted_trajectory_takes_the_dynamics_fields():
     _, plain = fitted_trajectory(from_record(record()), 16, 1e-9, 0.0, 2e-6, gain=90)
     count = min(len(errors), len(plain))
     assert np.max(np.abs(errors[:count] - plain[:count])) > 20e-12
+
+
+# PUMP CURRENT THAT MOVES WITH TIME
+
+def sized_loop():
+    return Loop(kvco=221e6, icp=34e-6, n=16, f_pole2=26.7e6)
+
+
+def test_constant_current_function_is_the_number():
+    loop = sized_loop()
+    numbers = phase_error_trajectory(loop, 1e-9, 0.0, 2e-6, 30e-6, 30e-6, 300e-12)
+    functions = phase_error_trajectory(loop, 1e-9, 0.0, 2e-6, lambda time: 30e-6, lambda time: 30e-6, 300e-12)
+    assert np.array_equal(numbers[1], functions[1])
+
+
+def test_pump_dead_at_first_holds_the_error():
+    # no current for the first 0.4 us: the phase error stays at its start until then, and corrects after
+    loop = sized_loop()
+    times, errors = phase_error_trajectory(loop, 1e-9, 0.0, 2e-6, lambda time: 30e-6 * (time >= 0.4e-6),
+                                           lambda time: 30e-6 * (time >= 0.4e-6), 300e-12)
+    early = errors[times < 0.38e-6]
+    assert np.allclose(early, 1e-9, atol=1e-13)
+    assert abs(errors[-1]) < 0.2e-9

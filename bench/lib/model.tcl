@@ -589,6 +589,9 @@ namespace eval model {
     # within a tenth of that, so a short count cannot move the trim's reading by more than a tenth of a count.
     variable resolution 0.104e6    ;# Hz
     variable short_count 12e-9     ;# counted in each band by the bandwidth and model benches, s
+    # After a change of all four bank bits (band 7 to 8) the ring's frequency still moved by 0.1 MHz between the
+    # halves of a 12 ns count that started 10 ns after the change, against under 0.04 MHz after other changes
+    variable short_guard 16e-9     ;# after each band change, s
 }
 
 # Bands near the targets at a control voltage, in one run in which the ring starts once in band 8. ngspice stops at
@@ -598,13 +601,14 @@ namespace eval model {
 # Returns {counts cpu_seconds}, counts a dict band -> hertz of every band counted.
 proc model::band_walk {low high volts} {
     variable short_count
+    variable short_guard
     variable resolution
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2}]
-    set slot [expr {$oscillator::guard + $short_count}]
+    set slot [expr {$short_guard + $short_count}]
     set slots 19
-    set stop [expr {$oscillator::bias_settle + $slots * $slot - $oscillator::guard}]
+    set stop [expr {$oscillator::bias_settle + $slots * $slot - $short_guard}]
     set file [file join [dict get $corner folder] walk.txt]
 
     set changes [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc $volts"]
@@ -755,20 +759,22 @@ proc model::walk_counts {tried low high} {
 
 # BANDS, CURVES AND LOCK POINTS
 
-# A sweep of oscillator::sweep with the short count, each count's halves checked against the resolution.
+# A sweep of oscillator::sweep with the short count and guard, each count's halves checked against the resolution.
 proc model::checked_sweep {name bands voltages} {
     variable short_count
+    variable short_guard
     variable resolution
-    set saved $oscillator::count
-    set oscillator::count $short_count
+    set saved [list $::oscillator::count $::oscillator::guard]
+    set ::oscillator::count $short_count
+    set ::oscillator::guard $short_guard
     set status [catch {oscillator::sweep $name $bands $voltages} sweep options]
-    set oscillator::count $saved
+    lassign $saved ::oscillator::count ::oscillator::guard
     if {$status} {
         return -options $options $sweep
     }
     set corner [spice::corner]
     set half [expr {[dict get $corner vdd] / 2}]
-    set slot [expr {$oscillator::guard + $short_count}]
+    set slot [expr {$short_guard + $short_count}]
     foreach volts $voltages {
         set file [file join [dict get $corner folder] "$name.[format %.4f $volts].txt"]
         set table [measure::read_table $file]
