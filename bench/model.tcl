@@ -27,16 +27,21 @@ set wake [expr {($ring_start_cycles + 1) / $reference}]
 set levels [model::taps_at_mid]
 dict with levels {}
 
-# BAND SEARCH AT V_MID
-# Every band is counted, since the cold-lock plant takes the frequency at V_mid of each band the logic may try
-set bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-set search [model::checked_sweep search $bands [list $v_mid]]
-set at_mid [dict create]
-dict for {band curve} [dict get $search curves] {
-    dict set at_mid $band [lindex $curve 1]
-}
+# BANDS AT V_MID
+# The walk gives the bands for N = 12 to 16 and the V_mid points of their curves, counted as soon after the ring's
+# start as the curves' own points. Every band is counted as well in one longer run, since the cold-lock plant takes
+# the frequency at V_mid of each band the logic may try, and the walk's counts replace that run's for the bands both
+# count: at ss the later counts of the longer run read up to 0.4 % under the walk's (model notes, "Band walk").
+set walk [model::band_walk [expr {[lindex $ratios 0] * $reference}] [expr {[lindex $ratios end] * $reference}] $v_mid]
+set at_mid [dict get $walk counts]
 set chosen [model::chosen_bands $at_mid $ratios $reference]
-puts "bands at V_mid for N = $ratios: [dict values $chosen]"
+puts "bands counted at V_mid: [dict keys $at_mid], chosen for N = $ratios: [dict values $chosen]"
+set search [model::checked_sweep search {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} [list $v_mid]]
+set every [dict create]
+dict for {band curve} [dict get $search curves] {
+    dict set every $band [lindex $curve 1]
+}
+set every [dict merge $every $at_mid]
 
 # TUNING CURVES AND LOCK POINTS
 set tuning [model::tuning_curves $chosen $at_mid $v_mid $v_lo $v_hi $window $reference]
@@ -84,7 +89,7 @@ foreach n $ratios {
 }
 
 # FIT FILE WITHOUT THE PUMP AFTER ITS ENABLE
-set record [model::loop_record bench/model.tcl $corner $reference $window $taps $v_mid $v_lo $v_hi $at_mid $curves \
+set record [model::loop_record bench/model.tcl $corner $reference $window $taps $v_mid $v_lo $v_hi $every $curves \
     $pump $filter $load $ring $atten $pfd]
 lappend record \
     leakage_a [model::json_number [dict get $leakage leakage_a]] \
@@ -117,7 +122,7 @@ lappend record pump_enable [model::json_object [list \
 set path [model::write_record $record model_fits.json]
 
 # MODEL
-foreach run [list $levels $search $tuning $pump $filter $atten $pfd $leakage $load $ring $restart $start $enable] {
+foreach run [list $levels $walk $search $tuning $pump $filter $atten $pfd $leakage $load $ring $restart $start $enable] {
     set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
 }
 set failures {}

@@ -395,9 +395,7 @@ proc model::ring_start {points} {
         }
         set file [file join [dict get $corner folder] start.n$n.txt]
         set lines [list $oscillator::shunt [oscillator::changed_circuit $vdd $changes "start deck"]             ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"             "tran $oscillator::step [expr {1e-9 + 12.0 / $hertz}] 0 $oscillator::step"             "wrdata $file v(phase0) v(ring_en)" [spice::finish] ".endc"]
-        set run [spice::run start.n$n "[spice::preamble "Ankiro ring start at N = $n"]
-[join $lines 
-]"]
+        set run [spice::run start.n$n "[spice::preamble "Ankiro ring start at N = $n"]\n[join $lines \n]"]
         set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
         set table [measure::read_table $file]
         set time [measure::column $table time]

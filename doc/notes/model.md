@@ -1,17 +1,18 @@
 # Phase-domain model
 
-The model bench (`bench/model.tcl`, run by signoff as bench `model`) fits the loop's parameters to short block runs at
-the corner it is given, writes them to `model_fits.json` in the run's folder, and hands that file to the model
-(`python3 -m model.figures`). The model computes bandwidth, phase margin and relock for every N from 12 to 16, with
-the pump code that the control logic's trim would choose. For cold lock the bench then runs the RTL in Icarus against
-a plant built from the same fits. Every block run is on the schematics listed in the bench's `cell` key, so every
-figure below is a model figure fitted to schematic runs.
+Two command benches fit the loop's parameters to short block runs at the corner they are given and hand the fit
+file to the model (`python3 -m model.figures`). The bandwidth bench (`bench/bandwidth.tcl`, bench `bandwidth`) writes
+`bandwidth_fits.json` and gives bandwidth and phase margin for every N from 12 to 16, with the pump code that the
+control logic's trim would choose (`--part loop`). The model bench (`bench/model.tcl`, bench `model`) writes
+`model_fits.json` and gives relock (`--part relock`), and for cold lock it runs the RTL in Icarus against a plant
+built from the same fits. Every block run is on the schematics listed in the bench's `cell` key, so every figure
+below is a model figure fitted to schematic runs.
 
-The bench exits non-zero when a simulation, a fit, the model or the cocotb run fails, or a file it reads is missing or
-garbled. Where the circuit rather than the bench falls short, it prints every figure it can give soundly, says in its
-log what it left out and why, and exits 0, so signoff fails only the rows concerned. An N for which the model finds no
-lock point leaves out bandwidth, margin and relock, since their worst over every N is then unknown, and a cold-lock
-case that fails one of its own checks leaves out `cold_lock_us`.
+Both benches exit non-zero when a simulation, a fit, the model or the cocotb run fails, or a file they read is
+missing or garbled. Where the circuit rather than the bench falls short, they print every figure they can give
+soundly, say in the log what they left out and why, and exit 0, so signoff fails only the rows concerned. An N for
+which the model finds no lock point leaves out the worst over every N, and a cold-lock case that fails one of its own
+checks leaves out `cold_lock_us`.
 
 ## Loop equations
 
@@ -43,28 +44,65 @@ bench's sign (positive where the divider lags). `python3 -m model.trajectory FIT
 
 ## Fits
 
-| Quantity | Deck | Conditions |
-|---|---|---|
-| Filter window | `window` (`oscillator::window`) | bias and atten, DC sweep of vf |
-| Tap step V_hi - V_lo | `taps` | bias, cpamp, calforce forcing vf into lpf, operating points at sel 01 and 10 |
-| Frequency at V_mid in every band | `search` (`oscillator::sweep`) | the tuning bench's oscillator path and loads |
-| Tuning curves of the chosen bands | `curves` (`oscillator::sweep`) | V_lo, V_mid + step / 6 and V_hi, with the search's point at V_mid |
-| Whole-window curve | `window_curves` | only for a band that misses N x 50 MHz between the taps |
-| Up and down current at codes 0, 1, 2, 4, 8, 16, 32 and 63 | `pump` | bias, cp held up or down, cpamp holding vdum, vf at V_mid |
-| R, C1, C2 | `filter` | lpf impedance at 100 Hz, 250 kHz and 100 MHz |
-| Attenuator gain and Cp2 pole | `atten` | AC from vf at V_mid to vc, the ring in standby as load |
-| Reset pulse | `pfd` | coincident 50 MHz edges through 50 Ohm, pfd driving the pump's steering gates |
-| Standby leakage out of vf | `leakage` | pump and calforce released, cpamp on, atten, lpf, vf held at V_mid |
-| Ring start delay, divider restart error | `restart.nN` | ring from standby at N's lock point with the phase buffers, prescaler and swallow, reset released by a kit flip-flop (below) |
-| Capacitance on vf (`c_vf_f`) | `vf_load` (`model::vf_load`) | AC at 100 MHz, checked against 20 MHz, on vf held at N = 16's lock point through 1 kOhm, with lpf, the idle pump at code 16, cpamp, calforce released and atten with the ring in standby |
-| Ring lag and divider delay (`ring_lag_s`, `divider_delay_s`) | `ring_lag` (`model::ring_lag`) | the oscillator path with prescaler and swallow at N = 16, in N = 16's band at its lock point, vf stepped up 20 mV, the edges of phase 0 fitted by vc through a first-order lag |
+| Quantity | Deck | Bench | Conditions |
+|---|---|---|---|
+| Filter window | `window` (`oscillator::window`) | both | bias and atten, DC sweep of vf |
+| Tap step V_hi - V_lo | `taps` | both | bias, cpamp, calforce forcing vf into lpf, operating points at sel 01 and 10 |
+| Frequency at V_mid of the bands near 600 to 800 MHz | `walk` (`model::band_walk`) | bandwidth | the tuning bench's oscillator path and loads, one run (below) |
+| Frequency at V_mid in every band | `search` (`model::checked_sweep`) | model | the same path, every band in one run, since the cold-lock plant takes each band the logic may try |
+| Tuning curves of the chosen bands | `curves` (`model::checked_sweep`) | both | V_lo, V_mid + step / 6 and V_hi, with the count at V_mid |
+| Whole-window curve | `window_curves` | both | only for a band that misses N x 50 MHz between the taps |
+| Up and down current at codes 0, 1, 2, 4, 8, 16, 32 and 63 | `pump` | both | bias, cp held up or down, cpamp holding vdum, vf at V_mid |
+| Up and down current after pump_en rises, at each code the trim picks | `pump_enable` (`model::pump_enable`) | model | bias, cpamp and cp from the standby operating point, up or dn raised with pump_en, vf at V_mid, 3 us (below) |
+| R, C1, C2 | `filter` | both | lpf impedance at 100 Hz, 250 kHz and 100 MHz |
+| Attenuator gain and Cp2 pole | `atten` | both | AC from vf at V_mid to vc, the ring in standby as load |
+| Reset pulse | `pfd` | both | coincident 50 MHz edges through 50 Ohm, pfd driving the pump's steering gates |
+| Standby leakage out of vf | `leakage` | model | pump and calforce released, cpamp on, atten, lpf, vf held at V_mid |
+| Ring start delay, divider restart error | `restart.n12`, `restart.n16` | model | ring from standby at N's lock point with the phase buffers, prescaler and swallow, reset released by a kit flip-flop (below) |
+| Ring start delay at N = 13 to 15 | `start.nN` (`model::ring_start`) | model | the ring from standby at N's lock point, 12 ring periods |
+| Capacitance on vf (`c_vf_f`) | `vf_load` (`model::vf_load`) | both | AC at 100 MHz, checked against 20 MHz, on vf held at N = 16's lock point through 1 kOhm, with lpf, the idle pump at code 16, cpamp, calforce released and atten with the ring in standby |
+| Ring lag and divider delay (`ring_lag_s`, `divider_delay_s`) | `ring_lag` (`model::ring_lag`) | both | the oscillator path with prescaler and swallow at N = 16, in N = 16's band at its lock point, vf stepped up 20 mV, the edges of phase 0 fitted by vc through a first-order lag |
 
 The local Kvco is the slope of a least-squares parabola through the four curve points nearest the voltage, never a
 chord. A point more than 0.5 % off its parabola fails the fit, as does a curve that does not rise. The pump's bit
-weights are the currents at each bit alone less the current at code 0, so any code is built from them. The filter
-deck fails where C1 + C2 from 250 kHz differs from the 100 Hz capacitance by over 1 %, and the attenuator deck where
-the phase at the -3 dB point is more than 10 degrees from a single pole's. At the fast corner the leakage deck also
-runs at 125 C and 1.71 V (`leakage_hot_na`, `droop_hot_mv`).
+weights are the currents at each bit alone less the current at code 0, so any code is built from them. That holds
+only where the DAC adds its bits up, so the fit fails where the current at code 63 differs from the sum of its bits by
+over 2 % (the schematic is within 0.5 % at every corner). The filter deck fails where C1 + C2 from 250 kHz differs
+from the 100 Hz capacitance by over 1 %, and the attenuator deck where the phase at the -3 dB point is more than 10
+degrees from a single pole's. At the fast corner the leakage deck also runs at 125 C and 1.71 V (`leakage_hot_na`,
+`droop_hot_mv`).
+
+### Counts
+
+Every count of the ring lasts 12 ns and starts 16 ns after a band change, and the first band of a sweep is counted
+twice, the two counts agreeing within 0.1 % (`oscillator::sweep`). A trim count is 50 MHz x 4 / 192 = 1.04 MHz of
+the ring, and the model takes each count as exactly the ring's frequency, so a count must resolve a tenth of that.
+The bench fails where the frequencies of the first and the second half of the edges in any count differ by more
+than 0.104 MHz (`measure::count_resolution`). With a 10 ns guard the count after a change of all four bank bits
+(band 7 to 8) differed by 0.07 to 0.11 MHz at tt while every other count stayed under 0.04 MHz, so the guard is
+16 ns. The counts of 24 ns after a 10 ns guard that the benches used before were not checked.
+
+### Band walk
+
+The bandwidth bench needs only the bands that N = 12 to 16 can lock in. `model::band_walk` runs the ring once from
+standby in band 8 at V_mid. ngspice stops at the end of each count, and its control block sets the next band, as
+`loop::band_search` does: a binary search on the band bits for 600 MHz, as the control logic makes it, finds the
+band at or under 600 MHz, and the walk then counts each band above it, one a count, until a band counts over
+800 MHz. Band 0 is counted as well where every bit was dropped. The bench checks that each band tried follows from
+the counts before it, that the counts rise with the band, and that the walk ended over 800 MHz
+(`model::walk_counts`). The band for each N is the nearest counted, and its neighbour on the side of N x 50 MHz must
+have been counted, so that it is the nearest of all bands (`model::chosen_bands`, `model.trim.search_band`). At tt
+the walk counts bands 8, 4, 6, 7, 9, 10 and 11 in 7 counts, where a count of every band takes 17.
+
+At tt the walk's counts equal those of a run through all 16 bands to 0.005 %. At ss they read 0.27 to 0.36 % higher
+for bands 10 to 13, the more the later the long run counted the band (about 400 to 500 ns after the ring's start
+against 150 to 250 ns in the walk), while the curves' points at V_lo, V_mid + step / 6 and V_hi, counted at the
+walk's times, equal the old bench's to 0.01 MHz. The long run's point at V_mid therefore put a kink into each curve at
+ss (band 13: 204, 325 and 254 MHz/V between its four points, against 230, 247 and 254 MHz/V with the walk's point).
+The ring at ss keeps slowing after its bias has settled, by about 0.3 % from 200 to 500 ns, and every count of these
+benches is taken within 300 ns of the ring's start, as the tuning bench's are. That drift is not in any figure's
+bounds and is left open: the loop locks microseconds after the ring starts. The model bench now takes the walk for
+the bands and the curves' V_mid points too, and the run through all 16 bands only for the bands the walk did not count.
 
 ## Loop dynamics
 
@@ -150,7 +188,8 @@ ring period and d the release flip-flop's clock-to-output delay with the synchro
 one ring period, from L + d - T to L + d, at every N. The design before this reset (swallow held at c = 0, prescaler
 free) led by 4 to 15 ns (runs `model_restart3_tt`, `_ss` and `_ff`).
 
-The bench measures e at every N in deck `restart.nN` (`model::restart`). The tuning bench's oscillator path (bias,
+The bench measures e at N = 12 and 16 in decks `restart.n12` and `restart.n16` (`model::restart`), and the N
+between take bounds from those two runs (below). The tuning bench's oscillator path (bias,
 atten, ring, eight phase buffers, prescaler, the prescaler's input copies on phases 1 to 7) runs in the band and at the
 vf where the model locks N, with mc from the swallow counter, fix4 low and nsel for N. A kit flip-flop
 (sky130_fd_sc_hd__dfrtp_1) with its inverted output on D drives div_rst and toggles on each rising edge of a release
@@ -187,6 +226,27 @@ fault run would have set the length of CI. The bench now makes three releases at
 a third of a ring period outside the least and greatest measured, where five releases left a fifth, so the figures
 are wider and the relock slower (below).
 
+### Two runs for five N
+
+The restart decks were the bench's largest cost, 110 to 190 CPU seconds each. The error depends on N only through
+the ring's period T and through L + d, the divider's delay and the release flip-flop's timing, and neither cell sees
+N but through the swallow's count. So the bench runs N = 12 and 16, the longest and the shortest period and the two
+ends of the swallow's count, and bounds the others (`model::restart_bounds`):
+
+- each run bounds L + d from above by its greatest error and from below by its least error plus its own T;
+- the two runs must agree on L + d within the difference of their divider delays, each measured in its run from the
+  divided edges to the phase 0 edge before them (`measure::clocked_delay`), or the bench fails;
+- an N between takes the greater of the two upper bounds and the lesser of the two lower bounds less its own T, each
+  widened by that difference.
+
+The dev runs of the previous design, which ran every N (table above), show why this holds: the divider delay at
+N = 13 to 15 lies within 3 ps of N = 16's at ss (Loop dynamics), and the bounds at N = 13 to 15 differ from those at
+N = 12 and 16 by no more than the third of a period that three releases leave unvisited. The upper bound at N = 13 at
+tt (+1.14 ns) is one such, from releases that fell far from the jump. Its true value lies under N = 16's +0.95 ns,
+so the derived bound, the greater of N = 12's and 16's upper bounds, is both honest and tighter. The ring start delay,
+which the cold-lock plant takes at its greatest over N, comes from the two restart runs and from short runs of the
+ring from standby at N = 13 to 15 (`start.nN`, 12 ring periods each).
+
 With these errors the relock after 100 us of standby takes 1.18 us at tt (N = 13, from +1.14 ns), 1.66 us at ss
 (N = 14, from +1.43 ns) and 1.04 us at ff (N = 12, from -1.03 ns), against the specification's 2 us. The runs are
 `signoff sim signoff/ankiro.toml model --corner C --out build/dev/div_model_C` on the working tree of this note, and
@@ -203,6 +263,27 @@ starts cleared, as it leaves standby. The model runs the trimmed loop from that 
 first divided edge after which every phase error stays under 50 ps. The relock figure is the wake time (0.12 us, from
 ring_en to the first comparison) plus that time, and is the worst over N, count readings, droop sign and the two
 restart errors.
+
+### Pump after its enable
+
+The logic raises pump_en on the reference edge that releases clr and div_rst, and the detector first compares on the
+next edge, 20 ns later. Whatever the pump delivers in the time after its enable edge therefore acts from the first
+comparison on. The model bench measures it at the corner (`model::pump_enable`): after the trim codes are known from
+the first fit file (`python3 -m model.figures --codes`), one deck holds, for each code the trim picks, one pump with up
+raised on the enable edge and one with dn, each with its own bias cell and cpamp, vf held at V_mid. The deck starts
+from the standby operating point (pump_en, up and dn low) and runs 3 us after the edge. The currents go into the fit
+file every 5 ns (`pump_enable`, with `lead_s`, the 20 ns from the edge to the first comparison). The deck fails where
+the current over its last 0.1 us is more than 2 % from the pump's settled current at that code, so a pump still
+moving at the end is never taken as settled.
+
+The relock run (`model.transient`) takes each pump current as a function of time since the enable edge, held at its
+value at the start of each interval between detector events (an interval lasts at most one reference period, while
+the current moves over tens of them), and the settled current after the measured span. Holding up or dn high from
+the edge is harsher than the detector's pulses only in that the leg's own nodes stay charged. The bias nodes, which
+set the dead time, see the leg gates switch on the enable edge in both. The deck measures whatever the pump cell is,
+so a pump that keeps its currents flowing in standby shows as a prompt one. The bench prints, at the least trimmed
+code, the time until each current reaches half its settled value (`pump_up_half_ns`, `pump_dn_half_ns`) and the charge
+lost against a settled pump over the span in ns of settled current (`pump_up_lost_ns`, `pump_dn_lost_ns`).
 
 ## Cold lock
 
