@@ -964,7 +964,7 @@ proc model::pump_enable {volts codes settled} {
         "venable_bar enable_bar 0 pwl(0 {vdd} $edge {vdd} [expr {$edge + 100e-12}] 0)"]
     set probes {}
     foreach code $codes {
-        set pins [join [pump_pins $code $vdd]]
+        set pins [join [lmap level [pump_pins $code $vdd] {expr {$level > 0 ? "vdd" : "0"}}]]
         foreach side {up dn} steering [list "enable enable_bar 0 vdd" "0 vdd enable enable_bar"] {
             set tag ${side}_$code
             lappend lines \
