@@ -19,6 +19,7 @@ dict with levels {}
 set walk [model::band_walk [expr {[lindex $ratios 0] * $reference}] [expr {[lindex $ratios end] * $reference}] $v_mid]
 set at_mid [dict get $walk counts]
 set chosen [model::chosen_bands $at_mid $ratios $reference]
+model::check_resolution [dict get $walk spreads] [lsort -unique [dict values $chosen]] "band walk"
 puts "bands counted at V_mid: [dict keys $at_mid], chosen for N = $ratios: [dict values $chosen]"
 
 # TUNING CURVES AND LOCK POINTS

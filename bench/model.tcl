@@ -35,6 +35,7 @@ dict with levels {}
 set walk [model::band_walk [expr {[lindex $ratios 0] * $reference}] [expr {[lindex $ratios end] * $reference}] $v_mid]
 set at_mid [dict get $walk counts]
 set chosen [model::chosen_bands $at_mid $ratios $reference]
+model::check_resolution [dict get $walk spreads] [lsort -unique [dict values $chosen]] "band walk"
 puts "bands counted at V_mid: [dict keys $at_mid], chosen for N = $ratios: [dict values $chosen]"
 set search [model::checked_sweep search {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} [list $v_mid]]
 set every [dict create]

@@ -592,11 +592,13 @@ namespace eval model {
     variable short_guard 16e-9     ;# after each band change, s
 }
 
-# Bands near the targets at a control voltage, in one run in which the ring starts once in band 8. ngspice stops at
-# the end of each count and its control block sets the next band. A binary search on the band bits for the lowest
+# Bands near the targets at a control voltage, in one run in which the ring starts once in band 8, which is counted
+# twice, the two counts agreeing within the sweep's drift bound. ngspice stops at the end of each count and its
+# control block sets the next band. A binary search on the band bits for the lowest
 # target, as the control logic makes it, finds the band at or under it, and the walk then counts each band above,
 # one a count, until a band counts over the highest target. Band 0 is counted as well where every bit was dropped.
-# Returns {counts cpu_seconds}, counts a dict band -> hertz of every band counted.
+# Returns {counts spreads cpu_seconds}, counts a dict band -> hertz of every band counted and spreads the difference
+# between the halves of each band's count (of its last count where the walk counts it twice).
 proc model::band_walk {low high volts} {
     variable short_count
     variable short_guard
@@ -605,7 +607,7 @@ proc model::band_walk {low high volts} {
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2}]
     set slot [expr {$short_guard + $short_count}]
-    set slots 19
+    set slots 20
     set stop [expr {$oscillator::bias_settle + $slots * $slot - $short_guard}]
     set file [file join [dict get $corner folder] walk.txt]
 
@@ -627,11 +629,14 @@ proc model::band_walk {low high volts} {
             "meas tran fifth_$index when v(phase0)=$half rise=5 td=$start" \
             "let hertz_$index = 4/(fifth_$index - first_$index)" \
             "echo \"walk_band_$index = \$&try\""
-        if {$index < 4} {
+        set step [expr {$index - 1}]
+        if {$index == 0} {
+            # band 8 twice, the first count only to show that the ring has settled
+        } elseif {$step < 4} {
             # keep the bit where the band tried is at or under the lowest target, then try the next bit
             lappend lines "if hertz_$index <= $low" "let kept = try" "let accepted = 1" "else" "let above = hertz_$index" "end"
-            if {$index < 3} {
-                lappend lines "let try = kept + [expr {4 >> $index}]"
+            if {$step < 3} {
+                lappend lines "let try = kept + [expr {4 >> $step}]"
             } else {
                 lappend lines \
                     "if accepted = 0" "let try = 0" "let zero = 1" "else" \
@@ -667,6 +672,7 @@ proc model::band_walk {low high volts} {
     set table [measure::read_table $file]
     set edges [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] $half rise]
     set tried {}
+    set spreads [dict create]
     for {set index 0} {$index < $slots} {incr index} {
         set found [regexp -all -inline -line "^walk_band_$index\\s*=\\s*(\\S+)" [dict get $run log]]
         if {![llength $found]} {
@@ -678,14 +684,32 @@ proc model::band_walk {low high volts} {
                 $oscillator::spread} hertz]} {
             error "band walk, band $band: $hertz"
         }
-        set spread [measure::count_resolution $edges $start [expr {$start + $short_count}]]
-        if {$spread > $resolution} {
-            error [format "band walk, band %d: the halves of its count differ by %.3f MHz, over the %.3f MHz that\
-                the trim's count allows" $band [expr {$spread / 1e6}] [expr {$resolution / 1e6}]]
+        if {$index == 0} {
+            set settling $hertz
+            continue
         }
+        dict set spreads $band [measure::count_resolution $edges $start [expr {$start + $short_count}]]
         lappend tried $band $hertz
     }
-    return [dict create counts [walk_counts $tried $low $high] cpu_seconds [dict get $run cpu_seconds]]
+    set change [expr {[lindex $tried 1] / $settling - 1}]
+    if {abs($change) > $oscillator::drift} {
+        error [format "band 8 at %.4f V reads %.4f %% apart in two counts in a row, so the ring's bias had not\
+            settled" $volts [expr {100 * $change}]]
+    }
+    return [dict create counts [walk_counts $tried $low $high] spreads $spreads cpu_seconds [dict get $run cpu_seconds]]
+}
+
+# Fails where the count of a band that the trim takes (a dict band -> difference of its halves, Hz) is coarser
+# than the resolution.
+proc model::check_resolution {spreads bands what} {
+    variable resolution
+    foreach band $bands {
+        set spread [dict get $spreads $band]
+        if {$spread > $resolution} {
+            error [format "%s, band %d: the halves of its count differ by %.3f MHz, over the %.3f MHz that the trim's\
+                count allows" $what $band [expr {$spread / 1e6}] [expr {$resolution / 1e6}]]
+        }
+    }
 }
 
 # The counts of a band walk {band hertz ...} as a dict band -> hertz, each try checked to follow from the counts before
@@ -777,8 +801,9 @@ proc model::checked_sweep {name bands voltages} {
         set file [file join [dict get $corner folder] "$name.[format %.4f $volts].txt"]
         set table [measure::read_table $file]
         set edges [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] $half rise]
-        set index 0
-        foreach band [concat [lindex $bands 0] $bands] {
+        # the first band's first count only shows that the ring has settled, and is not a point of the curve
+        set index 1
+        foreach band $bands {
             set start [expr {$oscillator::bias_settle + $index * $slot}]
             set spread [measure::count_resolution $edges $start [expr {$start + $short_count}]]
             if {$spread > $resolution} {

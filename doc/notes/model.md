@@ -14,6 +14,24 @@ soundly, say in the log what they left out and why, and exit 0, so signoff fails
 which the model finds no lock point leaves out the worst over every N, and a cold-lock case that fails one of its own
 checks leaves out `cold_lock_us`.
 
+## Cost
+
+CI runs both benches at three corners and the pump-DAC fault reruns the bandwidth bench at three more, so both are
+kept short. The targets are 400 CPU seconds a corner for the bandwidth bench and 900 s for the model bench. Before
+the split the model bench took 2600 to 3030 s a corner on a loaded machine, most of it in the five restart decks
+(110 to 190 s each), the count of all 16 bands at V_mid (200 s) and the curves (266 s). The cuts, each with the check
+that keeps it honest:
+
+| Cut | Check that holds it |
+|---|---|
+| Counts of 12 ns after a 16 ns guard, in place of 24 ns after 10 ns | the halves of every count agree within a tenth of a trim count (Counts) |
+| The bandwidth bench's bands from a walk of 6 to 11 counts, in place of all 16 | each try follows from the counts before it, and each chosen band has its neighbour toward the target counted (Band walk) |
+| Restart decks at N = 12 and 16 alone, in place of all five | the two runs agree on L + d within their divider delays' difference, and the N between take the wider bounds (Divider restart) |
+| Ring start at N = 13 to 15 from runs of 12 ring periods | the last four periods spread by at most 2 % (`measure::start_delay`) |
+| The bandwidth bench has no restart, leakage or cold lock | those figures are the model bench's alone |
+
+The pump's currents after its enable, new in the model bench, cost about 4 s a code.
+
 ## Loop equations
 
 The loop gain from reference phase around to itself is the one the loop was sized with (`model/loop.py`):
