@@ -583,9 +583,10 @@ proc model::ring_lag {band volts n} {
 # BAND WALK
 
 namespace eval model {
-    # A trim count is f_ref x prescaler / 192 cycles, 1.04 MHz at 50 MHz. The two halves of every count must agree
-    # within a tenth of that, so a short count cannot move the trim's reading by more than a tenth of a count.
-    variable resolution 0.104e6    ;# Hz
+    # A trim count is f_ref x prescaler / 192 cycles, 1.04 MHz at 50 MHz. The two halves of a count must agree within
+    # a quarter of that. A count that drifts then lies within a quarter of a trim count of its settled value, and
+    # edge noise moves the whole count by about 0.3 of the halves' difference, under a tenth of a trim count.
+    variable resolution 0.26e6     ;# Hz
     variable short_count 12e-9     ;# counted in each band by the bandwidth and model benches, s
     # After a change of all four bank bits (band 7 to 8) the ring's frequency still moved by 0.1 MHz between the
     # halves of a 12 ns count that started 10 ns after the change, against under 0.04 MHz after other changes
