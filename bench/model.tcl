@@ -29,20 +29,32 @@ dict with levels {}
 
 # BANDS AT V_MID
 # The walk gives the bands for N = 12 to 16 and the V_mid points of their curves, counted as soon after the ring's
-# start as the curves' own points. Every band is counted as well in one longer run, since the cold-lock plant takes
-# the frequency at V_mid of each band the logic may try, and the walk's counts replace that run's for the bands both
-# count: at ss the later counts of the longer run read up to 0.4 % under the walk's (model notes, "Band walk").
+# start as the curves' own points. The bands it leaves out are counted in one more run, since the cold-lock plant
+# takes the frequency at V_mid of each band the logic may try. That run keeps the sweep's 24 ns count, which holds
+# five edges of band 0 at the slow corner, and its counts only steer the logic's search far from every target.
 set walk [model::band_walk [expr {[lindex $ratios 0] * $reference}] [expr {[lindex $ratios end] * $reference}] $v_mid]
 set at_mid [dict get $walk counts]
 set chosen [model::chosen_bands $at_mid $ratios $reference]
 model::check_resolution [dict get $walk spreads] [lsort -unique [dict values $chosen]] "band walk"
 puts "bands counted at V_mid: [dict keys $at_mid], chosen for N = $ratios: [dict values $chosen]"
-set search [model::checked_sweep search {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} [list $v_mid]]
-set every [dict create]
-dict for {band curve} [dict get $search curves] {
-    dict set every $band [lindex $curve 1]
+set rest {}
+foreach band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    if {![dict exists $at_mid $band]} {
+        lappend rest $band
+    }
 }
-set every [dict merge $every $at_mid]
+set search [dict create curves {} cpu_seconds 0.0]
+if {[llength $rest]} {
+    set search [oscillator::sweep search $rest [list $v_mid]]
+}
+set every [dict create]
+foreach band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    if {[dict exists $at_mid $band]} {
+        dict set every $band [dict get $at_mid $band]
+    } else {
+        dict set every $band [lindex [dict get $search curves $band] 1]
+    }
+}
 
 # TUNING CURVES AND LOCK POINTS
 set tuning [model::tuning_curves $chosen $at_mid $v_mid $v_lo $v_hi $window $reference]

@@ -66,8 +66,8 @@ bench's sign (positive where the divider lags). `python3 -m model.trajectory FIT
 |---|---|---|---|
 | Filter window | `window` (`oscillator::window`) | both | bias and atten, DC sweep of vf |
 | Tap step V_hi - V_lo | `taps` | both | bias, cpamp, calforce forcing vf into lpf, operating points at sel 01 and 10 |
-| Frequency at V_mid of the bands near 600 to 800 MHz | `walk` (`model::band_walk`) | bandwidth | the tuning bench's oscillator path and loads, one run (below) |
-| Frequency at V_mid in every band | `search` (`model::checked_sweep`) | model | the same path, every band in one run, since the cold-lock plant takes each band the logic may try |
+| Frequency at V_mid of the bands near 600 to 800 MHz | `walk` (`model::band_walk`) | both | the tuning bench's oscillator path and loads, one run (below) |
+| Frequency at V_mid of the other bands | `search` (`oscillator::sweep`) | model | the same path, the bands the walk left out in one run of 24 ns counts, since the cold-lock plant takes each band the logic may try |
 | Tuning curves of the chosen bands | `curves` (`model::checked_sweep`) | both | V_lo, V_mid + step / 6 and V_hi, with the count at V_mid |
 | Whole-window curve | `window_curves` | both | only for a band that misses N x 50 MHz between the taps |
 | Up and down current at codes 0, 1, 2, 4, 8, 16, 32 and 63 | `pump` | both | bias, cp held up or down, cpamp holding vdum, vf at V_mid |
@@ -126,7 +126,10 @@ ss (band 13: 204, 325 and 254 MHz/V between its four points, against 230, 247 an
 The ring at ss keeps slowing after its bias has settled, by about 0.3 % from 200 to 500 ns, and every count of these
 benches is taken within 300 ns of the ring's start, as the tuning bench's are. That drift is not in any figure's
 bounds and is left open: the loop locks microseconds after the ring starts. The model bench now takes the walk for
-the bands and the curves' V_mid points too, and the run through all 16 bands only for the bands the walk did not count.
+the bands and the curves' V_mid points too, and counts the bands that the walk left out in one more run, which the
+cold-lock plant needs for the logic's own search. That run keeps the sweep's 24 ns count after a 10 ns guard,
+because band 0 at ss runs near 300 MHz and a 12 ns count holds only three of its edges, and its counts only steer
+the logic's search far from every target.
 
 ## Loop dynamics
 
