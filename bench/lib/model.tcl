@@ -1019,12 +1019,22 @@ proc model::pump_enable {volts codes settled} {
     for {set index 0} {$index * $enable_grid <= $enable_span + 1e-15} {incr index} {
         lappend grid [expr {$index * $enable_grid}]
     }
+    # Each current is written as its mean over the grid step around each point, from its running integral, since
+    # the trapezoidal steps of 2 ns ring about the mean and a sample every 5 ns would alias them
     set currents [dict create up {} dn {}]
     foreach code $codes {
         foreach side {up dn} sign {-1 1} position {0 1} {
             set values [lmap value [measure::column $table i(vmeter_${side}_$code)] {expr {$sign * $value}}]
+            set charge [list 0.0]
+            foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] v0 [lrange $values 0 end-1] \
+                    v1 [lrange $values 1 end] {
+                lappend charge [expr {[lindex $charge end] + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+            }
             dict set currents $side $code [lmap since $grid {
-                measure::interpolate $time $values [expr {$edge + $since}]
+                set early [expr {$edge + max($since - $enable_grid / 2, 0.0)}]
+                set late [expr {$edge + min($since + $enable_grid / 2, $enable_span)}]
+                expr {([measure::interpolate $time $charge $late] - [measure::interpolate $time $charge $early])\
+                    / ($late - $early)}
             }]
             set target [lindex [dict get $settled $code] $position]
             set tail [measure::average $time $values [expr {$stop - 100e-9}] $stop]
