@@ -198,9 +198,9 @@ def evaluate(fits, gain=TRIM_GAIN, parts=PARTS):
 
 
 def enable_figures(fits, trimmed):
-    """The pump after its enable at the lowest trimmed code: the time from the enable edge until up and down both
-    deliver half of their settled current, and the charge each has lost against a settled pump by the end of the
-    measured span, in us of settled current."""
+    """The pump after its enable at the lowest trimmed code: the time from the enable edge after which each of up and
+    down stays at half of its settled current or more, and the charge each has lost against a settled pump by the
+    end of the measured span, in ns of settled current."""
     enable = fits.pump_enable
     code = min(case.code for case in trimmed)
     figures = {}
@@ -209,8 +209,11 @@ def enable_figures(fits, trimmed):
         if code not in table:
             raise FitError(f"the pump after its enable was not measured at code {code}")
         currents = np.asarray(table[code])
-        reached = np.nonzero(currents >= settled / 2)[0]
-        figures[f"pump_{side}_half_ns"] = enable.times[reached[0]] * 1e9 if reached.size else math.inf
+        under = np.nonzero(currents < settled / 2)[0]
+        if not under.size:
+            figures[f"pump_{side}_half_ns"] = 0.0
+        elif under[-1] < len(currents) - 1:
+            figures[f"pump_{side}_half_ns"] = enable.times[under[-1] + 1] * 1e9
         lost = np.trapezoid(settled - currents, enable.times)
         figures[f"pump_{side}_lost_ns"] = lost / settled * 1e9
     return {name: value for name, value in figures.items() if math.isfinite(value)}

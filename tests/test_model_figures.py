@@ -308,6 +308,15 @@ def test_dead_pump_relocks_later():
     assert dead["relock_us"] > prompt["relock_us"] + 0.2
     assert dead["pump_up_half_ns"] == pytest.approx(500, abs=5)
     assert dead["pump_up_lost_ns"] == pytest.approx(500, abs=5)
+    assert prompt["pump_up_half_ns"] == 0.0
+
+
+def test_half_time_skips_a_spike_at_the_edge():
+    spiked = enabled(0.5e-6)
+    for row in spiked["pump_enable"]["dn_a"]:
+        row[0] = 160e-6
+    figures, _ = evaluate(from_record(spiked), gain=90, parts=("relock",))
+    assert figures["pump_dn_half_ns"] == pytest.approx(500, abs=5)
 
 
 def test_enable_not_measured_at_a_trimmed_code_fails():

@@ -312,6 +312,13 @@ so a pump that keeps its currents flowing in standby shows as a prompt one. The 
 code, the time until each current reaches half its settled value (`pump_up_half_ns`, `pump_dn_half_ns`) and the charge
 lost against a settled pump over the span in ns of settled current (`pump_up_lost_ns`, `pump_dn_lost_ns`).
 
+The deck's 2 ns steps ring about the mean under the trapezoidal rule, up and down by a third of the current from
+one step to the next, so the fit file takes each current's mean over the 5 ns around each point, from its running
+integral. A first version sampled the currents every 5 ns and read 21.1 and 29.5 uA for a pump whose mean currents
+were 25.3 and 25.2 uA. The first 2.5 ns after the edge carry a spike of about -116 uA into the pump held up and
+161 uA into the one held down at ss, about 0.3 to 0.4 pC drawn from vf as pump_en switches. It comes 20 ns before
+the first comparison, where the model starts, so it is not in the relock figure, and it is left open.
+
 ## Cold lock
 
 Cold lock is taken from the control logic itself, not from the loop equations. After the fits the bench converts
