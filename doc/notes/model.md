@@ -253,6 +253,13 @@ fault run would have set the length of CI. The bench now makes three releases at
 a third of a ring period outside the least and greatest measured, where five releases left a fifth, so the figures
 are wider and the relock slower (below).
 
+The divider's clock in these decks is phase 0 from its own phase buffer cell (`xbuffer0` of `ankiro_oscillator` in
+`spice/ankiro.spice`), and ring_en steps up at 1 ns through 50 Ohm, so whatever the buffer does from ring_en on is in
+the restart. Today the buffers are biased from the bias cell's i_buf, which stays on in standby, and have no enable
+of their own. A buffer that is turned off in standby and enabled from ring_en inside `ankiro_oscillator` is taken
+by the same decks with no change to the bench, and one whose recovery reached past the first release would show as
+ring periods that spread by over 1 % before a divided edge, which fails the bench (`measure::restart_errors`).
+
 ### Two runs for five N
 
 The restart decks were the bench's largest cost, 110 to 190 CPU seconds each. The error depends on N only through
@@ -333,7 +340,52 @@ the two, only where both pass. A case that fails one of its own checks (an Asser
 reported with its message and leaves `cold_lock_us` out. A crashed run, a case stopped by any other error, a skipped
 case and a missing or garbled result or lock time make the bench fail. The two cases take about 4 s.
 
-## Figures
+## Figures of the bandwidth and model benches
+
+Every figure here is from the model fitted to schematic block runs, with the RTL in Icarus 13 for cold lock. The runs
+are `signoff sim signoff/ankiro.toml bandwidth --corner C --out build/dev/bw_C` and `signoff sim
+signoff/ankiro.toml model --corner C --out build/dev/model_C` on the tree of this note (the model bench at tt in
+`dev/model_tt_b`), with G = 83. The column "before" is the model bench before the split (runs `final_model_C`, the
+README's figures). CPU seconds are the benches' own sums over their ngspice runs (`bandwidth_block_cpu_s`,
+`model_block_cpu_s`), on a machine shared with other simulations.
+
+| Figure | Limit | tt | tt before | ss | ss before | ff | ff before |
+|---|---|---|---|---|---|---|---|
+| Least bandwidth (MHz) | at least 1.8 | 2.157 | 2.16 | 1.979 | 1.89 | 2.235 | 2.24 |
+| Greatest bandwidth (MHz) | at most 3.3 | 2.495 | 2.50 | 2.999 | 3.09 | 2.470 | 2.47 |
+| Least phase margin (deg) | at least 55 | 61.55 | 61.6 | 57.78 | 57.4 | 61.23 | 61.2 |
+| Cold lock (us) | at most 20 | 18.00 | 18.0 | 18.94 | 18.9 | FF_COLD | 18.9 |
+| Relock after 100 us of standby (us) | at most 2 | 1.56 | 1.32 | 2.04 (missed) | 1.70 | FF_RELOCK | 1.12 |
+| Relock with a settled pump from the first comparison (us) | | 1.32 | | 1.64 | | FF_PLAIN | |
+| Bandwidth bench CPU (s) | | 298.5 | | 371.4 | | 346.9 | |
+| Model bench CPU (s) | | 473.4 | 2600 to 3030 for both | 536.2 | | FF_CPU | |
+
+| Detail | tt | ss | ff |
+|---|---|---|---|
+| Pump up, half its settled current from (ns after pump_en) | 265 | 285 | FF_UPHALF |
+| Pump dn, half its settled current from (ns) | 70 | 55 | FF_DNHALF |
+| Charge lost against a settled pump, up and dn (ns of settled current) | 286, 94 | 306, 35 | FF_LOST |
+| Restart error over N (ns) | -1.338 to +1.132 | -0.862 to +1.388 | FF_RESTART |
+| Slowest relock | N = 16, from +1.132 ns | N = 14, from +1.388 ns | FF_SLOW |
+
+Bandwidth and margin equal the earlier figures at tt and ff. At ss the least bandwidth rose from 1.89 to 1.98 MHz
+and the greatest fell from 3.09 to 3.00 MHz, both at band 12 (N = 14 and 15), because the V_mid points of the curves
+now come from the walk (Band walk). The least bandwidth at ss is N = 14, which locks 164 mV under V_mid, where the
+local Kvco is now 177 MHz/V against 171 before. Cold lock does not move.
+
+Relock is now slower at every corner, by the pump's dead time after pump_en (Pump after its enable). With a pump
+settled from the first comparison the same fits give 1.32 us at tt, equal to the earlier figure, and 1.64 us at ss,
+where the restart bounds at N = 13 to 15 now come from the runs at N = 12 and 16. At ss the relock misses the
+specification's 2 us, which the review of the pump had estimated at 2.1 to 2.4 us. The pump cell is being changed
+so that its currents flow through standby; the deck will then show it, since it measures the cell as it is.
+
+The model bench gives no bandwidth or margin any more, and the bandwidth bench no relock or cold lock.
+
+The pump-DAC fault (`tests/faults/cp_dac_weight.patch`, bits 4 and 5 swapped) on a copy of this tree, `make netlist`
+and `signoff sim signoff/ankiro.toml bandwidth --corner tt --out build/dev/fault_tt` gave 4.239 to 4.692 MHz and
+54.8 degrees, so the row of the greatest bandwidth fails, in 313.4 CPU seconds.
+
+## Figures before the split
 
 Every figure here is from the model fitted to schematic block runs, with the RTL in Icarus 13 for cold lock. The runs
 are `signoff sim signoff/ankiro.toml model --corner C --out build/X`, one for each corner, on the tree of this note:
