@@ -354,19 +354,19 @@ README's figures). CPU seconds are the benches' own sums over their ngspice runs
 | Least bandwidth (MHz) | at least 1.8 | 2.157 | 2.16 | 1.979 | 1.89 | 2.235 | 2.24 |
 | Greatest bandwidth (MHz) | at most 3.3 | 2.495 | 2.50 | 2.999 | 3.09 | 2.470 | 2.47 |
 | Least phase margin (deg) | at least 55 | 61.55 | 61.6 | 57.78 | 57.4 | 61.23 | 61.2 |
-| Cold lock (us) | at most 20 | 18.00 | 18.0 | 18.94 | 18.9 | FF_COLD | 18.9 |
-| Relock after 100 us of standby (us) | at most 2 | 1.56 | 1.32 | 2.04 (missed) | 1.70 | FF_RELOCK | 1.12 |
-| Relock with a settled pump from the first comparison (us) | | 1.32 | | 1.64 | | FF_PLAIN | |
+| Cold lock (us) | at most 20 | 18.00 | 18.0 | 18.94 | 18.9 | 18.94 | 18.9 |
+| Relock after 100 us of standby (us) | at most 2 | 1.56 | 1.32 | 2.04 (missed) | 1.70 | 1.36 | 1.12 |
+| Relock with a settled pump from the first comparison (us) | | 1.32 | | 1.64 | | 1.12 | |
 | Bandwidth bench CPU (s) | | 298.5 | | 371.4 | | 346.9 | |
-| Model bench CPU (s) | | 473.4 | 2600 to 3030 for both | 536.2 | | FF_CPU | |
+| Model bench CPU (s) | | 473.4 | 2600 to 3030 for both | 536.2 | | 631.4 | |
 
 | Detail | tt | ss | ff |
 |---|---|---|---|
-| Pump up, half its settled current from (ns after pump_en) | 265 | 285 | FF_UPHALF |
-| Pump dn, half its settled current from (ns) | 70 | 55 | FF_DNHALF |
-| Charge lost against a settled pump, up and dn (ns of settled current) | 286, 94 | 306, 35 | FF_LOST |
-| Restart error over N (ns) | -1.338 to +1.132 | -0.862 to +1.388 | FF_RESTART |
-| Slowest relock | N = 16, from +1.132 ns | N = 14, from +1.388 ns | FF_SLOW |
+| Pump up, half its settled current from (ns after pump_en) | 265 | 285 | 290 |
+| Pump dn, half its settled current from (ns) | 70 | 55 | 260 |
+| Charge lost against a settled pump, up and dn (ns of settled current) | 286, 94 | 306, 35 | 305, 153 |
+| Restart error over N (ns) | -1.338 to +1.132 | -0.862 to +1.388 | -1.354 to +0.875 |
+| Slowest relock | N = 16, from +1.132 ns | N = 14, from +1.388 ns | N = 12, from +0.875 ns |
 
 Bandwidth and margin equal the earlier figures at tt and ff. At ss the least bandwidth rose from 1.89 to 1.98 MHz
 and the greatest fell from 3.09 to 3.00 MHz, both at band 12 (N = 14 and 15), because the V_mid points of the curves
@@ -374,8 +374,9 @@ now come from the walk (Band walk). The least bandwidth at ss is N = 14, which l
 local Kvco is now 177 MHz/V against 171 before. Cold lock does not move.
 
 Relock is now slower at every corner, by the pump's dead time after pump_en (Pump after its enable). With a pump
-settled from the first comparison the same fits give 1.32 us at tt, equal to the earlier figure, and 1.64 us at ss,
-where the restart bounds at N = 13 to 15 now come from the runs at N = 12 and 16. At ss the relock misses the
+settled from the first comparison the same fits give 1.32 and 1.12 us at tt and ff, equal to the earlier figures,
+and 1.64 us at ss, where the restart bounds at N = 13 to 15 now come from the runs at N = 12 and 16 and the three
+releases of each run fell elsewhere in the ring's cycle (+1.39 ns at N = 12, against +1.86 ns before). At ss the relock misses the
 specification's 2 us, which the review of the pump had estimated at 2.1 to 2.4 us. The pump cell is being changed
 so that its currents flow through standby; the deck will then show it, since it measures the cell as it is.
 
