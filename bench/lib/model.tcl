@@ -1,4 +1,4 @@
-# Block fits of the Ankiro model bench: every deck runs at the corner that signoff gives, on the cells it lists.
+# Block fits of the Ankiro bandwidth and model benches: every deck runs at the corner that signoff gives, on the cells it lists.
 
 source [file join [file dirname [info script]] oscillator.tcl]
 

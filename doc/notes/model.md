@@ -44,7 +44,7 @@ normalised to unity gain. C2 is the capacitance of the whole vf node with every 
 own C2. tau is the ring's first-order lag from vc to its frequency and T the delay from a phase 0 edge to the divided
 edge that it makes. The first exponential is the half-period sampling delay. Bandwidth is the -3 dB frequency of
 G / (1 + G) and phase margin is taken where |G| = 1. These are the loop bench's fits (`loop::model_fits`), so the
-model bench and the loop bench now judge the same loop.
+bandwidth and model benches and the loop bench judge the same loop.
 
 Relock and the trajectory for comparison with the transistor loop come from a time-domain model
 (`model/transient.py`). Its states are the voltages on C1 and C2, the Cp2 pole's output, the ring's lagged control
@@ -135,8 +135,8 @@ the logic's search far from every target.
 
 The loop bench found that the filter cell alone is not the loop (loop notes, "Model against transistors"). The other
 cells on vf add about 0.4 pF to the filter cell's C2, the ring's frequency follows vc through a lag of 6 to 14 ns,
-and each divided edge comes 0.5 to 0.9 ns after the phase 0 edge that makes it. The model bench now measures the
-three at the corner with the loop bench's own procedures and carries them into the loop gain and the relock run:
+and each divided edge comes 0.5 to 0.9 ns after the phase 0 edge that makes it. Both benches now measure the
+three at the corner with the loop bench's own procedures and carry them into the loop gain and the relock run:
 
 - `model::vf_load` gives the capacitance on vf at 100 MHz, which takes the place of the filter cell's C2 in Z(s), in
   the time-domain model and in the standby droop, where C1 and the whole node share the leakage.
@@ -179,7 +179,7 @@ least, the nominal and the greatest count difference. For each N the band is the
 nearest N x 50 MHz, the loop locks where that band's curve reaches N x 50 MHz, and the loop gain uses the local Kvco
 there while the trim saw the secant between the taps. The figures are the worst over N and the three readings.
 
-G = 83, from `centre_trim_gain` in `model/trim.py` on the fits of the model bench at tt, ss and ff
+G = 83, from `centre_trim_gain` in `model/trim.py` on the fits of the model bench before the split at tt, ss and ff
 (`tests/cases/model_fits_*.json`, made by `make cases`). G is first scaled until the geometric middle of the least and
 greatest trimmed bandwidth over the three corners, every N and the three count readings sits at 2.437 MHz (the
 geometric centre of 1.8 to 3.3 MHz), and then the whole value that leaves the most margin to both limits is kept.
