@@ -115,7 +115,8 @@ if {[dict exists $leakage leakage_hot_a]} {
 }
 set path [model::write_record $record model_fits.json]
 cd $spice::root
-if {[catch {exec python3 -m model.figures --codes $path 2>@1} output] || ![regexp {trim_codes = ([0-9 ]+)} $output -> codes]} {
+if {[catch {exec python3 -m model.figures --codes $path 2>@1} output]
+        || ![regexp {trim_codes = ([0-9 ]+)} $output -> codes]} {
     error "no trim codes from $path: $output"
 }
 
@@ -135,7 +136,8 @@ lappend record pump_enable [model::json_object [list \
 set path [model::write_record $record model_fits.json]
 
 # MODEL
-foreach run [list $levels $walk $search $tuning $pump $filter $atten $pfd $leakage $load $ring $restart $start $enable] {
+foreach run [list $levels $walk $search $tuning $pump $filter $atten $pfd $leakage $load $ring $restart $start \
+        $enable] {
     set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
 }
 set failures {}

@@ -86,8 +86,8 @@ def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None
 
     lag (s) is the ring's first-order lag from vc to its frequency and delay (s) the time from the ring's edge to the
     divided edge that it makes, the loop's own where not given. up and down are the pump's currents, the loop's Icp
-    where not given, each a number or a function of the time of this run. The reference edge at t = 0 is the first one that
-    the cleared detector sees. Returns the times of the divided edges and, for each, its time less that of the
+    where not given, each a number or a function of the time of this run. The reference edge at t = 0 is the first
+    one that the cleared detector sees. Returns the times of the divided edges and, for each, its time less that of the
     nearest reference edge (positive where the divider lags), as the loop bench measures the transistor loop."""
     if delay is None:
         delay = loop.delay

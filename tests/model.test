@@ -57,7 +57,7 @@ proc nanoseconds {bounds} {
     return $result
 }
 
-test bounds-known {N between the two runs takes the wider bound at its own period, widened by the delays' difference} -body {
+test bounds-known {an N between the runs takes the wider bound at its period, widened by the delays' difference} -body {
     set points {{12 7 1.19 600e6} {14 9 1.20 700e6} {16 11 1.17 800e6}}
     set runs {{12 7 1.19 600e6} {16 11 1.17 800e6}}
     set measured {errors {{-1.0e-9 0.9e-9} {-0.6e-9 0.95e-9}} divider_delays {0.660e-9 0.665e-9}}

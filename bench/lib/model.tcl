@@ -1,4 +1,4 @@
-# Block fits of the Ankiro bandwidth and model benches: every deck runs at the corner that signoff gives, on the cells it lists.
+# Block fits of the Ankiro bandwidth and model benches, each deck at the corner and on the cells that signoff gives.
 
 source [file join [file dirname [info script]] oscillator.tcl]
 
@@ -365,7 +365,10 @@ proc model::restart_bounds {points runs measured} {
     set floor [expr {min([lindex $first 1], [lindex $second 1])}]
     set ceiling [expr {max([lindex $first 2], [lindex $second 2])}]
     if {max([lindex $first 1], [lindex $second 1]) > min([lindex $first 2], [lindex $second 2]) + $spread} {
-        error [format "the restart runs at N = %d and %d bound L + d to %.3f to %.3f ns and %.3f to %.3f ns, which            do not meet within their divider delays' difference of %.1f ps" [lindex $first 0] [lindex $second 0]             [expr {[lindex $first 1] * 1e9}] [expr {[lindex $first 2] * 1e9}] [expr {[lindex $second 1] * 1e9}]             [expr {[lindex $second 2] * 1e9}] [expr {$spread * 1e12}]]
+        error [format "the restart runs at N = %d and %d bound L + d to %.3f to %.3f ns and %.3f to %.3f ns, which \
+            do not meet within their divider delays' difference of %.1f ps" [lindex $first 0] [lindex $second 0] \
+            [expr {[lindex $first 1] * 1e9}] [expr {[lindex $first 2] * 1e9}] [expr {[lindex $second 1] * 1e9}] \
+            [expr {[lindex $second 2] * 1e9}] [expr {$spread * 1e12}]]
     }
     set bounds [dict create]
     foreach point $points {
@@ -394,7 +397,10 @@ proc model::ring_start {points} {
             lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
         }
         set file [file join [dict get $corner folder] start.n$n.txt]
-        set lines [list $oscillator::shunt [oscillator::changed_circuit $vdd $changes "start deck"]             ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"             "tran $oscillator::step [expr {1e-9 + 12.0 / $hertz}] 0 $oscillator::step"             "wrdata $file v(phase0) v(ring_en)" [spice::finish] ".endc"]
+        set lines [list $oscillator::shunt [oscillator::changed_circuit $vdd $changes "start deck"] \
+            ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+            "tran $oscillator::step [expr {1e-9 + 12.0 / $hertz}] 0 $oscillator::step" \
+            "wrdata $file v(phase0) v(ring_en)" [spice::finish] ".endc"]
         set run [spice::run start.n$n "[spice::preamble "Ankiro ring start at N = $n"]\n[join $lines \n]"]
         set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
         set table [measure::read_table $file]
@@ -635,7 +641,8 @@ proc model::band_walk {low high volts} {
             # band 8 twice, the first count only to show that the ring has settled
         } elseif {$step < 4} {
             # keep the bit where the band tried is at or under the lowest target, then try the next bit
-            lappend lines "if hertz_$index <= $low" "let kept = try" "let accepted = 1" "else" "let above = hertz_$index" "end"
+            lappend lines "if hertz_$index <= $low" "let kept = try" "let accepted = 1" "else" \
+                "let above = hertz_$index" "end"
             if {$step < 3} {
                 lappend lines "let try = kept + [expr {4 >> $step}]"
             } else {
