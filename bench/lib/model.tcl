@@ -365,7 +365,7 @@ proc model::restart_bounds {points runs measured} {
     set floor [expr {min([lindex $first 1], [lindex $second 1])}]
     set ceiling [expr {max([lindex $first 2], [lindex $second 2])}]
     if {max([lindex $first 1], [lindex $second 1]) > min([lindex $first 2], [lindex $second 2]) + $spread} {
-        error [format "the restart runs at N = %d and %d bound L + d to %.3f to %.3f ns and %.3f to %.3f ns, which \
+        error [format "the restart runs at N = %d and %d bound L + d to %.3f to %.3f ns and %.3f to %.3f ns, which\
             do not meet within their divider delays' difference of %.1f ps" [lindex $first 0] [lindex $second 0] \
             [expr {[lindex $first 1] * 1e9}] [expr {[lindex $first 2] * 1e9}] [expr {[lindex $second 1] * 1e9}] \
             [expr {[lindex $second 2] * 1e9}] [expr {$spread * 1e12}]]

@@ -344,8 +344,7 @@ case and a missing or garbled result or lock time make the bench fail. The two c
 
 Every figure here is from the model fitted to schematic block runs, with the RTL in Icarus 13 for cold lock. The runs
 are `signoff sim signoff/ankiro.toml bandwidth --corner C --out build/dev/bw_C` and `signoff sim
-signoff/ankiro.toml model --corner C --out build/dev/model_C` on the tree of this note (the model bench at tt in
-`dev/model_tt_b`), with G = 83. The column "before" is the model bench before the split (runs `final_model_C`, the
+signoff/ankiro.toml model --corner C --out build/dev/model_C` on the tree of this note, with G = 83. The column "before" is the model bench before the split (runs `final_model_C`, the
 README's figures). CPU seconds are the benches' own sums over their ngspice runs (`bandwidth_block_cpu_s`,
 `model_block_cpu_s`), on a machine shared with other simulations.
 
@@ -358,7 +357,7 @@ README's figures). CPU seconds are the benches' own sums over their ngspice runs
 | Relock after 100 us of standby (us) | at most 2 | 1.56 | 1.32 | 2.04 (missed) | 1.70 | 1.36 | 1.12 |
 | Relock with a settled pump from the first comparison (us) | | 1.32 | | 1.64 | | 1.12 | |
 | Bandwidth bench CPU (s) | | 298.5 | | 371.4 | | 346.9 | |
-| Model bench CPU (s) | | 473.4 | 2600 to 3030 for both | 536.2 | | 631.4 | |
+| Model bench CPU (s) | | 476.1 | 2600 to 3030 for both | 536.2 | | 631.4 | |
 
 | Detail | tt | ss | ff |
 |---|---|---|---|
