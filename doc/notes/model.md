@@ -30,7 +30,9 @@ that keeps it honest:
 | Ring start at N = 13 to 15 from runs of 12 ring periods | the last four periods spread by at most 2 % (`measure::start_delay`) |
 | The bandwidth bench has no restart, leakage or cold lock | those figures are the model bench's alone |
 
-The pump's currents after its enable, new in the model bench, cost about 4 s a code.
+The pump's currents after its enable, new in the model bench, cost about 4 s a code. After the cuts the bandwidth
+bench took 270 to 371 CPU seconds a corner and the model bench 476 to 631 s, the most at ff, where the walk counts
+12 bands and the other bands need one more run (Figures of the bandwidth and model benches).
 
 ## Loop equations
 
