@@ -1,17 +1,38 @@
 # Phase-domain model
 
-The model bench (`bench/model.tcl`, run by signoff as bench `model`) fits the loop's parameters to short block runs at
-the corner it is given, writes them to `model_fits.json` in the run's folder, and hands that file to the model
-(`python3 -m model.figures`). The model computes bandwidth, phase margin and relock for every N from 12 to 16, with
-the pump code that the control logic's trim would choose. For cold lock the bench then runs the RTL in Icarus against
-a plant built from the same fits. Every block run is on the schematics listed in the bench's `cell` key, so every
-figure below is a model figure fitted to schematic runs.
+Two command benches fit the loop's parameters to short block runs at the corner they are given and hand the fit
+file to the model (`python3 -m model.figures`). The bandwidth bench (`bench/bandwidth.tcl`, bench `bandwidth`) writes
+`bandwidth_fits.json` and gives bandwidth and phase margin for every N from 12 to 16, with the pump code that the
+control logic's trim would choose (`--part loop`). The model bench (`bench/model.tcl`, bench `model`) writes
+`model_fits.json` and gives relock (`--part relock`), and for cold lock it runs the RTL in Icarus against a plant
+built from the same fits. Every block run is on the schematics listed in the bench's `cell` key, so every figure
+below is a model figure fitted to schematic runs.
 
-The bench exits non-zero when a simulation, a fit, the model or the cocotb run fails, or a file it reads is missing or
-garbled. Where the circuit rather than the bench falls short, it prints every figure it can give soundly, says in its
-log what it left out and why, and exits 0, so signoff fails only the rows concerned. An N for which the model finds no
-lock point leaves out bandwidth, margin and relock, since their worst over every N is then unknown, and a cold-lock
-case that fails one of its own checks leaves out `cold_lock_us`.
+Both benches exit non-zero when a simulation, a fit, the model or the cocotb run fails, or a file they read is
+missing or garbled. Where the circuit rather than the bench falls short, they print every figure they can give
+soundly, say in the log what they left out and why, and exit 0, so signoff fails only the rows concerned. An N for
+which the model finds no lock point leaves out the worst over every N, and a cold-lock case that fails one of its own
+checks leaves out `cold_lock_us`.
+
+## Cost
+
+CI runs both benches at three corners and the pump-DAC fault reruns the bandwidth bench at three more, so both are
+kept short. The targets are 400 CPU seconds a corner for the bandwidth bench and 900 s for the model bench. Before
+the split the model bench took 2600 to 3030 s a corner on a loaded machine, most of it in the five restart decks
+(110 to 190 s each), the count of all 16 bands at V_mid (200 s) and the curves (266 s). The cuts, each with the check
+that keeps it honest:
+
+| Cut | Check that holds it |
+|---|---|
+| Counts of 12 ns after a 16 ns guard, in place of 24 ns after 10 ns | the halves of every count that the trim takes agree within a quarter of a trim count (Counts) |
+| The bandwidth bench's bands from a walk of 6 to 11 counts, in place of all 16 | each try follows from the counts before it, and each chosen band has its neighbour toward the target counted (Band walk) |
+| Restart decks at N = 12 and 16 alone, in place of all five | the two runs agree on L + d within their divider delays' difference, and the N between take the wider bounds (Divider restart) |
+| Ring start at N = 13 to 15 from runs of 12 ring periods | the last four periods spread by at most 2 % (`measure::start_delay`) |
+| The bandwidth bench has no restart, leakage or cold lock | those figures are the model bench's alone |
+
+The pump's currents after its enable, new in the model bench, cost about 4 s a code. After the cuts the bandwidth
+bench took 270 to 371 CPU seconds a corner and the model bench 476 to 631 s, the most at ff, where the walk counts
+12 bands and the other bands need one more run (Figures of the bandwidth and model benches).
 
 ## Loop equations
 
@@ -25,7 +46,7 @@ normalised to unity gain. C2 is the capacitance of the whole vf node with every 
 own C2. tau is the ring's first-order lag from vc to its frequency and T the delay from a phase 0 edge to the divided
 edge that it makes. The first exponential is the half-period sampling delay. Bandwidth is the -3 dB frequency of
 G / (1 + G) and phase margin is taken where |G| = 1. These are the loop bench's fits (`loop::model_fits`), so the
-model bench and the loop bench now judge the same loop.
+bandwidth and model benches and the loop bench judge the same loop.
 
 Relock and the trajectory for comparison with the transistor loop come from a time-domain model
 (`model/transient.py`). Its states are the voltages on C1 and C2, the Cp2 pole's output, the ring's lagged control
@@ -43,35 +64,81 @@ bench's sign (positive where the divider lags). `python3 -m model.trajectory FIT
 
 ## Fits
 
-| Quantity | Deck | Conditions |
-|---|---|---|
-| Filter window | `window` (`oscillator::window`) | bias and atten, DC sweep of vf |
-| Tap step V_hi - V_lo | `taps` | bias, cpamp, calforce forcing vf into lpf, operating points at sel 01 and 10 |
-| Frequency at V_mid in every band | `search` (`oscillator::sweep`) | the tuning bench's oscillator path and loads |
-| Tuning curves of the chosen bands | `curves` (`oscillator::sweep`) | V_lo, V_mid + step / 6 and V_hi, with the search's point at V_mid |
-| Whole-window curve | `window_curves` | only for a band that misses N x 50 MHz between the taps |
-| Up and down current at codes 0, 1, 2, 4, 8, 16, 32 and 63 | `pump` | bias, cp held up or down, cpamp holding vdum, vf at V_mid |
-| R, C1, C2 | `filter` | lpf impedance at 100 Hz, 250 kHz and 100 MHz |
-| Attenuator gain and Cp2 pole | `atten` | AC from vf at V_mid to vc, the ring in standby as load |
-| Reset pulse | `pfd` | coincident 50 MHz edges through 50 Ohm, pfd driving the pump's steering gates |
-| Standby leakage out of vf | `leakage` | pump and calforce released, cpamp on, atten, lpf, vf held at V_mid |
-| Ring start delay, divider restart error | `restart.nN` | ring from standby at N's lock point with the phase buffers, prescaler and swallow, reset released by a kit flip-flop (below) |
-| Capacitance on vf (`c_vf_f`) | `vf_load` (`model::vf_load`) | AC at 100 MHz, checked against 20 MHz, on vf held at N = 16's lock point through 1 kOhm, with lpf, the idle pump at code 16, cpamp, calforce released and atten with the ring in standby |
-| Ring lag and divider delay (`ring_lag_s`, `divider_delay_s`) | `ring_lag` (`model::ring_lag`) | the oscillator path with prescaler and swallow at N = 16, in N = 16's band at its lock point, vf stepped up 20 mV, the edges of phase 0 fitted by vc through a first-order lag |
+| Quantity | Deck | Bench | Conditions |
+|---|---|---|---|
+| Filter window | `window` (`oscillator::window`) | both | bias and atten, DC sweep of vf |
+| Tap step V_hi - V_lo | `taps` | both | bias, cpamp, calforce forcing vf into lpf, operating points at sel 01 and 10 |
+| Frequency at V_mid of the bands near 600 to 800 MHz | `walk` (`model::band_walk`) | both | the tuning bench's oscillator path and loads, one run (below) |
+| Frequency at V_mid of the other bands | `search` (`oscillator::sweep`) | model | the same path, the bands the walk left out in one run of 24 ns counts, since the cold-lock plant takes each band the logic may try |
+| Tuning curves of the chosen bands | `curves` (`model::checked_sweep`) | both | V_lo, V_mid + step / 6 and V_hi, with the count at V_mid |
+| Whole-window curve | `window_curves` | both | only for a band that misses N x 50 MHz between the taps |
+| Up and down current at codes 0, 1, 2, 4, 8, 16, 32 and 63 | `pump` | both | bias, cp held up or down, cpamp holding vdum, vf at V_mid |
+| Up and down current after pump_en rises, at each code the trim picks | `pump_enable` (`model::pump_enable`) | model | bias, cpamp and cp from the standby operating point, up or dn raised with pump_en, vf at V_mid, 3 us (below) |
+| R, C1, C2 | `filter` | both | lpf impedance at 100 Hz, 250 kHz and 100 MHz |
+| Attenuator gain and Cp2 pole | `atten` | both | AC from vf at V_mid to vc, the ring in standby as load |
+| Reset pulse | `pfd` | both | coincident 50 MHz edges through 50 Ohm, pfd driving the pump's steering gates |
+| Standby leakage out of vf | `leakage` | model | pump and calforce released, cpamp on, atten, lpf, vf held at V_mid |
+| Ring start delay, divider restart error | `restart.n12`, `restart.n16` | model | ring from standby at N's lock point with the phase buffers, prescaler and swallow, reset released by a kit flip-flop (below) |
+| Ring start delay at N = 13 to 15 | `start.nN` (`model::ring_start`) | model | the ring from standby at N's lock point, 12 ring periods |
+| Capacitance on vf (`c_vf_f`) | `vf_load` (`model::vf_load`) | both | AC at 100 MHz, checked against 20 MHz, on vf held at N = 16's lock point through 1 kOhm, with lpf, the idle pump at code 16, cpamp, calforce released and atten with the ring in standby |
+| Ring lag and divider delay (`ring_lag_s`, `divider_delay_s`) | `ring_lag` (`model::ring_lag`) | both | the oscillator path with prescaler and swallow at N = 16, in N = 16's band at its lock point, vf stepped up 20 mV, the edges of phase 0 fitted by vc through a first-order lag |
 
 The local Kvco is the slope of a least-squares parabola through the four curve points nearest the voltage, never a
 chord. A point more than 0.5 % off its parabola fails the fit, as does a curve that does not rise. The pump's bit
-weights are the currents at each bit alone less the current at code 0, so any code is built from them. The filter
-deck fails where C1 + C2 from 250 kHz differs from the 100 Hz capacitance by over 1 %, and the attenuator deck where
-the phase at the -3 dB point is more than 10 degrees from a single pole's. At the fast corner the leakage deck also
-runs at 125 C and 1.71 V (`leakage_hot_na`, `droop_hot_mv`).
+weights are the currents at each bit alone less the current at code 0, so any code is built from them. That holds
+only where the DAC adds its bits up, so the fit fails where the current at code 63 differs from the sum of its bits by
+over 2 % (the schematic is within 0.5 % at every corner). The filter deck fails where C1 + C2 from 250 kHz differs
+from the 100 Hz capacitance by over 1 %, and the attenuator deck where the phase at the -3 dB point is more than 10
+degrees from a single pole's. At the fast corner the leakage deck also runs at 125 C and 1.71 V (`leakage_hot_na`,
+`droop_hot_mv`).
+
+### Counts
+
+Every count of the ring lasts 12 ns and starts 16 ns after a band change, and the first band of a sweep is counted
+twice, the two counts agreeing within 0.1 % (`oscillator::sweep`). A trim count is 50 MHz x 4 / 192 = 1.04 MHz of
+the ring, and the model takes each count as exactly the ring's frequency, so a count must resolve a small part of that.
+The bench fails where the frequencies of the first and the second half of the edges in a count that the trim takes
+differ by more than 0.26 MHz, a quarter of a trim count (`measure::count_resolution`). A count that drifts then lies
+within a quarter of a trim count of its settled value, and where the edges carry the simulator's own noise the
+whole count's error is about 0.3 of the halves' difference (the halves' difference has sqrt(6) times the edge noise
+over half the count, the whole count sqrt(2) over the whole), under a tenth of a trim count. With a 10 ns guard the
+count after a change of all four bank bits (band 7 to 8) differed by 0.07 to 0.11 MHz at tt while every other count
+stayed under 0.04 MHz, so the guard is 16 ns. At ff the halves differ by up to 0.11 MHz after changes of one or
+several bits alike, which is edge noise. The first count of a run, 100 ns after ring_en, is never a point of a
+curve: at ff its halves differed by 0.21 MHz, and only the second count of the same band, which must agree with it
+within 0.1 %, is kept. The counts of 24 ns after a 10 ns guard that the benches used before were not checked.
+
+### Band walk
+
+The bandwidth bench needs only the bands that N = 12 to 16 can lock in. `model::band_walk` runs the ring once from
+standby in band 8 at V_mid. ngspice stops at the end of each count, and its control block sets the next band, as
+`loop::band_search` does: a binary search on the band bits for 600 MHz, as the control logic makes it, finds the
+band at or under 600 MHz, and the walk then counts each band above it, one a count, until a band counts over
+800 MHz. Band 0 is counted as well where every bit was dropped. The bench checks that each band tried follows from
+the counts before it, that the counts rise with the band, and that the walk ended over 800 MHz
+(`model::walk_counts`). The band for each N is the nearest counted, and its neighbour on the side of N x 50 MHz must
+have been counted, so that it is the nearest of all bands (`model::chosen_bands`, `model.trim.search_band`). At tt
+the walk counts bands 8, 4, 6, 7, 9, 10 and 11 in 7 counts, where a count of every band takes 17.
+
+At tt the walk's counts equal those of a run through all 16 bands to 0.005 %. At ss they read 0.27 to 0.36 % higher
+for bands 10 to 13, the more the later the long run counted the band (about 400 to 500 ns after the ring's start
+against 150 to 250 ns in the walk), while the curves' points at V_lo, V_mid + step / 6 and V_hi, counted at the
+walk's times, equal the old bench's to 0.01 MHz. The long run's point at V_mid therefore put a kink into each curve at
+ss (band 13: 204, 325 and 254 MHz/V between its four points, against 230, 247 and 254 MHz/V with the walk's point).
+The ring at ss keeps slowing after its bias has settled, by about 0.3 % from 200 to 500 ns, and every count of these
+benches is taken within 300 ns of the ring's start, as the tuning bench's are. That drift is not in any figure's
+bounds and is left open: the loop locks microseconds after the ring starts. The model bench now takes the walk for
+the bands and the curves' V_mid points too, and counts the bands that the walk left out in one more run, which the
+cold-lock plant needs for the logic's own search. That run keeps the sweep's 24 ns count after a 10 ns guard,
+because band 0 at ss runs near 300 MHz and a 12 ns count holds only three of its edges, and its counts only steer
+the logic's search far from every target.
 
 ## Loop dynamics
 
 The loop bench found that the filter cell alone is not the loop (loop notes, "Model against transistors"). The other
 cells on vf add about 0.4 pF to the filter cell's C2, the ring's frequency follows vc through a lag of 6 to 14 ns,
-and each divided edge comes 0.5 to 0.9 ns after the phase 0 edge that makes it. The model bench now measures the
-three at the corner with the loop bench's own procedures and carries them into the loop gain and the relock run:
+and each divided edge comes 0.5 to 0.9 ns after the phase 0 edge that makes it. Both benches now measure the
+three at the corner with the loop bench's own procedures and carry them into the loop gain and the relock run:
 
 - `model::vf_load` gives the capacitance on vf at 100 MHz, which takes the place of the filter cell's C2 in Z(s), in
   the time-domain model and in the standby droop, where C1 and the whole node share the leakage.
@@ -114,7 +181,7 @@ least, the nominal and the greatest count difference. For each N the band is the
 nearest N x 50 MHz, the loop locks where that band's curve reaches N x 50 MHz, and the loop gain uses the local Kvco
 there while the trim saw the secant between the taps. The figures are the worst over N and the three readings.
 
-G = 83, from `centre_trim_gain` in `model/trim.py` on the fits of the model bench at tt, ss and ff
+G = 83, from `centre_trim_gain` in `model/trim.py` on the fits of the model bench before the split at tt, ss and ff
 (`tests/cases/model_fits_*.json`, made by `make cases`). G is first scaled until the geometric middle of the least and
 greatest trimmed bandwidth over the three corners, every N and the three count readings sits at 2.437 MHz (the
 geometric centre of 1.8 to 3.3 MHz), and then the whole value that leaves the most margin to both limits is kept.
@@ -150,7 +217,8 @@ ring period and d the release flip-flop's clock-to-output delay with the synchro
 one ring period, from L + d - T to L + d, at every N. The design before this reset (swallow held at c = 0, prescaler
 free) led by 4 to 15 ns (runs `model_restart3_tt`, `_ss` and `_ff`).
 
-The bench measures e at every N in deck `restart.nN` (`model::restart`). The tuning bench's oscillator path (bias,
+The bench measures e at N = 12 and 16 in decks `restart.n12` and `restart.n16` (`model::restart`), and the N
+between take bounds from those two runs (below). The tuning bench's oscillator path (bias,
 atten, ring, eight phase buffers, prescaler, the prescaler's input copies on phases 1 to 7) runs in the band and at the
 vf where the model locks N, with mc from the swallow counter, fix4 low and nsel for N. A kit flip-flop
 (sky130_fd_sc_hd__dfrtp_1) with its inverted output on D drives div_rst and toggles on each rising edge of a release
@@ -187,6 +255,34 @@ fault run would have set the length of CI. The bench now makes three releases at
 a third of a ring period outside the least and greatest measured, where five releases left a fifth, so the figures
 are wider and the relock slower (below).
 
+The divider's clock in these decks is phase 0 from its own phase buffer cell (`xbuffer0` of `ankiro_oscillator` in
+`spice/ankiro.spice`), and ring_en steps up at 1 ns through 50 Ohm, so whatever the buffer does from ring_en on is in
+the restart. Today the buffers are biased from the bias cell's i_buf, which stays on in standby, and have no enable
+of their own. A buffer that is turned off in standby and enabled from ring_en inside `ankiro_oscillator` is taken
+by the same decks with no change to the bench, and one whose recovery reached past the first release would show as
+ring periods that spread by over 1 % before a divided edge, which fails the bench (`measure::restart_errors`).
+
+### Two runs for five N
+
+The restart decks were the bench's largest cost, 110 to 190 CPU seconds each. The error depends on N only through
+the ring's period T and through L + d, the divider's delay and the release flip-flop's timing, and neither cell sees
+N but through the swallow's count. So the bench runs N = 12 and 16, the longest and the shortest period and the two
+ends of the swallow's count, and bounds the others (`model::restart_bounds`):
+
+- each run bounds L + d from above by its greatest error and from below by its least error plus its own T;
+- the two runs must agree on L + d within the difference of their divider delays, each measured in its run from the
+  divided edges to the phase 0 edge before them (`measure::clocked_delay`), or the bench fails;
+- an N between takes the greater of the two upper bounds and the lesser of the two lower bounds less its own T, each
+  widened by that difference.
+
+The dev runs of the previous design, which ran every N (table above), show why this holds: the divider delay at
+N = 13 to 15 lies within 3 ps of N = 16's at ss (Loop dynamics), and the bounds at N = 13 to 15 differ from those at
+N = 12 and 16 by no more than the third of a period that three releases leave unvisited. The upper bound at N = 13 at
+tt (+1.14 ns) is one such, from releases that fell far from the jump. Its true value lies under N = 16's +0.95 ns,
+so the derived bound, the greater of N = 12's and 16's upper bounds, is both honest and tighter. The ring start delay,
+which the cold-lock plant takes at its greatest over N, comes from the two restart runs and from short runs of the
+ring from standby at N = 13 to 15 (`start.nN`, 12 ring periods each).
+
 With these errors the relock after 100 us of standby takes 1.18 us at tt (N = 13, from +1.14 ns), 1.66 us at ss
 (N = 14, from +1.43 ns) and 1.04 us at ff (N = 12, from -1.03 ns), against the specification's 2 us. The runs are
 `signoff sim signoff/ankiro.toml model --corner C --out build/dev/div_model_C` on the working tree of this note, and
@@ -204,6 +300,34 @@ first divided edge after which every phase error stays under 50 ps. The relock f
 ring_en to the first comparison) plus that time, and is the worst over N, count readings, droop sign and the two
 restart errors.
 
+### Pump after its enable
+
+The logic raises pump_en on the reference edge that releases clr and div_rst, and the detector first compares on the
+next edge, 20 ns later. Whatever the pump delivers in the time after its enable edge therefore acts from the first
+comparison on. The model bench measures it at the corner (`model::pump_enable`): after the trim codes are known from
+the first fit file (`python3 -m model.figures --codes`), one deck holds, for each code the trim picks, one pump with up
+raised on the enable edge and one with dn, each with its own bias cell and cpamp, vf held at V_mid. The deck starts
+from the standby operating point (pump_en, up and dn low) and runs 3 us after the edge. The currents go into the fit
+file every 5 ns (`pump_enable`, with `lead_s`, the 20 ns from the edge to the first comparison). The deck fails where
+the current over its last 0.1 us is more than 2 % from the pump's settled current at that code, so a pump still
+moving at the end is never taken as settled.
+
+The relock run (`model.transient`) takes each pump current as a function of time since the enable edge, held at its
+value at the start of each interval between detector events (an interval lasts at most one reference period, while
+the current moves over tens of them), and the settled current after the measured span. Holding up or dn high from
+the edge is harsher than the detector's pulses only in that the leg's own nodes stay charged. The bias nodes, which
+set the dead time, see the leg gates switch on the enable edge in both. The deck measures whatever the pump cell is,
+so a pump that keeps its currents flowing in standby shows as a prompt one. The bench prints, at the least trimmed
+code, the time until each current reaches half its settled value (`pump_up_half_ns`, `pump_dn_half_ns`) and the charge
+lost against a settled pump over the span in ns of settled current (`pump_up_lost_ns`, `pump_dn_lost_ns`).
+
+The deck's 2 ns steps ring about the mean under the trapezoidal rule, up and down by a third of the current from
+one step to the next, so the fit file takes each current's mean over the 5 ns around each point, from its running
+integral. A first version sampled the currents every 5 ns and read 21.1 and 29.5 uA for a pump whose mean currents
+were 25.3 and 25.2 uA. The first 2.5 ns after the edge carry a spike of about -116 uA into the pump held up and
+161 uA into the one held down at ss, about 0.3 to 0.4 pC drawn from vf as pump_en switches. It comes 20 ns before
+the first comparison, where the model starts, so it is not in the relock figure, and it is left open.
+
 ## Cold lock
 
 Cold lock is taken from the control logic itself, not from the loop equations. After the fits the bench converts
@@ -218,7 +342,52 @@ the two, only where both pass. A case that fails one of its own checks (an Asser
 reported with its message and leaves `cold_lock_us` out. A crashed run, a case stopped by any other error, a skipped
 case and a missing or garbled result or lock time make the bench fail. The two cases take about 4 s.
 
-## Figures
+## Figures of the bandwidth and model benches
+
+Every figure here is from the model fitted to schematic block runs, with the RTL in Icarus 13 for cold lock. The runs
+are `signoff sim signoff/ankiro.toml bandwidth --corner C --out build/dev/bw_C` and `signoff sim
+signoff/ankiro.toml model --corner C --out build/dev/model_C` on the tree of this note, with G = 83. The column "before" is the model bench before the split (runs `final_model_C`, the
+README's figures). CPU seconds are the benches' own sums over their ngspice runs (`bandwidth_block_cpu_s`,
+`model_block_cpu_s`), on a machine shared with other simulations.
+
+| Figure | Limit | tt | tt before | ss | ss before | ff | ff before |
+|---|---|---|---|---|---|---|---|
+| Least bandwidth (MHz) | at least 1.8 | 2.157 | 2.16 | 1.979 | 1.89 | 2.235 | 2.24 |
+| Greatest bandwidth (MHz) | at most 3.3 | 2.495 | 2.50 | 2.999 | 3.09 | 2.470 | 2.47 |
+| Least phase margin (deg) | at least 55 | 61.55 | 61.6 | 57.78 | 57.4 | 61.23 | 61.2 |
+| Cold lock (us) | at most 20 | 18.00 | 18.0 | 18.94 | 18.9 | 18.94 | 18.9 |
+| Relock after 100 us of standby (us) | at most 2 | 1.56 | 1.32 | 2.04 (missed) | 1.70 | 1.36 | 1.12 |
+| Relock with a settled pump from the first comparison (us) | | 1.32 | | 1.64 | | 1.12 | |
+| Bandwidth bench CPU (s) | | 298.5 | | 371.4 | | 346.9 | |
+| Model bench CPU (s) | | 476.1 | 2600 to 3030 for both | 536.2 | | 631.4 | |
+
+| Detail | tt | ss | ff |
+|---|---|---|---|
+| Pump up, half its settled current from (ns after pump_en) | 265 | 285 | 290 |
+| Pump dn, half its settled current from (ns) | 70 | 55 | 260 |
+| Charge lost against a settled pump, up and dn (ns of settled current) | 286, 94 | 306, 35 | 305, 153 |
+| Restart error over N (ns) | -1.338 to +1.132 | -0.862 to +1.388 | -1.354 to +0.875 |
+| Slowest relock | N = 16, from +1.132 ns | N = 14, from +1.388 ns | N = 12, from +0.875 ns |
+
+Bandwidth and margin equal the earlier figures at tt and ff. At ss the least bandwidth rose from 1.89 to 1.98 MHz
+and the greatest fell from 3.09 to 3.00 MHz, both at band 12 (N = 14 and 15), because the V_mid points of the curves
+now come from the walk (Band walk). The least bandwidth at ss is N = 14, which locks 164 mV under V_mid, where the
+local Kvco is now 177 MHz/V against 171 before. Cold lock does not move.
+
+Relock is now slower at every corner, by the pump's dead time after pump_en (Pump after its enable). With a pump
+settled from the first comparison the same fits give 1.32 and 1.12 us at tt and ff, equal to the earlier figures,
+and 1.64 us at ss, where the restart bounds at N = 13 to 15 now come from the runs at N = 12 and 16 and the three
+releases of each run fell elsewhere in the ring's cycle (+1.39 ns at N = 12, against +1.86 ns before). At ss the relock misses the
+specification's 2 us, which the review of the pump had estimated at 2.1 to 2.4 us. The pump cell is being changed
+so that its currents flow through standby; the deck will then show it, since it measures the cell as it is.
+
+The model bench gives no bandwidth or margin any more, and the bandwidth bench no relock or cold lock.
+
+The pump-DAC fault (`tests/faults/cp_dac_weight.patch`, bits 4 and 5 swapped) on a copy of this tree, `make netlist`
+and `signoff sim signoff/ankiro.toml bandwidth --corner tt --out build/dev/fault_tt` gave 4.239 to 4.692 MHz and
+54.8 degrees, so the row of the greatest bandwidth fails, in 313.4 CPU seconds.
+
+## Figures before the split
 
 Every figure here is from the model fitted to schematic block runs, with the RTL in Icarus 13 for cold lock. The runs
 are `signoff sim signoff/ankiro.toml model --corner C --out build/X`, one for each corner, on the tree of this note:
