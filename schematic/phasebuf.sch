@@ -9,7 +9,8 @@ C {iopin.sym} -600 -480 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -460 0 0 {name=p3 lab=inp}
 C {ipin.sym} -600 -440 0 0 {name=p4 lab=inn}
 C {ipin.sym} -600 -420 0 0 {name=p5 lab=ibias}
-C {opin.sym} -600 -400 0 0 {name=p6 lab=out}
+C {ipin.sym} -600 -400 0 0 {name=p7 lab=en}
+C {opin.sym} -600 -380 0 0 {name=p6 lab=out}
 T {BIAS FROM THE SHARED LINE} -600 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=Mb0 L=2 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {one eighth of the 10 uA line} -560 -60 0 0 0.2 0.2 {}
@@ -19,7 +20,7 @@ C {lab_pin.sym} -580 -70 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -580 -100 0 0 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=Mr1 L=2 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {8 x Mb0, 10 uA} -360 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} -380 -130 0 0 {name=l5 lab=pb}
+C {lab_pin.sym} -380 -130 0 0 {name=l5 lab=pm}
 C {lab_pin.sym} -420 -100 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} -380 -70 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -100 0 0 {name=l8 lab=vss}
@@ -76,7 +77,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mi1 L=0.4 W=1.6 nf=1 ad="'
 T {lvt 0.64 um2, 66 uA at the trip point} 440 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -130 0 0 {name=l38 lab=a}
 C {lab_pin.sym} 380 -100 0 0 {name=l39 lab=g}
-C {lab_pin.sym} 420 -70 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 420 -70 0 0 {name=l40 lab=h}
 C {lab_pin.sym} 420 -100 0 0 {name=l41 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=Mi2 L=0.4 W=3.2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt 1.28 um2, twice Mi1 for a mid-supply trip} 440 -300 0 0 0.2 0.2 {}
@@ -88,7 +89,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -100 0 0 {name=Mj1 L=0.4 W=1.25 nf=1 ad="
 T {lvt 0.5 um2, scaled copy of Mi1, trips track} 740 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -130 0 0 {name=l46 lab=b}
 C {lab_pin.sym} 680 -100 0 0 {name=l47 lab=a}
-C {lab_pin.sym} 720 -70 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 720 -70 0 0 {name=l48 lab=j}
 C {lab_pin.sym} 720 -100 0 0 {name=l49 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -250 0 0 {name=Mj2 L=0.4 W=2.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {same ratio as Mi2 to Mi1} 740 -300 0 0 0.2 0.2 {}
@@ -121,6 +122,37 @@ C {lab_pin.sym} 1320 -280 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 1280 -250 0 0 {name=l67 lab=c}
 C {lab_pin.sym} 1320 -220 0 0 {name=l68 lab=out}
 C {lab_pin.sym} 1320 -250 0 0 {name=l69 lab=vdd}
+T {STANDBY} 1600 -360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=Ms1 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {opens the mirror, about 10 mV at 10 uA} 1640 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -130 0 0 {name=l76 lab=pb}
+C {lab_pin.sym} 1580 -100 0 0 {name=l77 lab=en}
+C {lab_pin.sym} 1620 -70 0 0 {name=l78 lab=pm}
+C {lab_pin.sym} 1620 -100 0 0 {name=l79 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -250 0 0 {name=Ms2 L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum, holds the tail off, no current} 1640 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -280 0 0 {name=l80 lab=vdd}
+C {lab_pin.sym} 1580 -250 0 0 {name=l81 lab=en}
+C {lab_pin.sym} 1620 -220 0 0 {name=l82 lab=pb}
+C {lab_pin.sym} 1620 -250 0 0 {name=l83 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=Mh L=0.15 W=12.8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 x Mi1 wide, cuts Mi1 in standby} 1940 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 -130 0 0 {name=l84 lab=h}
+C {lab_pin.sym} 1880 -100 0 0 {name=l85 lab=en}
+C {lab_pin.sym} 1920 -70 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 1920 -100 0 0 {name=l87 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -100 0 0 {name=Mm L=0.15 W=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 x Mj1 wide, keeps Mj1 a copy of Mi1} 2240 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 -130 0 0 {name=l88 lab=j}
+C {lab_pin.sym} 2180 -100 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 2220 -70 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 2220 -100 0 0 {name=l91 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -250 0 0 {name=Mg L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum, the only new load on g} 2240 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 -280 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 2180 -250 0 0 {name=l93 lab=en}
+C {lab_pin.sym} 2220 -220 0 0 {name=l94 lab=g}
+C {lab_pin.sym} 2220 -250 0 0 {name=l95 lab=vdd}
 T {WIRE-LOAD ESTIMATES} -600 100 0 0 0.3 0.3 {}
 C {capa.sym} -600 200 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -600 170 0 0 {name=l70 lab=out}

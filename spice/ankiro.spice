@@ -17,14 +17,14 @@ XMp_sync sync_copy clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1
 xatten vdd vss vf vc i_atten atten
 xring vdd vss vc band0 band1 band2 band3 ring_en i_ring p0 p1 p2 p3 n0 n1 n2 n3 ring
 
-xbuffer0 vdd vss p0 n0 i_buf phase0 phasebuf
-xbuffer1 vdd vss p1 n1 i_buf phase1 phasebuf
-xbuffer2 vdd vss p2 n2 i_buf phase2 phasebuf
-xbuffer3 vdd vss p3 n3 i_buf phase3 phasebuf
-xbuffer4 vdd vss n0 p0 i_buf phase4 phasebuf
-xbuffer5 vdd vss n1 p1 i_buf phase5 phasebuf
-xbuffer6 vdd vss n2 p2 i_buf phase6 phasebuf
-xbuffer7 vdd vss n3 p3 i_buf phase7 phasebuf
+xbuffer0 vdd vss p0 n0 i_buf ring_en phase0 phasebuf
+xbuffer1 vdd vss p1 n1 i_buf ring_en phase1 phasebuf
+xbuffer2 vdd vss p2 n2 i_buf ring_en phase2 phasebuf
+xbuffer3 vdd vss p3 n3 i_buf ring_en phase3 phasebuf
+xbuffer4 vdd vss n0 p0 i_buf ring_en phase4 phasebuf
+xbuffer5 vdd vss n1 p1 i_buf ring_en phase5 phasebuf
+xbuffer6 vdd vss n2 p2 i_buf ring_en phase6 phasebuf
+xbuffer7 vdd vss n3 p3 i_buf ring_en phase7 phasebuf
 
 xprescaler vdd vss phase0 mc fix4 meas_clk div_rst div_rstn prescaler
 xload1 vdd vss phase1 clock_load

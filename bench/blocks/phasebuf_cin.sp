@@ -20,7 +20,7 @@ XMd7 ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1
 Vp inp 0 dc 0.145 ac 0.5
 Vn inn 0 dc 0.145 ac 0.5 180
 
-X1 vdd 0 inp inn ibias out phasebuf
+X1 vdd 0 inp inn ibias vdd out phasebuf
 Cload out 0 50f
 
 .control

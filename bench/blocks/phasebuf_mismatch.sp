@@ -29,7 +29,7 @@ Rp sp inp 1k
 Rn sn inn 1k
 
 * DEVICE AND LOAD
-X1 vdd 0 inp inn ibias out phasebuf
+X1 vdd 0 inp inn ibias vdd out phasebuf
 Cload out 0 {cload}
 
 .tran {1/f/200} {26/f} 0 {1/f/200}

@@ -36,14 +36,14 @@ Rb3 b3 band3 50
 * OSCILLATOR PATH
 Xatten vdd 0 vf vc i_atten atten
 Xring vddr 0 vc band0 band1 band2 band3 en i_ring p0 p1 p2 p3 n0 n1 n2 n3 ring
-Xbuffer0 vdd 0 p0 n0 i_buf phase0 phasebuf
-Xbuffer1 vdd 0 p1 n1 i_buf phase1 phasebuf
-Xbuffer2 vdd 0 p2 n2 i_buf phase2 phasebuf
-Xbuffer3 vdd 0 p3 n3 i_buf phase3 phasebuf
-Xbuffer4 vdd 0 n0 p0 i_buf phase4 phasebuf
-Xbuffer5 vdd 0 n1 p1 i_buf phase5 phasebuf
-Xbuffer6 vdd 0 n2 p2 i_buf phase6 phasebuf
-Xbuffer7 vdd 0 n3 p3 i_buf phase7 phasebuf
+Xbuffer0 vdd 0 p0 n0 i_buf en phase0 phasebuf
+Xbuffer1 vdd 0 p1 n1 i_buf en phase1 phasebuf
+Xbuffer2 vdd 0 p2 n2 i_buf en phase2 phasebuf
+Xbuffer3 vdd 0 p3 n3 i_buf en phase3 phasebuf
+Xbuffer4 vdd 0 n0 p0 i_buf en phase4 phasebuf
+Xbuffer5 vdd 0 n1 p1 i_buf en phase5 phasebuf
+Xbuffer6 vdd 0 n2 p2 i_buf en phase6 phasebuf
+Xbuffer7 vdd 0 n3 p3 i_buf en phase7 phasebuf
 Xprescaler vdd 0 phase0 0 vdd meas_clk 0 meas_rstn prescaler
 Xload1 vdd 0 phase1 clock_load
 Xload2 vdd 0 phase2 clock_load

@@ -99,7 +99,7 @@ cn2 n2 vss 20f
 cn3 n3 vss 20f
 .ends ring
 
-.subckt phasebuf vdd vss inp inn ibias out
+.subckt phasebuf vdd vss inp inn ibias en out
 rbias ibias vss 480k
 bswing swing vss v=0.9+0.9*tanh(40*v(inp,inn))
 rout swing out 300
