@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] lib oscillator.tcl]
 # point. oscillator::sweep is not used because its clean-count check stops the bench in some mismatch samples, where
 # the ring comes back from band 15 to band 0 at the end of its run.
 proc count_bands {name bands voltages} {
-    set settle 5e-9
+    set settle 35e-9
     set span 15e-9
     set step 20e-12
     set corner [spice::corner]
@@ -45,7 +45,7 @@ set folder [dict get $corner folder]
 set target 800e6
 set period [expr {1.0 / $target}]
 set step [expr {$period / 200}]
-set start 25e-9                 ;# the ring is enabled at 1 ns
+set start 90e-9                 ;# the ring and its buffers are enabled at 1 ns
 set cycles 24
 set stop [expr {$start + ($cycles + 0.5) * $period}]
 set attempts 4
