@@ -124,7 +124,7 @@ C {lab_pin.sym} 1320 -220 0 0 {name=l68 lab=out}
 C {lab_pin.sym} 1320 -250 0 0 {name=l69 lab=vdd}
 T {STANDBY} 1600 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=Ms1 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {opens the mirror, about 10 mV at 10 uA} 1640 -60 0 0 0.2 0.2 {}
+T {opens the mirror, 20 mV at 10 uA at tt} 1640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -130 0 0 {name=l76 lab=pb}
 C {lab_pin.sym} 1580 -100 0 0 {name=l77 lab=en}
 C {lab_pin.sym} 1620 -70 0 0 {name=l78 lab=pm}

@@ -36,12 +36,14 @@ Rn sn inn 1k
 X1 vdd 0 inp inn ibias en out phasebuf
 Cload out 0 {cload}
 
+.save all @m.x1.xm1.msky130_fd_pr__pfet_01v8[vdsat] @m.x1.xm2.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.x1.xmt.msky130_fd_pr__pfet_01v8[vdsat]
 .tran {1/f/200} {tstop} 0 {1/f/200}
 
 .control
 run
 let missing = -1e30
-foreach name tail_vsd_min m1_vsd_min m2_vsd_min xp_max footer_max irun tin_pre tout_pre tinf_pre toutf_pre istandby out_max out_min out_mean
+foreach name tail_margin m1_margin m2_margin xp_max footer_max irun tin_pre tout_pre tinf_pre toutf_pre istandby out_max out_min out_mean
   let $name = missing
 end
 let period = 1 / 800e6
@@ -51,14 +53,15 @@ let tstop = 288 * period
 let vd = v(inp) - v(inn)
 
 * RUNNING HEADROOM, LAST FOUR CYCLES BEFORE ENTRY
-* source-drain voltages of the tail and of the pair at their least over the cycle
+* source-drain voltages of the tail and of the pair, less the kit model's saturation voltage, at their least over the
+* cycle
 let tfrom = tentry - 4 * period
-let vsd_tail = v(vdd) - v(x1.s)
-let vsd_m1 = v(x1.s) - v(x1.xn)
-let vsd_m2 = v(x1.s) - v(x1.xp)
-meas tran tail_vsd_min min vsd_tail from=$&tfrom to=$&tentry
-meas tran m1_vsd_min min vsd_m1 from=$&tfrom to=$&tentry
-meas tran m2_vsd_min min vsd_m2 from=$&tfrom to=$&tentry
+let vsd_tail = v(vdd) - v(x1.s) - @m.x1.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+let vsd_m1 = v(x1.s) - v(x1.xn) - @m.x1.xm1.msky130_fd_pr__pfet_01v8[vdsat]
+let vsd_m2 = v(x1.s) - v(x1.xp) - @m.x1.xm2.msky130_fd_pr__pfet_01v8[vdsat]
+meas tran tail_margin min vsd_tail from=$&tfrom to=$&tentry
+meas tran m1_margin min vsd_m1 from=$&tfrom to=$&tentry
+meas tran m2_margin min vsd_m2 from=$&tfrom to=$&tentry
 meas tran xp_max max v(x1.xp) from=$&tfrom to=$&tentry
 meas tran footer_max max v(x1.h) from=$&tfrom to=$&tentry
 meas tran irun avg i(Vdd) from=$&tfrom to=$&tentry
@@ -79,7 +82,7 @@ meas tran istandby avg i(Vdd) from=$&tquiet to=$&texit
 meas tran out_max max v(out) from=$&tquiet to=$&texit
 meas tran out_min min v(out) from=$&tquiet to=$&texit
 meas tran out_mean avg v(out) from=$&tquiet to=$&texit
-foreach name tail_vsd_min m1_vsd_min m2_vsd_min xp_max footer_max irun tin_pre tout_pre tinf_pre toutf_pre istandby out_max out_min out_mean
+foreach name tail_margin m1_margin m2_margin xp_max footer_max irun tin_pre tout_pre tinf_pre toutf_pre istandby out_max out_min out_mean
   let value = $name
   if value = missing
     echo measure $name failed
@@ -91,9 +94,24 @@ let standby_eight_ua = 8 * standby_ua
 let running_ua = -1e6 * irun
 let out_swing_mv = 1000 * (out_max - out_min)
 print running_ua standby_ua standby_eight_ua out_mean out_max out_swing_mv
-print tail_vsd_min m1_vsd_min m2_vsd_min xp_max footer_max
+print tail_margin m1_margin m2_margin xp_max footer_max
 
 * EXIT
+* width of a high output pulse that starts within 1 ns of ring_en rising, before the converter has recentred
+foreach name tup tdown
+  let $name = missing
+end
+meas tran tup when v(out)=0.9 rise=1 td=$&texit
+meas tran tdown when v(out)=0.9 fall=1 td=$&tup
+if tup = missing or tdown = missing
+  echo no output edge after ring_en
+  quit 1
+end
+let exit_pulse_ns = 0
+if tup < texit + 1e-9
+  let exit_pulse_ns = 1e9 * (tdown - tup)
+end
+
 * rising and falling delay of each cycle after ring_en rises, against the last cycle of the run
 let cycles = 140
 let rise_delay = vector(cycles) * 0
@@ -157,6 +175,6 @@ let recovery_ns = 1e9 * (rise_time[last_off + 1] - texit)
 let rise_shift_ps = 1e12 * (delay_rise - delay_rise_pre)
 let fall_shift_ps = 1e12 * (delay_fall - delay_fall_pre)
 print delay_rise_pre delay_fall_pre delay_rise delay_fall rise_shift_ps fall_shift_ps
-print first_edge_ns recovery_ns
+print exit_pulse_ns first_edge_ns recovery_ns
 .endc
 .end

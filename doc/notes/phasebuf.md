@@ -32,6 +32,30 @@ because a regular inverter has its trip point in weak inversion at 1.8 V (about 
 
 Mb0 is unchanged, so the shared 10 uA line still splits into 1.25 uA per buffer as the bias cell expects.
 
+### Standby
+
+en is ring_en, so the buffers stop and start with the ring. With en low the buffer draws leakage only and its output
+is held low:
+
+- Ms1 opens the 10 uA reference branch and Ms2 pulls pb to vdd, so Mt and Mr2 are off and xp and xn fall to vss.
+- Mg pulls the converter's gate g to vdd and the footer Mh cuts Mi1. Mi2 is then off, Rf carries no current and pulls a
+  up to g, so a is high, b low, c high and out low. Nothing in the converter sits at a trip point.
+
+Without these devices the stopped ring leaves both inputs of a pair equal, and Rf holds g and a at the inverter's trip
+point. The converter then draws 216 uA a buffer at tt (1.7 mA for eight), and its output is wherever the later stages'
+offsets put it.
+
+Out low requires a high and g low in a parked chain, which Rf would join with 8 uA. The buffer therefore parks g high
+and opens Mi1, so a follows g through Rf with no current. The only new device on g is the minimum Mg. Mh is eight times
+Mi1's width at minimum length and drops at most 8 mV at tt. Mm, the same ratio to Mj1 and always on, keeps Mj1 a copy
+of Mi1, so the duty cycle still tracks. None of the standby devices touches a ring node.
+
+On exit g starts at vdd and has to come down through Rf to the trip point, and the tail's step on xp first pushes it
+further up. Mi1 conducts at once with g at vdd, so every output rises within 0.3 ns of en and stays high for 14 to
+26 ns. The edges then settle to within 1 ps of their running delay 34 to 56 ns after en, over the corners and
+crossings in the standby results below. The control logic holds the divider in reset for five reference cycles
+(100 ns) after ring_en rises, so the recovery ends before the first counted edge.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -41,6 +65,7 @@ Mb0 is unchanged, so the shared 10 uA line still splits into 1.25 uA per buffer 
 | inp | input | ring node, in phase with out |
 | inn | input | complementary ring node |
 | ibias | input | diode to vss, takes 1.25 uA of the shared i_buf line |
+| en | input | ring_en, 1 runs, 0 parks the output low with the tail off |
 | out | output | CMOS clock, high while inp is above inn |
 
 ## Key sizes
@@ -59,6 +84,11 @@ Mb0 is unchanged, so the shared 10 uA line still splits into 1.25 uA per buffer 
 | Mj1 / Mj2 | nfet_01v8_lvt / pfet_01v8_lvt | 1.25/0.4 / 2.5/0.4 | second inverter |
 | Mk1 / Mk2 | nfet_01v8 / pfet_01v8 | 1.2/0.15 / 2.4/0.15 | predriver |
 | Mo1 / Mo2 | nfet_01v8 / pfet_01v8 | 4/0.15 / 9/0.15 | output driver |
+| Ms1 | nfet_01v8 | 1/0.15 | opens the 10 uA reference branch in standby |
+| Ms2 | pfet_01v8 | 0.42/0.15 | holds pb at vdd in standby |
+| Mg | pfet_01v8 | 0.42/0.15 | parks g at vdd in standby |
+| Mh | nfet_01v8 | 12.8/0.15 | footer of Mi1, open in standby |
+| Mm | nfet_01v8 | 10/0.15 | always-on footer of Mj1, same ratio as Mh to Mi1 |
 
 Wire-load estimates are 5 fF on out and 2 fF on each stage output (xp, xn).
 
@@ -74,17 +104,21 @@ of inp and inn at the buffer pins to the 0.9 V crossing of out. Edges are 10 to 
 buffer's own supply, since the shared bias line has its own source. The deck then adds 5 mV of DC offset between the
 ring nodes and prints how far the output's rising edge moved (edge shift). A decision at the zero crossing would move
 it by 5.5 ps. The crossings of the specification's ranges use the ss and ff development headers with .temp and vdd
-changed.
+changed. en is tied to vdd.
 
 | Corner | Delay rise (ps) | Delay fall (ps) | Duty (%) | Rise (ps) | Fall (ps) | Power (mW) | Edge shift (ps) |
 |--------|-----------------|-----------------|----------|-----------|-----------|------------|-----------------|
-| tt, 1.8 V, 27 C | 521 | 541 | 51.6 | 95 | 74 | 0.476 | -0.82 |
-| ss, 1.71 V, 125 C | 652 | 662 | 50.8 | 114 | 97 | 0.423 | -0.25 |
-| ff, 1.89 V, -40 C | 417 | 440 | 51.9 | 80 | 58 | 0.553 | -1.05 |
-| ss, 1.71 V, -40 C | 565 | 595 | 52.4 | 117 | 79 | 0.398 | -0.48 |
-| ff, 1.71 V, 125 C | 541 | 546 | 50.4 | 97 | 83 | 0.467 | -0.95 |
+| tt, 1.8 V, 27 C | 525 | 546 | 51.7 | 95 | 74 | 0.476 | -0.74 |
+| ss, 1.71 V, 125 C | 657 | 668 | 50.9 | 114 | 97 | 0.422 | -0.29 |
+| ff, 1.89 V, -40 C | 420 | 444 | 51.9 | 79 | 58 | 0.552 | -0.99 |
+| ss, 1.71 V, -40 C | 569 | 599 | 52.5 | 117 | 80 | 0.398 | -0.52 |
+| ff, 1.71 V, 125 C | 546 | 552 | 50.6 | 97 | 83 | 0.466 | -0.95 |
 
-The budget of 0.5 mW at tt is met.
+The runs are `ngspice -b` of copies of the deck with the corner's header (build/dev/phasebuf_after_CORNER). The same
+deck on the cell without the standby devices (commit b20bdc4, build/dev/phasebuf_before_CORNER) gives delays 3.1 to
+5.3 ps shorter on the rise and 3.2 to 6.1 ps shorter on the fall. Duty, edges and edge shift stay within 0.2 % and
+1 ps of it, and the power is 1 uW lower. About 1.7 ps of the added delay is the load of Mg on g, the rest the
+resistance of Mh. The budget of 0.5 mW at tt is met.
 
 ### Input capacitance
 
@@ -93,7 +127,11 @@ The budget of 0.5 mW at tt is met.
 | Corner | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |--------|----|----|----|-------------------|-------------------|
 | inp (fF) | 12.4 | 11.6 | 13.2 | 12.7 | 11.9 |
-| inn (fF) | 13.3 | 12.7 | 13.7 | 14.1 | 12.3 |
+| inn (fF) | 13.3 | 12.7 | 13.7 | 14.0 | 12.3 |
+
+The standby devices do not touch the inputs, and the figures above are those of the current cell (runs
+build/dev/phasebuf_cin_after_CORNER). At tt the cell without them gave 12.38 and 13.26 fF against 12.38 and 13.24 fF
+now, so the ring's range does not move (tuning run below).
 
 The two inputs differ by about 1 fF because only xp drives the converter. Each ring node drives one inp and one inn,
 so every node carries the same 25.7 fF at tt, against 28 fF with the previous buffer.
@@ -101,9 +139,16 @@ so every node carries the same 25.7 fF at tt, against 28 fF with the previous bu
 ### Mismatch, block bench
 
 `bench/blocks/phasebuf_mismatch.sp` (kit tt_mm section, seeds 1 to 20, the drive of the block bench) gives a rise
-delay of 520.5 ps with 2.85 ps standard deviation and a fall delay of 541.5 ps with 3.55 ps. The duty cycle stays
-within 51.3 to 52.3 %. With a sine drive the zero crossing and the mean crossing coincide, so this spread is the
-buffer's own.
+delay of 524.6 ps with 2.96 ps standard deviation and a fall delay of 546.1 ps with 3.70 ps (run
+build/dev/phasebuf_mismatch_after_tt). The duty cycle stays within 51.3 to 52.3 %. With a sine drive the zero crossing
+and the mean crossing coincide, so this spread is the buffer's own.
+
+The cell without the standby devices gave 2.85 and 3.55 ps (520.5 and 541.5 ps, run
+build/dev/phasebuf_mismatch_before_tt). The difference comes from the draws and not from the circuit. Adding the
+five new devices to that cell with all their terminals on a rail changes the draws of the existing devices in the
+same way and gives 2.95 and 3.65 ps (development copy build/dev/buf_var/mm_inert.sp). Against it every seed of the
+current cell is 4.20 to 4.31 ps later on the rise and 4.58 to 4.83 ps on the fall, so the standby devices add delay
+and almost no spread.
 
 A development copy of the deck that also wrote the inner nodes draws other values for the same seeds, because its
 instances come in another order. It gave 3.8 ps for the rise delay, so twenty samples fix the spread only to about
@@ -111,11 +156,81 @@ instances come in another order. It gave 3.8 ps for the rise delay, so twenty sa
 its mean, and 3.8 ps at the output. The coupling removes the gain stage's offset, and most of what is left comes from
 the trip-point error of the self-biased inverter and the stages after it.
 
+### Standby
+
+`bench/blocks/phasebuf_standby.sp` runs one buffer with the block bench's drive and load for 32 cycles, then lowers en
+and stops the drive with both inputs at 0.03 V, as the stopped ring leaves every pair but the held one. After 112
+cycles en rises and the drive resumes at full swing from its zero crossing, so the figures are the buffer's own and the
+ring's start (about 1.5 ns at tt, ring note) comes on top. The deck prints the supply current and the output over the
+last 100 cycles of standby, and for each of the 140 cycles after exit the rise and fall delays against those of the
+last cycle. Recovery is the time from en rising to the first input edge from which every later edge lies within 1 ps
+of that settled delay. The settled delays agree with those before entry within 0.15 ps at every corner.
+
+The corner headers are those of the block bench. The i_buf column gives the shared line's current, 10 uA as in the
+block bench or the bias cell's own output at that corner (bias note). "Before" is the cell of commit b20bdc4 through a
+wrapper that leaves en open.
+
+| Corner | i_buf (uA) | Standby, before (uA) | Standby, now (uA) | Eight buffers, now (uA) | Exit pulse (ns) | First edge (ns) | Recovery (ns) | Recovery before (ns) |
+|--------|-----------|----------------------|-------------------|-------------------------|-----------------|-----------------|---------------|----------------------|
+| tt, 1.8 V, 27 C | 10 | 216.5 | 0.043 | 0.34 | 18.7 | 18.8 | 45.0 | 12.5 |
+| ss, 1.71 V, 125 C | 10 | 181.2 | 0.147 | 1.18 | 26.2 | 26.3 | 56.3 | 11.3 |
+| ss, 1.71 V, 125 C | 10.45 | 184.2 | 0.148 | 1.19 | 26.2 | 26.3 | 56.3 | 12.5 |
+| ff, 1.89 V, -40 C | 10 | 290.1 | 0.018 | 0.15 | 13.6 | 13.8 | 33.8 | 12.5 |
+| ss, 1.71 V, -40 C | 6.69 | 110.0 | 0.076 | 0.61 | 24.9 | 25.0 | 56.3 | 13.8 |
+| ff, 1.71 V, 125 C | 16 | 342.1 | 1.81 | 14.5 | 14.9 | 15.0 | 35.0 | 6.3 |
+
+The runs are build/dev/standby_after_NAME and build/dev/standby_before_NAME, NAME being tt, ss, ff, ss_bias,
+ss_cold_bias and ff_hot_bias in the order of the table (`ngspice -b` of copies of the deck with the header and i_buf
+changed). Each takes 7 to 10 CPU seconds.
+
+In standby the output now sits at 0.25 mV at most (ff, 125 C) and moves by less than 1 uV. The cell without the
+standby devices draws 0.9 to 2.7 mA for eight buffers, more than the running ring, and its output rests at a level
+set by the offsets of the later stages. In this bench it sits at the supply at four corners, but at ff, 125 C with
+16 uA it sits at 1.66 V and moves by 62 mV, and on the chip noise would move it further. 
+
+When en rises, Mi1 conducts while g is still at vdd, so the output rises 0.2 to 0.3 ns after en and stays high
+until g reaches the trip point (exit pulse). The first edge that follows the drive comes with the pulse's falling
+edge, 14 to 26 ns after en, and the delays settle within 34 to 56 ns. The old cell had no pulse and its first edge
+came 1.3 ns after en. The control logic holds
+the divider in reset for five reference cycles (100 ns) after ring_en rises, which covers it. Benches that count
+phase 0 soon after starting the ring from standby must wait for it (the phases bench now counts from 35 ns in its band
+search and from 90 ns in its spacing run).
+
+With that change the phases bench at tt without mismatch (`signoff sim signoff/ankiro.toml phases --corner tt
+--samples 0 --out build/dev/phases_tt_b`, schematic) gives a spacing_error_ps of 0.446 in band 11 at vf 1.1678 V
+and 800.01 MHz, in 140 CPU seconds. The same command on commit b20bdc4 (build/dev/phases_tt_before) gives 0.883 ps
+in band 10 at 1.3769 V in 95 CPU seconds. The band search now counts a ring whose bias has settled, which is why it
+ends in the other band. The mismatch samples of the phases bench have not been run on the current cell.
+
+The tuning bench on the current cell (`signoff sim signoff/ankiro.toml tuning --corner tt --out build/dev/tuning_tt`,
+schematic, 1668 CPU seconds over its three runs) gives 384.35 to 1332.4 MHz with 46.58 % overlap at tt, against
+384.3 to 1332.2 MHz and 46.6 % before. At tt, -40 C, 1.71 V and tt, 125 C, 1.71 V it gives 384.9 to 1287.3 MHz
+(37.88 %) and 363.4 to 1212.4 MHz (36.59 %).
+
+### Headroom at the hot crossings
+
+The standby deck also prints, over the four cycles before entry, the least source-drain voltage of the tail and of
+each pair device less the kit model's saturation voltage (vdsat):
+
+| Corner | i_buf (uA) | Tail (V) | M1 (V) | M2 (V) | xp peak (V) |
+|--------|-----------|----------|--------|--------|-------------|
+| tt, 1.8 V, 27 C | 10 | 0.360 | 0.261 | 0.221 | 0.74 |
+| ss, 1.71 V, 125 C | 10.45 | 0.349 | 0.024 | -0.033 | 0.83 |
+| ff, 1.89 V, -40 C | 10 | 0.410 | 0.420 | 0.422 | 0.63 |
+| ss, 1.71 V, -40 C | 6.69 | 0.207 | 0.528 | 0.449 | 0.66 |
+| ff, 1.71 V, 125 C | 16 | 0.342 | -0.074 | -0.083 | 0.83 |
+
+At the ring's swing the pair is not fully steered, so xp peaks at 0.83 V and not at the 1.6 V of a full steering. The
+tail keeps at least 0.2 V, but at both hot crossings at 1.71 V the conducting pair device leaves saturation at the top
+of the cycle by up to 83 mV. The cell without the standby devices gives the same figures within 3 mV. This is not
+fixed here. A smaller load drop changes the stage's gain and pole and with them the mismatch, which takes the twenty
+samples of the phases bench to judge.
+
 ### Phases bench
 
 The phases bench (`bench/phases.tcl`, schematic of bias, atten, ring, eight phasebufs with 50 fF each, prescaler and
 seven dummy clock loads) sets the band and vf for 800 MHz, refines vf until the frequency is within 0.1 %, and then
-counts 23 cycles with trap at 6.25 ps after 25 ns of settling. It prints the mean of each of the eight spacings and the
+counts 23 cycles with trap at 6.25 ps after 90 ns of settling. It prints the mean of each of the eight spacings and the
 largest deviation from 156.25 ps (spacing_error_ps). It also prints the same figures for the ring itself, taken at the
 zero crossings of its differential node pairs (ring_spacing_error_ps).
 
@@ -195,6 +310,20 @@ and a sample at tt with no mismatch took 125 CPU seconds in all (signoff sim, ph
 - The block bench first counted the 10 uA of the shared bias line in the buffer's power (18 uW). The line has its own
   source now.
 
+- Parking g low leaves a high, and Rf then carries 8 uA a buffer (65 uA for eight) in standby. Its running cost was
+  the smallest (2.3 ps on both delays at tt), and its first edge came 7.5 ns after en.
+- A transmission gate (nfet_01v8 and pfet_01v8, 0.42/0.15) between g and Rf, to cut that current, moved the trip
+  point. At g's level the pfet is off and the nfet's resistance rises at the top of g's swing, so Rf's current was
+  weighted by the signal. The mean of a sat 17.5 mV below g, and the delays rose by 13 and 22 ps at tt.
+- The same gate between a and Rf, with g parked low through Rf, loaded a and added 21 ps to the rise delay.
+- Mh at twice Mi1's width added 12 and 14 ps to the delays at tt, at four times 7 and 8 ps, at eight times 4.3 and
+  4.7 ps.
+- A switch from a to g, closed in standby and held closed for a few ns after en rises by a starved inverter from the
+  bias line, did not shorten the recovery while pb came back from vdd. The tail's return over about 7 ns moved xp
+  after the switch had opened. Only with the 10 uA reference left running in standby and a series switch between Mt
+  and the pair did the first edge come within 4 ns, at 13 uA a buffer in standby, about 9 and 10 ps more delay and
+  a recovery of 29 ns at tt. The cell keeps the simpler parking and the phases bench waits for it.
+
 ## Previous buffer
 
 The previous cell was a pseudo-differential pfet_01v8 input (W = 2, L = 1.2) into an NMOS mirror and a transimpedance
@@ -209,6 +338,11 @@ Its key figures (schematic):
 
 ## Open points
 
+- The buffer recovers from standby in 34 to 56 ns, and for the first 14 to 26 ns every phase is held high. This fits
+  in the 100 ns that the control logic waits before it releases the divider, but the lanes see the one long pulse,
+  and the model's restart and every bench that starts the ring from standby must include it.
+- At ss and ff, 125 C, 1.71 V the pair leaves saturation at the top of the cycle (headroom table). A smaller load drop
+  needs the phases bench's mismatch samples to judge.
 - The phase_spacing row is missed, at 14.58 ps in one sample of twenty. Most of the random part now comes from the
   self-biased inverter's trip-point error and the stages after it. Larger devices there need more current than the
   0.5 mW budget leaves, and a converter that averages against a differential reference has not been tried.
