@@ -176,5 +176,11 @@ let rise_shift_ps = 1e12 * (delay_rise - delay_rise_pre)
 let fall_shift_ps = 1e12 * (delay_fall - delay_fall_pre)
 print delay_rise_pre delay_fall_pre delay_rise delay_fall rise_shift_ps fall_shift_ps
 print exit_pulse_ns first_edge_ns recovery_ns
+
+* the parked output must be low and still, to within 0.1 V and 1 mV
+if out_max > 0.1 or out_swing_mv > 1
+  echo standby output not parked low
+  quit 1
+end
 .endc
 .end

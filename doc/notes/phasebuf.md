@@ -163,7 +163,8 @@ and stops the drive with both inputs at 0.03 V, as the stopped ring leaves every
 cycles en rises and the drive resumes at full swing from its zero crossing, so the figures are the buffer's own and the
 ring's start (about 1.5 ns at tt, ring note) comes on top. The deck prints the supply current and the output over the
 last 100 cycles of standby, and for each of the 140 cycles after exit the rise and fall delays against those of the
-last cycle. Recovery is the time from en rising to the first input edge from which every later edge lies within 1 ps
+last cycle. It fails unless the output stays within 0.1 V of vss and moves by less than 1 mV in standby, which the
+cell without the standby devices does not meet. Recovery is the time from en rising to the first input edge from which every later edge lies within 1 ps
 of that settled delay. The settled delays agree with those before entry within 0.15 ps at every corner.
 
 The corner headers are those of the block bench. The i_buf column gives the shared line's current, 10 uA as in the
@@ -186,21 +187,23 @@ changed). Each takes 7 to 10 CPU seconds.
 In standby the output now sits at 0.25 mV at most (ff, 125 C) and moves by less than 1 uV. The cell without the
 standby devices draws 0.9 to 2.7 mA for eight buffers, more than the running ring, and its output rests at a level
 set by the offsets of the later stages. In this bench it sits at the supply at four corners, but at ff, 125 C with
-16 uA it sits at 1.66 V and moves by 62 mV, and on the chip noise would move it further. 
+16 uA it sits at 1.66 V and moves by 62 mV, and on the chip noise would move it further.
 
 When en rises, Mi1 conducts while g is still at vdd, so the output rises 0.2 to 0.3 ns after en and stays high
 until g reaches the trip point (exit pulse). The first edge that follows the drive comes with the pulse's falling
 edge, 14 to 26 ns after en, and the delays settle within 34 to 56 ns. The old cell had no pulse and its first edge
-came 1.3 ns after en. The control logic holds
-the divider in reset for five reference cycles (100 ns) after ring_en rises, which covers it. Benches that count
-phase 0 soon after starting the ring from standby must wait for it (the phases bench now counts from 35 ns in its band
-search and from 90 ns in its spacing run).
+came 1.3 ns after en. The control logic holds the divider in reset for five reference cycles (100 ns) after ring_en
+rises, which covers the recovery. Benches that count phase 0 soon after starting the ring from standby must wait for
+it (the phases bench now counts from 35 ns in its band search and from 90 ns in its spacing run).
 
 With that change the phases bench at tt without mismatch (`signoff sim signoff/ankiro.toml phases --corner tt
 --samples 0 --out build/dev/phases_tt_b`, schematic) gives a spacing_error_ps of 0.446 in band 11 at vf 1.1678 V
 and 800.01 MHz, in 140 CPU seconds. The same command on commit b20bdc4 (build/dev/phases_tt_before) gives 0.883 ps
 in band 10 at 1.3769 V in 95 CPU seconds. The band search now counts a ring whose bias has settled, which is why it
-ends in the other band. The mismatch samples of the phases bench have not been run on the current cell.
+ends in the other band. Three mismatch samples on the current cell (`signoff sim signoff/ankiro.toml phases
+--samples 3 -j 1 --out build/dev/phases_mm3`, kit tt_mm, seeds 1 to 3, schematic) give 9.31, 9.64 and 7.92 ps in
+146 to 164 CPU seconds each. They draw other values than the twenty samples below, since the cell has more devices,
+and the full twenty have not been run on it.
 
 The tuning bench on the current cell (`signoff sim signoff/ankiro.toml tuning --corner tt --out build/dev/tuning_tt`,
 schematic, 1668 CPU seconds over its three runs) gives 384.35 to 1332.4 MHz with 46.58 % overlap at tt, against
