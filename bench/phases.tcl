@@ -3,8 +3,9 @@
 source [file join [file dirname [info script]] lib oscillator.tcl]
 source [file join [file dirname [info script]] lib phases.tcl]
 
-# Rising edges of phase 0 in one band at each control voltage, each from its own run that starts the ring from
-# standby at 1 ns and stops at `to`. Returns {edge_lists cpu_seconds}.
+# Rising edges of phase 0 and of the ring's own phase 0 (p0 less n0) in one band at each control voltage, each from
+# its own run that starts the ring from standby at 1 ns and stops at `to`. Returns {edge_lists ring_edge_lists
+# cpu_seconds}.
 proc count_band {name band voltages to} {
     global search_step
     set corner [spice::corner]
@@ -18,19 +19,23 @@ proc count_band {name band voltages to} {
     foreach volts $voltages {
         set file [file join [dict get $corner folder] "$name.[format %.4f $volts].txt"]
         append deck "alter vcontrol dc=$volts\ntran $search_step $to 0 $search_step\n"
-        append deck "wrdata $file v(phase0)\ndestroy all\n"
+        append deck "wrdata $file v(phase0) v(xoscillator.p0) v(xoscillator.n0)\ndestroy all\n"
         lappend files $file
     }
     append deck "[spice::finish]\n.endc"
     set run [spice::run $name $deck]
 
     set edge_lists {}
+    set ring_edge_lists {}
     foreach file $files {
         set table [measure::read_table $file]
-        lappend edge_lists [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] \
-            [expr {$vdd / 2}] rise]
+        set time [measure::column $table time]
+        lappend edge_lists [measure::crossings $time [measure::column $table v(phase0)] [expr {$vdd / 2}] rise]
+        set difference [lmap p [measure::column $table v(xoscillator.p0)] n [measure::column $table v(xoscillator.n0)] \
+            {expr {$p - $n}}]
+        lappend ring_edge_lists [measure::crossings $time $difference 0 rise]
     }
-    return [list $edge_lists [dict get $run cpu_seconds]]
+    return [list $edge_lists $ring_edge_lists [dict get $run cpu_seconds]]
 }
 
 set corner [spice::corner]
@@ -40,10 +45,9 @@ set target 800e6
 set period [expr {1.0 / $target}]
 set step [expr {$period / 200}]
 set search_step [expr {$period / 50}]
-# The ring's replica bias and the buffers settle with a time constant of about 6 ns after the ring starts at 1 ns.
-# From 45 ns the spacings of the worst sample seen moved by 0.07 ps over the count, where a count from 25 ns read up
-# to 1 ps low.
-set start 45e-9
+# The ring's replica bias settles with a time constant of about 6 ns after the ring starts at 1 ns, and the phase
+# buffers come back from standby in 34 to 56 ns over the corners (45 ns at tt), so the count starts at 70 ns.
+set start 70e-9
 set cycles 8
 set stop [expr {$start + ($cycles + 1.5) * $period}]
 set drift_bound 0.1e-12         ;# spacing change from the first half of the count to the second, s
@@ -53,7 +57,8 @@ set frequency_bound 1e-3        ;# miss of 800 MHz in the spacing run
 set search_offset 1.15e-3
 set search_bound 5e-4
 set search_runs 4
-# The band counts run from 5 to 13 ns and read about 5 % fast: a settled count was 0.935 to 0.957 of them in twenty
+# The band counts run from 5 to 13 ns on the ring's own nodes, while the buffers still hold their outputs high, and
+# read about 5 % fast: a settled count was 0.935 to 0.957 of them in twenty
 # mismatch samples. The chip counts a settled ring over 32 reference cycles, so the band search compares 0.95 of each count
 # with 800 MHz. The frequency search starts from there with a gain of about 300 MHz/V near 800 MHz (tt, no mismatch).
 set settled_ratio 0.95
@@ -79,8 +84,8 @@ set cpu 0.0
 proc band_frequency {band} {
     global counted middle cpu settled_ratio
     if {![dict exists $counted $band]} {
-        lassign [count_band band$band $band [list $middle] 13e-9] edge_lists seconds
-        set hertz [phases::count_frequency [measure::window [lindex $edge_lists 0] 5e-9 13e-9]]
+        lassign [count_band band$band $band [list $middle] 13e-9] - ring_edge_lists seconds
+        set hertz [phases::count_frequency [measure::window [lindex $ring_edge_lists 0] 5e-9 13e-9]]
         dict set counted $band [expr {$settled_ratio * $hertz}]
         set cpu [expr {$cpu + $seconds}]
     }
@@ -122,7 +127,7 @@ set points {}
 set vf [expr {$middle + ($aim - [band_frequency $band]) / $gain_guess}]
 set vf [expr {min(max($vf, $floor), $ceiling)}]
 for {set attempt 1} {1} {incr attempt} {
-    lassign [count_band search$attempt $band [list $vf] $stop] edge_lists seconds
+    lassign [count_band search$attempt $band [list $vf] $stop] edge_lists - seconds
     set cpu [expr {$cpu + $seconds}]
     set hertz [phases::count_frequency [phases::count_edges $edge_lists $start $cycles]]
     lappend points $vf $hertz
