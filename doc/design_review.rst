@@ -512,8 +512,9 @@ crossing. M2 to M4 belong to the drawing of the ring.
      - Two correction runs offset the same amount either side of the lock run's static error. The difference of
        their vf changes must lie within 0.5 to 2 times the charge of the pump's measured current on the measured vf
        capacitance, and their pulls must have opposite signs.
-     - ``measure::correction`` cases in ``tests/measure.test`` at half and double the expected charge and with the
-       signs swapped; the loop bench at every corner.
+     - ``measure::correction_pair`` cases in ``tests/measure.test`` (correction-pair-half, -double, -swapped, -drift)
+       and the loop bench at every corner. A copy with the pump's output on vdum stopped the bench at tt on the
+       correction runs (0.0008 mV apart against 3.777 mV expected, loop note).
    * - V2
      - ``measure::loop_margin`` took 180 degrees plus the phase at the crossing and never looked at the phase at low
        frequency, so an inverted loop read 315 degrees.
@@ -533,26 +534,30 @@ crossing. M2 to M4 belong to the drawing of the ring.
        and 0.1 pF with about 0.5 pF on vf.
      - low
      - The committed plant is built from the tt fits alone.
-     - ``tests/test_plant_from_fits.py`` compares the plant with the fits.
+     - ``tests/test_plant_from_fits.py`` compares every plant field with the fit file and moves one fit at a time.
    * - V5
      - The cold-lock plant took calforce's drive from one ss run, no divider release error and a fixed 0.3 ns
        divided-clock delay, and cold lock ended at the frequency lock flag with the phase never checked.
      - medium
      - calforce, the divider restart and the delay measured at the corner; cold lock ends where the lock flag is set
        and the phase error has stayed under 50 ps.
-     - cold_lock row of the model bench at every corner.
+     - The cold-lock cases of ``tests/logic/cases.py`` require the phase error to stay under 50 ps after the lock
+       flag, and the calforce drive comes from ``bench/lib/calforce.tcl`` at the corner; cold_lock row of the model
+       bench at every corner.
    * - V6
      - CI took 87 minutes with no open item, the logic case of a count difference of 15 was neither built nor
        listed, and the lock-transient plot of the settling run was captioned as the lock transient.
      - low
      - List them and caption each plot by its run.
-     - ``signoff/pending`` and the README, read at review.
+     - ``signoff/pending`` and the README. The count difference of 15 is now a logic case
+       (count_difference_15).
    * - V7
      - The phases bench printed whether mismatch was on but passed a seeded sample without it, which gives the
        systematic 0.89 ps in every sample.
      - low
      - A seeded sample whose mismatch switch is off fails.
-     - Tests of the phases bench's header check.
+     - ``bench-mismatch-forced-off`` in ``tests/phases.test`` runs the bench on a seeded sample with the switch at 0
+       and requires it to fail before any deck; the other mismatch cases there check the header alone.
    * - V8
      - CI took 87 minutes on an idle machine, and on a shared one the tuning bench at ff and both circuit faults
        passed their time-outs, while the drawn ring, the flow, standby, spur and jitter benches are still to come.
@@ -567,4 +572,7 @@ crossing. M2 to M4 belong to the drawing of the ring.
      - Correction offsets of tens of ps from the lock run's static error taken over its last cycles, the
        behavioural divider's delay fitted to the transistor divider at the corner, and the static error's cause
        mended.
-     - The loop bench at ss -40 C 1.71 V, run outside CI and recorded in the loop note.
+     - The loop bench at ss -40 C 1.71 V, run outside CI and recorded in the loop note: it no longer stops, with
+       correction runs 40 ps either side. A block deck (``bench/blocks/pfd_balance.sp``) puts the cause in the pump's
+       output T-switch rather than the divided edge, which helps. The static error stays +102.6 ps there, listed in
+       ``signoff/pending``.
