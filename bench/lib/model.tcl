@@ -386,6 +386,8 @@ proc model::restart_bounds {points runs measured} {
 # Start delay from ring_en to the first phase 0 edge at each of a list of {n band volts hertz}, the ring from standby
 # at the lock point. Returns {delays cpu_seconds}, delays a dict N -> s.
 proc model::ring_start {points} {
+    # The phase buffers hold phase 0 high for 14 to 26 ns after ring_en and settle within 34 to 56 ns
+    set recovery 60e-9
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
     set delays [dict create]
@@ -399,7 +401,7 @@ proc model::ring_start {points} {
         set file [file join [dict get $corner folder] start.n$n.txt]
         set lines [list $oscillator::shunt [oscillator::changed_circuit $vdd $changes "start deck"] \
             ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-            "tran $oscillator::step [expr {1e-9 + 12.0 / $hertz}] 0 $oscillator::step" \
+            "tran $oscillator::step [expr {1e-9 + $recovery + 12.0 / $hertz}] 0 $oscillator::step" \
             "wrdata $file v(phase0) v(ring_en)" [spice::finish] ".endc"]
         set run [spice::run start.n$n "[spice::preamble "Ankiro ring start at N = $n"]\n[join $lines \n]"]
         set cpu [expr {$cpu + [dict get $run cpu_seconds]}]

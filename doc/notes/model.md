@@ -257,10 +257,14 @@ are wider and the relock slower (below).
 
 The divider's clock in these decks is phase 0 from its own phase buffer cell (`xbuffer0` of `ankiro_oscillator` in
 `spice/ankiro.spice`), and ring_en steps up at 1 ns through 50 Ohm, so whatever the buffer does from ring_en on is in
-the restart. Today the buffers are biased from the bias cell's i_buf, which stays on in standby, and have no enable
-of their own. A buffer that is turned off in standby and enabled from ring_en inside `ankiro_oscillator` is taken
-by the same decks with no change to the bench, and one whose recovery reached past the first release would show as
-ring periods that spread by over 1 % before a divided edge, which fails the bench (`measure::restart_errors`).
+the restart. The buffers are now turned off in standby and enabled from ring_en inside `ankiro_oscillator`, and
+they hold phase 0 high for 14 to 26 ns and settle within 34 to 56 ns after ring_en (phase buffer note, "Standby").
+The first release therefore comes 50 ns after ring_en, where it came at 40 ns before the buffers had a standby. The
+control logic releases at 100 ns, which this deck's release clock cannot reach at N = 16 (its first rising crossing
+must fall within one hold of the first release). A buffer still recovering at the release shows as ring periods
+that spread by over 1 % before a divided edge, which fails the bench (`measure::restart_errors`). The start decks of
+N = 13 to 15 (`model::ring_start`) run 60 ns longer for the same reason, and their first phase 0 edge is now the rise
+of the buffer's exit pulse, 0.2 to 0.3 ns after ring_en, rather than the ring's first cycle.
 
 ### Two runs for five N
 
@@ -336,7 +340,9 @@ in the run's folder). The plant takes the corner's curves, window, taps, pump, f
 start. The bench then runs the logic bench's cases cold_lock_n12 and cold_lock_n16 against it (`tests/logic/run.py
 --plant`), so `ankiro_ctrl` goes through reset, start, band search, Kvco trim, loop closure and lock. The case's own
 checks apply (band, code within two of the plant's, frequency within 100 ppm, vf within half a band step of V_mid).
-The time runs from the release of reset to the first status read that shows lock, and status is read every 0.1 us.
+The time runs from the release of reset to the later of the first status read that shows lock and the point from
+which the plant's phase error stays under 50 ps (each case watches it for 2 us after the flag and fails if it is
+over 50 ps at the end). Status is read every 0.1 us.
 The bench prints `cold_lock_n12_us` and `cold_lock_n16_us` for the cases that pass, and `cold_lock_us`, the larger of
 the two, only where both pass. A case that fails one of its own checks (an AssertionError in `results.xml`) is
 reported with its message and leaves `cold_lock_us` out. A crashed run, a case stopped by any other error, a skipped
