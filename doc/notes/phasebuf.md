@@ -164,8 +164,9 @@ cycles en rises and the drive resumes at full swing from its zero crossing, so t
 ring's start (about 1.5 ns at tt, ring note) comes on top. The deck prints the supply current and the output over the
 last 100 cycles of standby, and for each of the 140 cycles after exit the rise and fall delays against those of the
 last cycle. It fails unless the output stays within 0.1 V of vss and moves by less than 1 mV in standby, which the
-cell without the standby devices does not meet. Recovery is the time from en rising to the first input edge from which every later edge lies within 1 ps
-of that settled delay. The settled delays agree with those before entry within 0.15 ps at every corner.
+cell without the standby devices does not meet. Recovery is the time from en rising to the first input edge from
+which every later edge lies within 1 ps of that settled delay. The settled delays agree with those before entry
+within 0.15 ps at every corner.
 
 The corner headers are those of the block bench. The i_buf column gives the shared line's current, 10 uA as in the
 block bench or the bias cell's own output at that corner (bias note). "Before" is the cell of commit b20bdc4 through a
@@ -200,10 +201,14 @@ With that change the phases bench at tt without mismatch (`signoff sim signoff/a
 --samples 0 --out build/dev/phases_tt_b`, schematic) gives a spacing_error_ps of 0.446 in band 11 at vf 1.1678 V
 and 800.01 MHz, in 140 CPU seconds. The same command on commit b20bdc4 (build/dev/phases_tt_before) gives 0.883 ps
 in band 10 at 1.3769 V in 95 CPU seconds. The band search now counts a ring whose bias has settled, which is why it
-ends in the other band. Three mismatch samples on the current cell (`signoff sim signoff/ankiro.toml phases
---samples 3 -j 1 --out build/dev/phases_mm3`, kit tt_mm, seeds 1 to 3, schematic) give 9.31, 9.64 and 7.92 ps in
-146 to 164 CPU seconds each. They draw other values than the twenty samples below, since the cell has more devices,
-and the full twenty have not been run on it.
+ends in the other band.
+
+The twenty mismatch samples on the current cell (`signoff sim signoff/ankiro.toml phases --samples 20 -j 1 --out
+build/dev/phases_mm20`, kit tt_mm, seeds 1 to 20, schematic) give a spacing_error_ps of 6.04 to 10.50 ps (sample
+19), within the specification's 12 ps in all twenty, in 138 to 175 CPU seconds a sample. The random part, the root
+mean square of the 160 spacings' deviations from the run at tt above, is 4.56 ps a spacing against 4.79 ps for the
+previous cell (table of the phases bench below). The cell has more devices than that one, so each seed draws other
+values, and this set says no more than that the spread has not grown.
 
 The tuning bench on the current cell (`signoff sim signoff/ankiro.toml tuning --corner tt --out build/dev/tuning_tt`,
 schematic, 1668 CPU seconds over its three runs) gives 384.35 to 1332.4 MHz with 46.58 % overlap at tt, against
