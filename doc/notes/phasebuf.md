@@ -208,7 +208,11 @@ build/dev/phases_mm20`, kit tt_mm, seeds 1 to 20, schematic) give a spacing_erro
 19), within the specification's 12 ps in all twenty, in 138 to 175 CPU seconds a sample. The random part, the root
 mean square of the 160 spacings' deviations from the run at tt above, is 4.56 ps a spacing against 4.79 ps for the
 previous cell (table of the phases bench below). The cell has more devices than that one, so each seed draws other
-values, and this set says no more than that the spread has not grown.
+values, and this set says no more than that the spread has not grown. These samples ran on the earlier form of the
+phases bench, which counted 23 cycles from 90 ns. The phases bench as it is now (band counts on the ring's own
+nodes, eight cycles from 70 ns; `signoff sim signoff/ankiro.toml phases --corner tt --out build/dev/phases_tt`,
+schematic) gives 6.14 to 10.50 ps over the same twenty seeds, worst again in sample 19, in 95 to 124 CPU seconds a
+sample with other runs on the machine.
 
 The tuning bench on the current cell (`signoff sim signoff/ankiro.toml tuning --corner tt --out build/dev/tuning_tt`,
 schematic, 1668 CPU seconds over its three runs) gives 384.35 to 1332.4 MHz with 46.58 % overlap at tt, against
