@@ -31,8 +31,8 @@ dict with levels {}
 # BANDS AT V_MID
 # The walk gives the bands for N = 12 to 16 and the V_mid points of their curves, counted as soon after the ring's
 # start as the curves' own points. The bands it leaves out are counted in one more run, since the cold-lock plant
-# takes the frequency at V_mid of each band the logic may try. That run keeps the sweep's 24 ns count, which holds
-# five edges of band 0 at the slow corner, and its counts only steer the logic's search far from every target.
+# takes the frequency at V_mid of each band the logic may try. That run keeps the sweep's count windows, six periods
+# of the slowest each band can run, and its counts only steer the logic's search far from every target.
 set walk [model::band_walk [expr {[lindex $ratios 0] * $reference}] [expr {[lindex $ratios end] * $reference}] $v_mid]
 set at_mid [dict get $walk counts]
 set chosen [model::chosen_bands $at_mid $ratios $reference]
