@@ -526,9 +526,11 @@ crossing. M2 to M4 belong to the drawing of the ring.
      - ``measure::band_overlap`` read bands {700, 800} and {600, 710} MHz as +181.8 %, so a bank with every bit
        inverted passed range and overlap.
      - medium
-     - Fail unless the upper band lies above the lower one at both ends.
-     - ``overlap-wrong-order`` and ``overlap-one-end-below`` in ``tests/measure.test``, with the known answers in
-       the right order.
+     - An upper band that does not lie above the lower one at both ends reads as the larger of its two shortfalls,
+       a negative overlap, which fails the row. A first form stopped the tuning bench instead, and the band-bit fault
+       was then not caught, since signoff saw no figure go from pass to fail.
+     - ``overlap-wrong-order`` (both orders) and ``overlap-one-end-below`` in ``tests/measure.test``, and the fault
+       ``tests/faults/ring_band_bit.patch`` against band_overlap.
    * - V4
      - The logic bench's plant was made with 20 kOhm and 0.9 pF typed into its generator, while the filter is 19 kOhm
        and 0.1 pF with about 0.5 pF on vf.
@@ -564,7 +566,8 @@ crossing. M2 to M4 belong to the drawing of the ring.
      - high
      - Each bench cut to what it needs with its counts' resolution checked, the bandwidth rows on a short bench of
        their own that the pump-DAC fault reruns, and CI kept within 45 minutes before the extracted ring goes in.
-     - The CI run's time, recorded a bench at a time in the README.
+     - The CI run's time, recorded a bench at a time in the README: 37 minutes on a clean clone, 1461 s for the
+       rows and 684 s for the faults.
    * - V9
      - At ss -40 C 1.71 V the lock run still drifts toward a balance near +120 ps, about 20 ps past the settling
        run's, and the correction run placed 21 ps behind it lands on that balance and reads the wrong way.

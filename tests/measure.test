@@ -57,13 +57,14 @@ test overlap-gap {a gap between bands is a negative overlap} -body {
     format %.2f [measure::band_overlap {600e6 700e6} {710e6 800e6}]
 } -result -10.00
 
-test overlap-wrong-order {bands given upper first fail} -body {
-    measure::band_overlap {700e6 800e6} {600e6 710e6}
-} -returnCodes error -match glob -result {*does not lie above*}
+test overlap-wrong-order {bands in the wrong order read as the upper band's shortfall, not as a wide overlap} -body {
+    list [format %.2f [measure::band_overlap {600e6 710e6} {700e6 800e6}]] \
+         [format %.2f [measure::band_overlap {700e6 800e6} {600e6 710e6}]]
+} -result {9.09 -90.91}
 
-test overlap-one-end-below {an upper band whose top lies under the lower band's top fails} -body {
-    measure::band_overlap {600e6 800e6} {650e6 780e6}
-} -returnCodes error -match glob -result {*does not lie above*}
+test overlap-one-end-below {an upper band whose top lies under the lower band's top reads as that shortfall} -body {
+    format %.2f [measure::band_overlap {600e6 800e6} {650e6 780e6}]
+} -result -10.00
 
 test overlap-garbled {a word in place of a frequency fails} -body {
     measure::band_overlap {600e6 700e6} {680e6 nan}

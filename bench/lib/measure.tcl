@@ -172,7 +172,9 @@ proc measure::pick_worst {pairs sense} {
 # TUNING
 
 # Overlap of two adjacent bands, each given as {lowest highest}, in percent of the wider band's span.
-# A gap between them gives a negative overlap.
+# A gap between them gives a negative overlap. An upper band that does not lie above the lower one at both ends gives
+# the larger of its two shortfalls, as a negative overlap, since otherwise bands in the wrong order read as a wide
+# overlap.
 proc measure::band_overlap {lower upper} {
     lassign $lower low_min low_max
     lassign $upper high_min high_max
@@ -184,12 +186,12 @@ proc measure::band_overlap {lower upper} {
     if {$low_max <= $low_min || $high_max <= $high_min} {
         error "a band tunes the wrong way or not at all: $lower $upper"
     }
-
-    # Bands in the wrong order would read as a wide overlap
-    if {$high_min <= $low_min || $high_max <= $low_max} {
-        error "the upper band $upper does not lie above the lower band $lower at both ends"
-    }
     set span [expr {max($low_max - $low_min, $high_max - $high_min)}]
+
+    # BANDS OUT OF ORDER
+    if {$high_min <= $low_min || $high_max <= $low_max} {
+        return [expr {100.0 * min($high_min - $low_min, $high_max - $low_max) / $span}]
+    }
     return [expr {100.0 * ($low_max - $high_min) / $span}]
 }
 

@@ -40,76 +40,98 @@ built stand in `signoff/pending` with their reasons and best figures.
 
 | Figure | Limit | tt | ss (125 C, 1.71 V) | ff (-40 C, 1.89 V) | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window floor | at most 600 MHz | 384.3 MHz | 287.7 MHz | 528.6 MHz | tuning bench, schematic (1) |
-| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1332.2 MHz | 1083.0 MHz | 1675.1 MHz | tuning bench, schematic (1) |
-| Least overlap of adjacent bands | at least 20 % | 46.6 % | 28.3 % | 60.4 % | tuning bench, schematic (1) |
-| Kvco from vf at 800 MHz | | 304 MHz/V | 235 MHz/V | 347 MHz/V | tuning bench, schematic (1) |
+| Lowest frequency, band 0 at the window floor | at most 600 MHz | 384.4 MHz | 287.7 MHz | 528.6 MHz | tuning bench, schematic (1) |
+| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1332.4 MHz | 1083.2 MHz | 1675.4 MHz | tuning bench, schematic (1) |
+| Least overlap of adjacent bands | at least 20 % | 46.6 % | 28.2 % | 60.4 % | tuning bench, schematic (1) |
 | Replica loop phase margin (project row) | at least 60 deg | 99.8 deg | 93.8 deg | 100.6 deg | replica bench, schematic (1) |
-| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.16 MHz | 1.89 MHz | 2.24 MHz | model bench, model (2) |
-| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.50 MHz | 3.09 MHz | 2.47 MHz | model bench, model (2) |
-| Least phase margin over N = 12 to 16 | at least 55 deg | 61.6 deg | 57.4 deg | 61.2 deg | model bench, model (2) |
-| Cold lock from reset, band search and trim | at most 20 us | 18.0 us | 18.9 us | 18.9 us | model bench, RTL in Icarus against the model (2) |
-| Relock after 100 us of standby | at most 2 us | 1.32 us | 1.70 us | 1.12 us | model bench, model (2) |
-| Lock wander, 10 reference cycles, N = 16, worse of the two runs | at most 20 ps | 8.32 ps | 2.47 ps | 3.49 ps | loop bench, lock run, schematic (3) |
-| Output frequency error, 10 reference cycles, worse of the two runs | at most 100 ppm | 55.6 ppm | 13.7 ppm | 14.8 ppm | loop bench, lock run, schematic (3) |
-| Supply power at 800 MHz in lock | at most 14 mW | 6.35 mW | 5.94 mW | 7.39 mW | loop bench, lock run, schematic (3) |
-| Model against transistors on a 1 ns phase step | at most 20 % | 13.0 % | 14.1 % | 9.6 % | loop bench, settling run (behavioural ring and dividers, other cells schematic) and model (3) |
-| Static phase error (stretch) | at most 100 ps | +33.3 ps | +15.6 ps | -11.1 ps | loop bench, lock run, schematic (3) |
-| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 12.97 ps (missed) | | | phases bench, schematic (4) |
+| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 10.50 ps | | | phases bench, schematic (2) |
+| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.16 MHz | 1.97 MHz | 2.24 MHz | bandwidth bench, model (3) |
+| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.49 MHz | 3.00 MHz | 2.46 MHz | bandwidth bench, model (3) |
+| Least phase margin over N = 12 to 16 | at least 55 deg | 61.5 deg | 57.8 deg | 61.2 deg | bandwidth bench, model (3) |
+| Cold lock from reset, band search and trim | at most 20 us | 18.0 us | 18.9 us | 18.9 us | model bench, RTL in Icarus against the model (3) |
+| Relock after 100 us of standby | at most 2 us | 1.30 us | 1.76 us | 1.14 us | model bench, model (3) |
+| Lock wander, 10 reference cycles, N = 16 | at most 20 ps | 10.26 ps | 1.96 ps | 3.42 ps | loop bench, lock run, schematic (4) |
+| Output frequency error, 10 reference cycles | at most 100 ppm | 56.7 ppm | 10.3 ppm | 17.7 ppm | loop bench, lock run, schematic (4) |
+| Supply power at 800 MHz in lock | at most 14 mW | 6.34 mW | | | loop bench, lock run, schematic (4) |
+| Model against transistors on a 1 ns phase step | at most 20 % | 12.6 % | 13.6 % | 8.9 % | loop bench, settling run (behavioural ring and dividers, other cells schematic) and model (4) |
+| Static phase error (stretch) | at most 100 ps | +29.3 ps | +14.3 ps | +10.1 ps | loop bench, lock run, schematic (4) |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus (5) |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus (5) |
 
-The crossings (1.71 V) of the tuning bench in the same run as (1) give 306.7 to 1135.0 MHz with 28.1 % at ss, -40 C,
-287.7 to 1083.0 MHz with 28.2 % at ss, 125 C, 507.6 to 1505.7 MHz with 46.3 % at ff, -40 C and 480.3 to 1399.7 MHz
-with 41.6 % at ff, 125 C.
+The crossings (1.71 V) of the tuning bench in the same run give 306.7 to 1135.1 MHz with 28.1 % at ss, -40 C,
+287.7 to 1083.2 MHz with 28.2 % at ss, 125 C, 507.6 to 1505.8 MHz with 46.3 % at ff, -40 C and 480.4 to 1399.8 MHz
+with 41.7 % at ff, 125 C.
 
-(1) `make check` on a clean clone of commit 8afad07 (CI=true, empty HOME), with nothing else on the machine. It ended
-SIGNOFF OPEN (every failing item listed in `signoff/pending`) with the three faults caught, in 87 minutes against
-the 60 that CI must stay under: 2656 s for the spec stage and 2458 s for the faults, which ran each fault's three
-corners two at a time, so the model bench's fault run (about 20 minutes a corner) took two rounds. The model bench
-(restart decks, band search and curves) and the tuning bench (its five-point Kvco sweep, which the loop bench's
-preset repeats) are the two to shorten.
+(1) `bash .ci/run` on a clean clone of commit 477a718 (CI=true, an empty HOME, with nothing else running but a development run of the model bench in its first five minutes), which ran
+the tests and `signoff run signoff/ankiro.toml` whole. Every row of the specification that has a bench met its limit
+at every corner, and two of the three faults were caught. The band-bit fault was not: the overlap measurement then
+stopped the tuning bench on bands out of order instead of giving a failing figure, so signoff saw no row go from pass
+to fail. The measurement now returns the upper band's shortfall as a negative overlap (`tests/measure.test`,
+overlap-wrong-order), and the faulty copy reads a negative overlap at tt (ring notes, "Tuning bench").
 
-(2) The clean-clone run of (1), on the tree with the resized filter and the divider's reset. Development runs of the
-same tree (`signoff sim signoff/ankiro.toml model --corner C --out build/dev/final_model_C`) gave the same figures. Its loop holds the capacitance of the whole vf
-node, the ring's lag from vc and the divider's delay, measured at the corner as the loop bench measures them, and
-G = 83 is the value that `model/trim.py` derives from the fits of the same bench (`tests/cases/model_fits_*.json`).
-Relock is set by the divider's restart error after standby, taken over three releases through the ring's cycle at
-each N and widened to the whole cycle (`doc/notes/model.md`, "Divider restart"). With the first filter (20 kOhm,
-32 pF, 0.9 pF), G = 79 and the earlier divider reset, the runs `cases/model_tt`, `dev/model_g79_ss` and
-`dev/model_g79_ff` gave 54.7, 47.9 and 56.0 degrees and a relock of 2.48, 3.08 and 1.88 us. The clean-clone run of
-(1), with the filter cell's C2 alone in the model and G = 86, gave 62.4, 58.7 and 62.5 degrees and a relock of 2.48,
-3.04 and 1.90 us.
+(2) The run of (1), seeds 1 to 20 with the kit's mismatch models: 6.14 to 10.50 ps, worst in sample 19. The phase
+buffer now has its standby devices, and the bench counts eight cycles from 70 ns, after the buffers' recovery
+(`doc/notes/phasebuf.md`, "Phases bench"). The phase spacing is a binding row of the extracted ring and is run again
+on it once the ring is drawn.
 
-(3) The clean-clone run of (1), the loop bench in its two-run form, which development runs of the same tree
-(`signoff sim signoff/ankiro.toml loop --corner C --out build/dev/corr_loop_C`) matched to the digits shown, with the model fitted at the
-same corner (loop notes, "Two-run form"). The settling run has a behavioural ring and dividers fitted at the corner
-and every other cell on transistors. The lock run has every cell on transistors for ten reference cycles, started at
-the settling run's static error, and its figures include the pull-in to its own (+24.7 to +35.8 ps at tt). A
-correction run from 20 ps behind the lock run's static error moved vf by +0.47, +0.55 and +0.90 mV in its first
-comparison. The settling run's own wander and frequency error were 0.62 ps and 2.6 ppm at tt, 0.93 ps and 5.0 ppm at
-ss and 2.41 ps and 14.5 ppm at ff. CPU time of the whole bench, its block runs included, 2286, 2331 and 2663 s in the
-clean-clone run, with the model bench and other jobs on every core.
+(3) The run of (1). The bandwidth bench fits the pump, its DAC, the filter, the attenuator, the vf node, the ring's
+lag and gain at the trim taps and lock points, and the dividers' delay at the corner, and evaluates the trimmed loop
+at N = 12 to 16 with G = 83 (`doc/notes/model.md`). The model bench makes the same fits and adds the divider restart,
+the pump's current after its enable edge, leakage and calforce's drive, and runs the control logic in Icarus around
+a plant made from them for cold lock. Relock includes the pump from its enable edge, which now delivers its settled
+current within 20 ns (pump note, "Standby"); on the pump as it was, relock at ss was 2.04 us.
 
-(4) The clean-clone run of (1): 20 mismatch samples from 4.52 to 12.97 ps, one of them (sample 10) over 12 ps. The
-systematic part, with no mismatch, was 0.89 ps (`signoff sim ... phases --corner tt --samples 0`, run
-`dev/phases_tt`), and the random part 4.79 ps a spacing against the 2.4 ps that the budget allows, measured on the
-ring before its rework (`doc/notes/phasebuf.md`).
+(4) The run of (1), the loop bench in its two-run form with the model fitted at the same corner (loop notes). The
+settling run has a behavioural ring and dividers fitted at the corner and every other cell on transistors. The lock
+run has every cell on transistors for ten reference cycles, started at the settling run's static error, and its
+figures include the pull-in to its own. Two correction runs, 40 ps behind and 40 ps ahead of the lock run's end,
+moved vf 3.08, 2.96 and 4.11 mV apart at tt, ss and ff against 3.77, 3.78 and 4.09 mV that the pump's measured current
+gives on the measured vf capacitance. At ss, -40 C, 1.71 V (outside CI) the bench gives 9.45 ps, 49.5 ppm and a static
+error of +102.6 ps, over the stretch limit (loop notes, "Slow-cold crossing").
 
-(5) The clean-clone run of (1), with G = 83 and the plant's divided clock held high in reset.
+(5) The run of (1), with G = 83 and the plant built from the tt fits alone.
+
+### CI time
+
+The run of (1) took 37 minutes: 3 minutes of tests and netlists, 1461 s for the specification's rows and 684 s for
+the three faults. CPU seconds are the bench's own sum over its ngspice runs, with the machine full.
+
+| Bench | Corners and samples | CPU a run (s) | Wall a run (s) |
+|---|---|---|---|
+| tuning | tt, ss, ff and the four crossings | 240 to 339 | 244 to 343 |
+| phases | 20 samples at tt | 78 to 98 | 79 to 99 |
+| replica | tt, ss, ff | 7 to 19 | 7 to 20 |
+| bandwidth | tt, ss, ff | 270 to 367 | 273 to 369 |
+| model | tt, ss, ff | 495 to 625 | 508 to 639 |
+| loop | tt, ss, ff | 613 to 750 | 618 to 755 |
+| logic | once | | 11 |
+| faults | band-bit (tuning, 3 corners), pump DAC (bandwidth, 3 corners), band search (logic) | | 684 for the stage |
+
+The loop benches started last in that run, 8 to 12 minutes into the stage, and the loop at ff set its end.
+
+### Standby
+
+In standby the ring's tails, the dividers and the pump's T-switches on vf stop, while the codes and vf are held.
+The pump's legs keep running into vdum, with the detector's clear holding up and dn low, so enabling the pump moves
+no bias node and its currents are within 0.1 % of settled from 20 ns after pump_en (`bench/blocks/cp_enable.sp`,
+pump note). Each phase buffer turns its tail off and parks its converter with the output low, so the eight draw
+under 15 uA in standby against 0.9 to 2.7 mA before. On exit every phase is held high for 14 to 26 ns and the buffers
+settle within 34 to 56 ns, inside the 100 ns for which the logic holds the divider in reset
+(`bench/blocks/phasebuf_standby.sp`, phase buffer note).
 
 The first transistor loop did not hold lock at tt because the ring's replica bias amplifier oscillated: its Miller
 capacitor ran straight to vbn, so its right-half-plane zero sat near its unity-gain frequency, and the ring period
 swung from 1.16 to 1.47 ns. A nulling resistor and a stronger second stage give it more than 87 degrees of margin at
-every corner and crossing run (`doc/notes/ring.md`, "Replica loop compensation"). The ring's swing reference now
-comes from the bias current rather than the supply, which also keeps the ring running at ff, 125 C, 1.71 V, where it
-used to stop.
+every corner and crossing run (`doc/notes/ring.md`, "Replica loop compensation").
 
-![Lock transient at every corner](doc/lock.png)
+![Settling run of the loop bench at every corner: behavioural ring and dividers, other cells on transistors (clean-clone run of 8afad07)](doc/lock.png)
 
-![Model against the settling run](doc/step.png)
+![Model against the settling run of the loop bench at every corner (clean-clone run of 8afad07)](doc/step.png)
 
-![Tuning curves at tt](doc/tuning_tt.png)
+![Tuning curves at tt from the tuning bench, three points a band (clean-clone run of 8afad07)](doc/tuning_tt.png)
+
+The plots come from the clean-clone run of 8afad07 (`make plots`) and were not drawn again from the run of (1). No
+whole transistor run (`make loop-long`) has been made on the present tree.
 
 ## Ports of the top level
 
@@ -118,8 +140,8 @@ used to stop.
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref_in | in | 50 MHz reference, AC coupled inside |
 | bias_en | in | bias on |
-| ring_en | in | ring tails on (low in standby) |
-| pump_en | in | pump T-switches closed (low in standby) |
+| ring_en | in | ring tails and phase buffers on (low in standby) |
+| pump_en | in | pump's outer T-switch halves on vf closed (low in standby, when the pump runs into vdum) |
 | clr | in | holds the phase detector cleared |
 | div_rst | in | divider reset, held with div_clk high and released on a ring edge by the prescaler's synchronizer |
 | fix4 | in | prescaler held at divide by 4 for counting the ring |

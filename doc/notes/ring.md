@@ -346,7 +346,12 @@ gain takes 91 s, and its crossings at 1.71 V take 270 and 273 s.
 
 The band code's bit 0 fault (`tests/faults/ring_band_bit.patch` on a copy of the tree, `make netlist`, then the same
 command at tt into `build/dev/fault_tt` of the copy) reads a least overlap of -44.33 % and misses band_overlap,
-with f_min 384.33 MHz and f_max 1332.36 MHz as on the tree itself (253 CPU s).
+with f_min 384.33 MHz and f_max 1332.36 MHz as on the tree itself (253 CPU s). Overlap now reads bands out of order as the upper band's
+shortfall (measure::band_overlap), where before it read the gap as it fell. With that, the same fault on a copy of
+the present tree (`signoff sim signoff/ankiro.toml tuning --corner tt --out build/dev/fault_tt` in the copy,
+schematic) reads -53.27 % at tt and -63.19 and -73.24 % at tt, -40 C and 125 C, 1.71 V. A form of the measurement
+that stopped the bench on bands out of order left the fault uncaught in the clean-clone run of 477a718, because
+signoff saw no figure go from pass to fail.
 
 ## Open points
 
