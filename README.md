@@ -62,12 +62,13 @@ The crossings (1.71 V) of the tuning bench in the same run give 306.7 to 1135.1 
 287.7 to 1083.2 MHz with 28.2 % at ss, 125 C, 507.6 to 1505.8 MHz with 46.3 % at ff, -40 C and 480.4 to 1399.8 MHz
 with 41.7 % at ff, 125 C.
 
-(1) `bash .ci/run` on a clean clone of commit 477a718 (CI=true, an empty HOME, with nothing else running but a development run of the model bench in its first five minutes), which ran
-the tests and `signoff run signoff/ankiro.toml` whole. Every row of the specification that has a bench met its limit
-at every corner, and two of the three faults were caught. The band-bit fault was not: the overlap measurement then
-stopped the tuning bench on bands out of order instead of giving a failing figure, so signoff saw no row go from pass
-to fail. The measurement now returns the upper band's shortfall as a negative overlap (`tests/measure.test`,
-overlap-wrong-order), and the faulty copy reads a negative overlap at tt (ring notes, "Tuning bench").
+(1) `bash .ci/run` on a clean clone of commit 2b58844 (CI=true, an empty HOME, nothing else running), which ran the
+tests and `signoff run signoff/ankiro.toml` whole. It ended SIGNOFF OPEN, every failing item listed in
+`signoff/pending`: every row of the specification that has a bench met its limit at every corner, and the three
+faults were caught (band bit: overlap -39.6 to -86.7 %, pump DAC: bw_max 4.54 to 4.99 MHz, band search: 6 failed
+checks). An earlier clean-clone run of 477a718 gave the same figures to the last digit, but missed the band-bit
+fault: its overlap measurement stopped the tuning bench on bands out of order instead of giving a failing figure, so
+signoff saw no row go from pass to fail (`tests/measure.test`, overlap-wrong-order).
 
 (2) The run of (1), seeds 1 to 20 with the kit's mismatch models: 6.14 to 10.50 ps, worst in sample 19. The phase
 buffer now has its standby devices, and the bench counts eight cycles from 70 ns, after the buffers' recovery
@@ -93,21 +94,21 @@ error of +102.6 ps, over the stretch limit (loop notes, "Slow-cold crossing").
 
 ### CI time
 
-The run of (1) took 37 minutes: 3 minutes of tests and netlists, 1461 s for the specification's rows and 684 s for
+The run of (1) took 35 minutes: 3 minutes of tests and netlists, 1402 s for the specification's rows and 617 s for
 the three faults. CPU seconds are the bench's own sum over its ngspice runs, with the machine full.
 
 | Bench | Corners and samples | CPU a run (s) | Wall a run (s) |
 |---|---|---|---|
-| tuning | tt, ss, ff and the four crossings | 240 to 339 | 244 to 343 |
-| phases | 20 samples at tt | 78 to 98 | 79 to 99 |
-| replica | tt, ss, ff | 7 to 19 | 7 to 20 |
-| bandwidth | tt, ss, ff | 270 to 367 | 273 to 369 |
-| model | tt, ss, ff | 495 to 625 | 508 to 639 |
-| loop | tt, ss, ff | 613 to 750 | 618 to 755 |
+| tuning | tt, ss, ff and the four crossings | 240 to 324 | 241 to 326 |
+| phases | 20 samples at tt | 73 to 100 | 73 to 101 |
+| replica | tt, ss, ff | 7 to 19 | 7 to 19 |
+| bandwidth | tt, ss, ff | 270 to 368 | 272 to 370 |
+| model | tt, ss, ff | 492 to 634 | 505 to 649 |
+| loop | tt, ss, ff | 610 to 710 | 615 to 714 |
 | logic | once | | 11 |
-| faults | band-bit (tuning, 3 corners), pump DAC (bandwidth, 3 corners), band search (logic) | | 684 for the stage |
+| faults | band bit (tuning, 3 corners), pump DAC (bandwidth, 3 corners), band search (logic) | | 617 for the stage |
 
-The loop benches started last in that run, 8 to 12 minutes into the stage, and the loop at ff set its end.
+The loop benches start last in the stage, and the loop at ff sets its end.
 
 ### Standby
 
