@@ -566,8 +566,8 @@ crossing. M2 to M4 belong to the drawing of the ring.
      - high
      - Each bench cut to what it needs with its counts' resolution checked, the bandwidth rows on a short bench of
        their own that the pump-DAC fault reruns, and CI kept within 45 minutes before the extracted ring goes in.
-     - The CI run's time, recorded a bench at a time in the README: 37 minutes on a clean clone, 1461 s for the
-       rows and 684 s for the faults.
+     - The CI run's time, recorded a bench at a time in the README: 35 minutes on a clean clone of 2b58844, 1402 s
+       for the rows and 617 s for the faults.
    * - V9
      - At ss -40 C 1.71 V the lock run still drifts toward a balance near +120 ps, about 20 ps past the settling
        run's, and the correction run placed 21 ps behind it lands on that balance and reads the wrong way.
