@@ -16,11 +16,9 @@ set levels [model::taps_at_mid]
 dict with levels {}
 
 # BANDS AT V_MID
-set walk [model::band_walk [expr {[lindex $ratios 0] * $reference}] [expr {[lindex $ratios end] * $reference}] $v_mid]
+set walk [model::bands_at_mid $ratios $reference $v_mid]
 set at_mid [dict get $walk counts]
-set chosen [model::chosen_bands $at_mid $ratios $reference]
-model::check_resolution [dict get $walk spreads] [lsort -unique [dict values $chosen]] "band walk"
-puts "bands counted at V_mid: [dict keys $at_mid], chosen for N = $ratios: [dict values $chosen]"
+set chosen [dict get $walk chosen]
 
 # TUNING CURVES AND LOCK POINTS
 set tuning [model::tuning_curves $chosen $at_mid $v_mid $v_lo $v_hi $window $reference]

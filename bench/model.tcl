@@ -33,11 +33,9 @@ dict with levels {}
 # start as the curves' own points. The bands it leaves out are counted in one more run, since the cold-lock plant
 # takes the frequency at V_mid of each band the logic may try. That run keeps the sweep's count windows, six periods
 # of the slowest each band can run, and its counts only steer the logic's search far from every target.
-set walk [model::band_walk [expr {[lindex $ratios 0] * $reference}] [expr {[lindex $ratios end] * $reference}] $v_mid]
+set walk [model::bands_at_mid $ratios $reference $v_mid]
 set at_mid [dict get $walk counts]
-set chosen [model::chosen_bands $at_mid $ratios $reference]
-model::check_resolution [dict get $walk spreads] [lsort -unique [dict values $chosen]] "band walk"
-puts "bands counted at V_mid: [dict keys $at_mid], chosen for N = $ratios: [dict values $chosen]"
+set chosen [dict get $walk chosen]
 set rest {}
 foreach band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
     if {![dict exists $at_mid $band]} {

@@ -218,4 +218,10 @@ test count-windows {band 0 is counted for six periods of 280 MHz from 100 ns, tw
     lmap time [oscillator::windows {0 0 15}] {format %.3f [expr {$time * 1e9}]}
 } -result {100.000 121.429 121.429 142.857 152.857 163.165}
 
+# BAND SOURCES
+
+test band-changes {band 5 holds bits 0 and 2 at the supply, bits 1 and 3 at ground} -body {
+    lmap {from to} [oscillator::band_changes 5 1.8] {lindex $to end}
+} -result {1.8 0 1.8 0}
+
 cleanupTests

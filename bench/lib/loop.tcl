@@ -216,9 +216,7 @@ proc loop::band_search {target volts} {
     set file [file join [dict get $corner folder] search.txt]
 
     set changes [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc $volts"]
-    foreach bit {0 1 2 3} level [oscillator::band_levels 8 $vdd] {
-        lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
-    }
+    lappend changes {*}[oscillator::band_changes 8 $vdd]
     set text [oscillator::changed_circuit $vdd $changes "band search"]
     set lines [list $oscillator::shunt $text ".save v(phase0)" ".control" "set num_threads=1" "set wr_singlescale" \
         "set wr_vecnames" "let kept = 0" "let try = 8"]

@@ -355,21 +355,31 @@ proc measure::require_numbers {values what} {
     }
 }
 
-# Frequency from the whole cycles inside [start, stop], for a count that must be clean: at least four periods, the
-# longest period within `spread` (a fraction of the mean) of the shortest, and no edge missing at either end.
-proc measure::steady_frequency {edges start stop spread} {
+# The rising edges inside [start, stop] of a count, at least five of them, from edge times in rising order.
+proc measure::counted_edges {edges start stop purpose} {
     require_numbers $edges "edge time"
-    require_numbers [list $start $stop $spread] "window or spread"
-    if {$stop <= $start || $spread <= 0} {
-        error "empty window $start to $stop or spread $spread not positive"
+    require_numbers [list $start $stop] "window"
+    if {$stop <= $start} {
+        error "empty window $start to $stop"
     }
     if {$edges ne [lsort -real $edges]} {
         error "edge times are not in rising order"
     }
     set inside [window $edges $start $stop]
     if {[llength $inside] < 5} {
-        error "[llength $inside] rising edges between $start and $stop, too few for a clean count"
+        error "[llength $inside] rising edges between $start and $stop, too few for $purpose"
     }
+    return $inside
+}
+
+# Frequency from the whole cycles inside [start, stop], for a count that must be clean: at least four periods, the
+# longest period within `spread` (a fraction of the mean) of the shortest, and no edge missing at either end.
+proc measure::steady_frequency {edges start stop spread} {
+    require_numbers [list $spread] "spread"
+    if {$spread <= 0} {
+        error "spread $spread not positive"
+    }
+    set inside [counted_edges $edges $start $stop "a clean count"]
     set periods {}
     foreach earlier [lrange $inside 0 end-1] later [lrange $inside 1 end] {
         lappend periods [expr {$later - $earlier}]
@@ -390,17 +400,7 @@ proc measure::steady_frequency {edges start stop spread} {
 # Resolution of a count: the difference in Hz between the frequencies of the first and the second half of the rising
 # edges inside [start, stop], the middle edge shared. At least five edges are needed, two periods in each half.
 proc measure::count_resolution {edges start stop} {
-    require_numbers [concat $edges [list $start $stop]] "edge time or window"
-    if {$stop <= $start} {
-        error "empty window $start to $stop"
-    }
-    if {$edges ne [lsort -real $edges]} {
-        error "edge times are not in rising order"
-    }
-    set inside [window $edges $start $stop]
-    if {[llength $inside] < 5} {
-        error "[llength $inside] rising edges between $start and $stop, too few for two halves of a count"
-    }
+    set inside [counted_edges $edges $start $stop "two halves of a count"]
     set middle [expr {([llength $inside] - 1) / 2}]
     set last [expr {[llength $inside] - 1}]
     set first [expr {$middle / ([lindex $inside $middle] - [lindex $inside 0])}]

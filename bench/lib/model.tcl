@@ -395,9 +395,7 @@ proc model::ring_start {points} {
     foreach point $points {
         lassign $point n band volts hertz
         set changes [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc $volts"]
-        foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
-            lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
-        }
+        lappend changes {*}[oscillator::band_changes $band $vdd]
         set file [file join [dict get $corner folder] start.n$n.txt]
         set lines [list $oscillator::shunt [oscillator::changed_circuit $vdd $changes "start deck"] \
             ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
@@ -553,9 +551,7 @@ proc model::ring_lag {band volts n} {
         "ring_en i_atten i_ring i_buf 0 vdd 0 div_rstn\n" "ring_en i_atten i_ring i_buf mc 0 div_rst div_rstn\n" \
         "vcontrol vf 0 dc 1.2" "vcontrol vf 0 pwl(0 $volts $step_time $volts [expr {$step_time + 100e-12}]\
             [expr {$volts + $lag_step}])"]
-    foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
-        lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
-    }
+    lappend changes {*}[oscillator::band_changes $band $vdd]
     set replaced [oscillator::changed_circuit $vdd $changes "lag deck"]
     set lines [list $oscillator::shunt $replaced]
     foreach bit {0 1 2} {
@@ -621,9 +617,7 @@ proc model::band_walk {low high volts} {
     set file [file join [dict get $corner folder] walk.txt]
 
     set changes [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc $volts"]
-    foreach bit {0 1 2 3} level [oscillator::band_levels 8 $vdd] {
-        lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
-    }
+    lappend changes {*}[oscillator::band_changes 8 $vdd]
     set text [oscillator::changed_circuit $vdd $changes "band walk"]
     set lines [list $oscillator::shunt $text ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "let kept = 0" "let try = 8" "let above = 0" "let accepted = 0" "let zero = 0" "let done = 0"]
@@ -720,6 +714,16 @@ proc model::check_resolution {spreads bands what} {
                 count allows" $what $band [expr {$spread / 1e6}] [expr {$resolution / 1e6}]]
         }
     }
+}
+
+# Bands for each N from a band walk at V_mid over the targets N x reference, the counts of the chosen bands checked
+# against the trim's resolution. Returns the walk's dict with the choice added under chosen.
+proc model::bands_at_mid {ratios reference v_mid} {
+    set walk [band_walk [expr {[lindex $ratios 0] * $reference}] [expr {[lindex $ratios end] * $reference}] $v_mid]
+    set chosen [chosen_bands [dict get $walk counts] $ratios $reference]
+    check_resolution [dict get $walk spreads] [lsort -unique [dict values $chosen]] "band walk"
+    puts "bands counted at V_mid: [dict keys [dict get $walk counts]], chosen for N = $ratios: [dict values $chosen]"
+    return [dict replace $walk chosen $chosen]
 }
 
 # The counts of a band walk {band hertz ...} as a dict band -> hertz, each try checked to follow from the counts before

@@ -37,6 +37,15 @@ proc oscillator::band_levels {band vdd} {
     return $levels
 }
 
+# Changes to the oscillator circuit that hold the band sources at a band, as {from to} pairs for changed_circuit.
+proc oscillator::band_changes {band vdd} {
+    set changes {}
+    foreach bit {0 1 2 3} level [band_levels $band $vdd] {
+        lappend changes "vband$bit band$bit 0 dc 0" "vband$bit band$bit 0 dc $level"
+    }
+    return $changes
+}
+
 # The bias cell, with the named outputs, whose consumers are not in the deck, sunk into diodes like theirs.
 proc oscillator::bias {unused} {
     set lines [list "xbias vdd 0 vdd i_cp i_amp i_atten i_ring i_buf i_cal bias"]
