@@ -29,14 +29,17 @@ proc open_copy {text name copy changes} {
 # OPEN LOOP
 # A 0 V source with the AC drive goes between the replica drain rx and the gate of the amplifier input Mo2.
 # The gate is a few fF, so below a few hundred MHz it loads rx far less than rx's own impedance.
+# Mo2 is found by its nets, because an extracted ring keeps the schematic's nets but names its devices anew and may
+# split one into fingers.
 set stream [open $env(SIGNOFF_NETLIST) r]
 set cells [read $stream]
 close $stream
 set stream [open [file join $spice::root spice ankiro.spice] r]
 set top [read $stream]
 close $stream
-set ring [open_copy $cells ring ring_open {
-    {XMo2 o2 rx ot ot } {XMo2 o2 rx_amp ot ot }
+set moved [oscillator::move_gate $cells ring o2 rx rx_amp]
+puts "loop broken at the gate of [join [dict get $moved devices] {, }] (drain o2, gate rx)"
+set ring [open_copy [dict get $moved text] ring ring_open {
     {.ends} "vbreak rx_amp rx dc 0 ac 1\n.ends"}]
 set oscillator [open_copy $top ankiro_oscillator ankiro_oscillator_open {
     {xring vdd vss vc band0 band1 band2 band3 ring_en i_ring p0 p1 p2 p3 n0 n1 n2 n3 ring}

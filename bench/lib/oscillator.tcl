@@ -86,8 +86,13 @@ proc oscillator::changed_circuit {vdd changes use} {
 
 # WINDOW
 
-# The floor is the control voltage at which the follower's source stands 50 mV above the offset diode,
-# the ceiling is vdd less the pump's 0.25 V of headroom. Bias and attenuator alone make the deck.
+# Top of the filter window: vdd less the pump's 0.25 V of headroom.
+proc oscillator::ceiling {vdd} {
+    return [expr {$vdd - 0.25}]
+}
+
+# The floor is the control voltage at which the follower's source stands 50 mV above the offset diode, the ceiling
+# that of oscillator::ceiling. Bias and attenuator alone make the deck.
 proc oscillator::window {} {
     set vdd [dict get [spice::corner] vdd]
     set deck [spice::preamble "Ankiro filter window"]
@@ -101,7 +106,7 @@ proc oscillator::window {} {
     append deck "[spice::finish]\n.endc"
     set run [spice::run window $deck]
     set floor [spice::value $run floor]
-    set ceiling [expr {$vdd - 0.25}]
+    set ceiling [ceiling $vdd]
     if {$ceiling <= $floor} {
         error "the filter window is empty: floor $floor V, ceiling $ceiling V"
     }
@@ -291,4 +296,154 @@ proc oscillator::points {window count} {
         lappend voltages [expr {$floor + ($ceiling - $floor) * $i / ($count - 1.0)}]
     }
     return $voltages
+}
+
+# NETLIST TEXT
+
+# Cards of a SPICE text, each {card written}: the card with its continuation lines joined, and the lines as written.
+proc oscillator::cards {text} {
+    set cards {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest]} {
+            if {![llength $cards]} {
+                error "the netlist starts with a continuation line"
+            }
+            lassign [lindex $cards end] card written
+            lset cards end [list "$card [string trim $rest]" "$written\n$line"]
+        } else {
+            lappend cards [list [string trim $line] $line]
+        }
+    }
+    return $cards
+}
+
+# Cards of the named subcircuit, from its .subckt card to its .ends card.
+proc oscillator::subcircuit {text name} {
+    set cards [cards $text]
+    set starts {}
+    set index 0
+    foreach item $cards {
+        set fields [regexp -all -inline {\S+} [lindex $item 0]]
+        if {[string equal -nocase [lindex $fields 0] .subckt] && [string equal -nocase [lindex $fields 1] $name]} {
+            lappend starts $index
+        }
+        incr index
+    }
+    if {[llength $starts] != 1} {
+        error "the netlist defines subcircuit $name [llength $starts] times"
+    }
+    for {set stop [lindex $starts 0]} {$stop < [llength $cards]} {incr stop} {
+        if {[regexp -nocase {^\.ends\y} [lindex $cards $stop 0]]} {
+            return [lrange $cards [lindex $starts 0] $stop]
+        }
+    }
+    error "subcircuit $name has no .ends"
+}
+
+# Value of a SPICE capacitance with its scale suffix and an optional F (0.27404f, 270a, 1.2fF, 0.1pF, 3e-15), in
+# farads. SPICE reads a lone f as femto, never as farad.
+proc oscillator::farads {value} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    if {![regexp -nocase "^($number)(meg|\[tgkmunpfa\])?f?\$" $value -> mantissa scale]} {
+        error "'$value' is not a capacitance"
+    }
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set factor [expr {$scale eq "" ? 1.0 : [dict get $scales [string tolower $scale]]}]
+    return [expr {$mantissa * $factor}]
+}
+
+# Total capacitance on each node, in farads, from every capacitor card (C...) of the subcircuit that touches it, an m=
+# multiplier included. Devices (X cards) are left out, so a MIM capacitor or a gate does not count. A node that no
+# card touches, or a capacitor card that can't be read, fails. Returns a dict from node to farads.
+proc oscillator::node_capacitance {text name nodes} {
+    set found [dict create]
+    foreach node $nodes {
+        dict set found [string tolower $node] {}
+    }
+    foreach item [subcircuit $text $name] {
+        set card [lindex $item 0]
+        if {![regexp -nocase {^c} $card]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $card]
+        if {[llength $fields] < 4} {
+            error "capacitor card '$card' has no value"
+        }
+        if {[catch {farads [lindex $fields 3]} value]} {
+            error "capacitor card '$card': $value"
+        }
+        foreach extra [lrange $fields 4 end] {
+            if {![regexp -nocase {^m=(.+)$} $extra -> multiple] || ![string is double -strict $multiple] || $multiple <= 0} {
+                error "capacitor card '$card' holds '$extra', which is not a multiplier"
+            }
+            set value [expr {$value * $multiple}]
+        }
+        lassign [lmap field [lrange $fields 1 2] {string tolower $field}] first second
+
+        # A capacitor with both ends on one node loads nothing
+        if {$first eq $second} {
+            continue
+        }
+        foreach node [list $first $second] {
+            if {[dict exists $found $node]} {
+                dict lappend found $node $value
+            }
+        }
+    }
+    set totals [dict create]
+    foreach node $nodes {
+        set values [dict get $found [string tolower $node]]
+        if {![llength $values]} {
+            error "no capacitor card of subcircuit $name touches node $node"
+        }
+        dict set totals $node [tcl::mathop::+ {*}$values]
+    }
+    return $totals
+}
+
+# Spread of node capacitances given as a dict from node to value: the largest less the least. Returns {spread least
+# most}, the last two as node names.
+proc oscillator::capacitance_spread {totals} {
+    lassign [measure::pick_worst $totals min] least low
+    lassign [measure::pick_worst $totals max] most high
+    return [list [expr {$high - $low}] $least $most]
+}
+
+# The subcircuit's text with the gate of one MOS device moved to another net. The device is found by its nets, not its
+# name: its gate is on `gate` and a diffusion on `diffusion`, either one, since an extraction may swap drain and
+# source. An extraction may also split it into parallel fingers, which must then share both diffusion nets, the bulk,
+# the model and the length, and each finger's gate moves. Returns a dict with the text and the names of the devices.
+proc oscillator::move_gate {text name diffusion gate net} {
+    set matches {}
+    set shapes {}
+    set index 0
+    set cards [subcircuit $text $name]
+    foreach item $cards {
+        set fields [regexp -all -inline {\S+} [lindex $item 0]]
+        lassign [lmap field [lrange $fields 1 5] {string tolower $field}] drain terminal source bulk model
+        if {[regexp -nocase {^[xm]} [lindex $fields 0]] && [string match *fet* $model] &&
+                $terminal eq [string tolower $gate] &&
+                [string tolower $diffusion] in [list $drain $source]} {
+            regexp -nocase {\yl\s*=\s*(\S+)} [lindex $item 0] -> length
+            lappend matches $index
+            lappend shapes [list [lsort [list $drain $source]] $bulk $model [expr {[info exists length] ? $length : ""}]]
+            unset -nocomplain length
+        }
+        incr index
+    }
+    if {![llength $matches]} {
+        error "subcircuit $name holds no device with its gate on $gate and a diffusion on $diffusion"
+    }
+    if {[llength [lsort -unique $shapes]] > 1} {
+        error "subcircuit $name holds [llength $matches] devices with their gate on $gate and a diffusion on\
+            $diffusion, and they are not fingers of one device: [join [lsort -unique $shapes] {; }]"
+    }
+    set names {}
+    foreach index $matches {
+        set card [lindex $cards $index 0]
+        regexp {^(\S+\s+\S+\s+)\S+(.*)$} $card -> head tail
+        lset cards $index [list "$head$net$tail" "$head$net$tail"]
+        lappend names [lindex [regexp -inline {\S+} $card] 0]
+    }
+    return [dict create text [join [lmap item $cards {lindex $item 1}] "\n"] devices $names]
 }
