@@ -67,7 +67,10 @@ puts [format "node capacitance from %.3f fF on %s to %.3f fF on %s" [dict get $n
 # 11.6 and 12.7 fF at ss and 13.2 and 13.7 fF at ff, so every corner takes the largest sum, 26.9 fF.
 set buffer_load 26.9f
 set ceiling [oscillator::ceiling $vdd]
-set windows [oscillator::windows {15 15}]
+# Both counts take the length of band 0's, so a ring extracted at half the schematic's speed still counts cleanly
+set length [oscillator::count_length 0]
+set start $oscillator::bias_settle
+set windows [list $start [expr {$start + $length}] [expr {$start + $length}] [expr {$start + 2 * $length}]]
 set stop [lindex $windows end]
 set deck [join [list \
     "Ankiro ring alone" \
