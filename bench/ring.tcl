@@ -72,6 +72,8 @@ set length [oscillator::count_length 0]
 set start $oscillator::bias_settle
 set windows [list $start [expr {$start + $length}] [expr {$start + $length}] [expr {$start + 2 * $length}]]
 set stop [lindex $windows end]
+# 50 steps a cycle at the fast corner's 1.6 GHz, where the tuning bench's 20 ps gives 31
+set step 10e-12
 set deck [join [list \
     "Ankiro ring alone" \
     ".include \"[spice::environment SIGNOFF_HEADER]\"" \
@@ -94,7 +96,7 @@ foreach node $nodes {
 set table [file join $folder ring.txt]
 append deck "\n.save v(p0) v(n0) v(vc)\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
 append deck [join [list \
-    "tran $oscillator::step $stop 0 $oscillator::step" \
+    "tran $step $stop 0 $step" \
     "let phase0 = v(p0) - v(n0)" \
     "wrdata $table phase0" \
     "meas tran vc_v avg v(vc) from=[lindex $windows 0] to=$stop" \
