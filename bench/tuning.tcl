@@ -33,6 +33,13 @@ dict for {band curve} $curves {
 lassign [measure::pick_worst $lows min] slowest f_min
 lassign [measure::pick_worst $highs max] fastest f_max
 lassign [measure::pick_worst $overlaps min] narrowest overlap_min
+puts "slowest at $slowest, fastest at $fastest, narrowest overlap between $narrowest"
+puts [format "window_floor_v = %.4f" [lindex $window 0]]
+puts [format "window_ceiling_v = %.4f" [lindex $window 1]]
+puts [format "window_v = %.4f" [expr {[lindex $window 1] - [lindex $window 0]}]]
+puts [format "f_min_mhz = %.3f" [expr {$f_min / 1e6}]]
+puts [format "f_max_mhz = %.3f" [expr {$f_max / 1e6}]]
+puts [format "overlap_min_pct = %.2f" $overlap_min]
 
 # Gain from vf at 800 MHz: the band whose range holds 800 MHz nearest its middle is counted alone, starting in that
 # band as the loop does, at three points an eighth of the window apart around the point that the line between its
@@ -47,8 +54,10 @@ dict for {band curve} $curves {
         }
     }
 }
+# A ring too slow for 800 MHz misses the range row on the figures above, and has no gain to give
 if {$best eq {}} {
-    error "no band reaches 800 MHz at this corner"
+    puts [format "no band reaches 800 MHz at this corner, the fastest runs at %.3f MHz" [expr {$f_max / 1e6}]]
+    exit 0
 }
 set band_800 [lindex $best 0]
 set spacing [expr {($ceiling - $floor) / 8}]
@@ -68,13 +77,7 @@ dict for {band curve} $curves {
 }
 close $stream
 
-puts "slowest at $slowest, fastest at $fastest, narrowest overlap between $narrowest, 800 MHz in band $band_800 at vf [format %.4f $volts] V"
-puts [format "window_floor_v = %.4f" [lindex $window 0]]
-puts [format "window_ceiling_v = %.4f" [lindex $window 1]]
-puts [format "window_v = %.4f" [expr {[lindex $window 1] - [lindex $window 0]}]]
-puts [format "f_min_mhz = %.3f" [expr {$f_min / 1e6}]]
-puts [format "f_max_mhz = %.3f" [expr {$f_max / 1e6}]]
-puts [format "overlap_min_pct = %.2f" $overlap_min]
+puts "800 MHz in band $band_800 at vf [format %.4f $volts] V"
 puts [format "kvco_800_mhz_per_v = %.2f" [expr {$kvco / 1e6}]]
 puts [format "band_800 = %d" $band_800]
 puts [format "vf_800_v = %.4f" $volts]
