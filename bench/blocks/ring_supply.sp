@@ -41,23 +41,25 @@ Cmeas meas_clk 0 10f
 
 .control
 set num_threads=1
+* Counts start 100 ns after en, as in the tuning bench, because the long tails' gate charge kicks vbp when en
+* rises and vbp takes tens of ns to recover (counts from 30 ns read 8 % fast).
 alter Vdd dc=1.71
 alter Ven pwl=[ 0 0 1n 0 1.1n 1.71 ]
-tran 20p 60n 0 20p
-meas tran first_low when v(phase0)=0.855 rise=1 td=30n
-meas tran last_low when v(phase0)=0.855 rise=21 td=30n
+tran 20p 130n 0 20p
+meas tran first_low when v(phase0)=0.855 rise=1 td=100n
+meas tran last_low when v(phase0)=0.855 rise=21 td=100n
 let f_low = 20/(last_low - first_low)
 alter Vdd dc=1.8
 alter Ven pwl=[ 0 0 1n 0 1.1n 1.8 ]
-tran 20p 60n 0 20p
-meas tran first_mid when v(phase0)=0.9 rise=1 td=30n
-meas tran last_mid when v(phase0)=0.9 rise=21 td=30n
+tran 20p 130n 0 20p
+meas tran first_mid when v(phase0)=0.9 rise=1 td=100n
+meas tran last_mid when v(phase0)=0.9 rise=21 td=100n
 let f_mid = 20/(last_mid - first_mid)
 alter Vdd dc=1.89
 alter Ven pwl=[ 0 0 1n 0 1.1n 1.89 ]
-tran 20p 60n 0 20p
-meas tran first_high when v(phase0)=0.945 rise=1 td=30n
-meas tran last_high when v(phase0)=0.945 rise=21 td=30n
+tran 20p 130n 0 20p
+meas tran first_high when v(phase0)=0.945 rise=1 td=100n
+meas tran last_high when v(phase0)=0.945 rise=21 td=100n
 let f_high = 20/(last_high - first_high)
 let sensitivity = (tran3.f_high - tran1.f_low)/0.18
 print tran1.f_low tran2.f_mid tran3.f_high sensitivity
