@@ -17,6 +17,9 @@ tied to the common source) and nfet_01v8_lvt triode loads (Mla/Mlb) whose gates 
   three times higher at ff than at ss, which held the stage gain at ff, -40 C under the ring's threshold (see "Band
   plan at the fast corner"). Its gate is the largest fixed capacitance on each node, so the width came down with the
   longer channel to keep the gate area.
+- The pair is drawn in 8 fingers of 3.25 um, and Mri in 4. The kit's model carries no gate resistance, and a single
+  26 um finger contacted at one end would add about 70 ps a stage on the chip that no bench shows. The fingers also
+  halve the drain area on each ring node.
 - The tails use twice the minimum length for flicker noise.
 
 In stages 1 to 3, p_k is the drain of the device whose gate is n_(k-1), and n_k the drain of the device whose gate is
@@ -108,11 +111,11 @@ Every size is read from schematic/ring.sch. Widths and lengths in um.
 | Mku | pfet_01v8 | W=1 L=0.15 | start kick, holds p0 high in standby |
 | Mt0 to Mt3 | pfet_01v8 | W=46.2 L=0.3, nf=2 | tail, twice the minimum length for flicker |
 | Mw0 to Mw3 | pfet_01v8 | W=16.8 L=0.15, nf=2 | en switch, minimum length for a small drop in series with the tail |
-| Ma0 to Ma3, Mb0 to Mb3 | pfet_01v8 | W=26 L=0.18 | pair, own well, L=0.18 cuts the output conductance at ff |
+| Ma0 to Ma3, Mb0 to Mb3 | pfet_01v8 | W=26 L=0.18, nf=8 | pair, own well, L=0.18 cuts the output conductance at ff, fingers for gate resistance |
 | Mla0 to Mla3, Mlb0 to Mlb3 | nfet_01v8_lvt | W=1.76 L=0.3 | triode load, lvt and L=0.3 so vbn stays in reach at ss, 125 C, width with the tail |
 | Mrt | pfet_01v8 | W=23.1 L=0.3 | half a tail |
 | Mrw | pfet_01v8 | W=8.4 L=0.15 | half an en switch, gate at vss |
-| Mri | pfet_01v8 | W=13 L=0.18 | half a pair device, gate at vss, fully on |
+| Mri | pfet_01v8 | W=13 L=0.18, nf=4 | half a pair device, gate at vss, fully on, fingered like the pair |
 | Mrl | nfet_01v8_lvt | W=0.88 L=0.3 | half a load |
 | Mrs | nfet_01v8 | W=2 L=1 | ibias copy for the swing reference |
 | Mrp, Mrq | pfet_01v8 | W=4 L=1 | mirror, 10 uA into Rref, L=1 for matching |
@@ -165,6 +168,36 @@ at ss, -40 C, and 384.9 to 1287.2 MHz with 37.88 % and band 11 at 1.2546 V with 
   at ff at the top of the window.
 - Kvco at 800 MHz spans 204 to 360 MHz/V over the corners that gave it here (382.1 MHz/V at ss, -40 C in run tuning
   (b)), against about 200 MHz/V in the plan. The pump trim has to cover it.
+
+### Fingered pair
+
+The tables above are from the ring before the pair was split into fingers (attempt 9 in "History"). Attempt 10, the
+present ring, was run with `signoff sim signoff/ankiro.toml tuning --corner C --at temp=T --at vdd=V -j J --out
+build/dev/tuning_C` (schematic). CPU seconds are the bench's own, with up to four ngspice runs on the machine.
+
+| Corner | f_min (MHz) | f_max (MHz) | Least overlap | Band, vf for 800 MHz | Kvco at 800 MHz (MHz/V) | Run | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.80 V | 388.6 (384.3) | 1365.2 (1332.2) | 44.37 % (46.6) | 10, 1.3409 V | 299.4 (304) | tuning_tt | 264.5 |
+| ss, 125 C, 1.71 V | 293.0 (287.7) | 1122.5 (1082.9) | 25.64 % (28.3) | 13, 1.0213 V | 209.4 (235) | tuning_ss | 268.1 |
+| ff, -40 C, 1.89 V | 527.0 (528.6) | 1688.3 (1675.2) | 59.31 % (60.4) | 6, 1.3677 V | 343.2 (347) | tuning_ff | 360.9 |
+| ss, -40 C, 1.71 V | 312.9 (306.7) | 1168.7 (1134.9) | 26.05 % (28.1) | 12, 1.3655 V | 416.9 (383.8) | tuning_ss_m40_c2 | 250.1 |
+| ff, -40 C, 1.71 V | 506.3 (507.6) | 1518.9 (1505.7) | 44.69 % (46.3) | 7, 1.3283 V | 355.3 (360) | tuning_ff | 312.8 |
+| ff, 125 C, 1.71 V | 478.6 (480.3) | 1417.7 (1399.2) | 38.58 % (41.7) | 8, 1.2316 V | 200.4 (204) | tuning_ff | 269.8 |
+The figures of attempt 9 are in brackets. The run at ss, -40 C was made on a copy of the tree with the same ring
+netlist. tt at its crossings and ss at 1.80 V were not rerun.
+
+- Every range and overlap figure meets its row at every corner run. The least overlap at ss fell by 2.6 points and
+  f_max at ss rose by 3.7 %, because the fingers halve the drain area on the ring nodes, which weighs most in band 15.
+- Band 0 at V_mid at ff is 594.6 MHz (development copy of bench/blocks/ring_supply.sp at ff, -40 C, 1.89 V, band 0,
+  vf 1.3396 V, counted from 130 to 160 ns, build/dev/b0ff_m2, 49 CPU s), against 596.7 MHz for attempt 9 on the same
+  deck (build/dev/b0ff_base). It was not run at the crossings.
+- Kvco at 800 MHz moved by -1.5 % at tt, -11 % at ss, -1 % at ff and +9 % at ss, -40 C, where 800 MHz now lies in band
+  12 rather than 13.
+- Replica bench (`signoff sim signoff/ankiro.toml replica --corner C`, runs build/dev/replica_tt, replica_ss and
+  replica_ff): least margin 99.7, 93.7 and 100.6 deg, in 11.3, 8.2 and 22.4 CPU s.
+- Phases bench (`signoff sim signoff/ankiro.toml phases --corner tt --samples 10 -j 2 --out build/dev/phases_tt`):
+  worst spacing error 10.47 ps in sample 4 against the 12 ps row, 6.53 to 10.47 ps over the ten samples, 75 to 97 CPU s
+  a sample. The other ten samples of the row's twenty were not run.
 
 ### Band plan at the fast corner
 
@@ -252,9 +285,39 @@ ff, 125 C, 1.71 V in every band (tuning table above).
 Supply sensitivity was measured on the ring before the band plan (attempt 8) with bench/blocks/ring_supply.sp (tt,
 band 10, vf 1.264 V from an ideal source, every cell on the stepped supply, schematic). It gave 743.0, 755.5 and
 767.5 MHz at 1.71, 1.80 and 1.89 V, +136 MHz/V. The first loop's ring with vref from the supply gave 778.0, 787.4 and
-796.3 MHz, +102 MHz/V, on the same deck. The swing no longer follows the supply, but the remaining term is larger and
-of the other sign than the estimate of the swing's part in the review of the first loop (-440 MHz/V). It was not
-rerun on the present ring.
+796.3 MHz, +102 MHz/V, on the same deck.
+
+The present ring gives 765.0, 777.3 and 789.2 MHz, +134.5 MHz/V (`ngspice -b bench/blocks/ring_supply.sp`,
+build/dev/ring_supply_tt, 72 CPU s, schematic), against 753.1, 765.7 and 777.7 MHz, +136.9 MHz/V, before the pair was
+fingered (the deck as it was, counting from 30 ns, build/dev/supply_base, 34 CPU s). The deck now counts from 100 ns
+after en, as the tuning bench does. Development copies of the ring on the same deck (schematic, tt) split the term:
+
+| Copy of the ring | Sensitivity (MHz/V) | f at 1.80 V (MHz) |
+|---|---|---|
+| present ring | +134.5 | 777.3 |
+| tails, Mpd, Mrt and Mot at L=1 (5 um fingers, tails 4.2 times Mpd) | +62.5 | 775.9 |
+| the same with 9 um fingers | +61.5 | 771.9 |
+| the same at L=1.5 | +54.2 | 778.6 |
+| 9 um fingers at L=1, Mfix an ideal 40 uA source | -10.0 | 777.7 |
+| 9 um fingers at L=1, an ideal 10 uA into Rref | +91.8 | 767.9 |
+| 5 um fingers at L=1, Mib, Mfix and Mrs at L=4 | +46.7 | 778.1 |
+| the same with Mfix an ideal 40 uA source | -1.4 | 781.4 |
+| the same with an lvt cascode on Mfix (gate on ibias) | +33.6 | 752.6 |
+
+The copies ran as build/dev/supply2_A, _C, _D, _Cfix, _Cref, _A4, _A4fix and _A5c, in the table's order after the
+present ring, 70 to 76 CPU s each.
+
+- About 70 MHz/V comes from the L=0.3 tails, as the review of the corners expected. At L=1 their output conductance
+  over their current is 0.045/V against 0.22/V (development DC run, tt, Vsd 0.6 V).
+- Most of the rest comes from Mfix. vbp stands a Vsg under vdd, so the drain of Mfix, and with it its current, follows
+  the supply. An nfet_01v8 mirror at 10 uA has 0.11/V at L=1 and still 0.043/V at L=4, so only a cascode removes it.
+- vref rises with the supply through the drain of Mrs, which sits a Vsg under vdd too, and the larger swing takes
+  about 30 MHz/V off the total.
+- The phase buffers, prescaler, bias cell and attenuator on the stepped supply with the ring held at 1.8 V gave
+  +20.9 MHz/V (counts from 30 ns, build/dev/split_m2_restonly).
+
+None of these copies was kept (see "History", attempts 10 to 13). With L=1 tails the ring stops the tuning sweep at
+ss, -40 C, 1.71 V, and the supply term of the present ring is unchanged.
 
 ### Start-up, swing and power
 
@@ -359,19 +422,20 @@ signoff saw no figure go from pass to fail.
   band 0, vf 0.98 V, bias cell included, sizing before attempt 1, schematic). At 150 ns every ring node sits near
   0 V, the pair source t0 at 0.34 V and vbn at 0.29 V, so the pair stays off. Start by en from standby works, and the
   sequencer raises ring_en only after the bias has settled.
-- The supply sensitivity of +136 MHz/V (attempt 8, above) has a source we have not found by a run. The review of the
-  corners attributes it to the output conductance of the L=0.3 tails and their reference, with longer tails or a
-  cascode as the fix.
+- The supply sensitivity is +134.5 MHz/V at tt. Its sources are the output conductance of the L=0.3 tails (about
+  70 MHz/V) and of Mfix, whose drain follows the supply through vbp (see "Range, supply and the fast-hot crossing").
+  L=1 tails with a cascode on Mfix gave +33.6 MHz/V, but every L=1 tail variant stopped the tuning sweep at ss,
+  -40 C, 1.71 V on the period spread of band 8 (1.5 to 2.2 %, attempts 11 to 13). That settling has to be found
+  before longer tails can go in.
 - The layout margin at the ss window top is not reached. The plan keeps 1.15 GHz there on the schematic, and the ring
-  gives 1082.9 MHz, so the extracted ring must keep 0.74 of the schematic's speed to reach 800 MHz.
+  gives 1122.5 MHz with the fingered pair, so the extracted ring must keep 0.71 of the schematic's speed to reach
+  800 MHz.
 - The band span rule of the plan (span at the narrowest window at least 1.25 times the largest bank step) has not
   been checked on the present ring. On the first sizing the narrowest span (band 0, 47 MHz at ss, -40 C) against the
   largest step (79 MHz, band 14 to 15 at the same corner) gave 0.6, while band by band the span was at least 1.25
   times the step next to it at every corner run.
 - At ss the model bench misses the least bandwidth (1.775 MHz at N = 14) and relock (2.58 us). See "Band plan at the
   fast corner".
-- The pair and Mri are single fingers (nf = 1). The review of the corners asks for them to be split into fingers
-  before the ring is drawn, because the gate resistance of a 26 um finger is not in the kit's model.
 - Start-up, swing and power have not been measured on the present ring.
 
 ## History
@@ -398,6 +462,16 @@ f_min at ff, f_max at ss and the least overlap over the corners run.
 | 7 | 6 with tails 1.5 times | | 1185 MHz | 41.8 % | ring stops at ff, 1.89 V, at the top of the window |
 | 8 | 2 with Rs L=10, bank unit 2.2 um, 0.66 um switches | 571 MHz | 977 MHz | 29.2 % | range met, band 0 at 653 MHz at V_mid at ff on the settled sweep |
 | 9 | 8 with pair W=26 L=0.18, 1.05 times current, 0.42 um switches | 528.6 MHz | 1083 MHz | 28.1 % | kept, band 0 at 597 MHz at V_mid at ff |
+| 10 | 9 with the pair in 8 fingers and Mri in 4 | 527.0 MHz | 1122.5 MHz | 25.6 % | kept, band 0 at 594.6 MHz at V_mid at ff |
+| 11 | 10 with tails, Mpd, Mrt and Mot at L=1 in 5 um fingers (Mt nf=42, Mpd nf=10), Mib, Mfix and Mrs at L=4 W=8 | 537.8 MHz | | 45.1 % | ring stops at ss, -40 C on band 8 (run tuning_ss_m40_c3), band 0 at 606.6 MHz at V_mid at ff |
+| 12 | 11 with an lvt cascode (W=16 L=0.5, mult 4) on Mfix, gate on ibias | | 1033 MHz | 34.6 % | ring stops at ss, -40 C on band 8, f_max at ss falls |
+| 13 | 12 without Cbp, and 11 without Cbp | | | | ring stops at ss, -40 C on band 8 (runs tuning_ss_m40_c1 and c4) |
+
+Attempts 11 to 13 came from the supply term (see "Range, supply and the fast-hot crossing"). Attempt 10 alone ran at
+ss, -40 C in the same form (run tuning_ss_m40_c2). At L=1 the tails lose much less current at the low drain voltage
+of ss, 125 C, 1.71 V than at L=0.3, so at an equal current at tt the tail ratio came down from 4.6 to 4.2. The runs of
+attempts 11 and 12 are build/dev/tuning_ff_a1 (attempt 11) and build/dev/tuning_tt_a2 and tuning_ss_a2 (attempt 12),
+schematic.
 
 Attempts 4 to 7 show the limit of more tail current. It gives the range at ss, but the pair then runs at a lower gm
 over its current and the ring stops at ff at the top of the window. Attempt 8 (runs build/dev/d1a and d1tt) kept the
@@ -410,6 +484,17 @@ development runs, one change at a time, which agree with the sweep within about 
 
 ### Failures met
 
+- With L=1 tails and mirror every variant tried (5 um fingers, with and without Cbp, with and without the cascode on
+  Mfix) stopped the tuning sweep at ss, -40 C, 1.71 V on band 8, with periods spread by 1.5 to 2.2 % at the floor or
+  the ceiling of the window against 1 %, while the fingered ring with L=0.3 tails ran there. The cause was not found
+  in the time. The tails' drain area and the vbp capacitance both grow about fourfold, and the pole of vbp over vc
+  fell from 31 MHz to 12 MHz (AC of a development copy at tt, balanced ring), 16 MHz without Cbp. The tails stay at
+  L=0.3.
+- With L=1 tails the first counts of bench/blocks/ring_supply.sp, 30 ns after en, read 8 % fast (836 against
+  771 MHz settled at tt, build/dev/settle_C), because en rising moves the channel charge of the long tails onto vbp.
+  The deck now counts from 100 ns.
+- The lvt cascode on Mfix leaves Mfix 0.13 to 0.22 V of drain voltage, at the edge of saturation at ss, -40 C and
+  at 125 C, so the fixed share fell by 5 to 8 % and f_max at ss by 5 % (attempt 12).
 - The first stage (pair W=3 with body at vdd) did not oscillate, with a stage gain of 1.2 and vbn capped at 1.14 V by
   a one-stage amplifier. The pair grew to W=24 in its own well, the loads became lvt and a second amplifier stage
   lets vbn reach 1.65 V.
