@@ -41,8 +41,8 @@ Cmeas meas_clk 0 10f
 
 .control
 set num_threads=1
-* Counts start 100 ns after en, as in the tuning bench, because the long tails' gate charge kicks vbp when en
-* rises and vbp takes tens of ns to recover (counts from 30 ns read 8 % fast).
+* Counts start 100 ns after en, as in the tuning bench. A ring with L=1 tails read 8 % fast from 30 ns, because
+* en rising moves the tails' channel charge onto vbp and vbp takes tens of ns to recover.
 alter Vdd dc=1.71
 alter Ven pwl=[ 0 0 1n 0 1.1n 1.71 ]
 tran 20p 130n 0 20p
