@@ -99,3 +99,14 @@ plots:
 	  $(foreach corner,$(CORNERS),$(corner)=$(RUNS)/loop/$(corner)/lock_transient.csv)
 	python3 doc/plots.py step doc/step.png "settling run of the loop bench" \
 	  $(foreach corner,$(CORNERS),$(corner)=$(RUNS)/loop/$(corner))
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plot
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/ring.tcl </dev/null
+	@test -s $@
