@@ -108,5 +108,6 @@ layout: build/layout/ring.gds
 
 build/layout/ring.gds: layout/ring.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) layout/ring.tcl </dev/null
 	@test -s $@
