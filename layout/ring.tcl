@@ -168,9 +168,10 @@ proc mos {name kind w l nf x y dir nets} {
         set xj [expr {$x + $dir * ($nf / 2.0 * $pitch + 0.115 + 0.27)}]
         set left [expr {min($left, $xj - 0.115)}]
         set right [expr {max($right, $xj + 0.115)}]
-        rect metal1 $left [expr {$bottom - 0.23}] $right $bottom
         vwire metal1 $xj [expr {$bottom - 0.23}] [expr {$top + 0.23}] 0.23
     }
+    # the bottom bar also gives the lone heads their metal1 area
+    rect metal1 $left [expr {$bottom - 0.23}] $right $bottom
     rect metal1 $left $top $right [expr {$top + 0.23}]
     via1 $xg [expr {$top + 0.16}]
 
@@ -191,7 +192,7 @@ proc mim {name side x y top bottom} {
     set half [expr {$side / 2.0}]
     set plate [expr {$half + 0.2}]
     set xt [expr {$x - 0.73}]
-    set yt [expr {$y + $::facing * ($plate + 0.75)}]
+    set yt [expr {$y + $::facing * ($plate + 1.6)}]
     vwire metal4 $xt [expr {$y + $::facing * ($half - 1.0)}] $yt 0.5
     via3 $xt $yt
     set xb [expr {$x + $half + 0.45}]
@@ -246,7 +247,7 @@ addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 set quarter {{-1 1} {1 1} {1 -1} {-1 -1}}
 set row_v 12.6
 set unit_pitch 3.8
-set column_pitch 5.0
+set column_pitch 5.4
 set unit_v [expr {$row_v + 9.5}]
 
 proc track_v {net} { return [expr {1.0 + $::track_pitch * [lsearch $::stage_tracks $net]}] }
@@ -321,7 +322,7 @@ proc bank {name x0 sx sy node} {
     set terminals {}
     set x0 [on_grid $x0]
     set columns {{0 1} {1 2} {2 4} {3 4} {3 4}}
-    set bar_v [expr {$unit_v - 2.45}]
+    set bar_v [expr {$unit_v - 2.9}]
     set c 0
     foreach column $columns {
         lassign $column bit units
@@ -466,7 +467,7 @@ proc bias_mos {name kind sizename nets} {
 proc bias_mim {name side top bottom} {
     global x row_top terminals
     set half [expr {$side / 2.0 + 0.93}]
-    set x [expr {$x + $half + 0.5}]
+    set x [expr {$x + $half + 1.0}]
     lappend terminals {*}[mim $name $side $x [expr {$row_top - $side / 2.0 - 1.4}] $top $bottom]
     set x [expr {$x + $half + 1.2}]
 }
