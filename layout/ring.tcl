@@ -33,13 +33,22 @@ set rref_length 24.5  ;# two in series
 set rz_length 3
 
 # FLOOR PLAN
+# u runs from the vertical centre line outwards and v from the horizontal one, in each quarter
 set gap 2.5           ;# half width of the crossing of the ring links at the centre
 set track_pitch 0.7
-set stage_tracks {oa ob ia ib t tt vbn vss enb vbp vdd en bandb0 bandb1 bandb2 bandb3}
-set globals_left {vdd vbp enb en bandb0}
-set globals_right {vss vbn bandb1 bandb2 bandb3}
-set bias_tracks {vdd vss vc band0 band1 band2 band3 en ibias vbp vbn enb bandb0 bandb1 bandb2 bandb3
-                 vsi rt rs rx vrg vref ot o1 o2 cz}
+set centre_tracks {oa 1.0 ib 2.4 ob 3.8 ia 5.2 t 6.6 tt 7.3 enb 8.0 vbp 8.7 vdd 9.4 en 10.1}
+set bank_tracks {vbn vss bandb0 bandb1 bandb2 bandb3 vss}  ;# loads reach the first two, switches the rest
+set axis 32.6         ;# the pair, the loads and the two banks are mirrored about it
+set line_offset 2.5   ;# node lines either side of the axis
+set row_v 11.2
+set column_pitch 5.4
+set unit_pitch 3.8
+set bar_length 25.73
+set bundle_nets {en vdd vbp enb vss vbn bandb0 bandb1 bandb2 bandb3}
+# Bias channel, top to bottom: the upper row's nets, then the lower row's, so that no drop from one row crosses a
+# drop from the other. Nets that both rows use have a track in each half.
+set bias_upper {bandb3 bandb2 bandb1 bandb0 band3 band2 band1 band0 vc vsi ibias en enb vbp vdd vss}
+set bias_lower {vss vdd vbp ibias vbn rt rs rx vrg vref ot o1 o2 cz}
 set ports {vdd vss vc band0 band1 band2 band3 en ibias p0 p1 p2 p3 n0 n1 n2 n3}
 
 # DRAWING HELPERS
@@ -192,11 +201,11 @@ proc mim {name side x y top bottom} {
     set half [expr {$side / 2.0}]
     set plate [expr {$half + 0.2}]
     set xt [expr {$x - 0.73}]
-    set yt [expr {$y + $::facing * ($plate + 1.6)}]
-    vwire metal4 $xt [expr {$y + $::facing * ($half - 1.0)}] $yt 0.5
+    set yt [expr {$y + $::side * ($plate + 1.6)}]
+    vwire metal4 $xt [expr {$y + $::side * ($half - 1.0)}] $yt 0.5
     via3 $xt $yt
     set xb [expr {$x + $half + 0.45}]
-    set yb [expr {$y + $::facing * $plate}]
+    set yb [expr {$y + $::side * $plate}]
     return [list [list $top $xt $yt metal3] [list $bottom $xb $yb metal3]]
 }
 
@@ -207,8 +216,8 @@ proc resistor {name length x y near far} {
     set y [on_grid $y]
     place $name sky130_fd_pr__res_high_po_0p35 $x $y [list w 0.35 l $length]
     set head [expr {$length / 2.0 + 1.0}]
-    set yn [expr {$y + $::facing * $head}]
-    set yf [expr {$y - $::facing * $head}]
+    set yn [expr {$y + $::side * $head}]
+    set yf [expr {$y - $::side * $head}]
     via1 $x $yn
     via1 $x $yf
     hwire metal2 $x [expr {$x + 1.2}] $yf 0.32
@@ -240,154 +249,170 @@ load ring -quiet
 snap internal
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
-# STAGES
-# Stage k sits in one quarter, mirrored about the centre lines (sx, sy). u runs away from the vertical centre line
-# and v away from the horizontal one; each stage's channel of tracks lies along the horizontal centre line, its
-# devices beyond the channel and its two banks at the outer end.
+# STAGE GEOMETRY
+# rows of a quarter, from the centre channel outwards: input pairs, loads, the bank channel, the bank switches, the
+# metal4 bars that join each bank's top plates, and the MIM columns
 set quarter {{-1 1} {1 1} {1 -1} {-1 -1}}
-set row_v 12.6
-set unit_pitch 3.8
-set column_pitch 5.4
-set unit_v [expr {$row_v + 9.5}]
+lassign [mos_half p {*}$size(pair)] pair_half_x pair_half_y
+lassign [mos_half nlvt {*}$size(load)] load_half_x load_half_y
+set load_v [expr {$row_v + 2 * $pair_half_y + 1.0}]
+set bank_channel_v [expr {$load_v + 2 * $load_half_y + 1.3}]
+set switch_v [expr {$bank_channel_v + $track_pitch * [llength $bank_tracks] + 2.7}]
+set unit_v [expr {$switch_v + 2.7 + 3.6}]
+set bar_v [expr {$unit_v - 2.9}]
+set top_v [expr {$unit_v + 3 * $unit_pitch + 1.9 + 1.0}]
+set raised_v [expr {$bar_v + 3.0}]   ;# the bank channel climbs over the tails to the bundle
 
-proc track_v {net} { return [expr {1.0 + $::track_pitch * [lsearch $::stage_tracks $net]}] }
+set bank_inner [expr {$axis - $line_offset - 3.4}]
+set bank_outer [expr {$axis + $line_offset + 3.4 + 4 * $column_pitch + 2.03}]
+set tail_u [expr {$bank_outer + 1.0 + $track_pitch * [llength $bank_tracks] + 0.5}]
 
-proc stage {k} {
-    global size quarter row_v gap facing
-    lassign [lindex $quarter $k] sx sy
-    set facing [expr {-$sy}]
+proc centre_v {net} { return [dict get $::centre_tracks $net] }
+proc bank_v {index} { return [expr {$::bank_channel_v + $::track_pitch * $index}] }
+
+# A node's bank: MIM columns of 1, 2, 4, 4 and 4 units (bits 0 to 3) running from u0 in direction dir, their top
+# plates joined by a metal4 bar that starts at the node line, and a switch under each bit's column
+proc bank {name u0 dir sx sy node_x} {
+    global size unit_v bar_v switch_v unit_pitch column_pitch bar_length
+    set along [expr {$sx * $dir}]
+    set x0 [on_grid [expr {$sx * $u0}]]
     set tracks {}
-    foreach net $::stage_tracks { dict set tracks $net [expr {$sy * [track_v $net]}] }
-    set p p$k
-    set n n$k
-    set previous [expr {($k + 3) % 4}]
-    if {$k == 0} {
-        set in_a n$previous
-        set in_b p$previous
-    } else {
-        set in_a p$previous
-        set in_b n$previous
-    }
-    set terminals {}
-
-    # devices in a row, S towards the centre
-    set devices [list \
-        Dpa$k p pair_end {vdd vdd vdd vdd} \
-        Ma$k  p pair     {t oa ia t} \
-        Mb$k  p pair     {t ob ib t} \
-        Dpb$k p pair_end {vdd vdd vdd vdd} \
-        Dla$k nlvt load  {vss vss vss vss} \
-        Mla$k nlvt load  {vss oa vbn vss} \
-        Mlb$k nlvt load  {vss ob vbn vss} \
-        Dlb$k nlvt load  {vss vss vss vss} \
-        Mw$k  p enable   {tt t enb vdd} \
-        Mt$k  p tail     {vdd tt vbp vdd} \
-    ]
-    if {$k == 0} { lappend devices Mku p kick {vdd ob en vdd} }
-    set u [expr {$gap + 0.5}]
-    foreach {name kind sizename nets} $devices {
-        lassign $size($sizename) w l nf
-        lassign [mos_half $kind $w $l $nf] half_x half_y
-        set u [expr {$u + $half_x + 0.8}]
-        set v [expr {$row_v + $half_y}]
-        lappend terminals {*}[mos $name $kind $w $l $nf [expr {$sx * $u}] [expr {$sy * $v}] $sx $nets]
-        set u [expr {$u + $half_x + 0.8}]
-    }
-
-    # banks
-    set bank_start [expr {$::bank_u}]
-    foreach net {oa ob} offset {0 1} {
-        set x0 [expr {$sx * ($bank_start + $offset * $::bank_width)}]
-        lappend terminals {*}[bank $k$net $x0 $sx $sy $net]
-    }
-
-    foreach terminal $terminals {
-        if {[lindex $terminal 0] eq "lift"} continue
-        drop $terminal $tracks
-    }
-
-    # tracks of this stage
-    foreach net {oa ob t tt} {
-        hwire metal2 [expr {$sx * $gap}] [expr {$sx * $::track_end}] [dict get $tracks $net] 0.3
-    }
-    foreach net {ia ib} {
-        hwire metal2 [expr {$sx * $gap}] [expr {$sx * $::input_end}] [dict get $tracks $net] 0.3
-    }
-}
-
-# A node's bank: MIM columns of 1, 2, 4, 4 and 4 units (bits 0 to 3), their top plates joined by a metal4 bar on the
-# channel side, and a switch under each bit's column
-proc bank {name x0 sx sy node} {
-    global size unit_v row_v unit_pitch column_pitch facing
-    set terminals {}
-    set x0 [on_grid $x0]
+    foreach index {6 2 3 4 5} net {vss bandb0 bandb1 bandb2 bandb3} { dict set tracks $net [expr {$sy * [bank_v $index]}] }
     set columns {{0 1} {1 2} {2 4} {3 4} {3 4}}
-    set bar_v [expr {$unit_v - 2.9}]
     set c 0
+    set plates {}
     foreach column $columns {
         lassign $column bit units
-        set xc [expr {$x0 + $sx * $c * $column_pitch}]
+        set xc [expr {$x0 + $along * $c * $column_pitch}]
         set yc [expr {$sy * ($unit_v + ($units - 1) * $unit_pitch / 2.0)}]
         place C$name$c sky130_fd_pr__cap_mim_m3_1 $xc $yc [list w $::bank_unit l $::bank_unit nx 1 ny $units]
         vwire metal4 [expr {$xc - 0.73}] [expr {$sy * ($bar_v - 0.15)}] [expr {$sy * ($unit_v - 0.5)}] 0.52
         lappend plates $xc
         incr c
     }
-    hwire metal4 [expr {[lindex $plates 0] - 0.73 - 0.26}] [expr {[lindex $plates end] - 0.73 + 0.26}] [expr {$sy * $bar_v}] 0.3
+    # every bar has the same length, so the generator's off-centre spines do not favour one side
+    hwire metal4 $node_x [expr {$node_x + $along * $bar_length}] [expr {$sy * $bar_v}] 0.3
+    via3 $node_x [expr {$sy * $bar_v}]
 
     # bit 3 plates joined on metal3
-    set x3 [lindex $plates 3]
-    set x4 [lindex $plates 4]
-    hwire metal3 $x3 $x4 [expr {$sy * $unit_v}] 1.6
+    hwire metal3 [lindex $plates 3] [lindex $plates 4] [expr {$sy * $unit_v}] 1.6
 
-    # node drop from the bar
-    set xn [expr {[lindex $plates 0] - 0.73}]
-    via3 $xn [expr {$sy * $bar_v}]
-    lappend terminals [list $node $xn [expr {$sy * $bar_v}] metal3]
-
-    # switches
     lassign $size(switch) w l nf
     foreach bit {0 1 2 3} {
         set xc [lindex $plates $bit]
         set ws [expr {$w * (1 << $bit)}]
         lassign [mos_half n $ws $l $nf] half_x half_y
-        set xd [expr {$xc + $sx * 1.5}]
-        set xm [expr {$xd + $sx * ($half_x + 0.45)}]
-        set ym [expr {$sy * ($row_v + 2.7)}]
-        set points [mos M$name$bit n $ws $l $nf $xm $ym [expr {-$sx}] [list vss lift bandb$bit vss]]
-        foreach point $points {
-            if {[lindex $point 0] eq "lift"} {
-                lassign $point net xp yp
+        set xd [expr {$xc + $along * 1.5}]
+        set xm [expr {$xd + $along * ($half_x + 0.45)}]
+        foreach point [mos M$name$bit n $ws $l $nf $xm [expr {$sy * $switch_v}] [expr {-$along}] \
+                           [list vss lift bandb$bit vss]] {
+            lassign $point net xp yp
+            if {$net eq "lift"} {
                 via2 $xp $yp
                 vwire metal3 $xp $yp [expr {$sy * ($unit_v - 0.6)}] 0.3
             } else {
-                lappend terminals $point
+                drop $point $tracks
             }
         }
     }
-    return $terminals
 }
 
-# stage extents, from the widest stage (stage 0 carries the start kick)
-set u [expr {$gap + 0.5}]
-foreach {kind sizename} {p pair_end p pair p pair p pair_end nlvt load nlvt load nlvt load nlvt load p enable p tail p kick} {
+# A row device of a quarter, at u with its drain towards u of dir; returns its terminals
+proc quarter_mos {name kind sizename u v dir sx sy nets} {
+    global size
     lassign $size($sizename) w l nf
-    lassign [mos_half $kind $w $l $nf] half_x half_y
-    set u [expr {$u + 2 * $half_x + 1.6}]
-    if {$sizename eq "pair"} { set input_end [expr {$u + 0.5}] }
+    return [mos $name $kind $w $l $nf [expr {$sx * $u}] [expr {$sy * $v}] [expr {$sx * $dir}] $nets]
 }
-set bank_u [expr {$u + 3.0}]
-set bank_width [expr {4 * $column_pitch + 7.0}]
-set track_end [expr {$bank_u + 2 * $bank_width}]
-set bundle_u [expr {$track_end + 1.5}]
-set edge_u [expr {$bundle_u + 5 * $track_pitch + 1.0}]
+
+proc stage {k} {
+    global size quarter row_v load_v axis line_offset pair_half_x pair_half_y load_half_x load_half_y gap
+    global bank_inner tail_u top_v bar_v
+    lassign [lindex $quarter $k] sx sy
+    set centre {}
+    foreach {net v} $::centre_tracks { dict set centre $net [expr {$sy * $v}] }
+    set banks [dict create vbn [expr {$sy * [bank_v 0]}] vss [expr {$sy * [bank_v 1]}]]
+    set pair_v [expr {$row_v + $pair_half_y}]
+    set loads_v [expr {$load_v + $load_half_y}]
+    set n_u [expr {$axis - $line_offset}]
+    set p_u [expr {$axis + $line_offset}]
+
+    # input pair and its end devices; each drain sits on its node line
+    set pair_u [expr {$line_offset + $pair_half_x + 0.45}]
+    lassign [mos_half p {*}$size(pair_end)] end_half_x end_half_y
+    set end_u [expr {$pair_u + $pair_half_x + 0.45 + 0.7 + $end_half_x + 0.45}]
+    set down {}
+    set lines {}
+    foreach {name sizename u dir nets} [list \
+        Dpa$k pair_end [expr {$axis - $end_u}] 1  {vdd vdd vdd vdd} \
+        Ma$k  pair     [expr {$axis - $pair_u}] 1 {t n ia t} \
+        Mb$k  pair     [expr {$axis + $pair_u}] -1 {t p ib t} \
+        Dpb$k pair_end [expr {$axis + $end_u}] -1 {vdd vdd vdd vdd}] {
+        lappend down {*}[quarter_mos $name p $sizename $u [expr {$row_v + [lindex [mos_half p {*}$size($sizename)] 1]}] \
+                             $dir $sx $sy $nets]
+    }
+
+    # loads and their end devices
+    set load_u [expr {$line_offset + $load_half_x + 0.45}]
+    set dummy_u [expr {$load_u + $load_half_x + 0.45 + 0.7 + $load_half_x + 0.45}]
+    set up {}
+    foreach {name u dir nets} [list \
+        Dla$k [expr {$axis - $dummy_u}] 1  {vss vss vss vss} \
+        Mla$k [expr {$axis - $load_u}] 1   {vss n vbn vss} \
+        Mlb$k [expr {$axis + $load_u}] -1  {vss p vbn vss} \
+        Dlb$k [expr {$axis + $dummy_u}] -1 {vss vss vss vss}] {
+        lappend up {*}[quarter_mos $name nlvt load $u $loads_v $dir $sx $sy $nets]
+    }
+
+    # tail and enable switch beyond the banks, and the start kick on stage 0 inside them
+    set u $tail_u
+    foreach {name sizename nets} [list Mw$k enable {tt t enb vdd} Mt$k tail {vdd tt vbp vdd}] {
+        lassign [mos_half p {*}$size($sizename)] half_x half_y
+        set u [expr {$u + $half_x + 0.8}]
+        lappend down {*}[quarter_mos $name p $sizename $u [expr {$row_v + $half_y}] 1 $sx $sy $nets]
+        set u [expr {$u + $half_x + 0.8}]
+    }
+    set ::stage_end [expr {$u + 0.5}]
+    if {$k == 0} {
+        lassign [mos_half p {*}$size(kick)] half_x half_y
+        lappend down {*}[quarter_mos Mku p kick 12.0 [expr {$row_v + $half_y}] 1 $sx $sy {vdd ob en vdd}]
+    }
+
+    # node lines from the centre channel to the port on the outer edge, through the drains and the bank bars
+    foreach terminal [concat $down $up] {
+        lassign $terminal net x y
+        if {$net in {n p}} {
+            via2 $x $y
+        } elseif {$net in [dict keys $centre]} {
+            drop $terminal $centre
+        } else {
+            drop $terminal $banks
+        }
+    }
+    foreach net {n p} u [list $n_u $p_u] track {oa ob} {
+        set x [expr {$sx * $u}]
+        vwire metal3 $x [expr {$sy * [centre_v oa]}] [expr {$sy * $top_v}] 0.3
+        via2 $x [dict get $centre $track]
+        label_on metal3 $net$k $x [expr {$sy * ($top_v - 0.2)}] [expr {[lsearch $::ports $net$k] + 1}]
+    }
+
+    # banks either side of the axis
+    bank ${k}n [expr {$axis - $line_offset - 3.4}] -1 $sx $sy [expr {$sx * $n_u}]
+    bank ${k}p [expr {$axis + $line_offset + 3.4}] 1 $sx $sy [expr {$sx * $p_u}]
+
+    # this stage's part of the centre channel; the node tracks reach just past the node lines and the input tracks
+    # past both gates, so every node carries the same track
+    set input_end [expr {$axis + $pair_u + 0.8}]
+    foreach net {oa ob ia ib t tt} end [list [expr {$p_u - 0.7}] $p_u $input_end $input_end $::stage_end $::stage_end] {
+        hwire metal2 [expr {$sx * $gap}] [expr {$sx * $end}] [dict get $centre $net] 0.3
+    }
+}
 
 foreach k {0 1 2 3} { stage $k }
 
 # RING LINKS
-# Each link turns at the centre on metal3 at its own x, so every node turns once and the four links have about the
-# same length; the return from stage 3 to stage 0 is one of them.
-proc link {from_net from_y to_net to_y x from_side to_side} {
+# Each link turns at the centre on metal3 at its own x, so the four links have about the same length and the
+# return from stage 3 to stage 0 is one of them
+proc link {from_y to_y x from_side to_side} {
     global gap
     hwire metal2 [expr {$from_side * $gap}] $x $from_y 0.3
     via2 $x $from_y
@@ -395,95 +420,111 @@ proc link {from_net from_y to_net to_y x from_side to_side} {
     via2 $x $to_y
     hwire metal2 $x [expr {$to_side * $gap}] $to_y 0.3
 }
-set v_oa [track_v oa]
-set v_ob [track_v ob]
-set v_ia [track_v ia]
-set v_ib [track_v ib]
-link p0 $v_ob p0 $v_ia 0.35 -1 1
-link n0 $v_oa n0 $v_ib -0.35 -1 1
-link p1 $v_ob p1 [expr {-$v_ia}] 1.05 1 1
-link n1 $v_oa n1 [expr {-$v_ib}] 1.75 1 1
-link p2 [expr {-$v_ob}] p2 [expr {-$v_ia}] -0.35 1 -1
-link n2 [expr {-$v_oa}] n2 [expr {-$v_ib}] 0.35 1 -1
-link n3 [expr {-$v_oa}] n3 $v_ia -1.05 -1 -1
-link p3 [expr {-$v_ob}] p3 $v_ib -1.75 -1 -1
+set oa [centre_v oa]
+set ob [centre_v ob]
+set ia [centre_v ia]
+set ib [centre_v ib]
+link $ob $ia 0.35 -1 1
+link $oa $ib -0.35 -1 1
+link $ob [expr {-$ia}] 2.1 1 1
+link $oa [expr {-$ib}] 1.4 1 1
+link [expr {-$ob}] [expr {-$ia}] 0.35 1 -1
+link [expr {-$oa}] [expr {-$ib}] -0.35 1 -1
+link [expr {-$oa}] $ia -2.1 -1 -1
+link [expr {-$ob}] $ib -1.4 -1 -1
 
-# ring node ports at the side edges
-foreach k {0 1 2 3} {
-    lassign [lindex $quarter $k] sx sy
-    foreach net {oa ob} name [list n$k p$k] {
-        set y [expr {$sy * [track_v $net]}]
-        hwire metal2 [expr {$sx * $track_end}] [expr {$sx * $edge_u}] $y 0.3
-        label_on metal2 $name [expr {$sx * ($edge_u - 0.15)}] $y [expr {[lsearch $ports $name] + 1}]
-    }
-}
-
-# shared tracks of each half
+# SHARED TRACKS
+# centre channel globals and the bank channel, which rises over the tails on the right to reach the bundle
+set bank_end [expr {$bank_outer + 0.5}]
+set bundle_x [expr {$stage_end + 1.5}]
+proc bundle_x {net} { return [expr {$::bundle_x + $::track_pitch * [lsearch $::bundle_nets $net]}] }
 foreach sy {1 -1} {
-    foreach net {vbn vss enb vbp vdd en bandb0 bandb1 bandb2 bandb3} {
-        hwire metal2 [expr {-$bundle_u - 5 * $track_pitch}] [expr {$bundle_u + 5 * $track_pitch}] [expr {$sy * [track_v $net]}] 0.3
+    foreach net {enb vbp vdd en} {
+        hwire metal2 [expr {-$stage_end}] [expr {[bundle_x $net] + 0.2}] [expr {$sy * [centre_v $net]}] 0.3
     }
-}
-
-# BIAS
-# one row under the lower stages, its channel above it
-set stage_height [expr {$unit_v + 4 * $unit_pitch + 1.0}]
-set channel_top [expr {-$stage_height - 1.5}]
-set bias_channel {}
-set index 0
-foreach net $bias_tracks {
-    dict set bias_channel $net [expr {$channel_top - $track_pitch * $index}]
-    incr index
-}
-set row_top [expr {$channel_top - $track_pitch * [llength $bias_tracks] - 0.6}]
-set facing 1
-
-# global nets down both sides to the bias channel
-foreach side {-1 1} nets [list $globals_left $globals_right] {
     set index 0
-    foreach net $nets {
-        set x [expr {$side * ($bundle_u + $track_pitch * $index)}]
-        set top [expr {[track_v $net]}]
-        vwire metal3 $x $top [dict get $bias_channel $net] 0.3
-        via2 $x $top
-        via2 $x [expr {-$top}]
-        via2 $x [dict get $bias_channel $net]
+    foreach net $bank_tracks {
+        set y [expr {$sy * [bank_v $index]}]
+        set yr [expr {$sy * ($raised_v + $track_pitch * $index)}]
+        set xj [expr {$bank_end + $track_pitch * $index}]
+        hwire metal2 [expr {-$bank_end}] [expr {$xj + 0.2}] $y 0.3
+        via2 $xj $y
+        vwire metal3 $xj $y $yr 0.3
+        via2 $xj $yr
+        hwire metal2 [expr {$xj - 0.2}] [expr {[bundle_x $net] + 0.2}] $yr 0.3
+        if {$net eq "vss"} { via2 [bundle_x $net] $yr }
         incr index
     }
 }
 
-set terminals {}
-set x [expr {-$bundle_u + 0.5}]
+# BIAS
+# two rows right of the ring, either side of their own channel on the horizontal centre line
+set bias_tracks [concat $bias_upper $bias_lower]
+set count [llength $bias_tracks]
+set upper_channel {}
+set lower_channel {}
+set index 0
+foreach net $bias_tracks {
+    set y [expr {(($count - 1) / 2.0 - $index) * $track_pitch}]
+    if {$index < [llength $bias_upper]} { dict set upper_channel $net $y } else { dict set lower_channel $net $y }
+    incr index
+}
+set bias_start [expr {[bundle_x [lindex $bundle_nets end]] + 1.5}]
+set channel_half [expr {($count - 1) / 2.0 * $track_pitch + 0.15}]
+
+# the bundle joins each global net's tracks in both halves and in the bias channel
+foreach net $bundle_nets {
+    set x [bundle_x $net]
+    if {$net in {enb vbp vdd en}} {
+        set top [centre_v $net]
+    } else {
+            set top [expr {$raised_v + $track_pitch * [lindex [lsearch -all $bank_tracks $net] end]}]
+    }
+    vwire metal3 $x $top [expr {-$top}] 0.3
+    via2 $x $top
+    via2 $x [expr {-$top}]
+    foreach channel [list $upper_channel $lower_channel] {
+        if {[dict exists $channel $net]} { via2 $x [dict get $channel $net] }
+    }
+}
+
+proc bias_row {facing} {
+    global x row_edge side channel_half bias_start terminals
+    set terminals {}
+    set side $facing
+    set row_edge [expr {-$facing * ($channel_half + 1.0)}]
+    set x $bias_start
+}
 
 proc bias_mos {name kind sizename nets} {
-    global size x row_top terminals
+    global size x row_edge side terminals
     lassign $size($sizename) w l nf
     lassign [mos_half $kind $w $l $nf] half_x half_y
     set x [expr {$x + $half_x + 0.8}]
-    lappend terminals {*}[mos $name $kind $w $l $nf $x [expr {$row_top - $half_y}] 1 $nets]
+    lappend terminals {*}[mos $name $kind $w $l $nf $x [expr {$row_edge - $side * $half_y}] 1 $nets]
     set x [expr {$x + $half_x + 0.8}]
 }
 
-proc bias_mim {name side top bottom} {
-    global x row_top terminals
-    set half [expr {$side / 2.0 + 0.93}]
+proc bias_mim {name length top bottom} {
+    global x row_edge side terminals
+    set half [expr {$length / 2.0 + 0.93}]
     set x [expr {$x + $half + 1.0}]
-    lappend terminals {*}[mim $name $side $x [expr {$row_top - $side / 2.0 - 1.4}] $top $bottom]
+    lappend terminals {*}[mim $name $length $x [expr {$row_edge - $side * ($length / 2.0 + 2.2)}] $top $bottom]
     set x [expr {$x + $half + 1.2}]
 }
 
 proc bias_resistor {name length near far} {
-    global x row_top terminals
+    global x row_edge side terminals
     set x [expr {$x + 1.5}]
-    lappend terminals {*}[resistor $name $length $x [expr {$row_top - $length / 2.0 - 3.0}] $near $far]
+    lappend terminals {*}[resistor $name $length $x [expr {$row_edge - $side * ($length / 2.0 + 3.2)}] $near $far]
     set x [expr {$x + 2.5}]
 }
 
 # Kit inverter with its own tap; the pins are led out sideways on metal2
 proc inverter {name input output} {
-    global x row_top terminals
+    global x row_edge side terminals
     set x0 [on_grid [expr {$x + 1.0}]]
-    set y0 [on_grid [expr {$row_top - 3.5}]]
+    set y0 [on_grid [expr {$side < 0 ? $row_edge + 0.5 : $row_edge - 3.5}]]
     getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [um $x0] [um $y0]
     getcell sky130_fd_sc_hd__inv_1 child 0 0 parent [um [expr {$x0 + 0.46}]] [um $y0]
     identify $name
@@ -502,19 +543,21 @@ proc inverter {name input output} {
     set x [expr {$x0 + 3.6}]
 }
 
-# bias and mirror
+# upper row: bias, mirror, enable and band inverters
+bias_row -1
 bias_mos Mib  n ibias  {vss ibias ibias vss}
 bias_mos Mfix n fixed  {vss vbp ibias vss}
 bias_mos Mvi  nlvt vtoi {vsi vbp vc vss}
 bias_resistor Rs $rs_length vss vsi
 bias_mos Mpd  p diode  {vdd vbp vbp vdd}
 bias_mim Cbp $cbp_side vbp vdd
-
-# enable and band inverters
 inverter xen en enb
 foreach bit {0 1 2 3} { inverter xb$bit band$bit bandb$bit }
+foreach terminal $terminals { drop $terminal $upper_channel }
+set upper_end $x
 
-# replica half stage and reference
+# lower row: replica half stage, reference and amplifier
+bias_row 1
 bias_mos Mrt p rtail   {vdd rt vbp vdd}
 bias_mos Mrw p renable {rt rs vss vdd}
 bias_mos Mri p rpair   {rs rx vss rs}
@@ -525,15 +568,14 @@ bias_mos Mrq p rmirror {vdd vref vrg vdd}
 
 # the reference resistor in two halves joined at their far heads
 set x [expr {$x + 1.5}]
-set yr [expr {$row_top - $rref_length / 2.0 - 3.0}]
+set yr [expr {$row_edge - $side * ($rref_length / 2.0 + 3.2)}]
 lappend terminals [lindex [resistor Rref0 $rref_length $x $yr vss mid] 0]
-set xr0 $x
+set xr0 [on_grid $x]
 set x [expr {$x + 2.6}]
 lappend terminals [lindex [resistor Rref1 $rref_length $x $yr vref mid] 0]
-hwire metal1 $xr0 $x [expr {$yr - $rref_length / 2.0 - 1.0}] 0.32
+hwire metal1 $xr0 [on_grid $x] [expr {[on_grid $yr] - $side * ($rref_length / 2.0 + 1.0)}] 0.32
 set x [expr {$x + 2.5}]
 
-# amplifier
 bias_mos Mot p atail    {vdd ot vbp vdd}
 bias_mos Mo1 p apair    {ot o1 vref ot}
 bias_mos Mo2 p apair    {ot o2 rx ot}
@@ -545,20 +587,31 @@ bias_mim Cc $cc_side o2 cz
 bias_resistor Rz $rz_length vbn cz
 bias_mim Cl $cl_side vbn vss
 
-foreach terminal $terminals { drop $terminal $bias_channel }
+foreach terminal $terminals { drop $terminal $lower_channel }
 
-# bias channel, its ports at the left edge
-set right_end [expr {max($edge_u, $x + 1.0)}]
-foreach net $bias_tracks {
-    hwire metal2 [expr {-$edge_u}] $right_end [dict get $bias_channel $net] 0.3
-    set index [lsearch $ports $net]
-    if {$index >= 0} {
-        label_on metal2 $net [expr {-$edge_u + 0.15}] [dict get $bias_channel $net] [expr {$index + 1}]
+# bias channel, its ports at the right edge
+set right_end [expr {max($upper_end, $x) + 1.0}]
+foreach channel [list $upper_channel $lower_channel] {
+    dict for {net y} $channel {
+        set left [expr {$net in $bundle_nets ? [bundle_x $net] - 0.2 : $bias_start}]
+        hwire metal2 $left $right_end $y 0.3
     }
 }
-foreach net {vbn vbp rx} {
-    label_on metal2 $net [expr {-$edge_u + 0.15}] [dict get $bias_channel $net]
+# the two ibias tracks are joined beyond the rows
+set x [expr {$right_end - 0.5}]
+vwire metal3 $x [dict get $upper_channel ibias] [dict get $lower_channel ibias] 0.3
+via2 $x [dict get $upper_channel ibias]
+via2 $x [dict get $lower_channel ibias]
+foreach net $ports {
+    if {[dict exists $upper_channel $net]} {
+        label_on metal2 $net [expr {$right_end - 0.15}] [dict get $upper_channel $net] [expr {[lsearch $ports $net] + 1}]
+    } elseif {[dict exists $lower_channel $net]} {
+        label_on metal2 $net [expr {$right_end - 0.15}] [dict get $lower_channel $net] [expr {[lsearch $ports $net] + 1}]
+    }
 }
+label_on metal2 vbn [expr {$right_end - 0.15}] [dict get $lower_channel vbn]
+label_on metal2 vbp [expr {$right_end - 0.15}] [dict get $upper_channel vbp]
+label_on metal2 rx [expr {$right_end - 0.15}] [dict get $lower_channel rx]
 
 # OUTPUT
 file mkdir build/layout
