@@ -7,7 +7,7 @@ array set size {
     enable    {4.2 0.15 4}
     tail      {11.55 0.3 4}
     kick      {1 0.15 1}
-    switch    {0.42 0.15 1}
+    switch    {0.42 0.15 1}  ;# one unit; bit 3 in two fingers
     ibias     {2 1 1}
     fixed     {2 1 4}
     vtoi      {2.5 0.5 4}
@@ -36,7 +36,9 @@ set rz_length 3
 # u runs from the vertical centre line outwards and v from the horizontal one, in each quarter
 set gap 2.5           ;# half width of the crossing of the ring links at the centre
 set track_pitch 0.7
-set centre_tracks {oa 1.0 ib 2.4 ob 3.8 ia 5.2 t 6.6 tt 7.3 enb 8.0 vbp 8.7 vdd 9.4 en 10.1}
+# Each stage's own node tracks (oa, ob) and the previous stage's (ia, ib) alternate with the pair sources (t) so that
+# no two tracks a quarter period or more apart in phase lie side by side
+set centre_tracks {ib 1.0 oa 2.4 t 3.8 ob 5.2 ia 6.6 tt 7.3 enb 8.0 vbp 8.7 vdd 9.4 en 10.1}
 set bank_tracks {vbn vss bandb0 bandb1 bandb2 bandb3 vss}  ;# loads reach the first two, switches the rest
 set axis 32.6         ;# the pair, the loads and the two banks are mirrored about it
 set line_offset 2.5   ;# node lines either side of the axis
@@ -257,9 +259,9 @@ lassign [mos_half p {*}$size(pair)] pair_half_x pair_half_y
 lassign [mos_half nlvt {*}$size(load)] load_half_x load_half_y
 set load_v [expr {$row_v + 2 * $pair_half_y + 1.0}]
 set bank_channel_v [expr {$load_v + 2 * $load_half_y + 1.3}]
-set switch_v [expr {$bank_channel_v + $track_pitch * [llength $bank_tracks] + 2.7}]
-set unit_v [expr {$switch_v + 2.7 + 3.6}]
-set bar_v [expr {$unit_v - 2.9}]
+set switch_v [expr {$bank_channel_v + $track_pitch * ([llength $bank_tracks] - 1) + 2.5}]
+set unit_v [expr {$switch_v + 4.3}]   ;# the switch pins keep the capm spacing from the lowest plates
+set bar_v [expr {$unit_v - 2.35}]
 set top_v [expr {$unit_v + 3 * $unit_pitch + 1.9 + 1.0}]
 set raised_v [expr {$bar_v + 3.0}]   ;# the bank channel climbs over the tails to the bundle
 
@@ -300,11 +302,12 @@ proc bank {name u0 dir sx sy node_x} {
     lassign $size(switch) w l nf
     foreach bit {0 1 2 3} {
         set xc [lindex $plates $bit]
-        set ws [expr {$w * (1 << $bit)}]
-        lassign [mos_half n $ws $l $nf] half_x half_y
+        set fingers [expr {$bit < 3 ? 1 : 2}]
+        set ws [expr {$w * (1 << $bit) / $fingers}]
+        lassign [mos_half n $ws $l $fingers] half_x half_y
         set xd [expr {$xc + $along * 1.5}]
         set xm [expr {$xd + $along * ($half_x + 0.45)}]
-        foreach point [mos M$name$bit n $ws $l $nf $xm [expr {$sy * $switch_v}] [expr {-$along}] \
+        foreach point [mos M$name$bit n $ws $l $fingers $xm [expr {$sy * $switch_v}] [expr {-$along}] \
                            [list vss lift bandb$bit vss]] {
             lassign $point net xp yp
             if {$net eq "lift"} {
@@ -390,7 +393,7 @@ proc stage {k} {
     }
     foreach net {n p} u [list $n_u $p_u] track {oa ob} {
         set x [expr {$sx * $u}]
-        vwire metal3 $x [expr {$sy * [centre_v oa]}] [expr {$sy * $top_v}] 0.3
+        vwire metal3 $x [expr {$sy * [centre_v $track]}] [expr {$sy * $top_v}] 0.3
         via2 $x [dict get $centre $track]
         label_on metal3 $net$k $x [expr {$sy * ($top_v - 0.2)}] [expr {[lsearch $::ports $net$k] + 1}]
     }
