@@ -37,12 +37,13 @@ set rz_length 3
 set gap 2.5           ;# half width of the crossing of the ring links at the centre
 set track_pitch 0.7
 # Each stage's own node tracks (oa, ob) and the previous stage's (ia, ib) alternate with the pair sources (t) so that
-# no two tracks a quarter period or more apart in phase lie side by side
-set centre_tracks {ib 1.0 oa 2.4 t 3.8 ob 5.2 ia 6.6 tt 7.3 enb 8.0 vbp 8.7 vdd 9.4 en 10.1}
+# no two tracks a quarter period or more apart in phase lie side by side. The first and last input tracks have their
+# nearest outer neighbour at the same distance (the other half's ib, and tt), which keeps the eight nodes equal.
+set centre_tracks {ib 1.0 oa 2.4 t 3.8 ob 5.2 ia 6.6 tt 8.6 enb 9.3 vbp 10.0 vdd 10.7 en 11.4}
 set bank_tracks {vbn vss bandb0 bandb1 bandb2 bandb3 vss}  ;# loads reach the first two, switches the rest
 set axis 32.6         ;# the pair, the loads and the two banks are mirrored about it
 set line_offset 2.5   ;# node lines either side of the axis
-set row_v 11.2
+set row_v 12.5
 set column_pitch 5.4
 set unit_pitch 3.8
 set bar_length 25.73
@@ -376,8 +377,17 @@ proc stage {k} {
     }
     set ::stage_end [expr {$u + 0.5}]
     if {$k == 0} {
+        # between the pair's node lines, so its drain reaches p0 by a short strap
         lassign [mos_half p {*}$size(kick)] half_x half_y
-        lappend down {*}[quarter_mos Mku p kick 12.0 [expr {$row_v + $half_y}] 1 $sx $sy {vdd ob en vdd}]
+        foreach point [quarter_mos Mku p kick $axis [expr {$row_v + $half_y}] 1 $sx $sy {vdd kick en vdd}] {
+            lassign $point net x y
+            if {$net eq "kick"} {
+                hwire metal2 $x [expr {$sx * $p_u}] $y 0.32
+                via2 [expr {$sx * $p_u}] $y
+            } else {
+                lappend down $point
+            }
+        }
     }
 
     # node lines from the centre channel to the port on the outer edge, through the drains and the bank bars
