@@ -106,6 +106,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 .PHONY: layout layout-plot
 layout: build/layout/ring.gds
 
+# klayout's Python module comes with the installed KLayout, not with python3
+layout-plot: doc/ring_layout.png
+doc/ring_layout.png: build/layout/ring.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900
+
 build/layout/ring.gds: layout/ring.tcl
 	@mkdir -p build/layout
 	@rm -f $@

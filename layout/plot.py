@@ -33,11 +33,11 @@ def plot(gds, png, width, window=None):
         props.dither_pattern = 0 if layer in (64, 65) else 5
         view.insert_layer(view.end_layers(), props)
     if window:
-        view.zoom_box(db.DBox(*window))
+        box = db.DBox(*window)
     else:
-        view.zoom_fit()
-    box = view.box()
+        box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
     height = int(width * box.height() / box.width())
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 
