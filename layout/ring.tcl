@@ -47,6 +47,7 @@ set row_v 12.5
 set column_pitch 5.4
 set unit_pitch 3.8
 set bar_length 25.73
+set node_trim {p2 12.0}  ;# extra out-track length that evens the eight node totals of the extraction
 set bundle_nets {en vdd vbp enb vss vbn bandb0 bandb1 bandb2 bandb3}
 # Bias channel, top to bottom: the upper row's nets, then the lower row's, so that no drop from one row crosses a
 # drop from the other. Nets that both rows use have a track in each half.
@@ -416,6 +417,8 @@ proc stage {k} {
     # past both gates, so every node carries the same track
     set input_end [expr {$axis + $pair_u + 0.8}]
     foreach net {oa ob ia ib t tt} end [list [expr {$p_u - 0.7}] $p_u $input_end $input_end $::stage_end $::stage_end] {
+        set node [string map {oa n ob p} $net]$k
+        if {[dict exists $::node_trim $node]} { set end [expr {$end + [dict get $::node_trim $node]}] }
         hwire metal2 [expr {$sx * $gap}] [expr {$sx * $end}] [dict get $centre $net] 0.3
     }
 }
