@@ -36,14 +36,15 @@ set rz_length 3
 # u runs from the vertical centre line outwards and v from the horizontal one, in each quarter
 set gap 2.5           ;# half width of the crossing of the ring links at the centre
 set track_pitch 0.7
-# Each stage's own node tracks (oa, ob) and the previous stage's (ia, ib) alternate with the pair sources (t) so that
-# no two tracks a quarter period or more apart in phase lie side by side. The first and last input tracks have their
-# nearest outer neighbour at the same distance (the other half's ib, and tt), which keeps the eight nodes equal.
-set centre_tracks {ib 1.0 oa 2.4 t 3.8 ob 5.2 ia 6.6 tt 8.6 enb 9.3 vbp 10.0 vdd 10.7 en 11.4}
+# Side by side, a stage's own node tracks (oa, ob) and the previous stage's (ib, ia) are an eighth of a period apart,
+# and its two node tracks, half a period apart, are kept apart by an empty track. The first and last input tracks
+# have their nearest outer neighbour at the same distance (the other half's ib, and t), which keeps the eight nodes
+# equal.
+set centre_tracks {ib 1.0 oa 2.4 ob 5.2 ia 6.6 t 8.6 tt 9.3 enb 10.0 vbp 10.7 vdd 11.4 en 12.1}
 set bank_tracks {vbn vss bandb0 bandb1 bandb2 bandb3 vss}  ;# loads reach the first two, switches the rest
 set axis 32.6         ;# the pair, the loads and the two banks are mirrored about it
 set line_offset 2.5   ;# node lines either side of the axis
-set row_v 12.5
+set row_v 13.2
 set column_pitch 5.4
 set unit_pitch 3.8
 set bar_length 25.73
