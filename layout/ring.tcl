@@ -421,7 +421,7 @@ proc stage {k} {
     foreach net {oa ob ia ib t tt} end [list [expr {$p_u - 0.7}] $p_u $input_end $input_end $::stage_end $::stage_end] {
         set node [string map {oa n ob p} $net]$k
         if {[dict exists $::node_trim $node]} { set end [expr {$end + [dict get $::node_trim $node]}] }
-        hwire metal2 [expr {$sx * $gap}] [expr {$sx * $end}] [dict get $centre $net] 0.3
+        hwire metal2 [expr {$sx * $gap}] [expr {$sx * $end}] [dict get $centre $net] [expr {$net in {t tt} ? 0.3 : 0.14}]
     }
 }
 
@@ -432,11 +432,11 @@ foreach k {0 1 2 3} { stage $k }
 # return from stage 3 to stage 0 is one of them
 proc link {from_y to_y x from_side to_side} {
     global gap
-    hwire metal2 [expr {$from_side * $gap}] $x $from_y 0.3
+    hwire metal2 [expr {$from_side * $gap}] $x $from_y 0.14
     via2 $x $from_y
     vwire metal3 $x $from_y $to_y 0.3
     via2 $x $to_y
-    hwire metal2 $x [expr {$to_side * $gap}] $to_y 0.3
+    hwire metal2 $x [expr {$to_side * $gap}] $to_y 0.14
 }
 set oa [centre_v oa]
 set ob [centre_v ob]
