@@ -72,8 +72,8 @@ the fastest band.
 
 An open switch leaves its drain junction in series with the MIM capacitor, so the step is somewhat less than the MIM
 value. In a development AC run of one unit on a node held at 0.18 V, the unit with its switch on is 10.6 fF at tt at
-1 GHz and leaves 0.39 fF on the node with its switch off. Each node also carries a 4 fF wire-load estimate (Cw_p0 and
-so on).
+1 GHz and leaves 0.39 fF on the node with its switch off. The wiring of each node comes from the layout's extraction
+(see "Layout").
 
 ## Ports
 
@@ -88,7 +88,7 @@ so on).
 | p0 p1 p2 p3 | output | phases 0, 45, 90, 135 degrees |
 | n0 n1 n2 n3 | output | phases 180, 225, 270, 315 degrees |
 
-Each output sees its bank, 4 fF of wire, the gate of the next pair and two phase buffer inputs (one inp, one inn,
+Each output sees its bank, its wiring, the gate of the next pair and two phase buffer inputs (one inp, one inn,
 25.7 fF together with the reworked buffer). Phase 0 also drives the prescaler, and phases 1 to 7 carry an equal
 dummy.
 
@@ -127,7 +127,102 @@ Every size is read from schematic/ring.sch. Widths and lengths in um.
 | Cl | cap_mim_m3_1 | 2 x 2 | small ripple filter on vbn |
 | Cp0b0 to Cn3b3 | cap_mim_m3_1 | 2.2 x 2.2, MF 1, 2, 4, 8 | bank unit, sized with the V-to-I for overlap at ss and band 0 at ff |
 | Mp0b0 to Mn3b3 | nfet_01v8 | W=0.42, 0.84, 1.68, 3.36, L=0.15 | bank switch, width with the bit weight, least off-capacitance in band 15 |
-| Cw_p0 to Cw_n3 | ideal capacitor | 4 fF | wire-load estimate |
+
+## Layout
+
+layout/ring.tcl draws the ring in Magic from the kit's device generators and two kit cells (sky130_fd_sc_hd__inv_1
+with sky130_fd_sc_hd__tapvpwrvgnd_1), with every wire at explicit coordinates. `make layout` writes
+build/layout/ring.gds, and `make layout-plot` draws doc/ring_layout.png from it. DRC, LVS and the extraction are
+signoff's own checks.
+
+Wide devices are drawn in fingers. The pair has 8 fingers of 3.25 um and Mri 4, as the review of the corners asks,
+and the other wide devices 2 to 12. netgen merges parallel fingers, so LVS compares each device's total width with
+the schematic. The tails, mirror, replica and amplifier tails, Mib, Mfix, Mrs and the cascode Mfc are drawn at the
+sizes of the schematic of d31fae6, where Mib, Mfix, Mrs and Mfc are marked provisional.
+
+### Floorplan
+
+The four stages sit in the four quarters around the centre of the ring, stage 0 top left, 1 top right, 2 bottom right
+and 3 bottom left, each the mirror image of its neighbours about the centre lines. Every stage drives the next across
+one centre line, and the crossed return from stage 3 to stage 0 crosses the horizontal centre line just as the link
+from stage 1 to stage 2 does.
+
+From the horizontal centre line outwards a quarter holds:
+
+- the centre channel, metal2 tracks for the ring links, the pair sources and the stage's bias nets;
+- the input pair, with an end device on either side;
+- the loads, with theirs;
+- the bank channel (vbn, vss and the inverted band bits);
+- the bank switches, the metal4 bars that join the top plates, and the MIM columns.
+
+The pair, the loads and the two banks of a stage are mirrored about one axis, 32.6 um from the vertical centre line.
+Each node has one metal3 line from its track in the centre channel to its port on the top edge (stages 0 and 1) or
+the bottom edge (stages 2 and 3), and the pair drain, the load drain and the bank bar all sit on it. The phase
+buffers of each node connect at that port, outside the cell. The two lines of a stage are 5 um apart. The tail and
+the en switch sit beyond the banks, and Mku between stage 0's two lines, with a 1.5 um strap to p0.
+
+The bias, mirror, replica and amplifier, with Cbp, Cc and Cl, form two rows to the right of the ring, either side of
+their own channel. A bundle of metal3 lines between the ring and these rows joins vdd, vss, vbn, vbp, enb, en and the
+inverted band bits of both halves with the bias channel. The bias ports sit on the right edge.
+
+Each pair row ends in two-finger pfets and each load row in lvt nfets, with every terminal on vdd or vss, which LVS
+drops. The bank columns have no dummy units.
+
+### Matched routing
+
+- Each ring link turns once at the centre, on metal3 at its own x. There the links are 5.6 to 12.6 um long, and the
+  crossed return (8.4 um for p3 and 9.8 um for n3) is no longer than the link from stage 1 to stage 2.
+- In the centre channel the tracks of a stage's own nodes and of the previous stage's nodes alternate, so tracks
+  side by side are an eighth of a period apart, and an empty track separates the stage's two nodes, which are half a
+  period apart.
+- Every out track ends just past the node lines and every input track past both gates. Every bank bar is 25.73 um
+  long whichever way the kit's MIM cell faces.
+- A 12 um trim on p2's out track evens what the crossings at the centre leave.
+- Node tracks and link pieces are of minimum width on metal2 (0.14 um), the node lines, link turns and bank bars on
+  metal3 and metal4 (0.3 um).
+
+### Extracted node capacitance
+
+Run: `signoff extract` on bd4591d with a copy of signoff/ring.toml whose schematic is the ring.sch of d31fae6
+without the wire-load estimates (build/extracted/ring.spice, capacitance only, as signoff extracts it).
+Each figure sums the capacitors on the node in that netlist. The devices' own junction and gate capacitance is in
+their models and not in these figures.
+
+| Node | Total (fF) | To supplies and static nets | To bank bottom plates | To pair sources | To other ring nodes |
+|---|---|---|---|---|---|
+| p0 | 41.13 | 11.02 | 14.52 | 9.59 | 6.00 |
+| n0 | 41.04 | 11.03 | 14.33 | 8.69 | 6.98 |
+| p1 | 40.87 | 10.49 | 14.33 | 9.53 | 6.52 |
+| n1 | 40.94 | 10.46 | 14.71 | 8.65 | 7.12 |
+| p2 | 40.83 | 10.74 | 14.32 | 9.91 | 5.86 |
+| n2 | 40.73 | 10.49 | 14.71 | 8.91 | 6.62 |
+| p3 | 41.37 | 10.67 | 14.51 | 8.96 | 7.23 |
+| n3 | 41.04 | 10.63 | 14.32 | 9.84 | 6.26 |
+
+- The eight totals lie within 0.64 fF, and the two nodes of each stage together within 0.85 fF (81.55 to 82.41 fF).
+- The share on the bank bottom plates comes from the metal4 of the kit's MIM cells beside their own plates, about
+  1 fF a unit. It sits in parallel with the unit, so it counts in full only where the switch is on.
+- The share on the pair sources splits between the stage's own pair (4.98 to 5.36 fF on t_k) and the next stage's
+  pair, whose gate the node drives (3.67 to 4.60 fF on t_k+1).
+
+Cell: 315.6 um by 100.0 um, ring.area_um2 = 31556 (`signoff run` of bd4591d with the same copy of the
+configuration, `--only drc,lvs,pex`, all three passed).
+
+### Speed of the extracted ring
+
+A development deck (not kept) ran the ring alone at ss (1.71 V, 125 C), vc = 1.6 V, band 15, 10 uA into ibias and
+25.7 fF on each node in place of the phase buffers, with ngspice directly.
+
+| Layout | Schematic | Schematic (MHz) | Extracted (MHz) | Ratio |
+|---|---|---|---|---|
+| 0552651 | before the tail change, without the wire-load estimates | 1283.4 | 964.3 | 0.751 |
+| bd4591d | d31fae6, without the wire-load estimates | 1328.1 | 961.4 | 0.724 |
+
+On bd4591d, taking out of the extracted netlist the node capacitance to static nets, to the pair sources, to the
+other ring nodes or to the bank plates raised the frequency by 9.3, 7.8, 6.9 and 0.1 %. Two trials on the way, ring
+tracks 2.1 um apart and the pair's body taps moved 1.4 um from its gate lines, changed it by -0.25 % and +0.13 %. The
+ring therefore keeps under 0.74 of the schematic's speed at ss (see "Open points"). The row ring_top will
+judge the extracted ring with its own bench.
 
 ## Results
 
@@ -364,6 +459,7 @@ signoff saw no figure go from pass to fail.
   cascode as the fix.
 - The layout margin at the ss window top is not reached. The plan keeps 1.15 GHz there on the schematic, and the ring
   gives 1082.9 MHz, so the extracted ring must keep 0.74 of the schematic's speed to reach 800 MHz.
+  The drawn ring keeps 0.72 of the speed of the schematic of d31fae6 at ss in a development deck (see "Layout").
 - The band span rule of the plan (span at the narrowest window at least 1.25 times the largest bank step) has not
   been checked on the present ring. On the first sizing the narrowest span (band 0, 47 MHz at ss, -40 C) against the
   largest step (79 MHz, band 14 to 15 at the same corner) gave 0.6, while band by band the span was at least 1.25
@@ -438,6 +534,14 @@ development runs, one change at a time, which agree with the sweep within about 
   1.51 V). vref now comes from ibias through Rref.
 - On the settled sweep attempt 8 put band 0 at 653 MHz at V_mid at ff and stopped in band 0 at ff, -40 C, 1.71 V,
   with a stage gain of 1.29 to 1.30, where the earlier 15 ns count had read a dying ring. The pair is now L=0.18.
+- The first drawing ran each node's tracks under the whole stage to ports on the side edges. The extraction gave
+  about 55 fF a node, 11 fF of it between the two nodes of a stage, and the ring ran at 0.63 of the schematic's speed
+  in the development deck of "Layout". The ports moved to the top and bottom edges, one metal3 line a node, with the
+  pair, loads and banks mirrored about the two lines, and the ring reached 0.75 on 0552651.
+- Magic writes no via cut for a box off the 5 nm grid, and straps at a quarter of a 3.25 um finger left the pair
+  drains open in LVS. Every box is now rounded outwards to the grid.
+- Drops from the bias row crossed the vertical lines that carry the global nets and shorted en to vss and vbp to
+  ibias. The bias rows now lie beyond those lines, and their channel gives each row its own half.
 - The sweep stopped at ss and tt, -40 C, 1.71 V on the period spread of band 8 (2.0 to 2.4 % at ss, 1.3 % at tt), and
   at ss also of band 4 at the ceiling (1.4 %). These bands are entered by changing three or four band bits at once,
   and the sweep counted from 4 ns after the change, while the ring needs about 10 ns to settle after such a change.
