@@ -1,5 +1,5 @@
 # SIZES
-# width a finger, length and fingers; netgen merges the fingers, so each total equals the schematic's width
+# width a finger, length and fingers, whose product is the schematic's width
 array set size {
     pair      {3.25 0.18 8}
     pair_end  {3.25 0.18 2}
@@ -198,13 +198,13 @@ proc mos {name kind w l nf x y dir nets} {
                  [list $bnet $xb [expr {$y - $ring}]]]
 }
 
-# A MIM capacitor of one unit, with its top plate led out on metal4 and its bottom plate on metal3, both on the
-# side given (1 up, -1 down). Returns {top x y} {bottom x y} on metal3.
-proc mim {name side x y top bottom} {
+# A square MIM capacitor, its top plate led out on metal4 and its bottom plate on metal3, both towards the channel.
+# Returns {top x y} {bottom x y} on metal3.
+proc mim {name length x y top bottom} {
     set x [on_grid $x]
     set y [on_grid $y]
-    place $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $side l $side nx 1 ny 1]
-    set half [expr {$side / 2.0}]
+    place $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $length l $length nx 1 ny 1]
+    set half [expr {$length / 2.0}]
     set plate [expr {$half + 0.2}]
     set xt [expr {$x - 0.73}]
     set yt [expr {$y + $::side * ($plate + 1.6)}]
@@ -333,12 +333,11 @@ proc quarter_mos {name kind sizename u v dir sx sy nets} {
 
 proc stage {k} {
     global size quarter row_v load_v axis line_offset pair_half_x pair_half_y load_half_x load_half_y gap
-    global bank_inner tail_u top_v bar_v
+    global bank_inner tail_u top_v
     lassign [lindex $quarter $k] sx sy
     set centre {}
     foreach {net v} $::centre_tracks { dict set centre $net [expr {$sy * $v}] }
     set banks [dict create vbn [expr {$sy * [bank_v 0]}] vss [expr {$sy * [bank_v 1]}]]
-    set pair_v [expr {$row_v + $pair_half_y}]
     set loads_v [expr {$load_v + $load_half_y}]
     set n_u [expr {$axis - $line_offset}]
     set p_u [expr {$axis + $line_offset}]
@@ -348,7 +347,6 @@ proc stage {k} {
     lassign [mos_half p {*}$size(pair_end)] end_half_x end_half_y
     set end_u [expr {$pair_u + $pair_half_x + 0.45 + 0.7 + $end_half_x + 0.45}]
     set down {}
-    set lines {}
     foreach {name sizename u dir nets} [list \
         Dpa$k pair_end [expr {$axis - $end_u}] 1  {vdd vdd vdd vdd} \
         Ma$k  pair     [expr {$axis - $pair_u}] 1 {t n ia t} \
@@ -393,7 +391,7 @@ proc stage {k} {
         }
     }
 
-    # node lines from the centre channel to the port on the outer edge, through the drains and the bank bars
+    # drops to the two channels; the drains sit on the node lines
     foreach terminal [concat $down $up] {
         lassign $terminal net x y
         if {$net in {n p}} {
@@ -404,6 +402,7 @@ proc stage {k} {
             drop $terminal $banks
         }
     }
+    # node lines from the centre channel to the port on the outer edge, through the drains and the bank bars
     foreach net {n p} u [list $n_u $p_u] track {oa ob} {
         set x [expr {$sx * $u}]
         vwire metal3 $x [expr {$sy * [centre_v $track]}] [expr {$sy * $top_v}] 0.3
@@ -412,7 +411,7 @@ proc stage {k} {
     }
 
     # banks either side of the axis
-    bank ${k}n [expr {$axis - $line_offset - 3.4}] -1 $sx $sy [expr {$sx * $n_u}]
+    bank ${k}n $bank_inner -1 $sx $sy [expr {$sx * $n_u}]
     bank ${k}p [expr {$axis + $line_offset + 3.4}] 1 $sx $sy [expr {$sx * $p_u}]
 
     # this stage's part of the centre channel; the node tracks reach just past the node lines and the input tracks
@@ -496,7 +495,7 @@ foreach net $bundle_nets {
     if {$net in {enb vbp vdd en}} {
         set top [centre_v $net]
     } else {
-            set top [expr {$raised_v + $track_pitch * [lindex [lsearch -all $bank_tracks $net] end]}]
+        set top [expr {$raised_v + $track_pitch * [lindex [lsearch -all $bank_tracks $net] end]}]
     }
     vwire metal3 $x $top [expr {-$top}] 0.3
     via2 $x $top
