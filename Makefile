@@ -107,6 +107,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout: build/layout/ring.gds
 
 # klayout's Python module comes with the installed KLayout, not with python3
+PYTHON_EXE ?= python3
 layout-plot: doc/ring_layout.png
 doc/ring_layout.png: build/layout/ring.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 900
