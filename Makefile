@@ -99,3 +99,21 @@ plots:
 	  $(foreach corner,$(CORNERS),$(corner)=$(RUNS)/loop/$(corner)/lock_transient.csv)
 	python3 doc/plots.py step doc/step.png "settling run of the loop bench" \
 	  $(foreach corner,$(CORNERS),$(corner)=$(RUNS)/loop/$(corner))
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plot
+layout: build/layout/ring.gds
+
+# klayout's Python module comes with the installed KLayout, not with python3
+PYTHON_EXE ?= python3
+layout-plot: doc/ring_layout.png
+doc/ring_layout.png: build/layout/ring.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/ring.tcl </dev/null
+	@test -s $@
