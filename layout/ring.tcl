@@ -5,21 +5,20 @@ array set size {
     pair_end  {3.25 0.18 2}
     load      {1.76 0.3 1}
     enable    {4.2 0.15 4}
-    tail      {17.5 1 12}
+    tail      {11.55 0.3 4}
     kick      {1 0.15 1}
     switch    {0.42 0.15 1}  ;# one unit; bit 3 in two fingers
-    ibias     {4 4 2}
-    fixed     {8 4 4}
-    cascode   {8 0.5 8}
+    ibias     {2 1 1}
+    fixed     {2 1 4}
     vtoi      {2.5 0.5 4}
-    diode     {12.5 1 4}
-    rtail     {17.5 1 6}
+    diode     {2.5 0.3 4}
+    rtail     {5.78 0.3 4}
     renable   {4.2 0.15 2}
     rpair     {3.25 0.18 4}
     rload     {0.88 0.3 1}
-    rcopy     {4 4 2}
+    rcopy     {2 1 1}
     rmirror   {4 1 1}
-    atail     {5 1 2}
+    atail     {2 0.3 1}
     apair     {2 0.5 1}
     amirror   {1 1 1}
     second    {4 0.5 4}
@@ -53,7 +52,7 @@ set node_trim {p2 12.0}  ;# extra out-track length that evens the eight node tot
 set bundle_nets {en vdd vbp enb vss vbn bandb0 bandb1 bandb2 bandb3}
 # Bias channel, top to bottom: the upper row's nets, then the lower row's, so that no drop from one row crosses a
 # drop from the other. Nets that both rows use have a track in each half.
-set bias_upper {bandb3 bandb2 bandb1 bandb0 band3 band2 band1 band0 vc vsi fs ibias en enb vbp vdd vss}
+set bias_upper {bandb3 bandb2 bandb1 bandb0 band3 band2 band1 band0 vc vsi ibias en enb vbp vdd vss}
 set bias_lower {vss vdd vbp ibias vbn rt rs rx vrg vref ot o1 o2 cz}
 set ports {vdd vss vc band0 band1 band2 band3 en ibias p0 p1 p2 p3 n0 n1 n2 n3}
 
@@ -563,8 +562,7 @@ proc inverter {name input output} {
 # upper row: bias, mirror, enable and band inverters
 bias_row -1
 bias_mos Mib  n ibias  {vss ibias ibias vss}
-bias_mos Mfix n fixed  {vss fs ibias vss}
-bias_mos Mfc  nlvt cascode {fs vbp ibias vss}
+bias_mos Mfix n fixed  {vss vbp ibias vss}
 bias_mos Mvi  nlvt vtoi {vsi vbp vc vss}
 bias_resistor Rs $rs_length vss vsi
 bias_mos Mpd  p diode  {vdd vbp vbp vdd}
