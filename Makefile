@@ -40,7 +40,7 @@ test: setup
 	tclsh tests/all.tcl
 	python3 -m pytest -q tests
 
-check: test netlist
+check: test netlist layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending
