@@ -1,7 +1,7 @@
 # SIZES
 # width a finger, length and fingers, whose product is the schematic's width
 array set size {
-    pair      {3.25 0.18 8}
+    pair      {4.5 0.18 8}
     pair_end  {3.25 0.18 2}
     load      {1.76 0.3 1}
     enable    {4.2 0.15 4}
@@ -9,12 +9,12 @@ array set size {
     kick      {1 0.15 1}
     switch    {0.42 0.15 1}  ;# one unit; bit 3 in two fingers
     ibias     {2 1 1}
-    fixed     {2 1 4}
+    fixed     {2 1 6}
     vtoi      {2.5 0.5 4}
     diode     {2.5 0.3 4}
     rtail     {5.78 0.3 4}
     renable   {4.2 0.15 2}
-    rpair     {3.25 0.18 4}
+    rpair     {4.5 0.18 4}
     rload     {0.88 0.3 1}
     rcopy     {2 1 1}
     rmirror   {4 1 1}
@@ -29,7 +29,7 @@ set cbp_side 30
 set cc_side 16
 set cl_side 2
 set rs_length 10
-set rref_length 24.5  ;# two in series
+set rref_length 28  ;# two in series
 set rz_length 3
 
 # FLOOR PLAN
