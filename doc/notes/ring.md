@@ -271,7 +271,10 @@ Replica bench, `signoff sim signoff/ankiro.toml replica --corner C --out build/d
 84.7 and 71.6 deg at tt, ss and ff (row at least 60), unity gain at 48.7, 5.9 and 104.1 MHz, in 10.5, 7.9 and
 18.2 CPU s.
 
-The phases bench was not yet run on the extracted ring.
+Phases bench, `signoff sim signoff/ankiro.toml phases --corner tt --samples 20 -j 2 --out build/dev/phases_tt_q`:
+the worst spacing error at the phase outputs is 12.52 ps in sample 2 against the 12 ps row, which misses it, and the
+other 19 samples lie from 4.71 to 10.41 ps. At the ring nodes the spacing error is 4.10 to 11.95 ps over the twenty
+samples. Each sample took 99 to 137 CPU s, 2465 CPU s in all.
 
 ### Sign-off tuning bench
 
@@ -575,6 +578,8 @@ signoff saw no figure go from pass to fail.
 - At ss the model bench misses the least bandwidth (1.775 MHz at N = 14) and relock (2.58 us). See "Band plan at the
   fast corner".
 - Start-up, swing and power have not been measured on the present ring.
+- The phase spacing row is missed on the extracted ring at tt in one sample of twenty (12.52 ps in sample 2, see
+  "Extracted ring"). The phases bench was not run at ss or ff.
 
 ## History
 
