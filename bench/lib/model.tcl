@@ -592,9 +592,10 @@ namespace eval model {
     # edge noise moves the whole count by about 0.3 of the halves' difference, under a tenth of a trim count.
     variable resolution 0.26e6     ;# Hz
     variable short_count 12e-9     ;# counted in each band of the walk, s
-    # After a change of all four bank bits (band 7 to 8) the ring's frequency still moved by 0.1 MHz between the
-    # halves of a 12 ns count that started 10 ns after the change, against under 0.04 MHz after other changes
-    variable short_guard 16e-9     ;# after each band change, s
+    # After a change of all four bank bits (band 7 to 8) the schematic ring's frequency still moved by 0.1 MHz between
+    # the halves of a 12 ns count that started 10 ns after the change. The extracted ring drifts for longer after any
+    # change (0.28 to 0.29 MHz between the halves of counts 16 ns after it at tt).
+    variable short_guard 24e-9     ;# after each band change, s
 }
 
 # Bands near the targets at a control voltage, in one run in which the ring starts once in band 8, which is counted
