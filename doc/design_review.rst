@@ -39,7 +39,10 @@ Findings on the plan
      - Range, overlap and phase spacing judged on the schematic ring, so a layout fault moves no figure.
      - high
      - The drawn ring's layout key goes into ``ankiro.toml`` and ``signoff/ring.toml`` judges DRC, LVS and a ring row.
-     - Layout fault (widened ring-node wire) against the phases row. Not built yet (pending).
+     - ``signoff/ring.toml`` (DRC, LVS, extraction, ring_top and node_cap_spread on the ring alone) and the ring's
+       layout key in ``signoff/ankiro.toml``, so tuning, phases, replica, bandwidth, model and loop run its
+       extraction. The widened-wire fault (``tests/faults/ring_wire.patch``) fails node_cap_spread, the shorter of
+       the two benches that carry it.
    * - R4
      - Mapping code k to band 15 - k leaves the set of bands unchanged, so such a fault moves no row.
      - medium
@@ -481,23 +484,26 @@ crossing. M2 to M4 belong to the drawing of the ring.
        it.
      - medium
      - Split the pair and Mri into fingers of a few microns in the schematic before the ring is drawn.
-     - The ring's tuning bench on the fingered schematic and LVS of the drawn ring. Open until the ring is drawn
-       (``signoff/pending``, review-ring-fingers).
+     - The pair and Mri are drawn in 8 and 4 fingers (4.5 um each in the pair) and LVS of the drawn ring matches
+       them (``signoff/ring.toml``, lvs). The tuning bench ran on the fingered schematic (ring note, "Fingered
+       pair") and now runs on the extraction.
    * - M3
      - One stage's nodes carrying more wire stretch that stage by about 0.9 ps a femtofarad. In a straight row the
        crossed return from stage 3 to stage 0 adds about 12 fF and moves two spacings by about 11 ps.
      - high
      - A floorplan where every stage drives the next over one pitch, equal routes to the phase buffers, and the eight
        node capacitances matched within about 1 fF.
-     - The phases bench on the extracted ring and the fault of a widened ring-node wire. Open until the ring is
-       drawn (review-ring-floorplan).
+     - The stages sit 2 by 2 around the centre, each link one pitch long, and the ring bench's node_cap_spread
+       row (at most 2 fF) reads 0.75 fF on the extraction. The widened-wire fault fails that row. The phases bench
+       runs on the extraction (ring note, "Layout" and "Extracted ring").
    * - M4
      - The tails and their reference are 0.3 um long, so the tails' Vds follows the supply and the ring moves
        +136 MHz/V with it. A 16 mV reference-rate ripple alone then reaches -33 dBc.
      - medium
      - Tails and reference about 1 um long, or cascoded, with the tail headroom kept at ss -40 C 1.71 V.
-     - ``bench/blocks/ring_supply.sp`` recorded in the ring's note, and the jitter estimate's supply term. Open
-       until the ring is reworked for drawing (review-ring-supply).
+     - ``bench/blocks/ring_supply.sp`` recorded in the ring's note, and the jitter estimate's supply term. Not
+       fixed: L=1 tails stopped the tuning sweep at ss -40 C 1.71 V in four attempts, Mfix is a second source, and
+       the present ring moves +164 MHz/V (review-ring-supply, pending).
    * - M5
      - With the ring stopped, each phase buffer's AC-coupled converter holds its stages at their trip points and
        draws crowbar current, about 2 mA for eight, and the phases can chatter into the lanes.

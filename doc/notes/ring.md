@@ -141,8 +141,7 @@ signoff's own checks.
 
 Wide devices are drawn in fingers. The pair has 8 fingers of 4.5 um and Mri 4, as the review of the corners asks,
 and the other wide devices 2 to 12. netgen merges parallel fingers, so LVS compares each device's total width with
-the schematic. The tails, mirror, replica and amplifier tails, Mib, Mfix, Mrs and the cascode Mfc are drawn at the
-sizes of the schematic of d31fae6, where Mib, Mfix, Mrs and Mfc are marked provisional.
+the schematic. Every device is drawn at the schematic's size.
 
 ### Floorplan
 
@@ -187,46 +186,49 @@ drops. The bank columns have no dummy units.
 
 ### Extracted node capacitance
 
-Run: `signoff extract` on bd4591d with a copy of signoff/ring.toml whose schematic is the ring.sch of d31fae6
-without the wire-load estimates (build/extracted/ring.spice, capacitance only, as signoff extracts it).
-Each figure sums the capacitors on the node in that netlist. The devices' own junction and gate capacitance is in
-their models and not in these figures.
+Run: `signoff extract signoff/ring.toml` on the drawing of d6995df (build/extracted/ring.spice, capacitance only, as
+signoff extracts it). Each figure sums the capacitors on the node in that netlist. The devices' own junction and
+gate capacitance is in their models and not in these figures.
 
 | Node | Total (fF) | To supplies and static nets | To bank bottom plates | To pair sources | To other ring nodes |
 |---|---|---|---|---|---|
-| p0 | 41.13 | 11.02 | 14.52 | 9.59 | 6.00 |
-| n0 | 41.04 | 11.03 | 14.33 | 8.69 | 6.98 |
-| p1 | 40.87 | 10.49 | 14.33 | 9.53 | 6.52 |
-| n1 | 40.94 | 10.46 | 14.71 | 8.65 | 7.12 |
-| p2 | 40.83 | 10.74 | 14.32 | 9.91 | 5.86 |
-| n2 | 40.73 | 10.49 | 14.71 | 8.91 | 6.62 |
-| p3 | 41.37 | 10.67 | 14.51 | 8.96 | 7.23 |
-| n3 | 41.04 | 10.63 | 14.32 | 9.84 | 6.26 |
+| p0 | 43.69 | 11.10 | 14.52 | 11.58 | 6.48 |
+| n0 | 43.59 | 11.11 | 14.33 | 10.69 | 7.47 |
+| p1 | 43.32 | 10.53 | 14.33 | 11.51 | 6.95 |
+| n1 | 43.39 | 10.51 | 14.71 | 10.63 | 7.54 |
+| p2 | 43.29 | 10.79 | 14.32 | 11.95 | 6.22 |
+| n2 | 43.19 | 10.54 | 14.71 | 10.95 | 6.99 |
+| p3 | 43.93 | 10.75 | 14.51 | 11.01 | 7.66 |
+| n3 | 43.60 | 10.71 | 14.32 | 11.89 | 6.68 |
 
-- The eight totals lie within 0.64 fF, and the two nodes of each stage together within 0.85 fF (81.55 to 82.41 fF).
+- The eight totals lie within 0.75 fF (the ring bench's node_cap_spread, 0.746 fF), against the 2 fF of its row.
 - The share on the bank bottom plates comes from the metal4 of the kit's MIM cells beside their own plates, about
   1 fF a unit. It sits in parallel with the unit, so it counts in full only where the switch is on.
-- The share on the pair sources splits between the stage's own pair (4.98 to 5.36 fF on t_k) and the next stage's
-  pair, whose gate the node drives (3.67 to 4.60 fF on t_k+1).
+- The share on the pair sources splits between the stage's own pair (node t_k) and the next stage's pair, whose gate
+  the node drives (t_k+1). It grew by about 2 fF a node with the pair from 26 to 36 um.
+- On the drawing of bd4591d (pair W=26) the totals were 40.73 to 41.37 fF.
 
-Cell: 315.6 um by 100.0 um, ring.area_um2 = 31556 (`signoff run` of bd4591d with the same copy of the
-configuration, `--only drc,lvs,pex`, all three passed).
+The widened-wire fault (`tests/faults/ring_wire.patch`, stage 2's p line 4 um wide) adds about 7 fF to p2 and 1 fF to
+n2, and fails node_cap_spread in `signoff run signoff/ring.toml`.
+
+Cell: ring.area_um2 = 28153 (`signoff run signoff/ring.toml --only drc,lvs,pex` on d6995df, all three passed).
 
 ### Speed of the extracted ring
 
-A development deck (not kept) ran the ring alone at ss (1.71 V, 125 C), vc = 1.6 V, band 15, 10 uA into ibias and
-25.7 fF on each node in place of the phase buffers, with ngspice directly.
+The ring bench (`signoff sim signoff/ring.toml ring --corner C --out build/dev/ring_x_C`, band 15 at the window
+top, the ring alone with 26.9 fF of buffer load a node) against the same deck with the ring's schematic netlist in
+place of its extraction (run by hand with ngspice, wire-load estimates no longer in the schematic), on d6995df:
 
-| Layout | Schematic | Schematic (MHz) | Extracted (MHz) | Ratio |
-|---|---|---|---|---|
-| 0552651 | before the tail change, without the wire-load estimates | 1283.4 | 964.3 | 0.751 |
-| bd4591d | d31fae6, without the wire-load estimates | 1328.1 | 961.4 | 0.724 |
+| Corner | Schematic (MHz) | Extracted (MHz) | Ratio |
+|---|---|---|---|
+| tt, 27 C, 1.80 V | 1416.5 | 974.4 | 0.688 |
+| ss, 125 C, 1.71 V | 1165.6 | 829.1 | 0.711 |
+| ff, -40 C, 1.89 V | 1743.1 | 1155.3 | 0.663 |
 
-On bd4591d, taking out of the extracted netlist the node capacitance to static nets, to the pair sources, to the
-other ring nodes or to the bank plates raised the frequency by 9.3, 7.8, 6.9 and 0.1 %. Two trials on the way, ring
-tracks 2.1 um apart and the pair's body taps moved 1.4 um from its gate lines, changed it by -0.25 % and +0.13 %. The
-ring therefore keeps under 0.74 of the schematic's speed at ss (see "Open points"). The row ring_top will
-judge the extracted ring with its own bench.
+On bd4591d (pair W=26), taking out of the extracted netlist the node capacitance to static nets, to the pair sources,
+to the other ring nodes or to the bank plates raised the frequency at ss by 9.3, 7.8, 6.9 and 0.1 %. Two layout
+trials, ring tracks 2.1 um apart and the pair's body taps moved 1.4 um from its gate lines, changed it by -0.25 % and
++0.13 %. The range was recovered in the schematic instead ("Attempts on the extracted ring").
 
 ## Results
 
@@ -567,7 +569,9 @@ signoff saw no figure go from pass to fail.
   70 MHz/V) and of Mfix, whose drain follows the supply through vbp (see "Range, supply and the fast-hot crossing").
   L=1 tails with a cascode on Mfix gave +33.6 MHz/V, but every L=1 tail variant stopped the tuning sweep at ss,
   -40 C, 1.71 V on the period spread of band 8 (1.5 to 2.2 %, attempts 11 to 13). That settling has to be found
-  before longer tails can go in.
+  before longer tails can go in. With the fixed share raised to six times ibias for the extracted ring (d6995df), the
+  same deck (`ngspice -b bench/blocks/ring_supply.sp`, schematic, band 10, tt) gives 899.3, 914.6 and 928.8 MHz at
+  1.71, 1.80 and 1.89 V, +164 MHz/V, because more of the tail current now comes through Mfix.
 - The extracted ring reaches 862.9 MHz at the ss window top on the tuning bench, but only 834.2 MHz at ss, -40 C,
   1.71 V, and 800 MHz lies in band 15 at ss, where Kvco at 800 MHz is 128 MHz/V (see "Extracted ring"). A larger
   fixed share would give more, but band 0 at V_mid at ff and the overlap at ss bound it (attempts 31 and 34).
