@@ -211,6 +211,13 @@ gate capacitance is in their models and not in these figures.
 The widened-wire fault (`tests/faults/ring_wire.patch`, stage 2's p line 4 um wide) adds about 7 fF to p2 and 1 fF to
 n2, and fails node_cap_spread in `signoff run signoff/ring.toml`.
 
+Since the benches run the extraction, the band-bit fault (`tests/faults/ring_band_bit.patch`) now changes the
+drawing as well as the schematic: the bank's bit 0 lines land on band0 ahead of the inverter in both, so LVS still
+matches and the extraction carries the fault. A patch of the schematic alone changed no figure, and one of the
+drawing alone failed LVS, so signoff wrote no extraction to simulate. On a copy with the patch (`make netlist models
+layout`, then `signoff sim signoff/ankiro.toml tuning --corner tt --out build/dev/fault_tt`, extracted ring) the least
+overlap reads -47.69 % at tt and -53.45 and -79.64 % at -40 and 125 C, 1.71 V.
+
 Cell: ring.area_um2 = 28153 (`signoff run signoff/ring.toml --only drc,lvs,pex` on d6995df, all three passed).
 
 ### Speed of the extracted ring
