@@ -16,9 +16,15 @@ ref_in -> refbuf -> pfd -> cp (+cpamp) -> lpf -> atten -> ring (+bank) -> phaseb
 ```
 
 Every leaf cell is an xschem schematic in `schematic/`, drawn on the kit's symbols with junction areas and
-estimated wire loads (ideal capacitors named Cw_NET, to be dropped once the cell is drawn). The level above the
-leaves is hand-written SPICE (`spice/ankiro.spice`), and so is the copy of the prescaler's clock input inverter that
-loads phases 1 to 7. Design notes for each cell, with the failures met and their fixes, are in `doc/notes/`.
+estimated wire loads (ideal capacitors named Cw_NET, dropped once the cell is drawn). The level above the leaves is
+hand-written SPICE (`spice/ankiro.spice`), and so is the copy of the prescaler's clock input inverter that loads
+phases 1 to 7. Design notes for each cell, with the failures met and their fixes, are in `doc/notes/`.
+
+The ring with its bank is drawn in Magic by one Tcl script (`layout/ring.tcl`, `make layout`) from the kit's device
+generators, and every bench that holds the oscillator (tuning, phases, replica, bandwidth, model and loop) runs its
+extraction. DRC, LVS (Magic's extraction matched by netgen) and the extraction are signoff's own checks of the drawn
+ring in `signoff/ring.toml`; the project has no DRC or LVS script of its own. Every other cell is simulated from its
+schematic.
 
 The loop was first sized by `model/size_loop.py` for 221 MHz/V, R = 20 kOhm, C1 = 32 pF and C2 = 0.9 pF, and is
 now sized on the loop that the model bench measures (the rest of the vf node, the ring's lag and the dividers'
@@ -130,6 +136,8 @@ every corner and crossing run (`doc/notes/ring.md`, "Replica loop compensation")
 ![Model against the settling run of the loop bench at every corner (clean-clone run of 8afad07)](doc/step.png)
 
 ![Tuning curves at tt from the tuning bench, three points a band (clean-clone run of 8afad07)](doc/tuning_tt.png)
+
+![The drawn ring: four stages around the centre with their banks, the bias rows on the right (`make layout-plot`)](doc/ring_layout.png)
 
 The plots come from the clean-clone run of 8afad07 (`make plots`) and were not drawn again from the run of (1). No
 whole transistor run (`make loop-long`) has been made on the present tree.
