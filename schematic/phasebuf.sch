@@ -30,8 +30,8 @@ C {lab_pin.sym} -380 -280 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -420 -250 0 0 {name=l10 lab=pb}
 C {lab_pin.sym} -380 -220 0 0 {name=l11 lab=pb}
 C {lab_pin.sym} -380 -250 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=Mt L=2 W=40 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {5 x Mr2, 56 uA, 80 um2} -160 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=Mt L=1 W=17 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {56 uA from Mr2, L=1 keeps pb quick on exit} -160 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 -280 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -220 -250 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} -180 -220 0 0 {name=l15 lab=s}
