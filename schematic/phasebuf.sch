@@ -18,8 +18,8 @@ C {lab_pin.sym} -580 -130 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -620 -100 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} -580 -70 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -580 -100 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=Mr1 L=4 W=14 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {56 um2 against the tail's spread, W for the 10 uA of 8 x Mb0} -360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=Mr1 L=2 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 x Mb0, 10 uA} -360 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} -380 -130 0 0 {name=l5 lab=pm}
 C {lab_pin.sym} -420 -100 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} -380 -70 0 0 {name=l7 lab=vss}
@@ -30,7 +30,7 @@ C {lab_pin.sym} -380 -280 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -420 -250 0 0 {name=l10 lab=pb}
 C {lab_pin.sym} -380 -220 0 0 {name=l11 lab=pb}
 C {lab_pin.sym} -380 -250 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=Mt L=1 W=17 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=Mt L=1 W=18 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {56 uA from Mr2, L=1 keeps pb quick on exit} -160 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 -280 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -220 -250 0 0 {name=l14 lab=pb}
