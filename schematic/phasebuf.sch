@@ -31,7 +31,7 @@ C {lab_pin.sym} -420 -250 0 0 {name=l10 lab=pb}
 C {lab_pin.sym} -380 -220 0 0 {name=l11 lab=pb}
 C {lab_pin.sym} -380 -250 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=Mt L=1 W=18 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {56 uA from Mr2, L=1 keeps pb quick on exit} -160 -300 0 0 0.2 0.2 {}
+T {63 uA, L=1 keeps pb quick on exit} -160 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 -280 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -220 -250 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} -180 -220 0 0 {name=l15 lab=s}
@@ -74,7 +74,7 @@ T {15 fF, loads xn about as Cp loads xp} 920 -450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -480 0 0 {name=l36 lab=xn}
 C {lab_pin.sym} 900 -420 0 0 {name=l37 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mi1 L=0.56 W=2.26 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt 1.27 um2, sets the rising edge, 66 uA at the trip point} 440 -60 0 0 0.2 0.2 {}
+T {lvt 1.27 um2, long for the rising edge's spread} 440 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -130 0 0 {name=l38 lab=a}
 C {lab_pin.sym} 380 -100 0 0 {name=l39 lab=g}
 C {lab_pin.sym} 420 -70 0 0 {name=l40 lab=h}

@@ -11,8 +11,8 @@ error at that slope, 1.1 ps for each millivolt. The buffer therefore does not de
 input. It decides at the crossing of the signal's mean, which no DC offset moves.
 
 - Gain stage. M1 and M2 (pfet_01v8, W = 8, L = 0.25, nf = 2) are a tail-fed pair with 19 kOhm res_high_po_0p69
-  loads to vss. The tail Mt carries 56 uA, mirrored from i_buf through Mb0, Mr1 and Mr2. The differential gain is
-  3.9 at low frequency and 2.3 at 800 MHz, and the pair stays close to linear over the ring's swing.
+  loads to vss. The tail Mt is mirrored from i_buf through Mb0, Mr1 and Mr2. The differential gain is 3.9 at low
+  frequency and 2.3 at 800 MHz, and the pair stays close to linear over the ring's swing.
 - Coupling. The output xp drives a 72 fF cap_mim_m3_1 (Cp) into the gate g of the lvt inverter Mi1, Mi2. A
   220 kOhm res_xhigh_po (Rf) from the inverter output a to g holds g at the inverter's own trip point. The coupling
   removes the pair's offset, the load mismatch and the ring's own DC offset between its two nodes. Cb (15 fF) loads
@@ -23,6 +23,15 @@ input. It decides at the crossing of the signal's mean, which no DC offset moves
 A self-biased inverter puts its gate at the mean of its own output. Where the output is close to a square wave, a
 trip-point error δ against mid-supply moves its edges by about δ·T/(2·vdd), 0.35 ps/mV at 800 MHz, whatever the
 swing. That is the residual error of the converter and the reason Mi1, Mi2, Mj1 and Mj2 are 0.5 um2 or more.
+
+The delay itself also varies from buffer to buffer, and that spread reaches the phase spacing in full. The rising
+output follows the fall of a, which Mi1 drives, so Mi1 sets most of the rising edge's spread, and the tail current
+sets the speed of the whole chain. Mi1 is therefore 0.56 um long at the same W/L as before, and the mirror diode Mr2
+2 um long. Mt stays at 1 um, so the gate load on pb, which Ms2 holds at vdd in standby, is about what it was. At
+18 um it carries 62.9 uA at the balanced input against 56.1 uA before (operating point, development decks
+build/dev/op/op_cur.sp and op_v0.sp), which buys back part of the speed that the longer Mi1 costs within the power
+budget. Mr1 stays at 8/2, because its gate is on the shared bias line with seven
+others (see "Failures met"). The sensitivities behind these choices are under "Mismatch, block bench".
 
 The input pair uses the regular pfet_01v8 because the kit's mismatch coefficient for pfet_01v8_lvt (10.9 mV um) is
 almost twice that of pfet_01v8 (5.9 mV um). The regular device gives half the offset for the same input capacitance,
@@ -46,13 +55,13 @@ point. The converter then draws 216 uA a buffer at tt (1.7 mA for eight), and it
 offsets put it.
 
 Out low requires a high and g low in a parked chain, which Rf would join with 8 uA. The buffer therefore parks g high
-and opens Mi1, so a follows g through Rf with no current. The only new device on g is the minimum Mg. Mh is eight times
-Mi1's width at minimum length and drops at most 8 mV at tt. Mm, the same ratio to Mj1 and always on, keeps Mj1 a copy
-of Mi1, so the duty cycle still tracks. None of the standby devices touches a ring node.
+and opens Mi1, so a follows g through Rf with no current. The only new device on g is the minimum Mg. Mh (12.8 um at
+minimum length) is 5.7 times Mi1's width and drops a few millivolts at tt. Mm, always on, gives Mj1 a footer like Mi1's,
+so the duty cycle still tracks. None of the standby devices touches a ring node.
 
 On exit g starts at vdd and has to come down through Rf to the trip point, and the tail's step on xp first pushes it
-further up. Mi1 conducts at once with g at vdd, so every output rises within 0.3 ns of en and stays high for 14 to
-26 ns. The edges then settle to within 1 ps of their running delay 34 to 56 ns after en, over the corners and
+further up. Mi1 conducts at once with g at vdd, so every output rises within 0.3 ns of en and stays high for 16 to
+30 ns. The edges then settle to within 1 ps of their running delay 36 to 59 ns after en, over the corners and
 crossings in the standby results below. The control logic holds the divider in reset for five reference cycles
 (100 ns) after ring_en rises, so the recovery ends before the first counted edge.
 
@@ -73,14 +82,14 @@ crossings in the standby results below. The control logic holds the divider in r
 | Device | Type | W/L (um) | Role |
 |--------|------|----------|------|
 | Mb0 | nfet_01v8 | 1/2 | diode on the shared line, 1.25 uA |
-| Mr1, Mr2 | nfet_01v8, pfet_01v8 | 8/2, 4/1 | 10 uA into the tail mirror |
-| Mt | pfet_01v8 | 20/1, nf = 2 | tail, 56 uA |
+| Mr1, Mr2 | nfet_01v8, pfet_01v8 | 8/2, 8/2 | 10 uA into the tail mirror, Mr2 long for matching |
+| Mt | pfet_01v8 | 18/1, nf = 2 | tail, 63 uA |
 | M1, M2 | pfet_01v8 | 8/0.25, nf = 2 | input pair, 2 um2 each |
 | R1, R2 | res_high_po_0p69 | L = 40 | loads, 19 kOhm |
 | Cp | cap_mim_m3_1 | 6 x 6 | coupling, 72 fF |
 | Cb | cap_mim_m3_1 | 2.75 x 2.75 | balance on xn, 15 fF |
 | Rf | res_xhigh_po_0p35 | L = 30 | gate bias, 220 kOhm |
-| Mi1 / Mi2 | nfet_01v8_lvt / pfet_01v8_lvt | 1.6/0.4 / 3.2/0.4 | self-biased inverter, 66 uA at its trip point |
+| Mi1 / Mi2 | nfet_01v8_lvt / pfet_01v8_lvt | 2.26/0.56 / 3.2/0.4 | self-biased inverter, Mi1 long for the rising edge's spread |
 | Mj1 / Mj2 | nfet_01v8_lvt / pfet_01v8_lvt | 1.25/0.4 / 2.5/0.4 | second inverter |
 | Mk1 / Mk2 | nfet_01v8 / pfet_01v8 | 1.2/0.15 / 2.4/0.15 | predriver |
 | Mo1 / Mo2 | nfet_01v8 / pfet_01v8 | 4/0.15 / 9/0.15 | output driver |
@@ -88,13 +97,14 @@ crossings in the standby results below. The control logic holds the divider in r
 | Ms2 | pfet_01v8 | 0.42/0.15 | holds pb at vdd in standby |
 | Mg | pfet_01v8 | 0.42/0.15 | parks g at vdd in standby |
 | Mh | nfet_01v8 | 12.8/0.15 | footer of Mi1, open in standby |
-| Mm | nfet_01v8 | 10/0.15 | always-on footer of Mj1, same ratio as Mh to Mi1 |
+| Mm | nfet_01v8 | 10/0.15 | always-on footer of Mj1 |
 
 Wire-load estimates are 5 fF on out and 2 fF on each stage output (xp, xn).
 
 ## Results
 
-All figures come from the schematic. No layout exists.
+Block figures come from the schematic of the buffer. The phases bench runs the extracted ring with the other cells
+from their schematics, as each section says.
 
 ### Block bench
 
@@ -108,17 +118,20 @@ changed. en is tied to vdd.
 
 | Corner | Delay rise (ps) | Delay fall (ps) | Duty (%) | Rise (ps) | Fall (ps) | Power (mW) | Edge shift (ps) |
 |--------|-----------------|-----------------|----------|-----------|-----------|------------|-----------------|
-| tt, 1.8 V, 27 C | 525 | 546 | 51.7 | 95 | 74 | 0.476 | -0.74 |
-| ss, 1.71 V, 125 C | 657 | 668 | 50.9 | 114 | 97 | 0.422 | -0.29 |
-| ff, 1.89 V, -40 C | 420 | 444 | 51.9 | 79 | 58 | 0.552 | -0.99 |
-| ss, 1.71 V, -40 C | 569 | 599 | 52.5 | 117 | 80 | 0.398 | -0.52 |
-| ff, 1.71 V, 125 C | 546 | 552 | 50.6 | 97 | 83 | 0.466 | -0.95 |
+| tt, 1.8 V, 27 C | 543 | 574 | 52.5 | 95 | 75 | 0.496 | -0.58 |
+| ss, 1.71 V, 125 C | 677 | 700 | 51.9 | 114 | 97 | 0.436 | 0.01 |
+| ff, 1.89 V, -40 C | 435 | 469 | 52.7 | 80 | 58 | 0.579 | -0.75 |
+| ss, 1.71 V, -40 C | 588 | 630 | 53.4 | 117 | 80 | 0.414 | -0.40 |
+| ff, 1.71 V, 125 C | 565 | 580 | 51.2 | 97 | 83 | 0.481 | -0.75 |
 
-The runs are `ngspice -b` of copies of the deck with the corner's header (build/dev/phasebuf_after_CORNER). The same
+The runs are `ngspice -b` of copies of the deck with the corner's header (build/dev/corners/blk_CORNER, 1.9 CPU s
+each). The sizes before the matching change (Mr2 4/1, Mt 20/1, Mi1 1.6/0.4, build/dev/phasebuf_after_CORNER) gave
+525, 657, 420, 569 and 546 ps on the rise, 546, 668, 444, 599 and 552 ps on the fall, a duty cycle of 50.6 to 52.5 %
+and 0.476 mW at tt. The longer Mi1 adds about 20 ps and 11 uW, the mirror about 8 uW. The same
 deck on the cell without the standby devices (commit b20bdc4, build/dev/phasebuf_before_CORNER) gives delays 3.1 to
 5.3 ps shorter on the rise and 3.2 to 6.1 ps shorter on the fall. Duty, edges and edge shift stay within 0.2 % and
 1 ps of it, and the power is 1 uW lower. About 1.7 ps of the added delay is the load of Mg on g, the rest the
-resistance of Mh. The budget of 0.5 mW at tt is met.
+resistance of Mh. The budget of 0.5 mW at tt is met, with 4 uW to spare.
 
 ### Input capacitance
 
@@ -126,12 +139,12 @@ resistance of Mh. The budget of 0.5 mW at tt is met.
 
 | Corner | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |--------|----|----|----|-------------------|-------------------|
-| inp (fF) | 12.4 | 11.6 | 13.2 | 12.7 | 11.9 |
-| inn (fF) | 13.3 | 12.7 | 13.7 | 14.0 | 12.3 |
+| inp (fF) | 12.58 | 11.76 | 13.47 | 12.83 | 12.11 |
+| inn (fF) | 13.17 | 12.59 | 13.67 | 13.85 | 12.33 |
 
-The standby devices do not touch the inputs, and the figures above are those of the current cell (runs
-build/dev/phasebuf_cin_after_CORNER). At tt the cell without them gave 12.38 and 13.26 fF against 12.38 and 13.24 fF
-now, so the ring's range does not move (tuning run below).
+The runs are build/dev/corners/cin_CORNER (0.3 CPU s each). Before the matching change the cell gave 12.38 and
+13.24 fF at tt (build/dev/phasebuf_cin_after_tt), so a ring node now carries 25.75 fF against 25.62 fF. The standby
+devices do not touch the inputs. At tt the cell without them gave 12.38 and 13.26 fF.
 
 The two inputs differ by about 1 fF because only xp drives the converter. Each ring node drives one inp and one inn,
 so every node carries the same 25.7 fF at tt, against 28 fF with the previous buffer.
@@ -139,11 +152,61 @@ so every node carries the same 25.7 fF at tt, against 28 fF with the previous bu
 ### Mismatch, block bench
 
 `bench/blocks/phasebuf_mismatch.sp` (kit tt_mm section, seeds 1 to 20, the drive of the block bench) gives a rise
-delay of 524.6 ps with 2.96 ps standard deviation and a fall delay of 546.1 ps with 3.70 ps (run
-build/dev/phasebuf_mismatch_after_tt). The duty cycle stays within 51.3 to 52.3 %. With a sine drive the zero crossing
+delay of 542.2 ps with 2.34 ps standard deviation and a fall delay of 574.3 ps with 3.34 ps (run
+build/dev/corners/mm_tt, 19.7 CPU s). The duty cycle stays within 52.2 to 53.1 %. With a sine drive the zero crossing
 and the mean crossing coincide, so this spread is the buffer's own.
 
-The cell without the standby devices gave 2.85 and 3.55 ps (520.5 and 541.5 ps, run
+The kit draws one threshold offset for each transistor, scaled by the inverse root of its area, and the matching
+change kept the instances and their order. Each seed therefore draws the same normalized offsets as before, and the
+comparison with the previous sizes (2.96 and 3.70 ps) is a paired one.
+
+The previous sizes were analysed with a development copy of the deck at tt without mismatch, with a 5 mV source in
+series with one gate at a time (build/dev/var/s_DEVICE.sp, listed by build/dev/var/sens.py). The kit's coefficients
+are 3.36 mV um (nfet_01v8), 5.46 (nfet_01v8_lvt), 5.86 (pfet_01v8) and 10.89 (pfet_01v8_lvt). The last two columns
+are the products, the standard deviation each device adds.
+
+| Device | σVt (mV) | Rise (ps/mV) | Fall (ps/mV) | Rise (ps) | Fall (ps) |
+|---|---|---|---|---|---|
+| Mb0 | 2.37 | +0.068 | +0.080 | 0.16 | 0.19 |
+| Mr1 | 0.84 | -0.524 | -0.640 | 0.44 | 0.54 |
+| Mr2 | 2.93 | -0.276 | -0.346 | 0.81 | 1.01 |
+| Mt | 1.31 | +0.280 | +0.344 | 0.37 | 0.45 |
+| M1, M2 | 4.14 | ±0.156 | ±0.136 | 0.65 each | 0.56 each |
+| Mi1 | 6.82 | -0.278 | +0.036 | 1.90 | 0.25 |
+| Mi2 | 9.63 | -0.018 | +0.258 | 0.17 | 2.48 |
+| Mj1 | 7.72 | +0.056 | -0.144 | 0.43 | 1.11 |
+| Mj2 | 10.89 | +0.106 | -0.082 | 1.15 | 0.89 |
+| Mk1 | 7.91 | -0.084 | -0.008 | 0.66 | 0.06 |
+| Mk2 | 9.76 | -0.010 | +0.086 | 0.10 | 0.84 |
+| Mo1 | 4.33 | +0.002 | -0.072 | 0.01 | 0.31 |
+| Mo2 | 5.04 | +0.066 | -0.018 | 0.33 | 0.09 |
+
+Together they give 2.75 ps on the rise and 3.36 ps on the fall, against 2.96 and 3.70 ps from the kit's draws. Mh, Mm
+and Ms1 add less than 0.01 ps/mV. The phases bench takes rising edges only, and there Mi1, Mj2, Mr2, Mk1 and the input
+pair lead. The pair sets the input capacitance and stays. A change that slows the chain raises every sensitivity, so
+each candidate was run with the kit's draws (development copies build/dev/var/mm_NAME.sp, 20 seeds, 20 to 22 CPU s
+each):
+
+| Candidate | Rise σ (ps) | Fall σ (ps) | Rise delay (ps) | Power at tt (mW) |
+|---|---|---|---|---|
+| previous sizes | 2.96 | 3.70 | 524.6 | 0.476 |
+| Mi1 and Mi2 at 1.41 times W and L | 3.11 | 4.82 | 602.6 | not run |
+| Mi and Mj at 1.41 times W and L | 2.95 | 4.46 | 705.2 | not run |
+| Mk1, Mk2 twice as wide | 2.84 | 3.88 | 526.9 | not run |
+| R1, R2 four times the area | 3.17 | 4.10 | 558.4 | not run |
+| Mr2 8/2, Mt 40/2 | 2.74 | 3.18 | 519.5 | 0.484 |
+| Mr1 16/4, Mr2 8/2, Mt 40/2, Mi1 2.26/0.56 | 2.17 | 3.11 | 534.6 | 0.514 |
+| the same with Mk1 2.4/0.15 | 1.91 | 3.18 | 516.3 | not run |
+| Mr1 14/4, Mr2 8/2, Mt 40/2, Mi1 2.26/0.56 (attempt 1) | 2.34 | 3.36 | 540.6 | 0.497 |
+| Mr1 14/4, Mr2 8/2, Mt 17/1, Mi1 2.26/0.56 (attempt 2) | 2.33 | 3.34 | 543.8 | 0.493 |
+| Mr2 8/2, Mt 18/1, Mi1 2.26/0.56 (attempt 3, the cell) | 2.34 | 3.34 | 542.2 | 0.496 |
+
+Much of the spread follows the speed of the chain, so a candidate that draws more current also spreads less. The one
+at 1.91 ps moved the duty cycle to 55.0 to 55.7 %, and the one at 2.17 ps exceeds the 0.5 mW budget. Larger inverters
+in the converter, with the same current, slowed it by more than they matched.
+
+Before the matching change the deck gave 524.6 ps with 2.96 ps and 546.1 ps with 3.70 ps, duty 51.3 to 52.3 %
+(build/dev/phasebuf_mismatch_after_tt). The cell without the standby devices gave 2.85 and 3.55 ps (520.5 and 541.5 ps, run
 build/dev/phasebuf_mismatch_before_tt). The difference comes from the draws and not from the circuit. Adding the
 five new devices to that cell with all their terminals on a rail changes the draws of the existing devices in the
 same way and gives 2.95 and 3.65 ps (development copy build/dev/buf_var/mm_inert.sp). Against it every seed of the
@@ -174,16 +237,18 @@ wrapper that leaves en open.
 
 | Corner | i_buf (uA) | Standby, before (uA) | Standby, now (uA) | Eight buffers, now (uA) | Exit pulse (ns) | First edge (ns) | Recovery (ns) | Recovery before (ns) |
 |--------|-----------|----------------------|-------------------|-------------------------|-----------------|-----------------|---------------|----------------------|
-| tt, 1.8 V, 27 C | 10 | 216.5 | 0.043 | 0.34 | 18.7 | 18.8 | 45.0 | 12.5 |
-| ss, 1.71 V, 125 C | 10 | 181.2 | 0.147 | 1.18 | 26.2 | 26.3 | 56.3 | 11.3 |
-| ss, 1.71 V, 125 C | 10.45 | 184.2 | 0.148 | 1.19 | 26.2 | 26.3 | 56.3 | 12.5 |
-| ff, 1.89 V, -40 C | 10 | 290.1 | 0.018 | 0.15 | 13.6 | 13.8 | 33.8 | 12.5 |
-| ss, 1.71 V, -40 C | 6.69 | 110.0 | 0.076 | 0.61 | 24.9 | 25.0 | 56.3 | 13.8 |
-| ff, 1.71 V, 125 C | 16 | 342.1 | 1.81 | 14.5 | 14.9 | 15.0 | 35.0 | 6.3 |
+| tt, 1.8 V, 27 C | 10 | 216.5 | 0.045 | 0.36 | 21.2 | 21.3 | 46.3 | 12.5 |
+| ss, 1.71 V, 125 C | 10 | 181.2 | 0.153 | 1.22 | 29.9 | 30.0 | 56.3 | 11.3 |
+| ss, 1.71 V, 125 C | 10.45 | 184.2 | 0.154 | 1.23 | 29.9 | 30.0 | 56.3 | 12.5 |
+| ff, 1.89 V, -40 C | 10 | 290.1 | 0.019 | 0.15 | 16.1 | 16.3 | 36.3 | 12.5 |
+| ss, 1.71 V, -40 C | 6.69 | 110.0 | 0.082 | 0.65 | 27.5 | 27.5 | 58.8 | 13.8 |
+| ff, 1.71 V, 125 C | 16 | 342.1 | 1.81 | 14.5 | 17.4 | 17.5 | 36.3 | 6.3 |
 
-The runs are build/dev/standby_after_NAME and build/dev/standby_before_NAME, NAME being tt, ss, ff, ss_bias,
+The runs are build/dev/corners/sb_NAME (now) and build/dev/standby_before_NAME, NAME being tt, ss, ss_bias, ff,
 ss_cold_bias and ff_hot_bias in the order of the table (`ngspice -b` of copies of the deck with the header and i_buf
-changed). Each takes 7 to 10 CPU seconds.
+changed). Each takes 7 to 10 CPU seconds. Before the matching change the exit pulse lasted 13.6 to 26.2 ns and the
+recovery 33.8 to 56.3 ns (build/dev/standby_after_NAME). The longer Mi1 adds about 2.5 ns to the pulse, since g
+carries more gate and comes down more slowly through Rf.
 
 In standby the output now sits at 0.25 mV at most (ff, 125 C) and moves by less than 1 uV. The cell without the
 standby devices draws 0.9 to 2.7 mA for eight buffers, more than the running ring, and its output rests at a level
@@ -192,7 +257,7 @@ set by the offsets of the later stages. In this bench it sits at the supply at f
 
 When en rises, Mi1 conducts while g is still at vdd, so the output rises 0.2 to 0.3 ns after en and stays high
 until g reaches the trip point (exit pulse). The first edge that follows the drive comes with the pulse's falling
-edge, 14 to 26 ns after en, and the delays settle within 34 to 56 ns. The old cell had no pulse and its first edge
+edge, 16 to 30 ns after en, and the delays settle within 36 to 59 ns. The old cell had no pulse and its first edge
 came 1.3 ns after en. The control logic holds the divider in reset for five reference cycles (100 ns) after ring_en
 rises, which covers the recovery. Benches that count phase 0 soon after starting the ring from standby must wait for
 it (the phases bench now counts from 35 ns in its band search and from 90 ns in its spacing run).
@@ -226,15 +291,19 @@ each pair device less the kit model's saturation voltage (vdsat):
 
 | Corner | i_buf (uA) | Tail (V) | M1 (V) | M2 (V) | xp peak (V) |
 |--------|-----------|----------|--------|--------|-------------|
-| tt, 1.8 V, 27 C | 10 | 0.360 | 0.261 | 0.221 | 0.74 |
-| ss, 1.71 V, 125 C | 10.45 | 0.349 | 0.024 | -0.033 | 0.83 |
-| ff, 1.89 V, -40 C | 10 | 0.410 | 0.420 | 0.422 | 0.63 |
-| ss, 1.71 V, -40 C | 6.69 | 0.207 | 0.528 | 0.449 | 0.66 |
-| ff, 1.71 V, 125 C | 16 | 0.342 | -0.074 | -0.083 | 0.83 |
+| tt, 1.8 V, 27 C | 10 | 0.318 | 0.185 | 0.168 | 0.79 |
+| ss, 1.71 V, 125 C | 10.45 | 0.313 | -0.022 | -0.056 | 0.86 |
+| ff, 1.89 V, -40 C | 10 | 0.366 | 0.323 | 0.352 | 0.70 |
+| ss, 1.71 V, -40 C | 6.69 | 0.171 | 0.448 | 0.396 | 0.72 |
+| ff, 1.71 V, 125 C | 16 | 0.290 | -0.118 | -0.116 | 0.87 |
 
-At the ring's swing the pair is not fully steered, so xp peaks at 0.83 V and not at the 1.6 V of a full steering. The
-tail keeps at least 0.2 V, but at both hot crossings at 1.71 V the conducting pair device leaves saturation at the top
-of the cycle by up to 83 mV. The cell without the standby devices gives the same figures within 3 mV. This is not
+These are the runs of the standby table. Before the matching change the tail kept 0.207 to 0.410 V and the pair
+-0.083 to 0.528 V, with xp peaking at 0.63 to 0.83 V. The narrower tail with its higher current takes 36 to 52 mV of
+the tail's margin, and the larger swing on xp takes 44 to 97 mV of the pair's.
+
+At the ring's swing the pair is not fully steered, so xp peaks at 0.87 V and not at the 1.6 V of a full steering. The
+tail keeps at least 0.17 V, but at both hot crossings at 1.71 V the conducting pair device leaves saturation at the top
+of the cycle by up to 118 mV. Before the standby devices the figures were the same within 3 mV. This is not
 fixed here. A smaller load drop changes the stage's gain and pole and with them the mismatch, which takes the twenty
 samples of the phases bench to judge.
 
@@ -341,6 +410,50 @@ count needs the 45 ns before it at the fine step. A development copy of the nomi
 moved the spacings by up to 0.66 ps. These runs
 used the ring and buffer schematics as committed before them, and a change of either needs them run again.
 
+### Phases bench on the extracted ring
+
+These runs hold the ring extracted from its drawing (`make netlist models layout`, with the ring's layout key set in
+signoff/ankiro.toml) and bias, atten, the buffers and the prescaler from their schematics, at tt. The run without
+mismatch (`--samples 0`) gives the systematic part of each spacing. The random part is the root mean square of the
+160 spacings' deviations from that run's, over the twenty samples (kit tt_mm, seeds 1 to 20). The ring's figures are
+taken at the zero crossings of its node pairs, which carry its DC offsets.
+
+| Cell | Systematic (ps) | Random (ps a spacing) | Ring, random (ps) | Worst of twenty (ps) | Nominal run | Samples |
+|---|---|---|---|---|---|---|
+| previous sizes | 0.74 | 4.26 | 3.82 | 12.52 (sample 2) | build/dev/phases_ext_nom | build/dev/phases_ext_s20 |
+| attempt 3 | 0.70 | 3.64 | 3.82 | 10.95 (sample 2) | build/dev/phases_ext_a3_nom | build/dev/phases_ext_a3 |
+
+The commands are `signoff sim signoff/ankiro.toml phases --corner tt --samples 0 --out build/dev/NAME` and
+`signoff sim signoff/ankiro.toml phases --corner tt --samples 20 -j J --out build/dev/NAME`. Both nominal runs kept
+band 12 (800.08 and 800.17 MHz), settled within 0.013 ps and took 119.6 and 117.3 CPU s. The random part dominates.
+The buffer's own rise-delay spread in the block bench, 2.96 ps a buffer or 4.19 ps a spacing, accounts for almost all
+of it before the change.
+
+Each attempt ran the twenty samples after the block benches above:
+
+| Attempt | Change against the previous sizes | Worst spacing_error_ps | Random part (ps) | CPU s | Outcome |
+|---|---|---|---|---|---|
+| 0 | none | 12.52 (sample 2), the others 4.71 to 10.41 | 4.26 | 2461 | misses the row |
+| 1 | Mr1 14/4, Mr2 8/2, Mt 40/2 (nf = 4), Mi1 2.26/0.56 | 6.33 and 6.98 in the two samples that settled | not taken | 1043 | stopped after eight samples, six failed the settling check (0.115 to 0.164 ps) |
+| 2 | Mr1 14/4, Mr2 8/2, Mt 17/1, Mi1 2.26/0.56 | 6.47 in the one sample that settled | not taken | 525 | stopped after four samples, three failed the settling check (0.113 to 0.142 ps) |
+| 3 | Mr2 8/2, Mt 18/1, Mi1 2.26/0.56 | 10.95 (sample 2), the others 4.18 to 9.00 | 3.64 | 2317 | meets the row in all twenty |
+
+Attempts 1 and 2 ran in build/dev/phases_ext_a1 and build/dev/phases_ext_a2 and were stopped once the settling
+failures were clear, so their CPU seconds cover the samples begun.
+
+Attempt 3 (`signoff sim signoff/ankiro.toml phases --corner tt --samples 20 -j 3 --out build/dev/phases_ext_a3`)
+meets the specification's 12 ps in every sample, with 1.05 ps to spare in sample 2, which was also the worst before.
+Every sample settled within 0.035 ps, every spacing run was within 0.04 % of 800 MHz, and a sample took 112 to 121
+CPU s. The random part fell from 4.26 to 3.64 ps a spacing, close to what the block bench predicts for a rise-delay
+spread of 2.34 ps (3.31 ps a spacing). The ring's own figures did not move (3.82 ps random, 4.14 to 11.99 ps at its
+zero crossings), and we attribute the rest, about 1.5 ps a spacing, to the ring's own delay spread.
+
+The input capacitance rose by 0.13 fF a node. On the same extracted ring the tuning bench at ss (`signoff sim
+signoff/ankiro.toml tuning --corner ss -j 1 --out build/dev/tuning_ss_a3`) gives f_max 861.2 MHz at ss and 833.3 MHz
+at ss, -40 C, 1.71 V (862.9 and 834.2 MHz before), with least overlaps of 21.92 and 31.86 %, in 311.8 and 317.5 CPU s.
+The ring bench (`signoff sim signoff/ring.toml ring --corner ss --out build/dev/ring_ss_a3`, 21.2 CPU s) gives
+829.1 MHz as before, since it loads each node with a fixed 26.9 fF.
+
 ## Failures met
 
 - The plan's converter decides at the zero crossing of the gain stage's output. At the ring's slope of 0.91 mV/ps, an
@@ -370,6 +483,15 @@ used the ring and buffer schematics as committed before them, and a change of ei
 - The block bench first counted the 10 uA of the shared bias line in the buffer's power (18 uW). The line has its own
   source now.
 
+- Mr1 at 14/4 (attempts 1 and 2 on the extracted ring) made most samples of the phases bench fail the settling check,
+  by 0.11 to 0.16 ps against 0.1 ps, while the block standby bench showed the usual recovery. Mr1's gate sits on the
+  shared bias line with those of the seven other buffers, and the block decks load that line with seven diodes only.
+  Attempt 3 differs from attempt 2 only in Mr1 and in 1 um of Mt and settles within 0.035 ps, so we take the line's
+  larger gate load to be the cause. It was not isolated further, and Mr1 stays at 8/2.
+- Mt at 40/2 with Mr2 at 8/2 (attempt 1) put four times the gate area on pb, which Ms2 holds at vdd in standby. The
+  block standby bench then gave a recovery of 70 ns at tt against 45 ns. Mt stays at 1 um.
+- Longer inverters in the converter (Mi1, Mi2 and Mj1, Mj2 at 1.41 times W and L, same current) slowed the chain by
+  80 to 180 ps and spread no less. Mi1 alone at 2.26/0.56 gains, because the rising edge depends on it most.
 - Parking g low leaves a high, and Rf then carries 8 uA a buffer (65 uA for eight) in standby. Its running cost was
   the smallest (2.3 ps on both delays at tt), and its first edge came 7.5 ns after en.
 - A transmission gate (nfet_01v8 and pfet_01v8, 0.42/0.15) between g and Rf, to cut that current, moved the trip
@@ -398,14 +520,14 @@ Its key figures (schematic):
 
 ## Open points
 
-- The buffer recovers from standby in 34 to 56 ns, and for the first 14 to 26 ns every phase is held high. This fits
+- The buffer recovers from standby in 36 to 59 ns, and for the first 16 to 30 ns every phase is held high. This fits
   in the 100 ns that the control logic waits before it releases the divider, but the lanes see the one long pulse,
   and the model's restart and every bench that starts the ring from standby must include it.
 - At ss and ff, 125 C, 1.71 V the pair leaves saturation at the top of the cycle (headroom table). A smaller load drop
   needs the phases bench's mismatch samples to judge.
-- The phase_spacing row is missed, at 12.85 ps in one sample of twenty (phases bench with the settled count, on the
-  buffer without its standby devices). Most of the random part now comes from the
-  self-biased inverter's trip-point error and the stages after it. Larger devices there need more current than the
-  0.5 mW budget leaves, and a converter that averages against a differential reference has not been tried.
+- The phase_spacing row is met at tt on the extracted ring with 1.05 ps to spare (10.95 ps, sample 2 of twenty). It
+  has not been run at ss or ff. Mi2 sets most of the falling edge's spread (3.34 ps), which the phase outputs do
+  not use, and Mj2, Mk1 and the input pair are the next terms of the rising edge.
 - Spacings 3 and 7 are about 0.5 ps long at tt, in the ring as well as after the buffers.
-- The phases bench has run on the schematic only. No layout of the ring exists yet.
+- The phases bench on the extracted ring has run at tt only. The buffer has no layout, so its own wiring is not in
+  these figures.

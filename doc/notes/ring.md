@@ -276,6 +276,20 @@ the worst spacing error at the phase outputs is 12.52 ps in sample 2 against the
 other 19 samples lie from 4.71 to 10.41 ps. At the ring nodes the spacing error is 4.10 to 11.95 ps over the twenty
 samples. Each sample took 99 to 137 CPU s, 2465 CPU s in all.
 
+The error splits into a systematic part, the spacings of the run without mismatch (`--samples 0`), and a random part,
+the root mean square of the 160 spacings' deviations from that run's over the twenty samples. The phase buffer's
+note gives the runs and the buffer's change (its "Phases bench on the extracted ring"). Every run below is on the ring
+of d6995df, extracted, at tt.
+
+| Phase buffer | Systematic, outputs (ps) | Systematic, ring (ps) | Random, outputs (ps a spacing) | Random, ring (ps a spacing) | Worst of twenty (ps) | Runs |
+|---|---|---|---|---|---|---|
+| previous sizes | 0.74 | 0.57 | 4.26 | 3.82 | 12.52 | phases_ext_nom, phases_ext_s20 |
+| Mi1 and tail mirror for matching | 0.70 | 0.59 | 3.64 | 3.82 | 10.95 (sample 2) | phases_ext_a3_nom, phases_ext_a3 |
+
+The systematic part is under 1 ps, so the drawn ring's node capacitances and routes are not what misses the row. The
+random part at the outputs is mostly the buffer's own delay spread. The ring's random figure includes its nodes' DC
+offsets, which the buffer's coupling removes.
+
 ### Sign-off tuning bench
 
 `signoff sim signoff/ankiro.toml tuning --corner C` runs the corner and its two crossings at 1.71 V (-40 and 125 C).
