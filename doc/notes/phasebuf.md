@@ -17,8 +17,8 @@ input. It decides at the crossing of the signal's mean, which no DC offset moves
   220 kOhm res_xhigh_po (Rf) from the inverter output a to g holds g at the inverter's own trip point. The coupling
   removes the pair's offset, the load mismatch and the ring's own DC offset between its two nodes. Cb (15 fF) loads
   xn about as Cp and the inverter load xp.
-- Mj1, Mj2 are a scaled copy of Mi1, Mi2, so their trip point follows that of the self-biased inverter over the
-  corners and the duty cycle stays near 50 %. Mk1, Mk2 and Mo1, Mo2 drive the 50 fF load.
+- Mj1, Mj2 are close to a scaled copy of Mi1, Mi2 (Mi1 is longer at the same W/L), so their trip point follows
+  that of the self-biased inverter over the corners and the duty cycle stays near 52 %. Mk1, Mk2 and Mo1, Mo2 drive the 50 fF load.
 
 A self-biased inverter puts its gate at the mean of its own output. Where the output is close to a square wave, a
 trip-point error δ against mid-supply moves its edges by about δ·T/(2·vdd), 0.35 ps/mV at 800 MHz, whatever the
@@ -217,7 +217,8 @@ A development copy of the deck that also wrote the inner nodes draws other value
 instances come in another order. It gave 3.8 ps for the rise delay, so twenty samples fix the spread only to about
 25 %. On the inner nodes it gave 9.5 ps of spread at the zero crossing of xp and xn, 1.1 ps at the crossing of g with
 its mean, and 3.8 ps at the output. The coupling removes the gain stage's offset, and most of what is left comes from
-the trip-point error of the self-biased inverter and the stages after it.
+the self-biased inverter and the stages after it. The gate sources above show that on the rising edge this is Mi1's
+drive rather than its trip point, since Mi1 moves the rise and hardly the fall.
 
 ### Standby
 

@@ -592,8 +592,9 @@ signoff saw no figure go from pass to fail.
 - At ss the model bench misses the least bandwidth (1.775 MHz at N = 14) and relock (2.58 us). See "Band plan at the
   fast corner".
 - Start-up, swing and power have not been measured on the present ring.
-- The phase spacing row is missed on the extracted ring at tt in one sample of twenty (12.52 ps in sample 2, see
-  "Extracted ring"). The phases bench was not run at ss or ff.
+- The phase spacing row was missed on the extracted ring at tt in one sample of twenty (12.52 ps in sample 2) and is
+  met since the phase buffer's matching change (10.95 ps worst, see "Extracted ring"). The phases bench was not run at
+  ss or ff.
 
 ## History
 
