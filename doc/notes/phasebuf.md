@@ -452,6 +452,7 @@ zero crossings), and we attribute the rest, about 1.5 ps a spacing, to the ring'
 The input capacitance rose by 0.13 fF a node. On the same extracted ring the tuning bench at ss (`signoff sim
 signoff/ankiro.toml tuning --corner ss -j 1 --out build/dev/tuning_ss_a3`) gives f_max 861.2 MHz at ss and 833.3 MHz
 at ss, -40 C, 1.71 V (862.9 and 834.2 MHz before), with least overlaps of 21.92 and 31.86 %, in 311.8 and 317.5 CPU s.
+Its 125 C crossing repeats ss (313.0 CPU s), and every row of the three runs is met.
 The ring bench (`signoff sim signoff/ring.toml ring --corner ss --out build/dev/ring_ss_a3`, 21.2 CPU s) gives
 829.1 MHz as before, since it loads each node with a fixed 26.9 fF.
 
