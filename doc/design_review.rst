@@ -92,8 +92,9 @@ Findings on the plan
      - With 2.67 ps random sigma a spacing and 3 ps systematic, a fixed seed misses 12 ps in about 11 % of draws.
      - medium
      - Random sigma at most 2.4 ps a spacing.
-     - The phase_spacing row with its 20 samples (``bench/phases.tcl``, on the schematic until the ring is
-       drawn). It is missed today: 14.58 ps worst, 4.79 ps random sigma a spacing (``doc/notes/phasebuf.md``).
+     - The phase_spacing row with its 20 samples (``bench/phases.tcl``), on the extracted ring with its buffers.
+       It is met at 4.18 to 10.95 ps, but the random part is 3.64 ps a spacing against the 2.4 ps of the fix and
+       the systematic part 0.70 ps (``doc/notes/phasebuf.md``; review-phasebuf-matching stays pending).
    * - R11
      - 3 us at 50 steps a cycle is 120,000 time points with about 600 devices, so the loop bench alone can pass the
        30-minute CI target.
