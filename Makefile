@@ -94,7 +94,7 @@ sizing: tuning
 # Datasheet plots from the tuning run at tt and the loop runs at every corner of the last make check (generated files, committed with this rule)
 RUNS ?= build/signoff/ankiro/spec
 plots:
-	python3 doc/plots.py tuning $(RUNS)/tuning/tt/tuning_curves.csv doc/tuning_tt.png "schematic, tt, tuning bench"
+	python3 doc/plots.py tuning $(RUNS)/tuning/tt/tuning_curves.csv doc/tuning_tt.png "extracted ring, tt, tuning bench"
 	python3 doc/plots.py lock doc/lock.png "settling run of the loop bench" \
 	  $(foreach corner,$(CORNERS),$(corner)=$(RUNS)/loop/$(corner)/lock_transient.csv)
 	python3 doc/plots.py step doc/step.png "settling run of the loop bench" \

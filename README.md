@@ -40,81 +40,98 @@ reference edge, and loss of lock is the sum of the window differences. See `doc/
 
 ## Results
 
-Every figure below is from the schematics (no cell is drawn yet) or from the model fitted to them, as the Source
-column says, and each names its run in the notes under the table. Rows of the specification that are not met or not
-built stand in `signoff/pending` with their reasons and best figures.
+The ring is drawn, and every bench that holds it runs its extraction (capacitance only, as signoff extracts it).
+Every other cell is simulated from its schematic, and the loop dynamics come from the model fitted to block runs at
+each corner, as the Source column says. Each figure names its run in the notes under the table. Rows of the
+specification that are not met or not built stand in `signoff/pending` with their reasons and best figures.
 
 | Figure | Limit | tt | ss (125 C, 1.71 V) | ff (-40 C, 1.89 V) | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window floor | at most 600 MHz | 384.4 MHz | 287.7 MHz | 528.6 MHz | tuning bench, schematic (1) |
-| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1332.4 MHz | 1083.2 MHz | 1675.4 MHz | tuning bench, schematic (1) |
-| Least overlap of adjacent bands | at least 20 % | 46.6 % | 28.2 % | 60.4 % | tuning bench, schematic (1) |
-| Replica loop phase margin (project row) | at least 60 deg | 99.8 deg | 93.8 deg | 100.6 deg | replica bench, schematic (1) |
-| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 10.50 ps | | | phases bench, schematic (2) |
-| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 2.16 MHz | 1.97 MHz | 2.24 MHz | bandwidth bench, model (3) |
-| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.49 MHz | 3.00 MHz | 2.46 MHz | bandwidth bench, model (3) |
-| Least phase margin over N = 12 to 16 | at least 55 deg | 61.5 deg | 57.8 deg | 61.2 deg | bandwidth bench, model (3) |
-| Cold lock from reset, band search and trim | at most 20 us | 18.0 us | 18.9 us | 18.9 us | model bench, RTL in Icarus against the model (3) |
-| Relock after 100 us of standby | at most 2 us | 1.30 us | 1.76 us | 1.14 us | model bench, model (3) |
-| Lock wander, 10 reference cycles, N = 16 | at most 20 ps | 10.26 ps | 1.96 ps | 3.42 ps | loop bench, lock run, schematic (4) |
-| Output frequency error, 10 reference cycles | at most 100 ppm | 56.7 ppm | 10.3 ppm | 17.7 ppm | loop bench, lock run, schematic (4) |
-| Supply power at 800 MHz in lock | at most 14 mW | 6.34 mW | | | loop bench, lock run, schematic (4) |
-| Model against transistors on a 1 ns phase step | at most 20 % | 12.6 % | 13.6 % | 8.9 % | loop bench, settling run (behavioural ring and dividers, other cells schematic) and model (4) |
-| Static phase error (stretch) | at most 100 ps | +29.3 ps | +14.3 ps | +10.1 ps | loop bench, lock run, schematic (4) |
-| Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus (5) |
-| Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus (5) |
+| Lowest frequency, band 0 at the window floor | at most 600 MHz | 392.9 MHz | 315.4 MHz | 488.4 MHz | tuning bench, extracted ring (1) |
+| Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1013.0 MHz | 861.2 MHz | 1194.5 MHz | tuning bench, extracted ring (1) |
+| Least overlap of adjacent bands | at least 20 % | 49.57 % | 21.92 % | 65.72 % | tuning bench, extracted ring (1) |
+| Kvco at 800 MHz | | 222.8 MHz/V | 132.1 MHz/V | 272.4 MHz/V | tuning bench, extracted ring (1) |
+| Ring alone, band 15 at the window ceiling | at least 800 MHz | 974.4 MHz | 829.1 MHz | 1155.3 MHz | ring bench, extracted ring (2) |
+| Spread of the eight node capacitances (project row) | at most 2 fF | 0.75 fF | | | ring bench, extraction (2) |
+| Area of the drawn ring | | 28153 um2 | | | signoff's bounding box of the drawn ring (2) |
+| Replica loop phase margin (project row) | at least 60 deg | 89.3 deg | 84.7 deg | 71.6 deg | replica bench, extracted ring (1) |
+| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 10.95 ps | | | phases bench, extracted ring, buffers schematic (3) |
+| Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 1.95 MHz | 2.29 MHz | 2.18 MHz | bandwidth bench, model (4) |
+| Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.82 MHz | 2.85 MHz | 2.56 MHz | bandwidth bench, model (4) |
+| Least phase margin over N = 12 to 16 | at least 55 deg | 61.5 deg | 56.6 deg | 61.9 deg | bandwidth bench, model (4) |
+| Cold lock from reset, band search and trim | at most 20 us | 18.0 us | 18.9 us | 18.8 us | model bench, RTL in Icarus against the model (4) |
+| Relock after 100 us of standby | at most 2 us | 1.26 us | 1.60 us | 1.12 us | model bench, model (4) |
+| Lock wander, 10 reference cycles, N = 16 | at most 20 ps | 8.52 ps | 1.08 ps | 0.83 ps | loop bench, lock run, extracted ring (5) |
+| Output frequency error, 10 reference cycles | at most 100 ppm | 46.4 ppm | 6.3 ppm | 8.4 ppm | loop bench, lock run, extracted ring (5) |
+| Supply power at 800 MHz in lock | at most 14 mW | 6.87 mW | | | loop bench, lock run, extracted ring (5) |
+| Model against transistors on a 1 ns phase step | at most 20 % | 11.3 % | 12.8 % | 11.1 % | loop bench, settling run (behavioural ring and dividers, other cells schematic) and model (5) |
+| Static phase error (stretch) | at most 100 ps | +25.6 ps | +35.7 ps | +6.9 ps | loop bench, lock run, extracted ring (5) |
+| Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus (6) |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus (6) |
 
-The crossings (1.71 V) of the tuning bench in the same run give 306.7 to 1135.1 MHz with 28.1 % at ss, -40 C,
-287.7 to 1083.2 MHz with 28.2 % at ss, 125 C, 507.6 to 1505.8 MHz with 46.3 % at ff, -40 C and 480.4 to 1399.8 MHz
-with 41.7 % at ff, 125 C.
+The crossings (1.71 V) of the tuning bench in the same run give 300.7 to 833.3 MHz with 31.86 % at ss, -40 C,
+465.6 to 1076.8 MHz with 53.01 % at ff, -40 C and 484.8 to 1053.0 MHz with 23.91 % at ff, 125 C (ss, 125 C, 1.71 V is
+the ss corner itself). Kvco at 800 MHz spans 113.8 to 313.7 MHz/V over the corners and crossings, against 204 to
+382 MHz/V on the schematic ring; the pump trim holds the bandwidth rows with G = 83 at every corner.
 
-(1) `bash .ci/run` on a clean clone of commit 2b58844 (CI=true, an empty HOME, nothing else running), which ran the
-tests and `signoff run signoff/ankiro.toml` whole. It ended SIGNOFF OPEN, every failing item listed in
-`signoff/pending`: every row of the specification that has a bench met its limit at every corner, and the three
-faults were caught (band bit: overlap -39.6 to -86.7 %, pump DAC: bw_max 4.54 to 4.99 MHz, band search: 6 failed
-checks). An earlier clean-clone run of 477a718 gave the same figures to the last digit, but missed the band-bit
-fault: its overlap measurement stopped the tuning bench on bands out of order instead of giving a failing figure, so
-signoff saw no row go from pass to fail (`tests/measure.test`, overlap-wrong-order).
+(1) `bash .ci/run` on a clean clone of commit 35e6fd6 (CI=true, an empty HOME, nothing else running), which ran the
+tests, drew and extracted the ring, and ran `signoff run` whole on `signoff/ankiro.toml` and `signoff/ring.toml`.
+It ended SIGNOFF OPEN on `signoff/ankiro.toml`, every failing item listed in `signoff/pending`: every row of the
+specification that has a bench met its limit at every corner, and the three faults were caught (band bit, now drawn
+in the layout as well as the schematic: overlap -32.64 to -96.16 %; pump DAC: bw_max 4.00 to 4.57 MHz; band search:
+6 failed checks). It ended SIGNOFF PASS on `signoff/ring.toml`, with the widened-wire fault caught (node capacitance
+spread 6.87 fF).
 
-(2) The run of (1), seeds 1 to 20 with the kit's mismatch models: 6.14 to 10.50 ps, worst in sample 19. The phase
-buffer now has its standby devices, and the bench counts eight cycles from 70 ns, after the buffers' recovery
-(`doc/notes/phasebuf.md`, "Phases bench"). The phase spacing is a binding row of the extracted ring and is run again
-on it once the ring is drawn.
+(2) The run of (1), `signoff/ring.toml`: DRC, LVS and the extraction passed. The ring bench runs the extracted ring
+alone with 26.9 fF a node in place of its phase buffers, the bias cell and the attenuator from their schematics.
+Against the same deck on the ring's schematic the extracted ring keeps 0.69, 0.71 and 0.66 of the speed at tt, ss and
+ff (ring note, "Speed of the extracted ring"). The node capacitances are 43.19 to 43.93 fF of wiring each (ring
+note, "Extracted node capacitance").
 
-(3) The run of (1). The bandwidth bench fits the pump, its DAC, the filter, the attenuator, the vf node, the ring's
+(3) The run of (1), seeds 1 to 20 with the kit's mismatch models: 4.18 to 10.95 ps, worst in sample 2. Without
+mismatch the error is 0.70 ps, and the random part is 3.64 ps a spacing, most of it the phase buffer's own delay
+spread (phase buffer note). The buffer is not drawn, so its own wiring is not in these figures.
+
+(4) The run of (1). The bandwidth bench fits the pump, its DAC, the filter, the attenuator, the vf node, the ring's
 lag and gain at the trim taps and lock points, and the dividers' delay at the corner, and evaluates the trimmed loop
 at N = 12 to 16 with G = 83 (`doc/notes/model.md`). The model bench makes the same fits and adds the divider restart,
 the pump's current after its enable edge, leakage and calforce's drive, and runs the control logic in Icarus around
-a plant made from them for cold lock. Relock includes the pump from its enable edge, which now delivers its settled
-current within 20 ns (pump note, "Standby"); on the pump as it was, relock at ss was 2.04 us.
+a plant made from them for cold lock. With the extracted ring, the fits of this run would give G = 85; G stays 83,
+with which every bandwidth row holds.
 
-(4) The run of (1), the loop bench in its two-run form with the model fitted at the same corner (loop notes). The
+(5) The run of (1), the loop bench in its two-run form with the model fitted at the same corner (loop notes). The
 settling run has a behavioural ring and dividers fitted at the corner and every other cell on transistors. The lock
-run has every cell on transistors for ten reference cycles, started at the settling run's static error, and its
-figures include the pull-in to its own. Two correction runs, 40 ps behind and 40 ps ahead of the lock run's end,
-moved vf 3.08, 2.96 and 4.11 mV apart at tt, ss and ff against 3.77, 3.78 and 4.09 mV that the pump's measured current
-gives on the measured vf capacitance. At ss, -40 C, 1.71 V (outside CI) the bench gives 9.45 ps, 49.5 ppm and a static
-error of +102.6 ps, over the stretch limit (loop notes, "Slow-cold crossing").
+run has every cell on transistors, the ring from its extraction, for ten reference cycles, started at the settling
+run's static error, and its figures include the pull-in to its own. Two correction runs, 40 ps behind and 40 ps
+ahead of the lock run's end, moved vf 3.08, 2.92 and 4.29 mV apart at tt, ss and ff against 3.78, 3.78 and 4.21 mV
+that the pump's measured current gives on the measured vf capacitance. At ss, -40 C, 1.71 V (outside CI, schematic
+ring) the bench gave 9.45 ps, 49.5 ppm and a static error of +102.6 ps, over the stretch limit (loop notes,
+"Slow-cold crossing"); it has not been run there on the extracted ring.
 
-(5) The run of (1), with G = 83 and the plant built from the tt fits alone.
+(6) The run of (1), with G = 83 and the plant built from the schematic ring's tt fits (`signoff/pending`,
+logic-plant-extracted).
 
 ### CI time
 
-The run of (1) took 35 minutes: 3 minutes of tests and netlists, 1402 s for the specification's rows and 617 s for
-the three faults. CPU seconds are the bench's own sum over its ngspice runs, with the machine full.
+The run of (1) took 46 minutes: about 3 minutes of tests, netlists and the drawing, 1759 s for the specification's
+rows of `signoff/ankiro.toml`, 850 s for its three faults and under a minute for `signoff/ring.toml`. CPU seconds are
+the bench's own sum over its ngspice runs, with the machine full.
 
-| Bench | Corners and samples | CPU a run (s) | Wall a run (s) |
-|---|---|---|---|
-| tuning | tt, ss, ff and the four crossings | 240 to 324 | 241 to 326 |
-| phases | 20 samples at tt | 73 to 100 | 73 to 101 |
-| replica | tt, ss, ff | 7 to 19 | 7 to 19 |
-| bandwidth | tt, ss, ff | 270 to 368 | 272 to 370 |
-| model | tt, ss, ff | 492 to 634 | 505 to 649 |
-| loop | tt, ss, ff | 610 to 710 | 615 to 714 |
-| logic | once | | 11 |
-| faults | band bit (tuning, 3 corners), pump DAC (bandwidth, 3 corners), band search (logic) | | 617 for the stage |
+| Bench | Corners and samples | CPU a run (s) |
+|---|---|---|
+| tuning | tt, ss, ff and the four crossings | 308 to 413 |
+| phases | 20 samples at tt | 114 to 122 |
+| replica | tt, ss, ff | 8 to 20 |
+| bandwidth | tt, ss, ff | 349 to 505 |
+| model | tt, ss, ff | 621 to 831 |
+| loop | tt, ss, ff | 421 to 462 (loop_cpu_s) |
+| logic | once | |
+| ring (`signoff/ring.toml`) | tt, ss, ff | 22 |
+| faults | band bit (tuning, 3 corners), pump DAC (bandwidth, 3 corners), band search (logic); ring wire (ring, 3 corners) | 850 and 28 for the stages |
 
-The loop benches start last in the stage, and the loop at ff sets its end.
+The extracted ring costs the benches that hold it 10 to 40 % more CPU than the schematic ring did (tuning 240 to 324,
+phases 73 to 100, bandwidth 270 to 368, model 492 to 634 s in the clean-clone run of 2b58844). The loop benches start
+last in the stage, and the loop at ff sets its end.
 
 ### Standby
 
@@ -128,19 +145,19 @@ settle within 34 to 56 ns, inside the 100 ns for which the logic holds the divid
 
 The first transistor loop did not hold lock at tt because the ring's replica bias amplifier oscillated: its Miller
 capacitor ran straight to vbn, so its right-half-plane zero sat near its unity-gain frequency, and the ring period
-swung from 1.16 to 1.47 ns. A nulling resistor and a stronger second stage give it more than 87 degrees of margin at
-every corner and crossing run (`doc/notes/ring.md`, "Replica loop compensation").
+swung from 1.16 to 1.47 ns. A nulling resistor and a stronger second stage give it at least 71.6 degrees of margin at
+tt, ss and ff on the extracted ring in the run of (1) (`doc/notes/ring.md`, "Replica loop compensation").
 
-![Settling run of the loop bench at every corner: behavioural ring and dividers, other cells on transistors (clean-clone run of 8afad07)](doc/lock.png)
+![Settling run of the loop bench at every corner: behavioural ring and dividers, other cells on transistors (clean-clone run of 35e6fd6)](doc/lock.png)
 
-![Model against the settling run of the loop bench at every corner (clean-clone run of 8afad07)](doc/step.png)
+![Model against the settling run of the loop bench at every corner (clean-clone run of 35e6fd6)](doc/step.png)
 
-![Tuning curves at tt from the tuning bench, three points a band (clean-clone run of 8afad07)](doc/tuning_tt.png)
+![Tuning curves of the extracted ring at tt from the tuning bench, two points a band (clean-clone run of 35e6fd6)](doc/tuning_tt.png)
 
 ![The drawn ring: four stages around the centre with their banks, the bias rows on the right (`make layout-plot`)](doc/ring_layout.png)
 
-The plots come from the clean-clone run of 8afad07 (`make plots`) and were not drawn again from the run of (1). No
-whole transistor run (`make loop-long`) has been made on the present tree.
+The plots come from the run of (1) (`make plots RUNS=` its `build/signoff/ankiro/spec`). No whole transistor run
+(`make loop-long`) has been made on the present tree.
 
 ## Ports of the top level
 
@@ -195,7 +212,7 @@ off. On a fresh machine two commands do all the set-up:
 
 ```
 make loop     # netlists every schematic and runs the loop bench (settling and lock runs) at tt
-make check    # runs the tests, netlists every schematic and runs signoff on every configuration in signoff/
+make check    # runs the tests, netlists every schematic, draws the ring and runs signoff on every configuration in signoff/
 ```
 
 `.ci/run` calls `make check`. Block development benches are plain ngspice decks in `bench/blocks/`, run from the

@@ -206,6 +206,22 @@ earlier form, a cubic through five points across the window in the band (see "Pr
 
 ## Results
 
+### Extracted ring
+
+The lock and correction runs now hold the ring's extraction (clean-clone run of 35e6fd6, `signoff/ankiro.toml`,
+N = 16, every other cell from its schematic, the settling run's ring and dividers behavioural).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Lock wander (ps) | at most 20 | 8.52 | 1.08 | 0.83 |
+| Frequency error (ppm) | at most 100 | 46.4 | 6.3 | 8.4 |
+| Static phase error (ps, stretch) | at most 100 | +25.6 | +35.7 | +6.9 |
+| Power (mW) | at most 14 at tt | 6.87 | 6.50 | 7.68 |
+| Step error, model against transistors (%) | at most 20 | 11.34 | 12.79 | 11.05 |
+| Correction runs, vf apart against expected (mV) | | 3.08 / 3.78 | 2.92 / 3.78 | 4.29 / 4.21 |
+| Kvco at lock (MHz/V) | | 196.4 | 130.2 | 259.5 |
+| loop_cpu_s | | 434.0 | 420.9 | 461.8 |
+
 ### Two-run form
 
 Schematic, N = 16, `signoff sim signoff/ankiro.toml loop --corner C --out build/dev/corr_loop_C`, the bench as

@@ -348,6 +348,34 @@ the two, only where both pass. A case that fails one of its own checks (an Asser
 reported with its message and leaves `cold_lock_us` out. A crashed run, a case stopped by any other error, a skipped
 case and a missing or garbled result or lock time make the bench fail. The two cases take about 4 s.
 
+## On the extracted ring
+
+With the ring drawn, both benches fit its extraction (every other cell from its schematic). The walk and the checked
+sweeps wait 24 ns after each band change, not 16 ns, because the extracted ring's frequency still moved by 0.28 to
+0.29 MHz between the halves of a count 16 ns after a change at tt (runs build/dev/bw_tt_x and bw_tt, stopped by
+`model::check_resolution`), over the 0.26 MHz that the trim's count allows.
+
+Figures of the clean-clone run of 35e6fd6 (`signoff/ankiro.toml`, the model fitted to block runs with the extracted
+ring, G = 83):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Least bandwidth (MHz) | at least 1.8 | 1.948 | 2.286 | 2.182 |
+| Greatest bandwidth (MHz) | at most 3.3 | 2.815 | 2.851 | 2.565 |
+| Least phase margin (deg) | at least 55 | 61.5 | 56.6 | 61.9 |
+| Cold lock (us) | at most 20 | 18.00 | 18.94 | 18.84 |
+| Relock (us) | at most 2 | 1.26 | 1.60 | 1.12 |
+| Local Kvco at 800 MHz (MHz/V) | | 195.3 | 136.1 | 267.2 |
+| Ring lag (ns) | | 7.12 | 17.62 | 4.93 |
+| Bands for N = 12 to 16 | | 8 9 11 12 13 | 11 12 13 14 15 | 3 5 7 8 10 |
+| Bandwidth bench CPU (s) | | 505.1 | 348.6 | 485.9 |
+| Model bench CPU (s) | | 792.1 | 621.0 | 830.5 |
+
+Kvco at 800 MHz fell at ss from 235 to 136 MHz/V, and the trim takes the pump to codes 30 to 34 there against 25 to
+27 at tt and ff. The fits of this run would give G = 85 (`model.trim.centre_trim_gain` over the three corners'
+model_fits.json) against the 83 of the RTL, and G stays 83, with which every row holds. The cases of the logic bench
+(tests/cases) still hold the schematic ring's fits (`signoff/pending`, logic-plant-extracted).
+
 ## Figures of the bandwidth and model benches
 
 Every figure here is from the model fitted to schematic block runs, with the RTL in Icarus 13 for cold lock. The runs
