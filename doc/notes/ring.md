@@ -586,7 +586,7 @@ signoff saw no figure go from pass to fail.
   band 0, vf 0.98 V, bias cell included, sizing before attempt 1, schematic). At 150 ns every ring node sits near
   0 V, the pair source t0 at 0.34 V and vbn at 0.29 V, so the pair stays off. Start by en from standby works, and the
   sequencer raises ring_en only after the bias has settled.
-- The supply sensitivity is +134.5 MHz/V at tt. Its sources are the output conductance of the L=0.3 tails (about
+- The supply sensitivity was +134.5 MHz/V at tt with the fingered pair. Its sources are the output conductance of the L=0.3 tails (about
   70 MHz/V) and of Mfix, whose drain follows the supply through vbp (see "Range, supply and the fast-hot crossing").
   L=1 tails with a cascode on Mfix gave +33.6 MHz/V, but every L=1 tail variant stopped the tuning sweep at ss,
   -40 C, 1.71 V on the period spread of band 8 (1.5 to 2.2 %, attempts 11 to 13). That settling has to be found
@@ -600,8 +600,9 @@ signoff saw no figure go from pass to fail.
   been checked on the present ring. On the first sizing the narrowest span (band 0, 47 MHz at ss, -40 C) against the
   largest step (79 MHz, band 14 to 15 at the same corner) gave 0.6, while band by band the span was at least 1.25
   times the step next to it at every corner run.
-- At ss the model bench misses the least bandwidth (1.775 MHz at N = 14) and relock (2.58 us). See "Band plan at the
-  fast corner".
+- The model bench's figures in "Band plan at the fast corner" are from an earlier ring and model bench. On the
+  extracted ring the bandwidth and model benches meet every row at tt, ss and ff (model note, "On the extracted
+  ring"), with 800 MHz in band 15 at ss for N = 16.
 - Start-up, swing and power have not been measured on the present ring.
 - The phase spacing row was missed on the extracted ring at tt in one sample of twenty (12.52 ps in sample 2) and is
   met since the phase buffer's matching change (10.95 ps worst, see "Extracted ring"). The phases bench was not run at
