@@ -109,19 +109,9 @@ set vc [spice::value $run vc_v]
 # Band 15 is counted twice in a row after the bias has settled, and the two counts must agree within the drift bound
 set data [measure::read_table $table]
 set edges [measure::crossings [measure::column $data time] [measure::column $data phase0] 0 rise]
-set counts {}
-foreach {start end} $windows {
-    if {[catch {measure::steady_frequency $edges $start $end $oscillator::spread} hertz]} {
-        error "band 15 at vf [format %.4f $ceiling] V: $hertz"
-    }
-    lappend counts $hertz
-}
-lassign $counts first f_max
+set label [format "band 15 at vf %.4f V" $ceiling]
+lassign [oscillator::settled_counts $edges $windows [list $label $label]] first f_max
 set change [expr {$f_max / $first - 1}]
-if {abs($change) > $oscillator::drift} {
-    error [format "band 15 reads %.4f %% apart in two counts in a row, so the ring's bias had not settled" \
-        [expr {100 * $change}]]
-}
 
 # FIGURES
 puts [format "band 15 at vf %.4f V (vc %.4f V): %.3f and %.3f MHz in two counts, %.4f %% apart" $ceiling $vc \

@@ -154,8 +154,6 @@ proc oscillator::windows {bands} {
 proc oscillator::sweep {name bands voltages} {
     variable guard
     variable step
-    variable spread
-    variable drift
     variable shunt
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
@@ -208,23 +206,33 @@ proc oscillator::sweep {name bands voltages} {
         set table [measure::read_table $file]
         set edges [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] \
             [expr {$vdd / 2}] rise]
-        set counts {}
-        foreach band $slots {start stop} $windows {
-            if {[catch {measure::steady_frequency $edges $start $stop $spread} hertz]} {
-                error "band $band at [format %.4f $volts] V: $hertz"
-            }
-            lappend counts $hertz
-        }
-        set change [expr {[lindex $counts 1] / [lindex $counts 0] - 1}]
-        if {abs($change) > $drift} {
-            error [format "band %d at %.4f V reads %.4f %% apart in two counts in a row, so the ring's bias had\
-                not settled" [lindex $bands 0] $volts [expr {100 * $change}]]
-        }
+        set labels [lmap band $slots {format "band %d at %.4f V" $band $volts}]
+        set counts [settled_counts $edges $windows $labels]
         foreach band $bands hertz [lrange $counts 1 end] {
             dict lappend curves $band $volts $hertz
         }
     }
     return [dict create curves $curves cpu_seconds [dict get $run cpu_seconds]]
+}
+
+# Clean counts of the edges in each window {start stop ...}, one label a window for the errors, the first two counts
+# checked to agree within the drift bound, as the ring's bias must have settled. Returns the counts in hertz.
+proc oscillator::settled_counts {edges windows labels} {
+    variable spread
+    variable drift
+    set counts {}
+    foreach label $labels {start stop} $windows {
+        if {[catch {measure::steady_frequency $edges $start $stop $spread} hertz]} {
+            error "$label: $hertz"
+        }
+        lappend counts $hertz
+    }
+    set change [expr {[lindex $counts 1] / [lindex $counts 0] - 1}]
+    if {abs($change) > $drift} {
+        error [format "%s reads %.4f %% apart in two counts in a row, so the ring's bias had not settled" \
+            [lindex $labels 0] [expr {100 * $change}]]
+    }
+    return $counts
 }
 
 # Lowest and highest frequency of a band's curve.
