@@ -75,6 +75,11 @@ plant:
 logic: setup
 	tclsh bench/logic.tcl
 
+# Stock OpenROAD flow on sky130hd into build/flow, with the figures of the flow bench
+.PHONY: flow
+flow:
+	tclsh bench/flow.tcl
+
 # RUNS OUTSIDE CI, RECORDED IN doc/notes
 # Tuning window at the narrowest crossing of the specification's ranges: ss, -40 C, 1.71 V
 crossings: setup netlist
