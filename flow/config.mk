@@ -20,5 +20,6 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# At 40 % and 0.60 the detailed router took 13 of 17.5 minutes on two threads; this spacing halves it
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
