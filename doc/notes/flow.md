@@ -59,31 +59,32 @@ in its log, which must equal the number of violations listed in its report. cell
 cells with fills and well taps left out. A missing report or figure, an unparsed line or a slack with no timed path
 fails the bench.
 
-The extraction leaves 74 drivers unannotated. They are outputs with no load (unused adder outputs, the clock tree's
+The extraction leaves 75 drivers unannotated. They are outputs with no load (unused adder outputs, the clock tree's
 dummy loads and unused tie outputs), so no timed net lacks its parasitics.
 
 ## Results
 
-From the layout, routed and extracted by the flow: `signoff sim` of the flow bench at commit 701b214
-(`build/dev/flow_sim`, two threads), 17.5 minutes wall and 1863 CPU seconds.
+From the layout, routed and extracted by the flow: `signoff sim` of the flow bench at commit 2ea9834
+(`build/dev/flow_sim`, two threads), 9.8 minutes wall and 996 CPU seconds. The core is placed at 30 % utilisation
+with a placement density of 0.45.
 
 | Figure | Limit | Result |
 |---|---|---|
-| Worst setup slack, both corners, 5 % derate | at least 0 | 0.518 ns (slow; 2.463 ns at fast) |
-| Worst hold slack, both corners, 5 % derate | at least 0 | 0.194 ns (fast; 0.295 ns at slow) |
+| Worst setup slack, both corners, 5 % derate | at least 0 | 0.464 ns (slow; 2.468 ns at fast) |
+| Worst hold slack, both corners, 5 % derate | at least 0 | 0.208 ns (fast; 0.383 ns at slow) |
 | Routing violations after detailed routing | 0 | 0 |
-| Standard-cell area, fills and taps left out | | 20063 um2 |
-| Standard cells, fills and taps left out | | 2029 |
-| Die area | | 46302 um2 |
+| Standard-cell area, fills and taps left out | | 20061 um2 |
+| Standard cells, fills and taps left out | | 2034 |
+| Die area | | 61583 um2 |
 
-The worst setup path at slow is the meas_clk counter's upper byte (count_high). The reference domain's worst after
-routing is 0.90 ns, on the sequencer's band code, but that domain leans on the flow's repair. At global routing it
-started 0.86 ns short at the held count (count_value), whose longest cone runs from the Gray sample through its
-conversion to binary, the window difference, the drift sum and the loss test into the next state and the count
-abort. Sizing and ten buffers brought the worst slack to 0.115 ns, just above the 0.1 ns margin. A change that
+The worst setup path at slow is the meas_clk counter's upper byte (count_high). The worst hold path is the meas_clk
+count gate's second flop at fast. The held count's crossing into the reference domain keeps 1.79 ns of its bound.
+
+The reference domain keeps 1.22 ns after routing, but it leans on the flow's repair. Its longest cone runs from the
+Gray sample through its conversion to binary, the window difference, the drift sum and the loss test into the next
+state, the count abort and the held count (count_value). At global routing that path started 1.04 ns short, and
+nine larger cells and three buffers brought the worst slack to 0.117 ns, just above the 0.1 ns margin. A change that
 lengthens that cone should register the lock detector's sample in binary first.
-
-The detailed router took 13 of the 17.5 minutes, with 1201 violations on its first pass.
 
 ## Failures met
 
@@ -93,3 +94,6 @@ The detailed router took 13 of the 17.5 minutes, with 1201 violations on its fir
   reference to div_clk bound, which covered only reset, is gone.
 - The flow takes abc's target period from the first `-period` in the SDC, which is a Tcl variable there, so abc ran
   with no target. `ABC_CLOCK_PERIOD_IN_PS` is now set to meas_clk's period. The routed result did not change.
+- At 40 % utilisation and a density of 0.60 (commit 701b214, the same bench) the block routed clean with 0.518 ns
+  of setup and 0.194 ns of hold slack on a 46302 um2 die, but the detailed router took 13 of 17.5 minutes and met
+  1201 violations on its first pass. The sparser floorplan routes in 6 minutes, so the bench takes about 10.
