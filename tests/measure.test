@@ -822,4 +822,71 @@ test correction-pair-garbled {a word, a short run, runs on one side or a zero cu
         [catch {measure::correction_pair $lagging $leading 12e-12 0 1.25e-12}]
 } -result {1 1 1 1 1}
 
+# RIPPLE
+
+# Ripple on a ramp: samples of offset + slope t + the given harmonics {harmonic amplitude phase ...} of 50 MHz from 0
+# to the end, stepping by `step`, or by step and 3 step in turn where uneven is set.
+proc ripple {end step slope harmonics {uneven 0}} {
+    set times {}
+    set values {}
+    set time 0.0
+    set index 0
+    while {$time <= $end + 1e-15} {
+        set value [expr {0.6 + $slope * $time}]
+        foreach {harmonic amplitude phase} $harmonics {
+            set value [expr {$value + $amplitude * sin(2 * acos(-1) * 50e6 * $harmonic * $time + $phase)}]
+        }
+        lappend times $time
+        lappend values $value
+        set time [expr {$time + ($uneven && $index % 2 ? 3 * $step : $step)}]
+        incr index
+    }
+    return [list $times $values]
+}
+
+test fourier-known {1.5 mV at 50 MHz on a ramp of 2 mV a period reads 1.5 mV, and the ramp as its slope} -body {
+    lassign [ripple 200e-9 20e-12 1e5 {1 1.5e-3 0.7}] times values
+    set fit [measure::fourier_fit $times $values 50e6 40e-9 160e-9]
+    list [format %.5f [expr {[lindex [dict get $fit amplitudes] 0] * 1e3}]] \
+        [format %.4f [expr {[dict get $fit slope] / 1e5}]]
+} -result {1.50000 1.0000}
+
+test fourier-harmonics {unequal harmonics in both orders are each read as their own} -body {
+    lassign [ripple 200e-9 20e-12 -3e4 {1 2e-3 0.2 2 0.5e-3 1.1 3 0.25e-3 2.0}] times values
+    set first [dict get [measure::fourier_fit $times $values 50e6 20e-9 140e-9 {1 2 3}] amplitudes]
+    lassign [ripple 200e-9 20e-12 -3e4 {1 0.25e-3 0.2 2 0.5e-3 1.1 3 2e-3 2.0}] times values
+    set second [dict get [measure::fourier_fit $times $values 50e6 20e-9 140e-9 {3 2 1}] amplitudes]
+    lmap amplitude [concat $first $second] {format %.4f [expr {$amplitude * 1e3}]}
+} -result {2.0000 0.5000 0.2500 2.0000 0.5000 0.2500}
+
+test fourier-uneven {uneven time steps give the amplitude of even ones} -body {
+    lassign [ripple 200e-9 10e-12 2e5 {1 1e-3 0.3} 1] times values
+    format %.5f [expr {[lindex [dict get [measure::fourier_fit $times $values 50e6 20e-9 180e-9] amplitudes] 0] * 1e3}]
+} -result 1.00000
+
+test fourier-backward {samples whose time goes back fail} -body {
+    lassign [ripple 200e-9 20e-12 1e5 {1 1e-3 0}] times values
+    measure::fourier_fit [lreverse $times] [lreverse $values] 50e6 40e-9 160e-9
+} -returnCodes error -match glob -result {time goes back*}
+
+test fourier-whole-periods {a window that is not whole periods fails} -body {
+    lassign [ripple 200e-9 20e-12 1e5 {1 1e-3 0}] times values
+    measure::fourier_fit $times $values 50e6 40e-9 150e-9
+} -returnCodes error -match glob -result {*not a whole number}
+
+test fourier-coarse {samples too coarse for the highest harmonic fail} -body {
+    lassign [ripple 200e-9 200e-12 1e5 {1 1e-3 0}] times values
+    list [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9}] \
+        [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9 {1 3}} message] $message
+} -result {0 1 {the samples step by up to 2e-10 s, over a fiftieth of the period of harmonic 3}}
+
+test fourier-garbled {a word, a short column, a window outside the samples or a bad harmonic fails} -body {
+    lassign [ripple 200e-9 20e-12 1e5 {1 1e-3 0}] times values
+    list [catch {measure::fourier_fit $times [lreplace $values 9 9 nan] 50e6 40e-9 160e-9}] \
+        [catch {measure::fourier_fit $times [lrange $values 0 end-1] 50e6 40e-9 160e-9}] \
+        [catch {measure::fourier_fit $times $values 50e6 40e-9 220e-9}] \
+        [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9 {1 1}}] \
+        [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9 {0.5}}]
+} -result {1 1 1 1 1}
+
 cleanupTests

@@ -1068,3 +1068,133 @@ proc measure::correction_pair {lagging leading static current capacitance} {
     }
     return [list $difference $expected $lagging_pull $leading_pull]
 }
+
+# RIPPLE
+
+# Least-squares fit over [start, stop] of an offset, a ramp and the listed harmonics of a frequency to a sampled
+# waveform, each term weighted by the time it covers, so uneven steps count as they should. The window must hold
+# whole periods, where the harmonics are the waveform's Fourier components once the ramp (a slow drift) is removed,
+# and the samples must step by at most a fiftieth of the highest harmonic's period. Times must not go back. Returns a
+# dict: mean, slope (per second) and amplitudes (peak, one for each harmonic).
+proc measure::fourier_fit {times values frequency start stop {harmonics {1}}} {
+    require_numbers [concat $times $values] "sample"
+    require_numbers [list $frequency $start $stop] "frequency or window bound"
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "[llength $times] times for [llength $values] values"
+    }
+    if {$frequency <= 0 || $stop <= $start} {
+        error "a Fourier fit needs a positive frequency and a window, not $frequency Hz over $start to $stop"
+    }
+    if {![llength $harmonics] || [llength [lsort -unique $harmonics]] != [llength $harmonics]} {
+        error "harmonics '$harmonics' are not distinct whole numbers"
+    }
+    foreach harmonic $harmonics {
+        if {![string is integer -strict $harmonic] || $harmonic < 1} {
+            error "harmonic '$harmonic' is not a whole number from 1"
+        }
+    }
+    set periods [expr {($stop - $start) * $frequency}]
+    set whole [expr {round($periods)}]
+    if {$whole < 1 || abs($periods - $whole) > 1e-6 * $whole} {
+        error [format "the window holds %.6f periods, not a whole number" $periods]
+    }
+    set previous [lindex $times 0]
+    foreach time $times {
+        if {$time < $previous} {
+            error "time goes back from $previous to $time"
+        }
+        set previous $time
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "the window $start to $stop is not inside the samples"
+    }
+
+    # SAMPLES IN THE WINDOW
+    set inside [list $start [interpolate $times $values $start]]
+    set previous [lindex $times 0]
+    set longest 0.0
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend inside $time $value
+        }
+        if {$time > $start && $previous < $stop} {
+            set longest [expr {max($longest, min($time, $stop) - max($previous, $start))}]
+        }
+        set previous $time
+    }
+    lappend inside $stop [interpolate $times $values $stop]
+    set highest [tcl::mathfunc::max {*}$harmonics]
+    if {$longest > 1.0 / (50 * $highest * $frequency)} {
+        error [format "the samples step by up to %.3g s, over a fiftieth of the period of harmonic %d" $longest $highest]
+    }
+
+    # NORMAL EQUATIONS
+    # Terms: 1, the ramp in u from -1 to 1 over the window, then cosine and sine of each harmonic
+    set middle [expr {($start + $stop) / 2.0}]
+    set half [expr {($stop - $start) / 2.0}]
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set size [expr {2 + 2 * [llength $harmonics]}]
+    set matrix [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+    set count [expr {[llength $inside] / 2}]
+    for {set index 0} {$index < $count} {incr index} {
+        set time [lindex $inside [expr {2 * $index}]]
+        set value [lindex $inside [expr {2 * $index + 1}]]
+        set before [lindex $inside [expr {2 * max($index - 1, 0)}]]
+        set after [lindex $inside [expr {2 * min($index + 1, $count - 1)}]]
+        set weight [expr {($after - $before) / 2.0}]
+        set terms [list 1.0 [expr {($time - $middle) / $half}]]
+        foreach harmonic $harmonics {
+            set angle [expr {$harmonic * $omega * ($time - $start)}]
+            lappend terms [expr {cos($angle)}] [expr {sin($angle)}]
+        }
+        lappend terms $value
+        for {set row 0} {$row < $size} {incr row} {
+            set scaled [expr {$weight * [lindex $terms $row]}]
+            for {set column 0} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + $scaled * [lindex $terms $column]}]
+            }
+        }
+    }
+    set solution [solve $matrix]
+
+    set amplitudes {}
+    foreach {cosine sine} [lrange $solution 2 end] {
+        lappend amplitudes [expr {hypot($cosine, $sine)}]
+    }
+    return [dict create mean [lindex $solution 0] slope [expr {[lindex $solution 1] / $half}] amplitudes $amplitudes]
+}
+
+# Solution of a square linear system given as its augmented matrix, by Gaussian elimination with partial pivoting.
+proc measure::solve {matrix} {
+    set size [llength $matrix]
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        set lead [lindex $matrix $pivot $pivot]
+        set scale [tcl::mathfunc::max {*}[lmap entry [lrange [lindex $matrix $pivot] 0 end-1] {expr {abs($entry)}}]]
+        if {$scale == 0 || abs($lead) < 1e-12 * $scale} {
+            error "the system is singular"
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $pivot] / $lead}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set solution {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend solution [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
