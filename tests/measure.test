@@ -889,4 +889,40 @@ test fourier-garbled {a word, a short column, a window outside the samples or a 
         [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9 {0.5}}]
 } -result {1 1 1 1 1}
 
+# BALANCE
+
+# Runs the balance search on y(x) from x = 0 and returns {root runs}, in ps.
+proc balance {function} {
+    set points {}
+    set x 0.0
+    for {set run 1} {$run <= 12} {incr run} {
+        lappend points $x [apply $function $x]
+        set step [measure::balance_step $points 0.8e6 2e-12 200e-12]
+        if {[lindex $step 0] eq "root"} {
+            return [list [format %.1f [expr {[lindex $step 1] * 1e12}]] $run]
+        }
+        set x [lindex $step 1]
+    }
+    return "no root in 12 runs"
+}
+
+test balance-linear {a straight line through +3 ps is found at +3 ps from either side} -body {
+    list [balance {x {expr {1e6 * ($x - 3e-12)}}}] [balance {x {expr {1e6 * ($x + 25e-12)}}}]
+} -result {{3.0 3} {-25.0 3}}
+
+test balance-kinked {a drift four times as steep above its zero as below is found within the tolerance} -body {
+    lassign [balance {x {expr {$x > 3.5e-12 ? 1.6e6 * ($x - 3.5e-12) : 0.4e6 * ($x - 3.5e-12)}}}] root runs
+    list [expr {abs($root - 3.5) <= 2}] [expr {$runs <= 7}]
+} -result {1 1}
+
+test balance-falling {a drift that falls where x rises fails} -body {
+    measure::balance_step {0 1e-6 -10e-12 -4e-6 30e-12 -3e-6} 0.8e6 2e-12 200e-12
+} -returnCodes error -match glob -result {y does not rise*}
+
+test balance-garbled {a word, an odd list or a slope that is not positive fails} -body {
+    list [catch {measure::balance_step {0 nine} 0.8e6 2e-12 200e-12}] \
+        [catch {measure::balance_step {0 1e-6 5e-12} 0.8e6 2e-12 200e-12}] \
+        [catch {measure::balance_step {0 1e-6} 0 2e-12 200e-12}]
+} -result {1 1 1}
+
 cleanupTests

@@ -1198,3 +1198,81 @@ proc measure::solve {matrix} {
     }
     return $solution
 }
+
+# BALANCE
+
+# Next step of a search for the x at which a rising function y(x) crosses zero, from the points {x y ...} tried so
+# far in order. Before the points bracket the zero, the last point steps toward it 1.5 times as far as the slope of
+# the last two points, or the expected slope for the first, gives, by at least the tolerance and at most `largest`.
+# Once they do, regula falsi between the nearest points either side, with the far end's y
+# halved for each point in a row that lands on the same side (the Illinois rule), and a point within half the
+# tolerance of an end moved to that distance. Returns {next x}, or {root x low high} once a point's y is within what
+# the expected slope gives over half the tolerance (low and high both its index), or the nearest points either side
+# lie within the tolerance (low and high their indices).
+proc measure::balance_step {points slope tolerance largest} {
+    require_numbers [concat $points [list $slope $tolerance $largest]] "balance point, slope or bound"
+    if {![llength $points] || [llength $points] % 2} {
+        error "a balance search needs points of x and y, not '$points'"
+    }
+    if {$slope <= 0 || $tolerance <= 0 || $largest <= 0} {
+        error "the slope, tolerance and largest step must be positive"
+    }
+    set low {}
+    set high {}
+    set index 0
+    foreach {x y} $points {
+        if {abs($y) <= $slope * $tolerance / 2} {
+            return [list root $x $index $index]
+        }
+        if {$y < 0 && ($low eq {} || $x > [lindex $points [expr {2 * $low}]])} {
+            set low $index
+        }
+        if {$y > 0 && ($high eq {} || $x < [lindex $points [expr {2 * $high}]])} {
+            set high $index
+        }
+        incr index
+    }
+
+    # NO BRACKET YET
+    if {$low eq {} || $high eq {}} {
+        lassign [lrange $points end-1 end] x y
+        if {[llength $points] >= 4} {
+            lassign [lrange $points end-3 end-2] x_before y_before
+            if {$x != $x_before && ($y - $y_before) / ($x - $x_before) > 0} {
+                set slope [expr {($y - $y_before) / ($x - $x_before)}]
+            }
+        }
+        set step [expr {-1.5 * $y / $slope}]
+        set step [expr {$step < 0 ? min(-$tolerance, max(-$largest, $step)) : max($tolerance, min($largest, $step))}]
+        return [list next [expr {$x + $step}]]
+    }
+
+    lassign [lrange $points [expr {2 * $low}] [expr {2 * $low + 1}]] x_low y_low
+    lassign [lrange $points [expr {2 * $high}] [expr {2 * $high + 1}]] x_high y_high
+    if {$x_low >= $x_high} {
+        error [format "y does not rise with x: %.4g at %.4g but %.4g at %.4g" $y_low $x_low $y_high $x_high]
+    }
+    set root [expr {$x_low - $y_low * ($x_high - $x_low) / ($y_high - $y_low)}]
+    if {$x_high - $x_low <= $tolerance} {
+        return [list root $root $low $high]
+    }
+
+    # ILLINOIS RULE
+    set side [expr {[lindex $points end] > 0}]
+    set repeats 0
+    for {set last [expr {[llength $points] - 1}]} {$last > 0} {incr last -2} {
+        if {([lindex $points $last] > 0) != $side} {
+            break
+        }
+        incr repeats
+    }
+    set weight [expr {0.5 ** ($repeats - 1)}]
+    if {$side} {
+        set y_low [expr {$y_low * $weight}]
+    } else {
+        set y_high [expr {$y_high * $weight}]
+    }
+    set next [expr {$x_low - $y_low * ($x_high - $x_low) / ($y_high - $y_low)}]
+    set next [expr {max($x_low + $tolerance / 2, min($x_high - $tolerance / 2, $next))}]
+    return [list next $next]
+}
