@@ -872,7 +872,7 @@ test fourier-backward {samples whose time goes back fail} -body {
 test fourier-whole-periods {a window that is not whole periods fails} -body {
     lassign [ripple 200e-9 20e-12 1e5 {1 1e-3 0}] times values
     measure::fourier_fit $times $values 50e6 40e-9 150e-9
-} -returnCodes error -match glob -result {*not a whole number}
+} -returnCodes error -match glob -result {*not a whole number*}
 
 test fourier-coarse {samples too coarse for the highest harmonic fail} -body {
     lassign [ripple 200e-9 200e-12 1e5 {1 1e-3 0}] times values
@@ -888,6 +888,23 @@ test fourier-garbled {a word, a short column, a window outside the samples or a 
         [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9 {1 1}}] \
         [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9 {0.5}}]
 } -result {1 1 1 1 1}
+
+test fourier-spikes {a train of decaying spikes on a ramp leaves the ramp's slope exact and the spikes' fundamental} -body {
+    # 1 mV spikes decaying with 4 ns each 20 ns, whose fundamental is 2 mV tau f / sqrt(1 + (2 pi f tau)^2) x
+    # (1 - exp(-T / tau)) / (T f) for T = 20 ns, with many harmonics beyond the fitted ones
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 10000} {incr i} {
+        set time [expr {$i * 20e-12}]
+        lappend times $time
+        lappend values [expr {2.5e3 * $time + 1e-3 * exp(-fmod($time + 10e-12, 20e-9) / 4e-9)}]
+    }
+    set fit [measure::fourier_fit $times $values 50e6 20e-9 180e-9]
+    set tau 4e-9
+    set expected [expr {2e-3 * $tau * 50e6 * (1 - exp(-20e-9 / $tau)) / sqrt(1 + (2 * acos(-1) * 50e6 * $tau) ** 2)}]
+    list [format %.5f [expr {[dict get $fit slope] / 2.5e3}]] \
+        [format %.3f [expr {[lindex [dict get $fit amplitudes] 0] / $expected}]]
+} -result {1.00000 1.000}
 
 # BALANCE
 

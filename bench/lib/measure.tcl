@@ -1071,11 +1071,12 @@ proc measure::correction_pair {lagging leading static current capacitance} {
 
 # RIPPLE
 
-# Least-squares fit over [start, stop] of an offset, a ramp and the listed harmonics of a frequency to a sampled
-# waveform, each term weighted by the time it covers, so uneven steps count as they should. The window must hold
-# whole periods, where the harmonics are the waveform's Fourier components once the ramp (a slow drift) is removed,
-# and the samples must step by at most a fiftieth of the highest harmonic's period. Times must not go back. Returns a
-# dict: mean, slope (per second) and amplitudes (peak, one for each harmonic).
+# Fourier components of a sampled waveform over [start, stop], which must hold whole periods of the frequency, with
+# its slow drift removed first. The drift is the least-squares line through the mean of each period, which a periodic
+# ripple of any shape leaves exact, so the ripple's harmonics do not leak into it. Integrals run by trapezoids over
+# the samples, so uneven steps count as they should, and the samples must step by at most a fiftieth of the highest
+# harmonic's period. Times must not go back. Returns a dict: mean, slope (per second) and amplitudes (peak, one for
+# each listed harmonic).
 proc measure::fourier_fit {times values frequency start stop {harmonics {1}}} {
     require_numbers [concat $times $values] "sample"
     require_numbers [list $frequency $start $stop] "frequency or window bound"
@@ -1095,8 +1096,8 @@ proc measure::fourier_fit {times values frequency start stop {harmonics {1}}} {
     }
     set periods [expr {($stop - $start) * $frequency}]
     set whole [expr {round($periods)}]
-    if {$whole < 1 || abs($periods - $whole) > 1e-6 * $whole} {
-        error [format "the window holds %.6f periods, not a whole number" $periods]
+    if {$whole < 2 || abs($periods - $whole) > 1e-6 * $whole} {
+        error [format "the window holds %.6f periods, not a whole number of two or more" $periods]
     }
     set previous [lindex $times 0]
     foreach time $times {
@@ -1110,93 +1111,79 @@ proc measure::fourier_fit {times values frequency start stop {harmonics {1}}} {
     }
 
     # SAMPLES IN THE WINDOW
-    set inside [list $start [interpolate $times $values $start]]
+    # Each period's bounds are added as samples, so every period is integrated on its own
+    set length [expr {1.0 / $frequency}]
+    set bounds {}
+    for {set index 0} {$index <= $whole} {incr index} {
+        lappend bounds [expr {$index == $whole ? $stop : $start + $index * $length}]
+    }
+    set inside {}
+    foreach bound $bounds {
+        lappend inside [list $bound [interpolate $times $values $bound]]
+    }
     set previous [lindex $times 0]
     set longest 0.0
     foreach time $times value $values {
         if {$time > $start && $time < $stop} {
-            lappend inside $time $value
+            lappend inside [list $time $value]
         }
         if {$time > $start && $previous < $stop} {
             set longest [expr {max($longest, min($time, $stop) - max($previous, $start))}]
         }
         set previous $time
     }
-    lappend inside $stop [interpolate $times $values $stop]
+    set inside [lsort -real -index 0 $inside]
     set highest [tcl::mathfunc::max {*}$harmonics]
     if {$longest > 1.0 / (50 * $highest * $frequency)} {
         error [format "the samples step by up to %.3g s, over a fiftieth of the period of harmonic %d" $longest $highest]
     }
 
-    # NORMAL EQUATIONS
-    # Terms: 1, the ramp in u from -1 to 1 over the window, then cosine and sine of each harmonic
+    # MEAN OF EACH PERIOD
+    set areas [lrepeat $whole 0.0]
+    foreach left [lrange $inside 0 end-1] right [lrange $inside 1 end] {
+        lassign $left t0 v0
+        lassign $right t1 v1
+        set index [expr {min($whole - 1, int(floor((($t0 + $t1) / 2 - $start) * $frequency)))}]
+        lset areas $index [expr {[lindex $areas $index] + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    set means [lmap area $areas {expr {$area * $frequency}}]
+
+    # DRIFT
     set middle [expr {($start + $stop) / 2.0}]
-    set half [expr {($stop - $start) / 2.0}]
+    set numerator 0.0
+    set denominator 0.0
+    set index 0
+    foreach mean $means {
+        set offset [expr {$start + ($index + 0.5) * $length - $middle}]
+        set numerator [expr {$numerator + $offset * $mean}]
+        set denominator [expr {$denominator + $offset * $offset}]
+        incr index
+    }
+    set slope [expr {$numerator / $denominator}]
+    set average [expr {[tcl::mathop::+ {*}$means] / $whole}]
+
+    # HARMONICS
     set omega [expr {2 * acos(-1) * $frequency}]
-    set size [expr {2 + 2 * [llength $harmonics]}]
-    set matrix [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
-    set count [expr {[llength $inside] / 2}]
-    for {set index 0} {$index < $count} {incr index} {
-        set time [lindex $inside [expr {2 * $index}]]
-        set value [lindex $inside [expr {2 * $index + 1}]]
-        set before [lindex $inside [expr {2 * max($index - 1, 0)}]]
-        set after [lindex $inside [expr {2 * min($index + 1, $count - 1)}]]
-        set weight [expr {($after - $before) / 2.0}]
-        set terms [list 1.0 [expr {($time - $middle) / $half}]]
-        foreach harmonic $harmonics {
-            set angle [expr {$harmonic * $omega * ($time - $start)}]
-            lappend terms [expr {cos($angle)}] [expr {sin($angle)}]
-        }
-        lappend terms $value
-        for {set row 0} {$row < $size} {incr row} {
-            set scaled [expr {$weight * [lindex $terms $row]}]
-            for {set column 0} {$column <= $size} {incr column} {
-                lset matrix $row $column [expr {[lindex $matrix $row $column] + $scaled * [lindex $terms $column]}]
-            }
-        }
-    }
-    set solution [solve $matrix]
-
     set amplitudes {}
-    foreach {cosine sine} [lrange $solution 2 end] {
-        lappend amplitudes [expr {hypot($cosine, $sine)}]
-    }
-    return [dict create mean [lindex $solution 0] slope [expr {[lindex $solution 1] / $half}] amplitudes $amplitudes]
-}
-
-# Solution of a square linear system given as its augmented matrix, by Gaussian elimination with partial pivoting.
-proc measure::solve {matrix} {
-    set size [llength $matrix]
-    for {set pivot 0} {$pivot < $size} {incr pivot} {
-        set best $pivot
-        for {set row $pivot} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
-                set best $row
+    foreach harmonic $harmonics {
+        set cosine 0.0
+        set sine 0.0
+        set last {}
+        foreach sample $inside {
+            lassign $sample time value
+            set level [expr {$value - $average - $slope * ($time - $middle)}]
+            set angle [expr {$harmonic * $omega * ($time - $start)}]
+            set present [list $time [expr {$level * cos($angle)}] [expr {$level * sin($angle)}]]
+            if {$last ne {}} {
+                set width [expr {$time - [lindex $last 0]}]
+                set cosine [expr {$cosine + 0.5 * $width * ([lindex $last 1] + [lindex $present 1])}]
+                set sine [expr {$sine + 0.5 * $width * ([lindex $last 2] + [lindex $present 2])}]
             }
+            set last $present
         }
-        set swap [lindex $matrix $pivot]
-        lset matrix $pivot [lindex $matrix $best]
-        lset matrix $best $swap
-        set lead [lindex $matrix $pivot $pivot]
-        set scale [tcl::mathfunc::max {*}[lmap entry [lrange [lindex $matrix $pivot] 0 end-1] {expr {abs($entry)}}]]
-        if {$scale == 0 || abs($lead) < 1e-12 * $scale} {
-            error "the system is singular"
-        }
-        for {set row 0} {$row < $size} {incr row} {
-            if {$row == $pivot} {
-                continue
-            }
-            set factor [expr {[lindex $matrix $row $pivot] / $lead}]
-            for {set column $pivot} {$column <= $size} {incr column} {
-                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
-            }
-        }
+        lappend amplitudes [expr {2 * hypot($cosine, $sine) / ($stop - $start)}]
     }
-    set solution {}
-    for {set row 0} {$row < $size} {incr row} {
-        lappend solution [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
-    }
-    return $solution
+    return [dict create mean $average slope $slope amplitudes $amplitudes]
 }
 
 # BALANCE
