@@ -19,9 +19,12 @@ puts "spur at [dict get $corner name]: [dict get $corner process], $vdd V, [dict
 # Static phase error of the loop bench's lock run on the extracted ring (clean-clone run of 35e6fd6), for the log only
 set loop_static {tt +25.6 ss +35.7 ff +6.9}
 
-# Settled cycles after the clear falls, then the whole periods that the figures come from. R x C on vf is about
-# 10 ns and the Cp2 pole 6 ns, so three periods leave the ripple at its steady shape.
-set settle 3
+# Reference periods before the clear falls, settled cycles after it, then the whole periods that the figures come
+# from. At ff the first runs with the clear falling after one period and three cycles settled still had vf's step
+# a cycle falling by a third a cycle through the counted periods, while the reference buffer's AC coupling moved its
+# edge by 3 to 1 ps a cycle, so the drift at the balance was not a straight line in the phase error.
+set lead 4
+set settle 5
 set counted 4
 # One divided edge at a time is moved, so vf's drift is a straight line in the offset near the balance
 set tolerance 2e-12
@@ -164,14 +167,14 @@ proc spur_run {title offset buffer_delay} {
     global band vf period settle counted probes
     set vdd [dict get [spice::corner] vdd]
     set reference_delay 1e-9
-    # the clear falls 5 ns ahead of the second divided edge
-    set compared [expr {$reference_delay + $buffer_delay + $offset + $period}]
+    # the clear falls 5 ns ahead of the divided edge after the lead
+    set compared [expr {$reference_delay + $buffer_delay + $offset + $::lead * $period}]
     set clear [expr {$compared - 5e-9}]
-    set divider_delay [expr {$compared - $period - $::ramp / 2}]
+    set divider_delay [expr {$compared - $::lead * $period - $::ramp / 2}]
     if {$divider_delay <= 0} {
         error [format "an offset of %+.1f ps puts the divided source's first edge before time zero" [expr {$offset * 1e12}]]
     }
-    set start [expr {$reference_delay + $buffer_delay + (1 + $settle) * $period - $period / 4}]
+    set start [expr {$reference_delay + $buffer_delay + ($::lead + $settle) * $period - $period / 4}]
     set stop [expr {$start + $counted * $period}]
     set run [spice::run $title [spur_deck $title $band $vf $reference_delay $divider_delay $clear \
         [expr {$stop + 1e-9}]]]
