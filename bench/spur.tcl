@@ -16,7 +16,7 @@ set icp 17
 puts "spur at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C,\
     header $env(SIGNOFF_HEADER), cells from $env(SIGNOFF_NETLIST)"
 
-# Static phase error of the loop bench's lock run on the extracted ring (clean-clone run of 35e6fd6), for the log only
+# Static phase error of the loop bench's lock run on the extracted ring (loop notes, "Extracted ring"), for the log only
 set loop_static {tt +25.6 ss +35.7 ff +6.9}
 
 # Reference periods before the clear falls, settled cycles after it, then the whole periods that the figures come
@@ -26,7 +26,7 @@ set loop_static {tt +25.6 ss +35.7 ff +6.9}
 set lead 4
 set settle 5
 set counted 4
-# One divided edge at a time is moved, so vf's drift is a straight line in the offset near the balance
+# balance search
 set tolerance 2e-12
 set largest_step 200e-12
 set most_runs 8
@@ -35,8 +35,8 @@ set probes {v(ref_clk) v(div_clk) v(xpll.vf) v(xpll.vc)}
 
 # PRESET AND GAIN FROM VC
 # Band and vf for 800 MHz, and the local gain from vf, on the ring that the netlist holds. The gain from vc is that
-# gain over the attenuator's small-signal gain at the same vf.
-# A development run may set its own preset before sourcing this file
+# gain over the attenuator's small-signal gain at the same vf. A development run may set its own preset before
+# sourcing this file.
 if {![info exists preset]} {
     set preset [loop::preset $target]
 }

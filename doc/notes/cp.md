@@ -122,6 +122,81 @@ With the pfd driving the pump (`bench/blocks/pfd_cp.sp`, code 30, vf = 1.3 V), t
 
 The gain is 3 % below ideal and symmetric. The zero-offset charge equals a static phase offset of about 17 ps. A rerun at tt on the present pfd gives -36.81, -0.53 and +36.89 fC with the pump before the standby change (run pfd_cp_before_tt) and -36.80, -0.54 and +36.90 fC after it (run pfd_cp_after_tt).
 
+## Reference spur
+
+The spur bench (`bench/spur.tcl`, bench `spur`) holds every cell that sits on vf or vc in lock on transistors: bias,
+refbuf, pfd, cp at icp 17 (the loop bench's code, which the trim gives at tt for N = 16), cpamp, lpf, calforce released
+and atten. The ring's input is the capacitance that `loop::vc_load` measures on vc with the ring in standby in the
+preset's band, because the extracted ring itself in the deck nearly doubled the CPU time of a run (30 against 54 CPU s
+for 100 ns at tt), and that run checks that vc is a plain capacitance at 20 and 100 MHz. The reference comes through
+refbuf. The divided edge is a source through 50 Ohm whose ramp gives the 10 to 90 % time of the swallow counter's own
+output, measured in a run of that cell at the corner (141.9 ps at tt, the same at the detector's input).
+
+The preset (`loop::preset`, extracted ring) gives the band, vf and the local gain from vf for 800 MHz, and the gain
+from vc is that over the attenuator's small-signal gain at the same vf (`model::attenuator`). The divided edge is
+then placed by a search on vf's drift a cycle (`measure::balance_step`, at most eight runs, 2 ps bracket). Each run
+releases the clear after four reference periods, lets five cycles settle and counts four. The drift is the slope of
+vf's mean over each counted period, and the ripple is the Fourier component of vc over the same whole periods after
+that line is removed (`measure::fourier_fit`). The spur is 20 log10(K_vc A / (2 f_ref)) with A the peak amplitude on
+vc, and the harmonics at 100 and 150 MHz are printed the same way. The supply is ideal.
+
+### Results
+
+Runs `signoff sim signoff/ankiro.toml spur --corner C --out build/dev/spur_C` on the extracted ring (preset and the
+load on vc), every other cell from its schematic. The specification's limit is -33 dBc at every corner, and the
+design target -45 dBc.
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| spur_dbc (50 MHz) | -73.24 | -76.33 | -71.10 |
+| spur at 100 and 150 MHz (dBc) | -85.81, -93.06 | -89.56, -96.96 | -84.35, -91.89 |
+| static phase error (ps) | +19.32 | +18.63 | -0.77 |
+| loop bench's lock run, extracted ring (ps, for reference) | +25.6 | +35.7 | +6.9 |
+| vf's drift at the balance (uV a cycle) | +0.51 | -0.02 | -0.90 |
+| band, vf (V) | 13, 1.1729 | 15, 1.0548 | 10, 1.2837 |
+| K_vc from vc (MHz/V) | 376.4 | 241.7 | 508.9 |
+| attenuator gain, Cp2 pole (MHz) | 0.522, 24.7 | 0.539, 16.8 | 0.510, 36.0 |
+| A, 50 MHz on vc (mV) | 0.0578 | 0.0631 | 0.0548 |
+| balance runs | 4 | 4 | 6 |
+| spur_cpu_s (preset) | 733 (479) | 574 (333) | 972 (597) |
+
+The preset's band search and three-point sweep on the extracted ring take most of the CPU time, so every corner is
+over the 400 s that the bench aims at.
+
+### Parts of the spur
+
+The ripple is small because the pulses at the balance are short and nearly matched. The bench prints the parts that
+set the balance, each from a block run at the lock point's vf.
+
+- Reset pulse with the pump's mismatch. `model::reset_pulse` and `model::pump` give 25.032 and 25.033 uA over a 416 ps
+  pulse at tt (-0.001 fC, balanced at +0.03 ps), 26.438 and 26.274 uA over 592 ps at ss (+0.097 fC, -3.67 ps) and
+  25.041 and 25.106 uA over 312 ps at ff (-0.020 fC, +0.81 ps). The mismatch charge is (up - down) times the pulse,
+  and the phase error that cancels it is that charge over the pump's current.
+- Charge sharing at the T-switches and the steering. This is what remains of the static error once the two other parts
+  are taken out, since the bench does not separate it. It is about +19 ps at tt (0.48 fC a cycle at 25 uA), +22 ps at
+  ss (0.59 fC) and -1.6 ps at ff (-0.04 fC). At tt that matches the -0.54 fC at zero offset of `pfd_cp.sp` above.
+- Leakage. `model::leakage` (pump and calforce released, the standby case) gives 0.0011, -0.092 and 0.0014 nA out of
+  vf at tt, ss and ff (-0.07 ps at ss). The T-switch of the pump is closed in lock, so this is the leakage of the
+  released cells only, and it moves the balance by far under 0.1 ps.
+- The ring's supply sensitivity. The ring moves +164 MHz/V with the supply at tt on band 10
+  (`bench/blocks/ring_supply.sp`, schematic, ring notes). At that gain -33 dBc needs under about 13.7 mV of 50 MHz
+  ripple on the supply, and the design target of -45 dBc under 3.4 mV. The architecture states no reference-rate supply
+  ripple and the bench runs on an ideal supply, so this term is not in spur_dbc. 1 mV of 50 MHz supply ripple alone would
+  give -55.7 dBc.
+
+The Cp2 pole sits at 24.7 MHz at tt and 16.8 MHz at ss, under the 25 MHz that the architecture asks for ("Frequency
+plan and loop"), and the deck holds it as the attenuator draws it. The spur moves little with the balance. At tt the
+run at +31.9 ps gave 0.0451 mV (-75.4 dBc) and the one at +12.1 ps 0.0776 mV (-70.7 dBc).
+
+A first version let three cycles settle after a clear that fell one period into the run. At ff, vf's step a cycle was
+still falling by about a third a cycle through the counted periods while the reference buffer's edge moved by 3 to 1
+ps a cycle, so the drift against the phase error was no straight line and the search ended on a step of 31 uV across
+1.4 ps (run build/dev/spur_ff_first, -61.33 dBc at -17.3 ps, 987 CPU s). The same version found -2.0 ps at tt (a
+development run with the preset's figures given, build/dev/spur_dev, -66.85 dBc) and +4.6 ps at ss
+(build/dev/spur_ss_first, -73.50 dBc). With the clear after four periods and five cycles settled, the balance lies 7
+to 17 ps short of the loop bench's lock runs at every corner. Those runs hold the running ring and the transistor
+divider and were made on an earlier commit, and the difference was not examined further.
+
 ## Issues met
 
 - The first DN cascode took its gate from a single diode at 0.82 V. The DN leg drains sat at 0.12 to 0.19 V, in triode, and DN came out 8 % low (34.8 uA at code 30, tt, DC prototype of the schematic). The replica stack now sets the cascode gate, and DN is within 0.3 % of nominal at all corners.
