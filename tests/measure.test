@@ -822,4 +822,124 @@ test correction-pair-garbled {a word, a short run, runs on one side or a zero cu
         [catch {measure::correction_pair $lagging $leading 12e-12 0 1.25e-12}]
 } -result {1 1 1 1 1}
 
+# RIPPLE
+
+# Ripple on a ramp: samples of offset + slope t + the given harmonics {harmonic amplitude phase ...} of 50 MHz from 0
+# to the end, stepping by `step`, or by step and 3 step in turn where uneven is set.
+proc ripple {end step slope harmonics {uneven 0}} {
+    set times {}
+    set values {}
+    set time 0.0
+    set index 0
+    while {$time <= $end + 1e-15} {
+        set value [expr {0.6 + $slope * $time}]
+        foreach {harmonic amplitude phase} $harmonics {
+            set value [expr {$value + $amplitude * sin(2 * acos(-1) * 50e6 * $harmonic * $time + $phase)}]
+        }
+        lappend times $time
+        lappend values $value
+        set time [expr {$time + ($uneven && $index % 2 ? 3 * $step : $step)}]
+        incr index
+    }
+    return [list $times $values]
+}
+
+test fourier-known {1.5 mV at 50 MHz on a ramp of 2 mV a period reads 1.5 mV, and the ramp as its slope} -body {
+    lassign [ripple 200e-9 20e-12 1e5 {1 1.5e-3 0.7}] times values
+    set fit [measure::fourier_fit $times $values 50e6 40e-9 160e-9]
+    list [format %.5f [expr {[lindex [dict get $fit amplitudes] 0] * 1e3}]] \
+        [format %.4f [expr {[dict get $fit slope] / 1e5}]]
+} -result {1.50000 1.0000}
+
+test fourier-harmonics {unequal harmonics in both orders are each read as their own} -body {
+    lassign [ripple 200e-9 20e-12 -3e4 {1 2e-3 0.2 2 0.5e-3 1.1 3 0.25e-3 2.0}] times values
+    set first [dict get [measure::fourier_fit $times $values 50e6 20e-9 140e-9 {1 2 3}] amplitudes]
+    lassign [ripple 200e-9 20e-12 -3e4 {1 0.25e-3 0.2 2 0.5e-3 1.1 3 2e-3 2.0}] times values
+    set second [dict get [measure::fourier_fit $times $values 50e6 20e-9 140e-9 {3 2 1}] amplitudes]
+    lmap amplitude [concat $first $second] {format %.4f [expr {$amplitude * 1e3}]}
+} -result {2.0000 0.5000 0.2500 2.0000 0.5000 0.2500}
+
+test fourier-uneven {uneven time steps give the amplitude of even ones} -body {
+    lassign [ripple 200e-9 10e-12 2e5 {1 1e-3 0.3} 1] times values
+    format %.5f [expr {[lindex [dict get [measure::fourier_fit $times $values 50e6 20e-9 180e-9] amplitudes] 0] * 1e3}]
+} -result 1.00000
+
+test fourier-backward {samples whose time goes back fail} -body {
+    lassign [ripple 200e-9 20e-12 1e5 {1 1e-3 0}] times values
+    measure::fourier_fit [lreverse $times] [lreverse $values] 50e6 40e-9 160e-9
+} -returnCodes error -match glob -result {time goes back*}
+
+test fourier-whole-periods {a window that is not whole periods fails} -body {
+    lassign [ripple 200e-9 20e-12 1e5 {1 1e-3 0}] times values
+    measure::fourier_fit $times $values 50e6 40e-9 150e-9
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test fourier-coarse {samples too coarse for the highest harmonic fail} -body {
+    lassign [ripple 200e-9 200e-12 1e5 {1 1e-3 0}] times values
+    list [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9}] \
+        [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9 {1 3}} message] $message
+} -result {0 1 {the samples step by up to 2e-10 s, over a fiftieth of the period of harmonic 3}}
+
+test fourier-garbled {a word, a short column, a window outside the samples or a bad harmonic fails} -body {
+    lassign [ripple 200e-9 20e-12 1e5 {1 1e-3 0}] times values
+    list [catch {measure::fourier_fit $times [lreplace $values 9 9 nan] 50e6 40e-9 160e-9}] \
+        [catch {measure::fourier_fit $times [lrange $values 0 end-1] 50e6 40e-9 160e-9}] \
+        [catch {measure::fourier_fit $times $values 50e6 40e-9 220e-9}] \
+        [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9 {1 1}}] \
+        [catch {measure::fourier_fit $times $values 50e6 40e-9 160e-9 {0.5}}]
+} -result {1 1 1 1 1}
+
+test fourier-spikes {a train of decaying spikes on a ramp leaves the ramp's slope exact and the spikes' fundamental} -body {
+    # 1 mV spikes decaying with 4 ns each 20 ns, whose fundamental is 2 mV tau f / sqrt(1 + (2 pi f tau)^2) x
+    # (1 - exp(-T / tau)) / (T f) for T = 20 ns, with many harmonics beyond the fitted ones
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 10000} {incr i} {
+        set time [expr {$i * 20e-12}]
+        lappend times $time
+        lappend values [expr {2.5e3 * $time + 1e-3 * exp(-fmod($time + 10e-12, 20e-9) / 4e-9)}]
+    }
+    set fit [measure::fourier_fit $times $values 50e6 20e-9 180e-9]
+    set tau 4e-9
+    set expected [expr {2e-3 * $tau * 50e6 * (1 - exp(-20e-9 / $tau)) / sqrt(1 + (2 * acos(-1) * 50e6 * $tau) ** 2)}]
+    list [format %.5f [expr {[dict get $fit slope] / 2.5e3}]] \
+        [format %.3f [expr {[lindex [dict get $fit amplitudes] 0] / $expected}]]
+} -result {1.00000 1.000}
+
+# BALANCE
+
+# Runs the balance search on y(x) from x = 0 and returns {root runs}, in ps.
+proc balance {function} {
+    set points {}
+    set x 0.0
+    for {set run 1} {$run <= 12} {incr run} {
+        lappend points $x [apply $function $x]
+        set step [measure::balance_step $points 0.8e6 2e-12 200e-12]
+        if {[lindex $step 0] eq "root"} {
+            return [list [format %.1f [expr {[lindex $step 1] * 1e12}]] $run]
+        }
+        set x [lindex $step 1]
+    }
+    return "no root in 12 runs"
+}
+
+test balance-linear {a straight line through +3 ps is found at +3 ps from either side} -body {
+    list [balance {x {expr {1e6 * ($x - 3e-12)}}}] [balance {x {expr {1e6 * ($x + 25e-12)}}}]
+} -result {{3.0 3} {-25.0 3}}
+
+test balance-kinked {a drift four times as steep above its zero as below is found within the tolerance} -body {
+    lassign [balance {x {expr {$x > 3.5e-12 ? 1.6e6 * ($x - 3.5e-12) : 0.4e6 * ($x - 3.5e-12)}}}] root runs
+    list [expr {abs($root - 3.5) <= 2}] [expr {$runs <= 7}]
+} -result {1 1}
+
+test balance-falling {a drift that falls where x rises fails} -body {
+    measure::balance_step {0 1e-6 -10e-12 -4e-6 30e-12 -3e-6} 0.8e6 2e-12 200e-12
+} -returnCodes error -match glob -result {y does not rise*}
+
+test balance-garbled {a word, an odd list or a slope that is not positive fails} -body {
+    list [catch {measure::balance_step {0 nine} 0.8e6 2e-12 200e-12}] \
+        [catch {measure::balance_step {0 1e-6 5e-12} 0.8e6 2e-12 200e-12}] \
+        [catch {measure::balance_step {0 1e-6} 0 2e-12 200e-12}]
+} -result {1 1 1}
+
 cleanupTests

@@ -1068,3 +1068,198 @@ proc measure::correction_pair {lagging leading static current capacitance} {
     }
     return [list $difference $expected $lagging_pull $leading_pull]
 }
+
+# RIPPLE
+
+# Fourier components of a sampled waveform over [start, stop], which must hold whole periods of the frequency, with
+# its slow drift removed first. The drift is the least-squares line through the mean of each period, which a periodic
+# ripple of any shape leaves exact, so the ripple's harmonics do not leak into it. Integrals run by trapezoids over
+# the samples, so uneven steps count as they should, and the samples must step by at most a fiftieth of the highest
+# harmonic's period. Times must not go back. Returns a dict: mean, slope (per second) and amplitudes (peak, one for
+# each listed harmonic).
+proc measure::fourier_fit {times values frequency start stop {harmonics {1}}} {
+    require_numbers [concat $times $values] "sample"
+    require_numbers [list $frequency $start $stop] "frequency or window bound"
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "[llength $times] times for [llength $values] values"
+    }
+    if {$frequency <= 0 || $stop <= $start} {
+        error "a Fourier fit needs a positive frequency and a window, not $frequency Hz over $start to $stop"
+    }
+    if {![llength $harmonics] || [llength [lsort -unique $harmonics]] != [llength $harmonics]} {
+        error "harmonics '$harmonics' are not distinct whole numbers"
+    }
+    foreach harmonic $harmonics {
+        if {![string is integer -strict $harmonic] || $harmonic < 1} {
+            error "harmonic '$harmonic' is not a whole number from 1"
+        }
+    }
+    set periods [expr {($stop - $start) * $frequency}]
+    set whole [expr {round($periods)}]
+    if {$whole < 2 || abs($periods - $whole) > 1e-6 * $whole} {
+        error [format "the window holds %.6f periods, not a whole number of two or more" $periods]
+    }
+    set previous [lindex $times 0]
+    foreach time $times {
+        if {$time < $previous} {
+            error "time goes back from $previous to $time"
+        }
+        set previous $time
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "the window $start to $stop is not inside the samples"
+    }
+
+    # SAMPLES IN THE WINDOW
+    # Each period's bounds are added as samples, so every period is integrated on its own
+    set length [expr {1.0 / $frequency}]
+    set bounds {}
+    for {set index 0} {$index <= $whole} {incr index} {
+        lappend bounds [expr {$index == $whole ? $stop : $start + $index * $length}]
+    }
+    set inside {}
+    foreach bound $bounds {
+        lappend inside [list $bound [interpolate $times $values $bound]]
+    }
+    set previous [lindex $times 0]
+    set longest 0.0
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend inside [list $time $value]
+        }
+        if {$time > $start && $previous < $stop} {
+            set longest [expr {max($longest, min($time, $stop) - max($previous, $start))}]
+        }
+        set previous $time
+    }
+    set inside [lsort -real -index 0 $inside]
+    set highest [tcl::mathfunc::max {*}$harmonics]
+    if {$longest > 1.0 / (50 * $highest * $frequency)} {
+        error [format "the samples step by up to %.3g s, over a fiftieth of the period of harmonic %d" $longest $highest]
+    }
+
+    # MEAN OF EACH PERIOD
+    set areas [lrepeat $whole 0.0]
+    foreach left [lrange $inside 0 end-1] right [lrange $inside 1 end] {
+        lassign $left t0 v0
+        lassign $right t1 v1
+        set index [expr {min($whole - 1, int(floor((($t0 + $t1) / 2 - $start) * $frequency)))}]
+        lset areas $index [expr {[lindex $areas $index] + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    set means [lmap area $areas {expr {$area * $frequency}}]
+
+    # DRIFT
+    set middle [expr {($start + $stop) / 2.0}]
+    set numerator 0.0
+    set denominator 0.0
+    set index 0
+    foreach mean $means {
+        set offset [expr {$start + ($index + 0.5) * $length - $middle}]
+        set numerator [expr {$numerator + $offset * $mean}]
+        set denominator [expr {$denominator + $offset * $offset}]
+        incr index
+    }
+    set slope [expr {$numerator / $denominator}]
+    set average [expr {[tcl::mathop::+ {*}$means] / $whole}]
+
+    # HARMONICS
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set amplitudes {}
+    foreach harmonic $harmonics {
+        set cosine 0.0
+        set sine 0.0
+        set last {}
+        foreach sample $inside {
+            lassign $sample time value
+            set level [expr {$value - $average - $slope * ($time - $middle)}]
+            set angle [expr {$harmonic * $omega * ($time - $start)}]
+            set present [list $time [expr {$level * cos($angle)}] [expr {$level * sin($angle)}]]
+            if {$last ne {}} {
+                set width [expr {$time - [lindex $last 0]}]
+                set cosine [expr {$cosine + 0.5 * $width * ([lindex $last 1] + [lindex $present 1])}]
+                set sine [expr {$sine + 0.5 * $width * ([lindex $last 2] + [lindex $present 2])}]
+            }
+            set last $present
+        }
+        lappend amplitudes [expr {2 * hypot($cosine, $sine) / ($stop - $start)}]
+    }
+    return [dict create mean $average slope $slope amplitudes $amplitudes]
+}
+
+# BALANCE
+
+# Next step of a search for the x at which a rising function y(x) crosses zero, from the points {x y ...} tried so
+# far in order. Before the points bracket the zero, the last point steps toward it 1.5 times as far as the slope of
+# the last two points, or the expected slope for the first, gives, by at least the tolerance and at most `largest`.
+# Once they do, regula falsi between the nearest points either side, with the far end's y
+# halved for each point in a row that lands on the same side (the Illinois rule), and a point within half the
+# tolerance of an end moved to that distance. Returns {next x}, or {root x low high} once a point's y is within what
+# the expected slope gives over half the tolerance (low and high both its index), or the nearest points either side
+# lie within the tolerance (low and high their indices).
+proc measure::balance_step {points slope tolerance largest} {
+    require_numbers [concat $points [list $slope $tolerance $largest]] "balance point, slope or bound"
+    if {![llength $points] || [llength $points] % 2} {
+        error "a balance search needs points of x and y, not '$points'"
+    }
+    if {$slope <= 0 || $tolerance <= 0 || $largest <= 0} {
+        error "the slope, tolerance and largest step must be positive"
+    }
+    set low {}
+    set high {}
+    set index 0
+    foreach {x y} $points {
+        if {abs($y) <= $slope * $tolerance / 2} {
+            return [list root $x $index $index]
+        }
+        if {$y < 0 && ($low eq {} || $x > [lindex $points [expr {2 * $low}]])} {
+            set low $index
+        }
+        if {$y > 0 && ($high eq {} || $x < [lindex $points [expr {2 * $high}]])} {
+            set high $index
+        }
+        incr index
+    }
+
+    # NO BRACKET YET
+    if {$low eq {} || $high eq {}} {
+        lassign [lrange $points end-1 end] x y
+        if {[llength $points] >= 4} {
+            lassign [lrange $points end-3 end-2] x_before y_before
+            if {$x != $x_before && ($y - $y_before) / ($x - $x_before) > 0} {
+                set slope [expr {($y - $y_before) / ($x - $x_before)}]
+            }
+        }
+        set step [expr {-1.5 * $y / $slope}]
+        set step [expr {$step < 0 ? min(-$tolerance, max(-$largest, $step)) : max($tolerance, min($largest, $step))}]
+        return [list next [expr {$x + $step}]]
+    }
+
+    lassign [lrange $points [expr {2 * $low}] [expr {2 * $low + 1}]] x_low y_low
+    lassign [lrange $points [expr {2 * $high}] [expr {2 * $high + 1}]] x_high y_high
+    if {$x_low >= $x_high} {
+        error [format "y does not rise with x: %.4g at %.4g but %.4g at %.4g" $y_low $x_low $y_high $x_high]
+    }
+    set root [expr {$x_low - $y_low * ($x_high - $x_low) / ($y_high - $y_low)}]
+    if {$x_high - $x_low <= $tolerance} {
+        return [list root $root $low $high]
+    }
+
+    # ILLINOIS RULE
+    set side [expr {[lindex $points end] > 0}]
+    set repeats 0
+    for {set last [expr {[llength $points] - 1}]} {$last > 0} {incr last -2} {
+        if {([lindex $points $last] > 0) != $side} {
+            break
+        }
+        incr repeats
+    }
+    set weight [expr {0.5 ** ($repeats - 1)}]
+    if {$side} {
+        set y_low [expr {$y_low * $weight}]
+    } else {
+        set y_high [expr {$y_high * $weight}]
+    }
+    set next [expr {$x_low - $y_low * ($x_high - $x_low) / ($y_high - $y_low)}]
+    set next [expr {max($x_low + $tolerance / 2, min($x_high - $tolerance / 2, $next))}]
+    return [list next $next]
+}
