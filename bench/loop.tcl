@@ -25,32 +25,15 @@ set estimate [dict get $preset estimate]
 set gain [dict get $preset gain]
 
 # DIVIDER EDGES FROM RESET AND THE CORRECTED PRESET
-# The clear stays high, so the pump is idle and the divider's edges are those of the main run. The step is made on
-# the first divider edge a reference period after the ring's bias has settled, so the loop does not see the bias
-# settle as well, and phase 0 can be counted in the main run before the step.
-set lead_in [expr {$oscillator::bias_settle + 3 * $loop::period}]
-set first [spice::run start [loop::deck start $codes $estimate 0 1 $lead_in]]
-set table [measure::read_table [file join $folder start.txt]]
-loop::check_start $table $estimate
-lassign [loop::corrected $preset $target $table $vdd] vf measured
+# The step is made on the start run's compared divider edge, so phase 0 can be counted in the main run before it
+set start [loop::start_run $preset $codes $target]
+foreach name {table lead_in vf measured divider reference compared buffer_delay} {
+    set $name [dict get $start $name]
+}
+set first [dict get $start run]
 puts [format "preset band %d, window %.4f to %.4f V, parabola gives %.4f V (local gain %.1f MHz/V), where the loop's\
     start run counts %.4f MHz, so vf %.4f V" [dict get $codes band] {*}[dict get $preset window] $estimate \
     [expr {$gain / 1e6}] [expr {$measured / 1e6}] $vf]
-set divider [loop::edges $table v(div_clk) $vdd]
-set reference [loop::edges $table v(ref_clk) $vdd]
-set later [measure::window $divider [expr {$oscillator::bias_settle + $loop::period}] $lead_in]
-if {![llength $later] || [llength $reference] < 2} {
-    error "the start run gave [llength $reference] reference edges and no divider edge a period after the bias settled"
-}
-set compared [lindex $later 0]
-# The reference buffer's delay still moves by about 1.2 ps a cycle there while its AC coupling settles, so it is
-# taken at the reference edge nearest the compared divider edge
-set nearest [lindex [measure::window $reference [expr {$compared - $loop::period / 2}] \
-    [expr {$compared + $loop::period / 2}]] 0]
-if {$nearest eq ""} {
-    error "the start run has no reference edge within half a period of the compared divider edge"
-}
-set buffer_delay [expr {fmod($nearest, $loop::period)}]
 
 # MODEL FITS AND RUN LENGTH
 # The run lasts as long as the model needs to bring the same start within 5 ps of its static error, plus the 10
@@ -150,46 +133,21 @@ foreach edge $every error $measured_errors {
 close $stream
 
 # LOCK RUN
-# Every cell on transistors, started in lock from the corrected vf. The divided edges from reset come at the start
-# run's times scaled by the count there against the target, and the reference edge that the clear lets through is
-# placed so the first compared divided edge lags by the settling run's static error. The model's static error comes
+# Every cell on transistors, started in lock from the corrected vf, with the first compared divided edge placed at the
+# settling run's static error. The model's static error comes
 # from the pump's steady currents alone and missed the transistors' by about 20 ps at tt, and the settling run's by
 # 3 to 9 ps, so the correction is shown by runs of their own from the lock run's end.
-set lock_compared [expr {1e-9 + ($compared - 1e-9) * $measured / $target}]
-set planned $settle_static
-set lock_cpu 0.0
-foreach attempt {1 2} {
-    set lock_opened [expr {$lock_compared - $planned}]
-    set lock_delay [expr {fmod($lock_opened - $buffer_delay + 10 * $loop::period, $loop::period)}]
-    set lock_clear [expr {$lock_opened - 5e-9}]
-    set lock_length [expr {$lock_opened + 10.5 * $loop::period}]
-    puts [format "lock run %d: compared divided edge %.3f ns expected, %.1f ps behind the reference, clear falls %.3f\
-        ns, run %.0f ns" $attempt [expr {$lock_compared * 1e9}] [expr {$planned * 1e12}] [expr {$lock_clear * 1e9}] \
-        [expr {$lock_length * 1e9}]]
-    set lock_run [spice::run lock [loop::deck lock $codes $vf $lock_delay $lock_clear $lock_length]]
-    set lock_cpu [expr {$lock_cpu + [dict get $lock_run cpu_seconds]}]
-    set table [measure::read_table [file join $folder lock.txt]]
-    loop::check_start $table $vf
-    set time [measure::column $table time]
-    set reference [loop::edges $table v(ref_clk) $vdd]
-    set divider [loop::edges $table v(div_clk) $vdd]
-    set arrived [lindex [measure::window $divider [expr {$lock_compared - $loop::period / 2}] $lock_length] 0]
-    if {$arrived ne "" && abs($arrived - $lock_compared) < 100e-12} {
-        break
-    }
-    # The prescaler has no reset, and its state at the operating point can differ between decks whose vf differs
-    # by a fraction of a mV, so its divided edges from reset can move by whole ring periods (4.9 ns at ff). The
-    # run is made again from this run's own divided edges before the clear fell, which the same deck repeats.
-    set free [measure::window $divider $oscillator::bias_settle [expr {$lock_clear - 1e-9}]]
-    if {$attempt == 2 || ![llength $free]} {
-        error [format "the lock run's divided edges from reset are not where the %s run put them" \
-            [expr {$attempt == 2 ? "first lock" : "start"}]]
-    }
-    set lock_compared [lindex $free end]
-    while {$lock_compared < $oscillator::bias_settle + $loop::period} {
-        set lock_compared [expr {$lock_compared + $loop::period}]
-    }
+set lock [loop::placed_run lock $compared $measured $target $settle_static $buffer_delay $vf \
+    [list apply {{codes vf opened delay clear} {
+        set length [expr {$opened + 10.5 * $loop::period}]
+        return [list [loop::deck lock $codes $vf $delay $clear $length] $length]
+    }} $codes $vf]]
+foreach {name key} {table table lock_opened opened lock_compared compared lock_length length lock_cpu cpu_seconds} {
+    set $name [dict get $lock $key]
 }
+set time [measure::column $table time]
+set reference [loop::edges $table v(ref_clk) $vdd]
+set divider [loop::edges $table v(div_clk) $vdd]
 set ring [loop::edges $table v(phase0) $vdd]
 
 # the first compared edge and the ten after it, one in each reference period, and the edge before the clear fell

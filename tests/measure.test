@@ -822,4 +822,38 @@ test correction-pair-garbled {a word, a short run, runs on one side or a zero cu
         [catch {measure::correction_pair $lagging $leading 12e-12 0 1.25e-12}]
 } -result {1 1 1 1 1}
 
+# STANDBY
+
+test edge-count-known {a square has two crossings a period, four in two periods and none in a flat stretch} -body {
+    lassign [square 100e6 0.5 8] times values
+    set flat_times {0 1e-9 2e-9 3e-9}
+    set flat {0 0.01 0 0.02}
+    list [measure::edge_count $times $values 0.5 0 80e-9] [measure::edge_count $times $values 0.5 60e-9 80e-9] \
+        [measure::edge_count $flat_times $flat 0.5 0 3e-9]
+} -result {16 4 0}
+
+test edge-count-garbled {a word, an empty window or a window beyond the waveform fails} -body {
+    lassign [square 100e6 0.5 8] times values
+    list [catch {measure::edge_count $times [lreplace $values 3 3 high] 0.5 0 80e-9}] \
+        [catch {measure::edge_count $times $values 0.5 40e-9 40e-9}] \
+        [catch {measure::edge_count $times $values 0.5 0 90e-9}]
+} -result {1 1 1}
+
+test wrong-sign-known {a lagging divider that raises vf is right, one that lowers it wrong} -body {
+    list [measure::wrong_sign 500e-12 1.2 1.22 0.1e-3] [measure::wrong_sign 500e-12 1.2 1.18 0.1e-3]
+} -result {0 1}
+
+test wrong-sign-both-orders {a leading divider reads the other way round} -body {
+    list [measure::wrong_sign -500e-12 1.2 1.18 0.1e-3] [measure::wrong_sign -500e-12 1.2 1.22 0.1e-3]
+} -result {0 1}
+
+test wrong-sign-undecided {a move within three times the noise, or no error, fails} -body {
+    list [catch {measure::wrong_sign 5e-12 1.2 1.2002 0.1e-3} message] [string match "*within three times*" $message] \
+        [catch {measure::wrong_sign 0 1.2 1.22 0.1e-3}] [measure::wrong_sign 5e-12 1.2 1.2004 -0.1e-3]
+} -result {1 1 1 0}
+
+test wrong-sign-garbled {a word or a missing value fails} -body {
+    list [catch {measure::wrong_sign 5e-12 1.2 high 0.1e-3}] [catch {measure::wrong_sign 5e-12 1.2 1.22}]
+} -result {1 1}
+
 cleanupTests

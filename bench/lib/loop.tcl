@@ -39,7 +39,9 @@ proc loop::reference {delay vdd} {
 }
 
 # Deck of the whole loop. codes: dict of band, icp, nsel. clear: time at which the phase detector's clear falls.
-proc loop::deck {title codes vf delay clear stop} {
+# standby, where given, is a dict of the times at which the control pins move (entry, wake, exit), with lines of its
+# own and probes to add.
+proc loop::deck {title codes vf delay clear stop {standby {}}} {
     variable step
     variable release
     variable edge
@@ -49,43 +51,72 @@ proc loop::deck {title codes vf delay clear stop} {
         [bits [dict get $codes band] 4 $vdd] \
         [bits [dict get $codes icp] 6 $vdd] \
         [bits [dict get $codes nsel] 3 $vdd]]
+    set saved $probes
+    set reset "pwl(0 {vdd} $release {vdd} [expr {$release + $edge}] 0)"
+    set enable "pwl(0 0 1n 0 [expr {1e-9 + $edge}] {vdd})"
+    set pump vdd
+    set extra {}
+    if {[dict size $standby]} {
+        set reset [standby_levels $reset [dict get $standby entry] "{vdd}" [dict get $standby exit] 0]
+        set enable [standby_levels $enable [dict get $standby entry] 0 [dict get $standby wake] "{vdd}"]
+        set pump pump_en
+        set extra [concat \
+            [list "vpump_en pump_source 0 [standby_levels "pwl(0 {vdd}" [dict get $standby entry] 0 \
+                [dict get $standby exit] "{vdd}"]" "rpump_en pump_source pump_en 50"] \
+            [dict get $standby lines]]
+        lappend saved {*}[dict get $standby probes]
+    }
     set deck [spice::preamble $title]
     append deck "\n" [join [list \
         $oscillator::shunt \
         "vsupply vdd 0 {vdd}" \
-        [sources $delay $clear $vdd] \
-        "vreset reset_source 0 pwl(0 {vdd} $release {vdd} [expr {$release + $edge}] 0)" \
+        [sources $delay $clear $vdd $standby] \
+        "vreset reset_source 0 $reset" \
         "rreset reset_source div_rst 50" \
         "* the ring starts from standby, where its own kick device holds p0 high" \
-        "vring_en enable_source 0 pwl(0 0 1n 0 [expr {1e-9 + $edge}] {vdd})" \
+        "vring_en enable_source 0 $enable" \
         "rring_en enable_source ring_en 50" \
-        "xpll vdd 0 ref_in vdd ring_en vdd clr div_rst 0 0 0 [join $pins] " \
+        {*}$extra \
+        "xpll vdd 0 ref_in vdd ring_en $pump clr div_rst 0 0 0 [join $pins] " \
         "+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 ref_clk div_clk meas_clk ankiro" \
         "cload0 phase0 0 50f" "cload1 phase1 0 50f" "cload2 phase2 0 50f" "cload3 phase3 0 50f" \
         "cload4 phase4 0 50f" "cload5 phase5 0 50f" "cload6 phase6 0 50f" "cload7 phase7 0 50f" \
         "* clock pins of the control logic" \
         "cref_clk ref_clk 0 10f" "cdiv_clk div_clk 0 10f" "cmeas_clk meas_clk 0 10f" \
         ".ic v(xpll.vf)=$vf" \
-        ".save [join $probes]" \
+        ".save [join $saved]" \
         ".control" \
         "set num_threads=1" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "tran $step $stop 0 $step" \
-        "wrdata [file join [dict get [spice::corner] folder] $title.txt] [join $probes]" \
+        "wrdata [file join [dict get [spice::corner] folder] $title.txt] [join $saved]" \
         [spice::finish] \
         ".endc"] "\n"]
     return $deck
 }
 
 # Reference and clear through 50 Ohm
-proc loop::sources {delay clear vdd} {
+proc loop::sources {delay clear vdd {standby {}}} {
     variable edge
+    set levels "pwl(0 {vdd} $clear {vdd} [expr {$clear + $edge}] 0)"
+    if {[dict size $standby]} {
+        set levels [standby_levels $levels [dict get $standby entry] "{vdd}" [dict get $standby exit] 0]
+    }
     return [join [list \
         [reference $delay $vdd] \
         "rreference ref_source ref_in 50" \
-        "vclear clear_source 0 pwl(0 {vdd} $clear {vdd} [expr {$clear + $edge}] 0)" \
+        "vclear clear_source 0 $levels" \
         "rclear clear_source clr 50"] "\n"]
+}
+
+# A piecewise-linear control (its opening "pwl(..." without the closing parenthesis) carried on to a level on entry
+# and to another at a later time, each move one control edge long.
+proc loop::standby_levels {levels entry level later after} {
+    variable edge
+    set held [expr {$level eq "0" ? "{vdd}" : "0"}]
+    return [format "%s %.12g %s %.12g %s %.12g %s %.12g %s)" [string trimright $levels ")"] $entry $held \
+        [expr {$entry + $edge}] $level $later $level [expr {$later + $edge}] $after]
 }
 
 # SETTLING RUN
@@ -328,6 +359,88 @@ proc loop::corrected {preset target table vdd} {
         error [format "the corrected vf %.4f V lies outside the window %.4f to %.4f V" $vf $floor $ceiling]
     }
     return [list $vf $measured]
+}
+
+# START RUN
+
+# The whole loop from the preset's estimate with the clear held high, so the pump is idle and the divider's edges from
+# reset are those of the later runs. It runs until three reference periods after the ring's bias has settled, and its
+# count of phase 0 corrects vf. The compared divided edge is the first one a reference period after the bias settled,
+# so the loop does not see the bias settle as well. Returns the run, its table, the corrected vf and the frequency
+# counted, the divided and reference edges, the compared divided edge and the reference buffer's delay.
+proc loop::start_run {preset codes target} {
+    variable period
+    set corner [spice::corner]
+    set vdd [dict get $corner vdd]
+    set estimate [dict get $preset estimate]
+    set lead_in [expr {$oscillator::bias_settle + 3 * $period}]
+    set run [spice::run start [deck start $codes $estimate 0 1 $lead_in]]
+    set table [measure::read_table [file join [dict get $corner folder] start.txt]]
+    check_start $table $estimate
+    lassign [corrected $preset $target $table $vdd] vf measured
+    set divider [edges $table v(div_clk) $vdd]
+    set reference [edges $table v(ref_clk) $vdd]
+    set later [measure::window $divider [expr {$oscillator::bias_settle + $period}] $lead_in]
+    if {![llength $later] || [llength $reference] < 2} {
+        error "the start run gave [llength $reference] reference edges and no divider edge a period after the bias settled"
+    }
+    set compared [lindex $later 0]
+    # The reference buffer's delay still moves by about 1.2 ps a cycle there while its AC coupling settles, so it is
+    # taken at the reference edge nearest the compared divider edge
+    set nearest [lindex [measure::window $reference [expr {$compared - $period / 2}] \
+        [expr {$compared + $period / 2}]] 0]
+    if {$nearest eq ""} {
+        error "the start run has no reference edge within half a period of the compared divider edge"
+    }
+    return [dict create run $run table $table lead_in $lead_in vf $vf measured $measured divider $divider \
+        reference $reference compared $compared buffer_delay [expr {fmod($nearest, $period)}]]
+}
+
+# PLACED RUN
+
+# A run of the whole loop started in lock from the corrected vf. The divided edges from reset come at the start run's
+# times scaled by that run's count against the target, and the reference edge that the clear lets through is placed
+# `planned` ahead of the first compared divided edge, so that edge lags by it. maker is a command that takes the time
+# of that reference edge, the reference source's delay and the time the clear falls, and returns the deck and its
+# length. Returns the table, the time of that reference edge, the expected first compared edge, the source's delay,
+# the clear, the length and the CPU time of every attempt.
+proc loop::placed_run {name compared measured target planned buffer_delay vf maker} {
+    variable period
+    set vdd [dict get [spice::corner] vdd]
+    set lock_compared [expr {1e-9 + ($compared - 1e-9) * $measured / $target}]
+    set cpu 0.0
+    foreach attempt {1 2} {
+        set opened [expr {$lock_compared - $planned}]
+        set delay [expr {fmod($opened - $buffer_delay + 10 * $period, $period)}]
+        set clear [expr {$opened - 5e-9}]
+        lassign [{*}$maker $opened $delay $clear] text length
+        puts [format "%s run %d: compared divided edge %.3f ns expected, %.1f ps behind the reference, clear falls %.3f\
+            ns, run %.0f ns" $name $attempt [expr {$lock_compared * 1e9}] [expr {$planned * 1e12}] \
+            [expr {$clear * 1e9}] [expr {$length * 1e9}]]
+        set run [spice::run $name $text]
+        set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
+        set table [measure::read_table [file join [dict get [spice::corner] folder] $name.txt]]
+        check_start $table $vf
+        set divider [edges $table v(div_clk) $vdd]
+        set arrived [lindex [measure::window $divider [expr {$lock_compared - $period / 2}] $length] 0]
+        if {$arrived ne "" && abs($arrived - $lock_compared) < 100e-12} {
+            break
+        }
+        # The prescaler has no reset, and its state at the operating point can differ between decks whose vf differs
+        # by a fraction of a mV, so its divided edges from reset can move by whole ring periods (4.9 ns at ff). The
+        # run is made again from this run's own divided edges before the clear fell, which the same deck repeats.
+        set free [measure::window $divider $oscillator::bias_settle [expr {$clear - 1e-9}]]
+        if {$attempt == 2 || ![llength $free]} {
+            error [format "the %s run's divided edges from reset are not where the %s run put them" $name \
+                [expr {$attempt == 2 ? "first $name" : "start"}]]
+        }
+        set lock_compared [lindex $free end]
+        while {$lock_compared < $oscillator::bias_settle + $period} {
+            set lock_compared [expr {$lock_compared + $period}]
+        }
+    }
+    return [dict create table $table opened $opened compared $lock_compared delay $delay clear $clear \
+        length $length cpu_seconds $cpu]
 }
 
 # MODEL

@@ -1068,3 +1068,35 @@ proc measure::correction_pair {lagging leading static current capacitance} {
     }
     return [list $difference $expected $lagging_pull $leading_pull]
 }
+
+# STANDBY
+
+# Number of crossings of the level, rising and falling, inside [start, stop].
+proc measure::edge_count {times values level start stop} {
+    require_numbers [concat $times $values [list $level $start $stop]] "waveform or window value"
+    if {$stop <= $start} {
+        error "empty window $start to $stop"
+    }
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "the waveform does not cover the window $start to $stop"
+    }
+    set edges [concat [crossings $times $values $level rise] [crossings $times $values $level fall]]
+    return [llength [window $edges $start $stop]]
+}
+
+# Whether the pump's first correction moves vf the wrong way for the first phase error (positive where the divider
+# lags, which must raise vf): 1 where it does, 0 where it does not. vf is read before and after the comparison, and
+# noise is its change over an equal time with no comparison. A move of no more than three times that noise cannot
+# be told from it, and fails.
+proc measure::wrong_sign {error before after noise} {
+    require_numbers [list $error $before $after $noise] "phase error or vf"
+    if {$error == 0} {
+        error "a phase error of zero asks for no correction"
+    }
+    set move [expr {$after - $before}]
+    if {abs($move) <= 3 * abs($noise)} {
+        error [format "vf moves %+.4f mV over the first comparison, within three times the %.4f mV it moves with no\
+            comparison" [expr {$move * 1e3}] [expr {abs($noise) * 1e3}]]
+    }
+    return [expr {($move > 0) != ($error > 0)}]
+}

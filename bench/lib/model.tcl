@@ -189,8 +189,9 @@ proc model::reset_pulse {volts} {
 # STANDBY LEAKAGE
 
 # Current drawn out of vf, held at a voltage, by every cell on it in standby: pump and calforce released with their
-# T-switches' middle nodes at vdum, cpamp on, the attenuator's gate. At the fast corner also at 125 C and 1.71 V.
-proc model::leakage {volts} {
+# T-switches' middle nodes at vdum, cpamp on, the attenuator's gate. At the fast corner, or at every corner where hot
+# is 1, also at 125 C and 1.71 V.
+proc model::leakage {volts {hot 0}} {
     set corner [spice::corner]
     set lines [list \
         "vsupply vdd 0 {vdd}" \
@@ -207,7 +208,7 @@ proc model::leakage {volts} {
         "let leakage_a = i(vmeter)" \
         "print leakage_a"]
     set names {leakage_a}
-    if {[dict get $corner process] eq "ff"} {
+    if {$hot || [dict get $corner process] eq "ff"} {
         lappend lines "option temp=125" "alter vsupply dc=1.71" "op" "let leakage_hot_a = i(vmeter)" \
             "print leakage_hot_a"
         lappend names leakage_hot_a
