@@ -164,20 +164,28 @@ set first_error [lindex $errors 0]
 set tenth_error [lindex $errors end]
 
 # FIRST CORRECTION
-# vf is read 1 ns before the earlier edge of the first comparison and 2 ns after the later one, before R moves the
-# pump's charge into C1. Its change over an equal time just before is the noise of the run.
+# The filter's charge (C2 x vf + C1 x v(C1), the capacitances of the block runs) is read 1 ns before the earlier edge
+# of the first comparison and 2 ns after the later one, and its change over an equal time just before is the noise of
+# the run. vf alone would not do: closing the pump's T-switch on exit moves vf by about 10 mV, and vf is still
+# returning to C1 through R at the first comparison, which the charge does not see.
 set first_divided [lindex $restarted 0]
 set earlier_edge [expr {min($edge(first), $first_divided)}]
 set later_edge [expr {max($edge(first), $first_divided)}]
 set before [expr {$earlier_edge - 1e-9}]
 set after [expr {$later_edge + 2e-9}]
-set vf_before [measure::interpolate $time $vf_wave $before]
-set vf_after [measure::interpolate $time $vf_wave $after]
-set noise [expr {$vf_before - [measure::interpolate $time $vf_wave [expr {2 * $before - $after}]]}]
-if {2 * $before - $after < $control(exit) + 5e-9} {
+set quiet_start [expr {2 * $before - $after}]
+if {$quiet_start < $control(exit) + 5e-9} {
     error "the quiet stretch before the first comparison begins within 5 ns of the exit"
 }
-set wrong_sign [measure::wrong_sign $first_error $vf_before $vf_after $noise]
+foreach name {before after quiet_start} {
+    set vf_at($name) [measure::interpolate $time $vf_wave [set $name]]
+    set charge($name) [expr {[dict get $fits c2] * $vf_at($name) + [dict get $fits c1] * \
+        [measure::interpolate $time $c1_wave [set $name]]}]
+}
+set noise [expr {$charge(before) - $charge(quiet_start)}]
+set wrong_sign [measure::wrong_sign $first_error $charge(before) $charge(after) $noise]
+set pump_current [expr {([dict get $fits up] + [dict get $fits down]) / 2}]
+set expected_charge [expr {$pump_current * $first_error}]
 
 # MODEL FROM THE SAME START
 # The model starts from the first measured error, with the frequency error of the droop through the local gain
@@ -217,8 +225,11 @@ puts [format "hold: edges from %.3f to %.3f ns: %s; supply %.3f uA, %.3f uA over
     [join $counted ", "] [expr {$standby_current * 1e6}] [expr {$earlier_current * 1e6}] \
     [expr {($vf_wake - $vf_entry) * 1e3}] [expr {($c1_wake - $c1_entry) * 1e3}]]
 puts [format "after exit: phase errors %s ps" [join [lmap error $errors {format %+.2f [expr {$error * 1e12}]}] " "]]
-puts [format "first correction: vf %+.4f mV from %.3f to %.3f ns, %+.4f mV over as long before it" \
-    [expr {($vf_after - $vf_before) * 1e3}] [expr {$before * 1e9}] [expr {$after * 1e9}] [expr {$noise * 1e3}]]
+puts [format "first correction: the filter's charge %+.3f fC from %.3f to %.3f ns (vf %+.4f mV), against %+.3f fC\
+    from %.2f uA over the first error, and %+.3f fC over as long before it" \
+    [expr {($charge(after) - $charge(before)) * 1e15}] [expr {$before * 1e9}] [expr {$after * 1e9}] \
+    [expr {($vf_at(after) - $vf_at(before)) * 1e3}] [expr {$expected_charge * 1e15}] [expr {$pump_current * 1e6}] \
+    [expr {$noise * 1e15}]]
 puts [format "model from %+.2f ps and %+.2f ppm: largest difference %+.2f ps at %.0f ns after the first comparison" \
     [expr {$first_error * 1e12}] [expr {$frequency_error * 1e6}] [expr {$worst * 1e12}] [expr {$worst_time * 1e9}]]
 set index 1
@@ -236,7 +247,7 @@ puts [format "standby_hold_vf_move_mv = %.4f" [expr {($vf_wake - $vf_entry) * 1e
 puts [format "standby_first_error_ps = %.3f" [expr {$first_error * 1e12}]]
 puts [format "standby_first_error_abs_ps = %.3f" [expr {abs($first_error) * 1e12}]]
 puts [format "standby_tenth_error_ps = %.3f" [expr {$tenth_error * 1e12}]]
-puts [format "standby_first_vf_move_mv = %.4f" [expr {($vf_after - $vf_before) * 1e3}]]
+puts [format "standby_first_charge_fc = %.4f" [expr {($charge(after) - $charge(before)) * 1e15}]]
 puts [format "standby_wrong_sign = %d" $wrong_sign]
 puts [format "standby_model_difference_ps = %.3f" [expr {abs($worst) * 1e12}]]
 puts [format "standby_run_ns = %.1f" [expr {$length * 1e9}]]

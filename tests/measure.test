@@ -839,21 +839,21 @@ test edge-count-garbled {a word, an empty window or a window beyond the waveform
         [catch {measure::edge_count $times $values 0.5 0 90e-9}]
 } -result {1 1 1}
 
-test wrong-sign-known {a lagging divider that raises vf is right, one that lowers it wrong} -body {
-    list [measure::wrong_sign 500e-12 1.2 1.22 0.1e-3] [measure::wrong_sign 500e-12 1.2 1.18 0.1e-3]
+test wrong-sign-known {a lagging divider that adds charge is right, one that takes charge wrong} -body {
+    list [measure::wrong_sign 500e-12 1e-15 14e-15 0.1e-15] [measure::wrong_sign 500e-12 1e-15 -12e-15 0.1e-15]
 } -result {0 1}
 
 test wrong-sign-both-orders {a leading divider reads the other way round} -body {
-    list [measure::wrong_sign -500e-12 1.2 1.18 0.1e-3] [measure::wrong_sign -500e-12 1.2 1.22 0.1e-3]
+    list [measure::wrong_sign -500e-12 1e-15 -12e-15 0.1e-15] [measure::wrong_sign -500e-12 1e-15 14e-15 0.1e-15]
 } -result {0 1}
 
 test wrong-sign-undecided {a move within three times the noise, or no error, fails} -body {
-    list [catch {measure::wrong_sign 5e-12 1.2 1.2002 0.1e-3} message] [string match "*within three times*" $message] \
-        [catch {measure::wrong_sign 0 1.2 1.22 0.1e-3}] [measure::wrong_sign 5e-12 1.2 1.2004 -0.1e-3]
+    list [catch {measure::wrong_sign 5e-12 0 0.2e-15 0.1e-15} message] [string match "*within three times*" $message] \
+        [catch {measure::wrong_sign 0 1e-15 14e-15 0.1e-15}] [measure::wrong_sign 5e-12 0 0.4e-15 -0.1e-15]
 } -result {1 1 1 0}
 
 test wrong-sign-garbled {a word or a missing value fails} -body {
-    list [catch {measure::wrong_sign 5e-12 1.2 high 0.1e-3}] [catch {measure::wrong_sign 5e-12 1.2 1.22}]
+    list [catch {measure::wrong_sign 5e-12 0 high 0.1e-15}] [catch {measure::wrong_sign 5e-12 0 0.4e-15}]
 } -result {1 1}
 
 cleanupTests

@@ -1084,19 +1084,19 @@ proc measure::edge_count {times values level start stop} {
     return [llength [window $edges $start $stop]]
 }
 
-# Whether the pump's first correction moves vf the wrong way for the first phase error (positive where the divider
-# lags, which must raise vf): 1 where it does, 0 where it does not. vf is read before and after the comparison, and
-# noise is its change over an equal time with no comparison. A move of no more than three times that noise cannot
-# be told from it, and fails.
+# Whether the pump's first correction moves the filter's charge the wrong way for the first phase error (positive
+# where the divider lags, which must add charge): 1 where it does, 0 where it does not. The charge is read before and
+# after the comparison, and noise is its change over an equal time with no comparison. A move of no more than three
+# times that noise cannot be told from it, and fails.
 proc measure::wrong_sign {error before after noise} {
-    require_numbers [list $error $before $after $noise] "phase error or vf"
+    require_numbers [list $error $before $after $noise] "phase error or charge"
     if {$error == 0} {
         error "a phase error of zero asks for no correction"
     }
     set move [expr {$after - $before}]
     if {abs($move) <= 3 * abs($noise)} {
-        error [format "vf moves %+.4f mV over the first comparison, within three times the %.4f mV it moves with no\
-            comparison" [expr {$move * 1e3}] [expr {abs($noise) * 1e3}]]
+        error [format "the filter's charge moves %+.4f fC over the first comparison, within three times the %.4f fC\
+            it moves with no comparison" [expr {$move * 1e15}] [expr {abs($noise) * 1e15}]]
     }
     return [expr {($move > 0) != ($error > 0)}]
 }
