@@ -503,6 +503,81 @@ at 125 C repeats the corner itself.
 at ss and tt, -40 C, 1.71 V had stopped on the short guard. Every other run in this note used the ring before that
 change. The ss crossing alone was run at ss (`--corner ss --at temp=-40`).
 
+## Standby on transistors
+
+The `standby` bench (`bench/standby.tcl`) takes the whole loop on transistors, the ring from its extraction, through
+standby and back at N = 16. It starts as the loop bench's lock run does, from the same preset, start run, model fits
+and placement (`loop::start_run`, `loop::placed_run`), but places the first compared divided edge at the model's
+static error, so it needs no settling run. Sharing these procedures left the loop bench's decks as they were. At tt
+every deck, every waveform file and every figure of the loop bench came out identical before and after, CPU time aside
+(`signoff sim signoff/ankiro.toml loop --corner tt`, runs `loop_tt_before` on the tree before and `loop_tt_after`).
+
+The control pins move as `ankiro_ctrl` moves them, each 0.4 ns (a sky130_fd_sc_hd__dfrtp_1's clock-to-output delay
+at tt) after a rising edge of ref_clk, through 50 Ohm with 100 ps edges. pump_en is a source of its own here, where
+the loop bench ties it to vdd. Reference edges are counted from the one that the clear lets through.
+
+| Reference edge | Pins | State |
+|---|---|---|
+| 0 to 4 | five comparisons in lock | CLOSED |
+| 5 | ring_en and pump_en fall, clr and div_rst rise | STANDBY |
+| 15 | ring_en rises | WAKE |
+| 20 | clr and div_rst fall, pump_en rises | CLOSED |
+| 21 to 31 | the first comparison after exit and the ten after it | |
+
+The hold lasts ten reference periods. Over it two current sources draw the charge of the corner's 100 us droop from
+vf and from C1's node, in proportion to the capacitance on each (the whole vf node from `model::vf_load`, C1 from
+`model::filter`), so both nodes end where 100 us of leakage would leave them and R carries no current. The leakage is
+that of `model::leakage` at the lock point's vf, at the corner and at the corner's process at 125 C and 1.71 V, and
+the droop is leakage x 100 us / (C1 + C2), as the model takes it. C1 and C2 are the corner's in the hot case too.
+
+The bench fails with a message unless the run shows the following.
+
+- Five divided edges in the cycles before entry, no edge from the restarted divider before the period of the first
+  comparison, and one in each of the eleven periods from there on.
+- A supply current over the hold's last two reference periods within 5 % of that over the two before.
+- A first correction that can be told from the run's own drift. The filter's charge (C2 x vf + C1 x v(C1)) is read
+  1 ns before the earlier edge of the first comparison and 2 ns after the later one, and its move must exceed three
+  times its change over as long just before (`measure::wrong_sign`). The charge does not see vf returning to C1
+  through R, which vf alone does (see "Failures met").
+
+Edges on phase 0 to 7 and div_clk are counted from 100 ns after entry to the wake (`measure::edge_count`).
+
+### Results
+
+Extracted ring, every other cell from its schematic, `signoff sim signoff/ankiro.toml standby --corner C --out
+build/dev/standby_C`. Phase errors are positive where the divider lags.
+
+RESULTS_TABLE
+
+What each figure shows against the design review's findings:
+
+- **R7 (stale detector state).** The first comparison after exit pairs reference edge 21 with the first edge of
+  the restarted divider, FIRST_ERRORS. A detector that kept an UP from standby would read about 19 ns there. These are
+  the restart errors of one release phase each. The model bench bounds them over the ring's cycle (model notes,
+  "Divider restart"), and the row standby_first_error holds the run to the 2 ns restart budget.
+- **R8 (droop at the hot corner).** The leakage at 125 C and 1.71 V moves vf by HOT_DROOPS in 100 us, against the
+  budget of 30 mV (row standby_droop_hot at every corner).
+- **L12 (relock against the zero's tail).** The restart leaves the phase errors and the droop's frequency error
+  above, well inside the 1 ns and 0.6 % that the relock row was sized for. After exit the transistors follow the
+  model's relock from the same start within MODEL_DIFFERENCES. Most of that is the static error, about 0 to -4 ps in
+  the model against +25 to +36 ps for the transistors (loop bench, "Extracted ring"), which the model's pump does not
+  carry (see "Model against transistors"). The judged relock figure stays the model's.
+- **M1 (dead pump after enable).** The pump corrects on the first comparison, with the right sign at every corner
+  (row standby_wrong_sign). Its charge there, CHARGES, is what the detector and pump give for the first error less
+  the loop's static error, since the two balance at the static error.
+- **M5 (phase buffers in standby).** No phase and no divided edge moves in the hold (row standby_hold_edges), and the
+  whole PLL draws CURRENTS from the supply there, with the bias, the pump's legs into vdum, cpamp, the attenuator,
+  the ring's V-to-I and the reference buffer still on.
+
+Closing the pump's T-switch on exit moves vf by about 10 mV for some 10 ns at ss and takes a few fC from C1 (the
+injection of -8.5 to -22 fC in the pump note, "Enable from standby"). The loop sees it as a short slow stretch of the
+ring, so the phase error at ss rises from +67 to +81 ps over the three comparisons after exit before it falls. It is
+far inside the restart budget and is left as it is.
+
+The standby run (757 to 770 ns of the whole loop) takes most of the bench's CPU time, STANDBY_CPU s, and the whole
+bench CPU_TOTAL s a corner on this machine. The loop bench's own runs took 1.0 to 2.2 times their figures above on the
+same machine (lock run 567 s at tt, against 133 s), so the aim of 700 s a corner is not met here.
+
 ## Model against transistors
 
 With the model as the model bench fits it (pump, filter cell, attenuator and detector, each alone) the runs marked
@@ -611,6 +686,13 @@ The ff bench's main run then took 0.58 to 0.75 CPU s a simulated ns, against 0.5
   run, 21 ps behind the lock run's mean, started at that balance and moved vf by -0.013 mV, which its check read as
   the wrong way. Two runs 40 ps either side of the
   lock run's last three phase errors replaced it (see "Correction runs").
+- **Standby correction read on vf.** The first standby run at ss judged the first correction on vf alone, and
+  stopped: vf rose 1.66 mV over the first comparison, but 0.80 mV over as long before it, because closing the pump's
+  T-switch on exit had pulled vf 11.5 mV below C1 and vf was still returning through R (R x C2 about 10 ns). The
+  filter's charge cancels that return, and reads +0.755 fC over the comparison against -0.001 fC before it (run
+  `standby_ss_first`, extracted ring).
+- **Standby bench stopped by its time limit.** The first standby run at tt took over 40 minutes on a shared machine,
+  its limit then. It now has 100.
 - **Model started fast.** The model took its start from the preset's vf against the locked vf, 375 ppm fast at ss,
   while phase 0 ran at 800 MHz within 1 ppm. It now starts from phase 0 counted before the step.
 
