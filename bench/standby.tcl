@@ -21,8 +21,8 @@ puts "models from $env(SIGNOFF_HEADER)"
 # CONTROL TIMING
 # Reference edges are counted from the one that the clear lets through (0). The control logic's pins are flops on
 # ref_clk, so every control edge comes a clock-to-output delay after its reference edge. 0.4 ns is a
-# sky130_fd_sc_hd__dfrtp_1 driving a few gate loads at tt. The first comparison after exit falls on edge exit + 1,
-# 20 ns after the pins move, so the exact delay changes nothing there.
+# sky130_fd_sc_hd__dfrtp_1 driving about 20 fF at tt in its Liberty table. The first comparison after exit falls on
+# edge exit + 1, 20 ns after the pins move, so the exact delay changes nothing there.
 set clock_to_output 0.4e-9
 set lock_cycles 5              ;# comparisons before entry
 set hold_cycles 10             ;# from entry to the wake

@@ -513,7 +513,7 @@ every deck, every waveform file and every figure of the loop bench came out iden
 (`signoff sim signoff/ankiro.toml loop --corner tt`, runs `loop_tt_before` on the tree before and `loop_tt_after`).
 
 The control pins move as `ankiro_ctrl` moves them, each 0.4 ns (a sky130_fd_sc_hd__dfrtp_1's clock-to-output delay
-at tt) after a rising edge of ref_clk, through 50 Ohm with 100 ps edges. pump_en is a source of its own here, where
+into about 20 fF in the kit's tt Liberty table) after a rising edge of ref_clk, through 50 Ohm with 100 ps edges. pump_en is a source of its own here, where
 the loop bench ties it to vdd. Reference edges are counted from the one that the clear lets through.
 
 | Reference edge | Pins | State |
@@ -547,36 +547,65 @@ Edges on phase 0 to 7 and div_clk are counted from 100 ns after entry to the wak
 Extracted ring, every other cell from its schematic, `signoff sim signoff/ankiro.toml standby --corner C --out
 build/dev/standby_C`. Phase errors are positive where the divider lags.
 
-RESULTS_TABLE
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| Band, vf | | 13, 1.1758 V | 15, 1.0583 V | 10, 1.2855 V |
+| Phase errors of the five comparisons before entry (ps) | | -1.49 to +8.99 | -3.07 to +6.83 | -0.55 to +2.28 |
+| Edges on the phases and div_clk in the hold (`standby_hold_edges`) | at most 0 | 0 | 0 | 0 |
+| Supply current at the hold's end (`standby_current_ua`) | | 710.48 uA | 708.00 uA | 740.15 uA |
+| Leakage out of vf at the corner, at 125 C and 1.71 V (nA) | | +0.0011, -0.0914 | -0.0919, -0.0919 | +0.0014, -0.0909 |
+| Droop in 100 us (`standby_droop_mv`) | | 0.0034 mV | 0.2510 mV | 0.0047 mV |
+| Droop in 100 us at 125 C, 1.71 V (`standby_droop_hot_mv`) | at most 30 mV | 0.2802 mV | 0.2510 mV | 0.3154 mV |
+| vf and C1 from 1 ns before entry to the wake (mV) | | +0.345, +0.128 | +0.724, +0.312 | +0.188, +0.153 |
+| First phase error after exit (`standby_first_error_ps`) | magnitude at most 2000 ps | +443.91 ps | +67.33 ps | +38.65 ps |
+| Tenth phase error after the first (`standby_tenth_error_ps`) | | +149.54 ps | +53.20 ps | +13.58 ps |
+| Filter's charge over the first comparison, against the pump's current times the first error (fC) | | +7.586, +11.112 | +0.755, +1.774 | +0.431, +0.969 |
+| Change of that charge over as long before (fC) | | +0.005 | -0.001 | +0.008 |
+| `standby_wrong_sign` | at most 0 | 0 | 0 | 0 |
+| Largest difference from the model's relock (`standby_model_difference_ps`) | | 65.60 ps, 180 ns after the first comparison | 40.84 ps, 200 ns | 14.64 ps, 80 ns |
+| Standby run CPU (s) and length (ns) | | 945.7, 770 | 918.6, 757 | 1166.0, 766 |
+| Whole bench CPU (`standby_cpu_s`, s) | | 1960.9 | 1902.4 | 2446.0 |
+
+The leakage is positive where vf falls, and the droop figures are magnitudes. The leakage at 125 C and 1.71 V comes
+out within 1 % at every process, and it flows into vf, so vf rises in a hot standby. The moves of vf and C1 over the
+hold include the charge that opening the pump's T-switch puts on the filter at entry (pump note, "Enable from
+standby"), which at tt is most of C1's +0.128 mV.
+
+signoff did not judge the row standby_droop_hot in these runs, because a figure that far under its limit looked to
+it like one printed in the wrong unit. The bench now names that figure in `as_printed`.
 
 What each figure shows against the design review's findings:
 
 - **R7 (stale detector state).** The first comparison after exit pairs reference edge 21 with the first edge of
-  the restarted divider, FIRST_ERRORS. A detector that kept an UP from standby would read about 19 ns there. These are
+  the restarted divider, at +443.9, +67.3 and +38.6 ps at tt, ss and ff. A detector that kept an UP from standby would read about 19 ns there. These are
   the restart errors of one release phase each. The model bench bounds them over the ring's cycle (model notes,
   "Divider restart"), and the row standby_first_error holds the run to the 2 ns restart budget.
-- **R8 (droop at the hot corner).** The leakage at 125 C and 1.71 V moves vf by HOT_DROOPS in 100 us, against the
+- **R8 (droop at the hot corner).** The leakage at 125 C and 1.71 V moves vf by 0.28, 0.25 and 0.32 mV in 100 us, against the
   budget of 30 mV (row standby_droop_hot at every corner).
 - **L12 (relock against the zero's tail).** The restart leaves the phase errors and the droop's frequency error
   above, well inside the 1 ns and 0.6 % that the relock row was sized for. After exit the transistors follow the
-  model's relock from the same start within MODEL_DIFFERENCES. Most of that is the static error, about 0 to -4 ps in
-  the model against +25 to +36 ps for the transistors (loop bench, "Extracted ring"), which the model's pump does not
-  carry (see "Model against transistors"). The judged relock figure stays the model's.
+  model's relock from the same start within 65.6, 40.8 and 14.6 ps. The model settles at its static error (+0.04,
+  -3.67 and +0.82 ps), the transistors at theirs (+25.6, +35.7 and +6.9 ps, "Extracted ring"), which accounts for
+  most of the difference at ss and ff. At tt the transistors' first corrections also carry less charge than the
+  model's pump (below), so they pull in more slowly from +444 ps. The judged relock figure stays the model's.
 - **M1 (dead pump after enable).** The pump corrects on the first comparison, with the right sign at every corner
-  (row standby_wrong_sign). Its charge there, CHARGES, is what the detector and pump give for the first error less
-  the loop's static error, since the two balance at the static error.
+  (row standby_wrong_sign), and nothing in the table suggests a dead time. Since the detector and pump balance at the
+  static error, the charge to expect is the pump's current times the first error less that static error. The runs
+  give 0.72, 0.91 and 0.54 of it at tt, ss and ff, against 0.77 to 1.02 in the loop bench's correction runs, which
+  read vf alone. The check asks only for the sign and for a move that stands out of the run's drift.
 - **M5 (phase buffers in standby).** No phase and no divided edge moves in the hold (row standby_hold_edges), and the
-  whole PLL draws CURRENTS from the supply there, with the bias, the pump's legs into vdum, cpamp, the attenuator,
+  whole PLL draws 708 to 740 uA from the supply there, with the bias, the pump's legs into vdum, cpamp, the attenuator,
   the ring's V-to-I and the reference buffer still on.
 
-Closing the pump's T-switch on exit moves vf by about 10 mV for some 10 ns at ss and takes a few fC from C1 (the
-injection of -8.5 to -22 fC in the pump note, "Enable from standby"). The loop sees it as a short slow stretch of the
-ring, so the phase error at ss rises from +67 to +81 ps over the three comparisons after exit before it falls. It is
-far inside the restart budget and is left as it is.
+Closing the pump's T-switch on exit pulls vf 11.5 mV below C1 at ss, from where it returns through R in some
+20 ns, and takes about 0.15 mV from C1 (the pump note gives -8.5 to -22 fC for this edge). The loop sees a short slow
+stretch of the ring, so the phase error rises after exit before it falls, from +67 to +81 ps at ss and from +39 to
++47 ps at ff. This is far inside the restart budget, so the circuit is left as it is.
 
-The standby run (757 to 770 ns of the whole loop) takes most of the bench's CPU time, STANDBY_CPU s, and the whole
-bench CPU_TOTAL s a corner on this machine. The loop bench's own runs took 1.0 to 2.2 times their figures above on the
-same machine (lock run 567 s at tt, against 133 s), so the aim of 700 s a corner is not met here.
+The standby run (757 to 770 ns of the whole loop) takes about half the bench's CPU time. The whole bench took 1902
+to 2446 s a corner on a machine shared with other simulations, where the loop bench's own runs took up to four times
+their figures above (lock run 567 s at tt against 133 s, run `loop_tt_after`), so the aim of 700 s a corner was not
+met in these runs.
 
 ## Model against transistors
 
