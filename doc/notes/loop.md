@@ -572,7 +572,8 @@ hold include the charge that opening the pump's T-switch puts on the filter at e
 standby"), which at tt is most of C1's +0.128 mV.
 
 signoff did not judge the row standby_droop_hot in these runs, because a figure that far under its limit looked to
-it like one printed in the wrong unit. The bench now names that figure in `as_printed`.
+it like one printed in the wrong unit. The bench now names that figure in `as_printed`, and a second run at tt
+(`build/dev/standby_tt_judged`) met all four rows with the same figures, in 2052.5 CPU seconds.
 
 What each figure shows against the design review's findings:
 
