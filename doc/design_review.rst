@@ -71,8 +71,11 @@ Findings on the plan
      - The PFD has a clear held in standby and released with the divider reset on one reference edge. The swallow
        counter restarts synchronously.
      - ``pfd`` has the clr input and ``swallow`` a synchronous rst (their block benches). The loop bench holds the
-       clear until it lets exactly one reference edge through. The standby bench and the relock row come later
-       (pending).
+       clear until it lets exactly one reference edge through. The standby bench (``bench/standby.tcl``) takes the
+       transistor loop in lock through entry and exit with the control pins moved on reference edges as the logic
+       moves them: the first comparison after exit is +444, +67 and +39 ps at tt, ss and ff, with no stale detector
+       state (row standby_first_error, at most 2 ns). It exercises one release phase a corner; the bounds over the
+       release phase are the model bench's restart runs.
    * - R8
      - 30 mV of droop in 100 us on 33 pF allows 8 nA. At ff, 125 C, 1.71 V the switches leak about nine times more
        than at the corner first budgeted.
@@ -80,7 +83,10 @@ Findings on the plan
      - Droop budget at ff, 125 C, 1.71 V. T-switches on vf with their middle nodes held at vdum by cpamp, which
        stays on in standby.
      - ``cp`` and ``calforce`` use T-switches. Their block benches report the leakage onto vf at ff -40 C,
-       ss 125 C and ff 125 C 1.71 V. The hold bench and its row come later (pending).
+       ss 125 C and ff 125 C 1.71 V. The standby bench takes the leakage out of vf at the lock point at each
+       process at 125 C and 1.71 V: 0.28, 0.25 and 0.32 mV of droop in 100 us at tt, ss and ff (row
+       standby_droop_hot, at most 30 mV), and its transistor run holds the corner's droop through the hold. The
+       spur bench prints the same leakage's share of the static error (under 0.1 ps).
    * - R9
      - Lock at N = 15 in a band that tops out at 797 MHz, then write N = 16. Seven windows in eight still read 32
        and lost is never set.
@@ -333,7 +339,8 @@ where reading could not settle a case. The findings continue the numbering as L1
        no reset. Both now reset into the state after a divided edge (C3), which leaves about a ring period of
        error.
      - relock row of the model bench, which measures the divider restart error at each corner (``model::restart``),
-       and the standby bench (pending).
+       and the standby bench, whose transistor trajectory after exit stays within 66, 41 and 15 ps of the model's
+       relock from the same start at tt, ss and ff (most of it the static error that the model does not carry).
    * - L13
      - At ff, 125 C, 1.71 V the ring stops: vbn sits at 1.55 V, within 0.16 V of the supply, and the replica loop
        has no gain left (replica bench: loop gain under unity at 100 kHz).
@@ -478,7 +485,9 @@ crossing. M2 to M4 belong to the drawing of the ring.
        T-switch on vf. UP and DN are within 0.1 % of their settled current from 20 ns after the edge at tt, ss and
        ff, and vbp, vcn and ibias move under 0.5 mV.
      - ``bench/blocks/cp_enable.sp`` at tt, ss 125 C 1.71 V and ff, before and after (pump note, "Standby"). The
-       model bench's pump fit takes the current after the enable edge at the corner and relock uses it.
+       model bench's pump fit takes the current after the enable edge at the corner and relock uses it. In the
+       standby bench the pump's first correction after exit moves the filter's charge with the sign of the first
+       phase error at tt, ss and ff (row standby_wrong_sign).
    * - M2
      - The ring's input pair is one 26 um finger. Its gate resistance, about 2.3 kOhm from one end, gives about
        70 ps of RC against a stage delay of 156 ps, and neither the kit's model nor a capacitance extraction shows
@@ -504,14 +513,18 @@ crossing. M2 to M4 belong to the drawing of the ring.
      - Tails and reference about 1 um long, or cascoded, with the tail headroom kept at ss -40 C 1.71 V.
      - ``bench/blocks/ring_supply.sp`` recorded in the ring's note, and the jitter estimate's supply term. Not
        fixed: L=1 tails stopped the tuning sweep at ss -40 C 1.71 V in four attempts, Mfix is a second source, and
-       the present ring moves +164 MHz/V (review-ring-supply, pending).
+       the present ring moves +164 MHz/V (review-ring-supply, pending). The pump's note sets it against the spur
+       bench's figures (-73.2, -76.3 and -71.1 dBc at tt, ss and ff on an ideal supply): about 13.7 mV of 50 MHz
+       supply ripple alone reaches -33 dBc.
    * - M5
      - With the ring stopped, each phase buffer's AC-coupled converter holds its stages at their trip points and
        draws crowbar current, about 2 mA for eight, and the phases can chatter into the lanes.
      - medium
      - In standby the buffer's tail is off and the converter's input is parked at a rail.
      - ``bench/blocks/phasebuf_standby.sp`` at tt and ss 125 C 1.71 V (phase buffer note); the model's restart decks
-       clock the divider through the buffer, so its recovery is in relock.
+       clock the divider through the buffer, so its recovery is in relock. The standby bench sees no edge on the
+       phases or div_clk from 100 ns after entry to the wake (row standby_hold_edges), with the whole PLL at 708 to
+       740 uA in standby. The phases after the wake are not measured there.
    * - V1
      - The correction check passed on any rise of vf and any pull toward the static error. With the pump's output on
        a wrong net the correction could pass on drift (0.47 mV at tt against about 1 mV expected).
