@@ -173,8 +173,9 @@ module ankiro_ctrl #(
                 count_carry <= 1'b0;
                 count_high <= 8'd0;
             end else begin
-                // The carry into the high part is registered to keep the 380 MHz path short. It is still applied
-                // on the edge that closes the gate, so the held count is complete.
+                // The carry into the high part is registered to keep the meas_clk path short (about 299 MHz at
+                // its fastest, the ring at ff over 4). It is still applied on the edge that closes the gate, so
+                // the held count is complete.
                 if (gate_sync[1]) begin
                     count_low <= count_low + 4'd1;
                     count_carry <= count_low == 4'd15;

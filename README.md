@@ -66,6 +66,16 @@ specification that are not met or not built stand in `signoff/pending` with thei
 | Supply power at 800 MHz in lock | at most 14 mW | 6.87 mW | | | loop bench, lock run, extracted ring (5) |
 | Model against transistors on a 1 ns phase step | at most 20 % | 11.3 % | 12.8 % | 11.1 % | loop bench, settling run (behavioural ring and dividers, other cells schematic) and model (5) |
 | Static phase error (stretch) | at most 100 ps | +25.6 ps | +35.7 ps | +6.9 ps | loop bench, lock run, extracted ring (5) |
+| Reference spur at 800 MHz | at most -33 dBc | -73.24 dBc | -76.33 dBc | -71.10 dBc | spur bench, ring's gain from the extracted ring, other cells schematic (7) |
+| vf droop in 100 us of standby at 125 C, 1.71 V (project row) | at most 30 mV | 0.28 mV | 0.25 mV | 0.32 mV | standby bench, leakage run (8) |
+| Edges in standby, phases and div_clk (project row) | 0 | 0 | 0 | 0 | standby bench, extracted ring (8) |
+| First phase error after standby exit (project row) | at most 2 ns | +444 ps | +67 ps | +39 ps | standby bench, extracted ring (8) |
+| First correction against the error's sign (project row) | 0 | 0 | 0 | 0 | standby bench, extracted ring (8) |
+| Supply current in standby | | 710 uA | 708 uA | 740 uA | standby bench, extracted ring (8) |
+| Worst setup slack of the logic, slow Liberty corner, 5 % derate | at least 0 ns | 0.464 ns | | | flow bench, routed by the flow (9) |
+| Worst hold slack of the logic, fast Liberty corner, 5 % derate | at least 0 ns | 0.208 ns | | | flow bench, routed by the flow (9) |
+| Routing violations of the logic | 0 | 0 | | | flow bench, routed by the flow (9) |
+| Routed logic, standard cells and their area | | 2034 cells, 20061 um2 | | | flow bench, routed by the flow (9) |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, RTL in Icarus (6) |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, RTL in Icarus (6) |
 
@@ -111,6 +121,23 @@ ring) the bench gave 9.45 ps, 49.5 ppm and a static error of +102.6 ps, over the
 (6) The run of (1), with G = 83 and the plant built from the schematic ring's tt fits (`signoff/pending`,
 logic-plant-extracted).
 
+(7) The spur bench at each corner (`signoff sim signoff/ankiro.toml spur --corner C`, commit 9c53d00). It holds the
+reference buffer, detector, pump, cpamp, filter, calforce and attenuator in lock at 800 MHz, at the divided-edge
+offset that holds vf steady, and takes the ripple at 50 MHz on vc after the attenuator's Cp2 pole. The ring's gain
+from vc (376, 242 and 509 MHz/V) and the load on vc come from the extracted ring. The supply is ideal, and the
+ring's supply term is set against it in the pump note ("Reference spur").
+
+(8) The standby bench at each corner (`signoff sim signoff/ankiro.toml standby --corner C`, commit 9423ade). It runs
+the whole loop on transistors in lock at 800 MHz, the ring from its extraction, through entry, a ten-cycle hold
+that carries the corner's 100 us droop and exit, with the control pins moved on reference edges as the logic
+moves them (loop notes, "Standby on transistors"). The droop comes from the leakage out of vf at the lock point
+at the corner's process, 125 C and 1.71 V. The relock row stays the model's.
+
+(9) The flow bench (`signoff sim` of the flow bench, commit 2ea9834): the control logic through the stock
+OpenROAD flow on sky130hd by `flow/ctrl.tcl`, timed on the flow's own extraction at the slow (ss, 100 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The die is 61583 um2 at 30 % core utilisation, and
+the cell count and area leave out fills and well taps (`doc/notes/flow.md`).
+
 ### CI time
 
 The run of (1) took 46 minutes: about 3 minutes of tests, netlists and the drawing, 1759 s for the specification's
@@ -142,6 +169,12 @@ pump note). Each phase buffer turns its tail off and parks its converter with th
 under 15 uA in standby against 0.9 to 2.7 mA before. On exit every phase is held high for 14 to 26 ns and the buffers
 settle within 34 to 56 ns, inside the 100 ns for which the logic holds the divider in reset
 (`bench/blocks/phasebuf_standby.sp`, phase buffer note).
+
+The standby bench runs the whole loop on transistors, the ring from its extraction, through entry, a hold that
+carries 100 us of the corner's droop, and exit (8). No phase or divided edge appears in the hold, the PLL draws 708
+to 740 uA there, and the first comparison after exit reads +444, +67 and +39 ps at tt, ss and ff. The pump's first
+correction has the error's sign at every corner, and the phase errors after exit follow the model's relock from
+the same start within 66, 41 and 15 ps (loop notes, "Standby on transistors").
 
 The first transistor loop did not hold lock at tt because the ring's replica bias amplifier oscillated: its Miller
 capacitor ran straight to vbn, so its right-half-plane zero sat near its unity-gain frequency, and the ring period
@@ -207,7 +240,8 @@ until it wakes.
 ## Set-up and use
 
 The project needs the SKY130 kit in `$PDK_ROOT`, ngspice, xschem and tclsh, and the sign-off command `signoff`
-(installed on the design machines, see `signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed
+(installed on the design machines, see `signoff help`), and OpenROAD-flow-scripts in `$FLOW_HOME` with yosys and
+openroad for the control logic's flow bench. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. On a fresh machine two commands do all the set-up:
 
 ```
