@@ -121,7 +121,8 @@ ring) the bench gave 9.45 ps, 49.5 ppm and a static error of +102.6 ps, over the
 (6) The run of (1), with G = 83 and the plant built from the schematic ring's tt fits (`signoff/pending`,
 logic-plant-extracted).
 
-(7) The spur bench at each corner (`signoff sim signoff/ankiro.toml spur --corner C`, commit 9c53d00). It holds the
+(7) The spur bench at each corner (`signoff sim signoff/ankiro.toml spur --corner C`, commit 9c53d00, and the same
+figures again in a clean clone of efa62da with an empty HOME). It holds the
 reference buffer, detector, pump, cpamp, filter, calforce and attenuator in lock at 800 MHz, at the divided-edge
 offset that holds vf steady, and takes the ripple at 50 MHz on vc after the attenuator's Cp2 pole. The ring's gain
 from vc (376, 242 and 509 MHz/V) and the load on vc come from the extracted ring. The supply is ideal, and the
@@ -133,7 +134,8 @@ that carries the corner's 100 us droop and exit, with the control pins moved on 
 moves them (loop notes, "Standby on transistors"). The droop comes from the leakage out of vf at the lock point
 at the corner's process, 125 C and 1.71 V. The relock row stays the model's.
 
-(9) The flow bench (`signoff sim` of the flow bench, commit 2ea9834): the control logic through the stock
+(9) The flow bench (`signoff sim` of the flow bench, commit 2ea9834, and the same figures again in a clean clone of
+efa62da with an empty HOME): the control logic through the stock
 OpenROAD flow on sky130hd by `flow/ctrl.tcl`, timed on the flow's own extraction at the slow (ss, 100 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The die is 61583 um2 at 30 % core utilisation, and
 the cell count and area leave out fills and well taps (`doc/notes/flow.md`).
@@ -159,6 +161,22 @@ the bench's own sum over its ngspice runs, with the machine full.
 The extracted ring costs the benches that hold it 10 to 40 % more CPU than the schematic ring did (tuning 240 to 324,
 phases 73 to 100, bandwidth 270 to 368, model 492 to 634 s in the clean-clone run of 2b58844). The loop benches start
 last in the stage, and the loop at ff sets its end.
+
+The spur, standby and flow benches have not been through a timed CI run yet. A clean-clone run of 9cec65e, the first
+commit to hold them, was stopped after 32 minutes, still in its first benches: on the machine of that run ngspice
+took 613 and 773 CPU s for the first two samples of the phases bench against 114 to 122 s in the run of (1), and
+the tuning bench's sweep at tt had not ended after 25 minutes. On the same machine the new benches took the
+following, each run in a clean clone of efa62da with an empty HOME while five to six others ran beside it, against
+1397 CPU s for the loop bench at tt in the same conditions (434 s in the run of (1)).
+
+| Bench | Corners | CPU a run on that machine (s) |
+|---|---|---|
+| spur | tt, ss, ff | 1318 to 1647 (preset 843 to 1113) |
+| standby | tt, ss, ff | 1902 to 2446 (worktree runs of 9423ade) |
+| flow | once, two threads | 996, 9.8 minutes |
+
+Scaled by the loop bench's ratio, the three would add about 3600 CPU s to the stage of the run of (1), which
+estimates CI at about 55 minutes on that run's machine. This is an estimate, not a measured run.
 
 ### Standby
 
