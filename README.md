@@ -128,7 +128,8 @@ offset that holds vf steady, and takes the ripple at 50 MHz on vc after the atte
 from vc (376, 242 and 509 MHz/V) and the load on vc come from the extracted ring. The supply is ideal, and the
 ring's supply term is set against it in the pump note ("Reference spur").
 
-(8) The standby bench at each corner (`signoff sim signoff/ankiro.toml standby --corner C`, commit 9423ade). It runs
+(8) The standby bench at each corner (`signoff sim signoff/ankiro.toml standby --corner C`, commit 9423ade, and
+the same figures again at tt and ff in a clean clone of efa62da with an empty HOME). It runs
 the whole loop on transistors in lock at 800 MHz, the ring from its extraction, through entry, a ten-cycle hold
 that carries the corner's 100 us droop and exit, with the control pins moved on reference edges as the logic
 moves them (loop notes, "Standby on transistors"). The droop comes from the leakage out of vf at the lock point
@@ -172,11 +173,11 @@ following, each run in a clean clone of efa62da with an empty HOME while five to
 | Bench | Corners | CPU a run on that machine (s) |
 |---|---|---|
 | spur | tt, ss, ff | 1318 to 1647 (preset 843 to 1113) |
-| standby | tt, ss, ff | 1902 to 2446 (worktree runs of 9423ade) |
+| standby | tt, ss, ff | 1902 to 3411 (2749 and 3411 at tt and ff in the clean clone) |
 | flow | once, two threads | 996, 9.8 minutes |
 
-Scaled by the loop bench's ratio, the three would add about 3600 CPU s to the stage of the run of (1), which
-estimates CI at about 55 minutes on that run's machine. This is an estimate, not a measured run.
+Scaled by the loop bench's ratio, the three would add about 4000 CPU s to the stage of the run of (1), which
+estimates CI at about 56 minutes on that run's machine. This is an estimate, not a measured run.
 
 ### Standby
 
