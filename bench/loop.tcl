@@ -134,9 +134,9 @@ close $stream
 
 # LOCK RUN
 # Every cell on transistors, started in lock from the corrected vf, with the first compared divided edge placed at the
-# settling run's static error. The model's static error comes
-# from the pump's steady currents alone and missed the transistors' by about 20 ps at tt, and the settling run's by
-# 3 to 9 ps, so the correction is shown by runs of their own from the lock run's end.
+# settling run's static error. The model's static error comes from the pump's steady currents alone and missed the
+# transistors' by about 20 ps at tt, and the settling run's by 3 to 9 ps, so the correction is shown by runs of their
+# own from the lock run's end.
 set lock [loop::placed_run lock $compared $measured $target $settle_static $buffer_delay $vf \
     [list apply {{codes vf opened delay clear} {
         set length [expr {$opened + 10.5 * $loop::period}]

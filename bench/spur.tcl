@@ -128,17 +128,7 @@ proc spur_deck {title band vf reference_delay divider_delay clear stop} {
     append deck "\n" [join [list \
         $oscillator::shunt \
         ".subckt ankiro_spur vdd vss ref_in div_clk clr icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 band3 ref_clk" \
-        "xbias vdd vss vdd i_cp i_amp i_atten i_ring i_buf i_cal bias" \
-        "* the ring's and phase buffers' bias inputs, diodes like theirs" \
-        "xsink_ring i_ring i_ring vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
-        "xsink_buf i_buf i_buf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
-        "xrefbuf vdd vss ref_in ref_clk refbuf" \
-        "xpfd vdd vss ref_clk div_clk clr up upb dn dnb pfd" \
-        "xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vdd vf vdum i_cp cp" \
-        "xcpamp vdd vss vf vdum i_amp cpamp" \
-        "xlpf vf vss lpf" \
-        "xcalforce vdd vss vf vdum vss vss i_cal calforce" \
-        "xatten vdd vss vf vc i_atten atten" \
+        {*}[loop::front_cells] \
         "cring vc vss $ring_load" \
         ".ends ankiro_spur" \
         "vsupply vdd 0 {vdd}" \
@@ -167,7 +157,7 @@ proc spur_run {title offset buffer_delay} {
     global band vf period settle counted probes
     set vdd [dict get [spice::corner] vdd]
     set reference_delay 1e-9
-    # the clear falls 5 ns ahead of the divided edge after the lead
+    # the clear falls 5 ns ahead of the first divided edge after the opening reference periods
     set compared [expr {$reference_delay + $buffer_delay + $offset + $::lead * $period}]
     set clear [expr {$compared - 5e-9}]
     set divider_delay [expr {$compared - $::lead * $period - $::ramp / 2}]

@@ -121,6 +121,23 @@ proc loop::standby_levels {levels entry level later after} {
 
 # SETTLING RUN
 
+# Cells of the loop from the reference to vc, inside a subcircuit with vdd, vss, ref_in, clr, div_clk, icp0 to icp5
+# and ref_clk, as the settling and spur decks hold them
+proc loop::front_cells {} {
+    return [list \
+        "xbias vdd vss vdd i_cp i_amp i_atten i_ring i_buf i_cal bias" \
+        "* the ring's and phase buffers' bias inputs, diodes like theirs" \
+        "xsink_ring i_ring i_ring vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        "xsink_buf i_buf i_buf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
+        "xrefbuf vdd vss ref_in ref_clk refbuf" \
+        "xpfd vdd vss ref_clk div_clk clr up upb dn dnb pfd" \
+        "xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vdd vf vdum i_cp cp" \
+        "xcpamp vdd vss vf vdum i_amp cpamp" \
+        "xlpf vf vss lpf" \
+        "xcalforce vdd vss vf vdum vss vss i_cal calforce" \
+        "xatten vdd vss vf vc i_atten atten"]
+}
+
 # Deck of the loop with the behavioural ring and dividers of spice/oscillator_model.spice on the attenuator's vc, every
 # other cell on transistors, as the whole loop joins them. oscillator: dict of the model's parameters; start: the
 # divided phase at time zero, in cycles.
@@ -138,17 +155,7 @@ proc loop::settling_deck {codes vf oscillator start delay clear stop} {
         ".include \"[file join $spice::root spice oscillator_model.spice]\"" \
         ".option trtol=1" \
         ".subckt ankiro_settling vdd vss ref_in clr icp0 icp1 icp2 icp3 icp4 icp5 ref_clk div_clk" \
-        "xbias vdd vss vdd i_cp i_amp i_atten i_ring i_buf i_cal bias" \
-        "* the ring's and phase buffers' bias inputs, diodes like theirs" \
-        "xsink_ring i_ring i_ring vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
-        "xsink_buf i_buf i_buf vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" \
-        "xrefbuf vdd vss ref_in ref_clk refbuf" \
-        "xpfd vdd vss ref_clk div_clk clr up upb dn dnb pfd" \
-        "xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vdd vf vdum i_cp cp" \
-        "xcpamp vdd vss vf vdum i_amp cpamp" \
-        "xlpf vf vss lpf" \
-        "xcalforce vdd vss vf vdum vss vss i_cal calforce" \
-        "xatten vdd vss vf vc i_atten atten" \
+        {*}[front_cells] \
         "xoscillator vss vc div_clk oscillator_model [join $parameters]" \
         ".ends ankiro_settling" \
         "vsupply vdd 0 {vdd}" \
