@@ -40,9 +40,13 @@ test: setup
 	tclsh tests/all.tcl
 	python3 -m pytest -q tests
 
+# signoff splits its -j evenly between the faults (3 faults on 8 cores: 2 each), so a fault's three corners would run
+# in two rounds while the logic fault's share stands idle. The benches are single-threaded ngspice runs, so half as
+# many slots again as cores lets each fault run its corners at once, and the slots share the cores.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 check: test netlist layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	  echo "signoff run -j $(SIGNOFF_JOBS) $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending
 
 # BENCHES AT TYPICAL WHILE DESIGNING
@@ -91,9 +95,10 @@ loop-long: setup netlist
 	  LOOP_RUN_NS=3000 signoff sim signoff/ankiro.toml loop --corner $$corner --out build/loop-long/$$corner || status=1; \
 	done; exit $$status
 
-# Loop filter and nominal pump current from the Kvco that the tuning bench measures at tt
-sizing: tuning
-	python3 -m model.size_loop --kvco $$(sed -n 's/^kvco_800_mhz_per_v = //p' build/signoff/ankiro.sim.tuning/spec/tuning/tt/command.log) \
+# Loop filter and nominal pump current from the Kvco at 800 MHz (the lock point of N = 16) of the bandwidth bench at tt
+sizing: setup netlist
+	signoff sim signoff/ankiro.toml bandwidth --corner tt --out build/sizing
+	python3 -m model.size_loop --kvco $$(sed -n 's/^kvco_800_mhz_per_v = //p' build/sizing/spec/bandwidth/tt/command.log) \
 	  --fits tests/cases/model_fits_tt.json tests/cases/model_fits_ss.json tests/cases/model_fits_ff.json
 
 # Datasheet plots from the tuning run at tt and the loop runs at every corner of the last make check (generated files, committed with this rule)

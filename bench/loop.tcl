@@ -182,14 +182,21 @@ set lock_power [expr {-$vdd * [measure::average $time [measure::column $table i(
 lassign [measure::phase_statistics [lrange $lock_errors end-[expr {$loop::tail - 1}] end]] - lock_end
 set correction_cpu 0.0
 set corrections {}
+set decks {}
 foreach {side sign} {lagging 1 leading -1} {
-    set correction_opened [expr {$lock_compared - $lock_end - $sign * $loop::offset}]
-    set correction_delay [expr {fmod($correction_opened - $buffer_delay + 10 * $loop::period, $loop::period)}]
-    set correction_clear [expr {$correction_opened - 5e-9}]
-    set correction_length [expr {$correction_opened + 2.5 * $loop::period}]
-    set correction_run [spice::run $side [loop::deck $side $codes $vf $correction_delay $correction_clear \
-        $correction_length]]
+    set opened_at($side) [expr {$lock_compared - $lock_end - $sign * $loop::offset}]
+    set correction_delay [expr {fmod($opened_at($side) - $buffer_delay + 10 * $loop::period, $loop::period)}]
+    set correction_clear [expr {$opened_at($side) - 5e-9}]
+    set length_of($side) [expr {$opened_at($side) + 2.5 * $loop::period}]
+    lappend decks $side [loop::deck $side $codes $vf $correction_delay $correction_clear $length_of($side)]
+}
+# the two runs side by side
+foreach correction_run [spice::run_all $decks] {
     set correction_cpu [expr {$correction_cpu + [dict get $correction_run cpu_seconds]}]
+}
+foreach side {lagging leading} {
+    set correction_opened $opened_at($side)
+    set correction_length $length_of($side)
     set table [measure::read_table [file join $folder $side.txt]]
     loop::check_start $table $vf
     set time [measure::column $table time]

@@ -41,9 +41,9 @@ puts [format "f_min_mhz = %.3f" [expr {$f_min / 1e6}]]
 puts [format "f_max_mhz = %.3f" [expr {$f_max / 1e6}]]
 puts [format "overlap_min_pct = %.2f" $overlap_min]
 
-# Gain from vf at 800 MHz: the band whose range holds 800 MHz nearest its middle is counted alone, starting in that
-# band as the loop does, at three points an eighth of the window apart around the point that the line between its
-# ends gives, and the parabola through them gives the control voltage and its slope
+# Band for 800 MHz: the band whose range holds 800 MHz nearest its middle. The gain at 800 MHz is the bandwidth and
+# model benches' (kvco_800_mhz_per_v, at the lock point of N = 16 on their curves) and the loop bench's
+# (kvco_lock_mhz_per_v), so this bench counts no points of its own around it.
 set best {}
 dict for {band curve} $curves {
     lassign [oscillator::band_range $curve] low high
@@ -54,18 +54,6 @@ dict for {band curve} $curves {
         }
     }
 }
-# A ring too slow for 800 MHz misses the range row on the figures above, and has no gain to give
-if {$best eq {}} {
-    puts [format "no band reaches 800 MHz at this corner, the fastest runs at %.3f MHz" [expr {$f_max / 1e6}]]
-    exit 0
-}
-set band_800 [lindex $best 0]
-set spacing [expr {($ceiling - $floor) / 8}]
-set estimate [oscillator::control_for [dict get $curves $band_800] 800e6]
-set lowest [expr {min(max($estimate - $spacing, $floor), $ceiling - 2 * $spacing)}]
-set local [oscillator::sweep local [list $band_800] \
-    [list $lowest [expr {$lowest + $spacing}] [expr {$lowest + 2 * $spacing}]]]
-lassign [oscillator::local_point [dict get [dict get $local curves] $band_800] 800e6] volts kvco
 
 # CURVES FOR THE DATASHEET
 set stream [open [file join [dict get $corner folder] tuning_curves.csv] w]
@@ -77,8 +65,10 @@ dict for {band curve} $curves {
 }
 close $stream
 
-puts "800 MHz in band $band_800 at vf [format %.4f $volts] V"
-puts [format "kvco_800_mhz_per_v = %.2f" [expr {$kvco / 1e6}]]
-puts [format "band_800 = %d" $band_800]
-puts [format "vf_800_v = %.4f" $volts]
-puts [format "tuning_cpu_s = %.1f" [expr {[dict get $result cpu_seconds] + [dict get $local cpu_seconds]}]]
+# A ring too slow for 800 MHz misses the range row on the figures above
+if {$best eq {}} {
+    puts [format "no band reaches 800 MHz at this corner, the fastest runs at %.3f MHz" [expr {$f_max / 1e6}]]
+} else {
+    puts [format "band_800 = %d" [lindex $best 0]]
+}
+puts [format "tuning_cpu_s = %.1f" [dict get $result cpu_seconds]]

@@ -234,6 +234,8 @@ proc model::restart {points first} {
     set errors {}
     set divider_delays {}
     set cpu 0.0
+    set decks {}
+    set planned [dict create]
     foreach point $points {
         lassign $point n band volts hertz
         set period [expr {1.0 / $hertz}]
@@ -301,8 +303,18 @@ proc model::restart {points first} {
             "tran $oscillator::step $stop 0 $oscillator::step" \
             "wrdata $file v(phase0) v(ring_en) v(ref_clk) v(meas_clk) v(div_clk)" \
             [spice::finish] ".endc"
-        set run [spice::run $name "[spice::preamble "Ankiro divider restart at N = $n"]\n[join $lines \n]"]
+        lappend decks $name "[spice::preamble "Ankiro divider restart at N = $n"]\n[join $lines \n]"
+        dict set planned $n [dict create releases $releases held $held file $file]
+    }
+
+    # the runs side by side
+    foreach run [spice::run_all $decks] {
         set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
+    }
+
+    foreach point $points {
+        lassign $point n band volts hertz
+        dict with planned $n {}
 
         # EDGES
         set table [measure::read_table $file]
@@ -393,6 +405,7 @@ proc model::ring_start {points} {
     set vdd [dict get $corner vdd]
     set delays [dict create]
     set cpu 0.0
+    set decks {}
     foreach point $points {
         lassign $point n band volts hertz
         set changes [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc $volts"]
@@ -402,8 +415,15 @@ proc model::ring_start {points} {
             ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
             "tran $oscillator::step [expr {1e-9 + $recovery + 12.0 / $hertz}] 0 $oscillator::step" \
             "wrdata $file v(phase0) v(ring_en)" [spice::finish] ".endc"]
-        set run [spice::run start.n$n "[spice::preamble "Ankiro ring start at N = $n"]\n[join $lines \n]"]
+        lappend decks start.n$n "[spice::preamble "Ankiro ring start at N = $n"]\n[join $lines \n]"
+    }
+    # the runs side by side
+    foreach run [spice::run_all $decks] {
         set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
+    }
+    foreach point $points {
+        lassign $point n band volts hertz
+        set file [file join [dict get $corner folder] start.n$n.txt]
         set table [measure::read_table $file]
         set time [measure::column $table time]
         set half [expr {$vdd / 2}]

@@ -143,7 +143,8 @@ proc oscillator::windows {bands} {
     return $windows
 }
 
-# Frequency of phase 0 for each band and control voltage, from one ngspice session. Returns a dict band -> {volts hertz ...}.
+# Frequency of phase 0 for each band and control voltage, from one ngspice run a control voltage, the runs side by
+# side. Returns a dict band -> {volts hertz ...}.
 # After ring_en rises the replica loop needs up to about 80 ns (ss, 125 C) to bring the period within 0.03 % of its
 # final value, and an earlier count reads up to 2 % fast. So each control voltage gets one run, in which the ring
 # starts once, settles, is counted twice in its first band (the two counts must agree within the drift bound) and
@@ -187,18 +188,25 @@ proc oscillator::sweep {name bands voltages} {
         error "the oscillator circuit no longer has the band sources that the sweep steps"
     }
 
-    set deck [spice::preamble "Ankiro tuning"]
-    append deck "\n$shunt\n$text\n.save v(phase0)\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    # one deck a control voltage, all run side by side
+    set decks {}
     set files {}
     foreach volts $voltages {
-        set file [file join $folder "$name.[format %.4f $volts].txt"]
+        set label "$name.[format %.4f $volts]"
+        set file [file join $folder $label.txt]
+        set deck [spice::preamble "Ankiro tuning"]
+        append deck "\n$shunt\n$text\n.save v(phase0)\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
         append deck "alter vcontrol dc=$volts\n"
         append deck "tran $step $stop 0 $step\n"
-        append deck "wrdata $file v(phase0)\ndestroy all\n"
+        append deck "wrdata $file v(phase0)\n"
+        append deck "[spice::finish]\n.endc"
+        lappend decks $label $deck
         lappend files $volts $file
     }
-    append deck "[spice::finish]\n.endc"
-    set run [spice::run $name $deck]
+    set cpu 0.0
+    foreach run [spice::run_all $decks] {
+        set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
+    }
 
     # CLEAN COUNTS
     set curves [dict create]
@@ -212,7 +220,7 @@ proc oscillator::sweep {name bands voltages} {
             dict lappend curves $band $volts $hertz
         }
     }
-    return [dict create curves $curves cpu_seconds [dict get $run cpu_seconds]]
+    return [dict create curves $curves cpu_seconds $cpu]
 }
 
 # Clean counts of the edges in each window {start stop ...}, one label a window for the errors, the first two counts

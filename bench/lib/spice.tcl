@@ -34,21 +34,50 @@ proc spice::preamble {title} {
 
 # Runs a deck in the corner's folder. Any error line, abort or missing end of run stops the bench.
 proc spice::run {name text} {
-    set folder [environment SIGNOFF_DIR]
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set stream [open $deck w]
-    puts $stream $text
-    puts $stream ".end"
-    close $stream
+    return [lindex [run_all [list $name $text]] 0]
+}
 
-    set clock [file join $folder $name.cpu]
-    set status [catch {exec bash -c "TIMEFORMAT='%3U %3S'; { time ngspice -b '$deck' > '$log' 2>&1 ; } 2> '$clock'"} message]
+# Runs decks {name text ...} side by side, one ngspice process and one thread each, and returns their runs in the
+# same order once all have ended. Each is judged as spice::run judges a single deck.
+proc spice::run_all {decks} {
+    set folder [environment SIGNOFF_DIR]
+    set script {}
+    set names {}
+    foreach {name text} $decks {
+        set deck [file join $folder $name.sp]
+        set stream [open $deck w]
+        puts $stream $text
+        puts $stream ".end"
+        close $stream
+        set log [file join $folder $name.log]
+        set clock [file join $folder $name.cpu]
+        set status [file join $folder $name.status]
+        file delete $status
+        append script "( TIMEFORMAT='%3U %3S'; { time ngspice -b '$deck' > '$log' 2>&1 ; } 2> '$clock'; echo \$? > '$status' ) &\n"
+        lappend names $name
+    }
+    append script "wait\n"
+    if {[catch {exec bash -c $script} message]} {
+        error "the ngspice runs [join $names {, }] could not be started: $message"
+    }
+    set runs {}
+    foreach name $names {
+        lappend runs [judge $folder $name]
+    }
+    return $runs
+}
+
+# The run of one finished deck: its log, its CPU time and its path, or an error where ngspice failed.
+proc spice::judge {folder name} {
+    set log [file join $folder $name.log]
     set stream [open $log r]
     set output [read $stream]
     close $stream
-    set stream [open $clock r]
+    set stream [open [file join $folder $name.cpu] r]
     set seconds [tcl::mathop::+ {*}[regexp -all -inline {[0-9.]+} [read $stream]]]
+    close $stream
+    set stream [open [file join $folder $name.status] r]
+    set status [string trim [read $stream]]
     close $stream
 
     set failures {}
@@ -57,8 +86,8 @@ proc spice::run {name text} {
             lappend failures [string trim $line]
         }
     }
-    if {$status && ![llength $failures]} {
-        lappend failures "ngspice exited with: $message"
+    if {$status ne "0" && ![llength $failures]} {
+        lappend failures "ngspice exited with status '$status'"
     }
     if {[llength $failures]} {
         error "ngspice run $name failed: [lindex $failures 0] (see $log)"

@@ -1,0 +1,34 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. bench lib spice.tcl]
+
+# Decks of a divider whose output each run prints, and one that stops before the end of its control block
+set ::env(SIGNOFF_DIR) [file normalize [makeDirectory spice_runs]]
+proc divider {top} {
+    return "divider\nvin in 0 1\nrtop in out $top\nrbottom out 0 1k\n.control\nop\nlet out_v = v(out)\nprint out_v\n[spice::finish]\n.endc"
+}
+set cut "cut short\nvin in 0 1\nr1 in 0 1k\n.control\nop\n.endc"
+set broken "broken\nvin in 0 1\nr1 in 0 1k\nxnone in 0 missing_cell\n.control\nop\n[spice::finish]\n.endc"
+
+test run-all-order {decks run side by side give their runs in the order given} -body {
+    lmap run [spice::run_all [list low [divider 3k] high [divider 1k]]] {format %.3f [spice::value $run out_v]}
+} -result {0.250 0.500}
+
+test run-all-cpu {every run has its own CPU time} -body {
+    set runs [spice::run_all [list one [divider 1k] two [divider 2k]]]
+    lmap run $runs {expr {[dict get $run cpu_seconds] >= 0 && [file tail [dict get $run path]] ne ""}}
+} -result {1 1}
+
+test run-all-cut-short {a run that does not finish its control block fails by name, the others notwithstanding} -body {
+    spice::run_all [list good [divider 1k] short $cut]
+} -returnCodes error -match glob -result {*run short ended without finishing*}
+
+test run-all-error-line {a run with an error line fails} -body {
+    spice::run_all [list bad $broken good [divider 1k]]
+} -returnCodes error -match glob -result {*run bad failed*}
+
+test run-single {spice::run is one deck of spice::run_all} -body {
+    format %.3f [spice::value [spice::run single [divider 1k]] out_v]
+} -result 0.500
+
+cleanupTests

@@ -514,10 +514,11 @@ five edges even for a band 20 % slower than that bound. Every count must hold fi
 end and its periods within 1 % of each other, so a count too short for its band, or taken while the ring still
 settles, stops the bench.
 
-The gain at 800 MHz comes from the band whose range holds 800 MHz nearest its middle. That band alone is counted at
-three points an eighth of the window apart around the point where the line between its two ends gives 800 MHz,
-each in a run that starts in the band, and the parabola through them gives vf_800_v and kvco_800_mhz_per_v
-(`oscillator::local_point`).
+The bench names the band whose range holds 800 MHz nearest its middle (band_800) and counts no more points. The gain
+at 800 MHz is the bandwidth and model benches' kvco_800_mhz_per_v, the slope of their curves at the lock point of
+N = 16, and the loop bench's kvco_lock_mhz_per_v, the parabola of its preset. The tuning bench used to count that band
+at three more points, a third of its CPU time at every corner and crossing; the figures it gave up to the run of
+35e6fd6 are in the README. The two ends of the window are counted in two ngspice runs side by side.
 
 ### Count resolution
 
