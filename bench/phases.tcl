@@ -43,9 +43,9 @@ set vdd [dict get $corner vdd]
 set folder [dict get $corner folder]
 set target 800e6
 set period [expr {1.0 / $target}]
-# 100 steps a cycle. Seed 1's spacing run at 12.5 ps gave each spacing within 0.18 ps of the same run at 6.25 ps and
-# spacing_error_ps 0.03 ps lower, at half the CPU time (phasebuf notes, "Step of the spacing run").
-set step [expr {$period / 100}]
+# 200 steps a cycle. At 12.5 ps seed 20's spacings moved by 0.120 ps from the first half of the count to the second,
+# over the settling bound (phasebuf notes, "Step of the spacing run").
+set step [expr {$period / 200}]
 set search_step [expr {$period / 50}]
 # The ring's replica bias settles with a time constant of about 6 ns after the ring starts at 1 ns, and the phase
 # buffers come back from standby in 34 to 56 ns over the corners (45 ns at tt), so the count starts at 70 ns.
@@ -54,17 +54,17 @@ set cycles 8
 set stop [expr {$start + ($cycles + 1.5) * $period}]
 set drift_bound 0.1e-12         ;# spacing change from the first half of the count to the second, s
 set frequency_bound 1e-3        ;# miss of 800 MHz in the spacing run
-# The search runs count the same cycles as the spacing run with a 25 ps step, which read 0.092 % slow against
-# 12.5 ps in seed 1 (0.117 % against 6.25 ps), so they aim 0.09 % under 800 MHz.
-set search_offset 0.9e-3
+# The search runs count the same cycles as the spacing run with a 25 ps step, which reads 0.11 to 0.12 % slow
+# against 6.25 ps, so they aim 0.115 % under 800 MHz.
+set search_offset 1.15e-3
 set search_bound 5e-4
 set search_runs 4
 # The band counts run from 5 to 13 ns on the ring's own nodes, while the buffers still hold their outputs high, and
 # read about 5 % fast: a settled count was 0.935 to 0.957 of them in twenty
 # mismatch samples. The chip counts a settled ring over 32 reference cycles, so the band search compares 0.95 of each count
-# with 800 MHz. The frequency search starts from there with a gain of 200 MHz/V: seed 1's first two search runs gave
-# 199 and 197 MHz/V between them on the extracted ring (runs of 300 and 220 MHz/V guesses), where the 300 MHz/V of
-# the schematic ring sent the second run short of the bound, so most samples took a third.
+# with 800 MHz. The frequency search starts from there with a gain of 200 MHz/V, the low end of the 197 to 227 MHz/V
+# that the extracted ring's samples give between their first two search runs (phasebuf notes, "Step of the spacing
+# run").
 set settled_ratio 0.95
 set gain_guess 200e6
 

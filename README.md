@@ -50,7 +50,7 @@ specification that are not met or not built stand in `signoff/pending` with thei
 | Lowest frequency, band 0 at the window floor | at most 600 MHz | 392.9 MHz | 315.4 MHz | 488.4 MHz | tuning bench, extracted ring (1) |
 | Highest frequency, band 15 at the window ceiling | at least 800 MHz | 1013.0 MHz | 861.2 MHz | 1194.5 MHz | tuning bench, extracted ring (1) |
 | Least overlap of adjacent bands | at least 20 % | 49.57 % | 21.92 % | 65.72 % | tuning bench, extracted ring (1) |
-| Kvco at 800 MHz | | 222.8 MHz/V | 132.1 MHz/V | 272.4 MHz/V | tuning bench, extracted ring (1) |
+| Kvco at 800 MHz, the band of N = 16 | | 195.3 MHz/V | 136.1 MHz/V | 267.2 MHz/V | bandwidth bench, extracted ring (10) |
 | Ring alone, band 15 at the window ceiling | at least 800 MHz | 974.4 MHz | 829.1 MHz | 1155.3 MHz | ring bench, extracted ring (2) |
 | Spread of the eight node capacitances (project row) | at most 2 fF | 0.75 fF | | | ring bench, extraction (2) |
 | Area of the drawn ring | | 28153 um2 | | | signoff's bounding box of the drawn ring (2) |
@@ -81,8 +81,10 @@ specification that are not met or not built stand in `signoff/pending` with thei
 
 The crossings (1.71 V) of the tuning bench in the same run give 300.7 to 833.3 MHz with 31.86 % at ss, -40 C,
 465.6 to 1076.8 MHz with 53.01 % at ff, -40 C and 484.8 to 1053.0 MHz with 23.91 % at ff, 125 C (ss, 125 C, 1.71 V is
-the ss corner itself). Kvco at 800 MHz spans 113.8 to 313.7 MHz/V over the corners and crossings, against 204 to
-382 MHz/V on the schematic ring; the pump trim holds the bandwidth rows with G = 83 at every corner.
+the ss corner itself). In the run of (1) the tuning bench also counted the gain at 800 MHz in the band whose range
+holds 800 MHz nearest its middle: 222.8, 132.1 and 272.4 MHz/V at tt, ss and ff and 113.8 to 313.7 MHz/V over the
+corners and crossings, against 204 to 382 MHz/V on the schematic ring. It no longer does (CI time, below), so the gain
+over the crossings has not been measured since; the pump trim holds the bandwidth rows with G = 83 at every corner.
 
 (1) `bash .ci/run` on a clean clone of commit 35e6fd6 (CI=true, an empty HOME, nothing else running), which ran the
 tests, drew and extracted the ring, and ran `signoff run` whole on `signoff/ankiro.toml` and `signoff/ring.toml`.
@@ -141,6 +143,10 @@ OpenROAD flow on sky130hd by `flow/ctrl.tcl`, timed on the flow's own extraction
 and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The die is 61583 um2 at 30 % core utilisation, and
 the cell count and area leave out fills and well taps (`doc/notes/flow.md`).
 
+(10) The clean-clone CI run of 52808fd (CI time, below): the slope of the bandwidth bench's curve at the lock point
+of N = 16 (bands 13, 15 and 10 at tt, ss and ff). The loop bench's preset gives 196.4, 130.2 and 259.5 MHz/V in the
+same run, from its parabola through three counts in the same band.
+
 ### CI time
 
 The run of (1) took 46 minutes: about 3 minutes of tests, netlists and the drawing, 1759 s for the specification's
@@ -163,21 +169,45 @@ The extracted ring costs the benches that hold it 10 to 40 % more CPU than the s
 phases 73 to 100, bandwidth 270 to 368, model 492 to 634 s in the clean-clone run of 2b58844). The loop benches start
 last in the stage, and the loop at ff sets its end.
 
-The spur, standby and flow benches have not been through a timed CI run yet. A clean-clone run of 9cec65e, the first
-commit to hold them, was stopped after 32 minutes, still in its first benches: on the machine of that run ngspice
-took 613 and 773 CPU s for the first two samples of the phases bench against 114 to 122 s in the run of (1), and
-the tuning bench's sweep at tt had not ended after 25 minutes. On the same machine the new benches took the
-following, each run in a clean clone of efa62da with an empty HOME while five to six others ran beside it, against
-1397 CPU s for the loop bench at tt in the same conditions (434 s in the run of (1)).
+The spur, standby and flow benches have been through one timed CI run, on a slower machine than that of (1): a
+clean-clone `.ci/run` of 52808fd (CI=true, an empty HOME, nothing else running, `env -i`), started 01:35. There
+ngspice ran about 3.2 times slower than in the run of (1) (tuning 911 to 1227 CPU s a corner against 308 to 413,
+a phases sample 203 to 401 against 114 to 122, with the tuning bench's three local runs already gone). The tests,
+netlists and the drawing took about 7 minutes and the specification's rows of `signoff/ankiro.toml` 6348 s
+(106 minutes), already past the 120 minutes that CI may take once the faults are added; the faults ran after it
+(see below). The benches' own CPU seconds in that run, summed over their ngspice runs:
 
-| Bench | Corners | CPU a run on that machine (s) |
-|---|---|---|
-| spur | tt, ss, ff | 1318 to 1647 (preset 843 to 1113) |
-| standby | tt, ss, ff | 1902 to 3411 (2749 and 3411 at tt and ff in the clean clone) |
-| flow | once, two threads | 996, 9.8 minutes |
+| Bench | Corners and samples | CPU a run (s) | CPU in all (s) |
+|---|---|---|---|
+| tuning | tt, ss, ff and the four crossings | 911 to 1227 | 7095 |
+| phases | 20 samples at tt (spacing run at 12.5 ps, since reverted) | 203 to 401 | 6715 |
+| replica | tt, ss, ff | 29 to 81 | 146 |
+| bandwidth | tt, ss, ff | 1204 to 1774 | 4720 |
+| model | tt, ss, ff | 2193 to 3113 | 8173 |
+| spur | tt, ss, ff | 813 to 1193 | 2852 |
+| loop | tt, ss, ff | 2465 to 2996 | 7989 |
+| standby | tt, ss, ff | 2015 to 2438 | 6585 |
+| flow | once, two threads | | |
 
-Scaled by the loop bench's ratio, the three would add about 4000 CPU s to the stage of the run of (1), which
-estimates CI at about 56 minutes on that run's machine. This is an estimate, not a measured run.
+That is about 44300 CPU s of ngspice, 92 minutes of the machine's eight cores at the least, so on this machine the
+specification's rows alone fill CI whatever the order of the runs. The stage ends with the standby bench, whose rows
+are the project's and so come after every locked row: its three runs started about 58 minutes in.
+
+The changes made for this run leave every figure as it was, but for the ones named:
+
+- ngspice runs that do not depend on each other run side by side (`spice::run_all`): the control voltages of every
+  sweep (tuning, preset, curves), the loop's two correction runs, the model's two restart runs and its ring start
+  runs. This shortens a bench's wall time, not its CPU time. The figures of tuning, spur, bandwidth, model, loop and
+  standby at tt came out identical (`signoff sim ... --corner tt --out build/dev2/NAME`).
+- The tuning bench no longer counts three local points for the gain at 800 MHz (a third of its CPU time at seven
+  conditions). That gain is the bandwidth and model benches' kvco_800_mhz_per_v and the loop bench's
+  kvco_lock_mhz_per_v (ring note, "Tuning bench").
+- `make check` gives signoff 1.5 times as many slots as cores, so that each of the three faults, which share signoff's
+  slots evenly, runs its three corners at once.
+- The spacing run of the phases bench at 12.5 ps stopped one sample on its settling check in this run and went back
+  to 6.25 ps (phase buffer note, "Step of the spacing run").
+
+The time CI needs on a machine like this one stands open in `signoff/pending` (ci-time).
 
 ### Standby
 

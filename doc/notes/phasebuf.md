@@ -313,7 +313,7 @@ samples of the phases bench to judge.
 The phases bench (`bench/phases.tcl`) runs the schematic of bias, atten, ring, eight phasebufs with 50 fF each, the
 prescaler and seven dummy clock loads, untrimmed, at 800 MHz. The ring and its buffers start from standby at 1 ns, as
 on the chip, and the bench counts eight cycles of phase 0 from 70 ns, after the buffers' recovery, with trap at
-12.5 ps (100 steps a cycle; 6.25 ps in the runs of this section, see "Step of the spacing run"). Its band counts take the ring's own phase 0 (p0 less n0), since the buffers hold their
+6.25 ps (200 steps a cycle; see "Step of the spacing run"). Its band counts take the ring's own phase 0 (p0 less n0), since the buffers hold their
 outputs high for the first 14 to 26 ns. It prints the mean of each of the eight spacings and their largest deviation
 from 156.25 ps (spacing_error_ps), the same figures for the ring itself at the zero crossings of its differential
 node pairs (ring_spacing_error_ps), and the frequency of the counted cycles (frequency_mhz, frequency_miss_pct).
@@ -458,24 +458,30 @@ The ring bench (`signoff sim signoff/ring.toml ring --corner ss --out build/dev/
 
 ### Step of the spacing run
 
-The spacing run steps at 12.5 ps (100 steps a cycle) since the CI run of the three new benches could not end on a
-machine whose ngspice ran 3.4 times slower than the machine of the earlier CI runs: at 6.25 ps a sample took about
-400 CPU s there, 200 of them in the spacing run. Runs at tt on the extracted ring, development copies in /tmp and
-`signoff sim signoff/ankiro.toml phases --corner tt --samples 2 -j 2 --out build/dev2/phases`:
+The spacing run stays at 6.25 ps (200 steps a cycle). A step of 12.5 ps was tried to save CPU time on a machine whose
+ngspice ran about 3.2 times slower than that of the earlier CI runs, where a sample took about 400 CPU s, 200 of them
+in the spacing run. Runs at tt on the extracted ring: development copies of seed 1's deck in /tmp,
+`signoff sim signoff/ankiro.toml phases --corner tt --samples 2 -j 2 --out build/dev2/phases`, and the clean-clone CI
+run of 52808fd; the last row is `tclsh bench/phases.tcl` run by hand in /tmp with that sample's header, cells and
+seed:
 
-| Run | Step | Frequency (MHz) | spacing_error_ps | Largest move of one spacing | CPU s of the spacing run |
+| Run | Step | Frequency (MHz) | spacing_error_ps | settle_drift_ps | CPU s of the spacing run |
 |---|---|---|---|---|---|
-| seed 1, the same deck | 6.25 ps | 800.094 | 4.181 | | 203 |
-| seed 1, the same deck | 12.5 ps | 799.893 | 4.152 | 0.18 ps | 105 |
+| seed 1, the same deck | 6.25 ps | 800.094 | 4.181 | 0.018 | 203 |
+| seed 1, the same deck | 12.5 ps | 799.893 | 4.152 (spacings within 0.18 ps) | 0.026 | 105 |
 | seed 1, whole bench | 12.5 ps | 800.134 | 4.176 | | 124 |
 | seed 2, whole bench | 12.5 ps (6.25 ps: 10.95 in attempt 3 above) | 800.147 | 10.937 | | 117 |
+| seed 20, CI run of 52808fd | 12.5 ps | 800.303 | none: the sample stopped | 0.120 | |
+| seed 20, the bench again at 6.25 ps on that run's header and cells | 6.25 ps | 800.264 | 6.885 | 0.036 | 356 for the whole sample |
 
-The coarser step moves a spacing by up to 0.18 ps and spacing_error_ps by 0.03 ps or less in these runs, against
-12 ps. The search runs at 25 ps now read 0.092 % slow against the 12.5 ps spacing run (0.117 % against 6.25 ps), so
-they aim 0.09 % under 800 MHz. Their first step takes a gain of 200 MHz/V, the slope that seed 1's and seed 2's
-first two runs gave (197 to 202 MHz/V); the 300 MHz/V of the schematic ring sent the second run 0.1 to 0.3 % short,
-so every sample needed a third run. The bench's CPU seconds a sample in these runs (365 and 375, with fifteen
-processes on the machine's eight cores) still hold three search runs each, made before the gain changed.
+At 12.5 ps seed 20's spacings moved by 0.120 ps from the first half of the count to the second, over the 0.1 ps
+bound, so the sample stopped and the row had no value in that CI run; at 6.25 ps no sample of the extracted ring has
+moved by more than 0.035 ps. The coarser step adds about a tenth of a picosecond of noise to the spacings, which the
+settling check is there to catch, so the step went back to 6.25 ps and the search's aim back to 0.115 % under 800 MHz.
+What stays is the search's first gain of 200 MHz/V in place of the schematic ring's 300 MHz/V. It saves little: in
+the CI run of 52808fd 14 of the 20 samples still took three search runs, since the first run misses the aim by 1 to
+2.3 % (the band counts' estimate) and the slope there runs from 197 to 227 MHz/V over the samples, so one step with a
+fixed gain lands within the 0.05 % bound only where the guess is within about 2 %.
 
 ## Failures met
 
