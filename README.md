@@ -174,8 +174,12 @@ clean-clone `.ci/run` of 52808fd (CI=true, an empty HOME, nothing else running, 
 ngspice ran about 3.2 times slower than in the run of (1) (tuning 911 to 1227 CPU s a corner against 308 to 413,
 a phases sample 203 to 401 against 114 to 122, with the tuning bench's three local runs already gone). The tests,
 netlists and the drawing took about 7 minutes and the specification's rows of `signoff/ankiro.toml` 6348 s
-(106 minutes), already past the 120 minutes that CI may take once the faults are added; the faults ran after it
-(see below). The benches' own CPU seconds in that run, summed over their ngspice runs:
+(106 minutes); the three faults then took 1280 s, and all three were caught (band bit: overlap -32.64 to -96.16 %;
+pump DAC: bw_max 4.00 to 4.57 MHz; band search: 6 failed checks). The run ended after 7846 s (131 minutes), past the
+120 minutes that CI may take, with SIGNOFF FAIL on `signoff/ankiro.toml`, so `signoff/ring.toml` did not run. The one
+failing item was the phases row: sample 20 stopped on its settling check with the spacing run at 12.5 ps (below). The
+other 19 samples gave 4.18 to 10.92 ps, and every other row with a bench gave the figures of the table above at every
+corner. The benches' own CPU seconds in that run, summed over their ngspice runs:
 
 | Bench | Corners and samples | CPU a run (s) | CPU in all (s) |
 |---|---|---|---|
