@@ -191,7 +191,7 @@ corner. The benches' own CPU seconds in that run, summed over their ngspice runs
 | spur | tt, ss, ff | 813 to 1193 | 2852 |
 | loop | tt, ss, ff | 2465 to 2996 | 7989 |
 | standby | tt, ss, ff | 2015 to 2438 | 6585 |
-| flow | once, two threads | | |
+| flow | once, two threads | 24 minutes of wall time (02:30 to 02:55), CPU not summed | |
 
 That is about 44300 CPU s of ngspice, 92 minutes of the machine's eight cores at the least, so on this machine the
 specification's rows alone fill CI whatever the order of the runs. The stage ends with the standby bench, whose rows
