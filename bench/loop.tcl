@@ -180,7 +180,6 @@ set lock_power [expr {-$vdd * [measure::average $time [measure::column $table i(
 # through and 2 ns after the later edge of the first comparison, before R moves the pump's charge into C1. The two
 # runs' difference is judged against the pump's current at the code and the capacitance on vf from the block runs.
 lassign [measure::phase_statistics [lrange $lock_errors end-[expr {$loop::tail - 1}] end]] - lock_end
-set correction_cpu 0.0
 set corrections {}
 set decks {}
 foreach {side sign} {lagging 1 leading -1} {
@@ -191,9 +190,7 @@ foreach {side sign} {lagging 1 leading -1} {
     lappend decks $side [loop::deck $side $codes $vf $correction_delay $correction_clear $length_of($side)]
 }
 # the two runs side by side
-foreach correction_run [spice::run_all $decks] {
-    set correction_cpu [expr {$correction_cpu + [dict get $correction_run cpu_seconds]}]
-}
+set correction_cpu [spice::cpu_seconds [spice::run_all $decks]]
 foreach side {lagging leading} {
     set correction_opened $opened_at($side)
     set correction_length $length_of($side)

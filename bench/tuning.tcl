@@ -8,7 +8,6 @@ puts "tuning at [dict get $corner name]: [dict get $corner process], $vdd V, [di
 
 # Each band is counted at the two ends of the window, where a curve that rises with the control has its range
 set window [oscillator::window]
-lassign $window floor ceiling
 set bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set result [oscillator::sweep tuning $bands $window]
 set curves [dict get $result curves]

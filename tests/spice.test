@@ -31,4 +31,9 @@ test run-single {spice::run is one deck of spice::run_all} -body {
     format %.3f [spice::value [spice::run single [divider 1k]] out_v]
 } -result 0.500
 
+test cpu-seconds {the CPU seconds of runs add up, and of no run are zero} -body {
+    list [spice::cpu_seconds [list [dict create cpu_seconds 1.5] [dict create cpu_seconds 2.25]]] \
+        [spice::cpu_seconds {}]
+} -result {3.75 0.0}
+
 cleanupTests

@@ -233,7 +233,6 @@ proc model::restart {points first} {
     set delays {}
     set errors {}
     set divider_delays {}
-    set cpu 0.0
     set decks {}
     set planned [dict create]
     foreach point $points {
@@ -308,9 +307,7 @@ proc model::restart {points first} {
     }
 
     # the runs side by side
-    foreach run [spice::run_all $decks] {
-        set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
-    }
+    set cpu [spice::cpu_seconds [spice::run_all $decks]]
 
     foreach point $points {
         lassign $point n band volts hertz
@@ -404,7 +401,6 @@ proc model::ring_start {points} {
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
     set delays [dict create]
-    set cpu 0.0
     set decks {}
     foreach point $points {
         lassign $point n band volts hertz
@@ -418,9 +414,7 @@ proc model::ring_start {points} {
         lappend decks start.n$n "[spice::preamble "Ankiro ring start at N = $n"]\n[join $lines \n]"
     }
     # the runs side by side
-    foreach run [spice::run_all $decks] {
-        set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
-    }
+    set cpu [spice::cpu_seconds [spice::run_all $decks]]
     foreach point $points {
         lassign $point n band volts hertz
         set file [file join [dict get $corner folder] start.n$n.txt]

@@ -203,10 +203,7 @@ proc oscillator::sweep {name bands voltages} {
         lappend decks $label $deck
         lappend files $volts $file
     }
-    set cpu 0.0
-    foreach run [spice::run_all $decks] {
-        set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
-    }
+    set cpu [spice::cpu_seconds [spice::run_all $decks]]
 
     # CLEAN COUNTS
     set curves [dict create]

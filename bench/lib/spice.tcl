@@ -67,6 +67,15 @@ proc spice::run_all {decks} {
     return $runs
 }
 
+# CPU seconds of a list of runs, summed
+proc spice::cpu_seconds {runs} {
+    set seconds 0.0
+    foreach run $runs {
+        set seconds [expr {$seconds + [dict get $run cpu_seconds]}]
+    }
+    return $seconds
+}
+
 # The run of one finished deck: its log, its CPU time and its path, or an error where ngspice failed.
 proc spice::judge {folder name} {
     set log [file join $folder $name.log]
