@@ -33,12 +33,13 @@ clean:
 # SET-UP ON A FRESH MACHINE
 setup:
 	@command -v tclsh >/dev/null || { apt-get update -q && apt-get install -y -q tcl; }
-	python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest 'cocotb>=2.1,<3'
+	python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest pytest-xdist 'cocotb>=2.1,<3'
 
 # TESTS AND SIGN-OFF
+# the tests spread over one process a core (216 tests: 189 s in one process, 122 s in eight, here)
 test: setup
 	tclsh tests/all.tcl
-	python3 -m pytest -q tests
+	python3 -m pytest -q -n auto tests
 
 # signoff splits its -j evenly between the faults (3 faults on 8 cores: 2 each), so a fault's three corners would run
 # in two rounds while the logic fault's share stands idle. The benches are single-threaded ngspice runs, so half as

@@ -54,19 +54,23 @@ set cycles 8
 set stop [expr {$start + ($cycles + 1.5) * $period}]
 set drift_bound 0.1e-12         ;# spacing change from the first half of the count to the second, s
 set frequency_bound 1e-3        ;# miss of 800 MHz in the spacing run
-# The search runs count the same cycles as the spacing run with a 25 ps step, which reads 0.11 to 0.12 % slow
-# against 6.25 ps, so they aim 0.115 % under 800 MHz.
-set search_offset 1.15e-3
+# The search runs count the ring's own phase 0 from 40 ns, where its replica bias has settled while the buffers still
+# come back from standby, and stop there. With their 25 ps step they read 0.132 to 0.149 % (0.135 % in the mean) slow
+# against the spacing run's count of the buffered phase 0 at 6.25 ps in the same sample, at the same vf, in twenty
+# mismatch samples (phasebuf notes, "Search runs"), so they aim 0.135 % under 800 MHz.
+set search_start 40e-9
+set search_stop [expr {$search_start + ($cycles + 1.5) * $period}]
+set search_offset 1.35e-3
 set search_bound 5e-4
 set search_runs 4
 # The band counts run from 5 to 13 ns on the ring's own nodes, while the buffers still hold their outputs high, and
 # read about 5 % fast: a settled count was 0.935 to 0.957 of them in twenty
 # mismatch samples. The chip counts a settled ring over 32 reference cycles, so the band search compares 0.95 of each count
-# with 800 MHz. The frequency search starts from there with a gain of 200 MHz/V, the low end of the 197 to 227 MHz/V
-# that the extracted ring's samples give between their first two search runs (phasebuf notes, "Step of the spacing
-# run").
+# with 800 MHz. The frequency search starts from there with a gain of 215 MHz/V, the middle of the 201 to 235 MHz/V
+# that the extracted ring's samples give between their first two search runs (the twentieth, 2 mV apart, gave 269;
+# phasebuf notes, "Search runs").
 set settled_ratio 0.95
-set gain_guess 200e6
+set gain_guess 215e6
 
 set stream [open $env(SIGNOFF_HEADER) r]
 set header [read $stream]
@@ -131,9 +135,9 @@ set points {}
 set vf [expr {$middle + ($aim - [band_frequency $band]) / $gain_guess}]
 set vf [expr {min(max($vf, $floor), $ceiling)}]
 for {set attempt 1} {1} {incr attempt} {
-    lassign [count_band search$attempt $band [list $vf] $stop] edge_lists - seconds
+    lassign [count_band search$attempt $band [list $vf] $search_stop] - ring_edge_lists seconds
     set cpu [expr {$cpu + $seconds}]
-    set hertz [phases::count_frequency [phases::count_edges $edge_lists $start $cycles]]
+    set hertz [phases::count_frequency [phases::count_edges $ring_edge_lists $search_start $cycles]]
     lappend points $vf $hertz
     puts [format "search %d: vf %.5f V, %.4f MHz" $attempt $vf [expr {$hertz / 1e6}]]
     if {abs($hertz / $aim - 1) <= $search_bound} {

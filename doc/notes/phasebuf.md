@@ -326,8 +326,9 @@ Band and vf are set by one search whose last run is the spacing run:
   settled ring over 32 reference cycles. The bench therefore compares 0.95 of each count with 800 MHz. It counts
   bands in runs of their own because oscillator::sweep, which steps one run through all sixteen bands, stopped one
   mismatch sample on its clean-count check.
-- vf. Secant steps over runs with a 25 ps step that count the spacing run's own eight cycles. That step reads 0.108 to
-  0.119 % slow against 6.25 ps in the runs below, so the search stops within 0.05 % of an aim 0.115 % under 800 MHz.
+- vf. Secant steps over runs with a 25 ps step that count eight cycles of the ring's own phase 0 from 40 ns and stop
+  there. They read 0.132 to 0.149 % slow against the spacing run's count (see "Search runs"), so the search stops
+  within 0.05 % of an aim 0.135 % under 800 MHz.
 - Spacing run. It counts its own frequency. Within 0.1 % of 800 MHz it is the result. Otherwise one corrected run
   follows along the search's slope, and the sample fails if that run also misses by more than 0.1 %.
 
@@ -482,6 +483,22 @@ What stays is the search's first gain of 200 MHz/V in place of the schematic rin
 the CI run of 52808fd 14 of the 20 samples still took three search runs, since the first run misses the aim by 1 to
 2.3 % (the band counts' estimate) and the slope there runs from 197 to 227 MHz/V over the samples, so one step with a
 fixed gain lands within the 0.05 % bound only where the guess is within about 2 %.
+
+### Search runs
+
+The search runs stop at 52 ns in place of 82 ns, about a third less of each. They counted the buffered phase 0 over
+the spacing run's eight cycles from 70 ns, which waits for the buffers to come back from standby (34 to 56 ns); the
+frequency needs the ring alone, whose replica bias settles with about 6 ns. The aim follows from the runs of the
+clean-clone CI run of aa0239f (20 samples at tt, the spacing run at 6.25 ps), read again with `bench/lib/measure.tcl`
+from their waveforms: in each sample's last search run, at the spacing run's vf, eight cycles of p0 less n0 from 40 ns
+read 0.132 to 0.149 % slow against the spacing run's eight buffered cycles from 70 ns (0.135 % in the mean; from
+36 ns, 0.126 to 0.149 %). Within one search run the ring's count from 40 ns and the buffered count from 70 ns agree
+within 0.02 %, and a count from 30 ns still reads 0.01 to 0.10 % fast. The aim is therefore 0.135 % under 800 MHz,
+and the spread of 0.017 % leaves the spacing run well inside its 0.1 % bound.
+
+The search's first gain is 215 MHz/V, the middle of the slopes between the first two search runs of that CI run
+(201 to 235 MHz/V in 19 samples; 269 MHz/V in the twentieth, whose two runs lay 2 mV apart). With 200 MHz/V the
+second run overshot in 19 of 20 samples, and 14 samples took a third run.
 
 ## Failures met
 
