@@ -55,7 +55,7 @@ specification that are not met or not built stand in `signoff/pending` with thei
 | Spread of the eight node capacitances (project row) | at most 2 fF | 0.75 fF | | | ring bench, extraction (2) |
 | Area of the drawn ring | | 28153 um2 | | | signoff's bounding box of the drawn ring (2) |
 | Replica loop phase margin (project row) | at least 60 deg | 89.3 deg | 84.7 deg | 71.6 deg | replica bench, extracted ring (1) |
-| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 10.95 ps | | | phases bench, extracted ring, buffers schematic (3) |
+| Worst adjacent phase spacing error, 20 samples | at most 12 ps | 10.97 ps | | | phases bench, extracted ring, buffers schematic (3) |
 | Least bandwidth over N = 12 to 16, after trim | at least 1.8 MHz | 1.95 MHz | 2.29 MHz | 2.18 MHz | bandwidth bench, model (4) |
 | Greatest bandwidth over N = 12 to 16, after trim | at most 3.3 MHz | 2.82 MHz | 2.85 MHz | 2.56 MHz | bandwidth bench, model (4) |
 | Least phase margin over N = 12 to 16 | at least 55 deg | 61.5 deg | 56.6 deg | 61.9 deg | bandwidth bench, model (4) |
@@ -100,8 +100,9 @@ Against the same deck on the ring's schematic the extracted ring keeps 0.69, 0.7
 ff (ring note, "Speed of the extracted ring"). The node capacitances are 43.19 to 43.93 fF of wiring each (ring
 note, "Extracted node capacitance").
 
-(3) The run of (1), seeds 1 to 20 with the kit's mismatch models: 4.18 to 10.95 ps, worst in sample 2. Without
-mismatch the error is 0.70 ps, and the random part is 3.64 ps a spacing, most of it the phase buffer's own delay
+(3) The clean-clone CI run of a2a93b3 (CI time, below), seeds 1 to 20 with the kit's mismatch models: 4.16 to
+10.97 ps, worst in sample 2 (the run of (1), with the earlier search runs: 4.18 to 10.95 ps). Without mismatch the
+error is 0.70 ps, and the random part is 3.64 ps a spacing, most of it the phase buffer's own delay
 spread (phase buffer note). The buffer is not drawn, so its own wiring is not in these figures.
 
 (4) The run of (1). The bandwidth bench fits the pump, its DAC, the filter, the attenuator, the vf node, the ring's
@@ -149,69 +150,72 @@ same run, from its parabola through three counts in the same band.
 
 ### CI time
 
-The run of (1) took 46 minutes: about 3 minutes of tests, netlists and the drawing, 1759 s for the specification's
-rows of `signoff/ankiro.toml`, 850 s for its three faults and under a minute for `signoff/ring.toml`. CPU seconds are
-the bench's own sum over its ngspice runs, with the machine full.
+The last clean-clone CI run, of a2a93b3 (`.ci/run` with CI=true and an empty HOME, started 07:18, nothing else of
+weight running), took 5730 s (95.5 minutes) on a machine of eight cores whose ngspice runs about 3.2 times slower
+than that of the 46-minute run of (1): about 2.5 minutes of tests, netlists and the drawing, 5068 s for the
+specification's rows of `signoff/ankiro.toml`, 425 s for its three faults, all caught (band bit: overlap -96.16 to
+-32.64 %; pump DAC: bw_max 3.995 to 4.566 MHz; band search: 6 failed checks), and about 1.5 minutes for
+`signoff/ring.toml` (SIGNOFF PASS, its wire fault caught). `signoff/ankiro.toml` ended SIGNOFF OPEN with the jitter
+row, which has no bench yet, as its one open item. The worst, least and greatest figure of every row, as signoff
+prints them, came out as in the table above; the phases row, whose search runs changed (below), gave 4.16 to
+10.97 ps.
 
-| Bench | Corners and samples | CPU a run (s) |
-|---|---|---|
-| tuning | tt, ss, ff and the four crossings | 308 to 413 |
-| phases | 20 samples at tt | 114 to 122 |
-| replica | tt, ss, ff | 8 to 20 |
-| bandwidth | tt, ss, ff | 349 to 505 |
-| model | tt, ss, ff | 621 to 831 |
-| loop | tt, ss, ff | 421 to 462 (loop_cpu_s) |
-| logic | once | |
-| ring (`signoff/ring.toml`) | tt, ss, ff | 22 |
-| faults | band bit (tuning, 3 corners), pump DAC (bandwidth, 3 corners), band search (logic); ring wire (ring, 3 corners) | 850 and 28 for the stages |
+CPU seconds in that run, summed over each bench's ngspice runs (a run that took another's files counts zero):
 
-The extracted ring costs the benches that hold it 10 to 40 % more CPU than the schematic ring did (tuning 240 to 324,
-phases 73 to 100, bandwidth 270 to 368, model 492 to 634 s in the clean-clone run of 2b58844). The loop benches start
-last in the stage, and the loop at ff sets its end.
+| Bench | Corners and samples | CPU a run (s) | CPU in all (s) | Runs, of them taken from another |
+|---|---|---|---|---|
+| tuning | tt, ss, ff and the four crossings | 995 to 1253 (0 at ss, 125 C, 1.71 V) | 6444 | 21, 3 |
+| phases | 20 samples at tt | 308 to 419 | 7493 | 169, 0 |
+| replica | tt, ss, ff | 30 to 81 | 148 | 6, 3 |
+| bandwidth | tt, ss, ff | 1470 to 2063 | 5488 | 40, 8 |
+| model | tt, ss, ff | 1038 to 1320 | 3479 | 70, 35 |
+| spur | tt, ss, ff | 675 to 1343 | 3031 | 53, 6 |
+| loop | tt, ss, ff | 1958 to 2394 | 6444 | 51, 15 |
+| standby | tt, ss, ff | 1031 to 1097 | 3217 | 42, 36 |
+| flow | once, two threads | about 20 minutes of wall time | | |
+| fault pump DAC (bandwidth) | tt, ss, ff | 28 to 29 | 86 | 40, 31 |
+| fault band bit (tuning) | tt, ss, ff | 652 to 810 | 2152 | 9, 3 |
 
-The spur, standby and flow benches have been through one timed CI run, on a slower machine than that of (1): a
-clean-clone `.ci/run` of 52808fd (CI=true, an empty HOME, nothing else running, `env -i`), started 01:35. There
-ngspice ran about 3.2 times slower than in the run of (1) (tuning 911 to 1227 CPU s a corner against 308 to 413,
-a phases sample 203 to 401 against 114 to 122, with the tuning bench's three local runs already gone). The tests,
-netlists and the drawing took about 7 minutes and the specification's rows of `signoff/ankiro.toml` 6348 s
-(106 minutes); the three faults then took 1280 s, and all three were caught (band bit: overlap -32.64 to -96.16 %;
-pump DAC: bw_max 4.00 to 4.57 MHz; band search: 6 failed checks). The run ended after 7846 s (131 minutes), past the
-120 minutes that CI may take, with SIGNOFF FAIL on `signoff/ankiro.toml`, so `signoff/ring.toml` did not run. The one
-failing item was the phases row: sample 20 stopped on its settling check with the spacing run at 12.5 ps (below). The
-other 19 samples gave 4.18 to 10.92 ps, and every other row with a bench gave the figures of the table above at every
-corner. The benches' own CPU seconds in that run, summed over their ngspice runs:
+That is 35744 CPU s of ngspice for the specification's rows, against about 46000 in the run of 52808fd below (with
+its spacing runs at 12.5 ps, now 6.25 ps again). What changed since that run:
 
-| Bench | Corners and samples | CPU a run (s) | CPU in all (s) |
-|---|---|---|---|
-| tuning | tt, ss, ff and the four crossings | 911 to 1227 | 7095 |
-| phases | 20 samples at tt (spacing run at 12.5 ps, since reverted) | 203 to 401 | 6715 |
-| replica | tt, ss, ff | 29 to 81 | 146 |
-| bandwidth | tt, ss, ff | 1204 to 1774 | 4720 |
-| model | tt, ss, ff | 2193 to 3113 | 8173 |
-| spur | tt, ss, ff | 813 to 1193 | 2852 |
-| loop | tt, ss, ff | 2465 to 2996 | 7989 |
-| standby | tt, ss, ff | 2015 to 2438 | 6585 |
-| flow | once, two threads | 24 minutes of wall time (02:30 to 02:55), CPU not summed | |
+- A deck is simulated once in a signoff run (`spice::run_all`, `spice::deck_key`, `tests/spice.test`). Its key is
+  a digest of the deck's text, with its folder and the project's root taken out, of the cards outside any
+  subcircuit in every file it reads (comment lines left out), and of every subcircuit its instances reach. A deck
+  with the key of one already run takes that run's log and output files; a failed run is not taken; two benches
+  that reach one deck at once take turns on a lock. So the bandwidth and model benches share their band walk,
+  curves, window curves, ring lag and block runs, the loop, spur and standby benches their band search, preset,
+  start run and ring lag, and the tuning bench's crossing at ss, 125 C and 1.71 V is the ss corner itself. A fault's
+  run takes the decks of the run it was planted in wherever its patch leaves a deck's key alike: the pump DAC
+  fault's bandwidth bench ran 9 of its 40 decks and took 42 s, against 1278 s in the run of 52808fd, with the same
+  figures.
+- The phases bench's search runs count the ring's own phase 0 from 40 ns and stop at 52 ns (phase buffer note,
+  "Search runs"): 20 samples took 7493 CPU s against about 8700 at 6.25 ps before.
+- The tests run over one process a core (pytest-xdist).
 
-That is about 44300 CPU s of ngspice, 92 minutes of the machine's eight cores at the least, so on this machine the
-specification's rows alone fill CI whatever the order of the runs. The stage ends with the standby bench, whose rows
-are the project's and so come after every locked row: its three runs started about 58 minutes in.
+The stage's end is set by two chains of runs, not by the cores. Signoff starts the benches in the order of the
+specification's rows, so the loop bench starts about 31 minutes in, behind the tuning and phases benches, and its
+runs follow one another (band search, preset, start run, block fits, settling run, lock run, correction runs) until
+about 84 minutes; the standby bench, whose rows are the project's and come last, starts 53 to 56 minutes in and
+takes the loop's first runs as they are. From about 70 minutes the machine is no longer full (load 6.6 of 8).
 
-The changes made for this run leave every figure as it was, but for the ones named:
+A coarser step for the loop bench's settling run (behavioural ring) was tried on the tt deck of the run of 52808fd:
+100 and 200 ps in place of 50 ps took 247 and 195 CPU s against 323, but moved the phase errors by up to 11.3 and
+9.9 ps and the last ten by 3 to 4 ps, and the lock run is placed at the settling run's static error, so the step
+stays at 50 ps. Each deck that holds the extracted ring spends about 12 s reading and expanding the netlist and
+about 5 s on its operating point (ngspice's `rusage` on a tuning deck cut to 1 ns, under load), about 17 s of each
+of the 456 runs in a CI run.
 
-- ngspice runs that do not depend on each other run side by side (`spice::run_all`): the control voltages of every
-  sweep (tuning, preset, curves), the loop's two correction runs, the model's two restart runs and its ring start
-  runs. This shortens a bench's wall time, not its CPU time. The figures of tuning, spur, bandwidth, model, loop and
-  standby at tt came out identical (`signoff sim ... --corner tt --out build/dev2/NAME`).
-- The tuning bench no longer counts three local points for the gain at 800 MHz (a third of its CPU time at seven
-  conditions). That gain is the bandwidth and model benches' kvco_800_mhz_per_v and the loop bench's
-  kvco_lock_mhz_per_v (ring note, "Tuning bench").
-- `make check` gives signoff 1.5 times as many slots as cores, so that each of the three faults, which share signoff's
-  slots evenly, runs its three corners at once.
-- The spacing run of the phases bench at 12.5 ps stopped one sample on its settling check in this run and went back
-  to 6.25 ps (phase buffer note, "Step of the spacing run").
+The earlier timed run, a clean-clone CI run of 52808fd on this machine, took 7846 s (131 minutes): about 7 minutes
+of tests, netlists and the drawing, 6348 s for the specification's rows and 1280 s for the faults. It ended SIGNOFF
+FAIL because one phases sample stopped on its settling check with the spacing run at 12.5 ps, which went back to
+6.25 ps (phase buffer note, "Step of the spacing run").
 
-The time CI needs on a machine like this one stands open in `signoff/pending` (ci-time).
+The run of (1), on a faster machine, took 46 minutes: about 3 minutes of tests, netlists and the drawing, 1759 s
+for the specification's rows of `signoff/ankiro.toml`, 850 s for its three faults and under a minute for
+`signoff/ring.toml`.
+
+The 60 minutes that CI aims at are missed on this machine and stand open in `signoff/pending` (ci-time).
 
 ### Standby
 
