@@ -117,6 +117,11 @@ test shared-deck-subcircuits {a netlist that differs in a cell no instance reach
         [format %.3f [spice::value $three out_v]]
 } -result {1 0.250 0 0.333}
 
+test instantiated {an instance's subcircuit is the last field before its parameters, with or without params:} -body {
+    spice::instantiated [list "xbias vdd 0 i_cp BIAS" "xm1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=2" \
+        "xring vss vc ring_model params: n=16" "rload a b 1k" "* xnot a comment"]
+} -result {bias sky130_fd_pr__nfet_01v8 ring_model}
+
 test shared-deck-failed {a run that failed is not shared, and the same deck elsewhere fails by its own run} -body {
     set first [bench_folder first_failed "tt"]
     set second [bench_folder second_failed "tt"]

@@ -242,7 +242,7 @@ proc spice::netlist_parts {text} {
 }
 
 # Lower-case names of the subcircuits that the instance cards (X...) of a list of cards call: the last field before
-# the first parameter.
+# the first parameter or a params: keyword.
 proc spice::instantiated {cards} {
     set names {}
     foreach card $cards {
@@ -251,7 +251,7 @@ proc spice::instantiated {cards} {
         }
         set fields {}
         foreach field [lrange [regexp -all -inline {\S+} $card] 1 end] {
-            if {[string first = $field] >= 0} {
+            if {[string first = $field] >= 0 || [string equal -nocase $field params:]} {
                 break
             }
             lappend fields $field
