@@ -150,17 +150,25 @@ same run, from its parabola through three counts in the same band.
 
 ### CI time
 
-The last clean-clone CI run, of a2a93b3 (`.ci/run` with CI=true and an empty HOME, started 07:18, nothing else of
-weight running), took 5730 s (95.5 minutes) on a machine of eight cores whose ngspice runs about 3.2 times slower
-than that of the 46-minute run of (1): about 2.5 minutes of tests, netlists and the drawing, 5068 s for the
-specification's rows of `signoff/ankiro.toml`, 425 s for its three faults, all caught (band bit: overlap -96.16 to
+The last clean-clone CI run, of 781b899 (`.ci/run` with CI=true and an empty HOME, started 08:57, nothing else of
+weight running), took 4978 s (83 minutes) on a machine of eight cores whose ngspice runs about 3.2 times slower than
+that of the 46-minute run of (1): about 2 minutes of tests, netlists and the drawing, 4399 s for the
+specification's rows of `signoff/ankiro.toml`, 401 s for its three faults, all caught (band bit: overlap -96.16 to
 -32.64 %; pump DAC: bw_max 3.995 to 4.566 MHz; band search: 6 failed checks), and about 1.5 minutes for
 `signoff/ring.toml` (SIGNOFF PASS, its wire fault caught). `signoff/ankiro.toml` ended SIGNOFF OPEN with the jitter
 row, which has no bench yet, as its one open item. The worst, least and greatest figure of every row, as signoff
-prints them, came out as in the table above; the phases row, whose search runs changed (below), gave 4.16 to
-10.97 ps.
+prints them, came out as in the run of a2a93b3 below and in the table above. The change from that run is the
+priority of the benches: tuning, phases, model and bandwidth run at nice 5 (`signoff/ankiro.toml`), so the loop,
+spur and standby benches, which share the loop's first runs, get the cores first. Their runs came about 14 minutes
+earlier (the loop's settling runs 40 to 48 minutes in against 54 to 64), the loop and standby benches ended 61 to
+72 minutes in, and the model and bandwidth benches, now behind them, 58 to 73 minutes in.
 
-CPU seconds in that run, summed over each bench's ngspice runs (a run that took another's files counts zero):
+The run before, of a2a93b3 (started 07:18), took 5730 s (95.5 minutes): about 2.5 minutes of tests, netlists and
+the drawing, 5068 s for the specification's rows, 425 s for the faults, with the same figures; the phases row, whose
+search runs changed (below), gave 4.16 to 10.97 ps.
+
+CPU seconds in the run of a2a93b3, summed over each bench's ngspice runs (a run that took another's files
+counts zero):
 
 | Bench | Corners and samples | CPU a run (s) | CPU in all (s) | Runs, of them taken from another |
 |---|---|---|---|---|
@@ -193,11 +201,12 @@ its spacing runs at 12.5 ps, now 6.25 ps again). What changed since that run:
   "Search runs"): 20 samples took 7493 CPU s against about 8700 at 6.25 ps before.
 - The tests run over one process a core (pytest-xdist).
 
-The stage's end is set by two chains of runs, not by the cores. Signoff starts the benches in the order of the
-specification's rows, so the loop bench starts about 31 minutes in, behind the tuning and phases benches, and its
-runs follow one another (band search, preset, start run, block fits, settling run, lock run, correction runs) until
-about 84 minutes; the standby bench, whose rows are the project's and come last, starts 53 to 56 minutes in and
-takes the loop's first runs as they are. From about 70 minutes the machine is no longer full (load 6.6 of 8).
+In the run of a2a93b3 the stage's end was set by two chains of runs, not by the cores. Signoff starts the benches in
+the order of the specification's rows, so the loop bench started about 31 minutes in, behind the tuning and phases
+benches, and its runs follow one another (band search, preset, start run, block fits, settling run, lock run,
+correction runs) until about 84 minutes; the standby bench, whose rows are the project's and come last, started 53
+to 56 minutes in and took the loop's first runs as they were. From about 70 minutes the machine was no longer full
+(load 6.6 of 8). The priority above answers this.
 
 A coarser step for the loop bench's settling run (behavioural ring) was tried on the tt deck of the run of 52808fd:
 100 and 200 ps in place of 50 ps took 247 and 195 CPU s against 323, but moved the phase errors by up to 11.3 and
@@ -215,7 +224,11 @@ The run of (1), on a faster machine, took 46 minutes: about 3 minutes of tests, 
 for the specification's rows of `signoff/ankiro.toml`, 850 s for its three faults and under a minute for
 `signoff/ring.toml`.
 
-The 60 minutes that CI aims at are missed on this machine and stand open in `signoff/pending` (ci-time).
+The 60 minutes that CI aims at are missed on this machine and stand open in `signoff/pending` (ci-time), after three
+timed attempts (52808fd: 131 minutes; a2a93b3: 95.5; 781b899: 83). The tuning and phases benches alone hold about
+13900 CPU s, which fill the eight cores for about 29 minutes, and the rows' 35700 CPU s about 75 minutes at the least,
+so the stage cannot fit 60 minutes here without far fewer simulated nanoseconds or fewer ngspice runs (about 17 s of
+reading, expansion and operating point in each of some 450).
 
 ### Standby
 
