@@ -153,10 +153,9 @@ proc spice::deck_key {folder text} {
     }
     set places [list "$folder/" @folder/ "$root/" @root/]
     set kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? [file normalize $::env(PDK_ROOT)] : ""}]
-    set definitions [dict create]
     set tops {}
-    lassign [netlist_parts $text] - definitions
-    set used [instantiated [lindex [netlist_parts $text] 0]]
+    lassign [netlist_parts $text] top definitions
+    set used [instantiated $top]
     set seen [dict create]
     while {[llength $inputs]} {
         set path [lindex $inputs 0]
