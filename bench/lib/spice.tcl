@@ -39,13 +39,8 @@ proc spice::run {name text} {
 
 # Runs decks {name text ...} side by side, one ngspice process and one thread each, and returns their runs in the
 # same order once all have ended. Each is judged as spice::run judges a single deck.
-# Within one signoff run a deck is simulated once: a deck whose text and input files are the same as those of a deck
-# that another bench or corner has run (spice::deck_key) takes that run's log and output files, and its CPU time is
-# zero. A run that failed is not shared. Two benches that reach the same deck at once take turns on a lock, so the
-# second waits for the first run and takes its files.
 proc spice::run_all {decks} {
     set folder [environment SIGNOFF_DIR]
-    set shared [shared_folder $folder]
     set script {}
     set names {}
     foreach {name text} $decks {
@@ -57,214 +52,19 @@ proc spice::run_all {decks} {
         set log [file join $folder $name.log]
         set clock [file join $folder $name.cpu]
         set status [file join $folder $name.status]
-        set from [file join $folder $name.shared]
-        file delete $status $from
-        set run "( TIMEFORMAT='%3U %3S'; { time ngspice -b '$deck' > '$log' 2>&1 ; } 2> '$clock'; echo \$? > '$status' )"
-        set key [expr {$shared eq "" ? "" : [deck_key $folder $text]}]
-        if {$key eq ""} {
-            append script "$run &\n"
-        } else {
-            lassign $key digest outputs
-            file mkdir $shared
-            set entry [file join $shared $digest]
-            set restore {}
-            set store {}
-            set present {}
-            set index 0
-            foreach output $outputs {
-                append restore " && cp '$entry/output$index' '$output'"
-                append store " && cp '$output' '$entry.new/output$index'"
-                append present " && \[ -f '$output' \]"
-                incr index
-            }
-            append script [join [list \
-                "(" \
-                "  exec 9> '$entry.lock'" \
-                "  flock 9" \
-                "  if \[ -d '$entry' \]; then" \
-                "    if cp '$entry/log' '$log'$restore && echo '0.000 0.000' > '$clock' && cp '$entry/from' '$from'; then" \
-                "      cp '$entry/status' '$status'" \
-                "    else" \
-                "      echo 'the shared run could not be copied' > '$status'" \
-                "    fi" \
-                "  else" \
-                "    $run" \
-                "    if \[ \"\$(cat '$status')\" = 0 \]$present; then" \
-                "      rm -rf '$entry.new' && mkdir '$entry.new' && cp '$log' '$entry.new/log'$store &&" \
-                "        echo '$deck' > '$entry.new/from' && cp '$status' '$entry.new/status' && mv '$entry.new' '$entry'" \
-                "    fi" \
-                "  fi" \
-                ") &"] "\n"]
-            append script "\n"
-        }
+        file delete $status
+        append script "( TIMEFORMAT='%3U %3S'; { time ngspice -b '$deck' > '$log' 2>&1 ; } 2> '$clock'; echo \$? > '$status' ) &\n"
         lappend names $name
     }
     append script "wait\n"
+    puts "ngspice [join $names {, }]: started [clock format [clock seconds] -format %T]"
     if {[catch {exec bash -c $script} message]} {
         error "the ngspice runs [join $names {, }] could not be started: $message"
     }
-    set runs {}
-    foreach name $names {
-        set run [judge $folder $name]
-        if {[dict exists $run shared_from]} {
-            puts "ngspice run $name: the same deck and inputs as [dict get $run shared_from], which ran once for both"
-        }
-        lappend runs $run
-    }
+    set runs [lmap name $names {judge $folder $name}]
+    puts [format "ngspice %s: ended %s, %.1f CPU s" [join $names {, }] [clock format [clock seconds] -format %T] \
+        [cpu_seconds $runs]]
     return $runs
-}
-
-# Folder of the decks shared within one signoff run: beside the spec folder of the run, since signoff gives a bench
-# the folder spec/BENCH/CORNER, and for a fault's run, which signoff makes in faults/FAULT/run under the run it
-# plants the fault in, that run's folder, so that the fault's benches take the decks that its patch leaves as they
-# were. "" where the bench's folder is laid out otherwise, and nothing is shared.
-proc spice::shared_folder {folder} {
-    if {[regexp {^(.*)/faults/[^/]+/run/spec/[^/]+/[^/]+$} $folder -> run]
-            || [regexp {^(.*)/spec/[^/]+/[^/]+$} $folder -> run]} {
-        return [file join $run decks]
-    }
-    return ""
-}
-
-# Key of a deck for sharing: {digest outputs}. The digest is taken over the deck's text, with its folder and the
-# project's root taken out, over the cards of every file it reads outside any subcircuit, followed to the files that
-# those include, and over every subcircuit that the deck's instances reach, however deep. Subcircuits that nothing
-# instantiates and comment lines are left out, so that two benches whose netlists hold different sets of cells, or
-# two corner headers that differ in their title alone, share what they simulate alike. The kit's own files are taken
-# by their paths. outputs are the files that the deck's wrdata lines write. Returns "" where a deck writes outside its
-# folder, and nothing is then shared.
-proc spice::deck_key {folder text} {
-    variable root
-    set outputs {}
-    set inputs {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*wrdata\s+(\S+)} $line -> path]} {
-            if {[string first "$folder/" $path] != 0} {
-                return ""
-            }
-            lappend outputs $path
-            continue
-        }
-        foreach path [regexp -all -inline {/[^\s"'(),]+} $line] {
-            if {[file isfile $path]} {
-                lappend inputs $path
-            }
-        }
-    }
-    set places [list "$folder/" @folder/ "$root/" @root/]
-    set kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? [file normalize $::env(PDK_ROOT)] : ""}]
-    set tops {}
-    lassign [netlist_parts $text] top definitions
-    set used [instantiated $top]
-    set seen [dict create]
-    while {[llength $inputs]} {
-        set path [lindex $inputs 0]
-        set inputs [lrange $inputs 1 end]
-        if {[dict exists $seen $path]} {
-            continue
-        }
-        dict set seen $path 1
-        if {$kit ne "" && [string first "$kit/" [file normalize $path]] == 0} {
-            continue
-        }
-        set stream [open $path r]
-        set content [read $stream]
-        close $stream
-        lassign [netlist_parts $content] top found
-        dict for {name texts} $found {
-            dict lappend definitions $name {*}$texts
-        }
-        foreach card $top {
-            lappend tops [string map $places $card]
-            if {[regexp -nocase {^\.(?:include|inc|lib)\s+"?([^\s"]+)} $card -> included] && [file isfile $included]} {
-                lappend inputs $included
-            }
-        }
-        lappend used {*}[instantiated $top]
-    }
-    # subcircuits reached from the top, through the subcircuits they instantiate
-    set reached {}
-    set queue [lsort -unique $used]
-    set done [dict create]
-    while {[llength $queue]} {
-        set name [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        if {[dict exists $done $name] || ![dict exists $definitions $name]} {
-            continue
-        }
-        dict set done $name 1
-        foreach definition [dict get $definitions $name] {
-            lappend reached $definition
-            lappend queue {*}[instantiated [lrange [split $definition "\n"] 1 end-1]]
-        }
-    }
-    set body [string map $places $text]
-    return [list [digest "$body\n[join [lsort $tops] \n]\n[join [lsort $reached] \n]"] $outputs]
-}
-
-# Cards of a SPICE text, continuation lines joined and comment lines dropped, split into those outside any subcircuit
-# and the subcircuits' definitions: {top definitions}, definitions a dict from lower-case name to a list of texts,
-# each from its .subckt card to its .ends card. A .control block is left among the top cards.
-proc spice::netlist_parts {text} {
-    set cards {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
-            continue
-        }
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $cards]} {
-            lset cards end "[lindex $cards end] [string trim $rest]"
-        } else {
-            lappend cards [string trim $line]
-        }
-    }
-    set top {}
-    set definitions [dict create]
-    set inside {}
-    foreach card $cards {
-        if {$inside eq "" && [regexp -nocase {^\.subckt\s+(\S+)} $card -> name]} {
-            set inside [string tolower $name]
-            set lines [list $card]
-        } elseif {$inside ne ""} {
-            lappend lines $card
-            if {[regexp -nocase {^\.ends\y} $card]} {
-                dict lappend definitions $inside [join $lines "\n"]
-                set inside {}
-            }
-        } else {
-            lappend top $card
-        }
-    }
-    if {$inside ne ""} {
-        dict lappend definitions $inside [join $lines "\n"]
-    }
-    return [list $top $definitions]
-}
-
-# Lower-case names of the subcircuits that the instance cards (X...) of a list of cards call: the last field before
-# the first parameter or a params: keyword.
-proc spice::instantiated {cards} {
-    set names {}
-    foreach card $cards {
-        if {![regexp -nocase {^x} $card]} {
-            continue
-        }
-        set fields {}
-        foreach field [lrange [regexp -all -inline {\S+} $card] 1 end] {
-            if {[string first = $field] >= 0 || [string equal -nocase $field params:]} {
-                break
-            }
-            lappend fields $field
-        }
-        if {[llength $fields]} {
-            lappend names [string tolower [lindex $fields end]]
-        }
-    }
-    return $names
-}
-
-# SHA-256 of a text, in hex
-proc spice::digest {text} {
-    return [lindex [exec sha256sum << $text] 0]
 }
 
 # CPU seconds of a list of runs, summed
@@ -304,14 +104,7 @@ proc spice::judge {folder name} {
     if {![regexp {ngspice_finished\s*=\s*1} $output]} {
         error "ngspice run $name ended without finishing its control block (see $log)"
     }
-    set run [dict create log $output cpu_seconds $seconds path $log]
-    set from [file join $folder $name.shared]
-    if {[file isfile $from]} {
-        set stream [open $from r]
-        dict set run shared_from [string trim [read $stream]]
-        close $stream
-    }
-    return $run
+    return [dict create log $output cpu_seconds $seconds path $log]
 }
 
 # Value printed by 'print' or 'meas' under a name, which must be there exactly once.
