@@ -51,16 +51,21 @@ check: test netlist layout
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending
 
 # BENCHES AT TYPICAL WHILE DESIGNING
-loop: setup netlist
-	signoff sim signoff/ankiro.toml loop --corner tt
+# Every bench that holds the oscillator runs the drawn ring's extraction, so each target draws the ring first, and
+# each shows the bench's own log as its runs start and end (signoff prints the rows alone, at the end).
+BENCH_INPUTS := setup netlist layout
+FOLLOW := bench/follow.sh
 
-tuning: setup netlist
-	signoff sim signoff/ankiro.toml tuning --corner tt
+loop: $(BENCH_INPUTS)
+	$(FOLLOW) build/dev/loop signoff/ankiro.toml loop --corner tt
+
+tuning: $(BENCH_INPUTS)
+	$(FOLLOW) build/dev/tuning signoff/ankiro.toml tuning --corner tt
 
 # MODEL CASES
 # Fits of the model bench at tt, ss and ff and the tuning curves at tt, for G (model/trim.py centre_trim_gain) and the
 # logic bench's plant (generated files, committed with this rule); G is printed for model/trim.py and the RTL
-cases: setup netlist
+cases: $(BENCH_INPUTS)
 	@for corner in tt ss ff; do \
 	  signoff sim signoff/ankiro.toml model --corner $$corner --out build/cases/model_$$corner || exit 1; \
 	  cp build/cases/model_$$corner/spec/model/$$corner/model_fits.json tests/cases/model_fits_$$corner.json; \
@@ -87,17 +92,17 @@ flow:
 
 # RUNS OUTSIDE CI, RECORDED IN doc/notes
 # Tuning window at the narrowest crossing of the specification's ranges: ss, -40 C, 1.71 V
-crossings: setup netlist
-	signoff sim signoff/ankiro.toml tuning --corner ss --at temp=-40
+crossings: $(BENCH_INPUTS)
+	$(FOLLOW) build/dev/crossings signoff/ankiro.toml tuning --corner ss --at temp=-40
 
 # Whole loop on transistors for 3 us at every corner, one after the other, a failed corner not stopping the rest
-loop-long: setup netlist
+loop-long: $(BENCH_INPUTS)
 	@status=0; for corner in $(CORNERS); do \
-	  LOOP_RUN_NS=3000 signoff sim signoff/ankiro.toml loop --corner $$corner --out build/loop-long/$$corner || status=1; \
+	  LOOP_RUN_NS=3000 $(FOLLOW) build/loop-long/$$corner signoff/ankiro.toml loop --corner $$corner || status=1; \
 	done; exit $$status
 
 # Loop filter and nominal pump current from the Kvco at 800 MHz (the lock point of N = 16) of the bandwidth bench at tt
-sizing: setup netlist
+sizing: $(BENCH_INPUTS)
 	signoff sim signoff/ankiro.toml bandwidth --corner tt --out build/sizing
 	python3 -m model.size_loop --kvco $$(sed -n 's/^kvco_800_mhz_per_v = //p' build/sizing/spec/bandwidth/tt/command.log) \
 	  --fits tests/cases/model_fits_tt.json tests/cases/model_fits_ss.json tests/cases/model_fits_ff.json
