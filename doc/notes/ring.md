@@ -483,6 +483,80 @@ present ring, 70 to 76 CPU s each.
 None of these copies was kept (see "History", attempts 10 to 13). With L=1 tails the ring stops the tuning sweep at
 ss, -40 C, 1.71 V, and the supply term of the present ring is unchanged.
 
+### Response to vc at the fast-hot crossing
+
+The frequency follows vc through the tail current and through the loads' gate vbn, which the replica loop sets. A
+step of the tail current alone changes the swing more than the frequency, so the frequency settles with the
+replica loop. bench/blocks/ring_step.tcl measures this on the oscillator circuit of the tuning bench with the
+extracted ring: vf from an ideal source steps by 20 mV 30 ns after the bias has settled, phase 0 is counted over
+8 ns around each moment after the step, and vc, vbp and vbn are averaged over 4 ns. It also fits the first-order
+lag from vc that the bandwidth bench fits, here over 150 ns after the step. A run takes 90 to 115 CPU s
+(`tclsh bench/blocks/ring_step.tcl ff 125 1.71 11 1.015 FOLDER`, an optional last argument replaces the ring's
+netlist).
+
+Present ring at N = 16's lock points (extraction of the drawing of 39e9f3e, every other cell from its schematic):
+
+| Case | Band, vf | f (MHz) | Change of f at 10, 30, 50, 80 ns (MHz) | Change of vbn at 10, 30, 80 ns (mV) | Lag from vc (ns) |
+|---|---|---|---|---|---|
+| ff, 125 C, 1.71 V | 11, 1.015 V | 801.7 | 0.13, 1.19, 1.83, 2.15 | 0.21, 1.93, 3.31 | 36.31 |
+| tt, 27 C, 1.80 V | 12, 1.3985 V | 798.9 | 1.98, 4.36, 4.46, 4.49 | 1.95, 4.21, 4.28 | 6.89 |
+| ss, 125 C, 1.71 V | 15, 1.0437 V | 798.1 | 0.36, 1.91, 2.48, 2.62 | 0.39, 2.58, 3.57 | 15.76 |
+| ss, -40 C, 1.71 V | 15, 1.3552 V | 799.2 | 2.25, 5.86, 6.29, 6.30 | 1.22, 3.30, 3.52 | 7.94 |
+
+At ff, 125 C vc rises by 10.7 mV and has settled within about 15 ns, and vbp falls by 0.82 mV and has settled by
+30 ns, while vbn and the frequency take about 80 ns. The bandwidth bench fits 49.07 ns to the same response over
+100 ns (design review, S8). The runs are step_base_ffhot, step_base_tt, step_base_ss and step_base_sscold.
+
+The replica loop is slow at hot because vbn has to sit close to vdd there. The ring's current is highest at ff,
+125 C (ibias 16 uA) where the lvt loads are weakest, and vref is highest (0.826 V). At vf 1.015 V the operating
+point of the replica bench's deck at that corner gives vbn 1.539 V, the amplifier tail's drain ot at 1.673 V and o2
+at 0.378 V. Mot thus has 37 mV across it and Mo5 0.17 V. Both are in triode, the first stage runs on a fraction of
+its current, and the second stage's gain is under one. At the window ceiling vbn reaches 1.611 V, rx sits at
+0.920 V against vref and the loop no longer holds the swing. The replica bench (`signoff sim signoff/ankiro.toml
+replica --corner C`, extracted ring, runs replica_base_*) shows the spread:
+
+| Case | Unity gain at floor, middle, ceiling (MHz) | Least margin | vbn (V) |
+|---|---|---|---|
+| tt, 27 C, 1.80 V | 66.8, 58.5, 48.7 | 89.3 deg | 1.213 to 1.319 |
+| ss, 125 C, 1.71 V | 18.7, 13.0, 5.9 | 84.7 deg | 1.446 to 1.564 |
+| ff, -40 C, 1.89 V | 132.8, 121.8, 104.1 | 71.6 deg | 1.078 to 1.185 |
+| ss, -40 C, 1.71 V | 69.7, 63.8, 56.2 | 88.1 deg | 1.060 to 1.114 |
+| ff, -40 C, 1.71 V | 98.3, 90.1, 79.5 | 80.3 deg | 1.054 to 1.122 |
+| ff, 125 C, 1.71 V | 9.3, 4.8, none | fails | 1.509 to 1.611 |
+
+At ff, 125 C the bench stops at the ceiling, where the loop gain starts at -12.8 dB. The lag follows this loop's
+unity gain, so the hot corners are the slow ones. A faster loop at hot must keep its margin at ff, -40 C, 1.89 V,
+where the gain is 10 to 25 times higher.
+
+We tried three changes on development copies of the extracted netlist with the devices edited by hand (drain areas
+left as drawn), none of them drawn. The replica figures come from copies of the replica bench's own decks of the runs above, and the step figures
+from the block deck with the copy as its ring netlist (runs step_c1_*, step_c2_*, step_c3_*, at the lock points of
+the present ring, so a faster ring runs above 800 MHz there).
+
+| Attempt | Change | Unity gain ff, 125 C (MHz) | Least margin | Lag ff, 125 C | Lag ss | Lag ss, -40 C | Lag tt | f at the ss, -40 C top, band 15 |
+|---|---|---|---|---|---|---|---|---|
+| present | | 9.3 to 4.8, none at the ceiling | 71.6 deg | 36.31 ns | 15.76 ns | 7.94 ns | 6.89 ns | 833.2 MHz |
+| 1 | Mrl W=1.32, Cc 22 x 22 um | 21.5 to 17.4 | 80.0 deg | no first-order fit | not run | not run | not run | 461.6 MHz |
+| 2 | every load W=2.2, Mrl W=1.1, Cc 22 x 22 um | 15.6 to 8.9 | 86.6 deg | 17.01 ns | 13.98 ns | not run | not run | 872.0 MHz |
+| 3 | every load W=2.64, Mrl W=1.32, Mo1 and Mo2 W=4, Cc 22 x 22 um | 30.4 to 24.9 | 61.6 deg | 10.18 ns | 10.26 ns | 7.07 ns | 6.44 ns | 900.4 MHz |
+
+- Attempt 1 widened the replica load only. vbn fell to 1.25 to 1.33 V at ff, 125 C, but the ring's loads then
+  carry the gate voltage of a wider device, so the ring swings more than vref with its loads near saturation. It ran
+  at 471.0 MHz at the ff, 125 C lock point, where its frequency first fell by 0.55 MHz and settled in about 50 ns, and
+  the top at ss, -40 C fell from 833.2 to 461.6 MHz.
+- Attempt 2 widened every load and the replica load together, so the swing stays at vref and vbn falls to 1.35 to
+  1.46 V at ff, 125 C. The larger Cc keeps the margin at ff, -40 C, 1.89 V, where the lower vbn raises the loop gain.
+- Attempt 3 added wider loads and a wider input pair, which gives the first stage headroom at hot (ot 1.658 V at
+  ff, 125 C). It takes the lag from 36 to 10 ns at ff, 125 C and from 16 to 10 ns at ss, but the margin at ff,
+  -40 C, 1.89 V falls to 61.6 deg at the window floor. The ring also runs 8 % faster at the ff, 125 C lock point
+  (866.8 MHz), which moves the band plan.
+
+None brings the lag at ff, 125 C to a few nanoseconds, so the circuit is unchanged. More gain at hot from the
+amplifier costs margin at the fast-cold corner, so the next step is a second stage and a tail that keep their
+headroom with vbn near 1.3 V (lower load gate voltage from stronger loads as in attempt 3, and an amplifier tail
+that does not sit a pair's Vsg above vref), together with a compensation checked at ff, -40 C, 1.89 V. The tuning
+bench, the replica bench itself and the ring's start were not run on any attempt.
+
 ### Start-up, swing and power
 
 These figures were not rerun on the present ring. They come from bench/blocks/ring_loaded.sp on the sizing for the
@@ -608,6 +682,8 @@ signoff saw no figure go from pass to fail.
 - The phase spacing row was missed on the extracted ring at tt in one sample of twenty (12.52 ps in sample 2) and is
   met since the phase buffer's matching change (10.95 ps worst, see "Extracted ring"). The phases bench was not run at
   ss or ff.
+- The ring follows vc slowly at hot, with 36.3 ns of lag at ff, 125 C, 1.71 V and 15.8 ns at ss on the block deck,
+  from the replica loop's low gain where vbn sits near vdd (see "Response to vc at the fast-hot crossing").
 
 ## History
 
