@@ -3,41 +3,6 @@
 source [file join [file dirname [info script]] lib oscillator.tcl]
 source [file join [file dirname [info script]] lib phases.tcl]
 
-# Rising edges of phase 0 and of the ring's own phase 0 (p0 less n0) in one band at each control voltage, each from
-# its own run that starts the ring from standby at 1 ns and stops at `to`. Returns {edge_lists ring_edge_lists
-# cpu_seconds}.
-proc count_band {name band voltages to} {
-    global search_step
-    set corner [spice::corner]
-    set vdd [dict get $corner vdd]
-    set deck [spice::preamble "Ankiro frequency search"]
-    append deck "\n[oscillator::circuit $vdd]\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    foreach bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {
-        append deck "alter vband$bit dc=$level\n"
-    }
-    set files {}
-    foreach volts $voltages {
-        set file [file join [dict get $corner folder] "$name.[format %.4f $volts].txt"]
-        append deck "alter vcontrol dc=$volts\ntran $search_step $to 0 $search_step\n"
-        append deck "wrdata $file v(phase0) v(xoscillator.p0) v(xoscillator.n0)\ndestroy all\n"
-        lappend files $file
-    }
-    append deck "[spice::finish]\n.endc"
-    set run [spice::run $name $deck]
-
-    set edge_lists {}
-    set ring_edge_lists {}
-    foreach file $files {
-        set table [measure::read_table $file]
-        set time [measure::column $table time]
-        lappend edge_lists [measure::crossings $time [measure::column $table v(phase0)] [expr {$vdd / 2}] rise]
-        set difference [lmap p [measure::column $table v(xoscillator.p0)] n [measure::column $table v(xoscillator.n0)] \
-            {expr {$p - $n}}]
-        lappend ring_edge_lists [measure::crossings $time $difference 0 rise]
-    }
-    return [list $edge_lists $ring_edge_lists [dict get $run cpu_seconds]]
-}
-
 set corner [spice::corner]
 set vdd [dict get $corner vdd]
 set folder [dict get $corner folder]
@@ -54,15 +19,28 @@ set cycles 8
 set stop [expr {$start + ($cycles + 1.5) * $period}]
 set drift_bound 0.1e-12         ;# spacing change from the first half of the count to the second, s
 set frequency_bound 1e-3        ;# miss of 800 MHz in the spacing run
-# The search runs count the ring's own phase 0 from 40 ns, where its replica bias has settled while the buffers still
-# come back from standby, and stop there. With their 25 ps step they read 0.132 to 0.149 % (0.135 % in the mean) slow
-# against the spacing run's count of the buffered phase 0 at 6.25 ps in the same sample, at the same vf, in twenty
-# mismatch samples (phasebuf notes, "Search runs"), so they aim 0.135 % under 800 MHz.
+# The vf transient first counts the ring's own phase 0 from 40 ns, where its replica bias has settled while the
+# buffers still come back from standby. With the 25 ps step the search counts read 0.132 to 0.149 % (0.135 % in the
+# mean) slow against the spacing run's count of the buffered phase 0 at 6.25 ps in the same sample, at the same vf,
+# in twenty mismatch samples (phasebuf notes, "Search runs"), so they aim 0.135 % under 800 MHz.
 set search_start 40e-9
-set search_stop [expr {$search_start + ($cycles + 1.5) * $period}]
 set search_offset 1.35e-3
 set search_bound 5e-4
 set search_runs 4
+# After a step of vf the count of the extracted ring (seed 1, band 12) moved little for 5.5 ns and then settled with a
+# time constant of 6.7 ns, as the replica bias follows the tail current. The count waits until the step has decayed
+# to a hundredth of a percent, and its halves must agree within that.
+set settle_bound 1e-4
+set settle_delay 6e-9
+set settle_tau 7e-9
+set settle_extensions 3         ;# counts taken again, half a count later each, over the search
+set search_limit 1e-6           ;# end of the vf transient, never reached
+# A step of vf settles about as slowly as the ring starts, so the last step along the slope is not counted where it
+# cannot miss the aim by more than the search bound. The first step uses the gain guess, which the samples' slopes
+# miss by up to 25 %, and a later step the secant of two counts, which the curvature of the tuning curve moves by far
+# less than 5 %. The spacing run counts that vf and is corrected once if it misses.
+set guess_uncertainty 0.25
+set secant_uncertainty 0.05
 # The band counts run from 5 to 13 ns on the ring's own nodes, while the buffers still hold their outputs high, and
 # read about 5 % fast: a settled count was 0.935 to 0.957 of them in twenty
 # mismatch samples. The chip counts a settled ring over 32 reference cycles, so the band search compares 0.95 of each count
@@ -88,14 +66,37 @@ set window [oscillator::window]
 lassign $window floor ceiling
 set middle [expr {($floor + $ceiling) / 2}]
 set counted [dict create]
-set cpu 0.0
+
+# SEARCH RUN
+# The band counts and the vf search share one ngspice session, which reads the netlist once. Each band count is a
+# transient of its own from the operating point: a band entered during a transient reads about 5 % slow against the
+# same band set at its operating point, as the spacing run sets it (phasebuf notes, "Search runs"). The vf search is
+# one transient in the kept band, its control voltage stepped between counts.
+set deck [spice::preamble "Ankiro frequency search"]
+append deck "\n[oscillator::circuit $vdd]\n.save v(xoscillator.p0) v(xoscillator.n0)"
+set session [phases::session_open search $deck]
+proc band_commands {band} {
+    global vdd
+    return [lmap bit {0 1 2 3} level [oscillator::band_levels $band $vdd] {string cat "alter vband$bit dc=$level"}]
+}
+
+# Rising edges of the ring's own phase 0 (p0 less n0), and the last time, in a file the session wrote.
+proc ring_edges {file} {
+    set table [measure::read_table $file]
+    set time [measure::column $table time]
+    set difference [lmap p [measure::column $table v(xoscillator.p0)] n [measure::column $table v(xoscillator.n0)] \
+        {expr {$p - $n}}]
+    return [list [measure::crossings $time $difference 0 rise] [lindex $time end]]
+}
+
 proc band_frequency {band} {
-    global counted middle cpu settled_ratio
+    global counted middle settled_ratio session search_step
     if {![dict exists $counted $band]} {
-        lassign [count_band band$band $band [list $middle] 13e-9] - ring_edge_lists seconds
-        set hertz [phases::count_frequency [measure::window [lindex $ring_edge_lists 0] 5e-9 13e-9]]
+        set commands [list "destroy all" {*}[band_commands $band] "alter vcontrol dc=$middle" \
+            "tran $search_step 13e-9 0 $search_step"]
+        set file [phases::session_data session $commands {v(xoscillator.p0) v(xoscillator.n0)}]
+        set hertz [phases::count_frequency [measure::window [lindex [ring_edges $file] 0] 5e-9 13e-9]]
         dict set counted $band [expr {$settled_ratio * $hertz}]
-        set cpu [expr {$cpu + $seconds}]
     }
     return [dict get $counted $band]
 }
@@ -118,7 +119,8 @@ foreach trial [lsort -integer [dict keys $counted]] {
 puts [format "bands at %.4f V, settled estimates: %s; band %d kept" $middle [join $estimates ", "] $band]
 
 # CONTROL VOLTAGE
-# Secant steps over settled counts with the coarse step. The slope of the last two runs also corrects the spacing run.
+# Secant steps over settled counts with the coarse step. The slope of the last two counts also corrects the spacing
+# run.
 proc search_slope {points} {
     global gain_guess
     if {[llength $points] < 4} {
@@ -126,7 +128,7 @@ proc search_slope {points} {
     }
     lassign [lrange $points end-3 end] vf0 f0 vf1 f1
     if {$f1 == $f0} {
-        error "two search runs count the same frequency at [format %.5f $vf0] and [format %.5f $vf1] V"
+        error "two search counts give the same frequency at [format %.5f $vf0] and [format %.5f $vf1] V"
     }
     return [expr {($vf1 - $vf0) / ($f1 - $f0)}]
 }
@@ -134,23 +136,51 @@ set aim [expr {$target * (1 - $search_offset)}]
 set points {}
 set vf [expr {$middle + ($aim - [band_frequency $band]) / $gain_guess}]
 set vf [expr {min(max($vf, $floor), $ceiling)}]
+set commands [list "destroy all" {*}[band_commands $band] "alter vcontrol dc=$vf"]
+set count_start $search_start
+set extensions 0
 for {set attempt 1} {1} {incr attempt} {
-    lassign [count_band search$attempt $band [list $vf] $search_stop] - ring_edge_lists seconds
-    set cpu [expr {$cpu + $seconds}]
-    set hertz [phases::count_frequency [phases::count_edges $ring_edge_lists $search_start $cycles]]
+    set count_stop [expr {$count_start + ($cycles + 1.5) * $period}]
+    lappend commands "stop when time > $count_stop"
+    lappend commands [expr {$attempt == 1 && !$extensions ? "tran $search_step $search_limit 0 $search_step" : "resume"}]
+    lassign [ring_edges [phases::session_data session $commands {v(xoscillator.p0) v(xoscillator.n0)}]] edges now
+    lassign [phases::count_spread $edges $count_start $cycles] hertz spread
+    if {$spread > $settle_bound} {
+        if {[incr extensions] > $settle_extensions} {
+            error [format "the count of search %d from %.2f ns still moves by %.4f %% between its halves, more than\
+                %.4f %%" $attempt [expr {$count_start * 1e9}] [expr {100 * $spread}] [expr {100 * $settle_bound}]]
+        }
+        puts [format "search %d: count from %.2f ns moves by %.4f %%, counted again half a count later" $attempt \
+            [expr {$count_start * 1e9}] [expr {100 * $spread}]]
+        set count_start [expr {$count_start + $cycles / 2 * $period}]
+        set commands {"delete all"}
+        incr attempt -1
+        continue
+    }
     lappend points $vf $hertz
-    puts [format "search %d: vf %.5f V, %.4f MHz" $attempt $vf [expr {$hertz / 1e6}]]
+    puts [format "search %d: vf %.5f V, counted from %.2f ns, %.4f MHz, halves %.4f %% apart" $attempt $vf \
+        [expr {$count_start * 1e9}] [expr {$hertz / 1e6}] [expr {100 * $spread}]]
     if {abs($hertz / $aim - 1) <= $search_bound} {
         break
     }
     if {$attempt >= $search_runs} {
-        error "the search is not within [expr {100 * $search_bound}] % of its aim after $search_runs runs"
+        error "the search is not within [expr {100 * $search_bound}] % of its aim after $search_runs counts"
     }
     set vf [expr {$vf - [search_slope $points] * ($hertz - $aim)}]
     if {$vf < $floor || $vf > $ceiling} {
         error [format "vf for 800 MHz in band %d leaves the window (%.4f V)" $band $vf]
     }
+    set uncertainty [expr {[llength $points] < 4 ? $guess_uncertainty : $secant_uncertainty}]
+    if {abs($hertz / $aim - 1) * $uncertainty <= $search_bound} {
+        puts [format "search: vf %.5f V along the slope, counted by the spacing run" $vf]
+        break
+    }
+    set commands [list "delete all" "alter vcontrol dc=$vf"]
+    set count_start [expr {$now + [phases::settle_time [expr {$hertz / $aim - 1}] $settle_bound $settle_delay \
+        $settle_tau]}]
 }
+set search_cpu [dict get [phases::session_close $session] cpu_seconds]
+set cpu $search_cpu
 set slope [search_slope $points]
 
 # SPACING RUN
@@ -232,4 +262,5 @@ puts [format "vf_800_v = %.5f" $vf]
 puts [format "settle_drift_ps = %.3f" [expr {$drift * 1e12}]]
 puts [format "ring_spacing_error_ps = %.3f" [expr {abs($ring_deviation) * 1e12}]]
 puts [format "spacing_error_ps = %.3f" [expr {abs($deviation) * 1e12}]]
+puts [format "search_cpu_s = %.1f" $search_cpu]
 puts [format "phases_cpu_s = %.1f" $cpu]

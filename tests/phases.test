@@ -136,4 +136,83 @@ test frequency-beyond {0.15 % slow fails a 0.1 % bound, and so does a word} -bod
         [catch {phases::frequency_miss 0 800e6}]
 } -result {1 1 1}
 
+# SEARCH COUNTS
+
+# Rising edges from `first`: `count` periods of `early`, then `count` of `late`.
+proc turning_edges {early late count {first 40e-9}} {
+    set edges [list $first]
+    foreach period [concat [lrepeat $count $early] [lrepeat $count $late]] {
+        lappend edges [expr {[lindex $edges end] + $period}]
+    }
+    return $edges
+}
+
+test count-spread-known {eight cycles of 1.25 ns count 800 MHz with halves in step} -body {
+    lassign [phases::count_spread [turning_edges 1.25e-9 1.25e-9 6] 40e-9 8] frequency spread
+    list [format %.4f [expr {$frequency / 1e6}]] [format %.6f $spread]
+} -result {800.0000 0.000000}
+
+test count-spread-both-orders {a period of 1.25 ns turning to 1.26 ns, or back, moves by 0.797 % of the count} -body {
+    lmap edges [list [turning_edges 1.25e-9 1.26e-9 4] [turning_edges 1.26e-9 1.25e-9 4]] {
+        lassign [phases::count_spread $edges 40e-9 8] frequency spread
+        format "%.3f %.4f" [expr {$frequency / 1e6}] [expr {100 * $spread}]
+    }
+} -result {{796.813 0.7968} {796.813 0.7968}}
+
+test count-spread-garbled {too few edges, edges out of order or a word fail} -body {
+    list [catch {phases::count_spread [turning_edges 1.25e-9 1.25e-9 3] 40e-9 8}] \
+        [catch {phases::count_spread [lreverse [turning_edges 1.25e-9 1.25e-9 6]] 40e-9 8}] \
+        [catch {phases::count_spread [lreplace [turning_edges 1.25e-9 1.25e-9 6] 3 3 edge] 40e-9 8}]
+} -result {1 1 1}
+
+test settle-time-known {a 1 % step waits 6 ns and then 7 ns for each factor e over 0.01 %, either sign} -body {
+    lmap step {0.01 -0.01 5e-5} {format %.3f [expr {1e9 * [phases::settle_time $step 1e-4 6e-9 7e-9]}]}
+} -result {38.236 38.236 6.000}
+
+test settle-time-garbled {a word, or a time constant or tolerance of zero, fails} -body {
+    list [catch {phases::settle_time step 1e-4 6e-9 7e-9}] [catch {phases::settle_time 0.01 1e-4 6e-9 0}] \
+        [catch {phases::settle_time 0.01 0 6e-9 7e-9}]
+} -result {1 1 1}
+
+# ONE NGSPICE SESSION
+
+set rc "rc\nvin in 0 dc 1\nr1 in out 1k\nc1 out 0 1p"
+proc last_row {file} {
+    set table [measure::read_table $file]
+    list [format %.1f [expr {1e9 * [lindex [measure::column $table time] end]}]] \
+        [format %.3f [lindex [measure::column $table v(out)] end]]
+}
+
+test session-steps {a source stepped between two stops of one transient, then the run judged} -setup {
+    set saved [array get env]
+    set env(SIGNOFF_DIR) [makeDirectory session_runs]
+} -body {
+    set session [phases::session_open steps $rc]
+    set first [phases::session_data session {"stop when time > 10n" "tran 0.1n 1u"} v(out)]
+    set second [phases::session_data session {"delete all" "alter vin dc=2" "stop when time > 20n" "resume"} v(out)]
+    set run [phases::session_close $session]
+    list {*}[last_row $first] {*}[last_row $second] [expr {[dict get $run cpu_seconds] >= 0}]
+} -cleanup {
+    array unset env
+    array set env $saved
+    removeDirectory session_runs
+} -result {10.0 1.000 20.0 2.000 1}
+
+test session-ended {a session whose ngspice has quit, or whose log holds an error, fails} -setup {
+    set saved [array get env]
+    set env(SIGNOFF_DIR) [makeDirectory session_runs]
+} -body {
+    set session [phases::session_open quits $rc]
+    phases::session_send $session quit
+    set ended [catch {phases::session_data session {"op"} v(out)} message]
+    catch {close [dict get $session pipe]}
+    set session [phases::session_open broken "$rc\nxnone in 0 nocell"]
+    set broken [catch {phases::session_close $session} other]
+    list $ended [string match "*ended before writing*" $message] $broken [string match "*run broken failed*" $other]
+} -cleanup {
+    array unset env
+    array set env $saved
+    removeDirectory session_runs
+} -result {1 1 1 1}
+
 cleanupTests

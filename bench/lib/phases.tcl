@@ -1,6 +1,7 @@
 # Phase spacing bench of Ankiro: checks of the sample, the frequency and the settling of the count.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval phases {}
 
@@ -116,4 +117,91 @@ proc phases::settled_spacings {edges start cycles bound} {
             %.3f ps, so the ring and its buffers had not settled" [expr {$drift * 1e12}] [expr {$bound * 1e12}]]
     }
     return [list [measure::phase_spacings $edges $first $last] $drift]
+}
+
+# SEARCH COUNTS
+
+# Frequency of a count of `cycles` whole cycles from `start`, and how far the ring still moves in it: the difference
+# of its halves, as measure::count_resolution takes them, relative to the frequency. Returns {frequency spread}.
+proc phases::count_spread {edges start cycles} {
+    set anchors [count_edges [list $edges] $start $cycles]
+    set frequency [count_frequency $anchors]
+    set spread [measure::count_resolution $anchors [lindex $anchors 0] [lindex $anchors end]]
+    return [list $frequency [expr {$spread / $frequency}]]
+}
+
+# Wait after a step of the control voltage before its count: a fixed delay, then `tau` for each factor e by which the
+# step's relative size exceeds `tolerance`.
+proc phases::settle_time {step tolerance delay tau} {
+    measure::require_numbers [list $step $tolerance $delay $tau] "settling input"
+    if {$tolerance <= 0 || $delay < 0 || $tau <= 0} {
+        error "tolerance $tolerance, delay $delay and tau $tau must be positive"
+    }
+    return [expr {$delay + $tau * log(max(abs($step) / $tolerance, 1.0))}]
+}
+
+# ONE NGSPICE SESSION
+
+# An ngspice process that reads its deck and then takes commands on a pipe, so that several transients, and steps
+# inside one transient, share one reading of the netlist. Its log, CPU time and status go where spice::run puts them.
+proc phases::session_open {name deck} {
+    set folder [spice::environment SIGNOFF_DIR]
+    set path [file join $folder $name.sp]
+    set stream [open $path w]
+    puts $stream $deck
+    puts $stream ".end"
+    close $stream
+    set log [file join $folder $name.log]
+    set clock [file join $folder $name.cpu]
+    set status [file join $folder $name.status]
+    file delete $status
+    set script "TIMEFORMAT='%3U %3S'; { time ngspice -p '$path' > '$log' 2>&1 ; } 2> '$clock'; echo \$? > '$status'"
+    puts "ngspice $name: started [clock format [clock seconds] -format %T]"
+    set pipe [open |[list bash -c $script] w]
+    set session [dict create name $name folder $folder pipe $pipe status $status part 0]
+    session_send $session {set noaskquit} {set nomoremode} {set wr_singlescale} {set wr_vecnames}
+    return $session
+}
+
+proc phases::session_send {session args} {
+    set pipe [dict get $session pipe]
+    foreach line $args {
+        puts $pipe $line
+    }
+    flush $pipe
+}
+
+# Sends the commands, then writes the vectors to a file of their own once they have run, and returns the file. The
+# file is renamed into place whole, so its presence means ngspice has come back. A process that ends first fails.
+proc phases::session_data {sessionVar commands vectors} {
+    upvar 1 $sessionVar session
+    dict incr session part
+    set name [dict get $session name]
+    set file [file join [dict get $session folder] "$name.[dict get $session part].txt"]
+    set partial "$file.part"
+    file delete $file $partial
+    session_send $session {*}$commands "wrdata $partial [join $vectors]" "shell mv '$partial' '$file'"
+    set waited 0
+    while {![file exists $file]} {
+        if {[file exists [dict get $session status]]} {
+            error "ngspice $name ended before writing $file (see its log)"
+        }
+        if {$waited > 1800000} {
+            error "ngspice $name wrote no $file in 30 minutes"
+        }
+        after 50
+        incr waited 50
+    }
+    return $file
+}
+
+# Ends the session and judges its log as spice::run does.
+proc phases::session_close {session} {
+    set name [dict get $session name]
+    session_send $session [spice::finish] quit
+    close [dict get $session pipe]
+    set run [spice::judge [dict get $session folder] $name]
+    puts [format "ngspice %s: ended %s, %.1f CPU s" $name [clock format [clock seconds] -format %T] \
+        [dict get $run cpu_seconds]]
+    return $run
 }
