@@ -318,17 +318,20 @@ outputs high for the first 14 to 26 ns. It prints the mean of each of the eight 
 from 156.25 ps (spacing_error_ps), the same figures for the ring itself at the zero crossings of its differential
 node pairs (ring_spacing_error_ps), and the frequency of the counted cycles (frequency_mhz, frequency_miss_pct).
 
-Band and vf are set by one search whose last run is the spacing run:
+Band and vf are set by one search run, an ngspice session that reads the netlist once and takes its commands from
+the bench on a pipe, followed by the spacing run:
 
 - Band. The search is binary over the four bits at the window middle, then takes the band above and keeps the nearer,
-  as the control logic does. Each band is counted in a short run of its own (25 ps step, 5 to 13 ns). These counts
-  read about 5 % fast, since a settled count was 0.935 to 0.957 of them in the runs below, while the chip counts a
-  settled ring over 32 reference cycles. The bench therefore compares 0.95 of each count with 800 MHz. It counts
-  bands in runs of their own because oscillator::sweep, which steps one run through all sixteen bands, stopped one
-  mismatch sample on its clean-count check.
-- vf. Secant steps over runs with a 25 ps step that count eight cycles of the ring's own phase 0 from 40 ns and stop
-  there. They read 0.132 to 0.149 % slow against the spacing run's count (see "Search runs"), so the search stops
-  within 0.05 % of an aim 0.135 % under 800 MHz.
+  as the control logic does. Each band is counted in a short transient of its own from the operating point (25 ps
+  step, 5 to 13 ns). These counts read about 5 % fast, since a settled count was 0.935 to 0.957 of them in the runs
+  below, while the chip counts a settled ring over 32 reference cycles. The bench therefore compares 0.95 of each
+  count with 800 MHz. A band entered during a transient reads about 5 % slow against the same band set at the
+  operating point (see "Search runs"), so the band counts cannot share one transient.
+- vf. One transient in the kept band, from the operating point, with a 25 ps step. It counts eight cycles of the
+  ring's own phase 0 from 40 ns, and between counts the bench stops it, steps vf by a secant step and resumes it.
+  Each count waits for the step to settle, and its halves must agree within 0.01 %. The counts read 0.132 to 0.149 %
+  slow against the spacing run's count, so the search stops within 0.05 % of an aim 0.135 % under 800 MHz, or takes
+  the last step uncounted where the slope cannot put it further off than that.
 - Spacing run. It counts its own frequency. Within 0.1 % of 800 MHz it is the result. Otherwise one corrected run
   follows along the search's slope, and the sample fails if that run also misses by more than 0.1 %.
 
@@ -500,6 +503,56 @@ The search's first gain is 215 MHz/V, the middle of the slopes between the first
 (201 to 235 MHz/V in 19 samples; 269 MHz/V in the twentieth, whose two runs lay 2 mV apart). With 200 MHz/V the
 second run overshot in 19 of 20 samples, and 14 samples took a third run.
 
+### One search run
+
+The band counts and the vf search now run in one ngspice session (`phases::session_open` in `bench/lib/phases.tcl`).
+ngspice reads the deck once and takes its commands from the bench on a pipe. After each transient, or each stop
+inside one, it writes the ring's nodes to a file of its own, and the bench counts them before it sends the next
+commands. The band counts are the same 13 ns transients as before, each from its own operating point, so they give the
+same estimates and keep the same band. The vf search is a single transient in the kept band. Its first count runs from
+40 ns as before. Between counts the bench stops the transient, sets vcontrol to the next secant step and resumes it.
+
+Two things set this form, both taken from development decks of seed 1 (extracted ring, tt, 25 ps step, band and vf
+sources as PWL, in /tmp):
+
+- A band entered during a transient reads about 5 % slow against the same band set at the operating point. Band 12
+  entered from band 8 at 25 ns, or from band 13 at 50 ns, ran at 757 MHz at the window middle and at 759.9 MHz at
+  1.276 V, where the spacing run in band 12 from its operating point counts 800.0 MHz. Band 13 entered from band 15
+  read 805.5 MHz, and within 0.1 % of that when entered again from band 12. We have not found the state that holds
+  this. The floating bottom plates of the bank's open switches are the likely candidates. A band search that steps
+  bands within one transient therefore measures something other than the spacing run, so the band counts keep their
+  own operating points.
+- A step of vf settles about as slowly as the ring starts. After a step of 11.5 mV at 85 ns the count moved little
+  for 5.5 ns and then settled with a time constant of 6.7 ns, so a 1 % step needs about 38 ns to come within 0.01 %.
+  The bench waits 6 ns plus 7 ns for each factor e by which the step exceeds 0.01 % (`phases::settle_time`), and
+  each count's halves must agree within 0.01 % (`phases::count_spread`, from `measure::count_resolution`). A count
+  that moves more is taken again half a count later, three times at most over the search.
+
+The second count is often outside the search bound and yet close enough that a secant step cannot miss it, since the
+curvature of the tuning curve changes the slope by far less than 5 % over such a step. The bench therefore takes the
+last secant step without counting it, and the spacing run counts it. The same holds for the first step along the gain
+guess only where the first count is within 0.2 % of the aim, because the samples' slopes lie up to 25 % from 215 MHz/V.
+
+The bench as committed before this change (old) and after it (new) ran samples 1 to 3 side by side on one core
+(`signoff sim signoff/ankiro.toml phases --corner tt --samples 3 -j 1`, extracted ring, kit tt_mm; old from a copy
+of 39e9f3e, new from 010b476; folders /work/runs/phases/old_s3 and new_s3). The CPU seconds of both are raised by
+the shared core:
+
+| Sample | Band | Old: counts, vf, MHz, spacing_error_ps | New: counts, vf, MHz, spacing_error_ps | Old search CPU s | New search CPU s | Old sample CPU s | New sample CPU s |
+|---|---|---|---|---|---|---|---|
+| 1 | 12 | 3, 1.27606 V, 800.005, 4.164 | 2, 1.27582 V, 799.956, 4.211 | 88.9 | 60.7 | 178.5 | 145.4 |
+| 2 | 13 | 3, 1.24381 V, 800.043, 10.968 | 2, 1.24361 V, 800.002, 10.995 | 91.1 | 65.5 | 193.6 | 165.8 |
+| 3 | 13 | 2, 1.32651 V, 800.367, 5.846 | 2, 1.32651 V, 800.367, 5.846 | 68.6 | 62.0 | 141.5 | 163.7 |
+
+The search CPU includes the band counts and the window run, and the sample CPU is the bench's phases_cpu_s, which
+leaves out the window run. Both runs keep the same bands, and the spacing errors agree within 0.05 ps, which is the
+effect of a vf 0.2 mV apart. In sample 3 both searches stop at the second count at the same vf, and the spacing runs
+are the same. The vf transients end at 102 to 107 ns, against 104 to 156 ns of separate search runs, so most of the
+saving comes from the third search run and from reading the netlist once. In sample 3 the new spacing run took
+101.6 CPU s against 72.9 for the same deck, which shows how far the shared core moves these figures. Samples 1 and 2
+run by one bench at a time on the same core (`--samples 2`, folders old_s2 and new_s2) took 61.9 and 81.2 CPU s in
+the old search and 50.9 and 70.1 in a first form of the new one that still counted its last step.
+
 ## Failures met
 
 - The plan's converter decides at the zero crossing of the gain stage's output. At the ring's slope of 0.91 mV/ps, an
@@ -551,6 +604,12 @@ second run overshot in 19 of 20 samples, and 14 samples took a third run.
   after the switch had opened. Only with the 10 uA reference left running in standby and a series switch between Mt
   and the pair did the first edge come within 4 ns, at 13 uA a buffer in standby, about 9 and 10 ps more delay and
   a recovery of 29 ns at tt. The cell keeps the simpler parking and the phases bench waits for it.
+- A search that stepped the band sources inside one transient counted band 12 of seed 1 about 5 % slow against the
+  spacing run in the same band, so neither its band nor its vf would have held for the spacing run. The band
+  counts keep their own operating points, and only vf is stepped inside one transient (see "One search run").
+- When the search transient is paused, ngspice prints "Too many iterations without convergence" under doAnalyses.
+  The message is left over from the direct operating point, which gives way to gmin stepping. The data go on as in
+  a run without stops (the first count of seed 1 agrees with the separate search run to the last digit).
 
 ## Previous buffer
 
@@ -575,5 +634,8 @@ Its key figures (schematic):
   has not been run at ss or ff. Mi2 sets most of the falling edge's spread (3.34 ps), which the phase outputs do
   not use, and Mj2, Mk1 and the input pair are the next terms of the rising edge.
 - Spacings 3 and 7 are about 0.5 ps long at tt, in the ring as well as after the buffers.
+- A band entered while the ring runs reads about 5 % slow at tt against the same band set at the operating point
+  (seed 1, band 12). The control logic steps bands while the ring runs, so the model's band search and the tuning
+  bench's sweep should be checked against this.
 - The phases bench on the extracted ring has run at tt only. The buffer has no layout, so its own wiring is not in
   these figures.
