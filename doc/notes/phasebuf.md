@@ -550,8 +550,11 @@ effect of a vf 0.2 mV apart. In sample 3 both searches stop at the second count 
 are the same. The vf transients end at 102 to 107 ns, against 104 to 156 ns of separate search runs, so most of the
 saving comes from the third search run and from reading the netlist once. In sample 3 the new spacing run took
 101.6 CPU s against 72.9 for the same deck, which shows how far the shared core moves these figures. Samples 1 and 2
-run by one bench at a time on the same core (`--samples 2`, folders old_s2 and new_s2) took 61.9 and 81.2 CPU s in
-the old search and 50.9 and 70.1 in a first form of the new one that still counted its last step.
+run by one bench at a time on the same core (`--samples 2`) took 61.9 and 81.2 CPU s in the old search (samples of
+142.4 and 149.1 CPU s, folder old_s2) and 39.5 and 38.2 in the new one (samples of 105.6 and 97.5 CPU s, folder
+new2_s2), with the same figures as in the table. The new bench without mismatch (`--samples 0`, folder new_nom) kept
+band 12 at 1.40201 V, counted 800.322 MHz in its spacing run, gave spacing_error_ps = 0.666 and took 104.4 CPU s,
+37.4 of them in the search.
 
 ## Failures met
 
