@@ -21,6 +21,10 @@ puts [format "reference buffer delay %.1f ps, compared divider edge %.3f ns, cle
 set main [spice::run loop [loop::deck loop $codes $vf $delay $clear $run_length]]
 set table [measure::read_table [file join $folder loop.txt]]
 loop::check_start $table $vf
+set ran [loop::deck_pins [file join $folder loop.sp] xpll 15 6]
+if {$ran != [dict get $trim code]} {
+    error "the run's pump pins hold code $ran, where the trim gives [dict get $trim code]"
+}
 set time [measure::column $table time]
 set reference [loop::edges $table v(ref_clk) $vdd]
 set divider [loop::edges $table v(div_clk) $vdd]
@@ -93,6 +97,9 @@ puts [format "preset_offset_mv = %.2f" [expr {($vf - $vf_lock) * 1e3}]]
 puts [format "kvco_lock_mhz_per_v = %.2f" [expr {$gain / 1e6}]]
 puts [format "model_settling_ns = %.1f" [expr {$settling * 1e9}]]
 puts [format "run_ns = %.1f" [expr {$run_length * 1e9}]]
-puts [format "loop_cpu_s = %.1f" [dict get $main cpu_seconds]]
+puts [format "icp_code = %d" $ran]
+puts [format "trim_code = %d" [dict get $trim code]]
+puts [format "run_cpu_s = %.1f" [dict get $main cpu_seconds]]
 puts [format "preset_cpu_s = %.1f" [expr {[dict get $preset cpu_seconds] + [dict get $first cpu_seconds]}]]
 puts [format "model_cpu_s = %.1f" [dict get $fits cpu_seconds]]
+puts [format "loop_cpu_s = %.1f" $loop::cpu_total]

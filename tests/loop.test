@@ -224,4 +224,61 @@ test band-changes {band 5 holds bits 0 and 2 at the supply, bits 1 and 3 at grou
     lmap {from to} [oscillator::band_changes 5 1.8] {lindex $to end}
 } -result {1.8 0 1.8 0}
 
+# TRIM CODE
+
+test trim-code-known {780 and 820 MHz at the taps count 748.8 and 787.2 over 192 cycles, a difference of 38, so code
+        27 at N = 16 with G = 83, 25 to 27 with the counts read either way} -body {
+    set trim [loop::trim_code 780e6 820e6 1.17 1.35 16 50e6]
+    list [dict get $trim low] [dict get $trim high] [dict get $trim difference] [dict get $trim code] \
+        [dict get $trim least] [dict get $trim most] [dict get $trim cal_fail]
+} -result {748.8000 787.2000 38 27 27 25 0}
+
+test trim-code-doubled-gain {twice the frequency step nearly halves the units, code 9, and N = 12 takes fewer} -body {
+    list [dict get [loop::trim_code 760e6 840e6 1.17 1.35 16 50e6] code] \
+        [dict get [loop::trim_code 780e6 820e6 1.17 1.35 12 50e6] code]
+} -result {9 18}
+
+test trim-code-swapped {counts falling from V_lo to V_hi saturate the code with cal_fail, and taps in the wrong order
+        fail} -body {
+    set trim [loop::trim_code 820e6 780e6 1.17 1.35 16 50e6]
+    list [dict get $trim code] [dict get $trim cal_fail] [catch {loop::trim_code 780e6 820e6 1.35 1.17 16 50e6}]
+} -result {63 1 1}
+
+test trim-code-garbled {a word for a frequency fails} -body {
+    loop::trim_code none 820e6 1.17 1.35 16 50e6
+} -returnCodes error -match glob -result {*trim input*}
+
+# PUMP PINS OF A DECK
+
+proc deck_file {text} {
+    return [makeFile $text pins.sp]
+}
+
+test deck-pins-known {code 27 is bits 0, 1, 3 and 4 at the supply, read from the instance line only} -body {
+    set path [deck_file "title\nxpll a b vdd vdd 0 vdd vdd 0 vdd\n+ d e\nxother vdd vdd"]
+    list [loop::deck_pins $path xpll 2 6] [loop::deck_pins $path xpll 3 6]
+} -result {27 45}
+
+test deck-pins-garbled {a pin that is neither vdd nor 0, too few pins or no instance fails} -body {
+    set path [deck_file "title\nxpll a b vdd vdd 0 x vdd 0"]
+    list [catch {loop::deck_pins $path xpll 2 6}] [catch {loop::deck_pins $path xpll 5 6}] \
+        [catch {loop::deck_pins $path xmissing 0 1}]
+} -result {1 1 1}
+
+# PLACED RUN
+
+test placed-again-arrived {a divided edge within 100 ps of the expected one needs no second run} -body {
+    loop::placed_again {150e-9 170e-9 190.05e-9 210.05e-9} 190e-9 185e-9 260e-9
+} -result {}
+
+test placed-again-moved {an edge a ring period late is run again from the last edge before the clear, a whole period
+        past the bias settling} -body {
+    list [format %.3f [expr {[loop::placed_again {151.2e-9 171.2e-9 191.2e-9} 190e-9 185e-9 260e-9] * 1e9}]] \
+        [format %.3f [expr {[loop::placed_again {101.2e-9 191.2e-9} 190e-9 110e-9 260e-9] * 1e9}]]
+} -result {171.200 121.200}
+
+test placed-again-none {no divided edge before the clear fell fails} -body {
+    loop::placed_again {191.2e-9} 190e-9 185e-9 260e-9
+} -returnCodes error -match glob -result {*no divided edge before its clear fell*}
+
 cleanupTests

@@ -337,19 +337,51 @@ proc loop::search_choice {tried target} {
 # in that band, which gives the control voltage for the target and the local gain there. The band nearest the
 # target at the middle reaches it within half a band step, at most 0.35 of the window (ss, bands 13 and 14), so the
 # outer points lie 3/8 of the window either side of the middle. Every run starts in the band it counts, as the loop
-# does, so the bank's switch nodes hold their operating-point charge.
-proc loop::preset {target} {
-    set window [oscillator::window]
+# does, so the bank's switch nodes hold their operating-point charge. levels, where given, is the dict of
+# model::taps_at_mid: its window is taken, and the band is counted at its V_lo and V_hi as well, in two more runs
+# beside the three, for the trim (under taps, {volts hertz ...}, with the spread of each count's halves).
+proc loop::preset {target {levels {}}} {
+    if {[dict size $levels]} {
+        set window [dict get $levels window]
+    } else {
+        set window [oscillator::window]
+    }
     lassign $window floor ceiling
     set middle [expr {($floor + $ceiling) / 2}]
     set search [band_search $target $middle]
     set band [dict get $search band]
 
     set reach [expr {0.375 * ($ceiling - $floor)}]
-    set fine [oscillator::sweep preset [list $band] [list [expr {$middle - $reach}] $middle [expr {$middle + $reach}]]]
-    set curve [dict get [dict get $fine curves] $band]
+    set points [list [expr {$middle - $reach}] $middle [expr {$middle + $reach}]]
+    set taps {}
+    if {[dict size $levels]} {
+        set taps [list [dict get $levels v_lo] [dict get $levels v_hi]]
+        foreach volts $taps {
+            if {$volts <= [lindex $points 0] || $volts >= [lindex $points end] || abs($volts - $middle) < 1e-4} {
+                error [format "the tap at %.4f V does not lie between the preset's points, apart from the middle" \
+                    $volts]
+            }
+        }
+    }
+    set voltages [lsort -real [concat $points $taps]]
+    set fine [oscillator::sweep preset [list $band] $voltages]
+    set swept [dict get [dict get $fine curves] $band]
+    set curve {}
+    set counted {}
+    foreach {volts hertz} $swept {
+        if {[lsearch -real $taps $volts] >= 0} {
+            set label [format %.4f $volts]
+            set table [measure::read_table [file join [dict get [spice::corner] folder] preset.$label.txt]]
+            set edges [measure::crossings [measure::column $table time] [measure::column $table v(phase0)] \
+                [expr {[dict get [spice::corner] vdd] / 2}] rise]
+            lassign [lrange [oscillator::windows [list $band $band]] 2 3] start stop
+            lappend counted $volts $hertz [measure::count_resolution $edges $start $stop]
+        } else {
+            lappend curve $volts $hertz
+        }
+    }
     lassign [oscillator::local_point $curve $target] estimate gain
-    return [dict create window $window band $band estimate $estimate gain $gain curve $curve \
+    return [dict create window $window band $band estimate $estimate gain $gain curve $curve taps $counted \
         search_cpu_seconds [dict get $search cpu_seconds] \
         cpu_seconds [expr {[dict get $search cpu_seconds] + [dict get $fine cpu_seconds]}]]
 }
@@ -428,23 +460,15 @@ proc loop::placed_run {name compared measured target planned buffer_delay vf mak
         set cpu [expr {$cpu + [dict get $run cpu_seconds]}]
         set table [measure::read_table [file join [dict get [spice::corner] folder] $name.txt]]
         check_start $table $vf
-        set divider [edges $table v(div_clk) $vdd]
-        set arrived [lindex [measure::window $divider [expr {$lock_compared - $period / 2}] $length] 0]
-        if {$arrived ne "" && abs($arrived - $lock_compared) < 100e-12} {
+        set again [placed_again [edges $table v(div_clk) $vdd] $lock_compared $clear $length]
+        if {$again eq ""} {
             break
         }
-        # The prescaler has no reset, and its state at the operating point can differ between decks whose vf differs
-        # by a fraction of a mV, so its divided edges from reset can move by whole ring periods (4.9 ns at ff). The
-        # run is made again from this run's own divided edges before the clear fell, which the same deck repeats.
-        set free [measure::window $divider $oscillator::bias_settle [expr {$clear - 1e-9}]]
-        if {$attempt == 2 || ![llength $free]} {
-            error [format "the %s run's divided edges from reset are not where the %s run put them" $name \
-                [expr {$attempt == 2 ? "first $name" : "start"}]]
+        # the run is made again from its own divided edges before the clear fell, which the same deck repeats
+        if {$attempt == 2} {
+            error "the $name run's divided edges from reset are not where the first $name run put them"
         }
-        set lock_compared [lindex $free end]
-        while {$lock_compared < $oscillator::bias_settle + $period} {
-            set lock_compared [expr {$lock_compared + $period}]
-        }
+        set lock_compared $again
     }
     return [dict create table $table opened $opened compared $lock_compared delay $delay clear $clear \
         length $length cpu_seconds $cpu]
@@ -545,4 +569,319 @@ else:
     }
     regexp {static_s = (\S+)} $output -> static
     return [list $times $errors $time $static]
+}
+
+# TRIM
+
+namespace eval loop {
+    # as the model bench's fit record gives them to model/trim.py
+    variable prescaler 4
+    variable count_cycles 192      ;# reference cycles of a trim count
+}
+
+# Pump code that the control logic's trim gives at N from the chosen band's frequencies at V_lo and V_hi, by
+# model/trim.py: the meas_clk counts at the taps and the code for the nominal count difference, and for the counts
+# read either way. Returns {low high difference code cal_fail least most}, least and most the codes of the smallest
+# and largest difference.
+proc loop::trim_code {low_hertz high_hertz v_lo v_hi n reference} {
+    variable prescaler
+    variable count_cycles
+    measure::require_numbers [list $low_hertz $high_hertz $v_lo $v_hi $n $reference] "trim input"
+    if {$v_hi <= $v_lo} {
+        error "V_hi $v_hi V does not lie above V_lo $v_lo V"
+    }
+    set program {
+import sys, types
+from model.trim import count_differences, pump_code, tap_counts
+low_hertz, high_hertz, v_lo, v_hi, reference = map(float, sys.argv[1:6])
+n, prescaler, cycles = map(int, sys.argv[6:9])
+counted = {v_lo: low_hertz, v_hi: high_hertz}
+curve = types.SimpleNamespace(frequency=lambda volts: counted[volts])
+fits = types.SimpleNamespace(count_cycles=cycles, f_reference=reference, prescaler=prescaler, v_lo=v_lo, v_hi=v_hi)
+low, high = tap_counts(fits, curve)
+print(f"low = {low:.4f}")
+print(f"high = {high:.4f}")
+for reading, difference in count_differences(low, high).items():
+    code, cal_fail = pump_code(difference, n)
+    print(f"{reading} = {difference} {code} {int(cal_fail)}")
+}
+    set here [pwd]
+    cd $spice::root
+    set status [catch {exec python3 -c $program $low_hertz $high_hertz $v_lo $v_hi $reference $n $prescaler \
+        $count_cycles 2>@1} output]
+    cd $here
+    if {$status} {
+        error "the trim failed: $output"
+    }
+    set result [dict create]
+    foreach name {low high} {
+        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+            error "the trim printed no $name count: $output"
+        }
+        dict set result $name $value
+    }
+    foreach reading {least nominal most} {
+        if {![regexp -line "^$reading = (-?\\d+) (\\d+) (\[01\])$" $output -> difference code cal_fail]} {
+            error "the trim printed no code for the $reading count difference: $output"
+        }
+        dict set codes $reading $code
+        if {$reading eq "nominal"} {
+            dict set result difference $difference
+            dict set result code $code
+            dict set result cal_fail $cal_fail
+        }
+    }
+    dict set result least [dict get $codes least]
+    dict set result most [dict get $codes most]
+    return $result
+}
+
+# Value of the pins from position first on of the deck's instance name, `count` of them bit 0 first, each "vdd" or 0.
+# Reads the deck as ngspice ran it, so a code is shown to have reached the circuit.
+proc loop::deck_pins {path name first count} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set found [regexp -all -inline -line "^$name \[^\\n\]*" $text]
+    if {[llength $found] != 1} {
+        error "$path holds [llength $found] instances named $name"
+    }
+    set pins [lrange [regexp -all -inline {\S+} [lindex $found 0]] [expr {$first + 1}] [expr {$first + $count}]]
+    if {[llength $pins] != $count} {
+        error "$name in $path has [llength $pins] pins from position $first, not $count"
+    }
+    set value 0
+    set weight 1
+    foreach pin $pins {
+        switch -- $pin {
+            vdd {incr value $weight}
+            0 {}
+            default {error "pin '$pin' of $name in $path is neither vdd nor 0"}
+        }
+        set weight [expr {2 * $weight}]
+    }
+    return $value
+}
+
+# RUNS BEHIND
+
+# Decks {name text ...} started side by side as spice::run_all starts them, without waiting for them to end, so that
+# the bench goes on with other runs meanwhile. Returns what loop::collect takes.
+proc loop::run_behind {decks} {
+    set folder [spice::environment SIGNOFF_DIR]
+    set script {}
+    set names {}
+    foreach {name text} $decks {
+        set deck [file join $folder $name.sp]
+        set stream [open $deck w]
+        puts $stream $text
+        puts $stream ".end"
+        close $stream
+        set log [file join $folder $name.log]
+        set clock [file join $folder $name.cpu]
+        set status [file join $folder $name.status]
+        file delete $status
+        append script "( TIMEFORMAT='%3U %3S'; { time ngspice -b '$deck' > '$log' 2>&1 ; } 2> '$clock'; echo \$? > '$status' ) &\n"
+        lappend names $name
+    }
+    append script "wait\n"
+    puts "ngspice [join $names {, }]: started [clock format [clock seconds] -format %T], behind"
+    set pipe [open [list | bash -c $script] r]
+    return [dict create pipe $pipe names $names folder $folder]
+}
+
+# The runs of loop::run_behind, in its order, once all have ended, each judged as spice::run judges a deck.
+proc loop::collect {behind} {
+    variable cpu_total
+    set names [dict get $behind names]
+    if {[catch {close [dict get $behind pipe]} message]} {
+        error "the ngspice runs [join $names {, }] could not be run: $message"
+    }
+    set runs [lmap name $names {spice::judge [dict get $behind folder] $name}]
+    set cpu [spice::cpu_seconds $runs]
+    set cpu_total [expr {$cpu_total + $cpu}]
+    puts [format "ngspice %s: ended %s, %.1f CPU s" [join $names {, }] [clock format [clock seconds] -format %T] $cpu]
+    return $runs
+}
+
+# Sum of the CPU time of every ngspice run of the bench from here on, kept as spice::run_all ends each batch
+namespace eval loop {
+    variable cpu_total 0.0
+}
+
+proc loop::count_cpu {} {
+    if {[info commands ::spice::run_all_uncounted] ne ""} {
+        return
+    }
+    rename ::spice::run_all ::spice::run_all_uncounted
+    proc ::spice::run_all {decks} {
+        set runs [run_all_uncounted $decks]
+        set ::loop::cpu_total [expr {$::loop::cpu_total + [cpu_seconds $runs]}]
+        return $runs
+    }
+}
+
+# The first compared divided edge of a placed run's table: "" where it came within 100 ps of where it was expected,
+# else the time at which the same deck repeats it, from the run's own divided edges before the clear fell. The
+# prescaler has no reset, and its state at the operating point can differ between decks whose vf differs by a
+# fraction of a mV, so its divided edges from reset can move by whole ring periods (4.9 ns at ff).
+proc loop::placed_again {divider compared clear length} {
+    variable period
+    set arrived [lindex [measure::window $divider [expr {$compared - $period / 2}] $length] 0]
+    if {$arrived ne "" && abs($arrived - $compared) < 100e-12} {
+        return ""
+    }
+    set free [measure::window $divider $oscillator::bias_settle [expr {$clear - 1e-9}]]
+    if {![llength $free]} {
+        error "a placed run has no divided edge before its clear fell"
+    }
+    set again [lindex $free end]
+    while {$again < $oscillator::bias_settle + $period} {
+        set again [expr {$again + $period}]
+    }
+    return $again
+}
+
+# REFERENCE SPUR
+
+namespace eval loop {
+    # Reference periods before the clear falls, settled cycles after it, then the whole periods that the figures come
+    # from. At ff the first runs with the clear falling after one period and three cycles settled still had vf's step
+    # a cycle falling by a third a cycle through the counted periods, while the reference buffer's AC coupling moved
+    # its edge by 3 to 1 ps a cycle, so the drift at the balance was not a straight line in the phase error.
+    variable spur_lead 4
+    variable spur_settle 5
+    variable spur_counted 4
+    variable spur_step 20e-12
+    variable spur_probes {v(ref_clk) v(div_clk) v(xpll.vf) v(xpll.vc)}
+}
+
+# Deck of every cell that sits on vf or vc in lock, on transistors, with the ring's input as the capacitance that it
+# puts on vc, driven by the reference through its buffer and a divided source whose edge is a ramp. The extracted
+# ring itself, held in standby, nearly doubled the CPU time of a run, and the load run shows that vc sees a plain
+# capacitance at 20 and 100 MHz. setup: dict of codes, vf, ring_load and ramp.
+proc loop::spur_deck {title setup reference_delay divider_delay clear stop} {
+    variable period
+    variable spur_step
+    variable spur_probes
+    set vdd [dict get [spice::corner] vdd]
+    set codes [dict get $setup codes]
+    set pins [concat [bits [dict get $codes icp] 6 $vdd] [bits [dict get $codes band] 4 $vdd]]
+    set ramp [dict get $setup ramp]
+    set high [expr {$period / 2 - $ramp}]
+    set deck [spice::preamble "Ankiro reference spur"]
+    append deck "\n" [join [list \
+        $oscillator::shunt \
+        ".subckt ankiro_spur vdd vss ref_in div_clk clr icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 band3 ref_clk" \
+        {*}[front_cells] \
+        "cring vc vss [dict get $setup ring_load]" \
+        ".ends ankiro_spur" \
+        "vsupply vdd 0 {vdd}" \
+        [sources $reference_delay $clear $vdd] \
+        "vdivider divider_source 0 pulse(0 {vdd} $divider_delay $ramp $ramp $high $period)" \
+        "rdivider divider_source div_clk 50" \
+        "xpll vdd 0 ref_in div_clk clr [join $pins] ref_clk ankiro_spur" \
+        "* clock pins of the control logic" \
+        "cref_clk ref_clk 0 10f" "cdiv_clk div_clk 0 10f" \
+        ".ic v(xpll.vf)=[dict get $setup vf]" \
+        ".save [join $spur_probes]" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran $spur_step $stop 0 $spur_step" \
+        "wrdata [file join [dict get [spice::corner] folder] $title.txt] [join $spur_probes]" \
+        [spice::finish] \
+        ".endc"] "\n"]
+    return $deck
+}
+
+# One spur run with the divided edge placed `offset` behind the reference buffer's output, taking the buffer's delay
+# as given. Returns the measured phase error over the counted periods, vf's drift a cycle there, the ripple on vf and
+# vc at 50, 100 and 150 MHz, the buffer's delay at the last reference edge for the next run, and the divided edge's
+# rise at the detector.
+proc loop::spur_run {title setup offset buffer_delay} {
+    variable period
+    variable spur_lead
+    variable spur_settle
+    variable spur_counted
+    set vdd [dict get [spice::corner] vdd]
+    set ramp [dict get $setup ramp]
+    set reference_delay 1e-9
+    # the clear falls 5 ns ahead of the first divided edge after the opening reference periods
+    set compared [expr {$reference_delay + $buffer_delay + $offset + $spur_lead * $period}]
+    set clear [expr {$compared - 5e-9}]
+    set divider_delay [expr {$compared - $spur_lead * $period - $ramp / 2}]
+    if {$divider_delay <= 0} {
+        error [format "an offset of %+.1f ps puts the divided source's first edge before time zero" \
+            [expr {$offset * 1e12}]]
+    }
+    set start [expr {$reference_delay + $buffer_delay + ($spur_lead + $spur_settle) * $period - $period / 4}]
+    set stop [expr {$start + $spur_counted * $period}]
+    set run [spice::run $title [spur_deck $title $setup $reference_delay $divider_delay $clear [expr {$stop + 1e-9}]]]
+    set table [measure::read_table [file join [dict get [spice::corner] folder] $title.txt]]
+    check_start $table [dict get $setup vf]
+    set time [measure::column $table time]
+    set references [edges $table v(ref_clk) $vdd]
+    set dividers [edges $table v(div_clk) $vdd]
+
+    set last [lindex [measure::window $references $start $stop] end]
+    if {$last eq ""} {
+        error "run $title has no reference edge in its counted periods"
+    }
+    set measured_delay [expr {$last - $reference_delay - round(($last - $reference_delay) / $period) * $period}]
+    set counted_edges [measure::window $dividers $start $stop]
+    if {[llength $counted_edges] != $spur_counted} {
+        error "run $title has [llength $counted_edges] divided edges in its $spur_counted counted periods"
+    }
+    lassign [measure::phase_statistics [measure::phase_errors $references $counted_edges]] wander error
+
+    set vf_fit [measure::fourier_fit $time [measure::column $table v(xpll.vf)] [expr {1.0 / $period}] $start $stop \
+        {1 2 3}]
+    set vc_fit [measure::fourier_fit $time [measure::column $table v(xpll.vc)] [expr {1.0 / $period}] $start $stop \
+        {1 2 3}]
+    set divider_rise [measure::rise_time $time [measure::column $table v(div_clk)] [expr {0.1 * $vdd}] \
+        [expr {0.9 * $vdd}]]
+    return [dict create error $error wander $wander drift [expr {[dict get $vf_fit slope] * $period}] \
+        ripple [dict get $vc_fit amplitudes] vf_ripple [dict get $vf_fit amplitudes] \
+        buffer_delay $measured_delay divider_rise $divider_rise cpu_seconds [dict get $run cpu_seconds]]
+}
+
+# STANDBY
+
+# Deck of the whole loop through standby entry, the hold and exit, the control pins moved a clock-to-output delay
+# after their reference edges, with the hold drawing the corner's droop from vf and from C1's node in proportion to
+# the capacitance on each, so no current flows in R. timing: dict of clock_to_output, ramp, droop, c1, c2 and edges
+# (entry, wake, exit and last, counted from the reference edge that the clear lets through). Returns {deck length}.
+proc loop::standby_deck {codes vf timing opened delay clear} {
+    variable period
+    set at {}
+    foreach {name edge} [dict get $timing edges] {
+        dict set at $name [expr {$opened + $edge * $period + [dict get $timing clock_to_output]}]
+    }
+    set ramp [dict get $timing ramp]
+    set held [expr {[dict get $at wake] - [dict get $at entry] - $ramp}]
+    set lines [list "* the hold's leakage over the standby time, drawn over the hold"]
+    foreach {name node share} [list vf xpll.vf [dict get $timing c2] c1 xpll.xlpf.mid [dict get $timing c1]] {
+        set current [expr {[dict get $timing droop] * $share / $held}]
+        lappend lines [format "ileak_%s %s 0 pwl(0 0 %.12g 0 %.12g %.9g %.12g %.9g %.12g 0)" $name $node \
+            [dict get $at entry] [expr {[dict get $at entry] + $ramp}] $current \
+            [expr {[dict get $at wake] - $ramp}] $current [dict get $at wake]]
+    }
+    set length [expr {$opened + ([dict get $timing edges last] + 0.5) * $period}]
+    set standby [dict create entry [dict get $at entry] wake [dict get $at wake] exit [dict get $at exit] \
+        lines $lines probes {v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7) v(ring_en)
+            v(pump_en) v(clr) v(div_rst) v(xpll.xlpf.mid)}]
+    return [list [deck standby $codes $vf $delay $clear $length $standby] $length]
+}
+
+# The reference edge numbered from the one that the clear lets through
+proc loop::reference_edge {reference opened index} {
+    variable period
+    set expected [expr {$opened + $index * $period}]
+    set found [measure::window $reference [expr {$expected - $period / 4}] [expr {$expected + $period / 4}]]
+    if {[llength $found] != 1} {
+        error [format "%d reference edges within a quarter period of %.3f ns" [llength $found] [expr {$expected * 1e9}]]
+    }
+    return [lindex $found 0]
 }

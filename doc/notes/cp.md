@@ -124,17 +124,19 @@ The gain is 3 % below ideal and symmetric. The zero-offset charge equals a stati
 
 ## Reference spur
 
-The spur bench (`bench/spur.tcl`, bench `spur`) holds every cell that sits on vf or vc in lock on transistors: bias,
-refbuf, pfd, cp at icp 17 (the loop bench's code, which the trim gives at tt for N = 16), cpamp, lpf, calforce released
-and atten. The ring's input is the capacitance that `loop::vc_load` measures on vc with the ring in standby in the
-preset's band, because the extracted ring itself in the deck nearly doubled the CPU time of a run (30 against 54 CPU s
-for 100 ns at tt), and that run checks that vc is a plain capacitance at 20 and 100 MHz. The reference comes through
-refbuf. The divided edge is a source through 50 Ohm whose ramp gives the 10 to 90 % time of the swallow counter's own
-output, measured in a run of that cell at the corner (141.9 ps at tt, the same at the detector's input).
+The loop bench measures the spur from its own lock (`loop::spur_run`, figures `loop.spur_dbc` and the rest). Its spur
+decks hold every cell that sits on vf or vc in lock on transistors: bias, refbuf, pfd, cp at the trim's code, cpamp,
+lpf, calforce released and atten. The ring's input is the capacitance that `loop::vc_load` measures on vc at the start
+run's vc with the ring in standby in the loop's band, because the extracted ring itself in the deck nearly doubled the
+CPU time of a run (30 against 54 CPU s for 100 ns at tt), and that run checks that vc is a plain capacitance at 20 and
+100 MHz. The reference comes through refbuf. The divided edge is a source through 50 Ohm whose ramp gives the 10 to
+90 % time of the divided clock in the loop bench's start run, where the transistor divider drives the detector.
 
-The preset (`loop::preset`, extracted ring) gives the band, vf and the local gain from vf for 800 MHz, and the gain
-from vc is that over the attenuator's small-signal gain at the same vf (`model::attenuator`). The divided edge is
-then placed by a search on vf's drift a cycle (`measure::balance_step`, at most eight runs, 2 ps bracket). Each run
+vf is the lock run's, the corrected vf of the start run. The gain from vc is the preset's local gain from vf over the
+attenuator's small-signal gain at that vf (`model::attenuator`), and the pump's currents, the reset pulse and the
+capacitance of vf and C1 are the loop bench's block fits. The divided edge is placed by a search on vf's drift a cycle
+(`measure::balance_step`, at most eight runs, 2 ps bracket) that starts from the mean of the lock run's last three
+phase errors. Each run
 releases the clear after four reference periods, lets five cycles settle and counts four. The drift is the slope of
 vf's mean over each counted period, and the ripple is the Fourier component of vc over the same whole periods after
 that line is removed (`measure::fourier_fit`). The spur is 20 log10(K_vc A / (2 f_ref)) with A the peak amplitude on
@@ -142,8 +144,8 @@ vc, and the harmonics at 100 and 150 MHz are printed the same way. The supply is
 
 ### Results
 
-Runs `signoff sim signoff/ankiro.toml spur --corner C --out build/dev/spur_C` on the extracted ring (preset and the
-load on vc), every other cell from its schematic. The specification's limit is -33 dBc at every corner, and the
+Runs of the former spur bench at icp 17, `signoff sim signoff/ankiro.toml spur --corner C --out build/dev/spur_C` on
+the extracted ring (preset and the load on vc), every other cell from its schematic. The specification's limit is -33 dBc at every corner, and the
 design target -45 dBc.
 
 | Figure | tt | ss | ff |
@@ -160,8 +162,8 @@ design target -45 dBc.
 | balance runs | 4 | 4 | 6 |
 | spur_cpu_s (preset) | 733 (479) | 574 (333) | 972 (597) |
 
-The preset's band search and three-point sweep on the extracted ring take most of the CPU time, so every corner is
-over the 400 s that the bench aims at.
+The preset's band search and three-point sweep on the extracted ring took most of the CPU time. In the loop bench
+the spur pays for its balance runs alone.
 
 ### Parts of the spur
 

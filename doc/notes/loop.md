@@ -2,8 +2,9 @@
 
 ## Loop bench
 
-The `loop` bench (`bench/loop.tcl`) closes the PLL at N = 16 from a preset close to lock and compares the response
-to a 1 ns phase step with the phase-domain model fitted at the same corner. The whole loop on transistors from the
+The `loop` bench (`bench/loop.tcl`) closes the PLL at N = 16 from a preset close to lock, with the pump at the code
+that the control logic's trim sets, and compares the response to a 1 ns phase step with the phase-domain model fitted
+at the same corner. From its own lock it goes on to the reference spur and to a pass through standby. The whole loop on transistors from the
 step until it has settled took 33 to 39 CPU minutes a corner with its pre-runs, over the 30 minutes beyond which the
 specification asks for two runs in its place. The bench therefore makes two runs at every corner.
 
@@ -19,13 +20,22 @@ specification asks for two runs in its place. The bench therefore makes two runs
   and 40 ps ahead of the mean of the lock run's last three phase errors. The bench fails unless the two runs' vf
   changes over the first comparison differ by 0.5 to 2 times what the pump's measured current gives on the measured
   capacitance of vf, and each run's phase error moves toward the other's.
+- **Reference spur.** The cells on vf and vc at the lock run's vf and code, searched for the balance of vf from the
+  lock run's end (pump notes, "Reference spur").
+- **Standby run.** The lock run again from the lock run's end, through standby entry, a hold with the corner's droop
+  and exit (see "Standby on transistors").
+
+The correction runs and the standby run start together once the lock run has ended, and the spur's runs, which are
+short and follow one another, go on beside them (`loop::run_behind`, `loop::collect`). The bench's chain of runs is
+therefore the pre-runs, the model's block runs, the settling run, the lock run and the standby run.
 
 The whole loop on transistors in one run stays as `make loop-long` (3 us at every corner, `LOOP_RUN_NS`), which runs
 the same pre-runs and then `bench/loop_whole.tcl` in place of the two runs.
 
 ### Pre-runs
 
-1. **Band.** The filter window comes from the attenuator (`oscillator::window`). A binary search on the band bits
+1. **Band.** The filter window comes from the attenuator, and the calforce taps V_lo and V_hi are centred on its
+   middle with calforce's own step (`model::taps_at_mid`), as in the model bench. A binary search on the band bits
    at the middle of the window (`loop::band_search`) runs in one ngspice session: the ring starts once, ngspice stops
    at the end of each count, and its control block decides the bit from four periods of phase 0 and sets the
    next band. Each try is counted as long as the slowest band that it can reach needs (bands 8, 4, 2, 1 and 0 in
@@ -38,12 +48,20 @@ the same pre-runs and then `bench/loop_whole.tcl` in place of the two runs.
    widest step against the tuning of a band is at ss near 800 MHz, where bands 13 and 14 lie 12.4 % apart at the
    window floor and band 13 tunes 17.9 % across the window (run `build/dev/sweep_ss_short`, schematic), so half a
    step takes 0.35 of the window, inside the outer points. A target outside them stops the bench, since the
-   parabola is not extrapolated.
-3. **Start run.** The whole loop runs for 160 ns from that vf with the phase detector's clear held, so the pump is
+   parabola is not extrapolated. Two more runs beside these three count the band at V_lo and at V_hi.
+3. **Trim.** The two tap counts give the pump code by `model/trim.py`: meas_clk counts over 192 reference cycles, their
+   rounded difference, and (8 + code) x difference = G x N with G = 83. The bench fails where the halves of either
+   count differ by more than the model bench's resolution (0.26 MHz) or the code saturates. Every later deck runs
+   at that code, and the bench reads the code back from the pump pins of the lock, standby and first spur decks as
+   ngspice ran them, and fails unless each equals the trim's (`icp_code`, `trim_code`). A vf step inside a run that
+   the bench already makes would need about five ring lags (about 100 ns at ss) to settle to a tenth of a count,
+   as long as a run's own start, so two runs beside the preset's cost the same ring time and add nothing to the
+   chain.
+4. **Start run.** The whole loop runs for 160 ns from that vf with the phase detector's clear held, so the pump is
    idle. Phase 0 is counted over its last 60 ns, and vf is corrected by the local gain. The same run gives the
    divider edges from reset, the reference buffer's delay, vc at the count and the divided clock's edge.
-4. **Model.** The pump, filter, attenuator and phase detector are fitted by the model bench's own block runs
-   (`bench/lib/model.tcl`) at the corrected vf, with the code of the run (icp 17, the trim's code at tt for N = 16) and the local gain above. Three
+5. **Model.** The pump, filter, attenuator and phase detector are fitted by the model bench's own block runs
+   (`bench/lib/model.tcl`) at the corrected vf, with the trim's code and the local gain above. Three
    further block runs give the capacitance on vf with every cell attached, the ring's lag from vc to the frequency of
    phase 0, and the divider's delay (see "Model against transistors"). `model/transient.py` gives the time that a
    1 ns step needs to come within 5 ps of its static error.
@@ -142,8 +160,12 @@ runs' set-up first. All figures are from the schematic.
 | model_static_phase_error_ps | model | the model's static error for the start of the settling run |
 | kvco_lock_mhz_per_v, model_settling_ns | pre-runs, model | local gain and the model's settling time |
 | settling_run_ns, lock_run_ns | | length of each run |
-| settling_cpu_s, lock_cpu_s, correction_cpu_s, loop_cpu_s | | CPU of the settling run, the lock run, both correction runs and all of them |
-| search_cpu_s, preset_cpu_s, model_cpu_s | | CPU of the band search, of the search, the three-point sweep and the start run, and of the block runs |
+| icp_code, trim_code, trim_count_difference, trim_low_mhz, trim_high_mhz | pre-runs, lock | the code on the lock deck's pump pins, the trim's code, its count difference and the tap frequencies |
+| spur_dbc and the other spur figures | spur | pump notes, "Reference spur" |
+| standby_* | standby | see "Standby on transistors" |
+| settling_cpu_s, lock_cpu_s, correction_cpu_s, spur_cpu_s, standby_cpu_s | | CPU of the settling run, the lock run, both correction runs, the spur's runs and the standby run |
+| search_cpu_s, preset_cpu_s, model_cpu_s | | CPU of the band search, of the search, the five-point sweep and the start run, and of the block runs |
+| loop_cpu_s | | CPU of every ngspice run of the bench |
 
 The lock run starts at the settling run's static error, a few ps from its own, and pulls in over its ten cycles, so
 its wander, frequency error and mean phase error include that pull-in. The wander and frequency error are upper
@@ -505,12 +527,11 @@ change. The ss crossing alone was run at ss (`--corner ss --at temp=-40`).
 
 ## Standby on transistors
 
-The `standby` bench (`bench/standby.tcl`) takes the whole loop on transistors, the ring from its extraction, through
-standby and back at N = 16. It starts as the loop bench's lock run does, from the same preset, start run, model fits
-and placement (`loop::start_run`, `loop::placed_run`), but places the first compared divided edge at the model's
-static error, so it needs no settling run. Sharing these procedures left the loop bench's decks as they were. At tt
-every deck, every waveform file and every figure of the loop bench came out identical before and after, CPU time aside
-(`signoff sim signoff/ankiro.toml loop --corner tt`, runs `loop_tt_before` on the tree before and `loop_tt_after`).
+The loop bench's standby run (`loop::standby_deck`) takes the whole loop on transistors, the ring from its
+extraction, through standby and back at N = 16. It is the lock run again, from the same band, vf and pump code, with
+the first compared divided edge at the mean of the lock run's last three phase errors, where the correction runs are
+placed too. It starts with them once the lock run has ended. Where the prescaler's state at the operating point moves
+its divided edges from reset, it is made again alone from its own edges (`loop::placed_again`).
 
 The control pins move as `ankiro_ctrl` moves them, each 0.4 ns (a sky130_fd_sc_hd__dfrtp_1's clock-to-output delay
 into about 20 fF in the kit's tt Liberty table) after a rising edge of ref_clk, through 50 Ohm with 100 ps edges. pump_en is a source of its own here, where
