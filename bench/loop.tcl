@@ -156,6 +156,48 @@ foreach edge $every error $measured_errors {
 }
 close $stream
 
+# STANDBY DROOP
+# The leakage out of vf at the lock point, at the corner and at its process at 125 C and 1.71 V. C1 and the rest of
+# the vf node share it, so both hold the same voltage after the hold.
+set standby_time 100e-6
+set hot_temp 125
+set hot_vdd 1.71
+set leakage [model::leakage $vf 1]
+set held_capacitance [expr {[dict get $fits c1] + [dict get $fits c2]}]
+set droop [expr {[dict get $leakage leakage_a] * $standby_time / $held_capacitance}]
+set droop_hot [expr {[dict get $leakage leakage_hot_a] * $standby_time / $held_capacitance}]
+
+# STANDBY RUN
+# The lock run's deck with the control pins moved after its fifth comparison, so up to entry the two runs are the
+# same circuit from the same placement. It runs behind the lock, correction and spur runs.
+# The control logic's pins are flops on ref_clk, so every control edge comes a clock-to-output delay after its
+# reference edge, counted from the one that the clear lets through (0). 0.4 ns is a sky130_fd_sc_hd__dfrtp_1 driving
+# about 20 fF at tt in its Liberty table. The first comparison after exit falls on edge exit + 1, 20 ns after the
+# pins move, so the exact delay changes nothing there.
+set clock_to_output 0.4e-9
+set entry_cycles 5             ;# comparisons before entry
+set hold_cycles 10             ;# from entry to the wake
+set ring_start_cycles 5        ;# RING_START_CYCLES of the control logic
+set after_cycles 10            ;# comparisons after the first one after exit
+set entry_edge $entry_cycles
+set wake_edge [expr {$entry_edge + $hold_cycles}]
+set exit_edge [expr {$wake_edge + $ring_start_cycles}]
+set first_edge [expr {$exit_edge + 1}]
+set last_edge [expr {$first_edge + $after_cycles}]
+set quiet 100e-9               ;# from entry to the start of the edge count
+set timing [dict create clock_to_output $clock_to_output ramp 1e-9 droop $droop c1 [dict get $fits c1] \
+    c2 [dict get $fits c2] edges [dict create entry $entry_edge wake $wake_edge exit $exit_edge last $last_edge]]
+proc standby_placed {opened} {
+    global codes vf timing buffer_delay
+    set delay [expr {fmod($opened - $buffer_delay + 10 * $loop::period, $loop::period)}]
+    set clear [expr {$opened - 5e-9}]
+    lassign [loop::standby_deck $codes $vf $timing $opened $delay $clear] deck length
+    return [dict create deck $deck opened $opened clear $clear length $length]
+}
+set planned_compared [expr {1e-9 + ($compared - 1e-9) * $measured / $target}]
+set standby [standby_placed [expr {$planned_compared - $settle_static}]]
+set standby_behind [loop::run_behind [list standby [dict get $standby deck]]]
+
 # LOCK RUN
 # Every cell on transistors, started in lock from the corrected vf, with the first compared divided edge placed at the
 # settling run's static error. The model's static error comes from the pump's steady currents alone and missed the
@@ -198,23 +240,12 @@ foreach count $counts {
 set lock_power [expr {-$vdd * [measure::average $time [measure::column $table i(vsupply)] [lindex $lock_edges 0] \
     [lindex $lock_edges end]]}]
 
-# STANDBY DROOP
-# The leakage out of vf at the lock point, at the corner and at its process at 125 C and 1.71 V. C1 and the rest of
-# the vf node share it, so both hold the same voltage after the hold.
-set standby_time 100e-6
-set hot_temp 125
-set hot_vdd 1.71
-set leakage [model::leakage $vf 1]
-set held_capacitance [expr {[dict get $fits c1] + [dict get $fits c2]}]
-set droop [expr {[dict get $leakage leakage_a] * $standby_time / $held_capacitance}]
-set droop_hot [expr {[dict get $leakage leakage_hot_a] * $standby_time / $held_capacitance}]
-
-# CORRECTION AND STANDBY RUNS
-# The correction runs repeat the lock run with the first compared edge placed the offset behind and then ahead of the
-# mean of the lock run's last cycles, for three comparisons each. vf is read 1 ns before the reference edge that the
-# clear lets through and 2 ns after the later edge of the first comparison, before R moves the pump's charge into C1.
-# The two runs' difference is judged against the pump's current at the code and the capacitance on vf from the block
-# runs. The standby run starts where the lock run ended. All three run behind the spur's runs.
+# CORRECTION RUNS
+# The lock run again with the first compared edge placed the offset behind and then ahead of the mean of the lock
+# run's last cycles, for three comparisons each, behind the spur's runs. vf is read 1 ns before the reference edge
+# that the clear lets through and 2 ns after the later edge of the first comparison, before R moves the pump's charge
+# into C1. The two runs' difference is judged against the pump's current at the code and the capacitance on vf from
+# the block runs.
 lassign [measure::phase_statistics [lrange $lock_errors end-[expr {$loop::tail - 1}] end]] - lock_end
 set decks {}
 foreach {side sign} {lagging 1 leading -1} {
@@ -225,33 +256,7 @@ foreach {side sign} {lagging 1 leading -1} {
     lappend decks $side [loop::deck $side $codes $vf $correction_delay $correction_clear $length_of($side)]
 }
 
-# The control logic's pins are flops on ref_clk, so every control edge comes a clock-to-output delay after its
-# reference edge, counted from the one that the clear lets through (0). 0.4 ns is a sky130_fd_sc_hd__dfrtp_1 driving
-# about 20 fF at tt in its Liberty table. The first comparison after exit falls on edge exit + 1, 20 ns after the
-# pins move, so the exact delay changes nothing there.
-set clock_to_output 0.4e-9
-set entry_cycles 5             ;# comparisons before entry
-set hold_cycles 10             ;# from entry to the wake
-set ring_start_cycles 5        ;# RING_START_CYCLES of the control logic
-set after_cycles 10            ;# comparisons after the first one after exit
-set entry_edge $entry_cycles
-set wake_edge [expr {$entry_edge + $hold_cycles}]
-set exit_edge [expr {$wake_edge + $ring_start_cycles}]
-set first_edge [expr {$exit_edge + 1}]
-set last_edge [expr {$first_edge + $after_cycles}]
-set quiet 100e-9               ;# from entry to the start of the edge count
-set timing [dict create clock_to_output $clock_to_output ramp 1e-9 droop $droop c1 [dict get $fits c1] \
-    c2 [dict get $fits c2] edges [dict create entry $entry_edge wake $wake_edge exit $exit_edge last $last_edge]]
-proc standby_placed {opened} {
-    global codes vf timing buffer_delay
-    set delay [expr {fmod($opened - $buffer_delay + 10 * $loop::period, $loop::period)}]
-    set clear [expr {$opened - 5e-9}]
-    lassign [loop::standby_deck $codes $vf $timing $opened $delay $clear] deck length
-    return [dict create deck $deck opened $opened clear $clear length $length]
-}
-set standby [standby_placed [expr {$lock_compared - $lock_end}]]
-lappend decks standby [dict get $standby deck]
-set behind [loop::run_behind $decks]
+set corrections_behind [loop::run_behind $decks]
 
 # REFERENCE SPUR
 # Detector, pump, filter and attenuator at the lock point, driven by the reference through its buffer and a divided
@@ -305,7 +310,7 @@ set mismatch_charge [expr {([dict get $fits up] - [dict get $fits down]) * [dict
 set spur_code [loop::deck_pins [file join $folder balance_1.sp] xpll 5 6]
 
 # CORRECTIONS
-lassign [loop::collect $behind] lagging_run leading_run standby_run
+lassign [loop::collect $corrections_behind] lagging_run leading_run
 set correction_cpu [expr {[dict get $lagging_run cpu_seconds] + [dict get $leading_run cpu_seconds]}]
 set corrections {}
 foreach side {lagging leading} {
@@ -333,7 +338,7 @@ lassign [measure::correction_pair [dict get $corrections lagging run] [dict get 
 
 # STANDBY
 # The standby run is made again, alone, where the prescaler's state at the operating point moved its divided edges
-set standby_cpu [dict get $standby_run cpu_seconds]
+set standby_cpu [dict get [lindex [loop::collect $standby_behind] 0] cpu_seconds]
 set table [measure::read_table [file join $folder standby.txt]]
 loop::check_start $table $vf
 set again [loop::placed_again [loop::edges $table v(div_clk) $vdd] $lock_compared [dict get $standby clear] \
@@ -341,7 +346,7 @@ set again [loop::placed_again [loop::edges $table v(div_clk) $vdd] $lock_compare
 if {$again ne ""} {
     puts [format "standby run: divided edges from reset moved, so it is made again with the compared edge at %.3f ns" \
         [expr {$again * 1e9}]]
-    set standby [standby_placed [expr {$again - $lock_end}]]
+    set standby [standby_placed [expr {$again - $settle_static}]]
     set rerun [spice::run standby [dict get $standby deck]]
     set standby_cpu [expr {$standby_cpu + [dict get $rerun cpu_seconds]}]
     set table [measure::read_table [file join $folder standby.txt]]
@@ -370,6 +375,10 @@ if {[llength $locked] != $entry_cycles} {
     error "[llength $locked] divided edges in the $entry_cycles reference periods before entry"
 }
 set entry_errors [measure::phase_errors $reference $locked]
+set entry_difference 0.0
+foreach error $entry_errors lock_error [lrange $lock_errors 0 [expr {$entry_cycles - 1}]] {
+    set entry_difference [expr {max($entry_difference, abs($error - $lock_error))}]
+}
 
 # hold
 set count_start [expr {$control(entry) + $quiet}]
@@ -565,8 +574,8 @@ puts [format "control edges %.1f ns after ref_clk: entry %.3f ns, wake %.3f ns, 
     %.3f ns, run %.0f ns" [expr {$clock_to_output * 1e9}] [expr {$control(entry) * 1e9}] \
     [expr {$control(wake) * 1e9}] [expr {$control(exit) * 1e9}] [expr {$at_edge(first) * 1e9}] \
     [expr {$standby_length * 1e9}]]
-puts [format "lock before entry: phase errors %s ps, from the lock run's end at %+.2f ps" \
-    [join [lmap error $entry_errors {format %+.2f [expr {$error * 1e12}]}] " "] [expr {$lock_end * 1e12}]]
+puts [format "lock before entry: phase errors %s ps, at most %.3f ps from the lock run's first five" \
+    [join [lmap error $entry_errors {format %+.2f [expr {$error * 1e12}]}] " "] [expr {$entry_difference * 1e12}]]
 puts [format "hold: edges from %.3f to %.3f ns: %s; supply %.3f uA, %.3f uA over the two periods before; vf %+.4f mV\
     and C1 %+.4f mV from entry to wake" [expr {$count_start * 1e9}] [expr {$control(wake) * 1e9}] \
     [join $hold_counts ", "] [expr {$standby_current * 1e6}] [expr {$earlier_current * 1e6}] \
@@ -586,6 +595,7 @@ foreach error $entry_errors {
     puts [format "standby_lock_error_%d_ps = %.3f" $index [expr {$error * 1e12}]]
     incr index
 }
+puts [format "standby_lock_difference_ps = %.3f" [expr {$entry_difference * 1e12}]]
 puts [format "standby_current_ua = %.4f" [expr {$standby_current * 1e6}]]
 puts [format "standby_hold_edges = %d" $hold_edges]
 puts [format "standby_leakage_na = %.5f" [expr {[dict get $leakage leakage_a] * 1e9}]]

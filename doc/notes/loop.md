@@ -22,12 +22,13 @@ specification asks for two runs in its place. The bench therefore makes two runs
   capacitance of vf, and each run's phase error moves toward the other's.
 - **Reference spur.** The cells on vf and vc at the lock run's vf and code, searched for the balance of vf from the
   lock run's end (pump notes, "Reference spur").
-- **Standby run.** The lock run again from the lock run's end, through standby entry, a hold with the corner's droop
-  and exit (see "Standby on transistors").
+- **Standby run.** The lock run's deck, from the same placement, with the control pins moved after its fifth
+  comparison through standby entry, a hold with the corner's droop and exit (see "Standby on transistors").
 
-The correction runs and the standby run start together once the lock run has ended, and the spur's runs, which are
-short and follow one another, go on beside them (`loop::run_behind`, `loop::collect`). The bench's chain of runs is
-therefore the pre-runs, the model's block runs, the settling run, the lock run and the standby run.
+The standby run starts beside the lock run. Once the lock run has ended the correction runs start, and the spur's
+runs, which are short and follow one another, go on beside them (`loop::run_behind`, `loop::collect`). The bench's
+chain of runs is therefore the pre-runs, the model's block runs, the settling run and the standby run, which is
+longer than the lock run, the correction runs and the spur's runs one after the other.
 
 The whole loop on transistors in one run stays as `make loop-long` (3 us at every corner, `LOOP_RUN_NS`), which runs
 the same pre-runs and then `bench/loop_whole.tcl` in place of the two runs.
@@ -528,10 +529,12 @@ change. The ss crossing alone was run at ss (`--corner ss --at temp=-40`).
 ## Standby on transistors
 
 The loop bench's standby run (`loop::standby_deck`) takes the whole loop on transistors, the ring from its
-extraction, through standby and back at N = 16. It is the lock run again, from the same band, vf and pump code, with
-the first compared divided edge at the mean of the lock run's last three phase errors, where the correction runs are
-placed too. It starts with them once the lock run has ended. Where the prescaler's state at the operating point moves
-its divided edges from reset, it is made again alone from its own edges (`loop::placed_again`).
+extraction, through standby and back at N = 16. Up to entry it is the lock run: the same band, vf and pump code and the
+same placement, the first compared divided edge at the settling run's static error. It starts beside the lock run,
+and the bench prints how far its five comparisons before entry lie from the lock run's first five
+(`standby_lock_difference_ps`). Where the
+prescaler's state at the operating point moves its divided edges from reset, it is made again alone from its own
+edges (`loop::placed_again`).
 
 The control pins move as `ankiro_ctrl` moves them, each 0.4 ns (a sky130_fd_sc_hd__dfrtp_1's clock-to-output delay
 into about 20 fF in the kit's tt Liberty table) after a rising edge of ref_clk, through 50 Ohm with 100 ps edges. pump_en is a source of its own here, where
