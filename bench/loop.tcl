@@ -46,7 +46,7 @@ dict set codes icp [dict get $trim code]
 puts [format "trim at N = %d in band %d: %.4f MHz at V_lo %.4f V and %.4f MHz at V_hi %.4f V, meas_clk counts %.2f\
     and %.2f, difference %d, code %d (%d to %d with the counts read either way)" $n [dict get $codes band] \
     [expr {$low_hertz / 1e6}] $v_lo [expr {$high_hertz / 1e6}] $v_hi [dict get $trim low] [dict get $trim high] \
-    [dict get $trim difference] [dict get $trim code] [dict get $trim least] [dict get $trim most]]
+    [dict get $trim difference] [dict get $trim code] [dict get $trim most] [dict get $trim least]]
 
 # DIVIDER EDGES FROM RESET AND THE CORRECTED PRESET
 # The step is made on the start run's compared divided edge, so phase 0 can be counted in the main run before it

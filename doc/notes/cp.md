@@ -165,6 +165,24 @@ design target -45 dBc.
 The preset's band search and three-point sweep on the extracted ring took most of the CPU time. In the loop bench
 the spur pays for its balance runs alone.
 
+The loop bench at the trimmed code, `signoff sim signoff/ankiro.toml loop --corner C --out /work/runs/loop/C2`
+(commit 67497c0, tt also `tt1` on 235ec84), same cells.
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| pump code, up and down (uA) | 27; 35.04, 35.04 | 34; 44.40, 44.02 | FF_SPUR_PUMP |
+| spur_dbc (50 MHz) | -70.74 | -73.21 | FF_SPUR |
+| spur at 100 and 150 MHz (dBc) | -84.60, -92.33 | -88.28, -96.43 | FF_SPUR_H |
+| static phase error at the balance (ps) | +10.21 | +4.28 | FF_SPUR_STATIC |
+| loop bench's lock run, same bench (ps) | +23.86 | +23.99 | FF_LOCK_STATIC |
+| A, 50 MHz on vc (mV) | 0.0771 | 0.0902 | FF_SPUR_A |
+| balance runs, spur_cpu_s | 3, 91.6 | 3, 85.6 | FF_SPUR_CPU |
+
+The larger current makes the pulses at the balance larger, and the spur rises by 2.5 dB at tt and 3.1 dB at ss,
+still 37 dB under the limit. The search starts from the lock run's end and needs three runs. The balance now lies 14
+to 20 ps short of the lock run in the same bench, from the same vf, code and block fits, so the difference does not
+come from the preset or the commit. It stays open.
+
 ### Parts of the spur
 
 The ripple is small because the pulses at the balance are short and nearly matched. The bench prints the parts that

@@ -245,6 +245,58 @@ N = 16, every other cell from its schematic, the settling run's ring and divider
 | Kvco at lock (MHz/V) | | 196.4 | 130.2 | 259.5 |
 | loop_cpu_s | | 434.0 | 420.9 | 461.8 |
 
+These ran at icp 17.
+
+### Pump at the trimmed code
+
+The bench now runs the pump at the code that the trim gives from its own tap counts (`signoff sim
+signoff/ankiro.toml loop --corner C --out /work/runs/loop/C2`, commit 67497c0, extracted ring, every other cell from
+its schematic, the settling run's ring and dividers behavioural). The tt run `tt1` was made on 235ec84, where the
+standby run started after the lock run, with the same decks otherwise.
+
+| Figure | Limit | tt, icp 17 | tt | ss, icp 17 | ss | ff, icp 17 | ff |
+|---|---|---|---|---|---|---|---|
+| Band, tap frequencies (MHz) | | 13 | 13; 799.37, 838.91 | 15 | 15; 799.57, 833.48 | 10 | FF_TAPS |
+| Count difference, code (read either way) | | | 38, 27 (26 to 28) | | 32, 34 (31 to 34) | | FF_CODE |
+| Pump up, down (uA) | | 25.03, 25.03 | 35.04, 35.04 | 26.41, 26.27 | 44.40, 44.02 | 25.02, 25.11 | FF_PUMP |
+| Lock wander (ps) | at most 20 | 8.52 | 6.57 | 1.08 | 2.63 | 0.83 | FF_WANDER |
+| Frequency error (ppm) | at most 100 | 46.4 | 35.3 | 6.3 | 15.6 | 8.4 | FF_PPM |
+| Static phase error (ps) | at most 100 | +25.6 | +23.9 | +35.7 | +24.0 | +6.9 | FF_STATIC |
+| Power (mW) | at most 14 at tt | 6.87 | 6.89 | 6.50 | 6.53 | 7.68 | FF_POWER |
+| Step error (%) | at most 20 | 11.34 | 11.92 | 12.79 | 14.43 | 11.05 | FF_STEP |
+| Correction runs, vf apart against expected (mV) | | 3.08 / 3.78 | 4.04 / 5.29 | 2.92 / 3.78 | 4.72 / 6.33 | 4.29 / 4.21 | FF_CORR |
+| Reference spur (dBc) | at most -33 | -73.24 | -70.74 | -76.33 | -73.21 | -71.10 | FF_SPUR |
+| First phase error after standby (ps) | at most 2000 | +443.9 | +441.5 | +67.3 | +65.5 | +38.6 | FF_FIRST |
+| Hot droop in 100 us (mV) | at most 30 | 0.280 | 0.280 | 0.251 | 0.251 | 0.315 | FF_DROOP |
+| loop_cpu_s, whole bench | | | 1848 | | 1661 | | FF_CPU |
+| Wall time (min) | | | 22.0 | | 16.7 | | FF_WALL |
+
+The icp 17 columns are the clean-clone run of 35e6fd6 (lock and step figures) and the former spur and standby
+benches on the extracted ring (pump notes, "Reference spur", and "Standby on transistors" below). The trim raises
+the pump's current by 1.4 at tt and 1.7 at ss, so the loop's gain rises with it. The figures move as follows.
+
+- The lock run starts at the settling run's static error and pulls in over its ten cycles toward the transistors'
+  own balance, so its wander and frequency error are that pull-in: from +19.2 to +26.2 ps at tt and from +21.6 to
+  +24.7 ps at ss. At ss the settling run now lands further from the transistors than at icp 17, and the wander grows
+  to 2.6 ps, far under 20 ps.
+- The static error moves little at tt (+23.9 against +25.6 ps) and falls at ss (+24.0 against +35.7 ps), where the
+  current rose most. The model's static error, from the pump's mismatch over the reset pulse alone, stays near zero
+  (-0.07 and -5.13 ps), so S1's gap between model and transistors remains.
+- The spur rises by 2.5 dB at tt and 3.1 dB at ss. The spur's balance lies at +10.2 and +4.3 ps, so the current
+  pulses are shorter but 1.4 and 1.7 times larger, and the 50 MHz ripple on vc grows from 0.058 to 0.077 mV at tt
+  and from 0.063 to 0.090 mV at ss.
+- The first error after standby is the divider's restart error at one release phase, which the pump does not set.
+  It stays within 2 ps. The hot droop is the leakage's and does not move.
+- The correction runs read 0.76 and 0.75 of the charge expected at tt and ss, against 0.77 to 1.02 at icp 17, still
+  inside the bench's bounds of 0.5 to 2.
+
+CPU seconds at ss: band search 69, five-point sweep 243, start run 87, block runs 105, settling 142, lock 204, both
+correction runs 260, three spur runs 86, standby 464. The bench's chain was the window and taps (1 s), the band
+search (69 s of wall time), the sweep (94 s), the start run (88 s), the block runs (about 100 s), the settling run
+(142 s) and the standby run (490 s), 16.7 minutes in all with other work on the machine. The lock run, the correction
+runs and the spur's runs took 7.3 minutes beside the standby run. The standby run's five comparisons before entry
+came out within 0.001 ps of the lock run's first five.
+
 ### Two-run form
 
 Schematic, N = 16, `signoff sim signoff/ankiro.toml loop --corner C --out build/dev/corr_loop_C`, the bench as
@@ -569,7 +621,8 @@ Edges on phase 0 to 7 and div_clk are counted from 100 ns after entry to the wak
 ### Results
 
 Extracted ring, every other cell from its schematic, `signoff sim signoff/ankiro.toml standby --corner C --out
-build/dev/standby_C`. Phase errors are positive where the divider lags.
+build/dev/standby_C`, the former standby bench at icp 17 (the loop bench's figures at the trimmed code are in "Pump at
+the trimmed code"). Phase errors are positive where the divider lags.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
