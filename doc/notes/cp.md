@@ -166,7 +166,7 @@ The preset's band search and three-point sweep on the extracted ring took most o
 the spur pays for its balance runs alone.
 
 The loop bench at the trimmed code, `signoff sim signoff/ankiro.toml loop --corner C --out /work/runs/loop/C2`
-(commit 67497c0, tt also `tt1` on 235ec84), same cells.
+(commit 67497c0 at ss, 820ccbe at tt and ff, tt also `tt1` on 235ec84), same cells.
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |

@@ -250,9 +250,10 @@ These ran at icp 17.
 ### Pump at the trimmed code
 
 The bench now runs the pump at the code that the trim gives from its own tap counts (`signoff sim
-signoff/ankiro.toml loop --corner C --out /work/runs/loop/C2`, commit 67497c0, extracted ring, every other cell from
+signoff/ankiro.toml loop --corner C --out /work/runs/loop/C2`, commit 67497c0 at ss and 820ccbe at tt and ff, which differ only in the order of two codes in a log line, extracted ring, every other cell from
 its schematic, the settling run's ring and dividers behavioural). The tt run `tt1` was made on 235ec84, where the
-standby run started after the lock run, with the same decks otherwise.
+standby run started after the lock run, with the same decks otherwise. Its lock, spur and correction figures came out
+the same as `tt2`'s, and it took 1848 CPU s and 22.0 minutes (standby first error +441.5 ps from the lock run's end).
 
 | Figure | Limit | tt, icp 17 | tt | ss, icp 17 | ss | ff, icp 17 | ff |
 |---|---|---|---|---|---|---|---|
@@ -266,10 +267,10 @@ standby run started after the lock run, with the same decks otherwise.
 | Step error (%) | at most 20 | 11.34 | 11.92 | 12.79 | 14.43 | 11.05 | FF_STEP |
 | Correction runs, vf apart against expected (mV) | | 3.08 / 3.78 | 4.04 / 5.29 | 2.92 / 3.78 | 4.72 / 6.33 | 4.29 / 4.21 | FF_CORR |
 | Reference spur (dBc) | at most -33 | -73.24 | -70.74 | -76.33 | -73.21 | -71.10 | FF_SPUR |
-| First phase error after standby (ps) | at most 2000 | +443.9 | +441.5 | +67.3 | +65.5 | +38.6 | FF_FIRST |
+| First phase error after standby (ps) | at most 2000 | +443.9 | +441.9 | +67.3 | +65.5 | +38.6 | FF_FIRST |
 | Hot droop in 100 us (mV) | at most 30 | 0.280 | 0.280 | 0.251 | 0.251 | 0.315 | FF_DROOP |
-| loop_cpu_s, whole bench | | | 1848 | | 1661 | | FF_CPU |
-| Wall time (min) | | | 22.0 | | 16.7 | | FF_WALL |
+| loop_cpu_s, whole bench | | | 1950 | | 1661 | | FF_CPU |
+| Wall time (min) | | | 19.0 | | 16.7 | | FF_WALL |
 
 The icp 17 columns are the clean-clone run of 35e6fd6 (lock and step figures) and the former spur and standby
 benches on the extracted ring (pump notes, "Reference spur", and "Standby on transistors" below). The trim raises
