@@ -170,17 +170,17 @@ The loop bench at the trimmed code, `signoff sim signoff/ankiro.toml loop --corn
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| pump code, up and down (uA) | 27; 35.04, 35.04 | 34; 44.40, 44.02 | FF_SPUR_PUMP |
-| spur_dbc (50 MHz) | -70.74 | -73.21 | FF_SPUR |
-| spur at 100 and 150 MHz (dBc) | -84.60, -92.33 | -88.28, -96.43 | FF_SPUR_H |
-| static phase error at the balance (ps) | +10.21 | +4.28 | FF_SPUR_STATIC |
-| loop bench's lock run, same bench (ps) | +23.86 | +23.99 | FF_LOCK_STATIC |
-| A, 50 MHz on vc (mV) | 0.0771 | 0.0902 | FF_SPUR_A |
-| balance runs, spur_cpu_s | 3, 91.6 | 3, 85.6 | FF_SPUR_CPU |
+| pump code, up and down (uA) | 27; 35.04, 35.04 | 34; 44.40, 44.02 | 24; 32.05, 32.12 |
+| spur_dbc (50 MHz) | -70.74 | -73.21 | -69.82 |
+| spur at 100 and 150 MHz (dBc) | -84.60, -92.33 | -88.28, -96.43 | -83.77, -91.69 |
+| static phase error at the balance (ps) | +10.21 | +4.28 | -1.17 |
+| loop bench's lock run, same bench (ps) | +23.86 | +23.99 | +3.83 |
+| A, 50 MHz on vc (mV) | 0.0771 | 0.0902 | 0.0634 |
+| balance runs, spur_cpu_s | 3, 91.6 | 3, 85.6 | 4, 119.4 |
 
-The larger current makes the pulses at the balance larger, and the spur rises by 2.5 dB at tt and 3.1 dB at ss,
-still 37 dB under the limit. The search starts from the lock run's end and needs three runs. The balance now lies 14
-to 20 ps short of the lock run in the same bench, from the same vf, code and block fits, so the difference does not
+The larger current makes the pulses at the balance larger, and the spur rises by 2.5, 3.1 and 1.3 dB at tt, ss
+and ff, still 36 dB under the limit. The search starts from the lock run's end and needs three or four runs. The
+balance now lies 5 to 20 ps short of the lock run in the same bench, from the same vf, code and block fits, so the difference does not
 come from the preset or the commit. It stays open.
 
 ### Parts of the spur

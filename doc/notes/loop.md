@@ -257,28 +257,29 @@ the same as `tt2`'s, and it took 1848 CPU s and 22.0 minutes (standby first erro
 
 | Figure | Limit | tt, icp 17 | tt | ss, icp 17 | ss | ff, icp 17 | ff |
 |---|---|---|---|---|---|---|---|
-| Band, tap frequencies (MHz) | | 13 | 13; 799.37, 838.91 | 15 | 15; 799.57, 833.48 | 10 | FF_TAPS |
-| Count difference, code (read either way) | | | 38, 27 (26 to 28) | | 32, 34 (31 to 34) | | FF_CODE |
-| Pump up, down (uA) | | 25.03, 25.03 | 35.04, 35.04 | 26.41, 26.27 | 44.40, 44.02 | 25.02, 25.11 | FF_PUMP |
-| Lock wander (ps) | at most 20 | 8.52 | 6.57 | 1.08 | 2.63 | 0.83 | FF_WANDER |
-| Frequency error (ppm) | at most 100 | 46.4 | 35.3 | 6.3 | 15.6 | 8.4 | FF_PPM |
-| Static phase error (ps) | at most 100 | +25.6 | +23.9 | +35.7 | +24.0 | +6.9 | FF_STATIC |
-| Power (mW) | at most 14 at tt | 6.87 | 6.89 | 6.50 | 6.53 | 7.68 | FF_POWER |
-| Step error (%) | at most 20 | 11.34 | 11.92 | 12.79 | 14.43 | 11.05 | FF_STEP |
-| Correction runs, vf apart against expected (mV) | | 3.08 / 3.78 | 4.04 / 5.29 | 2.92 / 3.78 | 4.72 / 6.33 | 4.29 / 4.21 | FF_CORR |
-| Reference spur (dBc) | at most -33 | -73.24 | -70.74 | -76.33 | -73.21 | -71.10 | FF_SPUR |
-| First phase error after standby (ps) | at most 2000 | +443.9 | +441.9 | +67.3 | +65.5 | +38.6 | FF_FIRST |
-| Hot droop in 100 us (mV) | at most 30 | 0.280 | 0.280 | 0.251 | 0.251 | 0.315 | FF_DROOP |
-| loop_cpu_s, whole bench | | | 1950 | | 1661 | | FF_CPU |
-| Wall time (min) | | | 19.0 | | 16.7 | | FF_WALL |
+| Band, tap frequencies (MHz) | | 13 | 13; 799.37, 838.91 | 15 | 15; 799.57, 833.48 | 10 | 10; 794.05, 836.19 |
+| Count difference, code (read either way) | | | 38, 27 (26 to 28) | | 32, 34 (31 to 34) | | 41, 24 (24 to 26) |
+| Pump up, down (uA) | | 25.03, 25.03 | 35.04, 35.04 | 26.41, 26.27 | 44.40, 44.02 | 25.02, 25.11 | 32.05, 32.12 |
+| Lock wander (ps) | at most 20 | 8.52 | 6.57 | 1.08 | 2.63 | 0.83 | 3.21 |
+| Frequency error (ppm) | at most 100 | 46.4 | 35.3 | 6.3 | 15.6 | 8.4 | 20.7 |
+| Static phase error (ps) | at most 100 | +25.6 | +23.9 | +35.7 | +24.0 | +6.9 | +3.8 |
+| Power (mW) | at most 14 at tt | 6.87 | 6.89 | 6.50 | 6.53 | 7.68 | 7.69 |
+| Step error (%) | at most 20 | 11.34 | 11.92 | 12.79 | 14.43 | 11.05 | 10.95 |
+| Correction runs, vf apart against expected (mV) | | 3.08 / 3.78 | 4.04 / 5.29 | 2.92 / 3.78 | 4.72 / 6.33 | 4.29 / 4.21 | 5.01 / 5.37 |
+| Reference spur (dBc) | at most -33 | -73.24 | -70.74 | -76.33 | -73.21 | -71.10 | -69.82 |
+| First phase error after standby (ps) | at most 2000 | +443.9 | +441.9 | +67.3 | +65.5 | +38.6 | +38.6 |
+| Hot droop in 100 us (mV) | at most 30 | 0.280 | 0.280 | 0.251 | 0.251 | 0.315 | 0.315 |
+| loop_cpu_s, whole bench | | | 1950 | | 1661 | | 2070 |
+| Wall time (min) | | | 19.0 | | 16.7 | | 19.2 |
 
 The icp 17 columns are the clean-clone run of 35e6fd6 (lock and step figures) and the former spur and standby
 benches on the extracted ring (pump notes, "Reference spur", and "Standby on transistors" below). The trim raises
-the pump's current by 1.4 at tt and 1.7 at ss, so the loop's gain rises with it. The figures move as follows.
+the pump's current by 1.4 at tt, 1.7 at ss and 1.3 at ff (code 24), so the loop's gain rises with it. Every row
+met at every corner, and the code on the pump pins equalled the trim's. The figures move as follows.
 
 - The lock run starts at the settling run's static error and pulls in over its ten cycles toward the transistors'
   own balance, so its wander and frequency error are that pull-in: from +19.2 to +26.2 ps at tt and from +21.6 to
-  +24.7 ps at ss. At ss the settling run now lands further from the transistors than at icp 17, and the wander grows
+  +24.7 ps at ss (wander 3.2 ps at ff). At ss the settling run now lands further from the transistors than at icp 17, and the wander grows
   to 2.6 ps, far under 20 ps.
 - The static error moves little at tt (+23.9 against +25.6 ps) and falls at ss (+24.0 against +35.7 ps), where the
   current rose most. The model's static error, from the pump's mismatch over the reset pulse alone, stays near zero
