@@ -2,8 +2,9 @@
 
 ## Loop bench
 
-The `loop` bench (`bench/loop.tcl`) closes the PLL at N = 16 from a preset close to lock and compares the response
-to a 1 ns phase step with the phase-domain model fitted at the same corner. The whole loop on transistors from the
+The `loop` bench (`bench/loop.tcl`) closes the PLL at N = 16 from a preset close to lock, with the pump at the code
+that the control logic's trim sets, and compares the response to a 1 ns phase step with the phase-domain model fitted
+at the same corner. From its own lock it goes on to the reference spur and to a pass through standby. The whole loop on transistors from the
 step until it has settled took 33 to 39 CPU minutes a corner with its pre-runs, over the 30 minutes beyond which the
 specification asks for two runs in its place. The bench therefore makes two runs at every corner.
 
@@ -19,13 +20,23 @@ specification asks for two runs in its place. The bench therefore makes two runs
   and 40 ps ahead of the mean of the lock run's last three phase errors. The bench fails unless the two runs' vf
   changes over the first comparison differ by 0.5 to 2 times what the pump's measured current gives on the measured
   capacitance of vf, and each run's phase error moves toward the other's.
+- **Reference spur.** The cells on vf and vc at the lock run's vf and code, searched for the balance of vf from the
+  lock run's end (pump notes, "Reference spur").
+- **Standby run.** The lock run's deck, from the same placement, with the control pins moved after its fifth
+  comparison through standby entry, a hold with the corner's droop and exit (see "Standby on transistors").
+
+The standby run starts beside the lock run. Once the lock run has ended the correction runs start, and the spur's
+runs, which are short and follow one another, go on beside them (`loop::run_behind`, `loop::collect`). The bench's
+chain of runs is therefore the pre-runs, the model's block runs, the settling run and the standby run, which is
+longer than the lock run, the correction runs and the spur's runs one after the other.
 
 The whole loop on transistors in one run stays as `make loop-long` (3 us at every corner, `LOOP_RUN_NS`), which runs
 the same pre-runs and then `bench/loop_whole.tcl` in place of the two runs.
 
 ### Pre-runs
 
-1. **Band.** The filter window comes from the attenuator (`oscillator::window`). A binary search on the band bits
+1. **Band.** The filter window comes from the attenuator, and the calforce taps V_lo and V_hi are centred on its
+   middle with calforce's own step (`model::taps_at_mid`), as in the model bench. A binary search on the band bits
    at the middle of the window (`loop::band_search`) runs in one ngspice session: the ring starts once, ngspice stops
    at the end of each count, and its control block decides the bit from four periods of phase 0 and sets the
    next band. Each try is counted as long as the slowest band that it can reach needs (bands 8, 4, 2, 1 and 0 in
@@ -38,12 +49,20 @@ the same pre-runs and then `bench/loop_whole.tcl` in place of the two runs.
    widest step against the tuning of a band is at ss near 800 MHz, where bands 13 and 14 lie 12.4 % apart at the
    window floor and band 13 tunes 17.9 % across the window (run `build/dev/sweep_ss_short`, schematic), so half a
    step takes 0.35 of the window, inside the outer points. A target outside them stops the bench, since the
-   parabola is not extrapolated.
-3. **Start run.** The whole loop runs for 160 ns from that vf with the phase detector's clear held, so the pump is
+   parabola is not extrapolated. Two more runs beside these three count the band at V_lo and at V_hi.
+3. **Trim.** The two tap counts give the pump code by `model/trim.py`: meas_clk counts over 192 reference cycles, their
+   rounded difference, and (8 + code) x difference = G x N with G = 83. The bench fails where the halves of either
+   count differ by more than the model bench's resolution (0.26 MHz) or the code saturates. Every later deck runs
+   at that code, and the bench reads the code back from the pump pins of the lock, standby and first spur decks as
+   ngspice ran them, and fails unless each equals the trim's (`icp_code`, `trim_code`). A vf step inside a run that
+   the bench already makes would need about five ring lags (about 100 ns at ss) to settle to a tenth of a count,
+   as long as a run's own start, so two runs beside the preset's cost the same ring time and add nothing to the
+   chain.
+4. **Start run.** The whole loop runs for 160 ns from that vf with the phase detector's clear held, so the pump is
    idle. Phase 0 is counted over its last 60 ns, and vf is corrected by the local gain. The same run gives the
    divider edges from reset, the reference buffer's delay, vc at the count and the divided clock's edge.
-4. **Model.** The pump, filter, attenuator and phase detector are fitted by the model bench's own block runs
-   (`bench/lib/model.tcl`) at the corrected vf, with the code of the run (icp 17, the trim's code at tt for N = 16) and the local gain above. Three
+5. **Model.** The pump, filter, attenuator and phase detector are fitted by the model bench's own block runs
+   (`bench/lib/model.tcl`) at the corrected vf, with the trim's code and the local gain above. Three
    further block runs give the capacitance on vf with every cell attached, the ring's lag from vc to the frequency of
    phase 0, and the divider's delay (see "Model against transistors"). `model/transient.py` gives the time that a
    1 ns step needs to come within 5 ps of its static error.
@@ -142,8 +161,12 @@ runs' set-up first. All figures are from the schematic.
 | model_static_phase_error_ps | model | the model's static error for the start of the settling run |
 | kvco_lock_mhz_per_v, model_settling_ns | pre-runs, model | local gain and the model's settling time |
 | settling_run_ns, lock_run_ns | | length of each run |
-| settling_cpu_s, lock_cpu_s, correction_cpu_s, loop_cpu_s | | CPU of the settling run, the lock run, both correction runs and all of them |
-| search_cpu_s, preset_cpu_s, model_cpu_s | | CPU of the band search, of the search, the three-point sweep and the start run, and of the block runs |
+| icp_code, trim_code, trim_count_difference, trim_low_mhz, trim_high_mhz | pre-runs, lock | the code on the lock deck's pump pins, the trim's code, its count difference and the tap frequencies |
+| spur_dbc and the other spur figures | spur | pump notes, "Reference spur" |
+| standby_* | standby | see "Standby on transistors" |
+| settling_cpu_s, lock_cpu_s, correction_cpu_s, spur_cpu_s, standby_cpu_s | | CPU of the settling run, the lock run, both correction runs, the spur's runs and the standby run |
+| search_cpu_s, preset_cpu_s, model_cpu_s | | CPU of the band search, of the search, the five-point sweep and the start run, and of the block runs |
+| loop_cpu_s | | CPU of every ngspice run of the bench |
 
 The lock run starts at the settling run's static error, a few ps from its own, and pulls in over its ten cycles, so
 its wander, frequency error and mean phase error include that pull-in. The wander and frequency error are upper
@@ -221,6 +244,60 @@ N = 16, every other cell from its schematic, the settling run's ring and divider
 | Correction runs, vf apart against expected (mV) | | 3.08 / 3.78 | 2.92 / 3.78 | 4.29 / 4.21 |
 | Kvco at lock (MHz/V) | | 196.4 | 130.2 | 259.5 |
 | loop_cpu_s | | 434.0 | 420.9 | 461.8 |
+
+These ran at icp 17.
+
+### Pump at the trimmed code
+
+The bench now runs the pump at the code that the trim gives from its own tap counts (`signoff sim
+signoff/ankiro.toml loop --corner C --out /work/runs/loop/C2`, commit 67497c0 at ss and 820ccbe at tt and ff, which differ only in the order of two codes in a log line, extracted ring, every other cell from
+its schematic, the settling run's ring and dividers behavioural). The tt run `tt1` was made on 235ec84, where the
+standby run started after the lock run, with the same decks otherwise. Its lock, spur and correction figures came out
+the same as `tt2`'s, and it took 1848 CPU s and 22.0 minutes (standby first error +441.5 ps from the lock run's end).
+
+| Figure | Limit | tt, icp 17 | tt | ss, icp 17 | ss | ff, icp 17 | ff |
+|---|---|---|---|---|---|---|---|
+| Band, tap frequencies (MHz) | | 13 | 13; 799.37, 838.91 | 15 | 15; 799.57, 833.48 | 10 | 10; 794.05, 836.19 |
+| Count difference, code (read either way) | | | 38, 27 (26 to 28) | | 32, 34 (31 to 34) | | 41, 24 (24 to 26) |
+| Pump up, down (uA) | | 25.03, 25.03 | 35.04, 35.04 | 26.41, 26.27 | 44.40, 44.02 | 25.02, 25.11 | 32.05, 32.12 |
+| Lock wander (ps) | at most 20 | 8.52 | 6.57 | 1.08 | 2.63 | 0.83 | 3.21 |
+| Frequency error (ppm) | at most 100 | 46.4 | 35.3 | 6.3 | 15.6 | 8.4 | 20.7 |
+| Static phase error (ps) | at most 100 | +25.6 | +23.9 | +35.7 | +24.0 | +6.9 | +3.8 |
+| Power (mW) | at most 14 at tt | 6.87 | 6.89 | 6.50 | 6.53 | 7.68 | 7.69 |
+| Step error (%) | at most 20 | 11.34 | 11.92 | 12.79 | 14.43 | 11.05 | 10.95 |
+| Correction runs, vf apart against expected (mV) | | 3.08 / 3.78 | 4.04 / 5.29 | 2.92 / 3.78 | 4.72 / 6.33 | 4.29 / 4.21 | 5.01 / 5.37 |
+| Reference spur (dBc) | at most -33 | -73.24 | -70.74 | -76.33 | -73.21 | -71.10 | -69.82 |
+| First phase error after standby (ps) | at most 2000 | +443.9 | +441.9 | +67.3 | +65.5 | +38.6 | +38.6 |
+| Hot droop in 100 us (mV) | at most 30 | 0.280 | 0.280 | 0.251 | 0.251 | 0.315 | 0.315 |
+| loop_cpu_s, whole bench | | | 1950 | | 1661 | | 2070 |
+| Wall time (min) | | | 19.0 | | 16.7 | | 19.2 |
+
+The icp 17 columns are the clean-clone run of 35e6fd6 (lock and step figures) and the former spur and standby
+benches on the extracted ring (pump notes, "Reference spur", and "Standby on transistors" below). The trim raises
+the pump's current by 1.4 at tt, 1.7 at ss and 1.3 at ff (code 24), so the loop's gain rises with it. Every row
+met at every corner, and the code on the pump pins equalled the trim's. The figures move as follows.
+
+- The lock run starts at the settling run's static error and pulls in over its ten cycles toward the transistors'
+  own balance, so its wander and frequency error are that pull-in: from +19.2 to +26.2 ps at tt and from +21.6 to
+  +24.7 ps at ss (wander 3.2 ps at ff). At ss the settling run now lands further from the transistors than at icp 17, and the wander grows
+  to 2.6 ps, far under 20 ps.
+- The static error moves little at tt (+23.9 against +25.6 ps) and falls at ss (+24.0 against +35.7 ps), where the
+  current rose most. The model's static error, from the pump's mismatch over the reset pulse alone, stays near zero
+  (-0.07 and -5.13 ps), so S1's gap between model and transistors remains.
+- The spur rises by 2.5 dB at tt and 3.1 dB at ss. The spur's balance lies at +10.2 and +4.3 ps, so the current
+  pulses are shorter but 1.4 and 1.7 times larger, and the 50 MHz ripple on vc grows from 0.058 to 0.077 mV at tt
+  and from 0.063 to 0.090 mV at ss.
+- The first error after standby is the divider's restart error at one release phase, which the pump does not set.
+  It stays within 2 ps. The hot droop is the leakage's and does not move.
+- The correction runs read 0.76 and 0.75 of the charge expected at tt and ss, against 0.77 to 1.02 at icp 17, still
+  inside the bench's bounds of 0.5 to 2.
+
+CPU seconds at ss: band search 69, five-point sweep 243, start run 87, block runs 105, settling 142, lock 204, both
+correction runs 260, three spur runs 86, standby 464. The bench's chain was the window and taps (1 s), the band
+search (69 s of wall time), the sweep (94 s), the start run (88 s), the block runs (about 100 s), the settling run
+(142 s) and the standby run (490 s), 16.7 minutes in all with other work on the machine. The lock run, the correction
+runs and the spur's runs took 7.3 minutes beside the standby run. The standby run's five comparisons before entry
+came out within 0.001 ps of the lock run's first five.
 
 ### Two-run form
 
@@ -505,12 +582,13 @@ change. The ss crossing alone was run at ss (`--corner ss --at temp=-40`).
 
 ## Standby on transistors
 
-The `standby` bench (`bench/standby.tcl`) takes the whole loop on transistors, the ring from its extraction, through
-standby and back at N = 16. It starts as the loop bench's lock run does, from the same preset, start run, model fits
-and placement (`loop::start_run`, `loop::placed_run`), but places the first compared divided edge at the model's
-static error, so it needs no settling run. Sharing these procedures left the loop bench's decks as they were. At tt
-every deck, every waveform file and every figure of the loop bench came out identical before and after, CPU time aside
-(`signoff sim signoff/ankiro.toml loop --corner tt`, runs `loop_tt_before` on the tree before and `loop_tt_after`).
+The loop bench's standby run (`loop::standby_deck`) takes the whole loop on transistors, the ring from its
+extraction, through standby and back at N = 16. Up to entry it is the lock run: the same band, vf and pump code and the
+same placement, the first compared divided edge at the settling run's static error. It starts beside the lock run,
+and the bench prints how far its five comparisons before entry lie from the lock run's first five
+(`standby_lock_difference_ps`). Where the
+prescaler's state at the operating point moves its divided edges from reset, it is made again alone from its own
+edges (`loop::placed_again`).
 
 The control pins move as `ankiro_ctrl` moves them, each 0.4 ns (a sky130_fd_sc_hd__dfrtp_1's clock-to-output delay
 into about 20 fF in the kit's tt Liberty table) after a rising edge of ref_clk, through 50 Ohm with 100 ps edges. pump_en is a source of its own here, where
@@ -545,7 +623,8 @@ Edges on phase 0 to 7 and div_clk are counted from 100 ns after entry to the wak
 ### Results
 
 Extracted ring, every other cell from its schematic, `signoff sim signoff/ankiro.toml standby --corner C --out
-build/dev/standby_C`. Phase errors are positive where the divider lags.
+build/dev/standby_C`, the former standby bench at icp 17 (the loop bench's figures at the trimmed code are in "Pump at
+the trimmed code"). Phase errors are positive where the divider lags.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
