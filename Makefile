@@ -59,11 +59,14 @@ tuning: setup netlist
 
 # MODEL CASES
 # Fits of the model bench at tt, ss and ff and the tuning curves at tt, for G (model/trim.py centre_trim_gain) and the
-# logic bench's plant (generated files, committed with this rule); G is printed for model/trim.py and the RTL
+# logic bench's plant (generated files, committed with this rule); G is printed for model/trim.py and the RTL.
+# Each corner runs at its own temperature and supply alone, so that the bandwidth rows' fast-hot crossing is left out.
 cases: setup netlist
 	@for corner in tt ss ff; do \
-	  signoff sim signoff/ankiro.toml model --corner $$corner --out build/cases/model_$$corner || exit 1; \
-	  cp build/cases/model_$$corner/spec/model/$$corner/model_fits.json tests/cases/model_fits_$$corner.json; \
+	  case $$corner in tt) at="--at temp=27 --at vdd=1.8";; ss) at="--at temp=125 --at vdd=1.71";; \
+	    ff) at="--at temp=-40 --at vdd=1.89";; esac; \
+	  signoff sim signoff/ankiro.toml model --corner $$corner $$at --out build/cases/model_$$corner || exit 1; \
+	  cp build/cases/model_$$corner/spec/model/$${corner}_*/model_fits.json tests/cases/model_fits_$$corner.json; \
 	done
 	signoff sim signoff/ankiro.toml tuning --corner tt --out build/cases/tuning
 	cp build/cases/tuning/spec/tuning/tt/tuning_curves.csv tests/cases/tuning_tt.csv
@@ -96,10 +99,10 @@ loop-long: setup netlist
 	  LOOP_RUN_NS=3000 signoff sim signoff/ankiro.toml loop --corner $$corner --out build/loop-long/$$corner || status=1; \
 	done; exit $$status
 
-# Loop filter and nominal pump current from the Kvco at 800 MHz (the lock point of N = 16) of the bandwidth bench at tt
+# Loop filter and nominal pump current from the Kvco at 800 MHz (the lock point of N = 16) of the model bench at tt
 sizing: setup netlist
-	signoff sim signoff/ankiro.toml bandwidth --corner tt --out build/sizing
-	python3 -m model.size_loop --kvco $$(sed -n 's/^kvco_800_mhz_per_v = //p' build/sizing/spec/bandwidth/tt/command.log) \
+	signoff sim signoff/ankiro.toml model --corner tt --at temp=27 --at vdd=1.8 --out build/sizing
+	python3 -m model.size_loop --kvco $$(sed -n 's/^kvco_800_mhz_per_v = //p' build/sizing/spec/model/tt_*/command.log) \
 	  --fits tests/cases/model_fits_tt.json tests/cases/model_fits_ss.json tests/cases/model_fits_ff.json
 
 # Datasheet plots from the tuning run at tt and the loop runs at every corner of the last make check (generated files, committed with this rule)

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from model.fits import DIVIDE_RATIOS, FitError, load
-from model.transient import relock_time
+from model.transient import phase_error_trajectory, relock_time
 from model.trim import TRIM_GAIN, locked_point, search_band, trims
 
 STANDBY = 100e-6                 # s
@@ -62,11 +62,24 @@ def relock_cases(fits, trimmed):
                 error = -sign * abs(droop(fits)) * trim.kvco / (trim.n * fits.f_reference)
                 # A loop that does not settle within the longest run is a finding, not a fault of the model
                 try:
-                    time = relock_time(trim.loop, phase_error, error, RELOCK_THRESHOLD, up, down, fits.reset_pulse)
+                    time = relock_time(trim.loop, phase_error, error, RELOCK_THRESHOLD, up, down, fits.reset_pulse,
+                                       offset=static_offset(fits, trim.n))
                 except ValueError:
                     time = math.inf
                 cases.append((fits.wake + time, trim, error, phase_error))
     return cases
+
+
+def static_offset(fits, n):
+    """Static offset of detector and pump at N where the bench measured it, else none."""
+    return 0.0 if fits.static_offset is None else fits.static_offset[n]
+
+
+def static_error(fits, trim, duration=8e-6, edges=20):
+    """Mean phase error of the model's loop over its last divided edges, started in lock with the settled pump."""
+    _, errors = phase_error_trajectory(trim.loop, 0.0, 0.0, duration, fits.pump.up(trim.code),
+                                       fits.pump.down(trim.code), fits.reset_pulse, offset=static_offset(fits, trim.n))
+    return float(np.mean(errors[-edges:]))
 
 
 def lock_failure(fits, n):
@@ -173,6 +186,9 @@ def evaluate(fits, gain=TRIM_GAIN, parts=PARTS):
         figures.update({"leakage_na": fits.leakage * 1e9, "droop_mv": droop(fits) * 1e3})
         if 16 in nominal and nominal[16].start is not None:
             figures["ring_start_ps"] = nominal[16].start * 1e12
+        for n in DIVIDE_RATIOS:
+            if n in nominal:
+                figures[f"static_error_n{n}_ps"] = static_error(fits, nominal[n]) * 1e12
         errors = [error for n in DIVIDE_RATIOS for error in fits.restart_error[n]]
         figures["restart_error_min_ps"] = min(errors) * 1e12
         figures["restart_error_max_ps"] = max(errors) * 1e12

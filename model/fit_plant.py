@@ -268,6 +268,8 @@ def corner_plant(fits, drive, curves=None):
     if curves is None:
         curves = corner_curves(fits)
     fixed = (fits.pump.fixed_up + fits.pump.fixed_down) / 2
+    offsets = {} if fits.static_offset is None else {"static_offset_s": {str(n): fits.static_offset[n]
+                                                                         for n in DIVIDE_RATIOS}}
     return {
         "f_reference_hz": fits.f_reference,
         "prescaler": fits.prescaler,
@@ -289,6 +291,7 @@ def corner_plant(fits, drive, curves=None):
         "ring_start_s": max(fits.ring_start[n] for n in DIVIDE_RATIOS),
         "divider_delay_s": fits.divider_delay,
         "restart_error_s": {str(n): [min(fits.restart_error[n]), max(fits.restart_error[n])] for n in DIVIDE_RATIOS},
+        **offsets,
         "kvco_window_cycles": fits.count_cycles,
         "trim_gain": TRIM_GAIN,
         "curves": {str(band): {"vf_v": [float(v) for v in vf], "frequency_hz": [float(f) for f in hertz]}

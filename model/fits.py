@@ -196,6 +196,7 @@ class Fits:
     ring_lag: float = None          # s, first-order lag from vc to the frequency of phase 0
     divider_delay: float = None     # s from a phase 0 edge to the divided edge that it makes
     pump_enable: PumpEnable = None  # pump currents after pump_en rises, where measured
+    static_offset: dict = None      # N -> s by which the divided edge lags the reference where the pump's charge nets zero
 
     @property
     def loop_c2(self):
@@ -238,7 +239,7 @@ def from_record(record):
         raise FitError("no corner name")
     where = f"fits at {corner['name']}"
 
-    # The model bench counts every band at V_mid and the bandwidth bench the bands of its walk
+    # The model bench counts every band at V_mid, the bands of its walk and the rest in one more run
     search_record = record.get("search")
     if not isinstance(search_record, dict) or len(search_record) < 2 \
             or any(not key.isdigit() or int(key) not in BANDS for key in search_record):
@@ -283,6 +284,13 @@ def from_record(record):
         if any(not errors for errors in restart_error.values()):
             raise FitError(f"{where}: a restart error list is empty")
 
+    static_offset = None
+    offset_record = record.get("static_offset_s")
+    if offset_record is not None:
+        if not isinstance(offset_record, dict) or sorted(offset_record) != sorted(str(n) for n in DIVIDE_RATIOS):
+            raise FitError(f"{where}: the static offset must be given for N = 12 to 16")
+        static_offset = {n: number(offset_record, str(n), f"{where} static offset") for n in DIVIDE_RATIOS}
+
     hot = record.get("leakage_hot_a")
     wake = record.get("wake_s")
     dynamics = {}
@@ -318,6 +326,7 @@ def from_record(record):
         restart_error=restart_error,
         wake=None if wake is None else number(record, "wake_s", where, positive=True),
         pump_enable=None if enable is None else pump_enable_from(enable, where),
+        static_offset=static_offset,
         **dynamics,
     )
     if not fits.window_floor < fits.v_lo < fits.v_mid < fits.v_hi < fits.window_ceiling:

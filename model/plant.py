@@ -27,6 +27,12 @@ class Plant:
         self.substep = self.period / substeps
         self.divider_delay = params["divider_delay_s"]
         self.restart_error = {int(n): tuple(errors) for n, errors in params["restart_error_s"].items()}
+        # The detector sees each divided edge the static offset of detector and pump early, so the loop settles with
+        # the divider that much behind the reference, as the transistors do
+        self.static_offset = {int(n): offset for n, offset in params.get("static_offset_s", {}).items()}
+        if any(abs(offset) >= self.divider_delay for offset in self.static_offset.values()):
+            raise ValueError("a static offset as long as the divider's delay cannot be carried by the plant")
+        self.offset = 0.0
 
         # Per-band parabolas through the table, scaled about V_mid for the process and gain cases
         self.curves = []
@@ -169,12 +175,14 @@ class Plant:
             self.up_since = t
 
     def divided_edge(self, t):
+        """A divided edge as the detector sees it at t; the comparison takes the edge itself."""
+        edge = t + self.offset
         if self.up:
-            self.comparisons.append((self.up_since, t))
+            self.comparisons.append((self.up_since, edge))
             self.up = False
         elif not self.dn:
             self.dn = True
-            self.dn_since = t
+            self.dn_since = edge
 
     def phase_lock(self, after, limit, recent=1e-6):
         """Time from which the phase error of every comparison completed since `after` stays under `limit`, or None
@@ -216,6 +224,7 @@ class Plant:
             self.up = self.dn = False
 
         n = 12 + pins["nsel"]
+        self.offset = self.static_offset.get(n, 0.0)
         # The swallow counter is held at count 2 with its output high, and falls half a division before its first rise
         if pins["div_rst"] or not running:
             self.divider_held = True
@@ -277,7 +286,7 @@ class Plant:
                     self.advance_filter(t_edge - t)
                     self.collect(events, start_phase, self.next_rise, run_from, rate)
                     self.phase = self.next_rise
-                    self.pending.append(t_edge + self.divider_delay)
+                    self.pending.append(t_edge + self.divider_delay - self.offset)
                     self.next_fall = self.next_rise + n / 2
                     self.next_rise += n
                     self.time = t = t_edge

@@ -80,7 +80,7 @@ class Detector:
 
 
 def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None, down=None, reset_pulse=0.0,
-                           lag=None, delay=None):
+                           lag=None, delay=None, offset=0.0):
     """Phase error of the fitted loop after a start with the divider phase_error (s) late and the output
     frequency_error (a fraction, positive fast) off, the filter's capacitors all holding the voltage of that error.
 
@@ -88,7 +88,9 @@ def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None
     divided edge that it makes, the loop's own where not given. up and down are the pump's currents, the loop's Icp
     where not given, each a number or a function of the time of this run. The reference edge at t = 0 is the first
     one that the cleared detector sees. Returns the times of the divided edges and, for each, its time less that of the
-    nearest reference edge (positive where the divider lags), as the loop bench measures the transistor loop."""
+    nearest reference edge (positive where the divider lags), as the loop bench measures the transistor loop.
+    offset (s) is the static offset of detector and pump, the divider's lag at which their charge nets zero: the
+    detector sees each reference edge that much late, so the loop settles with the divider that much behind."""
     if delay is None:
         delay = loop.delay
     if delay < 0:
@@ -99,7 +101,9 @@ def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None
     drift = loop.kvco * start / loop.n
     # the ring's edge that makes the first divided edge comes the divider's delay ahead of it
     crossing = phase_error - delay
-    time = min(0.0, crossing) - period / 4
+    if abs(offset) >= period / 4:
+        raise ValueError(f"the static offset is {offset} s, not within a quarter of the reference period")
+    time = min(0.0, crossing, offset) - period / 4
     modes = network.modes([start] * network.size)
     phase = -crossing / period + drift * time
     detector = Detector(loop.icp if up is None else up, loop.icp if down is None else down, reset_pulse)
@@ -110,7 +114,7 @@ def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None
     times, errors = [], []
     while time < duration:
         current = detector.current(time)
-        horizon = min(reference * period, detector.clear_at, pending[0] if pending else math.inf, duration)
+        horizon = min(reference * period + offset, detector.clear_at, pending[0] if pending else math.inf, duration)
         ahead, ahead_phase = network.advance(modes, phase, current, horizon - time)
         if horizon / period + ahead_phase >= crossed:
             def short(step):
@@ -129,7 +133,7 @@ def phase_error_trajectory(loop, phase_error, frequency_error, duration, up=None
             detector.edge("down", edge)
         if time >= detector.clear_at:
             detector.clear()
-        if time >= reference * period:
+        if time >= reference * period + offset:
             detector.edge("up", time)
             reference += 1
     return np.array(times), np.array(errors)
@@ -149,10 +153,12 @@ def settling_time(times, errors, threshold):
 
 
 def relock_time(loop, phase_error, frequency_error, threshold, up=None, down=None, reset_pulse=0.0,
-                duration=4e-6, longest=32e-6):
-    """Settling time under the threshold, from a run at least twice as long as the settling it shows."""
+                duration=4e-6, longest=32e-6, offset=0.0):
+    """Settling of the absolute phase error under the threshold, from a run at least twice as long as the settling it
+    shows."""
     while True:
-        times, errors = phase_error_trajectory(loop, phase_error, frequency_error, duration, up, down, reset_pulse)
+        times, errors = phase_error_trajectory(loop, phase_error, frequency_error, duration, up, down, reset_pulse,
+                                               offset=offset)
         try:
             settled = settling_time(times, errors, threshold)
         except ValueError:

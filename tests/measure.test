@@ -976,4 +976,19 @@ test wrong-sign-garbled {a word or a missing value fails} -body {
     list [catch {measure::wrong_sign 5e-12 0 high 0.1e-15}] [catch {measure::wrong_sign 5e-12 0 0.4e-15}]
 } -result {1 1}
 
+test balance-known {a charge of 2 fC a ps through zero at +25 ps, and a slope unequal either side} -body {
+    list [format %.2f [expr {[measure::balance_point {-80e-12 -210e-15 -20e-12 -90e-15 40e-12 30e-15 100e-12 150e-15}] \
+        * 1e12}]] [format %.2f [expr {[measure::balance_point {0 -10e-15 40e-12 70e-15}] * 1e12}]]
+} -result {25.00 5.00}
+
+test balance-negative {a balance ahead of the reference reads negative} -body {
+    format %.2f [expr {[measure::balance_point {-80e-12 -30e-15 -20e-12 90e-15 40e-12 210e-15}] * 1e12}]
+} -result {-65.00}
+
+test balance-garbled {values that fall, miss zero, a word or a lone point fail} -body {
+    list [catch {measure::balance_point {-20e-12 90e-15 40e-12 -30e-15}} message] [string match "*does not rise*" $message] \
+        [catch {measure::balance_point {-20e-12 10e-15 40e-12 30e-15}} message] [string match "*cross zero*" $message] \
+        [catch {measure::balance_point {-20e-12 low 40e-12 30e-15}}] [catch {measure::balance_point {0 1e-15}}]
+} -result {1 1 1 1 1 1}
+
 cleanupTests

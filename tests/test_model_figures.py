@@ -247,9 +247,9 @@ def test_relock_runs_the_lagged_loop():
 # PARTS OF THE FIGURES
 
 def test_loop_part_needs_no_standby_fits(tmp_path, capsys):
-    # the bandwidth bench's record: no leakage, ring start, restart errors or wake time
+    # the record before the model bench's standby runs: no leakage, ring start, restart errors or wake time
     bare = {key: value for key, value in {**record(), **DYNAMICS}.items() if key not in ("leakage_a", "ring_start_s")}
-    assert main(["--part", "loop", str(write(tmp_path / "bandwidth_fits.json", bare))]) == 0
+    assert main(["--part", "loop", str(write(tmp_path / "model_fits.json", bare))]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert {"bw_min_mhz", "bw_max_mhz", "pm_min_deg"} <= set(figures)
     assert not {"relock_us", "droop_mv", "restart_error_min_ps"} & set(figures)
@@ -334,3 +334,28 @@ def test_enable_not_measured_at_a_trimmed_code_fails():
 def test_garbled_enable_fails(change, message):
     with pytest.raises(ValueError, match=message):
         from_record(changed(enabled(0.0), change))
+
+
+# STATIC OFFSET
+
+def offset_record(offset):
+    fits_record = restarted(errors=(-1.5e-9,))
+    fits_record["static_offset_s"] = {str(n): offset for n in range(12, 17)}
+    return fits_record
+
+
+def test_static_error_follows_the_offset():
+    plain, _ = evaluate(from_record(restarted()), gain=90)
+    late, _ = evaluate(from_record(offset_record(30e-12)), gain=90)
+    early, _ = evaluate(from_record(offset_record(-30e-12)), gain=90)
+    for n in range(12, 17):
+        assert late[f"static_error_n{n}_ps"] == pytest.approx(plain[f"static_error_n{n}_ps"] + 30, abs=0.5)
+        assert early[f"static_error_n{n}_ps"] == pytest.approx(plain[f"static_error_n{n}_ps"] - 30, abs=0.5)
+
+
+def test_relock_carries_the_offset():
+    # from a divider 1.5 ns early the error rises through -30 ps and must pass +30 ps to get under 50 ps
+    plain, _ = evaluate(from_record(restarted()), gain=90)
+    late, _ = evaluate(from_record(offset_record(30e-12)), gain=90)
+    early, _ = evaluate(from_record(offset_record(-30e-12)), gain=90)
+    assert early["relock_us"] < plain["relock_us"] < late["relock_us"]

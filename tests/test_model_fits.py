@@ -156,3 +156,21 @@ def test_dynamics_fields_read_when_given():
 def test_garbled_dynamics_field_fails(key, value, message):
     with pytest.raises(FitError, match=message):
         from_record({**record(), key: value})
+
+
+def with_offsets(offsets):
+    return changed(record(), lambda altered: altered.update(static_offset_s=offsets))
+
+
+def test_static_offset_read_for_every_n():
+    fits = from_record(with_offsets({str(n): (n - 10) * 1e-12 for n in range(12, 17)}))
+    assert fits.static_offset[12] == pytest.approx(2e-12)
+    assert fits.static_offset[16] == pytest.approx(6e-12)
+    assert from_record(record()).static_offset is None
+
+
+def test_static_offset_missing_n_or_garbled_fails():
+    with pytest.raises(FitError, match="static offset"):
+        from_record(with_offsets({str(n): 1e-12 for n in range(12, 16)}))
+    with pytest.raises(FitError):
+        from_record(with_offsets({**{str(n): 1e-12 for n in range(12, 16)}, "16": "late"}))

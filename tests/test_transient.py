@@ -233,3 +233,22 @@ def test_pump_dead_at_first_holds_the_error():
     early = errors[times < 0.38e-6]
     assert np.allclose(early, 1e-9, atol=1e-13)
     assert abs(errors[-1]) < 0.2e-9
+
+
+def test_static_offset_sets_the_settled_error():
+    # matched pump: the loop settles with the divider the offset behind, either sign
+    loop = Loop(kvco=221e6, icp=34e-6, n=16, f_pole2=26.7e6)
+    for offset in (25e-12, -40e-12):
+        _, errors = phase_error_trajectory(loop, 0.0, 0.0, 8e-6, up=34e-6, down=34e-6, reset_pulse=400e-12,
+                                           offset=offset)
+        assert errors[-1] == pytest.approx(offset, abs=0.3e-12)
+
+
+def test_static_offset_moves_relock_against_the_absolute_error():
+    # from a divider 1 ns late the error falls through +45 ps early and must pass -45 ps to get under 50 ps
+    loop = Loop(kvco=221e6, icp=34e-6, n=16, f_pole2=26.7e6)
+    plain = relock_time(loop, 1e-9, 0.0, 50e-12)
+    assert relock_time(loop, 1e-9, 0.0, 50e-12, offset=45e-12) < 0.8 * plain
+    assert relock_time(loop, 1e-9, 0.0, 50e-12, offset=-45e-12) > 1.5 * plain
+    with pytest.raises(ValueError, match="static offset"):
+        phase_error_trajectory(loop, 0.0, 0.0, 1e-6, offset=5e-9)

@@ -1295,3 +1295,33 @@ proc measure::wrong_sign {error before after noise} {
     }
     return [expr {($move > 0) != ($error > 0)}]
 }
+
+# BALANCE POINT
+
+# Where a quantity that rises with its setting crosses zero, from points {setting value ...} in rising order of
+# setting, by linear interpolation between the two points that bracket zero. Fails where the values do not rise or
+# do not bracket zero.
+proc measure::balance_point {pairs} {
+    require_numbers $pairs "setting or value"
+    if {[llength $pairs] < 4 || [llength $pairs] % 2} {
+        error "a balance point needs two settings and values at least, not '$pairs'"
+    }
+    set previous {}
+    foreach {setting value} $pairs {
+        if {$previous ne {}} {
+            lassign $previous setting0 value0
+            if {$setting <= $setting0} {
+                error "the settings are not in rising order at $setting"
+            }
+            if {$value <= $value0} {
+                error [format "the value does not rise from %.4g at %.4g to %.4g at %.4g" $value0 $setting0 $value \
+                    $setting]
+            }
+            if {$value0 <= 0 && $value >= 0} {
+                return [expr {$setting0 - $value0 * ($setting - $setting0) / ($value - $value0)}]
+            }
+        }
+        set previous [list $setting $value]
+    }
+    error [format "the values from %.4g to %.4g do not cross zero" [lindex $pairs 1] [lindex $pairs end]]
+}

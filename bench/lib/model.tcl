@@ -220,19 +220,16 @@ proc model::leakage {volts {hot 0}} {
 
 # RING START AND DIVIDER RESTART
 
-# The divider's restart after standby, at each of a list of {n band volts hertz}, hertz being the ring's frequency
-# there. The ring starts from standby at the lock point of N, with the prescaler and swallow counters as on the chip,
-# and a kit flip-flop on the edges of a release clock releases the divider's reset and sets it again. The first release
-# comes `first` after ring_en, and later ones step through the ring's cycle. Returns the start delays from ring_en
-# to the first phase 0 edge, the least and greatest restart error over the cycle for each N, and the CPU time.
-proc model::restart {points first} {
+# Decks of the divider's restart after standby, at each of a list of {n band volts hertz}, hertz being the ring's
+# frequency there. The ring starts from standby at the lock point of N, with the prescaler and swallow counters as on
+# the chip, and a kit flip-flop on the edges of a release clock releases the divider's reset and sets it again. The
+# first release comes `first` after ring_en, and later ones step through the ring's cycle. Returns {decks planned},
+# the decks as {name text ...} for spice::run_all and what restart_results needs of each.
+proc model::restart_plan {points first} {
     variable restart_trials
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
     set folder [dict get $corner folder]
-    set delays {}
-    set errors {}
-    set divider_delays {}
     set decks {}
     set planned [dict create]
     foreach point $points {
@@ -306,9 +303,17 @@ proc model::restart {points first} {
         dict set planned $n [dict create releases $releases held $held file $file]
     }
 
-    # the runs side by side
-    set cpu [spice::cpu_seconds [spice::run_all $decks]]
+    return [dict create decks $decks planned $planned]
+}
 
+# Start delays from ring_en to the first phase 0 edge, the least and greatest restart error over the cycle for each N,
+# and the divider delays, from the finished runs of restart_plan.
+proc model::restart_results {points planned} {
+    variable restart_trials
+    set vdd [dict get [spice::corner] vdd]
+    set delays {}
+    set errors {}
+    set divider_delays {}
     foreach point $points {
         lassign $point n band volts hertz
         dict with planned $n {}
@@ -354,7 +359,7 @@ proc model::restart {points first} {
             {*}[lmap value $extremes {expr {$value * 1e9}}]]
         lappend errors $extremes
     }
-    return [dict create delays $delays errors $errors divider_delays $divider_delays cpu_seconds $cpu]
+    return [dict create delays $delays errors $errors divider_delays $divider_delays]
 }
 
 # Restart error bounds {least greatest} at every N of a list of {n band volts hertz}, from the restart runs at two of
@@ -391,44 +396,6 @@ proc model::restart_bounds {points runs measured} {
         }
     }
     return $bounds
-}
-
-# Start delay from ring_en to the first phase 0 edge at each of a list of {n band volts hertz}, the ring from standby
-# at the lock point. Returns {delays cpu_seconds}, delays a dict N -> s.
-proc model::ring_start {points} {
-    # The phase buffers hold phase 0 high for 14 to 26 ns after ring_en and settle within 34 to 56 ns
-    set recovery 60e-9
-    set corner [spice::corner]
-    set vdd [dict get $corner vdd]
-    set delays [dict create]
-    set decks {}
-    foreach point $points {
-        lassign $point n band volts hertz
-        set changes [list "vcontrol vf 0 dc 1.2" "vcontrol vf 0 dc $volts"]
-        lappend changes {*}[oscillator::band_changes $band $vdd]
-        set file [file join [dict get $corner folder] start.n$n.txt]
-        set lines [list $oscillator::shunt [oscillator::changed_circuit $vdd $changes "start deck"] \
-            ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-            "tran $oscillator::step [expr {1e-9 + $recovery + 12.0 / $hertz}] 0 $oscillator::step" \
-            "wrdata $file v(phase0) v(ring_en)" [spice::finish] ".endc"]
-        lappend decks start.n$n "[spice::preamble "Ankiro ring start at N = $n"]\n[join $lines \n]"
-    }
-    # the runs side by side
-    set cpu [spice::cpu_seconds [spice::run_all $decks]]
-    foreach point $points {
-        lassign $point n band volts hertz
-        set file [file join [dict get $corner folder] start.n$n.txt]
-        set table [measure::read_table $file]
-        set time [measure::column $table time]
-        set half [expr {$vdd / 2}]
-        set enable [measure::crossings $time [measure::column $table v(ring_en)] $half rise]
-        if {[llength $enable] != 1} {
-            error "ring_en rises [llength $enable] times in $file"
-        }
-        dict set delays $n [measure::start_delay [lindex $enable 0] \
-            [measure::crossings $time [measure::column $table v(phase0)] $half rise]]
-    }
-    return [dict create delays $delays cpu_seconds $cpu]
 }
 
 # Points of a second sweep added to a band's curve {volts hertz ...}, in order of volts. A point within 5 mV of one
@@ -549,18 +516,24 @@ proc model::vf_load {volts code} {
 # The ring's response to a step of vf, in a band at a control voltage, with the prescaler and the swallow counter at
 # N as in the loop. vf steps up by lag_step once the bias has settled and phase 0 has run lag_before. Returns the lag
 # from vc to the frequency of phase 0 (first order, through the V-to-I, the replica loop and the phase buffer), the
-# ring's gain from vc there, and the delays from phase 0 to the prescaler's output and on to the divided clock.
+# ring's gain from vc there, the delays from phase 0 to the prescaler's output and on to the divided clock, and the
+# ring's start delay from ring_en.
 proc model::ring_lag {band volts n} {
+    variable lag_after
+    set plan [lag_deck ring_lag $band $volts $n $lag_after]
+    set run [spice::run ring_lag [dict get $plan deck]]
+    return [dict replace [lag_result $plan] cpu_seconds [dict get $run cpu_seconds]]
+}
+
+# Deck of a lag run, `after` long after the step, as {deck file step_time stop after}.
+proc model::lag_deck {name band volts n after} {
     variable lag_step
     variable lag_before
-    variable lag_after
     set corner [spice::corner]
     set vdd [dict get $corner vdd]
-    set folder [dict get $corner folder]
     set step_time [expr {$oscillator::bias_settle + $lag_before}]
-    set stop [expr {$step_time + $lag_after}]
+    set stop [expr {$step_time + $after}]
 
-    # DECK
     # The oscillator circuit with the band, a stepped control and the prescaler's mc from the swallow counter
     set changes [list \
         "ring_en i_atten i_ring i_buf 0 vdd 0 div_rstn\n" "ring_en i_atten i_ring i_buf mc 0 div_rst div_rstn\n" \
@@ -572,7 +545,7 @@ proc model::ring_lag {band volts n} {
     foreach bit {0 1 2} {
         lappend lines "vnsel$bit nsel$bit 0 dc [expr {(($n - 12) >> $bit) & 1 ? $vdd : 0}]"
     }
-    set file [file join $folder ring_lag.txt]
+    set file [file join [dict get $corner folder] $name.txt]
     lappend lines \
         "vreset reset_source 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)" \
         "rreset reset_source div_rst 50" \
@@ -580,23 +553,34 @@ proc model::ring_lag {band volts n} {
         "cdiv_clk div_clk 0 10f" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran $oscillator::step $stop 0 $oscillator::step" \
-        "wrdata $file v(phase0) v(xoscillator.vc) v(meas_clk) v(div_clk)" \
+        "wrdata $file v(phase0) v(xoscillator.vc) v(meas_clk) v(div_clk) v(ring_en)" \
         [spice::finish] ".endc"
-    set run [spice::run ring_lag "[spice::preamble {Ankiro ring lag from vc}]\n[join $lines \n]"]
+    return [dict create deck "[spice::preamble "Ankiro ring lag from vc at N = $n"]\n[join $lines \n]" file $file \
+        step_time $step_time stop $stop after $after]
+}
 
-    # LAG AND DIVIDER DELAYS
+# Lag, gain, divider delays and start delay of a finished lag run. The fit may find a lag up to the run's length
+# after the step, and fails where the best lag is that long.
+proc model::lag_result {plan} {
+    variable lag_before
+    dict with plan {}
+    set vdd [dict get [spice::corner] vdd]
     set table [measure::read_table $file]
     set time [measure::column $table time]
     set half [expr {$vdd / 2}]
-    foreach column {phase0 meas_clk div_clk} {
+    foreach column {phase0 meas_clk div_clk ring_en} {
         set $column [measure::crossings $time [measure::column $table v($column)] $half rise]
     }
-    lassign [measure::lag_fit $phase0 $time [measure::column $table v(xoscillator.vc)] $step_time $lag_before] \
-        lag gain residual
+    if {[llength $ring_en] != 1} {
+        error "ring_en rises [llength $ring_en] times in $file"
+    }
+    set start [measure::start_delay [lindex $ring_en 0] [measure::window $phase0 0 $step_time]]
+    lassign [measure::lag_fit $phase0 $time [measure::column $table v(xoscillator.vc)] $step_time $lag_before \
+        $after] lag gain residual
     set prescaler [measure::clocked_delay $phase0 [measure::window $meas_clk $oscillator::bias_settle $stop]]
     set swallow [measure::clocked_delay $meas_clk [measure::window $div_clk $oscillator::bias_settle $stop]]
     return [dict create lag_s $lag gain_hz_per_v $gain residual_s $residual prescaler_delay_s $prescaler \
-        swallow_delay_s $swallow cpu_seconds [dict get $run cpu_seconds]]
+        swallow_delay_s $swallow start_s $start after_s $after]
 }
 
 # BAND WALK
@@ -1000,8 +984,9 @@ namespace eval model {
 # Pump currents into vf held at a voltage after pump_en rises, at each code given: one pump with up raised on the
 # enable edge and one with dn, each with its own bias cell and cpamp, from the standby operating point with up and
 # dn low. settled is a dict code -> {up down} of the pump's settled currents, which the end of the run must meet.
-# Returns {times up down cpu_seconds}, times since the edge and up and down dicts code -> currents at those times.
-proc model::pump_enable {volts codes settled} {
+# Decks given as extra {name text ...} run beside it. Returns {times up down runs cpu_seconds}, times since the edge,
+# up and down dicts code -> currents at those times, and runs those of the extra decks.
+proc model::pump_enable {volts codes settled {extra {}}} {
     variable enable_span
     variable enable_grid
     variable enable_settled
@@ -1034,7 +1019,9 @@ proc model::pump_enable {volts codes settled} {
     set stop [expr {$edge + $enable_span}]
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran 1n $stop 0 2n" "wrdata $file [join $probes]" [spice::finish] ".endc"
-    set run [spice::run pump_enable "[spice::preamble {Ankiro pump after its enable}]\n[join $lines \n]"]
+    set runs [spice::run_all [concat [list pump_enable "[spice::preamble {Ankiro pump after its enable}]\n[join $lines \n]"] \
+        $extra]]
+    set run [lindex $runs 0]
 
     # CURRENTS SINCE THE EDGE
     set table [measure::read_table $file]
@@ -1069,8 +1056,8 @@ proc model::pump_enable {volts codes settled} {
             }
         }
     }
-    return [dict create times $grid up [dict get $currents up] dn [dict get $currents dn] \
-        cpu_seconds [dict get $run cpu_seconds]]
+    return [dict create times $grid up [dict get $currents up] dn [dict get $currents dn] runs [lrange $runs 1 end] \
+        cpu_seconds [spice::cpu_seconds $runs]]
 }
 
 # Settled up and down currents at a code from the pump fit's code 0 and bit weights, as the model builds them.
@@ -1086,4 +1073,158 @@ proc model::pump_at {pump code} {
         }
     }
     return [list $up $down]
+}
+
+# RING RUNS AT THE LOCK POINTS
+
+namespace eval model {
+    variable first_lag_run 64e-9       ;# first run after the step of vf, s
+    variable longest_lag_run 4.1e-6    ;# longest run after the step of vf, s
+}
+
+# The lag runs at every lock point {n band volts hertz} and the restart runs at `ends`, side by side. A lag longer
+# than a third of its run after the step is run again for four times the lag, and one at the fit's ceiling for four
+# times the run, until the run holds it. Returns {lags
+# restart cpu_seconds}, lags a dict N -> the dict of lag_result.
+proc model::ring_runs {points ends first} {
+    variable first_lag_run
+    variable longest_lag_run
+    set restart [restart_plan $ends $first]
+    set decks [dict get $restart decks]
+    set plans [dict create]
+    foreach point $points {
+        lassign $point n band volts
+        set plan [lag_deck lag.n$n $band $volts $n $first_lag_run]
+        dict set plans $n [dict replace $plan band $band volts $volts]
+        lappend decks lag.n$n [dict get $plan deck]
+    }
+    set cpu [spice::cpu_seconds [spice::run_all $decks]]
+    set restarts [restart_results $ends [dict get $restart planned]]
+
+    set lags [dict create]
+    while {1} {
+        set decks {}
+        dict for {n plan} $plans {
+            if {[dict exists $lags $n]} {
+                continue
+            }
+            set after [dict get $plan after]
+            if {[catch {lag_result $plan} result]} {
+                if {![string match "the best lag is the longest*" $result]} {
+                    error "ring lag at N = $n: $result"
+                }
+                set longer [expr {4 * $after}]
+            } elseif {[dict get $result lag_s] <= $after / 3} {
+                dict set lags $n $result
+                continue
+            } else {
+                set longer [expr {max(2 * $after, 32e-9 * ceil(4 * [dict get $result lag_s] / 32e-9))}]
+            }
+            if {$longer > $longest_lag_run * 1.001} {
+                error [format "ring lag at N = %d: no first-order lag under a third of a %.0f ns run" $n \
+                    [expr {$after * 1e9}]]
+            }
+            set name [format "lag.n%d.%.0fns" $n [expr {$longer * 1e9}]]
+            puts [format "ring lag at N = %d: over a third of the %.0f ns after the step, run again for %.0f ns" $n \
+                [expr {$after * 1e9}] [expr {$longer * 1e9}]]
+            set plan [dict merge $plan [lag_deck $name [dict get $plan band] [dict get $plan volts] $n $longer]]
+            dict set plans $n $plan
+            lappend decks $name [dict get $plan deck]
+        }
+        if {![llength $decks]} {
+            break
+        }
+        set cpu [expr {$cpu + [spice::cpu_seconds [spice::run_all $decks]]}]
+    }
+    return [dict create lags $lags restart $restarts cpu_seconds $cpu]
+}
+
+# STATIC OFFSET OF DETECTOR AND PUMP
+
+namespace eval model {
+    variable offset_steps {-80e-12 -20e-12 40e-12 100e-12}   ;# divided edge behind the reference, s
+    variable offset_cycles 2       ;# reference cycles at each step, the first left out
+}
+
+# Decks of the detector and pump at each lock point {n band volts hertz}, vf held at the lock point's voltage and
+# the pump at the code that the trim gives N (a dict N -> code). The divided edge steps through offset_steps behind
+# the reference edge, and the charge into vf over each step's cycles is printed. Returns {decks files}.
+proc model::offset_plan {points codes} {
+    variable offset_steps
+    variable offset_cycles
+    set corner [spice::corner]
+    set vdd [dict get $corner vdd]
+    set period 20e-9
+    set first 6e-9
+    set edge 100e-12
+    set decks {}
+    foreach point $points {
+        lassign $point n band volts
+        set code [dict get $codes $n]
+
+        # divided edges moved by each step in turn, from the second reference cycle on
+        set delays [list 0]
+        foreach step $offset_steps {
+            lappend delays {*}[lrepeat $offset_cycles $step]
+        }
+        set shape "0 0"
+        foreach delay $delays cycle [lsearch -all $delays *] {
+            set rise [expr {$first + $cycle * $period + $delay}]
+            set fall [expr {$rise + $period / 2}]
+            append shape [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" $rise [expr {$rise + $edge}] $fall \
+                [expr {$fall + $edge}]]
+        }
+        set stop [expr {$first + [llength $delays] * $period}]
+        set lines [list \
+            "vsupply vdd 0 {vdd}" \
+            [oscillator::bias {atten ring buf cal}] \
+            "vhold hold 0 dc $volts" \
+            "vmeter hold vf 0" \
+            "xcpamp vdd 0 vf vdum i_amp cpamp" \
+            "vreference ref_source 0 pulse(0 {vdd} $first $edge $edge [expr {$period / 2 - $edge}] $period)" \
+            "rreference ref_source ref 50" \
+            "vdivider div_source 0 pwl($shape)" \
+            "rdivider div_source div 50" \
+            "vclear clear_source 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)" \
+            "rclear clear_source clr 50"]
+        foreach bit {0 1 2 3 4 5} level [pump_pins $code $vdd] {
+            lappend lines "vicp$bit icp$bit 0 dc $level"
+        }
+        lappend lines \
+            "xpfd vdd 0 ref div clr up upb dn dnb pfd" \
+            "xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vdd vf vdum i_cp cp" \
+            ".control" "set num_threads=1" \
+            "tran 5p $stop 0 10p"
+        # charge into vf over each step's cycles but its first
+        set index 0
+        foreach step $offset_steps {
+            incr index
+            set from [expr {$first + (($index - 1) * $offset_cycles + 2) * $period - $period / 2}]
+            set to [expr {$first + ($index * $offset_cycles) * $period + $period / 2}]
+            lappend lines "meas tran integral_$index integ i(vmeter) from=$from to=$to" \
+                "let charge_$index = -integral_$index" "print charge_$index"
+        }
+        lappend lines [spice::finish] ".endc"
+        lappend decks offset.n$n "[spice::preamble "Ankiro detector and pump offset at N = $n"]\n[join $lines \n]"
+    }
+    return $decks
+}
+
+# Static offset of each N from its finished offset run: the divided edge's delay behind the reference at which the
+# pump's charge over a cycle is zero. Returns a dict N -> s.
+proc model::offset_results {points runs} {
+    variable offset_steps
+    variable offset_cycles
+    set offsets [dict create]
+    foreach point $points run $runs {
+        set n [lindex $point 0]
+        set pairs {}
+        set index 0
+        foreach step $offset_steps {
+            incr index
+            lappend pairs $step [expr {[spice::value $run charge_$index] / ($offset_cycles - 1)}]
+        }
+        dict set offsets $n [measure::balance_point $pairs]
+    }
+    return $offsets
 }

@@ -308,6 +308,22 @@ async def cold_lock_n16(dut):
     await cold_lock(dut, 16)
 
 
+# The model bench takes cold lock at every N and asks for these cases in its environment. The logic bench keeps its
+# own list of cases, which holds N = 12 and 16 alone.
+if os.environ.get("LOGIC_COLD_LOCK_EVERY_N"):
+    @cocotb.test()
+    async def cold_lock_n13(dut):
+        await cold_lock(dut, 13)
+
+    @cocotb.test()
+    async def cold_lock_n14(dut):
+        await cold_lock(dut, 14)
+
+    @cocotb.test()
+    async def cold_lock_n15(dut):
+        await cold_lock(dut, 15)
+
+
 @cocotb.test()
 async def nearer_neighbour(dut):
     """The target sits one count below band 11, so the binary search ends on band 10 and must move up."""
