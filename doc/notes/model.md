@@ -1,38 +1,46 @@
 # Phase-domain model
 
-Two command benches fit the loop's parameters to short block runs at the corner they are given and hand the fit
-file to the model (`python3 -m model.figures`). The bandwidth bench (`bench/bandwidth.tcl`, bench `bandwidth`) writes
-`bandwidth_fits.json` and gives bandwidth and phase margin for every N from 12 to 16, with the pump code that the
-control logic's trim would choose (`--part loop`). The model bench (`bench/model.tcl`, bench `model`) writes
-`model_fits.json` and gives relock (`--part relock`), and for cold lock it runs the RTL in Icarus against a plant
-built from the same fits. Every block run is on the schematics listed in the bench's `cell` key, so every figure
-below is a model figure fitted to schematic runs.
+The model bench (`bench/model.tcl`, bench `model`) fits the loop's parameters to short block runs at the corner it
+is given, writes them to `model_fits.json` and hands the file to the model (`python3 -m model.figures`). The model
+gives bandwidth and phase margin for every N from 12 to 16, with the pump code that the control logic's trim would
+choose, and relock after standby. For cold lock the bench runs the RTL in Icarus against a plant built from the same
+fits. Every block run is on the cells listed in the bench's `cell` key (the ring from its extraction, the rest from
+their schematics), so every figure below is a model figure fitted to those runs.
 
-Both benches exit non-zero when a simulation, a fit, the model or the cocotb run fails, or a file they read is
-missing or garbled. Where the circuit rather than the bench falls short, they print every figure they can give
-soundly, say in the log what they left out and why, and exit 0, so signoff fails only the rows concerned. An N for
-which the model finds no lock point leaves out the worst over every N, and a cold-lock case that fails one of its own
-checks leaves out `cold_lock_us`.
+The bench exits non-zero when a simulation, a fit, the model or a cocotb run fails, or a file it reads is missing or
+garbled. Where the circuit rather than the bench falls short, it prints every figure it can give soundly, says in the
+log what it left out and why, and exits 0, so signoff fails only the rows concerned. An N for which the model finds
+no lock point leaves out the worst over every N, and a cold-lock case that fails one of its own checks leaves out
+`cold_lock_us`.
 
 ## Cost
 
-CI runs both benches at three corners and the pump-DAC fault reruns the bandwidth bench at three more, so both are
-kept short. The targets are 400 CPU seconds a corner for the bandwidth bench and 900 s for the model bench. Before
-the split the model bench took 2600 to 3030 s a corner on a loaded machine, most of it in the five restart decks
-(110 to 190 s each), the count of all 16 bands at V_mid (200 s) and the curves (266 s). The cuts, each with the check
-that keeps it honest:
+CI runs the bench at tt, ss and ff and at ff, 125 C, 1.71 V, and the pump-DAC fault reruns it at tt, ss and ff, so it
+is kept lean. The aim is 2300 CPU seconds a corner on the development machine, whose ngspice runs about 2.3 times
+slower than the machine of the recorded CI run. Before the two benches were merged they took 3000 to 3500 s a corner
+together here, since each fitted the same blocks. The bench prints its ngspice CPU as `model_block_cpu_s`.
+
+Every block is measured once, and the ring's runs are shared by the figures that need them:
+
+- one walk at V_mid (`walk`) gives the bands for every N and the V_mid points of their curves, and one run
+  (`search`) counts the other bands for the cold-lock plant;
+- one run a control voltage (`curves`, and `window_curves` where a band misses its target between the taps) gives
+  the curves of the chosen bands;
+- one lag run at each lock point (`lag.nN`) gives the lag, the ring's gain from vc, the divider's delay and the
+  ring's start from standby at that N, and the two restart runs (`restart.n12`, `restart.n16`) run beside them;
+- the detector and pump offset runs (`offset.nN`) run beside the pump after its enable (`pump_enable`).
+
+The decks of one group run side by side, one ngspice process each, so the bench's wall time is about half its CPU
+time on three cores. The cuts that keep it lean, each with the check that keeps it honest:
 
 | Cut | Check that holds it |
 |---|---|
-| Counts of 12 ns after a 16 ns guard, in place of 24 ns after 10 ns | the halves of every count that the trim takes agree within a quarter of a trim count (Counts) |
-| The bandwidth bench's bands from a walk of 6 to 11 counts, in place of all 16 | each try follows from the counts before it, and each chosen band has its neighbour toward the target counted (Band walk) |
+| Counts of 12 ns after a guard, in place of 24 ns | the halves of every count that the trim takes agree within a quarter of a trim count (Counts) |
+| Bands from a walk of 6 to 11 counts, in place of all 16 | each try follows from the counts before it, and each chosen band has its neighbour toward the target counted (Band walk) |
 | Restart decks at N = 12 and 16 alone, in place of all five | the two runs agree on L + d within their divider delays' difference, and the N between take the wider bounds (Divider restart) |
-| Ring start at N = 13 to 15 from runs of 12 ring periods | the last four periods spread by at most 2 % (`measure::start_delay`) |
-| The bandwidth bench has no restart, leakage or cold lock | those figures are the model bench's alone |
-
-The pump's currents after its enable, new in the model bench, cost about 4 s a code. After the cuts the bandwidth
-bench took 270 to 371 CPU seconds a corner and the model bench 476 to 631 s, the most at ff, where the walk counts
-12 bands and the other bands need one more run (Figures of the bandwidth and model benches).
+| Ring start from the lag runs, with no start decks of its own | the last four periods before the step spread by at most 2 % (`measure::start_delay`) |
+| Lag runs of 64 ns after the step, longer only where the lag needs it | the lag is at most a third of the run after the step, or the run is repeated for four times the lag (Loop dynamics) |
+| One measured cycle at each offset step | the charge must rise with the divided edge's delay over all four steps (`measure::balance_point`) |
 
 ## Loop equations
 
@@ -46,12 +54,13 @@ normalised to unity gain. C2 is the capacitance of the whole vf node with every 
 own C2. tau is the ring's first-order lag from vc to its frequency and T the delay from a phase 0 edge to the divided
 edge that it makes. The first exponential is the half-period sampling delay. Bandwidth is the -3 dB frequency of
 G / (1 + G) and phase margin is taken where |G| = 1. These are the loop bench's fits (`loop::model_fits`), so the
-bandwidth and model benches and the loop bench judge the same loop.
+model bench and the loop bench judge the same loop.
 
 Relock and the trajectory for comparison with the transistor loop come from a time-domain model
 (`model/transient.py`). Its states are the voltages on C1 and C2, the Cp2 pole's output, the ring's lagged control
 and the divided phase, which moves at Kvco x vr / N against the reference. Each divided edge comes T after the
-ring's edge that makes it. Between detector events the pump current is constant, so the filter is
+ring's edge that makes it, and the detector sees each reference edge the static offset of detector and pump late
+(Static offset). Between detector events the pump current is constant, so the filter is
 solved exactly in its modes and each divided edge is found by a root search on the phase. The detector is a tri-state
 pair with memory: an edge sets its flip-flop unless it is set already, and once both are set they clear a reset pulse
 later with both pump currents flowing, so up and down mismatch gives its static phase error. The filter zero's slow
@@ -64,24 +73,24 @@ bench's sign (positive where the divider lags). `python3 -m model.trajectory FIT
 
 ## Fits
 
-| Quantity | Deck | Bench | Conditions |
-|---|---|---|---|
-| Filter window | `window` (`oscillator::window`) | both | bias and atten, DC sweep of vf |
-| Tap step V_hi - V_lo | `taps` | both | bias, cpamp, calforce forcing vf into lpf, operating points at sel 01 and 10 |
-| Frequency at V_mid of the bands near 600 to 800 MHz | `walk` (`model::band_walk`) | both | the tuning bench's oscillator path and loads, one run (below) |
-| Frequency at V_mid of the other bands | `search` (`oscillator::sweep`) | model | the same path, the bands the walk left out in one run of 24 ns counts, since the cold-lock plant takes each band the logic may try |
-| Tuning curves of the chosen bands | `curves` (`model::checked_sweep`) | both | V_lo, V_mid + step / 6 and V_hi, with the count at V_mid |
-| Whole-window curve | `window_curves` | both | only for a band that misses N x 50 MHz between the taps |
-| Up and down current at codes 0, 1, 2, 4, 8, 16, 32 and 63 | `pump` | both | bias, cp held up or down, cpamp holding vdum, vf at V_mid |
-| Up and down current after pump_en rises, at each code the trim picks | `pump_enable` (`model::pump_enable`) | model | bias, cpamp and cp from the standby operating point, up or dn raised with pump_en, vf at V_mid, 3 us (below) |
-| R, C1, C2 | `filter` | both | lpf impedance at 100 Hz, 250 kHz and 100 MHz |
-| Attenuator gain and Cp2 pole | `atten` | both | AC from vf at V_mid to vc, the ring in standby as load |
-| Reset pulse | `pfd` | both | coincident 50 MHz edges through 50 Ohm, pfd driving the pump's steering gates |
-| Standby leakage out of vf | `leakage` | model | pump and calforce released, cpamp on, atten, lpf, vf held at V_mid |
-| Ring start delay, divider restart error | `restart.n12`, `restart.n16` | model | ring from standby at N's lock point with the phase buffers, prescaler and swallow, reset released by a kit flip-flop (below) |
-| Ring start delay at N = 13 to 15 | `start.nN` (`model::ring_start`) | model | the ring from standby at N's lock point, 12 ring periods |
-| Capacitance on vf (`c_vf_f`) | `vf_load` (`model::vf_load`) | both | AC at 100 MHz, checked against 20 MHz, on vf held at N = 16's lock point through 1 kOhm, with lpf, the idle pump at code 16, cpamp, calforce released and atten with the ring in standby |
-| Ring lag and divider delay (`ring_lag_s`, `divider_delay_s`) | `ring_lag` (`model::ring_lag`) | both | the oscillator path with prescaler and swallow at N = 16, in N = 16's band at its lock point, vf stepped up 20 mV, the edges of phase 0 fitted by vc through a first-order lag |
+| Quantity | Deck | Conditions |
+|---|---|---|
+| Filter window | `window` (`oscillator::window`) | bias and atten, DC sweep of vf |
+| Tap step V_hi - V_lo | `taps` | bias, cpamp, calforce forcing vf into lpf, operating points at sel 01 and 10 |
+| Frequency at V_mid of the bands near 600 to 800 MHz | `walk` (`model::band_walk`) | the tuning bench's oscillator path and loads, one run (below) |
+| Frequency at V_mid of the other bands | `search` (`oscillator::sweep`) | the same path, the bands the walk left out in one run of 24 ns counts, since the cold-lock plant takes each band the logic may try |
+| Tuning curves of the chosen bands | `curves` (`model::checked_sweep`) | V_lo, V_mid + step / 6 and V_hi, with the count at V_mid |
+| Whole-window curve | `window_curves` | only for a band that misses N x 50 MHz between the taps |
+| Up and down current at codes 0, 1, 2, 4, 8, 16, 32 and 63 | `pump` | bias, cp held up or down, cpamp holding vdum, vf at V_mid |
+| Up and down current after pump_en rises, at each code the trim picks | `pump_enable` (`model::pump_enable`) | bias, cpamp and cp from the standby operating point, up or dn raised with pump_en, vf at V_mid, 3 us (below) |
+| R, C1, C2 | `filter` | lpf impedance at 100 Hz, 250 kHz and 100 MHz |
+| Attenuator gain and Cp2 pole | `atten` | AC from vf at each N's lock point to vc, the ring in standby as load |
+| Reset pulse | `pfd` | coincident 50 MHz edges through 50 Ohm, pfd driving the pump's steering gates |
+| Standby leakage out of vf | `leakage` | pump and calforce released, cpamp on, atten, lpf, vf held at V_mid |
+| Divider restart error | `restart.n12`, `restart.n16` | ring from standby at N's lock point with the phase buffers, prescaler and swallow, reset released by a kit flip-flop (below) |
+| Capacitance on vf (`c_vf_f`) | `vf_load` (`model::vf_load`) | AC at 100 MHz, checked against 20 MHz, on vf held at each N's lock point through 1 kOhm, with lpf, the idle pump at code 16, cpamp, calforce released and atten with the ring in standby |
+| Ring lag, divider delay and ring start (`ring_lag_s`, `divider_delay_s`, `ring_start_s`) | `lag.nN` (`model::ring_runs`) | the oscillator path from standby with prescaler and swallow at N, in N's band at its lock point, vf stepped up 20 mV, the edges of phase 0 fitted by vc through a first-order lag |
+| Static offset of detector and pump (`static_offset_s`) | `offset.nN` (`model::offset_plan`) | bias, cpamp, pfd and cp at the code the trim gives N, vf held at N's lock point, the divided edge stepped from 80 ps ahead to 100 ps behind the reference |
 
 The local Kvco is the slope of a least-squares parabola through the four curve points nearest the voltage, never a
 chord. A point more than 0.5 % off its parabola fails the fit, as does a curve that does not rise. The pump's bit
@@ -110,7 +119,7 @@ within 0.1 %, is kept. The counts of 24 ns after a 10 ns guard that the benches 
 
 ### Band walk
 
-The bandwidth bench needs only the bands that N = 12 to 16 can lock in. `model::band_walk` runs the ring once from
+The trim needs only the bands that N = 12 to 16 can lock in. `model::band_walk` runs the ring once from
 standby in band 8 at V_mid. ngspice stops at the end of each count, and its control block sets the next band, as
 `loop::band_search` does: a binary search on the band bits for 600 MHz, as the control logic makes it, finds the
 band at or under 600 MHz, and the walk then counts each band above it, one a count, until a band counts over
@@ -137,36 +146,30 @@ the logic's search far from every target.
 
 The loop bench found that the filter cell alone is not the loop (loop notes, "Model against transistors"). The other
 cells on vf add about 0.4 pF to the filter cell's C2, the ring's frequency follows vc through a lag of 6 to 14 ns,
-and each divided edge comes 0.5 to 0.9 ns after the phase 0 edge that makes it. Both benches now measure the
-three at the corner with the loop bench's own procedures and carry them into the loop gain and the relock run:
+and each divided edge comes 0.5 to 0.9 ns after the phase 0 edge that makes it. The bench measures the three at
+the corner with the loop bench's own procedures and carry them into the loop gain and the relock run:
 
 - `model::vf_load` gives the capacitance on vf at 100 MHz, which takes the place of the filter cell's C2 in Z(s), in
   the time-domain model and in the standby droop, where C1 and the whole node share the leakage.
-- `model::ring_lag` gives the lag tau, fitted to every phase 0 edge in the 100 ns after a 20 mV step of vf, and the
-  divider delay T, from phase 0 through the prescaler and the swallow counter.
+- the lag runs give the lag tau, fitted to every phase 0 edge after a 20 mV step of vf, and the divider delay T,
+  from phase 0 through the prescaler and the swallow counter.
 
 The cold-lock plant takes the capacitance on vf as its C2 as well. It has no state for the lag or the delay, which
 act over a few reference cycles, while the search and the Kvco counts that set the cold lock last 32 and 192 cycles.
 
-Both run once, at the lock point of N = 16 (its band and vf, pump code 16, divider at N = 16). That one point holds
-for every N and every band that the trim uses. The lag comes from the V-to-I, its mirror and the replica loop, not
-from the bank. Development runs of the same two procedures at other lock points (a scratch script outside the
-project, on the development model headers of `make models` and the schematics of this tree) put it at most 5 % above
-N = 16's:
+All of them, and the attenuator's gain and Cp2 pole, are measured at the lock point of every N (its band and vf,
+divider at N), and the model takes the worst of each: the longest lag and divider delay, the most capacitance on vf
+and the lowest pole. The attenuator's gain, which maps vc back to vf in the cold-lock plant, is the mean of the five.
+The bench prints the lag at each N (`ring_lag_nN_ns`) and writes every N's values to the fit file
+(`lock_dynamics`). A first design ran one point, N = 16, on the claim that the lag is at most 5 % longer elsewhere,
+which held for the schematic ring. On the extraction the lag at ss is up to 8 % longer at other N, and at ff,
+125 C and 1.71 V it is several times longer away from N = 16 (design review, S4 and S8).
 
-| Corner | N = 16 point (bench) | Other lock points (development runs) |
-|---|---|---|
-| tt | band 11, 1.1752 V: 1.319 pF, 8.76 ns, 0.663 ns | N = 12, band 7, 1.1921 V: 1.319 pF, 9.17 ns, 0.665 ns |
-| ss | band 13, 1.1437 V: 1.450 pF, 13.59 ns, 0.890 ns | N = 13, band 11, 1.1443 V: 14.19 ns; N = 14, band 12, 1.0002 V: 13.67 ns; N = 15, band 12, 1.2363 V: 14.21 ns; 1.4485 to 1.4500 pF and 0.892 to 0.893 ns at all three |
-| ff | band 6, 1.3658 V: 1.192 pF, 6.51 ns, 0.521 ns | N = 12, band 0, 1.3527 V: 1.192 pF, 6.68 ns, 0.526 ns; N = 14, band 4, 1.2933 V: 1.196 pF, 6.57 ns, 0.526 ns |
-
-The table gives the capacitance on vf, the ring lag and the divider delay, with the first filter cell (C2 of
-0.9 pF). With the drawn cell (C2 of 0.107 pF) the bench reads 0.521, 0.555 and 0.486 pF on vf at tt, ss and ff, and
-the same lag and delay (runs `dev/lpf_model_C` below). At ss the capacitance moved by under
-0.01 % between pump codes 0, 16 and 63. A lag 5 % longer at every N lowers the least margin by 0.22, 0.34 and 0.17
-degrees at tt, ss and ff and moves the bandwidth by under 0.01 MHz (`model.figures.evaluate` at G = 79 on the fits
-of the `model_dyn_C` runs below), so more points would cost CPU time without moving a figure. The two decks add about
-70 to 85 CPU seconds a corner, nearly all of it the lag's transient run.
+The lag runs start with 64 ns after the step, which holds every lag at the CI corners (under 20 ns). The fit may
+find a lag up to the run's length, and a lag over a third of it is not taken: the run is repeated for four times the
+lag, or, where the fit stopped at its ceiling, for four times the run, until the run holds the lag or the run would
+pass 4.1 us. So a slow ring costs CPU time at the corner where it is slow, and its lag is measured rather than
+clipped at a ceiling.
 
 ## Trim and G
 
@@ -302,7 +305,25 @@ error at the first comparison is the restart error, taken at its least and at it
 starts cleared, as it leaves standby. The model runs the trimmed loop from that state, and the loop relocks at the
 first divided edge after which every phase error stays under 50 ps. The relock figure is the wake time (0.12 us, from
 ring_en to the first comparison) plus that time, and is the worst over N, count readings, droop sign and the two
-restart errors.
+restart errors. The 50 ps is on the absolute phase error, so the loop's static error counts against it.
+
+### Static offset
+
+The transistor loop settles with its divided edge tens of ps behind the reference (+25.6, +35.7 and +6.9 ps at tt,
+ss and ff in the loop bench), while a model whose detector is ideal settles within a few ps of zero. A loop that
+settles 35 ps late has only 15 ps of room under the relock threshold, and the model would otherwise count the relock
+as done too early (design review, S1). The bench therefore measures the offset of detector and pump at each N
+(`model::offset_plan`): pfd and cp at the code that the trim gives N, vf held at N's lock point, the reference at
+50 MHz and the divided edge stepped to 80 and 20 ps ahead of it and 40 and 100 ps behind, two cycles at each step. The
+charge into vf over the second cycle of each step must rise with the delay, and the offset is the delay at which it
+is zero, interpolated between the two steps around it (`measure::balance_point`). It holds the detector's input skew,
+the reset pulse with the pump's up and down mismatch at the lock point, charge injection and the pump's own leakage.
+
+The relock run and the cold-lock plant carry the offset: the detector sees each reference edge the offset late
+(`model.transient`), or each divided edge the offset early (`model.plant`), while the phase error is still taken
+between the edges themselves. The bench prints the offset (`static_offset_nN_ps`) and the model's settled error over
+the last 20 edges of an 8 us run from lock (`static_error_nN_ps`), which must agree with it to within the pump
+mismatch that the model already holds.
 
 ### Pump after its enable
 
@@ -336,21 +357,24 @@ the first comparison, where the model starts, so it is not in the relock figure,
 
 Cold lock is taken from the control logic itself, not from the loop equations. After the fits the bench converts
 `model_fits.json` into the logic bench's plant format (`python3 -m model.fit_plant --fits`, written to `plant.json`
-in the run's folder). The plant takes the corner's curves, window, taps, pump, filter, attenuator, leakage and ring
-start. The bench then runs the logic bench's cases cold_lock_n12 and cold_lock_n16 against it (`tests/logic/run.py
---plant`), so `ankiro_ctrl` goes through reset, start, band search, Kvco trim, loop closure and lock. The case's own
-checks apply (band, code within two of the plant's, frequency within 100 ppm, vf within half a band step of V_mid).
-The time runs from the release of reset to the later of the first status read that shows lock and the point from
-which the plant's phase error stays under 50 ps (each case watches it for 2 us after the flag and fails if it is
-over 50 ps at the end). Status is read every 0.1 us.
-The bench prints `cold_lock_n12_us` and `cold_lock_n16_us` for the cases that pass, and `cold_lock_us`, the larger of
-the two, only where both pass. A case that fails one of its own checks (an AssertionError in `results.xml`) is
-reported with its message and leaves `cold_lock_us` out. A crashed run, a case stopped by any other error, a skipped
-case and a missing or garbled result or lock time make the bench fail. The two cases take about 4 s.
+in the run's folder). The plant takes the corner's curves, window, taps, pump, filter, attenuator, leakage, ring
+start and static offset. The bench then runs the logic bench's cold-lock case at every N, 12 to 16, each in its own
+Icarus run beside the others (`tests/logic/run.py --plant --case cold_lock_nN`), so `ankiro_ctrl` goes through
+reset, start, band search, Kvco trim, loop closure and lock. The cases for N = 13 to 15 are defined only where the
+environment holds `LOGIC_COLD_LOCK_EVERY_N`, which the bench sets, so the logic bench keeps its own list of cases.
+The case's own checks apply (band, code within two of the plant's, frequency within 100 ppm, vf within half a band
+step of V_mid). The time runs from the release of reset to the later of the first status read that shows lock and
+the point from which the plant's absolute phase error stays under 50 ps (each case watches it for 2 us after the
+flag and fails if it is over 50 ps at the end). Status is read every 0.1 us.
+
+The bench prints `cold_lock_nN_us` for the cases that pass, and `cold_lock_us`, the largest, only where all five
+pass. A case that fails one of its own checks (an AssertionError in `results.xml`) is reported with its message and
+leaves `cold_lock_us` out. A crashed run, a case stopped by any other error, a skipped case and a missing or garbled
+result or lock time make the bench fail. The five runs take about 10 s side by side.
 
 ## On the extracted ring
 
-With the ring drawn, both benches fit its extraction (every other cell from its schematic). The walk and the checked
+With the ring drawn, the benches fit its extraction (every other cell from its schematic). The walk and the checked
 sweeps wait 24 ns after each band change, not 16 ns, because the extracted ring's frequency still moved by 0.28 to
 0.29 MHz between the halves of a count 16 ns after a change at tt (runs build/dev/bw_tt_x and bw_tt, stopped by
 `model::check_resolution`), over the 0.26 MHz that the trim's count allows.
@@ -415,7 +439,7 @@ releases of each run fell elsewhere in the ring's cycle (+1.39 ns at N = 12, aga
 specification's 2 us, which the review of the pump had estimated at 2.1 to 2.4 us. The pump cell is being changed
 so that its currents flow through standby; the deck will then show it, since it measures the cell as it is.
 
-The model bench gives no bandwidth or margin any more, and the bandwidth bench no relock or cold lock.
+At that time the model bench gave no bandwidth or margin, and the bandwidth bench no relock or cold lock.
 
 The pump-DAC fault (`tests/faults/cp_dac_weight.patch`, bits 4 and 5 swapped) on a copy of this tree, `make netlist`
 and `signoff sim signoff/ankiro.toml bandwidth --corner tt --out build/dev/fault_tt` gave 4.239 to 4.692 MHz and
