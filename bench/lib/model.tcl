@@ -1078,7 +1078,7 @@ proc model::pump_at {pump code} {
 # RING RUNS AT THE LOCK POINTS
 
 namespace eval model {
-    variable first_lag_run 64e-9       ;# first run after the step of vf, s
+    variable first_lag_run 100e-9      ;# first run after the step of vf, s
     variable longest_lag_run 4.1e-6    ;# longest run after the step of vf, s
 }
 

@@ -39,7 +39,7 @@ time on three cores. The cuts that keep it lean, each with the check that keeps 
 | Bands from a walk of 6 to 11 counts, in place of all 16 | each try follows from the counts before it, and each chosen band has its neighbour toward the target counted (Band walk) |
 | Restart decks at N = 12 and 16 alone, in place of all five | the two runs agree on L + d within their divider delays' difference, and the N between take the wider bounds (Divider restart) |
 | Ring start from the lag runs, with no start decks of its own | the last four periods before the step spread by at most 2 % (`measure::start_delay`) |
-| Lag runs of 64 ns after the step, longer only where the lag needs it | the lag is at most a third of the run after the step, or the run is repeated for four times the lag (Loop dynamics) |
+| Lag runs of 100 ns after the step, longer only where the lag needs it | the lag is at most a third of the run after the step, or the run is repeated for four times the lag (Loop dynamics) |
 | One measured cycle at each offset step | the charge must rise with the divided edge's delay over all four steps (`measure::balance_point`) |
 
 ## Loop equations
@@ -165,7 +165,9 @@ The bench prints the lag at each N (`ring_lag_nN_ns`) and writes every N's value
 which held for the schematic ring. On the extraction the lag at ss is up to 8 % longer at other N, and at ff,
 125 C and 1.71 V it is several times longer away from N = 16 (design review, S4 and S8).
 
-The lag runs start with 64 ns after the step, which holds every lag at the CI corners (under 20 ns). The fit may
+The lag runs start with 100 ns after the step, which holds every lag at the CI corners (under 20 ns). A first run
+of 64 ns read the ss lags over a third of it and ran them all again for 128 ns (17 ns from those), and since about
+130 ns of each run come before the step, the longer first run costs less than the repeat. The fit may
 find a lag up to the run's length, and a lag over a third of it is not taken: the run is repeated for four times the
 lag, or, where the fit stopped at its ceiling, for four times the run, until the run holds the lag or the run would
 pass 4.1 us. So a slow ring costs CPU time at the corner where it is slow, and its lag is measured rather than
