@@ -402,6 +402,80 @@ Kvco at 800 MHz fell at ss from 235 to 136 MHz/V, and the trim takes the pump to
 model_fits.json) against the 83 of the RTL, and G stays 83, with which every row holds. The cases of the logic bench
 (tests/cases) still hold the schematic ring's fits (`signoff/pending`, logic-plant-extracted).
 
+## Figures of the merged bench
+
+Runs `signoff sim signoff/ankiro.toml model --corner C --at temp=T --at vdd=V --out /work/runs/model/NAME` on the
+development machine, with the corner's own temperature and supply so that the fast-hot crossing is not run again,
+three cores (`taskset -c 0-2`), G = 83. The model is fitted to block runs of the extracted ring and every other cell
+from its schematic. The tt run (`tt1`) was made on the tree of commit 0ac8a35 before it was committed, with two
+differences: all 16 bands counted at V_mid in one run in place of the walk and the search, and three cycles at each
+offset step. The ss run (`ss1`) is commit 0ac8a35, whose first lag runs were 64 ns long. The column "CI" is the
+clean-clone run that the README records, with the lag of N = 16 alone and no offset.
+
+| Figure | Limit | tt | tt CI | ss | ss CI |
+|---|---|---|---|---|---|
+| Least bandwidth (MHz) | at least 1.8 | 1.963 | 1.95 | 2.304 | 2.29 |
+| Greatest bandwidth (MHz) | at most 3.3 | 2.818 | 2.82 | 2.867 | 2.85 |
+| Least phase margin (deg) | at least 55 | 61.15 | 61.5 | 56.07 | 56.6 |
+| Cold lock, worst over N = 12 to 16 (us) | at most 20 | 18.00 | 18.0 | 18.94 | 18.9 |
+| Relock after 100 us of standby (us) | at most 2 | 1.60 | 1.26 | 1.54 | 1.60 |
+| Relock on the same fits without the offset (us) | | 1.28 | | 1.60 | |
+| Block CPU (s) | | 2068 | | 2216 | |
+| Wall time (s) | | 903 | | 953 | |
+
+| Detail, N = 12 to 16 | tt | ss |
+|---|---|---|
+| Bands | 8 9 11 12 13 | 11 12 13 14 15 |
+| Trimmed codes | 26 27 26 27 27 | 30 31 31 31 34 |
+| Ring lag (ns) | 7.30 7.21 7.20 7.15 7.12 | 17.76 16.76 17.41 16.36 16.46 |
+| Cp2 pole (MHz) | 25.8 27.6 24.8 24.5 24.8 | 18.4 18.0 18.5 17.5 17.0 |
+| Capacitance on vf (pF) | 0.522 to 0.523 | 0.558 |
+| Static offset of detector and pump (ps) | 21.7 12.7 27.7 29.5 27.8 | 27.6 30.2 27.2 32.6 34.4 |
+| Model's static error (ps) | 22.0 13.0 28.1 29.9 28.1 | 24.6 27.2 24.3 29.7 30.2 |
+| Cold lock (us) | 17.94 17.94 17.94 17.94 18.00 | 18.94 18.47 18.94 17.97 18.00 |
+
+Bandwidth moves by under 0.02 MHz. The margin falls by 0.35 degrees at tt and 0.5 at ss, because the model now
+takes the longest lag (N = 12 at both corners, 7.30 and 17.76 ns against 7.12 and 16.46 ns at N = 16) and the lowest
+Cp2 pole (24.5 and 17.0 MHz). Cold lock keeps its worst case, and N = 13 to 15 lock no later than N = 12 or 16. The
+offsets agree with the transistor loop's settled errors (+25.6 ps at tt and +35.7 ps at ss, loop bench at code 17),
+and the model's static error follows them within the 3 ps of the pump mismatch it already held. The offset moves
+relock either way, since the slowest case is the one whose swing last leaves the band of +-50 ps around zero: at tt
+the error from the divider 0.92 to 1.25 ns early now overshoots past +50 ps for longer (1.28 to 1.60 us), and at ss
+the undershoot from 1.49 ns late no longer reaches -50 ps (1.60 to 1.54 us). The ss run spent 695 s on repeating its
+64 ns lag runs, so the bench as committed takes about 1600 s there.
+
+### Fast-hot crossing
+
+Run `ffx1`: `--corner ff --at temp=125 --at vdd=1.71`, commit 0ac8a35 (first lag runs of 64 ns), the bench ran
+through. The ring answers vc slowly there (design review, S8), so every lag run was repeated for 256 ns and N = 12's
+again for 512 ns.
+
+| Figure | Limit | ff, 125 C, 1.71 V |
+|---|---|---|
+| Least bandwidth (MHz) | at least 1.8 | 2.177 |
+| Greatest bandwidth (MHz) | at most 3.3 | 2.470 |
+| Least phase margin (deg) | at least 55 | 28.4 (missed) |
+| Cold lock (us) | at most 20 | 18.84 |
+| Relock (us) | at most 2 | 1.28 |
+| Block CPU (s) | | 2859 |
+| Wall time (s) | | 1395 |
+
+| Detail, N = 12 to 16 | ff, 125 C, 1.71 V |
+|---|---|
+| Bands and vf at the lock point (V) | 4 at 1.250, 6 at 1.230, 8 at 1.083, 9 at 1.230, 11 at 1.015 |
+| Trimmed codes | 35 35 34 35 35 |
+| Ring lag (ns) and run after the step | 72.9 (512 ns), 83.0, 39.8, 73.2, 31.6 (256 ns) |
+| Ring's gain from vc (MHz/V) | 153 192 203 216 215 |
+| Cp2 pole (MHz) | 33.7 33.4 30.5 33.4 28.6 |
+| Static offset (ps), model's static error (ps) | 9.6 9.9 13.8 9.9 16.3, 8.5 8.9 12.6 8.9 15.2 |
+
+With the longest lag (83 ns, N = 13) the least margin is 28.4 degrees, at N = 12. The lag is longest where the lock
+point's vf is highest (about 1.23 to 1.25 V), not at N = 16, whose lock point at 1.015 V gives the least. The 100 ns
+run of the review put N = 16's lag at 49 ns, the 256 ns run here at 31.6 ns, with the fit's residual under 2 % of the
+departures in both. The response there is a delay followed by a slow settling rather than a first-order lag, so the
+fitted lag depends on the span, and the model's margin at this crossing is an estimate of a loop that a first-order
+lag does not describe closely. The ring's schematics were not changed here (design review, S8).
+
 ## Figures of the bandwidth and model benches
 
 Every figure here is from the model fitted to schematic block runs, with the RTL in Icarus 13 for cold lock. The runs
