@@ -409,35 +409,37 @@ development machine, with the corner's own temperature and supply so that the fa
 three cores (`taskset -c 0-2`), G = 83. The model is fitted to block runs of the extracted ring and every other cell
 from its schematic. The tt run (`tt1`) was made on the tree of commit 0ac8a35 before it was committed, with two
 differences: all 16 bands counted at V_mid in one run in place of the walk and the search, and three cycles at each
-offset step. The ss run (`ss1`) is commit 0ac8a35, whose first lag runs were 64 ns long. The column "CI" is the
-clean-clone run that the README records, with the lag of N = 16 alone and no offset.
+offset step. The ss run (`ss1`) is commit 0ac8a35, whose first lag runs were 64 ns long, and the ff run (`ff1`)
+commit e6f8f52. The column "CI" is the clean-clone run that the README records, with the lag of N = 16 alone and no
+offset.
 
-| Figure | Limit | tt | tt CI | ss | ss CI |
-|---|---|---|---|---|---|
-| Least bandwidth (MHz) | at least 1.8 | 1.963 | 1.95 | 2.304 | 2.29 |
-| Greatest bandwidth (MHz) | at most 3.3 | 2.818 | 2.82 | 2.867 | 2.85 |
-| Least phase margin (deg) | at least 55 | 61.15 | 61.5 | 56.07 | 56.6 |
-| Cold lock, worst over N = 12 to 16 (us) | at most 20 | 18.00 | 18.0 | 18.94 | 18.9 |
-| Relock after 100 us of standby (us) | at most 2 | 1.60 | 1.26 | 1.54 | 1.60 |
-| Relock on the same fits without the offset (us) | | 1.28 | | 1.60 | |
-| Block CPU (s) | | 2068 | | 2216 | |
-| Wall time (s) | | 903 | | 953 | |
+| Figure | Limit | tt | tt CI | ss | ss CI | ff | ff CI |
+|---|---|---|---|---|---|---|---|
+| Least bandwidth (MHz) | at least 1.8 | 1.963 | 1.95 | 2.304 | 2.29 | 2.188 | 2.18 |
+| Greatest bandwidth (MHz) | at most 3.3 | 2.818 | 2.82 | 2.867 | 2.85 | 2.574 | 2.56 |
+| Least phase margin (deg) | at least 55 | 61.15 | 61.5 | 56.07 | 56.6 | 61.75 | 61.9 |
+| Cold lock, worst over N = 12 to 16 (us) | at most 20 | 18.00 | 18.0 | 18.94 | 18.9 | 18.84 | 18.8 |
+| Relock after 100 us of standby (us) | at most 2 | 1.60 | 1.26 | 1.54 | 1.60 | 1.14 | 1.12 |
+| Relock on the same fits without the offset (us) | | 1.28 | | 1.60 | | 1.12 | |
+| Block CPU (s) | | 2068 | | 2216 | | 2090 | |
+| Wall time (s) | | 903 | | 953 | | 950 | |
 
-| Detail, N = 12 to 16 | tt | ss |
-|---|---|---|
-| Bands | 8 9 11 12 13 | 11 12 13 14 15 |
-| Trimmed codes | 26 27 26 27 27 | 30 31 31 31 34 |
-| Ring lag (ns) | 7.30 7.21 7.20 7.15 7.12 | 17.76 16.76 17.41 16.36 16.46 |
-| Cp2 pole (MHz) | 25.8 27.6 24.8 24.5 24.8 | 18.4 18.0 18.5 17.5 17.0 |
-| Capacitance on vf (pF) | 0.522 to 0.523 | 0.558 |
-| Static offset of detector and pump (ps) | 21.7 12.7 27.7 29.5 27.8 | 27.6 30.2 27.2 32.6 34.4 |
-| Model's static error (ps) | 22.0 13.0 28.1 29.9 28.1 | 24.6 27.2 24.3 29.7 30.2 |
-| Cold lock (us) | 17.94 17.94 17.94 17.94 18.00 | 18.94 18.47 18.94 17.97 18.00 |
+| Detail, N = 12 to 16 | tt | ss | ff |
+|---|---|---|---|
+| Bands | 8 9 11 12 13 | 11 12 13 14 15 | 3 5 7 8 10 |
+| Trimmed codes | 26 27 26 27 27 | 30 31 31 31 34 | 25 25 25 26 25 |
+| Ring lag (ns) | 7.30 7.21 7.20 7.15 7.12 | 17.76 16.76 17.41 16.36 16.46 | 5.05 5.00 4.95 4.91 4.93 |
+| Cp2 pole (MHz) | 25.8 27.6 24.8 24.5 24.8 | 18.4 18.0 18.5 17.5 17.0 | 37.8 37.9 37.2 38.1 36.1 |
+| Capacitance on vf (pF) | 0.522 to 0.523 | 0.558 | 0.487 to 0.492 |
+| Static offset of detector and pump (ps) | 21.7 12.7 27.7 29.5 27.8 | 27.6 30.2 27.2 32.6 34.4 | 4.8 4.4 8.0 4.1 13.4 |
+| Model's static error (ps) | 22.0 13.0 28.1 29.9 28.1 | 24.6 27.2 24.3 29.7 30.2 | 5.8 5.3 9.0 5.0 14.3 |
+| Cold lock (us) | 17.94 17.94 17.94 17.94 18.00 | 18.94 18.47 18.94 17.97 18.00 | 18.84 18.84 18.84 18.84 18.00 |
 
 Bandwidth moves by under 0.02 MHz. The margin falls by 0.35 degrees at tt and 0.5 at ss, because the model now
 takes the longest lag (N = 12 at both corners, 7.30 and 17.76 ns against 7.12 and 16.46 ns at N = 16) and the lowest
 Cp2 pole (24.5 and 17.0 MHz). Cold lock keeps its worst case, and N = 13 to 15 lock no later than N = 12 or 16. The
-offsets agree with the transistor loop's settled errors (+25.6 ps at tt and +35.7 ps at ss, loop bench at code 17),
+offsets agree with the transistor loop's settled errors (+25.6, +35.7 and +6.9 ps at tt, ss and ff, loop bench at
+code 17),
 and the model's static error follows them within the 3 ps of the pump mismatch it already held. The offset moves
 relock either way, since the slowest case is the one whose swing last leaves the band of +-50 ps around zero: at tt
 the error from the divider 0.92 to 1.25 ns early now overshoots past +50 ps for longer (1.28 to 1.60 us), and at ss
