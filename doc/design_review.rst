@@ -599,3 +599,72 @@ crossing. M2 to M4 belong to the drawing of the ring.
        correction runs 40 ps either side. A block deck (``bench/blocks/pfd_balance.sp``) puts the cause in the pump's
        output T-switch rather than the divided edge, which helps. The static error stays +102.6 ps there, listed in
        ``signoff/pending``.
+
+Review of the drawn ring, standby, spur and flow
+------------------------------------------------
+
+The landed design with the drawn ring, the standby, spur and flow benches was read by one reviewer who had no part in
+it, with the clean-clone CI run repeated and five loop cases run on the extracted ring outside CI. S6 and S7 are
+still open and stand in ``signoff/pending`` with the work that follows. Figures below are from the model fitted to
+the extracted ring (model bench) or from the loop bench (extracted ring in the lock run), in development runs of
+each bench at one corner on the merged benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The model settled within 4 ps of zero while the transistor loop settles at +25.6, +35.7 and +6.9 ps at tt,
+       ss and ff, so relock, counted to an absolute error under 50 ps, was judged at the wrong static error.
+     - medium
+     - The model bench measures the detector and pump's static offset at each N's lock point and trimmed code
+       (vf held, the divided edge stepped, ``measure::balance_point``), and the relock and cold-lock trajectories
+       carry it on the absolute phase error.
+     - ``balance-*`` in ``tests/measure.test`` and the offset cases of the Python tests; the model bench prints the
+       offset beside the model's static error: 12.7 to 29.5, 27.2 to 34.4 and 4.1 to 13.4 ps at tt, ss and ff, the
+       model within 3 ps of it. Relock 1.60, 1.54 and 1.14 us (1.28, 1.60 and 1.12 without the offset).
+   * - S2
+     - The loop, spur and standby benches ran the pump at code 17 (25 uA), while the trim gives 26 to 27 at tt and
+       30 to 34 at ss on the extracted ring.
+     - medium
+     - The loop bench counts its band at V_lo and V_hi beside its preset runs, takes the code that the trim gives
+       for N = 16 at G = 83, and runs every deck at it.
+     - The loop bench reads the code back from the pump pins of its lock, standby and spur decks and fails unless it
+       is the trim's: 27, 34 and 24 at tt, ss and ff. ``trim-code-*`` and ``deck-pins-*`` in ``tests/loop.test``.
+   * - S3
+     - Cold lock ran N = 12 and 16 alone, and N = 14 at ss, with the largest pull-in, was never run.
+     - medium
+     - Cold lock at every N, 12 to 16, at every corner, the five Icarus runs side by side; the row takes the worst.
+       The three middle cases exist only for the model bench, so the logic bench keeps its own list.
+     - The cold_lock row: 18.00, 18.94 and 18.84 us at tt, ss and ff (ss worst at N = 12 and 14).
+   * - S4
+     - The ring's lag, the load on vf and the Cp2 pole for every N came from N = 16's lock point.
+     - medium
+     - All three are measured at every lock point and the worst of each goes into the model; the lag at each N is
+       printed.
+     - The phase_margin row with ``ring_lag_nN_ns`` printed: 7.12 to 7.30, 16.36 to 17.76 and 4.91 to 5.05 ns,
+       margin 61.15, 56.07 and 61.75 deg at tt, ss and ff.
+   * - S5
+     - Benches took one another's simulations through a store of decks keyed by their text, and a planted fault's
+       bench took the clean run's ring runs.
+     - high
+     - The store is gone. The model bench makes every block fit and every model figure (the bandwidth bench is
+       gone), and the loop bench goes on from its own lock to the reference spur and standby (the spur and standby
+       benches are gone). The standby run starts beside the lock run, from the same placement.
+     - A clean-clone CI run with no shared run, timed a bench at a time in the README ("CI time").
+   * - S8
+     - At ff, 125 C, 1.71 V the ring's lag from vc is 31.6 to 83.0 ns over the lock points (the lag fit had stopped
+       at its 100 ns ceiling), and the margin is 28.4 deg. The replica amplifier's tail and second stage run in
+       triode there (vbn 1.539 V), its unity gain is 4.8 to 9.3 MHz, and the frequency waits on its correction of
+       vbn since the V-to-I device barely conducts.
+     - high
+     - The lag runs are lengthened until they hold the lag (up to 4.1 us). The ring itself is not mended: three
+       undrawn attempts (wider loads, larger Miller capacitor, wider amplifier pair) reached 10.2 ns at best with
+       61.6 deg of replica margin at ff, -40 C (ring note, "Response to vc at the fast-hot crossing"). Open.
+     - The model bench's rows bandwidth_min_crossing_ff, bandwidth_max_crossing_ff (2.18 to 2.47 MHz, met) and
+       phase_margin_crossing_ff (listed); ``bench/blocks/ring_step.tcl`` at ff 125 C, tt, ss and ss -40 C.
