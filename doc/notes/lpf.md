@@ -83,8 +83,9 @@ the reset pulse (0.21, 0.32 and 0.17 fC at tt, ss and ff), which comes back out 
 Values are tt / ss / ff. The smaller node raises the ripple by about 8 dB for the same charge, and 1 fC a period
 gives a spur of about -71, -79 and -65 dBc. The spur row's -33 dBc then allows about 40 fC a period at ff, and the
 design target of -45 dBc about 10 fC. The steering charge of a 10 mV offset between vdum and vf (about 3.5 fC, from
-the review of the first transistor loop) would give about -54 dBc at ff. These are hand estimates. The spur bench
-now measures the ripple on transistors (pump notes, "Reference spur"), -73.2, -76.3 and -71.1 dBc at tt, ss and ff.
+the review of the first transistor loop) would give about -54 dBc at ff. These are hand estimates. The loop bench
+now measures the ripple on transistors from its own lock (pump notes, "Reference spur"), -70.7, -73.2 and -69.8 dBc at tt,
+ss and ff at the trimmed code.
 
 The jitter of R is the thermal noise of R through the node's divider and the loop at the corner's temperature.
 It falls slightly with R from 20 to 19 kOhm. At 25 kOhm it would be 2.06 / 2.21 / 1.89 ps, about 17 % more, which

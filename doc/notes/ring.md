@@ -490,7 +490,7 @@ step of the tail current alone changes the swing more than the frequency, so the
 replica loop. bench/blocks/ring_step.tcl measures this on the oscillator circuit of the tuning bench with the
 extracted ring: vf from an ideal source steps by 20 mV 30 ns after the bias has settled, phase 0 is counted over
 8 ns around each moment after the step, and vc, vbp and vbn are averaged over 4 ns. It also fits the first-order
-lag from vc that the bandwidth bench fits, here over 150 ns after the step. A run takes 90 to 115 CPU s
+lag from vc that the model bench fits, here over 150 ns after the step. A run takes 90 to 115 CPU s
 (`tclsh bench/blocks/ring_step.tcl ff 125 1.71 11 1.015 FOLDER`, an optional last argument replaces the ring's
 netlist).
 
@@ -504,8 +504,8 @@ Present ring at N = 16's lock points (extraction of the drawing of 39e9f3e, ever
 | ss, -40 C, 1.71 V | 15, 1.3552 V | 799.2 | 2.25, 5.86, 6.29, 6.30 | 1.22, 3.30, 3.52 | 7.94 |
 
 At ff, 125 C vc rises by 10.7 mV and has settled within about 15 ns, and vbp falls by 0.82 mV and has settled by
-30 ns, while vbn and the frequency take about 80 ns. The bandwidth bench fits 49.07 ns to the same response over
-100 ns (design review, S8). The runs are step_base_ffhot, step_base_tt, step_base_ss and step_base_sscold.
+30 ns, while vbn and the frequency take about 80 ns. The former bandwidth bench fitted 49.07 ns to the same response over
+100 ns (design review, S8), and the model bench's longer lag runs fit 31.6 ns at N = 16 over 256 ns. The runs are step_base_ffhot, step_base_tt, step_base_ss and step_base_sscold.
 
 The replica loop is slow at hot because vbn has to sit close to vdd there. The ring's current is highest at ff,
 125 C (ibias 16 uA) where the lvt loads are weakest, and vref is highest (0.826 V). At vf 1.015 V the operating
