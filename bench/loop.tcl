@@ -5,7 +5,6 @@
 source [file join [file dirname [info script]] lib loop.tcl]
 source [file join [file dirname [info script]] lib model.tcl]
 
-loop::count_cpu
 set corner [spice::corner]
 set vdd [dict get $corner vdd]
 set folder [dict get $corner folder]
@@ -196,7 +195,7 @@ proc standby_placed {opened} {
 }
 set planned_compared [expr {1e-9 + ($compared - 1e-9) * $measured / $target}]
 set standby [standby_placed [expr {$planned_compared - $settle_static}]]
-set standby_behind [loop::run_behind [list standby [dict get $standby deck]]]
+set standby_behind [spice::start [list standby [dict get $standby deck]] ", behind"]
 
 # LOCK RUN
 # Every cell on transistors, started in lock from the corrected vf, with the first compared divided edge placed at the
@@ -256,7 +255,7 @@ foreach {side sign} {lagging 1 leading -1} {
     lappend decks $side [loop::deck $side $codes $vf $correction_delay $correction_clear $length_of($side)]
 }
 
-set corrections_behind [loop::run_behind $decks]
+set corrections_behind [spice::start $decks ", behind"]
 
 # REFERENCE SPUR
 # Detector, pump, filter and attenuator at the lock point, driven by the reference through its buffer and a divided
@@ -310,7 +309,7 @@ set mismatch_charge [expr {([dict get $fits up] - [dict get $fits down]) * [dict
 set spur_code [loop::deck_pins [file join $folder balance_1.sp] xpll 5 6]
 
 # CORRECTIONS
-lassign [loop::collect $corrections_behind] lagging_run leading_run
+lassign [spice::collect $corrections_behind] lagging_run leading_run
 set correction_cpu [expr {[dict get $lagging_run cpu_seconds] + [dict get $leading_run cpu_seconds]}]
 set corrections {}
 foreach side {lagging leading} {
@@ -338,7 +337,7 @@ lassign [measure::correction_pair [dict get $corrections lagging run] [dict get 
 
 # STANDBY
 # The standby run is made again, alone, where the prescaler's state at the operating point moved its divided edges
-set standby_cpu [dict get [lindex [loop::collect $standby_behind] 0] cpu_seconds]
+set standby_cpu [dict get [lindex [spice::collect $standby_behind] 0] cpu_seconds]
 set table [measure::read_table [file join $folder standby.txt]]
 loop::check_start $table $vf
 set again [loop::placed_again [loop::edges $table v(div_clk) $vdd] $lock_compared [dict get $standby clear] \
@@ -619,4 +618,4 @@ puts [format "trim_code = %d" [dict get $trim code]]
 puts [format "trim_count_difference = %d" [dict get $trim difference]]
 puts [format "trim_low_mhz = %.4f" [expr {$low_hertz / 1e6}]]
 puts [format "trim_high_mhz = %.4f" [expr {$high_hertz / 1e6}]]
-puts [format "loop_cpu_s = %.1f" $loop::cpu_total]
+puts [format "loop_cpu_s = %.1f" $spice::cpu_total]

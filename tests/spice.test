@@ -36,4 +36,16 @@ test cpu-seconds {the CPU seconds of runs add up, and of no run are zero} -body 
         [spice::cpu_seconds {}]
 } -result {3.75 0.0}
 
+test start-collect {decks started without waiting come back in their order, and their CPU adds to the bench's total} -body {
+    set before $spice::cpu_total
+    set started [spice::start [list high [divider 1k] low [divider 3k]]]
+    set runs [spice::collect $started]
+    list {*}[lmap run $runs {format %.3f [spice::value $run out_v]}] \
+        [expr {abs($spice::cpu_total - $before - [spice::cpu_seconds $runs]) < 1e-9}]
+} -result {0.500 0.250 1}
+
+test start-collect-error {a started deck that fails is named when collected} -body {
+    spice::collect [spice::start [list fine [divider 1k] wrong $broken]]
+} -returnCodes error -match glob -result {*run wrong failed*}
+
 cleanupTests

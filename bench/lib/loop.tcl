@@ -663,64 +663,6 @@ proc loop::deck_pins {path name first count} {
     return $value
 }
 
-# RUNS BEHIND
-
-# Decks {name text ...} started side by side as spice::run_all starts them, without waiting for them to end, so that
-# the bench goes on with other runs meanwhile. Returns what loop::collect takes.
-proc loop::run_behind {decks} {
-    set folder [spice::environment SIGNOFF_DIR]
-    set script {}
-    set names {}
-    foreach {name text} $decks {
-        set deck [file join $folder $name.sp]
-        set stream [open $deck w]
-        puts $stream $text
-        puts $stream ".end"
-        close $stream
-        set log [file join $folder $name.log]
-        set clock [file join $folder $name.cpu]
-        set status [file join $folder $name.status]
-        file delete $status
-        append script "( TIMEFORMAT='%3U %3S'; { time ngspice -b '$deck' > '$log' 2>&1 ; } 2> '$clock'; echo \$? > '$status' ) &\n"
-        lappend names $name
-    }
-    append script "wait\n"
-    puts "ngspice [join $names {, }]: started [clock format [clock seconds] -format %T], behind"
-    set pipe [open [list | bash -c $script] r]
-    return [dict create pipe $pipe names $names folder $folder]
-}
-
-# The runs of loop::run_behind, in its order, once all have ended, each judged as spice::run judges a deck.
-proc loop::collect {behind} {
-    variable cpu_total
-    set names [dict get $behind names]
-    if {[catch {close [dict get $behind pipe]} message]} {
-        error "the ngspice runs [join $names {, }] could not be run: $message"
-    }
-    set runs [lmap name $names {spice::judge [dict get $behind folder] $name}]
-    set cpu [spice::cpu_seconds $runs]
-    set cpu_total [expr {$cpu_total + $cpu}]
-    puts [format "ngspice %s: ended %s, %.1f CPU s" [join $names {, }] [clock format [clock seconds] -format %T] $cpu]
-    return $runs
-}
-
-# Sum of the CPU time of every ngspice run of the bench from here on, kept as spice::run_all ends each batch
-namespace eval loop {
-    variable cpu_total 0.0
-}
-
-proc loop::count_cpu {} {
-    if {[info commands ::spice::run_all_uncounted] ne ""} {
-        return
-    }
-    rename ::spice::run_all ::spice::run_all_uncounted
-    proc ::spice::run_all {decks} {
-        set runs [run_all_uncounted $decks]
-        set ::loop::cpu_total [expr {$::loop::cpu_total + [cpu_seconds $runs]}]
-        return $runs
-    }
-}
-
 # The first compared divided edge of a placed run's table: "" where it came within 100 ps of where it was expected,
 # else the time at which the same deck repeats it, from the run's own divided edges before the clear fell. The
 # prescaler has no reset, and its state at the operating point can differ between decks whose vf differs by a

@@ -37,9 +37,20 @@ proc spice::run {name text} {
     return [lindex [run_all [list $name $text]] 0]
 }
 
+# CPU seconds of every ngspice run of the bench so far, added as each batch ends
+namespace eval spice {
+    variable cpu_total 0.0
+}
+
 # Runs decks {name text ...} side by side, one ngspice process and one thread each, and returns their runs in the
 # same order once all have ended. Each is judged as spice::run judges a single deck.
 proc spice::run_all {decks} {
+    return [collect [start $decks]]
+}
+
+# Starts decks {name text ...} side by side without waiting for them, so that a bench can go on with other runs
+# meanwhile. Returns what spice::collect takes.
+proc spice::start {decks {note ""}} {
     set folder [environment SIGNOFF_DIR]
     set script {}
     set names {}
@@ -57,13 +68,24 @@ proc spice::run_all {decks} {
         lappend names $name
     }
     append script "wait\n"
-    puts "ngspice [join $names {, }]: started [clock format [clock seconds] -format %T]"
-    if {[catch {exec bash -c $script} message]} {
-        error "the ngspice runs [join $names {, }] could not be started: $message"
+    puts "ngspice [join $names {, }]: started [clock format [clock seconds] -format %T]$note"
+    if {[catch {open [list | bash -c $script] r} pipe]} {
+        error "the ngspice runs [join $names {, }] could not be started: $pipe"
     }
-    set runs [lmap name $names {judge $folder $name}]
-    puts [format "ngspice %s: ended %s, %.1f CPU s" [join $names {, }] [clock format [clock seconds] -format %T] \
-        [cpu_seconds $runs]]
+    return [dict create pipe $pipe names $names folder $folder]
+}
+
+# The runs of spice::start, in its order, once all have ended, each judged as spice::run judges a deck.
+proc spice::collect {started} {
+    variable cpu_total
+    set names [dict get $started names]
+    if {[catch {close [dict get $started pipe]} message]} {
+        error "the ngspice runs [join $names {, }] could not be run: $message"
+    }
+    set runs [lmap name $names {judge [dict get $started folder] $name}]
+    set cpu [cpu_seconds $runs]
+    set cpu_total [expr {$cpu_total + $cpu}]
+    puts [format "ngspice %s: ended %s, %.1f CPU s" [join $names {, }] [clock format [clock seconds] -format %T] $cpu]
     return $runs
 }
 
