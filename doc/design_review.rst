@@ -71,9 +71,9 @@ Findings on the plan
      - The PFD has a clear held in standby and released with the divider reset on one reference edge. The swallow
        counter restarts synchronously.
      - ``pfd`` has the clr input and ``swallow`` a synchronous rst (their block benches). The loop bench holds the
-       clear until it lets exactly one reference edge through. The standby bench (``bench/standby.tcl``) takes the
-       transistor loop in lock through entry and exit with the control pins moved on reference edges as the logic
-       moves them: the first comparison after exit is +444, +67 and +39 ps at tt, ss and ff, with no stale detector
+       clear until it lets exactly one reference edge through. The loop bench's standby run takes the
+       transistor loop from its own lock through entry and exit with the control pins moved on reference edges as
+       the logic moves them: the first comparison after exit is +442, +66 and +39 ps at tt, ss and ff, with no stale detector
        state (row standby_first_error, at most 2 ns). It exercises one release phase a corner; the bounds over the
        release phase are the model bench's restart runs.
    * - R8
@@ -83,10 +83,10 @@ Findings on the plan
      - Droop budget at ff, 125 C, 1.71 V. T-switches on vf with their middle nodes held at vdum by cpamp, which
        stays on in standby.
      - ``cp`` and ``calforce`` use T-switches. Their block benches report the leakage onto vf at ff -40 C,
-       ss 125 C and ff 125 C 1.71 V. The standby bench takes the leakage out of vf at the lock point at each
+       ss 125 C and ff 125 C 1.71 V. The loop bench takes the leakage out of vf at the lock point at each
        process at 125 C and 1.71 V: 0.28, 0.25 and 0.32 mV of droop in 100 us at tt, ss and ff (row
-       standby_droop_hot, at most 30 mV), and its transistor run holds the corner's droop through the hold. The
-       spur bench prints the same leakage's share of the static error (under 0.1 ps).
+       standby_droop_hot, at most 30 mV), and its transistor run holds the corner's droop through the hold. Its
+       spur runs print the same leakage's share of the static error (under 0.1 ps).
    * - R9
      - Lock at N = 15 in a band that tops out at 797 MHz, then write N = 16. Seven windows in eight still read 32
        and lost is never set.
@@ -607,7 +607,7 @@ The landed design with the drawn ring, the standby, spur and flow benches was re
 it, with the clean-clone CI run repeated and five loop cases run on the extracted ring outside CI. S6 and S7 are
 still open and stand in ``signoff/pending`` with the work that follows. Figures below are from the model fitted to
 the extracted ring (model bench) or from the loop bench (extracted ring in the lock run), in development runs of
-each bench at one corner on the merged benches.
+the clean-clone CI run of the README ("CI time"), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -626,8 +626,8 @@ each bench at one corner on the merged benches.
        (vf held, the divided edge stepped, ``measure::balance_point``), and the relock and cold-lock trajectories
        carry it on the absolute phase error.
      - ``balance-*`` in ``tests/measure.test`` and the offset cases of the Python tests; the model bench prints the
-       offset beside the model's static error: 12.7 to 29.5, 27.2 to 34.4 and 4.1 to 13.4 ps at tt, ss and ff, the
-       model within 3 ps of it. Relock 1.60, 1.54 and 1.14 us (1.28, 1.60 and 1.12 without the offset).
+       offset beside the model's static error: 12.8 to 29.6, 27.2 to 34.4 and 4.1 to 13.4 ps at tt, ss and ff, the
+       model within 4.2 ps of it. Relock 1.56, 1.54 and 1.14 us.
    * - S2
      - The loop, spur and standby benches ran the pump at code 17 (25 uA), while the trim gives 26 to 27 at tt and
        30 to 34 at ss on the extracted ring.
@@ -647,8 +647,8 @@ each bench at one corner on the merged benches.
      - medium
      - All three are measured at every lock point and the worst of each goes into the model; the lag at each N is
        printed.
-     - The phase_margin row with ``ring_lag_nN_ns`` printed: 7.12 to 7.30, 16.36 to 17.76 and 4.91 to 5.05 ns,
-       margin 61.15, 56.07 and 61.75 deg at tt, ss and ff.
+     - The phase_margin row with ``ring_lag_nN_ns`` printed: 7.12 to 7.31, 17.38 to 18.95 and 4.91 to 5.05 ns,
+       margin 61.09, 55.50 and 61.75 deg at tt, ss and ff.
    * - S5
      - Benches took one another's simulations through a store of decks keyed by their text, and a planted fault's
        bench took the clean run's ring runs.
@@ -658,13 +658,13 @@ each bench at one corner on the merged benches.
        benches are gone). The standby run starts beside the lock run, from the same placement.
      - A clean-clone CI run with no shared run, timed a bench at a time in the README ("CI time").
    * - S8
-     - At ff, 125 C, 1.71 V the ring's lag from vc is 31.6 to 83.0 ns over the lock points (the lag fit had stopped
-       at its 100 ns ceiling), and the margin is 28.4 deg. The replica amplifier's tail and second stage run in
+     - At ff, 125 C, 1.71 V the ring's lag from vc is 32.3 to 77.8 ns over the lock points (the lag fit had stopped
+       at its 100 ns ceiling), and the margin is 29.7 deg. The replica amplifier's tail and second stage run in
        triode there (vbn 1.539 V), its unity gain is 4.8 to 9.3 MHz, and the frequency waits on its correction of
        vbn since the V-to-I device barely conducts.
      - high
      - The lag runs are lengthened until they hold the lag (up to 4.1 us). The ring itself is not mended: three
        undrawn attempts (wider loads, larger Miller capacitor, wider amplifier pair) reached 10.2 ns at best with
        61.6 deg of replica margin at ff, -40 C (ring note, "Response to vc at the fast-hot crossing"). Open.
-     - The model bench's rows bandwidth_min_crossing_ff, bandwidth_max_crossing_ff (2.18 to 2.47 MHz, met) and
+     - The model bench's rows bandwidth_min_crossing_ff, bandwidth_max_crossing_ff (2.22 to 2.53 MHz, met) and
        phase_margin_crossing_ff (listed); ``bench/blocks/ring_step.tcl`` at ff 125 C, tt, ss and ss -40 C.
