@@ -146,16 +146,8 @@ proc phases::settle_time {step tolerance delay tau} {
 # inside one transient, share one reading of the netlist. Its log, CPU time and status go where spice::run puts them.
 proc phases::session_open {name deck} {
     set folder [spice::environment SIGNOFF_DIR]
-    set path [file join $folder $name.sp]
-    set stream [open $path w]
-    puts $stream $deck
-    puts $stream ".end"
-    close $stream
-    set log [file join $folder $name.log]
-    set clock [file join $folder $name.cpu]
+    set script [spice::command $folder $name $deck -p]
     set status [file join $folder $name.status]
-    file delete $status
-    set script "TIMEFORMAT='%3U %3S'; { time ngspice -p '$path' > '$log' 2>&1 ; } 2> '$clock'; echo \$? > '$status'"
     puts "ngspice $name: started [clock format [clock seconds] -format %T]"
     set pipe [open |[list bash -c $script] w]
     set session [dict create name $name folder $folder pipe $pipe status $status part 0]

@@ -48,6 +48,22 @@ proc spice::run_all {decks} {
     return [collect [start $decks]]
 }
 
+# Writes a deck into the folder and returns the shell command that runs it in ngspice with the given mode (-b for
+# batch, -p for commands on standard input), its log, CPU time and exit status beside it, where spice::judge reads
+# them.
+proc spice::command {folder name text mode} {
+    set deck [file join $folder $name.sp]
+    set stream [open $deck w]
+    puts $stream $text
+    puts $stream ".end"
+    close $stream
+    set log [file join $folder $name.log]
+    set clock [file join $folder $name.cpu]
+    set status [file join $folder $name.status]
+    file delete $status
+    return "TIMEFORMAT='%3U %3S'; { time ngspice $mode '$deck' > '$log' 2>&1 ; } 2> '$clock'; echo \$? > '$status'"
+}
+
 # Starts decks {name text ...} side by side without waiting for them, so that a bench can go on with other runs
 # meanwhile. Returns what spice::collect takes.
 proc spice::start {decks {note ""}} {
@@ -55,16 +71,7 @@ proc spice::start {decks {note ""}} {
     set script {}
     set names {}
     foreach {name text} $decks {
-        set deck [file join $folder $name.sp]
-        set stream [open $deck w]
-        puts $stream $text
-        puts $stream ".end"
-        close $stream
-        set log [file join $folder $name.log]
-        set clock [file join $folder $name.cpu]
-        set status [file join $folder $name.status]
-        file delete $status
-        append script "( TIMEFORMAT='%3U %3S'; { time ngspice -b '$deck' > '$log' 2>&1 ; } 2> '$clock'; echo \$? > '$status' ) &\n"
+        append script "( [command $folder $name $text -b] ) &\n"
         lappend names $name
     }
     append script "wait\n"
