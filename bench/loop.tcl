@@ -148,12 +148,7 @@ foreach edge $every error $measured_errors {
 }
 lassign [measure::trajectory_difference $model $measured_trajectory $loop::period] worst_time worst
 
-set stream [open [file join $folder lock_transient.csv] w]
-puts $stream "time_ns,phase_error_ps"
-foreach edge $every error $measured_errors {
-    puts $stream [format "%.3f,%.2f" [expr {$edge * 1e9}] [expr {$error * 1e12}]]
-}
-close $stream
+loop::write_phase_errors [file join $folder lock_transient.csv] $every $measured_errors
 
 # STANDBY DROOP
 # The leakage out of vf at the lock point, at the corner and at its process at 125 C and 1.71 V. C1 and the rest of
@@ -458,12 +453,7 @@ foreach divided $restarted error $restart_errors {
     lappend relock_measured [expr {$divided - $at_edge(first)}] $error
 }
 lassign [measure::trajectory_difference $relock_model $relock_measured $loop::period] relock_worst_time relock_worst
-set stream [open [file join $folder relock_transient.csv] w]
-puts $stream "time_ns,phase_error_ps"
-foreach divided $restarted error $restart_errors {
-    puts $stream [format "%.3f,%.2f" [expr {$divided * 1e9}] [expr {$error * 1e12}]]
-}
-close $stream
+loop::write_phase_errors [file join $folder relock_transient.csv] $restarted $restart_errors
 
 # CODE RUN AGAINST THE TRIM
 set lock_code [loop::deck_pins [file join $folder lock.sp] xpll 15 6]

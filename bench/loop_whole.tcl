@@ -73,12 +73,7 @@ foreach edge $every error $measured_errors {
 lassign [measure::trajectory_difference $model $measured $loop::period] worst_time worst
 
 # PHASE ERROR OF EVERY CYCLE FOR THE LOCK PLOT
-set stream [open [file join $folder lock_transient.csv] w]
-puts $stream "time_ns,phase_error_ps"
-foreach edge $every error $measured_errors {
-    puts $stream [format "%.3f,%.2f" [expr {$edge * 1e9}] [expr {$error * 1e12}]]
-}
-close $stream
+loop::write_phase_errors [file join $folder lock_transient.csv] $every $measured_errors
 
 puts "lock figures from the transistor run 'loop' (every cell on transistors, cells as above), model from model/transient.py"
 puts [format "output %.6f MHz, reference %.6f MHz, vf in lock %.4f V" [expr {$n * $input * (1 + $f_error) / 1e6}] \

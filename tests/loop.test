@@ -281,4 +281,18 @@ test placed-again-none {no divided edge before the clear fell fails} -body {
     loop::placed_again {191.2e-9} 190e-9 185e-9 260e-9
 } -returnCodes error -match glob -result {*no divided edge before its clear fell*}
 
+test write-phase-errors {edges in ns and errors in ps, one line each under the header} -body {
+    set path [file join [temporaryDirectory] phase_errors.csv]
+    loop::write_phase_errors $path {1.25e-6 1.27e-6} {-3.456e-12 12e-12}
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    file delete $path
+    set text
+} -result "time_ns,phase_error_ps\n1250.000,-3.46\n1270.000,12.00\n"
+
+test write-phase-errors-unequal {edges and errors of unequal counts fail} -body {
+    loop::write_phase_errors [file join [temporaryDirectory] unequal.csv] {1e-6 2e-6} {1e-12}
+} -returnCodes error -result {2 edges for 1 phase errors}
+
 cleanupTests

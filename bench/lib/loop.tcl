@@ -207,6 +207,19 @@ proc loop::vc_load {band volts} {
     return [dict create c_vc_f $load cpu_seconds [dict get $run cpu_seconds]]
 }
 
+# Phase error of every compared divided edge, written for the plots as time_ns,phase_error_ps
+proc loop::write_phase_errors {path edges errors} {
+    if {[llength $edges] != [llength $errors]} {
+        error "[llength $edges] edges for [llength $errors] phase errors"
+    }
+    set stream [open $path w]
+    puts $stream "time_ns,phase_error_ps"
+    foreach edge $edges error $errors {
+        puts $stream [format "%.3f,%.2f" [expr {$edge * 1e9}] [expr {$error * 1e12}]]
+    }
+    close $stream
+}
+
 # Figures of the 10 reference cycles that end a run at stop: {wander static f_error}, from the last 10 divided edges
 # and the ten whole reference periods that end on the last of them.
 proc loop::lock_figures {reference divider stop period} {
