@@ -217,6 +217,56 @@ development run with the preset's figures given, build/dev/spur_dev, -66.85 dBc)
 to 17 ps short of the loop bench's lock runs at every corner. Those runs hold the running ring and the transistor
 divider and were made on an earlier commit, and the difference was not examined further.
 
+## Slow-cold static offset
+
+At ss, -40 C the detector and pump hold the loop well behind the reference. The model bench on commit 17acdc3
+(`signoff sim signoff/ankiro.toml model --corner ss --at temp=-40 --at vdd=V`, extracted ring, other cells
+schematic) gives these figures, so relock and cold lock miss their rows there.
+
+| Figure | 1.71 V | 1.89 V |
+|---|---|---|
+| static offset of detector and pump, N = 12 to 16 (ps) | 63.7, 52.4, 66.5, 96.8, 29.7 | 42.4, 43.1, 41.6, 59.4, 17.9 |
+| model's static error, N = 12 to 16 (ps) | 84.1, 73.0, 86.9, 117.3, 50.1 | 45.8, 46.4, 44.9, 62.6, 21.1 |
+| cold lock | N = 12 to 15 fail (57.2 to 95.4 ps 2 us after the lock flag), N = 16 18.00 us | N = 15 fails (58.1 ps), others 17.94 to 18.00 us |
+| relock | none, N = 12 never stays under 50 ps | none, N = 15 never stays under 50 ps |
+| bandwidth, margin | 1.84 to 3.02 MHz, 59.7 deg | 1.91 to 2.81 MHz, 61.3 deg |
+
+The cause is the output T-switch. Its NMOS (nfet_01v8_lvt W = 20) is off at vf = 1.2 V there, and its PMOS
+(pfet_01v8 W = 40) is near threshold. Each half reads 422 Ohm at vf = 1.2 V and 9.0 kOhm at 1.0 V (DC runs of the
+lone devices, development deck), so pout moves with the pump's pulses. The UP steering device runs in triode, so sup
+and its 0.7 pF of leg drains follow pout. The charge that sup takes while up is on alone is not back before both
+currents return to pdum, and the loop makes up for it with a longer up pulse. The DN steering device runs in
+saturation under its cascode, so sdn does not follow.
+
+`bench/blocks/pfd_balance.sp` reads the balance from the comparisons at 70 to 110 ns. At this crossing vdum is still
+4.8 mV under vf there, recovering with a time constant of about 30 ns from a 20 mV dip caused by the deck's first
+comparisons (1.5 mV at tt), and that alone lowers the charge into vf. The runs below place the comparisons at 290 to
+330 ns instead (development copies of the deck, schematic, the pump from the bias cell).
+
+| Case | Drawn | Attempt 1 |
+|---|---|---|
+| ss, -40 C, 1.71 V, code 17, vf 1.2 V | +57.9 ps | +9.2 ps |
+| ss, -40 C, 1.71 V, code 27, vf 1.176 V (N = 15) | +63.8 ps | +15.6 ps |
+| ss, -40 C, 1.89 V, code 27, vf 1.2 V | +73.7 ps | +22.2 ps |
+| tt, code 27, vf 1.2 V | +9.0 ps | +5.5 ps |
+| ss, 125 C, 1.71 V, code 34, vf 1.05 V | +13.2 ps | +11.3 ps |
+| ff, -40 C, 1.89 V, code 24, vf 1.28 V | not run | -3.6 ps |
+
+The same deck at 70 to 110 ns gave +109.8 ps for the drawn pump at code 17, and +23.3 ps with pout tied to vf past
+the T-switch (replica unchanged), which reads -13.0 ps at 290 ns.
+
+Attempt 1 drops the inner half of the T-switch, which is always on and only adds resistance, since the outer half
+alone follows en and the pull-down of the middle node to vdum then holds pout. The outer PMOS becomes a
+pfet_01v8_lvt W = 40, L = 0.35 (190 Ohm at vf = 1.2 V and 354 Ohm at 1.0 V at the crossing), and the replica on the
+dummy path is changed the same way. It was run as a netlist variant only and is not in the schematic. The model bench on a copy of 17acdc3 with that
+netlist (`signoff sim signoff/ankiro.toml model --corner ss --at temp=-40 --at vdd=1.71`, extracted ring, other
+cells schematic) gives a static offset of 38.2, 34.6, 39.3, 46.5 and 26.2 ps at N = 12 to 16 and a model static
+error of 46.3 to 66.6 ps. Cold lock then holds at every N (17.94 to 18.25 us), but relock still has no time, since
+N = 12's error stays near 58 ps. Bandwidth 1.83 to 3.01 MHz, margin 60.1 deg, 0.492 pF on vf against 0.536 pF as drawn. The bench's offset
+deck places the comparisons from 6 ns on and reads 46.5 ps at N = 15 against the block deck's 15.6 ps at 290 ns,
+so how long the offset deck lets vdum settle is the next thing to check. Its standby
+leakage, its load on vf and the margin at ff, 125 C, 1.71 V (29.7 deg, listed) have not been run.
+
 ## Issues met
 
 - The first DN cascode took its gate from a single diode at 0.82 V. The DN leg drains sat at 0.12 to 0.19 V, in triode, and DN came out 8 % low (34.8 uA at code 30, tt, DC prototype of the schematic). The replica stack now sets the cascode gate, and DN is within 0.3 % of nominal at all corners.
