@@ -669,8 +669,8 @@ the clean-clone CI run of the README ("CI time"), unless a row says otherwise.
      - The model bench's rows bandwidth_min_crossing_ff, bandwidth_max_crossing_ff (2.22 to 2.53 MHz, met) and
        phase_margin_crossing_ff (listed); ``bench/blocks/ring_step.tcl`` at ff 125 C, tt, ss and ss -40 C.
    * - S9
-     - At ss, -40 C, 1.71 V the pump's output switch has little gate drive, and the static offset of 52 to 97 ps
-       keeps relock and cold lock over 50 ps.
+     - At ss, -40 C the pump's output switch has little gate drive, and a 52 to 97 ps offset keeps the phase error
+       over 50 ps.
      - high
-     - Not mended yet (pump note, "Slow-cold static offset"). Open.
-     - The model bench's rows cold_lock_crossing_ss and relock_crossing_ss at -40 C, 1.71 and 1.89 V (listed).
+     - Open (pump note, "Slow-cold static offset").
+     - Rows cold_lock_crossing_ss, relock_crossing_ss (listed).
