@@ -262,7 +262,7 @@ dummy path is changed the same way. It was run as a netlist variant only and is 
 netlist (`signoff sim signoff/ankiro.toml model --corner ss --at temp=-40 --at vdd=1.71`, extracted ring, other
 cells schematic) gives a static offset of 38.2, 34.6, 39.3, 46.5 and 26.2 ps at N = 12 to 16 and a model static
 error of 46.3 to 66.6 ps. Cold lock then holds at every N (17.94 to 18.25 us), but relock still has no time, since
-N = 12's error stays near 58 ps. Bandwidth 1.83 to 3.01 MHz, margin 60.1 deg, 0.492 pF on vf against 0.536 pF as drawn. The bench's offset
+N = 12's error stays near 58 ps. Bandwidth 1.83 to 3.01 MHz, margin 60.1 deg, 0.492 pF on vf against 0.536 pF as drawn. At 1.89 V the same copy gives offsets of 14.4 to 31.1 ps, cold lock in 18.00 us and relock in 1.62 us, both within their rows. The bench's offset
 deck places the comparisons from 6 ns on and reads 46.5 ps at N = 15 against the block deck's 15.6 ps at 290 ns,
 so how long the offset deck lets vdum settle is the next thing to check. Its standby
 leakage, its load on vf and the margin at ff, 125 C, 1.71 V (29.7 deg, listed) have not been run.
