@@ -669,7 +669,7 @@ the clean-clone CI run of the README ("CI time"), unless a row says otherwise.
      - The model bench's rows bandwidth_min_crossing_ff, bandwidth_max_crossing_ff (2.22 to 2.53 MHz, met) and
        phase_margin_crossing_ff (listed); ``bench/blocks/ring_step.tcl`` at ff 125 C, tt, ss and ss -40 C.
    * - S9
-     - At ss, -40 C the pump's output switch has little gate drive, and a 52 to 97 ps offset keeps the phase error
+     - At ss, -40 C the pump's output switch has little gate drive, and a 30 to 97 ps offset keeps the phase error
        over 50 ps.
      - high
      - Open (pump note, "Slow-cold static offset").

@@ -88,7 +88,7 @@ gives 2.22 to 2.53 MHz of bandwidth over N = 12 to 16, which meets its rows, and
 4.9 to 19.0 ns at the CI corners (ring note, "Response to vc at the fast-hot crossing", and the design review, S8).
 
 Relock and cold lock fail at slow process, -40 C, 1.71 V, and at 1.89 V there. The model bench (commit 17acdc3,
-extracted ring, other cells schematic) measures a static offset of detector and pump of 52.4 to 96.8 ps over
+extracted ring, other cells schematic) measures a static offset of detector and pump of 29.7 to 96.8 ps over
 N = 12 to 16 at 1.71 V and 17.9 to 59.4 ps at 1.89 V, so the absolute phase error settles over 50 ps at some N. At
 1.71 V N = 12 to 15 fail the cold-lock case, and at 1.89 V N = 15 does, and the model gives no relock time at
 either supply. Both rows stand in `signoff/pending`. The offset comes from the pump's output switch, which has

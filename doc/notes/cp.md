@@ -240,7 +240,7 @@ saturation under its cascode, so sdn does not follow.
 
 `bench/blocks/pfd_balance.sp` reads the balance from the comparisons at 70 to 110 ns. At this crossing vdum is still
 4.8 mV under vf there, recovering with a time constant of about 30 ns from a 20 mV dip caused by the deck's first
-comparisons (1.5 mV at tt), and that alone lowers the charge into vf. The runs below place the comparisons at 290 to
+comparisons (1.5 mV at tt), and that lowers the charge into vf. The runs below place the comparisons at 290 to
 330 ns instead (development copies of the deck, schematic, the pump from the bias cell).
 
 | Case | Drawn | Attempt 1 |
@@ -258,14 +258,16 @@ the T-switch (replica unchanged), which reads -13.0 ps at 290 ns.
 Attempt 1 drops the inner half of the T-switch, which is always on and only adds resistance, since the outer half
 alone follows en and the pull-down of the middle node to vdum then holds pout. The outer PMOS becomes a
 pfet_01v8_lvt W = 40, L = 0.35 (190 Ohm at vf = 1.2 V and 354 Ohm at 1.0 V at the crossing), and the replica on the
-dummy path is changed the same way. It was run as a netlist variant only and is not in the schematic. The model bench on a copy of 17acdc3 with that
-netlist (`signoff sim signoff/ankiro.toml model --corner ss --at temp=-40 --at vdd=1.71`, extracted ring, other
+dummy path is changed the same way. It was run as a netlist variant only and is not in the schematic. The model
+bench on a copy of 17acdc3 with that netlist (`signoff sim signoff/ankiro.toml model --corner ss --at temp=-40 --at vdd=1.71`, extracted ring, other
 cells schematic) gives a static offset of 38.2, 34.6, 39.3, 46.5 and 26.2 ps at N = 12 to 16 and a model static
 error of 46.3 to 66.6 ps. Cold lock then holds at every N (17.94 to 18.25 us), but relock still has no time, since
-N = 12's error stays near 58 ps. Bandwidth 1.83 to 3.01 MHz, margin 60.1 deg, 0.492 pF on vf against 0.536 pF as drawn. At 1.89 V the same copy gives offsets of 14.4 to 31.1 ps, cold lock in 18.00 us and relock in 1.62 us, both within their rows. The bench's offset
-deck places the comparisons from 6 ns on and reads 46.5 ps at N = 15 against the block deck's 15.6 ps at 290 ns,
-so how long the offset deck lets vdum settle is the next thing to check. Its standby
-leakage, its load on vf and the margin at ff, 125 C, 1.71 V (29.7 deg, listed) have not been run.
+N = 12's error stays near 58 ps. Bandwidth 1.83 to 3.01 MHz, margin 60.1 deg,
+0.492 pF on vf against 0.536 pF as drawn. At 1.89 V the same copy gives offsets of 14.4 to 31.1 ps, cold lock in
+18.00 us and relock in 1.62 us, both within their rows. The bench's offset deck places the comparisons from 6 ns on
+and reads 46.5 ps at N = 15 against the block deck's 15.6 ps at 290 ns, so how long the offset deck lets vdum settle
+is the next thing to check. The attempt's standby leakage, the model bench at the other corners and the margin at
+ff, 125 C, 1.71 V (29.7 deg, listed) have not been run.
 
 ## Issues met
 
